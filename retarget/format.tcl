@@ -157,6 +157,7 @@ proc vtr::fmt::cmd_sd {name nnet pnet} {
 #  -l R            : relative length (1 = template's minimum L)
 #  -contact left|right|center : where the poly contact sits (common gate)
 #  -ncontact / -pcontact      : the same for the two halves of a split gate
+#  POS@TRACK puts that contact on another named track (licon.14/psd rules still checked)
 proc vtr::fmt::cmd_gate {name args} {
     variable island
     if {$island < 0} { fail "gate $name outside an island" }
@@ -171,7 +172,9 @@ proc vtr::fmt::cmd_gate {name args} {
     if {$nn eq "" || $pn eq ""} { fail "gate $name has no net" }
     if {$nn eq "-" && $pn eq "-"} { fail "gate $name is on no device" }
     foreach k {contact ncontact pcontact} {
-        if {[dict get $o $k] ni {left right center none}} { fail "-$k must be left, right, center or none" }
+        # POS or POS@TRACK: the contact on another contact row than the default (gm, gn, gp)
+        set pos [lindex [split [dict get $o $k] @] 0]
+        if {$pos ni {left right center none}} { fail "-$k must be left, right, center or none (optionally @TRACK)" }
     }
     if {![string is double -strict [dict get $o l]] || [dict get $o l] < 1} { fail "-l must be >= 1" }
     add_elem [dict create kind gate name $name n $nn p $pn l [dict get $o l] \

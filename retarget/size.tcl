@@ -56,7 +56,9 @@ proc vtr::size::contact_y {T side dy net} {
     # keep the contact's li1 li.3 away from gate-contact pads on this side's
     # contact rows, so that pads may sit above or below contact columns
     set pad [expr {[g $T licon] / 2 + $le}]
-    foreach trk [dict get $T contact_clear $side] {
+    # the template's rows for this side, and any other track a gate of this
+    # cell puts a contact on (rows far from this side's diffusion change nothing)
+    foreach trk [lsort -unique [concat [dict get $T contact_clear $side] $::vtr::size::rows_used]] {
         # only rows that some gate of this cell puts a contact on
         if {$trk ni $::vtr::size::rows_used} continue
         set yc [track $T $trk]
@@ -136,6 +138,8 @@ proc vtr::size::elem {T C e} {
             }
             foreach {which r} $rows {
                 lassign $r net trk pos
+                # POS@TRACK: a contact row other than the default one
+                if {[string first @ $pos] >= 0} { lassign [split $pos @] pos trk }
                 set yc [track $T $trk]
                 if {$pos eq "none"} {
                     # no contact: the poly strip alone (a poly route joins it to a contacted gate)
@@ -145,6 +149,7 @@ proc vtr::size::elem {T C e} {
                     set ys [lsort -integer $ys]
                     lappend S [list poly poly $net $pi -$hL [lindex $ys 0] $hL2 [lindex $ys end]]
                     dict set P $trk [list 0 $yc]
+                    if {![dict exists $P @pad]} { dict set P @pad 0 }
                     continue
                 }
                 # the shift is measured from a minimum-length gate's edge
@@ -162,6 +167,7 @@ proc vtr::size::elem {T C e} {
                 set ly [expr {$hl + [g $T li_encl]}]
                 lappend S [list locali li $net -1 [expr {$dx - $lw2}] [expr {$yc - $ly}] [expr {$dx + $lw2}] [expr {$yc + $ly}]]
                 dict set P $trk [list $dx $yc]
+                if {![dict exists $P @pad]} { dict set P @pad $dx }
                 # licon.14: the contact must keep its distance to the diffusion in y
                 foreach side {n p} {
                     if {[dict get $e $side] eq "-"} continue
@@ -202,7 +208,7 @@ proc vtr::size::point {T E pt} {
     if {$trk in {n p}} { vtr::fmt::fail "element $en has no $trk contact" }
     # on a gate, every track lies on the column of its (first) contact pad
     set dx 0
-    foreach k {gm gn gp} { if {[dict exists $P $k]} { set dx [lindex [dict get $P $k] 0]; break } }
+    if {[dict exists $P @pad]} { set dx [dict get $P @pad] }
     list $dx [track $T $trk]
 }
 
@@ -317,9 +323,15 @@ proc vtr::size::cell {T C} {
     foreach e [dict get $C elems] {
         if {[dict get $e kind] ne "gate"} continue
         if {[dict get $e split]} {
-            if {[dict get $e n] ne "-"} { lappend ::vtr::size::rows_used gn }
-            if {[dict get $e p] ne "-"} { lappend ::vtr::size::rows_used gp }
-        } else { lappend ::vtr::size::rows_used gm }
+            foreach side {n p} {
+                if {[dict get $e $side] eq "-"} continue
+                set c [dict get $e ${side}contact]
+                lappend ::vtr::size::rows_used [expr {[string first @ $c] >= 0 ? [lindex [split $c @] 1] : "g$side"}]
+            }
+        } else {
+            set c [dict get $e contact]
+            lappend ::vtr::size::rows_used [expr {[string first @ $c] >= 0 ? [lindex [split $c @] 1] : "gm"}]
+        }
     }
     set C [runs $C]
     set E [dict create]
