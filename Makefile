@@ -7,7 +7,9 @@
 #   make test            the test suite (tests/run.sh)
 SHELL := /bin/bash
 T ?= hd
-CELLS := inv_x1 inv_x4 buf_x2 xor2_x1 tiehi tielo tap fill1 fill2 fill4 decap4 dfftg_x1
+CELLS := inv_x1 inv_x4 buf_x2 xor2_x1 tiehi tielo tap fill1 fill2 fill4 decap4
+# the flip-flop needs the hd contact rows (the hv rows are not expressed yet)
+CELLS += $(if $(filter hd,$(T)),dfftg_x1)
 # cells with a logic function checked against models/<cell>.v after extraction
 B := build/$(T)
 LIB := vtr_$(T)
