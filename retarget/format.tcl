@@ -68,13 +68,13 @@ proc vtr::fmt::read_cell {path} {
     set line 0
     set island -1
     set nisl 0
-    set C [dict create name "" class core minsites 1 nets {} pins {} elems {} routes {} file $path kit ""]
+    set C [dict create name "" class core minsites 1 nets {} labels {} pins {} elems {} routes {} file $path kit ""]
     if {[interp exists vtrsrc]} { interp delete vtrsrc }
     interp create -safe vtrsrc
     foreach c [vtrsrc eval {info commands}] {
         if {$c ni {if expr set foreach for incr list lindex llength}} { vtrsrc hide $c }
     }
-    foreach c {cell nets pin island sd gate tap slot route} {
+    foreach c {cell nets label pin island sd gate tap slot route} {
         vtrsrc alias $c vtr::fmt::cmd_$c
     }
     set f [open $path]; set text [read $f]; close $f
@@ -102,6 +102,16 @@ proc vtr::fmt::cmd_cell {name args} {
 proc vtr::fmt::cmd_nets {args} {
     variable C
     foreach n $args { check_name net $n; dict lappend C nets $n }
+}
+
+# label NET ...: name internal nets in the layout (a text on their li1, not a
+# port), so that extracted netlists and benches can probe them by name.
+proc vtr::fmt::cmd_label {args} {
+    variable C
+    foreach n $args {
+        if {$n ni [dict get $C nets]} { fail "label $n: not a declared internal net" }
+        dict lappend C labels $n
+    }
 }
 
 proc vtr::fmt::cmd_pin {name dir args} {

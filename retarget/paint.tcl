@@ -228,6 +228,32 @@ proc vtr::paint::labels {T C E X A W} {
         mkport $idx $pn $r $layer [dict get $pd dir] signal
         incr idx
     }
+    # named internal nets: a text (not a port) on the net's largest li1
+    # shape, at a point clear of its mcons (Magic would cut the label down)
+    foreach net [dict get $C labels] {
+        set cuts {}; set lis {}
+        foreach a $A {
+            set s [lindex $a 0]
+            if {[lindex $s 2] ne $net} continue
+            if {[lindex $s 1] eq "mcon"} { lappend cuts [lrange $s 4 7] }
+            if {[lindex $s 1] eq "li"} {
+                lassign [lrange $s 4 7] x1 y1 x2 y2
+                lappend lis [list [expr {($x2 - $x1) * ($y2 - $y1)}] $x1 $y1 $x2 $y2]
+            }
+        }
+        set done 0
+        foreach r [lsort -integer -decreasing -index 0 $lis] {
+            lassign $r ar x1 y1 x2 y2
+            set x [expr {($x1 + $x2) / 2 / 5 * 5}]; set y [expr {($y1 + $y2) / 2 / 5 * 5}]
+            set free 1
+            foreach c $cuts { lassign $c cx1 cy1 cx2 cy2; if {$x >= $cx1 && $x <= $cx2 && $y >= $cy1 && $y <= $cy2} { set free 0 } }
+            if {!$free} continue
+            rect $x $y $x $y
+            label $net c locali
+            set done 1; break
+        }
+        if {!$done} { vtr::fmt::fail "label $net: no li1 of the net clear of its mcons" }
+    }
     # supplies: the met1 rails and the wells
     dict for {net r} [dict get $T rails] {
         set y [dict get $r y]; set m [dict get $r met1_hw]

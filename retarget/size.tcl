@@ -9,6 +9,8 @@ namespace eval vtr::size {}
 proc vtr::size::g {T k} { dict get $T geom $k }
 proc vtr::size::snap5 {v} { expr {int(round($v / 5.0)) * 5} }
 proc vtr::size::track {T name} {
+    # a rail's name is the track on its centre line (a gate tied to a rail by li1)
+    if {[dict exists $T rails $name]} { return [dict get $T rails $name y] }
     if {![dict exists $T tracks $name]} { vtr::fmt::fail "unknown track '$name' (template [dict get $T name] has: [dict keys [dict get $T tracks]])" }
     dict get $T tracks $name
 }

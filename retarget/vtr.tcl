@@ -65,10 +65,17 @@ proc vtr::write_implants {T A W path} {
     # band layers: one rectangle per row of shapes, across the cell
     dict for {ty sp} [dict get $T band_implants] {
         set e [dict get $sp encl]
+        # only the contact rows of the middle band (between the rows named in
+        # 'rows'): a contact on a far track keeps Magic's own implant around
+        # it, so the band never reaches the diffusion contacts
+        lassign [lmap r [dict get $sp rows] {vtr::size::track $T $r}] rlo rhi
+        set far {}
         foreach a $A {
             set s [lindex $a 0]
             if {[lindex $s 0] ne $ty} continue
             lassign [lrange $s 4 7] x1 y1 x2 y2
+            set yc [expr {($y1 + $y2) / 2}]
+            if {$yc < $rlo || $yc > $rhi} { lappend far $a; continue }
             # one band from the lowest to the highest contact row: no gap inside the cell
             set key "[dict get $sp gds] band"
             set lo [expr {$y1 - $e}]; set hi [expr {$y2 + $e}]
@@ -78,15 +85,85 @@ proc vtr::write_implants {T A W path} {
             }
             dict set rows $key [list $lo $hi]
         }
+        # far contacts: their own boxes, joined where closer than the layer's spacing
+        set nc 0
+        foreach r [band_clusters $T $A $far $sp $W] { dict set rows "[dict get $sp gds] far[incr nc]" $r }
     }
     set f [open $path w]
     foreach c [dict get $T cover_implants] {
         puts $f "[dict get $c gds] [dict get $c x1] [dict get $c y1] [expr {$W + [dict get $c x2]}] [expr {$H + [dict get $c y2]}]"
     }
     dict for {key r} $rows {
+        if {[llength $r] == 4} { puts $f "[lrange $key 0 1] $r"; continue }
         puts $f "[lrange $key 0 1] 0 [lindex $r 0] $W [lindex $r 1]"
     }
     close $f
+}
+
+# Diffusion and tap contacts of the cell (their licon keeps diff_gap from NPC).
+proc vtr::diff_contacts {T A} {
+    set types {}
+    dict for {side d} [dict get $T dev] { lappend types [dict get $d diffc] }
+    dict for {side d} [dict get $T tapdev] { lappend types [dict get $d contact] }
+    set out {}
+    foreach a $A {
+        set s [lindex $a 0]
+        if {[lindex $s 0] in $types} { lappend out [lrange $s 4 7] }
+    }
+    return $out
+}
+# Gap between two boxes (the larger of the x and y gaps; negative = overlap).
+proc vtr::box_gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    expr {max(max($bx1 - $ax2, $ax1 - $bx2), max($by1 - $ay2, $ay1 - $by2))}
+}
+# Boxes of the contacts in S grown by the layer's enclosure; boxes closer
+# than the layer's spacing join into their bounding box; a box closer than
+# half the spacing to a cell side runs to the side (abutted cells' boxes
+# then merge).  A box closer than diff_gap to a diffusion contact fails.
+proc vtr::band_clusters {T A S sp W} {
+    set e [dict get $sp encl]; set sp2 [dict get $sp space]
+    set R {}
+    foreach a $S {
+        lassign [lrange [lindex $a 0] 4 7] x1 y1 x2 y2
+        lappend R [list [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]]
+    }
+    set R [band_merge $R $sp2]
+    set R [lmap r $R {
+        lassign $r x1 y1 x2 y2
+        if {$x1 < $sp2 / 2} { set x1 0 }
+        if {$W - $x2 < $sp2 / 2} { set x2 $W }
+        list $x1 $y1 $x2 $y2
+    }]
+    set R [band_merge $R $sp2]
+    set D [diff_contacts $T $A]
+    foreach r $R {
+        foreach d $D {
+            if {[box_gap $r $d] < [dict get $sp diff_gap]} {
+                vtr::fmt::fail "implant box ($r nm) of far gate contacts comes within [dict get $sp diff_gap] nm of a diffusion contact ($d): move the gate contact"
+            }
+        }
+    }
+    return $R
+}
+proc vtr::band_merge {R sp2} {
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set n [llength $R]
+        for {set i 0} {$i < $n && !$changed} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                set a [lindex $R $i]; set b [lindex $R $j]
+                if {[box_gap $a $b] < $sp2} {
+                    set m [list [expr {min([lindex $a 0], [lindex $b 0])}] [expr {min([lindex $a 1], [lindex $b 1])}] \
+                               [expr {max([lindex $a 2], [lindex $b 2])}] [expr {max([lindex $a 3], [lindex $b 3])}]]
+                    set R [lreplace [lreplace $R $j $j] $i $i $m]
+                    set changed 1; break
+                }
+            }
+        }
+    }
+    return $R
 }
 
 proc vtr::build {tplfile cellfile out} {

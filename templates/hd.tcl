@@ -80,7 +80,9 @@ set ::vtr::tpl::T {
     implant_overhang 190
     # NPC over each row of poly contacts, edge to edge (Magic grows it 0.1
     # around each contact, which would leave npc.2 gaps between cells)
-    band_implants {polycont {gds {95 20} encl 100}}
+    # rows: contact rows the band spans (others get boxes of their own);
+    # space: npc.2; diff_gap: licon.4 (NPC to a diffusion contact)
+    band_implants {polycont {gds {95 20} encl 100 space 270 diff_gap 90 rows {gn t4}}}
     # layers drawn over the whole cell (x2, y2 relative to the cell's top right)
     cover_implants {}
 

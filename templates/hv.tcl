@@ -82,7 +82,9 @@ set ::vtr::tpl::T {
     implant_overhang 190
     # NPC over each row of poly contacts, edge to edge (Magic grows it 0.1
     # around each contact, which would leave npc.2 gaps between cells)
-    band_implants {polycont {gds {95 20} encl 100}}
+    # rows: contact rows the band spans (others get boxes of their own);
+    # space: npc.2; diff_gap: licon.4 (NPC to a diffusion contact)
+    band_implants {polycont {gds {95 20} encl 100 space 270 diff_gap 90 rows {gn gp}}}
     # HVI over the whole cell (and past its edges as far as the n-well goes),
     # so that abutted thick-oxide cells share one HVI region
     cover_implants {{gds {75 20} x1 -190 y1 -190 x2 190 y2 190}}

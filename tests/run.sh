@@ -11,14 +11,15 @@ P=0; F=0
 ok()   { echo "PASS  $*"; P=$((P+1)); }
 bad()  { echo "FAIL  $*"; F=$((F+1)); }
 stage() { echo "== $1 ($(date +%T))"; }
-CELLS=$(sed -n 's/^CELLS := //p' Makefile)
+cells_of() { make -s --no-print-directory T=$1 views-cells; }
+CELLS=$(cells_of $T)
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 
 stage build
 t0=$(date +%s)
 if make -s -j"$J" all >build.log 2>&1; then ok "make all ($(( $(date +%s)-t0 )) s)"; else bad "make all"; tail -20 build.log; fi
 for t in $TEMPLATES; do
-  for c in $CELLS; do [ -f build/$t/gds/vtr_${t}__$c.gds ] && ok "built vtr_${t}__$c" || bad "built vtr_${t}__$c"; done
+  for c in $(cells_of $t); do [ -f build/$t/gds/vtr_${t}__$c.gds ] && ok "built vtr_${t}__$c" || bad "built vtr_${t}__$c"; done
 done
 
 stage determinism
@@ -43,6 +44,7 @@ t0=$(date +%s)
 make -s -k -j"$J" T=$T signoff >signoff_$T.log 2>&1
 echo "   sign-off of $T took $(( $(date +%s)-t0 )) s on $J cores"
 zero='_drc [^ ]+ 0 '
+CELLS=$(cells_of $T)
 for c in $CELLS; do
   for k in lvs sim_tt sim_ss tb_magic tb_klayout arr_magic arr_klayout; do
     r=build/$T/so/$c.$k
@@ -56,7 +58,7 @@ stage "widths $T"
 if python3 signoff/widths.py $T $CELLS >/dev/null; then ok "$T: no compacted cell wider than its uncompacted placement"; else bad "$T: width check"; fi
 git diff --quiet -- views/$T/widths.csv 2>/dev/null && ok "views/$T/widths.csv equals the regenerated one" || bad "views/$T/widths.csv differs from the regenerated one"
 done
-T=hd
+T=hd; CELLS=$(cells_of $T)
 
 stage "planted fault (compactor rule deleted)"
 RULE=${RULE:-licon.11}
