@@ -69,7 +69,7 @@ route met1 z   {b1 t1} {b3 t1}
 route met1 xn  {b4 t1} {e1 t1}
 route met1 yn  {b0 t1} {b0 t2} {e2 t2} {e2 t1}
 route poly CLK {j1 t6} {j2 t6}
-route met1 CLK {j1 t6} {q4 t6} {q4 t4 v} {q0 t4}
+route met1 CLK {j1 t6} {p3 t6} {p3 t4 v} {p0 t4}
 route li1  VPWR {f1 t6} {f1 VPWR}
 route li1  sn  {e0 n} {e0 t3} {f2 t3}
 route met1 sn  {f2 t3} {q1 t3 v} {h0 t3}

@@ -14,8 +14,9 @@
 #           row 2 normal at y=5.44 (shares VGND with row 1), pairs in the same order (ARR_ROW2=same,
 #           so vertical neighbours are mirrored copies of the same pair) or reversed (ARR_ROW2=reverse:
 #           mixed vertical neighbours, which trips the KLayout deck even for kit-only rows).
-#           A tap between consecutive pairs keeps every diffusion within the latch-up distance
-#           unless a pair is wider than ~30 um.
+#           A tap between consecutive pairs keeps every diffusion within the latch-up distance;
+#           a pair wider than ARR_TAPPITCH (28 um, the block's row length between taps) gets a
+#           tap between its cells too: such a pair can never abut in a block.
 # Cell width is FIXED_BBOX (the abutment box Magic reads/writes), else the bounding box (warning).
 # Kit cells come from the kit mag folder on the rcfile's search path (read only, never copied).
 # Prints one line "mkarray OK ..." and exits 0, or "mkarray FAIL ..." and exits 1.
@@ -34,6 +35,10 @@ set out   [file normalize [env_or ARR_OUT $root/build/$T/arr]]
 set gdsd  [file normalize [env_or ARR_GDS $root/build/$T/gds]]
 set mode  [env_or ARR_MODE all]
 set tap   [env_or ARR_TAP vtr_${T}__tap]
+# row length between two tap cells in a block (um): twice the tapcell distance
+# of flow/cfg (14 um, checkerboard), as OpenROAD's tapcell places them
+set tappitch [env_or ARR_TAPPITCH 28]
+set split 0
 set kit   [env_or ARR_KIT "sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__tapvpwrvgnd_1"]
 # "none": a template without an installed kit library (hv)
 if {$kit eq "none"} { set kit {} }
@@ -162,6 +167,9 @@ if {$mode eq "all" || $mode eq "arr"} {
       set x [place $tap $x $base $flip]
       foreach B $order {
         set x [place $L $x $base $flip]
+        # a pair wider than the block's tap pitch never abuts in a block (a
+        # tap column always falls between): keep the latch-up distance there
+        if {([width $L] + [width $B]) * 0.005 > $tappitch} { set x [place $tap $x $base $flip]; incr split }
         set x [place $B $x $base $flip]
         set x [place $tap $x $base $flip]
       }
@@ -170,5 +178,5 @@ if {$mode eq "all" || $mode eq "arr"} {
     lappend made $name
   }
 }
-puts "mkarray OK [llength $made] cells ($ninst instances) in $out, gds in $gdsd: $made"
+puts "mkarray OK ($split pairs wider than the ${tappitch} um tap pitch get a tap between) [llength $made] cells ($ninst instances) in $out, gds in $gdsd: $made"
 quit -noprompt

@@ -1,0 +1,33 @@
+* vtr_hv__saffnand_x1 -- hand-written schematic (versatrack, template hv)
+* W/L in um (combined models set scale=1u)
+* Classic SAFF (ISSCC 2000 TP 16.5, Fig 16.5.1): StrongARM sense-amplifier first
+* stage with the always-on equalizing (leaker) nfet, NAND S-R latch second stage.
+* D's complement db is made inside (one inverter).  sn/rn = S_bar/R_bar (active low,
+* precharged high while CLK is low); D=1 at the rising CLK edge pulls sn low -> Q=1.
+.subckt vtr_hv__saffnand_x1 CLK D VGND VNB VPB VPWR Q Q_N
+* D inverter -> db
+XMN0 db D VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMP0 db D VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+* sense amplifier: precharge MP1/MP4, cross-coupled MP2/MP3 MN1/MN2,
+* input pair MN3/MN4, leaker MN5 (gate VPWR), clocked tail MN6 (two fingers)
+XMP1 sn CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
+XMP2 sn rn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
+XMP3 rn sn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
+XMP4 rn CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
+XMN1 sn rn x VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN2 rn sn y VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN3 x D z VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN4 y db z VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN5 x VPWR y VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN6A z CLK VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN6B z CLK VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+* NAND S-R latch: Q = NAND(sn, Q_N), Q_N = NAND(rn, Q)
+XMP5 Q sn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMP6 Q Q_N VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMN7 Q sn m1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN8 m1 Q_N VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMP7 Q_N rn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMP8 Q_N Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMN9 Q_N rn m2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN10 m2 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+.ends

@@ -45,3 +45,19 @@ um) from any MV n-diffusion of its neighbours.
 - Magic's hierarchical GDS writer reports "parent and child disagree on
   CIF" for HVI and HVNTM at abutments of thick-oxide cells; the array
   builder prints these notes and tolerates only them.
+
+## Tracks and flip-flops (session 2)
+
+The hv tracks t2, t3, t4 were moved (no earlier hv cell used them) so that
+they keep the relations the hd tracks have to the contact rows, which the
+flip-flop sources rely on: t2 just below gn (a via there lands on a gn
+contact pad), t3 just above gm (a via lands on a gm pad), t4 just above gp.
+hd: gn 0.93 / t2 0.85, gm 1.16 / t3 1.19, gp 1.47 / t4 1.53; hv: gn 1.295 /
+t2 1.215, gm 1.665 / t3 1.695, gp 2.035 / t4 2.095.  With that,
+saffnand_x1 builds from its one source in both libraries and signs off in
+both (34 sites on hv against the hvl dfxtp_1's 25).
+
+Cells wider than about 14 um (half the block's 28 um row length between tap
+cells) cannot abut a cell of the same size in a block: the abutment arrays
+put a tap between the cells of such a pair (`ARR_TAPPITCH`, mkarray prints
+how many pairs), since otherwise the pair itself breaks LU.2/LU.3.
