@@ -2,23 +2,18 @@
 cell dfftg_x1 -kit dfxtp_1 -desc "Transmission-gate master-slave D flip-flop, drive 1"
 nets ckb cki db m1 mf m2 s1 sf s2
 pin CLK input  -at {a1 gp}
-pin D   input  -at {d1 gm}
+pin D   input  -at {d1 gn}
 pin Q   output -at {j2 t5}
 island -wn 0.6462 -wp 0.65 {
     sd   a0 ckb ckb
     gate a1 CLK -contact right@gp
     sd   a2 VGND VPWR
-    gate a3 ckb -contact left@gn
-    sd   a4 cki cki
-}
-island -wn 0.6462 -wp 0.65 {
-    sd   d0 VGND VPWR
-    gate d1 D -contact left
+    gate d1 D -contact left@gn
     sd   d2 db db
 }
 island -wn 0.6462 -wp 0.42 {
     sd   e0 db db
-    gate e1 -n ckb -p cki -pcontact center@t4
+    gate e1 -n ckb -p cki -ncontact left -pcontact left@t4
     sd   e2 m1 m1
     gate e3 -n cki -p ckb -pcontact center@t4
     sd   e4 mf mf
@@ -26,8 +21,10 @@ island -wn 0.6462 -wp 0.42 {
     sd   e6 VGND VPWR
 }
 island -wn 0.6462 -wp 0.65 {
+    sd   a4 cki cki
+    gate a3 ckb -contact center@gp
     sd   g0 VGND VPWR
-    gate g1 m1 -contact left@t3
+    gate g1 m1 -contact center@t3
     sd   g2 m2 m2
 }
 island -wn 0.6462 -wp 0.42 {
@@ -53,11 +50,11 @@ island -wn 1 -wp 1 {
 # B-type gates (n cki, p ckb) take cki on t1 and ckb on t6 through li1 from their pads.
 route li1  ckb {a0 n} {a0 p}
 route li1  cki {a4 n} {a4 p}
-route met1 ckb {a0 t2} {a3 t2} {a3 gn}
-route met1 ckb {a0 t2} {e1 t2 v} {h3 t2}
-route met1 ckb {a0 t6} {e3 t6 v} {h1 t6}
-route met1 cki {a4 t1} {e3 t1 v} {h1 t1}
-route met1 cki {a4 t4} {e1 t4 v} {h3 t4}
+route met1 ckb {a0 t2} {e1 t2} {e1 gn v} {e1 t2} {h3 t2}
+route met1 ckb {a0 t6} {e3 t6 v} {a3 t6 v} {h1 t6}
+route li1  ckb {a3 gp} {a3 t6}
+route met1 cki {e3 t1} {a4 t1 v} {h1 t1}
+route met1 cki {e1 t4} {a4 t4 v} {h3 t4}
 route li1  cki {e3 gn} {e3 t1}
 route li1  cki {h1 gn} {h1 t1}
 route li1  ckb {e3 t4} {e3 t6}
@@ -65,7 +62,7 @@ route li1  ckb {h1 t4} {h1 t6}
 # master
 route li1  db {d2 n} {d2 p}
 route li1  db {d2 n} {e0 n}
-route li1  db {e0 n} {e0 p}
+route li1  db {d2 t6} {e0 t6}
 route li1  m1 {e2 n} {e2 p}
 route met1 m1 {e2 t3} {g1 t3}
 route li1  mf {e4 n} {e4 p}
