@@ -93,6 +93,26 @@ def merge(chardir, corner, cell):
             res["clock_power"] = d["clock_power"]
         if d.get("dq_curve"):
             res["dq_curve"] = d["dq_curve"]
+    # constraint tables come in pieces (one worker per pin, check, edge and
+    # clock-slew row): join the pieces of one (type, related, pin)
+    joined, order = {}, []
+    for con in res["constraints"]:
+        key = (con["type"], con["related"], con["pin"])
+        if key not in joined:
+            joined[key] = {"type": con["type"], "related": con["related"], "pin": con["pin"], "tables": {}}
+            order.append(key)
+        for e, rows in con["tables"].items():
+            t = joined[key]["tables"].setdefault(e, [None] * len(rows))
+            for i, r in enumerate(rows):
+                if r is not None:
+                    if t[i] is not None:
+                        raise SystemExit("libwrite: %s %s row %d of %s characterized twice" % (cell, key, i, e))
+                    t[i] = r
+    for key in order:
+        for e, rows in joined[key]["tables"].items():
+            if any(r is None for r in rows):
+                raise SystemExit("libwrite: %s %s: %s table incomplete in %s" % (cell, key, e, chardir))
+    res["constraints"] = [joined[k] for k in order]
     return res
 
 

@@ -74,8 +74,7 @@ class Bench:
         self.job = job
         self.info = job["info"]
         sec, self.vdd, self.temp = CORNERS[job["corner"]]
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        lib = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+        lib = job.get("models") or kit_lib()
         if not os.path.exists(lib):
             raise RuntimeError("model library not found: " + lib)
         self.ng = ngs.NgSpice()
@@ -105,6 +104,7 @@ class Bench:
         capture) is run again with a smaller maximum step (2 ps, then 1 ps:
         only more accurate), then with ngspice's default gmin (1e-12)."""
         import ngs
+        self.ntran = getattr(self, "ntran", 0) + 1
         for tmax, gmin in ((TMAX, None), (2e-12, None), (1e-12, None), (TMAX, 1e-12)):
             try:
                 if gmin:
@@ -365,7 +365,7 @@ class Bench:
         if kind == "removal":
             vmax = self.m("vmx max v(%s) from=%.6g to=%.6g" % (o, tc2, tstop))
             self.ng.destroy()
-            return None if vmax is None else (0.0 if vmax < 0.1 * vdd else math.inf)
+            return vmax                   # peak of the output after the edge (removal: must stay low)
         e = "rise" if want_hi else "fall"
         dl = self.m("cq trig v(%s) val=%g rise=2 targ v(%s) val=%g %s=1 td=%.6g" %
                     (d["clock"].lower(), vh, o, vh, e, tc2 - 0.1e-9 if kind != "hold" else tc2 - 0.1e-9))
@@ -375,59 +375,95 @@ class Bench:
             return math.inf
         return dl
 
-    def bisect(self, kind, pin, new, side, cs, ds):
+    def bisect(self, kind, pin, new, side, cs, ds, guess=None):
         """Smallest offset (ns) at which clock-to-output is within 10% of its
         value with the pin settled long before (setup/recovery) or long after
-        (hold/removal); 14 halvings of a 4 ns interval: 0.25 ps resolution."""
+        (hold); removal: the output peak after the edge stays below 10% of VDD.
+        Search on f(offset) = measure - limit (pass: f <= 0, a failed capture is
+        f = inf) in the interval -1.5 .. 2.5 ns, bracketed to the resolution of
+        14 halvings (0.244 ps): Illinois false position where both ends have finite
+        values, halving otherwise and whenever two steps did not halve the bracket
+        (char/vchar.py search(); the result is the passing end, within 0.244 ps of
+        plain bisection's, in about 11 instead of 17 simulations per point)."""
         far = 3.0e-9
-        ref = self.capture(kind if kind != "removal" else "recovery", pin, new, side, cs, ds,
-                           far if kind != "removal" else far)
-        if kind == "removal":
-            ref = 0.0
+        vdd = self.vdd
+        ref = self.capture(kind if kind != "removal" else "recovery", pin, new, side, cs, ds, far)
         if ref is None or math.isinf(ref):
             raise RuntimeError("%s %s: reference capture failed" % (kind, pin))
+        limit = 0.1 * vdd if kind == "removal" else (1 + DEGRADE) * ref
 
-        def good(off):
+        def f(off):
             v = self.capture(kind, pin, new, side, cs, ds, off)
-            if kind == "removal":
-                return v == 0.0
-            return v is not None and v <= (1 + DEGRADE) * ref
-        lo, hi = -1.5e-9, 2.5e-9             # lo: assumed to fail, hi: must pass
-        if not good(hi):
-            raise RuntimeError("%s %s: no passing offset below %g ns" % (kind, pin, hi * 1e9))
-        if good(lo):
-            return lo * 1e9
-        for _ in range(14):
-            mid = (lo + hi) / 2
-            if good(mid):
-                hi = mid
-            else:
-                lo = mid
-        return hi * 1e9
+            return math.inf if v is None or math.isinf(v) else v - limit
+        LO, HI = -1.5e-9, 2.5e-9             # LO: assumed to fail, HI: must pass
+        res = (HI - LO) / 2 ** 14
+        if guess is None:
+            lo, hi = LO, HI
+            fhi = f(hi)
+            if not fhi <= 0:
+                raise RuntimeError("%s %s: no passing offset below %g ns" % (kind, pin, hi * 1e9))
+            flo = f(lo)
+            if flo <= 0:
+                return lo * 1e9
+        else:
+            # bracket around the neighbouring point's result, widened 4x until it holds
+            g, dl = min(max(guess * 1e-9, LO), HI), 25e-12
+            hi = min(g + dl, HI)
+            fhi = f(hi)
+            lo = flo = None
+            while not fhi <= 0:
+                if hi >= HI:
+                    raise RuntimeError("%s %s: no passing offset below %g ns" % (kind, pin, HI * 1e9))
+                lo, flo = hi, fhi                 # a failing end
+                dl *= 4
+                hi = min(g + dl, HI)
+                fhi = f(hi)
+            if lo is None:
+                lo = max(g - 25e-12, LO)
+                flo = f(lo)
+            while flo <= 0:
+                if lo <= LO:
+                    return LO * 1e9
+                hi, fhi = lo, flo
+                dl *= 4
+                lo = max(hi - dl, LO)
+                flo = f(lo)
+        return search(f, lo, flo, hi, fhi, res) * 1e9
 
-    def constraints(self, data, reset, kinds=("setup", "hold", "recovery", "removal")):
+    def row(self, kind, pin, new, side, cs):
+        """One clock-slew row of a constraint table; each point's search starts
+        from a bracket around the previous point's result."""
+        out = []
+        for ds in CSLEWS:
+            out.append(self.bisect(kind, pin, new, side, cs, ds, guess=out[-1] if out else None))
+        return out
+
+    def constraints(self, data, reset, kinds=("setup", "hold", "recovery", "removal"), edges=None, rows=None):
+        """Constraint tables by bisection; `edges` and `rows` (clock-slew rows) select
+        a piece of the tables (the rest stays None; char/libwrite.py joins the pieces
+        of the parallel workers)."""
         d = self.info["seq"]
         res = []
         n = len(CSLEWS)
+        rows = range(n) if rows is None else rows
         for pin in data:
             side, hi = self.data_for(pin)
             for kind in [k for k in ("setup", "hold") if k in kinds]:
-                tab = {"rise": [[0.0] * n for _ in range(n)], "fall": [[0.0] * n for _ in range(n)]}
-                for e in ("rise", "fall"):
+                tab = {}
+                for e in [x for x in ("rise", "fall") if edges is None or x in edges]:
+                    tab[e] = [None] * n
                     # pin rising gives next_state hi (1 if hi else 0)
                     new = hi if e == "rise" else 1 - hi
-                    for i, cs in enumerate(CSLEWS):
-                        for j, ds in enumerate(CSLEWS):
-                            tab[e][i][j] = self.bisect(kind, pin, new, side, cs, ds)
+                    for i in rows:
+                        tab[e][i] = self.row(kind, pin, new, side, CSLEWS[i])
                 res.append({"type": kind + ("_rising" if d.get("edge", "rise") == "rise" else "_falling"),
                             "related": d["clock"], "pin": pin, "tables": tab})
         if reset:
             rp = d["reset"]["pin"]
             for kind in [k for k in ("recovery", "removal") if k in kinds]:
-                tab = {"rise": [[0.0] * n for _ in range(n)]}
-                for i, cs in enumerate(CSLEWS):
-                    for j, ds in enumerate(CSLEWS):
-                        tab["rise"][i][j] = self.bisect(kind, rp, 1, {}, cs, ds)
+                tab = {"rise": [None] * n}
+                for i in rows:
+                    tab["rise"][i] = self.row(kind, rp, 1, {}, CSLEWS[i])
                 res.append({"type": kind + "_rising", "related": d["clock"], "pin": rp, "tables": tab})
         return res
 
@@ -544,6 +580,33 @@ class Bench:
         return res
 
 
+def search(f, lo, flo, hi, fhi, res):
+    """Passing end of a bracket [lo (f > 0, or inf), hi (f <= 0)] shrunk to at
+    most `res`: Illinois false position while both ends are finite, halving
+    otherwise and whenever two steps did not halve the bracket."""
+    kept, widths = 0, [hi - lo]
+    while hi - lo > res * 1.0001:
+        slow = len(widths) > 2 and widths[-1] > widths[-3] / 2
+        if slow or math.isinf(flo) or flo == fhi:
+            mid = (lo + hi) / 2
+        else:
+            mid = hi - fhi * (hi - lo) / (fhi - flo)
+            mid = min(max(mid, lo + res / 2), hi - res / 2)
+        fm = f(mid)
+        if fm <= 0:
+            hi, fhi = mid, fm
+            if kept == 1 and not math.isinf(flo):
+                flo /= 2
+            kept = 1
+        else:
+            lo, flo = mid, fm
+            if kept == -1:
+                fhi /= 2
+            kept = -1
+        widths.append(hi - lo)
+    return hi
+
+
 def eval_expr(expr, env):
     py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
     return bool(eval(py, {"__builtins__": {}}, {k: bool(v) for k, v in env.items()}))
@@ -558,8 +621,14 @@ def parts_of(info):
         d = info["seq"]
         p = ["static"] + ["clkq:" + o for o in d["outputs"]]
         if "reset" in d:
-            p += ["clear:" + o for o in d["outputs"]] + ["recrem:recovery", "recrem:removal"]
-        p += ["cons:%s:%s" % (x, k) for x in d["data"] for k in ("setup", "hold")] + ["dq"]
+            p += ["clear:" + o for o in d["outputs"]]
+        # constraints: one worker per pin, check, edge and clock-slew row (the
+        # bisections are most of a flip-flop's time)
+        rows = range(len(CSLEWS))
+        p = ["cons:%s:%s:%s:%d" % (x, k, e, i) for x in d["data"] for k in ("setup", "hold")
+             for e in ("rise", "fall") for i in rows] + p + ["dq"]
+        if "reset" in d:
+            p = ["recrem:%s:%d" % (k, i) for k in ("recovery", "removal") for i in rows] + p
         return p
     return ["static"]
 
@@ -582,12 +651,13 @@ def run_job(job):
     elif part.startswith("clear:"):
         res["arcs"].append(b.clear_arc(part[6:], slews, loads))
     elif part.startswith("cons:"):
-        pin, kind = part.split(":")[1:]
-        res["constraints"] = b.constraints(data=[pin], reset=False, kinds=(kind,))
+        pin, kind, e, row = part.split(":")[1:]
+        res["constraints"] = b.constraints(data=[pin], reset=False, kinds=(kind,), edges=(e,), rows=[int(row)])
     elif part == "dq":
         res["dq_curve"] = b.dq_curve()
     elif part.startswith("recrem:"):
-        res["constraints"] = b.constraints(data=[], reset=True, kinds=(part.split(":")[1],))
+        kind, row = part.split(":")[1:]
+        res["constraints"] = b.constraints(data=[], reset=True, kinds=(kind,), rows=[int(row)])
     elif inf["kind"] == "logic":
         first_side = {}
         for arc in inf["arcs"]:
@@ -612,6 +682,7 @@ def run_job(job):
         # tie and physical cells: one state (outputs open)
         res["leakage"].append({"when": None, "value": b.leak({})})
     res["tran_retries"] = getattr(b, "retries", 0)
+    res["transients"] = getattr(b, "ntran", 0)
     res["time_s"] = time.time() - t0
     res["time_load_s"] = t_load
     return res
@@ -628,12 +699,117 @@ def worker_main(path):
     with open(tmp, "w") as f:
         json.dump(res, f, indent=0)
     os.replace(tmp, job["out"])
-    print("vchar %s %s %s %.1f s (model load %.1f s)" % (job["info"]["cell"], job["corner"], job["part"],
-                                                       res["time_s"], res["time_load_s"]))
+    print("vchar %s %s %s %.1f s (model load %.1f s, %d transients)" % (
+        job["info"]["cell"], job["corner"], job["part"], res["time_s"], res["time_load_s"], res["transients"]))
     return 0
 
 
 # ------------------------------------------------------------------ driver
+class Tokens:
+    """Worker slots shared by several processes (tests/views_check.sh runs the
+    library and the test flip-flop at the same time): VCHAR_TOKENS names a FIFO
+    that holds one byte per slot; a worker takes a byte before it starts and
+    gives it back when it ends.  Without VCHAR_TOKENS only --jobs limits."""
+    def __init__(self):
+        path = os.environ.get("VCHAR_TOKENS")
+        self.fd = os.open(path, os.O_RDWR) if path else None
+
+    def __enter__(self):
+        if self.fd is not None:
+            while not os.read(self.fd, 1):
+                pass
+        return self
+
+    def __exit__(self, *exc):
+        if self.fd is not None:
+            os.write(self.fd, b"+")
+        return False
+
+
+def kit_lib():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+
+def devices_of(netlists):
+    """sky130_fd_pr__ subcircuits instantiated by the netlists."""
+    import re
+    dev = set()
+    for n in netlists:
+        dev |= set(re.findall(r"\bsky130_fd_pr__\w+", open(n).read()))
+    return dev
+
+
+def trimmed_models(sections, devices, outdir):
+    """Copy of the kit's combined library sections with continuous/models_fet.spice
+    (2 MB, every FET of the kit: about 95 % of the 3-7 s an ngspice start spends
+    parsing models) cut down to the subcircuits the netlists instantiate, plus the
+    ones those call.  Every other line of the sections is included unchanged, by
+    absolute path; the kept subcircuits are copied byte for byte, so the models
+    and the numbers are the kit's (checked: identical results; vgen/resim.py
+    re-simulates with the full library).  Returns the path of the library file."""
+    import hashlib
+    import re
+    kit = kit_lib()
+    kdir = os.path.dirname(kit)
+    fet = os.path.join(kdir, "continuous", "models_fet.spice")
+    subs, order, top = {}, [], []
+    cur = None
+    for line in open(fet):
+        t = line.split()
+        if t and t[0].lower() == ".subckt":
+            cur = t[1]
+            subs[cur] = []
+            order.append(cur)
+        if cur is None:
+            top.append(line)
+        else:
+            subs[cur].append(line)
+        if t and t[0].lower().startswith(".ends"):
+            cur = None
+    keep, todo = set(), [d for d in devices if d in subs]
+    while todo:
+        d = todo.pop()
+        if d in keep:
+            continue
+        keep.add(d)
+        for line in subs[d]:
+            t = line.split()
+            if t and t[0][0] in "xX":
+                todo += [w for w in t[1:] if w in subs and w not in keep]
+    body = "".join(top) + "".join("".join(subs[n]) for n in order if n in keep)
+    lines = open(kit).read().split("\n")
+    out = ["* trimmed copy of %s made by char/vchar.py: models_fet.spice cut to %s" % (kit, " ".join(sorted(keep)))]
+    for sec in sections:
+        try:
+            i = next(k for k, l in enumerate(lines) if l.split()[:2] == [".lib", sec])
+        except StopIteration:
+            raise RuntimeError("section %s not in %s" % (sec, kit))
+        j = next(k for k in range(i, len(lines)) if lines[k].split()[:1] == [".endl"])
+        for l in lines[i:j + 1]:
+            t = l.split()
+            if t and t[0].lower() == ".include":
+                inc = t[1].strip("'\"")
+                if inc == "continuous/models_fet.spice":
+                    l = ".include %s" % "@FET@"
+                else:
+                    l = ".include %s" % os.path.join(kdir, inc)
+            elif t and t[0].lower() in (".lib", ".endl") and t[1:2] != [sec]:
+                raise RuntimeError("nested .lib in section %s of %s" % (sec, kit))
+            out.append(l)
+        out.append("")
+    tag = hashlib.sha1(body.encode()).hexdigest()[:12]
+    os.makedirs(outdir, exist_ok=True)
+    fp = os.path.join(outdir, "models_fet_%s.spice" % tag)
+    lp = os.path.join(outdir, "sky130_%s.lib.spice" % tag)
+    for path, text in ((fp, body), (lp, "\n".join(out).replace("@FET@", fp) + "\n")):
+        if not os.path.exists(path) or open(path).read() != text:
+            with open(path + ".tmp", "w") as f:
+                f.write(text)
+            os.replace(path + ".tmp", path)
+    return lp
+
+
 def canonical_netlist(src, dst):
     """Copy of a netlist with the element lines of every subcircuit in a fixed
     order (sorted by their text after the name) and renamed in that order.
@@ -698,6 +874,8 @@ def main():
     ap.add_argument("--model", action="append")
     ap.add_argument("--seq", action="append", default=[])
     ap.add_argument("--grid", type=int, default=7, choices=(7, 5, 3))
+    ap.add_argument("--full-models", action="store_true",
+                    help="load the kit's whole combined library (default: a trimmed copy, same numbers)")
     a = ap.parse_args()
     if a.worker:
         return worker_main(a.worker)
@@ -710,10 +888,17 @@ def main():
     jobs = []
     t0 = time.time()
     os.makedirs(os.path.join(out, "run"), exist_ok=True)
+    nets = {}
+    os.makedirs(os.path.join(out, "net"), exist_ok=True)
     for cell in a.cells.split():
         raw = nl.get(cell, os.path.join(netdir, "vtr_%s__%s.spice" % (T, cell)))
-        os.makedirs(os.path.join(out, "net"), exist_ok=True)
-        net = canonical_netlist(raw, os.path.join(out, "net", "vtr_%s__%s.spice" % (T, cell)))
+        nets[cell] = canonical_netlist(raw, os.path.join(out, "net", "vtr_%s__%s.spice" % (T, cell)))
+    models = None
+    if not a.full_models:
+        models = trimmed_models(sorted({CORNERS[c][0] for c in a.corners.split(",")}),
+                                devices_of(nets.values()), os.path.join(out, "models"))
+    for cell in a.cells.split():
+        net = nets[cell]
         info = cellinfo.cell_info(T, cell, net, md.get(cell), seq, os.path.join(out, "run"))
         with open(os.path.join(out, "run", cell + ".info.json"), "w") as f:
             json.dump(info, f, indent=1)
@@ -727,6 +912,7 @@ def main():
                 tag = part.replace(":", "_")
                 jp = os.path.join(out, "run", "%s_%s_%s.job.json" % (cell, corner, tag))
                 job = {"info": info, "corner": corner, "netlist": net, "grid": a.grid, "part": part,
+                       "models": models,
                        "out": os.path.join(cdir, "%s__%s.json" % (cell, tag))}
                 with open(jp, "w") as f:
                     json.dump(job, f)
@@ -735,10 +921,13 @@ def main():
                 jobs.append((w, part == "static", jp))
     jobs.sort()
 
+    tokens = Tokens()
+
     def run(jp):
         env = dict(os.environ, OMP_NUM_THREADS="1")
-        r = subprocess.run([sys.executable, os.path.abspath(__file__), "--worker", jp],
-                           capture_output=True, text=True, env=env)
+        with tokens:
+            r = subprocess.run([sys.executable, os.path.abspath(__file__), "--worker", jp],
+                               capture_output=True, text=True, env=env)
         return r.returncode, (r.stdout + r.stderr).strip()
     bad = 0
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:

@@ -1,7 +1,7 @@
 #!/bin/bash
 # Views checks (issue 4): one line per check, "PASS  ..." or "FAIL  ...".
 # usage: tests/views_check.sh [T]      (after `make all`; regenerates the views into build/T/views)
-# Env: VIEWS_JOBS (workers), VIEWS_SEQTEST=0 skips the sequential test-flop run.
+# Env: VIEWS_JOBS (ngspice workers in all, default nproc), VIEWS_SEQTEST=0 skips the sequential test-flop run.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
 T=${1:-hd}; LIB=vtr_$T; B=build/$T; VB=$B/views; V=views/$T
@@ -13,10 +13,22 @@ CORNERS=$(make -s --no-print-directory T=$T views-corners)
 [ -n "$CELLS" ] && [ -n "$CORNERS" ] || { bad "make views-cells/views-corners (is mk/views.mk included by the Makefile?)"; echo "views_check: $P passed, $F failed"; exit 1; }
 TMP=$B/views_check; rm -rf "$TMP"; mkdir -p "$TMP"
 
+# ---- worker slots: the library characterization (make views-build), the test flip-flop
+# (tests/views_seqtest.sh, started first, in the background: it is the longest part) and the
+# re-simulations share VIEWS_JOBS ngspice workers through a FIFO of tokens (char/vchar.py Tokens)
+J=${VIEWS_JOBS:-$(nproc)}; export VIEWS_JOBS=$J
+mkfifo $TMP/tokens; exec 9<>$TMP/tokens; head -c $J /dev/zero | tr '\0' + >&9
+export VCHAR_TOKENS=$ROOT/$TMP/tokens
+T_START=$(date +%s)
+if [ "${VIEWS_SEQTEST:-1}" != 0 ]; then
+  ( T=$T tests/views_seqtest.sh >$TMP/seqtest.out 2>&1; echo $? >$TMP/seqtest.rc; echo $(( $(date +%s)-T_START )) >$TMP/seqtest.time ) &
+  SEQ_PID=$!
+fi
+
 # ---- regenerate
 t0=$(date +%s)
 if make -s T=$T views-build >"$TMP/make.log" 2>&1; then ok "make views-build T=$T ($(( $(date +%s)-t0 )) s; $(tail -1 $B/char/vchar.log 2>/dev/null))"
-else bad "make views-build T=$T ($TMP/make.log)"; tail -15 "$TMP/make.log"; echo "views_check: $P passed, $F failed"; exit 1; fi
+else bad "make views-build T=$T ($TMP/make.log)"; tail -15 "$TMP/make.log"; wait; echo "views_check: $P passed, $F failed"; exit 1; fi
 
 # ---- committed = regenerated (numbers to the precision written in the committed file)
 for f in $LIB.lef $(for c in $CORNERS; do echo ${LIB}__$c.lib; done) $LIB.v ${LIB}_blackbox.v $LIB.cdl $LIB.spice; do
@@ -120,11 +132,16 @@ mkdir -p $TMP/wview; sed '0,/w=0.65/s//w=0.85/' $V/$LIB.spice > $TMP/wview/$LIB.
 if tests/views_spice.sh $T "$CELLS" $TMP/wview $TMP/spice_w >$TMP/spice_w.out 2>&1; then bad "SPICE view check did not notice a changed width"
 else ok "SPICE view check notices a changed width: $(grep FAIL $TMP/spice_w.out | head -1 | cut -c1-100)"; fi
 
-# ---- sequential code paths on the test flip-flop (schematic netlist)
+# ---- sequential code paths on the test flip-flop (schematic netlist; started at the top)
 if [ "${VIEWS_SEQTEST:-1}" != 0 ]; then
-  if out=$(T=$T tests/views_seqtest.sh 2>&1); then
+  wait $SEQ_PID
+  out=$(cat $TMP/seqtest.out)
+  if [ "$(cat $TMP/seqtest.rc)" = 0 ]; then
     while read -r line; do ok "seq: $line"; done <<<"$(echo "$out" | grep '^ok' | sed 's/^ok *//')"
+    echo "   seq: test flip-flop done $(cat $TMP/seqtest.time) s after the start"
   else echo "$out" | tail -20 | sed 's/^/   /'; bad "seq: $(echo "$out" | grep -i 'fail\|error\|BAD' | head -3 | tr '\n' ' ')"; fi
 fi
+exec 9>&-
+echo "   views_check: $(( $(date +%s)-T_START )) s wall, $J ngspice workers"
 echo "views_check: $P passed, $F failed"
 [ $F = 0 ]

@@ -3,7 +3,8 @@
 # (hand-written schematic, positive edge, asynchronous active-low RESET_B; not a library cell):
 # characterization (clock-to-Q, clear arcs, setup/hold, recovery/removal by the 10% criterion,
 # clock pin power, leakage states), Liberty, re-simulation, OpenSTA, Verilog with specify.
-# Prints "ok ..." per step; exit 1 on failure.  Env: T (hd), SEQ_GRID (3), SEQ_CORNER.
+# Prints "ok ..." per step; exit 1 on failure.  Env: T (hd), SEQ_GRID (3), SEQ_CORNER, VIEWS_JOBS (workers),
+# VCHAR_TOKENS (worker slots shared with another characterization, see char/vchar.py Tokens).
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
 T=${T:-hd}; C=tdffr_x1; N=vtr_${T}__$C
@@ -12,12 +13,22 @@ W=build/$T/seqtest; rm -rf $W; mkdir -p $W
 NET=tests/cases/$N.cdl; MOD=tests/cases/$C.v
 fail() { echo "FAIL $*"; exit 1; }
 t0=$(date +%s)
-python3 char/vchar.py --template $T --cells $C --netlist $C=$NET --model $C=$MOD --corners $CORNER --grid $GRID --out $W/char >$W/vchar.log 2>&1 \
+python3 char/vchar.py --template $T --cells $C --netlist $C=$NET --model $C=$MOD --corners $CORNER --grid $GRID --jobs ${VIEWS_JOBS:-$(nproc)} --out $W/char >$W/vchar.log 2>&1 \
   || { tail -5 $W/vchar.log; fail "characterization of $C"; }
 echo "ok characterized $C at $CORNER, ${GRID}x$GRID tables, $(( $(date +%s)-t0 )) s ($(tail -1 $W/vchar.log))"
 python3 char/libwrite.py --template $T --corner $CORNER --cells $C --char $W/char --lef build/$T/lef -o $W/$C.lib >/dev/null || fail "libwrite"
 out=$(python3 vgen/libcheck.py --template $T --cells $C $W/$C.lib) || fail "libcheck: $out"
 echo "ok Liberty of $C: $out"
+# the Liberty check must notice a clock-to-output table with a negative entry (a measurement on the wrong edge)
+python3 - $W/$C.lib $W/neg.lib <<'PY'
+import re, sys
+t = open(sys.argv[1]).read()
+i = t.index("timing_type : rising_edge;")
+m = re.compile(r'cell_fall \("[^"]*"\) \{.*?values \(\s*\\?\s*"([-\d.e]+)', re.S).search(t, i)
+open(sys.argv[2], "w").write(t[:m.start(1)] + "-6.08" + t[m.end(1):])
+PY
+if python3 vgen/libcheck.py --template $T --cells $C $W/neg.lib >$W/neg.out; then fail "libcheck did not notice a negative clock-to-output delay"; fi
+echo "ok Liberty check notices a negative clock-to-output delay: $(cut -c1-100 $W/neg.out)"
 python3 - $W/$C.lib $N <<'PY' || exit 1
 import sys; sys.path.insert(0, "vgen"); import liberty
 L = liberty.parse(open(sys.argv[1]).read()); c = L.find("cell", sys.argv[2])[0]

@@ -71,6 +71,19 @@ def main():
                             errs.append("%s: load index stops at %g pF" % (name, max(i2)))
                         if any(x != x for r in v for x in r):
                             errs.append("%s: NaN in %s" % (name, k))
+                            continue
+                        # physical sense: transitions and clock-to-output / clear delays are
+                        # positive; every row grows with the load (a measurement that caught
+                        # the wrong edge breaks one of these)
+                        tt = t.attrs.get("timing_type", "combinational")
+                        if (k.endswith("transition") or tt != "combinational") and min(min(r) for r in v) <= 0:
+                            errs.append("%s/%s: %s %s from %s has a value <= 0 (%g)" % (
+                                name, p.args[0], tt, k, t.attrs.get("related_pin"), min(min(r) for r in v)))
+                        for r in v:
+                            if any(b < a for a, b in zip(r, r[1:])):
+                                errs.append("%s/%s: %s from %s falls with the load: %s" % (
+                                    name, p.args[0], k, t.attrs.get("related_pin"), r))
+                                break
         if g.find("ff"):
             ff = g.find("ff")[0].attrs
             clk = [p for p in pins if p.attrs.get("clock") == "true"]

@@ -24,6 +24,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import liberty  # noqa: E402
+sys.path.insert(0, os.path.join(REPO, "char"))
+from vchar import Tokens  # noqa: E402  (worker slots shared with the characterizer)
+TOKENS = Tokens()
 
 SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff"}
 
@@ -59,11 +62,14 @@ def ports(netlist, name):
 def run_deck(rundir, tag, lines):
     os.makedirs(rundir, exist_ok=True)
     with open(os.path.join(rundir, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        # one thread (ngspice's OpenMP threads spin and oversubscribe parallel runs; same numbers)
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     deck = os.path.join(rundir, tag + ".sp")
     with open(deck, "w") as f:
         f.write("\n".join(lines) + "\n.end\n")
-    r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=rundir, capture_output=True, text=True)
+    with TOKENS:
+        r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=rundir, capture_output=True, text=True,
+                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     out = r.stdout + r.stderr
     open(os.path.join(rundir, tag + ".log"), "w").write(out)
     vals = {}

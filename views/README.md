@@ -33,11 +33,22 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   energies and leakage in the 6th digit.  A run
   that stops with "timestep too small" is repeated with a maximum step of 2 ps, then 1 ps, then with gmin 1e-12 (counted as `tran_retries`
   in the result files).
-* Batching: one worker process per (cell, corner, arc) — or per (cell, corner, output / data pin)
-  for flip-flops — loads the models and the netlist once and runs every point of its table with
-  `alter` (one circuit per process).  Workers run in parallel (`--jobs`, default: the CPUs the
-  process may use; `VIEWS_JOBS` in make).  Measured times: `reports/char_times_hd.txt`
-  (`make views-times`).
+* Model load: an ngspice start spent 3–7 s parsing the combined library, almost all of it in
+  `continuous/models_fet.spice` (2 MB, every FET of the kit).  The characterizer writes a trimmed
+  copy (`build/T/char/models/`): the same sections with every include unchanged (absolute paths)
+  except models_fet, cut to the subcircuits the netlists instantiate (and those they call), copied
+  byte for byte.  A load takes 0.2–0.5 s; the results are bit-identical to the full library's
+  (all 54 hd result files compared, every float equal; `--full-models` loads the full library).
+  The re-simulation check (`vgen/resim.py`) keeps using the full library.
+* Batching: one worker process per (cell, corner, arc) — per (cell, corner, output) for clock-to-Q
+  and clear arcs, per (cell, corner, data pin, check, edge, clock-slew row) for constraints — loads
+  the models and the netlist once and runs every point of its piece with `alter` (one circuit per
+  process); `char/libwrite.py` joins the pieces (and fails on a missing or doubled row).  Workers
+  run in parallel (`--jobs`, default: the CPUs the process may use; `VIEWS_JOBS` in make).
+  `VCHAR_TOKENS` (a FIFO of one byte per worker slot) lets several characterizations and the
+  re-simulations share one budget: `tests/views_check.sh` runs the test flip-flop in the
+  background from its start, beside the library.  Measured times: below and
+  `reports/char_times_hd.txt` (`make views-times`).
 * Tables: input slew 0.01 … 1.5 ns (the kit's index), load 0.5 fF … 200 fF (7 points, geometric);
   max_capacitance = 200 fF, max_transition (inputs) = 1.5 ns.  A point whose output has not
   settled to 2 % of VDD at the end of its window is run again with a window twice as long.
@@ -56,7 +67,12 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   (`char/cellinfo.py`; `char/sequential.json` may override).  Characterized: CLK→Q/Q_N
   (rising_edge, three clock edges per point), clear arcs, setup/hold per data pin (rise and fall
   constraint, 3×3 over clock slew × data slew), recovery/removal for an active-low asynchronous
-  pin, all by bisection (14 halvings, 0.25 ps) on the kit's criterion: the offset at which
+  pin, all by a bracketing search to the resolution of 14 halvings of -1.5..2.5 ns (0.244 ps):
+  Illinois false position on (measure − limit) where both ends are finite, halving otherwise
+  and after two steps that did not halve the bracket; the first point of a row starts from the
+  whole interval, the others from ±25 ps around their neighbour's result (widened 4x until it
+  brackets): about 12 transients per point instead of 17, results within 0.244 ps of plain
+  bisection's (compared on the test flop); on the kit's criterion: the offset at which
   clock-to-output degrades by 10 % against the same capture with the data settled long before;
   removal: the latest release that still lets the clock edge pass without Q rising above 10 % VDD.
   Clock pin internal power (edges without an output change) and leakage in 4 states.  No library
@@ -70,7 +86,9 @@ committed = regenerated (LEF, Liberty, Verilog, CDL/SPICE token by token, number
 written in the committed file; datasheets byte for byte); LEF classes; every LEF pin rectangle on its
 own pin's layout shape (`vgen/lef_pincheck.py`: GDS li1/met1/nwell/pwell/tap with mcon and licon-on-tap
 joined into nets named by the GDS labels; pwell from the `.mag` where the GDS has none); Liberty
-content (`vgen/libcheck.py`); one arc per cell at tt and ss re-simulated at an off-grid point (0.09 ns,
+content (`vgen/libcheck.py`: also every transition and every clock-to-output / clear delay
+positive and every table row growing with the load — a measurement on the wrong edge, such as the
+test flop's former −6.08 ns CLK→Q fall entry, breaks it; fault proof in `tests/views_seqtest.sh`); one arc per cell at tt and ss re-simulated at an off-grid point (0.09 ns,
 20 fF) with a fresh ngspice deck and compared with the bilinear interpolation of the table
 (`vgen/resim.py`, 10 %); OpenSTA reads every corner and reports a path through every logic cell of a
 chain netlist (`tests/views_sta.sh`); iverilog runs the Verilog (models equal, specify paths = Liberty
