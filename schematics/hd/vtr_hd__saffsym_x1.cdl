@@ -18,8 +18,8 @@ XMP1 sn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP2 sn rn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP3 rn sn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP4 rn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN1 sn rn x VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN2 rn sn y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1 sn rn x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN2 rn sn y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN3 x D z VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN4 y db z VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN5 x VPWR y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
