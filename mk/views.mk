@@ -8,7 +8,7 @@
 #   make views-check T=hd   tests/views_check.sh (PASS/FAIL lines)
 # Corners per template (name = the kit's); VIEWS_GRID 7 (7x7 tables) or 5.
 VIEWS_CORNERS_hd := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-VIEWS_CORNERS_hv := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
+VIEWS_CORNERS_hv := tt_025C_3v30 ss_100C_3v00
 VIEWS_CORNERS ?= $(VIEWS_CORNERS_$(T))
 VIEWS_GRID ?= 7
 VIEWS_JOBS ?= $(shell nproc)

@@ -128,7 +128,8 @@ if out=$(tests/views_spice.sh $T "$CELLS" $V $TMP/spice 2>&1); then
 else echo "$out" | sed 's/^/   /'; bad "spice view: $(echo "$out" | grep -i fail | head -3 | tr '\n' ' ')"; fi
 
 # must fail on a SPICE view with one transistor width changed
-mkdir -p $TMP/wview; sed '0,/w=0.65/s//w=0.85/' $V/$LIB.spice > $TMP/wview/$LIB.spice
+mkdir -p $TMP/wview
+python3 -c "import re,sys; t=open(sys.argv[1]).read(); m=re.search(r'\bw=([0-9.]+)', t); open(sys.argv[2],'w').write(t[:m.start(1)] + '%g' % (1.3 * float(m.group(1))) + t[m.end(1):])" $V/$LIB.spice $TMP/wview/$LIB.spice
 if tests/views_spice.sh $T "$CELLS" $TMP/wview $TMP/spice_w >$TMP/spice_w.out 2>&1; then bad "SPICE view check did not notice a changed width"
 else ok "SPICE view check notices a changed width: $(grep FAIL $TMP/spice_w.out | head -1 | cut -c1-100)"; fi
 

@@ -39,6 +39,24 @@ def check(mac, site):
     return ["%s: %s" % (name, e) for e in errs]
 
 
+def kit_defines(site):
+    import glob
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    for f in glob.glob(os.path.join(pdk, "sky130A", "libs.ref", "*", "techlef", "*.tlef")):
+        if re.search(r"^SITE %s\s*$" % re.escape(site), open(f).read(), re.M):
+            return True
+    return False
+
+
+def site_size(T):
+    """(width, height) in um from templates/T.tcl (site_w, height in nm)."""
+    repo = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    txt = open(os.path.join(repo, "templates", T + ".tcl")).read()
+    w = int(re.search(r"^\s*site_w\s+(\d+)", txt, re.M).group(1))
+    h = int(re.search(r"^\s*height\s+(\d+)", txt, re.M).group(1))
+    return w / 1000.0, h / 1000.0
+
+
 def main():
     out, site, lefs = sys.argv[1], sys.argv[2], sys.argv[3:]
     macs = [macro_text(p) for p in lefs]
@@ -47,8 +65,15 @@ def main():
         print("lef_lib: " + "\n".join(errs), file=sys.stderr)
         return 1
     head = ["VERSION 5.7 ;", "NOWIREEXTENSIONATPIN ON ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;',
-            "# versatrack library %s: Magic's cell LEFs (lef write), assembled by vgen/lef_lib.py;" % os.path.basename(out)[:-4],
-            "# SITE %s is defined by the kit's technology LEF." % site, ""]
+            "# versatrack library %s: Magic's cell LEFs (lef write), assembled by vgen/lef_lib.py;" % os.path.basename(out)[:-4]]
+    if kit_defines(site):
+        head += ["# SITE %s is defined by the kit's technology LEF." % site, ""]
+    else:
+        # no installed technology LEF defines it (hv: sky130_fd_sc_hvl is not installed): define it here
+        w, h = site_size(os.path.basename(out)[:-4].split("_", 1)[1])
+        head += ["# SITE %s is defined here (no installed technology LEF defines it), size from templates/." % site, "",
+                 "SITE %s" % site, "  SYMMETRY Y ;", "  CLASS CORE ;", "  SIZE %.3f BY %.3f ;" % (w, h),
+                 "END %s" % site, ""]
     tmp = out + ".tmp"
     with open(tmp, "w") as f:
         f.write("\n".join(head) + "\n" + "\n\n".join(macs) + "\n\nEND LIBRARY\n")

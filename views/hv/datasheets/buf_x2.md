@@ -1,0 +1,40 @@
+# vtr_hv__buf_x2
+
+Buffer, drive 2.
+
+Function: **X = (A)**
+
+Width: **7 sites** (area 13.6752 um^2); nearest kit cell sky130_fd_sc_hvl__buf_2: 7 sites.
+
+![layout of vtr_hv__buf_x2](../../../build/hv/pic/buf_x2.png)
+
+(layout picture made by `make views`, from the GDS with KLayout)
+
+## Pins
+
+| pin | direction | C tt_025C_3v30 (fF, rise/fall) | C ss_100C_3v00 (fF, rise/fall) |
+|---|---|---|---|
+| A | input | 5.15 / 5.14 | 5.06 / 5.06 |
+| X | output | max load 200 fF | max load 200 fF |
+| VGND, VPWR, VNB, VPB | supply | - | - |
+
+## Key delays and energy
+
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+
+| arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | tt_025C_3v30 | 3.7 | 0.1640 | 0.1767 | 0.0582 | 0.0539 | 0.09182 | 0.09329 |
+| A -> X | tt_025C_3v30 | 27.2 | 0.2675 | 0.2737 | 0.1854 | 0.1523 | 0.22271 | -0.03210 |
+| A -> X | ss_100C_3v00 | 3.7 | 0.2205 | 0.2367 | 0.0799 | 0.0745 | 0.07616 | 0.07615 |
+| A -> X | ss_100C_3v00 | 27.2 | 0.3606 | 0.3693 | 0.2492 | 0.2122 | 0.18487 | -0.02656 |
+
+## Leakage (nW)
+
+| state | tt_025C_3v30 | ss_100C_3v00 |
+|---|---|---|
+| !A | 0.0119 | 0.1622 |
+| A | 0.02369 | 0.3162 |
+| average | 0.01779 | 0.2392 |
+
+Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

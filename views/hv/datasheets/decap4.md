@@ -1,0 +1,26 @@
+# vtr_hv__decap4
+
+Decoupling capacitor, 4 sites.
+
+Physical cell (no logic function): decoupling capacitor.
+
+Width: **6 sites** (area 11.7216 um^2); nearest kit cell sky130_fd_sc_hvl__decap_4: 4 sites.
+
+![layout of vtr_hv__decap4](../../../build/hv/pic/decap4.png)
+
+(layout picture made by `make views`, from the GDS with KLayout)
+
+## Pins
+
+| pin | direction | C tt_025C_3v30 (fF, rise/fall) | C ss_100C_3v00 (fF, rise/fall) |
+|---|---|---|---|
+| VGND, VPWR, VNB, VPB | supply | - | - |
+
+## Leakage (nW)
+
+| state | tt_025C_3v30 | ss_100C_3v00 |
+|---|---|---|
+| (any) | 3.117e-05 | 5.498e-06 |
+| average | 3.117e-05 | 5.498e-06 |
+
+Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

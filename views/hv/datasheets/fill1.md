@@ -1,0 +1,26 @@
+# vtr_hv__fill1
+
+Filler, 1 site(s).
+
+Physical cell (no logic function): filler.
+
+Width: **1 sites** (area 1.9536 um^2); nearest kit cell sky130_fd_sc_hvl__fill_1: 1 sites.
+
+![layout of vtr_hv__fill1](../../../build/hv/pic/fill1.png)
+
+(layout picture made by `make views`, from the GDS with KLayout)
+
+## Pins
+
+| pin | direction | C tt_025C_3v30 (fF, rise/fall) | C ss_100C_3v00 (fF, rise/fall) |
+|---|---|---|---|
+| VGND, VPWR, VNB, VPB | supply | - | - |
+
+## Leakage (nW)
+
+| state | tt_025C_3v30 | ss_100C_3v00 |
+|---|---|---|
+| (any) | -1.706e-16 | -1.551e-16 |
+| average | -1.706e-16 | -1.551e-16 |
+
+Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

@@ -1,0 +1,27 @@
+# vtr_hv__tiehi
+
+Constant 1 for a gate input.
+
+Function: **HI = 1**
+
+Width: **5 sites** (area 9.7680 um^2); nearest kit cell sky130_fd_sc_hvl__conb_1: 5 sites.
+
+![layout of vtr_hv__tiehi](../../../build/hv/pic/tiehi.png)
+
+(layout picture made by `make views`, from the GDS with KLayout)
+
+## Pins
+
+| pin | direction | C tt_025C_3v30 (fF, rise/fall) | C ss_100C_3v00 (fF, rise/fall) |
+|---|---|---|---|
+| HI | output | - | - |
+| VGND, VPWR, VNB, VPB | supply | - | - |
+
+## Leakage (nW)
+
+| state | tt_025C_3v30 | ss_100C_3v00 |
+|---|---|---|
+| (any) | 7.502e-05 | 6.141e-05 |
+| average | 7.502e-05 | 6.141e-05 |
+
+Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.
