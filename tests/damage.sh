@@ -10,7 +10,7 @@ T=${T:-hd}; LIB=vtr_$T
 SEED=${DAMAGE_SEED:-$(date +%j)}
 echo "damage seed $SEED (DAMAGE_SEED=$SEED tests/damage.sh reproduces this run)"
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
-D=build/damage/$T; rm -rf "$D" build/d1 build/d2 build/d3 build/d7; mkdir -p "$D"
+D=build/damage/$T; rm -rf "$D" build/d1 build/d2 build/d3 build/d3a build/d7; mkdir -p "$D"
 pick() { local arr=($@); echo "${arr[$(( SEED % ${#arr[@]} ))]}"; }
 ok()  { echo "PASS  $*"; }
 bad() { echo "FAIL  $*"; }
@@ -70,6 +70,24 @@ mkdir -p build/d2
 l=$(signoff/extract.sh d2 ${LIB}__$C2 $D/d2/mag >/dev/null 2>&1; SCHEMDIR=$ROOT/schematics/$T signoff/lvs.sh d2 ${LIB}__$C2 2>&1 | tail -1)
 if [[ "$l" == *FAIL* ]]; then ok "damage 2 (poly contact of input removed in $C2): caught by LVS ($l)"
 else bad "damage 2 (poly contact of input removed in $C2): LVS said '$l'"; fi
+
+# ---- 3a. two inputs of an asymmetric cell swapped in the layout: on
+# saffscan_x1 D and SCE (its scan enable); until that cell exists, the nearest
+# asymmetric pair of a flip-flop (saffnand_x1 D and CLK).  The two pin labels
+# of a COPY of the .mag exchange their texts (each pin now names the other's
+# wire), the copy is extracted, LVS must fail.
+if [ -f build/$T/mag/${LIB}__saffscan_x1.mag ]; then C3A=saffscan_x1; PA=D; PB=SCE
+else C3A=saffnand_x1; PA=D; PB=CLK; fi
+mkdir -p $D/d3a/mag
+awk -v a=$PA -v b=$PB '($1=="rlabel"||$1=="flabel") && $NF==a {$NF=b; print; next}
+                       ($1=="rlabel"||$1=="flabel") && $NF==b {$NF=a; print; next} {print}' \
+  build/$T/mag/${LIB}__$C3A.mag > $D/d3a/mag/${LIB}__$C3A.mag
+if cmp -s build/$T/mag/${LIB}__$C3A.mag $D/d3a/mag/${LIB}__$C3A.mag; then bad "damage 3a ($PA/$PB of $C3A): the swap changed nothing"
+else
+  l=$(signoff/extract.sh d3a ${LIB}__$C3A $ROOT/$D/d3a/mag >/dev/null 2>&1; SCHEMDIR=$ROOT/schematics/$T signoff/lvs.sh d3a ${LIB}__$C3A 2>&1 | tail -1)
+  if [[ "$l" == *FAIL* ]] && [[ "$l" != *"no layout netlist"* ]]; then ok "damage 3a (pins $PA and $PB of $C3A swapped in the layout): caught by LVS ($l)"
+  else bad "damage 3a (pins $PA and $PB of $C3A swapped): LVS said '$l'"; fi
+fi
 
 # ---- 3b. an inner node cut: one route of the source deleted (li1 or met1 segment)
 C3=$(pick xor2_x1 buf_x2 inv_x4)

@@ -42,12 +42,16 @@ on li1.  With template hd this becomes a 3-site cell (the kit's inv_1 is 3).
 | `sd NAME NNET PNET` | A source/drain column. A net draws a contact (licon column, li1 strip; a rail net's strip runs into its rail). `-` = diffusion without contact (a series node); `x` = no diffusion on that side. |
 | `gate NAME NET ?options?` | A poly column over the island: nfet below, pfet above, on NET. |
 | `gate NAME -n NET -p NET ?options?` | A split gate: the poly is cut between the two halves, each with its own net (`-` = no device on that side), contacts on the rows `gn` and `gp`. |
-| gate options | `-l R` relative length (1 = the template's minimum L); `-contact left\|right\|center` where the contact of a common gate sits (over the column to its left or right, or on the gate); `-ncontact`, `-pcontact` the same for the halves of a split gate. |
+| gate options | `-l R` relative length (1 = the template's minimum L); `-contact left\|right\|center` where the contact of a common gate sits (over the column to its left or right, or on the gate); `-ncontact`, `-pcontact` the same for the halves of a split gate. Any of them may name another track after `@` (`-ncontact center@t6`, `-pcontact left@t4`, `-ncontact none@t6` for a contactless gate whose poly runs to that track): in an n-only or p-only island the free half holds contacts on far tracks; licon.14 / licon.9+psd.5a to the diffusion are still checked, and diffusion contacts keep clear of every contact row in use. |
+| `label NET ...` | Names declared internal nets in the layout: a text (not a port) on each net's largest li1 shape, clear of its mcons, so that extracted netlists and benches can probe the net by name (the SAFF benches read sn and rn). |
 | `tap NAME` | A well-tap column: a substrate tap to VGND and an n-well tap to VPWR (the tap cell). |
 | `slot NAME` | An empty column, a place for a route to turn. |
 | `route li1\|met1 NET POINT POINT ...` | A Manhattan path through points `{COLUMN TRACK}`; two points in a row share either the column (vertical) or the track (horizontal). A met1 route lands on li1 through an mcon at both ends and at every point written `{COLUMN TRACK v}`. |
 
 ## Points and tracks
+
+A rail's name (`VPWR`, `VGND`) is also a track, on the rail's centre line:
+`route li1 VPWR {g1 t6} {g1 VPWR}` ties a gate contact to the rail.
 
 A point is a column and a track.  Tracks are template data (hd: `gm` the
 middle row of common gate contacts, `gn`/`gp` the rows of split-gate
