@@ -33,7 +33,7 @@ island -wn 0.6462 -wp 0.42 {
     sd   h2 s1 s1
     gate h3 -n ckb -p cki -pcontact center@t4
     sd   h4 sf sf
-    gate h5 s2 -contact center@t4
+    gate h5 s2 -contact right@t4
     sd   h6 VGND VPWR
 }
 island -wn 0.6462 -wp 0.65 {
@@ -75,8 +75,7 @@ route li1  m2 {h0 n} {h0 p}
 route li1  s1 {h2 n} {h2 p}
 route met1 s1 {h2 t3} {i1 t3}
 route li1  sf {h4 n} {h4 p}
-route li1  s2 {h5 t4} {h5 t5}
-route met1 s2 {h5 t5} {i2 t5}
+route met1 s2 {h5 t4} {i2 t4}
 route li1  s2 {i2 n} {i2 p}
 route li1  s2 {i2 gm} {j1 gm}
 route li1  Q  {j2 n} {j2 p}
