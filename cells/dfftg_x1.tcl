@@ -1,4 +1,19 @@
-# dfftg_x1: static transmission-gate master-slave flip-flop, positive edge.
+# dfftg_x1: static transmission-gate master-slave flip-flop, positive edge
+# (schematics/hd/vtr_hd__dfftg_x1.cdl, 24 devices).  Q = D at the rising CLK edge.
+# Islands (p widths differ, so each width is its own island):
+#   1 (n .42/p .65): CLK inverter (ckb) and D inverter (db), sharing the rail column.
+#   2 (n .42/p .42): db | TG1 | m1 | TG2 | mf | master feedback inverter (gate m2).
+#   3 (n .42/p .65): ckb inverter (cki) and master forward inverter (m2 = !m1).
+#   4 (n .42/p .42): m2 | TG3 | s1 | TG4 | sf | slave feedback inverter (gate s2).
+#   5 (n .42/p .65): slave forward inverter (s2 = !s1).
+#   6 (n .65/p 1.0): output inverter Q = !s2.
+# Every TG is one split gate (nfet and pfet of one TG share the column, their
+# clocks differ): A-type gates (n ckb, p cki: TG1, TG4) take ckb on t2 and cki
+# on t4 through vias on their pads; B-type gates (n cki, p ckb: TG2, TG3) take
+# cki on t1 and ckb on t6 through li1 from their pads, so no clock line has to
+# cross the other.  TG1's pads sit over the db column, which has no li1 strip
+# (db reaches it from the D inverter on li1 at the n and p contacts).
+# Data on met1: m1 and s1 on t3, m2 and s2 on t5/t4; the rest on li1.
 cell dfftg_x1 -kit dfxtp_1 -desc "Transmission-gate master-slave D flip-flop, drive 1"
 nets ckb cki db m1 mf m2 s1 sf s2
 pin CLK input  -at {a1 gp}
@@ -46,13 +61,14 @@ island -wn 1 -wp 1 {
     gate j1 s2 -contact left
     sd   j2 Q Q
 }
-# clocks: A-type gates (n ckb, p cki) take ckb on t2 and cki on t4 through vias at the gate;
-# B-type gates (n cki, p ckb) take cki on t1 and ckb on t6 through li1 from their pads.
+# clocks: ckb on t6 from the CLK inverter (B-type gates and the ckb inverter),
+# whose gate column carries it down on li1 to t2 (A-type gates); cki on t1 and
+# t4 from the ckb inverter's output column
 route li1  ckb {a0 n} {a0 p}
 route li1  cki {a4 n} {a4 p}
-route met1 ckb {a0 t2} {e1 t2} {e1 gn v} {e1 t2} {h3 t2}
+route met1 ckb {e1 gn} {e1 t2} {a3 t2 v} {h3 t2}
 route met1 ckb {a0 t6} {e3 t6 v} {a3 t6 v} {h1 t6}
-route li1  ckb {a3 gp} {a3 t6}
+route li1  ckb {a3 t2} {a3 t6}
 route met1 cki {e3 t1} {a4 t1 v} {h1 t1}
 route met1 cki {e1 t4} {a4 t4 v} {h3 t4}
 route li1  cki {e3 gn} {e3 t1}
