@@ -221,7 +221,7 @@ class Bench:
         self.ng.cmd("tran 10u 1m")
         i = self.m("il find i(vvpwr) at=1m")
         self.ng.destroy()
-        return -i * self.vdd * 1e9
+        return leak_nw(i, self.vdd)
 
     # ------------------------------------------------------------ sequential
     def seq_defaults(self):
@@ -576,7 +576,7 @@ class Bench:
             qv = self.m("qv find v(%s) at=1m" % out.lower())
             self.ng.destroy()
             when = "!%s&%s%s&%s%s" % (d["clock"], "" if dv else "!", dp, "" if q else "!", out)
-            res.append({"when": when, "value": -i * vdd * 1e9, "q_check": qv})
+            res.append({"when": when, "value": leak_nw(i, vdd), "q_check": qv})
         return res
 
 
@@ -607,6 +607,16 @@ def search(f, lo, flo, hi, fhi, res):
     return hi
 
 
+LEAK_FLOOR = 1e-16      # A: below this |I(VPWR)| is the solver's rounding (tie cells: about 2e-18 A)
+
+
+def leak_nw(i, vdd):
+    """Leakage power (nW) from the current of the VPWR source (negative when drawn)."""
+    if i is None:
+        raise RuntimeError("leakage measurement failed")
+    return 0.0 if abs(i) < LEAK_FLOOR else -i * vdd * 1e9
+
+
 def eval_expr(expr, env):
     py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
     return bool(eval(py, {"__builtins__": {}}, {k: bool(v) for k, v in env.items()}))
@@ -616,10 +626,10 @@ def parts_of(info):
     """Independent pieces of one cell's characterization; each is one worker
     (one model load), so that big cells spread over the cores."""
     if info["kind"] == "logic":
-        return ["static"] + ["arc%d" % i for i in range(len(info["arcs"]))]
+        return ["static", "leak"] + ["arc%d" % i for i in range(len(info["arcs"]))]
     if info["kind"] == "seq":
         d = info["seq"]
-        p = ["static"] + ["clkq:" + o for o in d["outputs"]]
+        p = ["static", "leak"] + ["clkq:" + o for o in d["outputs"]]
         if "reset" in d:
             p += ["clear:" + o for o in d["outputs"]]
         # constraints: one worker per pin, check, edge and clock-slew row (the
@@ -630,7 +640,7 @@ def parts_of(info):
         if "reset" in d:
             p = ["recrem:%s:%d" % (k, i) for k in ("recovery", "removal") for i in rows] + p
         return p
-    return ["static"]
+    return ["leak"]
 
 
 def run_job(job):
@@ -658,17 +668,25 @@ def run_job(job):
     elif part.startswith("recrem:"):
         kind, row = part.split(":")[1:]
         res["constraints"] = b.constraints(data=[], reset=True, kinds=(kind,), rows=[int(row)])
+    elif part == "leak":
+        # on the DC copy of the netlist (job["netlist"] is it for this part)
+        if inf["kind"] == "logic":
+            import itertools
+            ins = inf["inputs"]
+            for vals in itertools.product((0, 1), repeat=len(ins)):
+                st = dict(zip(ins, vals))
+                res["leakage"].append({"when": "&".join(p if v else "!" + p for p, v in st.items()),
+                                       "value": b.leak(st)})
+        elif inf["kind"] == "seq":
+            res["leakage"] = b.seq_leak_states()
+        else:
+            # tie and physical cells: one state (outputs open)
+            res["leakage"].append({"when": None, "value": b.leak({})})
     elif inf["kind"] == "logic":
         first_side = {}
         for arc in inf["arcs"]:
             first_side.setdefault(arc["related"], arc["side"])
         res["caps"] = b.pin_caps(lambda p: first_side.get(p, {}))
-        import itertools
-        ins = inf["inputs"]
-        for vals in itertools.product((0, 1), repeat=len(ins)):
-            st = dict(zip(ins, vals))
-            res["leakage"].append({"when": "&".join(p if v else "!" + p for p, v in st.items()),
-                                   "value": b.leak(st)})
     elif inf["kind"] == "seq":
         res["clock_power"] = b.clock_power(slews)
 
@@ -677,10 +695,6 @@ def run_job(job):
             s.pop(p, None)
             return s
         res["caps"] = b.pin_caps(side_of)
-        res["leakage"] = b.seq_leak_states()
-    else:
-        # tie and physical cells: one state (outputs open)
-        res["leakage"].append({"when": None, "value": b.leak({})})
     res["tran_retries"] = getattr(b, "retries", 0)
     res["transients"] = getattr(b, "ntran", 0)
     res["time_s"] = time.time() - t0
@@ -812,7 +826,8 @@ def trimmed_models(sections, devices, outdir):
 
 def canonical_netlist(src, dst):
     """Copy of a netlist with the element lines of every subcircuit in a fixed
-    order (sorted by their text after the name) and renamed in that order.
+    order (sorted by their text after the name, the two nodes of a resistor or
+    capacitor in sorted order) and renamed in that order.
     Magic writes the same elements in a different order from run to run, and
     the order changes ngspice's matrix and with it energies and leakage in the
     6th digit; sorted, the same layout always gives the same numbers."""
@@ -825,10 +840,17 @@ def canonical_netlist(src, dst):
             lines.append(line)
     out, body = [], []
 
+    def key(l):
+        kind, t = l[0].upper(), l.split()[1:]
+        if kind in "RC" and len(t) >= 3:
+            # a resistor or capacitor is the same element either way round; Magic writes
+            # a coupling capacitor as "A B" in one run and "B A" in another
+            t = sorted(t[:2]) + t[2:]
+        return " ".join(t), kind
+
     def flush():
         count = {}
-        for rest, kind in sorted((l.split(None, 1)[1] if len(l.split(None, 1)) > 1 else "", l[0].upper())
-                                 for l in body):
+        for rest, kind in sorted(key(l) for l in body):
             count[kind] = count.get(kind, -1) + 1
             out.append("%s%d %s" % (kind, count[kind], rest))
         body.clear()
@@ -849,6 +871,77 @@ def canonical_netlist(src, dst):
     tmp = dst + ".tmp"
     with open(tmp, "w") as f:
         f.write("\n".join(out) + "\n")
+    os.replace(tmp, dst)
+    return dst
+
+
+def dc_netlist(src, dst):
+    """DC copy of a (canonical) netlist for leakage: the nodes joined by a
+    resistor merged into one (named by a port where one is among them, else
+    the smallest name) and the capacitors left out.  Reason: leakage currents
+    (1e-15 .. 1e-11 A) drawn through milliohm extraction resistors are computed
+    from node-voltage differences at the limit of double precision; on the R+C
+    netlist the same elements in another order gave leakage 4 % apart (inv_x4)
+    and changed the sign of the tie cells' (about 1e-14 A of noise).  At DC the
+    capacitors carry nothing and the resistors (below 2 kohm) drop below a
+    nanovolt at these currents."""
+    out, parent = [], {}
+
+    def find(x):
+        while parent.get(x, x) != x:
+            x = parent[x]
+        return x
+    lines = open(src).read().split("\n")
+    i = 0
+    while i < len(lines):
+        t = lines[i].split()
+        if not (t and t[0].lower() == ".subckt"):
+            if t and t[0][0] in "xXrRcCmM" and not t[0].startswith("."):
+                raise RuntimeError("dc_netlist: element outside a subcircuit in %s: %s" % (src, lines[i]))
+            out.append(lines[i])
+            i += 1
+            continue
+        ports = [x for x in t[2:] if "=" not in x]
+        j = i + 1
+        while not lines[j].split()[:1] or not lines[j].split()[0].lower().startswith(".ends"):
+            j += 1
+        body = lines[i + 1:j]
+        parent.clear()
+        rank = {p: k for k, p in enumerate(ports)}
+
+        def better(a, b):
+            ka = (0, rank[a]) if a in rank else (1, a)
+            kb = (0, rank[b]) if b in rank else (1, b)
+            return a if ka <= kb else b
+        for l in body:
+            u = l.split()
+            if u and u[0][0] in "rR":
+                a, b = find(u[1]), find(u[2])
+                if a != b:
+                    keep = better(a, b)
+                    parent[a if keep == b else b] = keep
+        out.append(lines[i])
+        n = 0
+        for l in body:
+            u = l.split()
+            if not u or u[0].startswith("*"):
+                continue
+            k = u[0][0].upper()
+            if k in "RC":
+                continue
+            if k not in "XM":
+                raise RuntimeError("dc_netlist: element %s not handled in %s" % (u[0], src))
+            args = [x for x in u[1:] if "=" not in x]
+            nodes, model = args[:-1], args[-1]
+            rest = u[1 + len(args):]
+            out.append(" ".join([u[0]] + [find(x) for x in nodes] + [model] + rest))
+            n += 1
+        out.append(lines[j])
+        i = j + 1
+    tmp = dst + ".tmp"
+    with open(tmp, "w") as f:
+        f.write("* DC copy (resistor-joined nodes merged, capacitors left out) of %s, char/vchar.py\n"
+                % os.path.basename(src) + "\n".join(out) + "\n")
     os.replace(tmp, dst)
     return dst
 
@@ -888,11 +981,12 @@ def main():
     jobs = []
     t0 = time.time()
     os.makedirs(os.path.join(out, "run"), exist_ok=True)
-    nets = {}
+    nets, dcnets = {}, {}
     os.makedirs(os.path.join(out, "net"), exist_ok=True)
     for cell in a.cells.split():
         raw = nl.get(cell, os.path.join(netdir, "vtr_%s__%s.spice" % (T, cell)))
         nets[cell] = canonical_netlist(raw, os.path.join(out, "net", "vtr_%s__%s.spice" % (T, cell)))
+        dcnets[cell] = dc_netlist(nets[cell], os.path.join(out, "net", "vtr_%s__%s.dc.spice" % (T, cell)))
     models = None
     if not a.full_models:
         models = trimmed_models(sorted({CORNERS[c][0] for c in a.corners.split(",")}),
@@ -911,7 +1005,8 @@ def main():
             for part in parts_of(info):
                 tag = part.replace(":", "_")
                 jp = os.path.join(out, "run", "%s_%s_%s.job.json" % (cell, corner, tag))
-                job = {"info": info, "corner": corner, "netlist": net, "grid": a.grid, "part": part,
+                job = {"info": info, "corner": corner, "grid": a.grid, "part": part,
+                       "netlist": dcnets[cell] if part == "leak" else net,
                        "models": models,
                        "out": os.path.join(cdir, "%s__%s.json" % (cell, tag))}
                 with open(jp, "w") as f:

@@ -29,8 +29,11 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   `num_threads=1`: ngspice's own OpenMP threads spin and, with one worker per core, oversubscribed
   the cores (a worker took minutes instead of seconds on 2 cores); the numbers are the same.
   The extracted netlists are characterized as canonical copies (`build/T/char/net`: element
-  lines sorted and renamed), because Magic writes the same elements in a varying order, which moved
-  energies and leakage in the 6th digit.  A run
+  lines sorted and renamed, the two nodes of every R and C in sorted order), because Magic writes
+  the same elements in a varying order and a coupling capacitor as "A B" or "B A" from run to run,
+  which moved energies and delays in the 5th–6th digit (the first canonical form sorted lines but
+  not the two nodes: a fresh extraction of xor2_x1 still changed the Liberty; checked since on six
+  extractions: identical canonical copies).  A run
   that stops with "timestep too small" is repeated with a maximum step of 2 ps, then 1 ps, then with gmin 1e-12 (counted as `tran_retries`
   in the result files).
 * Model load: an ngspice start spent 3–7 s parsing the combined library, almost all of it in
@@ -58,7 +61,13 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
 * Pin capacitance: charge from the input source over a 0.053 ns edge, other inputs at the values
   that sensitize the first arc; rise and fall separately.
 * Leakage: VDD × I(VPWR) after 1 ms, for every input state (`when`), tie and physical cells one
-  state; cell_leakage_power = mean of the states.
+  state; cell_leakage_power = mean of the states.  Simulated on a DC copy of the netlist
+  (`*.dc.spice`: nodes joined by resistors merged, capacitors left out; its own worker, part
+  `leak`): on the R+C netlist, currents of 1e-15 … 1e-11 A through milliohm extraction resistors
+  are at the limit of double precision — the same elements in another order gave inv_x4 leakage 4 %
+  apart and the tie cells a value of either sign (the stale tiehi/tielo datasheets).  A current
+  below 1e-16 A (the solver's rounding; tie cells about 2e-18 A, no off transistor between the rails
+  and no well diodes in the extraction) is written as 0.
 * Arcs come from the model's truth table (iverilog): one arc per input/output pair when every
   sensitizing side assignment gives the same sense, else one conditional arc (`when`, `sdf_cond`)
   per assignment (xor2_x1: A→X when !B positive, when B negative, and the same for B).
@@ -110,4 +119,9 @@ syntax error, removed specify paths.
 * A new cell needs only its `cells/`, `schematics/`, `models/` files and its name in CELLS; a
   flip-flop is recognised from its model.  A new template needs `VIEWS_CORNERS_<T>` in
   `mk/views.mk` and its corners in `CORNERS` of `char/vchar.py` (hv: tt_025C_3v30, ss_100C_3v00,
-  ff_n40C_3v60 are there; hv views are not generated or committed yet).
+  ff_n40C_3v60 are there).
+* hv (`views/hv/`, `make views T=hv`): LEF, Liberty at tt_025C_3v30 and ss_100C_3v00 (ff_n40C_3v60 is
+  known to the characterizer but not in `VIEWS_CORNERS_hv`), Verilog, CDL/SPICE, datasheets.  No
+  installed technology LEF defines SITE unithv (sky130_fd_sc_hvl is not installed), so
+  `vgen/lef_lib.py` writes the SITE (0.48 x 4.07 from `templates/hv.tcl`) into the library LEF;
+  for hd it stays the kit's.  `VIEWS_SEQTEST=0 tests/views_check.sh hv` (the test flip-flop is hd).

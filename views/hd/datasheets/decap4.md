@@ -20,7 +20,7 @@ Width: **4 sites** (area 5.0048 um^2); nearest kit cell sky130_fd_sc_hd__decap_4
 
 | state | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| (any) | 2.851e-06 | 8.632e-07 |
-| average | 2.851e-06 | 8.632e-07 |
+| (any) | 0 | 0 |
+| average | 0 | 0 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hd/vtr_hd__<corner>.lib`.

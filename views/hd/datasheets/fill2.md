@@ -20,7 +20,7 @@ Width: **2 sites** (area 2.5024 um^2); nearest kit cell sky130_fd_sc_hd__fill_2:
 
 | state | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| (any) | 0 | 4.136e-17 |
-| average | 0 | 4.136e-17 |
+| (any) | 0 | 0 |
+| average | 0 | 0 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hd/vtr_hd__<corner>.lib`.

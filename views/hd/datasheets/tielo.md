@@ -21,7 +21,7 @@ Width: **3 sites** (area 3.7536 um^2); nearest kit cell sky130_fd_sc_hd__conb_1:
 
 | state | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| (any) | 1.712e-09 | -1.31e-08 |
-| average | 1.712e-09 | -1.31e-08 |
+| (any) | 0 | 0 |
+| average | 0 | 0 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hd/vtr_hd__<corner>.lib`.

@@ -34,7 +34,7 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 | state | tt_025C_3v30 | ss_100C_3v00 |
 |---|---|---|
 | !A | 0.0119 | 0.1622 |
-| A | 0.02369 | 0.3162 |
-| average | 0.01779 | 0.2392 |
+| A | 0.02371 | 0.3162 |
+| average | 0.0178 | 0.2392 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

@@ -20,7 +20,7 @@ Width: **6 sites** (area 11.7216 um^2); nearest kit cell sky130_fd_sc_hvl__decap
 
 | state | tt_025C_3v30 | ss_100C_3v00 |
 |---|---|---|
-| (any) | 3.117e-05 | 5.498e-06 |
-| average | 3.117e-05 | 5.498e-06 |
+| (any) | 0 | 0 |
+| average | 0 | 0 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

@@ -20,7 +20,7 @@ Width: **1 sites** (area 1.9536 um^2); nearest kit cell sky130_fd_sc_hvl__fill_1
 
 | state | tt_025C_3v30 | ss_100C_3v00 |
 |---|---|---|
-| (any) | -1.706e-16 | -1.551e-16 |
-| average | -1.706e-16 | -1.551e-16 |
+| (any) | 0 | 0 |
+| average | 0 | 0 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

@@ -20,7 +20,7 @@ Width: **4 sites** (area 7.8144 um^2); nearest kit cell sky130_fd_sc_hvl__fill_4
 
 | state | tt_025C_3v30 | ss_100C_3v00 |
 |---|---|---|
-| (any) | 3.412e-16 | 0 |
-| average | 3.412e-16 | 0 |
+| (any) | 0 | 0 |
+| average | 0 | 0 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

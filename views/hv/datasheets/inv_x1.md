@@ -34,7 +34,7 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 | state | tt_025C_3v30 | ss_100C_3v00 |
 |---|---|---|
 | !A | 0.01184 | 0.158 |
-| A | 3.119e-05 | 0.002165 |
-| average | 0.005934 | 0.08009 |
+| A | 3.138e-05 | 0.002165 |
+| average | 0.005935 | 0.08009 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

@@ -33,8 +33,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | state | tt_025C_3v30 | ss_100C_3v00 |
 |---|---|---|
-| !A | 0.04746 | 0.6282 |
-| A | 0.000179 | 0.008341 |
-| average | 0.02382 | 0.3183 |
+| !A | 0.04735 | 0.6281 |
+| A | 0.0001256 | 0.008316 |
+| average | 0.02374 | 0.3182 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

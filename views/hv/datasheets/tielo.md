@@ -21,7 +21,7 @@ Width: **3 sites** (area 5.8608 um^2); nearest kit cell sky130_fd_sc_hvl__conb_1
 
 | state | tt_025C_3v30 | ss_100C_3v00 |
 |---|---|---|
-| (any) | 5.341e-08 | 9.122e-08 |
-| average | 5.341e-08 | 9.122e-08 |
+| (any) | 0 | 0 |
+| average | 0 | 0 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

@@ -46,10 +46,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | state | tt_025C_3v30 | ss_100C_3v00 |
 |---|---|---|
-| !A&!B | 0.0237 | 0.3163 |
-| !A&B | 0.02364 | 0.3171 |
-| A&!B | 0.02143 | 0.2902 |
-| A&B | 7.992e-05 | 0.004059 |
-| average | 0.01721 | 0.2319 |
+| !A&!B | 0.02371 | 0.3162 |
+| !A&B | 0.02371 | 0.3171 |
+| A&!B | 0.02147 | 0.2902 |
+| A&B | 7.685e-05 | 0.00404 |
+| average | 0.01724 | 0.2319 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.
