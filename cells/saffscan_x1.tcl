@@ -1,0 +1,173 @@
+# saffscan_x1: single-ended SAFF with multiplexed scan input and asynchronous
+# active-low reset (SAFF paper, Fig 16.5.3, reconstructed; schematic
+# schematics/hd/vtr_hd__saffscan_x1.cdl).
+#   front end:  sceb = !SCE; dmb = !(RESET_B & (SCE ? SCD : D)) (complex gate,
+#               islands A and C); dm = !dmb (island M)
+#   NB (n):     yn |dmb| z |CLK| VGND |CLK| z |dm| xn        (MN4, tail x2, MN3)
+#   NA (n):     sn |rn| xn |VPWR| x5 |RESET_B| yn |sn| rn     (MN1, leaker MN5+MN5R, MN2)
+#   P  (p):     VPWR |CLK| sn |rn| VPWR |sn| rn |CLK| VPWR   (MP1..MP4)
+#   R:          rst = !RESET_B, MNR1 (Q to VGND, gate rst), MPR0 (sn to VPWR, gate RESET_B)
+#   U:          Q   = !(r | sn & Q_N)   driver MN7/MP5, keepers MN9-MN10, MP7-MP8
+#   S:          r = !rn, s = !sn
+#   W:          Q_N = !(s | rn & Q)     driver MN8/MP6, keepers MN11-MN12, MP9-MP10; MPR1
+# met1 tracks: RESET_B runs on t4 from the front end to W; sn on t3 from NA
+# to S; CLK t6 -> t2 (li1 jog in slot kc); rn t5 -> t2 (li1 jog in slot kr).
+cell saffscan_x1 -kit sdfrtp_1 -desc "Sense-amplifier flip-flop, scan mux, asynchronous reset, drive 1"
+nets sceb na pa dmb dm z xn yn sn rn rst r s
+label sn rn
+pin CLK     input  -at {j1 t6}
+pin D       input  -at {a5 gp}
+pin SCD     input  -at {c1 gp}
+pin SCE     input  -at {a1 gn}
+pin RESET_B input  -at {a7 gp}
+pin Q       output -at {u0 p}
+pin Q_N     output -at {w6 p}
+# ---- front end
+island -wn 0.6462 -wp 0.65 {
+    sd   a0 sceb sceb
+    gate a1 SCE -contact center@gn
+    sd   a2 VGND VPWR
+    gate a3 sceb -contact center@gp
+    sd   a4 - pa
+    gate a5 D -contact center@gp
+    sd   a6 na VPWR
+    gate a7 RESET_B -contact center@gp
+    sd   a8 dmb dmb
+}
+island -wn 0.6462 -wp 0.65 {
+    sd   c0 na dmb
+    gate c1 SCD -contact center@gp
+    sd   c2 - pa
+    gate c3 SCE -contact center@gn
+    sd   c4 VGND dmb
+}
+island -wn 0.6462 -wp 0.65 {
+    sd   m0 VGND VPWR
+    gate m1 dmb -contact center@gn
+    sd   m2 dm dm
+}
+# ---- sense amplifier
+island -wn 1 -wp 0 {
+    sd   b0 yn x
+    gate j0 -n dmb -p - -ncontact center@t3
+    sd   b1 z x
+    gate j1 -n CLK -p - -ncontact center@t6
+    sd   b2 VGND x
+    gate j2 -n CLK -p - -ncontact none@t6
+    sd   b3 z x
+    gate j3 -n dm -p - -ncontact center@t5
+    sd   b4 xn x
+}
+island -wn 0.6462 -wp 0 {
+    sd   e0 sn x
+    gate f0 -n rn -p - -ncontact right@t6
+    sd   e1 xn x
+    gate f1 -n VPWR -p - -ncontact right@t6
+    sd   e5 - x
+    gate f5 -n RESET_B -p - -ncontact center@t4
+    sd   e2 yn x
+    gate f2 -n sn -p - -ncontact center@t3
+    sd   e3 rn x
+}
+slot kc
+island -wn 0 -wp 0.42 {
+    sd   q0 x VPWR
+    gate p0 -n - -p CLK -pcontact left@gn
+    sd   q1 x sn
+    gate p1 -n - -p rn -pcontact right
+    sd   q2 x VPWR
+    gate p2 -n - -p sn -pcontact left@gn
+    sd   q3 x rn
+    gate p3 -n - -p CLK -pcontact right@gn
+    sd   q4 x VPWR
+}
+slot kr
+# ---- reset: MNR1 (n, rst), RESET_B inverter, MPR0 (p, RESET_B)
+island -wn 0.6462 -wp 0.65 {
+    sd   v0 Q sn
+    gate v1 -n rst -p RESET_B
+    sd   v2 VGND VPWR
+    gate v3 RESET_B -contact center@gp
+    sd   v4 rst rst
+}
+# ---- Q stage
+island -wn 0.6462 -wp 0.65 {
+    sd   u0 Q Q
+    gate u1 r -contact right@gp
+    sd   u2 VGND -
+    gate u3 Q_N -contact right@gn
+    sd   u4 - VPWR
+    gate u5 sn -contact center@gp
+    sd   u6 Q Q
+}
+# ---- r = !rn, s = !sn
+island -wn 0.6462 -wp 0.65 {
+    sd   i0 r r
+    gate i1 rn -contact center@gn
+    sd   i2 VGND VPWR
+    gate i3 sn -contact center@gp
+    sd   i4 s s
+}
+# ---- Q_N stage and MPR1
+island -wn 0.6462 -wp 0.65 {
+    sd   w0 Q_N Q_N
+    gate w1 rn -contact center@gn
+    sd   w2 - VPWR
+    gate w3 Q -contact right@gp
+    sd   w4 VGND -
+    gate w5 s -contact center@gp
+    sd   w6 Q_N Q_N
+    gate w7 -n - -p RESET_B -pcontact center@gp
+    sd   w8 x VPWR
+}
+# ---- front-end routes
+route li1  sceb {a0 n} {a0 p}
+route li1  sceb {a0 gp} {a3 gp}
+route met1 SCE  {a1 t2} {c3 t2}
+route met1 pa   {a4 t6} {c2 t6}
+route met1 na   {a6 t1} {c0 t1}
+route li1  dmb  {a8 n} {a8 p}
+route li1  dmb  {c0 p} {c0 t3}
+route li1  dmb  {c4 p} {c4 t3}
+route met1 dmb  {a8 t3} {c0 t3 v} {c4 t3 v} {m1 t3 v} {j0 t3}
+route li1  dm   {m2 n} {m2 p}
+route met1 dm   {m2 t5} {j3 t5}
+route met1 RESET_B {a7 t4} {f5 t4 v} {v3 t4 v} {w7 t4}
+# ---- sense amplifier
+route met1 z   {b1 t1} {b3 t1}
+route met1 xn  {b4 t1} {e1 t1}
+route met1 yn  {b0 t1} {b0 t2} {e2 t2} {e2 t1}
+route poly CLK {j1 t6} {j2 t6}
+route met1 CLK {j1 t6} {kc t6}
+route li1  CLK {kc t6} {kc t2}
+route met1 CLK {kc t2} {p0 t2 v} {p3 t2}
+route li1  VPWR {f1 t6} {f1 VPWR}
+route li1  rn  {f0 t6} {f0 t5}
+route met1 rn  {f0 t5} {q3 t5 v} {kr t5}
+route li1  rn  {kr t5} {kr t2}
+route met1 rn  {kr t2} {i1 t2 v} {w1 t2}
+route met1 rn  {e3 t1} {q3 t1}
+route li1  rn  {q3 p} {q3 gp} {p1 gp}
+route li1  rn  {q3 gp} {q3 t1}
+route li1  sn  {e0 n} {e0 t3}
+route li1  sn  {q1 p} {q1 gn} {p2 gn}
+route li1  sn  {v0 p} {v0 t3}
+route met1 sn  {e0 t3} {f2 t3 v} {q1 t3 v} {v0 t3 v} {u5 t3 v} {i3 t3}
+# ---- reset, output stage
+route li1  RESET_B {v1 gp} {v3 gp}
+route li1  rst {v4 n} {v4 p}
+route li1  rst {v4 gn} {v1 gn}
+route li1  Q   {u0 n} {u0 p}
+route li1  Q   {u6 n} {u6 p}
+route met1 Q   {v0 t1} {u0 t1}
+route li1  r   {u1 gp} {u1 t5}
+route li1  Q_N {u3 gn} {u3 t1}
+route li1  r   {i0 n} {i0 p}
+route li1  s   {i4 n} {i4 p}
+route met1 r   {u1 t5} {i0 t5}
+route met1 s   {i4 t3} {w5 t3}
+route li1  Q   {w3 gp} {w3 t6}
+route met1 Q   {u0 t6} {u6 t6 v} {w3 t6}
+route li1  Q_N {w0 n} {w0 p}
+route li1  Q_N {w6 n} {w6 p}
+route met1 Q_N {u3 t1} {w0 t1 v} {w6 t1}

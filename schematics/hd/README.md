@@ -14,5 +14,5 @@ Port order: inputs, VGND, VNB, VPB, VPWR, outputs. nfet bulk VNB, pfet bulk VPB.
 - fill1, fill2, fill4: ports VGND VNB VPB VPWR, no devices.
 - saffnand_x1 (classic SAFF, Fig 16.5.1; 21 devices): D inverter n 0.42 / p 0.65 (drives one 0.65 gate). Sense amplifier: precharge and cross-coupled pfets 0.42 (they only restore/hold the undischarged side; small keeps sn/rn light), cross-coupled nfets 0.42 (they only have to tip and hold the sensed state; the discharge current flows through the input pair), input nfets 0.65, leaker 0.42 (gate VPWR, always on: keeps the discharged side static if D changes while CLK is high, must stay weaker than the input pair), clocked tail two fingers of 0.65 (it carries the whole discharge current; 1.3 um without exceeding the 0.65 n width). NAND S-R latch drives Q/Q_N directly: n 0.65 (series pairs) / p 1.0, the xor2_x1 sizing. Widths used: n {0.42, 0.65}, p {0.42, 0.65, 1.0}.
 - saffsym_x1 (modified SAFF, Fig 16.5.2; 29 devices): same D inverter and sense amplifier as saffnand_x1 (cross-coupled nfets MN1/MN2 0.42, as drawn there). Outer drivers MP5/MP6 p 1.0 (gates sn/rn) and MN7/MN8 n 0.65 (gates r/s), the inv_x1 drive; keepers MP7-MP10 and MN9-MN12 all 0.42 (minimum: they are off whenever their opposing driver is on, so they only hold state). s = !sn and r = !rn come from two inverters n 0.42 / p 0.65 (our reconstruction: the nfet drivers need active-high set/reset).
-- saffscan_x1 (single-ended SAFF with scan mux and asynchronous reset, Fig 16.5.3 reconstructed; 47 devices): one complex gate dmb = !(RESET_B & (SCE ? SCD : D)) n/p 0.65 (three-high n stack), dm = !dmb n 0.42 / p 0.65, SCE and RESET_B inverters n 0.42 / p 0.65; sense amplifier and symmetric output stage as saffsym_x1 plus reset devices, all 0.42 (MPR0 sn pull-up, MN5R in series with the leaker, MNR1 Q pull-down, MPR1 Q_N pull-up). Reset is not speed-critical, so its devices are minimum; the keepers are not cut during reset (two 0.42 in series lose against one 0.42, then switch off); series cut-off devices were tried and removed (their floating stack nodes went 0.26 V beyond the rails and stopped ngspice).
+- saffscan_x1 (single-ended SAFF with scan mux and asynchronous reset, Fig 16.5.3 reconstructed; 47 devices): sizes follow what the layout draws (cells/saffscan_x1.tcl, 49 sites): every CMOS island there is n 0.42 / p 0.65, because its gate contacts sit on the rows gn/gp (or t3) between the halves, which n 0.65 / p 1.0 would close. So: the complex gate dmb = !(RESET_B & (SCE ? SCD : D)) n 0.42 (three-high stack; it only drives dm's inverter and one 0.65 input gate) / p 0.65; dm = !dmb, SCE, RESET_B, s and r inverters n 0.42 / p 0.65. Sense amplifier as saffnand_x1 (input pair and two-finger tail n 0.65, cross-coupled nfets 0.42, precharge and cross-coupled pfets 0.42) with MN5R 0.42 in series with the leaker MN5 0.42 (without it the leaker path holds sn low against MPR0 when reset comes while CLK is high). Output stage: drivers n 0.42 (MN7/MN8) / p 0.65 (MP5/MP6), keepers n 0.42 / p 0.65 (common-gate columns with the drivers' pfets), so the drive is below inv_x1 (n 0.42 / p 0.65 instead of 0.65 / 1.0). Reset devices: MNR1 n 0.42 (Q pull-down), MPR0 p 0.65 (sn pull-up), MPR1 p 0.65 (Q_N pull-up); the keepers are not cut during reset: MNR1 n 0.42 beats the two series pfets 0.65 on Q, MPR1 p 0.65 the two series nfets 0.42 on Q_N, then each keeper is off (its Q or Q_N gate has switched); series cut-off devices were tried and removed (their floating stack nodes went 0.26 V beyond the rails and stopped ngspice).
 - dfftg_x1 (static TG master-slave, positive edge; 24 devices, the kit dfxtp_1 count): clock inverters, D input inverter and forward latch inverters n 0.42 / p 0.65; feedback inverters and all four transmission gates n 0.42 / p 0.42 (feedback must be overdriven by the forward path through a TG); output inverter n 0.65 / p 1.0 (inv_x1 drive).
