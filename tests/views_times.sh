@@ -10,7 +10,8 @@ R=reports/char_times_$T.txt; mkdir -p reports
   echo "# load average before each run (other jobs on the machine slow it down): see each line"
 } > $R
 CS=$(echo $CORNERS | tr ' ' ',')
-for spec in "all:$(nproc)" "2:2"; do
+# all cores: VIEWS_JOBS workers (default nproc; 6 leaves room on a shared machine)
+for spec in "all:${VIEWS_JOBS:-$(nproc)}" "2:2"; do
   n=${spec#*:}; out=build/$T/char_times_$n
   la=$(cut -d' ' -f1 /proc/loadavg)
   t0=$(date +%s.%N)

@@ -50,8 +50,8 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   run in parallel (`--jobs`, default: the CPUs the process may use; `VIEWS_JOBS` in make).
   `VCHAR_TOKENS` (a FIFO of one byte per worker slot) lets several characterizations and the
   re-simulations share one budget: `tests/views_check.sh` runs the test flip-flop in the
-  background from its start, beside the library.  Measured times: below and
-  `reports/char_times_hd.txt` (`make views-times`).
+  background from its start, beside the library.  Measured times: below (`reports/char_times_hd.txt`,
+  `make views-times`, predates the trimmed models).
 * Tables: input slew 0.01 … 1.5 ns (the kit's index), load 0.5 fF … 200 fF (7 points, geometric);
   max_capacitance = 200 fF, max_transition (inputs) = 1.5 ns.  A point whose output has not
   settled to 2 % of VDD at the end of its window is run again with a window twice as long.
@@ -90,6 +90,20 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   asynchronous reset).  Not done: min_pulse_width, preset arcs, the D→Q curve of the datasheet.
 
 ## Checks (`tests/views_check.sh T`, one PASS/FAIL line each)
+
+Time of the whole check from a build without extraction or characterization (`rm -rf build/T/{char,pex,
+lvs,ext,views,seqtest,pic}`, as CI starts), 2026-12-16, on the 8-CPU machine shared with other
+sessions (load average 13–19 during every run, i.e. other work on about 10 of the 8 cores):
+
+| | wall | ngspice CPU (library / test flop) | result |
+|---|---|---|---|
+| hd, `VIEWS_JOBS=6` | 498 s (8.3 min) | 284 s / 658 s | 111 passed, 0 failed |
+| hd, `taskset -c 0,1` `VIEWS_JOBS=2` | 712 s (11.9 min) | 270 s / 658 s | 111 passed, 0 failed |
+| hv, `VIEWS_JOBS=6`, `VIEWS_SEQTEST=0` | 217 s | 214 s | 93 passed, 0 failed |
+
+Before this session's changes: 29 min on a loaded 8-core machine (6 failed).  The test flip-flop is
+two thirds of the ngspice CPU (constraint searches); the library's 66 workers take 270–290 s of CPU
+(model load 0.2–0.5 s each instead of 3–7 s).  Tables stay 7x7 (5x5 was not needed).
 
 committed = regenerated (LEF, Liberty, Verilog, CDL/SPICE token by token, numbers to the last digit
 written in the committed file; datasheets byte for byte); LEF classes; every LEF pin rectangle on its
