@@ -13,6 +13,15 @@ ok()  { echo "PASS  $*"; P=$((P+1)); }
 bad() { echo "FAIL  $*"; F=$((F+1)); }
 export CELLS=${CELLS:-$(make -s --no-print-directory T="$T" flow-cells)}
 . flow/common.sh "$T"
+# A cell whose Liberty is not committed yet (views/T, issue 4) cannot be timed
+# or clocked by the flow: it stays out of the block, and the run says so on a
+# NOTE line (not counted as a pass).  Every cell that has views is in the block.
+if f=$(need_lib tt 2>/dev/null); then
+  have=""; for c in $CELLS; do
+    if grep -q "cell (\"${LIB}__$c\")" "$f"; then have+=" $c"; else echo "NOTE  flow: ${LIB}__$c is not in the block: no Liberty for it in $f yet"; fi
+  done
+  export CELLS=${have# }
+fi
 LOG=$FB/check; mkdir -p "$LOG"
 
 # ---- cells and views

@@ -70,7 +70,8 @@ suite() {   # title script...
   local title=$1; shift
   stage "$title"
   local out; out=$("$@" 2>&1); local rc=$?
-  echo "$out" | grep -vE "^(PASS|FAIL)  " | sed 's/^/   /' | tail -5
+  echo "$out" | grep -E "^NOTE  " | sed 's/^/   /'
+  echo "$out" | grep -vE "^(PASS|FAIL|NOTE)  " | sed 's/^/   /' | tail -5
   local n=0
   while IFS= read -r line; do
     case "$line" in "PASS  "*) ok "${line#PASS  }"; n=$((n+1));; "FAIL  "*) bad "${line#FAIL  }"; n=$((n+1));; esac
