@@ -104,6 +104,10 @@ sessions (load average 13–19 during every run, i.e. other work on about 10 of 
 Before this session's changes: 29 min on a loaded 8-core machine (6 failed).  The test flip-flop is
 two thirds of the ngspice CPU (constraint searches); the library's 66 workers take 270–290 s of CPU
 (model load 0.2–0.5 s each instead of 3–7 s).  Tables stay 7x7 (5x5 was not needed).
+The flip-flops now in `CELLS_hd` (saffnand_x1, dfftg_x1, saffsym_x1, saffscan_x1) have no committed
+views yet, so the hd check fails until `make views T=hd` is run for them.  Their cost: dfftg_x1 (extracted
+netlist, D/CLK/Q) at tt alone, 7x7, took 879 s of ngspice CPU (399 s wall on 6 workers, load 20); four
+flip-flops at three corners would be about 3 to 4 hours of CPU — too slow to regenerate in CI as is.
 
 committed = regenerated (LEF, Liberty, Verilog, CDL/SPICE token by token, numbers to the last digit
 written in the committed file; datasheets byte for byte); LEF classes; every LEF pin rectangle on its
