@@ -1,49 +1,73 @@
 #!/usr/bin/env python3
 """Flip-flop bench: vtr_hd saffnand_x1, saffsym_x1, saffscan_x1, dfftg_x1 and
-sky130_fd_sc_hd__dfxtp_1, measured with the same decks (python3 stdlib only).
+sky130_fd_sc_hd__dfxtp_1, measured with the same decks (python3 stdlib only,
+ngspice through its shared library, char/ngs.py).
 
 Usage:
   python3 char/ffbench.py            # full: tt and ss, loads 200f and inv2, writes reports/
   python3 char/ffbench.py --quick    # CI: tt, load inv2, writes build/ffbench/quick/ only
-  options: --corners tt,ss --loads 200f,inv2 --jobs N --cells saffnand_x1,... --build DIR
+  options: --corners tt,ss --loads 200f,inv2 --jobs N (at most 6) --cells saffnand_x1,...
+           --build DIR --netdir DIR (our extracted netlists) --full-lib
 
 Netlists
-  ours:    build/hd/pex/vtr_hd__<cell>.spice (Magic extraction with R and C) when it
-           exists, else the hand-written schematic schematics/hd/vtr_hd__<cell>.cdl
-           (the report says which was used).
+  ours:    NETDIR/vtr_hd__<cell>.spice (default build/hd/pex: Magic extraction with R
+           and C) when it exists, else the hand-written schematic
+           schematics/hd/vtr_hd__<cell>.cdl (the report says which was used).
   dfxtp_1: the kit netlist (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice)
            AND a Magic extraction (R and C) of the kit layout (libs.ref/.../mag,
            read only) made at run time in the build folder.
 Decks (every cell, every point)
-  combined model lib (sky130.lib.spice, section tt or ss), .option method=gear
-  reltol=1e-5, .tran with an explicit 5 ps maximum step, .spiceinit with
-  set ngbehavior=hsa / set ng_nomodcheck; tt = 1.80 V 25 C, ss = 1.60 V 100 C.
-  CLK and D: linear ramps with 100 ps 20-80% (166.7 ps 0-100%).
+  combined model lib (a trimmed copy made by char/vchar.py trimmed_models: the
+  FET file cut to the subcircuits used, every line of the corner section kept,
+  same numbers; --full-lib uses the kit's file), section tt or ss, .option
+  method=gear reltol=1e-5, transients with an explicit 5 ps maximum step, the
+  kit's .spiceinit settings (ngbehavior=hsa, ng_nomodcheck); tt = 1.80 V 25 C,
+  ss = 1.60 V 100 C.  CLK and D: linear ramps with 100 ps 20-80% (166.7 ps 0-100%).
   Loads on Q: 200 fF, or two vtr_hd__inv_x1 (schematics/hd/vtr_hd__inv_x1.cdl);
   Q_N (when the cell has it): one vtr_hd__inv_x1.  saffscan_x1: SCE=SCD=0, RESET_B=1.
-  Many points (one DUT instance each, own D source, shared CLK) per ngspice run;
-  runs in parallel (--jobs, default all cores).
+How it runs
+  One worker process per job (netlist x corner x load x {setup, hold} x D edge, each
+  energy pattern, leakage per corner), at most --jobs at a time, longest first.  A
+  worker loads the models and the netlist once (one DUT with its loads) and runs
+  every point of its job with `alter` on the CLK and D sources.  Timing jobs first
+  bring the flip-flop into its start state with a real clock edge (D = !v, CLK high
+  1 ns for inv2 / 5 ns for 200 fF, x1.5 at ss: the old bench's first high phase;
+  doubled until Q is within 1% of VDD of its rail)
+  and load the search circuit with that state as .ic (every circuit node; the
+  operating point is solved with them held, so floating stack nodes keep their
+  transient values); each point then runs from there: CLK falls, stays low 2 ns
+  (as before: some flip-flops' clock-to-Q depends on how long CLK was low), rises
+  (the measured edge) and falls again halfway through the settling time.
 Measurements
   clock-to-Q (CLK 50% -> Q 50%) rise/fall with D settled 1.8 ns before CLK;
   setup: D->CLK offset (50%-50%) at which clock-to-Q reaches 1.1x nominal (the kit's
-  10% degradation criterion); hold: CLK->D offset of a D change back after CLK at
-  which clock-to-Q reaches 1.1x nominal.  Coarse grid (100 ps tt, 150 ps ss), then
-  two rounds of 5 points inside the bracketing interval (resolution 2.8 / 4.2 ps),
-  linear interpolation.
-  D-to-Q minimum: min over the setup sweep of offset + clock-to-Q (curve written).
+  10% degradation criterion); hold: CLK->D offset of a D change back after CLK (D
+  changed 1.8 ns before CLK) at which clock-to-Q reaches 1.1x nominal.  Setup: grid
+  -0.3..0.3 ns in 100 ps steps and 0.5..0.9 ns in 200 ps steps (x1.5 at ss; widened
+  by a step until it starts failing and ends passing); hold: grid -0.6..0.9 ns in 300 ps steps (x1.5 at ss); then an
+  Illinois/bisection search inside the last failing / first passing pair down to
+  step/64 (1.6 ps tt, 2.3 ps ss) and linear interpolation between the final pair.
+  D-to-Q minimum: min over the setup points of offset + clock-to-Q, refined by 4
+  points at +-step/4 and +-step/2 around the best (curve written).
   Energy per cycle at 100 MHz for data activity 0 (mean of D=0 and D=1 held), 0.5
-  (D 0011..) and 1 (D 0101..): supply charge (VPWR+VPB of the DUT) times VDD over 4
-  cycles after 1, plus CLK and D pin energy (rising-edge charge times VDD).
-  C(CLK): CLK rising-edge charge / VDD with D held; C(D): D rising-edge charge / VDD
-  with CLK held low (and held high, in the CSV).  Leakage: DC operating point,
-  gmin=1e-15, mean over the 8 states CLK x D x Q (Q set by .nodeset, checked).
-  Every point checks that Q settled (moves < 1% VDD over the last ns, within 10% of
-  a rail, and held the previous value before the measured edge); an unsettled
-  output fails the bench (exit 1).
+  (D 0011..) and 1 (D 0101..): supply charge (VPWR+VPB of the DUT) times VDD over
+  whole periods of the pattern (1, 4 and 2 cycles) after warm-up cycles (3 for D held,
+  1 otherwise), plus CLK
+  and D pin energy (rising-edge charge times VDD).  C(CLK): CLK rising-edge charge /
+  VDD with D held; C(D): D rising-edge charge / VDD with CLK held low (and held
+  high, in the CSV).  Leakage: gmin=1e-15, 8 states CLK x D x Q, each set by a real
+  clock edge and held for 1 ms (transient with growing steps), current read at 1 ms
+  (must agree with the value 0.1 ms earlier within 1%), Q checked.
+  Every timing point checks that Q settled (moves < 1% VDD over the last ns, within
+  10% of a rail, and held the previous value before the measured edge); a point
+  that has not settled is run again with twice the settling time (and the rest of
+  its search with it); still unsettled fails the bench (exit 1).
 """
 import argparse
 import concurrent.futures as cf
 import csv
+import ctypes
+import json
 import math
 import os
 import re
@@ -68,10 +92,14 @@ RAMP = 100e-12 / 0.6          # 0-100% of a linear edge with 100 ps 20-80%
 TIES = {"SCD": "0", "SCE": "0", "RESET_B": "VPWR"}
 NOM_OFF = 1.8e-9              # D settled this long before CLK for the nominal clock-to-Q
 DEGRADE = 1.10
-SETTLE = {"200f": 7e-9, "inv2": 3e-9}    # time allowed for Q to settle after a CLK edge
-CHUNK_MIN, CHUNK_MAX = 8, 40  # DUT instances per ngspice run (about two runs per job and round)
+SETTLE = {"200f": 7e-9, "inv2": 2.5e-9}  # time allowed for Q to settle after the measured CLK edge (tt)
+SS_STRETCH = {"200f": 1.5, "inv2": 1.2}  # the same at ss
+HIGH = {"200f": 5e-9, "inv2": 1e-9}      # CLK high after the edge that sets the start state (tt)
+LOW = 2e-9                    # CLK low phase before the measured edge (ramp start to ramp start)
+TF0 = 0.05e-9                 # a timing run starts with CLK high; it falls TF0 into the run
+RES_DIV = 64                  # setup/hold searched to the coarse step / 64, then interpolated
+MAX_JOBS = 6                  # at most this many ngspice workers (shared machine)
 FREQ = 100e6
-NCYC_WARM, NCYC_MEAS = 1, 4
 SITE = 0.46
 
 
@@ -140,7 +168,7 @@ def extract_kit(bdir, log):
     return out
 
 
-def netlists(cells, bdir, log):
+def netlists(cells, bdir, log, netdir):
     """list of dicts: key, flop, label, sub, file (path with the subckt only), ports, source"""
     nd = os.path.join(bdir, "netlists")
     os.makedirs(nd, exist_ok=True)
@@ -157,7 +185,7 @@ def netlists(cells, bdir, log):
                                 sub=KIT, file=f, ports=subckt_ports(lines), src=path))
             continue
         sub = "vtr_hd__" + c
-        pex = os.path.join(REPO, "build", "hd", "pex", sub + ".spice")
+        pex = os.path.join(netdir, sub + ".spice")
         sch = os.path.join(REPO, "schematics", "hd", sub + ".cdl")
         if os.path.exists(pex):
             path, label, tag = pex, "extracted (Magic R+C)", "pex"
@@ -187,17 +215,53 @@ def our_widths():
     return w
 
 
+def lef_width_sites(sub):
+    p = os.path.join(REPO, "build", "hd", "lef", sub + ".lef")
+    if not os.path.exists(p):
+        return None
+    m = re.search(r"SIZE\s+([0-9.]+)\s+BY", open(p).read())
+    return int(round(float(m.group(1)) / SITE)) if m else None
+
+
 # ----------------------------------------------------------------- decks
-def header(nl, corner, extra=()):
-    vdd, temp = CORNERS[corner]
+def model_lib(corners, nls, bdir, log):
+    """A trimmed copy of the combined model library (char/vchar.py trimmed_models:
+    models_fet.spice cut to the subcircuits the netlists use, every other line
+    unchanged; ngspice starts in about 0.3 s instead of 3-7 s, same numbers).
+    --full-lib (or a failure to make the copy) uses the kit's file itself."""
+    try:
+        sys.path.insert(0, os.path.join(REPO, "char"))
+        import vchar
+        inv = os.path.join(REPO, "schematics", "hd", "vtr_hd__inv_x1.cdl")
+        dev = vchar.devices_of([nl["file"] for nl in nls] + [inv])
+        p = vchar.trimmed_models(sorted(set(corners)), dev, os.path.join(bdir, "models"))
+        log("model library: trimmed copy %s (%s)" % (os.path.relpath(p, REPO) if p.startswith(REPO) else p,
+                                                      " ".join(sorted(dev))))
+        return p
+    except Exception as e:  # noqa: BLE001 - any failure: use the whole library
+        log("model library: trimmed copy failed (%s), using %s" % (e, LIB))
+        return LIB
+
+
+def header(job, extra=()):
+    vdd, temp = CORNERS[job["corner"]]
     inv = os.path.join(REPO, "schematics", "hd", "vtr_hd__inv_x1.cdl")
-    return ["* ffbench %s %s" % (nl["key"], corner),
-            ".lib %s %s" % (LIB, corner),
-            ".include %s" % nl["file"],
+    return ["* ffbench %s %s %s" % (job["nl"]["key"], job["corner"], job["what"]),
+            ".lib %s %s" % (job["lib"], job["corner"]),
+            ".include %s" % job["nl"]["file"],
             ".include %s" % inv,
             ".option method=gear reltol=1e-5" + "".join(" " + e for e in extra),
             ".temp %g" % temp,
             "VVGND VGND 0 DC 0", "VVNB VNB 0 DC 0"]
+
+
+def pwl_vals(points, vdd):
+    """The same as pwl(): flat list t0 v0 t1 v1 ... (seconds, volts), for alter."""
+    pts = [(0.0, points[0][1] * vdd)]
+    for t, v in points[1:]:
+        pts.append((t, pts[-1][1]))
+        pts.append((t + RAMP, v * vdd))
+    return [x for tv in pts for x in tv]
 
 
 def pwl(points, vdd):
@@ -207,6 +271,11 @@ def pwl(points, vdd):
         pts.append((t, pts[-1][1]))
         pts.append((t + RAMP, v * vdd))
     return "PWL(%s)" % " ".join("%.5fn %.5g" % (t * 1e9, v) for t, v in pts)
+
+
+def pulse(v1, v2, td, pw=1.0, per=2.0):
+    """One linear edge v1 -> v2 starting at td (pw/per long: no second edge in a run)."""
+    return "PULSE(%.6g %.6g %.6g %.6g %.6g %.6g %.6g)" % (v1, v2, td, RAMP, RAMP, pw, per)
 
 
 def dut(nl, i, pins, supply="VPWR", vpb="VPB"):
@@ -241,125 +310,282 @@ def loads(nl, i, load, lsup="VPWR"):
     return L
 
 
-def timing_times(load, stretch=1):
-    S = SETTLE[load] * stretch
-    t1 = 0.5e-9
-    t2 = t1 + S            # measured edge (ramp start)
-    tf1 = t2 - 2.0e-9      # CLK falls 2 ns before the measured edge
-    tend = t2 + S
-    tf2 = t2 + S / 2       # CLK falls again halfway (Q must hold through the precharge)
-    return t1, tf1, t2, tf2, tend
+class Sim:
+    """One libngspice instance in a worker process (one circuit, see char/ngs.py)."""
+    def __init__(self):
+        sys.path.insert(0, os.path.join(REPO, "char"))
+        import ngs
+        self.ngs = ngs
+        self.ng = ngs.NgSpice()
+        self.ntran = 0
+        self.tsim = 0.0
+        self.retries = []
+
+    def load(self, lines):
+        self.ng.load(lines)
+
+    def tran(self, stop, tmax=TMAX, step=None):
+        """Transient with an explicit maximum step.  A run that stops with
+        'timestep too small' is run again with a smaller maximum step (2 ps,
+        then 1 ps: only more accurate); a third failure fails the bench."""
+        err = None
+        for tm in ((tmax, 2e-12, 1e-12) if tmax <= TMAX else (tmax,)):
+            t0 = time.time()
+            try:
+                self.ntran += 1
+                self.ng.tran(step or tm, stop, tm)
+                self.tsim += time.time() - t0
+                return
+            except self.ngs.NgError as e:
+                self.tsim += time.time() - t0
+                err = e
+                self.retries.append("tran to %.3g s failed with max step %.3g s, rerun smaller" % (stop, tm))
+                self.ng.cmd("destroy all")
+        raise BenchError(str(err))
+
+    def m(self, spec):
+        return self.ng.meas(spec)
+
+    def alter(self, src, vals):
+        self.ng.cmd("alter @%s[pulse] = [ %s ]" % (src, " ".join("%.6g" % x for x in vals)))
+
+    def done(self):
+        self.ng.cmd("destroy all")
 
 
-def run_deck(path, lines, allow_meas_fail=True):
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n.end\n")
-    rd = os.path.dirname(path)
-    with open(os.path.join(rd, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    t0 = time.time()
-    r = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=rd, capture_output=True, text=True)
-    dt = time.time() - t0
-    out = r.stdout + "\n" + r.stderr
-    with open(path + ".log", "w") as f:
-        f.write(out)
-    bad = [l for l in out.splitlines()
-           if re.search(r"(?i)error|fatal|aborted|singular matrix|timestep too small", l)
-           and not (allow_meas_fail and re.search(r"(?i)measure|out of interval|\.meas", l))]
-    if r.returncode != 0 or bad:
-        raise BenchError("ngspice failed (rc %d) on %s: %s" % (r.returncode, path, "; ".join(bad[:5])))
-    vals = {}
-    for m in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out):
-        vals[m.group(1).lower()] = float(m.group(2))
-    return vals, dt
+# ----------------------------------------------------------------- timing worker
+class _VecInfo(ctypes.Structure):
+    _fields_ = [("vname", ctypes.c_char_p), ("vtype", ctypes.c_int), ("vflags", ctypes.c_short),
+                ("vrealdata", ctypes.POINTER(ctypes.c_double)), ("vcompdata", ctypes.c_void_p),
+                ("vlength", ctypes.c_int)]
 
 
-# ----------------------------------------------------------------- timing points
-def timing_deck(nl, corner, load, pts, path, stretch=1):
-    """pts: list of dict(kind 'setup'|'hold', v 0/1, off seconds). Returns lines."""
-    vdd, _ = CORNERS[corner]
-    t1, tf1, t2, tf2, tend = timing_times(load, stretch)
-    c50 = t2 + RAMP / 2
-    d = header(nl, corner)
-    d += ["VVPWR VPWR 0 DC %g" % vdd, "VVPB VPB 0 DC %g" % vdd,
-          "VCLK CLK 0 %s" % pwl([(0, 0), (t1, 1), (tf1, 0), (t2, 1), (tf2, 0)], vdd)]
-    for i, p in enumerate(pts):
-        v = p["v"]
-        if p["kind"] == "setup":
-            tD = c50 - p["off"] - RAMP / 2
-            ed = [(0, 1 - v), (tD, v)]
-        else:
-            tD = c50 - NOM_OFF - RAMP / 2
-            tB = c50 + p["off"] - RAMP / 2
-            ed = [(0, 1 - v), (tD, v), (tB, 1 - v)]
-        d.append("VD%d d%d 0 %s" % (i, i, pwl(ed, vdd)))
-        pins = {"CLK": "CLK", "D": "d%d" % i, "Q": "q%d" % i, "Q_N": "qn%d" % i}
-        d.append(dut(nl, i, pins))
-        d += loads(nl, i, load)
-        d.append(".meas tran tq%d when v(q%d)=%g td=%.5fn %s=1" %
-                 (i, i, vdd / 2, t2 * 1e9, "rise" if v else "fall"))
-        d.append(".meas tran qa%d find v(q%d) at=%.5fn" % (i, i, (t2 - 0.02e-9) * 1e9))
-        d.append(".meas tran qe%d find v(q%d) at=%.5fn" % (i, i, tend * 1e9))
-        d.append(".meas tran qf%d find v(q%d) at=%.5fn" % (i, i, (tend - 1e-9) * 1e9))
-    d.append(".tran %gp %.5fn 0 %gp" % (TMAX * 1e12, (tend + 0.02e-9) * 1e9, TMAX * 1e12))
-    return d, c50
-
-
-def eval_timing(nl, corner, load, pts, vals, c50):
-    vdd, _ = CORNERS[corner]
-    for i, p in enumerate(pts):
-        v = p["v"]
-        qa, qe, qf = (vals.get("%s%d" % (k, i)) for k in ("qa", "qe", "qf"))
-        if qa is None or qe is None or qf is None:
-            raise BenchError("%s %s %s: missing level measurements at point %d" % (nl["key"], corner, load, i))
-        init_ok = (qa < 0.1 * vdd) if v else (qa > 0.9 * vdd)
-        if not init_ok:
-            raise BenchError("%s %s %s: Q not settled at %s before the measured edge (%.3f V) point %s" %
-                             (nl["key"], corner, load, "0" if v else "1", qa, p))
-        if abs(qe - qf) > 0.01 * vdd or not (qe < 0.1 * vdd or qe > 0.9 * vdd):
-            p["unsettled"] = "Q not settled at the end (%.4f V -> %.4f V)" % (qf, qe)
+def last_values(sim):
+    """(names, values at the last time point) of every vector of the current plot,
+    read through the shared library's vector interface."""
+    lib = sim.ng.lib
+    lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+    lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+    lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+    lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VecInfo)
+    lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+    plot = lib.ngSpice_CurPlot()
+    arr = lib.ngSpice_AllVecs(plot)
+    names, vals = [], []
+    k = 0
+    while arr[k]:
+        nm = arr[k].decode()
+        k += 1
+        info = lib.ngGet_Vec_Info(("%s.%s" % (plot.decode(), nm)).encode())
+        if not info or not info.contents.vrealdata or info.contents.vlength < 1:
             continue
-        p.pop("unsettled", None)
-        captured = (qe > 0.9 * vdd) if v else (qe < 0.1 * vdd)
-        tq = vals.get("tq%d" % i)
-        p["d"] = (tq - c50) if (captured and tq is not None) else math.inf
+        vi = info.contents
+        names.append(nm)
+        vals.append(vi.vrealdata[vi.vlength - 1])
+    if "time" not in names:
+        raise BenchError("prefix run: no time vector in plot %s" % plot)
+    return names, vals
 
 
-def run_points(ex, jobs, nls, corner, load, allpts, bdir, stats, stretch=1):
-    """allpts: dict nl_key -> list of points; runs chunks in parallel, fills p['d'].
-    Points whose Q has not settled by the end are run once more with twice the
-    settling time on each side of the measured edge; still unsettled fails the bench."""
-    futs = []
-    tot = sum(len(v) for v in allpts.values())
-    chunk = max(CHUNK_MIN, min(CHUNK_MAX, int(math.ceil(tot / (2.0 * jobs)))))
-    for nl in nls:
-        pts = allpts.get(nl["key"], [])
-        for k in range(0, len(pts), chunk):
-            ch = pts[k:k + chunk]
-            rd = os.path.join(bdir, "runs", corner, load, nl["key"].replace("/", "_"))
-            os.makedirs(rd, exist_ok=True)
-            path = os.path.join(rd, "t%04d.sp" % stats["n"])
-            stats["n"] += 1
-            lines, c50 = timing_deck(nl, corner, load, ch, path, stretch)
-            futs.append((ex.submit(run_deck, path, lines), nl, ch, c50))
-    for f, nl, ch, c50 in futs:
-        vals, dt = f.result()
-        stats["cpu"] += dt
-        stats["decks"] += 1
-        eval_timing(nl, corner, load, ch, vals, c50)
-    redo = {}
-    for nl in nls:
-        u = [p for p in allpts.get(nl["key"], []) if p.get("unsettled")]
-        if u:
-            redo[nl["key"]] = u
-    if redo:
-        desc = "; ".join("%s %s off %.1f ps: %s" % (k, p["kind"], p["off"] * 1e12, p["unsettled"])
-                         for k, u in redo.items() for p in u[:3])
-        if stretch > 1:
-            raise BenchError("%s %s: still not settled with %dx settling time: %s" % (corner, load, stretch, desc))
-        stats.setdefault("retries", []).append("%s %s: %d point(s) rerun with 2x settling time (%s)" %
-                                                (corner, load, sum(len(u) for u in redo.values()), desc))
-        run_points(ex, jobs, nls, corner, load, redo, bdir, stats, stretch=2)
+def timing_prefix(sim, job, vdd, v, H):
+    """Bring the flip-flop into the start state of the job (CLK high for H, or
+    2x, 4x, 8x H until Q is within 1% of VDD of its rail, after a real rising
+    edge that captured D = !v, so Q = !v) and return the node
+    voltages at that moment as .ic lines for the search circuit (its operating
+    point is solved with every circuit node held at these values, so that each
+    point's transient starts from the state the clock edge left, floating stack
+    nodes included)."""
+    nl, load = job["nl"], job["load"]
+    t1 = 0.2e-9
+    tend = t1 + H - TF0           # CLK starts falling TF0 into each point's run
+    d = header(job)
+    d += ["VVPWR VPWR 0 DC %g" % vdd, "VVPB VPB 0 DC %g" % vdd,
+          "VCLK CLK 0 %s" % pwl([(0, 0), (t1, 1)], vdd)]
+    d.append("VD0 d0 0 DC %g" % ((1 - v) * vdd))
+    d.append(dut(nl, 0, {"CLK": "CLK", "D": "d0", "Q": "q0", "Q_N": "qn0"}))
+    d += loads(nl, 0, load)
+    sim.load(d)
+    want = 0.0 if v else vdd
+    for k in range(4):
+        sim.tran(tend)
+        qe = sim.m("qe find v(q0) at=%.6g" % (tend - 1e-12))
+        if qe is not None and abs(qe - want) <= 0.01 * vdd:
+            break
+        if k == 3:
+            raise BenchError("%s %s %s: start state not reached (Q %s V after %.1f ns of CLK high, want %.2f)" %
+                             (nl["key"], job["corner"], job["load"], qe, (tend - t1) * 1e9, want))
+        # Q not yet within 1% of its rail: a longer high phase
+        sim.retries.append("%s %s %s %s: start state: Q %.4f V after %.1f ns of CLK high, run %.1f ns" %
+                           (nl["key"], job["corner"], job["load"], job["what"], qe, (tend - t1) * 1e9,
+                            2 * (tend - t1) * 1e9))
+        sim.ng.cmd("destroy all")
+        tend = t1 + 2 * (tend - t1)
+    names, last = last_values(sim)
+    ns = []
+    skip = {"v(clk)", "v(d0)", "v(vpwr)", "v(vpb)", "v(vgnd)", "v(vnb)"}
+    for nm, val in zip(names, last):
+        nm = nm.lower()
+        if nm.startswith("v("):
+            nm = nm[2:-1]
+        if nm in ("time",) or nm.startswith("i(") or "#branch" in nm or nm.startswith("m.") or \
+                "v(%s)" % nm in skip:
+            continue
+        ns.append(".ic v(%s)=%.12g" % (nm, val))
+    if not any(l.startswith(".ic v(q0)=") for l in ns):
+        raise BenchError("%s: no node q0 in the prefix run" % nl["key"])
+    sim.ng.cmd("remcirc")
+    return ns
+
+
+def timing_worker(job):
+    """kind setup or hold, D edge v (1: D rises, Q rises).  One circuit (one DUT
+    with its loads) loaded once with the start state as .ic; each point
+    alters the CLK and D sources and runs one transient: CLK falls TF0 into
+    it, rises LOW later (the measured edge) and falls again halfway through
+    the settling time."""
+    nl, corner, load, kind, v = job["nl"], job["corner"], job["load"], job["kind"], job["v"]
+    vdd, _ = CORNERS[corner]
+    k = 1.0 if corner == "tt" else SS_STRETCH[load]
+    S = SETTLE[load] * k
+    sim = Sim()
+    ns = timing_prefix(sim, job, vdd, v, HIGH[load] * k)
+    t2 = TF0 + LOW                    # every point: CLK falls at TF0, rises LOW later
+
+    def clk(SS):
+        return pwl([(0, 1), (TF0, 0), (t2, 1), (t2 + SS / 2, 0)], vdd)
+    d = header(job)
+    d += ["VVPWR VPWR 0 DC %g" % vdd, "VVPB VPB 0 DC %g" % vdd,
+          "VCLK CLK 0 %s" % clk(S),
+          "VD0 d0 0 %s" % pulse((1 - v) * vdd, v * vdd, 1.0)]
+    d.append(dut(nl, 0, {"CLK": "CLK", "D": "d0", "Q": "q0", "Q_N": "qn0"}))
+    d += loads(nl, 0, load)
+    d += ns
+    sim.load(d)
+    st = dict(stretch=1)
+    pts = []
+    v1, v2 = (1 - v) * vdd, v * vdd
+
+    def point(off, nominal=False):
+        for stretch in sorted({st["stretch"], 2}):
+            if stretch < st["stretch"]:
+                continue
+            SS = S * stretch
+            if kind == "setup" or nominal:
+                tD = t2 - off                 # 50% of D = 50% of CLK - off
+                pw = 1.0
+            else:
+                # D goes to v NOM_OFF before CLK (50%-50%) and back to !v off after it
+                tD = t2 - NOM_OFF
+                pw = NOM_OFF + off - RAMP
+            if tD < TF0 or pw <= 0:
+                raise BenchError("%s %s %s: %s offset %.1f ps outside the deck's range" %
+                                 (nl["key"], corner, load, kind, off * 1e12))
+            tend = t2 + SS
+            sim.ng.cmd("alter @vclk[pwl] = [ %s ]" % " ".join("%.6g" % x for x in pwl_vals(
+                [(0, 1), (TF0, 0), (t2, 1), (t2 + SS / 2, 0)], vdd)))
+            sim.alter("vd0", [v1, v2, tD, RAMP, RAMP, pw, 2.0])
+            sim.tran(tend + 0.02e-9)
+            c50 = t2 + RAMP / 2
+            tc = sim.m("tc when v(clk)=%g rise=1" % (vdd / 2))
+            if tc is None or abs(tc - c50) > 1e-13:
+                raise BenchError("%s: CLK source not where the deck put it (%s vs %.4g s)" % (nl["key"], tc, c50))
+            tq = sim.m("tq when v(q0)=%g td=%.6g %s=1" % (vdd / 2, t2, "rise" if v else "fall"))
+            qa = sim.m("qa find v(q0) at=%.6g" % (t2 - 0.02e-9))
+            qe = sim.m("qe find v(q0) at=%.6g" % tend)
+            qf = sim.m("qf find v(q0) at=%.6g" % (tend - 1e-9))
+            sim.ng.cmd("destroy all")
+            if qa is None or qe is None or qf is None:
+                raise BenchError("%s %s %s: missing level measurements at %s %.1f ps" %
+                                 (nl["key"], corner, load, kind, off * 1e12))
+            init_ok = (qa < 0.1 * vdd) if v else (qa > 0.9 * vdd)
+            if not init_ok:
+                raise BenchError("%s %s %s: Q not settled at %s before the measured edge (%.3f V) %s %.1f ps" %
+                                 (nl["key"], corner, load, "0" if v else "1", qa, kind, off * 1e12))
+            if abs(qe - qf) > 0.01 * vdd or not (qe < 0.1 * vdd or qe > 0.9 * vdd):
+                msg = "%s %s %s %s %s off %.1f ps: Q not settled at the end (%.4f V -> %.4f V)" % (
+                    nl["key"], corner, load, kind, "rise" if v else "fall", off * 1e12, qf, qe)
+                if stretch > 1:
+                    raise BenchError(msg + " with 2x settling time")
+                st["stretch"] = 2
+                sim.retries.append(msg + "; this and the next points of the search run with 2x settling time")
+                continue
+            captured = (qe > 0.9 * vdd) if v else (qe < 0.1 * vdd)
+            dl = (tq - c50) if (captured and tq is not None) else math.inf
+            if not nominal:
+                pts.append(dict(off=off, d=dl))
+            return dl
+        raise BenchError("unreachable")
+
+    sc = 1.0 if corner == "tt" else 1.5
+    step = 0.1e-9 * sc
+    nom = point(NOM_OFF, nominal=True)         # the same deck in the setup and the hold job
+    if math.isinf(nom):
+        raise BenchError("%s %s %s: no capture with D settled long before CLK" % (nl["key"], corner, load))
+    thr = DEGRADE * nom
+    res = dict(nom=nom, thr=thr)
+    if kind == "setup":
+        offs = grid(-0.3e-9 * sc, 0.3e-9 * sc, step) + grid(0.5e-9 * sc, 0.9e-9 * sc, 2 * step)
+    else:
+        offs = grid(-0.6e-9 * sc, 0.9e-9 * sc, 3 * step)
+    for o in offs:
+        point(o)
+    # the sweep must start failing and end passing; widen it by a step until it does
+    for _ in range(12):
+        s = sorted(pts, key=lambda p: p["off"])
+        if s[0]["d"] <= thr:
+            point(s[0]["off"] - step)
+        elif s[-1]["d"] > thr:
+            point(s[-1]["off"] + step)
+        else:
+            break
+    br, why = bracket(pts, thr)
+    if br is None:
+        raise BenchError("%s %s %s %s %s: %s" % (nl["key"], corner, load, kind, "rise" if v else "fall", why))
+    a, b = br
+    # Illinois false position inside the bracket (halving while an end is inf or
+    # when two steps did not halve it), to RES_DIV finer than the coarse step
+    res_t = step / RES_DIV
+    fa, fb = a["d"] - thr, b["d"] - thr
+    widths, kept = [b["off"] - a["off"]], 0
+    while b["off"] - a["off"] > res_t * 1.0001:
+        lo, hi = a["off"], b["off"]
+        slow = len(widths) > 2 and widths[-1] > widths[-3] / 2
+        if slow or math.isinf(fa) or fa == fb:
+            mid = (lo + hi) / 2
+        else:
+            mid = hi - fb * (hi - lo) / (fb - fa)
+            mid = min(max(mid, lo + res_t / 2), hi - res_t / 2)
+        dm = point(mid)
+        fm = dm - thr
+        p = pts[-1]
+        if fm <= 0:
+            b, fb = p, fm
+            if kept == 1 and not math.isinf(fa):
+                fa /= 2
+            kept = 1
+        else:
+            a, fa = p, fm
+            if kept == -1:
+                fb /= 2
+            kept = -1
+        widths.append(b["off"] - a["off"])
+    # the boundary: linear interpolation between the final bracketing points
+    res["bound"] = interp(a, b, thr)
+    res["res"] = b["off"] - a["off"]
+    if kind == "setup":
+        cap = [p for p in pts if not math.isinf(p["d"])]
+        best = min(cap, key=lambda p: p["off"] + p["d"])
+        for j in (-2, -1, 1, 2):
+            point(best["off"] + step * j / 4.0)
+        cap = [p for p in pts if not math.isinf(p["d"])]
+        bestp = min(cap, key=lambda p: p["off"] + p["d"])
+        res["dq"] = bestp["off"] + bestp["d"]
+        res["dq_off"] = bestp["off"]
+    res["pts"] = [(p["off"], p["d"]) for p in pts]
+    res["retries"] = sim.retries
+    res["ntran"] = sim.ntran
+    res["tsim"] = sim.tsim
+    return res
 
 
 def grid(lo, hi, step):
@@ -388,269 +614,179 @@ def interp(a, b, thr):
     return a["off"] + (thr - a["d"]) * (b["off"] - a["off"]) / (b["d"] - a["d"])
 
 
-def measure_timing(ex, jobs, nls, corner, load, bdir, log, stats):
-    """Coarse grid, then two refinement rounds of 5 points inside the bracketing
-    interval (resolution step/36); D-to-Q minimum refined once around the best
-    coarse point (step/4)."""
-    sc = 1.0 if corner == "tt" else 1.5
-    step = 0.1e-9 * sc
-    g_setup = grid(-0.6e-9 * sc, 1.2e-9 * sc, step)
-    g_hold = grid(-0.6e-9 * sc, 0.9e-9 * sc, step)
-    sweeps = {}
-    allpts = {}
-    for nl in nls:
-        pl = []
-        for v in (1, 0):
-            sw_s = [dict(kind="setup", v=v, off=o) for o in g_setup] + [dict(kind="setup", v=v, off=NOM_OFF, nom=1)]
-            sw_h = [dict(kind="hold", v=v, off=o) for o in g_hold]
-            sweeps[(nl["key"], "setup", v)] = sw_s
-            sweeps[(nl["key"], "hold", v)] = sw_h
-            pl += sw_s + sw_h
-        allpts[nl["key"]] = pl
-    t0 = time.time()
-    run_points(ex, jobs, nls, corner, load, allpts, bdir, stats)
-    log("  %s %s: coarse grids (%d points) in %.1f s" %
-        (corner, load, sum(len(v) for v in allpts.values()), time.time() - t0))
-    res = {}
-    pts = {}          # (key, kind, v) -> all points so far
-    thr = {}
-    for nl in nls:
-        r = res.setdefault(nl["key"], {})
-        for v in (1, 0):
-            nom = [p for p in sweeps[(nl["key"], "setup", v)] if p.get("nom")][0]["d"]
-            if math.isinf(nom):
-                raise BenchError("%s %s %s: no capture with %.1f ns setup" % (nl["key"], corner, load, NOM_OFF * 1e9))
-            r["c2q", v] = nom
-            for kind in ("setup", "hold"):
-                pts[(nl["key"], kind, v)] = [p for p in sweeps[(nl["key"], kind, v)] if not p.get("nom")]
-                thr[(nl["key"], kind, v)] = DEGRADE * nom
-    dqnew = {}
-    for rnd in (1, 2):
-        allpts2 = {}
-        for nl in nls:
-            pl = []
-            for v in (1, 0):
-                for kind in ("setup", "hold"):
-                    k = (nl["key"], kind, v)
-                    br, why = bracket(pts[k], thr[k])
-                    if br is None:
-                        raise BenchError("%s %s %s %s %s: %s" % (nl["key"], corner, load, kind,
-                                                                 "rise" if v else "fall", why))
-                    a, b = br
-                    new = [dict(kind=kind, v=v, off=a["off"] + (b["off"] - a["off"]) * j / 6.0) for j in range(1, 6)]
-                    pts[k] += new
-                    pl += new
-                if rnd == 1:
-                    sw = [p for p in pts[(nl["key"], "setup", v)] if "d" in p and not math.isinf(p["d"])]
-                    best = min(sw, key=lambda p: p["off"] + p["d"])
-                    new = [dict(kind="setup", v=v, off=best["off"] + step * (j - 4) / 4.0) for j in range(9) if j != 4]
-                    dqnew[(nl["key"], v)] = new
-                    pl += new
-            allpts2[nl["key"]] = pl
-        t0 = time.time()
-        run_points(ex, jobs, nls, corner, load, allpts2, bdir, stats)
-        log("  %s %s: refinement %d (%d points) in %.1f s" %
-            (corner, load, rnd, sum(len(v) for v in allpts2.values()), time.time() - t0))
-    curves = {}
-    for nl in nls:
-        r = res[nl["key"]]
-        for v in (1, 0):
-            for kind in ("setup", "hold"):
-                k = (nl["key"], kind, v)
-                br, why = bracket(pts[k], thr[k])
-                if br is None:
-                    raise BenchError("%s %s %s %s: refinement: %s" % (nl["key"], corner, load, kind, why))
-                r[kind, v] = interp(br[0], br[1], thr[k])
-                r[kind + "_res", v] = br[1]["off"] - br[0]["off"]
-            allp = [p for p in pts[(nl["key"], "setup", v)] + dqnew[(nl["key"], v)] if not math.isinf(p["d"])]
-            bestp = min(allp, key=lambda p: p["off"] + p["d"])
-            r["dq", v] = bestp["off"] + bestp["d"]
-            r["dq_off", v] = bestp["off"]
-            curves[nl["key"], v] = sorted(set((p["off"], p["d"]) for p in allp))
-    return res, curves
-
-
 # ----------------------------------------------------------------- energy, pin caps
-def energy_deck(nl, corner, load, path, part):
-    """part: one of PARTS; instance numbers are fixed per pattern so that the
-    measurements of the separate runs can be merged."""
+PARTS = ("a0l", "a0h", "a05", "a1", "dcap")
+# pattern: (D of cycle k, measured cycles (one period of the pattern), warm-up cycles).
+# D held: Q is set once by the first edges and, with 200 fF, still creeps towards its
+# rail for tens of ns; three warm-up cycles let that tail die out before the measured one.
+PATS = {"a0l": (lambda k: 0, 1, 3), "a0h": (lambda k: 1, 1, 3),
+        "a05": (lambda k: (k // 2) % 2, 4, 1), "a1": (lambda k: k % 2, 2, 1)}
+
+
+def energy_worker(job):
+    """part a0l|a0h|a05|a1: one warm cycle, then whole periods of the pattern
+    (1, 1, 4 and 2 cycles); part dcap: D toggling with CLK held low and high."""
+    nl, corner, load, part = job["nl"], job["corner"], job["load"], job["part"]
     vdd, _ = CORNERS[corner]
     P = 1.0 / FREQ
-    ncyc = NCYC_WARM + NCYC_MEAS
-    t0c = 0.5e-9                       # first CLK rise
-    tend = t0c + ncyc * P + 1e-9
-    clk_edges = [(0, 0)]
-    for k in range(ncyc):
-        clk_edges += [(t0c + k * P, 1), (t0c + k * P + P / 2, 0)]
-    pats = {"a0l": [0] * ncyc, "a0h": [1] * ncyc,
-            "a05": [(k // 2) % 2 for k in range(ncyc)], "a1": [k % 2 for k in range(ncyc)]}
-    d = header(nl, corner)
+    d = header(job)
     d += ["VVPWRL VPWRL 0 DC %g" % vdd]
-    ins = []
-    wa, wb = t0c + NCYC_WARM * P - 0.4 * P, t0c + ncyc * P - 0.4 * P   # measured window: whole cycles,
-                                                                      # D changes at -0.3 P inside
-    for i, (name, pat) in enumerate(pats.items()):
-        if part != name:
-            ins.append((name, pat, None))
-            continue
-        # D changes mid low phase, 0.3*P before each rising CLK edge
+    r = {}
+    sim = Sim()
+    if part != "dcap":
+        fn, nmeas, nwarm = PATS[part]
+        ncyc = nwarm + nmeas
+        pat = [fn(k) for k in range(ncyc + 1)]
+        t0c = 0.5e-9
+        tend = t0c + ncyc * P + 1e-9
+        clk_edges = [(0, 0)]
+        for k in range(ncyc):
+            clk_edges += [(t0c + k * P, 1), (t0c + k * P + P / 2, 0)]
+        wa, wb = t0c + nwarm * P - 0.4 * P, t0c + ncyc * P - 0.4 * P
         ed = [(0, pat[0])]
         for k in range(1, ncyc):
             if pat[k] != pat[k - 1]:
                 ed.append((t0c + k * P - 0.3 * P, pat[k]))
-        d += ["VP%d vp%d 0 DC %g" % (i, i, vdd), "VB%d vb%d 0 DC %g" % (i, i, vdd),
-              "VC%d c%d 0 %s" % (i, i, pwl(clk_edges, vdd)), "VD%d d%d 0 %s" % (i, i, pwl(ed, vdd))]
-        d.append(dut(nl, i, {"CLK": "c%d" % i, "D": "d%d" % i, "Q": "q%d" % i, "Q_N": "qn%d" % i},
-                     supply="vp%d" % i, vpb="vb%d" % i))
-        d += loads(nl, i, load, lsup="VPWRL")
-        d.append(".meas tran ip%d integ i(VP%d) from=%.5fn to=%.5fn" % (i, i, wa * 1e9, wb * 1e9))
-        d.append(".meas tran ib%d integ i(VB%d) from=%.5fn to=%.5fn" % (i, i, wa * 1e9, wb * 1e9))
-        # CLK rising-edge charge: each high phase in the window
-        for k in range(NCYC_WARM, ncyc):
-            a = t0c + k * P
-            d.append(".meas tran qc%d_%d integ i(VC%d) from=%.5fn to=%.5fn" % (i, k, i, a * 1e9, (a + P / 2) * 1e9))
-        # D rising-edge charge: from each rise to the next fall (or window end)
-        rises = [(t, k) for k, (t, v) in enumerate(ed) if v == 1 and t > 0 and wa <= t < wb]
-        for n, (t, k) in enumerate(rises):
-            tnext = ed[k + 1][0] if k + 1 < len(ed) else wb
-            d.append(".meas tran qd%d_%d integ i(VD%d) from=%.5fn to=%.5fn" % (i, n, i, t * 1e9, min(tnext, wb) * 1e9))
-        # functional check: Q before every rising edge in the window = D of the previous capture
-        for k in range(NCYC_WARM, ncyc):
-            d.append(".meas tran qv%d_%d find v(q%d) at=%.5fn" % (i, k, i, (t0c + k * P - 0.05e-9) * 1e9))
-        d.append(".meas tran qv%d_%d find v(q%d) at=%.5fn" % (i, ncyc, i, (tend - 0.05e-9) * 1e9))
-        ins.append((name, pat, len(rises)))
-    # pin capacitance of D: CLK held low / held high, D toggling
-    base = len(pats)
-    for j, clkv in enumerate((0, 1) if part == "dcap" else ()):
-        i = base + j
-        ed = [(0, 0)] + [(2e-9 + k * 2e-9, (k + 1) % 2) for k in range(6)]
-        d += ["VP%d vp%d 0 DC %g" % (i, i, vdd), "VB%d vb%d 0 DC %g" % (i, i, vdd),
-              "VC%d c%d 0 DC %g" % (i, i, clkv * vdd), "VD%d d%d 0 %s" % (i, i, pwl(ed, vdd))]
-        d.append(dut(nl, i, {"CLK": "c%d" % i, "D": "d%d" % i, "Q": "q%d" % i, "Q_N": "qn%d" % i},
-                     supply="vp%d" % i, vpb="vb%d" % i))
-        d += loads(nl, i, load, lsup="VPWRL")
-        for n, k in enumerate((0, 2, 4)):
-            t = 2e-9 + k * 2e-9
-            d.append(".meas tran qdc%d_%d integ i(VD%d) from=%.5fn to=%.5fn" % (i, n, i, t * 1e9, (t + 2e-9) * 1e9))
-    if part == "dcap":
-        tend = 14.5e-9
-    d.append(".tran %gp %.5fn 0 %gp" % (TMAX * 1e12, tend * 1e9, TMAX * 1e12))
-    return d, ins, base
+        d += ["VP0 vp0 0 DC %g" % vdd, "VB0 vb0 0 DC %g" % vdd,
+              "VC0 c0 0 %s" % pwl(clk_edges, vdd), "VD0 d0 0 %s" % pwl(ed, vdd)]
+        d.append(dut(nl, 0, {"CLK": "c0", "D": "d0", "Q": "q0", "Q_N": "qn0"}, supply="vp0", vpb="vb0"))
+        d += loads(nl, 0, load, lsup="VPWRL")
+        sim.load(d)
+        sim.tran(tend)
 
-
-def eval_energy(nl, corner, load, vals, ins, base):
-    vdd, _ = CORNERS[corner]
-    r = {}
-    ncyc = NCYC_WARM + NCYC_MEAS
-
-    def g(k):
-        if k not in vals:
-            raise BenchError("%s %s %s: missing measurement %s" % (nl["key"], corner, load, k))
-        return vals[k]
-    qclk = []
-    for i, (name, pat, nr) in enumerate(ins):
-        # functional check
-        for k in range(NCYC_WARM, ncyc + 1):
-            q = g("qv%d_%d" % (i, k))
+        def g(spec):
+            x = sim.m(spec)
+            if x is None:
+                raise BenchError("%s %s %s energy %s: measurement failed: %s" % (nl["key"], corner, load, part, spec))
+            return x
+        for k in range(nwarm, ncyc + 1):
+            t = (t0c + k * P - 0.05e-9) if k < ncyc else (tend - 0.05e-9)
+            q = g("qv find v(q0) at=%.6g" % t)
             exp = pat[k - 1]
             if not ((q > 0.9 * vdd) if exp else (q < 0.1 * vdd)):
                 raise BenchError("%s %s %s energy run %s: Q=%.3f V before edge %d, expected %d (not settled or wrong)" %
-                                 (nl["key"], corner, load, name, q, k, exp))
-        sup = -(g("ip%d" % i) + g("ib%d" % i)) * vdd
-        qc = [-g("qc%d_%d" % (i, k)) for k in range(NCYC_WARM, ncyc)]
-        qd = [-g("qd%d_%d" % (i, n)) for n in range(nr)]
-        e = (sup + vdd * (sum(qc) + sum(qd))) / NCYC_MEAS
-        r["E_" + name] = e
-        r["Esup_" + name] = sup / NCYC_MEAS
-        r["Eclk_" + name] = vdd * sum(qc) / NCYC_MEAS
-        r["Ed_" + name] = vdd * sum(qd) / NCYC_MEAS
-        if name in ("a0l", "a0h"):
-            qclk += qc
-    r["E0"] = (r["E_a0l"] + r["E_a0h"]) / 2
-    r["E05"] = r["E_a05"]
-    r["E1"] = r["E_a1"]
-    r["Cclk"] = sum(qclk) / len(qclk) / vdd
-    for j, lab in enumerate(("CdL", "CdH")):
-        i = base + j
-        qs = [-g("qdc%d_%d" % (i, n)) for n in range(3)]
-        r[lab] = sum(qs) / len(qs) / vdd
+                                 (nl["key"], corner, load, part, q, k, exp))
+        sup = -(g("ip integ i(VP0) from=%.6g to=%.6g" % (wa, wb)) + g("ib integ i(VB0) from=%.6g to=%.6g" % (wa, wb))) * vdd
+        qc = [-g("qc integ i(VC0) from=%.6g to=%.6g" % (t0c + k * P, t0c + k * P + P / 2)) for k in range(nwarm, ncyc)]
+        rises = [(t, k) for k, (t, lv) in enumerate(ed) if lv == 1 and t > 0 and wa <= t < wb]
+        qd = []
+        for t, k in rises:
+            tnext = ed[k + 1][0] if k + 1 < len(ed) else wb
+            qd.append(-g("qd integ i(VD0) from=%.6g to=%.6g" % (t, min(tnext, wb))))
+        r["E"] = (sup + vdd * (sum(qc) + sum(qd))) / nmeas
+        r["Esup"] = sup / nmeas
+        r["Eclk"] = vdd * sum(qc) / nmeas
+        r["Ed"] = vdd * sum(qd) / nmeas
+        r["qclk"] = qc
+    else:
+        # D pin capacitance: CLK held low (instance 0) and high (instance 1), D rises twice
+        ed = [(0, 0), (1e-9, 1), (3e-9, 0), (5e-9, 1)]
+        for i, clkv in enumerate((0, 1)):
+            d += ["VP%d vp%d 0 DC %g" % (i, i, vdd), "VB%d vb%d 0 DC %g" % (i, i, vdd),
+                  "VC%d c%d 0 DC %g" % (i, i, clkv * vdd), "VD%d d%d 0 %s" % (i, i, pwl(ed, vdd))]
+            d.append(dut(nl, i, {"CLK": "c%d" % i, "D": "d%d" % i, "Q": "q%d" % i, "Q_N": "qn%d" % i},
+                         supply="vp%d" % i, vpb="vb%d" % i))
+            d += loads(nl, i, load, lsup="VPWRL")
+        sim.load(d)
+        sim.tran(7e-9)
+        for i, lab in enumerate(("CdL", "CdH")):
+            qs = []
+            for t in (1e-9, 5e-9):
+                x = sim.m("qdc integ i(VD%d) from=%.6g to=%.6g" % (i, t, t + 2e-9))
+                if x is None:
+                    raise BenchError("%s %s %s: D charge measurement failed" % (nl["key"], corner, load))
+                qs.append(-x)
+            r[lab] = sum(qs) / len(qs) / vdd
+    r["retries"] = sim.retries
+    r["ntran"] = sim.ntran
+    r["tsim"] = sim.tsim
     return r
 
 
-def leak_deck(nl, corner, path):
+# ----------------------------------------------------------------- leakage worker
+def leak_worker(job):
+    """8 states CLK x D x Q.  Q is stored by a real clock edge (D = Q at 100 us),
+    then CLK goes to its state (falls at 200 us when CLK = 0) and D to its
+    state (at 300 us); the transient runs to 1 ms with growing steps so that
+    every internal node settles (gmin 1e-15).  The current is read at 1 ms and
+    the state must have held (Q at its rail)."""
+    nl, corner = job["nl"], job["corner"]
     vdd, _ = CORNERS[corner]
-    d = header(nl, corner, extra=("gmin=1e-15",))
-    states = []
-    i = 0
+    d = header(job, extra=("gmin=1e-15",))
+    d += ["VP0 vp0 0 DC %g" % vdd, "VB0 vb0 0 DC %g" % vdd,
+          "VC0 c0 0 PULSE(0 %g 100u 1n 1n 100u 1)" % vdd, "VD0 d0 0 PULSE(0 %g 300u 1n 1n 1 2)" % vdd]
+    d.append(dut(nl, 0, {"CLK": "c0", "D": "d0", "Q": "q0", "Q_N": "qn0"}, supply="vp0", vpb="vb0"))
+    sim = Sim()
+    sim.load(d)
+    per = []
     for c in (0, 1):
         for dv in (0, 1):
             for q in (0, 1):
-                d += ["VP%d vp%d 0 DC %g" % (i, i, vdd), "VB%d vb%d 0 DC %g" % (i, i, vdd),
-                      "VC%d c%d 0 DC %g" % (i, i, c * vdd), "VD%d d%d 0 DC %g" % (i, i, dv * vdd)]
-                d.append(dut(nl, i, {"CLK": "c%d" % i, "D": "d%d" % i, "Q": "q%d" % i, "Q_N": "qn%d" % i},
-                             supply="vp%d" % i, vpb="vb%d" % i))
-                d.append(".nodeset v(q%d)=%g" % (i, q * vdd))
-                if "Q_N" in [p.upper() for p in nl["ports"]]:
-                    d.append(".nodeset v(qn%d)=%g" % (i, (1 - q) * vdd))
-                states.append((c, dv, q))
-                i += 1
-    d += [".control", "op"]
-    for i in range(len(states)):
-        d += ["print i(VP%d)" % i, "print i(VB%d)" % i, "print v(q%d)" % i]
-    d += [".endc"]
-    return d, states
-
-
-def eval_leak(nl, corner, out, states):
-    vdd, _ = CORNERS[corner]
-    vals = {}
-    for m in re.finditer(r"(?m)^\s*(i\(vp\d+\)|i\(vb\d+\)|v\(q\d+\))\s*=\s*([-+0-9.eE]+)", out):
-        vals[m.group(1).lower()] = float(m.group(2))
-    per = []
-    for i, (c, dv, q) in enumerate(states):
-        try:
-            iv = -(vals["i(vp%d)" % i] + vals["i(vb%d)" % i])
-            vq = vals["v(q%d)" % i]
-        except KeyError:
-            raise BenchError("%s %s: leakage op output missing for state %d" % (nl["key"], corner, i))
-        held = (vq > 0.9 * vdd) if q else (vq < 0.1 * vdd)
-        per.append(dict(CLK=c, D=dv, Q=q, held=held, P=iv * vdd))
+                sim.alter("vc0", [0, vdd, 100e-6, 1e-9, 1e-9, 100e-6 if c == 0 else 1.0, 2.0])
+                sim.alter("vd0", [q * vdd, dv * vdd, 300e-6, 1e-9, 1e-9, 1.0, 2.0])
+                sim.tran(1e-3, tmax=10e-6, step=10e-6)
+                ip = sim.m("ip find i(VP0) at=1m")
+                ib = sim.m("ib find i(VB0) at=1m")
+                vq = sim.m("vq find v(q0) at=1m")
+                # settled: the current 100 us earlier within 1% (or 1 pA)
+                ip2 = sim.m("ip2 find i(VP0) at=0.9m")
+                sim.ng.cmd("destroy all")
+                if None in (ip, ib, vq, ip2):
+                    raise BenchError("%s %s: leakage measurement failed" % (nl["key"], corner))
+                held = (vq > 0.9 * vdd) if q else (vq < 0.1 * vdd)
+                settled = abs(ip - ip2) <= max(0.01 * abs(ip), 1e-12)
+                per.append(dict(CLK=c, D=dv, Q=q, held=held, settled=settled, vq=vq, P=-(ip + ib) * vdd))
+    bad = [p for p in per if not p["settled"]]
+    if bad:
+        raise BenchError("%s %s: leakage current not settled at 1 ms: %s" % (nl["key"], corner, bad))
     ok = [p for p in per if p["held"]]
     if not ok:
         raise BenchError("%s %s: no leakage state held" % (nl["key"], corner))
-    return dict(leak=sum(p["P"] for p in ok) / len(ok), leak_n=len(ok), leak_states=per)
+    return dict(leak=sum(p["P"] for p in ok) / len(ok), leak_n=len(ok), leak_states=per,
+                retries=sim.retries, ntran=sim.ntran, tsim=sim.tsim)
 
 
-def run_leak(nl, corner, bdir):
-    rd = os.path.join(bdir, "runs", corner, "leak", nl["key"].replace("/", "_"))
-    os.makedirs(rd, exist_ok=True)
-    path = os.path.join(rd, "leak.sp")
-    lines, states = leak_deck(nl, corner, path)
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n.end\n")
-    with open(os.path.join(rd, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+def worker_main(path):
+    job = json.load(open(path))
     t0 = time.time()
-    r = subprocess.run(["ngspice", "-b", "leak.sp"], cwd=rd, capture_output=True, text=True)
-    dt = time.time() - t0
-    out = r.stdout + "\n" + r.stderr
-    with open(path + ".log", "w") as f:
-        f.write(out)
-    if r.returncode or re.search(r"(?i)error|singular|fatal", out):
-        raise BenchError("leakage op failed for %s %s (see %s.log)" % (nl["key"], corner, path))
-    return eval_leak(nl, corner, out, states), dt
+    c0 = time.process_time()
+    try:
+        fn = {"timing": timing_worker, "energy": energy_worker, "leak": leak_worker}[job["type"]]
+        res = fn(job)
+        res["ok"] = True
+    except Exception as e:  # noqa: BLE001 - reported to the parent
+        res = dict(ok=False, error="%s: %s" % (type(e).__name__, e))
+    res["wall"] = time.time() - t0
+    res["cpu"] = time.process_time() - c0
+    with open(path + ".tmp", "w") as f:
+        json.dump(res, f)
+    os.replace(path + ".tmp", job["out"])
+    return 0 if res["ok"] else 1
 
 
-PARTS = ("a0l", "a0h", "a05", "a1", "dcap")
+def run_job(job, bdir):
+    d = job["dir"] = os.path.join(bdir, "runs", job["corner"], job.get("load") or "leak", job["nl"]["key"].replace("/", "_"))
+    os.makedirs(d, exist_ok=True)
+    name = "%s%s" % (job["what"], "")
+    jp = os.path.join(d, name + ".json")
+    job["out"] = os.path.join(d, name + ".out.json")
+    if os.path.exists(job["out"]):
+        os.remove(job["out"])
+    with open(jp, "w") as f:
+        json.dump(job, f)
+    r = subprocess.run([sys.executable, os.path.abspath(__file__), "--worker", jp], capture_output=True, text=True)
+    with open(os.path.join(d, name + ".log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    if not os.path.exists(job["out"]):
+        raise BenchError("worker %s %s died (rc %d): %s" % (job["nl"]["key"], job["what"], r.returncode,
+                                                            (r.stdout + r.stderr)[-600:]))
+    res = json.load(open(job["out"]))
+    if not res["ok"]:
+        raise BenchError("%s %s %s: %s" % (job["nl"]["key"], job["corner"], job["what"], res["error"]))
+    if "pts" in res:
+        res["pts"] = [tuple(p) for p in res["pts"]]
+    return res
 
-
-def run_energy_part(nl, corner, load, bdir, part):
-    rd = os.path.join(bdir, "runs", corner, load, nl["key"].replace("/", "_"))
-    os.makedirs(rd, exist_ok=True)
-    path = os.path.join(rd, "energy_%s.sp" % part)
-    lines, ins, base = energy_deck(nl, corner, load, path, part)
-    vals, dt = run_deck(path, lines, allow_meas_fail=False)
-    return vals, ins, base, dt
 
 
 # ----------------------------------------------------------------- report
@@ -696,16 +832,52 @@ def svg_plot(path, title, curves):
         f.write("\n".join(s) + "\n")
 
 
+def default_jobs():
+    try:
+        n = len(os.sched_getaffinity(0))
+    except AttributeError:
+        n = os.cpu_count() or 1
+    return max(1, min(MAX_JOBS, n))
+
+
+def make_jobs(nls, corners, lds, lib):
+    jobs = []
+    for nl in nls:
+        size = max(1.0, os.path.getsize(nl["file"]) / 10000.0)
+        for c in corners:
+            jobs.append(dict(type="leak", what="leak", nl=nl, corner=c, load=None, lib=lib, cost=20 * size))
+            for l in lds:
+                S = SETTLE[l] * (1.0 if c == "tt" else SS_STRETCH[l]) * 1e9
+                for v in (1, 0):
+                    for kind in ("setup", "hold"):
+                        n = 32 if kind == "setup" else 16
+                        jobs.append(dict(type="timing", what="%s_%s" % (kind, "r" if v else "f"), kind=kind, v=v,
+                                         nl=nl, corner=c, load=l, lib=lib, cost=n * (S + 0.6) * size))
+                for part in PARTS:
+                    ncyc = PATS[part][1] + PATS[part][2] if part in PATS else 0.7
+                    jobs.append(dict(type="energy", what="e_" + part, part=part, nl=nl, corner=c, load=l,
+                                     lib=lib, cost=ncyc * 10 * size))
+    jobs.sort(key=lambda j: -j["cost"])
+    return jobs
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--quick", action="store_true", help="tt and load inv2 only; output in BUILD/quick")
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--loads", default="200f,inv2")
     ap.add_argument("--cells", default=",".join(OURS + [KIT]))
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--jobs", type=int, default=default_jobs(),
+                    help="parallel ngspice workers (default: CPUs usable, at most %d)" % MAX_JOBS)
     ap.add_argument("--build", default=os.path.join(REPO, "build", "ffbench"))
     ap.add_argument("--reports", default=os.path.join(REPO, "reports"))
+    ap.add_argument("--netdir", default=os.path.join(REPO, "build", "hd", "pex"),
+                    help="folder of our extracted netlists (vtr_hd__<cell>.spice)")
+    ap.add_argument("--full-lib", action="store_true", help="load the kit's whole combined model library")
+    ap.add_argument("--worker", help=argparse.SUPPRESS)
     a = ap.parse_args()
+    if a.worker:
+        return worker_main(a.worker)
     if a.quick:
         a.corners, a.loads = "tt", "inv2"
         a.build = os.path.join(a.build, "quick")
@@ -717,6 +889,11 @@ def main():
     for l in lds:
         if l not in LOADS:
             sys.exit("unknown load %s" % l)
+    if a.jobs > MAX_JOBS:
+        log_cap = "--jobs %d capped to %d" % (a.jobs, MAX_JOBS)
+        a.jobs = MAX_JOBS
+    else:
+        log_cap = None
     T0 = time.time()
     os.makedirs(a.build, exist_ok=True)
     logl = []
@@ -724,56 +901,83 @@ def main():
     def log(s):
         print(s, flush=True)
         logl.append(s)
+    if log_cap:
+        log(log_cap)
     rc = 0
     try:
-        for tool in ("ngspice", "magic"):
+        for tool in ("magic",):
             if not shutil.which(tool):
                 raise BenchError("%s not on PATH" % tool)
         if not os.path.exists(LIB):
             raise BenchError("model library not found: " + LIB)
         cells = a.cells.split(",")
         log("ffbench: cells %s, corners %s, loads %s, %d jobs" % (",".join(cells), ",".join(corners), ",".join(lds), a.jobs))
-        nls = netlists(cells, a.build, log)
+        nls = netlists(cells, a.build, log, a.netdir)
         for nl in nls:
             log("  %-18s %-28s %s" % (nl["key"], nl["label"], os.path.relpath(nl["src"], REPO) if nl["src"].startswith(REPO) else nl["src"]))
-        stats = dict(n=0, cpu=0.0, decks=0)
-        results = {}
-        allcurves = {}
+        lib = LIB if a.full_lib else model_lib(corners, nls, a.build, log)
+        jobs = make_jobs(nls, corners, lds, lib)
+        stats = dict(decks=0, ntran=0, cpu=0.0, retries=[])
+        out = {}
         with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
-            # leakage and energy decks go into the pool first (they are long), timing after
-            lfut = {(nl["key"], c): ex.submit(run_leak, nl, c, a.build) for nl in nls for c in corners}
-            efut = {(nl["key"], c, l, part): (nl, ex.submit(run_energy_part, nl, c, l, a.build, part))
-                    for nl in nls for c in corners for l in lds for part in PARTS}
+            futs = [(j, ex.submit(run_job, j, a.build)) for j in jobs]
+            errs = []
+            for j, f in futs:
+                try:
+                    r = f.result()
+                except BenchError as e:
+                    errs.append(str(e))
+                    continue
+                out[(j["nl"]["key"], j["corner"], j["load"], j["what"])] = r
+                stats["decks"] += 1
+                stats["ntran"] += r["ntran"]
+                stats["cpu"] += r["wall"]
+                stats["proc"] = stats.get("proc", 0.0) + r.get("cpu", 0.0)
+                stats["retries"] += ["%s %s: %s" % (j["corner"], j["load"] or "", x) for x in r["retries"]]
+            if errs:
+                raise BenchError("; ".join(errs))
+        results, allcurves = {}, {}
+        for nl in nls:
+            k = nl["key"]
             for c in corners:
+                lk = out[(k, c, None, "leak")]
                 for l in lds:
-                    res, curves = measure_timing(ex, a.jobs, nls, c, l, a.build, log, stats)
-                    for k, v in res.items():
-                        results[(k, c, l)] = v
-                    for (k, v), cv in curves.items():
-                        allcurves[(k, c, l, v)] = cv
-            merged = {}
-            for (k, c, l, part), (nl, f) in efut.items():
-                vals, ins, base, dt = f.result()
-                stats["cpu"] += dt
-                stats["decks"] += 1
-                m = merged.setdefault((k, c, l), dict(nl=nl, vals={}, ins={}, base=base))
-                m["vals"].update(vals)
-                for name, pat, nr in ins:
-                    if nr is not None:
-                        m["ins"][name] = (name, pat, nr)
-            for (k, c, l), m in merged.items():
-                ins = [m["ins"][name] for name in PARTS if name != "dcap"]
-                results[(k, c, l)].update(eval_energy(m["nl"], c, l, m["vals"], ins, m["base"]))
-            for (k, c), f in lfut.items():
-                r, dt = f.result()
-                stats["cpu"] += dt
-                stats["decks"] += 1
-                for l in lds:
-                    results[(k, c, l)].update(r)
+                    r = results[(k, c, l)] = {}
+                    for v in (1, 0):
+                        e = "r" if v else "f"
+                        su, ho = out[(k, c, l, "setup_" + e)], out[(k, c, l, "hold_" + e)]
+                        r["c2q", v] = su["nom"]
+                        r["c2q_holdjob", v] = ho["nom"]
+                        r["setup", v], r["setup_res", v] = su["bound"], su["res"]
+                        r["hold", v], r["hold_res", v] = ho["bound"], ho["res"]
+                        r["dq", v], r["dq_off", v] = su["dq"], su["dq_off"]
+                        allcurves[(k, c, l, v)] = sorted(set((o, dl) for o, dl in su["pts"] if not math.isinf(dl)))
+                        if abs(su["nom"] - ho["nom"]) > 0.5e-12:
+                            log("  note: %s %s %s %s clock-to-Q %.2f ps (D 1.8 ns ahead) vs %.2f ps (D static)" %
+                                (k, c, l, e, su["nom"] * 1e12, ho["nom"] * 1e12))
+                    E = {p: out[(k, c, l, "e_" + p)] for p in PARTS}
+                    for p in PATS:
+                        r["E_" + p] = E[p]["E"]
+                        r["Esup_" + p] = E[p]["Esup"]
+                        r["Eclk_" + p] = E[p]["Eclk"]
+                        r["Ed_" + p] = E[p]["Ed"]
+                    r["E0"] = (r["E_a0l"] + r["E_a0h"]) / 2
+                    r["E05"] = r["E_a05"]
+                    r["E1"] = r["E_a1"]
+                    qclk = E["a0l"]["qclk"] + E["a0h"]["qclk"]
+                    r["Cclk"] = sum(qclk) / len(qclk) / CORNERS[c][0]
+                    r["CdL"], r["CdH"] = E["dcap"]["CdL"], E["dcap"]["CdH"]
+                    r.update(leak=lk["leak"], leak_n=lk["leak_n"], leak_states=lk["leak_states"])
         wall = time.time() - T0
-        log("done: %d ngspice runs, %.0f s ngspice time, %.1f s wall with %d jobs" %
-            (stats["decks"], stats["cpu"], wall, a.jobs))
-        for r in stats.get("retries", []):
+        try:
+            la = "%.1f" % os.getloadavg()[0]
+        except OSError:
+            la = "?"
+        stats["load"] = la
+        log("done: %d worker jobs (one model+netlist load each), %d transients, %.0f s worker wall time, "
+            "%.0f s worker CPU time, %.1f s wall with %d jobs (load average %s)" %
+            (stats["decks"], stats["ntran"], stats["cpu"], stats.get("proc", 0.0), wall, a.jobs, la))
+        for r in stats["retries"]:
             log("  retry: " + r)
         write_outputs(a, nls, corners, lds, results, allcurves, wall, stats, log)
     except BenchError as e:
@@ -794,7 +998,15 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
             width = "%s (kit LEF)" % kw if kw else "-"
         else:
             w = ow.get(nl["sub"])
-            width = w if w else "- (no layout yet)"
+            lw = lef_width_sites(nl["sub"])
+            if w and lw and str(lw) != str(w):
+                width = "%s (build LEF: %d)" % (w, lw)
+            elif w:
+                width = w
+            elif lw:
+                width = "%d (build LEF; not in widths.csv)" % lw
+            else:
+                width = "- (no layout yet)"
         for c in corners:
             for l in lds:
                 r = results[(nl["key"], c, l)]
@@ -862,8 +1074,10 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
     ourlab = sorted(set(nl["label"] for nl in nls if nl["sub"] != KIT))
     L = ["# Flip-flops of vtr_hd against sky130_fd_sc_hd__dfxtp_1",
          "",
-         "Made by `python3 char/ffbench.py%s` (%s); %d ngspice runs, %.0f s wall on %d jobs." %
-         (" --quick" if a.quick else "", time.strftime("%Y-%m-%d"), stats["decks"], wall, a.jobs),
+         "Made by `python3 char/ffbench.py%s` (%s); %d worker jobs, %d transients, %.0f s wall on %d jobs "
+         "(%.0f s worker CPU time; load average %s at the end, the machine is shared)." %
+         (" --quick" if a.quick else "", time.strftime("%Y-%m-%d"), stats["decks"], stats["ntran"], wall, a.jobs,
+          stats.get("proc", 0.0), stats.get("load", "?")),
          "",
          "Netlists: our cells: %s; dfxtp_1: the kit netlist and a Magic R+C extraction of the kit layout "
          "made at run time in build/." % "; ".join(ourlab),
@@ -872,13 +1086,15 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
          "vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1.",
          "Definitions: clock-to-Q 50%%-50%% with D 1.8 ns ahead; setup/hold: offset (50%%-50%%) at which "
          "clock-to-Q is 1.1x nominal (rise/fall = D edge and Q edge; hold is measured with D returning "
-         "after CLK); D-Q min = min over the setup sweep of offset + clock-to-Q. "
-         "Energy per cycle at %.0f MHz over 4 cycles after 1: supply (VPWR+VPB of the flip-flop, which also charges "
-         "the load) plus CLK and D pin energy (rising-edge charge x VDD); a=0 is the mean of D held 0 and held 1. "
+         "after CLK), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; "
+         "D-Q min = min over the setup points of offset + clock-to-Q. "
+         "Energy per cycle at %.0f MHz over whole periods of the pattern after warm-up cycles (3 for a=0, 1 otherwise): supply "
+         "(VPWR+VPB of the flip-flop, which also charges the load) plus CLK and D pin energy (rising-edge "
+         "charge x VDD); a=0 is the mean of D held 0 and held 1. "
          "C CLK: CLK rising-edge charge/VDD with D held; C D: with CLK held low (held-high value in "
-         "build/ffbench/flipflops_all.csv). Leakage: DC operating point, gmin 1e-15, mean over the states "
-         "CLK x D x Q that hold." % (FREQ / 1e6),
-         "Widths: compacted sites from views/hd/widths.csv (none until the layouts exist); dfxtp_1 from the kit LEF.",
+         "build/ffbench/flipflops_all.csv). Leakage: gmin 1e-15, each of the 8 states CLK x D x Q set by a "
+         "real clock edge and held 1 ms (transient), mean over the states that hold (count in brackets)." % (FREQ / 1e6),
+         "Widths: compacted sites from views/hd/widths.csv; dfxtp_1 from the kit LEF.",
          "Settling: %s." % ("; ".join(stats.get("retries", [])) or "every point settled in the first run"),
          "",
          ] + lines + [
