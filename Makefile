@@ -12,7 +12,7 @@ T ?= hd
 CELLS_BASE := inv_x1 inv_x4 buf_x2 xor2_x1 tiehi tielo tap fill1 fill2 fill4 decap4
 CELLS_FF := saffnand_x1 dfftg_x1 saffsym_x1 saffscan_x1
 CELLS_hd := $(CELLS_BASE) $(CELLS_FF)
-CELLS_hv := $(CELLS_BASE) saffnand_x1 dfftg_x1
+CELLS_hv := $(CELLS_BASE) saffnand_x1 dfftg_x1 saffsym_x1
 CELLS := $(CELLS_$(T))
 # cells with a logic function checked against models/<cell>.v after extraction
 B := build/$(T)

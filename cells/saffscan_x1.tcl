@@ -130,6 +130,8 @@ route li1  dmb  {a8 n} {a8 p}
 route li1  dmb  {c0 p} {c0 t3}
 route li1  dmb  {c4 p} {c4 t3}
 route met1 dmb  {a8 t3} {c0 t3 v} {c4 t3 v} {m1 t3 v} {j0 t3}
+# the via on t3 meets the gn pad only in hd: join them on li1 (both templates)
+route li1  dmb  {m1 gn} {m1 t3}
 route li1  dm   {m2 n} {m2 p}
 route met1 dm   {m2 t5} {j3 t5}
 route met1 RESET_B {a7 t4} {f5 t4 v} {v3 t4 v} {w7 t4}
@@ -153,6 +155,9 @@ route li1  sn  {e0 n} {e0 t3}
 route li1  sn  {q1 p} {q1 gn} {p2 gn}
 route li1  sn  {v0 p} {v0 t3}
 route met1 sn  {e0 t3} {f2 t3 v} {q1 t3 v} {v0 t3 v} {u5 t3 v} {i3 t3}
+# vias on t3 meet gp pads only in hd: join them on li1 (both templates)
+route li1  sn  {u5 gp} {u5 t3}
+route li1  sn  {i3 gp} {i3 t3}
 # ---- reset, output stage
 route li1  RESET_B {v1 gp} {v3 gp}
 route li1  rst {v4 n} {v4 p}
@@ -166,6 +171,7 @@ route li1  r   {i0 n} {i0 p}
 route li1  s   {i4 n} {i4 p}
 route met1 r   {u1 t5} {i0 t5}
 route met1 s   {i4 t3} {w5 t3}
+route li1  s   {w5 gp} {w5 t3}
 route li1  Q   {w3 gp} {w3 t6}
 route met1 Q   {u0 t6} {u6 t6 v} {w3 t6}
 route li1  Q_N {w0 n} {w0 p}

@@ -16,7 +16,7 @@ label sn rn
 pin CLK input  -at {j1 t6}
 pin D   input  -at {a0 gm}
 pin Q   output -at {na2 t4}
-pin Q_N output -at {nb2 t3}
+pin Q_N output -at {nb2 n}
 island -wn 0.6462 -wp 0.65 {
     sd   d0 VGND VPWR
     gate a0 D -contact left
@@ -110,7 +110,7 @@ route met1 z   {b1 t1} {b3 t1}
 route met1 xn  {b4 t1} {e1 t1}
 route met1 yn  {b0 t1} {b0 t2} {e2 t2} {e2 t1}
 route poly CLK {j1 t6} {j2 t6}
-route met1 CLK {j1 t6} {q4 t6} {q4 t4 v} {q0 t4}
+route met1 CLK {j1 t6} {p3 t6} {p3 t4 v} {p0 t4}
 route li1  VPWR {f1 t6} {f1 VPWR}
 route li1  sn  {e0 n} {e0 t3} {f2 t3}
 route li1  sn  {q1 p} {q1 gn} {p2 gn}

@@ -61,3 +61,23 @@ Cells wider than about 14 um (half the block's 28 um row length between tap
 cells) cannot abut a cell of the same size in a block: the abutment arrays
 put a tap between the cells of such a pair (`ARR_TAPPITCH`, mkarray prints
 how many pairs), since otherwise the pair itself breaks LU.2/LU.3.
+
+## saffsym_x1 and saffscan_x1 on hv (session 3)
+
+- saffsym_x1 (47 sites, 22.56 um) signs off on hv from the source it has on hd.  Two fixes:
+  the CLK met1 route ended on the sd columns q0/q4, where the pads of p0/p3
+  (`left@t4`/`right@t4`) sit only in hd (hd's gate_contact_shift 0.215 against hv's 0.39).
+  On hv p0's gate floated (LVS: a net with one pfet gate).  The route now names the gates
+  (`{p3 t6} {p3 t4 v} {p0 t4}`).  The Q_N pin moved from `{nb2 t3}` to `{nb2 n}`.  The
+  tab on t3 that put nb2 on the pin grid ran left toward pb0, and pb0 is placed after it
+  at 0.02 um (li.3 notch).  The compactor only checks same-net notches for a column placed
+  to the right of an earlier shape, so it did not catch this one.
+- saffscan_x1 builds on hv (63 sites, 30.24 um) and passes LVS (47 devices) and the KLayout
+  deck.  Cause of the li.3 failure: vias on t3 over gates with gn/gp pads (m1, u5, i3, w5).
+  In hd t3 (1.19) meets both the gn pad (0.93) and the gp pad (1.47).  In hv gn and gp are
+  0.74 apart, so t3 can meet neither of them.  The source now joins pad and via with an
+  explicit li1 route on the gate column.  Magic's DRC still finds LU.2/LU.3 (3 boxes in the
+  tb row, 144 in the array): with taps only outside the cell, the middle of a 30.24 um cell
+  is more than 15 um from any tap.  It needs a tap column inside the cell (a trial with
+  `tap` after slot kr: hv 64 sites, tap at 18.8 um, so still off-centre; hd 50 sites) or a
+  cell under about 29.5 um.  It is not yet in CELLS_hv.
