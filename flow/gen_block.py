@@ -140,7 +140,11 @@ def main():
     # ---- state: flip-flops, or the slot (ports) until they exist
     extra_ports = []
     if flops:
-        ports += ['input clk', 'input rst_n', 'input scan_en', 'input scan_in']
+        ports += ['input clk']
+        # scan and reset ports only when a flip-flop has those pins (a port
+        # without a load has no parasitics for STA to annotate)
+        if any('SCD' in pins[f] for f in flops): ports += ['input scan_en', 'input scan_in']
+        if any('RESET_B' in pins[f] for f in flops): ports += ['input rst_n']
         for i in range(N):
             f = flops[i % len(flops)]   # bit 0 gets the scan flip-flop when there is one
             c = {'CLK': 'clk', 'D': nx[i], 'Q': s[i]}

@@ -43,12 +43,19 @@ set f [open [env OUT]/sta.sum w]
 report_parasitic_annotation -report_unannotated > [env OUT]/sta_annotation.rpt
 set ff [open [env OUT]/sta_annotation.rpt]; set txt [read $ff]; close $ff
 # count unannotated and partially annotated signal drivers (supply nets have no SPEF)
+proc net_loads {n} {
+  if {![catch {get_pins $n} p] && $p ne ""} {
+    return [expr {[llength [get_pins -of_objects [get_nets -of_objects $p]]] - 1}]
+  }
+  return 1
+}
 set un 0; set sec ""
 foreach line [split $txt "\n"] {
   if {[regexp {Found \d+ unannotated} $line]} { set sec u; continue }
   if {[regexp {Found (\d+) partially} $line -> m]} { set sec p; incr un $m; continue }
   set n [string trim $line]
-  if {$sec eq "u" && $n ne "" && [lsearch -exact {VPWR VGND} $n] < 0} { incr un }
+  # a driver whose net has no load (CTS's clkload dummies) has nothing to annotate
+  if {$sec eq "u" && $n ne "" && [lsearch -exact {VPWR VGND} $n] < 0 && [net_loads $n] > 0} { incr un }
 }
 puts $f "unannotated=$un"
 foreach c {tt ss} {

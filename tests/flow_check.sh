@@ -16,6 +16,7 @@ export CELLS=${CELLS:-$(make -s --no-print-directory T="$T" flow-cells)}
 # A cell whose Liberty is not committed yet (views/T, issue 4) cannot be timed
 # or clocked by the flow: it stays out of the block, and the run says so on a
 # NOTE line (not counted as a pass).  Every cell that has views is in the block.
+ALL_CELLS=$CELLS
 if f=$(need_lib tt 2>/dev/null); then
   have=""; for c in $CELLS; do
     if grep -q "cell (\"${LIB}__$c\")" "$f"; then have+=" $c"; else echo "NOTE  flow: ${LIB}__$c is not in the block: no Liberty for it in $f yet"; fi
@@ -128,7 +129,7 @@ fi
 
 # ---- no kit cell copied
 XR=$FB/kit_xor_$T.md; rm -f "$XR"
-xl=$(flow/kit_xor.sh "$T" "$XR" 2>&1)
+xl=$(CELLS="$ALL_CELLS" flow/kit_xor.sh "$T" "$XR" 2>&1)
 if [ -s "$XR" ] && [[ "$xl" == *"kit_xor $LIB cells="* ]]; then
   ok "flow: kit XOR ran ($(echo "$xl" | head -1 | cut -d' ' -f3-4))"
   if cmp -s "$XR" "reports/kit_xor_$T.md"; then ok "flow: reports/kit_xor_$T.md equals the regenerated one"

@@ -22,6 +22,20 @@ LABELS = {(67, 5): "li1", (67, 16): "li1", (68, 5): "met1", (68, 16): "met1",
 VIAS = [("mcon", "li1", "met1"), ("licon", "li1", "tap")]
 
 
+
+def internal_labels(cell):
+    """Net names a cell source declares with 'label NET ...' (cells/<name>.tcl)."""
+    name = cell.split("__", 1)[-1]
+    src = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", name + ".tcl")
+    out = set()
+    if os.path.exists(src):
+        for line in open(src):
+            f = line.split("#", 1)[0].split()
+            if f and f[0] == "label":
+                out.update(f[1:])
+    return out
+
+
 def poly_rects(xy):
     pts = xy[:-1] if xy[0] == xy[-1] else xy
     if len(pts) == 4 and len({p[0] for p in pts}) == 2 and len({p[1] for p in pts}) == 2:
@@ -178,7 +192,9 @@ def main():
                 big = max(((r[2] - r[0]) * (r[3] - r[1]), layer) for layer, r in rects)
                 print("  area %s.%s %s (largest rectangle %.4f um^2 on %s)" % (
                     cell, p, " ".join("%s=%.4f" % kv for kv in sorted(area.items())), big[0], big[1]))
-        missing = gds_pins - set(pins)
+        # internal nets named in the layout by the source's 'label' command
+        # (texts, not ports: no LEF pin for them)
+        missing = gds_pins - set(pins) - internal_labels(cell)
         if missing:
             errs.append("GDS labels without LEF pin: %s" % " ".join(sorted(missing)))
         if errs:

@@ -153,3 +153,78 @@ module vtr_hd__decap4 (
 `endif
 );
 endmodule
+
+module vtr_hd__saffnand_x1__func(input CLK, input D, output reg Q, output Q_N);
+  always @(posedge CLK) Q <= D;
+  assign Q_N = ~Q;
+endmodule
+
+module vtr_hd__saffnand_x1 (
+  input  CLK,
+  input  D,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+  vtr_hd__saffnand_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
+  reg notifier;
+  specify
+    $setuphold(posedge CLK, D, 0.7547, 0.8463, notifier);
+    (posedge CLK => (Q : D)) = (0.2126, 0.3439);
+    (posedge CLK => (Q_N : D)) = (0.2719, 0.2849);
+  endspecify
+endmodule
+
+module vtr_hd__dfftg_x1__func(input CLK, input D, output reg Q);
+  always @(posedge CLK) Q <= D;
+endmodule
+
+module vtr_hd__dfftg_x1 (
+  input  CLK,
+  input  D,
+  output Q
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+  vtr_hd__dfftg_x1__func func (.CLK(CLK), .D(D), .Q(Q));
+  reg notifier;
+  specify
+    $setuphold(posedge CLK, D, 0.5861, 0.2083, notifier);
+    (posedge CLK => (Q : D)) = (0.3791, 0.4225);
+  endspecify
+endmodule
+
+module vtr_hd__saffsym_x1__func(input CLK, input D, output reg Q, output Q_N);
+  always @(posedge CLK) Q <= D;
+  assign Q_N = ~Q;
+endmodule
+
+module vtr_hd__saffsym_x1 (
+  input  CLK,
+  input  D,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+  vtr_hd__saffsym_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
+  reg notifier;
+  specify
+    $setuphold(posedge CLK, D, 0.7136, 0.8445, notifier);
+    (posedge CLK => (Q : D)) = (0.2744, 0.3618);
+    (posedge CLK => (Q_N : D)) = (0.3509, 0.3029);
+  endspecify
+endmodule

@@ -129,3 +129,47 @@ module vtr_hd__decap4 (
 `endif
 );
 endmodule
+
+(* blackbox *)
+module vtr_hd__saffnand_x1 (
+  input  CLK,
+  input  D,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+endmodule
+
+(* blackbox *)
+module vtr_hd__dfftg_x1 (
+  input  CLK,
+  input  D,
+  output Q
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+endmodule
+
+(* blackbox *)
+module vtr_hd__saffsym_x1 (
+  input  CLK,
+  input  D,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+endmodule

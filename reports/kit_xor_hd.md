@@ -15,8 +15,12 @@ Layers (kit GDS numbers): diff 65/20, poly 66/20, met1 68/20. Each of our cells 
 | vtr_hd__fill2 | 0.92 | 3 | sky130_fd_sc_hd__fill_2, sky130_fd_sc_hd__tap_2 | sky130_fd_sc_hd__fill_2 (as placed) | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 53.4 % |
 | vtr_hd__fill4 | 1.84 | 15 | sky130_fd_sc_hd__fill_4 | sky130_fd_sc_hd__fill_4 (as placed) | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 55.7 % |
 | vtr_hd__decap4 | 1.84 | 15 | none | sky130_fd_sc_hd__o21ai_0 (mirrored) | 33.6 % | 26.8 % | 65.1 % | 0.0 % | 42.7 % |
+| vtr_hd__saffnand_x1 | 10.58 | 3 | none | sky130_fd_sc_hd__dfsbp_1 (as placed) | 52.0 % | 50.3 % | 77.7 % | 36.6 % | 45.4 % |
+| vtr_hd__dfftg_x1 | 10.12 | 13 | none | sky130_fd_sc_hd__fa_4 (as placed) | 42.9 % | 35.9 % | 76.0 % | 23.9 % | 41.4 % |
+| vtr_hd__saffsym_x1 | 15.18 | 2 | none | sky130_fd_sc_hd__sdfbbn_2 (mirrored) | 53.2 % | 55.6 % | 83.0 % | 31.3 % | 45.0 % |
+| vtr_hd__saffscan_x1 | 22.54 | 0 | none | - | - | - | - | - | - |
 
-Cells equal to a kit cell on these layers: 4 of 11.
+Cells equal to a kit cell on these layers: 4 of 15.
 
 vtr_hd__tap, vtr_hd__fill1, vtr_hd__fill2, vtr_hd__fill4: no diffusion (65/20) and no poly; on these three layers they are the met1 rails only, whose geometry abutment to the kit fixes, so they equal the kit fill/tap cells of their width there (tap diffusion is layer 65/44, not compared). Over all drawn layers they differ from the closest kit cell by the fraction in the last column.
 
