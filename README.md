@@ -54,17 +54,18 @@ Icarus Verilog 13.0, Python 3.11 (standard library only so far); models
 `sky130A_mr.drc` with feol, beol and offgrid on.  No Python package is
 installed by the project yet; none named in our requirements was missing.
 
-## Status (end of the first session)
+## Status (end of the second session)
 
 | | hd (vtr_hd) | hv (vtr_hv) |
 |---|---|---|
-| cells built from the same sources | 11: inv_x1 inv_x4 buf_x2 xor2_x1 tiehi tielo tap fill1/2/4 decap4 | the same 11 |
+| cells built from the same sources | 15: the 11 simple cells and saffnand_x1, saffsym_x1, saffscan_x1, dfftg_x1 | 14: all but saffscan_x1 (30 um wide: LU distance without an in-cell tap) |
 | Magic drc(full) / KLayout deck, between taps and in arrays | 0 / 0 | 0 / 0 |
-| netgen LVS | 11 match | 11 match |
-| extracted (R+C) simulation vs model, tt and ss | 22 pass | 22 pass |
-| widths vs kit | `views/hd/widths.csv` (buf_x2 and xor2_x1 one site wider than the kit) | `views/hv/widths.csv` |
-| views | LEF, Liberty tt/ss/ff, Verilog, CDL/SPICE, datasheets (`views/hd/`, checks: `VIEWS_CHECK=1 tests/run.sh`, not yet green) | none yet |
-| block | `make block T=hd` (flow/README.md) | not yet |
+| netgen LVS | 15 match | 14 match |
+| extracted (R+C) clocked simulation vs model, tt and ss | 30 pass | 28 pass |
+| flip-flop widths (sites; kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47 (hvl dfxtp_1 25) |
+| views | LEF (15), Liberty tt/ss/ff, Verilog, CDL/SPICE for all but saffscan_x1; saffsym_x1 has no ss CLK->Q arc (Q did not settle at 0.5 fF) | LEF, Liberty tt/ss etc. of the 11 simple cells |
+| block | `tests/flow_check.sh`: 16 flip-flops + all other cells but saffscan_x1, 0 routing violations, DRC 0/0, LVS unique, STA tt/ss | `tests/flow_check.sh hv`: routes, LVS, STA; 207 hvntm.2 (fill1 between cells, docs/hv.md) |
 
-Not done: the four flip-flops have schematics, models and a bench (`char/ffbench.py`) but no
-layout; see the issues.
+The views check (`VIEWS_CHECK=1 tests/run.sh`) regenerates every Liberty; for the flip-flops that
+is hours of CPU (views/README.md), so it is not in the CI gate.  Flip-flop measurements against
+dfxtp_1: `reports/flipflops.md` (`char/ffbench.py`).
