@@ -1,0 +1,131 @@
+# Flip-flops of vtr_hd against sky130_fd_sc_hd__dfxtp_1
+
+Made by `python3 char/ffbench.py` (2026-12-16); 228 worker jobs, 2034 transients, 702 s wall on 6 jobs (3364 s worker CPU time; load average 8.8 at the end, the machine is shared).
+
+Netlists: our cells: extracted (Magic R+C); dfxtp_1: the kit netlist and a Magic R+C extraction of the kit layout made at run time in build/.
+Decks: combined model library, gear, reltol=1e-5, 5 ps maximum step, ngbehavior=hsa; tt = 1.80 V 25 C, ss = 1.60 V 100 C; CLK and D edges 100 ps 20-80%; Q_N loaded with one vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1.
+Definitions: clock-to-Q 50%-50% with D 1.8 ns ahead; setup/hold: offset (50%-50%) at which clock-to-Q is 1.1x nominal (rise/fall = D edge and Q edge; hold is measured with D returning after CLK), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; D-Q min = min over the setup points of offset + clock-to-Q. Energy per cycle at 100 MHz over whole periods of the pattern after warm-up cycles (3 for a=0, 1 otherwise): supply (VPWR+VPB of the flip-flop, which also charges the load) plus CLK and D pin energy (rising-edge charge x VDD); a=0 is the mean of D held 0 and held 1. C CLK: CLK rising-edge charge/VDD with D held; C D: with CLK held low (held-high value in build/ffbench/flipflops_all.csv). Leakage: gmin 1e-15, each of the 8 states CLK x D x Q set by a real clock edge and held 1 ms (transient), mean over the states that hold (count in brackets).
+Widths: compacted sites from views/hd/widths.csv; dfxtp_1 from the kit LEF.
+Settling: ss 200f: saffscan_x1/pex ss 200f setup rise off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.6265 V -> 1.6723 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f setup_f: start state: Q 1.6665 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: saffscan_x1/pex ss 200f hold rise off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7024 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f setup_f: start state: Q 1.7537 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f setup_f: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.6265 V -> 1.6723 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f hold_f: start state: Q 1.6665 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f setup_f: start state: Q 1.5596 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffscan_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6136 V -> 1.5952 V); this and the next points of the search run with 2x settling time; tt inv2: saffscan_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8155 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7532 V -> 1.7809 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup_f: start state: Q 1.6825 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f setup_f: start state: Q 1.5797 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7715 V -> 1.7896 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7024 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold_f: start state: Q 1.7537 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f hold_f: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffsym_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 setup fall off -450.0 ps: Q not settled at the end (1.6228 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f setup_f: start state: Q 1.7592 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f hold_f: start state: Q 1.5596 V after 7.5 ns of CLK high, run 14.9 ns; tt inv2: saffsym_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8204 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 setup fall off -300.0 ps: Q not settled at the end (1.8205 V -> 1.8015 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 hold rise off 1800.0 ps: Q not settled at the end (1.6136 V -> 1.5952 V); this and the next points of the search run with 2x settling time; tt inv2: saffscan_x1/pex tt inv2 hold rise off 1800.0 ps: Q not settled at the end (1.8155 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7532 V -> 1.7809 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold_f: start state: Q 1.6825 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f hold_f: start state: Q 1.5797 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7715 V -> 1.7896 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold rise off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold fall off -900.0 ps: Q not settled at the end (1.6221 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f hold_f: start state: Q 1.7592 V after 5.0 ns of CLK high, run 9.9 ns; tt inv2: saffsym_x1/pex tt inv2 hold rise off 1800.0 ps: Q not settled at the end (1.8204 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 hold fall off -600.0 ps: Q not settled at the end (1.8202 V -> 1.8015 V); this and the next points of the search run with 2x settling time.
+
+| flip-flop | netlist | width (sites) | corner | load Q | clk-Q rise (ps) | clk-Q fall (ps) | setup rise (ps) | setup fall (ps) | hold rise (ps) | hold fall (ps) | D-Q min rise (ps) | D-Q min fall (ps) | E a=0 (fJ) | E a=0.5 (fJ) | E a=1 (fJ) | C CLK (fF) | C D (fF) | leakage (nW, states held) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | tt | 200 fF | 1910 | 1513 | -26 | -31 | 62 | 40 | 1935 | 1608 | 60.5 | 241.5 | 422.4 | 8.66 | 4.00 | 0.011 (8/8) |
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | tt | 2 x vtr_hd__inv_x1 | 228 | 377 | 1 | 73 | 161 | 59 | 250 | 472 | 60.5 | 82.5 | 104.5 | 8.66 | 4.00 | 0.011 (8/8) |
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | ss | 200 fF | 2623 | 2431 | -34 | -58 | 99 | 57 | 2657 | 2564 | 47.6 | 190.5 | 332.8 | 8.53 | 3.95 | 0.024 (8/8) |
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | ss | 2 x vtr_hd__inv_x1 | 346 | 592 | -1 | 75 | 243 | 92 | 377 | 722 | 47.6 | 65.0 | 82.4 | 8.53 | 3.95 | 0.024 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | tt | 200 fF | 1675 | 888 | -30 | 1 | 94 | 63 | 1702 | 977 | 83.9 | 266.6 | 447.1 | 8.65 | 4.00 | 0.015 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | tt | 2 x vtr_hd__inv_x1 | 283 | 369 | -1 | 60 | 207 | 89 | 310 | 458 | 83.8 | 107.7 | 131.6 | 8.65 | 4.00 | 0.015 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 200 fF | 2408 | 1414 | -36 | -11 | 137 | 99 | 2450 | 1542 | 65.8 | 210.2 | 344.5 | 8.53 | 3.95 | 0.038 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 2 x vtr_hd__inv_x1 | 442 | 606 | -2 | 69 | 320 | 150 | 481 | 732 | 65.8 | 84.6 | 103.4 | 8.53 | 3.95 | 0.038 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 200 fF | 2115 | 1115 | 86 | 227 | -195 | 45 | 2369 | 1412 | 86.3 | 278.9 | 467.4 | 9.40 | 2.01 | 0.020 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 2 x vtr_hd__inv_x1 | 387 | 374 | 216 | 275 | -125 | 73 | 640 | 671 | 86.3 | 120.2 | 153.9 | 9.40 | 2.01 | 0.020 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 200 fF | 3071 | 1849 | 181 | 341 | -281 | 83 | 3522 | 2294 | 68.0 | 220.3 | 356.3 | 9.28 | 1.97 | 0.053 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 2 x vtr_hd__inv_x1 | 600 | 619 | 392 | 396 | -146 | 123 | 1050 | 1064 | 67.9 | 95.0 | 121.8 | 9.28 | 1.97 | 0.053 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | tt | 200 fF | 2079 | 1155 | 63 | 81 | -53 | -52 | 2216 | 1292 | 59.4 | 244.5 | 429.6 | 2.11 | 2.17 | 0.020 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | tt | 2 x vtr_hd__inv_x1 | 399 | 437 | 97 | 96 | -19 | -50 | 535 | 573 | 59.4 | 85.6 | 111.7 | 2.11 | 2.17 | 0.020 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | ss | 200 fF | 2925 | 1754 | 112 | 130 | -69 | -91 | 3154 | 1982 | 47.3 | 193.9 | 339.4 | 2.07 | 2.12 | 0.033 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | ss | 2 x vtr_hd__inv_x1 | 644 | 688 | 160 | 163 | -8 | -85 | 868 | 915 | 47.3 | 68.2 | 89.1 | 2.07 | 2.12 | 0.033 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | tt | 200 fF | 1672 | 832 | 42 | 88 | -70 | -36 | 1732 | 943 | 20.9 | 195.3 | 369.6 | 1.33 | 1.09 | 0.016 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | tt | 2 x vtr_hd__inv_x1 | 225 | 195 | 45 | 96 | -57 | -34 | 285 | 306 | 20.9 | 36.3 | 51.8 | 1.33 | 1.09 | 0.016 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | ss | 200 fF | 2357 | 1274 | 73 | 136 | -100 | -60 | 2475 | 1463 | 16.1 | 153.7 | 291.1 | 1.29 | 1.04 | 0.013 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | ss | 2 x vtr_hd__inv_x1 | 352 | 306 | 79 | 153 | -69 | -55 | 460 | 485 | 16.1 | 28.1 | 40.1 | 1.29 | 1.04 | 0.013 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | tt | 200 fF | 1923 | 1061 | 52 | 117 | -87 | -44 | 2032 | 1221 | 48.7 | 231.3 | 413.8 | 2.37 | 2.35 | 0.015 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | tt | 2 x vtr_hd__inv_x1 | 349 | 356 | 74 | 128 | -48 | -42 | 458 | 515 | 48.7 | 72.6 | 96.4 | 2.37 | 2.35 | 0.015 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | ss | 200 fF | 2707 | 1623 | 101 | 200 | -134 | -83 | 2903 | 1900 | 38.8 | 183.2 | 327.0 | 2.32 | 2.30 | 0.028 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | ss | 2 x vtr_hd__inv_x1 | 550 | 574 | 143 | 221 | -61 | -79 | 746 | 847 | 38.8 | 57.6 | 76.5 | 2.32 | 2.30 | 0.028 (8/8) |
+
+D-to-Q curves: `reports/flipflops_dq.csv` (grid points with capture); plots made at build time in `build/ffbench/flipflops_dq_<corner>_<load>.svg` (not committed).
+
+## Bench time
+
+| run | machine | old bench (chunks of 8-40 DUTs per ngspice process) | new bench (one libngspice worker per job) |
+|---|---|---|---|
+| `--quick --cells saffnand_x1` | 4 jobs | 412 s wall (issue 3) | - |
+| `--quick` saffnand_x1 + dfxtp_1 (kit netlist and kit layout), same frozen netlist | 4 / 6 jobs | 2171 s wall, 2856 s CPU (measured today) | 44 s wall, 144 s CPU |
+| `--quick` (tt, inv2), all four flip-flops + dfxtp_1 (6 netlists) | 2 cores (`taskset -c 0,1`) | - | 299 s wall, 570 s CPU (load average 9) |
+| `--quick`, same | 8 cores, 6 workers | - | 260 s wall, 703 s CPU (load average 16; critical path: saffscan_x1 setup-rise job, 169 s) |
+| full (tt+ss, 200 fF + inv2), 6 netlists | 8 cores, 6 workers (the cap) | 2752 s wall on 8 jobs (schematic netlists, smaller) | 702 s wall, 3364 s CPU (load average 9; a trial an hour earlier at load average 15-20: 1261 s) |
+| full, same | 2 cores | - | not measured; about 28 min (3364 s CPU / 2) from its CPU time |
+
+The machine is shared (load averages 6 to 50 during these runs from other sessions' ngspice jobs), so wall
+times vary; CPU time is the stable measure: the quick set costs about 570 s of CPU, i.e. about 4.8 min on two
+free cores.  What made it fast: one DUT per transient instead of 8-40 in one matrix; models and netlist loaded
+once per worker (trimmed model library, 0.3 s); each point a short transient from a stored start state (a real
+clock edge, kept as .ic) instead of re-simulating the first capture; coarse grids only where the D-to-Q curve
+needs them, then an Illinois/bisection search to 1/64 of the step (finer than the old 1/36) and interpolation.
+Accuracy settings unchanged: gear, reltol 1e-5, explicit 5 ps maximum step, the same settling checks (Q at a
+rail, < 1% VDD movement over the last ns, previous value held before the edge; unsettled = rerun at 2x,
+still unsettled = failure).  CI: `tests/ffbench_quick.sh` (PASS/FAIL: ran, every point settled, clock-to-Q of
+each cell in (0, 1000) ps).
+
+## Agreement with the old bench
+
+Old (`git show ddd06ab:char/ffbench.py`) and new bench on the same netlists (saffnand_x1 extraction of 06:32,
+the kit netlist, the kit layout extracted by each run), tt, two inverters:
+
+| figure | saffnand_x1 pex old / new | dfxtp_1 kit netlist old / new | dfxtp_1 kit layout old / new |
+|---|---|---|---|
+| clock-to-Q rise (ps) | 227.6 / 227.7 | 225.4 / 225.5 | 349.1 / 349.1 |
+| clock-to-Q fall (ps) | 376.8 / 376.8 | 195.1 / 195.1 | 356.0 / 356.0 |
+| setup rise (ps) | 0.7 / 0.5 | 44.8 / 44.7 | 74.3 / 74.3 |
+| setup fall (ps) | 72.8 / 73.2 | 96.1 / 96.0 | 128.4 / 128.2 |
+| hold rise (ps) | 161.7 / 161.5 | -57.5 / -57.4 | -48.3 / -48.3 |
+| hold fall (ps) | 59.5 / 59.4 | -33.3 / -33.6 | -41.8 / -41.9 |
+| D-Q min rise (ps) | 250.0 / 250.0 | 284.4 / 284.9 | 455.9 / 457.9 |
+| D-Q min fall (ps) | 471.6 / 471.5 | 305.7 / 305.5 | 513.7 / 514.6 |
+| E a=0 (fJ) | 60.47 / 60.46 | 20.87 / 20.86 | 48.74 / 48.73 |
+| E a=0.5 (fJ) | 82.49 / 82.50 | 36.32 / 36.32 | 72.57 / 72.57 |
+| E a=1 (fJ) | 104.48 / 104.49 | 51.75 / 51.75 | 96.41 / 96.39 |
+| C CLK (fF) | 8.652 / 8.656 | 1.331 / 1.331 | 2.366 / 2.367 |
+| C D (fF) | 4.000 / 4.004 | 1.089 / 1.091 | 2.347 / 2.349 |
+
+Timing agrees within 0.4 ps, D-to-Q minimum within 2 ps (its refinement points sit at different offsets),
+energies within 0.01 fJ, pin capacitances within 0.005 fF.  Against the old full report (schematic netlists
+for our cells, so only dfxtp_1 compares): every dfxtp_1 figure at tt/ss x inv2 and at tt 200 fF within 2 ps /
+0.1 fJ (tables below: old / new), with two deliberate changes:
+
+- E a=0 at 200 fF (kit netlist tt / ss old 21.4 / 18.9 fJ, now 20.9 / 16.1; kit layout 48.9 / 43.6, now 48.7 / 38.8:
+  equal to the inv2 values): with D held, Q does not
+  switch after the first edges, but with 200 fF it was still creeping to its rail during the old measured
+  cycles; the new bench measures a=0 after three warm-up cycles, and the load no longer matters, as it must not.
+- clock-to-Q fall at ss 200 fF (kit netlist old 1247 ps, now 1274 ps; kit layout 1576 -> 1623; D-Q min fall with
+  it): the
+  old nominal point started the falling edge from Q not yet at its rail (1.53 V of 1.60 V after 5 ns of CLK high,
+  visible in the old report's settling notes), which makes the fall look faster; the new start state requires Q
+  within 1% of VDD of its rail (the high phase is doubled until it is).
+- The clock low phase before the measured edge is kept at 2 ns as before: some cells' clock-to-Q depends on it
+  (saffnand_x1 fall 377 ps after 2 ns of CLK low, 384 ps after 4 ns), and a search whose points had different
+  low phases would mix that into setup (17 ps on saffnand_x1 setup fall in a trial).
+
+dfxtp_1, old report / new full run:
+
+| netlist | corner | load | c2q r | c2q f | setup r | setup f | hold r | hold f | DQ r | DQ f | E0 | E05 | E1 | C CLK | C D |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| kitnet | tt | 200f | 1672 / 1672 | 830 / 832 | 42 / 42 | 89 / 88 | -69 / -70 | -36 / -36 | 1731 / 1732 | 941 / 943 | 21.4 / 20.9 | 195.3 / 195.3 | 369.6 / 369.6 | 1.33 / 1.33 | 1.09 / 1.09 |
+| kitnet | tt | inv2 | 225 / 225 | 195 / 195 | 45 / 45 | 96 / 96 | -57 / -57 | -33 / -34 | 284 / 285 | 306 / 306 | 20.9 / 20.9 | 36.3 / 36.3 | 51.8 / 51.8 | 1.33 / 1.33 | 1.09 / 1.09 |
+| kitnet | ss | 200f | 2357 / 2357 | 1247 / 1274 | 72 / 73 | 137 / 136 | -100 / -100 | -58 / -60 | 2468 / 2475 | 1437 / 1463 | 18.9 / 16.1 | 153.7 / 153.7 | 291.1 / 291.1 | 1.28 / 1.29 | 1.04 / 1.04 |
+| kitnet | ss | inv2 | 351 / 352 | 305 / 306 | 79 / 79 | 153 / 153 | -69 / -69 | -55 / -55 | 459 / 460 | 483 / 485 | 16.1 / 16.1 | 28.1 / 28.1 | 40.1 / 40.1 | 1.29 / 1.29 | 1.04 / 1.04 |
+| kitext | tt | 200f | 1923 / 1923 | 1061 / 1061 | 53 / 52 | 118 / 117 | -86 / -87 | -43 / -44 | 2030 / 2032 | 1220 / 1221 | 48.9 / 48.7 | 231.3 / 231.3 | 413.8 / 413.8 | 2.37 / 2.37 | 2.35 / 2.35 |
+| kitext | tt | inv2 | 349 / 349 | 356 / 356 | 74 / 74 | 128 / 128 | -48 / -48 | -42 / -42 | 456 / 458 | 514 / 515 | 48.7 / 48.7 | 72.6 / 72.6 | 96.4 / 96.4 | 2.37 / 2.37 | 2.35 / 2.35 |
+| kitext | ss | 200f | 2707 / 2707 | 1576 / 1623 | 102 / 101 | 201 / 200 | -134 / -134 | -82 / -83 | 2903 / 2903 | 1849 / 1900 | 43.6 / 38.8 | 183.2 / 183.2 | 327.0 / 327.0 | 2.32 / 2.32 | 2.30 / 2.30 |
+| kitext | ss | inv2 | 550 / 550 | 574 / 574 | 143 / 143 | 221 / 221 | -61 / -61 | -79 / -79 | 746 / 746 | 845 / 847 | 38.8 / 38.8 | 57.6 / 57.6 | 76.5 / 76.5 | 2.32 / 2.32 | 2.30 / 2.30 |
+
+## Leakage: the old 11664 / 34513 / 1764 nW were a bench artifact
+
+The old bench took leakage from a DC operating point with only Q (and Q_N) nodeset.  With CLK = 1 the SAFF
+sense amplifier (sn/rn) is bistable and the DC solution lands on its metastable midpoint: both branches
+conduct and Q follows whatever the midpoint gives.  Reproduced today with the old deck on the schematics:
+saffsym_x1 tt, CLK=1 D=0: 63.5 uW in both Q states (one of them counted as "held"), mean 10.6 uW over 6/8
+"held" states (old report 11.7 uW); saffnand_x1 ss, CLK=1 D=0: 10.6 uW (old report 1.76 uW over 6/8).
+saffscan_x1's 34.5 uW came from the same mechanism on its earlier schematic (the schematic has changed since; its
+old deck now gives 0.02 nW with 6/8 held).  The held counts 2/8 to 6/8 in the old table (dfxtp_1 too) are the
+same problem: a nodeset on Q does not set the latch behind it.
+
+Fixed: each of the 8 states CLK x D x Q is now made by a real clock edge (D = Q at the edge, then CLK and D
+to their state), held 1 ms in a transient with growing steps (gmin 1e-15), the current read at 1 ms and required
+to agree with the value 0.1 ms earlier within 1%, and Q checked.  Every cell holds 8/8 states; on the same
+schematics: saffsym_x1 tt 0.015 nW, saffscan_x1 tt 0.020 nW, saffnand_x1 ss 0.009 nW (every state 0.005 to
+0.027 nW).  The extracted cells' figures are in the table.
+
+Context only (the paper's own figures, 0.18 um, BSIM3v3 / test chip, Table 16.5.1 of ISSCC 2000 TP 16.5, modified SAFF): clock-to-Q rise 230 ps / fall 225 ps, setup -25 ps, hold 160 ps, 31 uW (differential, 200 fF); 165 / 175 ps, setup 0 ps, hold 90 ps, 29 uW (single-ended, 2 inverters, simulated); measured 170 / 170 ps +- 20 ps, setup 0 +- 20 ps, hold 80 +- 20 ps.
