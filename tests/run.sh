@@ -78,6 +78,8 @@ suite() {   # title script...
   done <<<"$out"
   [ $n = 0 ] && bad "$title: $* printed no result (exit $rc)"
 }
+# the flip-flop bench at one corner and load (issue 3): needs the extracted flip-flops
+suite "flip-flop bench, tt, two inv_x1 loads (char/ffbench.py --quick)" tests/ffbench_quick.sh
 suite "damaged copies (issue 6)" tests/damage.sh
 # The views checks regenerate every Liberty (about 15 min on 8 busy cores, more
 # on 2) and were not yet green when this runner was last changed (issue 4 is
