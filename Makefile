@@ -77,11 +77,13 @@ $(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice char/funcsim.py
 	@mkdir -p $(SO); python3 char/funcsim.py --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner ss --out $(B)/sim/$*_ss.log > $@.log 2>&1; \
 	  r=$$(tail -1 $@.log); echo "sim_ss $(LIB)__$* $$r" > $@; cat $@
 
+# row length between tap cells in a block: twice the tapcell distance of flow/cfg/<T>.cfg
+ARR_TAPPITCH := $(shell echo $$((2 * $$(sed -n 's/^TAP_DIST=//p' flow/cfg/$(T).cfg))))
 # test arrangements: [tap][cell][tap] and the abutment arrays (one per left cell)
 ARRSTAMP := $(B)/arr/.built
 $(ARRSTAMP): $(GDS) signoff/mkarray.tcl signoff/gds_swap.py
 	@mkdir -p $(B)/arr
-	@ARR_T=$(T) ARR_H=$(ROW_H_$(T)) ARR_KIT="$(KIT_NEIGHBOURS_$(T))" ARR_CELLS="$(CELLS:%=$(LIB)__%)" ARR_OUT=$(B)/arr ARR_GDS=$(B)/arrgds $(MAGIC) signoff/mkarray.tcl </dev/null > $(B)/log/mkarray.log 2>&1 \
+	@ARR_T=$(T) ARR_TAPPITCH=$(ARR_TAPPITCH) ARR_H=$(ROW_H_$(T)) ARR_KIT="$(KIT_NEIGHBOURS_$(T))" ARR_CELLS="$(CELLS:%=$(LIB)__%)" ARR_OUT=$(B)/arr ARR_GDS=$(B)/arrgds $(MAGIC) signoff/mkarray.tcl </dev/null > $(B)/log/mkarray.log 2>&1 \
 	  || { tail -5 $(B)/log/mkarray.log; exit 1; }
 	@for g in $(B)/arrgds/*.gds; do python3 signoff/gds_swap.py $$g $(B)/gds >/dev/null || exit 1; done
 	@grep mkarray $(B)/log/mkarray.log | tail -1; touch $@

@@ -35,9 +35,9 @@ set out   [file normalize [env_or ARR_OUT $root/build/$T/arr]]
 set gdsd  [file normalize [env_or ARR_GDS $root/build/$T/gds]]
 set mode  [env_or ARR_MODE all]
 set tap   [env_or ARR_TAP vtr_${T}__tap]
-# row length between two tap cells in a block (um): twice the tapcell distance
-# of flow/cfg (14 um, checkerboard), as OpenROAD's tapcell places them
-set tappitch [env_or ARR_TAPPITCH 28]
+# row length between two tap cells in a block (um): the Makefile passes twice
+# the tapcell distance of flow/cfg/<T>.cfg (checkerboard, as OpenROAD's tapcell)
+set tappitch [env_or ARR_TAPPITCH ""]
 set split 0
 set kit   [env_or ARR_KIT "sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__tapvpwrvgnd_1"]
 # "none": a template without an installed kit library (hv)
@@ -154,6 +154,7 @@ if {$mode eq "all" || $mode eq "tb"} {
 
 # (b) abutment arrays, one per left cell
 if {$mode eq "all" || $mode eq "arr"} {
+  if {![string is double -strict $tappitch]} { fail "ARR_TAPPITCH (um) not given: the Makefile derives it from flow/cfg/<T>.cfg" }
   set all $cells
   foreach k $kit { if {[lsearch -exact $all $k] < 0} { lappend all $k } }
   set lefts [expr {$left eq "" ? $all : $left}]
