@@ -11,6 +11,8 @@ ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
 S=signoff; B=build/tst; RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 K=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd; C=$K/cdl/sky130_fd_sc_hd.cdl
 MAGIC="magic -dnull -noconsole -rcfile $RC"
+# abutment arrays need the block's tap pitch (twice TAP_DIST of the hd block, as the Makefile does)
+TAPPITCH=$((2 * $(sed -n 's/^TAP_DIST=//p' flow/cfg/hd.cfg)))
 # mkarray through magic prints a lot: keep its result line
 mkarr() { env "$@" $MAGIC $S/mkarray.tcl </dev/null 2>&1 | grep -E '^(mkarray|warning)'; return ${PIPESTATUS[0]}; }
 rm -rf build/tst build/kit; mkdir -p $B/mag $B/sch $B/gds
@@ -95,7 +97,7 @@ expect 0 $S/drc_klayout.sh $B/gds/vtr_tst__inv_1nc.gds vtr_tst__inv_1nc
 expect 1 $S/drc_magic.sh tst vtr_tst__inv_1 $B/mag   # lone cell: nwell.4 + LU.2/LU.3 by design
 
 echo "== arrays of kit cells (kit GDS): all clean expected"
-expect 0 mkarr ARR_T=kit ARR_CELLS="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2" ARR_TAP=sky130_fd_sc_hd__tapvpwrvgnd_1 ARR_OUT=build/kit/arr
+expect 0 mkarr ARR_TAPPITCH=$TAPPITCH ARR_T=kit ARR_CELLS="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2" ARR_TAP=sky130_fd_sc_hd__tapvpwrvgnd_1 ARR_OUT=build/kit/arr
 for m in build/kit/arr/*.mag; do c=$(basename $m .mag)
   expect 0 $S/drc_magic.sh kit $c build/kit/arr
   expect 0 $S/drc_klayout.sh build/kit/gds/$c.gds $c
@@ -107,7 +109,7 @@ for c in tb_vtr_tst__inv_1 tb_vtr_tst__buf_2; do
 expect 1 $S/drc_magic.sh tst tb_vtr_tst__dumbad $B/arr
 expect 1 $S/drc_klayout.sh $B/gds/tb_vtr_tst__dumbad.gds tb_vtr_tst__dumbad
 echo "== abutment array of a Magic-written stand-in next to kit cells (KLayout finds implant slivers)"
-expect 0 mkarr ARR_T=tst ARR_MODE=arr ARR_LEFT=vtr_tst__inv_1 ARR_CELLS="vtr_tst__inv_1 vtr_tst__buf_2" ARR_OUT=$B/arr
+expect 0 mkarr ARR_TAPPITCH=$TAPPITCH ARR_T=tst ARR_MODE=arr ARR_LEFT=vtr_tst__inv_1 ARR_CELLS="vtr_tst__inv_1 vtr_tst__buf_2" ARR_OUT=$B/arr
 expect 0 $S/drc_magic.sh tst arr_vtr_tst__inv_1 $B/arr
 expect 1 $S/drc_klayout.sh $B/gds/arr_vtr_tst__inv_1.gds arr_vtr_tst__inv_1
 echo "== extraction of an array (no ports of its own)"
