@@ -45,6 +45,7 @@ import time
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import simopts  # noqa: E402  (transient accuracy)
 import seqsim  # noqa: E402  (char/seqsim.py: clocked cells)
 CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
 # per template (hv: the 3.3 V thick-oxide rows; ss as the kit's ss_100C_3v00)
@@ -52,7 +53,7 @@ TEMPLATE_CORNERS = {"hd": CORNERS, "hv": {"tt": (3.30, 25.0), "ss": (3.00, 100.0
 STEP = 2e-9        # hold time per input combination
 EDGE = 100e-12     # PWL edge
 CLOAD = 5e-15
-TMAX = 5e-12       # tran max step
+TMAX = simopts.TMAX   # tran max step (char/simopts.py)
 SETTLE_WIN = 0.5e-9
 RLOAD_TIE = 100e3
 COX = {"nfet": 3.9 * 8.854e-12 / 4.148e-9, "pfet": 3.9 * 8.854e-12 / 4.23e-9,  # F/m^2
@@ -273,7 +274,7 @@ def deck_header(cell, netlist, corner, vdd, temp):
     return ["* funcsim %s %s" % (cell, corner),
             ".lib %s %s" % (lib, corner),
             ".include %s" % os.path.abspath(netlist),
-            ".option method=gear reltol=1e-5",
+            ".option %s" % simopts.OPTIONS,
             ".temp %g" % temp,
             "VVPWR VPWR 0 DC %g" % vdd,
             "VVPB VPB 0 DC %g" % vdd,

@@ -53,7 +53,8 @@ CORNERS = {
 SLEWS7 = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
 LOADS7 = [0.0005, 0.00136, 0.0037, 0.01, 0.0272, 0.0737, 0.2]
 CSLEWS = [0.01, 0.5, 1.5]            # constraint tables (related and constrained pin)
-TMAX = 5e-12                         # explicit maximum time step
+import simopts                       # noqa: E402  (transient accuracy, char/simopts.py)
+TMAX = simopts.TMAX                  # maximum time step
 CMIN = 0.0005e-12                    # load on outputs that are not measured
 CAP_SLEW = 0.053                     # input slew for pin capacitance (ns)
 CONSTRAINT_LOAD = 0.0037e-12         # output load while measuring constraints
@@ -85,7 +86,7 @@ class Bench:
         d = ["* vchar %s %s" % (inf["name"], job["corner"]),
              ".lib %s %s" % (lib, sec),
              ".include %s" % os.path.abspath(job["netlist"]),
-             ".option method=gear reltol=1e-5 gmin=1e-15",
+             ".option %s gmin=1e-15" % simopts.OPTIONS,
              ".temp %g" % self.temp,
              "Xdut %s %s" % (" ".join(conn), inf["name"]),
              "vvpwr vpwr 0 %g" % self.vdd, "vvgnd vgnd 0 0"]
@@ -101,11 +102,11 @@ class Bench:
     def tran(self, stop):
         """Transient with the fixed accuracy settings.  A run that stops with
         'timestep too small' (seen at a source breakpoint next to a metastable
-        capture) is run again with a smaller maximum step (2 ps, then 1 ps:
+        capture) is run again with a smaller maximum step (5 ps, then 1 ps:
         only more accurate), then with ngspice's default gmin (1e-12)."""
         import ngs
         self.ntran = getattr(self, "ntran", 0) + 1
-        for tmax, gmin in ((TMAX, None), (2e-12, None), (1e-12, None), (TMAX, 1e-12)):
+        for tmax, gmin in ((TMAX, None), (5e-12, None), (1e-12, None), (TMAX, 1e-12)):
             try:
                 if gmin:
                     self.ng.cmd("option gmin=%g" % gmin)
@@ -147,9 +148,8 @@ class Bench:
         pos = arc["sense"] == "positive_unate"
         rf = s * 1e-9 / 0.6
         t0 = 0.1e-9
-        k = K0
         for attempt in range(5):
-            h = 0.3e-9 + 2 * rf + k * c
+            h = (0.3e-9 + 2 * rf + K0 * c) * 2 ** attempt    # doubles on each retry
             tf0 = t0 + rf + h                     # input fall starts
             tstop = tf0 + rf + h
             self.side(arc["side"])
@@ -163,7 +163,6 @@ class Bench:
             if ok:
                 break
             self.ng.destroy()
-            k *= 2
         else:
             raise RuntimeError("%s: output did not settle at slew %g load %g" % (arc, s, c))
         r = {}
@@ -262,12 +261,12 @@ class Bench:
         inv = d["outputs"][out] == "IQN"
         rf = s * 1e-9 / 0.6
         drf = CAP_SLEW * 1e-9 / 0.6
-        k = K0
         for attempt in range(5):
             self.seq_defaults()
             self.side(side)
             self.load(out, c)
-            half = 0.5e-9 + 2 * rf + k * c
+            # the window doubles on each retry (a small load alone would not widen it)
+            half = (0.5e-9 + 2 * rf + K0 * c) * 2 ** attempt
             tc = 0.2e-9 + half                   # rising edges at tc, tc+2h, tc+4h
             # data: !X until tc+half, X until tc+3h, then !X
             lo, hi_v = (0, vdd) if hi else (vdd, 0)
@@ -281,7 +280,6 @@ class Bench:
             if ok:
                 break
             self.ng.destroy()
-            k *= 2
         else:
             raise RuntimeError("%s: %s did not settle at slew %g load %g" % (d["clock"], out, s, c))
         ck, o = d["clock"].lower(), out.lower()
@@ -381,13 +379,20 @@ class Bench:
         (hold); removal: the output peak after the edge stays below 10% of VDD.
         Search on f(offset) = measure - limit (pass: f <= 0, a failed capture is
         f = inf) in the interval -1.5 .. 2.5 ns, bracketed to the resolution of
-        14 halvings (0.244 ps): Illinois false position where both ends have finite
-        values, halving otherwise and whenever two steps did not halve the bracket
-        (char/vchar.py search(); the result is the passing end, within 0.244 ps of
-        plain bisection's, in about 11 instead of 17 simulations per point)."""
+        12 halvings (0.98 ps, below the 1-2 ps that the transient settings of
+        char/simopts.py move a result): Illinois false position where both ends have
+        finite values, halving otherwise and whenever two steps did not halve the
+        bracket (char/vchar.py search(); the result is the passing end, within
+        0.98 ps of plain bisection's)."""
         far = 3.0e-9
         vdd = self.vdd
-        ref = self.capture(kind if kind != "removal" else "recovery", pin, new, side, cs, ds, far)
+        # the reference (pin settled 3 ns away from the edge) does not depend on the
+        # pin's own slew: one per clock slew, shared by the points of a row
+        rk = (kind, pin, new, tuple(sorted(side.items())), cs)
+        self.refs = getattr(self, "refs", {})
+        if rk not in self.refs:
+            self.refs[rk] = self.capture(kind if kind != "removal" else "recovery", pin, new, side, cs, ds, far)
+        ref = self.refs[rk]
         if ref is None or math.isinf(ref):
             raise RuntimeError("%s %s: reference capture failed" % (kind, pin))
         limit = 0.1 * vdd if kind == "removal" else (1 + DEGRADE) * ref
@@ -396,7 +401,7 @@ class Bench:
             v = self.capture(kind, pin, new, side, cs, ds, off)
             return math.inf if v is None or math.isinf(v) else v - limit
         LO, HI = -1.5e-9, 2.5e-9             # LO: assumed to fail, HI: must pass
-        res = (HI - LO) / 2 ** 14
+        res = (HI - LO) / 2 ** 12
         if guess is None:
             lo, hi = LO, HI
             fhi = f(hi)
@@ -430,13 +435,32 @@ class Bench:
                 flo = f(lo)
         return search(f, lo, flo, hi, fhi, res) * 1e9
 
-    def row(self, kind, pin, new, side, cs):
-        """One clock-slew row of a constraint table; each point's search starts
-        from a bracket around the previous point's result."""
-        out = []
-        for ds in CSLEWS:
-            out.append(self.bisect(kind, pin, new, side, cs, ds, guess=out[-1] if out else None))
-        return out
+    def table(self, kind, pin, new, side, rows):
+        """Rows (clock slews) of one constraint table.  Each point's search starts
+        from a bracket around a prediction from the points already found: the
+        point above shifted as its left neighbour moved from the point above that
+        (both rows move alike with the data slew), else the row's own trend (linear
+        in the data slew), else the nearest point; the first point of the table
+        starts around 0 (char/vchar.py bisect())."""
+        n = len(CSLEWS)
+        t = [[None] * n for _ in range(n)]
+        done = []
+        for i in rows:
+            for j, ds in enumerate(CSLEWS):
+                up = done[-1] if done else None
+                if up is not None and j > 0:
+                    g = t[up][j] + t[i][j - 1] - t[up][j - 1]
+                elif j >= 2:
+                    g = t[i][j - 1] + (t[i][j - 1] - t[i][j - 2]) * (ds - CSLEWS[j - 1]) / (CSLEWS[j - 1] - CSLEWS[j - 2])
+                elif j == 1:
+                    g = t[i][0]
+                elif up is not None:
+                    g = t[up][0]
+                else:
+                    g = 0.0
+                t[i][j] = self.bisect(kind, pin, new, side, CSLEWS[i], ds, guess=g)
+            done.append(i)
+        return [t[i] if i in rows else None for i in range(n)]
 
     def constraints(self, data, reset, kinds=("setup", "hold", "recovery", "removal"), edges=None, rows=None):
         """Constraint tables by bisection; `edges` and `rows` (clock-slew rows) select
@@ -451,19 +475,15 @@ class Bench:
             for kind in [k for k in ("setup", "hold") if k in kinds]:
                 tab = {}
                 for e in [x for x in ("rise", "fall") if edges is None or x in edges]:
-                    tab[e] = [None] * n
                     # pin rising gives next_state hi (1 if hi else 0)
                     new = hi if e == "rise" else 1 - hi
-                    for i in rows:
-                        tab[e][i] = self.row(kind, pin, new, side, CSLEWS[i])
+                    tab[e] = self.table(kind, pin, new, side, rows)
                 res.append({"type": kind + ("_rising" if d.get("edge", "rise") == "rise" else "_falling"),
                             "related": d["clock"], "pin": pin, "tables": tab})
         if reset:
             rp = d["reset"]["pin"]
             for kind in [k for k in ("recovery", "removal") if k in kinds]:
-                tab = {"rise": [None] * n}
-                for i in rows:
-                    tab["rise"][i] = self.row(kind, rp, 1, {}, CSLEWS[i])
+                tab = {"rise": self.table(kind, rp, 1, {}, rows)}
                 res.append({"type": kind + "_rising", "related": d["clock"], "pin": rp, "tables": tab})
         return res
 
@@ -496,9 +516,9 @@ class Bench:
             for j, cl in enumerate(loads):
                 c = cl * 1e-12
                 rf = s * 1e-9 / 0.6
-                k = K0
                 for attempt in range(5):
-                    half = 0.5e-9 + 2 * rf + k * c
+                    # the window doubles on each retry (a small load alone would not widen it)
+                    half = (0.5e-9 + 2 * rf + K0 * c) * 2 ** attempt
                     tc = 0.2e-9
                     self.seq_defaults()
                     self.side(side)
@@ -509,10 +529,13 @@ class Bench:
                     self.load(out, c)
                     tstop = tr0 + rf + half
                     self.tran(tstop)
-                    if self.settle_ok(out, tstop - 1e-12, vdd if inv else 0):
+                    # stored 1 before the clear, reset value at the end
+                    if self.settle_ok(out, tr0 - 1e-12, 0 if inv else vdd) and \
+                            self.settle_ok(out, tstop - 1e-12, vdd if inv else 0):
                         break
                     self.ng.destroy()
-                    k *= 2
+                else:
+                    raise RuntimeError("%s: %s did not settle at slew %g load %g" % (rp, out, s, c))
                 o = out.lower()
                 dl = self.m("rd trig v(%s) val=%g fall=1 targ v(%s) val=%g %s=1 td=%.6g" % (rp.lower(), vh, o, vh, e, tr0))
                 if inv:
@@ -632,13 +655,13 @@ def parts_of(info):
         p = ["static", "leak"] + ["clkq:" + o for o in d["outputs"]]
         if "reset" in d:
             p += ["clear:" + o for o in d["outputs"]]
-        # constraints: one worker per pin, check, edge and clock-slew row (the
-        # bisections are most of a flip-flop's time)
-        rows = range(len(CSLEWS))
-        p = ["cons:%s:%s:%s:%d" % (x, k, e, i) for x in d["data"] for k in ("setup", "hold")
-             for e in ("rise", "fall") for i in rows] + p + ["dq"]
+        # constraints: one worker per pin, check and edge: a whole table, so that
+        # each point's search starts from a prediction by its neighbours (the
+        # searches are most of a flip-flop's time)
+        p = ["cons:%s:%s:%s" % (x, k, e) for x in d["data"] for k in ("setup", "hold")
+             for e in ("rise", "fall")] + p + ["dq"]
         if "reset" in d:
-            p = ["recrem:%s:%d" % (k, i) for k in ("recovery", "removal") for i in rows] + p
+            p = ["recrem:%s" % k for k in ("recovery", "removal")] + p
         return p
     return ["leak"]
 
@@ -661,13 +684,15 @@ def run_job(job):
     elif part.startswith("clear:"):
         res["arcs"].append(b.clear_arc(part[6:], slews, loads))
     elif part.startswith("cons:"):
-        pin, kind, e, row = part.split(":")[1:]
-        res["constraints"] = b.constraints(data=[pin], reset=False, kinds=(kind,), edges=(e,), rows=[int(row)])
+        pin, kind, e = part.split(":")[1:4]
+        rows = [int(part.split(":")[4])] if part.count(":") == 4 else None
+        res["constraints"] = b.constraints(data=[pin], reset=False, kinds=(kind,), edges=(e,), rows=rows)
     elif part == "dq":
         res["dq_curve"] = b.dq_curve()
     elif part.startswith("recrem:"):
-        kind, row = part.split(":")[1:]
-        res["constraints"] = b.constraints(data=[], reset=True, kinds=(kind,), rows=[int(row)])
+        kind = part.split(":")[1]
+        rows = [int(part.split(":")[2])] if part.count(":") == 2 else None
+        res["constraints"] = b.constraints(data=[], reset=True, kinds=(kind,), rows=rows)
     elif part == "leak":
         # on the DC copy of the netlist (job["netlist"] is it for this part)
         if inf["kind"] == "logic":
@@ -822,6 +847,29 @@ def trimmed_models(sections, devices, outdir):
                 f.write(text)
             os.replace(path + ".tmp", path)
     return lp
+
+
+def reduced_netlist(src, dst):
+    """The characterization netlist: quick nodes and sub-ohm wire pieces of the
+    extracted (canonical) netlist removed by char/rcreduce.py, then put in the
+    canonical order again.  Measured on saffscan_x1 at tt: clock-to-Q delay,
+    transition and energy within 0.26 % of the full netlist, setup within 0.2 ps,
+    half the CPU."""
+    import rcreduce
+    lines = []
+    for raw in open(src):
+        line = raw.rstrip("\n")
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    red, n = rcreduce.reduce_text(lines)
+    tmp = dst + ".red"
+    with open(tmp, "w") as f:
+        f.write("\n".join(red) + "\n* rcreduce: %d nodes eliminated\n" % n)
+    canonical_netlist(tmp, dst)
+    os.remove(tmp)
+    return dst
 
 
 def canonical_netlist(src, dst):
@@ -985,7 +1033,9 @@ def main():
     os.makedirs(os.path.join(out, "net"), exist_ok=True)
     for cell in a.cells.split():
         raw = nl.get(cell, os.path.join(netdir, "vtr_%s__%s.spice" % (T, cell)))
-        nets[cell] = canonical_netlist(raw, os.path.join(out, "net", "vtr_%s__%s.spice" % (T, cell)))
+        base = os.path.join(out, "net", "vtr_%s__%s" % (T, cell))
+        canonical_netlist(raw, base + ".full.spice")
+        nets[cell] = reduced_netlist(base + ".full.spice", base + ".spice")
         dcnets[cell] = dc_netlist(nets[cell], os.path.join(out, "net", "vtr_%s__%s.dc.spice" % (T, cell)))
     models = None
     if not a.full_models:

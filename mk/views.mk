@@ -18,7 +18,7 @@ VCHAR := $(B)/char/.done
 VIEWS_LIBS := $(VIEWS_CORNERS:%=$(VB)/$(LIB)__%.lib)
 VIEWS_SMALL := $(VB)/$(LIB).lef $(VIEWS_LIBS) $(VB)/$(LIB).v $(VB)/$(LIB)_blackbox.v \
 	$(VB)/$(LIB).cdl $(VB)/$(LIB).spice
-CHAR_SRC := $(wildcard char/ngs.py char/cellinfo.py char/vchar.py char/funcsim.py char/sequential.json) \
+CHAR_SRC := $(wildcard char/ngs.py char/simopts.py char/rcreduce.py char/cellinfo.py char/vchar.py char/funcsim.py char/sequential.json) \
 	$(wildcard $(CELLS:%=models/%.v))
 PEXNET := $(CELLS:%=$(B)/pex/$(LIB)__%.spice)
 .PHONY: views views-build views-lef views-lib views-char views-v views-cdl views-ds views-times \
