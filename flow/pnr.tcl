@@ -39,6 +39,54 @@ initialize_floorplan -site [env SITE] -die_area [list 0 0 $d $d] \
   -core_area [list $cs $cs [expr {$cs + $side}] [expr {$cs + $side}]]
 make_tracks
 tapcell -distance [env TAP_DIST] -tapcell_master [lib [env TAP]]
+# hv (cfg TAP_RAIL_SPACER): a fixed filler centred on every tap in the row across the
+# tap's VGND rail, i.e. on the side of its p-tap (docs/hv.md "HVNTM at taps"); where another
+# tap or spacer already takes part of that range, its free sites get the smallest filler
+proc spacer {blk m name x y orient} {
+  set s [odb::dbInst_create $blk $m $name]
+  $s setOrient $orient
+  $s setLocation $x $y
+  $s setPlacementStatus FIRM
+  set b [$s getBBox]
+  if {[$b xMin] != $x || [$b yMin] != $y} { error "spacer $name not at $x $y" }
+}
+proc room {blk core x y w} {   ;# no instance yet in [x, x+w) of the row at y, inside the core
+  if {$x < [$core xMin] || $x + $w > [$core xMax]} { return 0 }
+  foreach other [$blk getInsts] {
+    set ob [$other getBBox]
+    if {[$ob yMin] == $y && [$ob xMin] < $x + $w && [$ob xMax] > $x} { return 0 }
+  }
+  return 1
+}
+if {[env TAP_RAIL_SPACER] ne ""} {
+  set blk0 [ord::get_db_block]
+  set tm [[ord::get_db] findMaster [lib [env TAP]]]
+  set sm [[ord::get_db] findMaster [lib [env TAP_RAIL_SPACER]]]
+  set fm [[ord::get_db] findMaster [lib [lindex [env FILL] end]]]
+  if {$sm eq "NULL" || $fm eq "NULL"} { error "TAP_RAIL_SPACER or the last FILL cell has no LEF" }
+  set sw [$sm getWidth]; set fw [$fm getWidth]
+  set core [$blk0 getCoreArea]
+  set rows [dict create]
+  foreach r [$blk0 getRows] { dict set rows [lindex [$r getOrigin] 1] [$r getOrient] }
+  set taps {}
+  foreach inst [$blk0 getInsts] { if {[$inst getMaster] eq $tm} { lappend taps $inst } }
+  set k 0; set single 0
+  foreach inst $taps {
+    set bb [$inst getBBox]
+    # R0 (N): p-tap at the bottom rail, shared with the row below; MX (FS): the row above
+    set y [expr {[$inst getOrient] eq "R0" ? [$bb yMin] - [$sm getHeight] : [$bb yMax]}]
+    if {![dict exists $rows $y]} { continue }   ;# first or last row: no row across the rail
+    set o [dict get $rows $y]
+    set x [expr {[$bb xMin] + ([$bb getDX] - $sw) / 2}]
+    set x [expr {max([$core xMin], min($x, [$core xMax] - $sw))}]   ;# a tap at a row end
+    if {[room $blk0 $core $x $y $sw]} { spacer $blk0 $sm "TAPSPACE_$k" $x $y $o; incr k; continue }
+    for {set xs $x} {$xs + $fw <= $x + $sw} {incr xs $fw} {
+      if {[room $blk0 $core $xs $y $fw]} { spacer $blk0 $fm "TAPSPACE_$k" $xs $y $o; incr k; incr single }
+    }
+  }
+  note tap_spacers $k
+  note tap_spacers_single_sites $single
+}
 
 # ---- supplies: connect every instance (taps included) BEFORE dont_touch
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power

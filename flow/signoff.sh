@@ -26,13 +26,28 @@ do_merge() {
   local out
   out=$(klayout -b -r "$ROOT/flow/merge_gds.py" -rd def="$FB/blk.def" -rd lefs="$lefs" -rd gds="$gds" \
         -rd map="$MAP" -rd out="$FB/blk.gds" -rd top="$TOP" 2>&1 | grep -v "^Warning: Macro not found")
-  if [[ "$out" == *" OK "* ]] && [ -s "$FB/blk.gds" ]; then res merge "merge $TOP PASS time=$(dt "$t0")s"
-  else res merge "merge $TOP FAIL: $out"; return 1; fi
+  [[ "$out" == *" OK "* ]] && [ -s "$FB/blk.gds" ] || { res merge "merge $TOP FAIL: $out"; return 1; }
   # the merged GDS as Magic cells (read from GDS: what is checked is what is streamed out)
   rm -rf "$FB/mag"; mkdir -p "$FB/mag"
   printf 'cd %s\ngds read %s\nload %s\nwriteall force\nquit -noprompt\n' "$FB/mag" "$FB/blk.gds" "$TOP" > "$FB/gds2mag.tcl"
   magic -dnull -noconsole -rcfile "$RC" "$FB/gds2mag.tcl" </dev/null > "$FB/gds2mag.log" 2>&1
   [ -s "$FB/mag/$TOP.mag" ] || { res merge "merge $TOP FAIL: Magic could not read $FB/blk.gds"; return 1; }
+  # layers Magic derives across cell borders (cfg MAGIC_TOP_LAYERS; hv: HVNTM): Magic
+  # writes the block once, and its top-level shapes on those layers join the merged GDS.
+  # Magic ignores these layers on reading GDS (it derives them), so the Magic view above
+  # stays what it is.
+  local extra=""
+  if [ -n "${MAGIC_TOP_LAYERS:-}" ]; then
+    local W=$FB/magic_gds; rm -rf "$W"; mkdir -p "$W"
+    printf 'addpath %s\nload %s -silent\ncd %s\ngds write %s\nquit -noprompt\n' "$FB/mag" "$TOP" "$W" "$W/$TOP.gds" > "$W/write.tcl"
+    magic -dnull -noconsole -rcfile "$RC" "$W/write.tcl" </dev/null > "$W/write.log" 2>&1
+    [ -s "$W/$TOP.gds" ] || { res merge "merge $TOP FAIL: Magic did not write $W/$TOP.gds ($W/write.log)"; return 1; }
+    out=$(klayout -b -r "$ROOT/flow/magic_top_layers.py" -rd src="$FB/blk.gds" -rd magic="$W/$TOP.gds" -rd top="$TOP" \
+          -rd layers="$MAGIC_TOP_LAYERS" -rd out="$FB/blk.gds" 2>&1)
+    [[ "$out" == *" OK "* ]] || { res merge "merge $TOP FAIL: $out"; return 1; }
+    extra=" (${out#magic_top_layers OK })"
+  fi
+  res merge "merge $TOP PASS time=$(dt "$t0")s$extra"
 }
 
 do_drc_magic() {

@@ -129,8 +129,14 @@ fi
 
 # ---- no kit cell copied
 XR=$FB/kit_xor_$T.md; rm -f "$XR"
-xl=$(CELLS="$ALL_CELLS" flow/kit_xor.sh "$T" "$XR" 2>&1)
-if [ -s "$XR" ] && [[ "$xl" == *"kit_xor $LIB cells="* ]]; then
+if [ ! -s "$KITGDS" ]; then
+  # hv: the kit's sky130_fd_sc_hvl is not installed here, so there is nothing to XOR against;
+  # said on a NOTE line (not a pass), as for cells without Liberty
+  echo "NOTE  flow: kit XOR not run: no GDS of $KIT here ($KITGDS)"
+  xl=""
+else xl=$(CELLS="$ALL_CELLS" flow/kit_xor.sh "$T" "$XR" 2>&1); fi
+if [ ! -s "$KITGDS" ]; then :
+elif [ -s "$XR" ] && [[ "$xl" == *"kit_xor $LIB cells="* ]]; then
   ok "flow: kit XOR ran ($(echo "$xl" | head -1 | cut -d' ' -f3-4))"
   if cmp -s "$XR" "reports/kit_xor_$T.md"; then ok "flow: reports/kit_xor_$T.md equals the regenerated one"
   else bad "flow: reports/kit_xor_$T.md differs from the regenerated one ($XR; make kit-xor T=$T)"; fi

@@ -38,13 +38,59 @@ um) from any MV n-diffusion of its neighbours.
 ## Known limits
 
 - Magic generates HVNTM 0.185 um around MV n-diffusion and checks hvntm.2
-  (0.7 um).  Two logic cells with a single 1-site filler between them leave
-  a gap of about 0.41 um in Magic's own view; in a block the flow should fill
-  hv rows with `fill2`/`fill4` or abut cells directly.  The abutment arrays
-  of the sign-off separate pairs with taps, so they do not cover this case.
+  (0.7 um).  Each cell's GDS carries only the HVNTM of that cell alone, so
+  where cells meet in a block their regions are too close (see "HVNTM in the
+  block" below for how the flow handles it).  The abutment arrays of the
+  sign-off are written by Magic, which adds the joining HVNTM in the parent.
 - Magic's hierarchical GDS writer reports "parent and child disagree on
   CIF" for HVI and HVNTM at abutments of thick-oxide cells; the array
   builder prints these notes and tolerates only them.
+
+## HVNTM in the block (flow)
+
+The block check (`tests/flow_check.sh hv`) used to route, pass LVS and STA
+and fail the KLayout deck with 207 hvntm.2 and Magic with 8.  The cause was
+not only the 1-site fillers:
+
+| where | gap between HVNTM regions | count (KLayout) |
+|---|---|---|
+| across the shared VGND rail of two flipped rows (each cell's HVNTM stops 0.115 um inside its edge) | 0.23 um | 175 |
+| abutted cells (e.g. xor2_x1's HVNTM ends 0.315 um inside its right edge) and 1-site gaps (0.41 um) | under 0.7 um | 32 |
+| at a tap: MV n-diffusion on both sides of the tap's p-tap and in the row across its VGND rail (Magic's own generation leaves a 0.56 um notch over the p-tap's 0.185 um keep-out) | 0.56 um | Magic's 8 (KLayout 1 once step 1 below was in) |
+
+Magic derives HVNTM for the whole layout (grow, bridge, close gaps under
+0.69 um, less 0.185 um around MV p+: `sky130A.tech`, cifoutput `HVNTM`) and
+so does not see the first two kinds; the KLayout deck checks the HVNTM drawn
+in the GDS.  The flow now does what Magic's writer does for a hierarchy:
+
+1. `flow/signoff.sh` (merge): Magic writes the block once from the merged
+   GDS (as read for its DRC), and the HVNTM shapes of its top cell, the
+   parent-level shapes that join neighbouring cells, are added to the merged
+   GDS (`flow/magic_top_layers.py`, cfg `MAGIC_TOP_LAYERS="125/20"`; about
+   22 shapes, 45 um2).  Nothing is drawn by hand: the shapes are the kit
+   tech's HVNTM rule applied to the placed block.  Magic ignores HVNTM when
+   it reads GDS, so its own checks are unchanged by this.
+2. `flow/pnr.tcl`: a fixed `fill4` centred on every tap in the row that
+   shares the tap's VGND rail (cfg `TAP_RAIL_SPACER=fill4`; the tap's p-tap
+   sits 0.3 um from that rail).  With no MV n-diffusion within one site of
+   the tap across the rail, no HVNTM runs under the p-tap, and the regions
+   on its two sides stay at least 0.94 um apart.  A range partly taken by
+   another tap (two taps across one rail) gets `fill1` on its free sites.
+   Cost: 15 spacers, 117 um2 of the 2415 um2 core.  A fixed `fill1` on both
+   sides of the tap in its own row was tried first and still failed in 1 of
+   8 placements (Magic closed the gap under the tap).
+3. `flow/lef_cuts.py` (all templates): the cells' own mcon/via/via2 cuts
+   join the router's LEF as cut-layer OBS.  One placement of the sweep below
+   had a router mcon 0.075 um from xor2_x1's own mcon on pin X (mcon.2 in
+   both decks); Magic's LEF has no cut layers.
+
+Checked over 14 placements (core 36 to 64 um): route 0, Magic 0, KLayout 0
+in all.  1-site gaps need no rule of their own (the closing fills them);
+`detailed_placement -disallow_one_site_gaps` (supported by this OpenROAD)
+was not needed.  The real fix of item 2 belongs to the tap cell: a p-tap
+with HVNTM keep-out that cannot meet n-diffusion across the rail (or the
+hvl scheme of a p-tap strip along VGND in every cell).  The hvl kit is not
+installed here, so the kit XOR of `flow_check hv` is a NOTE, not a pass.
 
 ## Tracks and flip-flops (session 2)
 

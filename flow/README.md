@@ -27,13 +27,15 @@ of its sky130hd platform (`RCX`, `RCTCL` in `flow/cfg/<T>.cfg`; the kit ships ne
 | `cfg/<T>.cfg` | per template (bash): kit tech LEF (or how to derive one: hv), site, Liberty names, tap/fill/decap/CTS cells, tap distance, power grid, clock, kit GDS and layers for the XOR |
 | `common.sh` | template data, views: Liberty `views/T/<LIB_TT>`, `<LIB_SS>` (required: the flow never makes one, it stops with "Liberty ... is missing"); library LEF `views/T/vtr_T.lef` if present, else Magic's per-cell LEF `build/T/lef`; cell SPICE `views/T/vtr_T.spice` if present, else `schematics/T/*.cdl`.  `VIEWS=dir` points at another folder for a trial. |
 | `gen_block.py` | the structural Verilog (below) |
-| `pnr.tcl` | OpenROAD: floorplan on the site, `make_tracks` from the tech LEF, `tapcell` (our tap, kit distance 14 um), `global_connect` then `set_dont_touch` on every non-sequential netlist cell, power grid (met1 followpins, met4/met5), `global_placement -skip_io`, `place_pins`, global placement, detailed placement, CTS with our buffer when there are flip-flops, decap + fill, global route (0.2 adjustment), detailed route, DEF/ODB, `write_verilog -include_pwr_gnd`, OpenRCX SPEF |
+| `pnr.tcl` | OpenROAD: floorplan on the site, `make_tracks` from the tech LEF, `tapcell` (our tap, kit distance 14 um; hv: a fixed `TAP_RAIL_SPACER` filler centred on each tap in the row across its VGND rail), `global_connect` then `set_dont_touch` on every non-sequential netlist cell, power grid (met1 followpins, met4/met5), `global_placement -skip_io`, `place_pins`, global placement, detailed placement, CTS with our buffer when there are flip-flops, decap + fill, global route (0.2 adjustment), detailed route, DEF/ODB, `write_verilog -include_pwr_gnd`, OpenRCX SPEF |
 | `block.sh` | netlist, then `pnr.tcl`; prints `block ... PASS violations=0 ...` |
 | `merge_gds.py` | KLayout: routed DEF through the kit's layer map (`sky130A.map`), every placed cell from our cell GDS (`build/T/gds`); fails if any cell came from LEF geometry |
 | `signoff.sh` | merged GDS -> Magic cells (`gds read`), `signoff/drc_magic.sh` (drc(full)), `signoff/drc_klayout.sh` (feol, beol, offgrid), Magic extraction + netgen against `blk_pwr.v` with the cells' SPICE, OpenSTA (`sta.tcl`); one line per check in `build/T/flow/so/` |
 | `sta.tcl` | tt and ss Liberty, the block's SPEF for both corners; setup and hold slack per path group (reg2reg, io); negative slack is printed and fails its check line |
 | `pinaccess.sh/.tcl` | every cell with signal pins placed twice (R0 and MX rows), OpenROAD `pin_access`; names each pin without an access point |
 | `kit_xor.py/.sh` | XOR of diff/poly/met1 (65/20, 66/20, 68/20) of each of our cells against every kit cell of the same size, as placed and mirrored; closest cell and differing fraction -> `reports/kit_xor_T.md` |
+| `lef_cuts.py` | the snapshot LEF of each placed cell gets the cell's own mcon/via/via2 cuts (from its GDS) as cut-layer OBS, so the router keeps mcon.2 to them (`block.sh`) |
+| `magic_top_layers.py` | cfg `MAGIC_TOP_LAYERS` (hv: HVNTM 125/20): Magic writes the block once, and the shapes of its top cell on those layers join the merged GDS (`signoff.sh` merge; docs/hv.md "HVNTM in the block") |
 | `derive_tlef.py` | hv: the hd tech LEF with SITE unithv and the hvl pitches |
 | `times.sh` | wall times on `taskset -c 0,1` (2 threads) and on all cores (threads capped at 4) |
 
