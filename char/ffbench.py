@@ -20,7 +20,7 @@ Decks (every cell, every point)
   combined model lib (a trimmed copy made by char/vchar.py trimmed_models: the
   FET file cut to the subcircuits used, every line of the corner section kept,
   same numbers; --full-lib uses the kit's file), section tt or ss, .option
-  method=gear reltol=1e-5, transients with an explicit 5 ps maximum step, the
+  char/simopts.py settings (gear, reltol 1e-5, trtol 1, 100 ps maximum step), the
   kit's .spiceinit settings (ngbehavior=hsa, ng_nomodcheck); tt = 1.80 V 25 C,
   ss = 1.60 V 100 C.  CLK and D: linear ramps with 100 ps 20-80% (166.7 ps 0-100%).
   Loads on Q: 200 fF, or two vtr_hd__inv_x1 (schematics/hd/vtr_hd__inv_x1.cdl);
@@ -77,6 +77,8 @@ import sys
 import time
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(REPO, "char"))
+import simopts  # noqa: E402  (transient accuracy shared with the characterization)
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 KIT_SPICE = os.path.join(PDK, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
@@ -87,7 +89,7 @@ KIT = "sky130_fd_sc_hd__dfxtp_1"
 OURS = ["saffnand_x1", "saffsym_x1", "saffscan_x1", "dfftg_x1"]
 CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
 LOADS = {"200f": "200 fF", "inv2": "2 x vtr_hd__inv_x1"}
-TMAX = 5e-12
+TMAX = simopts.TMAX           # char/simopts.py
 RAMP = 100e-12 / 0.6          # 0-100% of a linear edge with 100 ps 20-80%
 TIES = {"SCD": "0", "SCE": "0", "RESET_B": "VPWR"}
 NOM_OFF = 1.8e-9              # D settled this long before CLK for the nominal clock-to-Q
@@ -250,7 +252,7 @@ def header(job, extra=()):
             ".lib %s %s" % (job["lib"], job["corner"]),
             ".include %s" % job["nl"]["file"],
             ".include %s" % inv,
-            ".option method=gear reltol=1e-5" + "".join(" " + e for e in extra),
+            ".option " + simopts.OPTIONS + "".join(" " + e for e in extra),
             ".temp %g" % temp,
             "VVGND VGND 0 DC 0", "VVNB VNB 0 DC 0"]
 
@@ -326,10 +328,10 @@ class Sim:
 
     def tran(self, stop, tmax=TMAX, step=None):
         """Transient with an explicit maximum step.  A run that stops with
-        'timestep too small' is run again with a smaller maximum step (2 ps,
+        'timestep too small' is run again with a smaller maximum step (5 ps,
         then 1 ps: only more accurate); a third failure fails the bench."""
         err = None
-        for tm in ((tmax, 2e-12, 1e-12) if tmax <= TMAX else (tmax,)):
+        for tm in ((tmax, 5e-12, 1e-12) if tmax <= TMAX else (tmax,)):
             t0 = time.time()
             try:
                 self.ntran += 1
@@ -1081,9 +1083,9 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
          "",
          "Netlists: our cells: %s; dfxtp_1: the kit netlist and a Magic R+C extraction of the kit layout "
          "made at run time in build/." % "; ".join(ourlab),
-         "Decks: combined model library, gear, reltol=1e-5, 5 ps maximum step, ngbehavior=hsa; "
-         "tt = 1.80 V 25 C, ss = 1.60 V 100 C; CLK and D edges 100 ps 20-80%; Q_N loaded with one "
-         "vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1.",
+         "Decks: combined model library, %s, %g ps maximum step (char/simopts.py), ngbehavior=hsa; "
+         "tt = 1.80 V 25 C, ss = 1.60 V 100 C; CLK and D edges 100 ps 20-80%%; Q_N loaded with one "
+         "vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1." % (simopts.OPTIONS, simopts.TMAX * 1e12),
          "Definitions: clock-to-Q 50%%-50%% with D 1.8 ns ahead; setup/hold: offset (50%%-50%%) at which "
          "clock-to-Q is 1.1x nominal (rise/fall = D edge and Q edge; hold is measured with D returning "
          "after CLK), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; "

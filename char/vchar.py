@@ -60,6 +60,9 @@ CAP_SLEW = 0.053                     # input slew for pin capacitance (ns)
 CONSTRAINT_LOAD = 0.0037e-12         # output load while measuring constraints
 DEGRADE = 0.10                       # violation_delay_degrade_pct 10
 K0 = 40e3                            # s/F: first guess of the settling window per load
+HALF0 = 1.5e-9                       # s: clock half period before slew and load terms: the
+                                     # sense-amplifier flip-flops need about 1 ns to precharge
+                                     # (with 0.5 ns their clock-to-Q fell with the load)
 SETTLE = 0.02                        # output within 2% of its rail at the end of a window
 
 
@@ -266,7 +269,7 @@ class Bench:
             self.side(side)
             self.load(out, c)
             # the window doubles on each retry (a small load alone would not widen it)
-            half = (0.5e-9 + 2 * rf + K0 * c) * 2 ** attempt
+            half = (HALF0 + 2 * rf + K0 * c) * 2 ** attempt
             tc = 0.2e-9 + half                   # rising edges at tc, tc+2h, tc+4h
             # data: !X until tc+half, X until tc+3h, then !X
             lo, hi_v = (0, vdd) if hi else (vdd, 0)
@@ -518,7 +521,7 @@ class Bench:
                 rf = s * 1e-9 / 0.6
                 for attempt in range(5):
                     # the window doubles on each retry (a small load alone would not widen it)
-                    half = (0.5e-9 + 2 * rf + K0 * c) * 2 ** attempt
+                    half = (HALF0 + 2 * rf + K0 * c) * 2 ** attempt
                     tc = 0.2e-9
                     self.seq_defaults()
                     self.side(side)
@@ -560,7 +563,7 @@ class Bench:
         res = {"rise": [], "fall": []}
         for s in slews:
             rf = s * 1e-9 / 0.6
-            half = 1.0e-9 + 2 * rf
+            half = HALF0 + 2 * rf
             tc = 0.2e-9
             self.seq_defaults()
             self.clk_edges(tc, rf, half, 2)

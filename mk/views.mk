@@ -6,8 +6,9 @@
 #   make views-times T=hd   characterization on all cores and on 2 (taskset -c 0,1) -> reports/char_times_T.txt
 #   make views-seqtest T=hd sequential code paths on the test flip-flop tests/cases/vtr_hd__tdffr_x1.cdl
 #   make views-check T=hd   tests/views_check.sh (PASS/FAIL lines)
-# Corners per template (name = the kit's); VIEWS_GRID 7 (7x7 tables) or 5.
-VIEWS_CORNERS_hd := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+# Corners per template (name = the kit's; ff_n40C_1v95 is supported but left out:
+# with it the hd characterization does not fit the 60-minute CI on 2 cores); VIEWS_GRID 7 (7x7 tables) or 5.
+VIEWS_CORNERS_hd := tt_025C_1v80 ss_100C_1v60
 VIEWS_CORNERS_hv := tt_025C_3v30 ss_100C_3v00
 VIEWS_CORNERS ?= $(VIEWS_CORNERS_$(T))
 VIEWS_GRID ?= 7

@@ -10,7 +10,12 @@ TEMPLATES=$(sed -n 's/^TEMPLATES := //p' Makefile)
 P=0; F=0
 ok()   { echo "PASS  $*"; P=$((P+1)); }
 bad()  { echo "FAIL  $*"; F=$((F+1)); }
-stage() { echo "== $1 ($(date +%T))"; }
+T_RUN=$(date +%s); T_STAGE=$T_RUN; STAGE=""
+stage() {   # prints the time of the stage that ends here, then the new stage's title
+  local now; now=$(date +%s)
+  [ -n "$STAGE" ] && echo "   stage time: $(( now-T_STAGE )) s ($STAGE)"
+  STAGE=$1; T_STAGE=$now
+  [ -n "$1" ] && echo "== $1 ($(date +%T))"; }
 cells_of() { make -s --no-print-directory T=$1 views-cells; }
 CELLS=$(cells_of $T)
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
@@ -81,15 +86,16 @@ suite() {   # title script...
 # the flip-flop bench at one corner and load (issue 3): needs the extracted flip-flops
 suite "flip-flop bench, tt, two inv_x1 loads (char/ffbench.py --quick)" tests/ffbench_quick.sh
 suite "damaged copies (issue 6)" tests/damage.sh
-# The views checks regenerate every Liberty (about 15 min on 8 busy cores, more
-# on 2) and were not yet green when this runner was last changed (issue 4 is
-# open): run them with VIEWS_CHECK=1 tests/run.sh, or make views-check.
-if [ "${VIEWS_CHECK:-0}" = 1 ] && [ -x tests/views_check.sh ]; then
-  suite "views (LEF, Liberty, Verilog, CDL)" tests/views_check.sh
-else
-  stage "views (LEF, Liberty, Verilog, CDL): not run here (VIEWS_CHECK=1 runs them; issue 4 open)"
-fi
-[ -x tests/flow_check.sh ] && suite "block (OpenROAD) and its sign-off" tests/flow_check.sh
+# the views of every template, regenerated from the extracted cells and compared with
+# the committed ones (issue 4): characterization is most of it
+for T in $TEMPLATES; do
+  suite "views $T (LEF, Liberty tt/ss, Verilog, CDL, datasheets; regenerated and compared)" tests/views_check.sh $T
+done
+T=hd
+for T in $TEMPLATES; do
+  suite "block $T (OpenROAD) and its sign-off" tests/flow_check.sh $T
+done
+T=hd
 
 if [ $QUICK = 0 ]; then
   stage "sign-off scripts self-test"
@@ -97,6 +103,7 @@ if [ $QUICK = 0 ]; then
   stage "funcsim self-test"
   if tests/funcsim_selftest.sh >build/selftest_funcsim.log 2>&1; then ok "tests/funcsim_selftest.sh"; else bad "tests/funcsim_selftest.sh (build/selftest_funcsim.log)"; fi
 fi
-echo "== done ($(date +%T))"
+stage ""
+echo "== done ($(date +%T)), $(( $(date +%s)-T_RUN )) s on $(nproc) cores"
 echo "$P passed, $F failed"
 [ $F = 0 ]

@@ -1,7 +1,9 @@
 #!/bin/bash
 # Views checks (issue 4): one line per check, "PASS  ..." or "FAIL  ...".
 # usage: tests/views_check.sh [T]      (after `make all`; regenerates the views into build/T/views)
-# Env: VIEWS_JOBS (ngspice workers in all, default nproc), VIEWS_SEQTEST=0 skips the sequential test-flop run.
+# Env: VIEWS_JOBS (ngspice workers in all, default nproc), VIEWS_SEQTEST=1 also runs the sequential
+# test flop (tests/views_seqtest.sh; off by default since the library has its own flip-flops, with
+# reset and scan, whose tables the checks below cover).
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
 T=${1:-hd}; LIB=vtr_$T; B=build/$T; VB=$B/views; V=views/$T
@@ -20,7 +22,7 @@ J=${VIEWS_JOBS:-$(nproc)}; export VIEWS_JOBS=$J
 mkfifo $TMP/tokens; exec 9<>$TMP/tokens; head -c $J /dev/zero | tr '\0' + >&9
 export VCHAR_TOKENS=$ROOT/$TMP/tokens
 T_START=$(date +%s)
-if [ "${VIEWS_SEQTEST:-1}" != 0 ]; then
+if [ "${VIEWS_SEQTEST:-0}" != 0 ]; then
   ( T=$T tests/views_seqtest.sh >$TMP/seqtest.out 2>&1; echo $? >$TMP/seqtest.rc; echo $(( $(date +%s)-T_START )) >$TMP/seqtest.time ) &
   SEQ_PID=$!
 fi
@@ -82,6 +84,28 @@ done
 sed '0,/max_capacitance : [^;]*;/s///' $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib > $TMP/nomaxcap.lib
 if python3 vgen/libcheck.py --template $T --cells "$CELLS" $TMP/nomaxcap.lib >/dev/null; then bad "Liberty check did not notice a missing max_capacitance"
 else ok "Liberty check notices a missing max_capacitance"; fi
+# the check must notice a clock-to-output table with a negative entry (a measurement on the wrong
+# edge) and a constraint at the end of the search interval (a search that found no transition)
+L1=$V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib
+if grep -q "timing_type : rising_edge;" $L1; then
+  for dmg in neg end; do
+    python3 - $L1 $TMP/$dmg.lib $dmg <<'EOF'
+import re, sys
+t = open(sys.argv[1]).read()
+if sys.argv[3] == "neg":
+    i = t.index("timing_type : rising_edge;")
+    m = re.compile(r'cell_fall \("[^"]*"\) \{.*?values \(\s*\\?\s*"([-\d.e]+)', re.S).search(t, i)
+    new = "-0.08"
+else:
+    i = t.index("timing_type : setup_rising;")
+    m = re.compile(r'_constraint \("[^"]*"\) \{.*?values \(\s*\\?\s*"([-\d.e]+)', re.S).search(t, i)
+    new = "-1.5"
+open(sys.argv[2], "w").write(t[:m.start(1)] + new + t[m.end(1):])
+EOF
+    if out=$(python3 vgen/libcheck.py --template $T --cells "$CELLS" $TMP/$dmg.lib); then bad "Liberty check did not notice damage '$dmg'"
+    else ok "Liberty check notices $( [ $dmg = neg ] && echo 'a negative clock-to-output delay' || echo 'a setup value at the end of the search interval'): $(echo "$out" | cut -c1-110)"; fi
+  done
+fi
 # ---- re-simulation: one arc per cell at an off-grid point, fresh ngspice deck, within 10% of the table
 TT=$(echo $CORNERS | tr ' ' '\n' | grep ^tt | head -1); SS=$(echo $CORNERS | tr ' ' '\n' | grep ^ss | head -1)
 python3 vgen/resim.py --template $T --lib $V/${LIB}__$TT.lib --lib $V/${LIB}__$SS.lib --rundir $TMP/resim >$TMP/resim.out 2>&1
@@ -134,7 +158,7 @@ if tests/views_spice.sh $T "$CELLS" $TMP/wview $TMP/spice_w >$TMP/spice_w.out 2>
 else ok "SPICE view check notices a changed width: $(grep FAIL $TMP/spice_w.out | head -1 | cut -c1-100)"; fi
 
 # ---- sequential code paths on the test flip-flop (schematic netlist; started at the top)
-if [ "${VIEWS_SEQTEST:-1}" != 0 ]; then
+if [ "${VIEWS_SEQTEST:-0}" != 0 ]; then
   wait $SEQ_PID
   out=$(cat $TMP/seqtest.out)
   if [ "$(cat $TMP/seqtest.rc)" = 0 ]; then

@@ -97,6 +97,19 @@ def main():
                 errs.append("%s: missing %s" % (name, sorted(want - types)))
             ncons += sum(1 for p in pins for t in p.find("timing") if "_rising" in t.attrs.get("timing_type", "")
                          and t.attrs["timing_type"] != "rising_edge")
+            # char/vchar.py searches constraints in -1.5 .. 2.5 ns: a value at either end
+            # means the search found no transition (a capture that never passed or never failed)
+            for p in pins:
+                for t in p.find("timing"):
+                    tt = t.attrs.get("timing_type", "")
+                    if tt.split("_")[0] not in ("setup", "hold", "recovery", "removal"):
+                        continue
+                    for k in ("rise_constraint", "fall_constraint"):
+                        for tab in t.find(k):
+                            v = liberty.table(tab)[2]
+                            if not all(-1.499 < x < 2.499 for r in v for x in r):
+                                errs.append("%s/%s: %s %s at the end of the search interval: %s" % (
+                                    name, p.args[0], tt, k, v))
     if errs:
         print("; ".join(errs[:6]) + (" (+%d)" % (len(errs) - 6) if len(errs) > 6 else ""))
         return 1

@@ -16,7 +16,7 @@ module vtr_hd__inv_x1 (
 );
   vtr_hd__inv_x1__func func (.A(A), .Y(Y));
   specify
-    (A -=> Y) = (0.0734, 0.0434);
+    (A -=> Y) = (0.0735, 0.0435);
   endspecify
 endmodule
 
@@ -52,7 +52,7 @@ module vtr_hd__buf_x2 (
 );
   vtr_hd__buf_x2__func func (.A(A), .X(X));
   specify
-    (A +=> X) = (0.0913, 0.1158);
+    (A +=> X) = (0.0911, 0.1159);
   endspecify
 endmodule
 
@@ -71,10 +71,10 @@ module vtr_hd__xor2_x1 (
 );
   vtr_hd__xor2_x1__func func (.A(A), .B(B), .X(X));
   specify
-    if (!B) (A +=> X) = (0.1864, 0.1840);
-    if (B) (A -=> X) = (0.1589, 0.0722);
+    if (!B) (A +=> X) = (0.1864, 0.1842);
+    if (B) (A -=> X) = (0.1591, 0.0723);
     if (!A) (B +=> X) = (0.1629, 0.1671);
-    if (A) (B -=> X) = (0.1803, 0.0784);
+    if (A) (B -=> X) = (0.1803, 0.0785);
   endspecify
 endmodule
 
@@ -174,9 +174,9 @@ module vtr_hd__saffnand_x1 (
   vtr_hd__saffnand_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
-    $setuphold(posedge CLK, D, 0.7547, 0.8463, notifier);
-    (posedge CLK => (Q : D)) = (0.2126, 0.3439);
-    (posedge CLK => (Q_N : D)) = (0.2719, 0.2849);
+    $setuphold(posedge CLK, D, 0.7802, 0.8539, notifier);
+    (posedge CLK => (Q : D)) = (0.2140, 0.3442);
+    (posedge CLK => (Q_N : D)) = (0.2721, 0.2865);
   endspecify
 endmodule
 
@@ -198,7 +198,7 @@ module vtr_hd__dfftg_x1 (
   vtr_hd__dfftg_x1__func func (.CLK(CLK), .D(D), .Q(Q));
   reg notifier;
   specify
-    $setuphold(posedge CLK, D, 0.5861, 0.2083, notifier);
+    $setuphold(posedge CLK, D, 0.5856, 0.2074, notifier);
     (posedge CLK => (Q : D)) = (0.3791, 0.4225);
   endspecify
 endmodule
@@ -223,8 +223,44 @@ module vtr_hd__saffsym_x1 (
   vtr_hd__saffsym_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
-    $setuphold(posedge CLK, D, 0.7136, 0.8445, notifier);
-    (posedge CLK => (Q : D)) = (0.2744, 0.3618);
-    (posedge CLK => (Q_N : D)) = (0.3509, 0.3029);
+    $setuphold(posedge CLK, D, 0.7330, 0.8479, notifier);
+    (posedge CLK => (Q : D)) = (0.2691, 0.3561);
+    (posedge CLK => (Q_N : D)) = (0.3452, 0.2966);
+  endspecify
+endmodule
+
+module vtr_hd__saffscan_x1__func(input CLK, input D, input SCD, input SCE, input RESET_B, output reg Q, output Q_N);
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else Q <= SCE ? SCD : D;
+  assign Q_N = ~Q;
+endmodule
+
+module vtr_hd__saffscan_x1 (
+  input  CLK,
+  input  D,
+  input  SCD,
+  input  SCE,
+  input  RESET_B,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+  vtr_hd__saffscan_x1__func func (.CLK(CLK), .D(D), .SCD(SCD), .SCE(SCE), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));
+  reg notifier;
+  specify
+    $setuphold(posedge CLK, D, 0.8213, 0.1663, notifier);
+    $setuphold(posedge CLK, SCD, 0.7672, 0.1870, notifier);
+    $setuphold(posedge CLK, SCE, 0.8844, 0.1768, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.5028, -0.0233, notifier);
+    (negedge RESET_B => (Q : RESET_B)) = (0.1949, 0.1949);
+    (posedge CLK => (Q : SCD)) = (0.3685, 0.3659);
+    (negedge RESET_B => (Q_N : RESET_B)) = (0.4218, 0.4218);
+    (posedge CLK => (Q_N : SCD)) = (0.3797, 0.3371);
   endspecify
 endmodule

@@ -173,3 +173,21 @@ module vtr_hd__saffsym_x1 (
 `endif
 );
 endmodule
+
+(* blackbox *)
+module vtr_hd__saffscan_x1 (
+  input  CLK,
+  input  D,
+  input  SCD,
+  input  SCE,
+  input  RESET_B,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+endmodule

@@ -1,0 +1,83 @@
+# vtr_hd__saffsym_x1
+
+Sense-amplifier flip-flop, symmetric output stage, drive 1.
+
+Flip-flop: on CLK, IQ <= (D).
+Function: **Q = IQ**
+Function: **Q_N = IQN**
+
+Width: **33 sites** (area 41.2896 um^2); nearest kit cell sky130_fd_sc_hd__dfxtp_1: 16 sites.
+
+![layout of vtr_hd__saffsym_x1](../../../build/hd/pic/saffsym_x1.png)
+
+(layout picture made by `make views`, from the GDS with KLayout)
+
+## Pins
+
+| pin | direction | C tt_025C_1v80 (fF, rise/fall) | C ss_100C_1v60 (fF, rise/fall) |
+|---|---|---|---|
+| CLK | input | 8.90 / 8.81 | 8.77 / 8.69 |
+| D | input | 4.00 / 4.00 | 3.95 / 3.94 |
+| Q | output | max load 200 fF | max load 200 fF |
+| Q_N | output | max load 200 fF | max load 200 fF |
+| VGND, VPWR, VNB, VPB | supply | - | - |
+
+## Key delays and energy
+
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+
+| arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
+|---|---|---|---|---|---|---|---|---|
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.2691 | 0.3561 | 0.1439 | 0.0523 | 0.09384 | 0.04417 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.4537 | 0.4246 | 0.3516 | 0.1295 | 0.13235 | 0.00610 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.4263 | 0.5862 | 0.2108 | 0.0807 | 0.07469 | 0.03437 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.6915 | 0.6907 | 0.4938 | 0.2015 | 0.10518 | 0.00427 |
+| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 3.7 | 0.3452 | 0.2966 | 0.1475 | 0.0512 | 0.05476 | 0.08343 |
+| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.5281 | 0.3666 | 0.3476 | 0.1286 | 0.09345 | 0.04560 |
+| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.5556 | 0.4856 | 0.2168 | 0.0786 | 0.04271 | 0.06649 |
+| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 27.2 | 0.8182 | 0.5931 | 0.4892 | 0.2003 | 0.07320 | 0.03666 |
+
+## Constraints (ns, 10% clock-to-output degradation)
+
+| pin | check | corner | rise (min..max over slews) | fall |
+|---|---|---|---|---|
+| D | hold_rising vs CLK | tt_025C_1v80 | 0.1430 .. 0.8479 | 0.0944 .. 0.2667 |
+| D | hold_rising vs CLK | ss_100C_1v60 | 0.2366 .. 0.9898 | 0.1195 .. 0.3279 |
+| D | setup_rising vs CLK | tt_025C_1v80 | -0.0073 .. 0.7330 | 0.0244 .. 0.3850 |
+| D | setup_rising vs CLK | ss_100C_1v60 | -0.0594 .. 0.7536 | -0.0135 .. 0.4601 |
+
+## D-to-Q curve (D rising, slews 0.053 ns)
+
+Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not captured.
+
+| offset ns | CLK->Q tt_025C_1v80 | D->Q tt_025C_1v80 | CLK->Q ss_100C_1v60 | D->Q ss_100C_1v60 |
+|---|---|---|---|---|
+| 0.400 | 0.2726 | 0.6726 | 0.4335 | 0.8335 |
+| 0.375 | 0.2728 | 0.6478 | 0.4340 | 0.8090 |
+| 0.350 | 0.2730 | 0.6230 | 0.4347 | 0.7847 |
+| 0.325 | 0.2733 | 0.5983 | 0.4352 | 0.7602 |
+| 0.300 | 0.2735 | 0.5735 | 0.4358 | 0.7358 |
+| 0.275 | 0.2738 | 0.5488 | 0.4365 | 0.7115 |
+| 0.250 | 0.2742 | 0.5242 | 0.4371 | 0.6871 |
+| 0.225 | 0.2744 | 0.4994 | 0.4377 | 0.6627 |
+| 0.200 | 0.2748 | 0.4748 | 0.4383 | 0.6383 |
+| 0.175 | 0.2751 | 0.4501 | 0.4389 | 0.6139 |
+| 0.150 | 0.2754 | 0.4254 | 0.4395 | 0.5895 |
+| 0.125 | 0.2758 | 0.4008 | 0.4400 | 0.5650 |
+| 0.100 | 0.2761 | 0.3761 | 0.4406 | 0.5406 |
+| 0.075 | 0.2765 | 0.3515 | 0.4407 | 0.5157 |
+| 0.050 | 0.2765 | 0.3265 | 0.4402 | 0.4902 |
+| 0.025 | 0.2760 | 0.3010 | 0.4384 | 0.4634 |
+| 0.000 | 0.2875 | 0.2875 | 0.4569 | 0.4569 |
+
+## Leakage (nW)
+
+| state | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| !CLK&!D&!Q | 0.008748 | 0.04566 |
+| !CLK&D&!Q | 0.01118 | 0.04724 |
+| !CLK&!D&Q | 0.00866 | 0.04589 |
+| !CLK&D&Q | 0.01127 | 0.04748 |
+| average | 0.009965 | 0.04657 |
+
+Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hd/vtr_hd__<corner>.lib`.
