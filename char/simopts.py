@@ -9,6 +9,8 @@ clock-to-Q delays and transitions of all 49 points within 0.25 %, setup/hold
 results within 1.7 ps, 3.3x less CPU (627 -> 190 s); without trtol 1 a 100 ps
 maximum step moved a setup result by 25 %.  The re-simulation check of the views
 (vgen/resim.py) keeps the fixed 5 ps step, so every Liberty table is compared
-with the tighter setting."""
-OPTIONS = "method=gear reltol=1e-5 trtol=1"
+with the tighter setting.  The KLU sparse solver (ngspice 45 `klu`) took 27 % less
+time than the default solver on saffscan_x1 (setup table, 64 transients) with
+every result within 0.1 ps."""
+OPTIONS = "method=gear reltol=1e-5 trtol=1 klu"
 TMAX = 100e-12
