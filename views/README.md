@@ -7,7 +7,7 @@ regenerates them there and compares them with the committed ones.
 | file (views/hd/) | what | made by |
 |---|---|---|
 | `vtr_hd.lef` | library LEF: Magic's cell LEFs (`build/hd/lef`, written by `retarget/views.tcl`) assembled; CLASS CORE / CORE WELLTAP / CORE SPACER, SITE unithd (defined in the kit's tech LEF), SYMMETRY, pins with DIRECTION, USE, ANTENNA*AREA, OBS | `vgen/lef_lib.py` |
-| `vtr_hd__tt_025C_1v80.lib`, `__ss_100C_1v60.lib`, `__ff_n40C_1v95.lib` | Liberty, NLDM 7x7, from our own ngspice runs on `build/hd/pex` (Magic extraction with R and C) | `char/vchar.py`, `char/libwrite.py` |
+| `vtr_hd__tt_025C_1v80.lib`, `__ss_100C_1v60.lib` | Liberty, NLDM 7x7, from our own ngspice runs on `build/hd/pex` (Magic extraction with R and C); ff_n40C_1v95 is supported (`VIEWS_CORNERS`) but not generated: with it the hd characterization does not fit the 60-minute CI on 2 cores | `char/vchar.py`, `char/libwrite.py` |
 | `vtr_hd.v`, `vtr_hd_blackbox.v` | functional models (`models/<cell>.v`, kept as `<cell>__func`) in wrappers with specify blocks whose paths are the Liberty's arcs; black boxes | `vgen/verilog.py` |
 | `vtr_hd.cdl`, `vtr_hd.spice` | the hand-written schematics (`schematics/hd`): CDL with `*.PININFO`, SPICE with `sky130_fd_pr__` subcircuits (W/L in um for the combined models' scale=1u) | `vgen/cdl.py` |
 | `datasheets/<cell>.md` | one page per cell: function, pins with capacitances, width beside the kit cell, layout picture (`build/hd/pic/<cell>.png`, made at build time with `klayout -b -r vgen/gds_png.py`), delays, energy and leakage at tt and ss | `vgen/datasheet.py` |
@@ -23,8 +23,13 @@ an installed dependency and its own conventions to verify, for about the same am
 benches.  The Liberty writer (`char/libwrite.py`) is our own for the same reason; the checks read
 Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's data.
 
-* Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section tt/ss/ff; `method=gear`,
-  `reltol=1e-5`, maximum step 5 ps given explicitly, `gmin=1e-15`; the kit's `.spiceinit` settings
+* Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section tt/ss/ff; transient
+  settings from `char/simopts.py` (shared with the functional benches and the flip-flop bench):
+  `method=gear reltol=1e-5 trtol=1 klu`, maximum step 100 ps, `gmin=1e-15`.  Until this session the
+  maximum step was a fixed 5 ps with trtol 7; measured on saffnand_x1 (tt): every clock-to-Q delay and
+  transition within 0.25 %, setup/hold within 1.7 ps, 3.3x less CPU; KLU another 27 % (results within
+  0.1 ps).  The re-simulation check keeps the old 5 ps step, so every table is compared with the
+  tighter setting (worst 3.6 %, inv_x4 fall).  The kit's `.spiceinit` settings
   (`ngbehavior=hsa`, `ng_nomodcheck`) are issued as commands before the circuit is loaded, and
   `num_threads=1`: ngspice's own OpenMP threads spin and, with one worker per core, oversubscribed
   the cores (a worker took minutes instead of seconds on 2 cores); the numbers are the same.
@@ -33,8 +38,11 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   the same elements in a varying order and a coupling capacitor as "A B" or "B A" from run to run,
   which moved energies and delays in the 5th–6th digit (the first canonical form sorted lines but
   not the two nodes: a fresh extraction of xor2_x1 still changed the Liberty; checked since on six
-  extractions: identical canonical copies).  A run
-  that stops with "timestep too small" is repeated with a maximum step of 2 ps, then 1 ps, then with gmin 1e-12 (counted as `tran_retries`
+  extractions: identical canonical copies).  The characterized copy is then reduced (`char/rcreduce.py`): resistors below 1 ohm
+  joined, then quick nodes (time constant below 0.05 ps, at most 4 resistor neighbours, no device
+  or port on them) eliminated TICER-style, exact at DC; on saffscan_x1 434 -> 182 resistors, half
+  the CPU, clock-to-Q delay/transition/energy within 0.26 %, setup within 0.2 ps.  A run
+  that stops with "timestep too small" is repeated with a maximum step of 5 ps, then 1 ps, then with gmin 1e-12 (counted as `tran_retries`
   in the result files).
 * Model load: an ngspice start spent 3–7 s parsing the combined library, almost all of it in
   `continuous/models_fet.spice` (2 MB, every FET of the kit).  The characterizer writes a trimmed
@@ -44,7 +52,8 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   (all 54 hd result files compared, every float equal; `--full-models` loads the full library).
   The re-simulation check (`vgen/resim.py`) keeps using the full library.
 * Batching: one worker process per (cell, corner, arc) — per (cell, corner, output) for clock-to-Q
-  and clear arcs, per (cell, corner, data pin, check, edge, clock-slew row) for constraints — loads
+  and clear arcs, per (cell, corner, data pin, check, edge) for constraints (a whole 3x3 table, so
+  that each point's search starts from a bracket predicted by the points already found) — loads
   the models and the netlist once and runs every point of its piece with `alter` (one circuit per
   process); `char/libwrite.py` joins the pieces (and fails on a missing or doubled row).  Workers
   run in parallel (`--jobs`, default: the CPUs the process may use; `VIEWS_JOBS` in make).
@@ -54,7 +63,12 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   `make views-times`, predates the trimmed models).
 * Tables: input slew 0.01 … 1.5 ns (the kit's index), load 0.5 fF … 200 fF (7 points, geometric);
   max_capacitance = 200 fF, max_transition (inputs) = 1.5 ns.  A point whose output has not
-  settled to 2 % of VDD at the end of its window is run again with a window twice as long.
+  settled to 2 % of VDD at the end of its window is run again with a window twice as long (the
+  retry only lengthened the load term before, so at 0.5 fF it repeated the same run: saffsym_x1
+  and saffscan_x1 failed at ss).  Flip-flop clock half period: 1.5 ns + slew and load terms; with
+  0.5 ns the sense-amplifier flip-flops had not finished precharging and their clock-to-Q fell
+  with the load (saffsym_x1 Q fall 0.470, 0.437, 0.369 ns at 0.5, 1.4, 3.7 fF; caught by the
+  Liberty check's monotonicity rule once the flip-flop tables were checked).
 * Delay 50→50 %, transition 20→80 %; internal energy of an output edge = VDD × charge drawn from
   VPWR (VPB tied to it) over that edge's window − C_load·VDD²/2 (the kit's split: fall energies are
   negative near −C·VDD²/2, as in the kit's Liberty).
@@ -76,18 +90,20 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   (`char/cellinfo.py`; `char/sequential.json` may override).  Characterized: CLK→Q/Q_N
   (rising_edge, three clock edges per point), clear arcs, setup/hold per data pin (rise and fall
   constraint, 3×3 over clock slew × data slew), recovery/removal for an active-low asynchronous
-  pin, all by a bracketing search to the resolution of 14 halvings of -1.5..2.5 ns (0.244 ps):
+  pin, all by a bracketing search to the resolution of 12 halvings of -1.5..2.5 ns (0.98 ps):
   Illinois false position on (measure − limit) where both ends are finite, halving otherwise
-  and after two steps that did not halve the bracket; the first point of a row starts from the
-  whole interval, the others from ±25 ps around their neighbour's result (widened 4x until it
-  brackets): about 12 transients per point instead of 17, results within 0.244 ps of plain
-  bisection's (compared on the test flop); on the kit's criterion: the offset at which
+  and after two steps that did not halve the bracket; each point starts from ±25 ps around a
+  prediction (the point above shifted as its left neighbour moved, else the row's linear trend,
+  else the neighbour; the first point of a table around 0), widened 4x until it brackets; the
+  reference capture is shared by the points of a clock-slew row: about 7 transients per point
+  (saffscan_x1: 64 per table of 9), every value within 0.95 ps of the row-by-row search; on the kit's criterion: the offset at which
   clock-to-output degrades by 10 % against the same capture with the data settled long before;
   removal: the latest release that still lets the clock edge pass without Q rising above 10 % VDD.
-  Clock pin internal power (edges without an output change) and leakage in 4 states.  No library
-  flip-flop exists yet: `tests/views_seqtest.sh` runs all of this on the test flip-flop
-  `tests/cases/vtr_hd__tdffr_x1.cdl` (schematic netlist, transmission-gate master-slave with
-  asynchronous reset).  Not done: min_pulse_width, preset arcs, the D→Q curve of the datasheet.
+  Clock pin internal power (edges without an output change) and leakage in 4 states.  The library's
+  four flip-flops (saffscan_x1 with scan and asynchronous reset) are characterized at tt and ss;
+  `tests/views_seqtest.sh` (`make views-seqtest`, `VIEWS_SEQTEST=1` in the check) still runs the
+  same code on the schematic test flip-flop `tests/cases/vtr_hd__tdffr_x1.cdl`, outside the CI gate.
+  Not done: min_pulse_width, preset arcs.
 
 ## Checks (`tests/views_check.sh T`, one PASS/FAIL line each)
 
