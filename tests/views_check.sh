@@ -64,17 +64,23 @@ for c in $CELLS; do
 done
 if out=$(python3 vgen/lef_pincheck.py $V/$LIB.lef $B/gds); then ok "every LEF pin rectangle lies on its own pin's layout shape ($(echo "$out" | wc -l) cells)"
 else bad "LEF pin rectangles: $(echo "$out" | grep FAIL | head -3 | tr '\n' ' ')"; fi
-# the pin check must fail on a pin rectangle moved off its shape (Y of the first cell with an output moved by 0.5 um)
-python3 - "$V/$LIB.lef" "$TMP/moved.lef" <<'EOF'
+# damage 4 (issue 6): a pin rectangle moved off its shape by 0.5 um, in the first output pin of a
+# cell picked with the printed seed (DAMAGE_SEED, as tests/damage.sh); the pin check must fail
+SEED=${DAMAGE_SEED:-$(date +%j)}
+python3 - "$V/$LIB.lef" "$TMP/moved.lef" "$SEED" >$TMP/moved.which <<'EOF'
 import re, sys
 t = open(sys.argv[1]).read()
-m = re.search(r"(PIN (\w+)\n\s+DIRECTION OUTPUT.*?RECT )([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", t, re.S)
+macros = [m for m in re.finditer(r"MACRO (\S+)\n(.*?)END \1\n", t, re.S) if "DIRECTION OUTPUT" in m.group(2)]
+mac = macros[int(sys.argv[3]) % len(macros)]
+m = re.compile(r"(PIN (\w+)\n\s+DIRECTION OUTPUT.*?RECT )([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", re.S).search(t, mac.start(2))
 x1, y1, x2, y2 = (float(v) for v in m.group(3, 4, 5, 6))
 new = "%.3f %.3f %.3f %.3f" % (x1 + 0.5, y1, x2 + 0.5, y2)
 open(sys.argv[2], "w").write(t[:m.start(3)] + new + t[m.end(6):])
+print(mac.group(1), m.group(2))
 EOF
-if python3 vgen/lef_pincheck.py $TMP/moved.lef $B/gds >$TMP/moved.out; then bad "pin check did not notice a pin rectangle moved by 0.5 um"
-else ok "pin check notices a moved pin rectangle: $(grep FAIL $TMP/moved.out | head -1 | cut -c1-120)"; fi
+which=$(cat $TMP/moved.which)
+if python3 vgen/lef_pincheck.py $TMP/moved.lef $B/gds >$TMP/moved.out; then bad "damage 4 (pin $which moved by 0.5 um in a LEF copy, seed $SEED): the pin check did not notice"
+else ok "damage 4 (pin $which moved by 0.5 um in a LEF copy, seed $SEED): caught by the LEF pin check: $(grep FAIL $TMP/moved.out | head -1 | cut -c1-100)"; fi
 
 # ---- Liberty content
 for c in $CORNERS; do
@@ -113,18 +119,24 @@ while read -r line; do
   case "$line" in ok*) ok "re-sim ${line#ok }";; BAD*) bad "re-sim ${line#BAD }";; skip*) ;; resim*) echo "   $line";; *) bad "re-sim: $line";; esac
 done <$TMP/resim.out
 grep -q "^ok " $TMP/resim.out || bad "re-sim ran no arc"
-# must fail when one Liberty delay is halved (first cell_rise table, all values)
-python3 - "$V/${LIB}__$TT.lib" "$TMP/halved.lib" <<'EOF'
+# damage 5 (issue 6): one delay table halved (the first cell_rise table of a cell picked with the
+# seed, the arc that vgen/resim.py re-simulates); the re-simulation must fail
+python3 - "$V/${LIB}__$TT.lib" "$TMP/halved.lib" "$SEED" >$TMP/halved.which <<'EOF'
 import re, sys
 t = open(sys.argv[1]).read()
-m = re.search(r'cell_rise \("[^"]*"\) \{.*?values \((.*?)\);', t, re.S)
+cells = [m for m in re.finditer(r'cell \("([^"]*)"\)', t)]
+spans = [(c.group(1), c.start(), cells[i + 1].start() if i + 1 < len(cells) else len(t)) for i, c in enumerate(cells)]
+spans = [x for x in spans if "cell_rise (" in t[x[1]:x[2]]]
+name, a, b = spans[int(sys.argv[3]) % len(spans)]
+m = re.compile(r'cell_rise \("[^"]*"\) \{.*?values \((.*?)\);', re.S).search(t, a)
 half = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda n: "%.6g" % (float(n.group(0)) / 2), m.group(1))
 open(sys.argv[2], "w").write(t[:m.start(1)] + half + t[m.end(1):])
+print(name)
 EOF
-first=$(python3 -c "import re,sys; t=open(sys.argv[1]).read(); i=t.index('cell_rise ('); print(re.findall(r'cell \(\"([^\"]*)\"\)', t[:i])[-1])" $TMP/halved.lib)
+first=$(cat $TMP/halved.which)
 if python3 vgen/resim.py --template $T --lib $TMP/halved.lib --cells "${first#${LIB}__}" --rundir $TMP/resim_h >$TMP/halved.out 2>&1; then
-  bad "re-sim did not notice the halved cell_rise of $first"
-else ok "re-sim notices a halved cell_rise table of $first: $(grep ^BAD $TMP/halved.out | head -1 | sed 's/.*: //')"; fi
+  bad "damage 5 (cell_rise of $first halved in a Liberty copy, seed $SEED): the re-simulation did not notice"
+else ok "damage 5 (cell_rise of $first halved in a Liberty copy, seed $SEED): caught by the re-simulation: $(grep ^BAD $TMP/halved.out | head -1 | sed 's/.*: //')"; fi
 
 # ---- OpenSTA reads every Liberty and reports a path through every logic cell
 if out=$(tests/views_sta.sh $T "$CELLS" $V "$CORNERS" $TMP/sta 2>&1); then
