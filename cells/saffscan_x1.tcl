@@ -70,6 +70,10 @@ island -wn 0.6462 -wp 0 {
     sd   e3 rn x
 }
 slot kc
+# a tap column near the middle, kept only where the cell would otherwise be
+# wider than the template's latch-up span (hv: tap at 14.9 of 30.72 um; hd
+# drops it; docs/format.md)
+tap tk -keep latchup
 island -wn 0 -wp 0.42 {
     sd   q0 x VPWR
     gate p0 -n - -p CLK -pcontact left@gn

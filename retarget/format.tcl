@@ -192,11 +192,36 @@ proc vtr::fmt::cmd_gate {name args} {
         ncontact [dict get $o ncontact] pcontact [dict get $o pcontact]]
 }
 
-# tap NAME: a well-tap column (substrate tap to VGND, n-well tap to VPWR).
-proc vtr::fmt::cmd_tap {name} {
+# tap NAME ?-keep always|latchup?: a well-tap column (substrate tap to VGND,
+# n-well tap to VPWR).  -keep latchup: the column exists only in a template
+# where the cell without it would be wider than the template's lu_span (the
+# widest cell whose diffusion the tap cells beside it keep within the
+# latch-up distance); elsewhere it is dropped before sizing.
+proc vtr::fmt::cmd_tap {name args} {
     variable island
     if {$island >= 0} { fail "tap $name inside an island" }
-    add_elem [dict create kind tap name $name]
+    set o [opts {keep always} {*}$args]
+    if {[dict get $o keep] ni {always latchup}} { fail "-keep must be always or latchup" }
+    add_elem [dict create kind tap name $name keep [dict get $o keep]]
+}
+
+# Latch-up taps of the cell (tap columns with -keep latchup).
+proc vtr::fmt::latchup_taps {C} {
+    set out {}
+    foreach e [dict get $C elems] {
+        if {[dict get $e kind] eq "tap" && [dict get $e keep] eq "latchup"} { lappend out [dict get $e name] }
+    }
+    return $out
+}
+
+# The cell without its latch-up taps.
+proc vtr::fmt::drop_latchup_taps {C} {
+    set drop [latchup_taps $C]
+    dict set C elems [lmap e [dict get $C elems] {
+        if {[dict get $e name] in $drop} continue
+        set e
+    }]
+    return $C
 }
 
 # slot NAME: an empty column, a place for routes to turn.
@@ -252,11 +277,14 @@ proc vtr::fmt::validate {} {
         foreach x $es { if {[dict get $x kind] eq "gate"} { incr ngate } }
         if {$ngate == 0} { set line [dict get $f line]; fail "island without a gate" }
     }
+    # a latch-up tap may be dropped: nothing may name it
+    set optional [latchup_taps $C]
     foreach r [dict get $C routes] {
         set line [dict get $r line]
         if {[dict get $r net] ni $nets} { fail "unknown net '[dict get $r net]' in route" }
         foreach p [dict get $r pts] {
             if {[lindex $p 0] ni $names} { fail "route point on unknown element '[lindex $p 0]'" }
+            if {[lindex $p 0] in $optional} { fail "route point on '[lindex $p 0]', a tap that only some templates keep (-keep latchup)" }
         }
     }
     dict for {pn pd} [dict get $C pins] {
@@ -264,5 +292,6 @@ proc vtr::fmt::validate {} {
         set at [dict get $pd at]
         if {$at eq ""} { fail "pin $pn needs -at {element track}" }
         if {[lindex $at 0] ni $names} { fail "pin $pn at unknown element '[lindex $at 0]'" }
+        if {[lindex $at 0] in $optional} { fail "pin $pn on '[lindex $at 0]', a tap that only some templates keep (-keep latchup)" }
     }
 }

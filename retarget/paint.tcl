@@ -261,7 +261,11 @@ proc vtr::paint::labels {T C E X A W} {
         port $net shape abutment
         incr idx
     }
-    if {[dict get $C class] ne "welltap"} {
+    # a cell with a tap column (the tap cell, or a kept -keep latchup tap)
+    # ties its wells to the rails: no separate body pins
+    set hastap 0
+    foreach e [dict get $C elems] { if {[dict get $e kind] eq "tap"} { set hastap 1 } }
+    if {[dict get $C class] ne "welltap" && !$hastap} {
         dict for {net side} [dict get $T body] {
             set wd [dict get $T well $side]
             mkport $idx $net [list 0 [dict get $wd y1] $W [dict get $wd y2]] [dict get $wd layer] inout [expr {$side eq "n" ? "ground" : "power"}]

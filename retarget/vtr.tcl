@@ -41,6 +41,11 @@ proc vtr::write_implants {T A W path} {
     set rows {}
     set imp [dict get $T implants]
     set hv [dict get $T hvt_implant]
+    set taptypes [lmap {side d} [dict get $T tapdev] { dict get $d diff }]
+    # tap columns in a logic cell (-keep latchup): their implant only over
+    # the tap (grown by its enclosure); the row's other implants leave that
+    # stretch out.  A row with nothing but taps (the tap cell) keeps its band.
+    set taps {}
     foreach a $A {
         set s [lindex $a 0]
         set ty [lindex $s 0]
@@ -55,11 +60,35 @@ proc vtr::write_implants {T A W path} {
             set ov [dict get $T implant_overhang]
             set lo [expr {$top ? $y1 - $e : -$ov}]
             set hi [expr {$top ? $H + $ov : $y2 + $e}]
+            if {$ty in $taptypes} {
+                dict lappend taps $top [list [dict get $sp gds] [expr {$x1 - $e}] $lo [expr {$x2 + $e}] $hi]
+                continue
+            }
             if {[dict exists $rows $key]} {
                 lassign [dict get $rows $key] a b
                 set lo [expr {min($lo, $a)}]; set hi [expr {max($hi, $b)}]
             }
             dict set rows $key [list $lo $hi]
+        }
+    }
+    set tapboxes {}
+    dict for {top tl} $taps {
+        set others 0
+        dict for {key r} $rows { if {[lindex $key 2] == $top} { set others 1 } }
+        if {!$others} {
+            # nothing but taps in this row: the band edge to edge, as before
+            foreach t $tl {
+                lassign $t gds x1 lo x2 hi
+                set key "$gds $top"
+                if {[dict exists $rows $key]} {
+                    lassign [dict get $rows $key] a b
+                    set lo [expr {min($lo, $a)}]; set hi [expr {max($hi, $b)}]
+                }
+                dict set rows $key [list $lo $hi]
+            }
+            dict unset taps $top
+        } else {
+            foreach t $tl { lappend tapboxes "[lindex $t 0] [lrange $t 1 end]" }
         }
     }
     # band layers: one rectangle per row of shapes, across the cell
@@ -95,8 +124,20 @@ proc vtr::write_implants {T A W path} {
     }
     dict for {key r} $rows {
         if {[llength $r] == 4} { puts $f "[lrange $key 0 1] $r"; continue }
-        puts $f "[lrange $key 0 1] 0 [lindex $r 0] $W [lindex $r 1]"
+        # the band, cut where a tap of this row has its own implant
+        set x 0
+        set cuts {}
+        if {[dict exists $taps [lindex $key 2]]} {
+            set cuts [lsort -integer -index 1 [dict get $taps [lindex $key 2]]]
+        }
+        foreach t $cuts {
+            lassign $t gds tx1 tlo tx2 thi
+            if {$tx1 > $x} { puts $f "[lrange $key 0 1] $x [lindex $r 0] $tx1 [lindex $r 1]" }
+            set x [expr {max($x, $tx2)}]
+        }
+        if {$x < $W} { puts $f "[lrange $key 0 1] $x [lindex $r 0] $W [lindex $r 1]" }
     }
+    foreach b $tapboxes { puts $f $b }
     close $f
 }
 
@@ -166,15 +207,55 @@ proc vtr::band_merge {R sp2} {
     return $R
 }
 
+# Taps with -keep latchup (docs/format.md): the cell is placed without them
+# first; they stay only if that cell is wider than the template's lu_span.
+# Returns {C P}: the cell to build and, if the taps were dropped, its placement
+# (else "").
+proc vtr::latchup_taps {T C} {
+    set opt [vtr::fmt::latchup_taps $C]
+    if {![llength $opt]} { return [list $C ""] }
+    set C0 [vtr::fmt::drop_latchup_taps $C]
+    lassign [vtr::size::cell $T $C0] E0 segs0
+    set P0 [vtr::compact::best $T $C0 $E0]
+    set span [dict get $T lu_span]
+    if {[dict get $P0 width] <= $span} {
+        puts "vtr: [dict get $C name]: [dict get $P0 width] nm <= lu_span $span, latch-up tap(s) $opt dropped"
+        return [list $C0 $P0]
+    }
+    puts "vtr: [dict get $C name]: [dict get $P0 width] nm > lu_span $span without tap(s) $opt, kept"
+    return [list $C ""]
+}
+
+# Every kept latch-up tap: the stretches between the cell edges and the
+# in-cell taps must each be within lu_span (conservative: a tap in the cell
+# reaches at least as far as a tap cell beside it).
+proc vtr::check_latchup_taps {T C P} {
+    set opt [vtr::fmt::latchup_taps $C]
+    if {![llength $opt]} return
+    set xs [lsort -integer [lmap n $opt { dict get $P x $n }]]
+    set W [dict get $P width]
+    set span [dict get $T lu_span]
+    set prev 0
+    foreach x [concat $xs $W] {
+        if {$x - $prev > $span} {
+            error "[dict get $C name]: latch-up tap(s) $opt at [lmap v $xs {expr {$v / 1000.0}}] um leave [expr {($x - $prev) / 1000.0}] um from [expr {$prev / 1000.0}] to [expr {$x / 1000.0}] um without a tap (lu_span [expr {$span / 1000.0}] um): move the tap column in the source"
+        }
+        set prev $x
+    }
+    puts "vtr: [dict get $C name]: latch-up tap(s) $opt at [lmap v $xs {expr {$v / 1000.0}}] um of [expr {$W / 1000.0}] um"
+}
+
 proc vtr::build {tplfile cellfile out} {
     set T [load_template $tplfile]
     set C [vtr::fmt::read_cell $cellfile]
     set name "[dict get $T lib]__[dict get $C name]"
+    lassign [latchup_taps $T $C] C P
     lassign [vtr::size::cell $T $C] E segs
     set G [vtr::compact::place $T $C $E grid]
-    set P [vtr::compact::best $T $C $E]
+    if {$P eq ""} { set P [vtr::compact::best $T $C $E] }
     set E [dict get $P E]
     set W [dict get $P width]
+    check_latchup_taps $T $C $P
     if {[info exists ::env(VTR_DEBUG)]} { puts "placement: [dict get $P x] width $W; grid: [dict get $G x]" }
     set A [vtr::paint::absolute $T $C $E $segs [dict get $P x] $W]
     # with a rule dropped the tool must go on and let sign-off find the damage

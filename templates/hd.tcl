@@ -104,6 +104,14 @@ set ::vtr::tpl::T {
         tap_encl_y  120
     }
 
+    # Latch-up: Magic's LU.2/LU.3 (sky130A.tech) grow each tap contact by
+    # 14.915 um (17 x 0.84 + 0.635); from the tap's centre line that is
+    # 14.83 um.  With the tap cell (0.46 um) on either side of a cell, the
+    # widest cell whose diffusion stays in reach is 2 x (14.83 - 0.23) um.
+    # A source's `tap NAME -keep latchup` column stays only in a cell wider
+    # than this (docs/format.md).
+    lu_span 29200
+
     # Compactor spacing table: one kit rule per entry {name layerA layerB value exempt}.
     # exempt: "net" = shapes of one net may touch; "island" = same diffusion island.
     spacing {
@@ -119,6 +127,13 @@ set ::vtr::tpl::T {
         {li.3       li     li     170 net}
         {ct.2       mcon   mcon   190 net}
         {m1.2       met1   met1   140 net}
+        # a tap column in a logic cell (-keep latchup): p-tap to n-diffusion
+        # (difftap.3; PSDM and NSDM meet between them); n-tap to the pfet:
+        # the HVTP band stops at the n-tap's NSDM (0.125) and must still
+        # enclose the pfet by 0.18
+        {difftap.3  tap    ndiff  270 {}}
+        {tap.hvtp   tap    pdiff  305 {}}
+        {poly.4     poly   tap    75  {}}
     }
     # Minimum distance of a layer to the cell edge, so that any two cells abut.
     # Implants are drawn to the edge (see implants), so diffusion only keeps

@@ -17,61 +17,63 @@
 * ngspice with "timestep too small"; removed.)
 * The leaker MN5 gets a series nfet MN5R (gate RESET_B): without it the leaker path
 * holds sn low against MPR0 when reset comes while CLK is high (seen in simulation).
-.subckt vtr_hv__saffscan_x1 CLK D SCD SCE RESET_B VGND VNB VPB VPWR Q Q_N
+* hv: the layout holds a well-tap column (the cell is wider than the template's
+* latch-up span, docs/hv.md): bodies tie to VPWR/VGND, no VPB/VNB pins.
+.subckt vtr_hv__saffscan_x1 CLK D SCD SCE RESET_B VGND VPWR Q Q_N
 * sceb = !SCE, rst = !RESET_B
-XMN20 sceb SCE VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMP20 sceb SCE VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMN21 rst RESET_B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMP21 rst RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMN20 sceb SCE VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMP20 sceb SCE VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMN21 rst RESET_B VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMP21 rst RESET_B VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
 * complex gate dmb: n = RESET_B -- (D--sceb || SCD--SCE); p = RESET_B || ((D|sceb) -- (SCD|SCE))
-XMN22 dmb RESET_B na VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN23 na D nb VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN24 nb sceb VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN25 na SCD nc VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN26 nc SCE VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMP22 dmb RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMP23 pa D VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMP24 pa sceb VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMP25 dmb SCD pa VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMP26 dmb SCE pa VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMN22 dmb RESET_B na VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN23 na D nb VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN24 nb sceb VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN25 na SCD nc VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN26 nc SCE VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMP22 dmb RESET_B VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMP23 pa D VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMP24 pa sceb VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMP25 dmb SCD pa VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMP26 dmb SCE pa VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
 * dm = !dmb
-XMN27 dm dmb VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMP27 dm dmb VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMN27 dm dmb VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMP27 dm dmb VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
 * sense amplifier (input pair on dm/dmb) + reset pull-up on sn
-XMP1 sn CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
-XMP2 sn rn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
-XMP3 rn sn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
-XMP4 rn CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
-XMPR0 sn RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMN1 sn rn x VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN2 rn sn y VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN3 x dm z VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN4 y dmb z VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN5 x VPWR x5 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN5R x5 RESET_B y VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN6A z CLK VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN6B z CLK VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMP1 sn CLK VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
+XMP2 sn rn VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
+XMP3 rn sn VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
+XMP4 rn CLK VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.63 l=0.5
+XMPR0 sn RESET_B VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMN1 sn rn x VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN2 rn sn y VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN3 x dm z VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN4 y dmb z VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN5 x VPWR x5 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN5R x5 RESET_B y VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN6A z CLK VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN6B z CLK VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 * s = !sn, r = !rn
-XMN13 s sn VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMP11 s sn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMN14 r rn VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMP12 r rn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMN13 s sn VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMP11 s sn VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMN14 r rn VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMP12 r rn VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
 * Q: driver up MP5 (sn); keeper up MP8(Q_N)-MP7(r); driver down MN7 (r),
 *    reset down MNR1 (rst); keeper down MN9(sn)-MN10(Q_N)
-XMP5 Q sn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMP7 Q r kp1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMP8 kp1 Q_N VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMN7 Q r VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMNR1 Q rst VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN9 Q sn kn1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN10 kn1 Q_N VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMP5 Q sn VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMP7 Q r kp1 VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMP8 kp1 Q_N VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMN7 Q r VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMNR1 Q rst VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN9 Q sn kn1 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN10 kn1 Q_N VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
 * Q_N: driver up MP6 (rn), reset up MPR1 (RESET_B); keeper up MP10(Q)-MP9(s);
 *      driver down MN8 (s); keeper down MN11(rn)-MN12(Q)
-XMP6 Q_N rn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMPR1 Q_N RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMP9 Q_N s kp2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMP10 kp2 Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
-XMN8 Q_N s VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN11 Q_N rn kn2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
-XMN12 kn2 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMP6 Q_N rn VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMPR1 Q_N RESET_B VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMP9 Q_N s kp2 VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMP10 kp2 Q VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.975 l=0.5
+XMN8 Q_N s VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN11 Q_N rn kn2 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
+XMN12 kn2 Q VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5
 .ends

@@ -44,9 +44,49 @@ on li1.  With template hd this becomes a 3-site cell (the kit's inv_1 is 3).
 | `gate NAME -n NET -p NET ?options?` | A split gate: the poly is cut between the two halves, each with its own net (`-` = no device on that side), contacts on the rows `gn` and `gp`. |
 | gate options | `-l R` relative length (1 = the template's minimum L); `-contact left\|right\|center` where the contact of a common gate sits (over the column to its left or right, or on the gate); `-ncontact`, `-pcontact` the same for the halves of a split gate. Any of them may name another track after `@` (`-ncontact center@t6`, `-pcontact left@t4`, `-ncontact none@t6` for a contactless gate whose poly runs to that track): in an n-only or p-only island the free half holds contacts on far tracks; licon.14 / licon.9+psd.5a to the diffusion are still checked, and diffusion contacts keep clear of every contact row in use. |
 | `label NET ...` | Names declared internal nets in the layout: a text (not a port) on each net's largest li1 shape, clear of its mcons, so that extracted netlists and benches can probe the net by name (the SAFF benches read sn and rn). |
-| `tap NAME` | A well-tap column: a substrate tap to VGND and an n-well tap to VPWR (the tap cell). |
+| `tap NAME ?-keep always\|latchup?` | A well-tap column: a substrate tap to VGND and an n-well tap to VPWR (the tap cell). `-keep latchup`: a column that only some templates keep (see "Latch-up taps" below). |
 | `slot NAME` | An empty column, a place for a route to turn. |
 | `route li1\|met1 NET POINT POINT ...` | A Manhattan path through points `{COLUMN TRACK}`; two points in a row share either the column (vertical) or the track (horizontal). A met1 route lands on li1 through an mcon at both ends and at every point written `{COLUMN TRACK v}`. |
+
+## Latch-up taps
+
+Logic cells carry no taps: the flow places tap cells, and the tap cells on
+either side of a cell keep its diffusion within the latch-up distance
+(Magic's LU.2/LU.3) only up to a certain cell width.  That width is template
+data, `lu_span` (nm): 2 x (14.83 um, the reach of Magic's rule from a tap's
+centre line, less half the tap cell's width); hd 29.2 um, hv 28.7 um.
+
+A source may hold a tap column that exists only where it is needed:
+
+```tcl
+tap tk -keep latchup
+```
+
+The retargeter first places the cell without its `-keep latchup` taps.  If
+that cell is no wider than the template's `lu_span`, the taps are dropped
+and the cell is exactly the cell the source would give without them (same
+placement, same GDS).  Otherwise they stay, and the cell is placed again
+with them; the build then checks that no stretch from a cell edge or tap to
+the next tap or edge is longer than `lu_span` (else it stops and asks to
+move the column).  Put the column between islands near the middle of the
+cell.  The build prints which it did (`vtr: CELL: ... kept|dropped`).
+
+Rules for such a column:
+
+- no route point and no pin may name it (it may not exist);
+- li1 routes must not cross it horizontally on a track that its rail
+  straps cover (the tap's li1 runs from each rail to its contact; the tool's
+  own check stops the build otherwise); met1 routes pass over it freely;
+- the compactor keeps the template's tap entries of the spacing table (hv:
+  difftap.15b from the p-tap to n-diffusion, difftap.3 from the n-tap to
+  p-diffusion; hd: difftap.3, and 0.305 um from the n-tap to the pfet so that
+  HVTP still encloses the pfet where it stops at the tap's NSDM);
+- in the GDS post-step the tap's implant (NSDM over the n-tap, PSDM over the
+  p-tap) covers the tap grown by its enclosure, and the row's edge-to-edge
+  implants of the devices (and HVTP) leave that stretch out;
+- a cell with a tap column ties its wells to the rails: like the tap cell it
+  has no VPB/VNB body pins (a kept tap changes the cell's pin list on that
+  template, and its schematic there names VPWR/VGND as bodies).
 
 ## Points and tracks
 

@@ -127,3 +127,60 @@ how many pairs), since otherwise the pair itself breaks LU.2/LU.3.
   is more than 15 um from any tap.  It needs a tap column inside the cell (a trial with
   `tap` after slot kr: hv 64 sites, tap at 18.8 um, so still off-centre; hd 50 sites) or a
   cell under about 29.5 um.  It is not yet in CELLS_hv.
+
+## saffscan_x1 on hv: a latch-up tap column (session 4)
+
+The reach of Magic's LU.2/LU.3 is 14.915 um from a tap contact (17 grows of
+0.84 um and one of 0.635 um in sky130A.tech), 14.83 um from the tap's centre
+line.  With the 2-site tap cell on either side, a cell's diffusion is in
+reach only if the cell is at most 2 x (14.83 - 0.48) = 28.7 um wide: the
+63-site (30.24 um) saffscan_x1 left a band from 14.35 to 15.89 um without a
+tap (the DRC boxes were at 14.36 to 15.56 um).  Narrowing by 4 sites (to 59)
+would have meant a different column order and a different hd cell; a tap
+column costs 1 site.
+
+The source now has `tap tk -keep latchup` after slot kc (docs/format.md,
+"Latch-up taps"), and each template states the widest cell that needs no
+tap of its own (`lu_span`: hv 28.7 um, hd 29.2 um).  The retargeter places
+the cell without the tap; hv: 30.24 um > 28.7, so the tap stays, at 14.9 um
+of 30.72 um (64 sites; the stretches either side are 14.9 and 15.8 um).  hd:
+22.54 um, so the tap is dropped and the hd cell is byte for byte the cell of
+before (49 sites).  Other places tried for the column (after the q island,
+between islands NB and NA, after slot kr) also gave 64 sites; after slot kc
+is the one nearest the middle.  Forcing the tap on hd (a template copy with
+a smaller lu_span) gives 50 sites, tap at 10.8 um, Magic and KLayout DRC 0
+between taps: the hd tap rules are exercised too.
+
+What a kept tap changes:
+- spacing: the tap column's own entries of the spacing table (difftap.15b,
+  0.37 um from the MV p-tap to MV n-diffusion; difftap.3, 0.27 um from the MV
+  n-tap to MV p-diffusion; poly.4 to the tap);
+- implants: NSDM over the n-tap and PSDM over the p-tap, 0.125 um around
+  the tap; the row's edge-to-edge PSDM (top) and NSDM (bottom) stop there;
+- pins: the cell ties its wells to the rails, so it has no VPB/VNB body
+  pins on hv (like the tap cell).  `schematics/hv/vtr_hv__saffscan_x1.cdl`
+  has bodies on VPWR/VGND and pins CLK D SCD SCE RESET_B VGND VPWR Q Q_N.
+  (With the body labels kept, the extracted netlist shorts VPB to VPWR and
+  VNB to VGND, netgen fails pin matching, and Magic's resistance extraction
+  segfaults, as noted in signoff/extract.sh.)
+
+Sign-off of hv saffscan_x1 (64 sites): Magic drc(full) 0 and KLayout deck
+0 between taps and in the abutment array (0 and 0 there too; before: 3 and
+144 LU boxes), LVS unique match (47 devices), extracted simulation tt PASS.
+
+Extracted simulation ss (3.0 V, 100 C) FAILS one sample, and so did the
+63-site cell without the tap (checked: same sample, worse): RESET_B
+asserted in the low phase 1.5 ns before a rising clock edge; Q_N is at
+2.998 V at the sample but moved 60 mV (tap-less cell: 77 mV) over the 0.5 ns
+before it, the bench's limit being 0.02 x VDD = 60 mV.  The reset path is
+MNR1 (0.48 um, gate rst) pulling Q down against the Q keeper's two pfets in
+series; Q_N can only rise once Q has fallen (the rn & Q stack).  In a
+what-if on the extracted netlist with MNR1 at twice its width, Q_N moves
+about 30 mV over that window (a pass).  That is a circuit change to the shared
+source (a second MNR1 finger: more columns on hd too, hd saffscan_x1's
+schematic, sign-off and views), or a bench window that scales with the
+template's speed (char/seqsim.py); neither is done here.  Until one of them
+is, saffscan_x1 stays out of CELLS_hv (with it, `tests/run.sh` would count
+this FAIL); `make T=hv cell C=saffscan_x1` builds it, and adding it to
+CELLS_hv (with `views/hv/widths.csv`: `vtr_hv__saffscan_x1,147,64,sky130_fd_sc_hvl__sdfrtp_1,`)
+is the only change left.
