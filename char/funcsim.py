@@ -292,7 +292,9 @@ def run_ngspice(rundir, deck_lines, tag):
     with open(deck, "w") as f:
         f.write("\n".join(deck_lines) + "\n.end\n")
     with open(os.path.join(rundir, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        # one thread: ngspice's default two OpenMP threads spin; with make -j on 2 cores the
+        # saffscan_x1 bench took 578 s instead of 34 s
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     t0 = time.time()
     r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=rundir,
                        capture_output=True, text=True)

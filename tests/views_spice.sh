@@ -28,7 +28,7 @@ VDD=1.8; [ "$T" = hv ] && VDD=3.3
   echo ".op"
   echo ".end"
 } > "$W/all.sp"
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$W/.spiceinit"
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$W/.spiceinit"
 (cd "$W" && ngspice -b all.sp > all.log 2>&1); rc=$?
 if [ $rc = 0 ] && ! grep -qE "^[[:space:]]*(stderr )?Error|Error:|[Uu]nknown subckt|[Cc]ould not find|singular|aborted" "$W/all.log" \
    && grep -q "vpwr#branch" "$W/all.log"; then
