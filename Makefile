@@ -7,12 +7,12 @@
 #   make test            the test suite (tests/run.sh)
 SHELL := /bin/bash
 T ?= hd
-# cells of every template, and the flip-flops, which only the hd template can
-# express so far (issue 7: the hv rows need other contact rows; docs/hv.md)
+# cells of every template and the flip-flops, from the same sources on both
+# (hv saffscan_x1 keeps its latch-up tap column; docs/hv.md, docs/format.md)
 CELLS_BASE := inv_x1 inv_x4 buf_x2 xor2_x1 tiehi tielo tap fill1 fill2 fill4 decap4
 CELLS_FF := saffnand_x1 dfftg_x1 saffsym_x1 saffscan_x1
 CELLS_hd := $(CELLS_BASE) $(CELLS_FF)
-CELLS_hv := $(CELLS_BASE) saffnand_x1 dfftg_x1 saffsym_x1
+CELLS_hv := $(CELLS_BASE) $(CELLS_FF)
 CELLS := $(CELLS_$(T))
 # cells with a logic function checked against models/<cell>.v after extraction
 B := build/$(T)
