@@ -6,7 +6,9 @@
 #   RULE: that rule only (exit 1 if no cell notices); all: every rule in turn,
 #   a table of which rules are load-bearing (rules no cell notices are listed).
 set -u
-T=$1; R=$2; shift 2; CELLS="$*"
+T=$1; R=$2; shift 2; CELLS_ASKED="$*"
+# the between-taps arrays need the template's tap cell, built with the same table
+CELLS="$CELLS_ASKED"; [[ " $CELLS " == *" tap "* ]] || CELLS="$CELLS tap"
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 J=${JOBS:-$(nproc)}
@@ -16,23 +18,29 @@ one_rule() {   # prints "RULE caught|missed cells..."
   local out=build/fault/$T/$tag
   rm -rf "$out"; mkdir -p "$out"
   local buildfail=""
-  for c in $CELLS; do
-    VTR_DROP_RULE=$rule VTR_TEMPLATE=templates/$T.tcl VTR_CELL=cells/$c.tcl VTR_OUT=$out \
-      $MAGIC retarget/vtr.tcl </dev/null >"$out/$c.log" 2>&1 || buildfail+=" $c"
-  done
+  # the cells build in parallel (FJOBS; 1 inside the sweep, which runs rules in parallel)
+  printf '%s\n' $CELLS | xargs -P "${FJOBS:-1}" -I{} bash -c \
+    'VTR_DROP_RULE="$1" VTR_TEMPLATE=templates/$T.tcl VTR_CELL=cells/$2.tcl VTR_OUT="$3" \
+       $MAGIC retarget/vtr.tcl </dev/null >"$3/$2.log" 2>&1 || touch "$3/$2.buildfail"' _ "$rule" {} "$out"
+  for c in $CELLS; do [ -f "$out/$c.buildfail" ] && buildfail+=" $c"; done
   local names=""; for c in $CELLS; do [ -f "$out/mag/vtr_${T}__$c.mag" ] && names+=" vtr_${T}__$c"; done
   ARR_T=$T ARR_MODE=tb ARR_CELLS="$names" ARR_OUT=$out/arr ARR_GDS=$out/arrgds ARR_MAGPATH=$out/mag \
     $MAGIC signoff/mkarray.tcl </dev/null >"$out/mkarray.log" 2>&1
-  local caught=""
+  local caught="" broken=""
   for n in $names; do
-    signoff/drc_magic.sh fault/$T/$tag tb_$n "$out/arr" >"$out/$n.drc" 2>&1 || caught+=" ${n#vtr_${T}__}"
+    [ "$n" = "vtr_${T}__tap" ] && [[ " $CELLS_ASKED " != *" tap "* ]] && continue
+    signoff/drc_magic.sh fault/$T/$tag tb_$n "$out/arr" >"$out/$n.drc" 2>&1
+    # only a DRC count > 0 is a catch: a missing array or a failed run is an error
+    if grep -qE "^magic_drc tb_$n [1-9][0-9]* " "$out/$n.drc"; then caught+=" ${n#vtr_${T}__}"
+    elif ! grep -qE "^magic_drc tb_$n 0 " "$out/$n.drc"; then broken+=" ${n#vtr_${T}__}"; fi
   done
-  if [ -n "$caught" ]; then echo "$rule caught:$caught"; else echo "$rule missed${buildfail:+ (build stopped in:$buildfail)}"; fi
+  if [ -n "$broken" ]; then echo "$rule ERROR: no DRC result for$broken (see $out)"
+  elif [ -n "$caught" ]; then echo "$rule caught:$caught"; else echo "$rule missed${buildfail:+ (build stopped in:$buildfail)}"; fi
 }
-export -f one_rule; export T CELLS MAGIC
+export -f one_rule; export T CELLS CELLS_ASKED MAGIC
 
 if [ "$R" != all ]; then
-  r=$(one_rule "$R"); echo "fault $r"
+  r=$(FJOBS=$J one_rule "$R"); echo "fault $r"
   case "$r" in *" caught:"*) exit 0;; *) exit 1;; esac
 fi
 rules=$(VTR_T=$T tclsh <(echo 'source templates/$::env(VTR_T).tcl; set d [join [lsearch -all -inline -not -regexp [split $::vtr::tpl::T \n] {^\s*#}] \n]; foreach r [dict get $d spacing] {puts [lindex $r 0]}; foreach r [dict get $d edge] {puts [lindex $r 0]}') | sort -u)

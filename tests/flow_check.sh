@@ -23,6 +23,19 @@ if f=$(need_lib tt 2>/dev/null); then
   done
   export CELLS=${have# }
 fi
+# A cell wider than the free row between two tap cells (2*TAP_DIST less the tap's width,
+# tapcell's checkerboard) cannot be placed: it stays out with a NOTE.  hv saffscan_x1
+# (30.72 um, with its own latch-up tap column) is such a cell; the flow does not yet let a
+# cell's own tap stand for the row's taps (docs/hv.md).
+lefw() { awk '/^ *SIZE/{print $2; exit}' "build/$T/lef/${LIB}__$1.lef" 2>/dev/null; }
+tapw=$(lefw "$TAP"); fit=""
+for c in $CELLS; do
+  w=$(lefw $c)
+  if [ -n "$w" ] && [ -n "$tapw" ] && python3 -c "import sys; sys.exit(0 if $w > 2 * $TAP_DIST - $tapw else 1)"; then
+    echo "NOTE  flow: ${LIB}__$c ($w um) is not in the block: wider than the $(python3 -c "print(2 * $TAP_DIST - $tapw)") um between tap cells"
+  else fit+=" $c"; fi
+done
+export CELLS=${fit# }
 LOG=$FB/check; mkdir -p "$LOG"
 
 # ---- cells and views

@@ -72,9 +72,8 @@ git diff --quiet -- views/$T/widths.csv 2>/dev/null && ok "views/$T/widths.csv e
 done
 T=hd; CELLS=$(cells_of $T)
 
-stage "planted fault (compactor rule deleted)"
-RULE=${RULE:-licon.11}
-if out=$(tests/fault.sh $T "$RULE" $CELLS); then ok "$out"; else bad "$out"; fi
+# the planted fault (one compactor rule deleted, the rebuilt cells must fail Magic DRC) is
+# damage 6 of tests/damage.sh; tests/fault.sh T all sweeps every rule (reports/faults_T.txt)
 
 
 # sub-suites that print "PASS  ..." / "FAIL  ..." lines: each line counts
