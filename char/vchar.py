@@ -333,7 +333,7 @@ class Bench:
         out = check_out or [o for o, v in d["outputs"].items() if v == "IQ"][0]
         crf = cs * 1e-9 / 0.6
         drf = ds * 1e-9 / 0.6
-        half = 1.5e-9 + 2 * max(crf, drf)
+        half = HALF0 + 2 * max(crf, drf)
         tc = 0.2e-9 + half
         tc2 = tc + 2 * half
         tmid2 = tc2 + crf / 2                     # 50% of the second clock edge
@@ -387,9 +387,13 @@ class Bench:
         finite values, halving otherwise and whenever two steps did not halve the
         bracket (char/vchar.py search(); the result is the passing end, within
         0.98 ps of plain bisection's)."""
-        far = 3.0e-9
+        # the reference: the pin settled one half period away from the edge (at the
+        # clock's falling edge before it for setup).  It was 3 ns: with a 1.5 ns half
+        # period that moved the data onto the FIRST clock edge, which the hv
+        # sense-amplifier flip-flops then captured (reference capture failed)
+        far = HALF0 + 2 * cs * 1e-9 / 0.6
         vdd = self.vdd
-        # the reference (pin settled 3 ns away from the edge) does not depend on the
+        # the reference (pin settled a half period away) does not depend on the
         # pin's own slew: one per clock slew, shared by the points of a row
         rk = (kind, pin, new, tuple(sorted(side.items())), cs)
         self.refs = getattr(self, "refs", {})
