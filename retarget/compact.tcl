@@ -6,12 +6,16 @@
 namespace eval vtr::compact {}
 
 # Rules that apply between compactor layers a and b: list of {name value exempt}.
+# Memoized per layer pair (the table is fixed within a run; best clears the memo).
 proc vtr::compact::rules {T a b} {
+    variable rmemo
+    if {[info exists rmemo($a|$b)]} { return $rmemo($a|$b) }
     set out {}
     foreach r [dict get $T spacing] {
         lassign $r name la lb v ex
         if {($la eq $a && $lb eq $b) || ($la eq $b && $lb eq $a)} { lappend out [list $name $v $ex] }
     }
+    set rmemo($a|$b) $out
     return $out
 }
 
@@ -30,6 +34,23 @@ proc vtr::compact::exempt {ex sa sb} {
 # Lower bound for x of element B (shapes sb) given A at xa; forbidden gaps
 # for shapes of one net are returned as {lo hi} intervals of xb.
 proc vtr::compact::bound {T xa shA shB} {
+    # memo of the result at xa = 0 per pair of shape lists: the bound is that plus xa
+    # (the placements of best repeat the same pairs at other x; integer nm, exact)
+    variable bmemo
+    set key "$shA\n$shB"
+    if {![info exists bmemo($key)]} { set bmemo($key) [bound0 $T $shA $shB] }
+    lassign $bmemo($key) lb0 f0
+    set forbid {}
+    foreach f $f0 {
+        lassign $f lo hi why - sa sb
+        lappend forbid [list [expr {$xa + $lo}] [expr {$xa + $hi}] $why $xa $sa $sb]
+    }
+    if {$lb0 == -1000000000} { return [list $lb0 $forbid] }
+    list [expr {$xa + $lb0}] $forbid
+}
+
+proc vtr::compact::bound0 {T shA shB} {
+    set xa 0
     set lb -1000000000
     set forbid {}
     foreach sa $shA {
@@ -230,6 +251,8 @@ proc vtr::compact::place {T C E mode {strategy {}}} {
 # Try every choice of tab or shift for the pins and keep the narrowest
 # placement (first found on a tie, so the result is deterministic).
 proc vtr::compact::best {T C E} {
+    variable rmemo; variable bmemo
+    array unset rmemo; array unset bmemo
     set pnames [lsort [dict keys [dict get $C pins]]]
     set best {}
     set n [llength $pnames]
