@@ -10,7 +10,9 @@
 #   U:          Q   = !(r | sn & Q_N)   driver MN7/MP5, keepers MN9-MN10, MP7-MP8
 #   S:          r = !rn, s = !sn
 #   W:          Q_N = !(s | rn & Q)     driver MN8/MP6, keepers MN11-MN12, MP9-MP10; MPR1
-# met1 tracks: RESET_B runs on t4 from the front end to W; sn on t3 from NA
+# met1 tracks: RESET_B runs on t4 from the front end to W; dmb crosses island
+# C on t5 (t3 over c1 stays free: SCD has a li1 stub to t3 for router access),
+# then t3 to the sense amplifier; sn on t3 from NA
 # to S; CLK t6 -> t2 (li1 jog in slot kc); rn t5 -> t2 (li1 jog in slot kr).
 cell saffscan_x1 -kit sdfrtp_1 -desc "Sense-amplifier flip-flop, scan mux, asynchronous reset, drive 1"
 nets sceb na pa dmb dm z xn yn sn rn rst r s
@@ -131,9 +133,12 @@ route met1 SCE  {a1 t2} {c3 t2}
 route met1 pa   {a4 t6} {c2 t6}
 route met1 na   {a6 t1} {c0 t1}
 route li1  dmb  {a8 n} {a8 p}
-route li1  dmb  {c0 p} {c0 t3}
+route li1  dmb  {c0 p} {c0 t5}
 route li1  dmb  {c4 p} {c4 t3}
-route met1 dmb  {a8 t3} {c0 t3 v} {c4 t3 v} {m1 t3 v} {j0 t3}
+# dmb crosses island C on t5, leaving t3 over c1 free for SCD's access
+route met1 dmb  {a8 t5} {c0 t5 v} {c4 t5}
+route met1 dmb  {c4 t3} {m1 t3 v} {j0 t3}
+route li1  SCD  {c1 gp} {c1 t3}
 # the via on t3 meets the gn pad only in hd: join them on li1 (both templates)
 route li1  dmb  {m1 gn} {m1 t3}
 route li1  dm   {m2 n} {m2 p}
