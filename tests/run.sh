@@ -1,12 +1,17 @@
 #!/bin/bash
-# Test suite: build, determinism, source errors, sign-off of every cell,
-# the planted compactor fault, and the sign-off scripts' own self-tests.
+# Test suite (the CI gate, .ci/run): build, determinism, source errors, sign-off of every
+# cell of every template, the flip-flop bench, the damaged copies (issue 6, with the planted
+# compactor fault), the views of every template regenerated and compared, the OpenROAD block
+# of every template with its sign-off, and the sign-off scripts' own self-tests.
 # usage: tests/run.sh [--quick]     (closing line: N passed, N failed)
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
+# --quick (make ci-quick, a few minutes): build, determinism, source errors, hd sign-off and
+# the damaged copies; no hv, flip-flop bench, views regeneration, blocks or self-tests
 QUICK=0; [ "${1:-}" = --quick ] && QUICK=1
 J=$(nproc); T=hd
 TEMPLATES=$(sed -n 's/^TEMPLATES := //p' Makefile)
+[ $QUICK = 1 ] && TEMPLATES=hd
 P=0; F=0
 ok()   { echo "PASS  $*"; P=$((P+1)); }
 bad()  { echo "FAIL  $*"; F=$((F+1)); }
@@ -90,8 +95,9 @@ suite() {   # title script...
   [ $n = 0 ] && bad "$title: $* printed no result (exit $rc)"
 }
 # the flip-flop bench at one corner and load (issue 3): needs the extracted flip-flops
-suite "flip-flop bench, tt, two inv_x1 loads (char/ffbench.py --quick)" tests/ffbench_quick.sh
+[ $QUICK = 0 ] && suite "flip-flop bench, tt, two inv_x1 loads (char/ffbench.py --quick)" tests/ffbench_quick.sh
 suite "damaged copies (issue 6)" tests/damage.sh
+if [ $QUICK = 0 ]; then
 # the views of every template, regenerated from the extracted cells and compared with
 # the committed ones (issue 4): characterization is most of it
 for T in $TEMPLATES; do
@@ -103,6 +109,7 @@ for T in $TEMPLATES; do
 done
 T=hd
 
+fi
 if [ $QUICK = 0 ]; then
   stage "sign-off scripts self-test"
   if signoff/selftest.sh >build/selftest_signoff.log 2>&1; then ok "signoff/selftest.sh"; else bad "signoff/selftest.sh (build/selftest_signoff.log)"; fi
