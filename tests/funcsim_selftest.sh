@@ -10,14 +10,18 @@ T=$(mktemp -d)
 trap 'rm -rf "$T"' EXIT
 mkdir -p $OUT
 bad=0
+# the checks are queued and run in parallel (nproc), then reported in the order queued
+Q=$T/queue; : > $Q
 check() {  # expect(0|1) label args...
-  local exp=$1 lab=$2; shift 2
+  printf '%s\n' "$(printf '%q ' "$@")" >> $Q; }
+run1() {   # one queued check -> its report line in $T/res.<n>
+  local n=$1; shift; local exp=$1 lab=$2; shift 2
   local s=$(date +%s.%N)
   python3 char/funcsim.py --template hd "$@" --out $OUT/$lab.log > /dev/null
   local rc=$?
   local dt=$(echo "$(date +%s.%N) - $s" | bc)
-  local verdict=ok; [ $rc -eq $exp ] || { verdict=UNEXPECTED; bad=1; }
-  printf '%-28s expect rc=%d got rc=%d %5.2fs %s\n' "$lab" $exp $rc $dt $verdict
+  local verdict=ok; [ $rc -eq $exp ] || verdict=UNEXPECTED
+  printf '%-28s expect rc=%d got rc=%d %5.2fs %s\n' "$lab" $exp $rc $dt $verdict > $T/res.$n
 }
 for k in $CORNERS; do
   for c in inv_x1 inv_x4 buf_x2 xor2_x1 tiehi tielo decap4 tap fill1 fill2 fill4; do
@@ -44,5 +48,14 @@ check 1 neg_tap_fet       --cell tap     --netlist $T/tap_fet.cdl   --corner tt
 check 1 neg_decap_L       --cell decap4  --netlist $T/decap_l.cdl   --corner tt
 check 1 neg_inv_midlevel  --cell inv_x1  --netlist $T/inv_x.cdl     --corner tt
 check 1 neg_wrong_subckt  --cell xor2_x1 --netlist schematics/hd/vtr_hd__inv_x1.cdl --corner tt
+n=0; while IFS= read -r line; do
+  n=$((n+1))
+  while [ "$(jobs -rp | wc -l)" -ge "$(nproc)" ]; do wait -n; done
+  eval "run1 $n $line" &
+done < $Q
+wait
+for n in $(seq 1 $(wc -l < $Q)); do
+  if [ -f $T/res.$n ]; then cat $T/res.$n; grep -q "UNEXPECTED" $T/res.$n && bad=1; else echo "check $n: no result"; bad=1; fi
+done
 [ $bad -eq 0 ] && echo "SELFTEST PASS" || echo "SELFTEST FAIL"
 exit $bad
