@@ -1419,7 +1419,7 @@ MACRO vtr_hd__saffscan_x1
     ANTENNAGATEAREA 0.160500 ;
     PORT
       LAYER li1 ;
-        RECT 3.320 1.305 3.490 1.635 ;
+        RECT 3.320 1.105 3.490 1.635 ;
     END
   END SCD
   PIN SCE
@@ -1580,7 +1580,7 @@ MACRO vtr_hd__saffscan_x1
         RECT 1.070 1.305 1.240 1.385 ;
         RECT 1.765 0.255 1.935 0.675 ;
         RECT 2.460 0.255 2.630 2.465 ;
-        RECT 2.980 1.025 3.150 2.465 ;
+        RECT 2.980 1.705 3.150 2.465 ;
         RECT 3.535 1.865 3.705 2.465 ;
         RECT 4.180 1.025 4.350 2.465 ;
         RECT 4.915 0.765 5.085 1.355 ;
@@ -1628,6 +1628,13 @@ MACRO vtr_hd__saffscan_x1
         RECT 1.225 2.140 3.765 2.280 ;
         RECT 1.225 2.095 1.515 2.140 ;
         RECT 3.475 2.095 3.765 2.140 ;
+        RECT 2.400 1.940 2.690 1.985 ;
+        RECT 2.920 1.940 3.210 1.985 ;
+        RECT 4.120 1.940 4.410 1.985 ;
+        RECT 2.400 1.800 4.410 1.940 ;
+        RECT 2.400 1.755 2.690 1.800 ;
+        RECT 2.920 1.755 3.210 1.800 ;
+        RECT 4.120 1.755 4.410 1.800 ;
         RECT 5.195 1.940 5.485 1.985 ;
         RECT 7.220 1.940 7.510 1.985 ;
         RECT 5.195 1.800 7.510 1.940 ;
@@ -1645,14 +1652,10 @@ MACRO vtr_hd__saffscan_x1
         RECT 15.675 1.800 17.880 1.940 ;
         RECT 15.675 1.755 15.965 1.800 ;
         RECT 17.590 1.755 17.880 1.800 ;
-        RECT 2.400 1.260 2.690 1.305 ;
-        RECT 2.920 1.260 3.210 1.305 ;
         RECT 4.120 1.260 4.410 1.305 ;
         RECT 4.855 1.260 5.145 1.305 ;
         RECT 5.930 1.260 6.220 1.305 ;
-        RECT 2.400 1.120 6.220 1.260 ;
-        RECT 2.400 1.075 2.690 1.120 ;
-        RECT 2.920 1.075 3.210 1.120 ;
+        RECT 4.120 1.120 6.220 1.260 ;
         RECT 4.120 1.075 4.410 1.120 ;
         RECT 4.855 1.075 5.145 1.120 ;
         RECT 5.930 1.075 6.220 1.120 ;

@@ -174,7 +174,7 @@ module vtr_hd__saffnand_x1 (
   vtr_hd__saffnand_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
-    $setuphold(posedge CLK, D, 0.7802, 0.8539, notifier);
+    $setuphold(posedge CLK, D, 0.7800, 0.8539, notifier);
     (posedge CLK => (Q : D)) = (0.2140, 0.3442);
     (posedge CLK => (Q_N : D)) = (0.2721, 0.2865);
   endspecify
@@ -223,7 +223,7 @@ module vtr_hd__saffsym_x1 (
   vtr_hd__saffsym_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
-    $setuphold(posedge CLK, D, 0.7330, 0.8479, notifier);
+    $setuphold(posedge CLK, D, 0.7332, 0.8479, notifier);
     (posedge CLK => (Q : D)) = (0.2691, 0.3561);
     (posedge CLK => (Q_N : D)) = (0.3452, 0.2966);
   endspecify
@@ -254,13 +254,13 @@ module vtr_hd__saffscan_x1 (
   vtr_hd__saffscan_x1__func func (.CLK(CLK), .D(D), .SCD(SCD), .SCE(SCE), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
-    $setuphold(posedge CLK, D, 0.8213, 0.1663, notifier);
-    $setuphold(posedge CLK, SCD, 0.7672, 0.1870, notifier);
-    $setuphold(posedge CLK, SCE, 0.8844, 0.1768, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.5028, -0.0233, notifier);
+    $setuphold(posedge CLK, D, 0.8209, 0.1678, notifier);
+    $setuphold(posedge CLK, SCD, 0.7720, 0.1872, notifier);
+    $setuphold(posedge CLK, SCE, 0.8779, 0.1805, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.4953, -0.0206, notifier);
     (negedge RESET_B => (Q : RESET_B)) = (0.1949, 0.1949);
-    (posedge CLK => (Q : SCD)) = (0.3685, 0.3659);
-    (negedge RESET_B => (Q_N : RESET_B)) = (0.4218, 0.4218);
-    (posedge CLK => (Q_N : SCD)) = (0.3797, 0.3371);
+    (posedge CLK => (Q : SCD)) = (0.3685, 0.3660);
+    (negedge RESET_B => (Q_N : RESET_B)) = (0.4215, 0.4215);
+    (posedge CLK => (Q_N : SCD)) = (0.3798, 0.3371);
   endspecify
 endmodule

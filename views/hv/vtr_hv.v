@@ -16,7 +16,7 @@ module vtr_hv__inv_x1 (
 );
   vtr_hv__inv_x1__func func (.A(A), .Y(Y));
   specify
-    (A -=> Y) = (0.0789, 0.0693);
+    (A -=> Y) = (0.0790, 0.0693);
   endspecify
 endmodule
 
@@ -34,7 +34,7 @@ module vtr_hv__inv_x4 (
 );
   vtr_hv__inv_x4__func func (.A(A), .Y(Y));
   specify
-    (A -=> Y) = (0.0551, 0.0486);
+    (A -=> Y) = (0.0552, 0.0486);
   endspecify
 endmodule
 
@@ -52,7 +52,7 @@ module vtr_hv__buf_x2 (
 );
   vtr_hv__buf_x2__func func (.A(A), .X(X));
   specify
-    (A +=> X) = (0.1640, 0.1767);
+    (A +=> X) = (0.1640, 0.1768);
   endspecify
 endmodule
 
@@ -71,10 +71,10 @@ module vtr_hv__xor2_x1 (
 );
   vtr_hv__xor2_x1__func func (.A(A), .B(B), .X(X));
   specify
-    if (!B) (A +=> X) = (0.2614, 0.2687);
-    if (B) (A -=> X) = (0.1814, 0.1481);
-    if (!A) (B +=> X) = (0.2211, 0.2478);
-    if (A) (B -=> X) = (0.2008, 0.1578);
+    if (!B) (A +=> X) = (0.2615, 0.2688);
+    if (B) (A -=> X) = (0.1815, 0.1482);
+    if (!A) (B +=> X) = (0.2211, 0.2479);
+    if (A) (B -=> X) = (0.2009, 0.1578);
   endspecify
 endmodule
 
@@ -152,4 +152,113 @@ module vtr_hv__decap4 (
   inout VPWR
 `endif
 );
+endmodule
+
+module vtr_hv__saffnand_x1__func(input CLK, input D, output reg Q, output Q_N);
+  always @(posedge CLK) Q <= D;
+  assign Q_N = ~Q;
+endmodule
+
+module vtr_hv__saffnand_x1 (
+  input  CLK,
+  input  D,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+  vtr_hv__saffnand_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
+  reg notifier;
+  specify
+    $setuphold(posedge CLK, D, 0.8213, 0.8274, notifier);
+    (posedge CLK => (Q : D)) = (0.4041, 0.6801);
+    (posedge CLK => (Q_N : D)) = (0.5062, 0.5813);
+  endspecify
+endmodule
+
+module vtr_hv__dfftg_x1__func(input CLK, input D, output reg Q);
+  always @(posedge CLK) Q <= D;
+endmodule
+
+module vtr_hv__dfftg_x1 (
+  input  CLK,
+  input  D,
+  output Q
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+  vtr_hv__dfftg_x1__func func (.CLK(CLK), .D(D), .Q(Q));
+  reg notifier;
+  specify
+    $setuphold(posedge CLK, D, 0.4483, 0.2543, notifier);
+    (posedge CLK => (Q : D)) = (0.6237, 0.6858);
+  endspecify
+endmodule
+
+module vtr_hv__saffsym_x1__func(input CLK, input D, output reg Q, output Q_N);
+  always @(posedge CLK) Q <= D;
+  assign Q_N = ~Q;
+endmodule
+
+module vtr_hv__saffsym_x1 (
+  input  CLK,
+  input  D,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+  vtr_hv__saffsym_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
+  reg notifier;
+  specify
+    $setuphold(posedge CLK, D, 0.7353, 0.8443, notifier);
+    (posedge CLK => (Q : D)) = (0.5125, 0.6897);
+    (posedge CLK => (Q_N : D)) = (0.6217, 0.5867);
+  endspecify
+endmodule
+
+module vtr_hv__saffscan_x1__func(input CLK, input D, input SCD, input SCE, input RESET_B, output reg Q, output Q_N);
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else Q <= SCE ? SCD : D;
+  assign Q_N = ~Q;
+endmodule
+
+module vtr_hv__saffscan_x1 (
+  input  CLK,
+  input  D,
+  input  SCD,
+  input  SCE,
+  input  RESET_B,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VPWR
+`endif
+);
+  vtr_hv__saffscan_x1__func func (.CLK(CLK), .D(D), .SCD(SCD), .SCE(SCE), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));
+  reg notifier;
+  specify
+    $setuphold(posedge CLK, D, 0.9037, 0.0915, notifier);
+    $setuphold(posedge CLK, SCD, 0.9130, 0.1471, notifier);
+    $setuphold(posedge CLK, SCE, 1.0132, 0.2040, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.9591, -0.1779, notifier);
+    (negedge RESET_B => (Q : RESET_B)) = (0.4066, 0.4066);
+    (posedge CLK => (Q : SCD)) = (0.6311, 0.6772);
+    (negedge RESET_B => (Q_N : RESET_B)) = (0.5424, 0.5424);
+    (posedge CLK => (Q_N : SCD)) = (0.6286, 0.6455);
+  endspecify
 endmodule

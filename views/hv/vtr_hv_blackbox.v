@@ -129,3 +129,63 @@ module vtr_hv__decap4 (
 `endif
 );
 endmodule
+
+(* blackbox *)
+module vtr_hv__saffnand_x1 (
+  input  CLK,
+  input  D,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+endmodule
+
+(* blackbox *)
+module vtr_hv__dfftg_x1 (
+  input  CLK,
+  input  D,
+  output Q
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+endmodule
+
+(* blackbox *)
+module vtr_hv__saffsym_x1 (
+  input  CLK,
+  input  D,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+endmodule
+
+(* blackbox *)
+module vtr_hv__saffscan_x1 (
+  input  CLK,
+  input  D,
+  input  SCD,
+  input  SCE,
+  input  RESET_B,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VPWR
+`endif
+);
+endmodule

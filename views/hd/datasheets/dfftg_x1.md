@@ -37,8 +37,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 |---|---|---|---|---|
 | D | hold_rising vs CLK | tt_025C_1v80 | -0.4384 .. 0.2074 | -0.2101 .. 0.0464 |
 | D | hold_rising vs CLK | ss_100C_1v60 | -0.5145 .. 0.3990 | -0.4397 .. 0.1636 |
-| D | setup_rising vs CLK | tt_025C_1v80 | -0.0245 .. 0.3064 | -0.1393 .. 0.5856 |
-| D | setup_rising vs CLK | ss_100C_1v60 | -0.1227 .. 0.5668 | -0.2690 .. 0.7630 |
+| D | setup_rising vs CLK | tt_025C_1v80 | -0.0244 .. 0.3068 | -0.1393 .. 0.5856 |
+| D | setup_rising vs CLK | ss_100C_1v60 | -0.1227 .. 0.5668 | -0.2694 .. 0.7630 |
 
 ## D-to-Q curve (D rising, slews 0.053 ns)
 

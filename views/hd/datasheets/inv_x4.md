@@ -33,7 +33,7 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | state | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| !A | 0.0008298 | 0.02097 |
+| !A | 0.0008299 | 0.02097 |
 | A | 0.01084 | 0.006371 |
 | average | 0.005835 | 0.01367 |
 

@@ -41,10 +41,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | pin | check | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|
-| D | hold_rising vs CLK | tt_025C_1v80 | 0.1042 .. 0.8539 | 0.0390 .. 0.2272 |
+| D | hold_rising vs CLK | tt_025C_1v80 | 0.1042 .. 0.8539 | 0.0394 .. 0.2272 |
 | D | hold_rising vs CLK | ss_100C_1v60 | 0.1709 .. 0.9543 | 0.0688 .. 0.2519 |
-| D | setup_rising vs CLK | tt_025C_1v80 | -0.0060 .. 0.7802 | 0.0336 .. 0.3924 |
-| D | setup_rising vs CLK | ss_100C_1v60 | -0.0575 .. 0.8205 | 0.0194 .. 0.4765 |
+| D | setup_rising vs CLK | tt_025C_1v80 | -0.0060 .. 0.7800 | 0.0337 .. 0.4076 |
+| D | setup_rising vs CLK | ss_100C_1v60 | -0.0576 .. 0.8207 | 0.0196 .. 0.4765 |
 
 ## D-to-Q curve (D rising, slews 0.053 ns)
 
@@ -68,7 +68,7 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | 0.075 | 0.2200 | 0.2950 | 0.3414 | 0.4164 |
 | 0.050 | 0.2200 | 0.2700 | 0.3408 | 0.3908 |
 | 0.025 | 0.2195 | 0.2445 | 0.3389 | 0.3639 |
-| 0.000 | 0.2294 | 0.2294 | 0.3528 | 0.3528 |
+| 0.000 | 0.2293 | 0.2293 | 0.3529 | 0.3529 |
 
 ## Leakage (nW)
 
@@ -76,8 +76,8 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 |---|---|---|
 | !CLK&!D&!Q | 0.006024 | 0.03214 |
 | !CLK&D&!Q | 0.008455 | 0.03372 |
-| !CLK&!D&Q | 0.005941 | 0.03182 |
-| !CLK&D&Q | 0.008554 | 0.0334 |
+| !CLK&!D&Q | 0.00594 | 0.03182 |
+| !CLK&D&Q | 0.008555 | 0.0334 |
 | average | 0.007244 | 0.03277 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hd/vtr_hd__<corner>.lib`.

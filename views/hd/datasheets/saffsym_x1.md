@@ -29,12 +29,12 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
 | CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.2691 | 0.3561 | 0.1439 | 0.0523 | 0.09384 | 0.04417 |
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.4537 | 0.4246 | 0.3516 | 0.1295 | 0.13235 | 0.00610 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.4537 | 0.4245 | 0.3516 | 0.1295 | 0.13235 | 0.00610 |
 | CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.4263 | 0.5862 | 0.2108 | 0.0807 | 0.07469 | 0.03437 |
 | CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.6915 | 0.6907 | 0.4938 | 0.2015 | 0.10518 | 0.00427 |
 | CLK -> Q_N (rising_edge) | tt_025C_1v80 | 3.7 | 0.3452 | 0.2966 | 0.1475 | 0.0512 | 0.05476 | 0.08343 |
 | CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.5281 | 0.3666 | 0.3476 | 0.1286 | 0.09345 | 0.04560 |
-| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.5556 | 0.4856 | 0.2168 | 0.0786 | 0.04271 | 0.06649 |
+| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.5556 | 0.4856 | 0.2167 | 0.0786 | 0.04271 | 0.06649 |
 | CLK -> Q_N (rising_edge) | ss_100C_1v60 | 27.2 | 0.8182 | 0.5931 | 0.4892 | 0.2003 | 0.07320 | 0.03666 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
@@ -42,9 +42,9 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 | pin | check | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|
 | D | hold_rising vs CLK | tt_025C_1v80 | 0.1430 .. 0.8479 | 0.0944 .. 0.2667 |
-| D | hold_rising vs CLK | ss_100C_1v60 | 0.2366 .. 0.9898 | 0.1195 .. 0.3279 |
-| D | setup_rising vs CLK | tt_025C_1v80 | -0.0073 .. 0.7330 | 0.0244 .. 0.3850 |
-| D | setup_rising vs CLK | ss_100C_1v60 | -0.0594 .. 0.7536 | -0.0135 .. 0.4601 |
+| D | hold_rising vs CLK | ss_100C_1v60 | 0.2366 .. 0.9898 | 0.1195 .. 0.3284 |
+| D | setup_rising vs CLK | tt_025C_1v80 | -0.0073 .. 0.7332 | 0.0242 .. 0.4000 |
+| D | setup_rising vs CLK | ss_100C_1v60 | -0.0595 .. 0.7519 | -0.0134 .. 0.4606 |
 
 ## D-to-Q curve (D rising, slews 0.053 ns)
 
@@ -57,7 +57,7 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | 0.350 | 0.2730 | 0.6230 | 0.4347 | 0.7847 |
 | 0.325 | 0.2733 | 0.5983 | 0.4352 | 0.7602 |
 | 0.300 | 0.2735 | 0.5735 | 0.4358 | 0.7358 |
-| 0.275 | 0.2738 | 0.5488 | 0.4365 | 0.7115 |
+| 0.275 | 0.2738 | 0.5488 | 0.4364 | 0.7114 |
 | 0.250 | 0.2742 | 0.5242 | 0.4371 | 0.6871 |
 | 0.225 | 0.2744 | 0.4994 | 0.4377 | 0.6627 |
 | 0.200 | 0.2748 | 0.4748 | 0.4383 | 0.6383 |
@@ -74,10 +74,10 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 
 | state | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| !CLK&!D&!Q | 0.008748 | 0.04566 |
+| !CLK&!D&!Q | 0.008746 | 0.04566 |
 | !CLK&D&!Q | 0.01118 | 0.04724 |
-| !CLK&!D&Q | 0.00866 | 0.04589 |
+| !CLK&!D&Q | 0.008659 | 0.04589 |
 | !CLK&D&Q | 0.01127 | 0.04748 |
-| average | 0.009965 | 0.04657 |
+| average | 0.009964 | 0.04657 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hd/vtr_hd__<corner>.lib`.

@@ -48,8 +48,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 |---|---|---|
 | !A&!B | 0.003126 | 0.01429 |
 | !A&B | 0.003126 | 0.01537 |
-| A&!B | 0.0005061 | 0.01727 |
-| A&B | 0.002931 | 0.01186 |
-| average | 0.002422 | 0.0147 |
+| A&!B | 0.0005063 | 0.01727 |
+| A&B | 0.002932 | 0.01186 |
+| average | 0.002423 | 0.0147 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hd/vtr_hd__<corner>.lib`.

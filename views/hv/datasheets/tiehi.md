@@ -21,7 +21,7 @@ Width: **5 sites** (area 9.7680 um^2); nearest kit cell sky130_fd_sc_hvl__conb_1
 
 | state | tt_025C_3v30 | ss_100C_3v00 |
 |---|---|---|
-| (any) | 4.236e-07 | 0 |
-| average | 4.236e-07 | 0 |
+| (any) | 8.701e-07 | 0 |
+| average | 8.701e-07 | 0 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

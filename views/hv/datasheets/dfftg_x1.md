@@ -1,0 +1,77 @@
+# vtr_hv__dfftg_x1
+
+Transmission-gate master-slave D flip-flop, drive 1.
+
+Flip-flop: on CLK, IQ <= (D).
+Function: **Q = IQ**
+
+Width: **27 sites** (area 52.7472 um^2); nearest kit cell sky130_fd_sc_hvl__dfxtp_1: 25 sites.
+
+![layout of vtr_hv__dfftg_x1](../../../build/hv/pic/dfftg_x1.png)
+
+(layout picture made by `make views`, from the GDS with KLayout)
+
+## Pins
+
+| pin | direction | C tt_025C_3v30 (fF, rise/fall) | C ss_100C_3v00 (fF, rise/fall) |
+|---|---|---|---|
+| CLK | input | 3.96 / 3.96 | 3.91 / 3.91 |
+| D | input | 3.92 / 3.92 | 3.87 / 3.87 |
+| Q | output | max load 200 fF | max load 200 fF |
+| VGND, VPWR, VNB, VPB | supply | - | - |
+
+## Key delays and energy
+
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+
+| arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
+|---|---|---|---|---|---|---|---|---|
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6237 | 0.6858 | 0.0961 | 0.0873 | 0.52230 | 0.21491 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8230 | 0.8666 | 0.3441 | 0.2779 | 0.65046 | 0.08773 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.8858 | 0.9753 | 0.1353 | 0.1235 | 0.42787 | 0.17602 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.1564 | 1.2237 | 0.4645 | 0.3900 | 0.53411 | 0.07131 |
+
+## Constraints (ns, 10% clock-to-output degradation)
+
+| pin | check | corner | rise (min..max over slews) | fall |
+|---|---|---|---|---|
+| D | hold_rising vs CLK | tt_025C_3v30 | -0.2786 .. 0.2543 | -0.2155 .. 0.0333 |
+| D | hold_rising vs CLK | ss_100C_3v00 | -0.2714 .. 0.3540 | -0.3380 .. 0.0659 |
+| D | setup_rising vs CLK | tt_025C_3v30 | 0.0055 .. 0.3207 | -0.1315 .. 0.4483 |
+| D | setup_rising vs CLK | ss_100C_3v00 | 0.0004 .. 0.4818 | -0.1713 .. 0.5137 |
+
+## D-to-Q curve (D rising, slews 0.053 ns)
+
+Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not captured.
+
+| offset ns | CLK->Q tt_025C_3v30 | D->Q tt_025C_3v30 | CLK->Q ss_100C_3v00 | D->Q ss_100C_3v00 |
+|---|---|---|---|---|
+| 0.400 | 0.6247 | 1.0247 | 0.8966 | 1.2966 |
+| 0.375 | 0.6250 | 1.0000 | 0.9006 | 1.2756 |
+| 0.350 | 0.6254 | 0.9754 | 0.9056 | 1.2556 |
+| 0.325 | 0.6261 | 0.9511 | 0.9119 | 1.2369 |
+| 0.300 | 0.6277 | 0.9277 | 0.9197 | 1.2197 |
+| 0.275 | 0.6303 | 0.9053 | 0.9293 | 1.2043 |
+| 0.250 | 0.6340 | 0.8840 | 0.9418 | 1.1918 |
+| 0.225 | 0.6392 | 0.8642 | 0.9592 | 1.1842 |
+| 0.200 | 0.6464 | 0.8464 | 0.9827 | 1.1827 |
+| 0.175 | 0.6563 | 0.8313 | 1.0150 | 1.1900 |
+| 0.150 | 0.6712 | 0.8212 | 1.0931 | 1.2431 |
+| 0.125 | 0.6926 | 0.8176 | - | - |
+| 0.100 | 0.7384 | 0.8384 | - | - |
+| 0.075 | - | - | - | - |
+| 0.050 | - | - | - | - |
+| 0.025 | - | - | - | - |
+| 0.000 | - | - | - | - |
+
+## Leakage (nW)
+
+| state | tt_025C_3v30 | ss_100C_3v00 |
+|---|---|---|
+| !CLK&!D&!Q | 0.04587 | 0.5011 |
+| !CLK&D&!Q | 0.04594 | 0.5044 |
+| !CLK&!D&Q | 0.0691 | 0.7812 |
+| !CLK&D&Q | 0.04631 | 0.5369 |
+| average | 0.0518 | 0.5809 |
+
+Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

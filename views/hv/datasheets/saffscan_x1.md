@@ -1,0 +1,106 @@
+# vtr_hv__saffscan_x1
+
+Sense-amplifier flip-flop, scan mux, asynchronous reset, drive 1.
+
+Flip-flop: on CLK, IQ <= (SCD&SCE) | (D&!SCE); asynchronous clear when !RESET_B.
+Function: **Q = IQ**
+Function: **Q_N = IQN**
+
+Width: **64 sites** (area 125.0300 um^2); nearest kit cell sky130_fd_sc_hvl__sdfrtp_1: ? sites.
+
+![layout of vtr_hv__saffscan_x1](../../../build/hv/pic/saffscan_x1.png)
+
+(layout picture made by `make views`, from the GDS with KLayout)
+
+## Pins
+
+| pin | direction | C tt_025C_3v30 (fF, rise/fall) | C ss_100C_3v00 (fF, rise/fall) |
+|---|---|---|---|
+| CLK | input | 14.14 / 14.06 | 14.02 / 13.93 |
+| D | input | 3.74 / 3.72 | 3.69 / 3.67 |
+| SCD | input | 3.06 / 3.08 | 3.04 / 3.06 |
+| SCE | input | 8.42 / 8.39 | 8.32 / 8.29 |
+| RESET_B | input | 21.13 / 21.21 | 21.00 / 21.07 |
+| Q | output | max load 200 fF | max load 200 fF |
+| Q_N | output | max load 200 fF | max load 200 fF |
+| VGND, VPWR | supply | - | - |
+
+## Key delays and energy
+
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+
+| arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
+|---|---|---|---|---|---|---|---|---|
+| RESET_B -> Q (clear) | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3816 | - | 0.93406 |
+| RESET_B -> Q (clear) | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | 0.82252 |
+| RESET_B -> Q (clear) | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | 0.75408 |
+| RESET_B -> Q (clear) | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | 0.66294 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6311 | 0.6772 | 0.3015 | 0.1607 | 0.60201 | 0.24866 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8634 | 0.8410 | 0.5095 | 0.3527 | 0.72974 | 0.12129 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.9146 | 0.9884 | 0.4270 | 0.2362 | 0.49051 | 0.20047 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.2297 | 1.2167 | 0.7044 | 0.5156 | 0.59696 | 0.09530 |
+| RESET_B -> Q_N (clear) | tt_025C_3v30 | 3.7 | 0.5424 | - | 0.2620 | - | 0.96588 | - |
+| RESET_B -> Q_N (clear) | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.4155 | - | 1.08428 | - |
+| RESET_B -> Q_N (clear) | ss_100C_3v00 | 3.7 | 0.7189 | - | 0.4864 | - | 0.77989 | - |
+| RESET_B -> Q_N (clear) | ss_100C_3v00 | 27.2 | 0.9139 | - | 0.6162 | - | 0.87875 | - |
+| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 3.7 | 0.6286 | 0.6455 | 0.2978 | 0.1491 | 0.28275 | 0.56787 |
+| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 27.2 | 0.8810 | 0.8134 | 0.5048 | 0.3391 | 0.41002 | 0.44142 |
+| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 3.7 | 0.9103 | 0.9438 | 0.4220 | 0.2190 | 0.22854 | 0.46231 |
+| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 27.2 | 1.2537 | 1.1781 | 0.6972 | 0.4960 | 0.33250 | 0.35865 |
+
+## Constraints (ns, 10% clock-to-output degradation)
+
+| pin | check | corner | rise (min..max over slews) | fall |
+|---|---|---|---|---|
+| D | hold_rising vs CLK | tt_025C_3v30 | -0.3820 .. -0.0169 | -0.1066 .. 0.0915 |
+| D | hold_rising vs CLK | ss_100C_3v00 | -0.3514 .. 0.0730 | -0.0673 .. 0.1397 |
+| D | setup_rising vs CLK | tt_025C_3v30 | 0.4165 .. 0.8731 | 0.2963 .. 0.9037 |
+| D | setup_rising vs CLK | ss_100C_3v00 | 0.6411 .. 1.0356 | 0.4218 .. 0.9446 |
+| SCD | hold_rising vs CLK | tt_025C_3v30 | -0.4007 .. 0.0242 | 0.0017 .. 0.1471 |
+| SCD | hold_rising vs CLK | ss_100C_3v00 | -0.3591 .. 0.1287 | 0.0684 .. 0.2261 |
+| SCD | setup_rising vs CLK | tt_025C_3v30 | 0.3135 .. 0.7296 | 0.2411 .. 0.9130 |
+| SCD | setup_rising vs CLK | ss_100C_3v00 | 0.4822 .. 0.8396 | 0.3489 .. 0.9332 |
+| SCE | hold_rising vs CLK | tt_025C_3v30 | -0.4975 .. -0.0319 | 0.0450 .. 0.2040 |
+| SCE | hold_rising vs CLK | ss_100C_3v00 | -0.4586 .. 0.0396 | 0.1344 .. 0.2138 |
+| SCE | setup_rising vs CLK | tt_025C_3v30 | 0.3307 .. 0.6372 | 0.3220 .. 1.0132 |
+| SCE | setup_rising vs CLK | ss_100C_3v00 | 0.5072 .. 0.7582 | 0.4479 .. 1.0530 |
+| RESET_B | recovery_rising vs CLK | tt_025C_3v30 | 0.4203 .. 0.9591 | - |
+| RESET_B | recovery_rising vs CLK | ss_100C_3v00 | 0.6439 .. 1.1410 | - |
+| RESET_B | removal_rising vs CLK | tt_025C_3v30 | -0.6279 .. -0.1779 | - |
+| RESET_B | removal_rising vs CLK | ss_100C_3v00 | -0.7128 .. -0.2630 | - |
+
+## D-to-Q curve (D rising, slews 0.053 ns)
+
+Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not captured.
+
+| offset ns | CLK->Q tt_025C_3v30 | D->Q tt_025C_3v30 | CLK->Q ss_100C_3v00 | D->Q ss_100C_3v00 |
+|---|---|---|---|---|
+| 0.400 | 0.7089 | 1.1089 | - | - |
+| 0.375 | 0.7328 | 1.1078 | - | - |
+| 0.350 | 0.7618 | 1.1118 | - | - |
+| 0.325 | 0.7963 | 1.1213 | - | - |
+| 0.300 | 0.8366 | 1.1366 | - | - |
+| 0.275 | 0.8836 | 1.1586 | - | - |
+| 0.250 | 0.9399 | 1.1899 | - | - |
+| 0.225 | 1.0145 | 1.2395 | - | - |
+| 0.200 | 1.1495 | 1.3495 | - | - |
+| 0.175 | - | - | - | - |
+| 0.150 | - | - | - | - |
+| 0.125 | - | - | - | - |
+| 0.100 | - | - | - | - |
+| 0.075 | - | - | - | - |
+| 0.050 | - | - | - | - |
+| 0.025 | - | - | - | - |
+| 0.000 | - | - | - | - |
+
+## Leakage (nW)
+
+| state | tt_025C_3v30 | ss_100C_3v00 |
+|---|---|---|
+| !CLK&!D&!Q | 0.06157 | 0.7407 |
+| !CLK&D&!Q | 0.06259 | 0.7443 |
+| !CLK&!D&Q | 0.073 | 0.8661 |
+| !CLK&D&Q | 0.07393 | 0.8696 |
+| average | 0.06777 | 0.8052 |
+
+Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.
