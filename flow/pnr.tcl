@@ -139,6 +139,21 @@ if {[llength $seqnames] > 0} {
   set_propagated_clock [all_clocks]
   clock_tree_synthesis -root_buf [lib [env CTS_BUF]] -buf_list [list [lib [env CTS_BUF]]]
   detailed_placement
+  # hold at the ports, timed as flow/sta.tcl does (input -min 0 against the propagated
+  # clock): an input that reaches a flip-flop directly (scan_in -> saffscan_x1 SCD, 0.47 ns
+  # clock insertion) violates hold; the resizer inserts our buffer, as a block flow would
+  set ins {}
+  foreach p [all_inputs] { if {[get_full_name $p] ne "clk"} { lappend ins $p } }
+  set per [env CLOCK_PERIOD]
+  set_input_delay -clock clk -max [expr {0.2 * $per}] $ins
+  set_input_delay -clock clk -min 0 $ins
+  set_output_delay -clock clk -max [expr {0.2 * $per}] [all_outputs]
+  set_output_delay -clock clk -min 0 [all_outputs]
+  set_input_transition 0.1 $ins
+  set_load 0.005 [all_outputs]
+  estimate_parasitics -placement
+  repair_timing -hold -hold_margin 0.05
+  detailed_placement
 }
 check_placement -verbose
 
