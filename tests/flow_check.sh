@@ -28,11 +28,16 @@ fi
 # (30.72 um, with its own latch-up tap column) is such a cell; the flow does not yet let a
 # cell's own tap stand for the row's taps (docs/hv.md).
 lefw() { awk '/^ *SIZE/{print $2; exit}' "build/$T/lef/${LIB}__$1.lef" 2>/dev/null; }
+# With TAP_RAIL_SPACER (hv) a fixed spacer sits across the rail from every tap of the
+# neighbouring row (checkerboard: half way between this row's taps), so the free run is
+# TAP_DIST less half a tap and half a spacer: no hv flip-flop fits (docs/hv.md).
 tapw=$(lefw "$TAP"); fit=""
+room=$(python3 -c "print(round(2 * $TAP_DIST - $tapw, 3))")
+if [ -n "${TAP_RAIL_SPACER:-}" ]; then room=$(python3 -c "print(round($TAP_DIST - ($tapw + $(lefw $TAP_RAIL_SPACER)) / 2, 3))"); fi
 for c in $CELLS; do
   w=$(lefw $c)
-  if [ -n "$w" ] && [ -n "$tapw" ] && python3 -c "import sys; sys.exit(0 if $w > 2 * $TAP_DIST - $tapw else 1)"; then
-    echo "NOTE  flow: ${LIB}__$c ($w um) is not in the block: wider than the $(python3 -c "print(2 * $TAP_DIST - $tapw)") um between tap cells"
+  if [ -n "$w" ] && [ -n "$tapw" ] && python3 -c "import sys; sys.exit(0 if $w > $room else 1)"; then
+    echo "NOTE  flow: ${LIB}__$c ($w um) is not in the block: wider than the $room um free between tap cells${TAP_RAIL_SPACER:+ and the rail spacers}"
   else fit+=" $c"; fi
 done
 export CELLS=${fit# }
