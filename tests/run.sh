@@ -41,8 +41,9 @@ pickn() { local n=$1 s=$2; shift 2; local a=($@); for ((k=0; k<n; k++)); do echo
 DET_CELLS="$(pickn 1 $DET_SEED $FFS) $(pickn 3 $((DET_SEED * 3)) $OTHERS)"
 rm -rf build/det; mkdir -p build/det
 for c in $DET_CELLS; do cp build/$T/gds/vtr_${T}__$c.gds build/det/; done
-make -s -B -j"$J" T=$T $(for c in $DET_CELLS; do echo build/$T/gds/vtr_${T}__$c.gds; done) >/dev/null 2>&1
-same=1; for f in build/det/*.gds; do cmp -s "$f" build/$T/gds/$(basename "$f") || { same=0; echo "  differs: $f"; }; done
+same=1
+make -s -B -j"$J" T=$T $(for c in $DET_CELLS; do echo build/$T/gds/vtr_${T}__$c.gds; done) >/dev/null 2>&1 || { same=0; echo "  the second build failed"; }
+for f in build/det/*.gds; do cmp -s "$f" build/$T/gds/$(basename "$f") || { same=0; echo "  differs: $f"; }; done
 [ $same = 1 ] && ok "two builds give identical GDS ($(echo $DET_CELLS), seed $DET_SEED)" || bad "two builds give identical GDS ($(echo $DET_CELLS), seed $DET_SEED)"
 
 stage "source errors"
