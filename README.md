@@ -10,7 +10,7 @@ sky130_fd_sc_hd) gives library `vtr_hd`.
 
 ## Two commands on a fresh machine
 
-    make            # builds every cell of vtr_hd and views/hd/widths.csv (about 1 s)
+    make            # builds every cell of vtr_hd and vtr_hv and the width reports
     tests/run.sh    # the test suite (CI runs it through .ci/run); ends "N passed, N failed"
 
 Also: `make signoff -j8` (DRC, LVS, extracted simulation of every cell),
@@ -27,7 +27,7 @@ self-tests, a minute).
 | hand-written schematic | `schematics/hd/vtr_hd__<cell>.cdl`, sizing notes in `schematics/hd/README.md` |
 | functional model | `models/<cell>.v` |
 | width (sites, uncompacted, compacted, kit) | `views/hd/widths.csv` |
-| library views: LEF, Liberty (tt/ss/ff), Verilog, CDL/SPICE, datasheets | `views/hd/` (`make views`, `mk/views.mk`, `views/README.md`; own ngspice benches `char/vchar.py`, own Liberty writer) |
+| library views: LEF, Liberty (tt/ss), Verilog, CDL/SPICE, datasheets | `views/hd/` (`make views`, `mk/views.mk`, `views/README.md`; own ngspice benches `char/vchar.py`, own Liberty writer) |
 | layout, GDS, LEF (built) | `build/hd/mag`, `build/hd/gds`, `build/hd/lef` |
 | sign-off results (built) | `build/hd/so/<cell>.<check>`, reports in `build/hd/drc`, `build/hd/lvs`, `build/hd/sim` |
 
@@ -54,18 +54,20 @@ Icarus Verilog 13.0, Python 3.11 (standard library only so far); models
 `sky130A_mr.drc` with feol, beol and offgrid on.  No Python package is
 installed by the project yet; none named in our requirements was missing.
 
-## Status (end of the second session)
+## Status (end of the third session)
 
 | | hd (vtr_hd) | hv (vtr_hv) |
 |---|---|---|
-| cells built from the same sources | 15: the 11 simple cells and saffnand_x1, saffsym_x1, saffscan_x1, dfftg_x1 | 14: all but saffscan_x1 (30 um wide: LU distance without an in-cell tap) |
+| cells built from the same sources | 15: the 11 simple cells and saffnand_x1, dfftg_x1, saffsym_x1, saffscan_x1 | the same 15 (saffscan_x1 keeps a latch-up tap column: `tap -keep latchup`, docs/format.md) |
 | Magic drc(full) / KLayout deck, between taps and in arrays | 0 / 0 | 0 / 0 |
-| netgen LVS | 15 match | 14 match |
-| extracted (R+C) clocked simulation vs model, tt and ss | 30 pass | 28 pass |
-| flip-flop widths (sites; kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47 (hvl dfxtp_1 25) |
-| views | LEF (15), Liberty tt/ss/ff, Verilog, CDL/SPICE for all but saffscan_x1; saffsym_x1 has no ss CLK->Q arc (Q did not settle at 0.5 fF) | LEF, Liberty tt/ss etc. of the 11 simple cells |
-| block | `tests/flow_check.sh`: 16 flip-flops + all other cells but saffscan_x1, 0 routing violations, DRC 0/0, LVS unique, STA tt/ss | `tests/flow_check.sh hv`: routes, LVS, STA; 207 hvntm.2 (fill1 between cells, docs/hv.md) |
+| netgen LVS, extracted (R+C) simulation vs model at tt and ss | 15 match, 30 pass | 15 match, 30 pass |
+| flip-flop widths in sites (kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47 (hvl dfxtp_1 25), saffscan 64 |
+| views (regenerated and compared in CI) | LEF, Liberty tt/ss (7x7, setup/hold/recovery/removal), Verilog, CDL/SPICE, datasheets of all 15 | the same, tt_025C_3v30 / ss_100C_3v00 |
+| block (`tests/flow_check.sh T`, in CI) | every cell incl. 16+ flip-flops and saffscan_x1 (scan chain, reset); 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | the 11 simple cells; DRC 0/0, LVS, STA tt/ss; the flip-flops do not fit between the taps and rail spacers yet (NOTE lines) |
 
-The views check (`VIEWS_CHECK=1 tests/run.sh`) regenerates every Liberty; for the flip-flops that
-is hours of CPU (views/README.md), so it is not in the CI gate.  Flip-flop measurements against
-dfxtp_1: `reports/flipflops.md` (`char/ffbench.py`).
+Characterization speed (this session): transient settings shared in `char/simopts.py` (100 ps
+maximum step with trtol 1 and KLU instead of a fixed 5 ps step), RC reduction of the
+characterization netlist (`char/rcreduce.py`), whole constraint tables per worker with predicted
+brackets, a memoized compactor (cells build 4-10x faster): the views of both templates are
+regenerated in the CI gate.  The ff corner is left out of the hd views for that budget.
+Flip-flop measurements: `reports/flipflops.md` (hd, against dfxtp_1).
