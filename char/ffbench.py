@@ -8,6 +8,20 @@ Usage:
   python3 char/ffbench.py --quick    # CI: tt, load inv2, writes build/ffbench/quick/ only
   options: --corners tt,ss --loads 200f,inv2 --jobs N (at most 6) --cells saffnand_x1,...
            --build DIR --netdir DIR (our extracted netlists) --full-lib
+           --template hd|hv (default hd)
+  python3 char/ffbench.py --template hv   # the vtr_hv flip-flops at 3.3 V: reports/flipflops_hv.md
+
+Template hv (vtr_hv, 4.07 um rows, g5v0d10v5 thick-oxide devices): the same bench
+with build/hv/pex/vtr_hv__<cell>.spice (else schematics/hv), loads two
+vtr_hv__inv_x1 (schematics/hv/vtr_hv__inv_x1.cdl) or 200 fF, corners tt = 3.30 V
+25 C and ss = 3.00 V 100 C (the kit's hvl tt_025C_3v30 / ss_100C_3v00; model
+sections tt / ss), widths from views/hv/widths.csv in 0.48 um sites.  The kit's
+sky130_fd_sc_hvl is not installed: there is no kit flip-flop on hv, and the report
+puts the hd figures of the same cells (the table of reports/flipflops.md) beside
+the hv ones.  Output: reports/flipflops_hv.md and reports/flipflops_hv_dq.csv, work
+folder build/ffbench/hv.  Every threshold of the bench is a fraction of the
+corner's VDD (50% crossings, Q within 1% of VDD of its rail, 10% / 90% levels,
+pin charge x VDD), so nothing assumes 1.8 V.
 
 Netlists
   ours:    NETDIR/vtr_hd__<cell>.spice (default build/hd/pex: Magic extraction with R
@@ -87,7 +101,20 @@ KIT_LEF = os.path.join(PDK, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lef", "sk
 MAGICRC = os.path.join(PDK, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 KIT = "sky130_fd_sc_hd__dfxtp_1"
 OURS = ["saffnand_x1", "saffsym_x1", "saffscan_x1", "dfftg_x1"]
-CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
+# per template: library prefix, corners (VDD, temperature; model section = corner name),
+# kit corner names, site width, kit reference flip-flop (None: no kit library installed)
+TEMPLATES = {
+    "hd": dict(lib="vtr_hd", corners={"tt": (1.80, 25.0), "ss": (1.60, 100.0)},
+               kitcorners={"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}, site=0.46, kit=KIT,
+               ours=OURS, report="flipflops.md", dqcsv="flipflops_dq.csv", build=""),
+    "hv": dict(lib="vtr_hv", corners={"tt": (3.30, 25.0), "ss": (3.00, 100.0)},
+               kitcorners={"tt": "tt_025C_3v30", "ss": "ss_100C_3v00"}, site=0.48, kit=None,
+               ours=["saffnand_x1", "dfftg_x1", "saffsym_x1", "saffscan_x1"],
+               report="flipflops_hv.md", dqcsv="flipflops_hv_dq.csv", build="hv"),
+}
+TEMPLATE = "hd"
+TFMT = "%.6g"      # source values given to `alter` (see use_template)
+CORNERS = TEMPLATES["hd"]["corners"]
 LOADS = {"200f": "200 fF", "inv2": "2 x vtr_hd__inv_x1"}
 TMAX = simopts.TMAX           # char/simopts.py
 RAMP = 100e-12 / 0.6          # 0-100% of a linear edge with 100 ps 20-80%
@@ -103,6 +130,30 @@ RES_DIV = 64                  # setup/hold searched to the coarse step / 64, the
 MAX_JOBS = 6                  # at most this many ngspice workers (shared machine)
 FREQ = 100e6
 SITE = 0.46
+
+
+def use_template(name):
+    """Point the module-level settings at template name (the parent and every worker)."""
+    global TEMPLATE, CORNERS, LOADS, SITE, TFMT
+    t = TEMPLATES[name]
+    # hv: full precision for the altered source times.  With 6 digits the end of the CLK
+    # ramp (PWL corner 2.21667 ns) and of a D ramp started at the same time (PULSE
+    # 2.05 ns + 0.166667 ns) are two breakpoints 3 fs apart, and the thick-oxide decks
+    # stopped there with "timestep too small" (saffnand_x1 tt inv2 setup at offset 0).
+    # hd keeps 6 digits so that its figures stay those of reports/flipflops.md.
+    TFMT = "%.6g" if name == "hd" else "%.15g"
+    TEMPLATE = name
+    CORNERS = t["corners"]
+    LOADS = {"200f": "200 fF", "inv2": "2 x %s__inv_x1" % t["lib"]}
+    SITE = t["site"]
+
+
+def inv_cell():
+    return "%s__inv_x1" % TEMPLATES[TEMPLATE]["lib"]
+
+
+def inv_file():
+    return os.path.join(REPO, "schematics", TEMPLATE, inv_cell() + ".cdl")
 
 
 class BenchError(Exception):
@@ -186,9 +237,9 @@ def netlists(cells, bdir, log, netdir):
                 res.append(dict(key="dfxtp_1/" + tag, flop="sky130_fd_sc_hd__dfxtp_1", label=label,
                                 sub=KIT, file=f, ports=subckt_ports(lines), src=path))
             continue
-        sub = "vtr_hd__" + c
+        sub = TEMPLATES[TEMPLATE]["lib"] + "__" + c
         pex = os.path.join(netdir, sub + ".spice")
-        sch = os.path.join(REPO, "schematics", "hd", sub + ".cdl")
+        sch = os.path.join(REPO, "schematics", TEMPLATE, sub + ".cdl")
         if os.path.exists(pex):
             path, label, tag = pex, "extracted (Magic R+C)", "pex"
         else:
@@ -209,7 +260,7 @@ def kit_width_sites():
 
 
 def our_widths():
-    p = os.path.join(REPO, "views", "hd", "widths.csv")
+    p = os.path.join(REPO, "views", TEMPLATE, "widths.csv")
     w = {}
     if os.path.exists(p):
         for row in csv.DictReader(open(p)):
@@ -218,7 +269,7 @@ def our_widths():
 
 
 def lef_width_sites(sub):
-    p = os.path.join(REPO, "build", "hd", "lef", sub + ".lef")
+    p = os.path.join(REPO, "build", TEMPLATE, "lef", sub + ".lef")
     if not os.path.exists(p):
         return None
     m = re.search(r"SIZE\s+([0-9.]+)\s+BY", open(p).read())
@@ -234,7 +285,7 @@ def model_lib(corners, nls, bdir, log):
     try:
         sys.path.insert(0, os.path.join(REPO, "char"))
         import vchar
-        inv = os.path.join(REPO, "schematics", "hd", "vtr_hd__inv_x1.cdl")
+        inv = inv_file()
         dev = vchar.devices_of([nl["file"] for nl in nls] + [inv])
         p = vchar.trimmed_models(sorted(set(corners)), dev, os.path.join(bdir, "models"))
         log("model library: trimmed copy %s (%s)" % (os.path.relpath(p, REPO) if p.startswith(REPO) else p,
@@ -247,7 +298,7 @@ def model_lib(corners, nls, bdir, log):
 
 def header(job, extra=()):
     vdd, temp = CORNERS[job["corner"]]
-    inv = os.path.join(REPO, "schematics", "hd", "vtr_hd__inv_x1.cdl")
+    inv = inv_file()
     return ["* ffbench %s %s %s" % (job["nl"]["key"], job["corner"], job["what"]),
             ".lib %s %s" % (job["lib"], job["corner"]),
             ".include %s" % job["nl"]["file"],
@@ -306,9 +357,9 @@ def loads(nl, i, load, lsup="VPWR"):
         L.append("Cq%d q%d 0 200f" % (i, i))
     else:
         for k in "ab":
-            L.append("Xl%d%s q%d VGND VNB %s %s yl%d%s vtr_hd__inv_x1" % (i, k, i, lsup, lsup, i, k))
+            L.append("Xl%d%s q%d VGND VNB %s %s yl%d%s %s" % (i, k, i, lsup, lsup, i, k, inv_cell()))
     if "Q_N" in [p.upper() for p in nl["ports"]]:
-        L.append("Xn%d qn%d VGND VNB %s %s yn%d vtr_hd__inv_x1" % (i, i, lsup, lsup, i))
+        L.append("Xn%d qn%d VGND VNB %s %s yn%d %s" % (i, i, lsup, lsup, i, inv_cell()))
     return L
 
 
@@ -349,7 +400,7 @@ class Sim:
         return self.ng.meas(spec)
 
     def alter(self, src, vals):
-        self.ng.cmd("alter @%s[pulse] = [ %s ]" % (src, " ".join("%.6g" % x for x in vals)))
+        self.ng.cmd("alter @%s[pulse] = [ %s ]" % (src, " ".join(TFMT % x for x in vals)))
 
     def done(self):
         self.ng.cmd("destroy all")
@@ -483,7 +534,7 @@ def timing_worker(job):
                 raise BenchError("%s %s %s: %s offset %.1f ps outside the deck's range" %
                                  (nl["key"], corner, load, kind, off * 1e12))
             tend = t2 + SS
-            sim.ng.cmd("alter @vclk[pwl] = [ %s ]" % " ".join("%.6g" % x for x in pwl_vals(
+            sim.ng.cmd("alter @vclk[pwl] = [ %s ]" % " ".join(TFMT % x for x in pwl_vals(
                 [(0, 1), (TF0, 0), (t2, 1), (t2 + SS / 2, 0)], vdd)))
             sim.alter("vd0", [v1, v2, tD, RAMP, RAMP, pw, 2.0])
             sim.tran(tend + 0.02e-9)
@@ -750,6 +801,7 @@ def leak_worker(job):
 
 def worker_main(path):
     job = json.load(open(path))
+    use_template(job.get("template", "hd"))
     t0 = time.time()
     c0 = time.process_time()
     try:
@@ -769,6 +821,7 @@ def worker_main(path):
 def run_job(job, bdir):
     d = job["dir"] = os.path.join(bdir, "runs", job["corner"], job.get("load") or "leak", job["nl"]["key"].replace("/", "_"))
     os.makedirs(d, exist_ok=True)
+    job["template"] = TEMPLATE
     name = "%s%s" % (job["what"], "")
     jp = os.path.join(d, name + ".json")
     job["out"] = os.path.join(d, name + ".out.json")
@@ -868,18 +921,31 @@ def main():
     ap.add_argument("--quick", action="store_true", help="tt and load inv2 only; output in BUILD/quick")
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--loads", default="200f,inv2")
-    ap.add_argument("--cells", default=",".join(OURS + [KIT]))
+    ap.add_argument("--template", default="hd", choices=sorted(TEMPLATES),
+                    help="hd (default: vtr_hd and the kit dfxtp_1) or hv (vtr_hv at 3.3 V, no kit flip-flop)")
+    ap.add_argument("--cells", default=None, help="default: every flip-flop of the template (hd: and %s)" % KIT)
     ap.add_argument("--jobs", type=int, default=default_jobs(),
                     help="parallel ngspice workers (default: CPUs usable, at most %d)" % MAX_JOBS)
-    ap.add_argument("--build", default=os.path.join(REPO, "build", "ffbench"))
+    ap.add_argument("--build", default=None, help="default build/ffbench (hd), build/ffbench/hv (hv)")
     ap.add_argument("--reports", default=os.path.join(REPO, "reports"))
-    ap.add_argument("--netdir", default=os.path.join(REPO, "build", "hd", "pex"),
-                    help="folder of our extracted netlists (vtr_hd__<cell>.spice)")
+    ap.add_argument("--netdir", default=None,
+                    help="folder of our extracted netlists (default build/<template>/pex: <lib>__<cell>.spice)")
     ap.add_argument("--full-lib", action="store_true", help="load the kit's whole combined model library")
     ap.add_argument("--worker", help=argparse.SUPPRESS)
     a = ap.parse_args()
     if a.worker:
         return worker_main(a.worker)
+    use_template(a.template)
+    tpl = TEMPLATES[a.template]
+    if a.cells is None:
+        a.cells = ",".join(tpl["ours"] + ([tpl["kit"]] if tpl["kit"] else []))
+    if a.build is None:
+        a.build = os.path.join(REPO, "build", "ffbench", tpl["build"]) if tpl["build"] else \
+            os.path.join(REPO, "build", "ffbench")
+    if a.netdir is None:
+        a.netdir = os.path.join(REPO, "build", a.template, "pex")
+    if not tpl["kit"] and KIT in a.cells.split(","):
+        sys.exit("template %s: no kit flip-flop (the kit's library for it is not installed)" % a.template)
     if a.quick:
         a.corners, a.loads = "tt", "inv2"
         a.build = os.path.join(a.build, "quick")
@@ -1049,7 +1115,7 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
         w = csv.DictWriter(f, fieldnames=list(csvrows[0].keys()))
         w.writeheader()
         w.writerows(csvrows)
-    dqcsv = os.path.join(outdir, "flipflops_dq.csv")
+    dqcsv = os.path.join(outdir, TEMPLATES[TEMPLATE]["dqcsv"])
     with open(dqcsv, "w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["flop", "netlist", "corner", "load", "d_edge", "offset_ps", "clk_to_q_ps", "d_to_q_ps"])
@@ -1068,11 +1134,14 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
                 for v in (1, 0):
                     cv = [(o * 1e12, (o + d) * 1e12) for o, d in curves[(nl["key"], c, l, v)]
                           if not math.isinf(d) and -0.3e-9 <= o <= 0.9e-9 * (1 if c == "tt" else 1.5)]
-                    cs.append(("%s %s %s" % (nl["flop"].replace("sky130_fd_sc_hd__", "").replace("vtr_hd__", ""),
+                    cs.append(("%s %s %s" % (nl["flop"].replace("sky130_fd_sc_hd__", "").replace("vtr_hd__", "").replace("vtr_hv__", ""),
                                              nl["key"].split("/")[1], "r" if v else "f"), cv))
             svg_plot(os.path.join(a.build, "flipflops_dq_%s_%s.svg" % (c, l)),
                      "D-to-Q vs D-to-CLK offset, %s, load %s" % (c, LOADS[l]), cs)
-    md = os.path.join(outdir, "flipflops.md")
+    md = os.path.join(outdir, TEMPLATES[TEMPLATE]["report"])
+    if TEMPLATE != "hd":
+        write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats, log)
+        return
     ourlab = sorted(set(nl["label"] for nl in nls if nl["sub"] != KIT))
     L = ["# Flip-flops of vtr_hd against sky130_fd_sc_hd__dfxtp_1",
          "",
@@ -1115,6 +1184,131 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
                               os.path.relpath(os.path.join(a.build, "flipflops_all.csv"), REPO)))
     for l in lines:
         log(l)
+
+
+def hd_report_rows(path):
+    """The main table of the hd report (reports/flipflops.md): {(flop, corner, load label): {column: text}}."""
+    rows, hdr = {}, None
+    if not os.path.exists(path):
+        return rows
+    for line in open(path):
+        if not line.startswith("|"):
+            if hdr and rows:
+                break
+            continue
+        cells = [x.strip() for x in line.strip().strip("|").split("|")]
+        if cells[0] == "flip-flop":
+            hdr = cells
+            continue
+        if hdr and len(cells) == len(hdr) and not cells[0].startswith("-"):
+            r = dict(zip(hdr, cells))
+            rows[(r["flip-flop"], r["corner"], r["load Q"])] = r
+    return rows
+
+
+def write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats, log):
+    """Report of a template without a kit flip-flop (hv): our cells, and the hd
+    figures of the same cells (reports/flipflops.md) beside them."""
+    tpl = TEMPLATES[TEMPLATE]
+    kitdir = os.path.join(PDK, "sky130A", "libs.ref", "sky130_fd_sc_hvl")
+    try:
+        cpus = sorted(os.sched_getaffinity(0))
+        cores = "%d cores usable (CPUs %s)" % (len(cpus), ",".join(str(c) for c in cpus))
+    except AttributeError:
+        cores = "%d cores" % (os.cpu_count() or 0)
+    ourlab = sorted(set(nl["label"] for nl in nls))
+    srcs = []
+    for nl in nls:
+        st = os.stat(nl["src"])
+        srcs.append("%s: `%s` (%d bytes, %s)" % (nl["sub"], os.path.relpath(nl["src"], REPO) if nl["src"].startswith(REPO)
+                                               else nl["src"], st.st_size,
+                                               time.strftime("%Y-%m-%d %H:%M", time.gmtime(st.st_mtime))))
+    missing = [c for c in tpl["ours"] if not any(nl["sub"] == tpl["lib"] + "__" + c for nl in nls)]
+    cdesc = ", ".join("%s = %.2f V %g C (kit corner %s, model section %s)" %
+                      (c, CORNERS[c][0], CORNERS[c][1], tpl["kitcorners"][c], c) for c in corners)
+    L = ["# Flip-flops of %s at %.1f V (thick oxide), beside the same cells of vtr_hd" % (tpl["lib"], CORNERS["tt"][0]),
+         "",
+         "Made by `python3 char/ffbench.py --template %s%s` (%s); %d worker jobs, %d transients, %.0f s wall "
+         "on %d jobs, %s (%.0f s worker CPU time; load average %s at the end, the machine is shared)." %
+         (TEMPLATE, " --quick" if a.quick else "", time.strftime("%Y-%m-%d"), stats["decks"], stats["ntran"], wall,
+          a.jobs, cores, stats.get("proc", 0.0), stats.get("load", "?")),
+         "",
+         "No kit reference: the kit's 3.3 V library sky130_fd_sc_hvl is %s here (%s), so there is no kit "
+         "flip-flop to simulate on this template; the hd figures of the same cells are put beside ours "
+         "instead (second table)." % ("not installed" if not os.path.isdir(kitdir) else "present but not benched",
+                                       os.path.relpath(kitdir, PDK) if kitdir.startswith(PDK) else kitdir),
+         "",
+         "Netlists: %s. %s.%s" % ("; ".join(ourlab), "; ".join(srcs),
+                                  (" Not benched (no netlist or not asked for): %s." % ", ".join(missing)) if missing else ""),
+         "Decks: combined model library, %s, %g ps maximum step (char/simopts.py), ngbehavior=hsa; %s; "
+         "CLK and D edges 100 ps 20-80%%; Q_N loaded with one %s; saffscan_x1 with SCE=SCD=0, RESET_B=VPWR."
+         % (simopts.OPTIONS, simopts.TMAX * 1e12, cdesc, inv_cell()),
+         "Definitions (as in reports/flipflops.md): clock-to-Q 50%%-50%% with D 1.8 ns ahead; setup/hold: offset "
+         "(50%%-50%%) at which clock-to-Q is 1.1x nominal (rise/fall = D edge and Q edge; hold is measured with D "
+         "returning after CLK), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; D-Q min = "
+         "min over the setup points of offset + clock-to-Q. Energy per cycle at %.0f MHz over whole periods of the "
+         "pattern after warm-up cycles: supply (VPWR+VPB of the flip-flop, which also charges the load) plus CLK and "
+         "D pin energy (rising-edge charge x VDD); a=0 is the mean of D held 0 and held 1. C CLK: CLK rising-edge "
+         "charge/VDD with D held; C D: with CLK held low (held-high value in %s/flipflops_all.csv). "
+         "Leakage: gmin 1e-15, each of the 8 states CLK x D x Q set by a real clock edge and held 1 ms, mean over the "
+         "states that hold (count in brackets). Levels and settling checks are fractions of the corner's VDD."
+         % (FREQ / 1e6, os.path.relpath(a.build, REPO)),
+         "Widths: compacted sites (%.2f um) from views/%s/widths.csv." % (SITE, TEMPLATE),
+         "Settling: %s." % ("; ".join(stats.get("retries", [])) or "every point settled in the first run"),
+         "",
+         ] + lines + [""]
+    hdp = os.path.join(a.reports, "flipflops.md")
+    hd = hd_report_rows(hdp)
+    hdline = ""
+    if os.path.exists(hdp):
+        m = re.search(r"Made by .*?\((\d{4}-\d\d-\d\d)\)", open(hdp).read())
+        hdline = " (run of %s)" % m.group(1) if m else ""
+    cols = [("width (sites)", "width"), ("clk-Q rise (ps)", "c2q r"), ("clk-Q fall (ps)", "c2q f"),
+            ("setup rise (ps)", "setup r"), ("setup fall (ps)", "setup f"), ("hold rise (ps)", "hold r"),
+            ("hold fall (ps)", "hold f"), ("D-Q min rise (ps)", "DQ r"), ("D-Q min fall (ps)", "DQ f"),
+            ("E a=0 (fJ)", "E0 (fJ)"), ("E a=0.5 (fJ)", "E0.5 (fJ)"), ("E a=1 (fJ)", "E1 (fJ)"),
+            ("C CLK (fF)", "C CLK (fF)"), ("C D (fF)", "C D (fF)"), ("leakage (nW, states held)", "leak (nW)")]
+    L += ["## %s next to vtr_hd (same cells, same bench)" % tpl["lib"],
+          "",
+          "Each cell: `%s / hd`; %s figures from this run, hd figures from the table of `reports/flipflops.md`%s "
+          "(extracted netlists, hd tt = %.2f V 25 C, ss = %.2f V 100 C, loads 200 fF or two vtr_hd__inv_x1). "
+          "Widths in each template's own sites (hv 0.48 um, hd 0.46 um). '-' where the hd report has no row."
+          % (TEMPLATE, TEMPLATE, hdline, TEMPLATES["hd"]["corners"]["tt"][0], TEMPLATES["hd"]["corners"]["ss"][0]),
+          "",
+          "| cell | corner | load | " + " | ".join(c[1] for c in cols) + " |",
+          "|" + "---|" * (3 + len(cols))]
+    mine = hd_report_rows_from_lines(lines)
+    for nl in nls:
+        cell = nl["sub"].split("__", 1)[1]
+        for c in corners:
+            for l in lds:
+                r = mine[(nl["flop"], c, LOADS[l])]
+                h = hd.get(("vtr_hd__" + cell, c, "200 fF" if l == "200f" else "2 x vtr_hd__inv_x1"))
+                vals = []
+                for k, _ in cols:
+                    hv_v = r[k].split(" (")[0] if k != "leakage (nW, states held)" else r[k]
+                    hd_v = (h[k].split(" (")[0] if k != "leakage (nW, states held)" else h[k]) if h else "-"
+                    vals.append("%s / %s" % (hv_v, hd_v))
+                L.append("| %s | %s | %s | %s |" % (cell, c, "200 fF" if l == "200f" else "2 x inv_x1", " | ".join(vals)))
+    L += ["",
+          "D-to-Q curves: `%s` (grid points with capture); plots made at build time in `%s/flipflops_dq_<corner>_<load>.svg` "
+          "(not committed)." % (os.path.relpath(dqcsv, REPO), os.path.relpath(a.build, REPO)),
+          ""]
+    with open(md, "w") as f:
+        f.write("\n".join(L))
+    log("wrote %s, %s, %s" % (os.path.relpath(md, REPO), os.path.relpath(dqcsv, REPO),
+                              os.path.relpath(os.path.join(a.build, "flipflops_all.csv"), REPO)))
+    for l in lines:
+        log(l)
+
+
+def hd_report_rows_from_lines(lines):
+    hdr = [x.strip() for x in lines[0].strip().strip("|").split("|")]
+    out = {}
+    for line in lines[2:]:
+        r = dict(zip(hdr, [x.strip() for x in line.strip().strip("|").split("|")]))
+        out[(r["flip-flop"], r["corner"], r["load Q"])] = r
+    return out
 
 
 if __name__ == "__main__":
