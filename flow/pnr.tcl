@@ -38,7 +38,42 @@ set d [expr {$side + 2 * $cs}]
 initialize_floorplan -site [env SITE] -die_area [list 0 0 $d $d] \
   -core_area [list $cs $cs [expr {$cs + $side}] [expr {$cs + $side}]]
 make_tracks
-tapcell -distance [env TAP_DIST] -tapcell_master [lib [env TAP]]
+if {[env TAP_RAIL_SPACER] eq ""} {
+  tapcell -distance [env TAP_DIST] -tapcell_master [lib [env TAP]]
+} else {
+  # hv: taps ALIGNED, the same x in every row (tapcell has no such option: it staggers the
+  # rows), so across every VGND rail a tap faces a tap and its p-tap meets no MV
+  # n-diffusion there (docs/hv.md "HVNTM in the block").  In a row: first tap TAP_DIST
+  # (floored to sites) from the row start, then every 2*TAP_DIST (floored to sites), and one
+  # more at the row end if the last run would be longer than TAP_DIST: the same in-row
+  # distances as tapcell's.
+  set blk0 [ord::get_db_block]
+  set tm [[ord::get_db] findMaster [lib [env TAP]]]
+  if {$tm eq "NULL"} { error "TAP has no LEF" }
+  set dbu [$blk0 getDbUnitsPerMicron]
+  set tw [$tm getWidth]
+  set k 0
+  foreach r [$blk0 getRows] {
+    set sw [[$r getSite] getWidth]
+    set bb [$r getBBox]
+    set x0 [$bb xMin]; set x1 [$bb xMax]; set y [$bb yMin]
+    set first [expr {int(floor([env TAP_DIST] * $dbu / $sw)) * $sw}]
+    set pitch [expr {int(floor(2 * [env TAP_DIST] * $dbu / $sw)) * $sw}]
+    set xs {}
+    for {set x [expr {$x0 + $first}]} {$x + $tw <= $x1} {incr x $pitch} { lappend xs $x }
+    if {[llength $xs] == 0} { lappend xs $x0 }
+    if {$x1 - ([lindex $xs end] + $tw) > [env TAP_DIST] * $dbu} { lappend xs [expr {$x1 - $tw}] }
+    foreach x $xs {
+      set t [odb::dbInst_create $blk0 $tm "TAP_ALIGNED_$k"]
+      $t setOrient [$r getOrient]
+      $t setLocation $x $y
+      $t setPlacementStatus FIRM
+      incr k
+    }
+  }
+  note taps_aligned $k
+  note tap_pitch_um [expr {$pitch / double($dbu)}]
+}
 # hv (cfg TAP_RAIL_SPACER): a fixed filler centred on every tap in the row across the
 # tap's VGND rail, i.e. on the side of its p-tap (docs/hv.md "HVNTM at taps"); where another
 # tap or spacer already takes part of that range, its free sites get the smallest filler
@@ -70,7 +105,7 @@ if {[env TAP_RAIL_SPACER] ne ""} {
   foreach r [$blk0 getRows] { dict set rows [lindex [$r getOrigin] 1] [$r getOrient] }
   set taps {}
   foreach inst [$blk0 getInsts] { if {[$inst getMaster] eq $tm} { lappend taps $inst } }
-  set k 0; set single 0
+  set k 0; set single 0; set facing 0
   foreach inst $taps {
     set bb [$inst getBBox]
     # R0 (N): p-tap at the bottom rail, shared with the row below; MX (FS): the row above
@@ -79,6 +114,13 @@ if {[env TAP_RAIL_SPACER] ne ""} {
     set o [dict get $rows $y]
     set x [expr {[$bb xMin] + ([$bb getDX] - $sw) / 2}]
     set x [expr {max([$core xMin], min($x, [$core xMax] - $sw))}]   ;# a tap at a row end
+    # a tap across the rail (aligned taps): tap faces tap, no spacer
+    set faced 0
+    foreach t2 $taps {
+      set b2 [$t2 getBBox]
+      if {[$b2 yMin] == $y && [$b2 xMin] < $x + $sw && [$b2 xMax] > $x} { set faced 1 }
+    }
+    if {$faced} { incr facing; continue }
     if {[room $blk0 $core $x $y $sw]} { spacer $blk0 $sm "TAPSPACE_$k" $x $y $o; incr k; continue }
     for {set xs $x} {$xs + $fw <= $x + $sw} {incr xs $fw} {
       if {[room $blk0 $core $xs $y $fw]} { spacer $blk0 $fm "TAPSPACE_$k" $xs $y $o; incr k; incr single }
@@ -86,6 +128,7 @@ if {[env TAP_RAIL_SPACER] ne ""} {
   }
   note tap_spacers $k
   note tap_spacers_single_sites $single
+  note taps_facing_a_tap $facing
 }
 
 # ---- supplies: connect every instance (taps included) BEFORE dont_touch

@@ -23,21 +23,25 @@ if f=$(need_lib tt 2>/dev/null); then
   done
   export CELLS=${have# }
 fi
-# A cell wider than the free row between two tap cells (2*TAP_DIST less the tap's width,
-# tapcell's checkerboard) cannot be placed: it stays out with a NOTE.  hv saffscan_x1
-# (30.72 um, with its own latch-up tap column) is such a cell; the flow does not yet let a
-# cell's own tap stand for the row's taps (docs/hv.md).
+# A cell wider than the free row between two tap cells cannot be placed: it stays out
+# with a NOTE.  hd (tapcell's checkerboard): 2*TAP_DIST less the tap's width.  hv (cfg
+# TAP_RAIL_SPACER): flow/pnr.tcl places the taps aligned, at the same x in every row, every
+# 2*TAP_DIST floored to whole sites (the site is the width of the last FILL cell), so a tap
+# faces a tap across every rail and no rail spacer cuts the row: the free run is that pitch
+# less the tap's width (hv 27.84 - 0.96 = 26.88 um).  hv saffscan_x1 (30.72 um, with its
+# own latch-up tap column) is still wider; the flow does not yet let a cell's own tap stand
+# for the row's taps (docs/hv.md).
 lefw() { awk '/^ *SIZE/{print $2; exit}' "build/$T/lef/${LIB}__$1.lef" 2>/dev/null; }
-# With TAP_RAIL_SPACER (hv) a fixed spacer sits across the rail from every tap of the
-# neighbouring row (checkerboard: half way between this row's taps), so the free run is
-# TAP_DIST less half a tap and half a spacer: no hv flip-flop fits (docs/hv.md).
 tapw=$(lefw "$TAP"); fit=""
 room=$(python3 -c "print(round(2 * $TAP_DIST - $tapw, 3))")
-if [ -n "${TAP_RAIL_SPACER:-}" ]; then room=$(python3 -c "print(round($TAP_DIST - ($tapw + $(lefw $TAP_RAIL_SPACER)) / 2, 3))"); fi
+if [ -n "${TAP_RAIL_SPACER:-}" ]; then
+  sitew=$(lefw "${FILL##* }")
+  room=$(python3 -c "import math; s=$sitew; print(round(math.floor(round(2 * $TAP_DIST / s, 6)) * s - $tapw, 3))")
+fi
 for c in $CELLS; do
   w=$(lefw $c)
   if [ -n "$w" ] && [ -n "$tapw" ] && python3 -c "import sys; sys.exit(0 if $w > $room else 1)"; then
-    echo "NOTE  flow: ${LIB}__$c ($w um) is not in the block: wider than the $room um free between tap cells${TAP_RAIL_SPACER:+ and the rail spacers}"
+    echo "NOTE  flow: ${LIB}__$c ($w um) is not in the block: wider than the $room um free between tap cells${TAP_RAIL_SPACER:+ (aligned taps)}"
   else fit+=" $c"; fi
 done
 export CELLS=${fit# }

@@ -70,14 +70,27 @@ in the GDS.  The flow now does what Magic's writer does for a hierarchy:
    22 shapes, 45 um2).  Nothing is drawn by hand: the shapes are the kit
    tech's HVNTM rule applied to the placed block.  Magic ignores HVNTM when
    it reads GDS, so its own checks are unchanged by this.
-2. `flow/pnr.tcl`: a fixed `fill4` centred on every tap in the row that
-   shares the tap's VGND rail (cfg `TAP_RAIL_SPACER=fill4`; the tap's p-tap
-   sits 0.3 um from that rail).  With no MV n-diffusion within one site of
-   the tap across the rail, no HVNTM runs under the p-tap, and the regions
-   on its two sides stay at least 0.94 um apart.  A range partly taken by
-   another tap (two taps across one rail) gets `fill1` on its free sites.
-   Cost: 15 spacers, 117 um2 of the 2415 um2 core.  A fixed `fill1` on both
-   sides of the tap in its own row was tried first and still failed in 1 of
+2. `flow/pnr.tcl`: the taps are ALIGNED, at the same x in every row (own
+   odb loop; `tapcell` of this OpenROAD only staggers): first tap TAP_DIST
+   (floored to sites, 13.92 um) from the row start, then every 2*TAP_DIST
+   floored to sites (27.84 um), one more at the row end if the last run
+   would exceed TAP_DIST.  The in-row latch-up distance is tapcell's.  Across
+   every VGND rail a tap then faces a tap (the tap's p-tap sits 0.3 um from
+   that rail), so no MV n-diffusion lies across the rail from a p-tap and no
+   HVNTM runs under it.  The rail spacer (cfg `TAP_RAIL_SPACER=fill4`, a
+   fixed filler centred on the tap in the row across its VGND rail) is kept
+   only for a tap that faces no tap; with aligned taps that is none
+   (`pnr.sum`: `tap_spacers=0`, `taps_facing_a_tap`).
+   History: with tapcell's checkerboard the spacer sat half way between the
+   taps of the next row, so every row was cut every ~14 um (free run 12.56
+   um) and no hv flip-flop could be placed (DPL-0036).  Aligned, the free
+   run is 27.84 - 0.96 = 26.88 um: saffnand_x1 (16.32), dfftg_x1 (12.96) and
+   saffsym_x1 (22.56) are in the block (16 flip-flops; signed off: route 0,
+   Magic 0, KLayout 0, LVS unique, STA tt/ss positive, also at UTIL 30, 40,
+   45, 50).  saffscan_x1 (30.72 um, its own tap column) is still wider than
+   the free run and stays out with a NOTE (`tests/flow_check.sh` computes
+   the free run the same way).  A fixed `fill1` on both
+   sides of the tap in its own row was tried earlier and still failed in 1 of
    8 placements (Magic closed the gap under the tap).
 3. `flow/lef_cuts.py` (all templates): the cells' own mcon/via/via2 cuts
    join the router's LEF as cut-layer OBS.  One placement of the sweep below
