@@ -27,7 +27,7 @@ of its sky130hd platform (`RCX`, `RCTCL` in `flow/cfg/<T>.cfg`; the kit ships ne
 | `cfg/<T>.cfg` | per template (bash): kit tech LEF (or how to derive one: hv), site, Liberty names, tap/fill/decap/CTS cells, tap distance, power grid, clock, kit GDS and layers for the XOR |
 | `common.sh` | template data, views: Liberty `views/T/<LIB_TT>`, `<LIB_SS>` (required: the flow never makes one, it stops with "Liberty ... is missing"); library LEF `views/T/vtr_T.lef` if present, else Magic's per-cell LEF `build/T/lef`; cell SPICE `views/T/vtr_T.spice` if present, else `schematics/T/*.cdl`.  `VIEWS=dir` points at another folder for a trial. |
 | `gen_block.py` | the structural Verilog (below) |
-| `pnr.tcl` | OpenROAD: floorplan on the site, `make_tracks` from the tech LEF, `tapcell` (our tap, kit distance 14 um; hv: a fixed `TAP_RAIL_SPACER` filler centred on each tap in the row across its VGND rail), `global_connect` then `set_dont_touch` on every non-sequential netlist cell, power grid (met1 followpins, met4/met5), `global_placement -skip_io`, `place_pins`, global placement, detailed placement, CTS with our buffer when there are flip-flops, decap + fill, global route (0.2 adjustment), detailed route, DEF/ODB, `write_verilog -include_pwr_gnd`, OpenRCX SPEF |
+| `pnr.tcl` | OpenROAD: floorplan on the site, `make_tracks` from the tech LEF, `tapcell` (our tap, kit distance 14 um; hv: taps placed by the script at the same x in every row, every 2*TAP_DIST rounded to sites, so a tap faces a tap across each rail and no `TAP_RAIL_SPACER` is needed; docs/hv.md), `global_connect` then `set_dont_touch` on every non-sequential netlist cell, power grid (met1 followpins, met4/met5), `global_placement -skip_io`, `place_pins`, global placement, detailed placement, CTS with our buffer when there are flip-flops, hold repair with our buffer under the sign-off's port constraints, decap + fill, global route (0.2 adjustment), detailed route, DEF/ODB, `write_verilog -include_pwr_gnd`, OpenRCX SPEF |
 | `block.sh` | netlist, then `pnr.tcl`; prints `block ... PASS violations=0 ...` |
 | `merge_gds.py` | KLayout: routed DEF through the kit's layer map (`sky130A.map`), every placed cell from our cell GDS (`build/T/gds`); fails if any cell came from LEF geometry |
 | `signoff.sh` | merged GDS -> Magic cells (`gds read`), `signoff/drc_magic.sh` (drc(full)), `signoff/drc_klayout.sh` (feol, beol, offgrid), Magic extraction + netgen against `blk_pwr.v` with the cells' SPICE, OpenSTA (`sta.tcl`); one line per check in `build/T/flow/so/` |
