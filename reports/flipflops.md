@@ -1,43 +1,55 @@
 # Flip-flops of vtr_hd against sky130_fd_sc_hd__dfxtp_1
 
-Made by `python3 char/ffbench.py` (2026-12-16); 228 worker jobs, 2034 transients, 702 s wall on 6 jobs (3364 s worker CPU time; load average 8.8 at the end, the machine is shared).
+Made by `python3 char/ffbench.py` (2026-12-16); 228 worker jobs, 2043 transients, 278 s wall on 3 jobs (798 s worker CPU time; load average 5.2 at the end, the machine is shared).
 
 Netlists: our cells: extracted (Magic R+C); dfxtp_1: the kit netlist and a Magic R+C extraction of the kit layout made at run time in build/.
-Decks: combined model library, gear, reltol=1e-5, 5 ps maximum step, ngbehavior=hsa; tt = 1.80 V 25 C, ss = 1.60 V 100 C; CLK and D edges 100 ps 20-80%; Q_N loaded with one vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1.
+Decks: combined model library, method=gear reltol=1e-5 trtol=1 klu, 100 ps maximum step (char/simopts.py), ngbehavior=hsa; tt = 1.80 V 25 C, ss = 1.60 V 100 C; CLK and D edges 100 ps 20-80%; Q_N loaded with one vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1.
 Definitions: clock-to-Q 50%-50% with D 1.8 ns ahead; setup/hold: offset (50%-50%) at which clock-to-Q is 1.1x nominal (rise/fall = D edge and Q edge; hold is measured with D returning after CLK), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; D-Q min = min over the setup points of offset + clock-to-Q. Energy per cycle at 100 MHz over whole periods of the pattern after warm-up cycles (3 for a=0, 1 otherwise): supply (VPWR+VPB of the flip-flop, which also charges the load) plus CLK and D pin energy (rising-edge charge x VDD); a=0 is the mean of D held 0 and held 1. C CLK: CLK rising-edge charge/VDD with D held; C D: with CLK held low (held-high value in build/ffbench/flipflops_all.csv). Leakage: gmin 1e-15, each of the 8 states CLK x D x Q set by a real clock edge and held 1 ms (transient), mean over the states that hold (count in brackets).
 Widths: compacted sites from views/hd/widths.csv; dfxtp_1 from the kit LEF.
-Settling: ss 200f: saffscan_x1/pex ss 200f setup rise off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.6265 V -> 1.6723 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f setup_f: start state: Q 1.6665 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: saffscan_x1/pex ss 200f hold rise off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7024 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f setup_f: start state: Q 1.7537 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f setup_f: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.6265 V -> 1.6723 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f hold_f: start state: Q 1.6665 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f setup_f: start state: Q 1.5596 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffscan_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6136 V -> 1.5952 V); this and the next points of the search run with 2x settling time; tt inv2: saffscan_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8155 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7532 V -> 1.7809 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup_f: start state: Q 1.6825 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f setup_f: start state: Q 1.5797 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7715 V -> 1.7896 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7024 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold_f: start state: Q 1.7537 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f hold_f: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffsym_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 setup fall off -450.0 ps: Q not settled at the end (1.6228 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f setup_f: start state: Q 1.7592 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f hold_f: start state: Q 1.5596 V after 7.5 ns of CLK high, run 14.9 ns; tt inv2: saffsym_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8204 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 setup fall off -300.0 ps: Q not settled at the end (1.8205 V -> 1.8015 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 hold rise off 1800.0 ps: Q not settled at the end (1.6136 V -> 1.5952 V); this and the next points of the search run with 2x settling time; tt inv2: saffscan_x1/pex tt inv2 hold rise off 1800.0 ps: Q not settled at the end (1.8155 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7532 V -> 1.7809 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold_f: start state: Q 1.6825 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f hold_f: start state: Q 1.5797 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7715 V -> 1.7896 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold rise off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold fall off -900.0 ps: Q not settled at the end (1.6221 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f hold_f: start state: Q 1.7592 V after 5.0 ns of CLK high, run 9.9 ns; tt inv2: saffsym_x1/pex tt inv2 hold rise off 1800.0 ps: Q not settled at the end (1.8204 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 hold fall off -600.0 ps: Q not settled at the end (1.8202 V -> 1.8015 V); this and the next points of the search run with 2x settling time.
+Settling: ss 200f: saffscan_x1/pex ss 200f setup rise off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f setup_f: start state: Q 1.5163 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.6264 V -> 1.6722 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f setup_f: start state: Q 1.6666 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: saffscan_x1/pex ss 200f hold rise off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f hold_f: start state: Q 1.5163 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffsym_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7023 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f setup_f: start state: Q 1.7538 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f setup_f: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.6264 V -> 1.6722 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f hold_f: start state: Q 1.6666 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f setup_f: start state: Q 1.5597 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffscan_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6135 V -> 1.5952 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 setup_f: start state: Q 1.5806 V after 1.1 ns of CLK high, run 2.3 ns; tt inv2: saffscan_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8156 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7533 V -> 1.7810 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup_f: start state: Q 1.6826 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f setup_f: start state: Q 1.5798 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7716 V -> 1.7897 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7023 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold_f: start state: Q 1.7538 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f hold_f: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffsym_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 setup fall off -450.0 ps: Q not settled at the end (1.6229 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f setup_f: start state: Q 1.7594 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f hold_f: start state: Q 1.5597 V after 7.5 ns of CLK high, run 14.9 ns; tt inv2: saffsym_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8205 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 setup fall off -300.0 ps: Q not settled at the end (1.8207 V -> 1.8014 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 hold rise off 1800.0 ps: Q not settled at the end (1.6135 V -> 1.5952 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 hold_f: start state: Q 1.5806 V after 1.1 ns of CLK high, run 2.3 ns; tt inv2: saffscan_x1/pex tt inv2 hold rise off 1800.0 ps: Q not settled at the end (1.8156 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7533 V -> 1.7810 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold_f: start state: Q 1.6826 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f hold_f: start state: Q 1.5798 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7716 V -> 1.7897 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold rise off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold fall off -900.0 ps: Q not settled at the end (1.6222 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f hold_f: start state: Q 1.7594 V after 5.0 ns of CLK high, run 9.9 ns; tt inv2: saffsym_x1/pex tt inv2 hold rise off 1800.0 ps: Q not settled at the end (1.8205 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 hold fall off -600.0 ps: Q not settled at the end (1.8203 V -> 1.8014 V); this and the next points of the search run with 2x settling time.
 
 | flip-flop | netlist | width (sites) | corner | load Q | clk-Q rise (ps) | clk-Q fall (ps) | setup rise (ps) | setup fall (ps) | hold rise (ps) | hold fall (ps) | D-Q min rise (ps) | D-Q min fall (ps) | E a=0 (fJ) | E a=0.5 (fJ) | E a=1 (fJ) | C CLK (fF) | C D (fF) | leakage (nW, states held) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | tt | 200 fF | 1910 | 1513 | -26 | -31 | 62 | 40 | 1935 | 1608 | 60.5 | 241.5 | 422.4 | 8.66 | 4.00 | 0.011 (8/8) |
-| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | tt | 2 x vtr_hd__inv_x1 | 228 | 377 | 1 | 73 | 161 | 59 | 250 | 472 | 60.5 | 82.5 | 104.5 | 8.66 | 4.00 | 0.011 (8/8) |
-| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | ss | 200 fF | 2623 | 2431 | -34 | -58 | 99 | 57 | 2657 | 2564 | 47.6 | 190.5 | 332.8 | 8.53 | 3.95 | 0.024 (8/8) |
-| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | ss | 2 x vtr_hd__inv_x1 | 346 | 592 | -1 | 75 | 243 | 92 | 377 | 722 | 47.6 | 65.0 | 82.4 | 8.53 | 3.95 | 0.024 (8/8) |
-| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | tt | 200 fF | 1675 | 888 | -30 | 1 | 94 | 63 | 1702 | 977 | 83.9 | 266.6 | 447.1 | 8.65 | 4.00 | 0.015 (8/8) |
-| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | tt | 2 x vtr_hd__inv_x1 | 283 | 369 | -1 | 60 | 207 | 89 | 310 | 458 | 83.8 | 107.7 | 131.6 | 8.65 | 4.00 | 0.015 (8/8) |
-| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 200 fF | 2408 | 1414 | -36 | -11 | 137 | 99 | 2450 | 1542 | 65.8 | 210.2 | 344.5 | 8.53 | 3.95 | 0.038 (8/8) |
-| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 2 x vtr_hd__inv_x1 | 442 | 606 | -2 | 69 | 320 | 150 | 481 | 732 | 65.8 | 84.6 | 103.4 | 8.53 | 3.95 | 0.038 (8/8) |
-| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 200 fF | 2115 | 1115 | 86 | 227 | -195 | 45 | 2369 | 1412 | 86.3 | 278.9 | 467.4 | 9.40 | 2.01 | 0.020 (8/8) |
-| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 2 x vtr_hd__inv_x1 | 387 | 374 | 216 | 275 | -125 | 73 | 640 | 671 | 86.3 | 120.2 | 153.9 | 9.40 | 2.01 | 0.020 (8/8) |
-| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 200 fF | 3071 | 1849 | 181 | 341 | -281 | 83 | 3522 | 2294 | 68.0 | 220.3 | 356.3 | 9.28 | 1.97 | 0.053 (8/8) |
-| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 2 x vtr_hd__inv_x1 | 600 | 619 | 392 | 396 | -146 | 123 | 1050 | 1064 | 67.9 | 95.0 | 121.8 | 9.28 | 1.97 | 0.053 (8/8) |
-| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | tt | 200 fF | 2079 | 1155 | 63 | 81 | -53 | -52 | 2216 | 1292 | 59.4 | 244.5 | 429.6 | 2.11 | 2.17 | 0.020 (8/8) |
-| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | tt | 2 x vtr_hd__inv_x1 | 399 | 437 | 97 | 96 | -19 | -50 | 535 | 573 | 59.4 | 85.6 | 111.7 | 2.11 | 2.17 | 0.020 (8/8) |
-| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | ss | 200 fF | 2925 | 1754 | 112 | 130 | -69 | -91 | 3154 | 1982 | 47.3 | 193.9 | 339.4 | 2.07 | 2.12 | 0.033 (8/8) |
-| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | ss | 2 x vtr_hd__inv_x1 | 644 | 688 | 160 | 163 | -8 | -85 | 868 | 915 | 47.3 | 68.2 | 89.1 | 2.07 | 2.12 | 0.033 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | tt | 200 fF | 1672 | 832 | 42 | 88 | -70 | -36 | 1732 | 943 | 20.9 | 195.3 | 369.6 | 1.33 | 1.09 | 0.016 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | tt | 2 x vtr_hd__inv_x1 | 225 | 195 | 45 | 96 | -57 | -34 | 285 | 306 | 20.9 | 36.3 | 51.8 | 1.33 | 1.09 | 0.016 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | ss | 200 fF | 2357 | 1274 | 73 | 136 | -100 | -60 | 2475 | 1463 | 16.1 | 153.7 | 291.1 | 1.29 | 1.04 | 0.013 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | ss | 2 x vtr_hd__inv_x1 | 352 | 306 | 79 | 153 | -69 | -55 | 460 | 485 | 16.1 | 28.1 | 40.1 | 1.29 | 1.04 | 0.013 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | tt | 200 fF | 1923 | 1061 | 52 | 117 | -87 | -44 | 2032 | 1221 | 48.7 | 231.3 | 413.8 | 2.37 | 2.35 | 0.015 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | tt | 2 x vtr_hd__inv_x1 | 349 | 356 | 74 | 128 | -48 | -42 | 458 | 515 | 48.7 | 72.6 | 96.4 | 2.37 | 2.35 | 0.015 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | ss | 200 fF | 2707 | 1623 | 101 | 200 | -134 | -83 | 2903 | 1900 | 38.8 | 183.2 | 327.0 | 2.32 | 2.30 | 0.028 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | ss | 2 x vtr_hd__inv_x1 | 550 | 574 | 143 | 221 | -61 | -79 | 746 | 847 | 38.8 | 57.6 | 76.5 | 2.32 | 2.30 | 0.028 (8/8) |
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | tt | 200 fF | 1910 | 1514 | -26 | -31 | 61 | 40 | 1935 | 1608 | 60.4 | 241.2 | 422.0 | 8.66 | 4.00 | 0.011 (8/8) |
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | tt | 2 x vtr_hd__inv_x1 | 228 | 377 | 1 | 71 | 161 | 60 | 250 | 471 | 60.4 | 82.4 | 104.4 | 8.66 | 4.00 | 0.011 (8/8) |
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | ss | 200 fF | 2623 | 2432 | -33 | -58 | 99 | 57 | 2657 | 2564 | 47.5 | 190.4 | 332.7 | 8.53 | 3.95 | 0.024 (8/8) |
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | ss | 2 x vtr_hd__inv_x1 | 346 | 593 | -1 | 75 | 243 | 92 | 378 | 722 | 47.6 | 65.0 | 82.3 | 8.53 | 3.95 | 0.024 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | tt | 200 fF | 1675 | 887 | -30 | -0 | 94 | 62 | 1703 | 976 | 83.8 | 266.5 | 447.0 | 8.65 | 4.00 | 0.015 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | tt | 2 x vtr_hd__inv_x1 | 283 | 368 | -1 | 59 | 208 | 89 | 310 | 457 | 83.7 | 107.6 | 131.4 | 8.65 | 4.00 | 0.015 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 200 fF | 2409 | 1415 | -36 | -12 | 136 | 99 | 2451 | 1541 | 65.7 | 210.1 | 344.4 | 8.53 | 3.95 | 0.038 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 2 x vtr_hd__inv_x1 | 441 | 605 | -2 | 68 | 320 | 150 | 482 | 731 | 65.7 | 84.5 | 103.3 | 8.53 | 3.95 | 0.038 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 200 fF | 2115 | 1115 | 84 | 223 | -192 | 46 | 2366 | 1410 | 86.2 | 278.6 | 467.0 | 9.40 | 2.01 | 0.020 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 2 x vtr_hd__inv_x1 | 387 | 374 | 213 | 270 | -122 | 74 | 637 | 669 | 86.2 | 119.8 | 153.4 | 9.40 | 2.01 | 0.020 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 200 fF | 3071 | 1841 | 177 | 335 | -277 | 85 | 3517 | 2282 | 67.9 | 220.1 | 356.0 | 9.27 | 1.97 | 0.053 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 2 x vtr_hd__inv_x1 | 600 | 618 | 387 | 388 | -141 | 126 | 1045 | 1059 | 67.9 | 94.7 | 121.4 | 9.28 | 1.97 | 0.053 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | tt | 200 fF | 2079 | 1156 | 62 | 81 | -53 | -52 | 2217 | 1292 | 59.3 | 244.4 | 429.4 | 2.11 | 2.16 | 0.020 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | tt | 2 x vtr_hd__inv_x1 | 399 | 437 | 97 | 96 | -19 | -50 | 535 | 573 | 59.3 | 85.4 | 111.6 | 2.11 | 2.16 | 0.020 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | ss | 200 fF | 2926 | 1754 | 112 | 131 | -70 | -91 | 3154 | 1982 | 47.2 | 193.8 | 339.4 | 2.07 | 2.12 | 0.033 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | ss | 2 x vtr_hd__inv_x1 | 644 | 688 | 160 | 163 | -8 | -85 | 868 | 916 | 47.2 | 68.1 | 89.0 | 2.07 | 2.12 | 0.033 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | tt | 200 fF | 1672 | 832 | 42 | 89 | -70 | -36 | 1732 | 943 | 20.8 | 195.2 | 369.5 | 1.33 | 1.09 | 0.016 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | tt | 2 x vtr_hd__inv_x1 | 225 | 195 | 45 | 96 | -57 | -33 | 284 | 305 | 20.8 | 36.3 | 51.7 | 1.33 | 1.09 | 0.016 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | ss | 200 fF | 2357 | 1274 | 73 | 136 | -100 | -60 | 2475 | 1463 | 16.1 | 153.7 | 291.0 | 1.29 | 1.04 | 0.013 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | ss | 2 x vtr_hd__inv_x1 | 351 | 305 | 79 | 152 | -69 | -55 | 459 | 485 | 16.1 | 28.1 | 40.0 | 1.29 | 1.04 | 0.013 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | tt | 200 fF | 1923 | 1062 | 52 | 117 | -87 | -43 | 2032 | 1221 | 48.7 | 231.2 | 413.7 | 2.37 | 2.35 | 0.015 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | tt | 2 x vtr_hd__inv_x1 | 349 | 356 | 74 | 128 | -48 | -42 | 458 | 514 | 48.7 | 72.5 | 96.3 | 2.37 | 2.35 | 0.015 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | ss | 200 fF | 2707 | 1623 | 101 | 200 | -134 | -83 | 2903 | 1899 | 38.7 | 183.1 | 326.9 | 2.32 | 2.30 | 0.028 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | ss | 2 x vtr_hd__inv_x1 | 550 | 574 | 143 | 220 | -61 | -79 | 746 | 847 | 38.7 | 57.5 | 76.3 | 2.32 | 2.30 | 0.028 (8/8) |
 
 D-to-Q curves: `reports/flipflops_dq.csv` (grid points with capture); plots made at build time in `build/ffbench/flipflops_dq_<corner>_<load>.svg` (not committed).
 
-## Bench time
+Context only (the paper's own figures, 0.18 um, BSIM3v3 / test chip, Table 16.5.1 of ISSCC 2000 TP 16.5, modified SAFF): clock-to-Q rise 230 ps / fall 225 ps, setup -25 ps, hold 160 ps, 31 uW (differential, 200 fF); 165 / 175 ps, setup 0 ps, hold 90 ps, 29 uW (single-ended, 2 inverters, simulated); measured 170 / 170 ps +- 20 ps, setup 0 +- 20 ps, hold 80 +- 20 ps.
+
+## Settings change (third session)
+
+The tables above were regenerated with the transient settings that the characterization now shares
+(`char/simopts.py`: gear, reltol 1e-5, trtol 1, KLU, 100 ps maximum step instead of a fixed 5 ps step)
+and with the current layouts (saffscan_x1's SCD access route changed).  Whole bench: 278 s wall on 3
+workers, 798 s worker CPU (was 702 s on 6 workers, 3364 s CPU).  Clock-to-Q at tt with two inverters,
+old (5 ps) / new: saffnand_x1 228/377 / 228/377 ps, saffsym_x1 283/369 / 283/368 ps, dfftg_x1 399/437 /
+399/437 ps (the quick bench of both settings).  The sections below are kept from the second session and
+describe the bench as it was then (5 ps settings).
+
+## Bench time (second session)
 
 | run | machine | old bench (chunks of 8-40 DUTs per ngspice process) | new bench (one libngspice worker per job) |
 |---|---|---|---|
@@ -59,7 +71,7 @@ rail, < 1% VDD movement over the last ns, previous value held before the edge; u
 still unsettled = failure).  CI: `tests/ffbench_quick.sh` (PASS/FAIL: ran, every point settled, clock-to-Q of
 each cell in (0, 1000) ps).
 
-## Agreement with the old bench
+## Agreement with the old bench (second session)
 
 Old (`git show ddd06ab:char/ffbench.py`) and new bench on the same netlists (saffnand_x1 extraction of 06:32,
 the kit netlist, the kit layout extracted by each run), tt, two inverters:
