@@ -107,23 +107,20 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
 
 ## Checks (`tests/views_check.sh T`, one PASS/FAIL line each)
 
-Time of the whole check from a build without extraction or characterization (`rm -rf build/T/{char,pex,
-lvs,ext,views,seqtest,pic}`, as CI starts), 2026-12-16, on the 8-CPU machine shared with other
-sessions (load average 13–19 during every run, i.e. other work on about 10 of the 8 cores):
+Times of the whole check in a clean clone inside the CI gate (`.ci/run`), 2026-12-16, third
+session, 15 cells per template with the four flip-flops, tt and ss, 7x7 tables; the 8-CPU machine
+was shared with a second gate run and helpers, so these are upper bounds:
 
-| | wall | ngspice CPU (library / test flop) | result |
+| | wall | characterization (vchar) | result |
 |---|---|---|---|
-| hd, `VIEWS_JOBS=6` | 498 s (8.3 min) | 284 s / 658 s | 111 passed, 0 failed |
-| hd, `taskset -c 0,1` `VIEWS_JOBS=2` | 712 s (11.9 min) | 270 s / 658 s | 111 passed, 0 failed |
-| hv, `VIEWS_JOBS=6`, `VIEWS_SEQTEST=0` | 217 s | 214 s | 93 passed, 0 failed |
+| hd, 6 cores (`taskset -c 0-5`) | 420 s | 326 s wall, 1938 s CPU, 138 jobs | 135 passed, 0 failed |
+| hv, 6 cores | 408 s | 315 s wall, 1876 s CPU | 135 passed, 0 failed |
+| hv, 2 cores (`taskset -c 6,7`) | 1522 s | 1404 s wall, 1942 s CPU (2 workers busy 69 % of the time: long searches at the end) | 135 passed, 0 failed |
 
-Before this session's changes: 29 min on a loaded 8-core machine (6 failed).  The test flip-flop is
-two thirds of the ngspice CPU (constraint searches); the library's 66 workers take 270–290 s of CPU
-(model load 0.2–0.5 s each instead of 3–7 s).  Tables stay 7x7 (5x5 was not needed).
-The flip-flops now in `CELLS_hd` (saffnand_x1, dfftg_x1, saffsym_x1, saffscan_x1) have no committed
-views yet, so the hd check fails until `make views T=hd` is run for them.  Their cost: dfftg_x1 (extracted
-netlist, D/CLK/Q) at tt alone, 7x7, took 879 s of ngspice CPU (399 s wall on 6 workers, load 20); four
-flip-flops at three corners would be about 3 to 4 hours of CPU — too slow to regenerate in CI as is.
+saffscan_x1 is about 60 % of a template's characterization (12 setup/hold tables and recovery/removal,
+each search about 7 transients per point).  The gate now runs the two templates' checks side by
+side so that one template's tail overlaps the other's work.  Before this session one hd flip-flop
+at one corner took 879 s of CPU (dfftg_x1 tt); the same work now takes about 100 s.
 
 committed = regenerated (LEF, Liberty, Verilog, CDL/SPICE token by token, numbers to the last digit
 written in the committed file; datasheets byte for byte); LEF classes; every LEF pin rectangle on its
