@@ -120,7 +120,7 @@ was shared with a second gate run and helpers, so these are upper bounds:
 saffscan_x1 is about 60 % of a template's characterization (12 setup/hold tables and recovery/removal,
 each search about 7 transients per point).  The gate now runs the two templates' checks side by
 side so that one template's tail overlaps the other's work.  Before this session one hd flip-flop
-at one corner took 879 s of CPU (dfftg_x1 tt); the same work now takes about 100 s.
+at one corner took 879 s of CPU (dfftg_x1 tt); the same work took 82 s of worker time in a run of this session (before the KLU change, on a quiet machine).
 
 committed = regenerated (LEF, Liberty, Verilog, CDL/SPICE token by token, numbers to the last digit
 written in the committed file; datasheets byte for byte); LEF classes; every LEF pin rectangle on its
