@@ -163,6 +163,18 @@ def reduce_subckt(ports, body, tau_max=TAU_MAX, maxdeg=MAXDEG, r_short=None):
     return out, removed
 
 
+def joined_lines(path):
+    """The lines of a SPICE file with '+' continuations joined (trailing newline removed)."""
+    lines = []
+    for raw in open(path):
+        line = raw.rstrip("\n")
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def reduce_text(lines, tau_max=TAU_MAX):
     """Whole netlist (list of lines, continuations joined) -> (lines, removed)."""
     out, body, ports, inside, removed = [], [], [], False, 0
@@ -186,13 +198,7 @@ def reduce_text(lines, tau_max=TAU_MAX):
 
 
 if __name__ == "__main__":
-    src = open(sys.argv[1]).read().split("\n")
-    joined = []
-    for l in src:
-        if l.startswith("+") and joined:
-            joined[-1] += " " + l[1:].strip()
-        else:
-            joined.append(l)
+    joined = joined_lines(sys.argv[1])
     if len(sys.argv) > 3:
         R_SHORT = float(sys.argv[3])
     res, n = reduce_text(joined, float(sys.argv[2]) * 1e-12 if len(sys.argv) > 2 else TAU_MAX)

@@ -863,13 +863,7 @@ def reduced_netlist(src, dst):
     transition and energy within 0.26 % of the full netlist, setup within 0.2 ps,
     half the CPU."""
     import rcreduce
-    lines = []
-    for raw in open(src):
-        line = raw.rstrip("\n")
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    lines = rcreduce.joined_lines(src)
     red, n = rcreduce.reduce_text(lines)
     tmp = dst + ".red"
     with open(tmp, "w") as f:
@@ -886,13 +880,8 @@ def canonical_netlist(src, dst):
     Magic writes the same elements in a different order from run to run, and
     the order changes ngspice's matrix and with it energies and leakage in the
     6th digit; sorted, the same layout always gives the same numbers."""
-    lines = []
-    for raw in open(src):
-        line = raw.rstrip("\n")
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    import rcreduce
+    lines = rcreduce.joined_lines(src)
     out, body = [], []
 
     def key(l):
