@@ -38,6 +38,18 @@ set d [expr {$side + 2 * $cs}]
 initialize_floorplan -site [env SITE] -die_area [list 0 0 $d $d] \
   -core_area [list $cs $cs [expr {$cs + $side}] [expr {$cs + $side}]]
 make_tracks
+# cells with their own tap column (flow/tap_columns.py: "CELL OFFSET_UM ..."): each instance
+# takes the place of one aligned tap, its tap column next to where the tap's would be, so
+# the row's latch-up distances and the tap-faces-tap rule across the rails are unchanged
+set tapcol_insts {}
+set tapcol_off [dict create]
+foreach {m o} [env TAPCOLS] { dict set tapcol_off $m $o }
+foreach inst [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [[ord::get_db_block] getInsts]] {
+  if {[dict exists $tapcol_off [[$inst getMaster] getName]]} { lappend tapcol_insts $inst }
+}
+if {[env TAP_RAIL_SPACER] eq "" && [llength $tapcol_insts]} {
+  error "cells with a tap column need the aligned taps of TAP_RAIL_SPACER"
+}
 if {[env TAP_RAIL_SPACER] eq ""} {
   tapcell -distance [env TAP_DIST] -tapcell_master [lib [env TAP]]
 } else {
@@ -52,7 +64,7 @@ if {[env TAP_RAIL_SPACER] eq ""} {
   if {$tm eq "NULL"} { error "TAP has no LEF" }
   set dbu [$blk0 getDbUnitsPerMicron]
   set tw [$tm getWidth]
-  set k 0
+  set k 0; set rowslots {}
   foreach r [$blk0 getRows] {
     set sw [[$r getSite] getWidth]
     set bb [$r getBBox]
@@ -63,6 +75,38 @@ if {[env TAP_RAIL_SPACER] eq ""} {
     for {set x [expr {$x0 + $first}]} {$x + $tw <= $x1} {incr x $pitch} { lappend xs $x }
     if {[llength $xs] == 0} { lappend xs $x0 }
     if {$x1 - ([lindex $xs end] + $tw) > [env TAP_DIST] * $dbu} { lappend xs [expr {$x1 - $tw}] }
+    lappend rowslots [list $r $xs]
+  }
+  # tap-column cells: every other row from the second, the first slot where the cell fits
+  # between the row start (or the previous tap) and the next tap (or the row end)
+  set placed 0; set ri 1
+  set nrows [llength $rowslots]
+  foreach inst $tapcol_insts {
+    set m [$inst getMaster]
+    set off [expr {round([dict get $tapcol_off [$m getName]] * $dbu)}]
+    set done 0
+    for {} {$ri < $nrows && !$done} {incr ri 2} {
+      lassign [lindex $rowslots $ri] r xs
+      set bb [$r getBBox]
+      for {set i 0} {$i < [llength $xs]} {incr i} {
+        set x [lindex $xs $i]
+        set lo [expr {$i == 0 ? [$bb xMin] : [lindex $xs [expr {$i - 1}]] + $tw}]
+        set hi [expr {$i == [llength $xs] - 1 ? [$bb xMax] : [lindex $xs [expr {$i + 1}]]}]
+        set cx [expr {$x + $off}]
+        if {$cx < $lo || $cx + [$m getWidth] > $hi} continue
+        $inst setOrient [$r getOrient]
+        $inst setLocation $cx [$bb yMin]
+        $inst setPlacementStatus FIRM
+        lset rowslots $ri 1 [lreplace $xs $i $i]
+        incr placed; set done 1; break
+      }
+    }
+    if {!$done} { error "no tap slot for [$inst getName] ([$m getName]): the core is too small for it" }
+  }
+  note tap_column_cells $placed
+  foreach rs $rowslots {
+    lassign $rs r xs
+    set y [[$r getBBox] yMin]
     foreach x $xs {
       set t [odb::dbInst_create $blk0 $tm "TAP_ALIGNED_$k"]
       $t setOrient [$r getOrient]
@@ -114,9 +158,9 @@ if {[env TAP_RAIL_SPACER] ne ""} {
     set o [dict get $rows $y]
     set x [expr {[$bb xMin] + ([$bb getDX] - $sw) / 2}]
     set x [expr {max([$core xMin], min($x, [$core xMax] - $sw))}]   ;# a tap at a row end
-    # a tap across the rail (aligned taps): tap faces tap, no spacer
+    # a tap (or a cell's tap column in a tap slot) across the rail: tap faces tap, no spacer
     set faced 0
-    foreach t2 $taps {
+    foreach t2 [concat $taps $tapcol_insts] {
       set b2 [$t2 getBBox]
       if {[$b2 yMin] == $y && [$b2 xMin] < $x + $sw && [$b2 xMax] > $x} { set faced 1 }
     }
@@ -223,6 +267,91 @@ foreach inst [$block getInsts] {
 # supply pins of the inserted cells
 global_connect
 check_placement -verbose
+
+# ---- HVNTM repair (cfg HVNTM_CHECK, hv): Magic derives HVNTM over the whole block and closes
+# gaps under 0.69 um only, so MV n-diffusions of neighbouring cells (in a row or across a
+# shared rail) can leave a 0.69-0.70 um gap, an hvntm.2 error of the block although every
+# cell is clean (flow/hvntm_check.sh).  Each round checks the placed block with Magic and,
+# at each error, turns a decap into the filler of its width, or moves a logic cell across
+# the filler beside it; at most HVNTM_CHECK rounds.
+proc hvntm_errors {round} {
+  set def $::out/hvntm_$round.def
+  write_def $def
+  set r [exec [env ROOT]/flow/hvntm_check.sh $def [env TOP] $::out/hvntm_$round {*}[env CELLGDS]]
+  set boxes {}
+  foreach line [split $r "\n"] { if {[llength $line] == 4} { lappend boxes $line } }
+  return $boxes
+}
+proc hvntm_repair {boxes same fills} {
+  set blk [ord::get_db_block]
+  set dbu [$blk getDbUnitsPerMicron]
+  set g [expr {round(0.8 * $dbu)}]   ;# reach of one region's generation (0.185 + 0.345 + slack)
+  set fixed 0
+  # one repair per cluster of error boxes (Magic reports each edge of one gap several times)
+  set cl {}
+  foreach b $boxes {
+    lassign [lmap v $b {expr {round($v * $dbu)}}] x0 y0 x1 y1
+    set hit -1
+    for {set i 0} {$i < [llength $cl]} {incr i} {
+      lassign [lindex $cl $i] a0 b0 a1 b1
+      if {$x0 <= $a1 + $g && $x1 >= $a0 - $g && $y0 <= $b1 + $g && $y1 >= $b0 - $g} { set hit $i; break }
+    }
+    if {$hit < 0} { lappend cl [list $x0 $y0 $x1 $y1]; continue }
+    lset cl $hit [list [expr {min($x0, $a0)}] [expr {min($y0, $b0)}] [expr {max($x1, $a1)}] [expr {max($y1, $b1)}]]
+  }
+  foreach b $cl {
+    lassign $b bx0 by0 bx1 by1
+    set near {}
+    foreach inst [$blk getInsts] {
+      set ib [$inst getBBox]
+      if {[$ib xMax] > $bx0 - $g && [$ib xMin] < $bx1 + $g && [$ib yMax] > $by0 - $g && [$ib yMin] < $by1 + $g} { lappend near $inst }
+    }
+    set done 0
+    # a decap next to the error: the filler of its width (no diffusion)
+    foreach inst $near {
+      if {[[$inst getMaster] getName] eq [lib [env DECAP]] && $same ne ""} {
+        puts "hvntm: $b: [$inst getName] -> [$same getName]"
+        $inst swapMaster $same; set done 1; incr fixed; break
+      }
+    }
+    if {$done} continue
+    # a movable logic cell with a filler abutting it: the cell moves across the filler
+    foreach inst $near {
+      if {[$inst getPlacementStatus] ne "PLACED" || [[$inst getMaster] getName] in $fills} continue
+      set ib [$inst getBBox]
+      foreach f [$blk getInsts] {
+        if {[[$f getMaster] getName] ni $fills} continue
+        set fb [$f getBBox]
+        if {[$fb yMin] != [$ib yMin]} continue
+        set fw [$fb getDX]
+        if {[$fb xMax] == [$ib xMin]} {        ;# filler on the left
+          $inst setLocation [expr {[lindex [$inst getLocation] 0] - $fw}] [lindex [$inst getLocation] 1]
+          $f setLocation [expr {[lindex [$f getLocation] 0] + [$ib getDX]}] [lindex [$f getLocation] 1]
+        } elseif {[$fb xMin] == [$ib xMax]} {  ;# filler on the right
+          $inst setLocation [expr {[lindex [$inst getLocation] 0] + $fw}] [lindex [$inst getLocation] 1]
+          $f setLocation [expr {[lindex [$f getLocation] 0] - [$ib getDX]}] [lindex [$f getLocation] 1]
+        } else continue
+        puts "hvntm: $b: [$inst getName] moved across [$f getName]"
+        set done 1; incr fixed; break
+      }
+      if {$done} break
+    }
+  }
+  return $fixed
+}
+if {[env HVNTM_CHECK] ne ""} {
+  set fills [lmap c [env FILL] {lib $c}]
+  set moves 0
+  for {set round 0} {1} {incr round} {
+    set boxes [hvntm_errors $round]
+    if {![llength $boxes] || $round == [env HVNTM_CHECK]} break
+    incr moves [hvntm_repair $boxes $same $fills]
+  }
+  note hvntm_rounds $round
+  note hvntm_repairs $moves
+  note hvntm_errors_left [llength $boxes]
+  check_placement -verbose
+}
 
 # ---- routing
 set_global_routing_layer_adjustment met1-met5 0.2

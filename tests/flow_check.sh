@@ -28,9 +28,9 @@ fi
 # TAP_RAIL_SPACER): flow/pnr.tcl places the taps aligned, at the same x in every row, every
 # 2*TAP_DIST floored to whole sites (the site is the width of the last FILL cell), so a tap
 # faces a tap across every rail and no rail spacer cuts the row: the free run is that pitch
-# less the tap's width (hv 27.84 - 0.96 = 26.88 um).  hv saffscan_x1 (30.72 um, with its
-# own latch-up tap column) is still wider; the flow does not yet let a cell's own tap stand
-# for the row's taps (docs/hv.md).
+# less the tap's width (hv 27.84 - 0.96 = 26.88 um).  A cell with its own tap column (hv
+# saffscan_x1, 30.72 um) takes the place of one of the aligned taps (flow/tap_columns.py,
+# flow/pnr.tcl), so it is not bound by the free run.
 lefw() { awk '/^ *SIZE/{print $2; exit}' "build/$T/lef/${LIB}__$1.lef" 2>/dev/null; }
 tapw=$(lefw "$TAP"); fit=""
 room=$(python3 -c "print(round(2 * $TAP_DIST - $tapw, 3))")
@@ -38,8 +38,16 @@ if [ -n "${TAP_RAIL_SPACER:-}" ]; then
   sitew=$(lefw "${FILL##* }")
   room=$(python3 -c "import math; s=$sitew; print(round(math.floor(round(2 * $TAP_DIST / s, 6)) * s - $tapw, 3))")
 fi
+tapcols=""
+if [ -n "${TAP_RAIL_SPACER:-}" ]; then
+  tapcols=$(klayout -b -r flow/tap_columns.py -rd gds="$(for c in $CELLS; do echo "build/$T/gds/${LIB}__$c.gds"; done | tr '\n' ' ')" \
+            -rd tap="${LIB}__$TAP" -rd site="$(lefw "${FILL##* }")" | awk '{print $1}')
+fi
 for c in $CELLS; do
   w=$(lefw $c)
+  if [[ " $(echo $tapcols) " == *" ${LIB}__$c "* ]]; then
+    echo "NOTE  flow: ${LIB}__$c ($w um) has its own tap column: it takes the place of a tap cell"; fit+=" $c"; continue
+  fi
   if [ -n "$w" ] && [ -n "$tapw" ] && python3 -c "import sys; sys.exit(0 if $w > $room else 1)"; then
     echo "NOTE  flow: ${LIB}__$c ($w um) is not in the block: wider than the $room um free between tap cells${TAP_RAIL_SPACER:+ (aligned taps)}"
   else fit+=" $c"; fi

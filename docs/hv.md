@@ -87,9 +87,9 @@ in the GDS.  The flow now does what Magic's writer does for a hierarchy:
    run is 27.84 - 0.96 = 26.88 um: saffnand_x1 (16.32), dfftg_x1 (12.96) and
    saffsym_x1 (22.56) are in the block (16 flip-flops; signed off: route 0,
    Magic 0, KLayout 0, LVS unique, STA tt/ss positive, also at UTIL 30, 40,
-   45, 50).  saffscan_x1 (30.72 um, its own tap column) is still wider than
-   the free run and stays out with a NOTE (`tests/flow_check.sh` computes
-   the free run the same way).  A fixed `fill1` on both
+   45, 50).  saffscan_x1 (30.72 um, its own tap column) is wider than
+   the free run; since session 5 it takes the place of one aligned tap
+   (below, "saffscan_x1 in the block").  A fixed `fill1` on both
    sides of the tap in its own row was tried earlier and still failed in 1 of
    8 placements (Magic closed the gap under the tap).
 3. `flow/lef_cuts.py` (all templates): the cells' own mcon/via/via2 cuts
@@ -196,4 +196,50 @@ template's speed (char/seqsim.py); neither is done here.  Until one of them
 is, saffscan_x1 stays out of CELLS_hv (with it, `tests/run.sh` would count
 this FAIL); `make T=hv cell C=saffscan_x1` builds it, and adding it to
 CELLS_hv (with `views/hv/widths.csv`: `vtr_hv__saffscan_x1,147,64,sky130_fd_sc_hvl__sdfrtp_1,`)
-is the only change left.
+is the only change left.  (Session 4, later: the bench's half period became per
+template, hv 9 ns, and saffscan_x1 joined CELLS_hv; its ss sample passes.)
+
+## saffscan_x1 in the block: its tap column stands for a row tap (session 5)
+
+saffscan_x1 (64 sites, 30.72 um) is longer than the 26.88 um free between
+two aligned taps, but it carries its own tap column (at 14.9 um).  The flow
+now lets such a cell take the place of one of the row's aligned taps:
+
+- `flow/tap_columns.py` finds, in each placed cell's GDS, the columns of tap
+  diffusion (65/44 at both rails) and gives the cell's origin relative to the
+  origin of the tap cell it replaces, in whole sites, with the two tap
+  columns' centres as close as the grid allows: saffscan_x1 -14.40 um (30
+  sites), so its column sits 0.185 um right of where the tap's would be.
+- `flow/pnr.tcl` places each such instance FIRM in place of one aligned tap
+  (every other row from the second, the first slot where it fits between the
+  neighbouring taps), in the row's orientation.  The row keeps the tap-to-tap
+  distances of the other rows (27.84 um, one side 0.185 um longer), and the
+  taps of the rows across its rails face its tap column, so the
+  tap-faces-tap rule of step 2 above still holds (a tap column in a tap slot
+  counts as a facing tap for the rail-spacer pass).
+- `tests/flow_check.sh` no longer leaves such a cell out for its width; it
+  prints a NOTE that the cell replaces a tap cell.
+
+The first block with the four saffscan_x1 instances (UTIL 35, 77.6 um die)
+routed, passed LVS and STA, and failed Magic DRC with 10 hvntm.2 boxes and
+the KLayout deck with 3, all at one place: the HVNTM of saffscan_x1's first
+MV n-diffusion (0.15 um from its left edge, so its HVNTM starts 0.035 um
+outside it) and that of saffnand_x1 in the row across the VGND rail, bridged
+down towards xor2_x1, left a 0.695 um gap.  Magic's HVNTM generation
+(`sky130A.tech`: grow 0.185, bridge 0.7, grow/shrink 0.345) closes gaps under
+0.69 um only, and hvntm.2 asks 0.7 um: any two neighbouring cells whose MV
+n-diffusions fall 0.69 to 0.70 um apart after the grow (in a row or across a
+rail) break it, although each cell is clean.  Of five utilisations tried (30,
+35, 40, 45; 50 did not place) only 35 hit it; the 14 earlier placements
+without saffscan_x1 never did.  It is a property of the placement, so the
+placement is repaired:
+
+- `flow/hvntm_check.sh`: Magic reads the cells' GDS and the placed DEF
+  (`def read`) and runs drc(full); the hvntm error boxes are returned (2 s).
+- `flow/pnr.tcl`, after decap and fill and before routing (cfg
+  `HVNTM_CHECK=4` rounds, hv only): the error boxes are grouped; at each group
+  a decap within 0.8 um becomes the filler of its width, or else a movable
+  logic cell with an abutting filler moves across that filler.  `pnr.sum`
+  reports `hvntm_rounds`, `hvntm_repairs`, `hvntm_errors_left`.
+- Measured at UTIL 35: one repair (u_saffnand_x1_4 moved across a fill1), the
+  second check clean, Magic 0 and KLayout 0 on the routed block.
