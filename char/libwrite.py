@@ -193,7 +193,10 @@ def write_cell(w, info, r, area):
                 cs = r["cslews"]
                 for e in ("rise", "fall"):
                     if e in con["tables"]:
-                        w.table("%s_constraint" % e, "constraint_%d" % len(cs), cs, cs, con["tables"][e])
+                        if con["type"] == "min_pulse_width":   # 1-D over the pin's own slew
+                            w.table("%s_constraint" % e, "mpw_constraint_%d" % len(cs), cs, None, con["tables"][e])
+                        else:
+                            w.table("%s_constraint" % e, "constraint_%d" % len(cs), cs, cs, con["tables"][e])
                 w.close()
         else:
             w('function : "%s";' % info["functions"][p])
@@ -297,6 +300,13 @@ def main():
     w('index_1 ("%s");' % row(cs))
     w('index_2 ("%s");' % row(cs))
     w.close()
+    if any(c["type"] == "min_pulse_width" for _, r in results for c in r["constraints"]):
+        # minimum pulse widths (char/vchar.py min_pulse): rise_constraint the high pulse,
+        # fall_constraint the low pulse, against the pin's transition
+        w.open('lu_table_template ("mpw_constraint_%d")' % len(cs))
+        w("variable_1 : related_pin_transition;")
+        w('index_1 ("%s");' % row(cs))
+        w.close()
     for info, r in results:
         wd, ht = lef_size(lefdir, info["name"])
         write_cell(w, info, r, wd * ht)

@@ -494,6 +494,100 @@ class Bench:
                 res.append({"type": kind + "_rising", "related": d["clock"], "pin": rp, "tables": tab})
         return res
 
+    # --- minimum pulse widths (the kit's timing_type min_pulse_width, 1-D over the pin's slew)
+    def pulse_capture(self, kind, s, w):
+        """One experiment with a pulse of width w (s, 50% to 50%) on a pin whose ramps
+        take s/0.6 (full swing), the other phases long (2 HALF0 + ramps).
+        kind high / low: every clock pulse (high, or low) has width w; the first rising
+        edge captures 0, the second 1 (the data changes half way between them, in the
+        long phase); the result is the clock-to-Q delay at the second edge, or inf if
+        Q was not 0 before it or is not 1 at the end.
+        kind reset: a 1 stored by one clock pulse, then, with the clock low, one low
+        pulse of width w on the clear pin; the result is the clear-to-Q delay, or inf
+        if Q is not 0 at the end."""
+        d = self.info["seq"]
+        vdd, vh = self.vdd, self.vdd / 2
+        out = [o for o, v in d["outputs"].items() if v == "IQ"][0]
+        o, clk = out.lower(), d["clock"]
+        rf = s * 1e-9 / 0.6
+        drf = CAP_SLEW * 1e-9 / 0.6
+        lng = 2 * HALF0 + 2 * rf + drf
+        tc = 0.2e-9
+        self.seq_defaults()
+        self.load(out, CONSTRAINT_LOAD)
+        dp = d["data"][0]
+        side, hi = self.data_for(dp)
+        self.side(side)
+        if kind == "reset":
+            rp = d["reset"]["pin"]
+            self.dc(dp, vdd if hi else 0)                        # the clock pulse stores 1
+            self.src(clk, 0, vdd, tc, drf, drf, lng, 1000 * lng)  # one pulse, then low
+            tr0 = tc + 2 * lng + drf                              # clear pulse starts
+            self.src(rp, vdd, 0, tr0, rf, rf, w - rf, 1000 * lng)
+            tstop = tr0 + w + rf + lng
+            self.tran(tstop)
+            dl = self.m("pd trig v(%s) val=%g fall=1 targ v(%s) val=%g fall=1 td=%.6g" % (rp.lower(), vh, o, vh, tr0))
+            fin = self.m("pf find v(%s) at=%.6g" % (o, tstop - 1e-12))
+            self.ng.destroy()
+            if dl is None or fin is None or abs(fin) > SETTLE * vdd:
+                return math.inf
+            return dl
+        per = w + rf + lng                                       # pulse period
+        if kind == "high":
+            # low at the start; high pulses of width w from tc
+            self.src(clk, 0, vdd, tc, rf, rf, w - rf, per)
+            t2 = tc + per                                        # second rising edge starts
+            tsw = t2 - lng / 2                                   # in the low phase before it
+        else:
+            # high at the start; low pulses of width w from t1, each ending in a rising edge
+            t1 = tc + lng
+            self.src(clk, vdd, 0, t1, rf, rf, w - rf, per)
+            t2 = t1 + per + w                                    # end of the second low pulse
+            tsw = t1 + w + rf + lng / 2                          # in the high phase between
+        v1 = vdd if hi else 0.0                                  # data value giving 1
+        self.src(dp, vdd - v1, v1, tsw - drf / 2, drf, drf, 1000 * per, 2000 * per)
+        tstop = t2 + rf + lng
+        self.tran(tstop)
+        pre = self.m("pp find v(%s) at=%.6g" % (o, t2 - 1e-12))
+        dl = self.m("pd trig v(%s) val=%g rise=2 targ v(%s) val=%g rise=1 td=%.6g" % (clk.lower(), vh, o, vh, t2 - 1e-12))
+        fin = self.m("pf find v(%s) at=%.6g" % (o, tstop - 1e-12))
+        self.ng.destroy()
+        if None in (pre, dl, fin) or abs(pre) > SETTLE * vdd or abs(fin - vdd) > SETTLE * vdd:
+            return math.inf
+        return dl
+
+    def min_pulse(self, kind, s):
+        """Smallest pulse width (ns) at which the delay of pulse_capture is within 10% of
+        its value with a long pulse (the kit's violation_delay_degrade_pct); never below
+        the full ramp s/0.6, as the kit's tables (a shorter pulse does not reach the rail)."""
+        rf = s * 1e-9 / 0.6
+        ref = self.pulse_capture(kind, s, 2 * HALF0 + 2 * rf)
+        if math.isinf(ref):
+            raise RuntimeError("min pulse %s: reference capture failed at slew %g" % (kind, s))
+        limit = (1 + DEGRADE) * ref
+
+        def f(wd):
+            v = self.pulse_capture(kind, s, wd)
+            return math.inf if math.isinf(v) else v - limit
+        lo, hi = rf + 1e-12, 2 * HALF0 + 2 * rf   # pw = 0 stops ngspice (tran failed)
+        flo = f(lo)
+        if flo <= 0:
+            return lo * 1e9
+        fhi = f(hi)
+        if not fhi <= 0:
+            raise RuntimeError("min pulse %s: no passing width below %g ns" % (kind, hi * 1e9))
+        return search(f, lo, flo, hi, fhi, 1e-12) * 1e9
+
+    def min_pulses(self, kind):
+        d = self.info["seq"]
+        vals = [self.min_pulse(kind, s) for s in CSLEWS]
+        if kind == "reset":
+            rp = d["reset"]["pin"]
+            return {"type": "min_pulse_width", "related": rp, "pin": rp, "tables": {"fall": vals}}
+        # rise_constraint: the high pulse, fall_constraint: the low pulse (the kit's use)
+        return {"type": "min_pulse_width", "related": d["clock"], "pin": d["clock"],
+                "tables": {"rise" if kind == "high" else "fall": vals}}
+
     def dq_curve(self):
         """D-to-Q curve of the first data pin (rising, result 1): clock-to-Q and
         D-to-Q (= setup offset + clock-to-Q) against the setup offset, slews
@@ -666,9 +760,9 @@ def parts_of(info):
         # each point's search starts from a prediction by its neighbours (the
         # searches are most of a flip-flop's time)
         p = ["cons:%s:%s:%s" % (x, k, e) for x in d["data"] for k in ("setup", "hold")
-             for e in ("rise", "fall")] + p + ["dq"]
+             for e in ("rise", "fall")] + p + ["dq", "mpw:high", "mpw:low"]
         if "reset" in d:
-            p = ["recrem:%s" % k for k in ("recovery", "removal")] + p
+            p = ["recrem:%s" % k for k in ("recovery", "removal")] + p + ["mpw:reset"]
         return p
     return ["leak"]
 
@@ -694,6 +788,8 @@ def run_job(job):
         pin, kind, e = part.split(":")[1:4]
         rows = [int(part.split(":")[4])] if part.count(":") == 4 else None
         res["constraints"] = b.constraints(data=[pin], reset=False, kinds=(kind,), edges=(e,), rows=rows)
+    elif part.startswith("mpw:"):
+        res["constraints"] = [b.min_pulses(part[4:])]
     elif part == "dq":
         res["dq_curve"] = b.dq_curve()
     elif part.startswith("recrem:"):
@@ -1011,6 +1107,8 @@ def main():
     ap.add_argument("--model", action="append")
     ap.add_argument("--seq", action="append", default=[])
     ap.add_argument("--grid", type=int, default=7, choices=(7, 5, 3))
+    ap.add_argument("--parts", default="",
+                    help="only the parts whose names start with one of these (comma-separated; a developer's rerun)")
     ap.add_argument("--full-models", action="store_true",
                     help="load the kit's whole combined library (default: a trimmed copy, same numbers)")
     a = ap.parse_args()
@@ -1045,10 +1143,13 @@ def main():
         for corner in a.corners.split(","):
             cdir = os.path.join(out, corner)
             os.makedirs(cdir, exist_ok=True)
+            sel = [x for x in a.parts.split(",") if x]
             for old in os.listdir(cdir):
-                if old.startswith(cell + "__"):
+                if old.startswith(cell + "__") and (not sel or old[len(cell) + 2:].startswith(tuple(x.replace(":", "_") for x in sel))):
                     os.remove(os.path.join(cdir, old))
             for part in parts_of(info):
+                if sel and not part.startswith(tuple(sel)):
+                    continue
                 tag = part.replace(":", "_")
                 jp = os.path.join(out, "run", "%s_%s_%s.job.json" % (cell, corner, tag))
                 job = {"info": info, "corner": corner, "grid": a.grid, "part": part,
@@ -1058,7 +1159,7 @@ def main():
                 with open(jp, "w") as f:
                     json.dump(job, f)
                 # longest first: constraints, then sequential tables, then arcs
-                w = 0 if part.startswith(("cons", "recrem", "dq")) else 1 if info["kind"] == "seq" else 2
+                w = 0 if part.startswith(("cons", "recrem", "dq", "mpw")) else 1 if info["kind"] == "seq" else 2
                 jobs.append((w, part == "static", jp))
     jobs.sort()
 

@@ -231,13 +231,8 @@ if {[llength $seqnames] > 0} {
   # clock insertion) violates hold; the resizer inserts our buffer, as a block flow would
   set ins {}
   foreach p [all_inputs] { if {[get_full_name $p] ne "clk"} { lappend ins $p } }
-  set per [env CLOCK_PERIOD]
-  set_input_delay -clock clk -max [expr {0.2 * $per}] $ins
-  set_input_delay -clock clk -min 0 $ins
-  set_output_delay -clock clk -max [expr {0.2 * $per}] [all_outputs]
-  set_output_delay -clock clk -min 0 [all_outputs]
-  set_input_transition 0.1 $ins
-  set_load 0.005 [all_outputs]
+  source [file join [env ROOT] flow ports.tcl]
+  vtr_port_constraints [env CLOCK_PERIOD] $ins
   estimate_parasitics -placement
   repair_timing -hold -hold_margin 0.05
   detailed_placement

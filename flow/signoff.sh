@@ -100,7 +100,7 @@ do_sta() {
   VTR_NETLIST=$FB/blk_route.v VTR_TOP=$TOP VTR_LIB_TT=$tt VTR_LIB_SS=$ss VTR_SPEF=$FB/blk.spef \
   VTR_CLOCK_PERIOD=$CLOCK_PERIOD VTR_OUT=$FB sta -no_splash -exit "$ROOT/flow/sta.tcl" > "$FB/sta.log" 2>&1
   [ -s "$FB/sta.sum" ] || { res sta "sta $TOP FAIL: OpenSTA did not finish ($FB/sta.log)"; return 1; }
-  local v; v=$(grep -E "^(tt|ss)\.(setup|hold)=" "$FB/sta.sum" | tr '\n' ' ')
+  local v; v=$(grep -E "^(tt|ss)\.(setup|hold|pulse_width)=" "$FB/sta.sum" | tr '\n' ' ')
   local un; un=$(sed -n 's/^unannotated=//p' "$FB/sta.sum")
   # slack is reported whatever its sign; the check fails only when STA could not time
   if grep -qE "=none$" "$FB/sta.sum" || [ "${un:-1}" != 0 ]; then

@@ -23,12 +23,8 @@ if {[llength [get_ports -quiet clk]]} {
   set kind io
 }
 # ports: launched and captured at the clock edge with 20% of the period outside
-set_input_delay  -clock clk -max [expr {0.2 * $per}] $inputs
-set_input_delay  -clock clk -min 0 $inputs
-set_output_delay -clock clk -max [expr {0.2 * $per}] [all_outputs]
-set_output_delay -clock clk -min 0 [all_outputs]
-set_input_transition 0.1 $inputs
-set_load 0.005 [all_outputs]
+source [file join [file dirname [info script]] ports.tcl]
+vtr_port_constraints $per $inputs
 # path groups: register to register (when there are registers) and port paths
 set groups {}
 if {$kind eq "reg"} {
@@ -72,6 +68,16 @@ foreach c {tt ss} {
     puts $f "$c.$name=$worst"
   }
   report_checks -corner $c -path_delay min_max -fields {slew cap input_pins} -digits 3 > [env OUT]/sta_$c.rpt
+  # minimum pulse widths of the Liberty (clock high/low, RESET_B low) at the clock pins as
+  # the propagated clock reaches them: the worst slack of the corner
+  if {$kind eq "reg"} {
+    report_check_types -min_pulse_width -corner $c -verbose > [env OUT]/sta_mpw_$c.rpt
+    set fm [open [env OUT]/sta_mpw_$c.rpt]; set txt [read $fm]; close $fm
+    set s none
+    regexp {(-?[0-9.]+)\s+slack \((?:MET|VIOLATED)\)} $txt -> s
+    puts $f "$c.pulse_width=$s"
+    puts "sta: $c min pulse width slack $s ns"
+  }
 }
 puts $f "kind=$kind"
 puts $f "period=$per"

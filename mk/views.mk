@@ -50,7 +50,8 @@ $(VB)/$(LIB).lef: $(GDS) vgen/lef_lib.py
 $(VCHAR): $(PEXNET) $(CHAR_SRC)
 	@mkdir -p $(B)/char
 	@python3 char/vchar.py --template $(T) --cells "$(CELLS)" --corners "$(subst $() ,$(comma),$(VIEWS_CORNERS))" \
-	  --jobs $(VIEWS_JOBS) --grid $(VIEWS_GRID) --out $(B)/char | tee $(B)/char/vchar.log | tail -1
+	  --jobs $(VIEWS_JOBS) --grid $(VIEWS_GRID) --out $(B)/char > $(B)/char/vchar.log 2>&1; \
+	  rc=$$?; grep "ERROR" $(B)/char/vchar.log | head -5; tail -1 $(B)/char/vchar.log; exit $$rc
 	@touch $@
 comma := ,
 

@@ -108,6 +108,11 @@ if [ $blk = 1 ]; then
       if [[ "$s" =~ ^[0-9.]+$ ]]; then ok "flow: $1 $2 slack $s ns, $3 paths (clock $CLOCK_PERIOD ns)"
       else bad "flow: $1 $2 slack ${s:-none} ns, $3 paths (clock $CLOCK_PERIOD ns)"; fi
     done < <(grep -E "^(tt|ss)\.(setup|hold)\.[a-z0-9]+=" "$FB/sta.sum")
+    # the Liberty's minimum pulse widths (clock high/low, RESET_B low) at every flip-flop
+    while IFS== read -r key s; do
+      if [[ "$s" =~ ^[0-9.]+$ ]]; then ok "flow: ${key%%.*} min pulse width slack $s ns (clock $CLOCK_PERIOD ns)"
+      else bad "flow: ${key%%.*} min pulse width slack ${s:-none} ns (clock $CLOCK_PERIOD ns)"; fi
+    done < <(grep -E "^(tt|ss)\.pulse_width=" "$FB/sta.sum")
   fi
   tot=$(echo "$tb + $ts" | bc)
   if [ "$(echo "$tot < 300" | bc)" = 1 ]; then ok "flow: block $(printf %.1f $tb) s + sign-off $(printf %.1f $ts) s at $THREADS threads (budget 300 s)"

@@ -129,7 +129,7 @@ def main():
                     for k in ("rise_constraint", "fall_constraint"):
                         g = tc.find(k)
                         if g:
-                            v = [x for r in liberty.table(g[0])[2] for x in r]
+                            v = [x for r in liberty.table(g[0])[2] for x in (r if isinstance(r, list) else [r])]
                             cells.append("%.4f .. %.4f" % (min(v), max(v)))
                         else:
                             cells.append("-")

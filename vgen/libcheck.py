@@ -93,6 +93,22 @@ def main():
             want = {"setup_rising", "hold_rising", "rising_edge"}
             if "clear" in ff:
                 want |= {"recovery_rising", "removal_rising", "clear"}
+            want.add("min_pulse_width")
+            # minimum pulse widths: the clock's high and low pulse, the clear's low pulse,
+            # each positive and never below the full ramp of its slew (slew / 0.6)
+            for p in pins:
+                for t in p.find("timing"):
+                    if t.attrs.get("timing_type") != "min_pulse_width":
+                        continue
+                    ks = {k for k in ("rise_constraint", "fall_constraint") if t.find(k)}
+                    need = {"rise_constraint", "fall_constraint"} if p.attrs.get("clock") == "true" else {"fall_constraint"}
+                    if ks != need:
+                        errs.append("%s/%s: min_pulse_width has %s, expected %s" % (name, p.args[0], sorted(ks), sorted(need)))
+                    for k in ks:
+                        i1, _, v = liberty.table(t.find(k)[0])
+                        if any(x <= 0 or x < s / 0.6 - 1e-4 for s, x in zip(i1, v)):
+                            errs.append("%s/%s: min_pulse_width %s below the ramp or <= 0: %s" % (name, p.args[0], k, v))
+                    ncons += 1
             if not want <= types:
                 errs.append("%s: missing %s" % (name, sorted(want - types)))
             ncons += sum(1 for p in pins for t in p.find("timing") if "_rising" in t.attrs.get("timing_type", "")

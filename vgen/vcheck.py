@@ -64,6 +64,10 @@ def spec_arcs(body):
         if m:
             checks |= {("setup", m.group(1)), ("hold", m.group(1))}
             continue
+        m = re.match(r"\$width\((?:posedge|negedge) (\w+),", s)
+        if m:
+            checks.add(("min", m.group(1)))      # Liberty min_pulse_width
+            continue
         m = re.match(r"\$recrem\(posedge (\w+), posedge \w+,", s)
         if m:
             checks |= {("recovery", m.group(1)), ("removal", m.group(1))}

@@ -108,6 +108,14 @@ def specify(cell_g):
                     S.append("    $setuphold(posedge %s, %s, %s, %s, notifier);" % (clk, p, worst(cons[a_]), worst(cons[b_])))
                 else:
                     S.append("    $recrem(posedge %s, posedge %s, %s, %s, notifier);" % (p, clk, worst(cons[a_]), worst(cons[b_])))
+        # minimum pulse widths: the Liberty value at the fastest slew (the pin's own
+        # requirement; at slower slews the tables give the ramp itself)
+        for tm in pin.find("timing"):
+            if tm.attrs.get("timing_type") != "min_pulse_width":
+                continue
+            for k, e in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                for g in tm.find(k):
+                    S.append("    $width(%s %s, %.4f, 0, notifier);" % (e, p, liberty.table(g)[2][0]))
     return S
 
 

@@ -174,6 +174,8 @@ module vtr_hd__saffnand_x1 (
   vtr_hd__saffnand_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
+    $width(posedge CLK, 0.1598, 0, notifier);
+    $width(negedge CLK, 0.4513, 0, notifier);
     $setuphold(posedge CLK, D, 0.7800, 0.8539, notifier);
     (posedge CLK => (Q : D)) = (0.2140, 0.3442);
     (posedge CLK => (Q_N : D)) = (0.2721, 0.2865);
@@ -198,6 +200,8 @@ module vtr_hd__dfftg_x1 (
   vtr_hd__dfftg_x1__func func (.CLK(CLK), .D(D), .Q(Q));
   reg notifier;
   specify
+    $width(posedge CLK, 0.1919, 0, notifier);
+    $width(negedge CLK, 0.2611, 0, notifier);
     $setuphold(posedge CLK, D, 0.5856, 0.2074, notifier);
     (posedge CLK => (Q : D)) = (0.3791, 0.4225);
   endspecify
@@ -223,6 +227,8 @@ module vtr_hd__saffsym_x1 (
   vtr_hd__saffsym_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
+    $width(posedge CLK, 0.2025, 0, notifier);
+    $width(negedge CLK, 0.6477, 0, notifier);
     $setuphold(posedge CLK, D, 0.7332, 0.8479, notifier);
     (posedge CLK => (Q : D)) = (0.2691, 0.3561);
     (posedge CLK => (Q_N : D)) = (0.3452, 0.2966);
@@ -254,10 +260,13 @@ module vtr_hd__saffscan_x1 (
   vtr_hd__saffscan_x1__func func (.CLK(CLK), .D(D), .SCD(SCD), .SCE(SCE), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
+    $width(posedge CLK, 0.2305, 0, notifier);
+    $width(negedge CLK, 0.6165, 0, notifier);
     $setuphold(posedge CLK, D, 0.8209, 0.1678, notifier);
     $setuphold(posedge CLK, SCD, 0.7720, 0.1872, notifier);
     $setuphold(posedge CLK, SCE, 0.8779, 0.1805, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.4953, -0.0206, notifier);
+    $width(negedge RESET_B, 0.1583, 0, notifier);
     (negedge RESET_B => (Q : RESET_B)) = (0.1949, 0.1949);
     (posedge CLK => (Q : SCD)) = (0.3685, 0.3660);
     (negedge RESET_B => (Q_N : RESET_B)) = (0.4215, 0.4215);

@@ -103,7 +103,23 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   four flip-flops (saffscan_x1 with scan and asynchronous reset) are characterized at tt and ss;
   `tests/views_seqtest.sh` (`make views-seqtest`, `VIEWS_SEQTEST=1` in the check) still runs the
   same code on the schematic test flip-flop `tests/cases/vtr_hd__tdffr_x1.cdl`, outside the CI gate.
-  Not done: min_pulse_width, preset arcs.
+  Minimum pulse widths (since session 5, `min_pulse` in `char/vchar.py`, parts `mpw:high`,
+  `mpw:low`, `mpw:reset`): timing_type `min_pulse_width` on CLK (rise_constraint = high pulse,
+  fall_constraint = low pulse) and on RESET_B (fall_constraint = low pulse), 1-D over the pin's own
+  slew (template `mpw_constraint_3`, index 0.01/0.5/1.5 ns, as the kit's dfrtp_1).  Experiment:
+  every clock pulse of the measured phase has width w (50 % to 50 %), the other phase long; the first
+  rising edge must store 0 and the second 1 (data changed in the long phase), and the clock-to-Q
+  delay of the second edge may degrade by at most 10 % against long pulses (the kit's
+  `violation_delay_degrade_pct`); RESET_B: a stored 1, clock low, one low pulse of width w must clear
+  Q within 10 % of the long-pulse delay and leave it at 0.  Searched from the full ramp of the slew
+  (slew/0.6 + 1 ps: a pulse of zero flat width stopped ngspice) to 2 x 1.5 ns + ramps, to 1 ps.  Where
+  the ramp itself passes, the value is the ramp, as in the kit's tables (2.5 ns at 1.5 ns).  The
+  Verilog `$width` checks take the value at the fastest slew.  The sense-amplifier flip-flops need
+  their low (precharge) pulse: hd tt at 0.01 ns, high/low (ns): saffnand_x1 0.160/0.451, saffsym_x1
+  0.202/0.648, saffscan_x1 0.231/0.617 (RESET_B 0.158), dfftg_x1 0.192/0.261; kit dfrtp_1 0.154/0.210
+  (its high/low as rise/fall_constraint).  `vgen/libcheck.py` requires both pulses on every clock pin
+  and the low pulse on a clear pin, each positive and not below the ramp.
+  Not done: preset arcs (no cell of the library has a preset).
 
 ## Checks (`tests/views_check.sh T`, one PASS/FAIL line each)
 

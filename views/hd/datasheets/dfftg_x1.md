@@ -35,6 +35,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | pin | check | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | tt_025C_1v80 | 0.1919 .. 2.5010 | 0.2611 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | ss_100C_1v60 | 0.3439 .. 2.5010 | 0.4038 .. 2.5010 |
 | D | hold_rising vs CLK | tt_025C_1v80 | -0.4384 .. 0.2074 | -0.2101 .. 0.0464 |
 | D | hold_rising vs CLK | ss_100C_1v60 | -0.5145 .. 0.3990 | -0.4397 .. 0.1636 |
 | D | setup_rising vs CLK | tt_025C_1v80 | -0.0244 .. 0.3068 | -0.1393 .. 0.5856 |

@@ -41,6 +41,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | pin | check | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | tt_025C_1v80 | 0.1598 .. 2.5010 | 0.4513 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | ss_100C_1v60 | 0.2621 .. 2.5010 | 0.7197 .. 2.5010 |
 | D | hold_rising vs CLK | tt_025C_1v80 | 0.1042 .. 0.8539 | 0.0394 .. 0.2272 |
 | D | hold_rising vs CLK | ss_100C_1v60 | 0.1709 .. 0.9543 | 0.0688 .. 0.2519 |
 | D | setup_rising vs CLK | tt_025C_1v80 | -0.0060 .. 0.7800 | 0.0337 .. 0.4076 |

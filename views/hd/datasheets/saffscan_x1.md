@@ -52,6 +52,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | pin | check | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | tt_025C_1v80 | 0.2305 .. 2.5010 | 0.6165 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | ss_100C_1v60 | 0.3969 .. 2.5010 | 0.9722 .. 2.5010 |
 | D | hold_rising vs CLK | tt_025C_1v80 | -0.5830 .. -0.0249 | -0.0570 .. 0.1678 |
 | D | hold_rising vs CLK | ss_100C_1v60 | -0.7053 .. 0.0785 | -0.1939 .. 0.3430 |
 | D | setup_rising vs CLK | tt_025C_1v80 | 0.1565 .. 0.4952 | 0.2123 .. 0.8209 |
@@ -64,6 +66,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 | SCE | hold_rising vs CLK | ss_100C_1v60 | -0.7772 .. 0.0277 | -0.1102 .. 0.3666 |
 | SCE | setup_rising vs CLK | tt_025C_1v80 | 0.1340 .. 0.3907 | 0.2335 .. 0.8779 |
 | SCE | setup_rising vs CLK | ss_100C_1v60 | 0.1741 .. 0.7247 | 0.3253 .. 1.0975 |
+| RESET_B | min_pulse_width vs RESET_B | tt_025C_1v80 | - | 0.1583 .. 2.5010 |
+| RESET_B | min_pulse_width vs RESET_B | ss_100C_1v60 | - | 0.2334 .. 2.5010 |
 | RESET_B | recovery_rising vs CLK | tt_025C_1v80 | 0.1625 .. 0.4953 | - |
 | RESET_B | recovery_rising vs CLK | ss_100C_1v60 | 0.2272 .. 0.8583 | - |
 | RESET_B | removal_rising vs CLK | tt_025C_1v80 | -0.2405 .. -0.0206 | - |

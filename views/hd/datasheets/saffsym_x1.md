@@ -41,6 +41,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | pin | check | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | tt_025C_1v80 | 0.2025 .. 2.5010 | 0.6477 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | ss_100C_1v60 | 0.2930 .. 2.5010 | 1.0169 .. 2.5010 |
 | D | hold_rising vs CLK | tt_025C_1v80 | 0.1430 .. 0.8479 | 0.0944 .. 0.2667 |
 | D | hold_rising vs CLK | ss_100C_1v60 | 0.2366 .. 0.9898 | 0.1195 .. 0.3284 |
 | D | setup_rising vs CLK | tt_025C_1v80 | -0.0073 .. 0.7332 | 0.0242 .. 0.4000 |
