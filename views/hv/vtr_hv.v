@@ -174,6 +174,8 @@ module vtr_hv__saffnand_x1 (
   vtr_hv__saffnand_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
+    $width(posedge CLK, 0.3107, 0, notifier);
+    $width(negedge CLK, 0.7163, 0, notifier);
     $setuphold(posedge CLK, D, 0.8213, 0.8274, notifier);
     (posedge CLK => (Q : D)) = (0.4041, 0.6801);
     (posedge CLK => (Q_N : D)) = (0.5062, 0.5813);
@@ -198,6 +200,8 @@ module vtr_hv__dfftg_x1 (
   vtr_hv__dfftg_x1__func func (.CLK(CLK), .D(D), .Q(Q));
   reg notifier;
   specify
+    $width(posedge CLK, 0.3465, 0, notifier);
+    $width(negedge CLK, 0.3161, 0, notifier);
     $setuphold(posedge CLK, D, 0.4483, 0.2543, notifier);
     (posedge CLK => (Q : D)) = (0.6237, 0.6858);
   endspecify
@@ -223,6 +227,8 @@ module vtr_hv__saffsym_x1 (
   vtr_hv__saffsym_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
+    $width(posedge CLK, 0.4616, 0, notifier);
+    $width(negedge CLK, 0.9830, 0, notifier);
     $setuphold(posedge CLK, D, 0.7353, 0.8443, notifier);
     (posedge CLK => (Q : D)) = (0.5125, 0.6897);
     (posedge CLK => (Q_N : D)) = (0.6217, 0.5867);
@@ -252,10 +258,13 @@ module vtr_hv__saffscan_x1 (
   vtr_hv__saffscan_x1__func func (.CLK(CLK), .D(D), .SCD(SCD), .SCE(SCE), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
+    $width(posedge CLK, 0.4661, 0, notifier);
+    $width(negedge CLK, 0.9235, 0, notifier);
     $setuphold(posedge CLK, D, 0.9037, 0.0915, notifier);
     $setuphold(posedge CLK, SCD, 0.9130, 0.1471, notifier);
     $setuphold(posedge CLK, SCE, 1.0132, 0.2040, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.9591, -0.1779, notifier);
+    $width(negedge RESET_B, 0.2407, 0, notifier);
     (negedge RESET_B => (Q : RESET_B)) = (0.4066, 0.4066);
     (posedge CLK => (Q : SCD)) = (0.6311, 0.6772);
     (negedge RESET_B => (Q_N : RESET_B)) = (0.5424, 0.5424);

@@ -54,7 +54,7 @@ Icarus Verilog 13.0, Python 3.11 (standard library only so far); models
 `sky130A_mr.drc` with feol, beol and offgrid on.  No Python package is
 installed by the project yet; none named in our requirements was missing.
 
-## Status (end of the third session)
+## Status (end of the fourth landed session)
 
 | | hd (vtr_hd) | hv (vtr_hv) |
 |---|---|---|
@@ -62,8 +62,8 @@ installed by the project yet; none named in our requirements was missing.
 | Magic drc(full) / KLayout deck, between taps and in arrays | 0 / 0 | 0 / 0 |
 | netgen LVS, extracted (R+C) simulation vs model at tt and ss | 15 match, 30 pass | 15 match, 30 pass |
 | flip-flop widths in sites (kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47 (hvl dfxtp_1 25), saffscan 64 |
-| views (regenerated and compared in CI) | LEF, Liberty tt/ss (7x7, setup/hold/recovery/removal), Verilog, CDL/SPICE, datasheets of all 15 | the same, tt_025C_3v30 / ss_100C_3v00 |
-| block (`tests/flow_check.sh T`, in CI) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset), 61 logic cells incl. 15 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | 11 simple cells and 16 flip-flops (saffnand x6, dfftg x5, saffsym x5; taps aligned across rows), 0 route violations, DRC 0/0, LVS unique, STA tt/ss met; saffscan_x1 (30.72 um) does not fit between taps (NOTE) |
+| views (regenerated and compared in CI) | LEF, Liberty tt/ss (7x7, setup/hold/recovery/removal, min_pulse_width of CLK and RESET_B), Verilog (specify with $setuphold/$recrem/$width), CDL/SPICE, datasheets of all 15 | the same, tt_025C_3v30 / ss_100C_3v00 |
+| block (`tests/flow_check.sh T`, in CI) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset), 61 logic cells incl. 15 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | every cell: 11 simple cells and 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4), taps aligned across rows, HVNTM placement repair before routing; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met incl. min pulse width (docs/hv.md) |
 
 Characterization speed (this session): transient settings shared in `char/simopts.py` (100 ps
 maximum step with trtol 1 and KLU instead of a fixed 5 ps step), RC reduction of the

@@ -35,6 +35,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | pin | check | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | tt_025C_3v30 | 0.3465 .. 2.5010 | 0.3161 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | ss_100C_3v00 | 0.4954 .. 2.5010 | 0.4555 .. 2.5010 |
 | D | hold_rising vs CLK | tt_025C_3v30 | -0.2786 .. 0.2543 | -0.2155 .. 0.0333 |
 | D | hold_rising vs CLK | ss_100C_3v00 | -0.2714 .. 0.3540 | -0.3380 .. 0.0659 |
 | D | setup_rising vs CLK | tt_025C_3v30 | 0.0055 .. 0.3207 | -0.1315 .. 0.4483 |

@@ -41,6 +41,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | pin | check | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | tt_025C_3v30 | 0.3107 .. 2.5010 | 0.7163 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | ss_100C_3v00 | 0.4506 .. 2.5010 | 0.9963 .. 2.5010 |
 | D | hold_rising vs CLK | tt_025C_3v30 | 0.1383 .. 0.8274 | 0.0378 .. 0.2621 |
 | D | hold_rising vs CLK | ss_100C_3v00 | 0.2902 .. 0.9299 | 0.1425 .. 0.2732 |
 | D | setup_rising vs CLK | tt_025C_3v30 | -0.0087 .. 0.8213 | 0.0190 .. 0.5637 |

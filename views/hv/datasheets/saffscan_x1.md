@@ -52,6 +52,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | pin | check | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | tt_025C_3v30 | 0.4661 .. 2.5010 | 0.9235 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | ss_100C_3v00 | 0.6805 .. 2.5010 | 1.2826 .. 2.5010 |
 | D | hold_rising vs CLK | tt_025C_3v30 | -0.3820 .. -0.0169 | -0.1066 .. 0.0915 |
 | D | hold_rising vs CLK | ss_100C_3v00 | -0.3514 .. 0.0730 | -0.0673 .. 0.1397 |
 | D | setup_rising vs CLK | tt_025C_3v30 | 0.4165 .. 0.8731 | 0.2963 .. 0.9037 |
@@ -64,6 +66,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 | SCE | hold_rising vs CLK | ss_100C_3v00 | -0.4586 .. 0.0396 | 0.1344 .. 0.2138 |
 | SCE | setup_rising vs CLK | tt_025C_3v30 | 0.3307 .. 0.6372 | 0.3220 .. 1.0132 |
 | SCE | setup_rising vs CLK | ss_100C_3v00 | 0.5072 .. 0.7582 | 0.4479 .. 1.0530 |
+| RESET_B | min_pulse_width vs RESET_B | tt_025C_3v30 | - | 0.2407 .. 2.5010 |
+| RESET_B | min_pulse_width vs RESET_B | ss_100C_3v00 | - | 0.3225 .. 2.5010 |
 | RESET_B | recovery_rising vs CLK | tt_025C_3v30 | 0.4203 .. 0.9591 | - |
 | RESET_B | recovery_rising vs CLK | ss_100C_3v00 | 0.6439 .. 1.1410 | - |
 | RESET_B | removal_rising vs CLK | tt_025C_3v30 | -0.6279 .. -0.1779 | - |

@@ -41,6 +41,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | pin | check | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | tt_025C_3v30 | 0.4616 .. 2.5010 | 0.9830 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | ss_100C_3v00 | 0.5585 .. 2.5010 | 1.3718 .. 2.5010 |
 | D | hold_rising vs CLK | tt_025C_3v30 | 0.2218 .. 0.8443 | 0.1427 .. 0.3300 |
 | D | hold_rising vs CLK | ss_100C_3v00 | 0.3949 .. 0.9653 | 0.2559 .. 0.3905 |
 | D | setup_rising vs CLK | tt_025C_3v30 | -0.0119 .. 0.7353 | 0.0155 .. 0.5559 |
