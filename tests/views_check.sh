@@ -94,7 +94,7 @@ else ok "Liberty check notices a missing max_capacitance"; fi
 # edge) and a constraint at the end of the search interval (a search that found no transition)
 L1=$V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib
 if grep -q "timing_type : rising_edge;" $L1; then
-  for dmg in neg end; do
+  for dmg in neg end mpw; do
     python3 - $L1 $TMP/$dmg.lib $dmg <<'EOF'
 import re, sys
 t = open(sys.argv[1]).read()
@@ -102,14 +102,23 @@ if sys.argv[3] == "neg":
     i = t.index("timing_type : rising_edge;")
     m = re.compile(r'cell_fall \("[^"]*"\) \{.*?values \(\s*\\?\s*"([-\d.e]+)', re.S).search(t, i)
     new = "-0.08"
-else:
+elif sys.argv[3] == "end":
     i = t.index("timing_type : setup_rising;")
     m = re.compile(r'_constraint \("[^"]*"\) \{.*?values \(\s*\\?\s*"([-\d.e]+)', re.S).search(t, i)
     new = "-1.5"
+else:
+    # the last (slowest-slew) value of a minimum pulse width: below its ramp
+    i = t.index("timing_type : min_pulse_width;")
+    m = re.compile(r'_constraint \("[^"]*"\) \{.*?values \("[^"]*, ([-\d.e]+)"', re.S).search(t, i)
+    new = "1.2"
 open(sys.argv[2], "w").write(t[:m.start(1)] + new + t[m.end(1):])
 EOF
     if out=$(python3 vgen/libcheck.py --template $T --cells "$CELLS" $TMP/$dmg.lib); then bad "Liberty check did not notice damage '$dmg'"
-    else ok "Liberty check notices $( [ $dmg = neg ] && echo 'a negative clock-to-output delay' || echo 'a setup value at the end of the search interval'): $(echo "$out" | cut -c1-110)"; fi
+    else
+      case $dmg in neg) what='a negative clock-to-output delay' ;; end) what='a setup value at the end of the search interval' ;;
+                   mpw) what='a minimum pulse width below the ramp of its slew' ;; esac
+      ok "Liberty check notices $what: $(echo "$out" | cut -c1-110)"
+    fi
   done
 fi
 # ---- re-simulation: one arc per cell at an off-grid point, fresh ngspice deck, within 10% of the table
