@@ -241,5 +241,8 @@ placement is repaired:
   a decap within 0.8 um becomes the filler of its width, or else a movable
   logic cell with an abutting filler moves across that filler.  `pnr.sum`
   reports `hvntm_rounds`, `hvntm_repairs`, `hvntm_errors_left`.
-- Measured at UTIL 35: one repair (u_saffnand_x1_4 moved across a fill1), the
-  second check clean, Magic 0 and KLayout 0 on the routed block.
+- Measured at UTIL 35 (the cfg's, so CI runs the repair path): one repair
+  (u_saffnand_x1_4 moved across a fill1), the second check clean, Magic 0 and
+  KLayout 0 on the routed block.  Sweep with the repair in place, UTIL 30, 31,
+  32, 33, 34, 35, 36, 37, 38, 39, 40, 41, 43, 45: every block routed with 0
+  violations, Magic 0, KLayout 0, LVS unique; only UTIL 35 needed a repair.
