@@ -65,7 +65,11 @@ installed by the project yet; none named in our requirements was missing.
 | views (regenerated and compared in CI) | LEF, Liberty tt/ss (7x7, setup/hold/recovery/removal, min_pulse_width of CLK and RESET_B), Verilog (specify with $setuphold/$recrem/$width), CDL/SPICE, datasheets of all 15 | the same, tt_025C_3v30 / ss_100C_3v00 |
 | block (`tests/flow_check.sh T`, in CI) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset), 61 logic cells incl. 15 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | every cell: 11 simple cells and 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4), taps aligned across rows, HVNTM placement repair before routing; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met incl. min pulse width (docs/hv.md) |
 
-Characterization speed (this session): transient settings shared in `char/simopts.py` (100 ps
+Whole gate (`.ci/run` on a clean clone of d90f654, one run at a time): 677 passed, 0 failed
+in 1212 s on 8 cores and in 2986 s (49.8 min) on 2 cores (`taskset -c 0,1`); stage times in
+the session note and `views/README.md`.
+
+Characterization speed (third session): transient settings shared in `char/simopts.py` (100 ps
 maximum step with trtol 1 and KLU instead of a fixed 5 ps step), RC reduction of the
 characterization netlist (`char/rcreduce.py`), whole constraint tables per worker with predicted
 brackets, a memoized compactor (cells build 4-10x faster): the views of both templates are

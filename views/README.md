@@ -123,8 +123,18 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
 
 ## Checks (`tests/views_check.sh T`, one PASS/FAIL line each)
 
-Times of the whole check in a clean clone inside the CI gate (`.ci/run`), 2026-12-16, third
-session, 15 cells per template with the four flip-flops, tt and ss, 7x7 tables; the 8-CPU machine
+Times of the whole check in a clean clone of d90f654 inside the CI gate (`.ci/run`), with
+min_pulse_width (156 characterization jobs per template), measured one run at a time:
+
+| | views check, hd and hv side by side | characterization (vchar) hd / hv | result |
+|---|---|---|---|
+| 8 cores (whole machine, nothing else running) | 633 s / 642 s | 539 s wall, 2087 s CPU / 550 s wall, 2178 s CPU (8 workers each) | 136 + 136 passed, 0 failed |
+| 2 cores (`taskset -c 0,1`) | 1975 s / 1988 s | 1738 s wall, 1736 s CPU / 1806 s wall, 1837 s CPU (2 workers each) | 136 + 136 passed, 0 failed |
+
+Worst re-simulation error: hd 3.56 % (inv_x4 fall, tt), hv 1.90 %.  Liberty sizes: hd tt 110722 B,
+ss 110319 B; hv tt 108837 B, ss 108617 B.
+
+Earlier figures, third session, 15 cells per template with the four flip-flops, tt and ss, 7x7 tables; the 8-CPU machine
 was shared with a second gate run and helpers, so these are upper bounds:
 
 | | wall | characterization (vchar) | result |
