@@ -1178,10 +1178,15 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
          "200 fF); 165 / 175 ps, setup 0 ps, hold 90 ps, 29 uW (single-ended, 2 inverters, simulated); measured "
          "170 / 170 ps +- 20 ps, setup 0 +- 20 ps, hold 80 +- 20 ps.",
          ""]
+    write_report(md, L, dqcsv, a.build, lines, log)
+
+
+def write_report(md, L, dqcsv, build, lines, log):
+    """The Markdown report and the log lines of a bench run."""
     with open(md, "w") as f:
         f.write("\n".join(L))
     log("wrote %s, %s, %s" % (os.path.relpath(md, REPO), os.path.relpath(dqcsv, REPO),
-                              os.path.relpath(os.path.join(a.build, "flipflops_all.csv"), REPO)))
+                              os.path.relpath(os.path.join(build, "flipflops_all.csv"), REPO)))
     for l in lines:
         log(l)
 
@@ -1294,12 +1299,7 @@ def write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats,
           "D-to-Q curves: `%s` (grid points with capture); plots made at build time in `%s/flipflops_dq_<corner>_<load>.svg` "
           "(not committed)." % (os.path.relpath(dqcsv, REPO), os.path.relpath(a.build, REPO)),
           ""]
-    with open(md, "w") as f:
-        f.write("\n".join(L))
-    log("wrote %s, %s, %s" % (os.path.relpath(md, REPO), os.path.relpath(dqcsv, REPO),
-                              os.path.relpath(os.path.join(a.build, "flipflops_all.csv"), REPO)))
-    for l in lines:
-        log(l)
+    write_report(md, L, dqcsv, a.build, lines, log)
 
 
 def hd_report_rows_from_lines(lines):

@@ -19,8 +19,7 @@ out=$(klayout -b -r "$ROOT/flow/lef_cuts.py" -rd lefs="$LEFS" -rd gds="$(ls "$SN
 [[ "$out" == *"lef_cuts OK"* ]] || { echo "block FAIL: $out"; exit 1; }
 echo "$LEFS" > "$SNAP/lefs.txt"
 # cells with their own tap column stand in for one of the row's taps (flow/tap_columns.py)
-TAPCOLS=$(klayout -b -r "$ROOT/flow/tap_columns.py" -rd gds="$(ls "$SNAP"/*.gds | tr '\n' ' ')" \
-          -rd tap="${LIB}__$TAP" -rd site="$(awk '/^ *SIZE/{print $2; exit}' "$B/lef/${LIB}__${FILL##* }.lef")" 2>&1) \
+TAPCOLS=$(tap_columns "$SNAP"/*.gds 2>&1) \
   || { echo "block FAIL: $TAPCOLS"; exit 1; }
 [ -n "$TAPCOLS" ] && echo "block: cells with a tap column: $(echo $TAPCOLS)"
 python3 "$ROOT/flow/gen_block.py" "$T" "$SNAP" "$FB/blk.v" $CELLS \
@@ -29,7 +28,7 @@ LIBTT=$(need_lib tt) || { echo "block FAIL: no Liberty"; exit 1; }
 t0=$(date +%s.%N)
 VTR_OUT=$FB VTR_LIB=$LIB VTR_TOP=$TOP VTR_THREADS=$THREADS VTR_TECHLEF=$TECHLEF VTR_LEFS="$LEFS" \
 VTR_LIBERTY=$LIBTT VTR_VERILOG=$FB/blk.v VTR_SITE=$SITE VTR_UTIL=$UTIL VTR_CORE_MIN=$CORE_MIN VTR_CORE_SPACE=$CORE_SPACE \
-VTR_ROOT=$ROOT VTR_HVNTM_CHECK="${HVNTM_CHECK:-}" VTR_CELLGDS="$(ls "$SNAP"/*.gds | tr '\n' ' ')" VTR_TAP=$TAP VTR_TAPCOLS="$TAPCOLS" VTR_TAP_RAIL_SPACER="${TAP_RAIL_SPACER:-}" VTR_TAP_DIST=$TAP_DIST VTR_FILL="$FILL" VTR_DECAP=$DECAP VTR_CTS_BUF=$CTS_BUF \
+VTR_ROOT=$ROOT VTR_T=$T VTR_HVNTM_CHECK="${HVNTM_CHECK:-}" VTR_HVNTM_REACH="${HVNTM_REACH:-0}" VTR_CELLGDS="$(ls "$SNAP"/*.gds | tr '\n' ' ')" VTR_TAP=$TAP VTR_TAPCOLS="$TAPCOLS" VTR_TAP_RAIL_SPACER="${TAP_RAIL_SPACER:-}" VTR_TAP_DIST=$TAP_DIST VTR_FILL="$FILL" VTR_DECAP=$DECAP VTR_CTS_BUF=$CTS_BUF \
 VTR_PIN_HOR=$PIN_HOR VTR_PIN_VER=$PIN_VER VTR_CLOCK_PERIOD=$CLOCK_PERIOD VTR_RAIL_W=$RAIL_W \
 VTR_M4_W=$M4_W VTR_M4_PITCH=$M4_PITCH VTR_M4_OFFSET=$M4_OFFSET VTR_M5_W=$M5_W VTR_M5_PITCH=$M5_PITCH \
 VTR_M5_OFFSET=$M5_OFFSET VTR_RCX=$RCX VTR_RCTCL=$RCTCL \

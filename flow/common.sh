@@ -36,3 +36,9 @@ cell_spice() {
   if [ -s "$VIEWS/$LIB.spice" ]; then cat "$VIEWS/$LIB.spice"
   else local c; for c in $CELLS; do cat "$ROOT/schematics/$T/${LIB}__$c.cdl"; done; fi
 }
+# cells with their own tap column (flow/tap_columns.py): "CELL OFFSET_UM" lines for the cell
+# GDS given; the site is the width of the last (1-site) FILL cell.  usage: tap_columns GDS...
+tap_columns() {
+  local site; site=$(awk '/^ *SIZE/{print $2; exit}' "$B/lef/${LIB}__${FILL##* }.lef")
+  klayout -b -r "$ROOT/flow/tap_columns.py" -rd gds="$*" -rd tap="${LIB}__$TAP" -rd site="$site"
+}

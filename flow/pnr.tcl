@@ -272,7 +272,7 @@ check_placement -verbose
 proc hvntm_errors {round} {
   set def $::out/hvntm_$round.def
   write_def $def
-  set r [exec [env ROOT]/flow/hvntm_check.sh $def [env TOP] $::out/hvntm_$round {*}[env CELLGDS]]
+  set r [exec [env ROOT]/flow/hvntm_check.sh [env T] $def [env TOP] $::out/hvntm_$round {*}[env CELLGDS]]
   set boxes {}
   foreach line [split $r "\n"] { if {[llength $line] == 4} { lappend boxes $line } }
   return $boxes
@@ -280,7 +280,7 @@ proc hvntm_errors {round} {
 proc hvntm_repair {boxes same fills} {
   set blk [ord::get_db_block]
   set dbu [$blk getDbUnitsPerMicron]
-  set g [expr {round(0.8 * $dbu)}]   ;# reach of one region's generation (0.185 + 0.345 + slack)
+  set g [expr {round([env HVNTM_REACH] * $dbu)}]   ;# cells this near an error box take part in it
   set fixed 0
   # one repair per cluster of error boxes (Magic reports each edge of one gap several times)
   set cl {}

@@ -1,16 +1,16 @@
 #!/bin/bash
 # Magic full DRC of TOPCELL (with its subcells) read from MAGDIR.
-usage="usage: signoff/drc_magic.sh T TOPCELL MAGDIR"
+usage="usage: signoff/drc_magic.sh T TOPCELL MAGDIR [REPORT]"   # REPORT: default build/T/drc/TOPCELL.magic.txt
 set -u
-[ $# -eq 3 ] || { echo "$usage" >&2; exit 2; }
+[ $# -eq 3 ] || [ $# -eq 4 ] || { echo "$usage" >&2; exit 2; }
 : "${PDK_ROOT:?PDK_ROOT not set}"
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 T=$1; TOP=$2; MAGDIR=$(realpath -m "$3")
 RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-DRCDIR=$ROOT/build/$T/drc; OUT=$DRCDIR/$TOP.magic.txt
-SCR=$DRCDIR/tmp_magic_$TOP
+DRCDIR=$ROOT/build/$T/drc; OUT=${4:-$DRCDIR/$TOP.magic.txt}
+SCR=$(dirname "$OUT")/tmp_magic_$TOP
 [ -f "$MAGDIR/$TOP.mag" ] || { echo "magic_drc $TOP FAIL: no $MAGDIR/$TOP.mag"; exit 1; }
-mkdir -p "$DRCDIR"; rm -rf "$SCR" "$OUT"; mkdir -p "$SCR"
+mkdir -p "$(dirname "$OUT")"; rm -rf "$SCR" "$OUT"; mkdir -p "$SCR"
 cat > "$SCR/drc.tcl" <<TCL
 addpath $MAGDIR
 addpath $ROOT/build/$T/mag

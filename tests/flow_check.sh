@@ -40,8 +40,7 @@ if [ -n "${TAP_RAIL_SPACER:-}" ]; then
 fi
 tapcols=""
 if [ -n "${TAP_RAIL_SPACER:-}" ]; then
-  tapcols=$(klayout -b -r flow/tap_columns.py -rd gds="$(for c in $CELLS; do echo "build/$T/gds/${LIB}__$c.gds"; done | tr '\n' ' ')" \
-            -rd tap="${LIB}__$TAP" -rd site="$(lefw "${FILL##* }")" | awk '{print $1}')
+  tapcols=$(tap_columns $(for c in $CELLS; do echo "build/$T/gds/${LIB}__$c.gds"; done) | awk '{print $1}')
 fi
 for c in $CELLS; do
   w=$(lefw $c)

@@ -166,6 +166,12 @@ grep -v '^    (A' $V/$LIB.v > $TMP/cut.v
 if python3 vgen/vcheck.py --template $T --cells "$CELLS" --verilog $TMP/cut.v --blackbox $V/${LIB}_blackbox.v \
       --lib $V/${LIB}__$TT.lib --rundir $TMP/v2 >$TMP/cut.out 2>&1; then bad "specify check did not notice removed paths"
 else ok "specify check notices removed specify paths"; fi
+if grep -q '\$width' $V/$LIB.v; then
+  grep -v '\$width' $V/$LIB.v > $TMP/nowidth.v
+  if python3 vgen/vcheck.py --template $T --cells "$CELLS" --verilog $TMP/nowidth.v --blackbox $V/${LIB}_blackbox.v \
+        --lib $V/${LIB}__$TT.lib --rundir $TMP/v3 >$TMP/nowidth.out 2>&1; then bad "specify check did not notice removed \$width checks"
+  else ok "specify check notices removed \$width checks (min_pulse_width)"; fi
+fi
 
 # ---- CDL/SPICE: ngspice reads the SPICE view; netgen matches every extracted cell against it
 if out=$(tests/views_spice.sh $T "$CELLS" $V $TMP/spice 2>&1); then

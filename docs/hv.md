@@ -238,7 +238,7 @@ placement is repaired:
   (`def read`) and runs drc(full); the hvntm error boxes are returned (2 s).
 - `flow/pnr.tcl`, after decap and fill and before routing (cfg
   `HVNTM_CHECK=4` rounds, hv only): the error boxes are grouped; at each group
-  a decap within 0.8 um becomes the filler of its width, or else a movable
+  a decap within `HVNTM_REACH` (0.8 um) becomes the filler of its width, or else a movable
   logic cell with an abutting filler moves across that filler.  `pnr.sum`
   reports `hvntm_rounds`, `hvntm_repairs`, `hvntm_errors_left`.
 - Measured at UTIL 35 (the cfg's, so CI runs the repair path): one repair

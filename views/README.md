@@ -116,8 +116,9 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   the ramp itself passes, the value is the ramp, as in the kit's tables (2.5 ns at 1.5 ns).  The
   Verilog `$width` checks take the value at the fastest slew.  The sense-amplifier flip-flops need
   their low (precharge) pulse: hd tt at 0.01 ns, high/low (ns): saffnand_x1 0.160/0.451, saffsym_x1
-  0.202/0.648, saffscan_x1 0.231/0.617 (RESET_B 0.158), dfftg_x1 0.192/0.261; kit dfrtp_1 0.154/0.210
-  (its high/low as rise/fall_constraint).  `vgen/libcheck.py` requires both pulses on every clock pin
+  0.202/0.648, saffscan_x1 0.231/0.617 (RESET_B 0.158), dfftg_x1 0.192/0.261 (`views/hd/vtr_hd__tt_025C_1v80.lib`
+  from `make views T=hd`); kit dfrtp_1 0.154/0.210 as read from the kit's tt Liberty (its rise/fall_constraint,
+  not simulated here).  `vgen/libcheck.py` requires both pulses on every clock pin
   and the low pulse on a clear pin, each positive and not below the ramp.
   Not done: preset arcs (no cell of the library has a preset).
 
@@ -131,7 +132,7 @@ min_pulse_width (156 characterization jobs per template), measured one run at a 
 | 8 cores (whole machine, nothing else running) | 633 s / 642 s | 539 s wall, 2087 s CPU / 550 s wall, 2178 s CPU (8 workers each) | 136 + 136 passed, 0 failed |
 | 2 cores (`taskset -c 0,1`) | 1975 s / 1988 s | 1738 s wall, 1736 s CPU / 1806 s wall, 1837 s CPU (2 workers each) | 136 + 136 passed, 0 failed |
 
-Worst re-simulation error: hd 3.56 % (inv_x4 fall, tt), hv 1.90 %.  Liberty sizes: hd tt 110722 B,
+Worst re-simulation error (`resim` lines of the gate's views check): hd 3.56 % (inv_x4 A->Y fall, tt), hv 1.90 %.  Liberty sizes: hd tt 110722 B,
 ss 110319 B; hv tt 108837 B, ss 108617 B.
 
 Earlier figures, third session, 15 cells per template with the four flip-flops, tt and ss, 7x7 tables; the 8-CPU machine
