@@ -70,10 +70,10 @@ $(B)/lvs/$(LIB)__%.spice: $(B)/gds/$(LIB)__%.gds
 $(SO)/%.lvs: $(B)/lvs/$(LIB)__%.spice schematics/$(T)/$(LIB)__%.cdl
 	@mkdir -p $(SO); signoff/lvs.sh $(T) $* > $@ 2>&1 || true; tail -1 $@
 
-$(SO)/%.sim_tt: $(B)/lvs/$(LIB)__%.spice char/funcsim.py char/seqsim.py char/simopts.py
+$(SO)/%.sim_tt: $(B)/lvs/$(LIB)__%.spice char/funcsim.py char/seqsim.py char/simopts.py char/template.py templates/$(T).tcl
 	@mkdir -p $(SO); python3 char/funcsim.py --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner tt --out $(B)/sim/$*_tt.log > $@.log 2>&1; \
 	  r=$$(tail -1 $@.log); echo "sim_tt $(LIB)__$* $$r" > $@; cat $@
-$(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice char/funcsim.py char/seqsim.py char/simopts.py
+$(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice char/funcsim.py char/seqsim.py char/simopts.py char/template.py templates/$(T).tcl
 	@mkdir -p $(SO); python3 char/funcsim.py --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner ss --out $(B)/sim/$*_ss.log > $@.log 2>&1; \
 	  r=$$(tail -1 $@.log); echo "sim_ss $(LIB)__$* $$r" > $@; cat $@
 

@@ -6,7 +6,7 @@ other edge-sensitive inputs of the model are asynchronous (negedge X: active low
 posedge X: active high); every other input is a data input.
 
 Stimulus (the same event list drives ngspice and the iverilog model):
-  clock period 2*H (H = 6 ns on hd, 9 ns on hv: H_OF), CLK low in the first half of each cycle, rising at H.
+  clock period 2*H (H: the template's seq_half_ps, 6 ns on hd, 9 ns on hv), CLK low in the first half of each cycle, rising at H.
   1. data section: the data inputs run through a de Bruijn sequence of order 2
      over all their combinations (every ordered pair of consecutive cycles, so
      every input value is captured after every other one, Q 0->0,0->1,1->0,1->1),
@@ -35,11 +35,8 @@ import os
 import re
 import subprocess
 
-H = 6e-9            # half clock period (hd)
-# per template: the thick-oxide rows are slower; on hv at ss the
-# reset of saffscan_x1 (asserted 1.5 ns before a sample at 6 ns) left Q_N still
-# moving 60 mV over the last 0.5 ns (limit 0.02*VDD = 60 mV); with 9 ns it passes
-H_OF = {"hd": 6e-9, "hv": 9e-9}
+import template  # templates/<T>.tcl values (char/template.py)
+
 SETTLE = 0.5e-9
 PRE = 10e-12        # sample this long before an event
 SWING_CELLS = {"saff": ("sn", "rn")}
@@ -82,7 +79,7 @@ def de_bruijn2(k):
     return seq + seq[:1]
 
 
-def build_stimulus(ins, clk, asyncs, vdd, H=H):
+def build_stimulus(ins, clk, asyncs, vdd, H):
     """Returns (events, samples, tstop, notes). events: (t, pin, value 0/1) with
     the edge starting at t; samples: (t, clk_level, tag)."""
     data = [p for p in ins if p != clk and p not in asyncs]
@@ -230,7 +227,7 @@ def bench_seq(fs, a, ports, body, ins, outs, vdd, temp, rundir, L):
     for p in asyncs:
         if p not in ins:
             raise fs.BenchError("edge-sensitive %s is not an input of the model" % p)
-    H = H_OF.get(a.template, globals()["H"])
+    H = template.value(a.template, "seq_half_ps") * 1e-12   # half clock period (templates/<T>.tcl)
     events, samples, tstop, notes, data = build_stimulus(ins, clk, asyncs, vdd, H)
     exp = model_run(fs, a.model, a.cell, ins, outs, events, samples, fs.EDGE, rundir)
     # internal swing nodes

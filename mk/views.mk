@@ -43,7 +43,7 @@ views-ds: $(VB)/datasheets/.done
 $(B)/pex/$(LIB)__%.spice: $(B)/lvs/$(LIB)__%.spice
 	@test -f $@
 
-$(VB)/$(LIB).lef: $(GDS) vgen/lef_lib.py
+$(VB)/$(LIB).lef: $(GDS) vgen/lef_lib.py char/template.py
 	@mkdir -p $(VB)
 	@python3 vgen/lef_lib.py $@ $(VIEWS_SITE) $(CELLS:%=$(B)/lef/$(LIB)__%.lef)
 

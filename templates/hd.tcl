@@ -112,6 +112,10 @@ set ::vtr::tpl::T {
     # than this (docs/format.md).
     lu_span 29200
 
+    # Speed of the rows for the functional bench of sequential cells on the
+    # extracted netlist (char/seqsim.py): half clock period in ps (hd: 6 ns).
+    seq_half_ps 6000
+
     # Compactor spacing table: one kit rule per entry {name layerA layerB value exempt}.
     # exempt: "net" = shapes of one net may touch; "island" = same diffusion island.
     spacing {

@@ -115,6 +115,12 @@ set ::vtr::tpl::T {
     # than this (docs/format.md).
     lu_span 28700
 
+    # Speed of the rows for the functional bench of sequential cells on the
+    # extracted netlist (char/seqsim.py): half clock period in ps.  9 ns: at
+    # 6 ns the reset of saffscan_x1 at ss (asserted 1.5 ns before a sample)
+    # left Q_N moving 60 mV over the last 0.5 ns (limit 0.02 VDD).
+    seq_half_ps 9000
+
     # Compactor spacing table: one kit rule per entry {name layerA layerB value exempt}.
     # exempt: "net" = shapes of one net may touch; "island" = same diffusion island.
     spacing {

@@ -8,6 +8,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "char"))
+import template  # noqa: E402  (templates/<T>.tcl values, char/template.py)
+
 
 def macro_text(path):
     txt = open(path).read()
@@ -50,11 +53,7 @@ def kit_defines(site):
 
 def site_size(T):
     """(width, height) in um from templates/T.tcl (site_w, height in nm)."""
-    repo = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    txt = open(os.path.join(repo, "templates", T + ".tcl")).read()
-    w = int(re.search(r"^\s*site_w\s+(\d+)", txt, re.M).group(1))
-    h = int(re.search(r"^\s*height\s+(\d+)", txt, re.M).group(1))
-    return w / 1000.0, h / 1000.0
+    return template.value(T, "site_w") / 1000.0, template.value(T, "height") / 1000.0
 
 
 def main():
