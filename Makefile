@@ -27,9 +27,6 @@ TEMPLATES := hd hv
 # no 4.07 um kit library is installed, so hv arrays have our cells only
 KIT_NEIGHBOURS_hd := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__tapvpwrvgnd_1
 KIT_NEIGHBOURS_hv := none
-# row height in Magic internal units (5 nm), as in templates/<T>.tcl
-ROW_H_hd := 544
-ROW_H_hv := 814
 .PHONY: all lib cells signoff signoff-all test faults cell clean ci-quick
 # every template's library
 all:
@@ -83,7 +80,7 @@ ARR_TAPPITCH := $(shell echo $$((2 * $$(sed -n 's/^TAP_DIST=//p' flow/cfg/$(T).c
 ARRSTAMP := $(B)/arr/.built
 $(ARRSTAMP): $(GDS) signoff/mkarray.tcl signoff/gds_swap.py
 	@mkdir -p $(B)/arr
-	@ARR_T=$(T) ARR_TAPPITCH=$(ARR_TAPPITCH) ARR_H=$(ROW_H_$(T)) ARR_KIT="$(KIT_NEIGHBOURS_$(T))" ARR_CELLS="$(CELLS:%=$(LIB)__%)" ARR_OUT=$(B)/arr ARR_GDS=$(B)/arrgds $(MAGIC) signoff/mkarray.tcl </dev/null > $(B)/log/mkarray.log 2>&1 \
+	@ARR_T=$(T) ARR_TAPPITCH=$(ARR_TAPPITCH) ARR_KIT="$(KIT_NEIGHBOURS_$(T))" ARR_CELLS="$(CELLS:%=$(LIB)__%)" ARR_OUT=$(B)/arr ARR_GDS=$(B)/arrgds $(MAGIC) signoff/mkarray.tcl </dev/null > $(B)/log/mkarray.log 2>&1 \
 	  || { tail -5 $(B)/log/mkarray.log; exit 1; }
 	@for g in $(B)/arrgds/*.gds; do python3 signoff/gds_swap.py $$g $(B)/gds >/dev/null || exit 1; done
 	@grep mkarray $(B)/log/mkarray.log | tail -1; touch $@

@@ -7,32 +7,7 @@
 # and OUT/width/<cell>.txt; on any error writes none of them and exits 1.
 
 namespace eval vtr { variable root [file dirname [file dirname [file normalize [info script]]]] }
-foreach f {format size compact paint views} { source [file join $vtr::root retarget $f.tcl] }
-
-proc vtr::load_template {path} {
-    namespace eval ::vtr::tpl {}
-    source $path
-    # comment lines are allowed in the template's dict text
-    set T [join [lsearch -all -inline -not -regexp [split $::vtr::tpl::T \n] {^\s*#}] \n]
-    dict size $T
-    if {[info exists ::env(VTR_DROP_RULE)] && $::env(VTR_DROP_RULE) ne ""} {
-        set keep {}
-        set hit 0
-        foreach r [dict get $T spacing] {
-            if {[lindex $r 0] eq $::env(VTR_DROP_RULE)} { incr hit; continue }
-            lappend keep $r
-        }
-        set ek {}
-        foreach r [dict get $T edge] {
-            if {[lindex $r 0] eq $::env(VTR_DROP_RULE)} { incr hit; continue }
-            lappend ek $r
-        }
-        if {!$hit} { error "VTR_DROP_RULE: no rule $::env(VTR_DROP_RULE) in $path" }
-        dict set T spacing $keep
-        dict set T edge $ek
-    }
-    return $T
-}
+foreach f {template format size compact paint views} { source [file join $vtr::root retarget $f.tcl] }
 
 # Implant rectangles for the GDS post-step: per implant layer, the cell's width
 # from its devices (grown by the enclosure) to the nearer cell edge.

@@ -2,7 +2,7 @@
 #
 # usage: ARR_T=hd ARR_CELLS="vtr_hd__inv_1 vtr_hd__nand2_1" [ARR_OUT=build/hd/arr] [ARR_GDS=build/hd/gds]
 #        [ARR_MODE=all|tb|arr] [ARR_LEFT="cells to build arrays for"] [ARR_TAP=vtr_hd__tap] [ARR_ROW2=same|reverse]
-#        [ARR_MAGPATH="dirs"] [ARR_KIT="kit neighbours"] \
+#        [ARR_MAGPATH="dirs"] [ARR_KIT="kit neighbours"] [ARR_TAPPITCH=um] \
 #        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc signoff/mkarray.tcl </dev/null
 #
 # Makes, in ARR_OUT (.mag) and ARR_GDS (.gds):
@@ -45,7 +45,9 @@ if {$kit eq "none"} { set kit {} }
 set left  [env_or ARR_LEFT ""]
 set paths [env_or ARR_MAGPATH "$root/build/$T/mag"]
 set row2  [env_or ARR_ROW2 same]
-set H [env_or ARR_H 544] ;# row height, internal units (0.005 um); the template gives it
+# row height in internal units (0.005 um), from the template's data
+source [file join $root retarget template.tcl]
+set H [expr {[dict get [vtr::load_template [file join $root templates $T.tcl]] height] / 5}]
 
 file mkdir $out $gdsd
 foreach p $paths { addpath [file normalize $p] }

@@ -24,7 +24,8 @@ one_rule() {   # prints "RULE caught|missed cells..."
        $MAGIC retarget/vtr.tcl </dev/null >"$3/$2.log" 2>&1 || touch "$3/$2.buildfail"' _ "$rule" {} "$out"
   for c in $CELLS; do [ -f "$out/$c.buildfail" ] && buildfail+=" $c"; done
   local names=""; for c in $CELLS; do [ -f "$out/mag/vtr_${T}__$c.mag" ] && names+=" vtr_${T}__$c"; done
-  ARR_T=$T ARR_MODE=tb ARR_CELLS="$names" ARR_OUT=$out/arr ARR_GDS=$out/arrgds ARR_MAGPATH=$out/mag \
+  # tb arrangements only: no kit neighbours (they are for the abutment arrays)
+  ARR_T=$T ARR_MODE=tb ARR_KIT=none ARR_CELLS="$names" ARR_OUT=$out/arr ARR_GDS=$out/arrgds ARR_MAGPATH=$out/mag \
     $MAGIC signoff/mkarray.tcl </dev/null >"$out/mkarray.log" 2>&1
   local caught="" broken=""
   for n in $names; do
@@ -43,9 +44,15 @@ if [ "$R" != all ]; then
   r=$(FJOBS=$J one_rule "$R"); echo "fault $r"
   case "$r" in *" caught:"*) exit 0;; *) exit 1;; esac
 fi
-rules=$(VTR_T=$T tclsh <(echo 'source templates/$::env(VTR_T).tcl; set d [join [lsearch -all -inline -not -regexp [split $::vtr::tpl::T \n] {^\s*#}] \n]; foreach r [dict get $d spacing] {puts [lindex $r 0]}; foreach r [dict get $d edge] {puts [lindex $r 0]}') | sort -u)
-mkdir -p reports
+rules=$(VTR_T=$T tclsh <(echo 'source retarget/template.tcl; set d [vtr::load_template templates/$::env(VTR_T).tcl]; foreach r [dict get $d spacing] {puts [lindex $r 0]}; foreach r [dict get $d edge] {puts [lindex $r 0]}') | sort -u)
+mkdir -p reports build/fault
 printf '%s\n' $rules | xargs -P "$J" -I{} bash -c 'one_rule "$@"' _ {} | sort > build/fault/$T.txt
+# every rule must have its line, and none an ERROR: else the report is not rewritten
+nr=$(printf '%s\n' $rules | wc -l); nl=$(grep -cE " (caught:|missed)" build/fault/$T.txt)
+if [ "$nl" != "$nr" ]; then
+  echo "fault sweep $T: $nl results for $nr rules (see build/fault/$T.txt); reports/faults_$T.txt kept" >&2
+  grep " ERROR" build/fault/$T.txt >&2; exit 1
+fi
 { echo "# Planted-fault sweep, template $T: each rule deleted in turn, Magic full DRC of every cell between taps"
   echo "# load-bearing rules (a deletion some cell's DRC catches):"; grep " caught:" build/fault/$T.txt
   echo "# rules whose deletion no cell notices:"; grep " missed" build/fault/$T.txt || echo "(none)"; } | tee reports/faults_$T.txt

@@ -15,8 +15,8 @@ sky130_fd_sc_hd) gives library `vtr_hd`.
 
 Also: `make signoff -j8` (DRC, LVS, extracted simulation of every cell),
 `make cell C=inv_x1` (one cell), `make fault RULE=poly.2` (delete one compactor
-rule and require DRC to notice), `make faults` (every rule in turn, report in
-`reports/faults_hd.txt`), `make ci-quick` (the suite without the scripts'
+rule and require DRC to notice), `make faults T=hd|hv` (every rule in turn, report in
+`reports/faults_<T>.txt`), `make ci-quick` (the suite without the scripts'
 self-tests, a minute).
 
 ## Where a cell's story is
