@@ -5,13 +5,18 @@ usage: widths.py T CELL...   -> CSV on stdout; exit 1 if a compacted cell is
 wider than its uncompacted placement."""
 import os, re, sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "char"))
+import template  # noqa: E402  (templates/<T>.tcl values: the site width)
+
 KITLEF = {"hd": "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"}
 KITLIB = {"hd": "sky130_fd_sc_hd", "hv": "sky130_fd_sc_hvl"}
-SITE = {"hd": 0.46, "hv": 0.48}
 # sky130_fd_sc_hvl is not installed here: its widths in sites as the issue and
-# ../shared/notes/toolchain-facts.md give them (read, not measured)
+# ../shared/notes/toolchain-facts.md give them (read, not measured); sdfrtp_1
+# from the SIZE of the kit's public LEF (19.20 um = 40 unithv sites).  The hvl
+# library has no separate tap cell listed anywhere we read: left empty.
 KIT_SITES_NOT_INSTALLED = {"hv": {"inv_1": 3, "inv_4": 8, "buf_2": 7, "xor2_1": 11, "conb_1": 5,
-                                  "dfxtp_1": 25, "decap_4": 4, "fill_1": 1, "fill_2": 2, "fill_4": 4}}
+                                  "dfxtp_1": 25, "sdfrtp_1": 40, "decap_4": 4,
+                                  "fill_1": 1, "fill_2": 2, "fill_4": 4}}
 
 
 def kit_sizes(t):
@@ -35,7 +40,7 @@ def main():
     for c in cells:
         name, unc, comp, kit = open(f"build/{t}/width/{c}.txt").read().strip().split(",")
         full = f"{KITLIB.get(t, '')}__{kit}" if kit else ""
-        ks = round(sizes[full] / SITE[t]) if full in sizes else \
+        ks = round(sizes[full] / (template.value(t, "site_w") / 1000.0)) if full in sizes else \
             KIT_SITES_NOT_INSTALLED.get(t, {}).get(kit, "")
         print(f"vtr_{t}__{c},{unc},{comp},{full},{ks}")
         if int(comp) > int(unc):
