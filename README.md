@@ -54,20 +54,22 @@ Icarus Verilog 13.0, Python 3.11 (standard library only so far); models
 `sky130A_mr.drc` with feol, beol and offgrid on.  No Python package is
 installed by the project yet; none named in our requirements was missing.
 
-## Status (end of the fourth landed session)
+## Status (fifth session; the fourth session's unlanded work lands with it)
 
 | | hd (vtr_hd) | hv (vtr_hv) |
 |---|---|---|
 | cells built from the same sources | 15: the 11 simple cells and saffnand_x1, dfftg_x1, saffsym_x1, saffscan_x1 | the same 15 (saffscan_x1 keeps a latch-up tap column: `tap -keep latchup`, docs/format.md) |
 | Magic drc(full) / KLayout deck, between taps and in arrays | 0 / 0 | 0 / 0 |
 | netgen LVS, extracted (R+C) simulation vs model at tt and ss | 15 match, 30 pass | 15 match, 30 pass |
-| flip-flop widths in sites (kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47 (hvl dfxtp_1 25), saffscan 64 |
+| flip-flop widths in sites (kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47 (hvl dfxtp_1 25), saffscan 64 (hvl sdfrtp_1 40) |
 | views (regenerated and compared in CI) | LEF, Liberty tt/ss (7x7, setup/hold/recovery/removal, min_pulse_width of CLK and RESET_B), Verilog (specify with $setuphold/$recrem/$width), CDL/SPICE, datasheets of all 15 | the same, tt_025C_3v30 / ss_100C_3v00 |
 | block (`tests/flow_check.sh T`, in CI) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset), 61 logic cells incl. 15 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | every cell: 11 simple cells and 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4), taps aligned across rows, HVNTM placement repair before routing; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met incl. min pulse width (docs/hv.md) |
 
-Whole gate (`.ci/run` on a clean clone of d90f654, one run at a time): 677 passed, 0 failed
-in 1212 s on 8 cores and in 2986 s (49.8 min) on 2 cores (`taskset -c 0,1`); stage times in
-the session note and `views/README.md`.
+Whole gate (`.ci/run` on a clean clone): 679 passed, 0 failed in 2957 s (49.3 min) on 2 cores
+(`taskset -c 0,1`, edcddce; views 1992 s of it; the other six cores ran fault sweeps for part of
+it) and in 918 s on 8 cores (c20593b, nothing else running); stage times in the session note and `views/README.md`.
+Planted-fault sweeps over every cell (`make faults T=hd|hv`): `reports/faults_hd.txt`,
+`reports/faults_hv.txt`.
 
 Characterization speed (third session): transient settings shared in `char/simopts.py` (100 ps
 maximum step with trtol 1 and KLU instead of a fixed 5 ps step), RC reduction of the

@@ -131,6 +131,8 @@ min_pulse_width (156 characterization jobs per template), measured one run at a 
 |---|---|---|---|
 | 8 cores (whole machine, nothing else running) | 633 s / 642 s | 539 s wall, 2087 s CPU / 550 s wall, 2178 s CPU (8 workers each) | 136 + 136 passed, 0 failed |
 | 2 cores (`taskset -c 0,1`) | 1975 s / 1988 s | 1738 s wall, 1736 s CPU / 1806 s wall, 1837 s CPU (2 workers each) | 136 + 136 passed, 0 failed |
+| 8 cores, fifth session (c20593b, nothing else running) | 470 s / 485 s | 390 s wall, 1552 s CPU / 405 s wall, 1669 s CPU (8 workers each) | 137 + 137 passed, 0 failed |
+| 2 cores, fifth session (`taskset -c 0,1`, edcddce) | 1943 s / 1992 s | 1768 s wall, 1766 s CPU / 1852 s wall, 1888 s CPU (2 workers each) | 137 + 137 passed, 0 failed |
 
 Worst re-simulation error (`resim` lines of the gate's views check): hd 3.56 % (inv_x4 A->Y fall, tt), hv 1.90 %.  Liberty sizes: hd tt 110722 B,
 ss 110319 B; hv tt 108837 B, ss 108617 B.
