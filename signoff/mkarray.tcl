@@ -2,7 +2,7 @@
 #
 # usage: ARR_T=hd ARR_CELLS="vtr_hd__inv_1 vtr_hd__nand2_1" [ARR_OUT=build/hd/arr] [ARR_GDS=build/hd/gds]
 #        [ARR_MODE=all|tb|arr] [ARR_LEFT="cells to build arrays for"] [ARR_TAP=vtr_hd__tap] [ARR_ROW2=same|reverse]
-#        [ARR_MAGPATH="dirs"] [ARR_KIT="kit neighbours"] [ARR_TAPPITCH=um] \
+#        [ARR_MAGPATH="dirs"] [ARR_KIT="kit neighbours"] [ARR_TAPPITCH=um] [ARR_H=544: only without templates/T.tcl] \
 #        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc signoff/mkarray.tcl </dev/null
 #
 # Makes, in ARR_OUT (.mag) and ARR_GDS (.gds):
@@ -45,9 +45,17 @@ if {$kit eq "none"} { set kit {} }
 set left  [env_or ARR_LEFT ""]
 set paths [env_or ARR_MAGPATH "$root/build/$T/mag"]
 set row2  [env_or ARR_ROW2 same]
-# row height in internal units (0.005 um), from the template's data
-source [file join $root retarget template.tcl]
-set H [expr {[dict get [vtr::load_template [file join $root templates $T.tcl]] height] / 5}]
+# row height in internal units (0.005 um): from the template's data; ARR_H only
+# for arrangements of cells that have no template here (the self-test's kit rows)
+set tfile [file join $root templates $T.tcl]
+if {[file exists $tfile]} {
+  source [file join $root retarget template.tcl]
+  set H [expr {[dict get [vtr::load_template $tfile] height] / 5}]
+} elseif {[string is integer -strict [env_or ARR_H ""]]} {
+  set H $::env(ARR_H)
+} else {
+  fail "no template $tfile and no ARR_H (row height in 5 nm units)"
+}
 
 file mkdir $out $gdsd
 foreach p $paths { addpath [file normalize $p] }

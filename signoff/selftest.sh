@@ -96,20 +96,24 @@ expect 0 $S/drc_klayout.sh $B/gds/vtr_tst__dumok.gds vtr_tst__dumok
 expect 0 $S/drc_klayout.sh $B/gds/vtr_tst__inv_1nc.gds vtr_tst__inv_1nc
 expect 1 $S/drc_magic.sh tst vtr_tst__inv_1 $B/mag   # lone cell: nwell.4 + LU.2/LU.3 by design
 
+# the kit and stand-in cells have no templates/<T>.tcl: mkarray takes their row height
+# (the kit's hd row, 2.72 um, in 5 nm units) from ARR_H, and refuses to guess without it
+KIT_H=544
 echo "== arrays of kit cells (kit GDS): all clean expected"
-expect 0 mkarr ARR_TAPPITCH=$TAPPITCH ARR_T=kit ARR_CELLS="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2" ARR_TAP=sky130_fd_sc_hd__tapvpwrvgnd_1 ARR_OUT=build/kit/arr
+expect 1 mkarr ARR_TAPPITCH=$TAPPITCH ARR_T=kit ARR_CELLS="sky130_fd_sc_hd__inv_1" ARR_TAP=sky130_fd_sc_hd__tapvpwrvgnd_1 ARR_OUT=build/kit/arr
+expect 0 mkarr ARR_H=$KIT_H ARR_TAPPITCH=$TAPPITCH ARR_T=kit ARR_CELLS="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2" ARR_TAP=sky130_fd_sc_hd__tapvpwrvgnd_1 ARR_OUT=build/kit/arr
 for m in build/kit/arr/*.mag; do c=$(basename $m .mag)
   expect 0 $S/drc_magic.sh kit $c build/kit/arr
   expect 0 $S/drc_klayout.sh build/kit/gds/$c.gds $c
 done
 echo "== between taps: Magic-written stand-ins clean, dummy without wells/taps not"
-expect 0 mkarr ARR_T=tst ARR_MODE=tb ARR_CELLS="vtr_tst__inv_1 vtr_tst__buf_2 vtr_tst__dumbad" ARR_OUT=$B/arr
+expect 0 mkarr ARR_H=$KIT_H ARR_T=tst ARR_MODE=tb ARR_CELLS="vtr_tst__inv_1 vtr_tst__buf_2 vtr_tst__dumbad" ARR_OUT=$B/arr
 for c in tb_vtr_tst__inv_1 tb_vtr_tst__buf_2; do
   expect 0 $S/drc_magic.sh tst $c $B/arr; expect 0 $S/drc_klayout.sh $B/gds/$c.gds $c; done
 expect 1 $S/drc_magic.sh tst tb_vtr_tst__dumbad $B/arr
 expect 1 $S/drc_klayout.sh $B/gds/tb_vtr_tst__dumbad.gds tb_vtr_tst__dumbad
 echo "== abutment array of a Magic-written stand-in next to kit cells (KLayout finds implant slivers)"
-expect 0 mkarr ARR_TAPPITCH=$TAPPITCH ARR_T=tst ARR_MODE=arr ARR_LEFT=vtr_tst__inv_1 ARR_CELLS="vtr_tst__inv_1 vtr_tst__buf_2" ARR_OUT=$B/arr
+expect 0 mkarr ARR_H=$KIT_H ARR_TAPPITCH=$TAPPITCH ARR_T=tst ARR_MODE=arr ARR_LEFT=vtr_tst__inv_1 ARR_CELLS="vtr_tst__inv_1 vtr_tst__buf_2" ARR_OUT=$B/arr
 expect 0 $S/drc_magic.sh tst arr_vtr_tst__inv_1 $B/arr
 expect 1 $S/drc_klayout.sh $B/gds/arr_vtr_tst__inv_1.gds arr_vtr_tst__inv_1
 echo "== extraction of an array (no ports of its own)"
