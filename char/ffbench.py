@@ -93,6 +93,7 @@ import time
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "char"))
 import simopts  # noqa: E402  (transient accuracy shared with the characterization)
+import template  # noqa: E402  (templates/<T>.tcl values: the site width)
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 KIT_SPICE = os.path.join(PDK, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
@@ -105,10 +106,10 @@ OURS = ["saffnand_x1", "saffsym_x1", "saffscan_x1", "dfftg_x1"]
 # kit corner names, site width, kit reference flip-flop (None: no kit library installed)
 TEMPLATES = {
     "hd": dict(lib="vtr_hd", corners={"tt": (1.80, 25.0), "ss": (1.60, 100.0)},
-               kitcorners={"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}, site=0.46, kit=KIT,
+               kitcorners={"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}, site=template.value("hd", "site_w") / 1000.0, kit=KIT,
                ours=OURS, report="flipflops.md", dqcsv="flipflops_dq.csv", build=""),
     "hv": dict(lib="vtr_hv", corners={"tt": (3.30, 25.0), "ss": (3.00, 100.0)},
-               kitcorners={"tt": "tt_025C_3v30", "ss": "ss_100C_3v00"}, site=0.48, kit=None,
+               kitcorners={"tt": "tt_025C_3v30", "ss": "ss_100C_3v00"}, site=template.value("hv", "site_w") / 1000.0, kit=None,
                ours=["saffnand_x1", "dfftg_x1", "saffsym_x1", "saffscan_x1"],
                report="flipflops_hv.md", dqcsv="flipflops_hv_dq.csv", build="hv"),
 }
@@ -129,7 +130,7 @@ TF0 = 0.05e-9                 # a timing run starts with CLK high; it falls TF0 
 RES_DIV = 64                  # setup/hold searched to the coarse step / 64, then interpolated
 MAX_JOBS = 6                  # at most this many ngspice workers (shared machine)
 FREQ = 100e6
-SITE = 0.46
+SITE = TEMPLATES["hd"]["site"]
 
 
 def use_template(name):
