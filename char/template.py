@@ -4,9 +4,11 @@ The template is a Tcl dict of `key value` lines; the values read here are
 top-level scalars (site_w, height, seq_half_ps, ...), so one anchored match
 per key is enough.  A missing key is an error: no script keeps a default of
 its own for template data.
+usage (shell): python3 char/template.py T KEY [DIVISOR]   prints the value (divided)
 """
 import os
 import re
+import sys
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -20,3 +22,8 @@ def value(T, key):
         raise KeyError("%s has no value %s" % (path, key))
     v = m.group(1)
     return float(v) if "." in v else int(v)
+
+
+if __name__ == "__main__":
+    v = value(sys.argv[1], sys.argv[2])
+    print(v / float(sys.argv[3]) if len(sys.argv) > 3 else v)

@@ -37,8 +37,8 @@ cell_spice() {
   else local c; for c in $CELLS; do cat "$ROOT/schematics/$T/${LIB}__$c.cdl"; done; fi
 }
 # cells with their own tap column (flow/tap_columns.py): "CELL OFFSET_UM" lines for the cell
-# GDS given; the site is the width of the last (1-site) FILL cell.  usage: tap_columns GDS...
+# GDS given; the site width from templates/<T>.tcl.  usage: tap_columns GDS...
 tap_columns() {
-  local site; site=$(awk '/^ *SIZE/{print $2; exit}' "$B/lef/${LIB}__${FILL##* }.lef")
+  local site; site=$(python3 "$ROOT/char/template.py" "$T" site_w 1000) || return 1
   klayout -b -r "$ROOT/flow/tap_columns.py" -rd gds="$*" -rd tap="${LIB}__$TAP" -rd site="$site"
 }

@@ -335,6 +335,10 @@ proc hvntm_repair {boxes same fills} {
   return $fixed
 }
 if {[env HVNTM_CHECK] ne ""} {
+  # the reach is the cfg's (HVNTM_REACH): without it no cell would take part in a repair
+  if {![string is double -strict [env HVNTM_REACH]] || [env HVNTM_REACH] <= 0} {
+    error "HVNTM_CHECK needs HVNTM_REACH (um, > 0) in flow/cfg"
+  }
   set fills [lmap c [env FILL] {lib $c}]
   set moves 0
   for {set round 0} {1} {incr round} {

@@ -112,6 +112,11 @@ if [ $blk = 1 ]; then
       if [[ "$s" =~ ^[0-9.]+$ ]]; then ok "flow: ${key%%.*} min pulse width slack $s ns (clock $CLOCK_PERIOD ns)"
       else bad "flow: ${key%%.*} min pulse width slack ${s:-none} ns (clock $CLOCK_PERIOD ns)"; fi
     done < <(grep -E "^(tt|ss)\.pulse_width=" "$FB/sta.sum")
+    # a block with registers must have had its pulse widths timed at both corners
+    if grep -qx "kind=reg" "$FB/sta.sum"; then
+      n=$(grep -cE "^(tt|ss)\.pulse_width=" "$FB/sta.sum")
+      [ "$n" = 2 ] || bad "flow: min pulse width timed at $n of 2 corners (sta.sum)"
+    fi
   fi
   tot=$(echo "$tb + $ts" | bc)
   if [ "$(echo "$tot < 300" | bc)" = 1 ]; then ok "flow: block $(printf %.1f $tb) s + sign-off $(printf %.1f $ts) s at $THREADS threads (budget 300 s)"
