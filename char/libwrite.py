@@ -19,7 +19,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-from vchar import CORNERS  # noqa: E402
+from vchar import CORNERS, SLEW_PCT  # noqa: E402
 
 SUP = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
        "VPB": ("nwell", None), "VNB": ("pwell", None)}
@@ -264,8 +264,8 @@ def main():
               'pulling_resistance_unit : "1kohm";', 'capacitive_load_unit (1, pf);',
               'input_threshold_pct_rise : 50;', 'input_threshold_pct_fall : 50;',
               'output_threshold_pct_rise : 50;', 'output_threshold_pct_fall : 50;',
-              'slew_lower_threshold_pct_rise : 20;', 'slew_upper_threshold_pct_rise : 80;',
-              'slew_lower_threshold_pct_fall : 20;', 'slew_upper_threshold_pct_fall : 80;',
+              'slew_lower_threshold_pct_rise : %d;' % SLEW_PCT[0], 'slew_upper_threshold_pct_rise : %d;' % SLEW_PCT[1],
+              'slew_lower_threshold_pct_fall : %d;' % SLEW_PCT[0], 'slew_upper_threshold_pct_fall : %d;' % SLEW_PCT[1],
               'slew_derate_from_library : 1;', 'default_max_transition : %s;' % num(slews[-1]),
               'default_input_pin_cap : 0;', 'default_output_pin_cap : 0;', 'default_inout_pin_cap : 0;',
               'default_cell_leakage_power : 0;', 'default_fanout_load : 1;',

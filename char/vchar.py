@@ -15,7 +15,7 @@ default: the CPUs this process may use).  Result: OUT/<corner>/<cell>.json,
 read by char/libwrite.py.
 
 Conventions (those of the kit's Liberty): delays 50% -> 50%, transitions
-20% -> 80% (slew_derate 1.0; an input slew s is a linear ramp of s/0.6 from
+20% -> 80% (SLEW_PCT, slew_derate 1.0; an input slew s is a linear ramp of s/0.6 from
 0 to 100%), internal energy of an output edge = VDD * charge drawn from VPWR
 (VPB tied to it) over that edge's window - C_load*VDD^2/2 (the kit's split,
 switching energy counted by the tool), leakage = VDD * I(VPWR) with gmin 1e-15
@@ -64,6 +64,12 @@ HALF0 = 1.5e-9                       # s: clock half period before slew and load
                                      # sense-amplifier flip-flops need about 1 ns to precharge
                                      # (with 0.5 ns their clock-to-Q fell with the load)
 SETTLE = 0.02                        # output within 2% of its rail at the end of a window
+# slew thresholds (percent of VDD; slew_derate 1), written into the Liberty by char/libwrite.py:
+# a transition is measured from SLEW_LO to SLEW_HI, and an input slew s is a linear ramp of
+# s / SLEW_SPAN from 0 to 100 %
+SLEW_PCT = (20, 80)
+SLEW_LO, SLEW_HI = SLEW_PCT[0] / 100.0, SLEW_PCT[1] / 100.0
+SLEW_SPAN = (SLEW_PCT[1] - SLEW_PCT[0]) / 100.0
 
 
 def grid(n):
@@ -149,7 +155,7 @@ class Bench:
         vdd, vh = self.vdd, self.vdd / 2
         a, o = arc["related"].lower(), arc["pin"].lower()
         pos = arc["sense"] == "positive_unate"
-        rf = s * 1e-9 / 0.6
+        rf = s * 1e-9 / SLEW_SPAN
         t0 = 0.1e-9
         for attempt in range(5):
             h = (0.3e-9 + 2 * rf + K0 * c) * 2 ** attempt    # doubles on each retry
@@ -171,8 +177,8 @@ class Bench:
         r = {}
         r["d_" + e1] = self.m("d1 trig v(%s) val=%g rise=1 targ v(%s) val=%g %s=1" % (a, vh, o, vh, e1))
         r["d_" + e2] = self.m("d2 trig v(%s) val=%g fall=1 targ v(%s) val=%g %s=1" % (a, vh, o, vh, e2))
-        r["t_rise"] = self.m("t1 trig v(%s) val=%g rise=1 targ v(%s) val=%g rise=1" % (o, 0.2 * vdd, o, 0.8 * vdd))
-        r["t_fall"] = self.m("t2 trig v(%s) val=%g fall=1 targ v(%s) val=%g fall=1" % (o, 0.8 * vdd, o, 0.2 * vdd))
+        r["t_rise"] = self.m("t1 trig v(%s) val=%g rise=1 targ v(%s) val=%g rise=1" % (o, SLEW_LO * vdd, o, SLEW_HI * vdd))
+        r["t_fall"] = self.m("t2 trig v(%s) val=%g fall=1 targ v(%s) val=%g fall=1" % (o, SLEW_HI * vdd, o, SLEW_LO * vdd))
         q1 = self.m("q1 integ i(vvpwr) from=%.6g to=%.6g" % (t0, tf0))
         q2 = self.m("q2 integ i(vvpwr) from=%.6g to=%.6g" % (tf0, tstop))
         self.ng.destroy()
@@ -200,7 +206,7 @@ class Bench:
     def pin_caps(self, side_of):
         caps = {}
         vdd = self.vdd
-        rf = CAP_SLEW * 1e-9 / 0.6
+        rf = CAP_SLEW * 1e-9 / SLEW_SPAN
         for p, dr in self.info["pins"].items():
             if dr != "input":
                 continue
@@ -262,8 +268,8 @@ class Bench:
         vdd, vh = self.vdd, self.vdd / 2
         d = self.info["seq"]
         inv = d["outputs"][out] == "IQN"
-        rf = s * 1e-9 / 0.6
-        drf = CAP_SLEW * 1e-9 / 0.6
+        rf = s * 1e-9 / SLEW_SPAN
+        drf = CAP_SLEW * 1e-9 / SLEW_SPAN
         for attempt in range(5):
             self.seq_defaults()
             self.side(side)
@@ -293,8 +299,8 @@ class Bench:
         r = {}
         r["d_" + e2] = self.m("c2 trig v(%s) val=%g rise=2 targ v(%s) val=%g %s=1 td=%.6g" % (ck, vh, o, vh, e2, t2))
         r["d_" + e3] = self.m("c3 trig v(%s) val=%g rise=3 targ v(%s) val=%g %s=1 td=%.6g" % (ck, vh, o, vh, e3, t3))
-        r["t_rise"] = self.m("t1 trig v(%s) val=%g rise=1 td=%.6g targ v(%s) val=%g rise=1 td=%.6g" % (o, 0.2 * vdd, t2, o, 0.8 * vdd, t2))
-        r["t_fall"] = self.m("t2 trig v(%s) val=%g fall=1 td=%.6g targ v(%s) val=%g fall=1 td=%.6g" % (o, 0.8 * vdd, t2, o, 0.2 * vdd, t2))
+        r["t_rise"] = self.m("t1 trig v(%s) val=%g rise=1 td=%.6g targ v(%s) val=%g rise=1 td=%.6g" % (o, SLEW_LO * vdd, t2, o, SLEW_HI * vdd, t2))
+        r["t_fall"] = self.m("t2 trig v(%s) val=%g fall=1 td=%.6g targ v(%s) val=%g fall=1 td=%.6g" % (o, SLEW_HI * vdd, t2, o, SLEW_LO * vdd, t2))
         q2 = self.m("q2 integ i(vvpwr) from=%.6g to=%.6g" % (t2 - 1e-12, t2 + 2 * half - 1e-12))
         q3 = self.m("q3 integ i(vvpwr) from=%.6g to=%.6g" % (t3 - 1e-12, tstop))
         self.ng.destroy()
@@ -331,8 +337,8 @@ class Bench:
         d = self.info["seq"]
         vdd, vh = self.vdd, self.vdd / 2
         out = check_out or [o for o, v in d["outputs"].items() if v == "IQ"][0]
-        crf = cs * 1e-9 / 0.6
-        drf = ds * 1e-9 / 0.6
+        crf = cs * 1e-9 / SLEW_SPAN
+        drf = ds * 1e-9 / SLEW_SPAN
         half = HALF0 + 2 * max(crf, drf)
         tc = 0.2e-9 + half
         tc2 = tc + 2 * half
@@ -391,7 +397,7 @@ class Bench:
         # clock's falling edge before it for setup).  It was 3 ns: with a 1.5 ns half
         # period that moved the data onto the FIRST clock edge, which the hv
         # sense-amplifier flip-flops then captured (reference capture failed)
-        far = HALF0 + 2 * cs * 1e-9 / 0.6
+        far = HALF0 + 2 * cs * 1e-9 / SLEW_SPAN
         vdd = self.vdd
         # the reference (pin settled a half period away) does not depend on the
         # pin's own slew: one per clock slew, shared by the points of a row
@@ -509,8 +515,8 @@ class Bench:
         vdd, vh = self.vdd, self.vdd / 2
         out = [o for o, v in d["outputs"].items() if v == "IQ"][0]
         o, clk = out.lower(), d["clock"]
-        rf = s * 1e-9 / 0.6
-        drf = CAP_SLEW * 1e-9 / 0.6
+        rf = s * 1e-9 / SLEW_SPAN
+        drf = CAP_SLEW * 1e-9 / SLEW_SPAN
         lng = 2 * HALF0 + 2 * rf + drf
         tc = 0.2e-9
         self.seq_defaults()
@@ -560,7 +566,7 @@ class Bench:
         """Smallest pulse width (ns) at which the delay of pulse_capture is within 10% of
         its value with a long pulse (the kit's violation_delay_degrade_pct); never below
         the full ramp s/0.6, as the kit's tables (a shorter pulse does not reach the rail)."""
-        rf = s * 1e-9 / 0.6
+        rf = s * 1e-9 / SLEW_SPAN
         ref = self.pulse_capture(kind, s, 2 * HALF0 + 2 * rf)
         if math.isinf(ref):
             raise RuntimeError("min pulse %s: reference capture failed at slew %g" % (kind, s))
@@ -616,7 +622,7 @@ class Bench:
         for i, s in enumerate(slews):
             for j, cl in enumerate(loads):
                 c = cl * 1e-12
-                rf = s * 1e-9 / 0.6
+                rf = s * 1e-9 / SLEW_SPAN
                 for attempt in range(5):
                     # the window doubles on each retry (a small load alone would not widen it)
                     half = (HALF0 + 2 * rf + K0 * c) * 2 ** attempt
@@ -624,7 +630,7 @@ class Bench:
                     self.seq_defaults()
                     self.side(side)
                     self.dc(dp, vdd if hi else 0)    # first edge stores 1
-                    self.clk_edges(tc, CAP_SLEW * 1e-9 / 0.6, 50 * half, 1)
+                    self.clk_edges(tc, CAP_SLEW * 1e-9 / SLEW_SPAN, 50 * half, 1)
                     tr0 = tc + half                  # clear asserted (falling) here
                     self.src(rp, vdd, 0, tr0, rf, rf, 100 * half, 200 * half)
                     self.load(out, c)
@@ -640,9 +646,9 @@ class Bench:
                 o = out.lower()
                 dl = self.m("rd trig v(%s) val=%g fall=1 targ v(%s) val=%g %s=1 td=%.6g" % (rp.lower(), vh, o, vh, e, tr0))
                 if inv:
-                    tt = self.m("rt trig v(%s) val=%g rise=1 targ v(%s) val=%g rise=1 td=%.6g" % (o, 0.2 * vdd, o, 0.8 * vdd, tr0))
+                    tt = self.m("rt trig v(%s) val=%g rise=1 targ v(%s) val=%g rise=1 td=%.6g" % (o, SLEW_LO * vdd, o, SLEW_HI * vdd, tr0))
                 else:
-                    tt = self.m("rt trig v(%s) val=%g fall=1 targ v(%s) val=%g fall=1 td=%.6g" % (o, 0.8 * vdd, o, 0.2 * vdd, tr0))
+                    tt = self.m("rt trig v(%s) val=%g fall=1 targ v(%s) val=%g fall=1 td=%.6g" % (o, SLEW_HI * vdd, o, SLEW_LO * vdd, tr0))
                 q = self.m("rq integ i(vvpwr) from=%.6g to=%.6g" % (tr0, tstop))
                 self.ng.destroy()
                 if dl is None or tt is None or q is None:
@@ -660,7 +666,7 @@ class Bench:
         d = self.info["seq"]
         res = {"rise": [], "fall": []}
         for s in slews:
-            rf = s * 1e-9 / 0.6
+            rf = s * 1e-9 / SLEW_SPAN
             half = HALF0 + 2 * rf
             tc = 0.2e-9
             self.seq_defaults()

@@ -95,7 +95,7 @@ def main():
                 want |= {"recovery_rising", "removal_rising", "clear"}
             want.add("min_pulse_width")
             # minimum pulse widths: the clock's high and low pulse, the clear's low pulse,
-            # each positive and never below the full ramp of its slew (slew / 0.6)
+            # each positive and never below the full ramp of its slew (the library's thresholds)
             for p in pins:
                 for t in p.find("timing"):
                     if t.attrs.get("timing_type") != "min_pulse_width":
@@ -106,7 +106,7 @@ def main():
                         errs.append("%s/%s: min_pulse_width has %s, expected %s" % (name, p.args[0], sorted(ks), sorted(need)))
                     for k in ks:
                         i1, _, v = liberty.table(t.find(k)[0])
-                        if any(x <= 0 or x < s / 0.6 - 1e-4 for s, x in zip(i1, v)):
+                        if any(x <= 0 or x < liberty.full_ramp(L, s) - 1e-4 for s, x in zip(i1, v)):
                             errs.append("%s/%s: min_pulse_width %s below the ramp or <= 0: %s" % (name, p.args[0], k, v))
                     ncons += 1
             if not want <= types:

@@ -99,3 +99,12 @@ def interp(tab, x, y):
     b, fb = seg(i2, y)
     v00, v01, v10, v11 = v[a][b], v[a][b + 1], v[a + 1][b], v[a + 1][b + 1]
     return (v00 * (1 - fa) * (1 - fb) + v01 * (1 - fa) * fb + v10 * fa * (1 - fb) + v11 * fa * fb)
+
+
+def full_ramp(lib, slew, edge="rise"):
+    """0-100 % time of a linear edge whose table slew is `slew`, by the library's own
+    slew_lower/upper_threshold_pct_<edge> and slew_derate_from_library (group `lib`)."""
+    lo = float(lib.attrs["slew_lower_threshold_pct_%s" % edge])
+    hi = float(lib.attrs["slew_upper_threshold_pct_%s" % edge])
+    derate = float(lib.attrs.get("slew_derate_from_library", 1))
+    return slew / derate / ((hi - lo) / 100.0)

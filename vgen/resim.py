@@ -98,7 +98,7 @@ def one(job):
     P = ports(net, name)
     netmap = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
     s, c = args.slew, args.load
-    rf = s / 0.6                                 # ns, 0-100% of a 20-80% slew s
+    rf = liberty.full_ramp(lib_g, s)             # ns, 0-100% of the table slew s
     h = 3.0 + 3 * rf + 60 * c                    # ns per half period (c in pF)
     vh = vdd / 2
     D = ["* resim %s %s" % (name, corner),
