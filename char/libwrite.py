@@ -12,6 +12,7 @@ No cell_footprint (a resizer must not swap our cells for the kit's)."""
 import argparse
 import glob
 import json
+import math
 import os
 import re
 import sys
@@ -93,6 +94,8 @@ def merge(chardir, corner, cell):
             res["clock_power"] = d["clock_power"]
         if d.get("dq_curve"):
             res["dq_curve"] = d["dq_curve"]
+        if d.get("reset_power"):
+            res["reset_power"] = d["reset_power"]
     # constraint tables come in pieces (one worker per pin, check, edge and
     # clock-slew row): join the pieces of one (type, related, pin)
     joined, order = {}, []
@@ -125,7 +128,140 @@ def sdf_cond(when):
     return " && ".join(out)
 
 
-def write_cell(w, info, r, area):
+def worst(tables):
+    """Entry-wise maximum of equally shaped tables (lists of numbers or of rows)."""
+    if isinstance(tables[0][0], list):
+        return [[max(t[i][j] for t in tables) for j in range(len(tables[0][0]))] for i in range(len(tables[0]))]
+    return [max(t[i] for t in tables) for i in range(len(tables[0]))]
+
+
+def minus_rows(tab, base):
+    """tab[i][j] - base[i]: an output's energy above the event's base (slew index i)."""
+    return [[x - base[i] for x in row] for i, row in enumerate(tab)]
+
+
+def with_defaults(arcs):
+    """Arcs (and their power) that come with `when` for each state of another pin get
+    one more arc without a condition that holds the worst (largest) entry of them, for
+    tools that do not evaluate conditions.  Arcs without `when` pass unchanged."""
+    out, seen = [], set()
+    for a in arcs:
+        key = (a["type"], a["related"], a["pin"])
+        # a combinational arc's conditions give its sense (xor2: one arc per sense, as
+        # the kit's xor2_1 has them, without a default)
+        if not a.get("when") or a["type"] not in ("clear", "preset"):
+            out.append(a)
+            continue
+        if key in seen:
+            continue
+        seen.add(key)
+        group = [x for x in arcs if (x["type"], x["related"], x["pin"]) == key and x.get("when")]
+        if any((x["type"], x["related"], x["pin"]) == key and not x.get("when") for x in arcs):
+            raise SystemExit("libwrite: %s has an unconditioned arc beside conditioned ones" % (key,))
+        dflt = {k: v for k, v in group[0].items() if k != "tables"}
+        dflt["when"] = None
+        dflt["tables"] = {k: worst([x["tables"][k] for x in group]) for k in group[0]["tables"]}
+        out.append(dflt)
+        out += group
+    return out
+
+
+def limit_caps(info, by_corner, max_tr):
+    """max_capacitance of each output pin (pF): the largest load at which every
+    transition table of the pin, at every characterized corner and every input slew
+    up to max_tr, stays within max_tr (the kit's rule: dfxtp_1 Q 0.162 pF).  Linear in
+    the load between table points, as STA interpolates; never beyond the last index;
+    rounded down to 1e-6 pF so that the written number keeps the rule."""
+    caps = {}
+    for p in info["signals"]:
+        if info["pins"][p] != "output":
+            continue
+        lim = None
+        for r in by_corner:
+            slews, loads = r["slews"], r["loads"]
+            for a in r["arcs"]:
+                if a["pin"] != p:
+                    continue
+                for k in ("t_rise", "t_fall"):
+                    if k not in a["tables"]:
+                        continue
+                    for i, s in enumerate(slews):
+                        if s > max_tr + 1e-12:
+                            continue
+                        row = a["tables"][k][i]
+                        c = loads[-1]
+                        if row[0] > max_tr:
+                            raise SystemExit("libwrite: %s %s %s over max_transition at the smallest load" % (info["name"], p, k))
+                        for j in range(1, len(loads)):
+                            if row[j] > max_tr:
+                                f = (max_tr - row[j - 1]) / (row[j] - row[j - 1])
+                                c = loads[j - 1] + f * (loads[j] - loads[j - 1])
+                                break
+                        lim = c if lim is None else min(lim, c)
+        if lim is not None:
+            caps[p] = math.floor(lim * 1e6 + 1e-9) / 1e6
+    return caps
+
+
+def write_power(w, tmpl, slews, groups):
+    """internal_power groups of an input pin: [(when or None, {edge: values})]."""
+    for when, tabs in groups:
+        w.open("internal_power ()")
+        if when:
+            w('when : "%s";' % when)
+        for e in ("rise", "fall"):
+            if e in tabs:
+                w.table("%s_power" % e, tmpl, slews, None, tabs[e])
+        w.close()
+
+
+def pin_power_groups(states):
+    """[(when, {edge: values})] of the measured states, the worst first without a condition."""
+    groups = {}
+    for st in states:
+        groups.setdefault(st["when"], {}).update(st["tabs"])
+    conds = [(wn, groups[wn]) for wn in sorted(groups)]
+    dflt = {}
+    for e in ("rise", "fall"):
+        have = [tb[e] for _, tb in conds if e in tb]
+        if have:
+            dflt[e] = worst(have)
+    return [(None, dflt)] + conds
+
+
+def output_power(info, r, arcs):
+    """Energies of clock and clear arcs minus the base of their event (the clock or clear
+    pin's own power in the state that toggles the outputs, measured with every output at
+    the smallest load): what is left is the output load's increment, so that an event's
+    energy is counted once even in a cell with Q and Q_N."""
+    seq = info.get("seq")
+    if not seq:
+        return arcs
+    out = []
+    for a in arcs:
+        a = dict(a, tables=dict(a["tables"]))
+        inv = seq["outputs"][a["pin"]] == "IQN"
+        if a["type"] in ("rising_edge", "falling_edge") and r.get("clock_power"):
+            for e in ("rise", "fall"):
+                if "e_" + e not in a["tables"]:
+                    continue
+                nxt = (e == "rise") != inv          # next_state captured by the toggling edge
+                st = [s for s in r["clock_power"]["states"] if s["next"] == nxt and s["q"] != nxt]
+                if len(st) != 1:
+                    raise SystemExit("libwrite: %s: no clock power state for %s %s" % (info["name"], a["pin"], e))
+                a["tables"]["e_" + e] = minus_rows(a["tables"]["e_" + e], st[0]["rise"])
+        elif a["type"] in ("clear", "preset") and r.get("reset_power"):
+            clk = 0 if a["when"].startswith("!") else 1
+            st = [s for s in r["reset_power"]["states"] if s["clk"] == clk and s["q"] == 1 and s["edge"] == "fall"]
+            if len(st) != 1:
+                raise SystemExit("libwrite: %s: no clear pin power for %s" % (info["name"], a["when"]))
+            for k in [k for k in a["tables"] if k.startswith("e_")]:
+                a["tables"][k] = minus_rows(a["tables"][k], st[0]["values"])
+        out.append(a)
+    return out
+
+
+def write_cell(w, info, r, area, maxcap=None):
     w.open('cell ("%s")' % info["name"])
     w("area : %s;" % num(area))
     kind = info["kind"]
@@ -180,10 +316,23 @@ def write_cell(w, info, r, area):
                 w("clock : true;")
                 cp = r.get("clock_power")
                 if cp:
-                    w.open("internal_power ()")
-                    w.table("rise_power", "power_in_%d" % len(slews), slews, None, cp["rise"])
-                    w.table("fall_power", "power_in_%d" % len(slews), slews, None, cp["fall"])
-                    w.close()
+                    # per state of the data pin and the stored state (char/vchar.py clock_power);
+                    # a rise that toggles the outputs holds the event's base energy, the
+                    # outputs' tables only their loads' increments
+                    write_power(w, "power_in_%d" % len(slews), slews, pin_power_groups(
+                        [{"when": st["when"], "tabs": {"rise": st["rise"], "fall": st["fall"]}} for st in cp["states"]]))
+            rpw = r.get("reset_power")
+            if seq and rpw and p == seq.get("reset", {}).get("pin"):
+                sts = [{"when": st["when"], "tabs": {st["edge"]: st["values"]}} for st in rpw["states"]]
+                # the clear pin rises (releases) only with the state at its reset value: the
+                # groups of the other state carry the same release energy, so that every
+                # group of the set has both tables and no state falls back to the default
+                for st in rpw["states"]:
+                    if st["edge"] == "rise":
+                        other = [x for x in rpw["states"] if x["clk"] == st["clk"] and x["q"] != st["q"]
+                                 and not any(y["when"] == x["when"] and y["edge"] == "rise" for y in rpw["states"])]
+                        sts += [{"when": x["when"], "tabs": {"rise": st["values"]}} for x in other]
+                write_power(w, "power_in_%d" % len(slews), slews, pin_power_groups(sts))
             for con in r["constraints"]:
                 if con["pin"] != p:
                     continue
@@ -201,8 +350,8 @@ def write_cell(w, info, r, area):
         else:
             w('function : "%s";' % info["functions"][p])
             if kind in ("logic", "seq"):
-                w("max_capacitance : %s;" % num(loads[-1]))
-            arcs = [a for a in r["arcs"] if a["pin"] == p]
+                w("max_capacitance : %s;" % num(maxcap[p]))
+            arcs = with_defaults(output_power(info, r, [a for a in r["arcs"] if a["pin"] == p]))
             for a in arcs:
                 t = a["tables"]
                 w.open("internal_power ()")
@@ -242,6 +391,8 @@ def main():
     ap.add_argument("--char")
     ap.add_argument("--lef")
     ap.add_argument("--name")
+    ap.add_argument("--limit-corners", default="",
+                    help="corners whose transition tables set max_capacitance (default: --corner only)")
     ap.add_argument("-o", required=True)
     a = ap.parse_args()
     T = a.template
@@ -307,9 +458,11 @@ def main():
         w("variable_1 : related_pin_transition;")
         w('index_1 ("%s");' % row(cs))
         w.close()
+    lim_corners = a.limit_corners.split() or [a.corner]
     for info, r in results:
         wd, ht = lef_size(lefdir, info["name"])
-        write_cell(w, info, r, wd * ht)
+        others = [r if c == a.corner else merge(chardir, c, info["cell"]) for c in lim_corners]
+        write_cell(w, info, r, wd * ht, limit_caps(info, others, slews[-1]))
     w.close()
     tmp = a.o + ".tmp"
     os.makedirs(os.path.dirname(os.path.abspath(a.o)), exist_ok=True)

@@ -301,7 +301,9 @@ class Bench:
         r["d_" + e3] = self.m("c3 trig v(%s) val=%g rise=3 targ v(%s) val=%g %s=1 td=%.6g" % (ck, vh, o, vh, e3, t3))
         r["t_rise"] = self.m("t1 trig v(%s) val=%g rise=1 td=%.6g targ v(%s) val=%g rise=1 td=%.6g" % (o, SLEW_LO * vdd, t2, o, SLEW_HI * vdd, t2))
         r["t_fall"] = self.m("t2 trig v(%s) val=%g fall=1 td=%.6g targ v(%s) val=%g fall=1 td=%.6g" % (o, SLEW_HI * vdd, t2, o, SLEW_LO * vdd, t2))
-        q2 = self.m("q2 integ i(vvpwr) from=%.6g to=%.6g" % (t2 - 1e-12, t2 + 2 * half - 1e-12))
+        # each window ends where the clock starts to fall: the falling edge's energy is the
+        # clock pin's fall_power (clock_power), not part of this output event
+        q2 = self.m("q2 integ i(vvpwr) from=%.6g to=%.6g" % (t2 - 1e-12, t2 + half - 1e-12))
         q3 = self.m("q3 integ i(vvpwr) from=%.6g to=%.6g" % (t3 - 1e-12, tstop))
         self.ng.destroy()
         if None in r.values() or q2 is None or q3 is None:
@@ -485,11 +487,21 @@ class Bench:
         rows = range(n) if rows is None else rows
         for pin in data:
             side, hi = self.data_for(pin)
+            # capture() uses `new` as the pin's level and as the captured value: it
+            # needs a pin whose 1 gives next_state 1 (true of every data pin so far)
+            if hi != 1:
+                raise RuntimeError("constraint search: %s = 1 does not give next_state 1" % pin)
             for kind in [k for k in ("setup", "hold") if k in kinds]:
                 tab = {}
                 for e in [x for x in ("rise", "fall") if edges is None or x in edges]:
-                    # pin rising gives next_state hi (1 if hi else 0)
-                    new = hi if e == "rise" else 1 - hi
+                    # Liberty names a constraint table by the CONSTRAINED pin's transition:
+                    # setup rise = the pin rises before the edge (the edge captures 1),
+                    # hold rise = the pin rises after the edge (the edge captured 0, the
+                    # pin's level before it).  capture() takes the captured level `new`.
+                    if kind == "setup":
+                        new = 1 if e == "rise" else 0
+                    else:
+                        new = 0 if e == "rise" else 1
                     tab[e] = self.table(kind, pin, new, side, rows)
                 res.append({"type": kind + ("_rising" if d.get("edge", "rise") == "rise" else "_falling"),
                             "related": d["clock"], "pin": pin, "tables": tab})
@@ -608,8 +620,30 @@ class Bench:
             pts.append([off * 1e9, None if cq is None or math.isinf(cq) else cq * 1e9])
         return {"pin": pin, "points": pts}
 
-    def clear_arc(self, out, slews, loads):
-        """Asynchronous clear (active low): out goes to its reset value."""
+    def state_when(self, vals, q):
+        """Liberty `when` of a measured state: every non-clock input at its level
+        (vals: pin -> 0/1, the descriptor's defaults for pins not given) and the
+        state output (IQ) at q."""
+        d = self.info["seq"]
+        lv = dict(d.get("defaults", {}))
+        lv.update(vals)
+        lits = []
+        for p in self.info["signals"]:
+            if self.info["pins"][p] == "input" and p != d["clock"]:
+                lits.append(p if lv.get(p, 0) else "!" + p)
+        iq = [o for o, v in d["outputs"].items() if v == "IQ"][0]
+        lits.append(iq if q else "!" + iq)
+        return "&".join(lits)
+
+    def clear_arc(self, out, slews, loads, clk):
+        """Asynchronous clear (active low): out goes to its reset value, with the
+        clock held high (clk 1: the edge that stored 1 stays high) or low (clk 0:
+        one clock pulse stored 1, the clock is low for a long phase before the
+        clear).  The delays differ between the two (saffscan_x1 hd: 0.46x to 1.41x),
+        so each is an arc with `when`; char/libwrite.py adds the worst of them as
+        the arc without a condition.  Energies are the whole event (VPWR charge x VDD
+        minus the load's C V^2/2); libwrite keeps only the load's increment above the
+        clear pin's own power (reset_power)."""
         d = self.info["seq"]
         rp = d["reset"]["pin"]
         vdd, vh = self.vdd, self.vdd / 2
@@ -619,6 +653,7 @@ class Bench:
                "e_" + e: [[0.0] * len(loads) for _ in slews]}
         dp = d["data"][0]
         side, hi = self.data_for(dp)
+        crf = CAP_SLEW * 1e-9 / SLEW_SPAN
         for i, s in enumerate(slews):
             for j, cl in enumerate(loads):
                 c = cl * 1e-12
@@ -629,9 +664,15 @@ class Bench:
                     tc = 0.2e-9
                     self.seq_defaults()
                     self.side(side)
-                    self.dc(dp, vdd if hi else 0)    # first edge stores 1
-                    self.clk_edges(tc, CAP_SLEW * 1e-9 / SLEW_SPAN, 50 * half, 1)
-                    tr0 = tc + half                  # clear asserted (falling) here
+                    self.dc(dp, vdd if hi else 0)    # the clock edge stores 1
+                    if clk:
+                        self.clk_edges(tc, crf, 50 * half, 1)      # rises at tc, stays high
+                        tr0 = tc + half              # clear asserted (falling) here
+                    else:
+                        # one pulse, as long as the window: with 1.5 ns, 200 fF at ss, Q of
+                        # saffscan_x1 had not passed its latch's trip point when the clock fell
+                        self.src(d["clock"], 0, vdd, tc, crf, crf, half, 1000 * half)
+                        tr0 = tc + 2 * crf + 2 * half
                     self.src(rp, vdd, 0, tr0, rf, rf, 100 * half, 200 * half)
                     self.load(out, c)
                     tstop = tr0 + rf + half
@@ -659,27 +700,130 @@ class Bench:
                 self.load(out, CMIN)
         # the clear sets Q to 0 on the falling pin: positive_unate for IQ, negative for IQN
         return {"type": "clear", "related": rp, "pin": out,
-                "sense": "negative_unate" if inv else "positive_unate", "when": None, "tables": tab}
+                "sense": "negative_unate" if inv else "positive_unate",
+                "when": d["clock"] if clk else "!" + d["clock"], "tables": tab}
+
+    def level(self, node, t):
+        """0 or 1 of a node at time t (SETTLE of a rail), else an error."""
+        v = self.m("lv find v(%s) at=%.6g" % (node.lower(), t))
+        if v is not None and v <= SETTLE * self.vdd:
+            return 0
+        if v is not None and v >= (1 - SETTLE) * self.vdd:
+            return 1
+        raise RuntimeError("%s not at a rail at %.4g s: %s" % (node, t, v))
 
     def clock_power(self, slews):
-        """Energy per clock edge with the data equal to the stored state (no output change)."""
+        """Energy (pJ) of each clock edge in each state of the deciding data pin and
+        the stored state (IQ), every output at CMIN: one transient per clock slew with
+        edges capturing 0 (start), 0, 1, 1, 0; the data pin changes in the middle of a
+        high phase, away from both edges, and its own energy is left out of every
+        window.  Rises where the data differs from the state toggle the outputs: their
+        energy here is the base of that event (char/libwrite.py keeps only the load's
+        increment in the output's tables), so that each event is counted in one table.
+        Returns {"states": [{"when", "next", "q", "rise": [..], "fall": [..]}]}."""
         d = self.info["seq"]
-        res = {"rise": [], "fall": []}
+        vdd = self.vdd
+        dp = d["data"][0]
+        side, hi = self.data_for(dp)
+        iq = [o for o, v in d["outputs"].items() if v == "IQ"][0]
+        states = {}
         for s in slews:
             rf = s * 1e-9 / SLEW_SPAN
-            half = HALF0 + 2 * rf
+            half = 2 * (HALF0 + 2 * rf)
+            per = 2 * half
             tc = 0.2e-9
             self.seq_defaults()
-            self.clk_edges(tc, rf, half, 2)
-            tstop = tc + 4 * half
+            self.side(side)
+            self.clk_edges(tc, rf, half, 5)
+            edges = [tc + k * per for k in range(5)]          # rising edges start here
+            caps = [0, 0, 1, 1, 0]                             # next_state captured at each
+            # the data level giving next_state v, changed half way through the high phases
+            # of edges 1 and 3 (a PWL source: the pulse sources of the bench are single-shot)
+            lvl = [(vdd if hi else 0) if v else (0 if hi else vdd) for v in caps]
+            drf = CAP_SLEW * 1e-9 / SLEW_SPAN
+            tch = [edges[1] + half / 2, edges[3] + half / 2]
+            # one pulse: level of caps 0-1 until tch[0], of caps 2-3 until tch[1], then caps 4
+            self.src(dp, lvl[1], lvl[2], tch[0], drf, drf, tch[1] - tch[0] - drf, 1e3)
+            tstop = edges[4] + per
             self.tran(tstop)
-            t2 = tc + 2 * half
-            qr = self.m("kr integ i(vvpwr) from=%.6g to=%.6g" % (t2 - 1e-12, t2 + half - 1e-12))
-            qf = self.m("kf integ i(vvpwr) from=%.6g to=%.6g" % (t2 + half - 1e-12, tstop))
+            ev = []
+            for k in range(1, 5):
+                q_before = self.level(iq, edges[k] - 2e-12)
+                nxt_rise = caps[k]
+                # rise window: to the data change (edges 1, 3) or to the falling edge
+                rend = tch[0] if k == 1 else tch[1] if k == 3 else edges[k] + half
+                ev.append(("rise", nxt_rise, q_before, edges[k] - 1e-12, rend - 1e-12))
+                q_after = self.level(iq, edges[k] + half - 2e-12)
+                if q_after != caps[k]:
+                    raise RuntimeError("clock power: %s is %d after edge %d, want %d" % (iq, q_after, k, caps[k]))
+                nxt_fall = caps[k + 1] if k in (1, 3) else caps[k]   # data changed in the high phase
+                fend = edges[k] + per if k < 4 else tstop
+                ev.append(("fall", nxt_fall, q_after, edges[k] + half - 1e-12, fend - 1e-12))
+            for n, (e, nxt, q, a, b) in enumerate(ev):
+                qv = self.m("kq%d integ i(vvpwr) from=%.6g to=%.6g" % (n, a, b))
+                if qv is None:
+                    raise RuntimeError("clock power: integral failed")
+                dv = (1 if hi else 0) if nxt else (0 if hi else 1)
+                w = self.state_when(dict(side, **{dp: dv}), q)
+                st = states.setdefault(w, {"when": w, "next": nxt, "q": q, "rise": [], "fall": []})
+                st[e].append(-qv * vdd * 1e12 - (0.5 * CMIN * vdd * vdd * 1e12 if e == "rise" and nxt != q else 0.0))
             self.ng.destroy()
-            res["rise"].append(-qr * self.vdd * 1e12)
-            res["fall"].append(-qf * self.vdd * 1e12)
-        return res
+        for st in states.values():
+            if len(st["rise"]) != len(slews) or len(st["fall"]) != len(slews):
+                raise RuntimeError("clock power: state %s measured %d/%d times" % (st["when"], len(st["rise"]), len(st["fall"])))
+        return {"states": [states[w] for w in sorted(states)]}
+
+    def reset_power(self, slews):
+        """Energy (pJ) of the clear pin's own edges, every output at CMIN, with the clock
+        high and low: one transient per slew and clock state: a clock edge stores 1, the
+        clear falls (the outputs toggle: the base of the clear arc's event), rises, falls
+        again (no toggle) and rises.  `when` over the clock and the state output (IQ)
+        read from the waveform before each edge."""
+        d = self.info["seq"]
+        vdd = self.vdd
+        rp = d["reset"]["pin"]
+        clk = d["clock"]
+        dp = d["data"][0]
+        side, hi = self.data_for(dp)
+        iq = [o for o, v in d["outputs"].items() if v == "IQ"][0]
+        crf = CAP_SLEW * 1e-9 / SLEW_SPAN
+        states = {}
+        for s in slews:
+            rf = s * 1e-9 / SLEW_SPAN
+            ph = HALF0 + 2 * rf                  # each clear/release phase
+            for cv in (1, 0):
+                tc = 0.2e-9
+                self.seq_defaults()
+                self.side(side)
+                self.dc(dp, vdd if hi else 0)
+                if cv:
+                    self.src(clk, 0, vdd, tc, crf, crf, 100, 200)
+                    t0 = tc + crf + HALF0
+                else:
+                    self.src(clk, 0, vdd, tc, crf, crf, HALF0, 100)
+                    t0 = tc + 2 * crf + 2 * HALF0
+                ts = [t0 + k * (rf + ph) for k in range(4)]      # fall, rise, fall, rise
+                self.src(rp, vdd, 0, ts[0], rf, rf, ph, 2 * (rf + ph))
+                tstop = ts[3] + rf + ph
+                self.tran(tstop)
+                for k in range(4):
+                    e = "fall" if k % 2 == 0 else "rise"
+                    q = self.level(iq, ts[k] - 2e-12)
+                    b = ts[k + 1] if k < 3 else tstop
+                    qv = self.m("rp%d integ i(vvpwr) from=%.6g to=%.6g" % (k, ts[k] - 1e-12, b - 1e-12))
+                    if qv is None:
+                        raise RuntimeError("reset power: integral failed")
+                    w = "%s%s&%s%s" % ("" if cv else "!", clk, "" if q else "!", iq)
+                    st = states.setdefault((w, e), {"when": w, "edge": e, "clk": cv, "q": q, "values": []})
+                    en = -qv * vdd * 1e12 - (0.5 * CMIN * vdd * vdd * 1e12 if (e == "fall" and q) else 0.0)
+                    if len(st["values"]) < len(slews) and len(st["values"]) == slews.index(s):
+                        st["values"].append(en)
+                self.ng.destroy()
+        out = [st for st in states.values()]
+        for st in out:
+            if len(st["values"]) != len(slews):
+                raise RuntimeError("reset power: %s %s measured at %d of %d slews" % (st["when"], st["edge"], len(st["values"]), len(slews)))
+        return {"states": sorted(out, key=lambda x: (x["when"], x["edge"]))}
 
     def seq_leak_states(self):
         """(when, setup actions): CLK low, each value of the first data pin,
@@ -761,7 +905,8 @@ def parts_of(info):
         d = info["seq"]
         p = ["static", "leak"] + ["clkq:" + o for o in d["outputs"]]
         if "reset" in d:
-            p += ["clear:" + o for o in d["outputs"]]
+            # the clear arcs with the clock high and low (each a `when`), the clear pin's power
+            p += ["clear:%s:%d" % (o, c) for o in d["outputs"] for c in (1, 0)] + ["rstpow"]
         # constraints: one worker per pin, check and edge: a whole table, so that
         # each point's search starts from a prediction by its neighbours (the
         # searches are most of a flip-flop's time)
@@ -789,7 +934,10 @@ def run_job(job):
     elif part.startswith("clkq:"):
         res["arcs"].append(b.clkq_arc(part[5:], slews, loads))
     elif part.startswith("clear:"):
-        res["arcs"].append(b.clear_arc(part[6:], slews, loads))
+        out, clk = part.split(":")[1:3]
+        res["arcs"].append(b.clear_arc(out, slews, loads, int(clk)))
+    elif part == "rstpow":
+        res["reset_power"] = b.reset_power(slews)
     elif part.startswith("cons:"):
         pin, kind, e = part.split(":")[1:4]
         rows = [int(part.split(":")[4])] if part.count(":") == 4 else None

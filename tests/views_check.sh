@@ -121,6 +121,39 @@ EOF
     fi
   done
 fi
+# ---- Liberty definitions (issue 12) by readers of their own (vgen/libaudit.py, vgen/conscheck.py);
+# each must also fail on the copy of the 743c6c8 views (tests/cases/views_743c6c8), whose
+# max_capacitance was 200 fF, clock power and clear arcs unconditioned and hold tables swapped
+OLD=tests/cases/views_743c6c8/$T
+for c in $CORNERS; do
+  L=$V/${LIB}__$c.lib
+  for k in maxcap when; do
+    if out=$(python3 vgen/libaudit.py $k $L); then ok "$k: $(echo "$out" | tail -1)"; else bad "$k $L: $(echo "$out" | head -4 | tr '\n' ' ')"; fi
+    if out=$(python3 vgen/libaudit.py $k $OLD/${LIB}__$c.lib); then bad "$k did not notice the defects of $OLD/${LIB}__$c.lib"
+    else ok "$k notices the 743c6c8 copy: $(echo "$out" | tail -1 | cut -c1-120)"; fi
+  done
+done
+if [ "$T" = hd ]; then
+  # the kit's own hd Liberty at tt meets the max_capacitance rule (just inside, by its rounding)
+  K=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+  if out=$(python3 vgen/libaudit.py maxcap $K); then ok "maxcap, the kit's tt Liberty: $(echo "$out" | tail -1 | cut -c1-140)"
+  else bad "maxcap rejects the kit's tt Liberty: $(echo "$out" | tail -1)"; fi
+  # the audits' planted cases, just past and just inside each limit (tests/cases/libaudit)
+  while IFS= read -r line; do
+    case "$line" in "PASS  "*) ok "libaudit ${line#PASS  }";; "FAIL  "*) bad "libaudit ${line#FAIL  }";; esac
+  done < <(python3 vgen/libaudit.py --selftest 2>&1)
+fi
+# setup and hold of one seeded flip-flop and table point per corner, simulated with a deck of
+# its own; the same values must disagree with the hold tables of the 743c6c8 copy
+CS_SEED=${CONS_SEED:-1}
+python3 vgen/conscheck.py --template $T --seed $CS_SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib; done) \
+  --rundir $TMP/conscheck >$TMP/conscheck.out 2>&1; rc=$?
+n=0
+while read -r line; do
+  case "$line" in "ok "*|"sharp ok "*) ok "constraints (seed $CS_SEED): ${line}"; n=$((n+1));;
+                  "BAD "*|"sharp FAILED"*) bad "constraints (seed $CS_SEED): $line"; n=$((n+1));; esac
+done <$TMP/conscheck.out
+[ $n -gt 0 ] && [ $rc = 0 ] || bad "constraints: vgen/conscheck.py exit $rc, $n results ($(tail -1 $TMP/conscheck.out))"
 # ---- re-simulation: one arc per cell at an off-grid point, fresh ngspice deck, within 10% of the table
 TT=$(echo $CORNERS | tr ' ' '\n' | grep ^tt | head -1); SS=$(echo $CORNERS | tr ' ' '\n' | grep ^ss | head -1)
 python3 vgen/resim.py --template $T --lib $V/${LIB}__$TT.lib --lib $V/${LIB}__$SS.lib --rundir $TMP/resim >$TMP/resim.out 2>&1

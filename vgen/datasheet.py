@@ -92,7 +92,8 @@ def main():
         if arcs:
             L.append("## Key delays and energy")
             L.append("")
-            L.append("Input slew %.3f ns (20-80%%); delay 50-50%%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included)." % SLEW)
+            L.append("Input slew %.3f ns (20-80%%); delay 50-50%%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included)%s." % (
+                SLEW, "; for a flip-flop's clock and clear arcs only the load's increment: the event's base is the clock or clear pin's energy below" if ff else ""))
             L.append("")
             L.append("| arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |")
             L.append("|---|---|---|---|---|---|---|---|---|")
@@ -115,6 +116,29 @@ def main():
                             vals.append("%.5f" % at(g[0], SLEW, ld)[0] if g else "-")
                         real_ld = at((tc.find("cell_rise") or tc.find("cell_fall"))[0], SLEW, ld)[2]
                         L.append("| %s | %s | %.1f | %s |" % (lab, c, 1000 * real_ld, " | ".join(vals)))
+            L.append("")
+        pins_pw = [p for p in ins if p.find("internal_power")]
+        if pins_pw:
+            L.append("## Input pin energy (pJ per edge, input slew %.3f ns)" % SLEW)
+            L.append("")
+            L.append("A condition names the state before the edge; the row without one is the worst of them, "
+                     "for tools that do not evaluate conditions.")
+            L.append("")
+            L.append("| pin | when | corner | rise | fall |")
+            L.append("|---|---|---|---|---|")
+            for p in pins_pw:
+                for k, g in enumerate(p.find("internal_power")):
+                    for c in show:
+                        gc = cg[c].find("pin", p.args[0])[0].find("internal_power")[k]
+                        vals = []
+                        for e in ("rise_power", "fall_power"):
+                            tb = gc.find(e)
+                            if tb:
+                                i1, _, v = liberty.table(tb[0])
+                                vals.append("%.5f" % v[nearest(i1, SLEW)])
+                            else:
+                                vals.append("-")
+                        L.append("| %s | %s | %s | %s |" % (p.args[0], g.attrs.get("when", "(any)"), c, " | ".join(vals)))
             L.append("")
         cons = [(p, t) for p in ins for t in p.find("timing")]
         if cons:

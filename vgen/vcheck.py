@@ -53,12 +53,12 @@ def spec_arcs(body):
         if m:
             arcs.add((m.group(2), m.group(3), (m.group(1) or "").replace(" ", ""), "combinational"))
             continue
-        m = re.match(r"\((posedge|negedge) (\w+) => \((\w+) : (\S+)\)\)", s)
+        m = re.match(r"(?:if \((.*?)\) )?\((posedge|negedge) (\w+) => \((\w+) : (\S+)\)\)", s)
         if m:
-            kind = {"posedge": "rising_edge", "negedge": "falling_edge"}[m.group(1)]
-            if m.group(4) == m.group(2):
+            kind = {"posedge": "rising_edge", "negedge": "falling_edge"}[m.group(2)]
+            if m.group(5) == m.group(3):
                 kind = "async"      # (negedge RESET_B => (Q : RESET_B)): asynchronous clear/preset
-            arcs.add((m.group(2), m.group(3), "", kind))
+            arcs.add((m.group(3), m.group(4), (m.group(1) or "").replace(" ", ""), kind))
             continue
         m = re.match(r"\$setuphold\(posedge \w+, (\w+),", s)
         if m:

@@ -86,8 +86,9 @@ def specify(cell_g):
                 e = "posedge" if tt == "rising_edge" else "negedge"
                 S.append("    (%s %s => (%s : %s)) = %s;" % (e, rel, p, dsrc, dl))
             elif tt in ("clear", "preset"):
-                S.append("    (%s %s => (%s : %s)) = %s;" % ("negedge" if sense == "positive_unate" else "negedge",
-                                                       rel, p, rel, dl))
+                # a clear arc per clock state (`when`) and the worst of them unconditioned
+                S.append("    %s(%s %s => (%s : %s)) = %s;" % (pre, "negedge" if sense == "positive_unate" else "negedge",
+                                                         rel, p, rel, dl))
             elif tt.startswith(("setup", "hold")):
                 pass  # paired below
         # constraints of this input pin

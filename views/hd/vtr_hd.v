@@ -268,8 +268,12 @@ module vtr_hd__saffscan_x1 (
     $recrem(posedge RESET_B, posedge CLK, 0.4953, -0.0206, notifier);
     $width(negedge RESET_B, 0.1583, 0, notifier);
     (negedge RESET_B => (Q : RESET_B)) = (0.1949, 0.1949);
+    if (!CLK) (negedge RESET_B => (Q : RESET_B)) = (0.1624, 0.1624);
+    if (CLK) (negedge RESET_B => (Q : RESET_B)) = (0.1949, 0.1949);
     (posedge CLK => (Q : SCD)) = (0.3685, 0.3660);
     (negedge RESET_B => (Q_N : RESET_B)) = (0.4215, 0.4215);
+    if (!CLK) (negedge RESET_B => (Q_N : RESET_B)) = (0.2295, 0.2295);
+    if (CLK) (negedge RESET_B => (Q_N : RESET_B)) = (0.4215, 0.4215);
     (posedge CLK => (Q_N : SCD)) = (0.3798, 0.3371);
   endspecify
 endmodule

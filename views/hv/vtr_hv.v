@@ -266,8 +266,12 @@ module vtr_hv__saffscan_x1 (
     $recrem(posedge RESET_B, posedge CLK, 0.9591, -0.1779, notifier);
     $width(negedge RESET_B, 0.2407, 0, notifier);
     (negedge RESET_B => (Q : RESET_B)) = (0.4066, 0.4066);
+    if (!CLK) (negedge RESET_B => (Q : RESET_B)) = (0.2793, 0.2793);
+    if (CLK) (negedge RESET_B => (Q : RESET_B)) = (0.4066, 0.4066);
     (posedge CLK => (Q : SCD)) = (0.6311, 0.6772);
     (negedge RESET_B => (Q_N : RESET_B)) = (0.5424, 0.5424);
+    if (!CLK) (negedge RESET_B => (Q_N : RESET_B)) = (0.2947, 0.2947);
+    if (CLK) (negedge RESET_B => (Q_N : RESET_B)) = (0.5424, 0.5424);
     (posedge CLK => (Q_N : SCD)) = (0.6286, 0.6455);
   endspecify
 endmodule

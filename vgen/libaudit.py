@@ -1,0 +1,932 @@
+#!/usr/bin/env python3
+"""Two audits of Liberty views (python3 stdlib only; reads with vgen/liberty.py).
+
+maxcap  every output pin's max_capacitance is honest: for each timing group of the
+        pin that has rise_transition / fall_transition tables, the transition at
+        load = max_capacitance and input slew = the largest index_1 value not above
+        the related pin's max_transition (pin attribute, else default_max_transition)
+        must not exceed the output pin's own max_transition (pin attribute, else
+        default_max_transition).  Bilinear interpolation with linear extrapolation
+        at the edges (liberty.interp), as STA does.  Rounding allowance only: the
+        transition change over half a unit of max_capacitance's last digit (6
+        significant digits, or 1e-6 as the kit writes 6 decimals) plus 0.5e-6 ns for
+        max_transition's; a few 1e-6 ns, far below the 1 ps the self-test resolves.
+
+when    state-dependent arcs carry one condition per state and the unconditioned
+        group is the worst of them:
+        (a) in a cell with an ff group, every clock pin's internal_power and every
+            clear/preset timing arc and its internal_power (output pin, related_pin
+            the clear/preset pin) come with `when` variants; the clock power set
+            varies the state output (IQ, or an output pin whose function is IQ /
+            IQN) and the data variables that decide next_state once the literals
+            fixed across the set are put in; the clear/preset sets vary the clock;
+        (b) for a set (same pin, same related_pin, same timing_type / related_pg_pin)
+            the variables seen in both polarities appear in every condition, every
+            combination of them is present exactly once, and the other literals are
+            the same in every condition;
+        (c) exactly one unconditioned group per set, with the same tables and
+            indices as the conditional ones, and every entry equal to the max of the
+            conditional entries at that index after rounding both to 6 significant
+            digits (the %.6g the writer uses; the max of %.6g-rounded values is the
+            %.6g rounding of the max, so an honest writer gives the same number).
+            Tolerance: float noise below the 6th significant digit passes; one unit
+            of the 6th significant digit above or below fails, either way (above =
+            not the worst of them but an arbitrary bound, below = optimistic).
+
+usage:  libaudit.py maxcap FILE...     one summary line per file, exit 1 on a failure
+        libaudit.py when FILE...
+        libaudit.py all FILE...        both checks
+        libaudit.py --selftest         hand-made library tests/cases/libaudit/tiny.lib
+                                       and plants made from it in memory; one
+                                       `PASS  <text>` / `FAIL  <text>` line per case
+"""
+import copy
+import decimal
+import itertools
+import math
+import os
+import re
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import liberty  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(ROOT, "tests", "cases", "libaudit")
+TRANS = ("rise_transition", "fall_transition")
+
+
+# ---------------------------------------------------------------- reading helpers
+def load(path):
+    t0 = time.time()
+    with open(path) as f:
+        lib = liberty.parse(f.read())
+    return lib, time.time() - t0
+
+
+def pins_of(cell):
+    """(name, group) of every pin of a cell, also pins inside bus/bundle groups."""
+    out = []
+    for g in cell.groups:
+        if g.kind == "pin":
+            for a in g.args:
+                out.append((a, g))
+        elif g.kind in ("bus", "bundle"):
+            for p in g.find("pin"):
+                for a in p.args:
+                    out.append((a, p))
+    return out
+
+
+def templates(lib):
+    return {g.args[0]: g for g in lib.groups
+            if g.kind in ("lu_table_template", "power_lut_template") and g.args}
+
+
+def fnum(s):
+    return float(s.strip())
+
+
+class Table:
+    """A Liberty table: indices taken from the table, else from its template; a
+    table without index (the kit's `("scalar")` tables) is a constant."""
+
+    def __init__(self, g, tmpl):
+        cx = dict(g.complex)
+        t = tmpl.get(g.args[0]) if g.args else None
+        tcx = dict(t.complex) if t is not None else {}
+        self.var1 = t.attrs.get("variable_1") if t is not None else None
+        self.var2 = t.attrs.get("variable_2") if t is not None else None
+
+        def idx(k):
+            if k in cx:
+                return liberty.numbers(cx[k][0])
+            if k in tcx:
+                return liberty.numbers(tcx[k][0])
+            return None
+        self.i1, self.i2 = idx("index_1"), idx("index_2")
+        if "values" not in cx:
+            raise ValueError("table %s has no values" % g.kind)
+        self.raw = list(cx["values"])          # the strings as written
+        rows = [liberty.numbers(r) for r in self.raw]
+        if self.i1 is None:                     # scalar
+            flat = [x for r in rows for x in r]
+            self.v = [[flat[0]]]
+            self.shape = (1, 1)
+        elif self.i2 is None:                   # 1-D: one row (or one value a row)
+            flat = [x for r in rows for x in r]
+            self.v = [[x] for x in flat]
+            self.shape = (len(flat), 1)
+        else:
+            self.v = rows
+            self.shape = (len(rows), len(rows[0]) if rows else 0)
+
+    def cells(self):
+        """(i, j) -> value for every entry."""
+        return {(i, j): x for i, r in enumerate(self.v) for j, x in enumerate(r)}
+
+    def raw_entries(self):
+        """[(i, j, string as written)] of every entry."""
+        out = []
+        if self.i2 is None:
+            toks = [t for r in self.raw for t in re.split(r"[,\s]+", r.strip()) if t]
+            return [(i, 0, t) for i, t in enumerate(toks)]
+        for i, r in enumerate(self.raw):
+            toks = [t for t in re.split(r"[,\s]+", r.strip()) if t]
+            out += [(i, j, t) for j, t in enumerate(toks)]
+        return out
+
+
+def lin1(ix, vals, x):
+    """1-D linear interpolation with extrapolation, same segment rule as liberty.interp."""
+    if len(ix) == 1:
+        return vals[0]
+    k = 0
+    while k < len(ix) - 2 and x > ix[k + 1]:
+        k += 1
+    f = (x - ix[k]) / (ix[k + 1] - ix[k])
+    return vals[k] * (1 - f) + vals[k + 1] * f
+
+
+def trans_at(tab, slew, load):
+    """Transition of a delay-model table at (input slew, load)."""
+    if tab.i1 is None:
+        return tab.v[0][0]
+    slew_var = ("input_net_transition", "input_transition_time")
+    load_var = ("total_output_net_capacitance",)
+    i1, i2, v = tab.i1, tab.i2, tab.v
+    if i2 is None:                      # 1-D: by its template variable, else load
+        col = [r[0] for r in v]
+        return lin1(i1, col, slew if tab.var1 in slew_var else load)
+    if tab.var1 in load_var and tab.var2 in slew_var:     # swapped template
+        x, y = load, slew
+    else:
+        x, y = slew, load
+    if len(i1) >= 2 and len(i2) >= 2:
+        return liberty.interp((i1, i2, v), x, y)
+    if len(i1) == 1:
+        return lin1(i2, v[0], y)
+    return lin1(i1, [r[0] for r in v], x)
+
+
+# ------------------------------------------------------------------ check: maxcap
+def check_maxcap(lib, name="lib"):
+    """-> (ok, lines, summary, stats).  lines: one per failing pin; summary: one line."""
+    tm = templates(lib)
+    dmt = lib.attrs.get("default_max_transition")
+    dmt = fnum(dmt) if dmt is not None else None
+    total = passing = 0
+    worst = None        # (margin, where)
+    nround, maxtol = 0, 0.0
+    lines = []
+    for cell in lib.find("cell"):
+        cname = cell.args[0]
+        pins = dict(pins_of(cell))
+        for pname, pin in pins_of(cell):
+            if pin.attrs.get("direction") != "output" or "max_capacitance" not in pin.attrs:
+                continue
+            cmax = fnum(pin.attrs["max_capacitance"])
+            omt = pin.attrs.get("max_transition")
+            omt = fnum(omt) if omt is not None else dmt
+            evals = []      # (transition, where)
+            for tg in pin.find("timing"):
+                tabs = [(k, Table(t, tm)) for t in tg.groups for k in TRANS if t.kind == k]
+                if not tabs:
+                    continue
+                for rel in tg.attrs.get("related_pin", "").split():
+                    rp = pins.get(rel)
+                    rmt = rp.attrs.get("max_transition") if rp is not None else None
+                    rmt = fnum(rmt) if rmt is not None else dmt
+                    for kind, tab in tabs:
+                        if tab.i1 is None or (tab.i2 is None and tab.var1 == "total_output_net_capacitance"):
+                            slew = rmt          # table without a slew axis
+                        else:
+                            sidx = tab.i1 if tab.var1 not in ("total_output_net_capacitance",) \
+                                or tab.i2 is None else tab.i2
+                            cand = [s for s in sidx if rmt is None or s <= rmt * (1 + 1e-12)]
+                            slew = max(cand) if cand else min(sidx)
+                        tr = trans_at(tab, slew, cmax)
+                        # rounding allowance: max_capacitance read as the rounding of
+                        # an honest value to 6 significant digits or to 1e-6 (the kit
+                        # writes 6 decimals), max_transition likewise to 1e-6
+                        res = max(unit6(cmax), 1e-6)
+                        tol = max(0.0, tr - trans_at(tab, slew, cmax - 0.5 * res)) + 0.5e-6
+                        where = "%s, %s%s, %s, slew %g" % (
+                            rel, tg.attrs.get("timing_type", "combinational"),
+                            (" when " + tg.attrs["when"]) if "when" in tg.attrs else "",
+                            kind, slew)
+                        evals.append((tr, tol, where))
+            if not evals:
+                continue
+            total += 1
+            if omt is None:
+                lines.append("  %s/%s: no max_transition (pin or default)" % (cname, pname))
+                continue
+            tr, tol, where = max(evals)
+            margin = omt - tr
+            if worst is None or margin < worst[0]:
+                worst = (margin, "%s/%s (%s)" % (cname, pname, where))
+            bad = [e for e in evals if omt - e[0] < -e[1]]
+            if not bad:
+                passing += 1
+                if margin < 0:
+                    nround += 1
+                    maxtol = max(maxtol, -margin)
+            else:
+                tr, tol, where = max(bad)
+                lines.append("  %s/%s: transition %.7g ns > max_transition %.7g at max_capacitance "
+                             "%.7g (%s), margin %.5f ns" % (cname, pname, tr, omt, cmax, where, omt - tr))
+    ok = total > 0 and passing == total
+    summ = "maxcap %s %s: %d/%d output pins pass" % ("PASSED" if ok else "FAILED", name, passing, total)
+    if worst is not None:
+        summ += ", worst margin %.5f ns at %s" % worst
+    if nround:
+        summ += "; %d pin%s over by <= %.5f ns passed within the rounding of max_capacitance" % (
+            nround, "" if nround == 1 else "s", maxtol)
+    return ok, lines, summ, {"total": total, "pass": passing,
+                             "worst": worst[0] if worst else None}
+
+
+# -------------------------------------------------------------- boolean functions
+_BTOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]\.]*|[01]|[!'&*|+^()]|\S)")
+
+
+def parse_bool(s):
+    """Liberty function syntax -> AST. Precedence: ' and !, then ^, then & * and
+    space, then | +."""
+    toks = _BTOK.findall(s)
+    pos = [0]
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else None
+
+    def take():
+        pos[0] += 1
+        return toks[pos[0] - 1]
+
+    def primary():
+        t = take() if peek() is not None else None
+        if t == "(":
+            e = orx()
+            if take() != ")":
+                raise ValueError("missing ) in %r" % s)
+        elif t == "!":
+            return ("not", primary())
+        elif t in ("0", "1"):
+            e = ("const", t == "1")
+        elif t is not None and re.match(r"[A-Za-z_]", t):
+            e = ("var", t)
+        else:
+            raise ValueError("bad token %r in %r" % (t, s))
+        while peek() == "'":
+            take()
+            e = ("not", e)
+        return e
+
+    def xorx():
+        e = primary()
+        while peek() == "^":
+            take()
+            e = ("xor", e, primary())
+        return e
+
+    def andx():
+        e = xorx()
+        while True:
+            t = peek()
+            if t in ("&", "*"):
+                take()
+                e = ("and", e, xorx())
+            elif t is not None and (t in ("(", "!", "0", "1") or re.match(r"[A-Za-z_]", t)):
+                e = ("and", e, xorx())          # implicit AND by a space
+            else:
+                return e
+
+    def orx():
+        e = andx()
+        while peek() in ("|", "+"):
+            take()
+            e = ("or", e, andx())
+        return e
+    e = orx()
+    if peek() is not None:
+        raise ValueError("trailing %r in %r" % (peek(), s))
+    return e
+
+
+def bvars(e, acc=None):
+    acc = set() if acc is None else acc
+    if e[0] == "var":
+        acc.add(e[1])
+    for x in e[1:]:
+        if isinstance(x, tuple):
+            bvars(x, acc)
+    return acc
+
+
+def beval(e, env):
+    k = e[0]
+    if k == "var":
+        return env[e[1]]
+    if k == "const":
+        return e[1]
+    if k == "not":
+        return not beval(e[1], env)
+    a, b = beval(e[1], env), beval(e[2], env)
+    return {"and": a and b, "or": a or b, "xor": a != b}[k]
+
+
+def depends(e, fixed):
+    """Variables the function e still depends on once `fixed` {var: bool} is put in."""
+    free = sorted(bvars(e) - set(fixed))
+    dep = set()
+    for v in free:
+        others = [w for w in free if w != v]
+        for bits in itertools.product((False, True), repeat=len(others)):
+            env = dict(fixed)
+            env.update(zip(others, bits))
+            env[v] = False
+            a = beval(e, env)
+            env[v] = True
+            if beval(e, env) != a:
+                dep.add(v)
+                break
+    return dep
+
+
+def conjunction(s):
+    """when string -> {var: polarity} if it is a conjunction of literals, else None."""
+    try:
+        e = parse_bool(s)
+    except ValueError:
+        return None
+    lits = {}
+
+    def walk(x):
+        if x[0] == "and":
+            return walk(x[1]) and walk(x[2])
+        pol = True
+        while x[0] == "not":
+            pol, x = not pol, x[1]
+        if x[0] != "var":
+            return False
+        if lits.get(x[1], pol) != pol:
+            return False            # A & !A
+        lits[x[1]] = pol
+        return True
+    return lits if walk(e) else None
+
+
+def cond_str(lits, order=None):
+    ks = order or sorted(lits)
+    return "&".join(("" if lits[k] else "!") + k for k in ks if k in lits)
+
+
+def unit6(x):
+    """One unit of the 6th significant digit of x."""
+    return 10.0 ** (math.floor(math.log10(abs(x))) - 5) if x else 0.0
+
+
+def same6(a, b):
+    return float("%.6g" % a) == float("%.6g" % b)
+
+
+# -------------------------------------------------------------------- check: when
+def _table_groups(g):
+    return [t for t in g.groups if any(k == "values" for k, _ in t.complex)]
+
+
+def check_when(lib, name="lib"):
+    """-> (ok, lines, summary, stats)."""
+    tm = templates(lib)
+    lines = []
+    nsets = nreq = 0
+    bad_cells = set()
+
+    def fail(cell, msg):
+        bad_cells.add(cell)
+        lines.append("  %s/%s" % (cell, msg))
+
+    for cell in lib.find("cell"):
+        cname = cell.args[0]
+        plist = pins_of(cell)
+        pins = dict(plist)
+        ffs = cell.find("ff")
+        known = set(pins)
+        for f in ffs:
+            known.update(f.args)
+        # ---- gather sets
+        sets = {}
+        for pname, pin in plist:
+            for g in pin.groups:
+                if g.kind == "internal_power":
+                    key = ("internal_power", pname, " ".join(sorted(g.attrs.get("related_pin", "").split())),
+                           g.attrs.get("related_pg_pin", ""))
+                elif g.kind == "timing":
+                    key = ("timing", pname, " ".join(sorted(g.attrs.get("related_pin", "").split())),
+                           g.attrs.get("timing_type", "combinational"))
+                else:
+                    continue
+                sets.setdefault(key, []).append(g)
+
+        def label(key, when=None):
+            kind, pname, rel, x = key
+            s = "%s %s" % (pname, kind)
+            if rel:
+                s += " related %s" % rel
+            if x and kind == "timing":
+                s += " (%s)" % x
+            elif x:
+                s += " (pg %s)" % x
+            if when is not None:
+                s += " when \"%s\"" % when
+            return s
+
+        info = {}       # key -> (varied set, fixed dict) for rule (a)
+        for key, groups in sets.items():
+            conds = [g for g in groups if "when" in g.attrs]
+            dflt = [g for g in groups if "when" not in g.attrs]
+            if not conds:
+                continue
+            if not ffs:
+                # a combinational cell's `when` splits an arc by its sense (xor2: positive
+                # with !B, negative with B), which no single default could hold; the kit's
+                # xor2_1 has none either.  The rule is for the state-dependent arcs and
+                # power of sequential cells (clock pin power, clear and preset arcs).
+                continue
+            nsets += 1
+            ok_set = True
+            if len(dflt) != 1:
+                fail(cname, "%s: %d unconditioned groups beside %d conditional ones (need exactly one)"
+                     % (label(key), len(dflt), len(conds)))
+                ok_set = False
+            # (b) completeness
+            lits = []
+            for g in conds:
+                c = conjunction(g.attrs["when"])
+                if c is None:
+                    fail(cname, "%s: not a conjunction of literals" % label(key, g.attrs["when"]))
+                    ok_set = False
+                    continue
+                unk = sorted(set(c) - known)
+                if unk:
+                    fail(cname, "%s: unknown variable %s" % (label(key, g.attrs["when"]), ",".join(unk)))
+                    ok_set = False
+                lits.append((c, g))
+            pol = {}
+            for c, _ in lits:
+                for v, p in c.items():
+                    pol.setdefault(v, set()).add(p)
+            varied = sorted(v for v, ps in pol.items() if len(ps) == 2)
+            fixed = {v: next(iter(ps)) for v, ps in pol.items() if len(ps) == 1}
+            for c, g in lits:
+                lack = [v for v in varied if v not in c]
+                if lack:
+                    fail(cname, "%s: lacks varied variable %s"
+                         % (label(key, g.attrs["when"]), ",".join(lack)))
+                    ok_set = False
+                miss = [v for v in fixed if v not in c]
+                if miss:
+                    fail(cname, "%s: fixed literal %s not in this condition (fixed literals must be "
+                         "equal across the set)" % (label(key, g.attrs["when"]),
+                                                    ",".join(cond_str({v: fixed[v]}) for v in miss)))
+                    ok_set = False
+            seen = {}
+            for c, g in lits:
+                if all(v in c for v in varied):
+                    seen.setdefault(tuple(c[v] for v in varied), []).append(g)
+            for bits in itertools.product((False, True), repeat=len(varied)):
+                n = len(seen.get(bits, []))
+                if n != 1:
+                    st = cond_str(dict(zip(varied, bits)), varied)
+                    fail(cname, "%s: state %s %s" % (label(key), st or "(none)",
+                                                     "missing" if n == 0 else "present %d times" % n))
+                    ok_set = False
+            info[key] = (set(varied), fixed)
+            # (c) the unconditioned group is the worst
+            if len(dflt) == 1:
+                d = dflt[0]
+                dt = {t.kind: t for t in _table_groups(d)}
+                kinds = set(dt)
+                for g in conds:
+                    extra = sorted({t.kind for t in _table_groups(g)} - kinds)
+                    if extra:
+                        fail(cname, "%s: table %s missing in the unconditioned group"
+                             % (label(key, g.attrs["when"]), ",".join(extra)))
+                        ok_set = False
+                for kind in sorted(kinds):
+                    dtab = Table(dt[kind], tm)
+                    ctabs = []
+                    for g in conds:
+                        ts = [t for t in _table_groups(g) if t.kind == kind]
+                        if not ts:
+                            fail(cname, "%s: no %s (the unconditioned group has one)"
+                                 % (label(key, g.attrs["when"]), kind))
+                            ok_set = False
+                            continue
+                        ct = Table(ts[0], tm)
+                        if (ct.i1, ct.i2, ct.shape) != (dtab.i1, dtab.i2, dtab.shape):
+                            fail(cname, "%s: %s indices differ from the unconditioned group's"
+                                 % (label(key, g.attrs["when"]), kind))
+                            ok_set = False
+                            continue
+                        ctabs.append((g.attrs["when"], ct.cells()))
+                    if not ctabs:
+                        continue
+                    below = above = 0
+                    first = None
+                    for ij, x in sorted(dtab.cells().items()):
+                        w, m = max(((c[ij], w) for w, c in ctabs), key=lambda t: t[0])[::-1]
+                        if not same6(x, m):
+                            if x < m:
+                                below += 1
+                            else:
+                                above += 1
+                            if first is None:
+                                first = (ij, x, m, w)
+                    if first is not None:
+                        ij, x, m, w = first
+                        fail(cname, "%s: %s not the max of its conditional groups at %d entr%s "
+                             "(%d below = optimistic, %d above = not the worst of them); first at "
+                             "[%d][%d]: %.6g vs max %.6g (when \"%s\")"
+                             % (label(key), kind, below + above, "y" if below + above == 1 else "ies",
+                                below, above, ij[0], ij[1], x, m, w))
+                        ok_set = False
+            info[key] = info[key] + (ok_set,)
+        # ---- (a) required conditioning in a cell with an ff group
+        for f in ffs:
+            iq = f.args[0] if f.args else "IQ"
+            iqn = f.args[1] if len(f.args) > 1 else None
+
+            def fnorm(s):
+                return re.sub(r"[\s()]", "", s or "")
+            alias = {iq: (iq, True)}
+            if iqn:
+                alias[iqn] = (iq, False)
+            for pname, pin in plist:
+                fn = fnorm(pin.attrs.get("function"))
+                if fn == iq:
+                    alias[pname] = (iq, True)
+                elif iqn and fn == iqn or fn in ("!" + iq, iq + "'"):
+                    alias[pname] = (iq, False)
+
+            def norm_vars(vs):
+                return {alias.get(v, (v, True))[0] for v in vs}
+
+            def norm_fixed(fx):
+                out = {}
+                for v, p in fx.items():
+                    n, s = alias.get(v, (v, True))
+                    out[n] = p if s else not p
+                return out
+            clk_expr = f.attrs.get("clocked_on")
+            clkvars = bvars(parse_bool(clk_expr)) if clk_expr else set()
+            clocks = sorted(clkvars | {p for p, g in plist if g.attrs.get("clock") == "true"})
+            ns = f.attrs.get("next_state")
+            ns_e = parse_bool(ns) if ns else None
+            # clock pin internal power
+            for clk in clocks:
+                ks = [k for k in sets if k[0] == "internal_power" and k[1] == clk]
+                if not ks:
+                    nreq += 1
+                    fail(cname, "%s: clock pin has no internal_power" % clk)
+                for k in ks:
+                    nreq += 1
+                    if k not in info:
+                        fail(cname, "%s: no when variants (clock pin power must be conditioned on "
+                             "the data and the state)" % label(k))
+                        continue
+                    varied, fixed = info[k][0], info[k][1]
+                    vn = norm_vars(varied)
+                    if iq not in vn:
+                        fail(cname, "%s: conditions do not vary the state output (%s)"
+                             % (label(k), ",".join(sorted(a for a in alias))))
+                    if ns_e is not None:
+                        dep = depends(ns_e, {v: p for v, p in norm_fixed(fixed).items()
+                                             if v in bvars(ns_e)})
+                        if not dep:
+                            fail(cname, "%s: next_state \"%s\" is constant under the fixed literals %s: "
+                                 "no data variable varies" % (label(k), ns, cond_str(fixed)))
+                        elif not dep <= vn:
+                            fail(cname, "%s: conditions do not vary %s, on which next_state \"%s\" "
+                                 "depends" % (label(k), ",".join(sorted(dep - vn)), ns))
+            # clear / preset arcs and their internal power
+            for k in [k for k in sets if k[0] == "timing" and k[3] in ("clear", "preset")]:
+                for kk in (k, ("internal_power", k[1], k[2], "")):
+                    nreq += 1
+                    cand = [x for x in sets if x[:3] == kk[:3]] if kk[0] == "internal_power" else [kk]
+                    if not cand:
+                        fail(cname, "%s: no internal_power related to %s beside its %s arc"
+                             % (k[1], k[2], k[3]))
+                        continue
+                    for c in cand:
+                        if c not in info:
+                            fail(cname, "%s: no when variants (%s sets must be conditioned on the "
+                                 "clock %s)" % (label(c), k[3], ",".join(clocks)))
+                        elif not (norm_vars(info[c][0]) & set(clocks)):
+                            fail(cname, "%s: conditions do not vary the clock %s"
+                                 % (label(c), ",".join(clocks)))
+    ok = not lines
+    summ = "when %s %s: %d problem%s in %d cell%s; %d conditional sets, %d required sets checked" % (
+        "PASSED" if ok else "FAILED", name, len(lines), "" if len(lines) == 1 else "s",
+        len(bad_cells), "" if len(bad_cells) == 1 else "s", nsets, nreq)
+    return ok, lines, summ, {"problems": len(lines), "sets": nsets, "required": nreq}
+
+
+# -------------------------------------------------------------------------- self-test
+def _cell(lib, name):
+    return [c for c in lib.find("cell") if c.args[0] == name][0]
+
+
+def _pin(cell, name):
+    return dict(pins_of(cell))[name]
+
+
+def _set_values(tg, rows):
+    tg.complex = [(k, rows if k == "values" else a) for k, a in tg.complex]
+
+
+def _solve_load(tab, slew_row, target):
+    """Load at which the (piecewise linear, extrapolated) row reaches target; computed
+    here independently of liberty.interp: min over segments of the crossing."""
+    L, v = tab.i2, tab.v[slew_row]
+    sols = []
+    for k in range(len(L) - 1):
+        a, b = v[k], v[k + 1]
+        if b == a:
+            continue
+        c = L[k] + (target - a) * (L[k + 1] - L[k]) / (b - a)
+        lo = L[k] if k > 0 else -1e9
+        hi = L[k + 1] if k < len(L) - 2 else 1e9
+        if lo <= c <= hi:
+            sols.append(c)
+    return min(sols)
+
+
+def _remax(pin, kind, related=None):
+    """Set the unconditioned `kind` group(s) of a pin (with this related_pin) to the
+    element-wise max of the conditional ones, keeping the written strings."""
+    gs = [g for g in pin.find(kind) if g.attrs.get("related_pin") == related]
+    dflt = [g for g in gs if "when" not in g.attrs][0]
+    conds = [g for g in gs if "when" in g.attrs]
+    for t in _table_groups(dflt):
+        cts = [[x for x in _table_groups(g) if x.kind == t.kind][0] for g in conds]
+        rows = []
+        for r, rs in enumerate(zip(*[dict(c.complex)["values"] for c in cts])):
+            cols = zip(*[[x.strip() for x in q.split(",")] for q in rs])
+            rows.append(", ".join(max(c, key=float) for c in cols))
+        _set_values(t, rows)
+
+
+def _bump(s, units):
+    """Written number s moved by `units` of its last digit, same number of digits."""
+    d = decimal.Decimal(s)
+    q = decimal.Decimal(1).scaleb(d.as_tuple().exponent)
+    return str(d + units * q)
+
+
+def selftest():
+    base_path = os.path.join(CASES, "tiny.lib")
+    with open(base_path) as f:
+        text = f.read()
+    base = liberty.parse(text)
+    results = []
+
+    def case(text_, expect_ok, fn, lib, extra=None, why=None):
+        """One case: verdict as expected and, for a planted failure, the reason `why`
+        (a regular expression) among the reported lines."""
+        ok, lines, summ, st = fn(lib, "case")
+        hit = [ln for ln in lines if why and re.search(why, ln)]
+        good = ok == expect_ok and (extra is None or extra(st)) and (why is None or bool(hit))
+        results.append(good)
+        print("%s  %s -> %s" % ("PASS" if good else "FAIL", text_,
+                                "passes" if ok else "fails"))
+        if hit:
+            print("        why: %s" % hit[0].strip()[:170])
+        if not good:
+            for ln in lines[:8] + [summ]:
+                print("      " + ln)
+
+    # ---- maxcap
+    case("maxcap: tiny.lib as written", True, check_maxcap, base)
+    # Q of the flip-flop: load at which its worst transition is max_transition +- 1 ps
+    cell = _cell(base, "tiny__dfr_x1")
+    q = _pin(cell, "Q")
+    omt = fnum(q.attrs["max_transition"])
+    tm = templates(base)
+    for ps, expect in ((+1, False), (-1, True)):
+        target = omt + ps * 1e-3
+        loads = []
+        for tg in q.find("timing"):
+            rel = _pin(cell, tg.attrs["related_pin"])
+            rmt = fnum(rel.attrs["max_transition"])
+            for t in tg.groups:
+                if t.kind in TRANS:
+                    tab = Table(t, tm)
+                    row = max(i for i, s in enumerate(tab.i1) if s <= rmt)
+                    loads.append(_solve_load(tab, row, target))
+        c = min(loads)
+        lib = copy.deepcopy(base)
+        _pin(_cell(lib, "tiny__dfr_x1"), "Q").attrs["max_capacitance"] = "%.12g" % c
+        case("maxcap: Q max_capacitance %.6f pF, transition %+d ps over max_transition"
+             % (c, ps) if ps > 0 else
+             "maxcap: Q max_capacitance %.6f pF, transition 1 ps under max_transition" % c,
+             expect, check_maxcap, lib, lambda st, ps=ps: abs(st["worst"] + ps * 1e-3) < 1e-9,
+             r"tiny__dfr_x1/Q: transition" if ps > 0 else None)
+    # input slew limited by the related pin's max_transition, else the library default
+    inv = _cell(base, "tiny__inv_x1")
+    y = _pin(inv, "Y")
+    a = _pin(inv, "A")
+    tabs = [Table(t, tm) for tg in y.find("timing") for t in tg.groups if t.kind in TRANS]
+    row_lo = max(i for i, s in enumerate(tabs[0].i1) if s <= 0.4)
+    c_lo = min(_solve_load(t, row_lo, 1.5) for t in tabs)
+    c_hi = min(_solve_load(t, len(t.i1) - 1, 1.5) for t in tabs)
+    cmid = (c_lo + c_hi) / 2
+    lib = copy.deepcopy(base)
+    c_ = _cell(lib, "tiny__inv_x1")
+    _pin(c_, "Y").attrs["max_capacitance"] = "%.6g" % cmid
+    _pin(c_, "A").attrs["max_transition"] = "0.4"
+    case("maxcap: inv Y max_capacitance %.4g pF with A max_transition 0.4 (slew %g used)"
+         % (cmid, tabs[0].i1[row_lo]), True, check_maxcap, lib)
+    del _pin(c_, "A").attrs["max_transition"]
+    case("maxcap: same, A without max_transition (default_max_transition %s, slew %g used)"
+         % (lib.attrs["default_max_transition"], tabs[0].i1[-1]), False, check_maxcap, lib,
+         why=r"tiny__inv_x1/Y: .*slew 1\.5")
+    assert a is not None
+
+    # ---- when
+    case("when: tiny.lib as written", True, check_when, base)
+    clk = _pin(cell, "CLK")
+    pw = clk.find("internal_power")
+    dflt = [g for g in pw if "when" not in g.attrs][0]
+    conds = [g for g in pw if "when" in g.attrs]
+    dtab = [t for t in dflt.groups if t.kind == "rise_power"][0]
+    ctabs = [[t for t in g.groups if t.kind == "rise_power"][0] for g in conds]
+    dstr = Table(dtab, tm).raw_entries()
+    # entry whose max comes from a conditional not listed first, written with 6 digits
+    pick = None
+    for i, (ii, jj, s) in enumerate(dstr):
+        vals = [Table(t, tm).raw_entries()[i][2] for t in ctabs]
+        mi = max(range(len(vals)), key=lambda k: float(vals[k]))
+        if mi > 0 and len(decimal.Decimal(vals[mi]).as_tuple().digits) == 6:
+            pick = (i, vals, mi)
+            break
+    i, vals, mi = pick
+
+    def plant_default(entry):
+        lib = copy.deepcopy(base)
+        p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
+        d = [g for g in p.find("internal_power") if "when" not in g.attrs][0]
+        t = [t for t in d.groups if t.kind == "rise_power"][0]
+        toks = [x.strip() for x in dict(t.complex)["values"][0].split(",")]
+        toks[i] = entry
+        _set_values(t, [", ".join(toks)])
+        return lib, p
+    lib, _ = plant_default(_bump(vals[mi], -1))
+    case("when: CLK rise_power default entry %d = %s, 1 unit of its last digit below the max %s"
+         % (i, _bump(vals[mi], -1), vals[mi]), False, check_when, lib, why=r"\(1 below")
+    lib, _ = plant_default(_bump(vals[mi], +1))
+    case("when: CLK rise_power default entry %d = %s, 1 unit above the max %s (not the worst of them)"
+         % (i, _bump(vals[mi], +1), vals[mi]), False, check_when, lib, why=r"0 below.*1 above")
+    # raise one conditional entry and put the default exactly at the new max
+    new = _bump(vals[mi], +7)
+    lib, p = plant_default(new)
+    g0 = [g for g in p.find("internal_power") if "when" in g.attrs][0]
+    t0 = [t for t in g0.groups if t.kind == "rise_power"][0]
+    toks = [x.strip() for x in dict(t0.complex)["values"][0].split(",")]
+    toks[i] = new
+    _set_values(t0, [", ".join(toks)])
+    case("when: CLK rise_power when \"%s\" entry %d raised to %s, default exactly at that max"
+         % (g0.attrs["when"], i, new), True, check_when, lib)
+    # one conditional state removed
+    lib = copy.deepcopy(base)
+    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
+    gone = [g for g in p.groups if g.kind == "internal_power" and "when" in g.attrs][-1]
+    p.groups.remove(gone)
+    _remax(p, "internal_power")
+    case("when: CLK internal_power state \"%s\" removed (default re-maxed)" % gone.attrs["when"],
+         False, check_when, lib, why=r"state D&Q missing")
+    # clock pin power without any when
+    lib = copy.deepcopy(base)
+    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
+    p.groups = [g for g in p.groups if not (g.kind == "internal_power" and "when" in g.attrs)]
+    case("when: CLK internal_power without any when (default only)", False, check_when, lib,
+         why=r"CLK internal_power: no when variants")
+    # the same with the when attributes deleted (several unconditioned groups)
+    lib = copy.deepcopy(base)
+    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
+    for g in p.find("internal_power"):
+        g.attrs.pop("when", None)
+    case("when: CLK internal_power with its when attributes deleted", False, check_when, lib,
+         why=r"CLK internal_power: no when variants")
+    # clear arc: one clock state removed, and no when at all
+    lib = copy.deepcopy(base)
+    q2 = _pin(_cell(lib, "tiny__dfr_x1"), "Q")
+    gone = [g for g in q2.find("timing") if g.attrs.get("timing_type") == "clear"
+            and g.attrs.get("when") == "!CLK"][0]
+    q2.groups.remove(gone)
+    _remax(q2, "timing", "RESET_B")
+    case("when: Q clear arc when \"!CLK\" removed (default re-maxed)", False, check_when, lib,
+         why=r"Q timing related RESET_B \(clear\): conditions do not vary the clock")
+    lib = copy.deepcopy(base)
+    q2 = _pin(_cell(lib, "tiny__dfr_x1"), "Q")
+    q2.groups = [g for g in q2.groups if not (g.attrs.get("timing_type") == "clear" and "when" in g.attrs)]
+    case("when: Q clear arc without when variants", False, check_when, lib,
+         why=r"Q timing related RESET_B \(clear\): no when variants")
+    lib = copy.deepcopy(base)
+    q2 = _pin(_cell(lib, "tiny__dfr_x1"), "Q")
+    q2.groups = [g for g in q2.groups if not (g.kind == "internal_power" and "when" in g.attrs
+                                               and g.attrs.get("related_pin") == "RESET_B")]
+    case("when: Q internal_power related RESET_B without when variants", False, check_when, lib,
+         why=r"Q internal_power related RESET_B: no when variants")
+    # conditioning that does not vary the data pin (D fixed, only Q varies)
+    lib = copy.deepcopy(base)
+    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
+    p.groups = [g for g in p.groups if not (g.kind == "internal_power" and "when" in g.attrs
+                                            and g.attrs["when"].startswith("!D"))]
+    _remax(p, "internal_power")
+    case("when: CLK internal_power varying only Q (D fixed at 1, default re-maxed)", False,
+         check_when, lib, why=r"is constant under the fixed literals")
+    # a fixed literal missing in one condition
+    lib = copy.deepcopy(base)
+    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
+    g = [g for g in p.find("internal_power") if "when" in g.attrs][0]
+    g.attrs["when"] = g.attrs["when"].replace("&RESET_B", "")
+    case("when: CLK condition \"%s\" lacks the fixed literal RESET_B" % g.attrs["when"],
+         False, check_when, lib, why=r"fixed literal RESET_B not in this condition")
+    # scan flip-flop: next_state "(SCD&SCE) | (D&!SCE)", the clock power conditions
+    # vary D and Q with the other literals fixed: decisive only with SCE fixed at 0
+    for fix, expect in (("!SCD&!SCE&RESET_B", True), ("SCE&RESET_B", False)):
+        lib = copy.deepcopy(base)
+        c_ = _cell(lib, "tiny__dfr_x1")
+        c_.find("ff")[0].attrs["next_state"] = "(SCD&SCE) | (D&!SCE)"
+        for n in ("SCD", "SCE"):
+            g = liberty.Group("pin", [n])
+            g.attrs["direction"] = "input"
+            c_.groups.append(g)
+        for g in _pin(c_, "CLK").find("internal_power"):
+            if "when" in g.attrs:
+                g.attrs["when"] = g.attrs["when"].replace("RESET_B", fix)
+        case("when: scan next_state, CLK conditions vary D and Q with %s fixed" % fix, expect,
+             check_when, lib, why=None if expect else r"do not vary SCD, on which next_state")
+    # indices differ
+    lib = copy.deepcopy(base)
+    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
+    g = [g for g in p.find("internal_power") if "when" in g.attrs][1]
+    t = [t for t in g.groups if t.kind == "fall_power"][0]
+    cx = dict(t.complex)
+    i1 = cx["index_1"][0].split(",")
+    i1[-1] = " 1.4"
+    t.complex = [(k, [",".join(i1)] if k == "index_1" else a_) for k, a_ in t.complex]
+    case("when: CLK fall_power when \"%s\" with a different index_1" % g.attrs["when"],
+         False, check_when, lib, why=r"fall_power indices differ")
+    # today's views (snapshot of 743c6c8): both checks must fail
+    snap = os.path.join(ROOT, "tests", "cases", "views_743c6c8")
+    files = sorted(os.path.join(dp, f) for dp, _, fs in os.walk(snap) for f in fs if f.endswith(".lib"))
+    if not files:
+        results.append(False)
+        print("FAIL  snapshot tests/cases/views_743c6c8/*/*.lib missing")
+    tot = [0, 0]
+    for fpath in files:
+        lib, _ = load(fpath)
+        rel = os.path.relpath(fpath, ROOT)
+        case("maxcap: %s (max_capacitance 0.2 everywhere)" % rel, False, check_maxcap, lib,
+             lambda st: tot.__setitem__(0, tot[0] + st["pass"]) or
+             tot.__setitem__(1, tot[1] + st["total"]) or True)
+        case("when: %s (CLK power and clear arcs without when)" % rel, False, check_when, lib,
+             why=r"CLK internal_power: no when variants")
+    if files:
+        good = tot == [6, 44]
+        results.append(good)
+        print("%s  maxcap: views_743c6c8 output pins passing %d of %d (measured earlier: 6 of 44)"
+              % ("PASS" if good else "FAIL", tot[0], tot[1]))
+    nf = results.count(False)
+    print("selftest: %d cases, %d as expected, %d not" % (len(results), len(results) - nf, nf))
+    return nf == 0
+
+
+# ------------------------------------------------------------------------------ CLI
+def main(argv):
+    if argv[1:2] == ["--selftest"]:
+        return 0 if selftest() else 1
+    if len(argv) < 3 or argv[1] not in ("maxcap", "when", "all"):
+        sys.stderr.write(__doc__)
+        return 2
+    checks = {"maxcap": [check_maxcap], "when": [check_when],
+              "all": [check_maxcap, check_when]}[argv[1]]
+    bad = 0
+    for path in argv[2:]:
+        lib, dt = load(path)
+        for fn in checks:
+            ok, lines, summ, _ = fn(lib, path)
+            for ln in lines:
+                print(ln)
+            print("%s (parse %.2f s)" % (summ, dt))
+            bad += not ok
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

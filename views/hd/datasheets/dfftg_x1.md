@@ -17,19 +17,36 @@ Width: **22 sites** (area 27.5264 um^2); nearest kit cell sky130_fd_sc_hd__dfxtp
 |---|---|---|---|
 | CLK | input | 2.11 / 2.11 | 2.07 / 2.07 |
 | D | input | 2.16 / 2.16 | 2.12 / 2.12 |
-| Q | output | max load 200 fF | max load 200 fF |
+| Q | output | max load 90 fF | max load 90 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy
 
-Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included); for a flip-flop's clock and clear arcs only the load's increment: the event's base is the clock or clear pin's energy below.
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.3791 | 0.4225 | 0.0718 | 0.0456 | 0.10677 | 0.04187 |
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.5852 | 0.5211 | 0.3583 | 0.1488 | 0.14530 | 0.00425 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.6254 | 0.6729 | 0.1002 | 0.0670 | 0.08534 | 0.03340 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.9057 | 0.8184 | 0.4784 | 0.2216 | 0.11577 | 0.00367 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.3791 | 0.4225 | 0.0718 | 0.0456 | 0.00542 | -0.00485 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.5852 | 0.5211 | 0.3583 | 0.1488 | 0.04396 | -0.04247 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.6254 | 0.6729 | 0.1002 | 0.0670 | 0.00428 | -0.00382 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.9057 | 0.8184 | 0.4784 | 0.2216 | 0.03471 | -0.03354 |
+
+## Input pin energy (pJ per edge, input slew 0.053 ns)
+
+A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+
+| pin | when | corner | rise | fall |
+|---|---|---|---|---|
+| CLK | (any) | tt_025C_1v80 | 0.04672 | 0.04932 |
+| CLK | (any) | ss_100C_1v60 | 0.03747 | 0.03892 |
+| CLK | !D&!Q | tt_025C_1v80 | 0.02502 | 0.02769 |
+| CLK | !D&!Q | ss_100C_1v60 | 0.02010 | 0.02192 |
+| CLK | !D&Q | tt_025C_1v80 | 0.04672 | 0.04932 |
+| CLK | !D&Q | ss_100C_1v60 | 0.03721 | 0.03892 |
+| CLK | D&!Q | tt_025C_1v80 | 0.04644 | 0.04537 |
+| CLK | D&!Q | ss_100C_1v60 | 0.03747 | 0.03634 |
+| CLK | D&Q | tt_025C_1v80 | 0.02481 | 0.02797 |
+| CLK | D&Q | ss_100C_1v60 | 0.01992 | 0.02214 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
@@ -37,8 +54,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 |---|---|---|---|---|
 | CLK | min_pulse_width vs CLK | tt_025C_1v80 | 0.1919 .. 2.5010 | 0.2611 .. 2.5010 |
 | CLK | min_pulse_width vs CLK | ss_100C_1v60 | 0.3439 .. 2.5010 | 0.4038 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_1v80 | -0.4384 .. 0.2074 | -0.2101 .. 0.0464 |
-| D | hold_rising vs CLK | ss_100C_1v60 | -0.5145 .. 0.3990 | -0.4397 .. 0.1636 |
+| D | hold_rising vs CLK | tt_025C_1v80 | -0.2101 .. 0.0464 | -0.4384 .. 0.2074 |
+| D | hold_rising vs CLK | ss_100C_1v60 | -0.4397 .. 0.1636 | -0.5145 .. 0.3990 |
 | D | setup_rising vs CLK | tt_025C_1v80 | -0.0244 .. 0.3068 | -0.1393 .. 0.5856 |
 | D | setup_rising vs CLK | ss_100C_1v60 | -0.1227 .. 0.5668 | -0.2694 .. 0.7630 |
 

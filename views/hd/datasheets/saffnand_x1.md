@@ -18,24 +18,41 @@ Width: **23 sites** (area 28.7776 um^2); nearest kit cell sky130_fd_sc_hd__dfxtp
 |---|---|---|---|
 | CLK | input | 8.89 / 8.81 | 8.76 / 8.69 |
 | D | input | 4.00 / 4.00 | 3.95 / 3.94 |
-| Q | output | max load 200 fF | max load 200 fF |
-| Q_N | output | max load 200 fF | max load 200 fF |
+| Q | output | max load 99 fF | max load 99 fF |
+| Q_N | output | max load 100 fF | max load 100 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy
 
-Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included); for a flip-flop's clock and clear arcs only the load's increment: the event's base is the clock or clear pin's energy below.
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.2140 | 0.3442 | 0.1290 | 0.0857 | 0.06585 | 0.02657 |
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.4217 | 0.4859 | 0.3896 | 0.2667 | 0.10411 | -0.01160 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.3307 | 0.5505 | 0.1750 | 0.1373 | 0.05263 | 0.02046 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.6134 | 0.7784 | 0.5434 | 0.4294 | 0.08289 | -0.00966 |
-| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 3.7 | 0.2721 | 0.2865 | 0.1364 | 0.0847 | 0.03695 | 0.05555 |
-| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.4825 | 0.4298 | 0.3887 | 0.2683 | 0.07541 | 0.01783 |
-| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.4257 | 0.4550 | 0.1875 | 0.1359 | 0.02866 | 0.04449 |
-| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 27.2 | 0.7126 | 0.6856 | 0.5444 | 0.4322 | 0.05900 | 0.01476 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.2140 | 0.3442 | 0.1290 | 0.0857 | 0.00534 | -0.00503 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.4217 | 0.4859 | 0.3896 | 0.2667 | 0.04342 | -0.04321 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.3307 | 0.5505 | 0.1750 | 0.1373 | 0.00424 | -0.00397 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.6134 | 0.7784 | 0.5434 | 0.4294 | 0.03430 | -0.03409 |
+| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 3.7 | 0.2721 | 0.2865 | 0.1364 | 0.0847 | 0.00535 | -0.00494 |
+| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.4825 | 0.4298 | 0.3887 | 0.2683 | 0.04380 | -0.04282 |
+| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.4257 | 0.4550 | 0.1875 | 0.1359 | 0.00423 | -0.00388 |
+| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 27.2 | 0.7126 | 0.6856 | 0.5444 | 0.4322 | 0.03457 | -0.03382 |
+
+## Input pin energy (pJ per edge, input slew 0.053 ns)
+
+A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+
+| pin | when | corner | rise | fall |
+|---|---|---|---|---|
+| CLK | (any) | tt_025C_1v80 | 0.03160 | 0.02875 |
+| CLK | (any) | ss_100C_1v60 | 0.02443 | 0.02302 |
+| CLK | !D&!Q | tt_025C_1v80 | 0.00878 | 0.02841 |
+| CLK | !D&!Q | ss_100C_1v60 | 0.00643 | 0.02302 |
+| CLK | !D&Q | tt_025C_1v80 | 0.03160 | 0.02417 |
+| CLK | !D&Q | ss_100C_1v60 | 0.02443 | 0.01945 |
+| CLK | D&!Q | tt_025C_1v80 | 0.02755 | 0.02875 |
+| CLK | D&!Q | ss_100C_1v60 | 0.02170 | 0.02296 |
+| CLK | D&Q | tt_025C_1v80 | 0.00404 | 0.02681 |
+| CLK | D&Q | ss_100C_1v60 | 0.00306 | 0.02153 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
@@ -43,8 +60,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 |---|---|---|---|---|
 | CLK | min_pulse_width vs CLK | tt_025C_1v80 | 0.1598 .. 2.5010 | 0.4513 .. 2.5010 |
 | CLK | min_pulse_width vs CLK | ss_100C_1v60 | 0.2621 .. 2.5010 | 0.7197 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_1v80 | 0.1042 .. 0.8539 | 0.0394 .. 0.2272 |
-| D | hold_rising vs CLK | ss_100C_1v60 | 0.1709 .. 0.9543 | 0.0688 .. 0.2519 |
+| D | hold_rising vs CLK | tt_025C_1v80 | 0.0394 .. 0.2272 | 0.1042 .. 0.8539 |
+| D | hold_rising vs CLK | ss_100C_1v60 | 0.0688 .. 0.2519 | 0.1709 .. 0.9543 |
 | D | setup_rising vs CLK | tt_025C_1v80 | -0.0060 .. 0.7800 | 0.0337 .. 0.4076 |
 | D | setup_rising vs CLK | ss_100C_1v60 | -0.0576 .. 0.8207 | 0.0196 .. 0.4765 |
 

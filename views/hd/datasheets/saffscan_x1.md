@@ -21,32 +21,75 @@ Width: **49 sites** (area 61.3088 um^2); nearest kit cell sky130_fd_sc_hd__sdfrt
 | SCD | input | 1.65 / 1.66 | 1.64 / 1.65 |
 | SCE | input | 5.07 / 5.05 | 4.98 / 4.96 |
 | RESET_B | input | 14.86 / 14.91 | 14.78 / 14.83 |
-| Q | output | max load 200 fF | max load 200 fF |
-| Q_N | output | max load 200 fF | max load 200 fF |
+| Q | output | max load 76 fF | max load 76 fF |
+| Q_N | output | max load 78 fF | max load 78 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy
 
-Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included); for a flip-flop's clock and clear arcs only the load's increment: the event's base is the clock or clear pin's energy below.
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| RESET_B -> Q (clear) | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | 0.18707 |
-| RESET_B -> Q (clear) | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | 0.14691 |
-| RESET_B -> Q (clear) | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | 0.14816 |
-| RESET_B -> Q (clear) | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | 0.11693 |
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.3685 | 0.3660 | 0.2103 | 0.0947 | 0.11904 | 0.04736 |
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.5815 | 0.4667 | 0.4593 | 0.1992 | 0.15750 | 0.00919 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.5837 | 0.6074 | 0.3154 | 0.1543 | 0.09435 | 0.03730 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.8994 | 0.7721 | 0.6533 | 0.3280 | 0.12496 | 0.00710 |
-| RESET_B -> Q_N (clear) | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1499 | - | 0.19789 | - |
-| RESET_B -> Q_N (clear) | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.3191 | - | 0.23264 | - |
-| RESET_B -> Q_N (clear) | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2310 | - | 0.15644 | - |
-| RESET_B -> Q_N (clear) | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.4733 | - | 0.18343 | - |
-| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 3.7 | 0.3798 | 0.3371 | 0.2022 | 0.0909 | 0.05795 | 0.10857 |
-| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.6023 | 0.4443 | 0.4485 | 0.1972 | 0.09646 | 0.07082 |
-| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.6048 | 0.5591 | 0.3018 | 0.1492 | 0.04564 | 0.08608 |
-| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 27.2 | 0.9319 | 0.7356 | 0.6385 | 0.3254 | 0.07591 | 0.05649 |
+| RESET_B -> Q (clear) | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | -0.00350 |
+| RESET_B -> Q (clear) | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | -0.02795 |
+| RESET_B -> Q (clear) | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | -0.00303 |
+| RESET_B -> Q (clear) | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | -0.02434 |
+| RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 3.7 | - | 0.1624 | - | 0.1205 | - | -0.00350 |
+| RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 27.2 | - | 0.3001 | - | 0.2602 | - | -0.02795 |
+| RESET_B -> Q (clear) when !CLK | ss_100C_1v60 | 3.7 | - | 0.2458 | - | 0.1844 | - | -0.00303 |
+| RESET_B -> Q (clear) when !CLK | ss_100C_1v60 | 27.2 | - | 0.4605 | - | 0.3974 | - | -0.02434 |
+| RESET_B -> Q (clear) when CLK | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | -0.00624 |
+| RESET_B -> Q (clear) when CLK | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | -0.04639 |
+| RESET_B -> Q (clear) when CLK | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | -0.00482 |
+| RESET_B -> Q (clear) when CLK | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | -0.03605 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.3685 | 0.3660 | 0.2103 | 0.0947 | 0.00537 | -0.00514 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.5815 | 0.4667 | 0.4593 | 0.1992 | 0.04363 | -0.04331 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.5837 | 0.6074 | 0.3154 | 0.1543 | 0.00428 | -0.00401 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.8994 | 0.7721 | 0.6533 | 0.3280 | 0.03440 | -0.03421 |
+| RESET_B -> Q_N (clear) | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1825 | - | 0.00513 | - |
+| RESET_B -> Q_N (clear) | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.4361 | - | 0.04739 | - |
+| RESET_B -> Q_N (clear) | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2765 | - | 0.00399 | - |
+| RESET_B -> Q_N (clear) | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.6184 | - | 0.03725 | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 3.7 | 0.2295 | - | 0.1825 | - | 0.00513 | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 27.2 | 0.4170 | - | 0.4361 | - | 0.04739 | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_1v60 | 3.7 | 0.3202 | - | 0.2765 | - | 0.00399 | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_1v60 | 27.2 | 0.5959 | - | 0.6184 | - | 0.03725 | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1499 | - | 0.00458 | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.3191 | - | 0.03933 | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2310 | - | 0.00346 | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.4733 | - | 0.03046 | - |
+| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 3.7 | 0.3798 | 0.3371 | 0.2022 | 0.0909 | 0.00545 | -0.00509 |
+| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.6023 | 0.4443 | 0.4485 | 0.1972 | 0.04396 | -0.04314 |
+| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.6048 | 0.5591 | 0.3018 | 0.1492 | 0.00433 | -0.00397 |
+| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 27.2 | 0.9319 | 0.7356 | 0.6385 | 0.3254 | 0.03460 | -0.03408 |
+
+## Input pin energy (pJ per edge, input slew 0.053 ns)
+
+A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+
+| pin | when | corner | rise | fall |
+|---|---|---|---|---|
+| CLK | (any) | tt_025C_1v80 | 0.05250 | 0.04104 |
+| CLK | (any) | ss_100C_1v60 | 0.04131 | 0.03276 |
+| CLK | !D&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01940 | 0.04006 |
+| CLK | !D&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01491 | 0.03196 |
+| CLK | !D&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.05250 | 0.03823 |
+| CLK | !D&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.04131 | 0.03039 |
+| CLK | D&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.05031 | 0.03880 |
+| CLK | D&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.04010 | 0.03076 |
+| CLK | D&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01607 | 0.04104 |
+| CLK | D&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01258 | 0.03276 |
+| RESET_B | (any) | tt_025C_1v80 | 0.00452 | 0.19331 |
+| RESET_B | (any) | ss_100C_1v60 | 0.00429 | 0.15298 |
+| RESET_B | !CLK&!Q | tt_025C_1v80 | 0.00152 | 0.04171 |
+| RESET_B | !CLK&!Q | ss_100C_1v60 | 0.00219 | 0.03324 |
+| RESET_B | !CLK&Q | tt_025C_1v80 | 0.00152 | 0.08722 |
+| RESET_B | !CLK&Q | ss_100C_1v60 | 0.00219 | 0.06846 |
+| RESET_B | CLK&!Q | tt_025C_1v80 | 0.00452 | 0.04149 |
+| RESET_B | CLK&!Q | ss_100C_1v60 | 0.00429 | 0.03292 |
+| RESET_B | CLK&Q | tt_025C_1v80 | 0.00452 | 0.19331 |
+| RESET_B | CLK&Q | ss_100C_1v60 | 0.00429 | 0.15298 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
@@ -54,16 +97,16 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 |---|---|---|---|---|
 | CLK | min_pulse_width vs CLK | tt_025C_1v80 | 0.2305 .. 2.5010 | 0.6165 .. 2.5010 |
 | CLK | min_pulse_width vs CLK | ss_100C_1v60 | 0.3969 .. 2.5010 | 0.9722 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_1v80 | -0.5830 .. -0.0249 | -0.0570 .. 0.1678 |
-| D | hold_rising vs CLK | ss_100C_1v60 | -0.7053 .. 0.0785 | -0.1939 .. 0.3430 |
+| D | hold_rising vs CLK | tt_025C_1v80 | -0.0570 .. 0.1678 | -0.5830 .. -0.0249 |
+| D | hold_rising vs CLK | ss_100C_1v60 | -0.1939 .. 0.3430 | -0.7053 .. 0.0785 |
 | D | setup_rising vs CLK | tt_025C_1v80 | 0.1565 .. 0.4952 | 0.2123 .. 0.8209 |
 | D | setup_rising vs CLK | ss_100C_1v60 | 0.2117 .. 0.8543 | 0.2872 .. 1.0285 |
-| SCD | hold_rising vs CLK | tt_025C_1v80 | -0.5523 .. 0.0133 | 0.0143 .. 0.1872 |
-| SCD | hold_rising vs CLK | ss_100C_1v60 | -0.6622 .. 0.1366 | -0.1084 .. 0.3765 |
+| SCD | hold_rising vs CLK | tt_025C_1v80 | 0.0143 .. 0.1872 | -0.5523 .. 0.0133 |
+| SCD | hold_rising vs CLK | ss_100C_1v60 | -0.1084 .. 0.3765 | -0.6622 .. 0.1366 |
 | SCD | setup_rising vs CLK | tt_025C_1v80 | 0.1247 .. 0.4234 | 0.1654 .. 0.7720 |
 | SCD | setup_rising vs CLK | ss_100C_1v60 | 0.1577 .. 0.7620 | 0.2166 .. 0.9442 |
-| SCE | hold_rising vs CLK | tt_025C_1v80 | -0.6396 .. -0.0499 | 0.0165 .. 0.1805 |
-| SCE | hold_rising vs CLK | ss_100C_1v60 | -0.7772 .. 0.0277 | -0.1102 .. 0.3666 |
+| SCE | hold_rising vs CLK | tt_025C_1v80 | 0.0165 .. 0.1805 | -0.6396 .. -0.0499 |
+| SCE | hold_rising vs CLK | ss_100C_1v60 | -0.1102 .. 0.3666 | -0.7772 .. 0.0277 |
 | SCE | setup_rising vs CLK | tt_025C_1v80 | 0.1340 .. 0.3907 | 0.2335 .. 0.8779 |
 | SCE | setup_rising vs CLK | ss_100C_1v60 | 0.1741 .. 0.7247 | 0.3253 .. 1.0975 |
 | RESET_B | min_pulse_width vs RESET_B | tt_025C_1v80 | - | 0.1583 .. 2.5010 |

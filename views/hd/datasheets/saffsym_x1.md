@@ -18,24 +18,41 @@ Width: **33 sites** (area 41.2896 um^2); nearest kit cell sky130_fd_sc_hd__dfxtp
 |---|---|---|---|
 | CLK | input | 8.90 / 8.81 | 8.77 / 8.69 |
 | D | input | 4.00 / 4.00 | 3.95 / 3.94 |
-| Q | output | max load 200 fF | max load 200 fF |
-| Q_N | output | max load 200 fF | max load 200 fF |
+| Q | output | max load 102 fF | max load 102 fF |
+| Q_N | output | max load 101 fF | max load 101 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy
 
-Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included); for a flip-flop's clock and clear arcs only the load's increment: the event's base is the clock or clear pin's energy below.
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.2691 | 0.3561 | 0.1439 | 0.0523 | 0.09384 | 0.04417 |
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.4537 | 0.4245 | 0.3516 | 0.1295 | 0.13235 | 0.00610 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.4263 | 0.5862 | 0.2108 | 0.0807 | 0.07469 | 0.03437 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.6915 | 0.6907 | 0.4938 | 0.2015 | 0.10518 | 0.00427 |
-| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 3.7 | 0.3452 | 0.2966 | 0.1475 | 0.0512 | 0.05476 | 0.08343 |
-| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.5281 | 0.3666 | 0.3476 | 0.1286 | 0.09345 | 0.04560 |
-| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.5556 | 0.4856 | 0.2167 | 0.0786 | 0.04271 | 0.06649 |
-| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 27.2 | 0.8182 | 0.5931 | 0.4892 | 0.2003 | 0.07320 | 0.03666 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.2691 | 0.3561 | 0.1439 | 0.0523 | 0.00538 | -0.00516 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.4537 | 0.4245 | 0.3516 | 0.1295 | 0.04384 | -0.04323 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.4263 | 0.5862 | 0.2108 | 0.0807 | 0.00428 | -0.00406 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.6915 | 0.6907 | 0.4938 | 0.2015 | 0.03459 | -0.03415 |
+| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 3.7 | 0.3452 | 0.2966 | 0.1475 | 0.0512 | 0.00543 | -0.00509 |
+| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.5281 | 0.3666 | 0.3476 | 0.1286 | 0.04411 | -0.04306 |
+| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.5556 | 0.4856 | 0.2167 | 0.0786 | 0.00428 | -0.00398 |
+| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 27.2 | 0.8182 | 0.5931 | 0.4892 | 0.2003 | 0.03478 | -0.03404 |
+
+## Input pin energy (pJ per edge, input slew 0.053 ns)
+
+A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+
+| pin | when | corner | rise | fall |
+|---|---|---|---|---|
+| CLK | (any) | tt_025C_1v80 | 0.04933 | 0.03838 |
+| CLK | (any) | ss_100C_1v60 | 0.03843 | 0.03056 |
+| CLK | !D&!Q | tt_025C_1v80 | 0.02289 | 0.03684 |
+| CLK | !D&!Q | ss_100C_1v60 | 0.01734 | 0.02951 |
+| CLK | !D&Q | tt_025C_1v80 | 0.04933 | 0.03515 |
+| CLK | !D&Q | ss_100C_1v60 | 0.03843 | 0.02804 |
+| CLK | D&!Q | tt_025C_1v80 | 0.04398 | 0.03692 |
+| CLK | D&!Q | ss_100C_1v60 | 0.03480 | 0.02924 |
+| CLK | D&Q | tt_025C_1v80 | 0.01735 | 0.03838 |
+| CLK | D&Q | ss_100C_1v60 | 0.01342 | 0.03056 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
@@ -43,8 +60,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 |---|---|---|---|---|
 | CLK | min_pulse_width vs CLK | tt_025C_1v80 | 0.2025 .. 2.5010 | 0.6477 .. 2.5010 |
 | CLK | min_pulse_width vs CLK | ss_100C_1v60 | 0.2930 .. 2.5010 | 1.0169 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_1v80 | 0.1430 .. 0.8479 | 0.0944 .. 0.2667 |
-| D | hold_rising vs CLK | ss_100C_1v60 | 0.2366 .. 0.9898 | 0.1195 .. 0.3284 |
+| D | hold_rising vs CLK | tt_025C_1v80 | 0.0944 .. 0.2667 | 0.1430 .. 0.8479 |
+| D | hold_rising vs CLK | ss_100C_1v60 | 0.1195 .. 0.3284 | 0.2366 .. 0.9898 |
 | D | setup_rising vs CLK | tt_025C_1v80 | -0.0073 .. 0.7332 | 0.0242 .. 0.4000 |
 | D | setup_rising vs CLK | ss_100C_1v60 | -0.0595 .. 0.7519 | -0.0134 .. 0.4606 |
 

@@ -17,19 +17,36 @@ Width: **27 sites** (area 52.7472 um^2); nearest kit cell sky130_fd_sc_hvl__dfxt
 |---|---|---|---|
 | CLK | input | 3.96 / 3.96 | 3.91 / 3.91 |
 | D | input | 3.92 / 3.92 | 3.87 / 3.87 |
-| Q | output | max load 200 fF | max load 200 fF |
+| Q | output | max load 96 fF | max load 96 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy
 
-Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included); for a flip-flop's clock and clear arcs only the load's increment: the event's base is the clock or clear pin's energy below.
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6237 | 0.6858 | 0.0961 | 0.0873 | 0.52230 | 0.21491 |
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8230 | 0.8666 | 0.3441 | 0.2779 | 0.65046 | 0.08773 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.8858 | 0.9753 | 0.1353 | 0.1235 | 0.42787 | 0.17602 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.1564 | 1.2237 | 0.4645 | 0.3900 | 0.53411 | 0.07131 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6237 | 0.6858 | 0.0961 | 0.0873 | 0.01631 | -0.01847 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8230 | 0.8666 | 0.3441 | 0.2779 | 0.14447 | -0.14565 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.8858 | 0.9753 | 0.1353 | 0.1235 | 0.01362 | -0.01481 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.1564 | 1.2237 | 0.4645 | 0.3900 | 0.11975 | -0.11952 |
+
+## Input pin energy (pJ per edge, input slew 0.053 ns)
+
+A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+
+| pin | when | corner | rise | fall |
+|---|---|---|---|---|
+| CLK | (any) | tt_025C_3v30 | 0.23339 | 0.24656 |
+| CLK | (any) | ss_100C_3v00 | 0.19083 | 0.20039 |
+| CLK | !D&!Q | tt_025C_3v30 | 0.10757 | 0.13784 |
+| CLK | !D&!Q | ss_100C_3v00 | 0.08919 | 0.11314 |
+| CLK | !D&Q | tt_025C_3v30 | 0.23339 | 0.24656 |
+| CLK | !D&Q | ss_100C_3v00 | 0.19083 | 0.20039 |
+| CLK | D&!Q | tt_025C_3v30 | 0.22832 | 0.22507 |
+| CLK | D&!Q | ss_100C_3v00 | 0.18770 | 0.18456 |
+| CLK | D&Q | tt_025C_3v30 | 0.10777 | 0.13792 |
+| CLK | D&Q | ss_100C_3v00 | 0.08936 | 0.11319 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
@@ -37,8 +54,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 |---|---|---|---|---|
 | CLK | min_pulse_width vs CLK | tt_025C_3v30 | 0.3465 .. 2.5010 | 0.3161 .. 2.5010 |
 | CLK | min_pulse_width vs CLK | ss_100C_3v00 | 0.4954 .. 2.5010 | 0.4555 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_3v30 | -0.2786 .. 0.2543 | -0.2155 .. 0.0333 |
-| D | hold_rising vs CLK | ss_100C_3v00 | -0.2714 .. 0.3540 | -0.3380 .. 0.0659 |
+| D | hold_rising vs CLK | tt_025C_3v30 | -0.2155 .. 0.0333 | -0.2786 .. 0.2543 |
+| D | hold_rising vs CLK | ss_100C_3v00 | -0.3380 .. 0.0659 | -0.2714 .. 0.3540 |
 | D | setup_rising vs CLK | tt_025C_3v30 | 0.0055 .. 0.3207 | -0.1315 .. 0.4483 |
 | D | setup_rising vs CLK | ss_100C_3v00 | 0.0004 .. 0.4818 | -0.1713 .. 0.5137 |
 

@@ -18,24 +18,41 @@ Width: **34 sites** (area 66.4224 um^2); nearest kit cell sky130_fd_sc_hvl__dfxt
 |---|---|---|---|
 | CLK | input | 13.51 / 13.44 | 13.39 / 13.32 |
 | D | input | 6.44 / 6.44 | 6.38 / 6.38 |
-| Q | output | max load 200 fF | max load 200 fF |
-| Q_N | output | max load 200 fF | max load 200 fF |
+| Q | output | max load 60 fF | max load 60 fF |
+| Q_N | output | max load 60 fF | max load 60 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy
 
-Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included); for a flip-flop's clock and clear arcs only the load's increment: the event's base is the clock or clear pin's energy below.
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.4041 | 0.6801 | 0.1909 | 0.2065 | 0.34037 | 0.17331 |
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.6109 | 0.9425 | 0.4304 | 0.5397 | 0.47380 | 0.04736 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.5775 | 0.9767 | 0.2624 | 0.3043 | 0.28032 | 0.13737 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 0.8587 | 1.3614 | 0.5901 | 0.7982 | 0.38969 | 0.03292 |
-| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 3.7 | 0.5062 | 0.5813 | 0.2113 | 0.2056 | 0.20727 | 0.30631 |
-| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 27.2 | 0.7203 | 0.8442 | 0.4394 | 0.5418 | 0.34021 | 0.18148 |
-| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 3.7 | 0.7155 | 0.8442 | 0.2910 | 0.3043 | 0.16553 | 0.25221 |
-| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 27.2 | 1.0091 | 1.2284 | 0.6050 | 0.8024 | 0.27488 | 0.14938 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.4041 | 0.6801 | 0.1909 | 0.2065 | 0.01764 | -0.01701 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.6109 | 0.9425 | 0.4304 | 0.5397 | 0.15066 | -0.14296 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.5775 | 0.9767 | 0.2624 | 0.3043 | 0.01448 | -0.01434 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 0.8587 | 1.3614 | 0.5901 | 0.7982 | 0.12325 | -0.11879 |
+| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 3.7 | 0.5062 | 0.5813 | 0.2113 | 0.2056 | 0.01695 | -0.01640 |
+| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 27.2 | 0.7203 | 0.8442 | 0.4394 | 0.5418 | 0.14989 | -0.14162 |
+| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 3.7 | 0.7155 | 0.8442 | 0.2910 | 0.3043 | 0.01382 | -0.01366 |
+| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 27.2 | 1.0091 | 1.2284 | 0.6050 | 0.8024 | 0.12317 | -0.11769 |
+
+## Input pin energy (pJ per edge, input slew 0.053 ns)
+
+A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+
+| pin | when | corner | rise | fall |
+|---|---|---|---|---|
+| CLK | (any) | tt_025C_3v30 | 0.19032 | 0.13429 |
+| CLK | (any) | ss_100C_3v00 | 0.15171 | 0.11208 |
+| CLK | !D&!Q | tt_025C_3v30 | 0.05983 | 0.12895 |
+| CLK | !D&!Q | ss_100C_3v00 | 0.04635 | 0.10851 |
+| CLK | !D&Q | tt_025C_3v30 | 0.19032 | 0.11415 |
+| CLK | !D&Q | ss_100C_3v00 | 0.15171 | 0.09582 |
+| CLK | D&!Q | tt_025C_3v30 | 0.16282 | 0.13429 |
+| CLK | D&!Q | ss_100C_3v00 | 0.13191 | 0.11208 |
+| CLK | D&Q | tt_025C_3v30 | 0.03421 | 0.12557 |
+| CLK | D&Q | ss_100C_3v00 | 0.02671 | 0.10508 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
@@ -43,8 +60,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 |---|---|---|---|---|
 | CLK | min_pulse_width vs CLK | tt_025C_3v30 | 0.3107 .. 2.5010 | 0.7163 .. 2.5010 |
 | CLK | min_pulse_width vs CLK | ss_100C_3v00 | 0.4506 .. 2.5010 | 0.9963 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_3v30 | 0.1383 .. 0.8274 | 0.0378 .. 0.2621 |
-| D | hold_rising vs CLK | ss_100C_3v00 | 0.2902 .. 0.9299 | 0.1425 .. 0.2732 |
+| D | hold_rising vs CLK | tt_025C_3v30 | 0.0378 .. 0.2621 | 0.1383 .. 0.8274 |
+| D | hold_rising vs CLK | ss_100C_3v00 | 0.1425 .. 0.2732 | 0.2902 .. 0.9299 |
 | D | setup_rising vs CLK | tt_025C_3v30 | -0.0087 .. 0.8213 | 0.0190 .. 0.5637 |
 | D | setup_rising vs CLK | ss_100C_3v00 | -0.0093 .. 0.6729 | 0.0504 .. 0.4538 |
 

@@ -21,32 +21,75 @@ Width: **64 sites** (area 125.0300 um^2); nearest kit cell sky130_fd_sc_hvl__sdf
 | SCD | input | 3.06 / 3.08 | 3.04 / 3.06 |
 | SCE | input | 8.42 / 8.39 | 8.32 / 8.29 |
 | RESET_B | input | 21.13 / 21.21 | 21.00 / 21.07 |
-| Q | output | max load 200 fF | max load 200 fF |
-| Q_N | output | max load 200 fF | max load 200 fF |
+| Q | output | max load 81 fF | max load 81 fF |
+| Q_N | output | max load 81 fF | max load 81 fF |
 | VGND, VPWR | supply | - | - |
 
 ## Key delays and energy
 
-Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included); for a flip-flop's clock and clear arcs only the load's increment: the event's base is the clock or clear pin's energy below.
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| RESET_B -> Q (clear) | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3816 | - | 0.93406 |
-| RESET_B -> Q (clear) | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | 0.82252 |
-| RESET_B -> Q (clear) | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | 0.75408 |
-| RESET_B -> Q (clear) | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | 0.66294 |
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6311 | 0.6772 | 0.3015 | 0.1607 | 0.60201 | 0.24866 |
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8634 | 0.8410 | 0.5095 | 0.3527 | 0.72974 | 0.12129 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.9146 | 0.9884 | 0.4270 | 0.2362 | 0.49051 | 0.20047 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.2297 | 1.2167 | 0.7044 | 0.5156 | 0.59696 | 0.09530 |
-| RESET_B -> Q_N (clear) | tt_025C_3v30 | 3.7 | 0.5424 | - | 0.2620 | - | 0.96588 | - |
-| RESET_B -> Q_N (clear) | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.4155 | - | 1.08428 | - |
-| RESET_B -> Q_N (clear) | ss_100C_3v00 | 3.7 | 0.7189 | - | 0.4864 | - | 0.77989 | - |
-| RESET_B -> Q_N (clear) | ss_100C_3v00 | 27.2 | 0.9139 | - | 0.6162 | - | 0.87875 | - |
-| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 3.7 | 0.6286 | 0.6455 | 0.2978 | 0.1491 | 0.28275 | 0.56787 |
-| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 27.2 | 0.8810 | 0.8134 | 0.5048 | 0.3391 | 0.41002 | 0.44142 |
-| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 3.7 | 0.9103 | 0.9438 | 0.4220 | 0.2190 | 0.22854 | 0.46231 |
-| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 27.2 | 1.2537 | 1.1781 | 0.6972 | 0.4960 | 0.33250 | 0.35865 |
+| RESET_B -> Q (clear) | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3816 | - | -0.00982 |
+| RESET_B -> Q (clear) | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | -0.08408 |
+| RESET_B -> Q (clear) | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | -0.00998 |
+| RESET_B -> Q (clear) | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | -0.07797 |
+| RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 3.7 | - | 0.2793 | - | 0.2175 | - | -0.00982 |
+| RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 27.2 | - | 0.4708 | - | 0.4112 | - | -0.08408 |
+| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 3.7 | - | 0.3834 | - | 0.3040 | - | -0.00998 |
+| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 27.2 | - | 0.6452 | - | 0.5798 | - | -0.07797 |
+| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3816 | - | -0.01693 |
+| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | -0.12847 |
+| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | -0.01235 |
+| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | -0.10349 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6311 | 0.6772 | 0.3015 | 0.1607 | 0.01688 | -0.01754 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8634 | 0.8410 | 0.5095 | 0.3527 | 0.14392 | -0.14490 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.9146 | 0.9884 | 0.4270 | 0.2362 | 0.01403 | -0.01455 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.2297 | 1.2167 | 0.7044 | 0.5156 | 0.11736 | -0.11972 |
+| RESET_B -> Q_N (clear) | tt_025C_3v30 | 3.7 | 0.5424 | - | 0.3088 | - | 0.02031 | - |
+| RESET_B -> Q_N (clear) | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.5085 | - | 0.17401 | - |
+| RESET_B -> Q_N (clear) | ss_100C_3v00 | 3.7 | 0.7189 | - | 0.4864 | - | 0.01569 | - |
+| RESET_B -> Q_N (clear) | ss_100C_3v00 | 27.2 | 0.9139 | - | 0.7039 | - | 0.14216 | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 3.7 | 0.2947 | - | 0.3088 | - | 0.02031 | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 27.2 | 0.4923 | - | 0.5085 | - | 0.17401 | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 3.7 | 0.3772 | - | 0.4219 | - | 0.01569 | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 27.2 | 0.6593 | - | 0.7039 | - | 0.14216 | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 3.7 | 0.5424 | - | 0.2620 | - | 0.01489 | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.4155 | - | 0.13329 | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 3.7 | 0.7189 | - | 0.4864 | - | 0.01346 | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 27.2 | 0.9139 | - | 0.6162 | - | 0.11232 | - |
+| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 3.7 | 0.6286 | 0.6455 | 0.2978 | 0.1491 | 0.01655 | -0.01728 |
+| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 27.2 | 0.8810 | 0.8134 | 0.5048 | 0.3391 | 0.14382 | -0.14450 |
+| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 3.7 | 0.9103 | 0.9438 | 0.4220 | 0.2190 | 0.01352 | -0.01411 |
+| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 27.2 | 1.2537 | 1.1781 | 0.6972 | 0.4960 | 0.11747 | -0.11944 |
+
+## Input pin energy (pJ per edge, input slew 0.053 ns)
+
+A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+
+| pin | when | corner | rise | fall |
+|---|---|---|---|---|
+| CLK | (any) | tt_025C_3v30 | 0.26620 | 0.20218 |
+| CLK | (any) | ss_100C_3v00 | 0.21503 | 0.16654 |
+| CLK | !D&!SCD&!SCE&RESET_B&!Q | tt_025C_3v30 | 0.11516 | 0.19344 |
+| CLK | !D&!SCD&!SCE&RESET_B&!Q | ss_100C_3v00 | 0.09033 | 0.15927 |
+| CLK | !D&!SCD&!SCE&RESET_B&Q | tt_025C_3v30 | 0.26620 | 0.19146 |
+| CLK | !D&!SCD&!SCE&RESET_B&Q | ss_100C_3v00 | 0.21503 | 0.15727 |
+| CLK | D&!SCD&!SCE&RESET_B&!Q | tt_025C_3v30 | 0.25663 | 0.18916 |
+| CLK | D&!SCD&!SCE&RESET_B&!Q | ss_100C_3v00 | 0.20826 | 0.15540 |
+| CLK | D&!SCD&!SCE&RESET_B&Q | tt_025C_3v30 | 0.10077 | 0.20218 |
+| CLK | D&!SCD&!SCE&RESET_B&Q | ss_100C_3v00 | 0.07958 | 0.16654 |
+| RESET_B | (any) | tt_025C_3v30 | 0.01087 | 0.95099 |
+| RESET_B | (any) | ss_100C_3v00 | 0.01375 | 0.76643 |
+| RESET_B | !CLK&!Q | tt_025C_3v30 | -0.00488 | 0.22562 |
+| RESET_B | !CLK&!Q | ss_100C_3v00 | -0.00154 | 0.18525 |
+| RESET_B | !CLK&Q | tt_025C_3v30 | -0.00488 | 0.44067 |
+| RESET_B | !CLK&Q | ss_100C_3v00 | -0.00154 | 0.35902 |
+| RESET_B | CLK&!Q | tt_025C_3v30 | 0.01087 | 0.22604 |
+| RESET_B | CLK&!Q | ss_100C_3v00 | 0.01375 | 0.18534 |
+| RESET_B | CLK&Q | tt_025C_3v30 | 0.01087 | 0.95099 |
+| RESET_B | CLK&Q | ss_100C_3v00 | 0.01375 | 0.76643 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
@@ -54,16 +97,16 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 |---|---|---|---|---|
 | CLK | min_pulse_width vs CLK | tt_025C_3v30 | 0.4661 .. 2.5010 | 0.9235 .. 2.5010 |
 | CLK | min_pulse_width vs CLK | ss_100C_3v00 | 0.6805 .. 2.5010 | 1.2826 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_3v30 | -0.3820 .. -0.0169 | -0.1066 .. 0.0915 |
-| D | hold_rising vs CLK | ss_100C_3v00 | -0.3514 .. 0.0730 | -0.0673 .. 0.1397 |
+| D | hold_rising vs CLK | tt_025C_3v30 | -0.1066 .. 0.0915 | -0.3820 .. -0.0169 |
+| D | hold_rising vs CLK | ss_100C_3v00 | -0.0673 .. 0.1397 | -0.3514 .. 0.0730 |
 | D | setup_rising vs CLK | tt_025C_3v30 | 0.4165 .. 0.8731 | 0.2963 .. 0.9037 |
 | D | setup_rising vs CLK | ss_100C_3v00 | 0.6411 .. 1.0356 | 0.4218 .. 0.9446 |
-| SCD | hold_rising vs CLK | tt_025C_3v30 | -0.4007 .. 0.0242 | 0.0017 .. 0.1471 |
-| SCD | hold_rising vs CLK | ss_100C_3v00 | -0.3591 .. 0.1287 | 0.0684 .. 0.2261 |
+| SCD | hold_rising vs CLK | tt_025C_3v30 | 0.0017 .. 0.1471 | -0.4007 .. 0.0242 |
+| SCD | hold_rising vs CLK | ss_100C_3v00 | 0.0684 .. 0.2261 | -0.3591 .. 0.1287 |
 | SCD | setup_rising vs CLK | tt_025C_3v30 | 0.3135 .. 0.7296 | 0.2411 .. 0.9130 |
 | SCD | setup_rising vs CLK | ss_100C_3v00 | 0.4822 .. 0.8396 | 0.3489 .. 0.9332 |
-| SCE | hold_rising vs CLK | tt_025C_3v30 | -0.4975 .. -0.0319 | 0.0450 .. 0.2040 |
-| SCE | hold_rising vs CLK | ss_100C_3v00 | -0.4586 .. 0.0396 | 0.1344 .. 0.2138 |
+| SCE | hold_rising vs CLK | tt_025C_3v30 | 0.0450 .. 0.2040 | -0.4975 .. -0.0319 |
+| SCE | hold_rising vs CLK | ss_100C_3v00 | 0.1344 .. 0.2138 | -0.4586 .. 0.0396 |
 | SCE | setup_rising vs CLK | tt_025C_3v30 | 0.3307 .. 0.6372 | 0.3220 .. 1.0132 |
 | SCE | setup_rising vs CLK | ss_100C_3v00 | 0.5072 .. 0.7582 | 0.4479 .. 1.0530 |
 | RESET_B | min_pulse_width vs RESET_B | tt_025C_3v30 | - | 0.2407 .. 2.5010 |

@@ -18,24 +18,41 @@ Width: **47 sites** (area 91.8192 um^2); nearest kit cell sky130_fd_sc_hvl__dfxt
 |---|---|---|---|
 | CLK | input | 13.51 / 13.43 | 13.39 / 13.30 |
 | D | input | 6.44 / 6.44 | 6.38 / 6.38 |
-| Q | output | max load 200 fF | max load 200 fF |
-| Q_N | output | max load 200 fF | max load 200 fF |
+| Q | output | max load 106 fF | max load 106 fF |
+| Q_N | output | max load 106 fF | max load 106 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy
 
-Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included).
+Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included); for a flip-flop's clock and clear arcs only the load's increment: the event's base is the clock or clear pin's energy below.
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.5125 | 0.6897 | 0.2320 | 0.1138 | 0.49184 | 0.27537 |
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.7195 | 0.8137 | 0.4095 | 0.2545 | 0.61885 | 0.14679 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.7479 | 0.9983 | 0.3329 | 0.1643 | 0.40393 | 0.21884 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.0264 | 1.1634 | 0.5694 | 0.3660 | 0.50887 | 0.11333 |
-| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 3.7 | 0.6217 | 0.5867 | 0.2511 | 0.1105 | 0.30868 | 0.45816 |
-| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 27.2 | 0.8339 | 0.7111 | 0.4178 | 0.2505 | 0.43384 | 0.33057 |
-| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 3.7 | 0.8960 | 0.8631 | 0.3562 | 0.1596 | 0.24653 | 0.37582 |
-| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 27.2 | 1.1834 | 1.0281 | 0.5793 | 0.3606 | 0.35107 | 0.26965 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.5125 | 0.6897 | 0.2320 | 0.1138 | 0.01617 | -0.01796 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.7195 | 0.8137 | 0.4095 | 0.2545 | 0.14275 | -0.14654 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.7479 | 0.9983 | 0.3329 | 0.1643 | 0.01446 | -0.01560 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.0264 | 1.1634 | 0.5694 | 0.3660 | 0.11844 | -0.12111 |
+| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 3.7 | 0.6217 | 0.5867 | 0.2511 | 0.1105 | 0.01535 | -0.01752 |
+| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 27.2 | 0.8339 | 0.7111 | 0.4178 | 0.2505 | 0.14050 | -0.14553 |
+| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 3.7 | 0.8960 | 0.8631 | 0.3562 | 0.1596 | 0.01208 | -0.01359 |
+| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 27.2 | 1.1834 | 1.0281 | 0.5793 | 0.3606 | 0.11663 | -0.12027 |
+
+## Input pin energy (pJ per edge, input slew 0.053 ns)
+
+A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+
+| pin | when | corner | rise | fall |
+|---|---|---|---|---|
+| CLK | (any) | tt_025C_3v30 | 0.29333 | 0.18652 |
+| CLK | (any) | ss_100C_3v00 | 0.23444 | 0.15282 |
+| CLK | !D&!Q | tt_025C_3v30 | 0.14306 | 0.18174 |
+| CLK | !D&!Q | ss_100C_3v00 | 0.11039 | 0.14965 |
+| CLK | !D&Q | tt_025C_3v30 | 0.29333 | 0.17249 |
+| CLK | !D&Q | ss_100C_3v00 | 0.23444 | 0.14204 |
+| CLK | D&!Q | tt_025C_3v30 | 0.25580 | 0.18652 |
+| CLK | D&!Q | ss_100C_3v00 | 0.20780 | 0.15282 |
+| CLK | D&Q | tt_025C_3v30 | 0.11191 | 0.18563 |
+| CLK | D&Q | ss_100C_3v00 | 0.08836 | 0.15277 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
@@ -43,8 +60,8 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 |---|---|---|---|---|
 | CLK | min_pulse_width vs CLK | tt_025C_3v30 | 0.4616 .. 2.5010 | 0.9830 .. 2.5010 |
 | CLK | min_pulse_width vs CLK | ss_100C_3v00 | 0.5585 .. 2.5010 | 1.3718 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_3v30 | 0.2218 .. 0.8443 | 0.1427 .. 0.3300 |
-| D | hold_rising vs CLK | ss_100C_3v00 | 0.3949 .. 0.9653 | 0.2559 .. 0.3905 |
+| D | hold_rising vs CLK | tt_025C_3v30 | 0.1427 .. 0.3300 | 0.2218 .. 0.8443 |
+| D | hold_rising vs CLK | ss_100C_3v00 | 0.2559 .. 0.3905 | 0.3949 .. 0.9653 |
 | D | setup_rising vs CLK | tt_025C_3v30 | -0.0119 .. 0.7353 | 0.0155 .. 0.5559 |
 | D | setup_rising vs CLK | ss_100C_3v00 | -0.0076 .. 0.5947 | 0.0366 .. 0.4458 |
 
