@@ -62,7 +62,12 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   background from its start, beside the library.  Measured times: below (`reports/char_times_hd.txt`,
   `make views-times`, predates the trimmed models).
 * Tables: input slew 0.01 … 1.5 ns (the kit's index), load 0.5 fF … 200 fF (7 points, geometric);
-  max_capacitance = 200 fF, max_transition (inputs) = 1.5 ns.  A point whose output has not
+  max_transition (inputs) = 1.5 ns; max_capacitance per output pin (since session 6,
+  `limit_caps` in `char/libwrite.py`): the largest load at which every transition table of the
+  pin, at every characterized corner (`--limit-corners`, in practice ss) and every input slew up
+  to max_transition, stays within max_transition, linear between load points as STA
+  interpolates, never beyond 200 fF (the kit's rule; its dfxtp_1 Q: 0.162 pF).  It was 200 fF on
+  every output, where no output but inv_x4's met 1.5 ns (issue 12; `vgen/libaudit.py maxcap`).  A point whose output has not
   settled to 2 % of VDD at the end of its window is run again with a window twice as long (the
   retry only lengthened the load term before, so at 0.5 fF it repeated the same run: saffsym_x1
   and saffscan_x1 failed at ss).  Flip-flop clock half period: 1.5 ns + slew and load terms; with
@@ -99,7 +104,21 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   (saffscan_x1: 64 per table of 9), every value within 0.95 ps of the row-by-row search; on the kit's criterion: the offset at which
   clock-to-output degrades by 10 % against the same capture with the data settled long before;
   removal: the latest release that still lets the clock edge pass without Q rising above 10 % VDD.
-  Clock pin internal power (edges without an output change) and leakage in 4 states.  The library's
+  Constraint tables are named by the CONSTRAINED pin's transition, as Liberty defines them
+  and the kit's dfxtp_1 has them: hold rise_constraint = the data pin rises after the edge (the
+  edge captured 0).  Until session 6 the hold tables were named by the captured value and so
+  swapped (issue 12; `vgen/conscheck.py` simulates setup and hold with a deck of its own).
+  Clear arcs are characterized with the clock held high and low, one arc each with `when`
+  ("CLK", "!CLK"), and an arc without a condition holding the worst entry of them.
+  Energy is counted once per event: the clock pin's rise_power and fall_power per state of the
+  deciding data pin and the stored state (`when`, 4 states; `clock_power`, one transient per
+  clock slew, every output at 0.5 fF, the data changing in the middle of a high phase and its
+  own energy left out), the clear pin's likewise over the clock and the state (`reset_power`);
+  a rise that toggles the outputs holds the event's base there, and the output tables (related
+  CLK or RESET_B) hold only the load's increment above it (zero at 0.5 fF, as the kit's
+  dfxbp_1 tables are near zero there), so Q and Q_N no longer both carry the same event and the
+  following clock fall is no longer in Q's rise energy.  The unconditioned group of each set is
+  the worst (largest) of its states (`vgen/libaudit.py when`).  Leakage in 4 states.  The library's
   four flip-flops (saffscan_x1 with scan and asynchronous reset) are characterized at tt and ss;
   `tests/views_seqtest.sh` (`make views-seqtest`, `VIEWS_SEQTEST=1` in the check) still runs the
   same code on the schematic test flip-flop `tests/cases/vtr_hd__tdffr_x1.cdl`, outside the CI gate.
