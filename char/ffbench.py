@@ -56,7 +56,12 @@ Measurements
   clock-to-Q (CLK 50% -> Q 50%) rise/fall with D settled 1.8 ns before CLK;
   setup: D->CLK offset (50%-50%) at which clock-to-Q reaches 1.1x nominal (the kit's
   10% degradation criterion); hold: CLK->D offset of a D change back after CLK (D
-  changed 1.8 ns before CLK) at which clock-to-Q reaches 1.1x nominal.  Setup: grid
+  changed 1.8 ns before CLK) at which clock-to-Q reaches 1.1x nominal.  Rise/fall of
+  setup and hold name the constrained D transition, as Liberty's rise_constraint /
+  fall_constraint do: setup rise = D rises before CLK (captures 1); hold rise = D
+  rises after CLK (D was 0 at the edge, captures 0; judged on clock-to-Q fall),
+  hold fall = D falls after CLK (captures 1).  Clock-to-Q and D-Q min rise/fall
+  name the Q edge.  Setup: grid
   -0.3..0.3 ns in 100 ps steps and 0.5..0.9 ns in 200 ps steps (x1.5 at ss; widened
   by a step until it starts failing and ends passing); hold: grid -0.6..0.9 ns in 300 ps steps (x1.5 at ss); then an
   Illinois/bisection search inside the last failing / first passing pair down to
@@ -70,7 +75,8 @@ Measurements
   and D pin energy (rising-edge charge times VDD).  C(CLK): CLK rising-edge charge /
   VDD with D held; C(D): D rising-edge charge / VDD with CLK held low (and held
   high, in the CSV).  Leakage: gmin=1e-15, 8 states CLK x D x Q, each set by a real
-  clock edge and held for 1 ms (transient with growing steps), current read at 1 ms
+  clock edge and held for 1 ms (transient with growing steps, run on to 1.05 ms so that
+  the reading is not at the last time step), current read at 1 ms
   (must agree with the value 0.1 ms earlier within 1%), Q checked.
   Every timing point checks that Q settled (moves < 1% VDD over the last ns, within
   10% of a rail, and held the previous value before the measured edge); a point
@@ -129,7 +135,16 @@ LOW = 2e-9                    # CLK low phase before the measured edge (ramp sta
 TF0 = 0.05e-9                 # a timing run starts with CLK high; it falls TF0 into the run
 RES_DIV = 64                  # setup/hold searched to the coarse step / 64, then interpolated
 MAX_JOBS = 6                  # at most this many ngspice workers (shared machine)
+# the Definitions sentence on rise/fall of setup and hold, in both reports; the hv report
+# reads the hold columns of reports/flipflops.md only when that report carries it
+EDGE_NAMES = ("rise/fall of setup and hold name the D transition that is constrained, as Liberty's "
+              "rise_constraint/fall_constraint do: for setup the D edge before CLK (setup rise: D rises "
+              "before CLK, Q rises), for hold the D edge after CLK (hold rise: D was 0 at the CLK edge, Q "
+              "falls to 0, then D rises; hold fall: D was 1 at the edge, Q rises to 1, then D falls; each is "
+              "judged on the clock-to-Q of the value captured); clock-to-Q and D-Q min rise/fall name the "
+              "Q edge")
 FREQ = 100e6
+LEAK_STOP = 1.05e-3           # leakage transient stop; the current is read at 1 ms, before the last step
 SITE = TEMPLATES["hd"]["site"]
 
 
@@ -491,8 +506,20 @@ def timing_prefix(sim, job, vdd, v, H):
     return ns
 
 
+def d_edge(kind, v):
+    """The constrained D transition of a setup or hold job, named as Liberty names
+    the arcs (rise_constraint / fall_constraint follow the constrained pin).  v is
+    the value captured at the measured edge (1: Q rises).  Setup: D goes to v
+    before CLK, so v=1 is D rising.  Hold: D is v at the edge and goes back to !v
+    after it, so v=1 is D FALLING."""
+    if kind == "setup":
+        return "rise" if v else "fall"
+    return "fall" if v else "rise"
+
+
 def timing_worker(job):
-    """kind setup or hold, D edge v (1: D rises, Q rises).  One circuit (one DUT
+    """kind setup or hold, captured value v (1: Q rises; the constrained D edge
+    is d_edge(kind, v): setup v=1 D rises before CLK, hold v=1 D falls after it).  One circuit (one DUT
     with its loads) loaded once with the start state as .ic; each point
     alters the CLK and D sources and runs one transient: CLK falls TF0 into
     it, rises LOW later (the measured edge) and falls again halfway through
@@ -557,7 +584,7 @@ def timing_worker(job):
                                  (nl["key"], corner, load, "0" if v else "1", qa, kind, off * 1e12))
             if abs(qe - qf) > 0.01 * vdd or not (qe < 0.1 * vdd or qe > 0.9 * vdd):
                 msg = "%s %s %s %s %s off %.1f ps: Q not settled at the end (%.4f V -> %.4f V)" % (
-                    nl["key"], corner, load, kind, "rise" if v else "fall", off * 1e12, qf, qe)
+                    nl["key"], corner, load, kind, d_edge(kind, v), off * 1e12, qf, qe)
                 if stretch > 1:
                     raise BenchError(msg + " with 2x settling time")
                 st["stretch"] = 2
@@ -594,7 +621,7 @@ def timing_worker(job):
             break
     br, why = bracket(pts, thr)
     if br is None:
-        raise BenchError("%s %s %s %s %s: %s" % (nl["key"], corner, load, kind, "rise" if v else "fall", why))
+        raise BenchError("%s %s %s %s %s: %s" % (nl["key"], corner, load, kind, d_edge(kind, v), why))
     a, b = br
     # Illinois false position inside the bracket (halving while an end is inf or
     # when two steps did not halve it), to RES_DIV finer than the coarse step
@@ -761,9 +788,12 @@ def energy_worker(job):
 def leak_worker(job):
     """8 states CLK x D x Q.  Q is stored by a real clock edge (D = Q at 100 us),
     then CLK goes to its state (falls at 200 us when CLK = 0) and D to its
-    state (at 300 us); the transient runs to 1 ms with growing steps so that
-    every internal node settles (gmin 1e-15).  The current is read at 1 ms and
-    the state must have held (Q at its rail)."""
+    state (at 300 us); the transient runs to LEAK_STOP (1.05 ms) with growing steps
+    so that every internal node settles (gmin 1e-15).  The current is read at 1 ms
+    (and 0.9 ms for the settling check), away from the last time point, where the
+    supply current was seen off (vtr_hv saffscan_x1 ss, CLK=0 D=1 Q=0: 0.757 nW at
+    a 1 ms stop against 0.745 nW at 0.5..0.95 ms and at 1 ms inside a longer run,
+    which failed the 1% check; the last point of a 1.05 ms run is off by up to 0.2%).  The state must have held (Q at its rail)."""
     nl, corner = job["nl"], job["corner"]
     vdd, _ = CORNERS[corner]
     d = header(job, extra=("gmin=1e-15",))
@@ -778,7 +808,7 @@ def leak_worker(job):
             for q in (0, 1):
                 sim.alter("vc0", [0, vdd, 100e-6, 1e-9, 1e-9, 100e-6 if c == 0 else 1.0, 2.0])
                 sim.alter("vd0", [q * vdd, dv * vdd, 300e-6, 1e-9, 1e-9, 1.0, 2.0])
-                sim.tran(1e-3, tmax=10e-6, step=10e-6)
+                sim.tran(LEAK_STOP, tmax=10e-6, step=10e-6)
                 ip = sim.m("ip find i(VP0) at=1m")
                 ib = sim.m("ib find i(VB0) at=1m")
                 vq = sim.m("vq find v(q0) at=1m")
@@ -907,7 +937,7 @@ def make_jobs(nls, corners, lds, lib):
                 for v in (1, 0):
                     for kind in ("setup", "hold"):
                         n = 32 if kind == "setup" else 16
-                        jobs.append(dict(type="timing", what="%s_%s" % (kind, "r" if v else "f"), kind=kind, v=v,
+                        jobs.append(dict(type="timing", what="%s_%s" % (kind, d_edge(kind, v)[0]), kind=kind, v=v,
                                          nl=nl, corner=c, load=l, lib=lib, cost=n * (S + 0.6) * size))
                 for part in PARTS:
                     ncyc = PATS[part][1] + PATS[part][2] if part in PATS else 0.7
@@ -1014,11 +1044,14 @@ def main():
                     r = results[(k, c, l)] = {}
                     for v in (1, 0):
                         e = "r" if v else "f"
-                        su, ho = out[(k, c, l, "setup_" + e)], out[(k, c, l, "hold_" + e)]
+                        # v: value captured (Q edge); setup keys by v (= its D edge), hold by
+                        # its D edge d_edge("hold", v): the v=1 hold job constrains D falling
+                        he = d_edge("hold", v)
+                        su, ho = out[(k, c, l, "setup_" + d_edge("setup", v)[0])], out[(k, c, l, "hold_" + he[0])]
                         r["c2q", v] = su["nom"]
                         r["c2q_holdjob", v] = ho["nom"]
                         r["setup", v], r["setup_res", v] = su["bound"], su["res"]
-                        r["hold", v], r["hold_res", v] = ho["bound"], ho["res"]
+                        r["hold", he], r["hold_res", he] = ho["bound"], ho["res"]
                         r["dq", v], r["dq_off", v] = su["dq"], su["dq_off"]
                         allcurves[(k, c, l, v)] = sorted(set((o, dl) for o, dl in su["pts"] if not math.isinf(dl)))
                         if abs(su["nom"] - ho["nom"]) > 0.5e-12:
@@ -1088,7 +1121,7 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
     csvrows = []
     for nl, c, l, r, width in rows:
         vals = [fmt(r["c2q", 1], 1e12), fmt(r["c2q", 0], 1e12), fmt(r["setup", 1], 1e12), fmt(r["setup", 0], 1e12),
-                fmt(r["hold", 1], 1e12), fmt(r["hold", 0], 1e12), fmt(r["dq", 1], 1e12), fmt(r["dq", 0], 1e12),
+                fmt(r["hold", "rise"], 1e12), fmt(r["hold", "fall"], 1e12), fmt(r["dq", 1], 1e12), fmt(r["dq", 0], 1e12),
                 fmt(r["E0"], 1e15, 1), fmt(r["E05"], 1e15, 1), fmt(r["E1"], 1e15, 1),
                 fmt(r["Cclk"], 1e15, 2), fmt(r["CdL"], 1e15, 2),
                 "%s (%d/8)" % (fmt(r["leak"], 1e9, 3), r["leak_n"])]
@@ -1097,8 +1130,8 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
                             c2q_rise_ps=r["c2q", 1] * 1e12, c2q_fall_ps=r["c2q", 0] * 1e12,
                             setup_rise_ps=r["setup", 1] * 1e12, setup_fall_ps=r["setup", 0] * 1e12,
                             setup_res_ps=max(r["setup_res", 1], r["setup_res", 0]) * 1e12,
-                            hold_rise_ps=r["hold", 1] * 1e12, hold_fall_ps=r["hold", 0] * 1e12,
-                            hold_res_ps=max(r["hold_res", 1], r["hold_res", 0]) * 1e12,
+                            hold_rise_ps=r["hold", "rise"] * 1e12, hold_fall_ps=r["hold", "fall"] * 1e12,
+                            hold_res_ps=max(r["hold_res", "rise"], r["hold_res", "fall"]) * 1e12,
                             dq_rise_ps=r["dq", 1] * 1e12, dq_fall_ps=r["dq", 0] * 1e12,
                             dq_rise_at_offset_ps=r["dq_off", 1] * 1e12, dq_fall_at_offset_ps=r["dq_off", 0] * 1e12,
                             E0_fJ=r["E0"] * 1e15, E05_fJ=r["E05"] * 1e15, E1_fJ=r["E1"] * 1e15,
@@ -1157,15 +1190,15 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
          "tt = 1.80 V 25 C, ss = 1.60 V 100 C; CLK and D edges 100 ps 20-80%%; Q_N loaded with one "
          "vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1." % (simopts.OPTIONS, simopts.TMAX * 1e12),
          "Definitions: clock-to-Q 50%%-50%% with D 1.8 ns ahead; setup/hold: offset (50%%-50%%) at which "
-         "clock-to-Q is 1.1x nominal (rise/fall = D edge and Q edge; hold is measured with D returning "
-         "after CLK), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; "
+         "clock-to-Q is 1.1x nominal (hold: D changed 1.8 ns before CLK and changed back after it), "
+         "searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; %s; "
          "D-Q min = min over the setup points of offset + clock-to-Q. "
          "Energy per cycle at %.0f MHz over whole periods of the pattern after warm-up cycles (3 for a=0, 1 otherwise): supply "
          "(VPWR+VPB of the flip-flop, which also charges the load) plus CLK and D pin energy (rising-edge "
          "charge x VDD); a=0 is the mean of D held 0 and held 1. "
          "C CLK: CLK rising-edge charge/VDD with D held; C D: with CLK held low (held-high value in "
          "build/ffbench/flipflops_all.csv). Leakage: gmin 1e-15, each of the 8 states CLK x D x Q set by a "
-         "real clock edge and held 1 ms (transient), mean over the states that hold (count in brackets)." % (FREQ / 1e6),
+         "real clock edge and held 1 ms (transient), mean over the states that hold (count in brackets)." % (EDGE_NAMES, FREQ / 1e6),
          "Widths: compacted sites from views/hd/widths.csv; dfxtp_1 from the kit LEF.",
          "Settling: %s." % ("; ".join(stats.get("retries", [])) or "every point settled in the first run"),
          "",
@@ -1177,7 +1210,8 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
          "Context only (the paper's own figures, 0.18 um, BSIM3v3 / test chip, Table 16.5.1 of ISSCC 2000 TP 16.5, "
          "modified SAFF): clock-to-Q rise 230 ps / fall 225 ps, setup -25 ps, hold 160 ps, 31 uW (differential, "
          "200 fF); 165 / 175 ps, setup 0 ps, hold 90 ps, 29 uW (single-ended, 2 inverters, simulated); measured "
-         "170 / 170 ps +- 20 ps, setup 0 +- 20 ps, hold 80 +- 20 ps.",
+         "170 / 170 ps +- 20 ps, setup 0 +- 20 ps, hold 80 +- 20 ps (the paper gives one setup and one hold "
+         "figure each, without naming the D edge).",
          ""]
     write_report(md, L, dqcsv, a.build, lines, log)
 
@@ -1250,15 +1284,15 @@ def write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats,
          "CLK and D edges 100 ps 20-80%%; Q_N loaded with one %s; saffscan_x1 with SCE=SCD=0, RESET_B=VPWR."
          % (simopts.OPTIONS, simopts.TMAX * 1e12, cdesc, inv_cell()),
          "Definitions (as in reports/flipflops.md): clock-to-Q 50%%-50%% with D 1.8 ns ahead; setup/hold: offset "
-         "(50%%-50%%) at which clock-to-Q is 1.1x nominal (rise/fall = D edge and Q edge; hold is measured with D "
-         "returning after CLK), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; D-Q min = "
-         "min over the setup points of offset + clock-to-Q. Energy per cycle at %.0f MHz over whole periods of the "
+         "(50%%-50%%) at which clock-to-Q is 1.1x nominal (hold: D changed 1.8 ns before CLK and changed back after "
+         "it), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; %s; "
+         "D-Q min = min over the setup points of offset + clock-to-Q. Energy per cycle at %.0f MHz over whole periods of the "
          "pattern after warm-up cycles: supply (VPWR+VPB of the flip-flop, which also charges the load) plus CLK and "
          "D pin energy (rising-edge charge x VDD); a=0 is the mean of D held 0 and held 1. C CLK: CLK rising-edge "
          "charge/VDD with D held; C D: with CLK held low (held-high value in %s/flipflops_all.csv). "
          "Leakage: gmin 1e-15, each of the 8 states CLK x D x Q set by a real clock edge and held 1 ms, mean over the "
          "states that hold (count in brackets). Levels and settling checks are fractions of the corner's VDD."
-         % (FREQ / 1e6, os.path.relpath(a.build, REPO)),
+         % (EDGE_NAMES, FREQ / 1e6, os.path.relpath(a.build, REPO)),
          "Widths: compacted sites (%.2f um) from views/%s/widths.csv." % (SITE, TEMPLATE),
          "Settling: %s." % ("; ".join(stats.get("retries", [])) or "every point settled in the first run"),
          "",
@@ -1266,9 +1300,17 @@ def write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats,
     hdp = os.path.join(a.reports, "flipflops.md")
     hd = hd_report_rows(hdp)
     hdline = ""
+    oldhold = False
     if os.path.exists(hdp):
-        m = re.search(r"Made by .*?\((\d{4}-\d\d-\d\d)\)", open(hdp).read())
+        hdtext = open(hdp).read()
+        m = re.search(r"Made by .*?\((\d{4}-\d\d-\d\d)\)", hdtext)
         hdline = " (run of %s)" % m.group(1) if m else ""
+        # an hd report written before the hold columns were named by the constrained D
+        # edge has them swapped: do not put its hold figures beside ours
+        oldhold = bool(hd) and EDGE_NAMES not in hdtext
+        if oldhold:
+            log("  note: %s predates the Liberty naming of hold rise/fall; its hold columns are left out"
+                % os.path.relpath(hdp, REPO))
     cols = [("width (sites)", "width"), ("clk-Q rise (ps)", "c2q r"), ("clk-Q fall (ps)", "c2q f"),
             ("setup rise (ps)", "setup r"), ("setup fall (ps)", "setup f"), ("hold rise (ps)", "hold r"),
             ("hold fall (ps)", "hold f"), ("D-Q min rise (ps)", "DQ r"), ("D-Q min fall (ps)", "DQ f"),
@@ -1278,8 +1320,10 @@ def write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats,
           "",
           "Each cell: `%s / hd`; %s figures from this run, hd figures from the table of `reports/flipflops.md`%s "
           "(extracted netlists, hd tt = %.2f V 25 C, ss = %.2f V 100 C, loads 200 fF or two vtr_hd__inv_x1). "
-          "Widths in each template's own sites (hv 0.48 um, hd 0.46 um). '-' where the hd report has no row."
-          % (TEMPLATE, TEMPLATE, hdline, TEMPLATES["hd"]["corners"]["tt"][0], TEMPLATES["hd"]["corners"]["ss"][0]),
+          "Widths in each template's own sites (hv 0.48 um, hd 0.46 um). '-' where the hd report has no row.%s"
+          % (TEMPLATE, TEMPLATE, hdline, TEMPLATES["hd"]["corners"]["tt"][0], TEMPLATES["hd"]["corners"]["ss"][0],
+             " Hold: 'n/a' on the hd side, because that hd report names hold rise/fall by the value captured "
+             "(swapped against the Liberty naming used here); run the hd bench again." if oldhold else ""),
           "",
           "| cell | corner | load | " + " | ".join(c[1] for c in cols) + " |",
           "|" + "---|" * (3 + len(cols))]
@@ -1294,6 +1338,8 @@ def write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats,
                 for k, _ in cols:
                     hv_v = r[k].split(" (")[0] if k != "leakage (nW, states held)" else r[k]
                     hd_v = (h[k].split(" (")[0] if k != "leakage (nW, states held)" else h[k]) if h else "-"
+                    if oldhold and k.startswith("hold "):
+                        hd_v = "n/a"
                     vals.append("%s / %s" % (hv_v, hd_v))
                 L.append("| %s | %s | %s | %s |" % (cell, c, "200 fF" if l == "200f" else "2 x inv_x1", " | ".join(vals)))
     L += ["",

@@ -38,5 +38,41 @@ import csv
 for r in csv.DictReader(open('$OUT/flipflops_all.csv')):
     print('%s,%s,%.1f,%.1f' % (r['flop'], r['netlist'].replace(',', ''), float(r['c2q_rise_ps']), float(r['c2q_fall_ps'])))")
 fi
+# rise/fall of setup and hold name the constrained D edge (Liberty): the kit netlist of dfxtp_1 must
+# order them as the kit's own tt Liberty does (first table entry, smallest slews); a swap of the
+# hold columns (they were once named by the value captured) turns the hold order round
+KITLIB=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+if [ ! -f "$KITLIB" ]; then bad "the kit's tt Liberty is missing: $KITLIB"
+elif [ -s $OUT/flipflops_all.csv ]; then
+  if msg=$(python3 - "$OUT/flipflops_all.csv" "$KITLIB" <<'EOF'
+import csv, re, sys
+r = [x for x in csv.DictReader(open(sys.argv[1]))
+     if x["flop"] == "sky130_fd_sc_hd__dfxtp_1" and x["netlist"] == "kit netlist"][0]
+t = open(sys.argv[2]).read()
+i = t.index('cell ("sky130_fd_sc_hd__dfxtp_1")')
+cell = t[i:t.index('cell (', i + 10)]
+lib = {}
+for m in re.finditer(r'timing_type : "(setup|hold)_rising"', cell):
+    blk = cell[cell.rfind("timing ()", 0, m.start()):m.start()]
+    for e in ("rise", "fall"):
+        v = re.search(e + r'_constraint \([^)]*\) \{[^}]*?values\("\s*([-0-9.eE]+)', blk)
+        lib[m.group(1), e] = float(v.group(1)) * 1e3
+ok = True
+out = []
+for k in ("setup", "hold"):
+    ours = float(r[k + "_rise_ps"]) - float(r[k + "_fall_ps"])
+    kit = lib[k, "rise"] - lib[k, "fall"]
+    ok &= (ours > 0) == (kit > 0)
+    out.append("%s rise/fall %.1f/%.1f ps (kit Liberty %.1f/%.1f)" % (k, float(r[k + "_rise_ps"]),
+               float(r[k + "_fall_ps"]), lib[k, "rise"], lib[k, "fall"]))
+print("; ".join(out))
+sys.exit(0 if ok else 1)
+EOF
+  ); then
+    ok "dfxtp_1 kit netlist setup/hold rise vs fall ordered as in the kit's tt Liberty: $msg"
+  else
+    bad "dfxtp_1 kit netlist setup/hold rise vs fall ordered as in the kit's tt Liberty: $msg"
+  fi
+fi
 echo "$P passed, $F failed"
 [ $F = 0 ]

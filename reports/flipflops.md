@@ -1,43 +1,68 @@
 # Flip-flops of vtr_hd against sky130_fd_sc_hd__dfxtp_1
 
-Made by `python3 char/ffbench.py` (2026-12-16); 228 worker jobs, 2043 transients, 278 s wall on 3 jobs (798 s worker CPU time; load average 5.2 at the end, the machine is shared).
+Made by `python3 char/ffbench.py` (2026-12-16); 228 worker jobs, 2043 transients, 216 s wall on 2 jobs (411 s worker CPU time; load average 14.0 at the end, the machine is shared).
 
 Netlists: our cells: extracted (Magic R+C); dfxtp_1: the kit netlist and a Magic R+C extraction of the kit layout made at run time in build/.
 Decks: combined model library, method=gear reltol=1e-5 trtol=1 klu, 100 ps maximum step (char/simopts.py), ngbehavior=hsa; tt = 1.80 V 25 C, ss = 1.60 V 100 C; CLK and D edges 100 ps 20-80%; Q_N loaded with one vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1.
-Definitions: clock-to-Q 50%-50% with D 1.8 ns ahead; setup/hold: offset (50%-50%) at which clock-to-Q is 1.1x nominal (rise/fall = D edge and Q edge; hold is measured with D returning after CLK), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; D-Q min = min over the setup points of offset + clock-to-Q. Energy per cycle at 100 MHz over whole periods of the pattern after warm-up cycles (3 for a=0, 1 otherwise): supply (VPWR+VPB of the flip-flop, which also charges the load) plus CLK and D pin energy (rising-edge charge x VDD); a=0 is the mean of D held 0 and held 1. C CLK: CLK rising-edge charge/VDD with D held; C D: with CLK held low (held-high value in build/ffbench/flipflops_all.csv). Leakage: gmin 1e-15, each of the 8 states CLK x D x Q set by a real clock edge and held 1 ms (transient), mean over the states that hold (count in brackets).
+Definitions: clock-to-Q 50%-50% with D 1.8 ns ahead; setup/hold: offset (50%-50%) at which clock-to-Q is 1.1x nominal (hold: D changed 1.8 ns before CLK and changed back after it), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; rise/fall of setup and hold name the D transition that is constrained, as Liberty's rise_constraint/fall_constraint do: for setup the D edge before CLK (setup rise: D rises before CLK, Q rises), for hold the D edge after CLK (hold rise: D was 0 at the CLK edge, Q falls to 0, then D rises; hold fall: D was 1 at the edge, Q rises to 1, then D falls; each is judged on the clock-to-Q of the value captured); clock-to-Q and D-Q min rise/fall name the Q edge; D-Q min = min over the setup points of offset + clock-to-Q. Energy per cycle at 100 MHz over whole periods of the pattern after warm-up cycles (3 for a=0, 1 otherwise): supply (VPWR+VPB of the flip-flop, which also charges the load) plus CLK and D pin energy (rising-edge charge x VDD); a=0 is the mean of D held 0 and held 1. C CLK: CLK rising-edge charge/VDD with D held; C D: with CLK held low (held-high value in build/ffbench/flipflops_all.csv). Leakage: gmin 1e-15, each of the 8 states CLK x D x Q set by a real clock edge and held 1 ms (transient), mean over the states that hold (count in brackets).
 Widths: compacted sites from views/hd/widths.csv; dfxtp_1 from the kit LEF.
-Settling: ss 200f: saffscan_x1/pex ss 200f setup rise off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f setup_f: start state: Q 1.5163 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.6264 V -> 1.6722 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f setup_f: start state: Q 1.6666 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: saffscan_x1/pex ss 200f hold rise off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f hold_f: start state: Q 1.5163 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffsym_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7023 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f setup_f: start state: Q 1.7538 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f setup_f: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.6264 V -> 1.6722 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f hold_f: start state: Q 1.6666 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f setup_f: start state: Q 1.5597 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffscan_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6135 V -> 1.5952 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 setup_f: start state: Q 1.5806 V after 1.1 ns of CLK high, run 2.3 ns; tt inv2: saffscan_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8156 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7533 V -> 1.7810 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup_f: start state: Q 1.6826 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f setup_f: start state: Q 1.5798 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7716 V -> 1.7897 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7023 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold_f: start state: Q 1.7538 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f hold_f: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffsym_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 setup fall off -450.0 ps: Q not settled at the end (1.6229 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f setup_f: start state: Q 1.7594 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f hold_f: start state: Q 1.5597 V after 7.5 ns of CLK high, run 14.9 ns; tt inv2: saffsym_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8205 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 setup fall off -300.0 ps: Q not settled at the end (1.8207 V -> 1.8014 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 hold rise off 1800.0 ps: Q not settled at the end (1.6135 V -> 1.5952 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 hold_f: start state: Q 1.5806 V after 1.1 ns of CLK high, run 2.3 ns; tt inv2: saffscan_x1/pex tt inv2 hold rise off 1800.0 ps: Q not settled at the end (1.8156 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7533 V -> 1.7810 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold_f: start state: Q 1.6826 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f hold_f: start state: Q 1.5798 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f hold rise off 1800.0 ps: Q not settled at the end (1.7716 V -> 1.7897 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold rise off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold fall off -900.0 ps: Q not settled at the end (1.6222 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f hold_f: start state: Q 1.7594 V after 5.0 ns of CLK high, run 9.9 ns; tt inv2: saffsym_x1/pex tt inv2 hold rise off 1800.0 ps: Q not settled at the end (1.8205 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 hold fall off -600.0 ps: Q not settled at the end (1.8203 V -> 1.8014 V); this and the next points of the search run with 2x settling time.
+Settling: ss 200f: saffscan_x1/pex ss 200f setup rise off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f setup_f: start state: Q 1.5163 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.6264 V -> 1.6722 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f setup_f: start state: Q 1.6666 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: saffscan_x1/pex ss 200f hold fall off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f hold_r: start state: Q 1.5163 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffsym_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7023 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f setup_f: start state: Q 1.7538 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f setup_f: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (1.6264 V -> 1.6722 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f hold_r: start state: Q 1.6666 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f setup_f: start state: Q 1.5597 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffscan_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6135 V -> 1.5952 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 setup_f: start state: Q 1.5806 V after 1.1 ns of CLK high, run 2.3 ns; tt inv2: saffscan_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8156 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7533 V -> 1.7810 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup_f: start state: Q 1.6826 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f setup_f: start state: Q 1.5798 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7716 V -> 1.7897 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (1.7023 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold_r: start state: Q 1.7538 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f hold_r: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffsym_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 setup fall off -450.0 ps: Q not settled at the end (1.6229 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f setup_f: start state: Q 1.7594 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f hold_r: start state: Q 1.5597 V after 7.5 ns of CLK high, run 14.9 ns; tt inv2: saffsym_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8205 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 setup fall off -300.0 ps: Q not settled at the end (1.8207 V -> 1.8014 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 hold fall off 1800.0 ps: Q not settled at the end (1.6135 V -> 1.5952 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 hold_r: start state: Q 1.5806 V after 1.1 ns of CLK high, run 2.3 ns; tt inv2: saffscan_x1/pex tt inv2 hold fall off 1800.0 ps: Q not settled at the end (1.8156 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (1.7533 V -> 1.7810 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold_r: start state: Q 1.6826 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f hold_r: start state: Q 1.5798 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f hold fall off 1800.0 ps: Q not settled at the end (1.7716 V -> 1.7897 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold fall off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold rise off -900.0 ps: Q not settled at the end (1.6222 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f hold_r: start state: Q 1.7594 V after 5.0 ns of CLK high, run 9.9 ns; tt inv2: saffsym_x1/pex tt inv2 hold fall off 1800.0 ps: Q not settled at the end (1.8205 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 hold rise off -600.0 ps: Q not settled at the end (1.8203 V -> 1.8014 V); this and the next points of the search run with 2x settling time.
 
 | flip-flop | netlist | width (sites) | corner | load Q | clk-Q rise (ps) | clk-Q fall (ps) | setup rise (ps) | setup fall (ps) | hold rise (ps) | hold fall (ps) | D-Q min rise (ps) | D-Q min fall (ps) | E a=0 (fJ) | E a=0.5 (fJ) | E a=1 (fJ) | C CLK (fF) | C D (fF) | leakage (nW, states held) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | tt | 200 fF | 1910 | 1514 | -26 | -31 | 61 | 40 | 1935 | 1608 | 60.4 | 241.2 | 422.0 | 8.66 | 4.00 | 0.011 (8/8) |
-| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | tt | 2 x vtr_hd__inv_x1 | 228 | 377 | 1 | 71 | 161 | 60 | 250 | 471 | 60.4 | 82.4 | 104.4 | 8.66 | 4.00 | 0.011 (8/8) |
-| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | ss | 200 fF | 2623 | 2432 | -33 | -58 | 99 | 57 | 2657 | 2564 | 47.5 | 190.4 | 332.7 | 8.53 | 3.95 | 0.024 (8/8) |
-| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | ss | 2 x vtr_hd__inv_x1 | 346 | 593 | -1 | 75 | 243 | 92 | 378 | 722 | 47.6 | 65.0 | 82.3 | 8.53 | 3.95 | 0.024 (8/8) |
-| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | tt | 200 fF | 1675 | 887 | -30 | -0 | 94 | 62 | 1703 | 976 | 83.8 | 266.5 | 447.0 | 8.65 | 4.00 | 0.015 (8/8) |
-| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | tt | 2 x vtr_hd__inv_x1 | 283 | 368 | -1 | 59 | 208 | 89 | 310 | 457 | 83.7 | 107.6 | 131.4 | 8.65 | 4.00 | 0.015 (8/8) |
-| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 200 fF | 2409 | 1415 | -36 | -12 | 136 | 99 | 2451 | 1541 | 65.7 | 210.1 | 344.4 | 8.53 | 3.95 | 0.038 (8/8) |
-| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 2 x vtr_hd__inv_x1 | 441 | 605 | -2 | 68 | 320 | 150 | 482 | 731 | 65.7 | 84.5 | 103.3 | 8.53 | 3.95 | 0.038 (8/8) |
-| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 200 fF | 2115 | 1115 | 84 | 223 | -192 | 46 | 2366 | 1410 | 86.2 | 278.6 | 467.0 | 9.40 | 2.01 | 0.020 (8/8) |
-| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 2 x vtr_hd__inv_x1 | 387 | 374 | 213 | 270 | -122 | 74 | 637 | 669 | 86.2 | 119.8 | 153.4 | 9.40 | 2.01 | 0.020 (8/8) |
-| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 200 fF | 3071 | 1841 | 177 | 335 | -277 | 85 | 3517 | 2282 | 67.9 | 220.1 | 356.0 | 9.27 | 1.97 | 0.053 (8/8) |
-| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 2 x vtr_hd__inv_x1 | 600 | 618 | 387 | 388 | -141 | 126 | 1045 | 1059 | 67.9 | 94.7 | 121.4 | 9.28 | 1.97 | 0.053 (8/8) |
-| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | tt | 200 fF | 2079 | 1156 | 62 | 81 | -53 | -52 | 2217 | 1292 | 59.3 | 244.4 | 429.4 | 2.11 | 2.16 | 0.020 (8/8) |
-| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | tt | 2 x vtr_hd__inv_x1 | 399 | 437 | 97 | 96 | -19 | -50 | 535 | 573 | 59.3 | 85.4 | 111.6 | 2.11 | 2.16 | 0.020 (8/8) |
-| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | ss | 200 fF | 2926 | 1754 | 112 | 131 | -70 | -91 | 3154 | 1982 | 47.2 | 193.8 | 339.4 | 2.07 | 2.12 | 0.033 (8/8) |
-| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | ss | 2 x vtr_hd__inv_x1 | 644 | 688 | 160 | 163 | -8 | -85 | 868 | 916 | 47.2 | 68.1 | 89.0 | 2.07 | 2.12 | 0.033 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | tt | 200 fF | 1672 | 832 | 42 | 89 | -70 | -36 | 1732 | 943 | 20.8 | 195.2 | 369.5 | 1.33 | 1.09 | 0.016 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | tt | 2 x vtr_hd__inv_x1 | 225 | 195 | 45 | 96 | -57 | -33 | 284 | 305 | 20.8 | 36.3 | 51.7 | 1.33 | 1.09 | 0.016 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | ss | 200 fF | 2357 | 1274 | 73 | 136 | -100 | -60 | 2475 | 1463 | 16.1 | 153.7 | 291.0 | 1.29 | 1.04 | 0.013 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | ss | 2 x vtr_hd__inv_x1 | 351 | 305 | 79 | 152 | -69 | -55 | 459 | 485 | 16.1 | 28.1 | 40.0 | 1.29 | 1.04 | 0.013 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | tt | 200 fF | 1923 | 1062 | 52 | 117 | -87 | -43 | 2032 | 1221 | 48.7 | 231.2 | 413.7 | 2.37 | 2.35 | 0.015 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | tt | 2 x vtr_hd__inv_x1 | 349 | 356 | 74 | 128 | -48 | -42 | 458 | 514 | 48.7 | 72.5 | 96.3 | 2.37 | 2.35 | 0.015 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | ss | 200 fF | 2707 | 1623 | 101 | 200 | -134 | -83 | 2903 | 1899 | 38.7 | 183.1 | 326.9 | 2.32 | 2.30 | 0.028 (8/8) |
-| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | ss | 2 x vtr_hd__inv_x1 | 550 | 574 | 143 | 220 | -61 | -79 | 746 | 847 | 38.7 | 57.5 | 76.3 | 2.32 | 2.30 | 0.028 (8/8) |
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | tt | 200 fF | 1910 | 1514 | -26 | -31 | 40 | 61 | 1935 | 1608 | 60.4 | 241.2 | 422.0 | 8.66 | 4.00 | 0.011 (8/8) |
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | tt | 2 x vtr_hd__inv_x1 | 228 | 377 | 1 | 71 | 60 | 161 | 250 | 471 | 60.4 | 82.4 | 104.4 | 8.66 | 4.00 | 0.011 (8/8) |
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | ss | 200 fF | 2623 | 2432 | -33 | -58 | 57 | 99 | 2657 | 2564 | 47.5 | 190.4 | 332.7 | 8.53 | 3.95 | 0.024 (8/8) |
+| vtr_hd__saffnand_x1 | extracted (Magic R+C) | 23 | ss | 2 x vtr_hd__inv_x1 | 346 | 593 | -1 | 75 | 92 | 243 | 378 | 722 | 47.6 | 65.0 | 82.3 | 8.53 | 3.95 | 0.024 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | tt | 200 fF | 1675 | 887 | -30 | -0 | 62 | 94 | 1703 | 976 | 83.8 | 266.5 | 447.0 | 8.65 | 4.00 | 0.015 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | tt | 2 x vtr_hd__inv_x1 | 283 | 368 | -1 | 59 | 89 | 208 | 310 | 457 | 83.7 | 107.6 | 131.4 | 8.65 | 4.00 | 0.015 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 200 fF | 2409 | 1415 | -36 | -12 | 99 | 136 | 2451 | 1541 | 65.7 | 210.1 | 344.4 | 8.53 | 3.95 | 0.038 (8/8) |
+| vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 2 x vtr_hd__inv_x1 | 441 | 605 | -2 | 68 | 150 | 320 | 482 | 731 | 65.7 | 84.5 | 103.3 | 8.53 | 3.95 | 0.038 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 200 fF | 2115 | 1115 | 84 | 223 | 46 | -192 | 2366 | 1410 | 86.2 | 278.6 | 467.0 | 9.39 | 2.01 | 0.020 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 2 x vtr_hd__inv_x1 | 387 | 374 | 213 | 270 | 74 | -122 | 637 | 669 | 86.2 | 119.9 | 153.4 | 9.40 | 2.01 | 0.020 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 200 fF | 3071 | 1841 | 177 | 335 | 85 | -277 | 3517 | 2282 | 67.9 | 220.1 | 356.0 | 9.27 | 1.97 | 0.053 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 2 x vtr_hd__inv_x1 | 600 | 618 | 387 | 388 | 126 | -141 | 1045 | 1059 | 67.9 | 94.7 | 121.4 | 9.27 | 1.97 | 0.053 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | tt | 200 fF | 2079 | 1156 | 62 | 81 | -52 | -53 | 2217 | 1292 | 59.3 | 244.4 | 429.4 | 2.11 | 2.16 | 0.020 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | tt | 2 x vtr_hd__inv_x1 | 399 | 437 | 97 | 96 | -50 | -19 | 535 | 573 | 59.3 | 85.4 | 111.6 | 2.11 | 2.16 | 0.020 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | ss | 200 fF | 2926 | 1754 | 112 | 131 | -91 | -70 | 3154 | 1982 | 47.2 | 193.8 | 339.4 | 2.07 | 2.12 | 0.033 (8/8) |
+| vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | ss | 2 x vtr_hd__inv_x1 | 644 | 688 | 160 | 163 | -85 | -8 | 868 | 916 | 47.2 | 68.1 | 89.0 | 2.07 | 2.12 | 0.033 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | tt | 200 fF | 1672 | 832 | 42 | 89 | -36 | -70 | 1732 | 943 | 20.8 | 195.2 | 369.5 | 1.33 | 1.09 | 0.016 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | tt | 2 x vtr_hd__inv_x1 | 225 | 195 | 45 | 96 | -33 | -57 | 284 | 305 | 20.8 | 36.3 | 51.7 | 1.33 | 1.09 | 0.016 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | ss | 200 fF | 2357 | 1274 | 73 | 136 | -60 | -100 | 2475 | 1463 | 16.1 | 153.7 | 291.0 | 1.29 | 1.04 | 0.013 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit netlist | 16 (kit LEF) | ss | 2 x vtr_hd__inv_x1 | 351 | 305 | 79 | 152 | -55 | -69 | 459 | 485 | 16.1 | 28.1 | 40.0 | 1.29 | 1.04 | 0.013 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | tt | 200 fF | 1923 | 1062 | 52 | 117 | -43 | -87 | 2032 | 1221 | 48.7 | 231.2 | 413.7 | 2.37 | 2.35 | 0.015 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | tt | 2 x vtr_hd__inv_x1 | 349 | 356 | 74 | 128 | -42 | -48 | 458 | 514 | 48.7 | 72.5 | 96.3 | 2.37 | 2.35 | 0.015 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | ss | 200 fF | 2707 | 1623 | 101 | 200 | -83 | -134 | 2903 | 1899 | 38.7 | 183.1 | 326.9 | 2.32 | 2.30 | 0.028 (8/8) |
+| sky130_fd_sc_hd__dfxtp_1 | kit layout, Magic R+C | 16 (kit LEF) | ss | 2 x vtr_hd__inv_x1 | 550 | 574 | 143 | 220 | -79 | -61 | 746 | 847 | 38.7 | 57.5 | 76.3 | 2.32 | 2.30 | 0.028 (8/8) |
 
 D-to-Q curves: `reports/flipflops_dq.csv` (grid points with capture); plots made at build time in `build/ffbench/flipflops_dq_<corner>_<load>.svg` (not committed).
 
-Context only (the paper's own figures, 0.18 um, BSIM3v3 / test chip, Table 16.5.1 of ISSCC 2000 TP 16.5, modified SAFF): clock-to-Q rise 230 ps / fall 225 ps, setup -25 ps, hold 160 ps, 31 uW (differential, 200 fF); 165 / 175 ps, setup 0 ps, hold 90 ps, 29 uW (single-ended, 2 inverters, simulated); measured 170 / 170 ps +- 20 ps, setup 0 +- 20 ps, hold 80 +- 20 ps.
+Context only (the paper's own figures, 0.18 um, BSIM3v3 / test chip, Table 16.5.1 of ISSCC 2000 TP 16.5, modified SAFF): clock-to-Q rise 230 ps / fall 225 ps, setup -25 ps, hold 160 ps, 31 uW (differential, 200 fF); 165 / 175 ps, setup 0 ps, hold 90 ps, 29 uW (single-ended, 2 inverters, simulated); measured 170 / 170 ps +- 20 ps, setup 0 +- 20 ps, hold 80 +- 20 ps (the paper gives one setup and one hold figure each, without naming the D edge).
+
+## Hold rise/fall named by the constrained D edge
+
+Until this run the hold columns were named by the value captured: `hold rise` held the hold time of the
+job that captures 1 (D rises 1.8 ns before CLK and FALLS after it), `hold fall` the one that captures 0
+(D RISES after CLK).  Liberty names setup and hold arcs by the constrained pin's transition
+(`rise_constraint` = D rising), and so do the kit's sky130_fd_sc_hd dfxtp_1 tables, so the two hold
+columns were swapped against the kit's naming (setup was already right: setup rise is D rising before
+CLK).  Nothing measured changed: the same two searches now fill the other column (`hold rise` = D rises
+after CLK, Q captured 0; `hold fall` = D falls after CLK, Q captured 1), in this table, in
+`build/ffbench/flipflops_all.csv` (`hold_rise_ps` / `hold_fall_ps`) and in the bench log (job names
+`hold_r` / `hold_f`, settling notes).  The kit's tt Liberty orders them the same way: dfxtp_1
+hold_rising `rise_constraint` -28.5 ps, `fall_constraint` -46.8 ps at its smallest slews; here (kit
+netlist, tt, two inverters) hold rise -33 ps, hold fall -57 ps.  The sections kept below from earlier
+sessions were written with the old naming; their hold rows and columns have been relabelled the same way
+(values moved to the other row/column, not changed).
+
+The table above is from a full run with these labels (216 s wall on 2 workers, 411 s worker CPU; a run
+just before it, identical except for the leakage stop time below, took 257 s / 491 s).  Leakage
+transients now run to 1.05 ms and are still read at 1 ms: read at the last time point, the current
+was off by up to 1.6%, which failed the 1% settling check once on hv (vtr_hv saffscan_x1 ss); the hd figures moved by at most 0.0001 nW (saffsym_x1 tt 200 fF 0.0147 ->
+0.0148 nW, printed 0.015 both times).  Every other figure equals the previous full run (278 s on 3
+workers, the run described in the next section) except three of saffscan_x1 in the last digit (C CLK
+tt 200 fF 9.40 -> 9.39 fF, ss inv2 9.28 -> 9.27 fF; E a=0.5 tt inv2 119.8 -> 119.9 fJ) and some D-to-Q
+curve points of the kit layout extraction (at most 0.1 ps).
 
 ## Settings change (third session)
 
@@ -74,7 +99,8 @@ each cell in (0, 1000) ps).
 ## Agreement with the old bench (second session)
 
 Old (`git show ddd06ab:char/ffbench.py`) and new bench on the same netlists (saffnand_x1 extraction of 06:32,
-the kit netlist, the kit layout extracted by each run), tt, two inverters:
+the kit netlist, the kit layout extracted by each run), tt, two inverters (hold rows relabelled to the Liberty
+naming, see "Hold rise/fall named by the constrained D edge" above):
 
 | figure | saffnand_x1 pex old / new | dfxtp_1 kit netlist old / new | dfxtp_1 kit layout old / new |
 |---|---|---|---|
@@ -82,8 +108,8 @@ the kit netlist, the kit layout extracted by each run), tt, two inverters:
 | clock-to-Q fall (ps) | 376.8 / 376.8 | 195.1 / 195.1 | 356.0 / 356.0 |
 | setup rise (ps) | 0.7 / 0.5 | 44.8 / 44.7 | 74.3 / 74.3 |
 | setup fall (ps) | 72.8 / 73.2 | 96.1 / 96.0 | 128.4 / 128.2 |
-| hold rise (ps) | 161.7 / 161.5 | -57.5 / -57.4 | -48.3 / -48.3 |
-| hold fall (ps) | 59.5 / 59.4 | -33.3 / -33.6 | -41.8 / -41.9 |
+| hold rise (ps) | 59.5 / 59.4 | -33.3 / -33.6 | -41.8 / -41.9 |
+| hold fall (ps) | 161.7 / 161.5 | -57.5 / -57.4 | -48.3 / -48.3 |
 | D-Q min rise (ps) | 250.0 / 250.0 | 284.4 / 284.9 | 455.9 / 457.9 |
 | D-Q min fall (ps) | 471.6 / 471.5 | 305.7 / 305.5 | 513.7 / 514.6 |
 | E a=0 (fJ) | 60.47 / 60.46 | 20.87 / 20.86 | 48.74 / 48.73 |
@@ -110,18 +136,18 @@ for our cells, so only dfxtp_1 compares): every dfxtp_1 figure at tt/ss x inv2 a
   (saffnand_x1 fall 377 ps after 2 ns of CLK low, 384 ps after 4 ns), and a search whose points had different
   low phases would mix that into setup (17 ps on saffnand_x1 setup fall in a trial).
 
-dfxtp_1, old report / new full run:
+dfxtp_1, old report / new full run (hold r / hold f relabelled to the Liberty naming, as above):
 
 | netlist | corner | load | c2q r | c2q f | setup r | setup f | hold r | hold f | DQ r | DQ f | E0 | E05 | E1 | C CLK | C D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| kitnet | tt | 200f | 1672 / 1672 | 830 / 832 | 42 / 42 | 89 / 88 | -69 / -70 | -36 / -36 | 1731 / 1732 | 941 / 943 | 21.4 / 20.9 | 195.3 / 195.3 | 369.6 / 369.6 | 1.33 / 1.33 | 1.09 / 1.09 |
-| kitnet | tt | inv2 | 225 / 225 | 195 / 195 | 45 / 45 | 96 / 96 | -57 / -57 | -33 / -34 | 284 / 285 | 306 / 306 | 20.9 / 20.9 | 36.3 / 36.3 | 51.8 / 51.8 | 1.33 / 1.33 | 1.09 / 1.09 |
-| kitnet | ss | 200f | 2357 / 2357 | 1247 / 1274 | 72 / 73 | 137 / 136 | -100 / -100 | -58 / -60 | 2468 / 2475 | 1437 / 1463 | 18.9 / 16.1 | 153.7 / 153.7 | 291.1 / 291.1 | 1.28 / 1.29 | 1.04 / 1.04 |
-| kitnet | ss | inv2 | 351 / 352 | 305 / 306 | 79 / 79 | 153 / 153 | -69 / -69 | -55 / -55 | 459 / 460 | 483 / 485 | 16.1 / 16.1 | 28.1 / 28.1 | 40.1 / 40.1 | 1.29 / 1.29 | 1.04 / 1.04 |
-| kitext | tt | 200f | 1923 / 1923 | 1061 / 1061 | 53 / 52 | 118 / 117 | -86 / -87 | -43 / -44 | 2030 / 2032 | 1220 / 1221 | 48.9 / 48.7 | 231.3 / 231.3 | 413.8 / 413.8 | 2.37 / 2.37 | 2.35 / 2.35 |
-| kitext | tt | inv2 | 349 / 349 | 356 / 356 | 74 / 74 | 128 / 128 | -48 / -48 | -42 / -42 | 456 / 458 | 514 / 515 | 48.7 / 48.7 | 72.6 / 72.6 | 96.4 / 96.4 | 2.37 / 2.37 | 2.35 / 2.35 |
-| kitext | ss | 200f | 2707 / 2707 | 1576 / 1623 | 102 / 101 | 201 / 200 | -134 / -134 | -82 / -83 | 2903 / 2903 | 1849 / 1900 | 43.6 / 38.8 | 183.2 / 183.2 | 327.0 / 327.0 | 2.32 / 2.32 | 2.30 / 2.30 |
-| kitext | ss | inv2 | 550 / 550 | 574 / 574 | 143 / 143 | 221 / 221 | -61 / -61 | -79 / -79 | 746 / 746 | 845 / 847 | 38.8 / 38.8 | 57.6 / 57.6 | 76.5 / 76.5 | 2.32 / 2.32 | 2.30 / 2.30 |
+| kitnet | tt | 200f | 1672 / 1672 | 830 / 832 | 42 / 42 | 89 / 88 | -36 / -36 | -69 / -70 | 1731 / 1732 | 941 / 943 | 21.4 / 20.9 | 195.3 / 195.3 | 369.6 / 369.6 | 1.33 / 1.33 | 1.09 / 1.09 |
+| kitnet | tt | inv2 | 225 / 225 | 195 / 195 | 45 / 45 | 96 / 96 | -33 / -34 | -57 / -57 | 284 / 285 | 306 / 306 | 20.9 / 20.9 | 36.3 / 36.3 | 51.8 / 51.8 | 1.33 / 1.33 | 1.09 / 1.09 |
+| kitnet | ss | 200f | 2357 / 2357 | 1247 / 1274 | 72 / 73 | 137 / 136 | -58 / -60 | -100 / -100 | 2468 / 2475 | 1437 / 1463 | 18.9 / 16.1 | 153.7 / 153.7 | 291.1 / 291.1 | 1.28 / 1.29 | 1.04 / 1.04 |
+| kitnet | ss | inv2 | 351 / 352 | 305 / 306 | 79 / 79 | 153 / 153 | -55 / -55 | -69 / -69 | 459 / 460 | 483 / 485 | 16.1 / 16.1 | 28.1 / 28.1 | 40.1 / 40.1 | 1.29 / 1.29 | 1.04 / 1.04 |
+| kitext | tt | 200f | 1923 / 1923 | 1061 / 1061 | 53 / 52 | 118 / 117 | -43 / -44 | -86 / -87 | 2030 / 2032 | 1220 / 1221 | 48.9 / 48.7 | 231.3 / 231.3 | 413.8 / 413.8 | 2.37 / 2.37 | 2.35 / 2.35 |
+| kitext | tt | inv2 | 349 / 349 | 356 / 356 | 74 / 74 | 128 / 128 | -42 / -42 | -48 / -48 | 456 / 458 | 514 / 515 | 48.7 / 48.7 | 72.6 / 72.6 | 96.4 / 96.4 | 2.37 / 2.37 | 2.35 / 2.35 |
+| kitext | ss | 200f | 2707 / 2707 | 1576 / 1623 | 102 / 101 | 201 / 200 | -82 / -83 | -134 / -134 | 2903 / 2903 | 1849 / 1900 | 43.6 / 38.8 | 183.2 / 183.2 | 327.0 / 327.0 | 2.32 / 2.32 | 2.30 / 2.30 |
+| kitext | ss | inv2 | 550 / 550 | 574 / 574 | 143 / 143 | 221 / 221 | -79 / -79 | -61 / -61 | 746 / 746 | 845 / 847 | 38.8 / 38.8 | 57.6 / 57.6 | 76.5 / 76.5 | 2.32 / 2.32 | 2.30 / 2.30 |
 
 ## Leakage: the old 11664 / 34513 / 1764 nW were a bench artifact
 
@@ -139,5 +165,3 @@ to their state), held 1 ms in a transient with growing steps (gmin 1e-15), the c
 to agree with the value 0.1 ms earlier within 1%, and Q checked.  Every cell holds 8/8 states; on the same
 schematics: saffsym_x1 tt 0.015 nW, saffscan_x1 tt 0.020 nW, saffnand_x1 ss 0.009 nW (every state 0.005 to
 0.027 nW).  The extracted cells' figures are in the table.
-
-Context only (the paper's own figures, 0.18 um, BSIM3v3 / test chip, Table 16.5.1 of ISSCC 2000 TP 16.5, modified SAFF): clock-to-Q rise 230 ps / fall 225 ps, setup -25 ps, hold 160 ps, 31 uW (differential, 200 fF); 165 / 175 ps, setup 0 ps, hold 90 ps, 29 uW (single-ended, 2 inverters, simulated); measured 170 / 170 ps +- 20 ps, setup 0 +- 20 ps, hold 80 +- 20 ps.
