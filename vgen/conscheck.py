@@ -34,6 +34,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import liberty  # noqa: E402
+from benchio import Slot, ports  # noqa: E402
 
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 Q_LOAD, OTHER_LOAD = 0.0037, 0.0005      # pF
@@ -165,14 +166,6 @@ def cell_info(lg, cg):
     return dict(clk=clk, d=d, ns=ns, side=side, q=q, outs=outs, ins=ins, tabs=tabs)
 
 
-def ports(netlist, name):
-    for line in open(netlist):
-        t = line.split()
-        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == name:
-            return [x for x in t[2:] if "=" not in x]
-    raise ValueError("no .subckt %s in %s" % (name, netlist))
-
-
 # ---------------------------------------------------------------- the deck
 def deck(job):
     """SPICE text of one check: a reference run, the two bracket runs and a bisection,
@@ -287,17 +280,9 @@ def simulate(job, slots):
             f.write("\n".join(lines) + "\n")
         # worker slots shared with the characterization running beside it (tests/views_check.sh):
         # VCHAR_TOKENS names a FIFO holding one byte per free ngspice slot
-        tok = os.environ.get("VCHAR_TOKENS")
-        fd = os.open(tok, os.O_RDWR) if tok else None
-        try:
-            while fd is not None and not os.read(fd, 1):
-                pass
+        with Slot():
             r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=rundir, capture_output=True, text=True,
                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-        finally:
-            if fd is not None:
-                os.write(fd, b"+")
-                os.close(fd)
         out = r.stdout + r.stderr
         with open(os.path.join(rundir, tag + ".log"), "w") as f:
             f.write(out)

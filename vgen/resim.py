@@ -24,9 +24,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import liberty  # noqa: E402
-sys.path.insert(0, os.path.join(REPO, "char"))
-from vchar import Tokens  # noqa: E402  (worker slots shared with the characterizer)
-TOKENS = Tokens()
+from benchio import Slot, ports  # noqa: E402  (worker slots shared with the characterizer)
 
 SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff"}
 
@@ -51,14 +49,6 @@ def side_for(func, rel, ins, when):
     raise ValueError("no sensitizing side values for %s in %s" % (rel, func))
 
 
-def ports(netlist, name):
-    for line in open(netlist):
-        t = line.split()
-        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == name:
-            return [x for x in t[2:] if "=" not in x]
-    raise ValueError("no .subckt %s in %s" % (name, netlist))
-
-
 def run_deck(rundir, tag, lines):
     os.makedirs(rundir, exist_ok=True)
     with open(os.path.join(rundir, ".spiceinit"), "w") as f:
@@ -67,7 +57,7 @@ def run_deck(rundir, tag, lines):
     deck = os.path.join(rundir, tag + ".sp")
     with open(deck, "w") as f:
         f.write("\n".join(lines) + "\n.end\n")
-    with TOKENS:
+    with Slot():
         r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=rundir, capture_output=True, text=True,
                            env=dict(os.environ, OMP_NUM_THREADS="1"))
     out = r.stdout + r.stderr

@@ -1,0 +1,31 @@
+"""What the independent benches (vgen/resim.py, vgen/conscheck.py) share: reading a
+subcircuit's ports and taking an ngspice worker slot.  Nothing here measures, and
+nothing comes from char/ (the benches must share no code with the characterizer)."""
+import os
+
+
+def ports(netlist, name):
+    """Port names of .subckt NAME in a netlist, in order."""
+    for line in open(netlist):
+        t = line.split()
+        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == name:
+            return [x for x in t[2:] if "=" not in x]
+    raise ValueError("no .subckt %s in %s" % (name, netlist))
+
+
+class Slot:
+    """One ngspice worker slot shared with the characterization running beside the bench
+    (tests/views_check.sh): VCHAR_TOKENS names a FIFO that holds one byte per free slot,
+    the protocol of char/vchar.py's Tokens.  Without VCHAR_TOKENS it does nothing."""
+    def __enter__(self):
+        path = os.environ.get("VCHAR_TOKENS")
+        self.fd = os.open(path, os.O_RDWR) if path else None
+        while self.fd is not None and not os.read(self.fd, 1):
+            pass
+        return self
+
+    def __exit__(self, *exc):
+        if self.fd is not None:
+            os.write(self.fd, b"+")
+            os.close(self.fd)
+        return False
