@@ -125,6 +125,14 @@ fi
 # each must also fail on the copy of the 743c6c8 views (tests/cases/views_743c6c8), whose
 # max_capacitance was 200 fF, clock power and clear arcs unconditioned and hold tables swapped
 OLD=tests/cases/views_743c6c8/$T
+bench_lines() {   # title output exit: each "ok"/"BAD" (and "sharp") line of an independent bench
+  local n=0 line
+  while read -r line; do
+    case "$line" in "ok "*|"sharp ok "*) ok "$1: $line"; n=$((n+1));;
+                    "BAD "*|"sharp FAILED"*) bad "$1: $line"; n=$((n+1));; esac
+  done <"$2"
+  [ $n -gt 0 ] && [ "$3" = 0 ] || bad "$1: exit $3, $n results ($(tail -1 "$2"))"
+}
 for c in $CORNERS; do
   L=$V/${LIB}__$c.lib
   for k in maxcap when; do
@@ -148,23 +156,13 @@ fi
 CS_SEED=${CONS_SEED:-1}
 python3 vgen/conscheck.py --template $T --seed $CS_SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib; done) \
   --rundir $TMP/conscheck >$TMP/conscheck.out 2>&1; rc=$?
-n=0
-while read -r line; do
-  case "$line" in "ok "*|"sharp ok "*) ok "constraints (seed $CS_SEED): ${line}"; n=$((n+1));;
-                  "BAD "*|"sharp FAILED"*) bad "constraints (seed $CS_SEED): $line"; n=$((n+1));; esac
-done <$TMP/conscheck.out
-[ $n -gt 0 ] && [ $rc = 0 ] || bad "constraints: vgen/conscheck.py exit $rc, $n results ($(tail -1 $TMP/conscheck.out))"
+bench_lines "constraints (seed $CS_SEED)" $TMP/conscheck.out $rc
 # every clock event of every flip-flop: simulated supply energy = the sum a power tool forms from
 # the Liberty (clock pin group of the state + switching outputs' tables + C V^2/2); the 743c6c8
 # copy (Q and Q_N both holding the event, the clock fall inside Q's rise) must disagree
 python3 vgen/energycheck.py --template $T $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib; done) \
   --rundir $TMP/energycheck >$TMP/energycheck.out 2>&1; rc=$?
-n=0
-while read -r line; do
-  case "$line" in "ok "*|"sharp ok "*) ok "energy: ${line}"; n=$((n+1));;
-                  "BAD "*|"sharp FAILED"*) bad "energy: $line"; n=$((n+1));; esac
-done <$TMP/energycheck.out
-[ $n -gt 0 ] && [ $rc = 0 ] || bad "energy: vgen/energycheck.py exit $rc, $n results ($(tail -1 $TMP/energycheck.out))"
+bench_lines "energy" $TMP/energycheck.out $rc
 # ---- re-simulation: one arc per cell at an off-grid point, fresh ngspice deck, within 10% of the table
 TT=$(echo $CORNERS | tr ' ' '\n' | grep ^tt | head -1); SS=$(echo $CORNERS | tr ' ' '\n' | grep ^ss | head -1)
 python3 vgen/resim.py --template $T --lib $V/${LIB}__$TT.lib --lib $V/${LIB}__$SS.lib --rundir $TMP/resim >$TMP/resim.out 2>&1

@@ -29,3 +29,28 @@ class Slot:
             os.write(self.fd, b"+")
             os.close(self.fd)
         return False
+
+
+def run_ngspice(slots, tag, text):
+    """Write TEXT as TAG.sp in a run folder taken from the queue SLOTS (one folder per
+    worker), beside a .spiceinit with the kit's settings and one thread, run `ngspice -b`
+    in a worker slot and keep TAG.log.  Returns (output, log path)."""
+    import subprocess
+    folder = slots.get()
+    try:
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, ".spiceinit"), "w") as f:
+            # one thread: ngspice's OpenMP threads spin and oversubscribe parallel runs
+            f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        with open(os.path.join(folder, tag + ".sp"), "w") as f:
+            f.write(text)
+        with Slot():
+            r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=folder, capture_output=True, text=True,
+                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+        out = r.stdout + r.stderr
+        log = os.path.join(folder, tag + ".log")
+        with open(log, "w") as f:
+            f.write(out)
+        return out, log
+    finally:
+        slots.put(folder)

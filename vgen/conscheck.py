@@ -26,7 +26,6 @@ import queue
 import random
 import re
 import resource
-import subprocess
 import sys
 import time
 
@@ -34,7 +33,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import liberty  # noqa: E402
-from benchio import Slot, ports  # noqa: E402
+from benchio import ports, run_ngspice  # noqa: E402
 
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 Q_LOAD, OTHER_LOAD = 0.0037, 0.0005      # pF
@@ -267,28 +266,10 @@ def deck(job):
 
 
 def simulate(job, slots):
-    slot = slots.get()
-    try:
-        rundir = slot
-        os.makedirs(rundir, exist_ok=True)
-        with open(os.path.join(rundir, ".spiceinit"), "w") as f:
-            # one thread: ngspice's OpenMP threads would oversubscribe the 2 allowed cores
-            f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        lines, meta = deck(job)
-        tag = "%s_%s_%s_%s" % (job["corner"], job["short"], job["check"], job["edge"])
-        with open(os.path.join(rundir, tag + ".sp"), "w") as f:
-            f.write("\n".join(lines) + "\n")
-        # worker slots shared with the characterization running beside it (tests/views_check.sh):
-        # VCHAR_TOKENS names a FIFO holding one byte per free ngspice slot
-        with Slot():
-            r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=rundir, capture_output=True, text=True,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-        out = r.stdout + r.stderr
-        with open(os.path.join(rundir, tag + ".log"), "w") as f:
-            f.write(out)
-        return evaluate(out, meta, os.path.join(rundir, tag + ".log"))
-    finally:
-        slots.put(slot)
+    lines, meta = deck(job)
+    tag = "%s_%s_%s_%s" % (job["corner"], job["short"], job["check"], job["edge"])
+    out, log = run_ngspice(slots, tag, "\n".join(lines) + "\n")
+    return evaluate(out, meta, log)
 
 
 def evaluate(out, meta, log):

@@ -25,13 +25,12 @@ import concurrent.futures as cf
 import os
 import queue
 import re
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import liberty  # noqa: E402
-from benchio import Slot, ports  # noqa: E402
+from benchio import ports, run_ngspice  # noqa: E402
 from conscheck import cell_info, evalb  # noqa: E402
 
 C_Q, C_OTHER = 0.02, 0.0037      # pF: loads on the state output and on any other output
@@ -130,27 +129,12 @@ def simulate(job, slots):
         L.append(".meas tran q%d integ i(vvdd) from=%.6fn to=%.6fn" % (n, a - 0.001, b - 0.001))
         L.append(".meas tran qa%d find v(%s) at=%.6fn" % (n, info["q"].lower(), a - 0.002))
     L.append(".meas tran qend find v(%s) at=%.6fn" % (info["q"].lower(), tstop - 0.002))
-    slot = slots.get()
-    try:
-        os.makedirs(slot, exist_ok=True)
-        with open(os.path.join(slot, ".spiceinit"), "w") as f:
-            f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        tag = "%s_%s" % (lg.args[0], name)
-        with open(os.path.join(slot, tag + ".sp"), "w") as f:
-            f.write("\n".join(L) + "\n.end\n")
-        with Slot():
-            r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=slot, capture_output=True, text=True,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-        out = r.stdout + r.stderr
-        with open(os.path.join(slot, tag + ".log"), "w") as f:
-            f.write(out)
-    finally:
-        slots.put(slot)
+    out, log = run_ngspice(slots, "%s_%s" % (lg.args[0], name), "\n".join(L) + "\n.end\n")
     vals = {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out)}
     res = []
     for n, (e, k, a, b) in enumerate(wins):
         if "q%d" % n not in vals or "qa%d" % n not in vals:
-            raise RuntimeError("%s: measurement %d missing (%s)" % (name, n, os.path.join(slot, tag + ".log")))
+            raise RuntimeError("%s: measurement %d missing (%s)" % (name, n, log))
         qv = vals["qa%d" % n]
         if min(qv, vdd - qv) > 0.1 * vdd:
             raise RuntimeError("%s: Q not at a rail (%.3f V) before window %d" % (name, qv, n))
