@@ -118,7 +118,9 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   CLK or RESET_B) hold only the load's increment above it (zero at 0.5 fF, as the kit's
   dfxbp_1 tables are near zero there), so Q and Q_N no longer both carry the same event and the
   following clock fall is no longer in Q's rise energy.  The unconditioned group of each set is
-  the worst (largest) of its states (`vgen/libaudit.py when`).  Leakage in 4 states.  The library's
+  the worst (largest) of its states (`vgen/libaudit.py when`); `vgen/energycheck.py` simulates every
+  clock event of every flip-flop with a deck of its own and compares it with the sum a power tool
+  forms from these groups (within 10 %; measured -1.8 … +7.2 %).  Leakage in 4 states.  The library's
   four flip-flops (saffscan_x1 with scan and asynchronous reset) are characterized at tt and ss;
   `tests/views_seqtest.sh` (`make views-seqtest`, `VIEWS_SEQTEST=1` in the check) still runs the
   same code on the schematic test flip-flop `tests/cases/vtr_hd__tdffr_x1.cdl`, outside the CI gate.
