@@ -56,15 +56,23 @@ ext2spice cthresh 0
 ext2spice -o $PEXOUT
 quit -noprompt
 TCL
+# Magic runs with address randomization off: its extraction walks hash tables keyed by
+# pointers, so with ASLR the element order AND, now and then, the last printed digit of a
+# capacitance change from run to run (saffscan_x1 hd: RESET_B.n3 0.20255f / 0.20256f in 1 of 6
+# runs), which moved a Liberty clock power in its 4th digit and a setup value by 0.4 ps and
+# failed the views comparison.  Without randomization 10 runs, and runs from another clone
+# path, gave byte-identical netlists.
+NORAND="setarch $(uname -m) -R"
+$NORAND true 2>/dev/null || { echo "extract $NAME FAIL: cannot run without address randomization ($NORAND)"; exit 1; }
 t0=$(date +%s.%N)
-magic -dnull -noconsole -rcfile "$RC" "$SCR/lvs.tcl" </dev/null >"$SCR/lvs.log" 2>&1
+$NORAND magic -dnull -noconsole -rcfile "$RC" "$SCR/lvs.tcl" </dev/null >"$SCR/lvs.log" 2>&1
 # Resistance extraction segfaults (Magic 8.3.629) on cells whose ports are shorted to each other
 # (a tap with VPB=VPWR, VNB=VGND). A cell without devices has no device terminals to reach
 # through resistance, so it gets a C-only parasitic netlist.
 NODEV=0
 if [ -s "$LVSOUT" ] && ! grep -q '^X' "$LVSOUT"; then NODEV=1; fi
 if [ $NODEV = 1 ]; then sed -i '/^@RES@/d' "$SCR/pex.tcl"; else sed -i 's/^@RES@//' "$SCR/pex.tcl"; fi
-magic -dnull -noconsole -rcfile "$RC" "$SCR/pex.tcl" </dev/null >"$SCR/pex.log" 2>&1
+$NORAND magic -dnull -noconsole -rcfile "$RC" "$SCR/pex.tcl" </dev/null >"$SCR/pex.log" 2>&1
 prc=$?
 t1=$(date +%s.%N)
 [ $prc -eq 0 ] || echo "warning: magic pex run exit $prc (see $SCR/pex.log)" >&2
