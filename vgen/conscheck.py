@@ -68,69 +68,12 @@ def sharpness(sim):
 
 
 # ---------------------------------------------------------------- Liberty side
-def evalb(expr, env):
-    """Boolean value of a Liberty function (! ' & * space | + ^, parentheses)."""
-    toks = re.findall(r"[A-Za-z_][\w\[\]\.]*|[01]|[!'&*|+^()]", expr)
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else None
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return toks[pos - 1]
-
-    def atom():
-        t = take()
-        if t == "!":
-            v = not atom()
-        elif t == "(":
-            v = orx()
-            take()
-        elif t in ("0", "1"):
-            v = t == "1"
-        else:
-            v = bool(env[t])
-        while peek() == "'":
-            take()
-            v = not v
-        return v
-
-    def andx():
-        v = atom()
-        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", "^", ")")):
-            if peek() in ("&", "*"):
-                take()
-            v = atom() and v
-        return v
-
-    def xorx():
-        v = andx()
-        while peek() == "^":
-            take()
-            v = andx() != v
-        return v
-
-    def orx():
-        v = xorx()
-        while peek() in ("|", "+"):
-            take()
-            v = xorx() or v
-        return v
-    return orx()
-
-
-def names(expr):
-    return set(re.findall(r"[A-Za-z_][\w\[\]\.]*", expr))
-
-
 def cell_info(lg, cg):
     """Pins, side values and the 3x3 constraint tables of a flip-flop cell."""
     ff = cg.find("ff")[0]
     pins = {p.args[0]: p for p in cg.find("pin")}
     clk = [n for n, p in pins.items() if p.attrs.get("clock") == "true"][0]
-    d = "D" if "D" in pins else sorted(names(ff.attrs["next_state"]))[0]
+    d = "D" if "D" in pins else sorted(liberty.bvars(liberty.parse_bool(ff.attrs["next_state"])))[0]
     ns = ff.attrs["next_state"]
     clear, preset = ff.attrs.get("clear", "0"), ff.attrs.get("preset", "0")
     ins = [n for n, p in pins.items() if p.attrs.get("direction") == "input"]
@@ -139,9 +82,9 @@ def cell_info(lg, cg):
     # first side assignment (zeros first) with clear/preset inactive in which D decides next_state
     for vals in itertools.product((0, 1), repeat=len(others)):
         env = dict(zip(others, vals))
-        if evalb(clear, env) or evalb(preset, env):
+        if liberty.evaluate(clear, env) or liberty.evaluate(preset, env):
             continue
-        if evalb(ns, dict(env, **{d: 0})) != evalb(ns, dict(env, **{d: 1})):
+        if liberty.evaluate(ns, dict(env, **{d: 0})) != liberty.evaluate(ns, dict(env, **{d: 1})):
             side = env
             break
     if side is None:
@@ -191,7 +134,7 @@ def deck(job):
     d_lvl = {0: 0.0, 1: vdd}
     env = info["side"]
     # captured value: hold keeps the level before the late D edge, setup takes the new level
-    cap = evalb(info["ns"], dict(env, **{info["d"]: before if check == "hold" else after}))
+    cap = liberty.evaluate(info["ns"], dict(env, **{info["d"]: before if check == "hold" else after}))
     qt = vdd if cap else 0.0
     # Q must hold !cap before the measured edge: the storing edge sees the other D level
     A, B = d_lvl[after], d_lvl[before]

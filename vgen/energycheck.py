@@ -31,7 +31,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import liberty  # noqa: E402
 from benchio import ports, run_ngspice  # noqa: E402
-from conscheck import cell_info, evalb  # noqa: E402
+from conscheck import cell_info  # noqa: E402
 
 C_Q, C_OTHER = 0.02, 0.0037      # pF: loads on the state output and on any other output
 SLEW = 0.053                     # ns: clock slew (an index of the kit's tables)
@@ -50,35 +50,24 @@ def sharpness(sim):
     return [(nm, v, want, agrees(sim, v)) for nm, v, want in plants]
 
 
-def when_holds(w, env):
-    return evalb(w, env)
-
-
 def lib_sum(lg, cg, info, env, edge, switching):
     """The tool's energy (pJ) of one clock edge in state env: the clock pin's group that
     holds (else the unconditioned one) plus each switching output's (edge, load) energy."""
     vdd = float(lg.attrs["nom_voltage"])
     pins = {p.args[0]: p for p in cg.find("pin")}
     groups = pins[info["clk"]].find("internal_power")
-    g = [x for x in groups if "when" in x.attrs and when_holds(x.attrs["when"], env)]
+    g = [x for x in groups if "when" in x.attrs and liberty.evaluate(x.attrs["when"], env)]
     if len(g) > 1:
         raise ValueError("%s: %d clock power groups hold in %s" % (cg.args[0], len(g), env))
     g = g or [x for x in groups if "when" not in x.attrs]
     i1, _, v = liberty.table(g[0].find(edge + "_power")[0])
-    total = interp1(i1, v, SLEW)
+    total = liberty.interp1(i1, v, SLEW)
     for o, oe in switching:
         c = C_Q if o == info["q"] else C_OTHER
         ip = [x for x in pins[o].find("internal_power") if x.attrs.get("related_pin") == info["clk"]]
         tab = liberty.table(ip[0].find(oe + "_power")[0])
         total += liberty.interp(tab, SLEW, c) + 0.5 * c * vdd * vdd
     return total
-
-
-def interp1(ix, v, x):
-    k = 0
-    while k < len(ix) - 2 and x > ix[k + 1]:
-        k += 1
-    return v[k] + (v[k + 1] - v[k]) * (x - ix[k]) / (ix[k + 1] - ix[k])
 
 
 def simulate(job, slots):
@@ -142,7 +131,7 @@ def simulate(job, slots):
         env = dict(info["side"], **{info["d"]: dval[k]})      # D changes only later, in the low phase
         env[info["q"]] = q
         env[info["clk"]] = 0 if e == "rise" else 1
-        nxt = 1 if evalb(info["ns"], env) else 0
+        nxt = 1 if liberty.evaluate(info["ns"], env) else 0
         sw = []
         if e == "rise" and nxt != q:      # the edge toggles the outputs
             for o in info["outs"]:

@@ -139,17 +139,6 @@ class Table:
         return out
 
 
-def lin1(ix, vals, x):
-    """1-D linear interpolation with extrapolation, same segment rule as liberty.interp."""
-    if len(ix) == 1:
-        return vals[0]
-    k = 0
-    while k < len(ix) - 2 and x > ix[k + 1]:
-        k += 1
-    f = (x - ix[k]) / (ix[k + 1] - ix[k])
-    return vals[k] * (1 - f) + vals[k + 1] * f
-
-
 def trans_at(tab, slew, load):
     """Transition of a delay-model table at (input slew, load)."""
     if tab.i1 is None:
@@ -159,7 +148,7 @@ def trans_at(tab, slew, load):
     i1, i2, v = tab.i1, tab.i2, tab.v
     if i2 is None:                      # 1-D: by its template variable, else load
         col = [r[0] for r in v]
-        return lin1(i1, col, slew if tab.var1 in slew_var else load)
+        return liberty.interp1(i1, col, slew if tab.var1 in slew_var else load)
     if tab.var1 in load_var and tab.var2 in slew_var:     # swapped template
         x, y = load, slew
     else:
@@ -167,8 +156,8 @@ def trans_at(tab, slew, load):
     if len(i1) >= 2 and len(i2) >= 2:
         return liberty.interp((i1, i2, v), x, y)
     if len(i1) == 1:
-        return lin1(i2, v[0], y)
-    return lin1(i1, [r[0] for r in v], x)
+        return liberty.interp1(i2, v[0], y)
+    return liberty.interp1(i1, [r[0] for r in v], x)
 
 
 # ------------------------------------------------------------------ check: maxcap
@@ -249,98 +238,9 @@ def check_maxcap(lib, name="lib"):
                              "worst": worst[0] if worst else None}
 
 
-# -------------------------------------------------------------- boolean functions
-_BTOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]\.]*|[01]|[!'&*|+^()]|\S)")
-
-
-def parse_bool(s):
-    """Liberty function syntax -> AST. Precedence: ' and !, then ^, then & * and
-    space, then | +."""
-    toks = _BTOK.findall(s)
-    pos = [0]
-
-    def peek():
-        return toks[pos[0]] if pos[0] < len(toks) else None
-
-    def take():
-        pos[0] += 1
-        return toks[pos[0] - 1]
-
-    def primary():
-        t = take() if peek() is not None else None
-        if t == "(":
-            e = orx()
-            if take() != ")":
-                raise ValueError("missing ) in %r" % s)
-        elif t == "!":
-            return ("not", primary())
-        elif t in ("0", "1"):
-            e = ("const", t == "1")
-        elif t is not None and re.match(r"[A-Za-z_]", t):
-            e = ("var", t)
-        else:
-            raise ValueError("bad token %r in %r" % (t, s))
-        while peek() == "'":
-            take()
-            e = ("not", e)
-        return e
-
-    def xorx():
-        e = primary()
-        while peek() == "^":
-            take()
-            e = ("xor", e, primary())
-        return e
-
-    def andx():
-        e = xorx()
-        while True:
-            t = peek()
-            if t in ("&", "*"):
-                take()
-                e = ("and", e, xorx())
-            elif t is not None and (t in ("(", "!", "0", "1") or re.match(r"[A-Za-z_]", t)):
-                e = ("and", e, xorx())          # implicit AND by a space
-            else:
-                return e
-
-    def orx():
-        e = andx()
-        while peek() in ("|", "+"):
-            take()
-            e = ("or", e, andx())
-        return e
-    e = orx()
-    if peek() is not None:
-        raise ValueError("trailing %r in %r" % (peek(), s))
-    return e
-
-
-def bvars(e, acc=None):
-    acc = set() if acc is None else acc
-    if e[0] == "var":
-        acc.add(e[1])
-    for x in e[1:]:
-        if isinstance(x, tuple):
-            bvars(x, acc)
-    return acc
-
-
-def beval(e, env):
-    k = e[0]
-    if k == "var":
-        return env[e[1]]
-    if k == "const":
-        return e[1]
-    if k == "not":
-        return not beval(e[1], env)
-    a, b = beval(e[1], env), beval(e[2], env)
-    return {"and": a and b, "or": a or b, "xor": a != b}[k]
-
-
 def depends(e, fixed):
     """Variables the function e still depends on once `fixed` {var: bool} is put in."""
-    free = sorted(bvars(e) - set(fixed))
+    free = sorted(liberty.bvars(e) - set(fixed))
     dep = set()
     for v in free:
         others = [w for w in free if w != v]
@@ -348,9 +248,9 @@ def depends(e, fixed):
             env = dict(fixed)
             env.update(zip(others, bits))
             env[v] = False
-            a = beval(e, env)
+            a = liberty.beval(e, env)
             env[v] = True
-            if beval(e, env) != a:
+            if liberty.beval(e, env) != a:
                 dep.add(v)
                 break
     return dep
@@ -359,7 +259,7 @@ def depends(e, fixed):
 def conjunction(s):
     """when string -> {var: polarity} if it is a conjunction of literals, else None."""
     try:
-        e = parse_bool(s)
+        e = liberty.parse_bool(s)
     except ValueError:
         return None
     lits = {}
@@ -582,10 +482,10 @@ def check_when(lib, name="lib"):
                     out[n] = p if s else not p
                 return out
             clk_expr = f.attrs.get("clocked_on")
-            clkvars = bvars(parse_bool(clk_expr)) if clk_expr else set()
+            clkvars = liberty.bvars(liberty.parse_bool(clk_expr)) if clk_expr else set()
             clocks = sorted(clkvars | {p for p, g in plist if g.attrs.get("clock") == "true"})
             ns = f.attrs.get("next_state")
-            ns_e = parse_bool(ns) if ns else None
+            ns_e = liberty.parse_bool(ns) if ns else None
             # clock pin internal power
             for clk in clocks:
                 ks = [k for k in sets if k[0] == "internal_power" and k[1] == clk]
@@ -605,7 +505,7 @@ def check_when(lib, name="lib"):
                              % (label(k), ",".join(sorted(a for a in alias))))
                     if ns_e is not None:
                         dep = depends(ns_e, {v: p for v, p in norm_fixed(fixed).items()
-                                             if v in bvars(ns_e)})
+                                             if v in liberty.bvars(ns_e)})
                         if not dep:
                             fail(cname, "%s: next_state \"%s\" is constant under the fixed literals %s: "
                                  "no data variable varies" % (label(k), ns, cond_str(fixed)))

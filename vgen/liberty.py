@@ -108,3 +108,108 @@ def full_ramp(lib, slew, edge="rise"):
     hi = float(lib.attrs["slew_upper_threshold_pct_%s" % edge])
     derate = float(lib.attrs.get("slew_derate_from_library", 1))
     return slew / derate / ((hi - lo) / 100.0)
+
+
+# ---- Liberty boolean expressions (function, next_state, clear, when): the one reader of vgen/
+_BTOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]\.]*|[01]|[!'&*|+^()]|\S)")
+
+
+def parse_bool(s):
+    """Liberty function syntax -> AST. Precedence: ' and !, then ^, then & * and
+    space, then | +."""
+    toks = _BTOK.findall(s)
+    pos = [0]
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else None
+
+    def take():
+        pos[0] += 1
+        return toks[pos[0] - 1]
+
+    def primary():
+        t = take() if peek() is not None else None
+        if t == "(":
+            e = orx()
+            if take() != ")":
+                raise ValueError("missing ) in %r" % s)
+        elif t == "!":
+            return ("not", primary())
+        elif t in ("0", "1"):
+            e = ("const", t == "1")
+        elif t is not None and re.match(r"[A-Za-z_]", t):
+            e = ("var", t)
+        else:
+            raise ValueError("bad token %r in %r" % (t, s))
+        while peek() == "'":
+            take()
+            e = ("not", e)
+        return e
+
+    def xorx():
+        e = primary()
+        while peek() == "^":
+            take()
+            e = ("xor", e, primary())
+        return e
+
+    def andx():
+        e = xorx()
+        while True:
+            t = peek()
+            if t in ("&", "*"):
+                take()
+                e = ("and", e, xorx())
+            elif t is not None and (t in ("(", "!", "0", "1") or re.match(r"[A-Za-z_]", t)):
+                e = ("and", e, xorx())          # implicit AND by a space
+            else:
+                return e
+
+    def orx():
+        e = andx()
+        while peek() in ("|", "+"):
+            take()
+            e = ("or", e, andx())
+        return e
+    e = orx()
+    if peek() is not None:
+        raise ValueError("trailing %r in %r" % (peek(), s))
+    return e
+
+
+def bvars(e, acc=None):
+    acc = set() if acc is None else acc
+    if e[0] == "var":
+        acc.add(e[1])
+    for x in e[1:]:
+        if isinstance(x, tuple):
+            bvars(x, acc)
+    return acc
+
+
+def beval(e, env):
+    k = e[0]
+    if k == "var":
+        return env[e[1]]
+    if k == "const":
+        return e[1]
+    if k == "not":
+        return not beval(e[1], env)
+    a, b = beval(e[1], env), beval(e[2], env)
+    return {"and": a and b, "or": a or b, "xor": a != b}[k]
+
+
+def evaluate(expr, env):
+    """Value of a Liberty boolean expression; env maps every variable to 0/1 or a bool."""
+    return beval(parse_bool(expr), {k: bool(v) for k, v in env.items()})
+
+
+def interp1(ix, vals, x):
+    """1-D linear interpolation with extrapolation, the segment rule of interp()."""
+    if len(ix) == 1:
+        return vals[0]
+    k = 0
+    while k < len(ix) - 2 and x > ix[k + 1]:
+        k += 1
+    f = (x - ix[k]) / (ix[k + 1] - ix[k])
+    return vals[k] * (1 - f) + vals[k + 1] * f

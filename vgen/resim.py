@@ -29,12 +29,6 @@ from benchio import Slot, ports  # noqa: E402  (worker slots shared with the cha
 SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff"}
 
 
-def evalf(expr, env):
-    py = re.sub(r"!", " not ", expr).replace("&", " and ").replace("|", " or ").replace("^", " != ")
-    py = re.sub(r"\b1\b", "True", re.sub(r"\b0\b", "False", py))
-    return bool(eval(py, {"__builtins__": {}}, {k: bool(v) for k, v in env.items()}))
-
-
 def side_for(func, rel, ins, when):
     others = [p for p in ins if p != rel]
     if when:
@@ -44,7 +38,7 @@ def side_for(func, rel, ins, when):
         return env
     for vals in itertools.product((0, 1), repeat=len(others)):
         env = dict(zip(others, vals))
-        if evalf(func, dict(env, **{rel: 0})) != evalf(func, dict(env, **{rel: 1})):
+        if liberty.evaluate(func, dict(env, **{rel: 0})) != liberty.evaluate(func, dict(env, **{rel: 1})):
             return env
     raise ValueError("no sensitizing side values for %s in %s" % (rel, func))
 
@@ -104,7 +98,7 @@ def one(job):
             D.append("C%s %s 0 %gp" % (p.args[0].lower(), p.args[0].lower(), c if p is out else 0.0005))
     if ttype == "combinational":
         side = side_for(out.attrs["function"], rel, ins, tm.attrs.get("when"))
-        pos = evalf(out.attrs["function"], dict(side, **{rel: 1}))
+        pos = liberty.evaluate(out.attrs["function"], dict(side, **{rel: 1}))
         for p in ins:
             if p == rel:
                 t0 = 0.2
@@ -125,10 +119,10 @@ def one(job):
         side = None
         for vals in itertools.product((0, 1), repeat=len(others)):
             env = dict(zip(others, vals))
-            if evalf(ff["next_state"], dict(env, **{first: 0})) != evalf(ff["next_state"], dict(env, **{first: 1})):
+            if liberty.evaluate(ff["next_state"], dict(env, **{first: 0})) != liberty.evaluate(ff["next_state"], dict(env, **{first: 1})):
                 side = env
                 break
-        hi = 1 if evalf(ff["next_state"], dict(side, **{first: 1})) else 0
+        hi = 1 if liberty.evaluate(ff["next_state"], dict(side, **{first: 1})) else 0
         inv = out.attrs["function"].strip("()").startswith("IQN")
         # clock edges at 1*h, 3*h, 5*h; data: !X, then X before edge 2, then !X before edge 3
         t = [0.2 + h * k for k in range(6)]
