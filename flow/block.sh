@@ -32,7 +32,7 @@ VTR_ROOT=$ROOT VTR_T=$T VTR_HVNTM_CHECK="${HVNTM_CHECK:-}" VTR_HVNTM_REACH="${HV
 VTR_PIN_HOR=$PIN_HOR VTR_PIN_VER=$PIN_VER VTR_CLOCK_PERIOD=$CLOCK_PERIOD VTR_RAIL_W=$RAIL_W \
 VTR_M4_W=$M4_W VTR_M4_PITCH=$M4_PITCH VTR_M4_OFFSET=$M4_OFFSET VTR_M5_W=$M5_W VTR_M5_PITCH=$M5_PITCH \
 VTR_M5_OFFSET=$M5_OFFSET VTR_RCX=$RCX VTR_RCTCL=$RCTCL \
-  openroad -no_splash -exit "$ROOT/flow/pnr.tcl" > "$FB/pnr.log" 2>&1
+  openroad -no_init -no_splash -exit "$ROOT/flow/pnr.tcl" > "$FB/pnr.log" 2>&1
 rc=$?
 dt=$(echo "$(date +%s.%N) - $t0" | bc)
 if [ $rc -ne 0 ] || [ ! -s "$FB/blk.def" ] || [ ! -s "$FB/pnr.sum" ]; then

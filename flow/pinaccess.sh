@@ -28,7 +28,7 @@ open(out, 'w').write('module pa (' + ', '.join(ports) + ');\n' + ''.join(f'  ino
 PY
 [ -s "$D/pa.v" ] || exit 1
 VTR_TECHLEF=$TECHLEF VTR_LEFS="$LEFS" VTR_VERILOG=$D/pa.v VTR_TOP=pa VTR_SITE=$SITE VTR_OUT=$D/noaccess.txt \
-  openroad -no_splash -exit -threads 2 "$ROOT/flow/pinaccess.tcl" > "$D/pa.log" 2>&1
+  openroad -no_init -no_splash -exit -threads 2 "$ROOT/flow/pinaccess.tcl" > "$D/pa.log" 2>&1
 grep -q "DRT-\|pin_access\|Complete" "$D/pa.log" || { echo "pinaccess FAIL: openroad ($D/pa.log)"; exit 1; }
 fail=0
 for c in $(grep -o "u_[a-z0-9_]*_r0" "$D/pa.v" | sed 's/^u_//; s/_r0$//'); do

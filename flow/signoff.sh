@@ -98,7 +98,7 @@ do_sta() {
   tt=$(need_lib tt) && ss=$(need_lib ss) || { res sta "sta $TOP FAIL: Liberty missing in $VIEWS"; return 1; }
   rm -f "$FB/sta.sum"
   VTR_NETLIST=$FB/blk_route.v VTR_TOP=$TOP VTR_LIB_TT=$tt VTR_LIB_SS=$ss VTR_SPEF=$FB/blk.spef \
-  VTR_CLOCK_PERIOD=$CLOCK_PERIOD VTR_OUT=$FB sta -no_splash -exit "$ROOT/flow/sta.tcl" > "$FB/sta.log" 2>&1
+  VTR_CLOCK_PERIOD=$CLOCK_PERIOD VTR_OUT=$FB sta -no_init -no_splash -exit "$ROOT/flow/sta.tcl" > "$FB/sta.log" 2>&1
   [ -s "$FB/sta.sum" ] || { res sta "sta $TOP FAIL: OpenSTA did not finish ($FB/sta.log)"; return 1; }
   local v; v=$(grep -E "^(tt|ss)\.(setup|hold|pulse_width)=" "$FB/sta.sum" | tr '\n' ' ')
   local un; un=$(sed -n 's/^unannotated=//p' "$FB/sta.sum")

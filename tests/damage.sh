@@ -7,7 +7,7 @@
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
 T=${T:-hd}; LIB=vtr_$T
-SEED=${DAMAGE_SEED:-$(date +%j)}
+SEED=${DAMAGE_SEED:-1}      # fixed default; another value picks other cells
 echo "damage seed $SEED (DAMAGE_SEED=$SEED tests/damage.sh reproduces this run)"
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 D=build/damage/$T; rm -rf "$D" build/d1 build/d2 build/d3 build/d3a build/d7; mkdir -p "$D"

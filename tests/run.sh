@@ -33,18 +33,19 @@ for t in $TEMPLATES; do
 done
 
 stage determinism
-# a second build of four cells (one flip-flop and three others, picked with a printed seed so
-# that every cell takes its turn; DET_SEED reproduces a run) must give byte-identical GDS
-DET_SEED=${DET_SEED:-$(date +%j)}
-FFS=$(sed -n 's/^CELLS_FF := //p' Makefile); OTHERS=$(for c in $CELLS; do [[ " $FFS " == *" $c "* ]] || echo $c; done)
-pickn() { local n=$1 s=$2; shift 2; local a=($@); for ((k=0; k<n; k++)); do echo "${a[$(( (s + k) % ${#a[@]} ))]}"; done; }
-DET_CELLS="$(pickn 1 $DET_SEED $FFS) $(pickn 3 $((DET_SEED * 3)) $OTHERS)"
-rm -rf build/det; mkdir -p build/det
-for c in $DET_CELLS; do cp build/$T/gds/vtr_${T}__$c.gds build/det/; done
-same=1
-make -s -B -j"$J" T=$T $(for c in $DET_CELLS; do echo build/$T/gds/vtr_${T}__$c.gds; done) >/dev/null 2>&1 || { same=0; echo "  the second build failed"; }
-for f in build/det/*.gds; do cmp -s "$f" build/$T/gds/$(basename "$f") || { same=0; echo "  differs: $f"; }; done
-[ $same = 1 ] && ok "two builds give identical GDS ($(echo $DET_CELLS), seed $DET_SEED)" || bad "two builds give identical GDS ($(echo $DET_CELLS), seed $DET_SEED)"
+# a second build of every cell of every template must give byte-identical GDS (every cell, not a
+# seeded pick: the whole library builds in about 20 s on 2 cores)
+for t in $TEMPLATES; do
+  rm -rf build/det/$t; mkdir -p build/det/$t
+  DCELLS=$(cells_of $t)
+  for c in $DCELLS; do cp build/$t/gds/vtr_${t}__$c.gds build/det/$t/; done
+  same=1
+  make -s -B -j"$J" T=$t $(for c in $DCELLS; do echo build/$t/gds/vtr_${t}__$c.gds; done) >/dev/null 2>&1 || { same=0; echo "  the second build of $t failed"; }
+  n=0
+  for f in build/det/$t/*.gds; do n=$((n+1)); cmp -s "$f" build/$t/gds/$(basename "$f") || { same=0; echo "  differs: $f"; }; done
+  [ $n = $(echo $DCELLS | wc -w) ] || same=0
+  [ $same = 1 ] && ok "two builds give identical GDS ($t: all $n cells)" || bad "two builds give identical GDS ($t: $n cells compared)"
+done
 
 stage "source errors"
 for f in tests/cases/bad_*.tcl; do

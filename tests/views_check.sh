@@ -66,7 +66,7 @@ if out=$(python3 vgen/lef_pincheck.py $V/$LIB.lef $B/gds); then ok "every LEF pi
 else bad "LEF pin rectangles: $(echo "$out" | grep FAIL | head -3 | tr '\n' ' ')"; fi
 # damage 4 (issue 6): a pin rectangle moved off its shape by 0.5 um, in the first output pin of a
 # cell picked with the printed seed (DAMAGE_SEED, as tests/damage.sh); the pin check must fail
-SEED=${DAMAGE_SEED:-$(date +%j)}
+SEED=${DAMAGE_SEED:-1}      # fixed default, as tests/damage.sh
 python3 - "$V/$LIB.lef" "$TMP/moved.lef" "$SEED" >$TMP/moved.which <<'EOF'
 import re, sys
 t = open(sys.argv[1]).read()
