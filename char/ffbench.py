@@ -14,9 +14,9 @@ Usage:
 Template hv (vtr_hv, 4.07 um rows, g5v0d10v5 thick-oxide devices): the same bench
 with build/hv/pex/vtr_hv__<cell>.spice (else schematics/hv), loads two
 vtr_hv__inv_x1 (schematics/hv/vtr_hv__inv_x1.cdl) or 200 fF, corners tt = 3.30 V
-25 C and ss = 3.00 V 100 C (the kit's hvl tt_025C_3v30 / ss_100C_3v00; model
-sections tt / ss), widths from views/hv/widths.csv in 0.48 um sites.  The kit's
-sky130_fd_sc_hvl is not installed: there is no kit flip-flop on hv, and the report
+25 C and ss = 3.00 V 100 C (corners tt_025C_3v30 / ss_100C_3v00; model
+sections tt / ss), widths from views/hv/widths.csv in 0.48 um sites.  No 3.3 V kit
+cell library is installed here: there is no kit flip-flop on hv, and the report
 puts the hd figures of the same cells (the table of reports/flipflops.md) beside
 the hv ones.  Output: reports/flipflops_hv.md and reports/flipflops_hv_dq.csv, work
 folder build/ffbench/hv.  Every threshold of the bench is a fraction of the
@@ -1250,7 +1250,7 @@ def write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats,
     """Report of a template without a kit flip-flop (hv): our cells, and the hd
     figures of the same cells (reports/flipflops.md) beside them."""
     tpl = TEMPLATES[TEMPLATE]
-    kitdir = os.path.join(PDK, "sky130A", "libs.ref", "sky130_fd_sc_hvl")
+    refdir = os.path.join(PDK, "sky130A", "libs.ref")
     try:
         cpus = sorted(os.sched_getaffinity(0))
         cores = "%d cores usable (CPUs %s)" % (len(cpus), ",".join(str(c) for c in cpus))
@@ -1273,10 +1273,9 @@ def write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats,
          (TEMPLATE, " --quick" if a.quick else "", time.strftime("%Y-%m-%d"), stats["decks"], stats["ntran"], wall,
           a.jobs, cores, stats.get("proc", 0.0), stats.get("load", "?")),
          "",
-         "No kit reference: the kit's 3.3 V library sky130_fd_sc_hvl is %s here (%s), so there is no kit "
+         "No kit reference: no 3.3 V kit cell library is installed here (%s holds %s), so there is no kit "
          "flip-flop to simulate on this template; the hd figures of the same cells are put beside ours "
-         "instead (second table)." % ("not installed" if not os.path.isdir(kitdir) else "present but not benched",
-                                       os.path.relpath(kitdir, PDK) if kitdir.startswith(PDK) else kitdir),
+         "instead (second table)." % (os.path.relpath(refdir, PDK), ", ".join(sorted(os.listdir(refdir)))),
          "",
          "Netlists: %s. %s.%s" % ("; ".join(ourlab), "; ".join(srcs),
                                   (" Not benched (no netlist or not asked for): %s." % ", ".join(missing)) if missing else ""),

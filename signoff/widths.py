@@ -9,14 +9,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import template  # noqa: E402  (templates/<T>.tcl values: the site width)
 
 KITLEF = {"hd": "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"}
-KITLIB = {"hd": "sky130_fd_sc_hd", "hv": "sky130_fd_sc_hvl"}
-# sky130_fd_sc_hvl is not installed here: its widths in sites as the issue and
-# ../shared/notes/toolchain-facts.md give them (read, not measured); sdfrtp_1
-# from the SIZE of the kit's public LEF (19.20 um = 40 unithv sites).  The hvl
-# library has no separate tap cell listed anywhere we read: left empty.
-KIT_SITES_NOT_INSTALLED = {"hv": {"inv_1": 3, "inv_4": 8, "buf_2": 7, "xor2_1": 11, "conb_1": 5,
-                                  "dfxtp_1": 25, "sdfrtp_1": 40, "decap_4": 4,
-                                  "fill_1": 1, "fill_2": 2, "fill_4": 4}}
+# the kit cell library of each template, where one is installed on this machine; a template
+# without one (hv: no 3.3 V cell library is installed) gets empty kit columns, not figures
+# read from elsewhere
+KITLIB = {"hd": "sky130_fd_sc_hd"}
 
 
 def kit_sizes(t):
@@ -39,9 +35,8 @@ def main():
     print("cell,uncompacted_sites,compacted_sites,kit_cell,kit_sites")
     for c in cells:
         name, unc, comp, kit = open(f"build/{t}/width/{c}.txt").read().strip().split(",")
-        full = f"{KITLIB.get(t, '')}__{kit}" if kit else ""
-        ks = round(sizes[full] / (template.value(t, "site_w") / 1000.0)) if full in sizes else \
-            KIT_SITES_NOT_INSTALLED.get(t, {}).get(kit, "")
+        full = f"{KITLIB[t]}__{kit}" if kit and t in KITLIB else ""
+        ks = round(sizes[full] / (template.value(t, "site_w") / 1000.0)) if full in sizes else ""
         print(f"vtr_{t}__{c},{unc},{comp},{full},{ks}")
         if int(comp) > int(unc):
             print(f"widths: vtr_{t}__{c} compacted {comp} > uncompacted {unc}", file=sys.stderr)

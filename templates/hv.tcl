@@ -14,7 +14,7 @@ set ::vtr::tpl::T {
     site      unithv
     site_w    480
     height    4070
-    # The li1 grid that pins sit on (kit hvl li1 pitches).
+    # The li1 grid that pins sit on (the 4.07 um row's li1 pitches, toolchain notes).
     pin_xgrid {240 480}
     pin_ygrid {185 370}
     symmetry  {X Y}

@@ -169,9 +169,9 @@ fi
 # ---- no kit cell copied
 XR=$FB/kit_xor_$T.md; rm -f "$XR"
 if [ ! -s "$KITGDS" ]; then
-  # hv: the kit's sky130_fd_sc_hvl is not installed here, so there is nothing to XOR against;
+  # hv: no 3.3 V kit cell library is installed here, so there is nothing to XOR against;
   # said on a NOTE line (not a pass), as for cells without Liberty
-  echo "NOTE  flow: kit XOR not run: no GDS of $KIT here ($KITGDS)"
+  echo "NOTE  flow: kit XOR not run: no kit cell library of template $T is installed here"
   xl=""
 else xl=$(CELLS="$ALL_CELLS" flow/kit_xor.sh "$T" "$XR" 2>&1); fi
 if [ ! -s "$KITGDS" ]; then :

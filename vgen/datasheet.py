@@ -65,8 +65,12 @@ def main():
         L.append("")
         w = widths.get(name, {})
         area = float(c0.attrs.get("area", 0))
-        L.append("Width: **%s sites** (area %.4f um^2); nearest kit cell %s: %s sites." %
-                 (w.get("compacted_sites", "?"), area, w.get("kit_cell", "?"), w.get("kit_sites", "?") or "?"))
+        if w.get("kit_cell"):
+            L.append("Width: **%s sites** (area %.4f um^2); nearest kit cell %s: %s sites." %
+                     (w.get("compacted_sites", "?"), area, w["kit_cell"], w.get("kit_sites") or "?"))
+        else:
+            L.append("Width: **%s sites** (area %.4f um^2); no kit cell library of this template is installed "
+                     "to compare with." % (w.get("compacted_sites", "?"), area))
         L.append("")
         L.append("![layout of %s](../../../build/%s/pic/%s.png)" % (name, T, cell))
         L.append("")

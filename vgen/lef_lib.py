@@ -68,7 +68,7 @@ def main():
     if kit_defines(site):
         head += ["# SITE %s is defined by the kit's technology LEF." % site, ""]
     else:
-        # no installed technology LEF defines it (hv: sky130_fd_sc_hvl is not installed): define it here
+        # no installed technology LEF defines it (hv: no 3.3 V cell library is installed): define it here
         w, h = site_size(os.path.basename(out)[:-4].split("_", 1)[1])
         head += ["# SITE %s is defined here (no installed technology LEF defines it), size from templates/." % site, "",
                  "SITE %s" % site, "  SYMMETRY Y ;", "  CLASS CORE ;", "  SIZE %.3f BY %.3f ;" % (w, h),

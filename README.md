@@ -61,7 +61,7 @@ installed by the project yet; none named in our requirements was missing.
 | cells built from the same sources | 15: the 11 simple cells and saffnand_x1, dfftg_x1, saffsym_x1, saffscan_x1 | the same 15 (saffscan_x1 keeps a latch-up tap column: `tap -keep latchup`, docs/format.md) |
 | Magic drc(full) / KLayout deck, between taps and in arrays | 0 / 0 | 0 / 0 |
 | netgen LVS, extracted (R+C) simulation vs model at tt and ss | 15 match, 30 pass | 15 match, 30 pass |
-| flip-flop widths in sites (kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47 (hvl dfxtp_1 25), saffscan 64 (hvl sdfrtp_1 40) |
+| flip-flop widths in sites (kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47, saffscan 64 (no 3.3 V kit library is installed to compare with) |
 | views (regenerated and compared in CI) | LEF, Liberty tt/ss (7x7, setup/hold/recovery/removal, min_pulse_width of CLK and RESET_B), Verilog (specify with $setuphold/$recrem/$width), CDL/SPICE, datasheets of all 15 | the same, tt_025C_3v30 / ss_100C_3v00 |
 | Liberty definitions (issue 12; checked in CI by readers of their own, each also failing on the 743c6c8 copy in `tests/cases/views_743c6c8`) | hold tables named by the constrained pin's transition; max_capacitance per output from every corner's transition tables (`vgen/libaudit.py maxcap`: 11/11 pins at tt and ss; the kit's tt Liberty 451/451); clock and clear pin energy per state with `when`, saffscan_x1 clear arcs per clock state, each set with its worst unconditioned (`libaudit.py when`); setup and hold of one seeded flip-flop and point per corner simulated with a deck of its own (`vgen/conscheck.py`, within 10 % or 10 ps); every clock event's simulated energy against the Liberty's sum (`vgen/energycheck.py`, within 10 %) | the same |
 | block (`tests/flow_check.sh T`, in CI) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset), 61 logic cells incl. 15 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | every cell: 11 simple cells and 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4), taps aligned across rows, HVNTM placement repair before routing; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met incl. min pulse width (docs/hv.md) |

@@ -102,7 +102,7 @@ in all.  1-site gaps need no rule of their own (the closing fills them);
 `detailed_placement -disallow_one_site_gaps` (supported by this OpenROAD)
 was not needed.  The real fix of item 2 belongs to the tap cell: a p-tap
 with HVNTM keep-out that cannot meet n-diffusion across the rail (or the
-hvl scheme of a p-tap strip along VGND in every cell).  The hvl kit is not
+scheme of a p-tap strip along VGND in every cell).  No 3.3 V kit cell library is
 installed here, so the kit XOR of `flow_check hv` is a NOTE, not a pass.
 
 ## Tracks and flip-flops (session 2)
@@ -114,7 +114,7 @@ contact pad), t3 just above gm (a via lands on a gm pad), t4 just above gp.
 hd: gn 0.93 / t2 0.85, gm 1.16 / t3 1.19, gp 1.47 / t4 1.53; hv: gn 1.295 /
 t2 1.215, gm 1.665 / t3 1.695, gp 2.035 / t4 2.095.  With that,
 saffnand_x1 builds from its one source in both libraries and signs off in
-both (34 sites on hv against the hvl dfxtp_1's 25).
+both (34 sites on hv; no 3.3 V kit flip-flop is installed to compare with).
 
 Cells wider than about 14 um (half the block's 28 um row length between tap
 cells) cannot abut a cell of the same size in a block: the abutment arrays
@@ -195,7 +195,7 @@ schematic, sign-off and views), or a bench window that scales with the
 template's speed (char/seqsim.py); neither is done here.  Until one of them
 is, saffscan_x1 stays out of CELLS_hv (with it, `tests/run.sh` would count
 this FAIL); `make T=hv cell C=saffscan_x1` builds it, and adding it to
-CELLS_hv (with `views/hv/widths.csv`: `vtr_hv__saffscan_x1,147,64,sky130_fd_sc_hvl__sdfrtp_1,`)
+CELLS_hv (with `views/hv/widths.csv`: `vtr_hv__saffscan_x1,147,64,,`)
 is the only change left.  (Session 4, later: the bench's half period became per
 template, hv 9 ns, and saffscan_x1 joined CELLS_hv; its ss sample passes.)
 

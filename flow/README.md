@@ -38,7 +38,7 @@ of its sky130hd platform (`RCX`, `RCTCL` in `flow/cfg/<T>.cfg`; the kit ships ne
 | `magic_top_layers.py` | cfg `MAGIC_TOP_LAYERS` (hv: HVNTM 125/20): Magic writes the block once, and the shapes of its top cell on those layers join the merged GDS (`signoff.sh` merge; docs/hv.md "HVNTM in the block") |
 | `tap_columns.py` | cells with their own tap column (hv saffscan_x1): origin offset against the tap cell they replace, from the cell GDS; `pnr.tcl` puts each such instance in an aligned tap's slot (docs/hv.md "saffscan_x1 in the block") |
 | `hvntm_check.sh` | Magic drc(full) of the placed DEF with the cells' GDS, hvntm error boxes only; `pnr.tcl` (cfg `HVNTM_CHECK`, hv) repairs the placement at each (a decap becomes a filler, or a cell moves across the filler beside it) before routing |
-| `derive_tlef.py` | hv: the hd tech LEF with SITE unithv and the hvl pitches |
+| `derive_tlef.py` | hv: the hd tech LEF with SITE unithv and the 4.07 um row pitches |
 | `times.sh` | wall times on `taskset -c 0,1` (2 threads) and on all cores (threads capped at 4) |
 
 ## The block

@@ -1,14 +1,14 @@
 # Flip-flops of vtr_hv at 3.3 V (thick oxide), beside the same cells of vtr_hd
 
-Made by `python3 char/ffbench.py --template hv` (2026-12-16); 152 worker jobs, 1328 transients, 457 s wall on 2 jobs, 8 cores usable (CPUs 0,1,2,3,4,5,6,7) (764 s worker CPU time; load average 2.1 at the end, the machine is shared).
+Made by `python3 char/ffbench.py --template hv` (2026-12-17); 152 worker jobs, 1328 transients, 559 s wall on 4 jobs, 8 cores usable (CPUs 0,1,2,3,4,5,6,7) (1067 s worker CPU time; load average 1.8 at the end, the machine is shared).
 
-No kit reference: the kit's 3.3 V library sky130_fd_sc_hvl is not installed here (sky130A/libs.ref/sky130_fd_sc_hvl), so there is no kit flip-flop to simulate on this template; the hd figures of the same cells are put beside ours instead (second table).
+No kit reference: no 3.3 V kit cell library is installed here (sky130A/libs.ref holds sky130_fd_io, sky130_fd_pr, sky130_fd_sc_hd, sky130_sram_macros), so there is no kit flip-flop to simulate on this template; the hd figures of the same cells are put beside ours instead (second table).
 
-Netlists: extracted (Magic R+C). vtr_hv__saffnand_x1: `build/hv/pex/vtr_hv__saffnand_x1.spice` (15600 bytes, 2026-12-16 22:32); vtr_hv__dfftg_x1: `build/hv/pex/vtr_hv__dfftg_x1.spice` (16486 bytes, 2026-12-16 22:32); vtr_hv__saffsym_x1: `build/hv/pex/vtr_hv__saffsym_x1.spice` (25904 bytes, 2026-12-16 22:32); vtr_hv__saffscan_x1: `build/hv/pex/vtr_hv__saffscan_x1.spice` (35958 bytes, 2026-12-16 22:32).
+Netlists: extracted (Magic R+C). vtr_hv__saffnand_x1: `build/hv/pex/vtr_hv__saffnand_x1.spice` (15600 bytes, 2026-12-17 01:31); vtr_hv__dfftg_x1: `build/hv/pex/vtr_hv__dfftg_x1.spice` (16486 bytes, 2026-12-17 01:31); vtr_hv__saffsym_x1: `build/hv/pex/vtr_hv__saffsym_x1.spice` (25904 bytes, 2026-12-17 01:31); vtr_hv__saffscan_x1: `build/hv/pex/vtr_hv__saffscan_x1.spice` (35958 bytes, 2026-12-17 01:31).
 Decks: combined model library, method=gear reltol=1e-5 trtol=1 klu, 100 ps maximum step (char/simopts.py), ngbehavior=hsa; tt = 3.30 V 25 C (kit corner tt_025C_3v30, model section tt), ss = 3.00 V 100 C (kit corner ss_100C_3v00, model section ss); CLK and D edges 100 ps 20-80%; Q_N loaded with one vtr_hv__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=VPWR.
 Definitions (as in reports/flipflops.md): clock-to-Q 50%-50% with D 1.8 ns ahead; setup/hold: offset (50%-50%) at which clock-to-Q is 1.1x nominal (hold: D changed 1.8 ns before CLK and changed back after it), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; rise/fall of setup and hold name the D transition that is constrained, as Liberty's rise_constraint/fall_constraint do: for setup the D edge before CLK (setup rise: D rises before CLK, Q rises), for hold the D edge after CLK (hold rise: D was 0 at the CLK edge, Q falls to 0, then D rises; hold fall: D was 1 at the edge, Q rises to 1, then D falls; each is judged on the clock-to-Q of the value captured); clock-to-Q and D-Q min rise/fall name the Q edge; D-Q min = min over the setup points of offset + clock-to-Q. Energy per cycle at 100 MHz over whole periods of the pattern after warm-up cycles: supply (VPWR+VPB of the flip-flop, which also charges the load) plus CLK and D pin energy (rising-edge charge x VDD); a=0 is the mean of D held 0 and held 1. C CLK: CLK rising-edge charge/VDD with D held; C D: with CLK held low (held-high value in build/ffbench/hv/flipflops_all.csv). Leakage: gmin 1e-15, each of the 8 states CLK x D x Q set by a real clock edge and held 1 ms, mean over the states that hold (count in brackets). Levels and settling checks are fractions of the corner's VDD.
 Widths: compacted sites (0.48 um) from views/hv/widths.csv.
-Settling: ss 200f: saffscan_x1/pex ss 200f setup_r: start state: Q 0.0430 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffscan_x1/pex ss 200f setup rise off 1800.0 ps: Q not settled at the end (2.7985 V -> 2.8365 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f setup fall off 300.0 ps: Q not settled at the end (0.1117 V -> 0.0814 V); this and the next points of the search run with 2x settling time; ss 200f: saffsym_x1/pex ss 200f setup_f: start state: Q 2.9501 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f setup_r: start state: Q 0.0620 V after 5.0 ns of CLK high, run 9.9 ns; tt 200f: saffscan_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (2.9635 V -> 3.0467 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f setup fall off 250.0 ps: Q not settled at the end (0.0952 V -> 0.0593 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f hold_f: start state: Q 0.0430 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffscan_x1/pex ss 200f hold fall off 1800.0 ps: Q not settled at the end (2.7985 V -> 2.8365 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f setup rise off 0.0 ps: Q not settled at the end (3.1049 V -> 3.1389 V); this and the next points of the search run with 2x settling time; ss 200f: dfftg_x1/pex ss 200f setup_f: start state: Q 2.8906 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffnand_x1/pex ss 200f setup fall off 1800.0 ps: Q not settled at the end (0.1625 V -> 0.0989 V); this and the next points of the search run with 2x settling time; ss 200f: saffsym_x1/pex ss 200f hold_r: start state: Q 2.9501 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f hold_f: start state: Q 0.0620 V after 5.0 ns of CLK high, run 9.9 ns; tt 200f: saffscan_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (2.9635 V -> 3.0467 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f hold rise off 0.0 ps: Q not settled at the end (0.0981 V -> 0.0611 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 setup_r: start state: Q 1.3632 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffscan_x1/pex ss inv2 setup rise off 300.0 ps: Q not settled at the end (0.7164 V -> 0.0467 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 setup fall off 300.0 ps: Q not settled at the end (2.1177 V -> 2.8647 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (3.2212 V -> 3.2690 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup_f: start state: Q 3.0940 V after 5.0 ns of CLK high, run 9.9 ns; tt 200f: saffnand_x1/pex tt 200f setup fall off 1800.0 ps: Q not settled at the end (0.2542 V -> 0.1234 V); this and the next points of the search run with 2x settling time; tt inv2: saffscan_x1/pex tt inv2 setup_r: start state: Q 0.4925 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: saffscan_x1/pex tt inv2 setup rise off 200.0 ps: Q not settled at the end (2.6429 V -> 3.2906 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold fall off 300.0 ps: Q not settled at the end (3.0931 V -> 3.1291 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 setup_f: start state: Q 2.6401 V after 1.1 ns of CLK high, run 2.3 ns; ss 200f: dfftg_x1/pex ss 200f hold_r: start state: Q 2.8906 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffnand_x1/pex ss 200f hold rise off 1800.0 ps: Q not settled at the end (0.1625 V -> 0.0989 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 setup_r: start state: Q 0.1910 V after 1.0 ns of CLK high, run 1.9 ns; ss inv2: saffscan_x1/pex ss inv2 hold_f: start state: Q 1.3632 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffscan_x1/pex ss inv2 hold fall off -225.0 ps: Q not settled at the end (2.8091 V -> 2.9853 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (3.2212 V -> 3.2690 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold_r: start state: Q 3.0940 V after 5.0 ns of CLK high, run 9.9 ns; ss inv2: dfftg_x1/pex ss inv2 setup_f: start state: Q 2.4629 V after 1.1 ns of CLK high, run 2.3 ns; tt 200f: saffnand_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (0.2542 V -> 0.1234 V); this and the next points of the search run with 2x settling time; ss inv2: saffnand_x1/pex ss inv2 setup_f: start state: Q 2.9174 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffnand_x1/pex ss inv2 setup fall off 1800.0 ps: Q not settled at the end (0.0377 V -> 0.0003 V); this and the next points of the search run with 2x settling time; tt inv2: saffscan_x1/pex tt inv2 hold_f: start state: Q 0.4925 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: dfftg_x1/pex tt inv2 setup_f: start state: Q 3.2353 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: saffnand_x1/pex tt inv2 setup fall off 1800.0 ps: Q not settled at the end (0.0377 V -> -0.0000 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold_r: start state: Q 2.6401 V after 1.1 ns of CLK high, run 2.3 ns; tt inv2: saffsym_x1/pex tt inv2 hold_f: start state: Q 0.1910 V after 1.0 ns of CLK high, run 1.9 ns; ss inv2: dfftg_x1/pex ss inv2 hold_r: start state: Q 2.4629 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffnand_x1/pex ss inv2 hold_r: start state: Q 2.9174 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffnand_x1/pex ss inv2 hold rise off 1800.0 ps: Q not settled at the end (0.0377 V -> 0.0003 V); this and the next points of the search run with 2x settling time; tt inv2: dfftg_x1/pex tt inv2 hold_r: start state: Q 3.2353 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: saffnand_x1/pex tt inv2 hold rise off 1800.0 ps: Q not settled at the end (0.0377 V -> -0.0000 V); this and the next points of the search run with 2x settling time.
+Settling: ss 200f: saffscan_x1/pex ss 200f setup_r: start state: Q 0.0430 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffscan_x1/pex ss 200f setup rise off 1800.0 ps: Q not settled at the end (2.7985 V -> 2.8365 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f setup fall off 300.0 ps: Q not settled at the end (0.1117 V -> 0.0815 V); this and the next points of the search run with 2x settling time; ss 200f: saffsym_x1/pex ss 200f setup_f: start state: Q 2.9501 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f setup_r: start state: Q 0.0620 V after 5.0 ns of CLK high, run 9.9 ns; tt 200f: saffscan_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (2.9635 V -> 3.0468 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f setup fall off 250.0 ps: Q not settled at the end (0.0952 V -> 0.0593 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f hold_f: start state: Q 0.0430 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffscan_x1/pex ss 200f hold fall off 1800.0 ps: Q not settled at the end (2.7985 V -> 2.8365 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f setup rise off 0.0 ps: Q not settled at the end (3.1049 V -> 3.1389 V); this and the next points of the search run with 2x settling time; ss 200f: dfftg_x1/pex ss 200f setup_f: start state: Q 2.8906 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffnand_x1/pex ss 200f setup fall off 1800.0 ps: Q not settled at the end (0.1625 V -> 0.0989 V); this and the next points of the search run with 2x settling time; ss 200f: saffsym_x1/pex ss 200f hold_r: start state: Q 2.9501 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f hold_f: start state: Q 0.0620 V after 5.0 ns of CLK high, run 9.9 ns; tt 200f: saffscan_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (2.9635 V -> 3.0468 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f hold rise off 0.0 ps: Q not settled at the end (0.0981 V -> 0.0611 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 setup_r: start state: Q 1.3632 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffscan_x1/pex ss inv2 setup rise off 300.0 ps: Q not settled at the end (0.7164 V -> 0.0467 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 setup fall off 300.0 ps: Q not settled at the end (2.1177 V -> 2.8647 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (3.2212 V -> 3.2690 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup_f: start state: Q 3.0940 V after 5.0 ns of CLK high, run 9.9 ns; tt 200f: saffnand_x1/pex tt 200f setup fall off 1800.0 ps: Q not settled at the end (0.2542 V -> 0.1234 V); this and the next points of the search run with 2x settling time; tt inv2: saffscan_x1/pex tt inv2 setup_r: start state: Q 0.4925 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: saffscan_x1/pex tt inv2 setup rise off 200.0 ps: Q not settled at the end (2.6421 V -> 3.2906 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold fall off 300.0 ps: Q not settled at the end (3.0931 V -> 3.1291 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 setup_f: start state: Q 2.6401 V after 1.1 ns of CLK high, run 2.3 ns; ss 200f: dfftg_x1/pex ss 200f hold_r: start state: Q 2.8906 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffnand_x1/pex ss 200f hold rise off 1800.0 ps: Q not settled at the end (0.1625 V -> 0.0989 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 setup_r: start state: Q 0.1910 V after 1.0 ns of CLK high, run 1.9 ns; ss inv2: saffscan_x1/pex ss inv2 hold_f: start state: Q 1.3632 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffscan_x1/pex ss inv2 hold fall off -225.0 ps: Q not settled at the end (2.8091 V -> 2.9853 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (3.2212 V -> 3.2690 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold_r: start state: Q 3.0940 V after 5.0 ns of CLK high, run 9.9 ns; ss inv2: dfftg_x1/pex ss inv2 setup_f: start state: Q 2.4629 V after 1.1 ns of CLK high, run 2.3 ns; tt 200f: saffnand_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (0.2542 V -> 0.1234 V); this and the next points of the search run with 2x settling time; ss inv2: saffnand_x1/pex ss inv2 setup_f: start state: Q 2.9174 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffnand_x1/pex ss inv2 setup fall off 1800.0 ps: Q not settled at the end (0.0377 V -> 0.0003 V); this and the next points of the search run with 2x settling time; tt inv2: saffscan_x1/pex tt inv2 hold_f: start state: Q 0.4925 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: dfftg_x1/pex tt inv2 setup_f: start state: Q 3.2353 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: saffnand_x1/pex tt inv2 setup fall off 1800.0 ps: Q not settled at the end (0.0377 V -> -0.0000 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold_r: start state: Q 2.6401 V after 1.1 ns of CLK high, run 2.3 ns; tt inv2: saffsym_x1/pex tt inv2 hold_f: start state: Q 0.1910 V after 1.0 ns of CLK high, run 1.9 ns; ss inv2: dfftg_x1/pex ss inv2 hold_r: start state: Q 2.4629 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffnand_x1/pex ss inv2 hold_r: start state: Q 2.9174 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffnand_x1/pex ss inv2 hold rise off 1800.0 ps: Q not settled at the end (0.0377 V -> 0.0003 V); this and the next points of the search run with 2x settling time; tt inv2: dfftg_x1/pex tt inv2 hold_r: start state: Q 3.2353 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: saffnand_x1/pex tt inv2 hold rise off 1800.0 ps: Q not settled at the end (0.0377 V -> -0.0000 V); this and the next points of the search run with 2x settling time.
 
 | flip-flop | netlist | width (sites) | corner | load Q | clk-Q rise (ps) | clk-Q fall (ps) | setup rise (ps) | setup fall (ps) | hold rise (ps) | hold fall (ps) | D-Q min rise (ps) | D-Q min fall (ps) | E a=0 (fJ) | E a=0.5 (fJ) | E a=1 (fJ) | C CLK (fF) | C D (fF) | leakage (nW, states held) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -56,25 +56,16 @@ D-to-Q curves: `reports/flipflops_hv_dq.csv` (grid points with capture); plots m
 
 ## Notes on this run
 
+- Rerun of 2026-12-17 after the kit-reference wording changed (no 3.3 V kit cell library is named any
+  more; `libs.ref` is listed instead) and after extraction became reproducible (signoff/extract.sh runs
+  Magic without address randomization): every table figure equals the previous run's, one D-to-Q curve
+  point moved by 0.1 ps (saffscan_x1 ss 200 fF, 300 ps offset: 4103.7 -> 4103.8 ps).  4 workers, 559 s wall
+  for the bench, 1067 s worker CPU, with a characterization running beside it.
 - Hold columns: named by the constrained D edge, as Liberty and the kit's dfxtp_1 do (see Definitions).
-  Earlier versions of this report named them by the value captured, so `hold rise` and `hold fall` were
-  swapped; nothing measured changed (saffnand_x1 tt inv2 was hold rise 264 / fall 143 ps,
-  now rise 143 / fall 264 ps).  The hd column of the comparison is read from reports/flipflops.md, which
-  was regenerated with the same naming just before this run; the bench refuses (prints n/a) to put the
-  hold figures of an hd report in the old naming beside ours.
-- Machine: 2 ngspice workers on 8 usable cores (other sessions' jobs running; load average 3 to 14 during
-  the hd and hv runs), 457 s wall for the bench itself (7 min 37 s for the whole command), 764 s worker CPU.
-  A first attempt (427 s) failed on saffscan_x1 ss leakage (CLK=0 D=1 Q=0 not settled at 1 ms): the
-  current read at the last time point of the transient was off (0.757 nW against 0.745 nW at 0.5 to 0.95
-  ms, and at 1 ms inside a longer run).  Leakage transients now run to 1.05 ms and are still read at 1 ms
-  (and 0.9 ms for the check); saffscan_x1 ss 0.761 nW as in the previous report, saffsym_x1 0.544 -> 0.543
-  (ss) and 0.044 -> 0.043 nW (tt).
-- Netlists: the build/hv/pex extractions listed above (written 22:32 today); every figure other than hold
-  and the two leakage values equals the previous report's within one unit of the last digit (saffscan_x1 ss
-  inv2 E a=0.5 504.7 -> 504.8 fJ), so the cells are electrically those of that run.
-- hd column: in the previous version of this report it came from the hd report of that time, older than the
-  hd regeneration of commit f1c9690 (saffscan_x1 tt inv2 setup rise 216 ps there, 213 ps since); it now
-  matches reports/flipflops.md.
+  Versions of this report before 2026-12-16 named them by the value captured, so `hold rise` and `hold fall`
+  were swapped; nothing measured changed (saffnand_x1 tt inv2 was hold rise 264 / fall 143 ps, now rise
+  143 / fall 264 ps).  The bench refuses (prints n/a) to put the hold figures of an hd report in the old
+  naming beside ours.
 - hv needs full precision in the source times that `alter` gives ngspice: with 6 digits the end of the CLK ramp
   and the end of a D ramp that starts with it (offset 0) came out as two breakpoints 3 fs apart, and every hv deck
   stopped there with "timestep too small" (also at 5 ps and 1 ps maximum step). `--template hv` gives the times

@@ -203,6 +203,6 @@ syntax error, removed specify paths.
   ff_n40C_3v60 are there).
 * hv (`views/hv/`, `make views T=hv`): LEF, Liberty at tt_025C_3v30 and ss_100C_3v00 (ff_n40C_3v60 is
   known to the characterizer but not in `VIEWS_CORNERS_hv`), Verilog, CDL/SPICE, datasheets.  No
-  installed technology LEF defines SITE unithv (sky130_fd_sc_hvl is not installed), so
+  installed technology LEF defines SITE unithv (no 3.3 V cell library is installed), so
   `vgen/lef_lib.py` writes the SITE (0.48 x 4.07 from `templates/hv.tcl`) into the library LEF;
   for hd it stays the kit's.  `VIEWS_SEQTEST=0 tests/views_check.sh hv` (the test flip-flop is hd).

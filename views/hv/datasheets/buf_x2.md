@@ -4,7 +4,7 @@ Buffer, drive 2.
 
 Function: **X = (A)**
 
-Width: **7 sites** (area 13.6752 um^2); nearest kit cell sky130_fd_sc_hvl__buf_2: 7 sites.
+Width: **7 sites** (area 13.6752 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__buf_x2](../../../build/hv/pic/buf_x2.png)
 

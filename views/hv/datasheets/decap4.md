@@ -4,7 +4,7 @@ Decoupling capacitor, 4 sites.
 
 Physical cell (no logic function): decoupling capacitor.
 
-Width: **6 sites** (area 11.7216 um^2); nearest kit cell sky130_fd_sc_hvl__decap_4: 4 sites.
+Width: **6 sites** (area 11.7216 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__decap4](../../../build/hv/pic/decap4.png)
 

@@ -5,7 +5,7 @@ Transmission-gate master-slave D flip-flop, drive 1.
 Flip-flop: on CLK, IQ <= (D).
 Function: **Q = IQ**
 
-Width: **27 sites** (area 52.7472 um^2); nearest kit cell sky130_fd_sc_hvl__dfxtp_1: 25 sites.
+Width: **27 sites** (area 52.7472 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__dfftg_x1](../../../build/hv/pic/dfftg_x1.png)
 

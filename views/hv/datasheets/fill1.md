@@ -4,7 +4,7 @@ Filler, 1 site(s).
 
 Physical cell (no logic function): filler.
 
-Width: **1 sites** (area 1.9536 um^2); nearest kit cell sky130_fd_sc_hvl__fill_1: 1 sites.
+Width: **1 sites** (area 1.9536 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__fill1](../../../build/hv/pic/fill1.png)
 

@@ -4,7 +4,7 @@ Filler, 2 site(s).
 
 Physical cell (no logic function): filler.
 
-Width: **2 sites** (area 3.9072 um^2); nearest kit cell sky130_fd_sc_hvl__fill_2: 2 sites.
+Width: **2 sites** (area 3.9072 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__fill2](../../../build/hv/pic/fill2.png)
 

@@ -4,7 +4,7 @@ Filler, 4 site(s).
 
 Physical cell (no logic function): filler.
 
-Width: **4 sites** (area 7.8144 um^2); nearest kit cell sky130_fd_sc_hvl__fill_4: 4 sites.
+Width: **4 sites** (area 7.8144 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__fill4](../../../build/hv/pic/fill4.png)
 

@@ -4,7 +4,7 @@ Inverter, drive 1.
 
 Function: **Y = (!A)**
 
-Width: **3 sites** (area 5.8608 um^2); nearest kit cell sky130_fd_sc_hvl__inv_1: 3 sites.
+Width: **3 sites** (area 5.8608 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__inv_x1](../../../build/hv/pic/inv_x1.png)
 

@@ -4,7 +4,7 @@ Inverter, drive 4.
 
 Function: **Y = (!A)**
 
-Width: **8 sites** (area 15.6288 um^2); nearest kit cell sky130_fd_sc_hvl__inv_4: 8 sites.
+Width: **8 sites** (area 15.6288 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__inv_x4](../../../build/hv/pic/inv_x4.png)
 

@@ -6,7 +6,7 @@ Flip-flop: on CLK, IQ <= (D).
 Function: **Q = IQ**
 Function: **Q_N = IQN**
 
-Width: **34 sites** (area 66.4224 um^2); nearest kit cell sky130_fd_sc_hvl__dfxtp_1: 25 sites.
+Width: **34 sites** (area 66.4224 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__saffnand_x1](../../../build/hv/pic/saffnand_x1.png)
 

@@ -6,7 +6,7 @@ Flip-flop: on CLK, IQ <= (SCD&SCE) | (D&!SCE); asynchronous clear when !RESET_B.
 Function: **Q = IQ**
 Function: **Q_N = IQN**
 
-Width: **64 sites** (area 125.0300 um^2); nearest kit cell sky130_fd_sc_hvl__sdfrtp_1: 40 sites.
+Width: **64 sites** (area 125.0300 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__saffscan_x1](../../../build/hv/pic/saffscan_x1.png)
 

@@ -4,7 +4,7 @@ Well tap, VPWR to n-well and VGND to p-substrate.
 
 Physical cell (no logic function): well tap.
 
-Width: **2 sites** (area 3.9072 um^2); nearest kit cell sky130_fd_sc_hvl__tapvpwrvgnd_1: ? sites.
+Width: **2 sites** (area 3.9072 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__tap](../../../build/hv/pic/tap.png)
 

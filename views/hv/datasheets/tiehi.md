@@ -4,7 +4,7 @@ Constant 1 for a gate input.
 
 Function: **HI = 1**
 
-Width: **5 sites** (area 9.7680 um^2); nearest kit cell sky130_fd_sc_hvl__conb_1: 5 sites.
+Width: **5 sites** (area 9.7680 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__tiehi](../../../build/hv/pic/tiehi.png)
 

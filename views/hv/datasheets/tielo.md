@@ -4,7 +4,7 @@ Constant 0 for a gate input.
 
 Function: **LO = 0**
 
-Width: **3 sites** (area 5.8608 um^2); nearest kit cell sky130_fd_sc_hvl__conb_1: 5 sites.
+Width: **3 sites** (area 5.8608 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__tielo](../../../build/hv/pic/tielo.png)
 

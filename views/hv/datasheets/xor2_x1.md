@@ -4,7 +4,7 @@ Exclusive OR, drive 1.
 
 Function: **X = (!A&B) | (A&!B)**
 
-Width: **12 sites** (area 23.4432 um^2); nearest kit cell sky130_fd_sc_hvl__xor2_1: 11 sites.
+Width: **12 sites** (area 23.4432 um^2); no kit cell library of this template is installed to compare with.
 
 ![layout of vtr_hv__xor2_x1](../../../build/hv/pic/xor2_x1.png)
 
