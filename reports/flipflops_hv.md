@@ -58,8 +58,10 @@ D-to-Q curves: `reports/flipflops_hv_dq.csv` (grid points with capture); plots m
 
 - Rerun of 2026-12-17 after the kit-reference wording changed (no 3.3 V kit cell library is named any
   more; `libs.ref` is listed instead) and after extraction became reproducible (signoff/extract.sh runs
-  Magic without address randomization): every table figure equals the previous run's, one D-to-Q curve
-  point moved by 0.1 ps (saffscan_x1 ss 200 fF, 300 ps offset: 4103.7 -> 4103.8 ps).  4 workers, 559 s wall
+  Magic without address randomization): every table figure equals the previous run's; 18 points of
+  the D-to-Q curves (reports/flipflops_hv_dq.csv; saffscan_x1 and saffsym_x1) moved by at most 0.3 ps of
+  3300 to 4400 ps, because the re-extraction wrote the elements in another order and this bench, unlike
+  char/vchar.py, does not sort the netlist.  4 workers, 559 s wall
   for the bench, 1067 s worker CPU, with a characterization running beside it.
 - Hold columns: named by the constrained D edge, as Liberty and the kit's dfxtp_1 do (see Definitions).
   Versions of this report before 2026-12-16 named them by the value captured, so `hold rise` and `hold fall`
