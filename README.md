@@ -66,13 +66,12 @@ installed by the project yet; none named in our requirements was missing.
 | Liberty definitions (issue 12; checked in CI by readers of their own, each also failing on the 743c6c8 copy in `tests/cases/views_743c6c8`) | hold tables named by the constrained pin's transition; max_capacitance per output from every corner's transition tables (`vgen/libaudit.py maxcap`: 11/11 pins at tt and ss; the kit's tt Liberty 451/451); clock and clear pin energy per state with `when`, saffscan_x1 clear arcs per clock state, each set with its worst unconditioned (`libaudit.py when`); setup and hold of one seeded flip-flop and point per corner simulated with a deck of its own (`vgen/conscheck.py`, within 10 % or 10 ps); every clock event's simulated energy against the Liberty's sum (`vgen/energycheck.py`, within 10 %) | the same |
 | block (`tests/flow_check.sh T`, in CI) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset), 61 logic cells incl. 15 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | every cell: 11 simple cells and 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4), taps aligned across rows, HVNTM placement repair before routing; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met incl. min pulse width (docs/hv.md) |
 
-Whole gate (`.ci/run` on a clean clone, empty HOME), ccc62a9: 902 passed, 0 failed in 3057 s
-(51 min) on 2 cores (`taskset -c 0,1`; views of both templates side by side 2154 s of it) while a
-6-core rehearsal ran on the other cores for 22 minutes (its characterization took 32 % more CPU
-than the same work at 89782e6, where the neighbour ran for 16 minutes: 2314 s, 754 checks); 902
-passed in 1350 s on 6 cores (`taskset -c 2-7`, beside it) and 898 + 4 failed in 1099 s on 8 cores
-at 7b782e3 (Magic extraction noise, fixed in ccc62a9; session note).  Before (fifth session): 679
-passed in 2957 s on 2 cores, 918 s on 8.
+Whole gate (`.ci/run` on a clean clone, empty HOME), d49988f: 903 passed, 0 failed in 3266 s
+(54.4 min) on 2 cores (`taskset -c 0,1`, nothing else running; views of both templates side by side
+2307 s of it) and in 1081 s on 8 cores.  The same characterization took 1247 to 1812 s of CPU per
+template across this session's 2-core runs of unchanged char/ code (unexplained): the margin to
+the 60-minute budget is about 6 minutes (issue 18).  Before (fifth session): 679 passed in 2957 s
+on 2 cores, 918 s on 8.
 Planted-fault sweeps over every cell (`make faults T=hd|hv`): `reports/faults_hd.txt`,
 `reports/faults_hv.txt`.
 
