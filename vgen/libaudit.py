@@ -161,81 +161,163 @@ def trans_at(tab, slew, load):
 
 
 # ------------------------------------------------------------------ check: maxcap
-def check_maxcap(lib, name="lib"):
-    """-> (ok, lines, summary, stats).  lines: one per failing pin; summary: one line."""
+LOAD_VARS = ("total_output_net_capacitance",)
+SLEW_VARS = ("input_net_transition", "input_transition_time")
+# The lower side: at its max_capacitance a pin's worst transition (at the corner that sets
+# the limit) must reach REACH x max_transition, unless the limit is the tables' largest load.
+# The limit is meant as THE load at which the transition reaches max_transition (the kit's
+# convention): a limit far below it forbids loads the cell drives within its transition
+# limit, and a limit of 0.001 pF on every pin would pass the upper side alone.  0.97: the
+# kit's own tt Liberty, whose limits are found on a grid of its own, reaches at least 0.974
+# on all of its 451 output pins (this check in tests/views_check.sh; lowest at ebufn_1/Z,
+# related TE_B); a writer that interpolates as STA does lands within a few fs of 1.
+REACH = 0.97
+
+
+def _load_index(tab):
+    """The load axis of a delay-model table (None for a table without one)."""
+    if tab.i1 is None:
+        return None
+    if tab.i2 is None:
+        return tab.i1 if tab.var1 in LOAD_VARS else None
+    return tab.i1 if tab.var1 in LOAD_VARS and tab.var2 in SLEW_VARS else tab.i2
+
+
+def _pin_evals(lib, tm, dmt, cell, pin, load):
+    """(evaluations, largest load) of an output pin's transition tables at `load`:
+    evaluations [(transition, rounding allowance down, up, where)] at the largest input
+    slew not above the related pin's max_transition."""
+    pins = dict(pins_of(cell))
+    evals, lmax = [], None
+    for tg in pin.find("timing"):
+        tabs = [(k, Table(t, tm)) for t in tg.groups for k in TRANS if t.kind == k]
+        for rel in tg.attrs.get("related_pin", "").split() if tabs else []:
+            rp = pins.get(rel)
+            rmt = rp.attrs.get("max_transition") if rp is not None else None
+            rmt = fnum(rmt) if rmt is not None else dmt
+            for kind, tab in tabs:
+                li = _load_index(tab)
+                if li:
+                    lmax = max(li) if lmax is None else max(lmax, max(li))
+                if tab.i1 is None or (tab.i2 is None and tab.var1 in LOAD_VARS):
+                    slew = rmt          # table without a slew axis
+                else:
+                    sidx = tab.i1 if tab.var1 not in LOAD_VARS or tab.i2 is None else tab.i2
+                    cand = [s for s in sidx if rmt is None or s <= rmt * (1 + 1e-12)]
+                    slew = max(cand) if cand else min(sidx)
+                tr = trans_at(tab, slew, load)
+                # rounding allowance: max_capacitance read as the rounding of an honest value
+                # to 6 significant digits or to 1e-6 (the kit writes 6 decimals), either way,
+                # max_transition likewise to 1e-6
+                res = max(unit6(load), 1e-6)
+                dn = max(0.0, tr - trans_at(tab, slew, load - res)) + 0.5e-6
+                up = max(0.0, trans_at(tab, slew, load + res) - tr) + 0.5e-6
+                where = "%s, %s%s, %s, slew %g" % (
+                    rel, tg.attrs.get("timing_type", "combinational"),
+                    (" when " + tg.attrs["when"]) if "when" in tg.attrs else "", kind, slew)
+                evals.append((tr, dn, up, where))
+    return evals, lmax
+
+
+def libname(lib):
+    """The library a corner file belongs to: vtr_hd__tt_025C_1v80 -> vtr_hd."""
+    return lib.args[0].split("__", 1)[0] if lib.args else ""
+
+
+def check_maxcap(lib, name="lib", peers=()):
+    """-> (ok, lines, summary, stats).  lines: one per failing pin; summary: one line.
+    Each output pin's max_capacitance, from both sides:
+      upper  the pin's transition at the limit (this file's tables) <= max_transition;
+      table  the limit is not above the tables' largest load (no extrapolated limit);
+      lower  the transition at the limit reaches REACH x max_transition at the corner that
+             sets it (the largest over this file and `peers`, the other corner files of the
+             same library), unless the limit is the tables' largest load."""
     tm = templates(lib)
     dmt = lib.attrs.get("default_max_transition")
     dmt = fnum(dmt) if dmt is not None else None
+    others = []
+    for p in peers:
+        pd = p.attrs.get("default_max_transition")
+        others.append((p, templates(p), fnum(pd) if pd is not None else None,
+                       {c.args[0]: c for c in p.find("cell")}))
     total = passing = 0
-    worst = None        # (margin, where)
+    worst = worst_lo = None     # (margin, where)
     nround, maxtol = 0, 0.0
-    lines = []
+    lines, fails = [], []
     for cell in lib.find("cell"):
         cname = cell.args[0]
-        pins = dict(pins_of(cell))
         for pname, pin in pins_of(cell):
             if pin.attrs.get("direction") != "output" or "max_capacitance" not in pin.attrs:
                 continue
             cmax = fnum(pin.attrs["max_capacitance"])
             omt = pin.attrs.get("max_transition")
             omt = fnum(omt) if omt is not None else dmt
-            evals = []      # (transition, where)
-            for tg in pin.find("timing"):
-                tabs = [(k, Table(t, tm)) for t in tg.groups for k in TRANS if t.kind == k]
-                if not tabs:
-                    continue
-                for rel in tg.attrs.get("related_pin", "").split():
-                    rp = pins.get(rel)
-                    rmt = rp.attrs.get("max_transition") if rp is not None else None
-                    rmt = fnum(rmt) if rmt is not None else dmt
-                    for kind, tab in tabs:
-                        if tab.i1 is None or (tab.i2 is None and tab.var1 == "total_output_net_capacitance"):
-                            slew = rmt          # table without a slew axis
-                        else:
-                            sidx = tab.i1 if tab.var1 not in ("total_output_net_capacitance",) \
-                                or tab.i2 is None else tab.i2
-                            cand = [s for s in sidx if rmt is None or s <= rmt * (1 + 1e-12)]
-                            slew = max(cand) if cand else min(sidx)
-                        tr = trans_at(tab, slew, cmax)
-                        # rounding allowance: max_capacitance read as the rounding of
-                        # an honest value to 6 significant digits or to 1e-6 (the kit
-                        # writes 6 decimals), max_transition likewise to 1e-6
-                        res = max(unit6(cmax), 1e-6)
-                        tol = max(0.0, tr - trans_at(tab, slew, cmax - 0.5 * res)) + 0.5e-6
-                        where = "%s, %s%s, %s, slew %g" % (
-                            rel, tg.attrs.get("timing_type", "combinational"),
-                            (" when " + tg.attrs["when"]) if "when" in tg.attrs else "",
-                            kind, slew)
-                        evals.append((tr, tol, where))
+            evals, lmax = _pin_evals(lib, tm, dmt, cell, pin, cmax)
             if not evals:
                 continue
             total += 1
+            who = "%s/%s" % (cname, pname)
             if omt is None:
-                lines.append("  %s/%s: no max_transition (pin or default)" % (cname, pname))
+                lines.append("  %s: no max_transition (pin or default)" % who)
+                fails.append((who, "none"))
                 continue
-            tr, tol, where = max(evals)
+            bad = []
+            tr, dn, up, where = max(evals)
             margin = omt - tr
             if worst is None or margin < worst[0]:
-                worst = (margin, "%s/%s (%s)" % (cname, pname, where))
-            bad = [e for e in evals if omt - e[0] < -e[1]]
-            if not bad:
-                passing += 1
-                if margin < 0:
-                    nround += 1
-                    maxtol = max(maxtol, -margin)
+                worst = (margin, "%s (%s)" % (who, where))
+            over = [e for e in evals if omt - e[0] < -e[2]]
+            if over:
+                tr, dn, up, where = max(over)
+                bad.append("upper")
+                lines.append("  %s: transition %.7g ns > max_transition %.7g at max_capacitance "
+                             "%.7g (%s), margin %.5f ns" % (who, tr, omt, cmax, where, omt - tr))
+            elif margin < 0:
+                nround += 1
+                maxtol = max(maxtol, -margin)
+            res = max(unit6(cmax), 1e-6)
+            if lmax is not None and cmax > lmax + 0.5 * res:
+                bad.append("table")
+                lines.append("  %s: max_capacitance %.7g above the tables' largest load %.7g "
+                             "(a limit no table supports)" % (who, cmax, lmax))
+            if lmax is None or cmax < lmax * (1 - 1e-9):      # not the largest load itself
+                # lower side: the corner that sets the limit
+                reach = [(tr, dn, where, lib.args[0] if lib.args else name) for tr, dn, up, where in evals]
+                for p, ptm, pdmt, pcells in others:
+                    pc = pcells.get(cname)
+                    pp = dict(pins_of(pc)).get(pname) if pc is not None else None
+                    if pp is not None:
+                        reach += [(tr, dn, where, p.args[0]) for tr, dn, up, where in
+                                  _pin_evals(p, ptm, pdmt, pc, pp, cmax)[0]]
+                tr, dn, where, src = max(reach)
+                lo = tr - REACH * omt
+                if worst_lo is None or lo < worst_lo[0]:
+                    worst_lo = (lo, "%s (%s, %s)" % (who, src, where))
+                if lo < -dn:
+                    bad.append("lower")
+                    lines.append("  %s: transition %.7g ns at max_capacitance %.7g reaches only %.4f of "
+                                 "max_transition %.7g (want >= %g; worst corner %s, %s): the limit is "
+                                 "below the load the pin drives within max_transition"
+                                 % (who, tr, cmax, tr / omt, omt, REACH, src, where))
+            if bad:
+                fails += [(who, b) for b in bad]
             else:
-                tr, tol, where = max(bad)
-                lines.append("  %s/%s: transition %.7g ns > max_transition %.7g at max_capacitance "
-                             "%.7g (%s), margin %.5f ns" % (cname, pname, tr, omt, cmax, where, omt - tr))
+                passing += 1
     ok = total > 0 and passing == total
-    summ = "maxcap %s %s: %d/%d output pins pass" % ("PASSED" if ok else "FAILED", name, passing, total)
+    summ = "maxcap %s %s: %d/%d output pins pass both sides" % ("PASSED" if ok else "FAILED", name,
+                                                               passing, total)
+    if total == 0:
+        summ += " (no output pin with max_capacitance and transition tables: nothing to check)"
     if worst is not None:
-        summ += ", worst margin %.5f ns at %s" % worst
+        summ += ", upper: worst margin %.5f ns at %s" % worst
+    if worst_lo is not None:
+        summ += "; lower: worst %.5f ns over %g x max_transition at %s" % (worst_lo[0], REACH, worst_lo[1])
     if nround:
         summ += "; %d pin%s over by <= %.5f ns passed within the rounding of max_capacitance" % (
             nround, "" if nround == 1 else "s", maxtol)
-    return ok, lines, summ, {"total": total, "pass": passing,
-                             "worst": worst[0] if worst else None}
+    return ok, lines, summ, {"total": total, "pass": passing, "fails": fails,
+                             "worst": worst[0] if worst else None,
+                             "worst_lo": worst_lo[0] if worst_lo else None}
 
 
 def depends(e, fixed):
@@ -528,10 +610,13 @@ def check_when(lib, name="lib"):
                         elif not (norm_vars(info[c][0]) & set(clocks)):
                             fail(cname, "%s: conditions do not vary the clock %s"
                                  % (label(c), ",".join(clocks)))
-    ok = not lines
+    # a library without a flip-flop (or without cells) has no required set: nothing was checked
+    ok = not lines and nreq > 0
     summ = "when %s %s: %d problem%s in %d cell%s; %d conditional sets, %d required sets checked" % (
         "PASSED" if ok else "FAILED", name, len(lines), "" if len(lines) == 1 else "s",
         len(bad_cells), "" if len(bad_cells) == 1 else "s", nsets, nreq)
+    if nreq == 0:
+        summ += " (no flip-flop with clock power or clear arcs: nothing to check)"
     return ok, lines, summ, {"problems": len(lines), "sets": nsets, "required": nreq}
 
 
@@ -587,12 +672,32 @@ def _bump(s, units):
     return str(d + units * q)
 
 
-def selftest():
-    base_path = os.path.join(CASES, "tiny.lib")
-    with open(base_path) as f:
-        text = f.read()
-    base = liberty.parse(text)
+SELFTEST_CASES = 29     # the cases designed into selftest(); fewer or more run is a failure
+
+
+def selftest(cases=CASES):
+    """The hand-made cases on tests/cases/libaudit/tiny.lib (or the folder `cases`): a missing
+    fixture, a crash or a count of cases other than SELFTEST_CASES is a failure."""
+    base_path = os.path.join(cases, "tiny.lib")
     results = []
+    try:
+        with open(base_path) as f:
+            text = f.read()
+        base = liberty.parse(text)
+        _selftest_cases(base, results)
+    except Exception as e:      # noqa: BLE001 - a crash is a failed self-test, said as such
+        print("FAIL  libaudit selftest stopped: %s: %s" % (type(e).__name__, e))
+        results.append(False)
+    nf = results.count(False)
+    ran = len(results)
+    good = nf == 0 and ran == SELFTEST_CASES
+    print("%s  libaudit selftest ran %d of %d cases" % ("PASS" if ran == SELFTEST_CASES else "FAIL",
+                                                       ran, SELFTEST_CASES))
+    print("%d passed, %d failed" % (ran - nf + (ran == SELFTEST_CASES), nf + (ran != SELFTEST_CASES)))
+    return good
+
+
+def _selftest_cases(base, results):
 
     def case(text_, expect_ok, fn, lib, extra=None, why=None):
         """One case: verdict as expected and, for a planted failure, the reason `why`
@@ -611,50 +716,82 @@ def selftest():
 
     # ---- maxcap
     case("maxcap: tiny.lib as written", True, check_maxcap, base)
-    # Q of the flip-flop: load at which its worst transition is max_transition +- 1 ps
-    cell = _cell(base, "tiny__dfr_x1")
-    q = _pin(cell, "Q")
-    omt = fnum(q.attrs["max_transition"])
     tm = templates(base)
-    for ps, expect in ((+1, False), (-1, True)):
-        target = omt + ps * 1e-3
-        loads = []
-        for tg in q.find("timing"):
-            rel = _pin(cell, tg.attrs["related_pin"])
-            rmt = fnum(rel.attrs["max_transition"])
-            for t in tg.groups:
-                if t.kind in TRANS:
-                    tab = Table(t, tm)
-                    row = max(i for i, s in enumerate(tab.i1) if s <= rmt)
-                    loads.append(_solve_load(tab, row, target))
-        c = min(loads)
-        lib = copy.deepcopy(base)
-        _pin(_cell(lib, "tiny__dfr_x1"), "Q").attrs["max_capacitance"] = "%.12g" % c
-        case("maxcap: Q max_capacitance %.6f pF, transition %+d ps over max_transition"
-             % (c, ps) if ps > 0 else
-             "maxcap: Q max_capacitance %.6f pF, transition 1 ps under max_transition" % c,
-             expect, check_maxcap, lib, lambda st, ps=ps: abs(st["worst"] + ps * 1e-3) < 1e-9,
-             r"tiny__dfr_x1/Q: transition" if ps > 0 else None)
-    # input slew limited by the related pin's max_transition, else the library default
+    cell = _cell(base, "tiny__dfr_x1")
     inv = _cell(base, "tiny__inv_x1")
     y = _pin(inv, "Y")
-    a = _pin(inv, "A")
-    tabs = [Table(t, tm) for tg in y.find("timing") for t in tg.groups if t.kind in TRANS]
-    row_lo = max(i for i, s in enumerate(tabs[0].i1) if s <= 0.4)
-    c_lo = min(_solve_load(t, row_lo, 1.5) for t in tabs)
-    c_hi = min(_solve_load(t, len(t.i1) - 1, 1.5) for t in tabs)
-    cmid = (c_lo + c_hi) / 2
-    lib = copy.deepcopy(base)
-    c_ = _cell(lib, "tiny__inv_x1")
-    _pin(c_, "Y").attrs["max_capacitance"] = "%.6g" % cmid
-    _pin(c_, "A").attrs["max_transition"] = "0.4"
-    case("maxcap: inv Y max_capacitance %.4g pF with A max_transition 0.4 (slew %g used)"
-         % (cmid, tabs[0].i1[row_lo]), True, check_maxcap, lib)
-    del _pin(c_, "A").attrs["max_transition"]
+    ytabs = [Table(t, tm) for tg in y.find("timing") for t in tg.groups if t.kind in TRANS]
+    omt = fnum(y.attrs.get("max_transition", base.attrs["default_max_transition"]))
+
+    def crossing(tabs, row_of, target):
+        sols = []
+        for t in tabs:
+            try:
+                sols.append(_solve_load(t, row_of(t), target))
+            except ValueError:
+                pass
+        return min(sols)
+    last = lambda t: len(t.i1) - 1      # noqa: E731 - slew 1.5 ns: A's max_transition
+
+    def with_limit(cname, pname, value, **pin_attrs):
+        lib = copy.deepcopy(base)
+        c_ = _cell(lib, cname)
+        _pin(c_, pname).attrs["max_capacitance"] = value
+        for k, v in pin_attrs.items():
+            if v is None:
+                del _pin(c_, "A").attrs[k]
+            else:
+                _pin(c_, "A").attrs[k] = v
+        return lib
+    # upper side: Y's limit where its worst transition is max_transition +- 1 ps
+    for ps, expect in ((+1, False), (-1, True)):
+        c = crossing(ytabs, last, omt + ps * 1e-3)
+        case("maxcap upper: Y max_capacitance %.6f pF, transition 1 ps %s max_transition"
+             % (c, "over" if ps > 0 else "under"), expect, check_maxcap,
+             with_limit("tiny__inv_x1", "Y", "%.12g" % c),
+             lambda st, ps=ps: abs(st["worst"] + ps * 1e-3) < 1e-9,
+             r"tiny__inv_x1/Y: transition" if ps > 0 else None)
+    # lower side: Y's limit where its worst transition is REACH x max_transition -+ 1 ps
+    for ps, expect in ((-1, False), (+1, True)):
+        c = crossing(ytabs, last, REACH * omt + ps * 1e-3)
+        case("maxcap lower: Y max_capacitance %.6f pF, transition %g x max_transition %+d ps"
+             % (c, REACH, ps), expect, check_maxcap, with_limit("tiny__inv_x1", "Y", "%.12g" % c),
+             lambda st, ps=ps: abs(st["worst_lo"] - ps * 1e-3) < 1e-9,
+             r"tiny__inv_x1/Y: .*reaches only" if ps < 0 else None)
+    # the lower side is set by the worst corner: the same limit in a second corner file whose
+    # transitions are 5 % lower fails alone and passes beside the first
+    c = crossing(ytabs, last, omt)
+    slow = with_limit("tiny__inv_x1", "Y", "%.6f" % (math.floor(c * 1e6) / 1e6))
+    fast = copy.deepcopy(slow)
+    for tg in _pin(_cell(fast, "tiny__inv_x1"), "Y").find("timing"):
+        for t in tg.groups:
+            if t.kind in TRANS:
+                _set_values(t, [", ".join("%.6g" % (0.95 * v) for v in liberty.numbers(r))
+                                for r in dict(t.complex)["values"]])
+    case("maxcap lower: Y limit %.6f pF in a corner file whose transitions are 5 %% lower, alone"
+         % c, False, lambda lib, n: check_maxcap(lib, n), fast, why=r"tiny__inv_x1/Y: .*reaches only")
+    case("maxcap lower: the same file beside the corner that sets the limit", True,
+         lambda lib, n: check_maxcap(lib, n, [slow]), fast)
+    # table side: Q's tables stay within max_transition up to their largest load 0.2 pF
+    case("maxcap table: Q max_capacitance 0.200001, one unit above the largest load", False,
+         check_maxcap, with_limit("tiny__dfr_x1", "Q", "0.200001"), why=r"tiny__dfr_x1/Q: .*above the tables")
+    case("maxcap table: Q max_capacitance 0.199999, one unit below the largest load (lower side)",
+         False, check_maxcap, with_limit("tiny__dfr_x1", "Q", "0.199999"),
+         why=r"tiny__dfr_x1/Q: .*reaches only")
+    # input slew limited by the related pin's max_transition, else the library default
+    row_lo = max(i for i, x in enumerate(ytabs[0].i1) if x <= 0.4)
+    c_lo = crossing(ytabs, lambda t: row_lo, omt)
+    v = "%.6f" % (math.floor(c_lo * 1e6) / 1e6)
+    case("maxcap: Y max_capacitance %s pF with A max_transition 0.4 (slew %g used)"
+         % (v, ytabs[0].i1[row_lo]), True, check_maxcap,
+         with_limit("tiny__inv_x1", "Y", v, max_transition="0.4"))
     case("maxcap: same, A without max_transition (default_max_transition %s, slew %g used)"
-         % (lib.attrs["default_max_transition"], tabs[0].i1[-1]), False, check_maxcap, lib,
-         why=r"tiny__inv_x1/Y: .*slew 1\.5")
-    assert a is not None
+         % (base.attrs["default_max_transition"], ytabs[0].i1[-1]), False, check_maxcap,
+         with_limit("tiny__inv_x1", "Y", v, max_transition=None), why=r"tiny__inv_x1/Y: .*slew 1\.5")
+    # nothing to check: a library without cells
+    empty = copy.deepcopy(base)
+    empty.groups = [g for g in empty.groups if g.kind != "cell"]
+    case("maxcap: a library without cells (nothing to check)", False, check_maxcap, empty)
 
     # ---- when
     case("when: tiny.lib as written", True, check_when, base)
@@ -771,6 +908,11 @@ def selftest():
                 g.attrs["when"] = g.attrs["when"].replace("RESET_B", fix)
         case("when: scan next_state, CLK conditions vary D and Q with %s fixed" % fix, expect,
              check_when, lib, why=None if expect else r"do not vary SCD, on which next_state")
+    # nothing to check: no cells; cells but no flip-flop
+    case("when: a library without cells (nothing to check)", False, check_when, empty)
+    noff = copy.deepcopy(base)
+    noff.groups = [g for g in noff.groups if not (g.kind == "cell" and g.find("ff"))]
+    case("when: a library without flip-flops (nothing to check)", False, check_when, noff)
     # indices differ
     lib = copy.deepcopy(base)
     p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
@@ -782,45 +924,355 @@ def selftest():
     t.complex = [(k, [",".join(i1)] if k == "index_1" else a_) for k, a_ in t.complex]
     case("when: CLK fall_power when \"%s\" with a different index_1" % g.attrs["when"],
          False, check_when, lib, why=r"fall_power indices differ")
-    # today's views (snapshot of 743c6c8): both checks must fail
-    snap = os.path.join(ROOT, "tests", "cases", "views_743c6c8")
-    files = sorted(os.path.join(dp, f) for dp, _, fs in os.walk(snap) for f in fs if f.endswith(".lib"))
-    if not files:
-        results.append(False)
-        print("FAIL  snapshot tests/cases/views_743c6c8/*/*.lib missing")
-    tot = [0, 0]
-    for fpath in files:
-        lib, _ = load(fpath)
-        rel = os.path.relpath(fpath, ROOT)
-        case("maxcap: %s (max_capacitance 0.2 everywhere)" % rel, False, check_maxcap, lib,
-             lambda st: tot.__setitem__(0, tot[0] + st["pass"]) or
-             tot.__setitem__(1, tot[1] + st["total"]) or True)
-        case("when: %s (CLK power and clear arcs without when)" % rel, False, check_when, lib,
-             why=r"CLK internal_power: no when variants")
-    if files:
-        good = tot == [6, 44]
-        results.append(good)
-        print("%s  maxcap: views_743c6c8 output pins passing %d of %d (measured earlier: 6 of 44)"
-              % ("PASS" if good else "FAIL", tot[0], tot[1]))
-    nf = results.count(False)
-    print("selftest: %d cases, %d as expected, %d not" % (len(results), len(results) - nf, nf))
-    return nf == 0
+
+
+# ----------------------------------------------- plants in copies of a real Liberty file
+def _span(text, start, head):
+    """(start, end) of the first group whose header matches regex `head` at or after
+    `start`, braces balanced (end just past its closing brace)."""
+    m = re.compile(head).search(text, start)
+    if m is None:
+        raise ValueError("no group %r after offset %d" % (head, start))
+    i = text.index("{", m.end() - 1)
+    depth = 0
+    for k in range(i, len(text)):
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                return m.start(), k + 1
+    raise ValueError("unbalanced group %r" % head)
+
+
+def _pin_span(text, cell, pin):
+    c0, c1 = _span(text, 0, r'cell \("%s"\)\s*\{' % re.escape(cell))
+    return _span(text[:c1], c0, r'pin \("%s"\)\s*\{' % re.escape(pin))
+
+
+def _set_attr(text, span, attr, value):
+    a, b = span
+    m = re.compile(r"(\b%s\s*:\s*)([^;]+)(;)" % attr).search(text, a, b)
+    if m is None:
+        raise ValueError("no %s in span" % attr)
+    return text[:m.start(2)] + value + text[m.end(2):]
+
+
+def _maxcap_targets(lib, peers):
+    """Per output pin with a 2-D (slew, load) transition table: (cell, pin, omt, lmax, limit,
+    [(table, row) of this file], [(table, row) of this file and the peers])."""
+    out = []
+    libs = [lib] + list(peers)
+    for cell in lib.find("cell"):
+        for pname, pin in pins_of(cell):
+            if pin.attrs.get("direction") != "output" or "max_capacitance" not in pin.attrs:
+                continue
+            rows = {id(lib): [], "all": []}
+            lmax = None
+            omt = None
+            for L in libs:
+                dmt = L.attrs.get("default_max_transition")
+                dmt = fnum(dmt) if dmt is not None else None
+                pc = [c for c in L.find("cell") if c.args[0] == cell.args[0]]
+                pp = dict(pins_of(pc[0])).get(pname) if pc else None
+                if pp is None:
+                    continue
+                pins = dict(pins_of(pc[0]))
+                o = pp.attrs.get("max_transition")
+                if L is lib:
+                    omt = fnum(o) if o is not None else dmt
+                tm = templates(L)
+                for tg in pp.find("timing"):
+                    for rel in tg.attrs.get("related_pin", "").split():
+                        rp = pins.get(rel)
+                        rmt = rp.attrs.get("max_transition") if rp is not None else None
+                        rmt = fnum(rmt) if rmt is not None else dmt
+                        for t in tg.groups:
+                            if t.kind not in TRANS:
+                                continue
+                            tab = Table(t, tm)
+                            if tab.i2 is None or tab.var1 in LOAD_VARS:
+                                continue
+                            row = max(i for i, x in enumerate(tab.i1) if rmt is None or x <= rmt * (1 + 1e-12))
+                            rows["all"].append((tab, row))
+                            if L is lib:
+                                rows[id(lib)].append((tab, row))
+                                lmax = max(tab.i2) if lmax is None else max(lmax, max(tab.i2))
+            if rows[id(lib)] and omt is not None:
+                out.append((cell.args[0], pname, omt, lmax, fnum(pin.attrs["max_capacitance"]),
+                            rows[id(lib)], rows["all"]))
+    return out
+
+
+def _crossing(rows, target):
+    """Smallest load at which any of the (table, row) reaches target (tables rise with load);
+    None where none does inside the table."""
+    sols = []
+    for tab, row in rows:
+        try:
+            c = _solve_load(tab, row, target)
+        except ValueError:
+            continue
+        if tab.i2[0] <= c <= tab.i2[-1]:
+            sols.append(c)
+    return min(sols) if sols else None
+
+
+def plants_maxcap(path, peer_paths, seed, folder):
+    """Copies of the Liberty file at `path`, each with ONE pin's max_capacitance moved just
+    past or just inside one side of the rule; each copy is read back from disk and checked
+    with the other corner files (`peer_paths`) as in the real check.  One PASS/FAIL line per
+    plant; returns the number of plants that did not behave as required."""
+    import random
+    text = open(path).read()
+    lib = liberty.parse(text)
+    peers = [liberty.parse(open(p).read()) for p in peer_paths]
+    rng = random.Random("%s:%s" % (seed, lib.args[0]))
+    tg = _maxcap_targets(lib, peers)
+    os.makedirs(folder, exist_ok=True)
+    res = 1e-6
+    plans = []      # (name, cell, pin, value, expect_fail_side or None)
+    up = [t for t in tg if _crossing(t[5], t[2] + 0.001) is not None]
+    lo = [t for t in tg if t[3] is not None and t[4] < t[3] * (1 - 1e-9)
+          and _crossing(t[6], REACH * t[2] - 0.001) is not None]
+    top = [t for t in tg if t[3] is not None and abs(t[4] - t[3]) <= 1e-9 * t[3]]
+    bad = 0
+    for kind, pool in (("upper", up), ("lower", lo), ("table", top)):
+        if not pool:
+            print("FAIL  maxcap plant %s: no pin of %s to plant into (%d output pins read)"
+                  % (kind, os.path.basename(path), len(tg)))
+            bad += 1
+            continue
+        c, p, omt, lmax, lim, own, allr = pool[rng.randrange(len(pool))]
+        if kind == "upper":
+            for ps, side in ((+1, "upper"), (-1, None)):
+                plans.append(("upper %+d ps" % ps, c, p, "%.9f" % _crossing(own, omt + ps * 1e-3), side,
+                              "transition %s max_transition %g by 1 ps" % ("over" if ps > 0 else "under", omt)))
+        elif kind == "lower":
+            for ps, side in ((-1, "lower"), (+1, None)):
+                plans.append(("lower %+d ps" % ps, c, p, "%.9f" % _crossing(allr, REACH * omt + ps * 1e-3), side,
+                              "worst-corner transition %g x max_transition %s 1 ps" % (REACH, "-" if ps < 0 else "+")))
+        else:
+            plans.append(("table +1 unit", c, p, "%.6f" % (lmax + res), "table",
+                          "limit one unit above the largest load %g" % lmax))
+            plans.append(("table exact", c, p, "%.6f" % lmax, None, "limit at the largest load %g" % lmax))
+    # every output at 0.001 pF: the lower side must name every pin whose limit is not exempt
+    plans.append(("all 0.001", None, None, "0.001", "lower", "every output's max_capacitance 0.001 pF"))
+    for k, (name, c, p, val, side, why) in enumerate(plans):
+        if c is None:
+            t = re.sub(r"(\bmax_capacitance\s*:\s*)[^;]+;", lambda m: m.group(1) + val + ";", text)
+            want = {"%s/%s" % (x[0], x[1]) for x in tg if x[3] is None or 0.001 < x[3] * (1 - 1e-9)}
+        else:
+            t = _set_attr(text, _pin_span(text, c, p), "max_capacitance", val)
+            want = {"%s/%s" % (c, p)} if side else set()
+        f = os.path.join(folder, "maxcap_%d.lib" % k)
+        with open(f, "w") as fh:
+            fh.write(t)
+        got_lib, _ = load(f)
+        ok, lines, summ, st = check_maxcap(got_lib, f, peers)
+        failed = {w for w, sd in st["fails"]}
+        sides = {sd for w, sd in st["fails"]}
+        where = "%s/%s = %s" % (c, p, val) if c else "every pin"
+        if side is None:
+            good = ok
+            verdict = "passes" if ok else "fails: " + "; ".join(x.strip() for x in lines[:2])
+        else:
+            good = (not ok) and failed == want and side in sides
+            verdict = ("fails on %d pin(s), side %s: %s" % (len(failed), ",".join(sorted(sides)),
+                       (lines[0].strip()[:150] if lines else "")) if not ok else "passes")
+            if not ok and failed != want:
+                verdict += " (wanted exactly %s; extra %s, missed %s)" % (
+                    "these %d" % len(want) if len(want) > 3 else ",".join(sorted(want)),
+                    ",".join(sorted(failed - want)[:3]) or "none", ",".join(sorted(want - failed)[:3]) or "none")
+        bad += not good
+        print("%s  maxcap plant %s (%s, %s; must %s): %s" % (
+            "PASS" if good else "FAIL", name, where, why, "fail" if side else "pass", verdict))
+    return bad
+
+
+def plants_when(path, seed, folder):
+    """Copies with ONE flip-flop's unconditioned clock-power entry one unit of its last digit
+    below and above the max of its `when` groups (must fail), exactly at it (must pass), and
+    with one `when` group removed (must fail); each read back from disk and checked."""
+    import random
+    text = open(path).read()
+    lib = liberty.parse(text)
+    rng = random.Random("%s:%s" % (seed, lib.args[0]))
+    cands = []
+    for cell in lib.find("cell"):
+        if not cell.find("ff"):
+            continue
+        for pname, pin in pins_of(cell):
+            if pin.attrs.get("clock") == "true":
+                cands.append((cell.args[0], pname))
+    os.makedirs(folder, exist_ok=True)
+    if not cands:
+        print("FAIL  when plants: no flip-flop clock pin in %s" % path)
+        return 1
+    c, p = cands[rng.randrange(len(cands))]
+    tm = templates(lib)
+    pin = dict(pins_of(lib.find("cell", c)[0]))[p]
+    groups = pin.find("internal_power")
+    dflt = [g for g in groups if "when" not in g.attrs]
+    conds = [g for g in groups if "when" in g.attrs]
+    if len(dflt) != 1 or not conds:
+        print("FAIL  when plants: %s/%s has %d unconditioned and %d conditional power groups"
+              % (c, p, len(dflt), len(conds)))
+        return 1
+    kind = "rise_power"
+    dentries = Table(dflt[0].find(kind)[0], tm).raw_entries()
+    centries = [Table(g.find(kind)[0], tm).raw_entries() for g in conds]
+    i = rng.randrange(len(dentries))
+    vals = [ce[i][2] for ce in centries]
+    mx = max(vals, key=float)
+    # locate the unconditioned group's table in the text: the pin's internal_power group
+    # without `when`
+    ps, pe = _pin_span(text, c, p)
+    pos, span = ps, None
+    while True:
+        try:
+            a, b = _span(text[:pe], pos, r"internal_power \(\)\s*\{")
+        except ValueError:
+            break
+        if "when :" not in text[a:b]:
+            span = (a, b)
+            break
+        pos = b
+    ta, tb = _span(text[:span[1]], span[0], r"%s \([^)]*\)\s*\{" % kind)
+    vm = re.compile(r"values \(([^;]*)\);", re.S).search(text, ta, tb)
+    toks = list(re.finditer(r"[-+0-9.eE]+", vm.group(1)))
+    tok = toks[i]
+
+    def with_entry(v):
+        o = vm.start(1) + tok.start()
+        return text[:o] + v + text[vm.start(1) + tok.end():]
+    plans = [("1 unit below the max", with_entry(_bump(mx, -1)), r"1 below"),
+             ("1 unit above the max", with_entry(_bump(mx, +1)), r"1 above"),
+             ("exactly the max", with_entry(mx), None)]
+    # one when group removed (the last one)
+    pos, last = ps, None
+    while True:
+        try:
+            a, b = _span(text[:pe], pos, r"internal_power \(\)\s*\{")
+        except ValueError:
+            break
+        if "when :" in text[a:b]:
+            last = (a, b)
+        pos = b
+    gone = re.search(r'when : "([^"]*)"', text[last[0]:last[1]]).group(1)
+    plans.append(('when "%s" removed' % gone, text[:last[0]] + text[last[1]:], r"missing"))
+    bad = 0
+    for k, (name, t, why) in enumerate(plans):
+        f = os.path.join(folder, "when_%d.lib" % k)
+        with open(f, "w") as fh:
+            fh.write(t)
+        got, _ = load(f)
+        ok, lines, summ, st = check_when(got, f)
+        if why is None:
+            good = ok
+            verdict = "passes" if ok else "fails: " + (lines[0].strip() if lines else summ)
+        else:
+            hits = [ln for ln in lines if re.search(why, ln)]
+            good = (not ok) and bool(hits) and all(("%s/" % c) in ln for ln in lines)
+            verdict = ("fails: " + (hits or lines)[0].strip()[:170]) if not ok else "passes"
+        bad += not good
+        print("%s  when plant %s/%s %s entry %d (%s): must %s, %s" % (
+            "PASS" if good else "FAIL", c, p, kind, i, name, "pass" if why is None else "fail", verdict))
+    return bad
+
+
+def catch(kind, old_paths, ref_paths):
+    """The known defect of an old copy, named: maxcap - limits above today's (the reference
+    files') fail the upper side, and nothing else fails; when - every flip-flop's clock power
+    lacks `when`, and nothing else fails.  Returns (good, lines)."""
+    olds = [load(p)[0] for p in old_paths]
+    refs = {r.args[0]: r for r in (load(p)[0] for p in ref_paths)}
+    out, good = [], True
+    for p, L in zip(old_paths, olds):
+        base = os.path.basename(p)
+        if kind == "maxcap":
+            peers = [o for o in olds if o is not L and libname(o) == libname(L)]
+            ok, lines, summ, st = check_maxcap(L, p, peers)
+            ref = refs.get(L.args[0])
+            if ref is None:
+                return False, ["no reference file for corner %s" % L.args[0]]
+            rcap = {}
+            for cell in ref.find("cell"):
+                for pn, pin in pins_of(cell):
+                    if "max_capacitance" in pin.attrs:
+                        rcap["%s/%s" % (cell.args[0], pn)] = fnum(pin.attrs["max_capacitance"])
+            ocap = {}
+            for cell in L.find("cell"):
+                for pn, pin in pins_of(cell):
+                    if "max_capacitance" in pin.attrs:
+                        ocap["%s/%s" % (cell.args[0], pn)] = fnum(pin.attrs["max_capacitance"])
+            unexpected = [(w, s) for w, s in st["fails"]
+                          if s != "upper" or w not in rcap or not ocap[w] > rcap[w] + 1e-6]
+            high = sorted(w for w in ocap if w in rcap and ocap[w] > rcap[w] + 1e-6)
+            caught = sorted(w for w, s in st["fails"] if (w, s) not in unexpected)
+            g = bool(caught) and not unexpected
+            out.append("%s: %d of %d pins whose limit is above today's fail the upper side (e.g. %s)%s" % (
+                base, len(caught), len(high), ", ".join(caught[:2]) or "none",
+                "; unexpected: %s" % ", ".join("%s %s" % x for x in unexpected[:3]) if unexpected else ""))
+        else:
+            ok, lines, summ, st = check_when(L, p)
+            ffc = sorted(c.args[0] for c in L.find("cell") if c.find("ff"))
+            hit = sorted({ln.strip().split("/")[0] for ln in lines if "no when variants" in ln
+                          and "clock pin power" in ln})
+            other = [ln.strip() for ln in lines if ln.strip().split("/")[0] not in ffc]
+            g = bool(ffc) and hit == ffc and not other
+            out.append("%s: clock power without when in %d of %d flip-flops%s" % (
+                base, len(hit), len(ffc), "; unexpected: %s" % other[0][:120] if other else ""))
+        good &= g
+    return good, out
 
 
 # ------------------------------------------------------------------------------ CLI
+# ------------------------------------------------------------------------------ CLI
 def main(argv):
+    """Exit 0: passed; 1: the check failed; 2: an error of the check itself (a missing or
+    unreadable file, a parse error), which is never a verdict on the Liberty."""
+    try:
+        return _main(argv)
+    except Exception as e:      # noqa: BLE001 - any error of the check is exit 2, not a catch
+        print("libaudit: ERROR %s: %s" % (type(e).__name__, e))
+        return 2
+
+
+def _main(argv):
     if argv[1:2] == ["--selftest"]:
-        return 0 if selftest() else 1
+        cases = argv[2] if len(argv) > 2 else CASES
+        return 0 if selftest(cases) else 1
+    if argv[1:2] == ["catch"]:
+        # catch maxcap|when OLD.lib... --ref REF.lib...
+        kind, rest = argv[2], argv[3:]
+        k = rest.index("--ref") if "--ref" in rest else len(rest)
+        good, lines = catch(kind, rest[:k], rest[k + 1:])
+        for ln in lines:
+            print("%s %s" % ("caught" if good else "NOT caught", ln))
+        return 0 if good else 1
+    if argv[1:2] == ["plants"]:
+        # plants maxcap LIB FOLDER SEED [PEER.lib...] | plants when LIB FOLDER SEED
+        kind, path, folder, seed = argv[2], argv[3], argv[4], argv[5]
+        if kind == "maxcap":
+            nb = plants_maxcap(path, argv[6:], seed, folder)
+        else:
+            nb = plants_when(path, seed, folder)
+        return 1 if nb else 0
     if len(argv) < 3 or argv[1] not in ("maxcap", "when", "all"):
         sys.stderr.write(__doc__)
         return 2
     checks = {"maxcap": [check_maxcap], "when": [check_when],
               "all": [check_maxcap, check_when]}[argv[1]]
     bad = 0
-    for path in argv[2:]:
-        lib, dt = load(path)
+    libs = [(path,) + load(path) for path in argv[2:]]
+    for path, lib, dt in libs:
         for fn in checks:
-            ok, lines, summ, _ = fn(lib, path)
+            if fn is check_maxcap:
+                peers = [o for p, o, _ in libs if o is not lib and libname(o) == libname(lib)]
+                ok, lines, summ, _ = fn(lib, path, peers)
+            else:
+                ok, lines, summ, _ = fn(lib, path)
             for ln in lines:
                 print(ln)
             print("%s (parse %.2f s)" % (summ, dt))

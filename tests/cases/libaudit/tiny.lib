@@ -26,13 +26,13 @@ library ("tiny_libaudit") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.1, 0.5, 1.5");
-    index_2 ("0.001, 0.01, 0.05, 0.1");
+    index_2 ("0.001, 0.01, 0.05, 0.2");
   }
   power_lut_template ("pwr_4x4") {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.1, 0.5, 1.5");
-    index_2 ("0.001, 0.01, 0.05, 0.1");
+    index_2 ("0.001, 0.01, 0.05, 0.2");
   }
   power_lut_template ("pwr_in_4") {
     variable_1 : input_transition_time;
@@ -58,12 +58,12 @@ library ("tiny_libaudit") {
     pin ("Y") {
       direction : output;
       function : "(!A)";
-      max_capacitance : 0.11;
+      max_capacitance : 0.113736;
       internal_power () {
         related_pin : "A";
         rise_power ("pwr_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.008128, 0.008317, 0.009157, 0.010207", \
           "0.008191, 0.00838, 0.00922, 0.01027", \
@@ -72,7 +72,7 @@ library ("tiny_libaudit") {
         }
         fall_power ("pwr_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.006405, 0.006369, 0.006209, 0.006009", \
           "0.006486, 0.00645, 0.00629, 0.00609", \
@@ -86,7 +86,7 @@ library ("tiny_libaudit") {
         timing_type : combinational;
         cell_rise ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.026203, 0.08113, 0.32525, 0.6304", \
           "0.04513, 0.1003, 0.3455, 0.652", \
@@ -95,16 +95,16 @@ library ("tiny_libaudit") {
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
-          "0.0237081, 0.12567, 0.58295, 1.164", \
-          "0.0273621, 0.12981, 0.58925, 1.173", \
-          "0.0436021, 0.14821, 0.61725, 1.213", \
-          "0.0842021, 0.19421, 0.68725, 1.313");
+          "0.0237081, 0.12567, 0.58295, 2.3", \
+          "0.0273621, 0.12981, 0.58925, 2.33", \
+          "0.0436021, 0.14821, 0.61725, 2.4", \
+          "0.0842021, 0.19421, 0.68725, 2.6");
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.021202, 0.06082, 0.2369, 0.457", \
           "0.03742, 0.0772, 0.254, 0.475", \
@@ -113,7 +113,7 @@ library ("tiny_libaudit") {
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.019004, 0.09734, 0.4455, 0.8807", \
           "0.02174, 0.1004, 0.45, 0.887", \
@@ -323,13 +323,13 @@ library ("tiny_libaudit") {
     pin ("Q") {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.15;
+      max_capacitance : 0.2;
       max_transition : 1.5;
       internal_power () {
         related_pin : "CLK";
         rise_power ("pwr_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.018172, 0.018721, 0.021161, 0.024211", \
           "0.018271, 0.01882, 0.02126, 0.02431", \
@@ -338,7 +338,7 @@ library ("tiny_libaudit") {
         }
         fall_power ("pwr_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.017097, 0.016989, 0.016509, 0.015909", \
           "0.017178, 0.01707, 0.01659, 0.01599", \
@@ -350,7 +350,7 @@ library ("tiny_libaudit") {
         related_pin : "RESET_B";
         fall_power ("pwr_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.015702, 0.015612, 0.015212, 0.014712", \
           "0.01581, 0.01572, 0.01532, 0.01482", \
@@ -363,7 +363,7 @@ library ("tiny_libaudit") {
         when : "CLK";
         fall_power ("pwr_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.015702, 0.015612, 0.015212, 0.014712", \
           "0.01581, 0.01572, 0.01532, 0.01482", \
@@ -376,7 +376,7 @@ library ("tiny_libaudit") {
         when : "!CLK";
         fall_power ("pwr_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.01491, 0.014829, 0.014469, 0.014019", \
           "0.015081, 0.015, 0.01464, 0.01419", \
@@ -390,7 +390,7 @@ library ("tiny_libaudit") {
         timing_type : rising_edge;
         cell_rise ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.288602, 0.34172, 0.5778, 0.8729", \
           "0.30392, 0.3572, 0.594, 0.89", \
@@ -399,7 +399,7 @@ library ("tiny_libaudit") {
         }
         rise_transition ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.0390033, 0.11925, 0.47845, 0.9333", \
           "0.0399213, 0.12033, 0.48025, 0.936", \
@@ -408,7 +408,7 @@ library ("tiny_libaudit") {
         }
         cell_fall ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.326501, 0.36161, 0.51765, 0.7127", \
           "0.34091, 0.3761, 0.5325, 0.728", \
@@ -417,7 +417,7 @@ library ("tiny_libaudit") {
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.032181, 0.09609, 0.38013, 0.73518", \
           "0.03291, 0.0969, 0.3813, 0.7368", \
@@ -431,7 +431,7 @@ library ("tiny_libaudit") {
         timing_type : clear;
         cell_fall ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.307001, 0.34391, 0.50795, 0.713", \
           "0.32411, 0.3611, 0.5255, 0.731", \
@@ -440,7 +440,7 @@ library ("tiny_libaudit") {
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.0354415, 0.101605, 0.395665, 0.76324", \
           "0.036265, 0.10255, 0.39715, 0.7654", \
@@ -455,7 +455,7 @@ library ("tiny_libaudit") {
         when : "CLK";
         cell_fall ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.307001, 0.34391, 0.50795, 0.713", \
           "0.32411, 0.3611, 0.5255, 0.731", \
@@ -464,7 +464,7 @@ library ("tiny_libaudit") {
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.0334114, 0.099124, 0.39118, 0.75625", \
           "0.034414, 0.10024, 0.3928, 0.7585", \
@@ -479,7 +479,7 @@ library ("tiny_libaudit") {
         when : "!CLK";
         cell_fall ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.303101, 0.339112, 0.49916, 0.69922", \
           "0.322012, 0.35812, 0.5186, 0.7192", \
@@ -488,7 +488,7 @@ library ("tiny_libaudit") {
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.1");
+          index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
           "0.0354415, 0.101605, 0.395665, 0.76324", \
           "0.036265, 0.10255, 0.39715, 0.7654", \
