@@ -14,6 +14,10 @@ CELLS=$(make -s --no-print-directory T=$T views-cells)
 CORNERS=$(make -s --no-print-directory T=$T views-corners)
 [ -n "$CELLS" ] && [ -n "$CORNERS" ] || { bad "make views-cells/views-corners (is mk/views.mk included by the Makefile?)"; echo "views_check: $P passed, $F failed"; exit 1; }
 TMP=$B/views_check; rm -rf "$TMP"; mkdir -p "$TMP"
+planted() {   # original copy what: a planted copy must exist and differ from its original, or
+              # the check run on it proves nothing (a missing copy would pass as a catch)
+  if [ -s "$2" ] && ! cmp -s "$1" "$2"; then return 0; fi
+  bad "$3: the planted copy $2 was not made"; return 1; }
 
 # ---- worker slots: the library characterization (make views-build), the test flip-flop
 # (tests/views_seqtest.sh, started first, in the background: it is the longest part) and the
@@ -46,7 +50,8 @@ x = m.group(1); d = len(x.split(".")[1])
 y = ("%." + str(d) + "f") % (float(x) + 2 * 10 ** -d)
 open(sys.argv[2], "w").write(t[:m.start(1)] + y + t[m.end(1):])
 EOF2
-if python3 vgen/cmpnum.py $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib $TMP/digit.lib >/dev/null; then bad "comparison did not notice a Liberty number changed by 2 units of its last digit"
+if ! planted $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib $TMP/digit.lib "last-digit plant"; then :
+elif python3 vgen/cmpnum.py $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib $TMP/digit.lib >/dev/null; then bad "comparison did not notice a Liberty number changed by 2 units of its last digit"
 else ok "comparison notices a Liberty number changed by 2 units of its last digit"; fi
 for c in $CELLS; do
   if [ -f $V/datasheets/$c.md ] && cmp -s $V/datasheets/$c.md $VB/datasheets/$c.md; then ok "datasheet $c.md equals the regenerated one"
@@ -79,7 +84,8 @@ open(sys.argv[2], "w").write(t[:m.start(3)] + new + t[m.end(6):])
 print(mac.group(1), m.group(2))
 EOF
 which=$(cat $TMP/moved.which)
-if python3 vgen/lef_pincheck.py $TMP/moved.lef $B/gds >$TMP/moved.out; then bad "damage 4 (pin $which moved by 0.5 um in a LEF copy, seed $SEED): the pin check did not notice"
+if ! planted $V/$LIB.lef $TMP/moved.lef "damage 4"; then :
+elif python3 vgen/lef_pincheck.py $TMP/moved.lef $B/gds >$TMP/moved.out; then bad "damage 4 (pin $which moved by 0.5 um in a LEF copy, seed $SEED): the pin check did not notice"
 else ok "damage 4 (pin $which moved by 0.5 um in a LEF copy, seed $SEED): caught by the LEF pin check: $(grep FAIL $TMP/moved.out | head -1 | cut -c1-100)"; fi
 
 # ---- Liberty content
@@ -88,7 +94,8 @@ for c in $CORNERS; do
   if out=$(python3 vgen/libcheck.py --template $T --cells "$CELLS" $L); then ok "$L: $out"; else bad "$L: $out"; fi
 done
 sed '0,/max_capacitance : [^;]*;/s///' $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib > $TMP/nomaxcap.lib
-if python3 vgen/libcheck.py --template $T --cells "$CELLS" $TMP/nomaxcap.lib >/dev/null; then bad "Liberty check did not notice a missing max_capacitance"
+if ! planted $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib $TMP/nomaxcap.lib "missing max_capacitance plant"; then :
+elif python3 vgen/libcheck.py --template $T --cells "$CELLS" $TMP/nomaxcap.lib >/dev/null; then bad "Liberty check did not notice a missing max_capacitance"
 else ok "Liberty check notices a missing max_capacitance"; fi
 # the check must notice a clock-to-output table with a negative entry (a measurement on the wrong
 # edge) and a constraint at the end of the search interval (a search that found no transition)
@@ -113,43 +120,81 @@ else:
     new = "1.2"
 open(sys.argv[2], "w").write(t[:m.start(1)] + new + t[m.end(1):])
 EOF
-    if out=$(python3 vgen/libcheck.py --template $T --cells "$CELLS" $TMP/$dmg.lib); then bad "Liberty check did not notice damage '$dmg'"
+    if ! planted $L1 $TMP/$dmg.lib "damage '$dmg'"; then :
+    elif out=$(python3 vgen/libcheck.py --template $T --cells "$CELLS" $TMP/$dmg.lib); then bad "Liberty check did not notice damage '$dmg'"
     else
       case $dmg in neg) what='a negative clock-to-output delay' ;; end) what='a setup value at the end of the search interval' ;;
                    mpw) what='a minimum pulse width below the ramp of its slew' ;; esac
       ok "Liberty check notices $what: $(echo "$out" | cut -c1-110)"
     fi
   done
-fi
+else bad "$L1 has no rising_edge arc: the damage cases neg, end and mpw have nothing to plant into"; fi
 # ---- Liberty definitions (issue 12) by readers of their own (vgen/libaudit.py, vgen/conscheck.py);
 # each must also fail on the copy of the 743c6c8 views (tests/cases/views_743c6c8), whose
 # max_capacitance was 200 fF, clock power and clear arcs unconditioned and hold tables swapped
 OLD=tests/cases/views_743c6c8/$T
-bench_lines() {   # title output exit: each "ok"/"BAD" (and "sharp") line of an independent bench
+bench_lines() {   # title output exit: each "ok"/"BAD" line of an independent bench; its exit judged too
   local n=0 line
   while read -r line; do
-    case "$line" in "ok "*|"sharp ok "*) ok "$1: $line"; n=$((n+1));;
-                    "BAD "*|"sharp FAILED"*) bad "$1: $line"; n=$((n+1));; esac
+    case "$line" in "ok "*) ok "$1: $line"; n=$((n+1));;
+                    "BAD "*) bad "$1: $line"; n=$((n+1));; esac
   done <"$2"
-  [ $n -gt 0 ] && [ "$3" = 0 ] || bad "$1: exit $3, $n results ($(tail -1 "$2"))"
+  if [ $n = 0 ]; then bad "$1: no result line (exit $3): $(tail -1 "$2")"
+  elif [ "$3" = 0 ]; then ok "$1: exit 0, $n result lines ($(tail -1 "$2"))"
+  else bad "$1: exit $3 ($(tail -1 "$2"))"; fi
 }
-for c in $CORNERS; do
-  L=$V/${LIB}__$c.lib
-  for k in maxcap when; do
-    if out=$(python3 vgen/libaudit.py $k $L); then ok "$k: $(echo "$out" | tail -1)"; else bad "$k $L: $(echo "$out" | head -4 | tr '\n' ' ')"; fi
-    if out=$(python3 vgen/libaudit.py $k $OLD/${LIB}__$c.lib); then bad "$k did not notice the defects of $OLD/${LIB}__$c.lib"
-    else ok "$k notices the 743c6c8 copy: $(echo "$out" | tail -1 | cut -c1-120)"; fi
-  done
+pf_lines() {      # title exit file: the PASS/FAIL lines of a check's own plants, its exit judged
+  local n=0 line
+  while read -r line; do
+    case "$line" in "PASS  "*) ok "$1 ${line#PASS  }"; n=$((n+1));; "FAIL  "*) bad "$1 ${line#FAIL  }"; n=$((n+1));; esac
+  done <"$3"
+  [ $n -gt 0 ] && [ "$2" = 0 ] || bad "$1: exit $2, $n lines ($(tail -1 "$3"))"
+}
+LIBS=$(for c in $CORNERS; do echo $V/${LIB}__$c.lib; done)
+OLDS=$(for c in $CORNERS; do echo $OLD/${LIB}__$c.lib; done)
+# max_capacitance from both sides, every corner file beside the others (the lower side is set
+# by the corner that sets the limit); clock power and clear arcs per state in each file
+out=$(python3 vgen/libaudit.py maxcap $LIBS); rc=$?
+if [ $rc = 0 ]; then while read -r l; do ok "maxcap: $l"; done <<<"$(echo "$out" | grep '^maxcap')"
+else bad "maxcap (exit $rc): $(echo "$out" | head -4 | tr '\n' ' ')"; fi
+for L in $LIBS; do
+  if out=$(python3 vgen/libaudit.py when $L); then ok "when: $(echo "$out" | tail -1)"; else bad "when $L: $(echo "$out" | head -4 | tr '\n' ' ')"; fi
+done
+# the 743c6c8 copy: each audit must name that copy's defects (limits above today's fail the
+# upper side; the flip-flops' clock power lacks when), and nothing else; an error of the
+# check (exit 2: a missing file) is a failure, never a catch
+for k in maxcap when; do
+  out=$(python3 vgen/libaudit.py catch $k $OLDS --ref $LIBS 2>&1); rc=$?
+  if [ $rc = 0 ]; then while read -r l; do ok "$k names the defect of the 743c6c8 copy: $l"; done <<<"$out"
+  else bad "$k on the 743c6c8 copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
+done
+# plants in copies of the real files, read back through the same reader and check: one pin
+# just past each side of the max_capacitance rule (and just inside), every pin at 0.001 pF;
+# one flip-flop's clock power one unit of its last digit off the max of its when groups
+SEED=${DAMAGE_SEED:-1}      # fixed default, printed with each plant (tests/damage.sh)
+SSL=$V/${LIB}__$(echo $CORNERS | tr ' ' '\n' | grep ^ss | head -1).lib
+python3 vgen/libaudit.py plants maxcap $SSL $TMP/plants $SEED $(echo $LIBS | tr ' ' '\n' | grep -vxF $SSL) >$TMP/plants_maxcap.out 2>&1
+pf_lines "libaudit (seed $SEED)" $? $TMP/plants_maxcap.out
+for L in $LIBS; do
+  python3 vgen/libaudit.py plants when $L $TMP/plants $SEED >$TMP/plants_when.out 2>&1
+  pf_lines "libaudit (seed $SEED)" $? $TMP/plants_when.out
 done
 if [ "$T" = hd ]; then
-  # the kit's own hd Liberty at tt meets the max_capacitance rule (just inside, by its rounding)
+  # the kit's own hd Liberty at tt meets the max_capacitance rule from both sides: the rule is
+  # the kit's convention (its limits are set per corner, so its tt file stands alone)
   K=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-  if out=$(python3 vgen/libaudit.py maxcap $K); then ok "maxcap, the kit's tt Liberty: $(echo "$out" | tail -1 | cut -c1-140)"
+  if out=$(python3 vgen/libaudit.py maxcap $K); then ok "maxcap, the kit's tt Liberty: $(echo "$out" | tail -1 | cut -c1-160)"
   else bad "maxcap rejects the kit's tt Liberty: $(echo "$out" | tail -1)"; fi
-  # the audits' planted cases, just past and just inside each limit (tests/cases/libaudit)
-  while IFS= read -r line; do
-    case "$line" in "PASS  "*) ok "libaudit ${line#PASS  }";; "FAIL  "*) bad "libaudit ${line#FAIL  }";; esac
-  done < <(python3 vgen/libaudit.py --selftest 2>&1)
+  # the audits' hand-made cases, just past and just inside each limit (tests/cases/libaudit);
+  # the self-test states its count of cases and fails on a missing fixture
+  python3 vgen/libaudit.py --selftest >$TMP/libaudit_selftest.out 2>&1
+  pf_lines "libaudit selftest:" $? $TMP/libaudit_selftest.out
+  # ... and a missing fixture fails it (a copy of the cases folder without tiny.lib)
+  mkdir -p $TMP/nocases
+  python3 vgen/libaudit.py --selftest $TMP/nocases >$TMP/nocases.out 2>&1; rc=$?
+  if [ $rc != 0 ] && grep -q "^FAIL  libaudit selftest stopped: FileNotFoundError" $TMP/nocases.out; then
+    ok "libaudit selftest without its fixture tiny.lib fails (exit $rc): $(grep -m1 '^FAIL' $TMP/nocases.out | cut -c7-120)"
+  else bad "libaudit selftest without its fixture tiny.lib: exit $rc, $(tail -1 $TMP/nocases.out)"; fi
 fi
 # setup and hold of one seeded flip-flop and table point per corner, simulated with a deck of
 # its own; the same values must disagree with the hold tables of the 743c6c8 copy
@@ -166,10 +211,14 @@ bench_lines "energy" $TMP/energycheck.out $rc
 # ---- re-simulation: one arc per cell at an off-grid point, fresh ngspice deck, within 10% of the table
 TT=$(echo $CORNERS | tr ' ' '\n' | grep ^tt | head -1); SS=$(echo $CORNERS | tr ' ' '\n' | grep ^ss | head -1)
 python3 vgen/resim.py --template $T --lib $V/${LIB}__$TT.lib --lib $V/${LIB}__$SS.lib --rundir $TMP/resim >$TMP/resim.out 2>&1
+rc=$?
 while read -r line; do
-  case "$line" in ok*) ok "re-sim ${line#ok }";; BAD*) bad "re-sim ${line#BAD }";; skip*) ;; resim*) echo "   $line";; *) bad "re-sim: $line";; esac
+  case "$line" in ok*) ok "re-sim ${line#ok }";; BAD*) bad "re-sim ${line#BAD }";;
+    skip*) set -- $line; echo "UNMET  re-simulation of $2 at $3 | every Liberty entry type re-simulated by an independent bench | none: ${line#skip $2 $3 } (leakage and pin capacitance not re-simulated)";;
+    resim*) echo "   $line";; *) bad "re-sim: $line";; esac
 done <$TMP/resim.out
 grep -q "^ok " $TMP/resim.out || bad "re-sim ran no arc"
+[ $rc = 0 ] && ok "re-sim exit 0 ($(tail -1 $TMP/resim.out))" || bad "re-sim exit $rc ($(tail -1 $TMP/resim.out))"
 # damage 5 (issue 6): one delay table halved (the first cell_rise table of a cell picked with the
 # seed, the arc that vgen/resim.py re-simulates); the re-simulation must fail
 python3 - "$V/${LIB}__$TT.lib" "$TMP/halved.lib" "$SEED" >$TMP/halved.which <<'EOF'
@@ -185,7 +234,8 @@ open(sys.argv[2], "w").write(t[:m.start(1)] + half + t[m.end(1):])
 print(name)
 EOF
 first=$(cat $TMP/halved.which)
-if python3 vgen/resim.py --template $T --lib $TMP/halved.lib --cells "${first#${LIB}__}" --rundir $TMP/resim_h >$TMP/halved.out 2>&1; then
+if ! planted $V/${LIB}__$TT.lib $TMP/halved.lib "damage 5"; then :
+elif python3 vgen/resim.py --template $T --lib $TMP/halved.lib --cells "${first#${LIB}__}" --rundir $TMP/resim_h >$TMP/halved.out 2>&1; then
   bad "damage 5 (cell_rise of $first halved in a Liberty copy, seed $SEED): the re-simulation did not notice"
 else ok "damage 5 (cell_rise of $first halved in a Liberty copy, seed $SEED): caught by the re-simulation: $(grep ^BAD $TMP/halved.out | head -1 | sed 's/.*: //')"; fi
 
@@ -196,7 +246,8 @@ if out=$(tests/views_sta.sh $T "$CELLS" $V "$CORNERS" $TMP/sta 2>&1); then
 else bad "sta: $(echo "$out" | grep -v '^through' | tail -3 | tr '\n' ' ')"; fi
 # must fail on a Liberty with a syntax error
 sed '0,/cell_rise (/s//cell_rise ((/' $V/${LIB}__$TT.lib > $TMP/broken.lib
-if tests/views_sta.sh $T "$CELLS" $TMP "$TT" $TMP/sta_broken $TMP/broken.lib >$TMP/sta_broken.out 2>&1; then
+if ! planted $V/${LIB}__$TT.lib $TMP/broken.lib "broken Liberty plant"; then :
+elif tests/views_sta.sh $T "$CELLS" $TMP "$TT" $TMP/sta_broken $TMP/broken.lib >$TMP/sta_broken.out 2>&1; then
   bad "sta check did not notice a broken Liberty"; else ok "sta check notices a broken Liberty"; fi
 
 # ---- Verilog: iverilog runs the models, specify arcs = Liberty arcs, black boxes compile
@@ -205,15 +256,17 @@ if out=$(python3 vgen/vcheck.py --template $T --cells "$CELLS" --verilog $V/$LIB
   while read -r line; do ok "verilog: $line"; done <<<"$out"
 else echo "$out" | while read -r line; do echo "   $line"; done; bad "verilog: $(echo "$out" | grep -i 'fail\|error\|differ' | head -2 | tr '\n' ' ')"; fi
 grep -v '^    (A' $V/$LIB.v > $TMP/cut.v
-if python3 vgen/vcheck.py --template $T --cells "$CELLS" --verilog $TMP/cut.v --blackbox $V/${LIB}_blackbox.v \
+if ! planted $V/$LIB.v $TMP/cut.v "removed specify paths plant"; then :
+elif python3 vgen/vcheck.py --template $T --cells "$CELLS" --verilog $TMP/cut.v --blackbox $V/${LIB}_blackbox.v \
       --lib $V/${LIB}__$TT.lib --rundir $TMP/v2 >$TMP/cut.out 2>&1; then bad "specify check did not notice removed paths"
 else ok "specify check notices removed specify paths"; fi
 if grep -q '\$width' $V/$LIB.v; then
   grep -v '\$width' $V/$LIB.v > $TMP/nowidth.v
-  if python3 vgen/vcheck.py --template $T --cells "$CELLS" --verilog $TMP/nowidth.v --blackbox $V/${LIB}_blackbox.v \
+  if ! planted $V/$LIB.v $TMP/nowidth.v "removed \$width plant"; then :
+  elif python3 vgen/vcheck.py --template $T --cells "$CELLS" --verilog $TMP/nowidth.v --blackbox $V/${LIB}_blackbox.v \
         --lib $V/${LIB}__$TT.lib --rundir $TMP/v3 >$TMP/nowidth.out 2>&1; then bad "specify check did not notice removed \$width checks"
   else ok "specify check notices removed \$width checks (min_pulse_width)"; fi
-fi
+else bad "$V/$LIB.v has no \$width check: the removed-\$width case has nothing to remove"; fi
 
 # ---- CDL/SPICE: ngspice reads the SPICE view; netgen matches every extracted cell against it
 if out=$(tests/views_spice.sh $T "$CELLS" $V $TMP/spice 2>&1); then
@@ -223,7 +276,8 @@ else echo "$out" | sed 's/^/   /'; bad "spice view: $(echo "$out" | grep -i fail
 # must fail on a SPICE view with one transistor width changed
 mkdir -p $TMP/wview
 python3 -c "import re,sys; t=open(sys.argv[1]).read(); m=re.search(r'\bw=([0-9.]+)', t); open(sys.argv[2],'w').write(t[:m.start(1)] + '%g' % (1.3 * float(m.group(1))) + t[m.end(1):])" $V/$LIB.spice $TMP/wview/$LIB.spice
-if tests/views_spice.sh $T "$CELLS" $TMP/wview $TMP/spice_w >$TMP/spice_w.out 2>&1; then bad "SPICE view check did not notice a changed width"
+if ! planted $V/$LIB.spice $TMP/wview/$LIB.spice "changed-width plant"; then :
+elif tests/views_spice.sh $T "$CELLS" $TMP/wview $TMP/spice_w >$TMP/spice_w.out 2>&1; then bad "SPICE view check did not notice a changed width"
 else ok "SPICE view check notices a changed width: $(grep FAIL $TMP/spice_w.out | head -1 | cut -c1-100)"; fi
 
 # ---- sequential code paths on the test flip-flop (schematic netlist; started at the top)

@@ -10,8 +10,9 @@ function), and the value is the bilinear interpolation between grid points.
 
 usage: resim.py --template hd --lib LIB.lib [--lib ...] --netdir build/hd/pex [--netlist CELL=PATH]
                 [--slew 0.09] [--load 0.02] [--tol 0.10] [--rundir DIR] [--jobs N]
-Prints one line per cell and corner: 'ok'/'BAD' cell corner arc sim lib err%;
-exit 1 if any error exceeds the tolerance or a run fails."""
+Prints one line per cell and corner: 'ok'/'BAD' cell corner arc sim lib err% (the error
+as a fraction of the simulated value), or 'skip' cell corner reason for a cell without a
+timing arc; exit 1 if any error exceeds the tolerance, a run fails or no cell was read."""
 import argparse
 import concurrent.futures as cf
 import itertools
@@ -72,13 +73,13 @@ def one(job):
         return [t for t in p.find("timing") if t.attrs.get("timing_type", "combinational") in ("combinational", "rising_edge")]
     outs = [p for p in cell_g.find("pin") if p.attrs.get("direction") == "output" and arcs_of(p)]
     if not outs:
-        return None
+        return (name, corner, "no timing arc", [])
     out = outs[0]
     tm = arcs_of(out)[0]
     rel = tm.attrs["related_pin"]
     ttype = tm.attrs.get("timing_type", "combinational")
     ins = [p.args[0] for p in cell_g.find("pin") if p.attrs.get("direction") == "input"]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ["PDK_ROOT"]
     P = ports(net, name)
     netmap = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
     s, c = args.slew, args.load
@@ -169,10 +170,12 @@ def main():
     ap.add_argument("--slew", type=float, default=0.09)
     ap.add_argument("--load", type=float, default=0.02)
     ap.add_argument("--tol", type=float, default=0.10)
-    ap.add_argument("--rundir", default="/tmp/resim")
+    ap.add_argument("--rundir", required=True, help="run folder of this check (one per worker below it)")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--cells", help="only these cells (short names)")
     a = ap.parse_args()
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("resim: PDK_ROOT is not set (the model library is read from $PDK_ROOT/sky130A)")
     T = a.template
     netdir = a.netdir or os.path.join(REPO, "build", T, "pex")
     nl = dict(x.split("=", 1) for x in a.netlist)
@@ -189,8 +192,6 @@ def main():
     worst, bad = 0.0, 0
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         for r in ex.map(one, jobs):
-            if r is None:
-                continue
             name, corner, label, res = r
             if not res:
                 print("skip %s %s %s" % (name, corner, label))
@@ -201,15 +202,19 @@ def main():
                     ok = False
                     parts.append("%s sim=FAILED lib=%.4f" % (e, lib))
                     continue
-                err = abs(sim - lib) / abs(lib)
+                # the simulated value is the reference: of the Liberty value, a table 11 %
+                # too large would pass while one 9.1 % too small fails
+                err = abs(sim - lib) / abs(sim) if sim else float("inf")
                 worst = max(worst, err)
                 ok &= err <= a.tol
                 parts.append("%s sim=%.4f lib=%.4f err=%.1f%%" % (e, sim, lib, 100 * err))
             bad += not ok
             print("%s %s %s %s slew %.3f ns load %.1f fF: %s" % ("ok " if ok else "BAD", name, corner, label,
                                                                a.slew, 1000 * a.load, "; ".join(parts)))
-    print("resim worst error %.2f%% (tolerance %.0f%%), %d bad" % (100 * worst, 100 * a.tol, bad))
-    return 1 if bad else 0
+    n = sum(1 for _ in jobs)
+    print("resim worst error %.2f%% of the simulated value (tolerance %.0f%%), %d bad, %d cell-corner(s) read"
+          % (100 * worst, 100 * a.tol, bad, n))
+    return 1 if bad or not jobs else 0
 
 
 if __name__ == "__main__":
