@@ -14,6 +14,11 @@ CELLS_FF := saffnand_x1 dfftg_x1 saffsym_x1 saffscan_x1
 CELLS_hd := $(CELLS_BASE) $(CELLS_FF)
 CELLS_hv := $(CELLS_BASE) $(CELLS_FF)
 CELLS := $(CELLS_$(T))
+# the library's scope (what its users asked for; tests/unmet_scope.sh lists what is not built
+# yet): every cell on every template, at the corners tt, ss and ff
+SCOPE_CELLS := $(CELLS_BASE) $(CELLS_FF) pufsa_x1 pufsram_x1 arbstage_x1 arblatch_x1 trngsa_x1
+SCOPE_CORNERS := tt ss ff
+SCOPE_MACROS := puf_array
 # cells with a logic function checked against models/<cell>.v after extraction
 B := build/$(T)
 LIB := vtr_$(T)
@@ -27,7 +32,7 @@ TEMPLATES := hd hv
 # no 4.07 um kit library is installed, so hv arrays have our cells only
 KIT_NEIGHBOURS_hd := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__tapvpwrvgnd_1
 KIT_NEIGHBOURS_hv := none
-.PHONY: all lib cells signoff signoff-all test faults cell clean ci-quick
+.PHONY: all lib cells signoff signoff-all test faults cell clean ci-quick scope-cells scope-corners scope-macros
 # every template's library
 all:
 	@for t in $(TEMPLATES); do $(MAKE) --no-print-directory T=$$t lib || exit 1; done
@@ -36,6 +41,12 @@ signoff-all:
 lib: $(GDS) views/$(T)/widths.csv
 
 cells: $(GDS)
+scope-cells:
+	@echo $(SCOPE_CELLS)
+scope-corners:
+	@echo $(SCOPE_CORNERS)
+scope-macros:
+	@echo $(SCOPE_MACROS)
 
 # One cell: Magic runs the retargeter; the .mag, .gds, .lef and width record
 # appear together or not at all.

@@ -12,8 +12,9 @@ echo "damage seed $SEED (DAMAGE_SEED=$SEED tests/damage.sh reproduces this run)"
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 D=build/damage/$T; rm -rf "$D" build/d1 build/d2 build/d3 build/d3a build/d7; mkdir -p "$D"
 pick() { local arr=($@); echo "${arr[$(( SEED % ${#arr[@]} ))]}"; }
-ok()  { echo "PASS  $*"; }
-bad() { echo "FAIL  $*"; }
+P=0; F=0
+ok()  { echo "PASS  $*"; P=$((P+1)); }
+bad() { echo "FAIL  $*"; F=$((F+1)); }
 
 # build one cell from a (possibly damaged) source into a damage folder
 build_cell() {   # src outdir
@@ -124,3 +125,5 @@ sed -E 's/assign +([A-Z]+) *= *(.*);/assign \1 = ~(\2);/' models/$C8.v > $D/$C8.
 if python3 char/funcsim.py --template $T --cell $C8 --netlist build/$T/pex/${LIB}__$C8.spice --corner tt --model $D/$C8.v --out $D/sim_$C8.log >/dev/null 2>&1; then
   bad "damage 7b (model of $C8 inverted): the simulation passed"
 else ok "damage 7b (model of $C8 inverted): caught by the post-extraction simulation"; fi
+echo "damage: $P passed, $F failed"
+[ $F = 0 ]

@@ -73,6 +73,7 @@ EOF
   else
     bad "dfxtp_1 kit netlist setup/hold rise vs fall ordered as in the kit's tt Liberty: $msg"
   fi
+else bad "dfxtp_1 kit netlist setup/hold order: the bench wrote no $OUT/flipflops_all.csv to read"
 fi
 echo "$P passed, $F failed"
 [ $F = 0 ]

@@ -13,8 +13,8 @@ J=$(nproc); T=hd
 TEMPLATES=$(sed -n 's/^TEMPLATES := //p' Makefile)
 [ $QUICK = 1 ] && TEMPLATES=hd
 P=0; F=0
-ok()   { echo "PASS  $*"; P=$((P+1)); }
-bad()  { echo "FAIL  $*"; F=$((F+1)); }
+mkdir -p build; UNMET=$ROOT/build/unmet.txt; rm -f "$UNMET"
+. tests/lib/gate.sh          # ok, bad, judge, suite, unmet_list
 T_RUN=$(date +%s); T_STAGE=$T_RUN; STAGE=""
 stage() {   # prints the time of the stage that ends here, then the new stage's title
   local now; now=$(date +%s)
@@ -60,8 +60,9 @@ done
 for T in $TEMPLATES; do
 stage "sign-off $T (DRC between taps and in arrays, LVS, extracted simulation tt/ss)"
 t0=$(date +%s)
-make -s -k -j"$J" T=$T signoff >signoff_$T.log 2>&1
+make -s -k -j"$J" T=$T signoff >signoff_$T.log 2>&1; rc=$?
 echo "   sign-off of $T took $(( $(date +%s)-t0 )) s on $J cores"
+[ $rc = 0 ] && ok "make signoff T=$T: exit 0" || bad "make signoff T=$T: exit $rc (signoff_$T.log)"
 zero='_drc [^ ]+ 0 '
 CELLS=$(cells_of $T)
 for c in $CELLS; do
@@ -83,19 +84,8 @@ T=hd; CELLS=$(cells_of $T)
 # damage 6 of tests/damage.sh; tests/fault.sh T all sweeps every rule (reports/faults_T.txt)
 
 
-# sub-suites that print "PASS  ..." / "FAIL  ..." lines: each line counts
-suite() {   # title script...
-  local title=$1; shift
-  stage "$title"
-  local out; out=$("$@" 2>&1); local rc=$?
-  echo "$out" | grep -E "^NOTE  " | sed 's/^/   /'
-  echo "$out" | grep -vE "^(PASS|FAIL|NOTE)  " | sed 's/^/   /' | tail -5
-  local n=0
-  while IFS= read -r line; do
-    case "$line" in "PASS  "*) ok "${line#PASS  }"; n=$((n+1));; "FAIL  "*) bad "${line#FAIL  }"; n=$((n+1));; esac
-  done <<<"$out"
-  [ $n = 0 ] && bad "$title: $* printed no result (exit $rc)"
-}
+# sub-suites print "PASS  ...", "FAIL  ..." and "UNMET  ..." lines and a closing line
+# "N passed, N failed"; tests/lib/gate.sh judge() counts each line and judges the exit
 # the flip-flop bench at one corner and load (issue 3): needs the extracted flip-flops
 [ $QUICK = 0 ] && suite "flip-flop bench, tt, two inv_x1 loads (char/ffbench.py --quick)" tests/ffbench_quick.sh
 suite "damaged copies (issue 6)" tests/damage.sh
@@ -112,7 +102,8 @@ done
 wait
 for T in $TEMPLATES; do
   echo "   views $T: exit and seconds: $(cat build/views_check_$T.rc 2>/dev/null)"
-  suite "views $T (LEF, Liberty tt/ss, Verilog, CDL, datasheets; regenerated and compared)" cat build/views_check_$T.out
+  stage "views $T (LEF, Liberty tt/ss, Verilog, CDL, datasheets; regenerated and compared)"
+  judge "views $T" build/views_check_$T.out "$(cut -d' ' -f1 build/views_check_$T.rc 2>/dev/null)"
 done
 T=hd
 for T in $TEMPLATES; do
@@ -126,8 +117,15 @@ if [ $QUICK = 0 ]; then
   if signoff/selftest.sh >build/selftest_signoff.log 2>&1; then ok "signoff/selftest.sh"; else bad "signoff/selftest.sh (build/selftest_signoff.log)"; fi
   stage "funcsim self-test"
   if tests/funcsim_selftest.sh >build/selftest_funcsim.log 2>&1; then ok "tests/funcsim_selftest.sh"; else bad "tests/funcsim_selftest.sh (build/selftest_funcsim.log)"; fi
+  # the judge itself must fail a stage that ends early, names what ended, and passes a whole one
+  suite "gate self-test (tests/gate_selftest.sh)" tests/gate_selftest.sh
 fi
+# the library's scope against what is built: every missing cell, corner and width target is a row
+tests/unmet_scope.sh >build/unmet_scope.out 2>&1; rc=$?
+while IFS= read -r line; do case "$line" in "UNMET  "*) echo "${line#UNMET  }" >> "$UNMET";; esac; done <build/unmet_scope.out
+[ $rc = 0 ] && ok "tests/unmet_scope.sh: exit 0, $(grep -c '^UNMET' build/unmet_scope.out) rows" || bad "tests/unmet_scope.sh: exit $rc ($(tail -1 build/unmet_scope.out))"
 stage ""
 echo "== done ($(date +%T)), $(( $(date +%s)-T_RUN )) s on $(nproc) cores"
+unmet_list
 echo "$P passed, $F failed"
 [ $F = 0 ]
