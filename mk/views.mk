@@ -88,3 +88,10 @@ views-corners:
 	@echo $(VIEWS_CORNERS)
 views-check:
 	@tests/views_check.sh $(T)
+
+# figures read from the Liberty files: constraints at the first and last index pair beside the
+# copy of the 743c6c8 views (tests/cases/views_743c6c8), and each corner's own max_capacitance
+.PHONY: liberty-tables
+liberty-tables:
+	@python3 vgen/libtables.py constraints $(foreach c,$(VIEWS_CORNERS),tests/cases/views_743c6c8/$(T)/$(LIB)__$(c).lib views/$(T)/$(LIB)__$(c).lib)
+	@python3 vgen/libtables.py maxcap $(VIEWS_CORNERS:%=views/$(T)/$(LIB)__%.lib)

@@ -179,6 +179,10 @@ for L in $LIBS; do
   python3 vgen/libaudit.py plants when $L $TMP/plants $SEED >$TMP/plants_when.out 2>&1
   pf_lines "libaudit (seed $SEED)" $? $TMP/plants_when.out
 done
+# the figures read from the Liberty files are a command's output (make liberty-tables)
+if out=$(make -s --no-print-directory T=$T liberty-tables 2>&1); then
+  ok "make liberty-tables T=$T: $(echo "$out" | grep -c '^| [a-z]') table rows (constraints beside the 743c6c8 copy, each corner's own max_capacitance)"
+else bad "make liberty-tables T=$T: $(echo "$out" | tail -2 | tr '\n' ' ')"; fi
 if [ "$T" = hd ]; then
   # the kit's own hd Liberty at tt meets the max_capacitance rule from both sides: the rule is
   # the kit's convention (its limits are set per corner, so its tt file stands alone)
