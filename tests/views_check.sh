@@ -214,13 +214,19 @@ python3 vgen/energycheck.py --template $T $(for c in $CORNERS; do echo --lib $V/
 bench_lines "energy" $TMP/energycheck.out $rc
 # ---- re-simulation: one arc per cell at an off-grid point, fresh ngspice deck, within 10% of the table
 TT=$(echo $CORNERS | tr ' ' '\n' | grep ^tt | head -1); SS=$(echo $CORNERS | tr ' ' '\n' | grep ^ss | head -1)
-python3 vgen/resim.py --template $T --lib $V/${LIB}__$TT.lib --lib $V/${LIB}__$SS.lib --rundir $TMP/resim >$TMP/resim.out 2>&1
+# (with its plants: one seeded arc per corner x1.11/x0.89 of the simulated value must fail,
+# x1.09/x0.91 pass, rise and fall exchanged fail; copies through the same reader and comparison)
+python3 vgen/resim.py --template $T --lib $V/${LIB}__$TT.lib --lib $V/${LIB}__$SS.lib --rundir $TMP/resim \
+  --plants $SEED >$TMP/resim.out 2>&1
 rc=$?
 while read -r line; do
-  case "$line" in ok*) ok "re-sim ${line#ok }";; BAD*) bad "re-sim ${line#BAD }";;
-    skip*) set -- $line; echo "UNMET  re-simulation of $2 at $3 | every Liberty entry type re-simulated by an independent bench | none: ${line#skip $2 $3 } (leakage and pin capacitance not re-simulated)";;
+  case "$line" in ok*) ok "re-sim ${line#ok }";; BAD*) bad "re-sim ${line#BAD }";; skip*) ;;
     resim*) echo "   $line";; *) bad "re-sim: $line";; esac
 done <$TMP/resim.out
+# a cell without a timing arc has no entry re-simulated yet: one row of the unmet list per cell
+for c in $(awk '$1=="skip"{print $2}' $TMP/resim.out | sort -u); do
+  echo "UNMET  re-simulation of $c | every Liberty entry type re-simulated by an independent bench | none ($(awk -v c=$c '$1=="skip" && $2==c {$1=$2=$3=""; print; exit}' $TMP/resim.out | sed 's/^ *//'): leakage and pin capacitance not re-simulated)"
+done
 grep -q "^ok " $TMP/resim.out || bad "re-sim ran no arc"
 [ $rc = 0 ] && ok "re-sim exit 0 ($(tail -1 $TMP/resim.out))" || bad "re-sim exit $rc ($(tail -1 $TMP/resim.out))"
 # damage 5 (issue 6): one delay table halved (the first cell_rise table of a cell picked with the

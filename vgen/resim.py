@@ -73,7 +73,7 @@ def one(job):
         return [t for t in p.find("timing") if t.attrs.get("timing_type", "combinational") in ("combinational", "rising_edge")]
     outs = [p for p in cell_g.find("pin") if p.attrs.get("direction") == "output" and arcs_of(p)]
     if not outs:
-        return (name, corner, "no timing arc", [])
+        return (name, corner, "no timing arc", {})
     out = outs[0]
     tm = arcs_of(out)[0]
     rel = tm.attrs["related_pin"]
@@ -146,19 +146,135 @@ def one(job):
         D.append(".meas tran d_%s trig v(%s) val=%g rise=2 targ v(%s) val=%g %s=1 td=%gn" % (e2, rel.lower(), vh, op, vh, e2, t[2]))
         D.append(".meas tran d_%s trig v(%s) val=%g rise=3 targ v(%s) val=%g %s=1 td=%gn" % (e3, rel.lower(), vh, op, vh, e3, t[4]))
     else:
-        return (name, corner, "%s->%s %s: not re-simulated" % (rel, out.args[0], ttype), [])
+        return (name, corner, "%s->%s %s: not re-simulated" % (rel, out.args[0], ttype), {})
     vals = run_deck(os.path.join(args.rundir, corner), name, D)
-    res = []
+    sims = {}
     for e in ("rise", "fall"):
-        g = tm.find("cell_" + e)
-        if not g:
-            continue
-        lib = liberty.interp(liberty.table(g[0]), s, c)
-        sim = vals.get("d_" + e)
-        sim = None if sim is None else sim * 1e9
-        res.append((e, sim, lib))
+        if tm.find("cell_" + e):
+            sim = vals.get("d_" + e)
+            sims[e] = None if sim is None else sim * 1e9
     label = "%s->%s%s" % (rel, out.args[0], " when " + tm.attrs["when"] if "when" in tm.attrs else "")
-    return (name, corner, label, res)
+    return (name, corner, label, dict(pin=out.args[0], sims=sims, slew=s, load=c))
+
+
+def arc_of(cell_g, pin):
+    """The arc re-simulated on an output pin: its first combinational or rising_edge group."""
+    p = cell_g.find("pin", pin)[0]
+    return [t for t in p.find("timing")
+            if t.attrs.get("timing_type", "combinational") in ("combinational", "rising_edge")][0]
+
+
+def compare(lib_path, results, tol):
+    """The comparison of simulated delays with a Liberty file, read from disk: the arc's
+    cell_rise / cell_fall interpolated at the simulated (slew, load).  -> {(cell, corner):
+    (ok, [(edge, sim, lib, err)])} for the results of that file's corner."""
+    lg = liberty.parse(open(lib_path).read())
+    corner = lg.args[0].split("__", 1)[1]
+    out = {}
+    for name, rc, label, r in results:
+        if rc != corner or not r.get("sims"):
+            continue
+        cg = lg.find("cell", name)
+        if not cg:
+            out[(name, rc)] = (False, [("cell missing from %s" % lib_path, None, None, None)])
+            continue
+        tm = arc_of(cg[0], r["pin"])
+        ok, parts = True, []
+        for e, sim in r["sims"].items():
+            lib = liberty.interp(liberty.table(tm.find("cell_" + e)[0]), r["slew"], r["load"])
+            if sim is None:
+                ok = False
+                parts.append((e, None, lib, None))
+                continue
+            # the simulated value is the reference: of the Liberty value, a table 11 %
+            # too large would pass while one 9.1 % too small fails
+            err = abs(sim - lib) / abs(sim) if sim else float("inf")
+            ok &= err <= tol
+            parts.append((e, sim, lib, err))
+        out[(name, rc)] = (ok, parts)
+    return out
+
+
+def plant_copy(lib_path, cell, pin, edit, dst):
+    """A copy of the Liberty file with the re-simulated arc of cell/pin edited: edit(rise
+    values text, fall values text) -> (new rise, new fall)."""
+    import libaudit
+    text = open(lib_path).read()
+    a, b = libaudit._pin_span(text, cell, pin)
+    pos = a
+    while True:
+        ta, tb = libaudit._span(text[:b], pos, r"timing \(\)\s*\{")
+        m = re.search(r"timing_type\s*:\s*(\w+)", text[ta:tb])
+        if m is None or m.group(1) in ("combinational", "rising_edge"):
+            break
+        pos = tb
+    spans = {}
+    for e in ("rise", "fall"):
+        ga, gb = libaudit._span(text[:tb], ta, r"cell_%s \([^)]*\)\s*\{" % e)
+        v = re.compile(r"values \(([^;]*)\);", re.S).search(text, ga, gb)
+        spans[e] = (v.start(1), v.end(1))
+    r, f = edit(text[slice(*spans["rise"])], text[slice(*spans["fall"])])
+    (ra, rb), (fa, fb) = spans["rise"], spans["fall"]
+    first, second = sorted([(ra, rb, r), (fa, fb, f)])
+    new = text[:first[0]] + first[2] + text[first[1]:second[0]] + second[2] + text[second[1]:]
+    with open(dst, "w") as fh:
+        fh.write(new)
+
+
+def scale(values, k):
+    return re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda n: "%.9g" % (float(n.group(0)) * k), values)
+
+
+def plants(libs, results, tol, seed, folder):
+    """Per Liberty file: one seeded cell's re-simulated cell_rise table scaled so that the
+    interpolated value is the simulated one x1.11 and x0.89 (must fail, that cell alone),
+    x1.09 and x0.91 (must pass); one cell's cell_rise and cell_fall exchanged (must fail).
+    Each copy goes through compare(), the reader and comparison of the real check."""
+    import random
+    os.makedirs(folder, exist_ok=True)
+    bad = 0
+    for path in libs:
+        corner = liberty.parse(open(path).read()).args[0].split("__", 1)[1]
+        base = compare(path, results, tol)
+        mine = [r for r in results if r[1] == corner and r[3].get("sims")
+                and all(v is not None for v in r[3]["sims"].values()) and base[(r[0], r[1])][0]]
+        rng = random.Random("%s:%s" % (seed, corner))
+        if not mine:
+            print("BAD plant %s: no re-simulated arc that passes to plant into" % corner)
+            bad += 1
+            continue
+        name, _, label, r = mine[rng.randrange(len(mine))]
+        sim = r["sims"]["rise"]
+        lib = [p for p in base[(name, corner)][1] if p[0] == "rise"][0][2]
+        for f, must_fail in ((1.11, True), (0.89, True), (1.09, False), (0.91, False)):
+            dst = os.path.join(folder, "%s_x%g.lib" % (corner, f))
+            plant_copy(path, name, r["pin"], lambda rv, fv, k=f * sim / lib: (scale(rv, k), fv), dst)
+            got = compare(dst, results, tol)
+            failed = sorted(k[0] for k, v in got.items() if not v[0])
+            good = failed == [name] if must_fail else not failed
+            val = [p for p in got[(name, corner)][1] if p[0] == "rise"][0]
+            bad += not good
+            print("%s plant %s %s %s cell_rise x%.4f (lib %.4f = sim %.4f x%g, err %.1f%%): must %s, %s" % (
+                "ok " if good else "BAD", corner, name, label, f * sim / lib, val[2], sim, f, 100 * val[3],
+                "fail" if must_fail else "pass", "fails on %s" % ",".join(failed) if failed else "passes"))
+        # rise and fall exchanged, on a cell whose two delays differ beyond the tolerance
+        swap = [x for x in mine if "fall" in x[3]["sims"] and
+                abs(x[3]["sims"]["rise"] - x[3]["sims"]["fall"]) > 2.5 * tol * max(x[3]["sims"].values())]
+        if not swap:
+            print("BAD plant %s: no re-simulated arc whose rise and fall differ beyond %g %%" % (corner, 250 * tol))
+            bad += 1
+            continue
+        name, _, label, r = swap[rng.randrange(len(swap))]
+        dst = os.path.join(folder, "%s_swap.lib" % corner)
+        plant_copy(path, name, r["pin"], lambda rv, fv: (fv, rv), dst)
+        got = compare(dst, results, tol)
+        failed = sorted(k[0] for k, v in got.items() if not v[0])
+        good = failed == [name]
+        bad += not good
+        print("%s plant %s %s %s cell_rise and cell_fall exchanged (sim rise %.4f fall %.4f): must fail, %s" % (
+            "ok " if good else "BAD", corner, name, label, r["sims"]["rise"], r["sims"]["fall"],
+            "fails on %s" % ",".join(failed) if failed else "passes"))
+    return bad
 
 
 def main():
@@ -173,6 +289,7 @@ def main():
     ap.add_argument("--rundir", required=True, help="run folder of this check (one per worker below it)")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--cells", help="only these cells (short names)")
+    ap.add_argument("--plants", metavar="SEED", help="also plant just-past and just-inside copies (seeded)")
     a = ap.parse_args()
     if not os.environ.get("PDK_ROOT"):
         sys.exit("resim: PDK_ROOT is not set (the model library is read from $PDK_ROOT/sky130A)")
@@ -189,31 +306,29 @@ def main():
                 continue
             net = nl.get(short, os.path.join(netdir, cg.args[0] + ".spice"))
             jobs.append((cg, lg, corner, net, a))
-    worst, bad = 0.0, 0
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        for r in ex.map(one, jobs):
-            name, corner, label, res = r
-            if not res:
-                print("skip %s %s %s" % (name, corner, label))
-                continue
-            parts, ok = [], True
-            for e, sim, lib in res:
+        results = list(ex.map(one, jobs))
+    worst, bad = 0.0, 0
+    for path in a.lib:
+        for (name, corner), (ok, parts) in sorted(compare(path, results, a.tol).items()):
+            label = [r[2] for r in results if r[0] == name and r[1] == corner][0]
+            txt = []
+            for e, sim, lib, err in parts:
                 if sim is None:
-                    ok = False
-                    parts.append("%s sim=FAILED lib=%.4f" % (e, lib))
-                    continue
-                # the simulated value is the reference: of the Liberty value, a table 11 %
-                # too large would pass while one 9.1 % too small fails
-                err = abs(sim - lib) / abs(sim) if sim else float("inf")
-                worst = max(worst, err)
-                ok &= err <= a.tol
-                parts.append("%s sim=%.4f lib=%.4f err=%.1f%%" % (e, sim, lib, 100 * err))
+                    txt.append("%s sim=FAILED lib=%s" % (e, "%.4f" % lib if lib is not None else "-"))
+                else:
+                    worst = max(worst, err)
+                    txt.append("%s sim=%.4f lib=%.4f err=%.1f%%" % (e, sim, lib, 100 * err))
             bad += not ok
             print("%s %s %s %s slew %.3f ns load %.1f fF: %s" % ("ok " if ok else "BAD", name, corner, label,
-                                                               a.slew, 1000 * a.load, "; ".join(parts)))
-    n = sum(1 for _ in jobs)
+                                                               a.slew, 1000 * a.load, "; ".join(txt)))
+    for name, corner, label, r in results:
+        if not r.get("sims"):
+            print("skip %s %s %s" % (name, corner, label))
+    if a.plants is not None:
+        bad += plants(a.lib, results, a.tol, a.plants, os.path.join(a.rundir, "plants"))
     print("resim worst error %.2f%% of the simulated value (tolerance %.0f%%), %d bad, %d cell-corner(s) read"
-          % (100 * worst, 100 * a.tol, bad, n))
+          % (100 * worst, 100 * a.tol, bad, len(jobs)))
     return 1 if bad or not jobs else 0
 
 
