@@ -100,7 +100,7 @@ REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "char"))
 import simopts  # noqa: E402  (transient accuracy shared with the characterization)
 import template  # noqa: E402  (templates/<T>.tcl values: the site width)
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK = os.environ.get("PDK_ROOT", "")  # required: main() stops when it is not set
 LIB = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 KIT_SPICE = os.path.join(PDK, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 KIT_MAG = os.path.join(PDK, "sky130A", "libs.ref", "sky130_fd_sc_hd", "mag")
@@ -964,6 +964,8 @@ def main():
     ap.add_argument("--full-lib", action="store_true", help="load the kit's whole combined model library")
     ap.add_argument("--worker", help=argparse.SUPPRESS)
     a = ap.parse_args()
+    if not PDK:
+        sys.exit("ffbench: PDK_ROOT is not set (the folder that holds the sky130A kit)")
     if a.worker:
         return worker_main(a.worker)
     use_template(a.template)

@@ -267,7 +267,9 @@ def truth_table(model, cell, ins, outs, rundir):
 
 # ----------------------------------------------------------------- ngspice
 def deck_header(cell, netlist, corner, vdd, temp):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set (the folder that holds the sky130A kit)")
     lib = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     if not os.path.exists(lib):
         raise BenchError("model library not found: " + lib)

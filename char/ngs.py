@@ -1,8 +1,8 @@
 """Minimal ctypes binding to the shared ngspice library (python3 stdlib only).
 
 One NgSpice object = one ngspice instance = one circuit per process (each new
-circuit loaded into the same instance loads slower than the last, see
-/work/shared/notes).  The kit's .spiceinit settings (ngbehavior=hsa,
+circuit loaded into the same instance loads slower than the last, as measured
+with ngspice-45).  The kit's .spiceinit settings (ngbehavior=hsa,
 ng_nomodcheck) are issued as commands before the circuit is loaded."""
 import ctypes
 import ctypes.util

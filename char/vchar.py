@@ -107,7 +107,7 @@ class Bench:
         self.ng.load(d)
         self.vals = {}
 
-    # --- helpers
+    # --- small shared functions
     def tran(self, stop):
         """Transient with the fixed accuracy settings.  A run that stops with
         'timestep too small' (seen at a source breakpoint next to a metastable
@@ -1023,7 +1023,9 @@ class Tokens:
 
 
 def kit_lib():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("vchar: PDK_ROOT is not set (the folder that holds the sky130A kit)")
     return os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 

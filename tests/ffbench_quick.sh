@@ -9,6 +9,10 @@ C2Q_MAX_PS=${C2Q_MAX_PS:-1000}     # sanity bound on clock-to-Q at tt with two i
 P=0; F=0
 ok()  { echo "PASS  $*"; P=$((P+1)); }
 bad() { echo "FAIL  $*"; F=$((F+1)); }
+if [ -z "${PDK_ROOT:-}" ]; then
+  bad "PDK_ROOT is not set (the folder that holds the sky130A kit): the bench cannot run"
+  echo "$P passed, $F failed"; exit 1
+fi
 OUT=build/ffbench/quick
 rm -f $OUT/flipflops_all.csv $OUT/ffbench.log
 t0=$(date +%s)
@@ -39,9 +43,9 @@ for r in csv.DictReader(open('$OUT/flipflops_all.csv')):
     print('%s,%s,%.1f,%.1f' % (r['flop'], r['netlist'].replace(',', ''), float(r['c2q_rise_ps']), float(r['c2q_fall_ps'])))")
 fi
 # rise/fall of setup and hold name the constrained D edge (Liberty): the kit netlist of dfxtp_1 must
-# order them as the kit's own tt Liberty does (first table entry, smallest slews); a swap of the
-# hold columns (they were once named by the value captured) turns the hold order round
-KITLIB=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# order them as the kit's own tt Liberty does (first table entry, smallest slews); hold columns
+# named by the value captured instead (swapped) turn the hold order round
+KITLIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 if [ ! -f "$KITLIB" ]; then bad "the kit's tt Liberty is missing: $KITLIB"
 elif [ -s $OUT/flipflops_all.csv ]; then
   if msg=$(python3 - "$OUT/flipflops_all.csv" "$KITLIB" <<'EOF'

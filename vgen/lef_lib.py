@@ -44,7 +44,9 @@ def check(mac, site):
 
 def kit_defines(site):
     import glob
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("lef_lib: PDK_ROOT is not set (the folder that holds the sky130A kit)")
     for f in glob.glob(os.path.join(pdk, "sky130A", "libs.ref", "*", "techlef", "*.tlef")):
         if re.search(r"^SITE %s\s*$" % re.escape(site), open(f).read(), re.M):
             return True
