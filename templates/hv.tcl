@@ -3,8 +3,9 @@
 # the hd rows; see docs/hv.md for why.
 # All numbers are integers in nm (Magic's internal grid is 5 nm, so every
 # value is a multiple of 5).  Cell sources never contain any of these numbers.
-# Values are the sky130 rules (periphery rules of the kit's design manual,
-# as Magic's sky130A tech checks them).
+# Spacings and enclosures are the sky130 rules as Magic's sky130A tech checks
+# them; the site, row height, pin grid, tracks and device widths are this
+# template's own data (no installed cell library has a 4.07 um row).
 
 namespace eval ::vtr::tpl {}
 
@@ -14,12 +15,13 @@ set ::vtr::tpl::T {
     site      unithv
     site_w    480
     height    4070
-    # The li1 grid that pins sit on (the 4.07 um row's li1 pitches, toolchain notes).
+    # The li1 grid that pins sit on: 0.48 um vertical (one site), 0.37 um
+    # horizontal (11 tracks of the 4.07 um row); flow/cfg/hv.cfg routes on it.
     pin_xgrid {240 480}
     pin_ygrid {185 370}
     symmetry  {X Y}
 
-    # Devices: relative width 1.0 maps to these W; L is the kit's core L.
+    # Devices: relative width 1.0 maps to these W; L is the g5v0d10v5 minimum.
     dev {
         n {layer mvnmos  diff mvndiff diffc mvndiffc model sky130_fd_pr__nfet_g5v0d10v5 wunit 750  wmin 420 lmin 500}
         p {layer mvpmos  diff mvpdiff diffc mvpdiffc model sky130_fd_pr__pfet_g5v0d10v5 wunit 1500 wmin 420 lmin 500}
@@ -65,7 +67,7 @@ set ::vtr::tpl::T {
     # Contact rows that diffusion contacts of each side keep clear of (li.3).
     contact_clear {n {gm gn} p {gm gp}}
 
-    # Implants drawn edge to edge in GDS (as the kit does), per Magic type
+    # Implants drawn edge to edge in GDS (as sky130_fd_sc_hd does), per Magic type
     # that needs them: GDS layer/datatype and enclosure of the devices (nm).
     # Each spans the cell's width and runs from its devices to the nearer
     # cell edge (bottom for the n row, top for the p row).
@@ -78,7 +80,7 @@ set ::vtr::tpl::T {
         mvpsubdiff {gds {94 20} encl 125}
     }
     hvt_implant {types {} gds {78 44} encl 180}
-    # past the cell's bottom and top edge, as the kit's cells do
+    # past the cell's bottom and top edge, as sky130_fd_sc_hd's cells do
     implant_overhang 190
     # NPC over each row of poly contacts, edge to edge (Magic grows it 0.1
     # around each contact, which would leave npc.2 gaps between cells)
