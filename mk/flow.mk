@@ -1,4 +1,4 @@
-# ---- the proof block (issue 5): flow/README.md.  Included at the end of the Makefile.
+# ---- the proof block: flow/README.md.  Included at the end of the Makefile.
 #   make block T=hd          netlist + OpenROAD place and route (build/T/flow)
 #   make block-signoff T=hd  merged GDS, Magic + KLayout DRC, LVS, OpenSTA tt/ss
 #   make kit-xor T=hd        reports/kit_xor_T.md (our cells XOR same-width kit cells)

@@ -1,4 +1,4 @@
-# ---- full views of every cell (issue 4): views/README.md.  Included at the end of the Makefile.
+# ---- full views of every cell: views/README.md.  Included at the end of the Makefile.
 #   make views T=hd         regenerate LEF, Liberty (all corners), Verilog, CDL/SPICE, datasheets
 #                           into build/T/views and copy the small ones into views/T/
 #   make views-build T=hd   the same without touching views/T/ (what tests/views_check.sh compares)

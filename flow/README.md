@@ -1,4 +1,4 @@
-# flow/ — a block placed and routed with our cells only (issue 5)
+# flow/ — a block placed and routed with our cells only
 
     make block T=hd            # netlist + OpenROAD place and route -> build/hd/flow
     make block-signoff T=hd    # merged GDS, Magic drc(full), KLayout kit deck, LVS, OpenSTA tt/ss
@@ -12,8 +12,8 @@
 ## Why a plain OpenROAD Tcl script and not ORFS
 
 `flow/pnr.tcl` calls OpenROAD directly.  The block is small, so ORFS's fixed overhead (about
-30 s of its 60 to 90 s, toolchain notes) would dominate the CI time; ORFS platforms bring
-the kit's cells (tie cells, filler list, CTS buffers, `cell_footprint` swaps by the resizer),
+30 s of the 60 to 90 s that ORFS took for blocks of 100 to 500 cells) would dominate the CI
+time; ORFS platforms bring the kit's cells (tie cells, filler list, CTS buffers, `cell_footprint` swaps by the resizer),
 and every one of them would have to be overridden to keep the block free of kit cells; and
 the hv template needs a tech LEF that no platform has.  A plain script has no synthesis, no
 resizer and no buffer removal: every netlist cell stays, and every step is visible in 150 lines.
@@ -53,14 +53,13 @@ xor2(s0, tiehi) and bit 2 xor2(s1, tielo) (the tie cells drive real xor inputs);
 bits pass through inverter pairs (each inverter type into the next) and buffers; `y` is the
 last bit through the largest inverter.
 
-**Flip-flop slot.**  With no flip-flop in the cell list (now), state bit i is the input port
-`s_in[i]` and next-state bit i leaves on `s_out[i]`.  When `saffnand_x1 saffsym_x1
-saffscan_x1 dfftg_x1` join `CELLS` (with their LEF, GDS, schematic and Liberty), the same
-command makes bit i a flip-flop (types round-robin, the scan flip-flop on bits 0, 4, 8, 12
-with SCD = `scan_in`, SCE = `scan_en`, RESET_B = `rst_n`, Q_N to ports `q_n<i>`), clock
-port `clk`, and `pnr.tcl` runs CTS with `vtr_T__buf_x2`.  Flip-flops are not dont_touch
-(CTS fails on them, ODB-0370).  This path was run once with dummy flip-flop LEF/Liberty (not
-kept) to place, clock and route it; it has not been signed off with real flip-flops.
+**Flip-flop slot.**  With the flip-flops in the cell list (`saffnand_x1 saffsym_x1 saffscan_x1
+dfftg_x1`, with their LEF, GDS, schematic and Liberty), bit i is a flip-flop (types
+round-robin, the scan flip-flop on bits 0, 4, 8, 12 with SCD = `scan_in`, SCE = `scan_en`,
+RESET_B = `rst_n`, Q_N to ports `q_n<i>`), clock port `clk`, and `pnr.tcl` runs CTS with
+`vtr_T__buf_x2`; with no flip-flop in the list, state bit i is the input port `s_in[i]` and
+next-state bit i leaves on `s_out[i]`.  Flip-flops are not dont_touch (CTS fails on them,
+ODB-0370).
 
 ## Pitfalls met here
 
@@ -78,7 +77,7 @@ kept) to place, clock and route it; it has not been signed off with real flip-fl
 * Global placement with more than one thread spun for 13 to 25 s (4 and 8 threads on this
   8-core machine while other jobs ran; once with 2 threads on `taskset -c 0,1`) instead of
   0.01 s: `pnr.tcl` places on one thread and routes on `THREADS`.
-* Other sessions rebuild `build/T/{gds,lef}` while a block runs: `block.sh` snapshots the cell
+* Another make may rebuild `build/T/{gds,lef}` while a block runs: `block.sh` snapshots the cell
   LEF and GDS into `build/T/flow/cells`, and the sign-off streams that snapshot.  A block routed
   against one version of a cell and merged with another was DRC-clean in both decks and failed LVS.
 * `detailed_route -bottom_routing_layer` is an error in this OpenROAD: `set_routing_layers`.

@@ -54,24 +54,20 @@ Each cell: `hv / hd`; hv figures from this run, hd figures from the table of `re
 
 D-to-Q curves: `reports/flipflops_hv_dq.csv` (grid points with capture); plots made at build time in `build/ffbench/hv/flipflops_dq_<corner>_<load>.svg` (not committed).
 
-## Notes on this run
+## Notes (kept by hand: a run of the bench writes the file anew with only the part above)
 
-- Rerun of 2026-12-17 after the kit-reference wording changed (no 3.3 V kit cell library is named any
-  more; `libs.ref` is listed instead) and after extraction became reproducible (signoff/extract.sh runs
-  Magic without address randomization): every table figure equals the previous run's; 18 points of
-  the D-to-Q curves (reports/flipflops_hv_dq.csv; saffscan_x1 and saffsym_x1) moved by at most 0.3 ps of
-  3300 to 4400 ps, because the re-extraction wrote the elements in another order and this bench, unlike
-  char/vchar.py, does not sort the netlist.  4 workers, 559 s wall
-  for the bench, 1067 s worker CPU, with a characterization running beside it.
+- Extraction order: the bench simulates the extracted netlists as Magic writes them (unlike
+  char/vchar.py it does not sort them).  Two extractions that wrote the elements in another order
+  gave the same table figures; 18 points of the D-to-Q curves (reports/flipflops_hv_dq.csv; saffscan_x1
+  and saffsym_x1) moved by at most 0.3 ps of 3300 to 4400 ps.  The run above shared the machine with a
+  characterization.
 - Hold columns: named by the constrained D edge, as Liberty and the kit's dfxtp_1 do (see Definitions).
-  Versions of this report before 2026-12-16 named them by the value captured, so `hold rise` and `hold fall`
-  were swapped; nothing measured changed (saffnand_x1 tt inv2 was hold rise 264 / fall 143 ps, now rise
-  143 / fall 264 ps).  The bench refuses (prints n/a) to put the hold figures of an hd report in the old
-  naming beside ours.
+  The bench puts the hold figures of an hd report beside ours only when that report uses the same naming
+  (its Definitions sentence); otherwise it prints n/a.
 - hv needs full precision in the source times that `alter` gives ngspice: with 6 digits the end of the CLK ramp
   and the end of a D ramp that starts with it (offset 0) came out as two breakpoints 3 fs apart, and every hv deck
   stopped there with "timestep too small" (also at 5 ps and 1 ps maximum step). `--template hv` gives the times
-  with 15 digits; hd keeps 6 digits, so its figures do not move.
+  with 15 digits; hd keeps 6 digits, so its figures stay those of reports/flipflops.md.
 - The hv start states and settling windows are those of hd (the bench's own check, Q within 1% of VDD of its
   rail and moving less than 1% of VDD over the last ns, doubles them where needed, listed under Settling above);
   every point settled with at most 2x.

@@ -25,10 +25,10 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
 
 * Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section tt/ss/ff; transient
   settings from `char/simopts.py` (shared with the functional benches and the flip-flop bench):
-  `method=gear reltol=1e-5 trtol=1 klu`, maximum step 100 ps, `gmin=1e-15`.  Until this session the
-  maximum step was a fixed 5 ps with trtol 7; measured on saffnand_x1 (tt): every clock-to-Q delay and
-  transition within 0.25 %, setup/hold within 1.7 ps, 3.3x less CPU; KLU another 27 % (results within
-  0.1 ps).  The re-simulation check keeps the old 5 ps step, so every table is compared with the
+  `method=gear reltol=1e-5 trtol=1 klu`, maximum step 100 ps, `gmin=1e-15`.  Against a fixed
+  5 ps step with trtol 7, measured on saffnand_x1 (tt): every clock-to-Q delay and transition within
+  0.25 %, setup/hold within 1.7 ps, at 3.3x less CPU; KLU saves another 27 % (results within
+  0.1 ps).  The re-simulation check uses the fixed 5 ps step, so every table is compared with the
   tighter setting (worst 3.6 %, inv_x4 fall).  The kit's `.spiceinit` settings
   (`ngbehavior=hsa`, `ng_nomodcheck`) are issued as commands before the circuit is loaded, and
   `num_threads=1`: ngspice's own OpenMP threads spin and, with one worker per core, oversubscribed
@@ -36,9 +36,9 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   The extracted netlists are characterized as canonical copies (`build/T/char/net`: element
   lines sorted and renamed, the two nodes of every R and C in sorted order), because Magic writes
   the same elements in a varying order and a coupling capacitor as "A B" or "B A" from run to run,
-  which moved energies and delays in the 5th–6th digit (the first canonical form sorted lines but
-  not the two nodes: a fresh extraction of xor2_x1 still changed the Liberty; checked since on six
-  extractions: identical canonical copies).  The characterized copy is then reduced (`char/rcreduce.py`): resistors below 1 ohm
+  which moved energies and delays in the 5th–6th digit (sorting the lines alone is not enough: with
+  the two nodes unsorted a fresh extraction of xor2_x1 changed the Liberty; six extractions give
+  identical canonical copies).  The characterized copy is then reduced (`char/rcreduce.py`): resistors below 1 ohm
   joined, then quick nodes (time constant below 0.05 ps, at most 4 resistor neighbours, no device
   or port on them) eliminated TICER-style, exact at DC; on saffscan_x1 434 -> 182 resistors, half
   the CPU, clock-to-Q delay/transition/energy within 0.26 %, setup within 0.2 ps.  A run
@@ -60,20 +60,20 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   `VCHAR_TOKENS` (a FIFO of one byte per worker slot) lets several characterizations and the
   re-simulations share one budget: `tests/views_check.sh` runs the test flip-flop in the
   background from its start, beside the library.  Measured times: below (`reports/char_times_hd.txt`,
-  `make views-times`, predates the trimmed models).
+  `make views-times`, measured without the trimmed models).
 * Tables: input slew 0.01 … 1.5 ns (the kit's index), load 0.5 fF … 200 fF (7 points, geometric);
-  max_transition (inputs) = 1.5 ns; max_capacitance per output pin (since session 6,
-  `limit_caps` in `char/libwrite.py`): the largest load at which every transition table of the
+  max_transition (inputs) = 1.5 ns; max_capacitance per output pin (`limit_caps` in
+  `char/libwrite.py`): the largest load at which every transition table of the
   pin, at every characterized corner (`--limit-corners`, in practice ss) and every input slew up
   to max_transition, stays within max_transition, linear between load points as STA
-  interpolates, never beyond 200 fF (the kit's rule; its dfxtp_1 Q: 0.162 pF).  It was 200 fF on
-  every output, where no output but inv_x4's met 1.5 ns (issue 12; `vgen/libaudit.py maxcap`).  A point whose output has not
-  settled to 2 % of VDD at the end of its window is run again with a window twice as long (the
-  retry only lengthened the load term before, so at 0.5 fF it repeated the same run: saffsym_x1
-  and saffscan_x1 failed at ss).  Flip-flop clock half period: 1.5 ns + slew and load terms; with
-  0.5 ns the sense-amplifier flip-flops had not finished precharging and their clock-to-Q fell
-  with the load (saffsym_x1 Q fall 0.470, 0.437, 0.369 ns at 0.5, 1.4, 3.7 fF; caught by the
-  Liberty check's monotonicity rule once the flip-flop tables were checked).
+  interpolates, never beyond 200 fF (the kit's rule; its dfxtp_1 Q: 0.162 pF).  At a flat 200 fF no
+  output but inv_x4's would stay within 1.5 ns; `vgen/libaudit.py maxcap` checks the limits.  A point
+  whose output has not settled to 2 % of VDD at the end of its window is run again with the whole
+  window twice as long (lengthening only its load term repeats the same run at 0.5 fF, where
+  saffsym_x1 and saffscan_x1 at ss need the longer window).  Flip-flop clock half period: 1.5 ns +
+  slew and load terms; with 0.5 ns the sense-amplifier flip-flops do not finish precharging and
+  their clock-to-Q falls with the load (saffsym_x1 Q fall 0.470, 0.437, 0.369 ns at 0.5, 1.4,
+  3.7 fF), which the Liberty check's monotonicity rule rejects.
 * Delay 50→50 %, transition 20→80 %; internal energy of an output edge = VDD × charge drawn from
   VPWR (VPB tied to it) over that edge's window − C_load·VDD²/2 (the kit's split: fall energies are
   negative near −C·VDD²/2, as in the kit's Liberty).
@@ -106,8 +106,8 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   removal: the latest release that still lets the clock edge pass without Q rising above 10 % VDD.
   Constraint tables are named by the CONSTRAINED pin's transition, as Liberty defines them
   and the kit's dfxtp_1 has them: hold rise_constraint = the data pin rises after the edge (the
-  edge captured 0).  Until session 6 the hold tables were named by the captured value and so
-  swapped (issue 12; `vgen/conscheck.py` simulates setup and hold with a deck of its own).
+  edge captured 0); `vgen/conscheck.py` simulates setup and hold with a deck of its own and
+  compares them with the tables of that name.
   Clear arcs are characterized with the clock held high and low, one arc each with `when`
   ("CLK", "!CLK"), and an arc without a condition holding the worst entry of them.
   Energy is counted once per event: the clock pin's rise_power and fall_power per state of the
@@ -116,15 +116,15 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   own energy left out), the clear pin's likewise over the clock and the state (`reset_power`);
   a rise that toggles the outputs holds the event's base there, and the output tables (related
   CLK or RESET_B) hold only the load's increment above it (zero at 0.5 fF, as the kit's
-  dfxbp_1 tables are near zero there), so Q and Q_N no longer both carry the same event and the
-  following clock fall is no longer in Q's rise energy.  The unconditioned group of each set is
+  dfxbp_1 tables are near zero there), so Q and Q_N do not both carry the same event and the
+  following clock fall is not in Q's rise energy.  The unconditioned group of each set is
   the worst (largest) of its states (`vgen/libaudit.py when`); `vgen/energycheck.py` simulates every
   clock event of every flip-flop with a deck of its own and compares it with the sum a power tool
   forms from these groups (within 10 %; measured -1.8 … +7.2 %).  Leakage in 4 states.  The library's
   four flip-flops (saffscan_x1 with scan and asynchronous reset) are characterized at tt and ss;
-  `tests/views_seqtest.sh` (`make views-seqtest`, `VIEWS_SEQTEST=1` in the check) still runs the
+  `tests/views_seqtest.sh` (`make views-seqtest`, `VIEWS_SEQTEST=1` in the check) runs the
   same code on the schematic test flip-flop `tests/cases/vtr_hd__tdffr_x1.cdl`, outside the CI gate.
-  Minimum pulse widths (since session 5, `min_pulse` in `char/vchar.py`, parts `mpw:high`,
+  Minimum pulse widths (`min_pulse` in `char/vchar.py`, parts `mpw:high`,
   `mpw:low`, `mpw:reset`): timing_type `min_pulse_width` on CLK (rise_constraint = high pulse,
   fall_constraint = low pulse) and on RESET_B (fall_constraint = low pulse), 1-D over the pin's own
   slew (template `mpw_constraint_3`, index 0.01/0.5/1.5 ns, as the kit's dfrtp_1).  Experiment:
@@ -152,14 +152,14 @@ min_pulse_width (156 characterization jobs per template), measured one run at a 
 |---|---|---|---|
 | 8 cores (whole machine, nothing else running) | 633 s / 642 s | 539 s wall, 2087 s CPU / 550 s wall, 2178 s CPU (8 workers each) | 136 + 136 passed, 0 failed |
 | 2 cores (`taskset -c 0,1`) | 1975 s / 1988 s | 1738 s wall, 1736 s CPU / 1806 s wall, 1837 s CPU (2 workers each) | 136 + 136 passed, 0 failed |
-| 8 cores, fifth session (c20593b, nothing else running) | 470 s / 485 s | 390 s wall, 1552 s CPU / 405 s wall, 1669 s CPU (8 workers each) | 137 + 137 passed, 0 failed |
-| 2 cores, fifth session (`taskset -c 0,1`, edcddce) | 1943 s / 1992 s | 1768 s wall, 1766 s CPU / 1852 s wall, 1888 s CPU (2 workers each) | 137 + 137 passed, 0 failed |
+| 8 cores at c20593b (nothing else running) | 470 s / 485 s | 390 s wall, 1552 s CPU / 405 s wall, 1669 s CPU (8 workers each) | 137 + 137 passed, 0 failed |
+| 2 cores at edcddce (`taskset -c 0,1`) | 1943 s / 1992 s | 1768 s wall, 1766 s CPU / 1852 s wall, 1888 s CPU (2 workers each) | 137 + 137 passed, 0 failed |
 
 Worst re-simulation error (`resim` lines of the gate's views check): hd 3.56 % (inv_x4 A->Y fall, tt), hv 1.90 %.  Liberty sizes: hd tt 110722 B,
 ss 110319 B; hv tt 108837 B, ss 108617 B.
 
-Earlier figures, third session, 15 cells per template with the four flip-flops, tt and ss, 7x7 tables; the 8-CPU machine
-was shared with a second gate run and helpers, so these are upper bounds:
+Figures at 615c7c2 (15 cells per template with the four flip-flops, tt and ss, 7x7 tables, no
+min_pulse_width); the 8-CPU machine was shared with a second gate run and other jobs, so these are upper bounds:
 
 | | wall | characterization (vchar) | result |
 |---|---|---|---|
@@ -168,9 +168,10 @@ was shared with a second gate run and helpers, so these are upper bounds:
 | hv, 2 cores (`taskset -c 6,7`) | 1522 s | 1404 s wall, 1942 s CPU (2 workers busy 69 % of the time: long searches at the end) | 135 passed, 0 failed |
 
 saffscan_x1 is about 60 % of a template's characterization (12 setup/hold tables and recovery/removal,
-each search about 7 transients per point).  The gate now runs the two templates' checks side by
-side so that one template's tail overlaps the other's work.  Before this session one hd flip-flop
-at one corner took 879 s of CPU (dfftg_x1 tt); the same work took 82 s of worker time in a run of this session (before the KLU change, on a quiet machine).
+each search about 7 transients per point).  The gate runs the two templates' checks side by
+side so that one template's tail overlaps the other's work.  Without the settings above (100 ps
+step, RC reduction, whole tables per worker; d620ef9), one hd flip-flop at one corner took 879 s of
+CPU (dfftg_x1 tt); with them, 82 s of worker time (without KLU, on a quiet machine).
 
 committed = regenerated (LEF, Liberty, Verilog, CDL/SPICE token by token, numbers to the last digit
 written in the committed file; datasheets byte for byte); LEF classes; every LEF pin rectangle on its
@@ -187,12 +188,13 @@ arcs, black boxes); ngspice reads the SPICE view and netgen matches every extrac
 fail on a planted fault: a pin rectangle moved by 0.5 um, a halved cell_rise table, a Liberty with a
 syntax error, removed specify paths.
 
-## Wiring (for the owner of Makefile / tests/run.sh)
+## Wiring (Makefile, tests/run.sh)
 
-* `Makefile` ends with `include mk/views.mk` (the one line added there).
-* `tests/run.sh` should call `tests/views_check.sh $T` (it runs `make views-build`, which extracts
-  the cells if `make signoff` has not, characterizes and regenerates) and count its `PASS  `/`FAIL  `
-  lines; its own last line is `views_check: N passed, N failed` (not the runner's closing line).
+* `Makefile` ends with `include mk/views.mk`.
+* `tests/run.sh` runs `tests/views_check.sh $T` for every template (it runs `make views-build`, which
+  extracts the cells if `make signoff` has not, characterizes and regenerates); the check prints
+  `PASS  `/`FAIL  ` lines and its own last line is `views_check: N passed, N failed` (not the
+  runner's closing line).
   `VIEWS_SEQTEST=0` skips the test flip-flop (the longest part: one bisection job per data pin and
   check).
 * After a change to a cell, a template, the retargeter or a schematic: `make views T=hd` and commit
