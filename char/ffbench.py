@@ -45,12 +45,12 @@ How it runs
   worker loads the models and the netlist once (one DUT with its loads) and runs
   every point of its job with `alter` on the CLK and D sources.  Timing jobs first
   bring the flip-flop into its start state with a real clock edge (D = !v, CLK high
-  1 ns for inv2 / 5 ns for 200 fF, x1.5 at ss: the old bench's first high phase;
-  doubled until Q is within 1% of VDD of its rail)
+  1 ns for inv2 / 5 ns for 200 fF, x1.5 at ss; doubled until Q is within 1% of
+  VDD of its rail)
   and load the search circuit with that state as .ic (every circuit node; the
   operating point is solved with them held, so floating stack nodes keep their
   transient values); each point then runs from there: CLK falls, stays low 2 ns
-  (as before: some flip-flops' clock-to-Q depends on how long CLK was low), rises
+  (every point alike: some flip-flops' clock-to-Q depends on how long CLK was low), rises
   (the measured edge) and falls again halfway through the settling time.
 Measurements
   clock-to-Q (CLK 50% -> Q 50%) rise/fall with D settled 1.8 ns before CLK;
@@ -1209,11 +1209,9 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
          "D-to-Q curves: `%s` (grid points with capture); plots made at build time in "
          "`build/ffbench/flipflops_dq_<corner>_<load>.svg` (not committed)." % os.path.relpath(dqcsv, REPO),
          "",
-         "Context only (the paper's own figures, 0.18 um, BSIM3v3 / test chip, Table 16.5.1 of ISSCC 2000 TP 16.5, "
-         "modified SAFF): clock-to-Q rise 230 ps / fall 225 ps, setup -25 ps, hold 160 ps, 31 uW (differential, "
-         "200 fF); 165 / 175 ps, setup 0 ps, hold 90 ps, 29 uW (single-ended, 2 inverters, simulated); measured "
-         "170 / 170 ps +- 20 ps, setup 0 +- 20 ps, hold 80 +- 20 ps (the paper gives one setup and one hold "
-         "figure each, without naming the D edge).",
+         "Context: the paper's own figures for its flip-flops (its process, simulated and measured) are in "
+         "TP 16.5 Sense Amplifier-Based Flip-Flop, Table 16.5.1; they are not repeated here.  That table gives "
+         "one setup and one hold figure per flip-flop, without naming the D edge.",
          ""]
     write_report(md, L, dqcsv, a.build, lines, log)
 
@@ -1306,11 +1304,11 @@ def write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats,
         hdtext = open(hdp).read()
         m = re.search(r"Made by .*?\((\d{4}-\d\d-\d\d)\)", hdtext)
         hdline = " (run of %s)" % m.group(1) if m else ""
-        # an hd report written before the hold columns were named by the constrained D
-        # edge has them swapped: do not put its hold figures beside ours
+        # an hd report without the EDGE_NAMES sentence names hold rise/fall by the value
+        # captured (swapped against ours): do not put its hold figures beside ours
         oldhold = bool(hd) and EDGE_NAMES not in hdtext
         if oldhold:
-            log("  note: %s predates the Liberty naming of hold rise/fall; its hold columns are left out"
+            log("  note: %s names hold rise/fall by the value captured; its hold columns are left out"
                 % os.path.relpath(hdp, REPO))
     cols = [("width (sites)", "width"), ("clk-Q rise (ps)", "c2q r"), ("clk-Q fall (ps)", "c2q f"),
             ("setup rise (ps)", "setup r"), ("setup fall (ps)", "setup f"), ("hold rise (ps)", "hold r"),

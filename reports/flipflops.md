@@ -37,72 +37,66 @@ Settling: ss 200f: saffscan_x1/pex ss 200f setup rise off 1800.0 ps: Q not settl
 
 D-to-Q curves: `reports/flipflops_dq.csv` (grid points with capture); plots made at build time in `build/ffbench/flipflops_dq_<corner>_<load>.svg` (not committed).
 
-Context only (the paper's own figures, 0.18 um, BSIM3v3 / test chip, Table 16.5.1 of ISSCC 2000 TP 16.5, modified SAFF): clock-to-Q rise 230 ps / fall 225 ps, setup -25 ps, hold 160 ps, 31 uW (differential, 200 fF); 165 / 175 ps, setup 0 ps, hold 90 ps, 29 uW (single-ended, 2 inverters, simulated); measured 170 / 170 ps +- 20 ps, setup 0 +- 20 ps, hold 80 +- 20 ps (the paper gives one setup and one hold figure each, without naming the D edge).
+Context: the paper's own figures for its flip-flops (its process, simulated and measured) are in TP 16.5 Sense Amplifier-Based Flip-Flop, Table 16.5.1; they are not repeated here.  That table gives one setup and one hold figure per flip-flop, without naming the D edge.
 
-## Hold rise/fall named by the constrained D edge
+## Notes (kept by hand: a run of the bench writes the file anew with only the part above)
 
-Until this run the hold columns were named by the value captured: `hold rise` held the hold time of the
-job that captures 1 (D rises 1.8 ns before CLK and FALLS after it), `hold fall` the one that captures 0
-(D RISES after CLK).  Liberty names setup and hold arcs by the constrained pin's transition
-(`rise_constraint` = D rising), and so do the kit's sky130_fd_sc_hd dfxtp_1 tables, so the two hold
-columns were swapped against the kit's naming (setup was already right: setup rise is D rising before
-CLK).  Nothing measured changed: the same two searches now fill the other column (`hold rise` = D rises
-after CLK, Q captured 0; `hold fall` = D falls after CLK, Q captured 1), in this table, in
+### Hold rise/fall named by the constrained D edge
+
+Liberty names setup and hold arcs by the constrained pin's transition (`rise_constraint` = D rising),
+and so do the kit's sky130_fd_sc_hd dfxtp_1 tables; the bench follows it: `hold rise` = D rises after
+CLK (Q captured 0), `hold fall` = D falls after CLK (Q captured 1), in the table above, in
 `build/ffbench/flipflops_all.csv` (`hold_rise_ps` / `hold_fall_ps`) and in the bench log (job names
-`hold_r` / `hold_f`, settling notes).  The kit's tt Liberty orders them the same way: dfxtp_1
-hold_rising `rise_constraint` -28.5 ps, `fall_constraint` -46.8 ps at its smallest slews; here (kit
-netlist, tt, two inverters) hold rise -33 ps, hold fall -57 ps.  The sections kept below from earlier
-sessions were written with the old naming; their hold rows and columns have been relabelled the same way
-(values moved to the other row/column, not changed).
+`hold_r` / `hold_f`, settling notes); setup rise is D rising before CLK.  The kit's tt Liberty orders
+them the same way: dfxtp_1 hold_rising `rise_constraint` -28.5 ps, `fall_constraint` -46.8 ps at its
+smallest slews; here (kit netlist, tt, two inverters) hold rise -33 ps, hold fall -57 ps
+(`tests/ffbench_quick.sh` checks this order).  The comparisons with the bench of ddd06ab below use
+the same naming.
 
-The table above is from a full run with these labels (216 s wall on 2 workers, 411 s worker CPU; a run
-just before it, identical except for the leakage stop time below, took 257 s / 491 s).  Leakage
-transients now run to 1.05 ms and are still read at 1 ms: read at the last time point, the current
-was off by up to 1.6%, which failed the 1% settling check once on hv (vtr_hv saffscan_x1 ss); the hd figures moved by at most 0.0001 nW (saffsym_x1 tt 200 fF 0.0147 ->
-0.0148 nW, printed 0.015 both times).  Every other figure equals the previous full run (278 s on 3
-workers, the run described in the next section) except three of saffscan_x1 in the last digit (C CLK
-tt 200 fF 9.40 -> 9.39 fF, ss inv2 9.28 -> 9.27 fF; E a=0.5 tt inv2 119.8 -> 119.9 fJ) and some D-to-Q
-curve points of the kit layout extraction (at most 0.1 ps).
+### Leakage read before the last time point
 
-## Settings change (third session)
+Leakage transients run to 1.05 ms and are read at 1 ms: read at the last time point, the current was
+off by up to 1.6%, beyond the bench's 1% settling check (vtr_hv saffscan_x1 ss).
 
-The tables above were regenerated with the transient settings that the characterization now shares
-(`char/simopts.py`: gear, reltol 1e-5, trtol 1, KLU, 100 ps maximum step instead of a fixed 5 ps step)
-and with the current layouts (saffscan_x1's SCD access route changed).  Whole bench: 278 s wall on 3
-workers, 798 s worker CPU (was 702 s on 6 workers, 3364 s CPU).  Clock-to-Q at tt with two inverters,
-old (5 ps) / new: saffnand_x1 228/377 / 228/377 ps, saffsym_x1 283/369 / 283/368 ps, dfftg_x1 399/437 /
-399/437 ps (the quick bench of both settings).  The sections below are kept from the second session and
-describe the bench as it was then (5 ps settings).
+### Transient settings
 
-## Bench time (second session)
+The bench uses the transient settings of the characterization (`char/simopts.py`: gear, reltol 1e-5,
+trtol 1, KLU, 100 ps maximum step).  Against a fixed 5 ps maximum step (the quick bench with each
+setting), clock-to-Q at tt with two inverters, 5 ps / 100 ps: saffnand_x1 228/377 / 228/377 ps,
+saffsym_x1 283/369 / 283/368 ps, dfftg_x1 399/437 / 399/437 ps.  The whole bench took 798 s of worker
+CPU with these settings (278 s wall on 3 workers) and 3364 s with the 5 ps step (702 s on 6 workers).
+The sections below were measured with the 5 ps step.
 
-| run | machine | old bench (chunks of 8-40 DUTs per ngspice process) | new bench (one libngspice worker per job) |
+### Bench time
+
+| run | machine | bench of ddd06ab (chunks of 8-40 DUTs per ngspice process) | this bench (one libngspice worker per job) |
 |---|---|---|---|
-| `--quick --cells saffnand_x1` | 4 jobs | 412 s wall (issue 3) | - |
-| `--quick` saffnand_x1 + dfxtp_1 (kit netlist and kit layout), same frozen netlist | 4 / 6 jobs | 2171 s wall, 2856 s CPU (measured today) | 44 s wall, 144 s CPU |
+| `--quick --cells saffnand_x1` | 4 jobs | 412 s wall | - |
+| `--quick` saffnand_x1 + dfxtp_1 (kit netlist and kit layout), same frozen netlist | 4 / 6 jobs | 2171 s wall, 2856 s CPU | 44 s wall, 144 s CPU |
 | `--quick` (tt, inv2), all four flip-flops + dfxtp_1 (6 netlists) | 2 cores (`taskset -c 0,1`) | - | 299 s wall, 570 s CPU (load average 9) |
 | `--quick`, same | 8 cores, 6 workers | - | 260 s wall, 703 s CPU (load average 16; critical path: saffscan_x1 setup-rise job, 169 s) |
-| full (tt+ss, 200 fF + inv2), 6 netlists | 8 cores, 6 workers (the cap) | 2752 s wall on 8 jobs (schematic netlists, smaller) | 702 s wall, 3364 s CPU (load average 9; a trial an hour earlier at load average 15-20: 1261 s) |
+| full (tt+ss, 200 fF + inv2), 6 netlists | 8 cores, 6 workers (the cap) | 2752 s wall on 8 jobs (schematic netlists, smaller) | 702 s wall, 3364 s CPU (load average 9; a trial at load average 15-20: 1261 s) |
 | full, same | 2 cores | - | not measured; about 28 min (3364 s CPU / 2) from its CPU time |
 
-The machine is shared (load averages 6 to 50 during these runs from other sessions' ngspice jobs), so wall
+The machine is shared (load averages 6 to 50 during these runs from other ngspice jobs), so wall
 times vary; CPU time is the stable measure: the quick set costs about 570 s of CPU, i.e. about 4.8 min on two
-free cores.  What made it fast: one DUT per transient instead of 8-40 in one matrix; models and netlist loaded
+free cores.  Why it is fast: one DUT per transient instead of 8-40 in one matrix; models and netlist loaded
 once per worker (trimmed model library, 0.3 s); each point a short transient from a stored start state (a real
 clock edge, kept as .ic) instead of re-simulating the first capture; coarse grids only where the D-to-Q curve
-needs them, then an Illinois/bisection search to 1/64 of the step (finer than the old 1/36) and interpolation.
-Accuracy settings unchanged: gear, reltol 1e-5, explicit 5 ps maximum step, the same settling checks (Q at a
-rail, < 1% VDD movement over the last ns, previous value held before the edge; unsettled = rerun at 2x,
-still unsettled = failure).  CI: `tests/ffbench_quick.sh` (PASS/FAIL: ran, every point settled, clock-to-Q of
-each cell in (0, 1000) ps).
+needs them, then an Illinois/bisection search to 1/64 of the step (ddd06ab: 1/36) and interpolation.
+Accuracy settings of both benches in this table: gear, reltol 1e-5, explicit 5 ps maximum step, the same
+settling checks (Q at a rail, < 1% VDD movement over the last ns, previous value held before the edge;
+unsettled = rerun at 2x, still unsettled = failure).  CI: `tests/ffbench_quick.sh` (PASS/FAIL: ran, every
+point settled, clock-to-Q of each cell in (0, 1000) ps, dfxtp_1's setup/hold rise vs fall ordered as in the
+kit's tt Liberty).
 
-## Agreement with the old bench (second session)
+### Agreement with the bench of ddd06ab
 
-Old (`git show ddd06ab:char/ffbench.py`) and new bench on the same netlists (saffnand_x1 extraction of 06:32,
-the kit netlist, the kit layout extracted by each run), tt, two inverters (hold rows relabelled to the Liberty
-naming, see "Hold rise/fall named by the constrained D edge" above):
+The bench of ddd06ab (`git show ddd06ab:char/ffbench.py`) and this one on the same netlists (one saffnand_x1
+extraction, the kit netlist, the kit layout extracted by each run), tt, two inverters (hold rows in the
+Liberty naming above), ddd06ab / this bench:
 
-| figure | saffnand_x1 pex old / new | dfxtp_1 kit netlist old / new | dfxtp_1 kit layout old / new |
+| figure | saffnand_x1 pex | dfxtp_1 kit netlist | dfxtp_1 kit layout |
 |---|---|---|---|
 | clock-to-Q rise (ps) | 227.6 / 227.7 | 225.4 / 225.5 | 349.1 / 349.1 |
 | clock-to-Q fall (ps) | 376.8 / 376.8 | 195.1 / 195.1 | 356.0 / 356.0 |
@@ -119,24 +113,23 @@ naming, see "Hold rise/fall named by the constrained D edge" above):
 | C D (fF) | 4.000 / 4.004 | 1.089 / 1.091 | 2.347 / 2.349 |
 
 Timing agrees within 0.4 ps, D-to-Q minimum within 2 ps (its refinement points sit at different offsets),
-energies within 0.01 fJ, pin capacitances within 0.005 fF.  Against the old full report (schematic netlists
-for our cells, so only dfxtp_1 compares): every dfxtp_1 figure at tt/ss x inv2 and at tt 200 fF within 2 ps /
-0.1 fJ (tables below: old / new), with two deliberate changes:
+energies within 0.01 fJ, pin capacitances within 0.005 fF.  Against the full report of ddd06ab (schematic
+netlists for our cells, so only dfxtp_1 compares): every dfxtp_1 figure at tt/ss x inv2 and at tt 200 fF within
+2 ps / 0.1 fJ (table below: ddd06ab / this bench), except where the two benches differ on purpose:
 
-- E a=0 at 200 fF (kit netlist tt / ss old 21.4 / 18.9 fJ, now 20.9 / 16.1; kit layout 48.9 / 43.6, now 48.7 / 38.8:
-  equal to the inv2 values): with D held, Q does not
-  switch after the first edges, but with 200 fF it was still creeping to its rail during the old measured
-  cycles; the new bench measures a=0 after three warm-up cycles, and the load no longer matters, as it must not.
-- clock-to-Q fall at ss 200 fF (kit netlist old 1247 ps, now 1274 ps; kit layout 1576 -> 1623; D-Q min fall with
-  it): the
-  old nominal point started the falling edge from Q not yet at its rail (1.53 V of 1.60 V after 5 ns of CLK high,
-  visible in the old report's settling notes), which makes the fall look faster; the new start state requires Q
-  within 1% of VDD of its rail (the high phase is doubled until it is).
-- The clock low phase before the measured edge is kept at 2 ns as before: some cells' clock-to-Q depends on it
+- E a=0 at 200 fF (kit netlist tt / ss 21.4 / 18.9 fJ there, 20.9 / 16.1 here; kit layout 48.9 / 43.6 there,
+  48.7 / 38.8 here: equal to the inv2 values): with D held, Q does not switch after the first edges, but with
+  200 fF it is still creeping to its rail during the cycles ddd06ab measures; this bench measures a=0 after
+  three warm-up cycles, so the load does not matter, as it must not.
+- clock-to-Q fall at ss 200 fF (kit netlist 1247 ps there, 1274 ps here; kit layout 1576 / 1623; D-Q min fall
+  with it): ddd06ab's nominal point starts the falling edge from Q not yet at its rail (1.53 V of 1.60 V after
+  5 ns of CLK high, visible in its report's settling notes), which makes the fall look faster; this bench's
+  start state requires Q within 1% of VDD of its rail (the high phase is doubled until it is).
+- Both keep the clock low phase before the measured edge at 2 ns: some cells' clock-to-Q depends on it
   (saffnand_x1 fall 377 ps after 2 ns of CLK low, 384 ps after 4 ns), and a search whose points had different
   low phases would mix that into setup (17 ps on saffnand_x1 setup fall in a trial).
 
-dfxtp_1, old report / new full run (hold r / hold f relabelled to the Liberty naming, as above):
+dfxtp_1, report of ddd06ab / this bench (hold r / hold f in the Liberty naming):
 
 | netlist | corner | load | c2q r | c2q f | setup r | setup f | hold r | hold f | DQ r | DQ f | E0 | E05 | E1 | C CLK | C D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -149,19 +142,17 @@ dfxtp_1, old report / new full run (hold r / hold f relabelled to the Liberty na
 | kitext | ss | 200f | 2707 / 2707 | 1576 / 1623 | 102 / 101 | 201 / 200 | -82 / -83 | -134 / -134 | 2903 / 2903 | 1849 / 1900 | 43.6 / 38.8 | 183.2 / 183.2 | 327.0 / 327.0 | 2.32 / 2.32 | 2.30 / 2.30 |
 | kitext | ss | inv2 | 550 / 550 | 574 / 574 | 143 / 143 | 221 / 221 | -79 / -79 | -61 / -61 | 746 / 746 | 845 / 847 | 38.8 / 38.8 | 57.6 / 57.6 | 76.5 / 76.5 | 2.32 / 2.32 | 2.30 / 2.30 |
 
-## Leakage: the old 11664 / 34513 / 1764 nW were a bench artifact
+### Leakage from held states, not from a DC operating point
 
-The old bench took leakage from a DC operating point with only Q (and Q_N) nodeset.  With CLK = 1 the SAFF
-sense amplifier (sn/rn) is bistable and the DC solution lands on its metastable midpoint: both branches
-conduct and Q follows whatever the midpoint gives.  Reproduced today with the old deck on the schematics:
-saffsym_x1 tt, CLK=1 D=0: 63.5 uW in both Q states (one of them counted as "held"), mean 10.6 uW over 6/8
-"held" states (old report 11.7 uW); saffnand_x1 ss, CLK=1 D=0: 10.6 uW (old report 1.76 uW over 6/8).
-saffscan_x1's 34.5 uW came from the same mechanism on its earlier schematic (the schematic has changed since; its
-old deck now gives 0.02 nW with 6/8 held).  The held counts 2/8 to 6/8 in the old table (dfxtp_1 too) are the
-same problem: a nodeset on Q does not set the latch behind it.
+A DC operating point with only Q (and Q_N) nodeset does not give the leakage of a SAFF: with CLK = 1 its
+sense amplifier (sn/rn) is bistable and the DC solution lands on its metastable midpoint, where both branches
+conduct and Q follows whatever the midpoint gives.  The bench of ddd06ab did that and reported 11664 nW (saffsym_x1
+tt), 34513 nW (saffscan_x1) and 1764 nW (saffnand_x1 ss); its deck on the schematics gave saffsym_x1 tt, CLK=1 D=0: 63.5 uW in both Q states (one of them
+counted as "held"), mean 10.6 uW over 6/8 "held" states; saffnand_x1 ss, CLK=1 D=0: 10.6 uW.  Its held counts
+2/8 to 6/8 (dfxtp_1 too) are the same problem: a nodeset on Q does not set the latch behind it.
 
-Fixed: each of the 8 states CLK x D x Q is now made by a real clock edge (D = Q at the edge, then CLK and D
-to their state), held 1 ms in a transient with growing steps (gmin 1e-15), the current read at 1 ms and required
-to agree with the value 0.1 ms earlier within 1%, and Q checked.  Every cell holds 8/8 states; on the same
+This bench makes each of the 8 states CLK x D x Q by a real clock edge (D = Q at the edge, then CLK and D to
+their state), holds it in a transient with growing steps (gmin 1e-15), reads the current at 1 ms, requires it
+to agree with the value 0.1 ms earlier within 1%, and checks Q.  Every cell holds 8/8 states; on the same
 schematics: saffsym_x1 tt 0.015 nW, saffscan_x1 tt 0.020 nW, saffnand_x1 ss 0.009 nW (every state 0.005 to
-0.027 nW).  The extracted cells' figures are in the table.
+0.027 nW).  The extracted cells' figures are in the table at the top.
