@@ -2,7 +2,7 @@
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 T=${1:?template}
 : "${PDK_ROOT:?PDK_ROOT not set}"
-: "${FLOW_HOME:=/opt/orfs/flow}"
+: "${FLOW_HOME:?FLOW_HOME not set (the OpenROAD-flow-scripts flow folder: the RC rules of its sky130hd platform)}"
 CFG=$ROOT/flow/cfg/$T.cfg
 [ -f "$CFG" ] || { echo "flow: no $CFG (template $T has no flow data)" >&2; exit 2; }
 . "$CFG"

@@ -1,6 +1,6 @@
 #!/bin/bash
 # Test suite (the CI gate, .ci/run): build, determinism, source errors, sign-off of every
-# cell of every template, the flip-flop bench, the damaged copies (issue 6, with the planted
+# cell of every template, the flip-flop bench, the damaged copies (with the planted
 # compactor fault), the views of every template regenerated and compared, the OpenROAD block
 # of every template with its sign-off, and the sign-off scripts' own self-tests.
 # usage: tests/run.sh [--quick]     (closing line: N passed, N failed)
@@ -86,12 +86,12 @@ T=hd; CELLS=$(cells_of $T)
 
 # sub-suites print "PASS  ...", "FAIL  ..." and "UNMET  ..." lines and a closing line
 # "N passed, N failed"; tests/lib/gate.sh judge() counts each line and judges the exit
-# the flip-flop bench at one corner and load (issue 3): needs the extracted flip-flops
+# the flip-flop bench at one corner and load: needs the extracted flip-flops
 [ $QUICK = 0 ] && suite "flip-flop bench, tt, two inv_x1 loads (char/ffbench.py --quick)" tests/ffbench_quick.sh
-suite "damaged copies (issue 6)" tests/damage.sh
+suite "damaged copies" tests/damage.sh
 if [ $QUICK = 0 ]; then
 # the views of every template, regenerated from the extracted cells and compared with
-# the committed ones (issue 4): characterization is most of it
+# the committed ones: characterization is most of it
 # The templates' checks run side by side (each with nproc ngspice workers): one
 # template's last long searches then overlap the other's work instead of leaving cores
 # idle (on 2 cores hv alone used 69 % of its 2 cores over 1404 s).

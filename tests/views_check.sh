@@ -1,5 +1,5 @@
 #!/bin/bash
-# Views checks (issue 4): one line per check, "PASS  ..." or "FAIL  ...".
+# Views checks: one line per check, "PASS  ..." or "FAIL  ...".
 # usage: tests/views_check.sh [T]      (after `make all`; regenerates the views into build/T/views)
 # Env: VIEWS_JOBS (ngspice workers in all, default nproc), VIEWS_SEQTEST=1 also runs the sequential
 # test flop (tests/views_seqtest.sh; off by default since the library has its own flip-flops, with
@@ -69,7 +69,7 @@ for c in $CELLS; do
 done
 if out=$(python3 vgen/lef_pincheck.py $V/$LIB.lef $B/gds); then ok "every LEF pin rectangle lies on its own pin's layout shape ($(echo "$out" | wc -l) cells)"
 else bad "LEF pin rectangles: $(echo "$out" | grep FAIL | head -3 | tr '\n' ' ')"; fi
-# damage 4 (issue 6): a pin rectangle moved off its shape by 0.5 um, in the first output pin of a
+# damage 4: a pin rectangle moved off its shape by 0.5 um, in the first output pin of a
 # cell picked with the printed seed (DAMAGE_SEED, as tests/damage.sh); the pin check must fail
 SEED=${DAMAGE_SEED:-1}      # fixed default, as tests/damage.sh
 python3 - "$V/$LIB.lef" "$TMP/moved.lef" "$SEED" >$TMP/moved.which <<'EOF'
@@ -129,7 +129,7 @@ EOF
     fi
   done
 else bad "$L1 has no rising_edge arc: the damage cases neg, end and mpw have nothing to plant into"; fi
-# ---- Liberty definitions (issue 12) by readers of their own (vgen/libaudit.py, vgen/conscheck.py);
+# ---- Liberty definitions by readers of their own (vgen/libaudit.py, vgen/conscheck.py);
 # each must also fail on the copy of the 743c6c8 views (tests/cases/views_743c6c8), whose
 # max_capacitance was 200 fF, clock power and clear arcs unconditioned and hold tables swapped
 OLD=tests/cases/views_743c6c8/$T
@@ -229,7 +229,7 @@ for c in $(awk '$1=="skip"{print $2}' $TMP/resim.out | sort -u); do
 done
 grep -q "^ok " $TMP/resim.out || bad "re-sim ran no arc"
 [ $rc = 0 ] && ok "re-sim exit 0 ($(tail -1 $TMP/resim.out))" || bad "re-sim exit $rc ($(tail -1 $TMP/resim.out))"
-# damage 5 (issue 6): one delay table halved (the first cell_rise table of a cell picked with the
+# damage 5: one delay table halved (the first cell_rise table of a cell picked with the
 # seed, the arc that vgen/resim.py re-simulates); the re-simulation must fail
 python3 - "$V/${LIB}__$TT.lib" "$TMP/halved.lib" "$SEED" >$TMP/halved.which <<'EOF'
 import re, sys

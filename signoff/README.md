@@ -69,7 +69,7 @@ wrong W (property error) and tap4 against a schematic without ties; li.3 flagged
 arrays clean in both DRCs; stand-ins between taps clean; a Magic-written stand-in abutted to kit cells
 has nsdm.1/psdm.1 slivers in KLayout while Magic reports 0.
 
-## Pitfalls met here (beyond docs/toolchain notes)
+## Pitfalls met here
 
 * netgen picks its reader from the file extension and rejects `.cdl` ("don't know type of file"):
   `lvs.sh` hands it a copy `build/T/lvs/sch/<cell>.spice`.
