@@ -209,9 +209,18 @@ bench_lines "constraints (seed $CS_SEED)" $TMP/conscheck.out $rc
 # every clock event of every flip-flop: simulated supply energy = the sum a power tool forms from
 # the Liberty (clock pin group of the state + switching outputs' tables + C V^2/2); the 743c6c8
 # copy (Q and Q_N both holding the event, the clock fall inside Q's rise) must disagree
-python3 vgen/energycheck.py --template $T $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib; done) \
-  --rundir $TMP/energycheck >$TMP/energycheck.out 2>&1; rc=$?
-bench_lines "energy" $TMP/energycheck.out $rc
+python3 vgen/energycheck.py --template $T --seed $SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib; done) \
+  --rundir $TMP/energycheck --jobs 2 >$TMP/energycheck.out 2>&1; rc=$?
+bench_lines "energy (seed $SEED)" $TMP/energycheck.out $rc
+# its input missing or holding nothing to check is an error, never a pass or a catch (no simulation)
+python3 vgen/energycheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_such_copy.lib \
+  --rundir $TMP/energycheck_x >$TMP/energy_x.out 2>&1; rc=$?
+[ $rc = 2 ] && grep -q "^BAD input: cannot read" $TMP/energy_x.out && ok "energy: a missing --old copy is an error of the check (exit 2)" \
+  || bad "energy: a missing --old copy gave exit $rc: $(tail -1 $TMP/energy_x.out)"
+python3 vgen/energycheck.py --template $T --lib $V/${LIB}__$TT.lib --cells no_such_cell \
+  --rundir $TMP/energycheck_x >$TMP/energy_x.out 2>&1; rc=$?
+[ $rc = 1 ] && grep -q "no flip-flop to check" $TMP/energy_x.out && ok "energy: nothing to check fails (exit 1)" \
+  || bad "energy: nothing to check gave exit $rc: $(tail -1 $TMP/energy_x.out)"
 # ---- re-simulation: one arc per cell at an off-grid point, fresh ngspice deck, within 10% of the table
 TT=$(echo $CORNERS | tr ' ' '\n' | grep ^tt | head -1); SS=$(echo $CORNERS | tr ' ' '\n' | grep ^ss | head -1)
 # (with its plants: one seeded arc per corner x1.11/x0.89 of the simulated value must fail,
