@@ -14,6 +14,7 @@ CELLS=$(make -s --no-print-directory T=$T views-cells)
 CORNERS=$(make -s --no-print-directory T=$T views-corners)
 [ -n "$CELLS" ] && [ -n "$CORNERS" ] || { bad "make views-cells/views-corners (is mk/views.mk included by the Makefile?)"; echo "views_check: $P passed, $F failed"; exit 1; }
 TMP=$B/views_check; rm -rf "$TMP"; mkdir -p "$TMP"
+TT=$(echo $CORNERS | tr ' ' '\n' | grep ^tt | head -1); SS=$(echo $CORNERS | tr ' ' '\n' | grep ^ss | head -1)
 planted() {   # original copy what: a planted copy must exist and differ from its original, or
               # the check run on it proves nothing (a missing copy would pass as a catch)
   if [ -s "$2" ] && ! cmp -s "$1" "$2"; then return 0; fi
@@ -222,7 +223,6 @@ python3 vgen/energycheck.py --template $T --lib $V/${LIB}__$TT.lib --cells no_su
 [ $rc = 1 ] && grep -q "no flip-flop to check" $TMP/energy_x.out && ok "energy: nothing to check fails (exit 1)" \
   || bad "energy: nothing to check gave exit $rc: $(tail -1 $TMP/energy_x.out)"
 # ---- re-simulation: one arc per cell at an off-grid point, fresh ngspice deck, within 10% of the table
-TT=$(echo $CORNERS | tr ' ' '\n' | grep ^tt | head -1); SS=$(echo $CORNERS | tr ' ' '\n' | grep ^ss | head -1)
 # (with its plants: one seeded arc per corner x1.11/x0.89 of the simulated value must fail,
 # x1.09/x0.91 pass, rise and fall exchanged fail; copies through the same reader and comparison)
 python3 vgen/resim.py --template $T --lib $V/${LIB}__$TT.lib --lib $V/${LIB}__$SS.lib --rundir $TMP/resim \
