@@ -2,12 +2,15 @@
 # Sign-off of the routed block (after flow/block.sh T): merged GDS, Magic drc(full),
 # KLayout kit deck, LVS (Magic extraction + netgen), OpenSTA at tt and ss.
 # usage: flow/signoff.sh T [merge|drc_magic|drc_klayout|lvs|sta|all]   (env THREADS for KLayout)
-# Each check leaves one line in build/T/flow/so/<check> and prints it.
+# Each check leaves one line in build/T/flow/so/<check> and prints it.  SIGNOFF_OUT=dir puts
+# the result lines and the STA outputs there instead of build/T/flow (STA of the same routed
+# block with other views, e.g. a planted Liberty copy through VIEWS).
 set -u
 . "$(dirname "$0")/common.sh" "$1"
 WHAT=${2:-all}
 THREADS=${THREADS:-2}
-SO=$FB/so; mkdir -p "$SO"
+OUT=${SIGNOFF_OUT:-$FB}
+SO=$OUT/so; mkdir -p "$SO"
 RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 MAP=$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.map
 abs() { realpath -m "$1"; }
@@ -96,18 +99,35 @@ do_sta() {
   local t0; t0=$(now)
   local tt ss
   tt=$(need_lib tt) && ss=$(need_lib ss) || { res sta "sta $TOP FAIL: Liberty missing in $VIEWS"; return 1; }
-  rm -f "$FB/sta.sum"
+  rm -f "$OUT/sta.sum"
   VTR_NETLIST=$FB/blk_route.v VTR_TOP=$TOP VTR_LIB_TT=$tt VTR_LIB_SS=$ss VTR_SPEF=$FB/blk.spef \
-  VTR_CLOCK_PERIOD=$CLOCK_PERIOD VTR_OUT=$FB sta -no_init -no_splash -exit "$ROOT/flow/sta.tcl" > "$FB/sta.log" 2>&1
-  [ -s "$FB/sta.sum" ] || { res sta "sta $TOP FAIL: OpenSTA did not finish ($FB/sta.log)"; return 1; }
-  local v; v=$(grep -E "^(tt|ss)\.(setup|hold|pulse_width)=" "$FB/sta.sum" | tr '\n' ' ')
-  local un; un=$(sed -n 's/^unannotated=//p' "$FB/sta.sum")
-  # slack is reported whatever its sign; the check fails only when STA could not time
-  if grep -qE "=none$" "$FB/sta.sum" || [ "${un:-1}" != 0 ]; then
-    res sta "sta $TOP FAIL ${v}unannotated_nets=${un:-?} ($FB/sta_tt.rpt)"; return 1
+  VTR_CLOCK_PERIOD=$CLOCK_PERIOD VTR_OUT=$OUT sta -no_init -no_splash -exit "$ROOT/flow/sta.tcl" > "$OUT/sta.log" 2>&1
+  local rc=$?
+  [ $rc = 0 ] && [ -s "$OUT/sta.sum" ] && grep -q "^period=" "$OUT/sta.sum" \
+    || { res sta "sta $TOP FAIL: OpenSTA exit $rc, did not finish ($OUT/sta.log)"; return 1; }
+  local v; v=$(grep -E "^(tt|ss)\.(setup|hold|pulse_width)=" "$OUT/sta.sum" | tr '\n' ' ')
+  local un; un=$(sed -n 's/^unannotated=//p' "$OUT/sta.sum")
+  # slack is reported whatever its sign; the timing check fails only when STA could not time
+  if grep -qE "^(tt|ss)\.(setup|hold|pulse_width)=none$" "$OUT/sta.sum" || [ "${un:-1}" != 0 ]; then
+    res sta "sta $TOP FAIL ${v}unannotated_nets=${un:-?} ($OUT/sta_tt.rpt)"; return 1
   fi
-  local neg=""; grep -qE "=-" "$FB/sta.sum" && neg=" NEGATIVE SLACK"
-  res sta "sta $TOP PASS ${v}period=${CLOCK_PERIOD}ns paths=$(sed -n 's/^kind=//p' "$FB/sta.sum")$neg time=$(dt "$t0")s"
+  local neg=""; grep -qE "^(tt|ss)\.(setup|hold|pulse_width)=-" "$OUT/sta.sum" && neg=" NEGATIVE SLACK"
+  # report_check_types: no violator at either corner, and no limit check with negative slack
+  local ct="" bad=0 c n l k s
+  for c in tt ss; do
+    n=$(sed -n "s/^$c\.check_types\.violators=//p" "$OUT/sta.sum"); l=$(sed -n "s/^$c\.check_types\.lines=//p" "$OUT/sta.sum")
+    ct+="$c.check_types_violators=${n:-?} "
+    [ "${n:-x}" = 0 ] && [ "${l:-x}" = 0 ] || bad=1
+    for k in max_slew max_capacitance max_fanout; do
+      s=$(sed -n "s/^$c\.check\.$k=//p" "$OUT/sta.sum")
+      ct+="$c.$k=${s:-?} "
+      case "$s" in none|[0-9]*) ;; *) bad=1 ;; esac
+    done
+  done
+  if [ $bad = 1 ]; then
+    res sta "sta $TOP FAIL report_check_types: ${ct}($OUT/sta_violators_tt.rpt, sta_violators_ss.rpt)"; return 1
+  fi
+  res sta "sta $TOP PASS ${v}${ct}period=${CLOCK_PERIOD}ns paths=$(sed -n 's/^kind=//p' "$OUT/sta.sum")$neg time=$(dt "$t0")s"
 }
 
 case $WHAT in

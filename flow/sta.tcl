@@ -25,6 +25,72 @@ if {[llength [get_ports -quiet clk]]} {
 # ports: launched and captured at the clock edge with 20% of the period outside
 source [file join [file dirname [info script]] ports.tcl]
 vtr_port_constraints $per $inputs
+set f [open [env OUT]/sta.sum w]
+# report_check_types at each corner, every kind of check this OpenSTA has, before the path
+# groups below are defined (with them, -recovery and -removal alone find no path).  The
+# -violators report must be empty; per kind: the worst slack ("none": no limit or arc in the
+# Liberty or constraints, nothing to check) and the count of violators.  The sign of the
+# worst slack is judged too: -violators compares within a tolerance, and a max capacitance
+# exceeded by less than about 1 fF is not listed.
+proc rows {txt {kind ""}} {   ;# result rows of a -format end report: {slack row}
+  set out {}
+  foreach l [split $txt "\n"] {
+    if {![regexp {^(.*)\((MET|VIOLATED)\)\s*$} $l -> head st]} continue
+    set nums {}
+    foreach t [regexp -all -inline {\S+} $head] { if {[string is double -strict $t]} { lappend nums $t } }
+    # a limit row is "pin limit value slack"; the slack column can be blank (a fanout
+    # slack of -1 is printed as blanks): then it is the limit less the value
+    if {[llength $nums] >= 3} { set s [lindex $nums end] } elseif {[llength $nums] == 2 && [string match max_* $kind]} {
+      set s [expr {[lindex $nums 0] - [lindex $nums 1]}]
+    } elseif {[llength $nums] == 2 && [string match min_* $kind]} {
+      set s [expr {[lindex $nums 1] - [lindex $nums 0]}]
+    } else { set s [expr {$st eq "MET" ? 0 : -1e30}] }
+    lappend out [list $s [string trim $l]]
+  }
+  return $out
+}
+proc rpt {file args} { uplevel 1 [list report_check_types {*}$args -format end -digits 5 > $file]; set h [open $file]; set t [read $h]; close $h; return $t }
+set kinds {max_slew max_capacitance max_fanout min_slew min_capacitance min_fanout max_delay min_delay
+  recovery removal clock_gating_setup clock_gating_hold min_pulse_width min_period max_skew}
+foreach c {tt ss} {
+  set txt [rpt [env OUT]/sta_violators_$c.rpt -violators -corner $c -max_count 100000]
+  set nv [llength [rows $txt]]
+  set other 0
+  foreach l [split $txt "\n"] { if {[string trim $l] ne "" && [string trim $l] ne "No paths found."} { incr other } }
+  puts $f "$c.check_types.violators=$nv"
+  puts $f "$c.check_types.lines=$other"
+  puts "sta: $c report_check_types -violators: $nv violators, $other report lines"
+  foreach k $kinds {
+    set r [rows [rpt [env OUT]/sta_check_${c}_$k.rpt -$k -corner $c] $k]
+    set v [llength [rows [rpt [env OUT]/sta_check_${c}_${k}_violators.rpt -$k -violators -corner $c -max_count 100000]]]
+    if {[llength $r] == 0} { set s none; set w "" } else {
+      set w [lindex [lsort -real -index 0 $r] 0]; set s [lindex $w 0]; set w [lindex $w 1]
+    }
+    puts $f "$c.check.$k=$s"
+    puts $f "$c.check.$k.violators=$v"
+    # the worst pin of a limit check: pin, its cell and port, limit and value
+    if {$w ne "" && [regexp {^max_(slew|capacitance|fanout)$} $k]} {
+      lassign $w pin lim val
+      set cell port
+      if {[string first / $pin] > 0} { set cell [get_property [get_cells [file dirname $pin]] ref_name] }
+      puts $f "$c.check.$k.worst=$pin $cell [file tail $pin] $lim $val"
+    }
+    puts "sta: $c $k worst slack $s, $v violators"
+  }
+}
+# the largest fanout of a driver pin (loads: cell inputs and output ports), the figure
+# that a max_fanout limit would be checked against
+set fo 0; set fopin ""
+foreach p [get_pins *] {
+  if {[get_property $p direction] ne "output"} continue
+  set n [get_nets -quiet -of_objects $p]
+  if {$n eq "" || $n eq "NULL"} continue
+  set k [expr {[llength [get_pins -quiet -of_objects $n -filter "direction == input"]] + [llength [get_ports -quiet -of_objects $n -filter "direction == output"]]}]
+  if {$k > $fo} { set fo $k; set fopin [get_full_name $p] }
+}
+if {$fopin ne ""} {
+  puts $f "fanout.largest=$fo $fopin [get_property [get_cells [file dirname $fopin]] ref_name] [file tail $fopin]"
+}
 # path groups: register to register (when there are registers) and port paths
 set groups {}
 if {$kind eq "reg"} {
@@ -34,7 +100,6 @@ if {$kind eq "reg"} {
 group_path -name io -from [all_inputs] ; # input -> register / output
 group_path -name io -to [all_outputs]
 lappend groups io
-set f [open [env OUT]/sta.sum w]
 # every net with a driver must carry SPEF parasitics
 report_parasitic_annotation -report_unannotated > [env OUT]/sta_annotation.rpt
 set ff [open [env OUT]/sta_annotation.rpt]; set txt [read $ff]; close $ff

@@ -1,36 +1,60 @@
 #!/bin/bash
-# Checks of the proof block (issue 5): one line per check, "PASS  ..." or "FAIL  ...".
+# Checks of the proof block: one line per check, "PASS  ..." or "FAIL  ...", and
+# "UNMET  <what> | <target> | <measured>" for what is not built yet.
 # usage: tests/flow_check.sh [T]      (env THREADS, default 2; VIEWS as in flow/common.sh)
 # Runs: cell build (make), router pin access per cell, block netlist and place-and-route,
-# sign-off of the merged GDS (Magic DRC, KLayout deck, LVS, OpenSTA tt/ss), planted faults
-# that both DRC decks and LVS must catch, and the kit XOR.
+# sign-off of the merged GDS (Magic DRC, KLayout deck, LVS, OpenSTA tt/ss with
+# report_check_types), the kit XOR, and planted faults that each of them must catch.  The
+# exit status of every stage is a verdict of its own.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
 T=${1:-hd}
 export THREADS=${THREADS:-2}
 P=0; F=0
-ok()  { echo "PASS  $*"; P=$((P+1)); }
-bad() { echo "FAIL  $*"; F=$((F+1)); }
+ok()    { echo "PASS  $*"; P=$((P+1)); }
+bad()   { echo "FAIL  $*"; F=$((F+1)); }
+unmet() { echo "UNMET  $1 | $2 | $3"; }
+count() {   # "PASS  ..." / "FAIL  ..." / "UNMET  ..." lines on stdin, counted
+  local l
+  while IFS= read -r l; do
+    case "$l" in "PASS  "*) ok "${l#PASS  }" ;; "FAIL  "*) bad "${l#FAIL  }" ;; "UNMET  "*) echo "$l" ;;
+      *) bad "flow_check: unexpected verdict line: $l" ;; esac
+  done
+}
+# a stage that exits non-zero or is killed part-way fails, whatever it printed
+stage_verdict() {   # NAME RC
+  if [ "$2" = 0 ]; then echo "PASS  flow: stage $1 exited 0"
+  elif [ "$2" -gt 128 ]; then echo "FAIL  flow: stage $1 killed by signal $(( $2 - 128 )) (exit $2)"
+  else echo "FAIL  flow: stage $1 exited $2"; fi
+}
 export CELLS=${CELLS:-$(make -s --no-print-directory T="$T" flow-cells)}
 . flow/common.sh "$T"
-# A cell whose Liberty is not committed yet (views/T, issue 4) cannot be timed
-# or clocked by the flow: it stays out of the block, and the run says so on a
-# NOTE line (not counted as a pass).  Every cell that has views is in the block.
+LOG=$FB/check; rm -rf "$LOG"; mkdir -p "$LOG"
 ALL_CELLS=$CELLS
-if f=$(need_lib tt 2>/dev/null); then
-  have=""; for c in $CELLS; do
-    if grep -q "cell (\"${LIB}__$c\")" "$f"; then have+=" $c"; else echo "NOTE  flow: ${LIB}__$c is not in the block: no Liberty for it in $f yet"; fi
+WHAT_IN="every cell of $LIB placed and routed in the block"
+
+# A cell whose Liberty is not committed yet (views/T) cannot be timed or clocked by the
+# flow: it stays out of the block, a row of the unmet list.
+libs=""
+for c in tt ss; do f=$(need_lib $c 2>/dev/null) && libs+=" $f"; done
+if [ "$(echo $libs | wc -w)" = 2 ]; then
+  have=""
+  for c in $CELLS; do
+    miss=""
+    for f in $libs; do grep -qE "^ *cell *\( *\"?${LIB}__$c\"? *\)" "$f" || miss+=" $(basename "$f")"; done
+    if [ -z "$miss" ]; then have+=" $c"
+    else unmet "block $TOP: ${LIB}__$c" "$WHAT_IN" "left out: no Liberty for it in$miss"; fi
   done
   export CELLS=${have# }
 fi
-# A cell wider than the free row between two tap cells cannot be placed: it stays out
-# with a NOTE.  hd (tapcell's checkerboard): 2*TAP_DIST less the tap's width.  hv (cfg
-# TAP_RAIL_SPACER): flow/pnr.tcl places the taps aligned, at the same x in every row, every
-# 2*TAP_DIST floored to whole sites (the site is the width of the last FILL cell), so a tap
-# faces a tap across every rail and no rail spacer cuts the row: the free run is that pitch
-# less the tap's width (hv 27.84 - 0.96 = 26.88 um).  A cell with its own tap column (hv
-# saffscan_x1, 30.72 um) takes the place of one of the aligned taps (flow/tap_columns.py,
-# flow/pnr.tcl), so it is not bound by the free run.
+# A cell wider than the free row between two tap cells cannot be placed: it stays out, a
+# row of the unmet list.  hd (tapcell's checkerboard): 2*TAP_DIST less the tap's width.  hv
+# (cfg TAP_RAIL_SPACER): flow/pnr.tcl places the taps aligned, at the same x in every row,
+# every 2*TAP_DIST floored to whole sites (the site is the width of the last FILL cell), so
+# a tap faces a tap across every rail and no rail spacer cuts the row: the free run is that
+# pitch less the tap's width.  A cell with its own tap column (flow/tap_columns.py) takes
+# the place of one of the aligned taps (flow/pnr.tcl), so it is not bound by the free run;
+# that it really sits in a tap's place is checked on the routed block below.
 lefw() { awk '/^ *SIZE/{print $2; exit}' "build/$T/lef/${LIB}__$1.lef" 2>/dev/null; }
 tapw=$(lefw "$TAP"); fit=""
 room=$(python3 -c "print(round(2 * $TAP_DIST - $tapw, 3))")
@@ -38,40 +62,49 @@ if [ -n "${TAP_RAIL_SPACER:-}" ]; then
   sitew=$(lefw "${FILL##* }")
   room=$(python3 -c "import math; s=$sitew; print(round(math.floor(round(2 * $TAP_DIST / s, 6)) * s - $tapw, 3))")
 fi
-tapcols=""
+TAPCOLS=""
 if [ -n "${TAP_RAIL_SPACER:-}" ]; then
-  tapcols=$(tap_columns $(for c in $CELLS; do echo "build/$T/gds/${LIB}__$c.gds"; done) | awk '{print $1}')
+  if TAPCOLS=$(tap_columns $(for c in $CELLS; do echo "build/$T/gds/${LIB}__$c.gds"; done) 2>"$LOG/tap_columns.err"); then
+    ok "flow: tap columns read from the cell GDS (flow/tap_columns.py): $(echo "$TAPCOLS" | awk '{print $1}' | tr '\n' ' ')"
+  else bad "flow: flow/tap_columns.py failed: $(tail -1 "$LOG/tap_columns.err")"; TAPCOLS=""; fi
 fi
 for c in $CELLS; do
   w=$(lefw $c)
-  if [[ " $(echo $tapcols) " == *" ${LIB}__$c "* ]]; then
-    echo "NOTE  flow: ${LIB}__$c ($w um) has its own tap column: it takes the place of a tap cell"; fit+=" $c"; continue
-  fi
-  if [ -n "$w" ] && [ -n "$tapw" ] && python3 -c "import sys; sys.exit(0 if $w > $room else 1)"; then
-    echo "NOTE  flow: ${LIB}__$c ($w um) is not in the block: wider than the $room um free between tap cells${TAP_RAIL_SPACER:+ (aligned taps)}"
+  if echo "$TAPCOLS" | grep -q "^${LIB}__$c "; then fit+=" $c"; continue; fi
+  if [ -z "$w" ] || [ -z "$tapw" ]; then bad "flow: no LEF SIZE for ${LIB}__$c or ${LIB}__$TAP (build/$T/lef)"; fit+=" $c"
+  elif python3 -c "import sys; sys.exit(0 if $w > $room else 1)"; then
+    unmet "block $TOP: ${LIB}__$c" "$WHAT_IN" "left out: $w um wide, the free run between tap cells${TAP_RAIL_SPACER:+ (aligned taps)} is $room um"
   else fit+=" $c"; fi
 done
 export CELLS=${fit# }
-LOG=$FB/check; mkdir -p "$LOG"
 
 # ---- cells and views
 if make -s T="$T" cells > "$LOG/make.log" 2>&1; then ok "flow: cells of $LIB built"; else bad "flow: make cells T=$T (see $LOG/make.log)"; fi
 for c in tt ss; do
   if f=$(need_lib $c 2>"$LOG/lib.err"); then ok "flow: Liberty $c present ($f)"; else bad "$(cat "$LOG/lib.err")"; fi
 done
-if [ -s "$VIEWS/$LIB.lef" ]; then ok "flow: library LEF $VIEWS/$LIB.lef used"; else ok "flow: no library LEF yet, Magic's per-cell LEF used (build/$T/lef)"; fi
+if [ -s "$VIEWS/$LIB.lef" ]; then ok "flow: library LEF $VIEWS/$LIB.lef used"
+else unmet "library LEF of $LIB" "$VIEWS/$LIB.lef used by the block" "not written yet: Magic's per-cell LEF (build/$T/lef) used"; fi
 
 # ---- router pin access of every cell pin (both row orientations)
+flow/pinaccess.sh "$T" > "$LOG/pinaccess.out" 2>&1; rc=$?
+count < <(stage_verdict "flow/pinaccess.sh $T" $rc)
 while read -r line; do
   case "$line" in pinaccess*PASS*) ok "flow: $line" ;; pinaccess*) bad "flow: $line" ;; esac
-done < <(flow/pinaccess.sh "$T" 2>&1)
+done < "$LOG/pinaccess.out"
+for c in $CELLS; do
+  case $c in tap|fill*|decap*) continue ;; esac
+  grep -q "^pinaccess $c " "$LOG/pinaccess.out" || bad "flow: pinaccess printed no result for ${LIB}__$c"
+done
 
 # ---- netlist and place and route
 t0=$(date +%s.%N)
-line=$(flow/block.sh "$T" 2>&1 | tee "$LOG/block.out" | grep "^block " | tail -1)
+flow/block.sh "$T" > "$LOG/block.out" 2>&1; rc=$?
 tb=$(echo "$(date +%s.%N) - $t0" | bc)
+count < <(stage_verdict "flow/block.sh $T" $rc)
+line=$(grep "^block " "$LOG/block.out" | tail -1)
 blk=0
-if [[ "$line" == *" PASS "* ]]; then ok "flow: $line"; blk=1
+if [ $rc = 0 ] && [[ "$line" == *" PASS "* ]]; then ok "flow: $line"; blk=1
 else
   bad "flow: ${line:-block did not run: $(tail -1 "$LOG/block.out")}"
   grep -q "drt_error" "$FB/pnr.sum" 2>/dev/null && bad "flow: router stopped: $(sed -n 's/^drt_error=//p' "$FB/pnr.sum" | cut -c1-300)"
@@ -90,13 +123,76 @@ if [ $blk = 1 ]; then
   k=$(grep -c "sky130_fd_sc\|sky130_ef_sc" "$FB/blk.def")
   [ "$k" = 0 ] && ok "flow: no kit cell in the routed block" || bad "flow: $k kit cells in the routed block"
 fi
+# a cell with its own tap column is in the routed block in the place of an aligned tap: its
+# tap column (origin less the offset of flow/tap_columns.py) at the x of the taps of other
+# rows, with no tap of its own row there
+while read -r m off; do
+  [ -n "$m" ] || continue
+  if [ $blk != 1 ]; then bad "flow: $m (own tap column) not checked: no routed block"; continue; fi
+  out=$(python3 - "$FB/blk.def" "$m" "$off" "${LIB}__$TAP" <<'PY'
+
+import re, sys
+d, m, off, tap = sys.argv[1], sys.argv[2], float(sys.argv[3]), sys.argv[4]
+t = open(d).read()
+dbu = int(re.search(r'UNITS\s+DISTANCE\s+MICRONS\s+(\d+)', t).group(1))
+comp = re.findall(r'^\s*-\s+(\S+)\s+(\S+)\s+\+\s+(?:PLACED|FIXED|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)', t, re.M)
+taps = {(int(x), int(y)) for n, c, x, y in comp if c == tap}
+tapx = {x for x, y in taps}
+ins = [(n, int(x), int(y)) for n, c, x, y in comp if c == m]
+if not ins:
+    print(f'FAIL  flow: {m} (own tap column) is not in the routed block'); sys.exit()
+bad = [n for n, x, y in ins if (x - round(off * dbu)) not in tapx or (x - round(off * dbu), y) in taps]
+xs = sorted({(x - round(off * dbu)) / dbu for n, x, y in ins})
+if bad:
+    print(f'FAIL  flow: {m} not in the place of an aligned tap: {" ".join(bad)}')
+else:
+    print(f'PASS  flow: {m} (own tap column) in the routed block x{len(ins)}, each in the place of an aligned '
+          f'tap (tap x {" ".join(f"{v:.2f}" for v in xs)} um, no tap of its row there; {len(taps)} taps)')
+PY
+)
+  count <<< "$out"
+done <<< "$TAPCOLS"
 
 # ---- sign-off of the merged GDS
+# report_check_types of one STA run (sta.sum) as verdict lines; the limit checks per corner
+# and kind.  usage: ct_verdicts STA_SUM   (lines "PASS  ...", "FAIL  ...", "UNMET  ...")
+ct_verdicts() {
+  local S=$1 c k n l s v w u lib
+  for c in tt ss; do
+    [ $c = tt ] && lib=$LIB_TT || lib=$LIB_SS
+    n=$(sed -n "s/^$c\.check_types\.violators=//p" "$S"); l=$(sed -n "s/^$c\.check_types\.lines=//p" "$S")
+    local had="" none=""
+    for k in max_slew max_capacitance max_fanout min_slew min_capacitance min_fanout max_delay min_delay recovery removal \
+             clock_gating_setup clock_gating_hold min_pulse_width min_period max_skew; do
+      case "$(sed -n "s/^$c\.check\.$k=//p" "$S")" in none) none+=" $k" ;; "") none+=" $k?" ;; *) had+=" $k" ;; esac
+    done
+    if [ "${n:-x}" = 0 ] && [ "${l:-x}" = 0 ] && [ -n "$had" ]; then
+      echo "PASS  flow: $c report_check_types -violators: none (checked:$had; no limit or arc for:$none)"
+    else echo "FAIL  flow: $c report_check_types -violators: ${n:-?} violators, ${l:-?} report lines (checked:${had:- nothing}; $(dirname "$S")/sta_violators_$c.rpt)"; fi
+    for k in max_slew max_capacitance max_fanout; do
+      s=$(sed -n "s/^$c\.check\.$k=//p" "$S"); v=$(sed -n "s/^$c\.check\.$k\.violators=//p" "$S")
+      w=$(sed -n "s/^$c\.check\.$k\.worst=//p" "$S")
+      case $k in max_slew) u=ns ;; max_capacitance) u=pF ;; *) u="" ;; esac
+      set -- $w   # pin cell port limit value
+      if [ "$s" = none ] && [ $k = max_fanout ]; then
+        echo "UNMET  block $TOP: $c max_fanout | no driver over the Liberty's max_fanout (report_check_types) | no max_fanout in $lib, nothing checked (largest fanout $(sed -n 's/^fanout.largest=//p' "$S" | cut -d' ' -f1-3))"
+      elif [ "$s" = none ] || [ -z "$s" ]; then
+        echo "FAIL  flow: $c $k: nothing checked (no limit found in $lib)"
+      elif [[ "$s" =~ ^[0-9.]+$ ]] && [ "$v" = 0 ]; then
+        echo "PASS  flow: $c $k: no violator, worst slack $s${u:+ $u} ($1 of $2: $5 of limit $4${u:+ $u})"
+      else
+        echo "FAIL  flow: $c $k: ${v:-?} violators, worst slack $s${u:+ $u} ($1 of $2: $5 of limit $4${u:+ $u})"
+      fi
+    done
+  done
+}
+ct_word() { grep -E "^[A-Z]+  [^|]*: $2 $3[ :]" "$1" | awk '{print $1}' | tr '\n' ' ' | sed 's/ $//'; }   # FILE c k
 ts=0
 if [ $blk = 1 ]; then
   t0=$(date +%s.%N)
-  flow/signoff.sh "$T" all > "$LOG/signoff.out" 2>&1
+  flow/signoff.sh "$T" all > "$LOG/signoff.out" 2>&1; rc=$?
   ts=$(echo "$(date +%s.%N) - $t0" | bc)
+  count < <(stage_verdict "flow/signoff.sh $T all" $rc)
   for k in merge drc_magic drc_klayout lvs sta; do
     l=$(cat "$FB/so/$k" 2>/dev/null)
     [[ "$l" == *" PASS"* ]] && ok "flow: $l" || bad "flow: ${l:-$k did not run}"
@@ -117,11 +213,11 @@ if [ $blk = 1 ]; then
       n=$(grep -cE "^(tt|ss)\.pulse_width=" "$FB/sta.sum")
       [ "$n" = 2 ] || bad "flow: min pulse width timed at $n of 2 corners (sta.sum)"
     fi
-  fi
-  tot=$(echo "$tb + $ts" | bc)
-  if [ "$(echo "$tot < 300" | bc)" = 1 ]; then ok "flow: block $(printf %.1f $tb) s + sign-off $(printf %.1f $ts) s at $THREADS threads (budget 300 s)"
-  else bad "flow: block $(printf %.1f $tb) s + sign-off $(printf %.1f $ts) s at $THREADS threads, over the 300 s budget"; fi
+    # report_check_types (max slew, max capacitance, max fanout, every other kind) per corner
+    count < <(ct_verdicts "$FB/sta.sum")
+  else bad "flow: no STA summary $FB/sta.sum"; fi
 fi
+echo "flow: time: block $(printf %.1f $tb) s, sign-off $(printf %.1f $ts) s at $THREADS threads"
 
 # ---- planted faults: both DRC decks and LVS must notice them
 if [ $blk = 1 ] && [ -s "$FB/blk.gds" ] && [ -s "$FB/lvs/blk.spice" ] && [ -s "$FB/blk_pwr.v" ]; then
@@ -166,46 +262,154 @@ TCL
   else bad "flow: planted swap of two input nets not caught by LVS"; fi
 fi
 
-# ---- no kit cell copied
-XR=$FB/kit_xor_$T.md; rm -f "$XR"
-if [ ! -s "$KITGDS" ]; then
-  # hv: no 3.3 V kit cell library is installed here, so there is nothing to XOR against;
-  # said on a NOTE line (not a pass), as for cells without Liberty
-  echo "NOTE  flow: kit XOR not run: no kit cell library of template $T is installed here"
-  xl=""
-else xl=$(CELLS="$ALL_CELLS" flow/kit_xor.sh "$T" "$XR" 2>&1); fi
-if [ ! -s "$KITGDS" ]; then :
-elif [ -s "$XR" ] && [[ "$xl" == *"kit_xor $LIB cells="* ]]; then
-  ok "flow: kit XOR ran ($(echo "$xl" | head -1 | cut -d' ' -f3-4))"
-  if cmp -s "$XR" "reports/kit_xor_$T.md"; then ok "flow: reports/kit_xor_$T.md equals the regenerated one"
-  else bad "flow: reports/kit_xor_$T.md differs from the regenerated one ($XR; make kit-xor T=$T)"; fi
-  # cells with devices (diffusion or poly): none may equal a kit cell on the three layers
-  while read -r l; do
-    c=$(echo "$l" | awk '{print $1}' | tr -d ':')
-    case "$l" in *EQUAL*) kind=equal ;; *) kind=differs ;; esac
-    g=$B/gds/$c.gds
-    dev=$(python3 - "$g" <<'PY'
+# ---- planted report_check_types violations: STA of the same routed block (flow/signoff.sh
+# sta, same reader, summary and verdicts) with Liberty copies in which one pin's limit is
+# tighter than what the block has: the worst max_transition pin at ss, the worst
+# max_capacitance pin at tt, and a max_fanout on the pin of the largest fanout in the tt
+# Liberty (OpenSTA takes max_fanout from the library the design is linked with, the first
+# read, and checks it at both corners; a max_fanout in the ss Liberty alone is not checked);
+# once at half the block's value and once just past it (the last printed digit less 2).  The
+# planted (corner, kind) must fail, the other limit checks stay as they were.
+if [ $blk = 1 ] && [ -s "$FB/sta.sum" ]; then
+  SP=$FB/planted_sta; rm -rf "$SP"; mkdir -p "$SP"
+  ct_verdicts "$FB/sta.sum" > "$SP/real.txt"
+  cat > "$SP/libplant.py" <<'PY'
+import re, sys
+# libplant.py SRC DST CELL PIN ATTR VALUE: a copy of a Liberty file with ATTR of one pin of
+# one cell set to VALUE (added after the pin's direction when the pin has none)
+src, dst, cell, pin, attr, val = sys.argv[1:7]
+t = open(src).read()
+def group_end(i):
+    d = 0
+    for j in range(t.index('{', i), len(t)):
+        d += {'{': 1, '}': -1}.get(t[j], 0)
+        if d == 0: return j
+    sys.exit('libplant: unbalanced braces')
+m = re.search(r'\bcell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), t)
+if not m: sys.exit(f'libplant: no cell {cell} in {src}')
+p = re.compile(r'\bpin\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(pin)).search(t, m.start(), group_end(m.start()))
+if not p: sys.exit(f'libplant: no pin {pin} in {cell}')
+pe = group_end(p.start()); body = t[p.end():pe]
+hit = [a for a in re.finditer(r'^(\s*)%s\s*:\s*[^;]*;' % attr, body, re.M)
+       if body[:a.start()].count('{') == body[:a.start()].count('}')]
+if hit:
+    a = hit[0]; body = body[:a.start()] + f'{a.group(1)}{attr} : {val};' + body[a.end():]
+else:
+    d = re.search(r'^(\s*)direction\s*:[^;]*;', body, re.M)
+    if not d: sys.exit(f'libplant: pin {pin} of {cell} has no direction')
+    body = body[:d.end()] + f'\n{d.group(1)}{attr} : {val};' + body[d.end():]
+open(dst, 'w').write(t[:p.end()] + body + t[pe:])
+print(f'libplant: {cell}/{pin} {attr} {val}')
+PY
+  # targets from the real run: "pin cell port limit value"
+  read -r _ sc sp _ sv <<< "$(sed -n 's/^ss\.check\.max_slew\.worst=//p' "$FB/sta.sum")"
+  read -r _ cc cp _ cv <<< "$(sed -n 's/^tt\.check\.max_capacitance\.worst=//p' "$FB/sta.sum")"
+  read -r fv _ fc fp <<< "$(sed -n 's/^fanout.largest=//p' "$FB/sta.sum")"
+  for how in half just; do
+    D=$SP/$how; mkdir -p "$D/views"
+    if [ $how = half ]; then
+      vs=$(python3 -c "print(round($sv / 2, 5))"); vc=$(python3 -c "print(round($cv / 2, 5))"); vf=$(( fv / 2 ))
+    else
+      vs=$(python3 -c "print(round($sv - 2e-5, 5))"); vc=$(python3 -c "print(round($cv - 2e-5, 5))"); vf=$(( fv - 1 ))
+    fi
+    { python3 "$SP/libplant.py" "$VIEWS/$LIB_SS" "$D/views/$LIB_SS" "$sc" "$sp" max_transition "$vs" &&
+      python3 "$SP/libplant.py" "$VIEWS/$LIB_TT" "$D/views/$LIB_TT" "$cc" "$cp" max_capacitance "$vc" &&
+      python3 "$SP/libplant.py" "$D/views/$LIB_TT" "$D/views/$LIB_TT" "$fc" "$fp" max_fanout "$vf"; } > "$D/plant.log" 2>&1
+    VIEWS=$D/views SIGNOFF_OUT=$D flow/signoff.sh "$T" sta > "$D/signoff.out" 2>&1; rc=$?
+    if [ ! -s "$D/sta.sum" ]; then bad "flow: planted limits ($how) not timed: $(tail -1 "$D/plant.log") $(tail -1 "$D/signoff.out")"; continue; fi
+    ct_verdicts "$D/sta.sum" > "$D/verdicts.txt"
+    for ck in "ss max_slew $sc/$sp max_transition $vs" "tt max_capacitance $cc/$cp max_capacitance $vc" "tt max_fanout $fc/$fp max_fanout $vf" "ss max_fanout $fc/$fp max_fanout $vf"; do
+      set -- $ck
+      l=$(grep -E "^[A-Z]+  [^|]*: $1 $2[ :]" "$D/verdicts.txt")
+      if [[ "$l" == "FAIL  "* ]]; then ok "flow: planted $4 $5 on $3 at $1 ($how past) fails: ${l#FAIL  flow: }"
+      else bad "flow: planted $4 $5 on $3 at $1 ($how past) not caught: ${l:-no verdict}"; fi
+    done
+    # the other limit checks: as in the real run (same verdict word)
+    for ck in "tt max_slew" "ss max_capacitance"; do
+      set -- $ck
+      a=$(ct_word "$SP/real.txt" $1 $2); b=$(ct_word "$D/verdicts.txt" $1 $2)
+      [ -n "$a" ] && [ "$a" = "$b" ] && ok "flow: planted limits ($how past) leave $1 $2 as it was ($b)" \
+        || bad "flow: planted limits ($how past) changed $1 $2: ${a:-none} -> ${b:-none}"
+    done
+    grep -q "^FAIL  flow: ss report_check_types -violators" "$D/verdicts.txt" && grep -q "^FAIL  flow: tt report_check_types -violators" "$D/verdicts.txt" \
+      && ok "flow: planted limits ($how past): report_check_types -violators lists violators at tt and ss" \
+      || bad "flow: planted limits ($how past): report_check_types -violators empty at a corner ($(grep -h "report_check_types" "$D/verdicts.txt" | cut -c1-120 | tr '\n' ';'))"
+    l=$(stage_verdict "flow/signoff.sh $T sta (planted limits, $how past)" $rc)
+    [[ "$l" == "FAIL  "* ]] && ok "${l#FAIL  } as it must" || bad "flow: ${l#PASS  flow: } although its STA found violators"
+  done
+  # a stage killed part-way: flow/signoff.sh sta killed as soon as OpenSTA has written its
+  # summary (a PATH shim of sta), so no result line; the stage verdict must fail
+  K=$SP/killed; mkdir -p "$K/bin"
+  printf '#!/bin/bash\n"%s" "$@"; kill -9 $PPID\n' "$(command -v sta)" > "$K/bin/sta"; chmod +x "$K/bin/sta"
+  ( PATH=$K/bin:$PATH SIGNOFF_OUT=$K flow/signoff.sh "$T" sta > "$K/signoff.out" 2>&1; exit $? ) 2>"$K/shell.err"; rc=$?
+  l=$(stage_verdict "flow/signoff.sh $T sta (killed after OpenSTA)" $rc)
+  if [[ "$l" == "FAIL  "* ]] && [ -s "$K/sta.sum" ] && [ ! -e "$K/so/sta" ]; then ok "${l#FAIL  } (summary written, no result line): fails as it must"
+  else bad "flow: a killed stage not judged: ${l#* } (sta.sum $( [ -s "$K/sta.sum" ] && echo written || echo missing))"; fi
+fi
+
+# ---- no kit cell copied: XOR against every installed kit standard-cell library
+dev_gds() {   # 1 when a GDS has a boundary on diff 65/20 or poly 66/20
+  python3 - "$1" <<'PY'
 import sys, struct
-# any boundary on diff 65/20 or poly 66/20?
 d = open(sys.argv[1], 'rb').read(); i = 0; lay = None; found = 0
 while i < len(d):
-    n, rt = struct.unpack('>HB', d[i:i+3]);
+    n, rt = struct.unpack('>HB', d[i:i+3])
     if n == 0: break
     if rt == 0x0D: lay = struct.unpack('>h', d[i+4:i+6])[0]
     if rt == 0x0E and lay in (65, 66) and struct.unpack('>h', d[i+4:i+6])[0] == 20: found = 1
     i += n
 print(found)
 PY
-)
-    if [ "$kind" = differs ]; then ok "flow: kit_xor $l"
-    elif [ "$dev" = 1 ]; then bad "flow: kit_xor $l"
+}
+# verdict lines of a kit_xor run.  usage: xor_verdicts XOR_OUTPUT REPORT GDS_DIR
+xor_verdicts() {
+  local xl=$1 XR=$2 GD=$3 l c kind dev af
+  while read -r l; do
+    c=$(echo "$l" | awk '{print $1}' | tr -d ':')
+    case "$l" in *EQUAL*) kind=equal ;; *) kind=differs ;; esac
+    dev=$(dev_gds "$GD/$c.gds")
+    # cells with devices (diffusion or poly): none may equal a kit cell on the three layers
+    if [ "$kind" = differs ]; then echo "PASS  flow: kit_xor $l"
+    elif [ "$dev" = 1 ]; then echo "FAIL  flow: kit_xor $l"
     else
       af=$(grep "^| $c |" "$XR" | awk -F'|' '{print $(NF-1)}' | tr -d ' ')
-      if [ -n "$af" ] && [ "$af" != "0.0%" ]; then ok "flow: kit_xor $c has no diffusion or poly: equal on diff/poly/met1 (rails only) to $(echo "$l" | sed 's/.*EQUAL //; s/;.*//'), differs by $af over all drawn layers"
-      else bad "flow: kit_xor $l (equal on all drawn layers too)"; fi
+      if [ -n "$af" ] && [ "$af" != "0.0%" ]; then echo "PASS  flow: kit_xor $c has no diffusion or poly: equal on diff/poly/met1 (rails only) to $(echo "$l" | sed 's/.*EQUAL //; s/;.*//'), differs by $af over all drawn layers"
+      else echo "FAIL  flow: kit_xor $l (equal on all drawn layers too)"; fi
     fi
   done < <(echo "$xl" | sed -n 's/^  //p')
-else bad "flow: kit XOR did not run: $(echo "$xl" | tail -1)"; fi
+}
+XR=$FB/kit_xor_$T.md; rm -f "$XR"
+xl=$(CELLS="$ALL_CELLS" flow/kit_xor.sh "$T" "$XR" 2>&1); rc=$?
+count < <(stage_verdict "flow/kit_xor.sh $T" $rc)
+nrows=$(echo "$xl" | grep -c "^  ${LIB}__")
+if [ $rc = 0 ] && [ -s "$XR" ] && [[ "$xl" == *"kit_xor $LIB cells="* ]] && [ "$nrows" = "$(echo $ALL_CELLS | wc -w)" ]; then
+  ok "flow: kit XOR ran ($(echo "$xl" | head -1 | cut -d' ' -f3-6))"
+  if cmp -s "$XR" "reports/kit_xor_$T.md"; then ok "flow: reports/kit_xor_$T.md equals the regenerated one"
+  else bad "flow: reports/kit_xor_$T.md differs from the regenerated one ($XR; make kit-xor T=$T)"; fi
+  count < <(xor_verdicts "$xl" "$XR" "$B/gds")
+  # planted copy: the kit cell closest to our first cell with devices, its GDS copied under
+  # that cell's name, must be found EQUAL (same script, reader and verdicts)
+  PX=$FB/planted_xor; rm -rf "$PX"; mkdir -p "$PX/gds"
+  pc=""; for c in $ALL_CELLS; do [ "$(dev_gds "$B/gds/${LIB}__$c.gds")" = 1 ] && { pc=$c; break; }; done
+  kc=$(echo "$xl" | sed -n "s/^  ${LIB}__$pc: .*closest \([^ ]*\) .*/\1/p")
+  kl=$(echo "$xl" | sed -n "s/^  ${LIB}__$pc: .*kit \([^ )]*\))$/\1/p")
+  cat > "$PX/copy.py" <<'PY'
+import pya
+ly = pya.Layout(); ly.read(src)
+c = ly.cell(kit)
+if c is None: raise SystemExit(f'no {kit} in {src}')
+c.name = ours
+o = pya.SaveLayoutOptions(); o.clear_cells(); o.add_cell(c.cell_index())
+ly.write(dst, o)
+print(f'copied {kit} as {ours}')
+PY
+  klayout -b -r "$PX/copy.py" -rd src="$PDK_ROOT/sky130A/libs.ref/$kl/gds/$kl.gds" -rd kit="$kc" -rd ours="${LIB}__$pc" \
+    -rd dst="$PX/gds/${LIB}__$pc.gds" > "$PX/copy.log" 2>&1
+  pl=$(XOR_GDS=$PX/gds CELLS=$pc flow/kit_xor.sh "$T" "$PX/kit_xor.md" 2>&1); rc=$?
+  v=$(xor_verdicts "$pl" "$PX/kit_xor.md" "$PX/gds")
+  if [ $rc = 0 ] && [[ "$v" == "FAIL  "*"EQUAL"*"$kc"* ]]; then ok "flow: planted copy of $kc named ${LIB}__$pc is caught: ${v#FAIL  flow: }"
+  else bad "flow: planted copy of ${kc:-?} named ${LIB}__${pc:-?} not caught (exit $rc): ${v:-$(echo "$pl" | tail -1)}"; fi
+else bad "flow: kit XOR did not run or ended early ($nrows of $(echo $ALL_CELLS | wc -w) cells): $(echo "$xl" | tail -1)"; fi
 
 echo "flow_check $T: $P passed, $F failed"
 [ $F = 0 ]

@@ -30,10 +30,10 @@ of its sky130hd platform (`RCX`, `RCTCL` in `flow/cfg/<T>.cfg`; the kit ships ne
 | `pnr.tcl` | OpenROAD: floorplan on the site, `make_tracks` from the tech LEF, `tapcell` (our tap, kit distance 14 um; hv: taps placed by the script at the same x in every row, every 2*TAP_DIST rounded to sites, so a tap faces a tap across each rail and no `TAP_RAIL_SPACER` is needed; docs/hv.md), `global_connect` then `set_dont_touch` on every non-sequential netlist cell, power grid (met1 followpins, met4/met5), `global_placement -skip_io`, `place_pins`, global placement, detailed placement, CTS with our buffer when there are flip-flops, hold repair with our buffer under the sign-off's port constraints, decap + fill, global route (0.2 adjustment), detailed route, DEF/ODB, `write_verilog -include_pwr_gnd`, OpenRCX SPEF |
 | `block.sh` | netlist, then `pnr.tcl`; prints `block ... PASS violations=0 ...` |
 | `merge_gds.py` | KLayout: routed DEF through the kit's layer map (`sky130A.map`), every placed cell from our cell GDS (`build/T/gds`); fails if any cell came from LEF geometry |
-| `signoff.sh` | merged GDS -> Magic cells (`gds read`), `signoff/drc_magic.sh` (drc(full)), `signoff/drc_klayout.sh` (feol, beol, offgrid), Magic extraction + netgen against `blk_pwr.v` with the cells' SPICE, OpenSTA (`sta.tcl`); one line per check in `build/T/flow/so/` |
-| `sta.tcl` | tt and ss Liberty, the block's SPEF for both corners; setup and hold slack per path group (reg2reg, io); negative slack is printed and fails its check line |
+| `signoff.sh` | merged GDS -> Magic cells (`gds read`), `signoff/drc_magic.sh` (drc(full)), `signoff/drc_klayout.sh` (feol, beol, offgrid), Magic extraction + netgen against `blk_pwr.v` with the cells' SPICE, OpenSTA (`sta.tcl`; fails on a `report_check_types` violator or a negative limit slack); one line per check in `build/T/flow/so/` (`SIGNOFF_OUT=dir`: result lines and STA outputs there, for STA of the same block with other views through `VIEWS`) |
+| `sta.tcl` | tt and ss Liberty, the block's SPEF for both corners; setup and hold slack per path group (reg2reg, io); negative slack is printed and fails its check line; `report_check_types` per corner (before the path groups are defined): the `-violators` report, and per kind of check (max slew, max capacitance, max fanout and every other kind) the worst slack, worst pin and count of violators -> `sta.sum` |
 | `pinaccess.sh/.tcl` | every cell with signal pins placed twice (R0 and MX rows), OpenROAD `pin_access`; names each pin without an access point |
-| `kit_xor.py/.sh` | XOR of diff/poly/met1 (65/20, 66/20, 68/20) of each of our cells against every kit cell of the same size, as placed and mirrored; closest cell and differing fraction -> `reports/kit_xor_T.md` |
+| `kit_xor.py/.sh` | XOR of diff/poly/met1 (65/20, 66/20, 68/20) of each of our cells against the kit standard-cell libraries found at run time under `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_*`: every kit cell of the same size, or every kit cell when none has its size (hv: no installed kit has a 4.07 um row), as placed and mirrored; closest cell and differing fraction -> `reports/kit_xor_T.md` (`XOR_GDS=dir` reads our GDS from another folder) |
 | `lef_cuts.py` | the snapshot LEF of each placed cell gets the cell's own mcon/via/via2 cuts (from its GDS) as cut-layer OBS, so the router keeps mcon.2 to them (`block.sh`) |
 | `magic_top_layers.py` | cfg `MAGIC_TOP_LAYERS` (hv: HVNTM 125/20): Magic writes the block once, and the shapes of its top cell on those layers join the merged GDS (`signoff.sh` merge; docs/hv.md "HVNTM in the block") |
 | `tap_columns.py` | cells with their own tap column (hv saffscan_x1): origin offset against the tap cell they replace, from the cell GDS; `pnr.tcl` puts each such instance in an aligned tap's slot (docs/hv.md "saffscan_x1 in the block") |
