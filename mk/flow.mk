@@ -1,7 +1,7 @@
 # ---- the proof block: flow/README.md.  Included at the end of the Makefile.
 #   make block T=hd          netlist + OpenROAD place and route (build/T/flow)
 #   make block-signoff T=hd  merged GDS, Magic + KLayout DRC, LVS, OpenSTA tt/ss
-#   make kit-xor T=hd        reports/kit_xor_T.md (our cells XOR same-width kit cells)
+#   make kit-xor T=hd        reports/kit_xor_T.md (our cells XOR the installed kit cells)
 #   make pinaccess T=hd      router pin access of every cell pin
 #   make flow-times T=hd     block + sign-off on 2 cores (taskset -c 0,1) and on all cores
 #   make flow-check T=hd     tests/flow_check.sh (PASS/FAIL lines)

@@ -103,7 +103,8 @@ in all.  1-site gaps need no rule of their own (the closing fills them);
 is not needed.  The real fix of item 2 belongs to the tap cell: a p-tap
 with HVNTM keep-out that cannot meet n-diffusion across the rail (or the
 scheme of a p-tap strip along VGND in every cell).  libs.ref holds no 3.3 V
-cell library, so `flow_check hv` has no kit to XOR our cells against.
+cell library; `flow_check hv` XORs our cells against every kit standard-cell library
+that is installed (`reports/kit_xor_hv.md`).
 
 ## Tracks and flip-flops
 
