@@ -4,7 +4,7 @@
 # Usage: tests/funcsim_selftest.sh [corner...]   (default: tt ss)
 # env SELFTEST_JOBS: parallel funcsim runs (default 2); FUNCSIM_SCHEM, FUNCSIM_MODELS: the
 # schematic and model folders (default schematics/hd, models)
-# Prints PASS/FAIL per case, "N passed, N failed", "cases run K of WANT"; exits non-zero
+# Prints PASS/FAIL per case, then "cases run K of WANT" (a check) and "N passed, N failed"; exits non-zero
 # unless every designed case ran as expected.
 set -u
 cd "$(dirname "$0")/.."
