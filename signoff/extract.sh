@@ -60,8 +60,9 @@ TCL
 # pointers, so with ASLR the element order AND, now and then, the last printed digit of a
 # capacitance change from run to run (saffscan_x1 hd: RESET_B.n3 0.20255f / 0.20256f in 1 of 6
 # runs), which moved a Liberty clock power in its 4th digit and a setup value by 0.4 ps and
-# failed the views comparison.  Without randomization 10 runs, and runs from another clone
-# path, gave byte-identical netlists.
+# failed the views comparison.  Without randomization 10 runs in one folder gave byte-identical
+# netlists; in a folder whose path has another length the parasitic netlist held the same
+# capacitors in another order, which signoff/pex_canon.py puts right (tests/extract_det.sh).
 NORAND="setarch $(uname -m) -R"
 $NORAND true 2>/dev/null || { echo "extract $NAME FAIL: cannot run without address randomization ($NORAND)"; exit 1; }
 t0=$(date +%s.%N)
@@ -92,6 +93,8 @@ if [ -z "$fail" ]; then
   # a cell with port labels must come out with ports (test arrays have none of their own)
   if [ -z "$pl" ] && grep -q '^port ' "$MAGDIR/$NAME.mag"; then fail="$fail no_ports"; fi
 fi
+# one order of the capacitors, whatever the folder (the same elements; see above)
+if [ -z "$fail" ]; then python3 "$ROOT/signoff/pex_canon.py" "$PEXOUT" || fail="$fail pex_canon"; fi
 dt=$(echo "$t1 - $t0" | bc)
 if [ -n "$fail" ]; then
   echo "extract $NAME FAIL:$fail (logs in $SCR)"; exit 1

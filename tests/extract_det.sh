@@ -28,7 +28,7 @@ REF=$ROOT/build/$T
 # output under the scratch root.
 W=$ROOT/build/extdet/$T
 rm -rf "$W"; mkdir -p "$W/signoff" "$W/build/$T" "$W/log" "$W/plant"
-ln -s "$ROOT/signoff/extract.sh" "$W/signoff/extract.sh"
+for f in extract.sh pex_canon.py; do ln -s "$ROOT/signoff/$f" "$W/signoff/$f"; done
 ln -s "$REF/mag" "$W/build/$T/mag"
 
 # the first extraction must come through untouched (else cmp could compare a file with itself)

@@ -74,6 +74,8 @@ for c in $CELLS; do
     else bad "$c $k: ${line:-no result}"; fi
   done
 done
+# a second extraction of every cell, in another folder, gives byte-identical netlists
+suite "extraction determinism $T (tests/extract_det.sh)" env EXTDET_JOBS=$J tests/extract_det.sh $T
 stage "widths $T"
 if python3 signoff/widths.py $T $CELLS >/dev/null; then ok "$T: no compacted cell wider than its uncompacted placement"; else bad "$T: width check"; fi
 git diff --quiet -- views/$T/widths.csv 2>/dev/null && ok "views/$T/widths.csv equals the regenerated one" || bad "views/$T/widths.csv differs from the regenerated one"
@@ -113,10 +115,9 @@ T=hd
 
 fi
 if [ $QUICK = 0 ]; then
-  stage "sign-off scripts self-test"
-  if signoff/selftest.sh >build/selftest_signoff.log 2>&1; then ok "signoff/selftest.sh"; else bad "signoff/selftest.sh (build/selftest_signoff.log)"; fi
-  stage "funcsim self-test"
-  if tests/funcsim_selftest.sh >build/selftest_funcsim.log 2>&1; then ok "tests/funcsim_selftest.sh"; else bad "tests/funcsim_selftest.sh (build/selftest_funcsim.log)"; fi
+  # each self-test states its count of cases and fails on a missing fixture or a case short
+  suite "sign-off scripts self-test (signoff/selftest.sh)" signoff/selftest.sh
+  suite "funcsim self-test (tests/funcsim_selftest.sh)" env SELFTEST_JOBS=$J tests/funcsim_selftest.sh
   # the judge itself must fail a stage that ends early, names what ended, and passes a whole one
   suite "gate self-test (tests/gate_selftest.sh)" tests/gate_selftest.sh
 fi
