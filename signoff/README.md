@@ -13,7 +13,7 @@ a full name that exists (e.g. an array `tb_...`/`arr_...`) is used as is.
 | `drc_magic.sh T TOPCELL MAGDIR` | loads `TOPCELL` from `MAGDIR` (search path `MAGDIR`, `build/T/mag`, and the kit folders of the rcfile), `drc style drc(full)`, `drc check`, `drc catchup`, `drc listall why`. Writes `build/T/drc/TOPCELL.magic.txt` (message, count, boxes in um). | 0 error boxes, and no missing subcell in the Magic log. Prints `magic_drc TOPCELL N`. |
 | `drc_klayout.sh GDS TOPCELL` | kit deck `sky130A_mr.drc` as installed, `feol=1 beol=1 offgrid=1 thr=$THR` (default 1), absolute paths. Report `<dir>/drc/TOPCELL.klayout.lyrdb` when the GDS is in a `gds/` folder (else beside the GDS), log `.klayout.log`. | klayout exit 0, report written, 0 `<item>`s. Prints `klayout_drc TOPCELL N` then the count per rule. A wrong top-cell name makes the deck stop with an error (reported as FAIL). |
 | `mkarray.tcl` (Magic script, arguments in env) | builds test arrangements (see below) as `.mag` in `ARR_OUT` (default `build/T/arr`) and GDS in `ARR_GDS` (default `build/T/gds`); checks `feedback count` = 0 after every `gds write`. | prints `mkarray OK ...` / `mkarray FAIL: ...` (exit 1). The arrangements are then checked with both DRC scripts (`drc_magic.sh T tb_X build/T/arr`, `drc_klayout.sh build/T/gds/tb_X.gds tb_X`). |
-| `selftest.sh` | builds stand-ins from the kit into `build/tst`, `build/kit` and checks every pass and fail path (see below). | prints `selftest PASS`. |
+| `selftest.sh` | builds stand-ins from the kit into `build/tst`, `build/kit` and checks every pass and fail path (see below). | one `PASS`/`FAIL` line per case, `cases run K of 47`, the closing line `N passed, N failed`; exit 1 unless all 47 ran as designed. |
 
 Both DRCs must be zero for sign-off: Magic `drc(full)` has the tap, latch-up, poly.7/8, licon.11 and
 HVI checks the KLayout deck lacks; the KLayout deck catches implant (NSDM/PSDM/HVTP/NPC) slivers at cell
@@ -57,7 +57,7 @@ ARR_T=hd ARR_CELLS="vtr_hd__inv_1 vtr_hd__nand2_1" [ARR_MODE=all|tb|arr] [ARR_LE
   tap above). `extract.sh` therefore writes a C-only parasitic netlist for cells whose LVS netlist has
   no `X` devices (prints `pexR=none(no devices)`).
 
-## Self-test (`signoff/selftest.sh`, about 70 s)
+## Self-test (`signoff/selftest.sh`, 47 cases, about 115 s on a busy 8-core machine)
 
 Stand-ins are made at run time from the kit (`vtr_tst__inv_1`, `__buf_2`, `__tap`, `__fill_1` = kit
 mag without GDS_* properties so Magic writes their GDS; schematics = kit CDL with `sky130_fd_pr__`
