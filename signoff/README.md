@@ -8,7 +8,7 @@ a full name that exists (e.g. an array `tb_...`/`arr_...`) is used as is.
 
 | script | does | pass criterion |
 |---|---|---|
-| `extract.sh T CELL [MAGDIR]` | Magic extraction of `MAGDIR/vtr_T__CELL.mag` (default `build/T/mag`; `build/T/mag` is always on the search path too) in scratch folder `build/T/ext/<cell>/{lvs,pex}`. LVS netlist `build/T/lvs/<cell>.spice` (`ext2spice lvs`), parasitic netlist `build/T/pex/<cell>.spice` (`extract do capacitance/coupling/resistance/adjust`, `ext2sim labels on`, `extresist tolerance 10`, `extresist all`, `ext2spice extresist on`, `cthresh 0`, `rthresh 0`, ngspice format, top cell as `.subckt`). Both runs use `ext2spice short resistor`. | both files exist (deleted before the run), both contain `.subckt <cell>`, the same port list in both, and ports present if the `.mag` has port labels. Prints `extract <cell> OK ports=... X=<devices> pexR=<n> pexC=<n> time=...`. |
+| `extract.sh T CELL [MAGDIR]` | Magic extraction of `MAGDIR/vtr_T__CELL.mag` (default `build/T/mag`; `build/T/mag` is always on the search path too) in scratch folder `build/T/ext/<cell>/{lvs,pex}`. LVS netlist `build/T/lvs/<cell>.spice` (`ext2spice lvs`), parasitic netlist `build/T/pex/<cell>.spice` (`extract do capacitance/coupling/resistance/adjust`, `ext2sim labels on`, `extresist tolerance 10`, `extresist all`, `ext2spice extresist on`, `cthresh 0`, `rthresh 0`, ngspice format, top cell as `.subckt`; its capacitors then put in one order by `pex_canon.py`, since Magic's order follows the length of the folder's path). Both runs use `ext2spice short resistor`. | both files exist (deleted before the run), both contain `.subckt <cell>`, the same port list in both, and ports present if the `.mag` has port labels. Prints `extract <cell> OK ports=... X=<devices> pexR=<n> pexC=<n> time=...`. |
 | `lvs.sh T CELL` | `netgen -batch lvs` of `build/T/lvs/<cell>.spice` against `schematics/T/<cell>.cdl` (env `SCHEMDIR` overrides the folder) with `sky130A_setup.tcl`. Report `build/T/lvs/CELL.lvs.out` + `CELL.lvs.json`, netgen log `CELL.netgen.log`. | `Final result: Circuits match uniquely.` and no `Property errors were found.` Cells with no devices on **both** sides (fill): netgen checks nothing ("has no elements and/or nodes. Not checked."), so PASS iff the sorted port-name lists are identical. Prints `lvs <cell> PASS/FAIL ...`. |
 | `drc_magic.sh T TOPCELL MAGDIR` | loads `TOPCELL` from `MAGDIR` (search path `MAGDIR`, `build/T/mag`, and the kit folders of the rcfile), `drc style drc(full)`, `drc check`, `drc catchup`, `drc listall why`. Writes `build/T/drc/TOPCELL.magic.txt` (message, count, boxes in um). | 0 error boxes, and no missing subcell in the Magic log. Prints `magic_drc TOPCELL N`. |
 | `drc_klayout.sh GDS TOPCELL` | kit deck `sky130A_mr.drc` as installed, `feol=1 beol=1 offgrid=1 thr=$THR` (default 1), absolute paths. Report `<dir>/drc/TOPCELL.klayout.lyrdb` when the GDS is in a `gds/` folder (else beside the GDS), log `.klayout.log`. | klayout exit 0, report written, 0 `<item>`s. Prints `klayout_drc TOPCELL N` then the count per rule. A wrong top-cell name makes the deck stop with an error (reported as FAIL). |
