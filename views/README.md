@@ -188,13 +188,47 @@ arcs, black boxes); ngspice reads the SPICE view and netgen matches every extrac
 fail on a planted fault: a pin rectangle moved by 0.5 um, a halved cell_rise table, a Liberty with a
 syntax error, removed specify paths.
 
+### Checks of the Liberty definitions, and how each is shown to fail
+
+Every check below reads the committed files through its own reader; each is run once more on
+copies of those files with one item planted just past its limit (and just inside, which must
+pass), read back from disk through the same reader, lookup and comparison; its exit status is
+judged (exit 2 of `vgen/libaudit.py` or `BAD input` of a bench is an error of the check, never
+a catch), and a check that finds nothing to check fails.
+
+* `vgen/libaudit.py maxcap` (every corner file of a template together): each output's
+  max_capacitance from both sides.  Upper: its transition at the limit (this file's tables, the
+  largest input slew not above max_transition) is within max_transition.  Table: the limit is not
+  above the tables' largest load.  Lower: at the corner that sets the limit, the transition
+  reaches 0.97 x max_transition, unless the limit is the tables' largest load (0.97: the kit's tt
+  Liberty reaches at least 0.974 on all 451 of its output pins, which the check also runs on).
+  Plants (`libaudit.py plants maxcap`, seeded): one pin 1 ps over and under max_transition, 1 ps
+  under and over 0.97 x max_transition, one unit above and at the largest load, every output at
+  0.001 pF.  `make liberty-tables T=..` prints each corner's own limit beside the written one.
+* `vgen/libaudit.py when`: plants of one flip-flop's unconditioned clock power one unit of its last
+  digit below and above the max of its `when` groups, at it, and with one state removed.
+* The copy of the 743c6c8 views (`tests/cases/views_743c6c8`): `libaudit.py catch` names its
+  defects: maxcap fails exactly on pins whose limit is above today's (upper side), `when` on the
+  clock power of every flip-flop and nothing else.
+* `vgen/libaudit.py --selftest`: 29 hand-made cases on `tests/cases/libaudit/tiny.lib`; fewer
+  cases run, a crash or a missing fixture is a failure (also run without its fixture in the check).
+* `vgen/resim.py`: the error is a fraction of the simulated value; plants: one seeded arc per
+  corner at x1.11 / x0.89 of the simulated value (fail, that cell alone) and x1.09 / x0.91 (pass),
+  cell_rise and cell_fall exchanged (fail).  A cell without a timing arc is a row of the unmet list.
+* `vgen/energycheck.py`: within 10 % of the simulated event or 0.2 fJ (the largest change of an
+  event's energy when the transient's maximum step is halved: 0.046 fJ hd, 0.19 fJ hv; the smallest
+  event, 3.07 fJ, is well above it, so the relative rule decides everywhere); plants: one clock
+  event per flip-flop and corner whose group entry makes the sum x1.11 / x0.89 (fail) and x1.09 /
+  x0.91 (pass); the old copy must fail at every toggle of a two-output flip-flop.
+
 ## Wiring (Makefile, tests/run.sh)
 
 * `Makefile` ends with `include mk/views.mk`.
 * `tests/run.sh` runs `tests/views_check.sh $T` for every template (it runs `make views-build`, which
   extracts the cells if `make signoff` has not, characterizes and regenerates); the check prints
-  `PASS  `/`FAIL  ` lines and its own last line is `views_check: N passed, N failed` (not the
-  runner's closing line).
+  `PASS  `/`FAIL  `/`UNMET  ` lines and its own last line is `views_check: N passed, N failed`;
+  the runner (`tests/lib/gate.sh judge`) counts the lines, requires exit 0 and that closing
+  line with the same counts, so a check that ends early fails.
   `VIEWS_SEQTEST=0` skips the test flip-flop (the longest part: one bisection job per data pin and
   check).
 * After a change to a cell, a template, the retargeter or a schematic: `make views T=hd` and commit
