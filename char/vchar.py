@@ -63,6 +63,12 @@ K0 = 40e3                            # s/F: first guess of the settling window p
 HALF0 = 1.5e-9                       # s: clock half period before slew and load terms: the
                                      # sense-amplifier flip-flops need about 1 ns to precharge
                                      # (with 0.5 ns their clock-to-Q fell with the load)
+# s: the flat phases of the setup/hold/recovery/removal experiments (before slew terms), whose
+# reference and trials must see a finished precharge: with the 1.5 ns of HALF0, hv saffsym_x1
+# at ss (CLK slew 0.01 ns) had not finished it, and its setup came out up to 163 ps below
+# that of an independent deck (vgen/conscheck.py); with 3 ns every point of its tables
+# agreed within 6 ps
+HALF_CONS = 3.0e-9
 SETTLE = 0.02                        # output within 2% of its rail at the end of a window
 # slew thresholds (percent of VDD; slew_derate 1), written into the Liberty by char/libwrite.py:
 # a transition is measured from SLEW_LO to SLEW_HI, and an input slew s is a linear ramp of
@@ -341,7 +347,7 @@ class Bench:
         out = check_out or [o for o, v in d["outputs"].items() if v == "IQ"][0]
         crf = cs * 1e-9 / SLEW_SPAN
         drf = ds * 1e-9 / SLEW_SPAN
-        half = HALF0 + 2 * max(crf, drf)
+        half = HALF_CONS + 2 * max(crf, drf)
         tc = 0.2e-9 + half
         tc2 = tc + 2 * half
         tmid2 = tc2 + crf / 2                     # 50% of the second clock edge
@@ -395,15 +401,16 @@ class Bench:
         finite values, halving otherwise and whenever two steps did not halve the
         bracket (char/vchar.py search(); the result is the passing end, within
         0.98 ps of plain bisection's)."""
-        # the reference: the pin settled one half period away from the edge (at the
-        # clock's falling edge before it for setup).  It was 3 ns: with a 1.5 ns half
-        # period that moved the data onto the FIRST clock edge, which the hv
-        # sense-amplifier flip-flops then captured (reference capture failed)
-        far = HALF0 + 2 * cs * 1e-9 / SLEW_SPAN
+        # the reference, with the waveforms of the point itself (capture()'s half period
+        # follows the pin's slew): setup, recovery and removal, the pin's ramp starting
+        # 0.2 ns after the clock's falling ramp before the edge has ended (it was centred on
+        # that ramp, which moved the reference of slow clocks); hold, the change at the
+        # clock's falling edge after it
+        crf, drf = cs * 1e-9 / SLEW_SPAN, ds * 1e-9 / SLEW_SPAN
+        half = HALF_CONS + 2 * max(crf, drf)
+        far = half if kind == "hold" else half - crf / 2 - drf / 2 - 0.2e-9
         vdd = self.vdd
-        # the reference (pin settled a half period away) does not depend on the
-        # pin's own slew: one per clock slew, shared by the points of a row
-        rk = (kind, pin, new, tuple(sorted(side.items())), cs)
+        rk = (kind, pin, new, tuple(sorted(side.items())), cs, ds)
         self.refs = getattr(self, "refs", {})
         if rk not in self.refs:
             self.refs[rk] = self.capture(kind if kind != "removal" else "recovery", pin, new, side, cs, ds, far)

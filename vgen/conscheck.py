@@ -255,8 +255,13 @@ def timeline(lg, it, lo, hi):
     rc = liberty.full_ramp(lg, sc, "rise")       # ns, 0-100 % of the measured CLK rising edge
     rd = liberty.full_ramp(lg, sd, edge)         # ns, the measured pin edge
     fast = liberty.full_ramp(lg, it["info"]["tabs"][(check, edge)][0][0], "rise")
-    # earliest and latest centre of a trial pin edge relative to the measured CLK edge
-    a, b = (-hi, -lo) if check == "setup" else (lo, hi)
+    # earliest and latest centre of a trial pin edge relative to the measured CLK edge; the
+    # waveform before the measured edge is that of the full range whatever range is searched
+    # (the clock's low phase, the precharge of a sense-amplifier flip-flop, moved a result by
+    # 10 ps when it followed the bracket); the run ends after the searched range's last edge
+    wl, wh = full_range(lg, it)
+    a = -wh if check == "setup" else wl
+    b = -lo if check == "setup" else hi
     t1 = 0.5 + fast                              # storing CLK edge: Q takes the opposite value
     tf = t1 + fast + 3.0                         # CLK falls: the slave has held the value for 3 ns
     # the pin's pre-edge level from tA (hold: a fast return; setup: only the reference edge is there)
