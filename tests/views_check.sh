@@ -201,12 +201,19 @@ if [ "$T" = hd ]; then
     ok "libaudit selftest without its fixture tiny.lib fails (exit $rc): $(grep -m1 '^FAIL' $TMP/nocases.out | cut -c7-120)"
   else bad "libaudit selftest without its fixture tiny.lib: exit $rc, $(tail -1 $TMP/nocases.out)"; fi
 fi
-# setup and hold of one seeded flip-flop and table point per corner, simulated with a deck of
-# its own; the same values must disagree with the hold tables of the 743c6c8 copy
+# setup and hold simulated with a deck of its own: per corner every flip-flop, constrained pin,
+# check and edge, and every corner of the tables' index space (four samples a pin, seeded);
+# its plants (one sampled entry x1.11/x0.89/-sim must fail alone, x1.09/x0.91 pass, a group's
+# rise and fall exchanged fail) and the 743c6c8 copy (its hold rise/fall exchanged) are named
 CS_SEED=${CONS_SEED:-1}
-python3 vgen/conscheck.py --template $T --seed $CS_SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib; done) \
+python3 vgen/conscheck.py --template $T --seed $CS_SEED --jobs 2 $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib; done) \
   --rundir $TMP/conscheck >$TMP/conscheck.out 2>&1; rc=$?
 bench_lines "constraints (seed $CS_SEED)" $TMP/conscheck.out $rc
+# a missing copy is an error of the check (exit 2), never a catch (no simulation is run)
+python3 vgen/conscheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_such_copy.lib \
+  --rundir $TMP/conscheck_x >$TMP/cons_x.out 2>&1; rc=$?
+[ $rc = 2 ] && grep -q "^BAD input" $TMP/cons_x.out && ok "constraints: a missing --old copy is an error of the check (exit 2)" \
+  || bad "constraints: a missing --old copy gave exit $rc: $(tail -1 $TMP/cons_x.out)"
 # every clock event of every flip-flop: simulated supply energy = the sum a power tool forms from
 # the Liberty (clock pin group of the state + switching outputs' tables + C V^2/2); the 743c6c8
 # copy (Q and Q_N both holding the event, the clock fall inside Q's rise) must disagree

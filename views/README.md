@@ -99,9 +99,12 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   Illinois false position on (measure − limit) where both ends are finite, halving otherwise
   and after two steps that did not halve the bracket; each point starts from ±25 ps around a
   prediction (the point above shifted as its left neighbour moved, else the row's linear trend,
-  else the neighbour; the first point of a table around 0), widened 4x until it brackets; the
-  reference capture is shared by the points of a clock-slew row: about 7 transients per point
-  (saffscan_x1: 64 per table of 9), every value within 0.95 ps of the row-by-row search; on the kit's criterion: the offset at which
+  else the neighbour; the first point of a table around 0), widened 4x until it brackets; each
+  point has its own reference capture, with the point's own waveforms: clock phases of 3 ns
+  (`HALF_CONS`) plus the ramps, so that the sense-amplifier flip-flops finish their precharge
+  (with 1.5 ns, hv saffsym_x1 at ss and CLK slew 0.01 ns had not, and its setup came out up to
+  163 ps below the independent deck's), the pin's ramp starting 0.2 ns after the clock's falling
+  ramp before the edge (setup, recovery, removal) or at the clock's fall after it (hold); on the kit's criterion: the offset at which
   clock-to-output degrades by 10 % against the same capture with the data settled long before;
   removal: the latest release that still lets the clock edge pass without Q rising above 10 % VDD.
   Constraint tables are named by the CONSTRAINED pin's transition, as Liberty defines them
