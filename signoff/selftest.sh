@@ -15,20 +15,14 @@ WANT=47
 S=signoff; B=build/tst; RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 K=${SELFTEST_KIT:-$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd}; C=$K/cdl/sky130_fd_sc_hd.cdl
 MAGIC="magic -dnull -noconsole -rcfile $RC"
-P=0; F=0; MISS=0
-finish() {  # the count of cases run is itself a check; then the closing line
-  local k=$((P + F))
-  if [ $k = $WANT ]; then echo "PASS  signoff selftest: cases run $k of $WANT"; P=$((P+1))
-  else echo "FAIL  signoff selftest: cases run $k of $WANT"; F=$((F+1)); fi
-  echo "signoff selftest: $P passed, $((F + MISS)) failed"
-  [ $F = 0 ] && [ $MISS = 0 ]; exit $?; }
+. tests/lib/selftest.sh   # P, F, MISS, finish (the working folder is the checkout)
 # fixtures: the kit files the stand-ins are made from, the rcfile, the hd block's tap distance
 for f in $RC $K/mag/sky130_fd_sc_hd__{inv_1,buf_2,tapvpwrvgnd_1,fill_1}.mag $C flow/cfg/hd.cfg; do
   [ -s "$f" ] || { echo "FAIL  fixture missing or empty: $f"; MISS=$((MISS+1)); }
 done
 TAPDIST=$(sed -n 's/^TAP_DIST=//p' flow/cfg/hd.cfg 2>/dev/null)
 [[ "$TAPDIST" =~ ^[1-9][0-9]*$ ]] || { echo "FAIL  fixture: no TAP_DIST in flow/cfg/hd.cfg"; MISS=$((MISS+1)); }
-[ $MISS = 0 ] || { echo "fixtures missing: no case run"; finish; }
+[ $MISS = 0 ] || { echo "fixtures missing: no case run"; finish "signoff selftest"; }
 # abutment arrays need the block's tap pitch (twice TAP_DIST of the hd block, as the Makefile does)
 TAPPITCH=$((2 * TAPDIST))
 # mkarray through magic prints a lot: keep its result line
@@ -151,4 +145,4 @@ expect 0 '^magic_drc arr_vtr_tst__inv_1 0 ' $S/drc_magic.sh tst arr_vtr_tst__inv
 expect 1 '^ +[0-9]+ +[np]sdm\.1$' $S/drc_klayout.sh $B/gds/arr_vtr_tst__inv_1.gds arr_vtr_tst__inv_1
 echo "== extraction of an array (no ports of its own)"
 expect 0 '^extract tb_vtr_tst__inv_1 OK ' $S/extract.sh tst tb_vtr_tst__inv_1 $B/arr
-finish
+finish "signoff selftest"

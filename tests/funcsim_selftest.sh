@@ -20,20 +20,14 @@ LOGIC="inv_x1 inv_x4 buf_x2 xor2_x1 tiehi tielo"
 WANT=$((11 * $(echo $CORNERS | wc -w) + 10))
 T=$(mktemp -d)
 trap 'rm -rf "$T"' EXIT
-P=0; F=0; MISS=0
-finish() {  # the count of cases run is itself a check; then the closing line
-  local k=$((P + F))
-  if [ $k = $WANT ]; then echo "PASS  funcsim selftest: cases run $k of $WANT"; P=$((P+1))
-  else echo "FAIL  funcsim selftest: cases run $k of $WANT"; F=$((F+1)); fi
-  echo "funcsim selftest: $P passed, $((F + MISS)) failed"
-  [ $F = 0 ] && [ $MISS = 0 ]; exit $?; }
+. tests/lib/selftest.sh   # P, F, MISS, finish (the working folder is the checkout)
 for c in $POS_CELLS; do
   [ -s $SCH/vtr_hd__$c.cdl ] || { echo "FAIL  fixture missing or empty: $SCH/vtr_hd__$c.cdl"; MISS=$((MISS+1)); }
 done
 for c in $LOGIC; do
   [ -s $MOD/$c.v ] || { echo "FAIL  fixture missing or empty: $MOD/$c.v"; MISS=$((MISS+1)); }
 done
-[ $MISS = 0 ] || { echo "fixtures missing: no case run"; finish; }
+[ $MISS = 0 ] || { echo "fixtures missing: no case run"; finish "funcsim selftest"; }
 mkdir -p $OUT
 # the checks are queued, run in parallel (J at a time), then reported in the order queued
 Q=$T/queue; : > $Q
@@ -91,4 +85,4 @@ for n in $(seq 1 $(wc -l < $Q)); do
   if [ -s $T/res.$n ]; then cat $T/res.$n; if grep -q "^PASS  " $T/res.$n; then P=$((P+1)); else F=$((F+1)); fi
   else echo "FAIL  funcsim selftest check $n: no result"; F=$((F+1)); fi
 done
-finish
+finish "funcsim selftest"

@@ -7,7 +7,7 @@
 # usage: tests/gate_selftest.sh      (after the views stage of tests/run.sh)
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
-WANT=9                                   # the cases below
+WANT=12                                  # the cases below
 W=build/gate_selftest; rm -rf "$W"; mkdir -p "$W"
 n=0; p=0; f=0
 verdict() {  # name want(pass|fail) file rc [pattern]: judge in a subshell, compare
@@ -64,6 +64,16 @@ if [ -s "$R" ] && [ -s build/views_check_hd.rc ]; then
 else
   n=$((n+1)); echo "FAIL  the views check's real output $R (or its exit status) is missing: run the views stage first"; f=$((f+1))
 fi
+# the self-tests without their fixtures (an empty folder in place of each): no case may run,
+# and each must fail and say so (nothing is simulated)
+mkdir -p $W/nofixture
+for st in "signoff/selftest.sh SELFTEST_KIT" "tests/funcsim_selftest.sh FUNCSIM_SCHEM" "tests/seqsim_selftest.sh SEQSIM_SCHEM"; do
+  set -- $st; n=$((n+1))
+  env $2=$W/nofixture $1 >$W/nofix_$n.out 2>&1; rc=$?
+  if [ $rc != 0 ] && grep -q "^FAIL  fixture missing" $W/nofix_$n.out && grep -qE "^FAIL  .*cases run 0 of [1-9]" $W/nofix_$n.out; then
+    echo "PASS  $1 with $2 an empty folder fails (exit $rc): $(grep -m1 -E 'cases run 0' $W/nofix_$n.out | cut -c7-)"; p=$((p+1))
+  else echo "FAIL  $1 with $2 an empty folder: exit $rc, $(tail -1 $W/nofix_$n.out)"; f=$((f+1)); fi
+done
 echo "cases run $n of $WANT"
 [ $n = $WANT ] || { echo "FAIL  gate self-test ran $n of $WANT cases"; f=$((f+1)); }
 echo "gate_selftest: $p passed, $f failed"

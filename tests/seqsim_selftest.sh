@@ -19,19 +19,13 @@ FFS="saffnand_x1 saffsym_x1 saffscan_x1 dfftg_x1"
 WANT=$((4 * $(echo $CORNERS | wc -w) + 13))
 T=$(mktemp -d)
 trap 'rm -rf "$T"' EXIT
-P=0; F=0; MISS=0
-finish() {  # the count of cases run is itself a check; then the closing line
-  local k=$((P + F))
-  if [ $k = $WANT ]; then echo "PASS  seqsim selftest: cases run $k of $WANT"; P=$((P+1))
-  else echo "FAIL  seqsim selftest: cases run $k of $WANT"; F=$((F+1)); fi
-  echo "seqsim selftest: $P passed, $((F + MISS)) failed"
-  [ $F = 0 ] && [ $MISS = 0 ]; exit $?; }
+. tests/lib/selftest.sh   # P, F, MISS, finish (the working folder is the checkout)
 for c in $FFS; do
   for f in $S/vtr_hd__$c.cdl $MOD/$c.v; do
     [ -s $f ] || { echo "FAIL  fixture missing or empty: $f"; MISS=$((MISS+1)); }
   done
 done
-[ $MISS = 0 ] || { echo "fixtures missing: no case run"; finish; }
+[ $MISS = 0 ] || { echo "fixtures missing: no case run"; finish "seqsim selftest"; }
 mkdir -p $OUT
 # each job: expect label reason-regex args...  (run in parallel, results printed in order)
 jobs=()
@@ -72,7 +66,7 @@ for b in saffnand_x1:nand_pairswap saffscan_x1:scan_noreset_out saffscan_x1:scan
          saffsym_x1:sym_no_rn_precharge saffsym_x1:sym_q_midlevel saffnand_x1:nand_sn_unnamed; do
   cmp -s $S/vtr_hd__${b%%:*}.cdl $T/${b#*:}.cdl && { echo "FAIL  fixture: the break ${b#*:} left $S/vtr_hd__${b%%:*}.cdl unchanged"; MISS=$((MISS+1)); }
 done
-[ $MISS = 0 ] || { echo "fixtures unusable: no case run"; finish; }
+[ $MISS = 0 ] || { echo "fixtures unusable: no case run"; finish "seqsim selftest"; }
 add 1 neg_nand_pair_swapped "$OUTMIS" --cell saffnand_x1 --netlist $T/nand_pairswap.cdl --corner tt --model $MOD/saffnand_x1.v
 add 1 neg_scan_no_out_reset "$OUTMIS" --cell saffscan_x1 --netlist $T/scan_noreset_out.cdl --corner tt --model $MOD/saffscan_x1.v
 add 1 neg_scan_no_sn_pullup "$OUTMIS" --cell saffscan_x1 --netlist $T/scan_no_sn_pullup.cdl --corner tt --model $MOD/saffscan_x1.v
@@ -106,4 +100,4 @@ for n in $(seq 1 ${#jobs[@]}); do
   if [ -s $T/res.$n ]; then cat $T/res.$n; if grep -q "^PASS  " $T/res.$n; then P=$((P+1)); else F=$((F+1)); fi
   else echo "FAIL  seqsim selftest job $n: no result"; F=$((F+1)); fi
 done
-finish
+finish "seqsim selftest"
