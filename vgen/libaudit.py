@@ -58,7 +58,7 @@ CASES = os.path.join(ROOT, "tests", "cases", "libaudit")
 TRANS = ("rise_transition", "fall_transition")
 
 
-# ---------------------------------------------------------------- reading helpers
+# ---------------------------------------------------------------- reading
 def load(path):
     t0 = time.time()
     with open(path) as f:
