@@ -11,7 +11,14 @@ sky130_fd_sc_hd) gives library `vtr_hd`.
 ## Two commands on a fresh machine
 
     make            # builds every cell of vtr_hd and vtr_hv and the width reports
-    tests/run.sh    # the test suite (CI runs it through .ci/run); ends "N passed, N failed"
+    tests/run.sh    # the test suite (CI runs it through .ci/run); ends with the list of unmet
+                    # figures, "UNMET (n)" and a row each, then "N passed, N failed"
+
+Every stage of the suite is judged by `tests/lib/gate.sh`: each `PASS`/`FAIL` line counts, the
+stage must exit 0 and end with its own closing line whose counts are the lines it printed (a
+stage that dies part-way fails and is named), a `NOTE` is no verdict, and `UNMET` rows (what the
+library's scope holds that is not built or not met yet: cells, the ff corner, widths over the
+kit's, checks that have nothing to check yet) are collected into the list printed at the end.
 
 Also: `make signoff -j8` (DRC, LVS, extracted simulation of every cell),
 `make cell C=inv_x1` (one cell), `make fault RULE=poly.2` (delete one compactor
