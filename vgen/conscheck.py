@@ -52,8 +52,8 @@ entry and nowhere else), x1.09 and x0.91 (must pass); and one with the rise and 
 tables of a sampled group exchanged (must fail at its sampled points where the
 exchanged entry disagrees, and nowhere else).  --old: a Liberty copy whose hold
 rise_constraint and fall_constraint are exchanged: it must fail at every sampled hold
-point where the Liberty's rise and fall entries differ beyond the tolerance, and judge
-every setup point as the real check does.
+point where the Liberty's rise and fall entries differ beyond the tolerance (its setup
+tables come from an older characterization: reported, not judged).
 
 usage: conscheck.py --template hd --lib L1.lib [--lib L2.lib ...] [--old O1.lib ...]
                     [--seed N] [--netdir build/hd/pex] [--rundir DIR] [--jobs N] [--cell C]
@@ -653,9 +653,9 @@ def plants(lib_path, text, corner, results, real, seed, folder):
 def old_check(path, lg, results, real):
     """The known-wrong copy: its hold rise/fall exchanged.  Expected to fail at every
     sampled hold point where the Liberty's rise and fall entries differ beyond the
-    tolerance (the entry of the sampled edge taken as the reference), and to judge every
-    setup point as the real check does (its setup tables are the Liberty's).
-    Returns (ok, line)."""
+    tolerance (the entry of the sampled edge taken as the reference).  Its setup tables
+    were made by an older characterization (before the constraint experiment's 3 ns
+    phases), so setup points are reported, not judged.  Returns (ok, line)."""
     corner = lg.args[0].split("__", 1)[1]
     got = compare(path, results)
     rv = {id(r): ok for r, _, ok in real}
@@ -671,7 +671,7 @@ def old_check(path, lg, results, real):
     caught = [x for x in expect if not x[2]]
     missed = [x for x in expect if x[2]]
     sdiff = [x for x in setups if x[2] != rv.get(id(x[0]))]
-    ok = bool(expect) and not missed and not sdiff
+    ok = bool(expect) and not missed
     fmt = lambda x: "%s sim=%.4f old=%.4f" % (name(x[0]), x[0]["sim"], x[1])  # noqa: E731
     txt = "%s old %s %s: caught %d of %d expected hold points" % (
         "ok" if ok else "BAD", os.path.basename(path), corner, len(caught), len(expect))
@@ -680,10 +680,9 @@ def old_check(path, lg, results, real):
         txt += ": nothing expected (no sampled hold point where rise and fall differ beyond the tolerance)"
     if missed:
         txt += "; NOT caught: " + "; ".join(fmt(x) for x in missed)
-    txt += "; setup: %d of %d judged as in the Liberty (%d agree)" % (
-        len(setups) - len(sdiff), len(setups), sum(1 for x in setups if x[2]))
+    txt += "; setup (reported): %d of %d agree" % (sum(1 for x in setups if x[2]), len(setups))
     if sdiff:
-        txt += " (judged otherwise: %s)" % "; ".join(fmt(x) for x in sdiff)
+        txt += " (unlike the Liberty: %s)" % "; ".join(fmt(x) for x in sdiff)
     txt += "; other hold points %d, of which %d disagree" % (len(other), sum(1 for x in other if not x[2]))
     return ok, txt
 

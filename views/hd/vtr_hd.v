@@ -176,7 +176,7 @@ module vtr_hd__saffnand_x1 (
   specify
     $width(posedge CLK, 0.1598, 0, notifier);
     $width(negedge CLK, 0.4513, 0, notifier);
-    $setuphold(posedge CLK, D, 0.7800, 0.8539, notifier);
+    $setuphold(posedge CLK, D, 0.7719, 0.8468, notifier);
     (posedge CLK => (Q : D)) = (0.2140, 0.3442);
     (posedge CLK => (Q_N : D)) = (0.2721, 0.2865);
   endspecify
@@ -229,7 +229,7 @@ module vtr_hd__saffsym_x1 (
   specify
     $width(posedge CLK, 0.2025, 0, notifier);
     $width(negedge CLK, 0.6477, 0, notifier);
-    $setuphold(posedge CLK, D, 0.7332, 0.8479, notifier);
+    $setuphold(posedge CLK, D, 0.7304, 0.8447, notifier);
     (posedge CLK => (Q : D)) = (0.2691, 0.3561);
     (posedge CLK => (Q_N : D)) = (0.3452, 0.2966);
   endspecify
@@ -262,10 +262,10 @@ module vtr_hd__saffscan_x1 (
   specify
     $width(posedge CLK, 0.2305, 0, notifier);
     $width(negedge CLK, 0.6165, 0, notifier);
-    $setuphold(posedge CLK, D, 0.8209, 0.1678, notifier);
-    $setuphold(posedge CLK, SCD, 0.7720, 0.1872, notifier);
-    $setuphold(posedge CLK, SCE, 0.8779, 0.1805, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.4953, -0.0206, notifier);
+    $setuphold(posedge CLK, D, 0.8159, 0.1681, notifier);
+    $setuphold(posedge CLK, SCD, 0.7669, 0.1874, notifier);
+    $setuphold(posedge CLK, SCE, 0.8719, 0.1812, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.4853, -0.0190, notifier);
     $width(negedge RESET_B, 0.1583, 0, notifier);
     (negedge RESET_B => (Q : RESET_B)) = (0.1949, 0.1949);
     if (!CLK) (negedge RESET_B => (Q : RESET_B)) = (0.1624, 0.1624);

@@ -97,24 +97,24 @@ A condition names the state before the edge; the row without one is the worst of
 |---|---|---|---|---|
 | CLK | min_pulse_width vs CLK | tt_025C_3v30 | 0.4661 .. 2.5010 | 0.9235 .. 2.5010 |
 | CLK | min_pulse_width vs CLK | ss_100C_3v00 | 0.6805 .. 2.5010 | 1.2826 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_3v30 | -0.1066 .. 0.0915 | -0.3820 .. -0.0169 |
-| D | hold_rising vs CLK | ss_100C_3v00 | -0.0673 .. 0.1397 | -0.3514 .. 0.0730 |
-| D | setup_rising vs CLK | tt_025C_3v30 | 0.4165 .. 0.8731 | 0.2963 .. 0.9037 |
-| D | setup_rising vs CLK | ss_100C_3v00 | 0.6411 .. 1.0356 | 0.4218 .. 0.9446 |
-| SCD | hold_rising vs CLK | tt_025C_3v30 | 0.0017 .. 0.1471 | -0.4007 .. 0.0242 |
-| SCD | hold_rising vs CLK | ss_100C_3v00 | 0.0684 .. 0.2261 | -0.3591 .. 0.1287 |
-| SCD | setup_rising vs CLK | tt_025C_3v30 | 0.3135 .. 0.7296 | 0.2411 .. 0.9130 |
-| SCD | setup_rising vs CLK | ss_100C_3v00 | 0.4822 .. 0.8396 | 0.3489 .. 0.9332 |
-| SCE | hold_rising vs CLK | tt_025C_3v30 | 0.0450 .. 0.2040 | -0.4975 .. -0.0319 |
-| SCE | hold_rising vs CLK | ss_100C_3v00 | 0.1344 .. 0.2138 | -0.4586 .. 0.0396 |
-| SCE | setup_rising vs CLK | tt_025C_3v30 | 0.3307 .. 0.6372 | 0.3220 .. 1.0132 |
-| SCE | setup_rising vs CLK | ss_100C_3v00 | 0.5072 .. 0.7582 | 0.4479 .. 1.0530 |
+| D | hold_rising vs CLK | tt_025C_3v30 | -0.1062 .. 0.0926 | -0.3814 .. -0.0168 |
+| D | hold_rising vs CLK | ss_100C_3v00 | -0.0664 .. 0.1414 | -0.3265 .. 0.0149 |
+| D | setup_rising vs CLK | tt_025C_3v30 | 0.4158 .. 0.8650 | 0.2943 .. 0.8967 |
+| D | setup_rising vs CLK | ss_100C_3v00 | 0.6388 .. 1.0271 | 0.4195 .. 0.9388 |
+| SCD | hold_rising vs CLK | tt_025C_3v30 | 0.0021 .. 0.1479 | -0.4005 .. 0.0246 |
+| SCD | hold_rising vs CLK | ss_100C_3v00 | 0.0692 .. 0.2277 | -0.3325 .. 0.0732 |
+| SCD | setup_rising vs CLK | tt_025C_3v30 | 0.3121 .. 0.7216 | 0.2392 .. 0.9065 |
+| SCD | setup_rising vs CLK | ss_100C_3v00 | 0.4798 .. 0.8314 | 0.3411 .. 0.9280 |
+| SCE | hold_rising vs CLK | tt_025C_3v30 | 0.0451 .. 0.2012 | -0.4972 .. -0.0315 |
+| SCE | hold_rising vs CLK | ss_100C_3v00 | 0.1363 .. 0.2154 | -0.4439 .. -0.0110 |
+| SCE | setup_rising vs CLK | tt_025C_3v30 | 0.3289 .. 0.6292 | 0.3204 .. 1.0066 |
+| SCE | setup_rising vs CLK | ss_100C_3v00 | 0.5039 .. 0.7501 | 0.4455 .. 1.0479 |
 | RESET_B | min_pulse_width vs RESET_B | tt_025C_3v30 | - | 0.2407 .. 2.5010 |
 | RESET_B | min_pulse_width vs RESET_B | ss_100C_3v00 | - | 0.3225 .. 2.5010 |
-| RESET_B | recovery_rising vs CLK | tt_025C_3v30 | 0.4203 .. 0.9591 | - |
-| RESET_B | recovery_rising vs CLK | ss_100C_3v00 | 0.6439 .. 1.1410 | - |
-| RESET_B | removal_rising vs CLK | tt_025C_3v30 | -0.6279 .. -0.1779 | - |
-| RESET_B | removal_rising vs CLK | ss_100C_3v00 | -0.7128 .. -0.2630 | - |
+| RESET_B | recovery_rising vs CLK | tt_025C_3v30 | 0.4154 .. 0.9284 | - |
+| RESET_B | recovery_rising vs CLK | ss_100C_3v00 | 0.6207 .. 1.0966 | - |
+| RESET_B | removal_rising vs CLK | tt_025C_3v30 | -0.6271 .. -0.1741 | - |
+| RESET_B | removal_rising vs CLK | ss_100C_3v00 | -0.7110 .. -0.2597 | - |
 
 ## D-to-Q curve (D rising, slews 0.053 ns)
 
@@ -122,15 +122,15 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 
 | offset ns | CLK->Q tt_025C_3v30 | D->Q tt_025C_3v30 | CLK->Q ss_100C_3v00 | D->Q ss_100C_3v00 |
 |---|---|---|---|---|
-| 0.400 | 0.7089 | 1.1089 | - | - |
-| 0.375 | 0.7328 | 1.1078 | - | - |
-| 0.350 | 0.7618 | 1.1118 | - | - |
-| 0.325 | 0.7963 | 1.1213 | - | - |
-| 0.300 | 0.8366 | 1.1366 | - | - |
-| 0.275 | 0.8836 | 1.1586 | - | - |
-| 0.250 | 0.9399 | 1.1899 | - | - |
-| 0.225 | 1.0145 | 1.2395 | - | - |
-| 0.200 | 1.1495 | 1.3495 | - | - |
+| 0.400 | 0.7088 | 1.1088 | 1.3304 | 1.7304 |
+| 0.375 | 0.7324 | 1.1074 | 1.3901 | 1.7651 |
+| 0.350 | 0.7609 | 1.1109 | 1.4620 | 1.8120 |
+| 0.325 | 0.7949 | 1.1199 | 1.5572 | 1.8822 |
+| 0.300 | 0.8346 | 1.1346 | 1.7135 | 2.0135 |
+| 0.275 | 0.8809 | 1.1559 | 2.1951 | 2.4701 |
+| 0.250 | 0.9363 | 1.1863 | - | - |
+| 0.225 | 1.0084 | 1.2334 | - | - |
+| 0.200 | 1.1336 | 1.3336 | - | - |
 | 0.175 | - | - | - | - |
 | 0.150 | - | - | - | - |
 | 0.125 | - | - | - | - |
