@@ -70,15 +70,16 @@ installed by the project yet; none named in our requirements was missing.
 | netgen LVS, extracted (R+C) simulation vs model at tt and ss | 15 match, 30 pass | 15 match, 30 pass |
 | flip-flop widths in sites (kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47, saffscan 64 (no 3.3 V kit library is installed to compare with) |
 | views (regenerated and compared in CI) | LEF, Liberty tt/ss (7x7, setup/hold/recovery/removal, min_pulse_width of CLK and RESET_B), Verilog (specify with $setuphold/$recrem/$width), CDL/SPICE, datasheets of all 15 | the same, tt_025C_3v30 / ss_100C_3v00 |
-| Liberty definitions (checked in CI by readers of their own, each also failing on the 743c6c8 copy in `tests/cases/views_743c6c8`) | hold tables named by the constrained pin's transition; max_capacitance per output from every corner's transition tables (`vgen/libaudit.py maxcap`: 11/11 pins at tt and ss; the kit's tt Liberty 451/451); clock and clear pin energy per state with `when`, saffscan_x1 clear arcs per clock state, each set with its worst unconditioned (`libaudit.py when`); setup and hold of one seeded flip-flop and point per corner simulated with a deck of its own (`vgen/conscheck.py`, within 10 % or 10 ps); every clock event's simulated energy against the Liberty's sum (`vgen/energycheck.py`, within 10 %) | the same |
+| Liberty definitions (checked in CI by readers of their own; each check is also run on planted copies of the real files just past and just inside its limits, and must name the defects of the 743c6c8 copy in `tests/cases/views_743c6c8`; views/README) | hold tables named by the constrained pin's transition; max_capacitance per output from both sides (`vgen/libaudit.py maxcap`: within max_transition, not beyond the tables, reaching 0.97 x max_transition at the corner that sets it; 11/11 pins; the kit's tt Liberty 451/451); clock and clear pin energy per state with `when`, saffscan_x1 clear arcs per clock state, each set with its worst unconditioned (`libaudit.py when`); setup and hold at every flip-flop, constrained pin, check, edge and table corner per corner (`vgen/conscheck.py`, 48 comparisons, within 10 % or 10 ps; constraint experiments with 3 ns clock phases); every clock event's simulated energy against the Liberty's sum (`vgen/energycheck.py`, within 10 % or 0.2 fJ) | the same |
 | block (`tests/flow_check.sh T`, in CI) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset), 61 logic cells incl. 15 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | every cell: 11 simple cells and 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4), taps aligned across rows, HVNTM placement repair before routing; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met incl. min pulse width (docs/hv.md) |
 
-Whole gate (`.ci/run` on a clean clone, empty HOME), d49988f: 903 passed, 0 failed in 3266 s
-(54.4 min) on 2 cores (`taskset -c 0,1`, nothing else running; views of both templates side by side
-2307 s of it) and in 1081 s on 8 cores.  The same characterization took 1247 to 1812 s of CPU per
+Whole gate (`.ci/run` on a clean clone, empty HOME), b9a0794: 1359 passed, 0 failed, UNMET (37), in
+3197 s (53.3 min) on 2 cores (`taskset -c 0,1`; a 6-core run of the same clone on the other cores
+beside it; views of both templates side by side 2266 s of it, characterization 1569 / 1658 s of
+CPU) and in 1292 s on 6 cores (`taskset -c 2-7`).  Before (d49988f): 903 passed in 3266 s on 2
+cores, quiet, and 1081 s on 8.  The same characterization has taken 1247 to 1812 s of CPU per
 template across 2-core runs of unchanged char/ code (unexplained): the margin to the 60-minute
-budget is about 6 minutes.  With fewer checks (edcddce / c20593b): 679 passed in 2957 s on 2 cores,
-918 s on 8.
+budget is a few minutes.
 Planted-fault sweeps over every cell (`make faults T=hd|hv`): `reports/faults_hd.txt`,
 `reports/faults_hv.txt`.
 
