@@ -1090,6 +1090,18 @@ def plants_maxcap(path, peer_paths, seed, folder):
     return bad
 
 
+def _power_spans(text, start, end):
+    """[(start, end, has_when)] of the internal_power groups between start and end."""
+    out, pos = [], start
+    while True:
+        try:
+            a, b = _span(text[:end], pos, r"internal_power \(\)\s*\{")
+        except ValueError:
+            return out
+        out.append((a, b, "when :" in text[a:b]))
+        pos = b
+
+
 def plants_when(path, seed, folder):
     """Copies with ONE flip-flop's unconditioned clock-power entry one unit of its last digit
     below and above the max of its `when` groups (must fail), exactly at it (must pass), and
@@ -1125,19 +1137,10 @@ def plants_when(path, seed, folder):
     i = rng.randrange(len(dentries))
     vals = [ce[i][2] for ce in centries]
     mx = max(vals, key=float)
-    # locate the unconditioned group's table in the text: the pin's internal_power group
-    # without `when`
+    # the pin's internal_power groups in the text: the unconditioned one holds the entry
     ps, pe = _pin_span(text, c, p)
-    pos, span = ps, None
-    while True:
-        try:
-            a, b = _span(text[:pe], pos, r"internal_power \(\)\s*\{")
-        except ValueError:
-            break
-        if "when :" not in text[a:b]:
-            span = (a, b)
-            break
-        pos = b
+    groups = _power_spans(text, ps, pe)
+    span = [(a, b) for a, b, w in groups if not w][0]
     ta, tb = _span(text[:span[1]], span[0], r"%s \([^)]*\)\s*\{" % kind)
     vm = re.compile(r"values \(([^;]*)\);", re.S).search(text, ta, tb)
     toks = list(re.finditer(r"[-+0-9.eE]+", vm.group(1)))
@@ -1150,15 +1153,7 @@ def plants_when(path, seed, folder):
              ("1 unit above the max", with_entry(_bump(mx, +1)), r"1 above"),
              ("exactly the max", with_entry(mx), None)]
     # one when group removed (the last one)
-    pos, last = ps, None
-    while True:
-        try:
-            a, b = _span(text[:pe], pos, r"internal_power \(\)\s*\{")
-        except ValueError:
-            break
-        if "when :" in text[a:b]:
-            last = (a, b)
-        pos = b
+    last = [(a, b) for a, b, w in groups if w][-1]
     gone = re.search(r'when : "([^"]*)"', text[last[0]:last[1]]).group(1)
     plans.append(('when "%s" removed' % gone, text[:last[0]] + text[last[1]:], r"missing"))
     bad = 0
