@@ -100,9 +100,10 @@ def merge(chardir, corner, cell):
     # clock-slew row): join the pieces of one (type, related, pin)
     joined, order = {}, []
     for con in res["constraints"]:
-        key = (con["type"], con["related"], con["pin"])
+        key = (con["type"], con["related"], con["pin"], con.get("when"))
         if key not in joined:
-            joined[key] = {"type": con["type"], "related": con["related"], "pin": con["pin"], "tables": {}}
+            joined[key] = {"type": con["type"], "related": con["related"], "pin": con["pin"],
+                           "when": con.get("when"), "tables": {}}
             order.append(key)
         for e, rows in con["tables"].items():
             t = joined[key]["tables"].setdefault(e, [None] * len(rows))
@@ -115,8 +116,34 @@ def merge(chardir, corner, cell):
         for e, rows in joined[key]["tables"].items():
             if any(r is None for r in rows):
                 raise SystemExit("libwrite: %s %s: %s table incomplete in %s" % (cell, key, e, chardir))
-    res["constraints"] = [joined[k] for k in order]
+    res["constraints"] = cons_with_defaults([joined[k] for k in order])
     return res
+
+
+def cons_with_defaults(cons):
+    """Constraint groups measured per state of the other data pins (`when`) get one
+    more group without a condition, first, holding the worst (largest: the most
+    restrictive setup, hold, recovery or removal) entry of them: the one an STA
+    without conditions uses.  Groups without `when` pass unchanged."""
+    out, seen = [], set()
+    for c in cons:
+        key = (c["type"], c["related"], c["pin"])
+        if not c.get("when"):
+            if any((x["type"], x["related"], x["pin"]) == key and x.get("when") for x in cons):
+                raise SystemExit("libwrite: %s has an unconditioned constraint beside conditioned ones" % (key,))
+            out.append(c)
+            continue
+        if key in seen:
+            continue
+        seen.add(key)
+        group = sorted((x for x in cons if (x["type"], x["related"], x["pin"]) == key), key=lambda x: x["when"])
+        edges = set(group[0]["tables"])
+        if any(set(x["tables"]) != edges for x in group):
+            raise SystemExit("libwrite: %s: the states do not have the same tables" % (key,))
+        out.append({"type": c["type"], "related": c["related"], "pin": c["pin"], "when": None,
+                    "tables": {e: worst([x["tables"][e] for x in group]) for e in sorted(edges)}})
+        out += group
+    return out
 
 
 def sdf_cond(when):
@@ -339,6 +366,9 @@ def write_cell(w, info, r, area, maxcap=None):
                 w.open("timing ()")
                 w('related_pin : "%s";' % con["related"])
                 w("timing_type : %s;" % con["type"])
+                if con.get("when"):
+                    w('when : "%s";' % con["when"])
+                    w('sdf_cond : "%s";' % sdf_cond(con["when"]))
                 cs = r["cslews"]
                 for e in ("rise", "fall"):
                     if e in con["tables"]:

@@ -69,6 +69,7 @@ HALF0 = 1.5e-9                       # s: clock half period before slew and load
 # that of an independent deck (vgen/conscheck.py); with 3 ns every point of its tables
 # agreed within 6 ps
 HALF_CONS = 3.0e-9
+T_STORE = 0.2e-9                     # s: the constraint experiments' storing clock edge starts here
 SETTLE = 0.02                        # output within 2% of its rail at the end of a window
 # slew thresholds (percent of VDD; slew_derate 1), written into the Liberty by char/libwrite.py:
 # a transition is measured from SLEW_LO to SLEW_HI, and an input slew s is a linear ramp of
@@ -76,6 +77,7 @@ SETTLE = 0.02                        # output within 2% of its rail at the end o
 SLEW_PCT = (20, 80)
 SLEW_LO, SLEW_HI = SLEW_PCT[0] / 100.0, SLEW_PCT[1] / 100.0
 SLEW_SPAN = (SLEW_PCT[1] - SLEW_PCT[0]) / 100.0
+FAST_RF = CSLEWS[0] * 1e-9 / SLEW_SPAN  # s: the storing edge's ramp (the fastest table slew)
 
 
 def grid(n):
@@ -105,8 +107,15 @@ class Bench:
              ".temp %g" % self.temp,
              "Xdut %s %s" % (" ".join(conn), inf["name"]),
              "vvpwr vpwr 0 %g" % self.vdd, "vvgnd vgnd 0 0"]
+        clk = inf.get("seq", {}).get("clock") if inf.get("kind") == "seq" else None
         for p, dr in inf["pins"].items():
-            if dr == "input":
+            if dr == "input" and p == clk:
+                # two sources in series (their sum is the clock): capture() gives the storing
+                # edge and the measured edge different ramps; every other experiment leaves the
+                # second one at 0 (seq_defaults)
+                d.append("v%s %s %s_m PULSE(0 0 0 1p 1p 10 20)" % (p.lower(), p.lower(), p.lower()))
+                d.append("v%s_m %s_m 0 PULSE(0 0 0 1p 1p 10 20)" % (p.lower(), p.lower()))
+            elif dr == "input":
                 d.append("v%s %s 0 PULSE(0 0 0 1p 1p 10 20)" % (p.lower(), p.lower()))
             else:
                 d.append("c%s %s 0 %g" % (p.lower(), p.lower(), CMIN))
@@ -240,6 +249,7 @@ class Bench:
     # ------------------------------------------------------------ sequential
     def seq_defaults(self):
         d = self.info["seq"]
+        self.dc(d["clock"] + "_m", 0.0)          # the measured-edge source (capture()) off
         for p, dr in self.info["pins"].items():
             if dr == "input" and p != d["clock"]:
                 self.dc(p, self.vdd if d.get("defaults", {}).get(p, 0) else 0.0)
@@ -267,6 +277,34 @@ class Bench:
             if n0 != n1:
                 return dict(zip(others, vals)), (1 if n1 else 0)
         raise RuntimeError("data pin %s never decides next_state" % pin)
+
+    def states_of(self, pin):
+        """Every assignment of the other data inputs (the descriptor's defaults for the
+        rest: clear and preset inactive) in which `pin` decides next_state, as
+        [(side, level of pin giving next_state 1)] in the order of itertools.product."""
+        d = self.info["seq"]
+        others = [p for p in d["data"] if p != pin]
+        import itertools
+        out = []
+        for vals in itertools.product((0, 1), repeat=len(others)):
+            env = dict(d.get("defaults", {}))
+            env.update(zip(others, vals))
+            n0 = eval_expr(d["next_state"], dict(env, **{pin: 0}))
+            n1 = eval_expr(d["next_state"], dict(env, **{pin: 1}))
+            if n0 != n1:
+                out.append((dict(zip(others, vals)), 1 if n1 else 0))
+        if not out:
+            raise RuntimeError("data pin %s never decides next_state" % pin)
+        return out
+
+    def cons_when(self, pin, side):
+        """Liberty `when` of a constraint state: every other non-clock input at its
+        level (side, else the descriptor's default)."""
+        d = self.info["seq"]
+        lv = dict(d.get("defaults", {}))
+        lv.update(side)
+        return "&".join(p if lv.get(p, 0) else "!" + p for p in self.info["signals"]
+                        if self.info["pins"][p] == "input" and p not in (d["clock"], pin))
 
     def clkq_point(self, out, s, c, data_pin, side, hi):
         """Three clock edges: capture !X, capture X (out toggles), capture !X.
@@ -335,26 +373,43 @@ class Bench:
         return {"type": "rising_edge" if d.get("edge", "rise") == "rise" else "falling_edge",
                 "related": d["clock"], "pin": out, "sense": sense, "when": None, "tables": tab}
 
-    def capture(self, kind, pin, new, side, cs, ds, offset, check_out=None):
-        """One capture experiment around the second clock edge (at tc2).
-        kind setup: pin goes !new -> new at tc2 - offset (50% points);
-        kind hold:  pin is new from early on and returns to !new at tc2 + offset;
-        kind recovery: pin (async, active low) releases at tc2 - offset, data captures 1;
-        kind removal: pin releases at tc2 + offset; the edge must not capture.
-        Returns clock-to-output delay (s) or inf when the capture failed."""
-        d = self.info["seq"]
-        vdd, vh = self.vdd, self.vdd / 2
-        out = check_out or [o for o, v in d["outputs"].items() if v == "IQ"][0]
+    def cons_times(self, cs, ds):
+        """Clock of a constraint experiment (s): a fast storing edge at T_STORE, HALF_CONS
+        high, then the falling ramp, the low phase and the measured rising edge at the
+        table's clock slew.  The low phase and everything after the falling ramp are those
+        of a clock with half period half = HALF_CONS + 2 max(ramps) (the phase that holds a
+        slow pin's ramp and a finished precharge); only the storing edge is fast and early
+        (a slow one cost a third of the run's time steps and decides nothing).
+        Returns (crf, drf, half, tfs = start of the falling ramp, tc2 = start of the
+        measured rising ramp)."""
         crf = cs * 1e-9 / SLEW_SPAN
         drf = ds * 1e-9 / SLEW_SPAN
         half = HALF_CONS + 2 * max(crf, drf)
-        tc = 0.2e-9 + half
-        tc2 = tc + 2 * half
-        tmid2 = tc2 + crf / 2                     # 50% of the second clock edge
+        tfs = T_STORE + FAST_RF + HALF_CONS
+        return crf, drf, half, tfs, tfs + half
+
+    def capture(self, kind, pin, new, side, cs, ds, offset, check_out=None, cap=None):
+        """One capture experiment around the measured (second) clock edge, tc2.
+        kind setup: pin goes !new -> new at tc2 - offset (50% points);
+        kind hold:  pin is new from the storing edge's fall on and returns to !new at tc2 + offset;
+        kind recovery: pin (async, active low) releases at tc2 - offset, data captures 1;
+        kind removal: pin releases at tc2 + offset; the edge must not capture.
+        cap: the value the measured edge captures (next_state with the pin at `new`;
+        default new).  The storing edge sees the pin at !new and stores !cap.
+        Returns clock-to-output delay (s) or inf when the capture failed."""
+        d = self.info["seq"]
+        vdd, vh = self.vdd, self.vdd / 2
+        cap = new if cap is None else cap
+        out = check_out or [o for o, v in d["outputs"].items() if v == "IQ"][0]
+        crf, drf, half, tfs, tc2 = self.cons_times(cs, ds)
+        tmid2 = tc2 + crf / 2                     # 50% of the measured clock edge
         self.seq_defaults()
         self.side(side)
         self.load(out, CONSTRAINT_LOAD)
-        self.clk_edges(tc, crf, half, 2)
+        clk = d["clock"]
+        # storing pulse (fast rise, falling ramp crf) plus the measured edge (ramp crf)
+        self.src(clk, 0, vdd, T_STORE, FAST_RF, crf, HALF_CONS, 1e3)
+        self.src(clk + "_m", 0, vdd, tc2, crf, crf, 1e3, 2e3)
         v_new = vdd if new else 0.0
         v_old = vdd - v_new
         if kind == "setup":
@@ -362,7 +417,7 @@ class Bench:
             self.src(pin, v_old, v_new, t50 - drf / 2, drf, drf, 100 * half, 200 * half)
         elif kind == "hold":
             t50 = tmid2 + offset
-            start = tc + half                     # after the first edge captured !new
+            start = tfs                           # after the storing edge stored !cap
             self.src(pin, v_old, v_new, start, drf, drf, t50 - drf / 2 - start - drf, 200 * half)
         else:
             # async clear pin, active low: asserted (0) until release at t50
@@ -373,57 +428,57 @@ class Bench:
             self.dc(dp, vdd if hi else 0)          # data gives next_state 1
             t50 = tmid2 - offset if kind == "recovery" else tmid2 + offset
             self.src(rp, 0, vdd, t50 - drf / 2, drf, drf, 100 * half, 200 * half)
-        tstop = tc2 + half
+        # Q has HALF_CONS after the last ramp (the clock's, or a pin change after the edge);
+        # the hold reference (offset half: the pin stays) ends at tc2 + half
+        tstop = tc2 + half if offset >= half else max(tc2 + crf, t50 + drf / 2) + HALF_CONS
         self.tran(tstop)
         o = out.lower()
-        want_hi = (new == 1) if kind in ("setup", "hold") else True
+        want_hi = (cap == 1) if kind in ("setup", "hold") else True
         if kind == "removal":
             vmax = self.m("vmx max v(%s) from=%.6g to=%.6g" % (o, tc2, tstop))
             self.ng.destroy()
             return vmax                   # peak of the output after the edge (removal: must stay low)
         e = "rise" if want_hi else "fall"
         dl = self.m("cq trig v(%s) val=%g rise=2 targ v(%s) val=%g %s=1 td=%.6g" %
-                    (d["clock"].lower(), vh, o, vh, e, tc2 - 0.1e-9 if kind != "hold" else tc2 - 0.1e-9))
+                    (clk.lower(), vh, o, vh, e, tc2 - 0.1e-9))
         fin = self.m("fin find v(%s) at=%.6g" % (o, tstop - 1e-12))
         self.ng.destroy()
         if dl is None or fin is None or abs(fin - (vdd if want_hi else 0)) > SETTLE * vdd:
             return math.inf
         return dl
 
-    def bisect(self, kind, pin, new, side, cs, ds, guess=None):
+    def bisect(self, kind, pin, new, side, cs, ds, guess=None, cap=None):
         """Smallest offset (ns) at which clock-to-output is within 10% of its
         value with the pin settled long before (setup/recovery) or long after
         (hold); removal: the output peak after the edge stays below 10% of VDD.
         Search on f(offset) = measure - limit (pass: f <= 0, a failed capture is
         f = inf) in the interval -1.5 .. 2.5 ns, bracketed to the resolution of
-        12 halvings (0.98 ps, below the 1-2 ps that the transient settings of
-        char/simopts.py move a result): Illinois false position where both ends have
-        finite values, halving otherwise and whenever two steps did not halve the
-        bracket (char/vchar.py search(); the result is the passing end, within
-        0.98 ps of plain bisection's)."""
+        11 halvings (1.95 ps, about the 1-2 ps that the transient settings of
+        char/simopts.py move a result, a fifth of the 10 ps floor of the independent
+        check): straight-line steps and halving (search(); the result is a passing
+        offset, within the resolution above the 10 % point)."""
         # the reference, with the waveforms of the point itself (capture()'s half period
         # follows the pin's slew): setup, recovery and removal, the pin's ramp starting
         # 0.2 ns after the clock's falling ramp before the edge has ended (it was centred on
         # that ramp, which moved the reference of slow clocks); hold, the change at the
         # clock's falling edge after it
-        crf, drf = cs * 1e-9 / SLEW_SPAN, ds * 1e-9 / SLEW_SPAN
-        half = HALF_CONS + 2 * max(crf, drf)
+        crf, drf, half, _, _ = self.cons_times(cs, ds)
         far = half if kind == "hold" else half - crf / 2 - drf / 2 - 0.2e-9
         vdd = self.vdd
-        rk = (kind, pin, new, tuple(sorted(side.items())), cs, ds)
+        rk = (kind, pin, new, cap, tuple(sorted(side.items())), cs, ds)
         self.refs = getattr(self, "refs", {})
         if rk not in self.refs:
-            self.refs[rk] = self.capture(kind if kind != "removal" else "recovery", pin, new, side, cs, ds, far)
+            self.refs[rk] = self.capture(kind if kind != "removal" else "recovery", pin, new, side, cs, ds, far, cap=cap)
         ref = self.refs[rk]
         if ref is None or math.isinf(ref):
             raise RuntimeError("%s %s: reference capture failed" % (kind, pin))
         limit = 0.1 * vdd if kind == "removal" else (1 + DEGRADE) * ref
 
         def f(off):
-            v = self.capture(kind, pin, new, side, cs, ds, off)
+            v = self.capture(kind, pin, new, side, cs, ds, off, cap=cap)
             return math.inf if v is None or math.isinf(v) else v - limit
         LO, HI = -1.5e-9, 2.5e-9             # LO: assumed to fail, HI: must pass
-        res = (HI - LO) / 2 ** 12
+        res = (HI - LO) / 2 ** 11
         if guess is None:
             lo, hi = LO, HI
             fhi = f(hi)
@@ -455,15 +510,16 @@ class Bench:
                 dl *= 4
                 lo = max(hi - dl, LO)
                 flo = f(lo)
-        return search(f, lo, flo, hi, fhi, res) * 1e9
+        return search(f, lo, flo, hi, fhi, res, near=kind != "removal") * 1e9
 
-    def table(self, kind, pin, new, side, rows):
+    def table(self, kind, pin, new, side, rows, cap=None, prev=None):
         """Rows (clock slews) of one constraint table.  Each point's search starts
-        from a bracket around a prediction from the points already found: the
-        point above shifted as its left neighbour moved from the point above that
-        (both rows move alike with the data slew), else the row's own trend (linear
-        in the data slew), else the nearest point; the first point of the table
-        starts around 0 (char/vchar.py bisect())."""
+        from a bracket around a prediction from the points already found: the point
+        above shifted as its left neighbour moved from the point above that (both rows
+        move alike with the data slew), else the row's own trend (linear in the data
+        slew), else the nearest point; the first point of the table starts around the
+        same point of `prev` (the table in another state of the other pins: the shift
+        between states varies too much across a table to predict more), else 0."""
         n = len(CSLEWS)
         t = [[None] * n for _ in range(n)]
         done = []
@@ -478,45 +534,46 @@ class Bench:
                     g = t[i][0]
                 elif up is not None:
                     g = t[up][0]
+                elif prev is not None:
+                    g = prev[i][j]
                 else:
                     g = 0.0
-                t[i][j] = self.bisect(kind, pin, new, side, CSLEWS[i], ds, guess=g)
+                t[i][j] = self.bisect(kind, pin, new, side, CSLEWS[i], ds, guess=g, cap=cap)
             done.append(i)
         return [t[i] if i in rows else None for i in range(n)]
 
     def constraints(self, data, reset, kinds=("setup", "hold", "recovery", "removal"), edges=None, rows=None):
-        """Constraint tables by bisection; `edges` and `rows` (clock-slew rows) select
-        a piece of the tables (the rest stays None; char/libwrite.py joins the pieces
-        of the parallel workers)."""
+        """Constraint tables by bisection, for a data pin one table per state of the
+        other data inputs in which it decides next_state (states_of; each with its
+        `when`, cons_when; char/libwrite.py writes the worst of them unconditioned).
+        `edges` and `rows` (clock-slew rows) select a piece of the tables (the rest
+        stays None; char/libwrite.py joins the pieces of the parallel workers)."""
         d = self.info["seq"]
         res = []
         n = len(CSLEWS)
         rows = range(n) if rows is None else rows
         for pin in data:
-            side, hi = self.data_for(pin)
-            # capture() uses `new` as the pin's level and as the captured value: it
-            # needs a pin whose 1 gives next_state 1 (true of every data pin so far)
-            if hi != 1:
-                raise RuntimeError("constraint search: %s = 1 does not give next_state 1" % pin)
+            states = self.states_of(pin)
             for kind in [k for k in ("setup", "hold") if k in kinds]:
-                tab = {}
                 for e in [x for x in ("rise", "fall") if edges is None or x in edges]:
                     # Liberty names a constraint table by the CONSTRAINED pin's transition:
-                    # setup rise = the pin rises before the edge (the edge captures 1),
-                    # hold rise = the pin rises after the edge (the edge captured 0, the
-                    # pin's level before it).  capture() takes the captured level `new`.
-                    if kind == "setup":
-                        new = 1 if e == "rise" else 0
-                    else:
-                        new = 0 if e == "rise" else 1
-                    tab[e] = self.table(kind, pin, new, side, rows)
-                res.append({"type": kind + ("_rising" if d.get("edge", "rise") == "rise" else "_falling"),
-                            "related": d["clock"], "pin": pin, "tables": tab})
+                    # setup rise = the pin rises before the edge, hold rise = the pin rises
+                    # after the edge (its level at the edge is 0).  `new` is the pin's level
+                    # at the measured edge; the edge captures next_state at that level.
+                    new = (1 if e == "rise" else 0) if kind == "setup" else (0 if e == "rise" else 1)
+                    prev = None
+                    for side, pol in states:
+                        tab = self.table(kind, pin, new, side, rows, cap=1 if new == pol else 0, prev=prev)
+                        prev = tab if None not in tab else None
+                        res.append({"type": kind + ("_rising" if d.get("edge", "rise") == "rise" else "_falling"),
+                                    "related": d["clock"], "pin": pin,
+                                    "when": self.cons_when(pin, side) if len(states) > 1 else None,
+                                    "tables": {e: tab}})
         if reset:
             rp = d["reset"]["pin"]
             for kind in [k for k in ("recovery", "removal") if k in kinds]:
                 tab = {"rise": self.table(kind, rp, 1, {}, rows)}
-                res.append({"type": kind + "_rising", "related": d["clock"], "pin": rp, "tables": tab})
+                res.append({"type": kind + "_rising", "related": d["clock"], "pin": rp, "when": None, "tables": tab})
         return res
 
     # --- minimum pulse widths (the kit's timing_type min_pulse_width, 1-D over the pin's slew)
@@ -621,8 +678,8 @@ class Bench:
         pin = d["data"][0]
         side, hi = self.data_for(pin)
         pts = []
-        for k in range(17):
-            off = 0.4e-9 - k * 0.025e-9
+        for k in range(9):
+            off = 0.4e-9 - k * 0.05e-9
             cq = self.capture("setup", pin, hi, side, CAP_SLEW, CAP_SLEW, off)
             pts.append([off * 1e9, None if cq is None or math.isinf(cq) else cq * 1e9])
         return {"pin": pin, "points": pts}
@@ -861,19 +918,39 @@ class Bench:
         return res
 
 
-def search(f, lo, flo, hi, fhi, res):
+def search(f, lo, flo, hi, fhi, res, near=False):
     """Passing end of a bracket [lo (f > 0, or inf), hi (f <= 0)] shrunk to at
     most `res`: Illinois false position while both ends are finite, halving
-    otherwise and whenever two steps did not halve the bracket."""
+    otherwise and whenever two steps did not halve the bracket.
+    near (f a smooth delay near its root: the constraint searches): the next trial
+    is the root of the straight line through the two finite trials of smallest |f|
+    (on a convex f the passing side's two points predict the root far better than
+    the bracket's ends), aimed res/4 to the passing side; the search also stops where
+    that line puts the root within res/2 of the passing end (one more run would move
+    the result by less than the resolution).  The result is a run that passed."""
     kept, widths = 0, [hi - lo]
+    pts = [(x, g) for x, g in ((lo, flo), (hi, fhi)) if not math.isinf(g)]
+
+    def line_root():
+        a, b = sorted(pts, key=lambda p: abs(p[1]))[:2]
+        if a[1] == b[1]:
+            return None
+        return a[0] - a[1] * (b[0] - a[0]) / (b[1] - a[1])
     while hi - lo > res * 1.0001:
         slow = len(widths) > 2 and widths[-1] > widths[-3] / 2
-        if slow or math.isinf(flo) or flo == fhi:
+        r = line_root() if near and len(pts) >= 2 else None
+        if r is not None and hi - res / 2 <= r <= hi:
+            break
+        if near and r is not None and not slow and lo + res / 2 < r + res / 4 < hi - res / 2:
+            mid = r + res / 4
+        elif slow or math.isinf(flo) or flo == fhi:
             mid = (lo + hi) / 2
         else:
             mid = hi - fhi * (hi - lo) / (fhi - flo)
             mid = min(max(mid, lo + res / 2), hi - res / 2)
         fm = f(mid)
+        if not math.isinf(fm):
+            pts.append((mid, fm))
         if fm <= 0:
             hi, fhi = mid, fm
             if kept == 1 and not math.isinf(flo):

@@ -338,6 +338,24 @@ def depends(e, fixed):
     return dep
 
 
+def deciding(ffs, key, fixed, varied):
+    """For a setup/hold set of a cell with an ff group: a function of the varied
+    variables' bits telling whether the constrained pin decides next_state there (the
+    fixed literals put in); None for any other set."""
+    if key[0] != "timing" or not key[3].startswith(("setup", "hold")) or not ffs:
+        return None
+    ns = ffs[0].attrs.get("next_state")
+    if not ns:
+        return None
+    e, pin = liberty.parse_bool(ns), key[1]
+
+    def f(bits):
+        env = dict(fixed)
+        env.update(zip(varied, bits))
+        return pin in depends(e, {v: p for v, p in env.items() if v in liberty.bvars(e) and v != pin})
+    return f
+
+
 def conjunction(s):
     """when string -> {var: polarity} if it is a conjunction of literals, else None."""
     try:
@@ -479,8 +497,18 @@ def check_when(lib, name="lib"):
             for c, g in lits:
                 if all(v in c for v in varied):
                     seen.setdefault(tuple(c[v] for v in varied), []).append(g)
+            # a setup/hold set: the states are those in which the constrained pin decides
+            # next_state (saffscan_x1 SCE: D&!SCD and !D&SCD only); every other combination
+            # must be absent
+            decides = deciding(ffs, key, fixed, varied)
             for bits in itertools.product((False, True), repeat=len(varied)):
                 n = len(seen.get(bits, []))
+                if decides is not None and not decides(bits):
+                    if n:
+                        fail(cname, "%s: state %s present, but %s does not decide next_state there"
+                             % (label(key), cond_str(dict(zip(varied, bits)), varied), key[1]))
+                        ok_set = False
+                    continue
                 if n != 1:
                     st = cond_str(dict(zip(varied, bits)), varied)
                     fail(cname, "%s: state %s %s" % (label(key), st or "(none)",
@@ -594,6 +622,20 @@ def check_when(lib, name="lib"):
                         elif not dep <= vn:
                             fail(cname, "%s: conditions do not vary %s, on which next_state \"%s\" "
                                  "depends" % (label(k), ",".join(sorted(dep - vn)), ns))
+            # setup and hold of a data pin that decides next_state in several states of the
+            # other data pins: one group per state (and the worst unconditioned)
+            for k in [k for k in sets if k[0] == "timing" and k[3].startswith(("setup", "hold"))]:
+                if ns_e is None or k[1] not in liberty.bvars(ns_e):
+                    continue
+                others = sorted(liberty.bvars(ns_e) - {k[1]})
+                n = sum(1 for bits in itertools.product((False, True), repeat=len(others))
+                        if k[1] in depends(ns_e, dict(zip(others, bits))))
+                if n < 2:
+                    continue
+                nreq += 1
+                if k not in info:
+                    fail(cname, "%s: no when variants, though %s decides next_state \"%s\" in %d states "
+                         "of %s" % (label(k), k[1], ns, n, ",".join(others)))
             # clear / preset arcs and their internal power
             for k in [k for k in sets if k[0] == "timing" and k[3] in ("clear", "preset")]:
                 for kk in (k, ("internal_power", k[1], k[2], "")):
@@ -672,7 +714,7 @@ def _bump(s, units):
     return str(d + units * q)
 
 
-SELFTEST_CASES = 29     # the cases designed into selftest(); fewer or more run is a failure
+SELFTEST_CASES = 32     # the cases designed into selftest(); fewer or more run is a failure
 
 
 def selftest(cases=CASES):
@@ -906,8 +948,42 @@ def _selftest_cases(base, results):
         for g in _pin(c_, "CLK").find("internal_power"):
             if "when" in g.attrs:
                 g.attrs["when"] = g.attrs["when"].replace("RESET_B", fix)
+        # the clock power alone: D's constraints per state are the cases below
+        _pin(c_, "D").groups = [g for g in _pin(c_, "D").groups if g.kind != "timing"]
         case("when: scan next_state, CLK conditions vary D and Q with %s fixed" % fix, expect,
              check_when, lib, why=None if expect else r"do not vary SCD, on which next_state")
+    # scan flip-flop: setup and hold of D (decides next_state with SCE 0, SCD 0 or 1) need a
+    # group per state of SCD; SCE's (decides with D != SCD) need exactly D&!SCD and !D&SCD
+    def scan(d_whens, sce_whens):
+        lib = copy.deepcopy(base)
+        c_ = _cell(lib, "tiny__dfr_x1")
+        c_.find("ff")[0].attrs["next_state"] = "(SCD&SCE) | (D&!SCE)"
+        for g in _pin(c_, "CLK").find("internal_power"):
+            if "when" in g.attrs:
+                g.attrs["when"] = g.attrs["when"].replace("RESET_B", "!SCD&!SCE&RESET_B")
+        d = _pin(c_, "D")
+        proto = [g for g in d.groups if g.kind == "timing"]
+        for n, whens in (("SCD", None), ("SCE", sce_whens)):
+            g = liberty.Group("pin", [n])
+            g.attrs["direction"] = "input"
+            c_.groups.append(g)
+        for pin, whens in ((d, d_whens), (_pin(c_, "SCE"), sce_whens)):
+            pin.groups = [g for g in pin.groups if g.kind != "timing"]
+            for tg in proto:
+                pin.groups.append(copy.deepcopy(tg))
+                for w in whens:
+                    g = copy.deepcopy(tg)
+                    g.attrs["when"] = w
+                    pin.groups.append(g)
+        return lib
+    case("when: scan D setup/hold unconditioned, SCE per state", False, check_when,
+         scan([], ["D&!SCD&RESET_B", "!D&SCD&RESET_B"]), why=r"D decides next_state")
+    case("when: scan D setup/hold per state of SCD, SCE per state (D != SCD)", True, check_when,
+         scan(["!SCD&!SCE&RESET_B", "SCD&!SCE&RESET_B"], ["D&!SCD&RESET_B", "!D&SCD&RESET_B"]))
+    case("when: scan SCE with a group for D&SCD, where SCE does not decide", False, check_when,
+         scan(["!SCD&!SCE&RESET_B", "SCD&!SCE&RESET_B"], ["D&!SCD&RESET_B", "!D&SCD&RESET_B",
+                                                          "D&SCD&RESET_B"]),
+         why=r"present, but SCE does not decide next_state")
     # nothing to check: no cells; cells but no flip-flop
     case("when: a library without cells (nothing to check)", False, check_when, empty)
     noff = copy.deepcopy(base)
