@@ -516,7 +516,7 @@ class Bench:
         """Rows (clock slews) of one constraint table.  Each point's search starts
         from a bracket around a prediction from the points already found: the point
         above shifted as its left neighbour moved from the point above that (both rows
-        move alike with the data slew), else the row's own trend (linear in the data
+        move alike with the data slew), else half the row's own trend (linear in the data
         slew), else the nearest point; the first point of the table starts around the
         same point of `prev` (the table in another state of the other pins: the shift
         between states varies too much across a table to predict more), else 0."""
@@ -529,7 +529,9 @@ class Bench:
                 if up is not None and j > 0:
                     g = t[up][j] + t[i][j - 1] - t[up][j - 1]
                 elif j >= 2:
-                    g = t[i][j - 1] + (t[i][j - 1] - t[i][j - 2]) * (ds - CSLEWS[j - 1]) / (CSLEWS[j - 1] - CSLEWS[j - 2])
+                    # half the straight trend: the tables bend over with the data slew
+                    # (dfftg_x1 setup 0.104, 0.222, 0.307 ns; the full trend put 0.487)
+                    g = t[i][j - 1] + 0.5 * (t[i][j - 1] - t[i][j - 2]) * (ds - CSLEWS[j - 1]) / (CSLEWS[j - 1] - CSLEWS[j - 2])
                 elif j == 1:
                     g = t[i][0]
                 elif up is not None:

@@ -202,13 +202,25 @@ if [ "$T" = hd ]; then
   else bad "libaudit selftest without its fixture tiny.lib: exit $rc, $(tail -1 $TMP/nocases.out)"; fi
 fi
 # setup and hold simulated with a deck of its own: per corner every flip-flop, constrained pin,
-# check and edge, and every corner of the tables' index space (four samples a pin, seeded);
-# its plants (one sampled entry x1.11/x0.89/-sim must fail alone, x1.09/x0.91 pass, a group's
-# rise and fall exchanged fail) and the 743c6c8 copy (its hold rise/fall exchanged) are named
+# state of the other data pins, check, edge and table corner (16 points a pin and state; two
+# runs a point at the ends of its pass window); its plants (one entry searched and planted
+# x1.11/x0.89/-sim must fail alone, x1.09/x0.91 pass, a group's rise and fall exchanged fail);
+# the 743c6c8 copy (hold rise/fall exchanged) and the 1455f9d copy (saffscan_x1 SCE tables
+# made with D=0, SCD=1 only) must be caught, the latter at SCE in the state D&!SCD
 CS_SEED=${CONS_SEED:-1}
-python3 vgen/conscheck.py --template $T --seed $CS_SEED --jobs 2 $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib; done) \
+OLD2=tests/cases/views_1455f9d/$T
+python3 vgen/conscheck.py --template $T --seed $CS_SEED --jobs 2 $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib --old $OLD2/${LIB}__$c.lib; done) \
   --rundir $TMP/conscheck >$TMP/conscheck.out 2>&1; rc=$?
 bench_lines "constraints (seed $CS_SEED)" $TMP/conscheck.out $rc
+for c in $CORNERS; do
+  l=$(grep -F "old $OLD/${LIB}__$c.lib $c: caught" $TMP/conscheck.out | tail -1)
+  if [[ "$l" == "ok old "* ]] && [[ "$l" == *"] hold: "* ]]; then ok "constraints: the copy of the 743c6c8 views at $c is caught at hold points"
+  else bad "constraints: the 743c6c8 copy at $c not caught at a hold point: $(echo "${l:-no line}" | cut -c1-300)"; fi
+  l=$(grep -F "old $OLD2/${LIB}__$c.lib $c: caught" $TMP/conscheck.out | tail -1)
+  if [[ "$l" == "ok old "* ]] && [[ "$l" == *"saffscan_x1 SCE [D&!SCD&RESET_B]"* ]]; then
+    ok "constraints: the copy of the 1455f9d views at $c is caught at saffscan_x1 SCE in the state D&!SCD"
+  else bad "constraints: the 1455f9d copy at $c not caught at saffscan_x1 SCE [D&!SCD&RESET_B]: $(echo "${l:-no line}" | cut -c1-300)"; fi
+done
 # a missing copy is an error of the check (exit 2), never a catch (no simulation is run)
 python3 vgen/conscheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_such_copy.lib \
   --rundir $TMP/conscheck_x >$TMP/cons_x.out 2>&1; rc=$?

@@ -33,11 +33,12 @@ limit (sim <= b: not optimistic beyond the rule) and the run at a does not (sim 
 not pessimistic beyond it).  Two runs a point and one reference per (CLK slew,
 level of the pin at the edge) of a pin and state, by count; no search.
 Why a 10 ps floor: the two benches differ in their time steps and searches.  This
-deck: a fixed 5 ps maximum step, ngspice's default trtol; its results moved by at most
-0.7 ps from a 5 ps to a 1 ps maximum step (20 searched points: saffsym_x1 hd and hv ss,
-saffscan_x1 hv tt).  The characterization: trtol 1 and a 100 ps maximum step, within
-1.7 ps of a fixed 5 ps step by its own measurement, a search to 0.98 ps.  Together about
-4 ps; the floor is 10 ps, over twice that.
+deck: a fixed 10 ps maximum step, ngspice's default trtol; its searched results moved by
+at most 2.1 ps from a 10 ps to a 5 ps step (16 points, saffsym_x1 hd ss, --measure) and
+by at most 0.7 ps from 5 ps to 1 ps (20 points: saffsym_x1 hd and hv ss, saffscan_x1 hv
+tt).  The characterization: trtol 1 and a 100 ps maximum step, within 1.7 ps of a fixed
+5 ps step by its own measurement, a search to 1.95 ps.  Together about 6.5 ps; the floor
+is 10 ps.
 
 --measure: instead of the two runs, a search of each point to RES = 1 ps (regula falsi
 with the Illinois rule around the Liberty value, the full range where that bracket does
@@ -888,7 +889,7 @@ def old_check(path, items, real, sim):
     n = sum(len(v) for v in caught.values())
     corner = real[0][0]["corner"] if real else "?"
     txt = "%s old %s %s: caught at %d point(s)%s; %d equal to the real file, %d not determined" % (
-        "ok" if n else "BAD", os.path.basename(path), corner, n,
+        "ok" if n else "BAD", path, corner, n,
         " (" + "; ".join("%s: %s" % (k, ", ".join(v)) for k, v in sorted(caught.items())) + ")" if n else
         " (nothing caught)", same, undet)
     return bool(n), txt
@@ -906,7 +907,7 @@ def main():
     ap.add_argument("--netdir")
     ap.add_argument("--rundir", help="run folder (default: build/<template>/conscheck in the repository)")
     ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--maxstep", type=float, default=5.0, help="maximum transient step, ps (5)")
+    ap.add_argument("--maxstep", type=float, default=10.0, help="maximum transient step, ps (10)")
     ap.add_argument("--measure", action="store_true", help="search every point (a developer's command)")
     a = ap.parse_args()
     T = a.template
@@ -1018,7 +1019,7 @@ def main():
                 try:
                     ok, line = old_check(op, items, real, sim)
                 except CheckError as e:
-                    ok, line = False, "BAD old %s %s: error of the check: %s" % (os.path.basename(op), oc, e)
+                    ok, line = False, "BAD old %s %s: error of the check: %s" % (op, oc, e)
                 say(line)
             for e in sim.errors[nerr:]:
                 say("BAD simulation: %s" % e)

@@ -148,11 +148,12 @@ def main():
         if cons:
             L.append("## Constraints (ns, 10% clock-to-output degradation)")
             L.append("")
-            L.append("| pin | check | corner | rise (min..max over slews) | fall |")
-            L.append("|---|---|---|---|---|")
+            L.append("| pin | check | when | corner | rise (min..max over slews) | fall |")
+            L.append("|---|---|---|---|---|---|")
             for p, t in cons:
                 for c in show:
-                    tc = [x for x in cg[c].find("pin", p.args[0])[0].find("timing") if x.attrs["timing_type"] == t.attrs["timing_type"]][0]
+                    tc = [x for x in cg[c].find("pin", p.args[0])[0].find("timing") if x.attrs["timing_type"] == t.attrs["timing_type"]
+                          and x.attrs.get("related_pin") == t.attrs.get("related_pin") and x.attrs.get("when") == t.attrs.get("when")][0]
                     cells = []
                     for k in ("rise_constraint", "fall_constraint"):
                         g = tc.find(k)
@@ -161,7 +162,8 @@ def main():
                             cells.append("%.4f .. %.4f" % (min(v), max(v)))
                         else:
                             cells.append("-")
-                    L.append("| %s | %s vs %s | %s | %s |" % (p.args[0], t.attrs["timing_type"], t.attrs["related_pin"], c, " | ".join(cells)))
+                    L.append("| %s | %s vs %s | %s | %s | %s |" % (p.args[0], t.attrs["timing_type"], t.attrs["related_pin"],
+                                                              t.attrs.get("when", "(any)"), c, " | ".join(cells)))
             L.append("")
         curves = {}
         for c in show:

@@ -92,19 +92,24 @@ def specify(cell_g):
             elif tt.startswith(("setup", "hold")):
                 pass  # paired below
         # constraints of this input pin
-        cons = {tm.attrs["timing_type"]: tm for tm in pin.find("timing")
-                if tm.attrs.get("timing_type", "").startswith(("setup", "hold", "recovery", "removal"))}
+        # the constraint groups of each type (with per-state groups, `when`, the worst of
+        # every group: the unconditioned one, which holds it)
+        cons = {}
+        for tm in pin.find("timing"):
+            if tm.attrs.get("timing_type", "").startswith(("setup", "hold", "recovery", "removal")):
+                cons.setdefault(tm.attrs["timing_type"], []).append(tm)
         for a_, b_, task in (("setup_rising", "hold_rising", "$setuphold"),
                              ("recovery_rising", "removal_rising", "$recrem")):
             if a_ in cons and b_ in cons:
-                def worst(tm):
+                def worst(tms):
                     vs = []
-                    for k in ("rise_constraint", "fall_constraint"):
-                        for g in tm.find(k):
-                            i1, i2, v = liberty.table(g)
-                            vs.append(max(max(r) for r in v))
+                    for tm in tms:
+                        for k in ("rise_constraint", "fall_constraint"):
+                            for g in tm.find(k):
+                                i1, i2, v = liberty.table(g)
+                                vs.append(max(max(r) for r in v))
                     return "%.4f" % max(vs)
-                clk = cons[a_].attrs["related_pin"]
+                clk = cons[a_][0].attrs["related_pin"]
                 if task == "$setuphold":
                     S.append("    $setuphold(posedge %s, %s, %s, %s, notifier);" % (clk, p, worst(cons[a_]), worst(cons[b_])))
                 else:
