@@ -166,38 +166,39 @@ def with_defaults(arcs):
     return out
 
 
-def limit_caps(info, by_corner, max_tr):
-    """max_capacitance of each output pin (pF): the largest load at which every
-    transition table of the pin, at every characterized corner and every input slew
-    up to max_tr, stays within max_tr (the kit's rule: dfxtp_1 Q 0.162 pF).  Linear in
-    the load between table points, as STA interpolates; never beyond the last index;
-    rounded down to 1e-6 pF so that the written number keeps the rule."""
+def limit_caps(info, r, max_tr):
+    """max_capacitance of each output pin (pF) in one corner's file: the largest load at
+    which every transition table of the pin at that corner (`r`, the corner written), at
+    every input slew up to max_tr, stays within max_tr.  Each corner's file carries its
+    own limit, as the kit's files do (dfxtp_1 Q 0.162 pF at tt): a user of one corner is
+    limited by that corner's transitions only.  Linear in the load between table points,
+    as STA interpolates; never beyond the last index; rounded down to 1e-6 pF so that
+    the written number keeps the rule."""
     caps = {}
+    slews, loads = r["slews"], r["loads"]
     for p in info["signals"]:
         if info["pins"][p] != "output":
             continue
         lim = None
-        for r in by_corner:
-            slews, loads = r["slews"], r["loads"]
-            for a in r["arcs"]:
-                if a["pin"] != p:
+        for a in r["arcs"]:
+            if a["pin"] != p:
+                continue
+            for k in ("t_rise", "t_fall"):
+                if k not in a["tables"]:
                     continue
-                for k in ("t_rise", "t_fall"):
-                    if k not in a["tables"]:
+                for i, s in enumerate(slews):
+                    if s > max_tr + 1e-12:
                         continue
-                    for i, s in enumerate(slews):
-                        if s > max_tr + 1e-12:
-                            continue
-                        row = a["tables"][k][i]
-                        c = loads[-1]
-                        if row[0] > max_tr:
-                            raise SystemExit("libwrite: %s %s %s over max_transition at the smallest load" % (info["name"], p, k))
-                        for j in range(1, len(loads)):
-                            if row[j] > max_tr:
-                                f = (max_tr - row[j - 1]) / (row[j] - row[j - 1])
-                                c = loads[j - 1] + f * (loads[j] - loads[j - 1])
-                                break
-                        lim = c if lim is None else min(lim, c)
+                    row = a["tables"][k][i]
+                    c = loads[-1]
+                    if row[0] > max_tr:
+                        raise SystemExit("libwrite: %s %s %s over max_transition at the smallest load" % (info["name"], p, k))
+                    for j in range(1, len(loads)):
+                        if row[j] > max_tr:
+                            f = (max_tr - row[j - 1]) / (row[j] - row[j - 1])
+                            c = loads[j - 1] + f * (loads[j] - loads[j - 1])
+                            break
+                    lim = c if lim is None else min(lim, c)
         if lim is not None:
             caps[p] = math.floor(lim * 1e6 + 1e-9) / 1e6
     return caps
@@ -391,8 +392,6 @@ def main():
     ap.add_argument("--char")
     ap.add_argument("--lef")
     ap.add_argument("--name")
-    ap.add_argument("--limit-corners", default="",
-                    help="corners whose transition tables set max_capacitance (default: --corner only)")
     ap.add_argument("-o", required=True)
     a = ap.parse_args()
     T = a.template
@@ -458,11 +457,9 @@ def main():
         w("variable_1 : related_pin_transition;")
         w('index_1 ("%s");' % row(cs))
         w.close()
-    lim_corners = a.limit_corners.split() or [a.corner]
     for info, r in results:
         wd, ht = lef_size(lefdir, info["name"])
-        others = [r if c == a.corner else merge(chardir, c, info["cell"]) for c in lim_corners]
-        write_cell(w, info, r, wd * ht, limit_caps(info, others, slews[-1]))
+        write_cell(w, info, r, wd * ht, limit_caps(info, r, slews[-1]))
     w.close()
     tmp = a.o + ".tmp"
     os.makedirs(os.path.dirname(os.path.abspath(a.o)), exist_ok=True)

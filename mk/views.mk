@@ -57,7 +57,7 @@ comma := ,
 
 $(VB)/$(LIB)__%.lib: $(VCHAR) char/libwrite.py
 	@mkdir -p $(VB)
-	@python3 char/libwrite.py --template $(T) --corner $* --limit-corners "$(VIEWS_CORNERS)" --cells "$(CELLS)" --char $(B)/char --lef $(B)/lef -o $@
+	@python3 char/libwrite.py --template $(T) --corner $* --cells "$(CELLS)" --char $(B)/char --lef $(B)/lef -o $@
 
 $(VB)/$(LIB).v $(VB)/$(LIB)_blackbox.v: $(VB)/$(LIB)__$(firstword $(VIEWS_CORNERS)).lib vgen/verilog.py vgen/liberty.py
 	@python3 vgen/verilog.py --template $(T) --cells "$(CELLS)" --lib $< --info $(B)/char/run \
