@@ -11,6 +11,11 @@ maxcap  every output pin's max_capacitance is honest: for each timing group of t
         transition change over half a unit of max_capacitance's last digit (6
         significant digits, or 1e-6 as the kit writes 6 decimals) plus 0.5e-6 ns for
         max_transition's; a few 1e-6 ns, far below the 1 ps the self-test resolves.
+        Each file is judged alone, against its own limit from both sides: the lower
+        side asks that the transition at the limit (this file's tables) reaches
+        REACH x max_transition, unless the limit is the tables' largest load.  A
+        corner's file carries its own corner's limit (the kit's convention), so a file
+        carrying another corner's smaller limit fails the lower side.
 
 when    state-dependent arcs carry one condition per state and the unconditioned
         group is the worst of them:
@@ -33,7 +38,8 @@ when    state-dependent arcs carry one condition per state and the unconditioned
             of the 6th significant digit above or below fails, either way (above =
             not the worst of them but an arbitrary bound, below = optimistic).
 
-usage:  libaudit.py maxcap FILE...     one summary line per file, exit 1 on a failure
+usage:  libaudit.py maxcap FILE...     one summary line per file (each file alone), exit 1
+                                       on a failure
         libaudit.py when FILE...
         libaudit.py all FILE...        both checks
         libaudit.py --selftest         hand-made library tests/cases/libaudit/tiny.lib
@@ -163,8 +169,9 @@ def trans_at(tab, slew, load):
 # ------------------------------------------------------------------ check: maxcap
 LOAD_VARS = ("total_output_net_capacitance",)
 SLEW_VARS = ("input_net_transition", "input_transition_time")
-# The lower side: at its max_capacitance a pin's worst transition (at the corner that sets
-# the limit) must reach REACH x max_transition, unless the limit is the tables' largest load.
+# The lower side: at its max_capacitance a pin's worst transition (this file's tables: each
+# corner's file carries its own limit) must reach REACH x max_transition, unless the limit is
+# the tables' largest load.
 # The limit is meant as THE load at which the transition reaches max_transition (the kit's
 # convention): a limit far below it forbids loads the cell drives within its transition
 # limit, and a limit of 0.001 pF on every pin would pass the upper side alone.  0.97: the
@@ -219,27 +226,17 @@ def _pin_evals(lib, tm, dmt, cell, pin, load):
     return evals, lmax
 
 
-def libname(lib):
-    """The library a corner file belongs to: vtr_hd__tt_025C_1v80 -> vtr_hd."""
-    return lib.args[0].split("__", 1)[0] if lib.args else ""
-
-
-def check_maxcap(lib, name="lib", peers=()):
+def check_maxcap(lib, name="lib"):
     """-> (ok, lines, summary, stats).  lines: one per failing pin; summary: one line.
-    Each output pin's max_capacitance, from both sides:
-      upper  the pin's transition at the limit (this file's tables) <= max_transition;
+    Each output pin's max_capacitance against this file's own tables, from both sides:
+      upper  the pin's transition at the limit <= max_transition;
       table  the limit is not above the tables' largest load (no extrapolated limit);
-      lower  the transition at the limit reaches REACH x max_transition at the corner that
-             sets it (the largest over this file and `peers`, the other corner files of the
-             same library), unless the limit is the tables' largest load."""
+      lower  the transition at the limit reaches REACH x max_transition, unless the limit
+             is the tables' largest load.
+    stats "fails": [(cell/pin, side)]."""
     tm = templates(lib)
     dmt = lib.attrs.get("default_max_transition")
     dmt = fnum(dmt) if dmt is not None else None
-    others = []
-    for p in peers:
-        pd = p.attrs.get("default_max_transition")
-        others.append((p, templates(p), fnum(pd) if pd is not None else None,
-                       {c.args[0]: c for c in p.find("cell")}))
     total = passing = 0
     worst = worst_lo = None     # (margin, where)
     nround, maxtol = 0, 0.0
@@ -281,24 +278,17 @@ def check_maxcap(lib, name="lib", peers=()):
                 lines.append("  %s: max_capacitance %.7g above the tables' largest load %.7g "
                              "(a limit no table supports)" % (who, cmax, lmax))
             if lmax is None or cmax < lmax * (1 - 1e-9):      # not the largest load itself
-                # lower side: the corner that sets the limit
-                reach = [(tr, dn, where, lib.args[0] if lib.args else name) for tr, dn, up, where in evals]
-                for p, ptm, pdmt, pcells in others:
-                    pc = pcells.get(cname)
-                    pp = dict(pins_of(pc)).get(pname) if pc is not None else None
-                    if pp is not None:
-                        reach += [(tr, dn, where, p.args[0]) for tr, dn, up, where in
-                                  _pin_evals(p, ptm, pdmt, pc, pp, cmax)[0]]
-                tr, dn, where, src = max(reach)
+                # lower side: this file's worst transition at its own limit
+                tr, dn, up, where = max(evals)
                 lo = tr - REACH * omt
                 if worst_lo is None or lo < worst_lo[0]:
-                    worst_lo = (lo, "%s (%s, %s)" % (who, src, where))
+                    worst_lo = (lo, "%s (%s)" % (who, where))
                 if lo < -dn:
                     bad.append("lower")
                     lines.append("  %s: transition %.7g ns at max_capacitance %.7g reaches only %.4f of "
-                                 "max_transition %.7g (want >= %g; worst corner %s, %s): the limit is "
-                                 "below the load the pin drives within max_transition"
-                                 % (who, tr, cmax, tr / omt, omt, REACH, src, where))
+                                 "max_transition %.7g (want >= %g; %s): the limit is below the load "
+                                 "the pin drives within max_transition at this corner"
+                                 % (who, tr, cmax, tr / omt, omt, REACH, where))
             if bad:
                 fails += [(who, b) for b in bad]
             else:
@@ -672,7 +662,7 @@ def _bump(s, units):
     return str(d + units * q)
 
 
-SELFTEST_CASES = 29     # the cases designed into selftest(); fewer or more run is a failure
+SELFTEST_CASES = 34     # the cases designed into selftest(); fewer or more run is a failure
 
 
 def selftest(cases=CASES):
@@ -758,20 +748,65 @@ def _selftest_cases(base, results):
              % (c, REACH, ps), expect, check_maxcap, with_limit("tiny__inv_x1", "Y", "%.12g" % c),
              lambda st, ps=ps: abs(st["worst_lo"] - ps * 1e-3) < 1e-9,
              r"tiny__inv_x1/Y: .*reaches only" if ps < 0 else None)
-    # the lower side is set by the worst corner: the same limit in a second corner file whose
-    # transitions are 5 % lower fails alone and passes beside the first
+    # each corner's file carries its own limit: a second corner file ("fast") whose Y
+    # transitions are 5 % lower than tiny.lib's ("slow"), each file checked alone as
+    # `libaudit.py maxcap FILE...` checks them; a set passes when every file passes
     c = crossing(ytabs, last, omt)
     slow = with_limit("tiny__inv_x1", "Y", "%.6f" % (math.floor(c * 1e6) / 1e6))
     fast = copy.deepcopy(slow)
+    fast.args = ["tiny_libaudit__fast"]
     for tg in _pin(_cell(fast, "tiny__inv_x1"), "Y").find("timing"):
         for t in tg.groups:
             if t.kind in TRANS:
                 _set_values(t, [", ".join("%.6g" % (0.95 * v) for v in liberty.numbers(r))
                                 for r in dict(t.complex)["values"]])
-    case("maxcap lower: Y limit %.6f pF in a corner file whose transitions are 5 %% lower, alone"
-         % c, False, lambda lib, n: check_maxcap(lib, n), fast, why=r"tiny__inv_x1/Y: .*reaches only")
-    case("maxcap lower: the same file beside the corner that sets the limit", True,
-         lambda lib, n: check_maxcap(lib, n, [slow]), fast)
+    ftabs = [Table(t, tm) for tg in _pin(_cell(fast, "tiny__inv_x1"), "Y").find("timing")
+             for t in tg.groups if t.kind in TRANS]
+    cf = crossing(ftabs, last, omt)
+
+    def limit_in(lib, value):
+        lib = copy.deepcopy(lib)
+        _pin(_cell(lib, "tiny__inv_x1"), "Y").attrs["max_capacitance"] = value
+        return lib
+
+    def each_file(libs, want):
+        """check_maxcap on each file alone; the failures must be exactly `want`
+        {(file, cell/pin, side)}: the verdict of a set names the wrong file only."""
+        def run(_lib, _name):
+            ok, lines, got = True, [], set()
+            for name, lib in libs:
+                o, ls, summ, st = check_maxcap(lib, name)
+                ok &= o
+                lines += ["%s %s" % (name, ln.strip()) for ln in ls]
+                got |= {(name, w, sd) for w, sd in st["fails"]}
+            return ok, lines, "", {"got": got}
+        return run, lambda st: st["got"] == want
+    slim = "%.6f" % (math.floor(c * 1e6) / 1e6)
+    case("maxcap lower: the fast file carrying the slow file's Y limit %s pF, alone" % slim, False,
+         lambda lib, n: check_maxcap(lib, n), fast, why=r"tiny__inv_x1/Y: .*reaches only")
+    run, want = each_file([("slow", slow), ("fast", fast)], {("fast", "tiny__inv_x1/Y", "lower")})
+    case("maxcap per file: slow with its own limit beside fast carrying the same %s pF (one file of "
+         "two wrong: fast fails the lower side, slow passes)" % slim, False, run, None, want,
+         r"^fast tiny__inv_x1/Y: .*reaches only")
+    flim = "%.6f" % (math.floor(cf * 1e6) / 1e6)
+    run, want = each_file([("slow", limit_in(slow, flim)), ("fast", limit_in(fast, flim))],
+                          {("slow", "tiny__inv_x1/Y", "upper")})
+    case("maxcap per file: slow carrying the fast file's own Y limit %s pF beside fast with it (slow "
+         "fails the upper side, fast passes)" % flim, False, run, None, want,
+         r"^slow tiny__inv_x1/Y: transition")
+    # just past and just inside each side of the fast file's own limit, slow beside it as written
+    for what, target, ps, side, why in (
+            ("upper", omt, +1, "upper", r"^fast tiny__inv_x1/Y: transition"),
+            ("upper", omt, -1, None, None),
+            ("lower", REACH * omt, -1, "lower", r"^fast tiny__inv_x1/Y: .*reaches only"),
+            ("lower", REACH * omt, +1, None, None)):
+        v = "%.12g" % crossing(ftabs, last, target + ps * 1e-3)
+        run, want = each_file([("slow", slow), ("fast", limit_in(fast, v))],
+                              {("fast", "tiny__inv_x1/Y", side)} if side else set())
+        case("maxcap per file %s: fast Y max_capacitance %s pF, its own transition %s %+d ps, slow "
+             "beside it with its own limit" % (what, v, "max_transition" if what == "upper"
+                                                else "%g x max_transition" % REACH, ps),
+             side is None, run, None, want, why)
     # table side: Q's tables stay within max_transition up to their largest load 0.2 pF
     case("maxcap table: Q max_capacitance 0.200001, one unit above the largest load", False,
          check_maxcap, with_limit("tiny__dfr_x1", "Q", "0.200001"), why=r"tiny__dfr_x1/Q: .*above the tables")
@@ -1018,23 +1053,22 @@ def _crossing(rows, target):
     return min(sols) if sols else None
 
 
-def plants_maxcap(path, peer_paths, seed, folder):
+def plants_maxcap(path, seed, folder):
     """Copies of the Liberty file at `path`, each with ONE pin's max_capacitance moved just
-    past or just inside one side of the rule; each copy is read back from disk and checked
-    with the other corner files (`peer_paths`) as in the real check.  One PASS/FAIL line per
-    plant; returns the number of plants that did not behave as required."""
+    past or just inside one side of the rule (this file's own tables); each copy is read back
+    from disk and checked alone, as in the real check.  One PASS/FAIL line per plant; returns
+    the number of plants that did not behave as required."""
     import random
     text = open(path).read()
     lib = liberty.parse(text)
-    peers = [liberty.parse(open(p).read()) for p in peer_paths]
     rng = random.Random("%s:%s" % (seed, lib.args[0]))
-    tg = _maxcap_targets(lib, peers)
+    tg = _maxcap_targets(lib, ())
     os.makedirs(folder, exist_ok=True)
     res = 1e-6
     plans = []      # (name, cell, pin, value, expect_fail_side or None)
     up = [t for t in tg if _crossing(t[5], t[2] + 0.001) is not None]
     lo = [t for t in tg if t[3] is not None and t[4] < t[3] * (1 - 1e-9)
-          and _crossing(t[6], REACH * t[2] - 0.001) is not None]
+          and _crossing(t[5], REACH * t[2] - 0.001) is not None]
     top = [t for t in tg if t[3] is not None and abs(t[4] - t[3]) <= 1e-9 * t[3]]
     bad = 0
     for kind, pool in (("upper", up), ("lower", lo), ("table", top)):
@@ -1043,15 +1077,15 @@ def plants_maxcap(path, peer_paths, seed, folder):
                   % (kind, os.path.basename(path), len(tg)))
             bad += 1
             continue
-        c, p, omt, lmax, lim, own, allr = pool[rng.randrange(len(pool))]
+        c, p, omt, lmax, lim, own, _ = pool[rng.randrange(len(pool))]
         if kind == "upper":
             for ps, side in ((+1, "upper"), (-1, None)):
                 plans.append(("upper %+d ps" % ps, c, p, "%.9f" % _crossing(own, omt + ps * 1e-3), side,
                               "transition %s max_transition %g by 1 ps" % ("over" if ps > 0 else "under", omt)))
         elif kind == "lower":
             for ps, side in ((-1, "lower"), (+1, None)):
-                plans.append(("lower %+d ps" % ps, c, p, "%.9f" % _crossing(allr, REACH * omt + ps * 1e-3), side,
-                              "worst-corner transition %g x max_transition %s 1 ps" % (REACH, "-" if ps < 0 else "+")))
+                plans.append(("lower %+d ps" % ps, c, p, "%.9f" % _crossing(own, REACH * omt + ps * 1e-3), side,
+                              "transition %g x max_transition %s 1 ps" % (REACH, "-" if ps < 0 else "+")))
         else:
             plans.append(("table +1 unit", c, p, "%.6f" % (lmax + res), "table",
                           "limit one unit above the largest load %g" % lmax))
@@ -1069,7 +1103,7 @@ def plants_maxcap(path, peer_paths, seed, folder):
         with open(f, "w") as fh:
             fh.write(t)
         got_lib, _ = load(f)
-        ok, lines, summ, st = check_maxcap(got_lib, f, peers)
+        ok, lines, summ, st = check_maxcap(got_lib, f)
         failed = {w for w, sd in st["fails"]}
         sides = {sd for w, sd in st["fails"]}
         where = "%s/%s = %s" % (c, p, val) if c else "every pin"
@@ -1176,39 +1210,64 @@ def plants_when(path, seed, folder):
     return bad
 
 
+# catch maxcap: a pin whose old limit is more than this fraction above or below today's must
+# fail that side; nearer, it passes or fails that side (the old copy's tables are not today's:
+# near the limit either verdict is honest).  At 1.1 and 0.9 x today's limit the transition is
+# about max_transition +- 0.1 x (max_transition - t0), t0 its value at no load: beyond the
+# limit, and below REACH x max_transition for any t0 < 0.7 x max_transition.
+CATCH_BAND = 0.10
+
+
 def catch(kind, old_paths, ref_paths):
-    """The known defect of an old copy, named: maxcap - limits above today's (the reference
-    files') fail the upper side, and nothing else fails; when - every flip-flop's clock power
-    lacks `when`, and nothing else fails.  Returns (good, lines)."""
+    """The known defect of an old copy, named: maxcap - each file alone against today's file
+    of its corner (the reference): a pin whose limit is above today's fails the upper side,
+    one below fails the lower side (required beyond CATCH_BAND), and nothing else fails (a
+    file whose limits are today's passes); when - every flip-flop's clock power lacks
+    `when`, and nothing else fails.  Returns (good, lines)."""
     olds = [load(p)[0] for p in old_paths]
     refs = {r.args[0]: r for r in (load(p)[0] for p in ref_paths)}
-    out, good = [], True
+    out, good, ncaught = [], True, 0
+
+    def caps(lib):
+        return {"%s/%s" % (cell.args[0], pn): fnum(pin.attrs["max_capacitance"])
+                for cell in lib.find("cell") for pn, pin in pins_of(cell) if "max_capacitance" in pin.attrs}
     for p, L in zip(old_paths, olds):
         base = os.path.basename(p)
         if kind == "maxcap":
-            peers = [o for o in olds if o is not L and libname(o) == libname(L)]
-            ok, lines, summ, st = check_maxcap(L, p, peers)
+            ok, lines, summ, st = check_maxcap(L, p)
             ref = refs.get(L.args[0])
             if ref is None:
                 return False, ["no reference file for corner %s" % L.args[0]]
-            rcap = {}
-            for cell in ref.find("cell"):
-                for pn, pin in pins_of(cell):
-                    if "max_capacitance" in pin.attrs:
-                        rcap["%s/%s" % (cell.args[0], pn)] = fnum(pin.attrs["max_capacitance"])
-            ocap = {}
-            for cell in L.find("cell"):
-                for pn, pin in pins_of(cell):
-                    if "max_capacitance" in pin.attrs:
-                        ocap["%s/%s" % (cell.args[0], pn)] = fnum(pin.attrs["max_capacitance"])
-            unexpected = [(w, s) for w, s in st["fails"]
-                          if s != "upper" or w not in rcap or not ocap[w] > rcap[w] + 1e-6]
-            high = sorted(w for w in ocap if w in rcap and ocap[w] > rcap[w] + 1e-6)
-            caught = sorted(w for w, s in st["fails"] if (w, s) not in unexpected)
-            g = bool(caught) and not unexpected
-            out.append("%s: %d of %d pins whose limit is above today's fail the upper side (e.g. %s)%s" % (
-                base, len(caught), len(high), ", ".join(caught[:2]) or "none",
-                "; unexpected: %s" % ", ".join("%s %s" % x for x in unexpected[:3]) if unexpected else ""))
+            rcap, ocap = caps(ref), caps(L)
+            side, need = {}, set()      # pin -> the side its old limit must fail; required ones
+            for w, c in ocap.items():
+                r = rcap.get(w)
+                if r is None or abs(c - r) <= 1e-6:
+                    continue
+                side[w] = "upper" if c > r else "lower"
+                if abs(c - r) > CATCH_BAND * r:
+                    need.add(w)
+            caught = sorted((w, sd) for w, sd in st["fails"] if side.get(w) == sd)
+            unexpected = [(w, sd) for w, sd in st["fails"] if (w, sd) not in caught]
+            missed = sorted(w for w in need if (w, side[w]) not in caught)
+            ncaught += len(caught)
+            g = not unexpected and not missed and (bool(caught) or not side)
+            if side:
+                n = {k: (sum(1 for w, sd in caught if sd == k and w in need),
+                         sum(1 for w in need if side[w] == k)) for k in ("upper", "lower")}
+                near = sum(1 for w, sd in caught if w not in need)
+                text = ("%s: of the pins more than %g %% off today's limit, %d of %d above fail the upper "
+                        "side, %d of %d below the lower side%s (e.g. %s)" % (
+                            base, 100 * CATCH_BAND, n["upper"][0], n["upper"][1], n["lower"][0], n["lower"][1],
+                            "; %d of %d nearer fail their side" % (near, len(side) - len(need)) if len(side) > len(need) else "",
+                            ", ".join("%s %s" % x for x in caught[:2]) or "none"))
+            else:
+                text = "%s: limits as today's, %s" % (base, "passes" if ok else "fails")
+            if missed:
+                text += "; missed: %s" % ", ".join(missed[:3])
+            if unexpected:
+                text += "; unexpected: %s" % ", ".join("%s %s" % x for x in unexpected[:3])
+            out.append(text)
         else:
             ok, lines, summ, st = check_when(L, p)
             ffc = sorted(c.args[0] for c in L.find("cell") if c.find("ff"))
@@ -1219,6 +1278,9 @@ def catch(kind, old_paths, ref_paths):
             out.append("%s: clock power without when in %d of %d flip-flops%s" % (
                 base, len(hit), len(ffc), "; unexpected: %s" % other[0][:120] if other else ""))
         good &= g
+    if kind == "maxcap" and not ncaught:
+        good = False
+        out.append("nothing caught: no pin of %d file(s) differs from today's limit" % len(olds))
     return good, out
 
 
@@ -1247,10 +1309,12 @@ def _main(argv):
             print("%s %s" % ("caught" if good else "NOT caught", ln))
         return 0 if good else 1
     if argv[1:2] == ["plants"]:
-        # plants maxcap LIB FOLDER SEED [PEER.lib...] | plants when LIB FOLDER SEED
+        # plants maxcap|when LIB FOLDER SEED (one file: each file is checked alone)
+        if len(argv) != 6:
+            raise ValueError("usage: plants maxcap|when LIB FOLDER SEED")
         kind, path, folder, seed = argv[2], argv[3], argv[4], argv[5]
         if kind == "maxcap":
-            nb = plants_maxcap(path, argv[6:], seed, folder)
+            nb = plants_maxcap(path, seed, folder)
         else:
             nb = plants_when(path, seed, folder)
         return 1 if nb else 0
@@ -1260,14 +1324,10 @@ def _main(argv):
     checks = {"maxcap": [check_maxcap], "when": [check_when],
               "all": [check_maxcap, check_when]}[argv[1]]
     bad = 0
-    libs = [(path,) + load(path) for path in argv[2:]]
-    for path, lib, dt in libs:
+    for path in argv[2:]:
+        lib, dt = load(path)
         for fn in checks:
-            if fn is check_maxcap:
-                peers = [o for p, o, _ in libs if o is not lib and libname(o) == libname(lib)]
-                ok, lines, summ, _ = fn(lib, path, peers)
-            else:
-                ok, lines, summ, _ = fn(lib, path)
+            ok, lines, summ, _ = fn(lib, path)
             for ln in lines:
                 print(ln)
             print("%s (parse %.2f s)" % (summ, dt))
