@@ -132,8 +132,11 @@ EOF
 else bad "$L1 has no rising_edge arc: the damage cases neg, end and mpw have nothing to plant into"; fi
 # ---- Liberty definitions by readers of their own (vgen/libaudit.py, vgen/conscheck.py);
 # each must also fail on the copy of the 743c6c8 views (tests/cases/views_743c6c8), whose
-# max_capacitance was 200 fF, clock power and clear arcs unconditioned and hold tables swapped
+# max_capacitance was 200 fF, clock power and clear arcs unconditioned and hold tables swapped;
+# maxcap also on the copy of the 1455f9d views (tests/cases/views_1455f9d), whose tt file
+# carried the ss limit
 OLD=tests/cases/views_743c6c8/$T
+OLD2=tests/cases/views_1455f9d/$T
 bench_lines() {   # title output exit: each "ok"/"BAD" line of an independent bench; its exit judged too
   local n=0 line
   while read -r line; do
@@ -153,8 +156,9 @@ pf_lines() {      # title exit file: the PASS/FAIL lines of a check's own plants
 }
 LIBS=$(for c in $CORNERS; do echo $V/${LIB}__$c.lib; done)
 OLDS=$(for c in $CORNERS; do echo $OLD/${LIB}__$c.lib; done)
-# max_capacitance from both sides, every corner file beside the others (the lower side is set
-# by the corner that sets the limit); clock power and clear arcs per state in each file
+OLDS2=$(for c in $CORNERS; do echo $OLD2/${LIB}__$c.lib; done)
+# max_capacitance from both sides, each corner file alone against its own tables (each corner's
+# file carries its own limit); clock power and clear arcs per state in each file
 out=$(python3 vgen/libaudit.py maxcap $LIBS); rc=$?
 if [ $rc = 0 ]; then while read -r l; do ok "maxcap: $l"; done <<<"$(echo "$out" | grep '^maxcap')"
 else bad "maxcap (exit $rc): $(echo "$out" | head -4 | tr '\n' ' ')"; fi
@@ -169,14 +173,18 @@ for k in maxcap when; do
   if [ $rc = 0 ]; then while read -r l; do ok "$k names the defect of the 743c6c8 copy: $l"; done <<<"$out"
   else bad "$k on the 743c6c8 copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
 done
+# the 1455f9d copy: its tt file carried the ss limit; each pin more than 10 % below today's tt
+# limit must fail the lower side at tt, and nothing else may fail (its ss limits are today's)
+out=$(python3 vgen/libaudit.py catch maxcap $OLDS2 --ref $LIBS 2>&1); rc=$?
+if [ $rc = 0 ]; then while read -r l; do ok "maxcap names the defect of the 1455f9d copy: $l"; done <<<"$out"
+else bad "maxcap on the 1455f9d copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
 # plants in copies of the real files, read back through the same reader and check: one pin
 # just past each side of the max_capacitance rule (and just inside), every pin at 0.001 pF;
 # one flip-flop's clock power one unit of its last digit off the max of its when groups
 SEED=${DAMAGE_SEED:-1}      # fixed default, printed with each plant (tests/damage.sh)
-SSL=$V/${LIB}__$(echo $CORNERS | tr ' ' '\n' | grep ^ss | head -1).lib
-python3 vgen/libaudit.py plants maxcap $SSL $TMP/plants $SEED $(echo $LIBS | tr ' ' '\n' | grep -vxF $SSL) >$TMP/plants_maxcap.out 2>&1
-pf_lines "libaudit (seed $SEED)" $? $TMP/plants_maxcap.out
 for L in $LIBS; do
+  python3 vgen/libaudit.py plants maxcap $L $TMP/plants/$(basename $L .lib) $SEED >$TMP/plants_maxcap.out 2>&1
+  pf_lines "libaudit (seed $SEED)" $? $TMP/plants_maxcap.out
   python3 vgen/libaudit.py plants when $L $TMP/plants $SEED >$TMP/plants_when.out 2>&1
   pf_lines "libaudit (seed $SEED)" $? $TMP/plants_when.out
 done
