@@ -337,6 +337,30 @@ PY
     l=$(stage_verdict "flow/signoff.sh $T sta (planted limits, $how past)" $rc)
     [[ "$l" == "FAIL  "* ]] && ok "${l#FAIL  } as it must" || bad "flow: ${l#PASS  flow: } although its STA found violators"
   done
+  # each corner's file carries its own max_capacitance: the limit timed at ss is the ss file's.
+  # A copy in which only the ss file's limit of the worst ss max_capacitance pin is just past
+  # the block's value (the last printed digit less 2) must fail ss max_capacitance and leave
+  # tt as it was (the runs above plant the tt file's limit and leave ss as it was).
+  read -r _ mc mp _ mv <<< "$(sed -n 's/^ss\.check\.max_capacitance\.worst=//p' "$FB/sta.sum")"
+  D=$SP/sscap; mkdir -p "$D/views"; vm=$(python3 -c "print(round(${mv:-0} - 2e-5, 5))")
+  { cp "$VIEWS/$LIB_TT" "$D/views/$LIB_TT" &&
+    python3 "$SP/libplant.py" "$VIEWS/$LIB_SS" "$D/views/$LIB_SS" "$mc" "$mp" max_capacitance "$vm"; } > "$D/plant.log" 2>&1
+  VIEWS=$D/views SIGNOFF_OUT=$D flow/signoff.sh "$T" sta > "$D/signoff.out" 2>&1; rc=$?
+  if [ -z "${mv:-}" ] || [ ! -s "$D/sta.sum" ]; then bad "flow: planted ss max_capacitance not timed: $(tail -1 "$D/plant.log") $(tail -1 "$D/signoff.out")"
+  else
+    ct_verdicts "$D/sta.sum" > "$D/verdicts.txt"
+    l=$(grep -E "^[A-Z]+  [^|]*: ss max_capacitance[ :]" "$D/verdicts.txt")
+    if [[ "$l" == "FAIL  "* ]]; then ok "flow: planted max_capacitance $vm on $mc/$mp in the ss file alone (just past) fails at ss: ${l#FAIL  flow: }"
+    else bad "flow: planted max_capacitance $vm on $mc/$mp in the ss file alone (just past) not caught at ss: ${l:-no verdict}"; fi
+    for ck in "tt max_capacitance" "tt max_slew" "ss max_slew"; do
+      set -- $ck
+      a=$(ct_word "$SP/real.txt" $1 $2); b=$(ct_word "$D/verdicts.txt" $1 $2)
+      [ -n "$a" ] && [ "$a" = "$b" ] && ok "flow: planted ss max_capacitance leaves $1 $2 as it was ($b)" \
+        || bad "flow: planted ss max_capacitance changed $1 $2: ${a:-none} -> ${b:-none}"
+    done
+    l=$(stage_verdict "flow/signoff.sh $T sta (planted ss max_capacitance)" $rc)
+    [[ "$l" == "FAIL  "* ]] && ok "${l#FAIL  } as it must" || bad "flow: ${l#PASS  flow: } although its STA found a violator"
+  fi
   # a stage killed part-way: flow/signoff.sh sta killed as soon as OpenSTA has written its
   # summary (a PATH shim of sta), so no result line; the stage verdict must fail
   K=$SP/killed; mkdir -p "$K/bin"
