@@ -170,10 +170,10 @@ def limit_caps(info, r, max_tr):
     """max_capacitance of each output pin (pF) in one corner's file: the largest load at
     which every transition table of the pin at that corner (`r`, the corner written), at
     every input slew up to max_tr, stays within max_tr.  Each corner's file carries its
-    own limit, as the kit's files do (dfxtp_1 Q 0.162 pF at tt): a user of one corner is
-    limited by that corner's transitions only.  Linear in the load between table points,
-    as STA interpolates; never beyond the last index; rounded down to 1e-6 pF so that
-    the written number keeps the rule."""
+    own limit, as the kit's files do: a user of one corner is limited by that corner's
+    transitions only.  Linear in the load between table points, as STA interpolates;
+    never beyond the last index; rounded down to 1e-6 pF so that the written number
+    keeps the rule."""
     caps = {}
     slews, loads = r["slews"], r["loads"]
     for p in info["signals"]:

@@ -62,18 +62,19 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   background from its start, beside the library.  Measured times: below (`reports/char_times_hd.txt`,
   `make views-times`, measured without the trimmed models).
 * Tables: input slew 0.01 … 1.5 ns (the kit's index), load 0.5 fF … 200 fF (7 points, geometric);
-  max_transition (inputs) = 1.5 ns; max_capacitance per output pin (`limit_caps` in
-  `char/libwrite.py`): the largest load at which every transition table of the
-  pin, at every characterized corner (`--limit-corners`, in practice ss) and every input slew up
-  to max_transition, stays within max_transition, linear between load points as STA
-  interpolates, never beyond 200 fF (the kit's rule; its dfxtp_1 Q: 0.162 pF).  At a flat 200 fF no
-  output but inv_x4's would stay within 1.5 ns; `vgen/libaudit.py maxcap` checks the limits.  A point
-  whose output has not settled to 2 % of VDD at the end of its window is run again with the whole
-  window twice as long (lengthening only its load term repeats the same run at 0.5 fF, where
-  saffsym_x1 and saffscan_x1 at ss need the longer window).  Flip-flop clock half period: 1.5 ns +
-  slew and load terms; with 0.5 ns the sense-amplifier flip-flops do not finish precharging and
-  their clock-to-Q falls with the load (saffsym_x1 Q fall 0.470, 0.437, 0.369 ns at 0.5, 1.4,
-  3.7 fF), which the Liberty check's monotonicity rule rejects.
+  max_transition (inputs) = 1.5 ns; max_capacitance per output pin and corner (`limit_caps` in
+  `char/libwrite.py`): the largest load at which every transition table of the pin at that
+  corner, at every input slew up to max_transition, stays within max_transition, linear between
+  load points as STA interpolates, never beyond 200 fF.  Each corner's file carries its own
+  limit, as the kit's files do: a user of the tt file alone is not limited by the ss
+  transitions, and STA checks each corner against its own file.  At a flat 200 fF no output
+  but inv_x4's (and buf_x2's at tt) would stay within 1.5 ns; `vgen/libaudit.py maxcap` checks
+  the limits.  A point whose output has not settled to 2 % of VDD at the end of its window is
+  run again with the whole window twice as long (lengthening only its load term repeats the same
+  run at 0.5 fF, where saffsym_x1 and saffscan_x1 at ss need the longer window).  Flip-flop
+  clock half period: 1.5 ns + slew and load terms; with 0.5 ns the sense-amplifier flip-flops do
+  not finish precharging and their clock-to-Q falls with the load (saffsym_x1 Q fall 0.470,
+  0.437, 0.369 ns at 0.5, 1.4, 3.7 fF), which the Liberty check's monotonicity rule rejects.
 * Delay 50→50 %, transition 20→80 %; internal energy of an output edge = VDD × charge drawn from
   VPWR (VPB tied to it) over that edge's window − C_load·VDD²/2 (the kit's split: fall energies are
   negative near −C·VDD²/2, as in the kit's Liberty).
@@ -199,21 +200,25 @@ pass), read back from disk through the same reader, lookup and comparison; its e
 judged (exit 2 of `vgen/libaudit.py` or `BAD input` of a bench is an error of the check, never
 a catch), and a check that finds nothing to check fails.
 
-* `vgen/libaudit.py maxcap` (every corner file of a template together): each output's
-  max_capacitance from both sides.  Upper: its transition at the limit (this file's tables, the
-  largest input slew not above max_transition) is within max_transition.  Table: the limit is not
-  above the tables' largest load.  Lower: at the corner that sets the limit, the transition
-  reaches 0.97 x max_transition, unless the limit is the tables' largest load (0.97: the kit's tt
-  Liberty reaches at least 0.974 on all 451 of its output pins, which the check also runs on).
-  Plants (`libaudit.py plants maxcap`, seeded): one pin 1 ps over and under max_transition, 1 ps
-  under and over 0.97 x max_transition, one unit above and at the largest load, every output at
-  0.001 pF.  `make liberty-tables T=..` prints each corner's own limit beside the written one.
+* `vgen/libaudit.py maxcap` (each corner file alone): each output's max_capacitance against
+  that file's own tables, from both sides.  Upper: its transition at the limit (the largest
+  input slew not above max_transition) is within max_transition.  Table: the limit is not above
+  the tables' largest load.  Lower: the transition at the limit reaches 0.97 x max_transition,
+  unless the limit is the tables' largest load (0.97: the kit's tt Liberty reaches at least 0.974
+  on all 451 of its output pins, which the check also runs on); a tt file carrying the ss limit
+  fails it.  Plants (`libaudit.py plants maxcap`, seeded, in every corner file): one pin 1 ps
+  over and under max_transition, 1 ps under and over 0.97 x max_transition, one unit above and at
+  the largest load, every output at 0.001 pF.  `make liberty-tables T=..` prints each corner's
+  own limit beside the written one.
 * `vgen/libaudit.py when`: plants of one flip-flop's unconditioned clock power one unit of its last
   digit below and above the max of its `when` groups, at it, and with one state removed.
 * The copy of the 743c6c8 views (`tests/cases/views_743c6c8`): `libaudit.py catch` names its
   defects: maxcap fails exactly on pins whose limit is above today's (upper side), `when` on the
-  clock power of every flip-flop and nothing else.
-* `vgen/libaudit.py --selftest`: 29 hand-made cases on `tests/cases/libaudit/tiny.lib`; fewer
+  clock power of every flip-flop and nothing else.  The copy of the 1455f9d views
+  (`tests/cases/views_1455f9d`), whose tt files carried the ss limits: maxcap fails on the tt
+  pins whose limit is below today's tt limit (lower side) and on nothing else.
+  A pin more than 10 % off today's limit must fail that side; nearer, it may pass.
+* `vgen/libaudit.py --selftest`: 34 hand-made cases on `tests/cases/libaudit/tiny.lib`; fewer
   cases run, a crash or a missing fixture is a failure (also run without its fixture in the check).
 * `vgen/resim.py`: the error is a fraction of the simulated value; plants: one seeded arc per
   corner at x1.11 / x0.89 of the simulated value (fail, that cell alone) and x1.09 / x0.91 (pass),
