@@ -95,23 +95,33 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   asynchronous clear/preset and which output is IQ or IQN come from iverilog runs of the model
   (`char/cellinfo.py`; `char/sequential.json` may override).  Characterized: CLK→Q/Q_N
   (rising_edge, three clock edges per point), clear arcs, setup/hold per data pin (rise and fall
-  constraint, 3×3 over clock slew × data slew), recovery/removal for an active-low asynchronous
-  pin, all by a bracketing search to the resolution of 12 halvings of -1.5..2.5 ns (0.98 ps):
-  Illinois false position on (measure − limit) where both ends are finite, halving otherwise
-  and after two steps that did not halve the bracket; each point starts from ±25 ps around a
-  prediction (the point above shifted as its left neighbour moved, else the row's linear trend,
-  else the neighbour; the first point of a table around 0), widened 4x until it brackets; each
-  point has its own reference capture, with the point's own waveforms: clock phases of 3 ns
-  (`HALF_CONS`) plus the ramps, so that the sense-amplifier flip-flops finish their precharge
-  (with 1.5 ns, hv saffsym_x1 at ss and CLK slew 0.01 ns had not, and its setup came out up to
-  163 ps below the independent deck's), the pin's ramp starting 0.2 ns after the clock's falling
-  ramp before the edge (setup, recovery, removal) or at the clock's fall after it (hold); on the kit's criterion: the offset at which
+  constraint, 3×3 over clock slew × data slew) in every state of the other data inputs in which
+  the pin decides next_state (saffscan_x1: D with SCD 0 and 1; SCD with D 0 and 1; SCE with D 1,
+  SCD 0, where SCE rising captures 0, and with D 0, SCD 1: the two differ by up to 0.2 ns), each
+  a group with `when` over the other inputs and `sdf_cond`, and first a group without condition
+  holding the worst (largest) entry of them, the one an STA without conditions uses (a pin with
+  one state has only that); recovery/removal for an active-low asynchronous pin.  All by a
+  bracketing search to the resolution of 11 halvings of -1.5..2.5 ns (1.95 ps): straight-line
+  steps through the two finite trials nearest the 10 % point, halving while an end has no
+  finite value or two steps did not halve the bracket, stopping where the line puts the point
+  within half the resolution of a passing trial; each point starts from ±25 ps around a
+  prediction (the point above shifted as its left neighbour moved, else half the row's linear
+  trend, else the neighbour; the first point of a table around the same point of the pin's
+  previous state, else 0), widened 4x until it brackets; each point has its own reference
+  capture, with the point's own waveforms: a fast storing clock pulse (3 ns high), then the
+  table's clock ramps with a low phase of 3 ns (`HALF_CONS`) plus twice the slower ramp, so that
+  the sense-amplifier flip-flops finish their precharge (with 1.5 ns, hv saffsym_x1 at ss and
+  CLK slew 0.01 ns had not, and its setup came out up to 163 ps below the independent deck's),
+  the pin's ramp starting 0.2 ns after the clock's falling ramp before the edge (setup,
+  recovery, removal) or at the clock's fall after it (hold); on the kit's criterion: the offset at which
   clock-to-output degrades by 10 % against the same capture with the data settled long before;
   removal: the latest release that still lets the clock edge pass without Q rising above 10 % VDD.
   Constraint tables are named by the CONSTRAINED pin's transition, as Liberty defines them
   and the kit's dfxtp_1 has them: hold rise_constraint = the data pin rises after the edge (the
-  edge captured 0); `vgen/conscheck.py` simulates setup and hold with a deck of its own and
-  compares them with the tables of that name.
+  edge captured 0); `vgen/conscheck.py` simulates setup and hold with a deck of its own at every
+  table corner of every flip-flop, pin and state, and compares them with the group of that name
+  and state; `vgen/libaudit.py when` checks that the states present are exactly those in which
+  the pin decides next_state and that the unconditioned group is their worst.
   Clear arcs are characterized with the clock held high and low, one arc each with `when`
   ("CLK", "!CLK"), and an arc without a condition holding the worst entry of them.
   Energy is counted once per event: the clock pin's rise_power and fall_power per state of the
@@ -171,8 +181,8 @@ min_pulse_width); the 8-CPU machine was shared with a second gate run and other 
 | hv, 6 cores | 408 s | 315 s wall, 1876 s CPU | 135 passed, 0 failed |
 | hv, 2 cores (`taskset -c 6,7`) | 1522 s | 1404 s wall, 1942 s CPU (2 workers busy 69 % of the time: long searches at the end) | 135 passed, 0 failed |
 
-saffscan_x1 is about 60 % of a template's characterization (12 setup/hold tables and recovery/removal,
-each search about 7 transients per point).  The gate runs the two templates' checks side by
+saffscan_x1 is about 60 % of a template's characterization (24 setup/hold tables, two states of
+each pin, and recovery/removal, each search about 7 transients per point).  The gate runs the two templates' checks side by
 side so that one template's tail overlaps the other's work.  Without the settings above (100 ps
 step, RC reduction, whole tables per worker; d620ef9), one hd flip-flop at one corner took 879 s of
 CPU (dfftg_x1 tt); with them, 82 s of worker time (without KLU, on a quiet machine).
