@@ -224,6 +224,11 @@ for c in $CORNERS; do
   l=$(grep -F "old $OLD/${LIB}__$c.lib $c: caught" $TMP/conscheck.out | tail -1)
   if [[ "$l" == "ok old "* ]] && [[ "$l" == *"] hold: "* ]]; then ok "constraints: the copy of the 743c6c8 views at $c is caught at hold points"
   else bad "constraints: the 743c6c8 copy at $c not caught at a hold point: $(echo "${l:-no line}" | cut -c1-300)"; fi
+  # its hv ss saffsym_x1 setup (precharge not finished in 1.5 ns phases) was 155 ps optimistic
+  if [ $T = hv ] && [ $c = $SS ]; then
+    if [[ "$l" == *"saffsym_x1 D [-] setup: rise 0,2 "* ]]; then ok "constraints: the 743c6c8 copy at $c is caught at saffsym_x1 D setup rise, CLK 0.01 ns, D 1.5 ns"
+    else bad "constraints: the 743c6c8 copy at $c not caught at saffsym_x1 D setup rise 0,2: $(echo "${l:-no line}" | cut -c1-300)"; fi
+  fi
   l=$(grep -F "old $OLD2/${LIB}__$c.lib $c: caught" $TMP/conscheck.out | tail -1)
   if [[ "$l" == "ok old "* ]] && [[ "$l" == *"saffscan_x1 SCE [D&!SCD&RESET_B]"* ]]; then
     ok "constraints: the copy of the 1455f9d views at $c is caught at saffscan_x1 SCE in the state D&!SCD"
