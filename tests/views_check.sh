@@ -226,7 +226,7 @@ for c in $CORNERS; do
   else bad "constraints: the 743c6c8 copy at $c not caught at a hold point: $(echo "${l:-no line}" | cut -c1-300)"; fi
   # its hv ss saffsym_x1 setup (precharge not finished in 1.5 ns phases) was 155 ps optimistic
   if [ $T = hv ] && [ $c = $SS ]; then
-    if [[ "$l" == *"saffsym_x1 D [-] setup: rise 0,2 "* ]]; then ok "constraints: the 743c6c8 copy at $c is caught at saffsym_x1 D setup rise, CLK 0.01 ns, D 1.5 ns"
+    if echo "$l" | grep -o "saffsym_x1 D \[-\] setup: [^;]*" | grep -q "rise 0,2 old"; then ok "constraints: the 743c6c8 copy at $c is caught at saffsym_x1 D setup rise, CLK 0.01 ns, D 1.5 ns"
     else bad "constraints: the 743c6c8 copy at $c not caught at saffsym_x1 D setup rise 0,2: $(echo "${l:-no line}" | cut -c1-300)"; fi
   fi
   l=$(grep -F "old $OLD2/${LIB}__$c.lib $c: caught" $TMP/conscheck.out | tail -1)
