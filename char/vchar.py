@@ -928,9 +928,11 @@ def search(f, lo, flo, hi, fhi, res, near=False):
     is the root of the straight line through the two finite trials of smallest |f|
     (on a convex f the passing side's two points predict the root far better than
     the bracket's ends), aimed res/4 to the passing side; the search also stops where
-    that line puts the root within res/2 of the passing end (one more run would move
-    the result by less than the resolution).  The result is a run that passed."""
+    the bracket is at most 4 res wide and the line through its ends' values puts the
+    root within res/2 of the passing end (one more run would move the result by less
+    than the resolution).  The result is a run that passed."""
     kept, widths = 0, [hi - lo]
+    tlo, thi = flo, fhi
     pts = [(x, g) for x, g in ((lo, flo), (hi, fhi)) if not math.isinf(g)]
 
     def line_root():
@@ -941,7 +943,11 @@ def search(f, lo, flo, hi, fhi, res, near=False):
     while hi - lo > res * 1.0001:
         slow = len(widths) > 2 and widths[-1] > widths[-3] / 2
         r = line_root() if near and len(pts) >= 2 else None
-        if r is not None and hi - res / 2 <= r <= hi:
+        # stop only on a narrow bracket whose ends' own values put the point near the
+        # passing end: a line through distant trials says nothing (saffnand_x1 clock-to-Q
+        # is flat for 300 ps above its setup point and steep below it)
+        if near and hi - lo <= 4 * res and not math.isinf(tlo) and tlo != thi and \
+                -thi * (hi - lo) / (tlo - thi) <= res / 2:
             break
         if near and r is not None and not slow and lo + res / 2 < r + res / 4 < hi - res / 2:
             mid = r + res / 4
@@ -955,11 +961,13 @@ def search(f, lo, flo, hi, fhi, res, near=False):
             pts.append((mid, fm))
         if fm <= 0:
             hi, fhi = mid, fm
+            thi = fm
             if kept == 1 and not math.isinf(flo):
                 flo /= 2
             kept = 1
         else:
             lo, flo = mid, fm
+            tlo = fm
             if kept == -1:
                 fhi /= 2
             kept = -1

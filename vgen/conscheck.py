@@ -90,6 +90,7 @@ REL, FLOOR = 0.10, 0.010                 # pass rule: 10 % of |sim|, at least 10
 RES = 0.001                              # ns: a search stops at this bracket width; the middle is reported
 BRACKET_REL, BRACKET_ABS = 0.25, 0.030   # a search's first bracket: lib +- max(25 %, 30 ps)
 PLANT_MIN = 0.15                         # ns: a planted entry's |lib| (its x1.09/x0.91 copies pass by 1.5 ps or more)
+TRTOL = os.environ.get("CONS_TRTOL", "")
 COMBOS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 
 
@@ -441,7 +442,7 @@ def deck(lg, group, net, trials, searches, maxstep):
          ".include %s" % os.path.abspath(net),
          # default accuracy misreads delays by ~10 %; explicit maximum step in each tran below
          # KLU: the same results as the default solver to every printed digit, 30-50 % less CPU
-         ".option method=gear reltol=1e-5 klu",
+         ".option method=gear reltol=1e-5 klu%s" % TRTOL,
          ".temp %g" % temp,
          "Xdut %s %s" % (" ".join(sup.get(p, p.lower()) for p in P), cname),
          "Vvdd vdd 0 %g" % vdd]
