@@ -25,6 +25,10 @@ given explicitly.
 Sequential cells (descriptor in char/sequential.json): clock-to-output tables,
 setup/hold (and recovery/removal for an asynchronous clear) by bisection on
 the kit's criterion: the offset at which clock-to-output degrades by 10%.
+Energy is split so that each supply event is in one table: the clock pin's edges
+(clock_power), the clear pin's (reset_power) and each data pin's change, which
+toggles no output (data_power), per state, each with every output at CMIN; the
+outputs' tables hold only their loads' increments.
 """
 import argparse
 import concurrent.futures as cf
@@ -69,6 +73,16 @@ HALF0 = 1.5e-9                       # s: clock half period before slew and load
 # that of an independent deck (vgen/conscheck.py); with 3 ns every point of its tables
 # agreed within 6 ps
 HALF_CONS = 3.0e-9
+# s: a data pin's phase after its ramp (data_power), before the next input moves.  Against
+# 6 ns, at ss: 1 ns left up to 9 fJ of hv saffscan_x1's D fall (107 fJ) to the next window,
+# 2 ns at most 1.3 fJ (1.2 %); a sense amplifier's floating node keeps drawing after that
+# (hv saffnand_x1 D rise with CLK low: -5.2 fJ at 2 ns, -4.6 fJ at 6 ns)
+DATA_SETTLE = 2.0e-9
+# two measurements of one data event (same pin, edge and state, data_power) must agree by the
+# rule of the independent energy check (vgen/energycheck.py): within 10 % of the larger or
+# 0.2 fJ (pJ), else the characterization stops.  Seen: at most 0.25 fJ (3.8 %, hv saffsym_x1
+# D rise with CLK low, a sense-amplifier node that keeps drawing) and 0.9 % above 10 fJ
+REPEAT_TOL = (0.10, 0.2e-3)
 SETTLE = 0.02                        # output within 2% of its rail at the end of a window
 # slew thresholds (percent of VDD; slew_derate 1), written into the Liberty by char/libwrite.py:
 # a transition is measured from SLEW_LO to SLEW_HI, and an input slew s is a linear ramp of
@@ -795,7 +809,7 @@ class Bench:
         iq = [o for o, v in d["outputs"].items() if v == "IQ"][0]
         crf = CAP_SLEW * 1e-9 / SLEW_SPAN
         states = {}
-        for s in slews:
+        for si, s in enumerate(slews):
             rf = s * 1e-9 / SLEW_SPAN
             ph = HALF0 + 2 * rf                  # each clear/release phase
             for cv in (1, 0):
@@ -821,16 +835,141 @@ class Bench:
                     if qv is None:
                         raise RuntimeError("reset power: integral failed")
                     w = "%s%s&%s%s" % ("" if cv else "!", clk, "" if q else "!", iq)
-                    st = states.setdefault((w, e), {"when": w, "edge": e, "clk": cv, "q": q, "values": []})
+                    st = states.setdefault((w, e), {"when": w, "edge": e, "clk": cv, "q": q, "m": {}})
                     en = -qv * vdd * 1e12 - (0.5 * CMIN * vdd * vdd * 1e12 if (e == "fall" and q) else 0.0)
-                    if len(st["values"]) < len(slews) and len(st["values"]) == slews.index(s):
-                        st["values"].append(en)
+                    st["m"].setdefault(si, []).append(en)
                 self.ng.destroy()
-        out = [st for st in states.values()]
-        for st in out:
-            if len(st["values"]) != len(slews):
-                raise RuntimeError("reset power: %s %s measured at %d of %d slews" % (st["when"], st["edge"], len(st["values"]), len(slews)))
+        # the release (rise) is measured twice per transient: after a clear that toggled the
+        # outputs and after one that found them at the reset value.  The two differ by more
+        # than a repeat may (REPEAT_TOL) with the clock high: saffscan_x1's sense-amplifier
+        # node between MN1 and MN3 floats during the clear at a level set by the state the
+        # clear found (1.4 V or -0.24 V, hv ss), which `when` cannot name.  Both are kept
+        # ("histories") and the written value is their mean, which is within half their
+        # spread of either
+        out = []
+        for st in states.values():
+            m = st.pop("m")
+            if sorted(m) != list(range(len(slews))):
+                raise RuntimeError("reset power: %s %s measured at %d of %d slews" % (st["when"], st["edge"], len(m), len(slews)))
+            if any(len(m[i]) != (2 if st["edge"] == "rise" else 1) for i in m):
+                raise RuntimeError("reset power: %s %s measured %s times" % (st["when"], st["edge"], [len(m[i]) for i in m]))
+            st["values"] = [sum(m[i]) / len(m[i]) for i in range(len(slews))]
+            if st["edge"] == "rise":
+                st["histories"] = {"after_toggle": [m[i][0] for i in range(len(slews))],
+                                   "after_reset_value": [m[i][1] for i in range(len(slews))]}
+            out.append(st)
         return {"states": sorted(out, key=lambda x: (x["when"], x["edge"]))}
+
+    def pwl(self, pin, pts):
+        """A piecewise-linear source: pts [(t, v)] with increasing t."""
+        self.ng.cmd("alter @v%s[pwl] = [ %s ]" % (pin.lower(), " ".join("%.6g %.6g" % p for p in pts)))
+
+    def data_power(self, slews):
+        """Energy (pJ) of each data pin's rise and fall (VPWR charge x VDD, every output at
+        CMIN, no output toggles), 1-D over the pin's slew, in every state of the clock level,
+        the stored state (IQ) and the other data pins' levels (inputs outside the data at
+        their descriptor defaults).  One transient per slew walks, for each (clock, state)
+        block, a closed path that flips every data pin from every level combination of the
+        data (each edge of the data cube once each way); the clock edges between the blocks
+        are not measured (clock_power holds them).  The changes that carry the data to a
+        value capturing 1 repeat events of the first block: measured again, they must agree
+        (REPEAT_TOL) and their mean is kept.  Returns {"pins": {pin: [{"clk", "q", "side",
+        "rise": [..], "fall": [..]}]}, "repeats": [..]}, side the other data pins' levels."""
+        d = self.info["seq"]
+        vdd = self.vdd
+        clk, data = d["clock"], list(d["data"])
+        iq = [o for o, v in d["outputs"].items() if v == "IQ"][0]
+        outs = list(d["outputs"])
+        base = dict(d.get("defaults", {}))
+        import itertools
+
+        def ns(lv):
+            return 1 if eval_expr(d["next_state"], dict(base, **dict(zip(data, lv)))) else 0
+        verts = list(itertools.product((0, 1), repeat=len(data)))
+        v0 = next((v for v in verts if ns(v) == 0), None)
+        if v0 is None or all(ns(v) == 0 for v in verts):
+            raise RuntimeError("data power: next_state %s does not take both values" % d["next_state"])
+        v1 = min((v for v in verts if ns(v) == 1), key=lambda v: sum(a != b for a, b in zip(v, v0)))
+
+        def circuit(start):
+            """Data pins flipped in turn along a closed walk from `start` over every edge of the
+            data cube once in each direction (Hierholzer)."""
+            left = {v: [k for k in range(len(data))] for v in verts}
+            stack, path = [(start, None)], []
+            while stack:
+                v, k = stack[-1]
+                if left[v]:
+                    j = left[v].pop(0)
+                    w = tuple(x ^ (i == j) for i, x in enumerate(v))
+                    stack.append((w, j))
+                else:
+                    path.append(stack.pop()[1])
+            return [data[k] for k in reversed(path) if k is not None]
+
+        def walk(start, to):
+            return [data[k] for k in range(len(data)) if start[k] != to[k]]
+        # (action, pins): "data" flips measured, "clk" a clock edge
+        plan = [("clk", 1), ("clk", 0)]                      # stores next_state(v0) = 0
+        plan += [("data", p) for p in circuit(v0)] + [("clk", 1)]
+        plan += [("data", p) for p in circuit(v0)] + [("clk", 0)]
+        plan += [("data", p) for p in walk(v0, v1)] + [("clk", 1)]
+        plan += [("data", p) for p in circuit(v1)] + [("clk", 0)]
+        plan += [("data", p) for p in circuit(v1)]
+        crf = CAP_SLEW * 1e-9 / SLEW_SPAN
+        got = {}
+        for si, s in enumerate(slews):
+            rf = s * 1e-9 / SLEW_SPAN
+            lv = dict(zip(data, v0), **{clk: 0})
+            pts = {p: [(0.0, vdd * lv[p])] for p in data + [clk]}
+            t = 0.2e-9
+            evs, starts = [], []
+            q = None
+            for kind, x in plan:
+                starts.append(t)
+                if kind == "clk":
+                    pts[clk] += [(t, vdd * lv[clk]), (t + crf, vdd * x)]
+                    lv[clk] = x
+                    if x:
+                        q = ns(tuple(lv[p] for p in data))
+                    t += crf + HALF0
+                else:
+                    e = "fall" if lv[x] else "rise"
+                    pts[x] += [(t, vdd * lv[x]), (t + rf, vdd * (1 - lv[x]))]
+                    st = (x, e, lv[clk], q, tuple((p, lv[p]) for p in data if p != x))
+                    lv[x] = 1 - lv[x]
+                    evs.append([st, t])
+                    t += rf + DATA_SETTLE
+            tstop = t
+            self.seq_defaults()
+            for p in data + [clk]:
+                self.pwl(p, pts[p] + [(tstop + 1e-9, pts[p][-1][1])])
+            self.tran(tstop)
+            for n, (st, a) in enumerate(evs):
+                b = min([x for x in starts if x > a] + [tstop])    # where the next input moves
+                for o in outs:
+                    if self.level(o, a - 2e-12) != self.level(o, b - 2e-12):
+                        raise RuntimeError("data power: %s toggled on %s %s" % (o, st[0], st[1]))
+                if self.level(iq, a - 2e-12) != st[3]:
+                    raise RuntimeError("data power: %s is not %d before %s %s" % (iq, st[3], st[0], st[1]))
+                qv = self.m("dq%d integ i(vvpwr) from=%.6g to=%.6g" % (n, a - 1e-12, b - 1e-12))
+                if qv is None:
+                    raise RuntimeError("data power: integral failed")
+                got.setdefault(st, {}).setdefault(si, []).append(-qv * vdd * 1e12)
+            self.ng.destroy()
+        pins, reps = {}, []
+        for (p, e, c, q, side), vals in sorted(got.items()):
+            if sorted(vals) != list(range(len(slews))):
+                raise RuntimeError("data power: %s %s measured at %d of %d slews" % (p, e, len(vals), len(slews)))
+            lst = pins.setdefault(p, [])
+            st = next((x for x in lst if (x["clk"], x["q"], x["side"]) == (c, q, dict(side))), None)
+            if st is None:
+                st = {"clk": c, "q": q, "side": dict(side)}
+                lst.append(st)
+            what = "data power: %s %s (%s %d, %s %d%s)" % (p, e, clk, c, iq, q, "".join(", %s %d" % x for x in side))
+            st[e] = [repeated(vals[i], "%s at slew %g" % (what, slews[i])) for i in range(len(slews))]
+            reps += [{"pin": p, "edge": e, "clk": c, "q": q, "side": dict(side), "slew": slews[i], "values": vals[i]}
+                     for i in range(len(slews)) if len(vals[i]) > 1]
+        return {"pins": pins, "repeats": reps}
 
     def seq_leak_states(self):
         """(when, setup actions): CLK low, each value of the first data pin,
@@ -859,6 +998,15 @@ class Bench:
             when = "!%s&%s%s&%s%s" % (d["clock"], "" if dv else "!", dp, "" if q else "!", out)
             res.append({"when": when, "value": leak_nw(i, vdd), "q_check": qv})
         return res
+
+
+def repeated(vals, what):
+    """The mean of one event's measurements (pJ), which must agree within REPEAT_TOL."""
+    lo, hi = min(vals), max(vals)
+    if hi - lo > max(REPEAT_TOL[0] * max(abs(lo), abs(hi)), REPEAT_TOL[1]):
+        raise RuntimeError("%s measured %s pJ: more than %g %% or %g fJ apart" % (
+            what, ", ".join("%.6g" % v for v in vals), 100 * REPEAT_TOL[0], 1e3 * REPEAT_TOL[1]))
+    return sum(vals) / len(vals)
 
 
 def search(f, lo, flo, hi, fhi, res):
@@ -911,6 +1059,7 @@ def parts_of(info):
     if info["kind"] == "seq":
         d = info["seq"]
         p = ["static", "leak"] + ["clkq:" + o for o in d["outputs"]]
+        p += ["dpow"]        # the data pins' own energy per state (data_power)
         if "reset" in d:
             # the clear arcs with the clock high and low (each a `when`), the clear pin's power
             p += ["clear:%s:%d" % (o, c) for o in d["outputs"] for c in (1, 0)] + ["rstpow"]
@@ -945,6 +1094,8 @@ def run_job(job):
         res["arcs"].append(b.clear_arc(out, slews, loads, int(clk)))
     elif part == "rstpow":
         res["reset_power"] = b.reset_power(slews)
+    elif part == "dpow":
+        res["data_power"] = b.data_power(slews)
     elif part.startswith("cons:"):
         pin, kind, e = part.split(":")[1:4]
         rows = [int(part.split(":")[4])] if part.count(":") == 4 else None
