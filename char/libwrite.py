@@ -96,6 +96,8 @@ def merge(chardir, corner, cell):
             res["dq_curve"] = d["dq_curve"]
         if d.get("reset_power"):
             res["reset_power"] = d["reset_power"]
+        if d.get("data_power"):
+            res["data_power"] = d["data_power"]
     # constraint tables come in pieces (one worker per pin, check, edge and
     # clock-slew row): join the pieces of one (type, related, pin)
     joined, order = {}, []
@@ -229,6 +231,56 @@ def pin_power_groups(states):
     return [(None, dflt)] + conds
 
 
+# states of a data pin whose energies (every edge and slew) agree within 5 % of the larger or
+# 0.1 fJ (pJ) share one `when` group holding their worst: half of what the independent energy
+# check allows (vgen/energycheck.py: 10 %, 0.2 fJ), so that the group fits each of them
+MERGE_TOL = (0.05, 0.1e-3)
+
+
+def data_pin_states(info, pin, states):
+    """[{"when", "tabs"}] of a data pin (char/vchar.py data_power): a state variable (the clock
+    level, the stored state, another data pin) is left out of the conditions when every pair
+    of states that differ only in it agree within MERGE_TOL (tried in turn: the stored state,
+    the other data pins from the last, the clock); a group holds the entry-wise worst of the
+    measured states it covers.  The inputs outside the data stay in every condition at the
+    levels they were measured with."""
+    seq = info["seq"]
+    iq = [o for o, v in seq["outputs"].items() if v == "IQ"][0]
+    clk = seq["clock"]
+
+    def level(st, v):
+        return st["clk"] if v == clk else st["q"] if v == iq else st["side"][v]
+    others = [x for x in seq["data"] if x != pin]
+    keep = [clk] + others + [iq]
+    fixed = {x: seq.get("defaults", {}).get(x, 0) for x in info["signals"]
+             if info["pins"][x] == "input" and x not in seq["data"] and x != clk}
+
+    def close(a, b):
+        return all(abs(x - y) <= max(MERGE_TOL[0] * max(abs(x), abs(y)), MERGE_TOL[1])
+                   for e in ("rise", "fall") for x, y in zip(a[e], b[e]))
+    for v in [iq] + others[::-1] + [clk]:
+        rest = [x for x in keep if x != v]
+        cls = {}
+        for st in states:
+            cls.setdefault(tuple(level(st, x) for x in rest), []).append(st)
+        if all(close(a, b) for c in cls.values() for a in c for b in c):
+            keep = rest
+    groups = {}
+    for st in states:
+        groups.setdefault(tuple(level(st, x) for x in keep), []).append(st)
+    n = 2 ** len(keep)
+    if len(groups) != n:
+        raise SystemExit("libwrite: %s %s: %d of %d states of %s measured" % (info["name"], pin, len(groups), n, ",".join(keep)))
+    order = [x for x in info["signals"] if info["pins"][x] == "input" and (x in keep or x in fixed)]
+    order += [iq] if iq in keep else []
+    out = []
+    for key, sts in sorted(groups.items()):
+        lv = dict(zip(keep, key), **fixed)
+        out.append({"when": "&".join(x if lv[x] else "!" + x for x in order) or None,
+                    "tabs": {e: worst([s[e] for s in sts]) for e in ("rise", "fall")}})
+    return out
+
+
 def output_power(info, r, arcs):
     """Energies of clock and clear arcs minus the base of their event (the clock or clear
     pin's own power in the state that toggles the outputs, measured with every output at
@@ -323,16 +375,18 @@ def write_cell(w, info, r, area, maxcap=None):
                         [{"when": st["when"], "tabs": {"rise": st["rise"], "fall": st["fall"]}} for st in cp["states"]]))
             rpw = r.get("reset_power")
             if seq and rpw and p == seq.get("reset", {}).get("pin"):
+                # the measured states only: the clear pin rises (releases) only with the state
+                # at its reset value, so the groups of the other state hold its fall alone
                 sts = [{"when": st["when"], "tabs": {st["edge"]: st["values"]}} for st in rpw["states"]]
-                # the clear pin rises (releases) only with the state at its reset value: the
-                # groups of the other state carry the same release energy, so that every
-                # group of the set has both tables and no state falls back to the default
-                for st in rpw["states"]:
-                    if st["edge"] == "rise":
-                        other = [x for x in rpw["states"] if x["clk"] == st["clk"] and x["q"] != st["q"]
-                                 and not any(y["when"] == x["when"] and y["edge"] == "rise" for y in rpw["states"])]
-                        sts += [{"when": x["when"], "tabs": {"rise": st["values"]}} for x in other]
                 write_power(w, "power_in_%d" % len(slews), slews, pin_power_groups(sts))
+            dpw = r.get("data_power")
+            if seq and p in seq["data"]:
+                if not dpw or p not in dpw["pins"]:
+                    raise SystemExit("libwrite: %s: no data pin power of %s in the characterization" % (info["name"], p))
+                # the data pin's own change (no output toggles), per state where it differs
+                dst = data_pin_states(info, p, dpw["pins"][p])
+                write_power(w, "power_in_%d" % len(slews), slews, pin_power_groups(dst) if len(dst) > 1
+                            else [(None, dst[0]["tabs"])])
             for con in r["constraints"]:
                 if con["pin"] != p:
                     continue
