@@ -25,10 +25,14 @@ when    state-dependent arcs carry one condition per state and the unconditioned
             combination of them is present exactly once, and the other literals are
             the same in every condition;
         (c) exactly one unconditioned group per set, with the same tables and
-            indices as the conditional ones, and every entry equal to the max of the
-            conditional entries at that index after rounding both to 6 significant
-            digits (the %.6g the writer uses; the max of %.6g-rounded values is the
-            %.6g rounding of the max, so an honest writer gives the same number).
+            indices as the conditional ones (an input pin's rise_power or fall_power
+            is absent, and must be, in a state that the edge cannot start from: the
+            ff's clear or preset on at the pin's level before the edge with the state
+            at the other value, e.g. a clear pin's release with Q = 1), and every
+            entry equal to the max of the conditional entries at that index after
+            rounding both to 6 significant digits (the %.6g the writer uses; the max
+            of %.6g-rounded values is the %.6g rounding of the max, so an honest
+            writer gives the same number).
             Tolerance: float noise below the 6th significant digit passes; one unit
             of the 6th significant digit above or below fails, either way (above =
             not the worst of them but an arbitrary bound, below = optimistic).
@@ -376,6 +380,41 @@ def same6(a, b):
 
 
 # -------------------------------------------------------------------- check: when
+def unreachable(cell, pin, edge, lits):
+    """Why an input pin's `edge` ("rise"/"fall") cannot happen in the state `lits` ({var: bool}
+    of a `when`), else None: before the edge the pin is at the other level, and where the
+    flip-flop's clear (preset) is then on whatever the free variables are, its state is 0 (1);
+    a condition that names the state at the other value describes no reachable event."""
+    for f in cell.find("ff"):
+        iq = f.args[0] if f.args else "IQ"
+        iqn = f.args[1] if len(f.args) > 1 else None
+        state = {}
+        for pname, g in pins_of(cell):
+            fn = re.sub(r"[\s()]", "", g.attrs.get("function") or "")
+            if fn == iq and pname in lits:
+                state[pname] = lits[pname]
+            elif iqn and fn == iqn and pname in lits:
+                state[pname] = not lits[pname]
+        for v, s in ((iq, True), (iqn, False)):
+            if v and v in lits:
+                state[v] = lits[v] if s else not lits[v]
+        if len(set(state.values())) != 1:
+            continue
+        q = next(iter(state.values()))
+        env = {v: p for v, p in lits.items() if v not in state}
+        env[pin] = edge == "fall"
+        for attr, val in (("clear", False), ("preset", True)):
+            if attr not in f.attrs or q == val:
+                continue
+            e = liberty.parse_bool(f.attrs[attr])
+            free = sorted(liberty.bvars(e) - set(env))
+            if all(liberty.beval(e, dict(env, **dict(zip(free, bits))))
+                   for bits in itertools.product((False, True), repeat=len(free))):
+                return "%s \"%s\" is on before %s %ss, so the state cannot be %d" % (
+                    attr, f.attrs[attr], pin, edge, int(q))
+    return None
+
+
 def _table_groups(g):
     return [t for t in g.groups if any(k == "values" for k, _ in t.complex)]
 
@@ -384,7 +423,7 @@ def check_when(lib, name="lib"):
     """-> (ok, lines, summary, stats)."""
     tm = templates(lib)
     lines = []
-    nsets = nreq = 0
+    nsets = nreq = nunreach = 0
     bad_cells = set()
 
     def fail(cell, msg):
@@ -503,7 +542,22 @@ def check_when(lib, name="lib"):
                     ctabs = []
                     for g in conds:
                         ts = [t for t in _table_groups(g) if t.kind == kind]
+                        # an input pin's edge that the state rules out has no table: a value
+                        # there would be one that was never measured
+                        why = None
+                        if key[0] == "internal_power" and not key[2] and kind in ("rise_power", "fall_power") \
+                                and pins[key[1]].attrs.get("direction") == "input":
+                            lits = conjunction(g.attrs["when"]) or {}
+                            why = unreachable(cell, key[1], kind.split("_")[0], lits)
+                        if ts and why:
+                            fail(cname, "%s: %s written for a state that cannot occur (%s)"
+                                 % (label(key, g.attrs["when"]), kind, why))
+                            ok_set = False
+                            continue
                         if not ts:
+                            if why:
+                                nunreach += 1
+                                continue
                             fail(cname, "%s: no %s (the unconditioned group has one)"
                                  % (label(key, g.attrs["when"]), kind))
                             ok_set = False
@@ -612,12 +666,13 @@ def check_when(lib, name="lib"):
                                  % (label(c), ",".join(clocks)))
     # a library without a flip-flop (or without cells) has no required set: nothing was checked
     ok = not lines and nreq > 0
-    summ = "when %s %s: %d problem%s in %d cell%s; %d conditional sets, %d required sets checked" % (
-        "PASSED" if ok else "FAILED", name, len(lines), "" if len(lines) == 1 else "s",
-        len(bad_cells), "" if len(bad_cells) == 1 else "s", nsets, nreq)
+    summ = "when %s %s: %d problem%s in %d cell%s; %d conditional sets, %d required sets checked; " \
+        "%d tables absent where the state rules the edge out" % (
+            "PASSED" if ok else "FAILED", name, len(lines), "" if len(lines) == 1 else "s",
+            len(bad_cells), "" if len(bad_cells) == 1 else "s", nsets, nreq, nunreach)
     if nreq == 0:
         summ += " (no flip-flop with clock power or clear arcs: nothing to check)"
-    return ok, lines, summ, {"problems": len(lines), "sets": nsets, "required": nreq}
+    return ok, lines, summ, {"problems": len(lines), "sets": nsets, "required": nreq, "unreachable": nunreach}
 
 
 # -------------------------------------------------------------------------- self-test
@@ -672,7 +727,7 @@ def _bump(s, units):
     return str(d + units * q)
 
 
-SELFTEST_CASES = 29     # the cases designed into selftest(); fewer or more run is a failure
+SELFTEST_CASES = 31     # the cases designed into selftest(); fewer or more run is a failure
 
 
 def selftest(cases=CASES):
@@ -924,6 +979,20 @@ def _selftest_cases(base, results):
     t.complex = [(k, [",".join(i1)] if k == "index_1" else a_) for k, a_ in t.complex]
     case("when: CLK fall_power when \"%s\" with a different index_1" % g.attrs["when"],
          False, check_when, lib, why=r"fall_power indices differ")
+    # the clear pin's release (rise) exists only with the state at the reset value: a table in
+    # a state with Q = 1 was never measured, and one missing in a state with Q = 0 is missing
+    lib = copy.deepcopy(base)
+    p = _pin(_cell(lib, "tiny__dfr_x1"), "RESET_B")
+    gs = {g.attrs.get("when"): g for g in p.find("internal_power")}
+    gs["CLK&Q"].groups.insert(0, copy.deepcopy([t for t in gs["CLK&!Q"].groups if t.kind == "rise_power"][0]))
+    case("when: RESET_B rise_power of \"CLK&!Q\" copied into \"CLK&Q\" (a release that cannot happen)",
+         False, check_when, lib, why=r"RESET_B internal_power when \"CLK&Q\": rise_power written for a state that cannot occur")
+    lib = copy.deepcopy(base)
+    p = _pin(_cell(lib, "tiny__dfr_x1"), "RESET_B")
+    g = [g for g in p.find("internal_power") if g.attrs.get("when") == "!CLK&!Q"][0]
+    g.groups = [t for t in g.groups if t.kind != "rise_power"]
+    case("when: RESET_B rise_power of \"!CLK&!Q\" removed (a release that happens)", False, check_when, lib,
+         why=r"RESET_B internal_power when \"!CLK&!Q\": no rise_power")
 
 
 # ----------------------------------------------- plants in copies of a real Liberty file
@@ -1156,8 +1225,62 @@ def plants_when(path, seed, folder):
     last = [(a, b) for a, b, w in groups if w][-1]
     gone = re.search(r'when : "([^"]*)"', text[last[0]:last[1]]).group(1)
     plans.append(('when "%s" removed' % gone, text[:last[0]] + text[last[1]:], r"missing"))
+    plans = [(c, p, "%s entry %d (%s)" % (kind, i, name), tx, why) for name, tx, why in plans]
+    # the clear (preset) pin's power: a release table removed from a state it happens in, and
+    # one copied into a state it cannot happen in (unreachable()); both must fail
+    rc = []
+    for cell in lib.find("cell"):
+        for f in cell.find("ff"):
+            for attr in ("clear", "preset"):
+                if attr in f.attrs:
+                    for v in sorted(liberty.bvars(liberty.parse_bool(f.attrs[attr]))):
+                        rc.append((cell, v))
+    if not rc:
+        bad = bad_plans(plans, folder)
+        print("FAIL  when plants: no flip-flop with a clear or preset pin in %s" % path)
+        return bad + 1
+    cell, rp = rc[rng.randrange(len(rc))]
+    ps, pe = _pin_span(text, cell.args[0], rp)
+    reach, unreach = {}, {}
+    for a, b, w in _power_spans(text, ps, pe):
+        m = re.search(r'when : "([^"]*)"', text[a:b])
+        if not m:
+            continue
+        for e in ("rise", "fall"):
+            try:
+                ta, tb = _span(text[:b], a, r"%s_power \([^)]*\)\s*\{" % e)
+            except ValueError:
+                ta = None
+            lits = conjunction(m.group(1)) or {}
+            (unreach if unreachable(cell, rp, e, lits) else reach).setdefault(e, []).append((m.group(1), a, b, ta, tb))
+    edges = [e for e in ("rise", "fall") if any(g[3] is not None for g in reach.get(e, []))
+             and any(g[3] is None for g in unreach.get(e, []))]
+    if not edges:
+        bad = bad_plans(plans, folder)
+        print("FAIL  when plants: %s/%s has no edge with a table in a state it happens in and none "
+              "in a state that rules it out (nothing to remove or copy in)" % (cell.args[0], rp))
+        return bad + 1
+    e = edges[rng.randrange(len(edges))]
+    have = [g for g in reach[e] if g[3] is not None]
+    w0, a, b, ta, tb = have[rng.randrange(len(have))]
+    cands = [g for g in unreach[e] if g[3] is None]
+    w1, a1, b1, _, _ = cands[rng.randrange(len(cands))]
+    ls = text.rindex("\n", 0, ta) + 1
+    tab = text[ls:tb] + "\n"
+    plans.append((cell.args[0], rp, '%s_power of when "%s" removed (an edge that happens)' % (e, w0),
+                  text[:ls] + text[tb + 1:], r'when "%s": no %s_power' % (re.escape(w0), e)))
+    k1 = text.index("\n", text.index("{", a1)) + 1          # just inside the group
+    plans.append((cell.args[0], rp, '%s_power of when "%s" copied into when "%s" (an edge that cannot happen)' % (e, w0, w1),
+                  text[:k1] + tab + text[k1:], r'when "%s": %s_power written for a state that cannot occur' % (re.escape(w1), e)))
+    return bad_plans(plans, folder)
+
+
+def bad_plans(plans, folder):
+    """Write each planted copy, read it back from disk, run the `when` check on it: a plan
+    with a reason must fail for that reason and only in its cell, one without must pass.
+    Prints a PASS/FAIL line per plan; returns the number that did not behave."""
     bad = 0
-    for k, (name, t, why) in enumerate(plans):
+    for k, (c, p, name, t, why) in enumerate(plans):
         f = os.path.join(folder, "when_%d.lib" % k)
         with open(f, "w") as fh:
             fh.write(t)
@@ -1171,8 +1294,8 @@ def plants_when(path, seed, folder):
             good = (not ok) and bool(hits) and all(("%s/" % c) in ln for ln in lines)
             verdict = ("fails: " + (hits or lines)[0].strip()[:170]) if not ok else "passes"
         bad += not good
-        print("%s  when plant %s/%s %s entry %d (%s): must %s, %s" % (
-            "PASS" if good else "FAIL", c, p, kind, i, name, "pass" if why is None else "fail", verdict))
+        print("%s  when plant %s/%s %s: must %s, %s" % (
+            "PASS" if good else "FAIL", c, p, name, "pass" if why is None else "fail", verdict))
     return bad
 
 

@@ -2,7 +2,9 @@ library ("tiny_libaudit") {
   /* Hand-made test input of vgen/libaudit.py (tests/cases/libaudit): one combinational
      cell and one flip-flop with reset in the conditional format of the regenerated views
      (clock pin power per D/Q state with RESET_B fixed, clear arcs and their power per
-     CLK state, each set with one unconditioned group equal to the max of the set).
+     CLK state, the clear pin's power per CLK/Q state with its release (rise) only where
+     Q is at the reset value, each set with one unconditioned group equal to the max of
+     the set).
      Numbers come from smooth formulas, written with %.6g.  Passes both checks. */
   technology (cmos);
   delay_model : table_lookup;
@@ -242,7 +244,7 @@ library ("tiny_libaudit") {
       internal_power () {
         rise_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          values ("0.0041208, 0.004128, 0.00416, 0.00424");
+          values ("0.0013103, 0.001313, 0.001325, 0.001355");
         }
         fall_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
@@ -251,10 +253,6 @@ library ("tiny_libaudit") {
       }
       internal_power () {
         when : "CLK&Q";
-        rise_power ("pwr_in_4") {
-          index_1 ("0.01, 0.1, 0.5, 1.5");
-          values ("0.0041208, 0.004128, 0.00416, 0.00424");
-        }
         fall_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
           values ("0.0044208, 0.004428, 0.00446, 0.00454");
@@ -273,10 +271,6 @@ library ("tiny_libaudit") {
       }
       internal_power () {
         when : "!CLK&Q";
-        rise_power ("pwr_in_4") {
-          index_1 ("0.01, 0.1, 0.5, 1.5");
-          values ("0.0039811, 0.003991, 0.004035, 0.004145");
-        }
         fall_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
           values ("0.0042811, 0.004291, 0.004335, 0.004445");
