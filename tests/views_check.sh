@@ -214,11 +214,14 @@ python3 vgen/conscheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_s
   --rundir $TMP/conscheck_x >$TMP/cons_x.out 2>&1; rc=$?
 [ $rc = 2 ] && grep -q "^BAD input" $TMP/cons_x.out && ok "constraints: a missing --old copy is an error of the check (exit 2)" \
   || bad "constraints: a missing --old copy gave exit $rc: $(tail -1 $TMP/cons_x.out)"
-# every clock event of every flip-flop: simulated supply energy = the sum a power tool forms from
-# the Liberty (clock pin group of the state + switching outputs' tables + C V^2/2); the 743c6c8
-# copy (Q and Q_N both holding the event, the clock fall inside Q's rise) must disagree
-python3 vgen/energycheck.py --template $T --seed $SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib; done) \
-  --rundir $TMP/energycheck --jobs 2 >$TMP/energycheck.out 2>&1; rc=$?
+# every supply event of every flip-flop (clock edges, data pin changes, clear pin edges, each in
+# each state): simulated supply energy = the sum a power tool forms from the Liberty (the pin's
+# group of the state + switching outputs' tables + C V^2/2); the 743c6c8 copy (Q and Q_N both
+# holding the event, the clock fall inside Q's rise) must disagree, and the 1455f9d copy
+# (tests/cases/views_1455f9d: no internal_power on the data pins) must hold no data pin's energy
+OLD2=tests/cases/views_1455f9d/$T
+python3 vgen/energycheck.py --template $T --seed $SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib \
+  --old-nodatapower $OLD2/${LIB}__$c.lib; done) --rundir $TMP/energycheck --jobs 2 >$TMP/energycheck.out 2>&1; rc=$?
 bench_lines "energy (seed $SEED)" $TMP/energycheck.out $rc
 # its input missing or holding nothing to check is an error, never a pass or a catch (no simulation)
 python3 vgen/energycheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_such_copy.lib \

@@ -1,42 +1,67 @@
 #!/usr/bin/env python3
-"""Independent check that a flip-flop's Liberty energy adds up: each clock event's supply
-energy, simulated, against the sum a power tool forms from the Liberty (python3 stdlib only).
+"""Independent check that a flip-flop's Liberty energy adds up: every supply event (clock
+edges, data pin changes, clear pin edges), simulated, against the sum a power tool forms from
+the Liberty (python3 stdlib only).
 
-Shares no code with char/: the deck is plain SPICE text written here and run by `ngspice -b`
+Shares no code with char/: the decks are plain SPICE text written here and run by `ngspice -b`
 (vgen/benchio.py, vgen/conscheck.py's Liberty-side reading of the flip-flop); the Liberty is
-read with vgen/liberty.py.  The tool's sum, as Liberty defines it: the clock pin's
-internal_power of the group whose `when` holds in the state before the edge (the group
-without `when` if none does) plus, for every output that switches, its internal_power
-related to the clock at (clock slew, its load) and the switching energy C V^2 / 2 of its load.
-An event counted twice (Q and Q_N both holding it, or an output holding the clock fall that
-the clock pin also holds) or a clock power taken in the wrong state breaks the sum.
+read with vgen/liberty.py.  The tool's sum, as Liberty defines it: the internal_power of the
+event's pin (the clock, a data pin or the clear pin) of the group whose `when` holds in the
+state before the edge (the group without `when` if none does) plus, for every output that
+switches, its internal_power related to that pin (the group that holds) at (slew, its load)
+and the switching energy C V^2 / 2 of its load.  An event counted twice (Q and Q_N both
+holding it, or an output holding the clock fall that the clock pin also holds), a power
+taken in the wrong state, or an event in no table (a pin without internal_power) breaks it.
 
-Events (one transient per cell and corner, D changing only in low phases, away from every
-window): a rise that captures 1 over Q = 0, the fall after it, a rise that changes nothing,
-the fall after it, a rise that captures 0 over Q = 1, the fall after it.
+Decks (per cell and corner, the slew 0.053 ns, loads 20 fF on the state output, 3.7 fF on
+the others):
+- clock: a rise that captures 1 over Q = 0, the fall after it, a rise that changes nothing,
+  the fall after it, a rise that captures 0 over Q = 1, the fall after it; D changes only in
+  low phases, outside every window.
+- pins: every data pin (a variable of next_state) rises and falls from every level
+  combination of the data pins with the state 1 and the clock low, then high, and the state
+  0 and the clock high, then low (a closed walk over the data cube for each, taking every
+  flip once; clock edges between them, not measured here); then, where the cell has a clear,
+  with the clock high and then low: the clear asserted over a stored 1 (the outputs switch),
+  released, asserted over the reset value, released.  Each window runs from the event's ramp
+  to the next input change (a data pin's phase DHALF, the others HALF).  The pin decks run
+with a 20 ps maximum step (--maxstep-pins): against 5 ps, the data events of saffscan_x1 hd
+tt moved by at most 0.093 fJ and its clear events by 0.5 fJ (a 195 fJ event), at a third of
+the CPU (26 s instead of 81 s).
 
-Pass rule: |lib - sim| <= max(10 % of |sim|, FLOOR = 0.2 fJ).  The floor covers the
-numerical noise of integrating the supply current where an event's energy is near zero:
-halving the transient's maximum step (5 ps to 2.5 ps, --maxstep) moved the simulated events
-by at most 0.046 fJ on hd (a 6.4 fJ event, ss) and 0.19 fJ on hv (a 26.7 fJ event, ss).
-It is under 10 % of the smallest event of the views (3.07 fJ, hd ss), so the relative rule
-decides at every event; an event line says so where the floor decides instead.
+Pass rule: |lib - sim| <= max(10 % of |sim|, floor), the floor FLOOR = 0.2 fJ for clock
+events and FLOOR_PIN = 1 fJ (the tolerance the library's energy is specified to) for data
+and clear pin events.  The clock floor covers the numerical noise of integrating the supply
+current where an event's energy is near zero: halving the transient's maximum step (5 ps to
+2.5 ps, --maxstep) moved the simulated clock events by at most 0.046 fJ on hd (a 6.4 fJ
+event, ss) and 0.19 fJ on hv (a 26.7 fJ event, ss); it is under 10 % of the smallest clock
+event of the views (3.07 fJ, hd ss).  A data or clear pin event has no such end: a sense
+amplifier's floating node keeps drawing for nanoseconds, and the characterizer's windows
+(char/vchar.py data_power) moved such events by 0.5 fJ between 1 and 3 ns and 0.6 fJ
+between 2 and 6 ns (hv ss); 0.2 fJ cannot hold for them at any window.  An event line says
+where the floor decides.
 
 Simulated once per cell and corner; the comparison (compare()) then runs on the Liberty
-file itself and on planted copies of it: per flip-flop and corner, one clock event picked
-with the printed seed gets its clock-pin group's rise_power/fall_power entry at the clock
+file itself and on planted copies of it: one clock event per flip-flop and corner, one data
+pin event and one clear pin event per file, each picked with the printed seed among the
+events the relative rule decides, gets its pin group's rise_power/fall_power entry at the
 slew (one entry of one `when` group) rewritten in a copy, so that the event's sum is the
 simulated energy x1.11 and x0.89 (must fail at that event) or x1.09 and x0.91 (must pass
-there); no event outside that group may move.  With --old, the known-wrong copy must
-disagree at every event at which two outputs (Q and Q_N) switch, the event both of them
-held, and must look the clock power up without `when`.
+there); no event outside that group may move.  With --old, a copy of the 743c6c8 views must
+disagree at every clock event at which two outputs (Q and Q_N) switch, the event both of
+them held, and must look the clock power up without `when`; with --old-nodatapower, a copy
+of the 1455f9d views must find no internal_power on the pin of every data event (none
+summed).
 
-usage: energycheck.py --template hd --lib L.lib [--lib ...] [--old OLD.lib ...] [--cells "..."]
-                      [--netdir build/hd/pex] [--rundir DIR] [--jobs N] [--seed N] [--maxstep PS]
-Prints one 'ok'/'BAD' line per event, per plant and per --old copy, and a closing line
-'energycheck: N passed, N failed'; exit 1 on a BAD line, 2 on unreadable or missing input."""
+usage: energycheck.py --template hd --lib L.lib [--lib ...] [--old OLD.lib ...]
+                      [--old-nodatapower OLD.lib ...] [--cells "..."] [--netdir build/hd/pex]
+                      [--rundir DIR] [--jobs N] [--seed N] [--maxstep PS]
+Prints one 'ok'/'BAD' line per event, per plant and per old copy, the count of transients
+and events, the CPU, and a closing line 'energycheck: N passed, N failed'; exit 1 on a BAD
+line, 2 on unreadable or missing input."""
 import argparse
 import concurrent.futures as cf
+import itertools
 import os
 import queue
 import random
@@ -54,8 +79,10 @@ from conscheck import cell_info  # noqa: E402
 C_Q, C_OTHER = 0.02, 0.0037      # pF: loads on the state output and on any other output
 SLEW = 0.053                     # ns: clock slew (an index of the kit's tables)
 HALF = 4.0                       # ns: each clock phase after its ramp (settling at 20 fF, ss)
+DHALF = 3.0                      # ns: after a data pin's ramp (no output switches)
 REL = 0.10                       # the relative limit
-FLOOR = 0.0002                   # pJ: see the docstring
+FLOOR = 0.0002                   # pJ: see the docstring (clock events)
+FLOOR_PIN = 0.001                # pJ: data and clear pin events (see the docstring)
 PLANTS = ((1.11, False), (0.89, False), (1.09, True), (0.91, True))   # (sum / sim, must pass)
 
 
@@ -63,9 +90,13 @@ class InputError(Exception):
     """Missing, unreadable or empty input: an error of the check, not a verdict."""
 
 
-def agrees(sim, lib):
-    """THE pass rule (pJ): |lib - sim| <= max(10 % of |sim|, FLOOR)."""
-    return abs(lib - sim) <= max(REL * abs(sim), FLOOR)
+def floor_of(ev):
+    return FLOOR if ev["kind"] == "clock" else FLOOR_PIN
+
+
+def agrees(sim, lib, floor):
+    """THE pass rule (pJ): |lib - sim| <= max(10 % of |sim|, the event's floor)."""
+    return abs(lib - sim) <= max(REL * abs(sim), floor)
 
 
 def read_lib(path):
@@ -86,40 +117,57 @@ def corner_of(lg):
     return lg.args[0].split("__", 1)[-1]
 
 
-def clock_group(cg, info, env):
-    """The clock pin's internal_power group a power tool takes in state env."""
-    pin = cg.find("pin", info["clk"])[0]
-    groups = pin.find("internal_power")
+class MissingPower(ValueError):
+    """The event's pin has no internal_power: its energy is in no table (a defect of the
+    Liberty, not an error of the check)."""
+
+
+def pin_group(cg, pin, env, related=None):
+    """The internal_power group of `pin` (related to `related`, None for an input pin's own
+    power) that a power tool takes in state env: the one whose `when` holds, else the one
+    without `when`."""
+    pg = cg.find("pin", pin)
+    if not pg:
+        raise ValueError("no pin %s" % pin)
+    groups = [x for x in pg[0].find("internal_power") if x.attrs.get("related_pin") == related]
+    if not groups:
+        raise MissingPower("pin %s has no internal_power%s" % (pin, " related to %s" % related if related else ""))
     g = [x for x in groups if "when" in x.attrs and liberty.evaluate(x.attrs["when"], env)]
     if len(g) > 1:
-        raise ValueError("%d clock power groups hold in %s" % (len(g), env))
+        raise ValueError("%d %s power groups hold in %s" % (len(g), pin, env))
     g = g or [x for x in groups if "when" not in x.attrs]
     if not g:
-        raise ValueError("no clock power group holds in %s" % env)
+        raise ValueError("no %s power group holds in %s" % (pin, env))
     return g[0]
 
 
-def lib_sum(lg, cg, info, env, edge, switching):
-    """The tool's energy (pJ) of one clock edge in state env: the clock pin's group that
-    holds (else the unconditioned one) plus each switching output's (edge, load) energy.
-    Returns (sum, `when` of the clock group or None, its index_1, its values)."""
+def lib_sum(lg, cg, info, ev):
+    """The tool's energy (pJ) of one event: the group of the event's pin that holds in the
+    state before the edge (else the unconditioned one) at the slew, plus each switching
+    output's internal_power related to that pin (its group that holds) at (slew, its load)
+    and the output load's C V^2 / 2.  Returns (sum, `when` of the pin's group or None, its
+    index_1, its values)."""
     vdd = float(lg.attrs["nom_voltage"])
-    pins = {p.args[0]: p for p in cg.find("pin")}
-    g = clock_group(cg, info, env)
-    i1, i2, v = liberty.table(g.find(edge + "_power")[0])
+    edge, env = ev["edge"], ev["env"]
+    g = pin_group(cg, ev["pin"], env)
+    tg = g.find(edge + "_power")
+    if not tg:
+        raise ValueError("%s's group %s has no %s_power" % (
+            ev["pin"], 'when "%s"' % g.attrs["when"] if "when" in g.attrs else "without when", edge))
+    i1, i2, v = liberty.table(tg[0])
     if i2 is not None:
-        raise ValueError("clock %s_power is not a 1-D table" % edge)
+        raise ValueError("%s %s_power is not a 1-D table" % (ev["pin"], edge))
     total = liberty.interp1(i1, v, SLEW)
-    for o, oe in switching:
+    for o, oe in ev["sw"]:
         c = C_Q if o == info["q"] else C_OTHER
-        ip = [x for x in pins[o].find("internal_power") if x.attrs.get("related_pin") == info["clk"]]
-        tab = liberty.table(ip[0].find(oe + "_power")[0])
+        og = pin_group(cg, o, env, related=ev["pin"])
+        tab = liberty.table(og.find(oe + "_power")[0])
         total += liberty.interp(tab, SLEW, c) + 0.5 * c * vdd * vdd
     return total, g.attrs.get("when"), i1, v
 
 
 def key(ev):
-    return (ev["lib"], ev["cell"], ev["edge"], ev["k"])
+    return (ev["lib"], ev["cell"], ev["kind"], ev["pin"], ev["edge"], ev["k"])
 
 
 def compare(lib_path, events):
@@ -130,7 +178,7 @@ def compare(lib_path, events):
     for ev in events:
         if ev["lib"] != lg.args[0]:
             continue
-        r = dict(ev=ev, lib=None, ok=False, why="", when=None)
+        r = dict(ev=ev, lib=None, ok=False, why="", when=None, missing=None)
         try:
             if ev["cell"] not in cells:
                 cg = lg.find("cell", ev["cell"])
@@ -138,8 +186,11 @@ def compare(lib_path, events):
                     raise ValueError("no cell %s in %s" % (ev["cell"], lib_path))
                 cells[ev["cell"]] = (cg[0], cell_info(lg, cg[0]))
             cg, info = cells[ev["cell"]]
-            r["lib"], r["when"], r["i1"], r["vals"] = lib_sum(lg, cg, info, ev["env"], ev["edge"], ev["sw"])
-            r["ok"] = agrees(ev["sim"], r["lib"])
+            r["lib"], r["when"], r["i1"], r["vals"] = lib_sum(lg, cg, info, ev)
+            r["ok"] = agrees(ev["sim"], r["lib"], floor_of(ev))
+        except MissingPower as e:
+            r["missing"] = str(e)
+            r["why"] = "%s: the event's energy is in no table" % e
         except (ValueError, KeyError, IndexError) as e:
             r["why"] = "Liberty lookup failed: %s" % e
         out.append(r)
@@ -147,9 +198,12 @@ def compare(lib_path, events):
 
 
 def describe(ev):
-    state = "&".join(("" if v else "!") + p for p, v in sorted(ev["env"].items()) if p != ev["clk"])
-    return "%s %s clock %s %d (%s)%s" % (ev["short"], ev["corner"], ev["edge"], ev["k"], state,
-                                         " toggles " + ",".join(o for o, _ in ev["sw"]) if ev["sw"] else "")
+    """One event: cell, corner, kind (clock, data pin, clear pin), edge, its number and the
+    state before it (every other input and the state output)."""
+    state = "&".join(("" if v else "!") + p for p, v in sorted(ev["env"].items()) if p != ev["pin"])
+    what = "clock" if ev["kind"] == "clock" else "%s %s" % (ev["kind"], ev["pin"])
+    return "%s %s %s %s %d (%s)%s" % (ev["short"], ev["corner"], what, ev["edge"], ev["k"], state,
+                                      " toggles " + ",".join(o for o, _ in ev["sw"]) if ev["sw"] else "")
 
 
 def err(r):
@@ -185,7 +239,7 @@ def _groups(text, a, b, kind, name=None):
 
 
 def plant_text(text, cell, pin, when, edge, j, value):
-    """TEXT with entry j of one clock-pin internal_power group's EDGE_power values (the
+    """TEXT with entry j of one input pin's internal_power group's EDGE_power values (the
     group whose `when` is WHEN, None: the group without one) replaced by VALUE."""
     c = _groups(text, 0, len(text), "cell", cell)
     if len(c) != 1:
@@ -200,7 +254,7 @@ def plant_text(text, cell, pin, when, edge, j, value):
         if w == when:
             hits.append((a, b))
     if len(hits) != 1:
-        raise ValueError("%d clock groups with when %r" % (len(hits), when))
+        raise ValueError("%d %s groups with when %r" % (len(hits), pin, when))
     t = _groups(text, hits[0][0], hits[0][1], edge + "_power")
     if len(t) != 1:
         raise ValueError("%d %s_power tables" % (len(t), edge))
@@ -217,22 +271,24 @@ def plants(lib_path, base, ev, seed, folder):
     """Planted copies for one event: each returns (ok, line)."""
     r = base[key(ev)]
     lines = []
+    if r["lib"] is None:
+        return [(False, "plant %s (seed %d): the event has no sum to plant into: %s" % (describe(ev), seed, r["why"]))]
     idx = [j for j, x in enumerate(r["i1"]) if abs(x - SLEW) < 1e-9]
-    if r["lib"] is None or not idx:
-        return [(False, "plant %s (seed %d): the clock group has no entry at the slew %g ns" % (describe(ev), seed, SLEW))]
+    if not idx:
+        return [(False, "plant %s (seed %d): the %s group has no entry at the slew %g ns" % (describe(ev), seed, ev["pin"], SLEW))]
     j = idx[0]
-    share = {k for k, x in base.items() if x["ev"]["cell"] == ev["cell"] and x["ev"]["edge"] == ev["edge"]
-             and x["when"] == r["when"]}
+    share = {k for k, x in base.items() if x["ev"]["cell"] == ev["cell"] and x["ev"]["pin"] == ev["pin"]
+             and x["ev"]["edge"] == ev["edge"] and x["lib"] is not None and x["when"] == r["when"]}
     os.makedirs(folder, exist_ok=True)
     text = open(lib_path).read()
     for f, must_pass in PLANTS:
         new = r["vals"][j] + f * ev["sim"] - r["lib"]
         what = "%s_power[%g ns] of group when %s %.6g -> %.6g" % (
             ev["edge"], SLEW, '"%s"' % r["when"] if r["when"] else "(none)", r["vals"][j], new)
-        path = os.path.join(folder, "%s_%s_%s%d_x%.2f.lib" % (ev["corner"], ev["short"], ev["edge"], ev["k"], f))
+        path = os.path.join(folder, "%s_%s_%s_%s%d_x%.2f.lib" % (ev["corner"], ev["short"], ev["pin"], ev["edge"], ev["k"], f))
         try:
             with open(path, "w") as fh:
-                fh.write(plant_text(text, ev["cell"], ev["clk"], r["when"], ev["edge"], j, new))
+                fh.write(plant_text(text, ev["cell"], ev["pin"], r["when"], ev["edge"], j, new))
         except ValueError as e:
             lines.append((False, "plant %s x%.2f (seed %d): cannot plant %s: %s" % (describe(ev), f, seed, what, e)))
             continue
@@ -253,12 +309,12 @@ def plants(lib_path, base, ev, seed, folder):
             if got["ok"] != must_pass:
                 probs.append("the comparison %s it" % ("failed" if must_pass else "passed"))
         if stray:
-            probs.append("events outside the group moved: %s" % ", ".join("%s %d" % (k[2], k[3]) for k in stray))
+            probs.append("events outside the group moved: %s" % ", ".join("%s %s %d" % (k[3], k[4], k[5]) for k in stray))
         fails = sum(not x["ok"] for x in res.values())
         lines.append((not probs, "plant %s, sum = sim x%.2f (seed %d; %s): %s; %d of %d events fail, %d moved (%s)" % (
             describe(ev), f, seed, what,
             "; ".join(probs) if probs else ("passes as required" if must_pass else "fails at this event as required"),
-            fails, len(res), len(moved), ", ".join("%s %d" % (k[2], k[3]) for k in moved))))
+            fails, len(res), len(moved), ", ".join("%s %s %d" % (k[3], k[4], k[5]) for k in moved))))
         if not probs:
             os.remove(path)
     return lines
@@ -334,7 +390,179 @@ def simulate(job, slots, maxstep):
                 rises = (nxt == 1) != inv
                 sw.append((o, "rise" if rises else "fall"))
         res.append(dict(lib=lg.args[0], cell=name, short=short, corner=corner_of(lg), clk=info["clk"],
-                        edge=e, k=k, env=env, sw=sw, sim=-vals["q%d" % n] * vdd * 1e12))
+                        kind="clock", pin=info["clk"], edge=e, k=k, env=env, sw=sw, sim=-vals["q%d" % n] * vdd * 1e12))
+    return res
+
+
+def data_pins(info):
+    """The inputs next_state depends on (the data pins), in pin order."""
+    used = liberty.bvars(liberty.parse_bool(info["ns"]))
+    return [p for p in info["ins"] if p in used and p != info["clk"]]
+
+
+def clear_pins(cg):
+    """(pin, level at which it clears) of each input the flip-flop's clear reads."""
+    ff = cg.find("ff")[0]
+    if "clear" not in ff.attrs:
+        return []
+    e = ff.attrs["clear"]
+    out = []
+    for v in sorted(liberty.bvars(liberty.parse_bool(e))):
+        on = [lv for lv in (0, 1) if liberty.evaluate(e, {v: lv})]
+        if len(on) != 1:
+            raise ValueError("clear \"%s\" is not a single pin's level" % e)
+        out.append((v, on[0]))
+    return out
+
+
+def cube_walk(n, start):
+    """Indices of the data pins to flip, in order, for a closed walk from `start` (a tuple
+    of 0/1) that takes every flip of every level combination exactly once, i.e. each edge
+    of the n-cube once in each direction (an Euler circuit: every vertex has n ways in and
+    n ways out)."""
+    todo = {}
+    for v in itertools.product((0, 1), repeat=n):
+        todo[v] = list(range(n - 1, -1, -1))
+    seq, path = [], [(start, None)]
+    while path:
+        v, via = path[-1]
+        if todo[v]:
+            k = todo[v].pop()
+            path.append((tuple(b ^ (i == k) for i, b in enumerate(v)), k))
+        else:
+            path.pop()
+            if via is not None:
+                seq.append(via)
+    return seq[::-1]
+
+
+def simulate_pins(job, slots, maxstep):
+    """The data pins' and the clear pin's own events in one transient (its own deck): every
+    data pin rises and falls from every level combination of the data pins with the clock
+    low and high and the state 1 and 0 (four walks over the data cube, clock edges between
+    them), then, where the cell has a clear, with the clock high and then low: the clear
+    asserted over a stored 1 (the outputs switch), released, asserted over the reset
+    value, released.  Each event's window runs from its ramp to the next input change."""
+    lg, cg, info, net = job["lg"], job["cg"], job["info"], job["net"]
+    name = cg.args[0]
+    vdd = float(lg.attrs["nom_voltage"])
+    sec = corner_of(lg).split("_")[0]
+    clk, q = info["clk"], info["q"]
+    dps = data_pins(info)
+    clr = clear_pins(cg)
+    held = {p: info["side"][p] for p in info["ins"] if p not in dps and p != clk}
+    ff = cg.find("ff")[0]
+    inv = {o: cg.find("pin", o)[0].attrs.get("function", "").strip("()").startswith(ff.args[1]) for o in info["outs"]}
+
+    def nxt(lv):
+        return 1 if liberty.evaluate(info["ns"], dict(held, **lv)) else 0
+    verts = list(itertools.product((0, 1), repeat=len(dps)))
+    one = [v for v in verts if nxt(dict(zip(dps, v)))]
+    zero = [v for v in verts if not nxt(dict(zip(dps, v)))]
+    if not one or not zero:
+        raise RuntimeError("next_state %s does not take both values over %s" % (info["ns"], ",".join(dps)))
+    ramp = {e: liberty.full_ramp(lg, SLEW, e) for e in ("rise", "fall")}
+    lv = dict(held, **dict(zip(dps, one[0])), **{clk: 0})
+    pts = {p: ["0 %g" % (vdd * lv[p])] for p in list(lv)}
+    evs, starts = [], []
+    now = [0.5]
+    st = {"q": None}
+
+    def change(p, level, hold, measure=None, sw=()):
+        e = "rise" if level else "fall"
+        t0 = now[0]
+        if measure:
+            env = dict(lv)
+            env[q] = st["q"]
+            evs.append(dict(kind=measure, pin=p, edge=e, start=t0, env=env, sw=list(sw), q=st["q"]))
+        starts.append(t0)
+        pts[p] += ["%.6fn %g" % (t0, vdd * lv[p]), "%.6fn %g" % (t0 + ramp[e], vdd * level)]
+        lv[p] = level
+        now[0] = t0 + ramp[e] + hold
+
+    def clock(level):
+        change(clk, level, HALF)
+        if level and all(lv.get(c) != a for c, a in clr):
+            st["q"] = nxt({p: lv[p] for p in dps})
+
+    def walk(start):
+        for k in cube_walk(len(dps), start):
+            change(dps[k], 1 - lv[dps[k]], DHALF, "data")
+
+    def goto(v):
+        for k, p in enumerate(dps):
+            if lv[p] != v[k]:
+                change(p, v[k], DHALF, "data")
+    # the state 1 (clock low, then high), then 0 (high, then low)
+    clock(1)
+    clock(0)
+    walk(one[0])
+    clock(1)
+    walk(one[0])
+    clock(0)
+    goto(zero[0])
+    clock(1)
+    walk(zero[0])
+    clock(0)
+    walk(zero[0])
+    for c, act in clr:
+        goto(one[0])
+        for cv in (1, 0):
+            clock(1)                                  # stores 1
+            if not cv:
+                clock(0)
+            for k in range(2):                        # over a stored 1, then over the reset value
+                tog = st["q"] == 1
+                change(c, act, HALF, "clear", [(o, "fall" if (1 - inv[o]) else "rise") for o in info["outs"]] if tog else [])
+                st["q"] = 0
+                change(c, 1 - act, HALF, "clear")
+            if cv:
+                clock(0)
+    tstop = now[0]
+    P = ports(net, name)
+    sup = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    L = ["* energycheck pins %s %s" % (name, lg.args[0]),
+         ".lib %s %s" % (job["models"], sec),
+         ".include %s" % os.path.abspath(net),
+         ".option method=gear reltol=1e-5 gmin=1e-15",
+         ".temp %g" % float(lg.attrs["nom_temperature"]),
+         "Xdut %s %s" % (" ".join(sup.get(p, p.lower()) for p in P), name),
+         "Vvdd vdd 0 %g" % vdd]
+    for p in info["ins"]:
+        L.append("V%s %s 0 PWL(%s)" % (p, p.lower(), " ".join(pts[p])) if p in pts else
+                 "V%s %s 0 DC %g" % (p, p.lower(), vdd * held[p]))
+    for o in info["outs"]:
+        L.append("C%s %s 0 %gp" % (o.lower(), o.lower(), C_Q if o == q else C_OTHER))
+    L.append(".tran %gp %.6fn 0 %gp" % (maxstep, tstop, maxstep))
+    for n, ev in enumerate(evs):
+        b = min([x for x in starts if x > ev["start"]] + [tstop])
+        ev["end"] = b
+        L.append(".meas tran q%d integ i(vvdd) from=%.6fn to=%.6fn" % (n, ev["start"] - 0.001, b - 0.001))
+        for o in info["outs"]:
+            L.append(".meas tran a%s%d find v(%s) at=%.6fn" % (o.lower(), n, o.lower(), ev["start"] - 0.002))
+            L.append(".meas tran b%s%d find v(%s) at=%.6fn" % (o.lower(), n, o.lower(), b - 0.002))
+    out, log = run_ngspice(slots, "%s_%s_pins" % (lg.args[0], name), "\n".join(L) + "\n.end\n")
+    vals = {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out)}
+    res = []
+    short = name.split("__", 1)[-1]
+
+    def rail(v):
+        if min(v, vdd - v) > 0.1 * vdd:
+            raise RuntimeError("an output at %.3f V, not at a rail" % v)
+        return 1 if v > vdd / 2 else 0
+    for n, ev in enumerate(evs):
+        if "q%d" % n not in vals:
+            raise RuntimeError("measurement %d missing (%s)" % (n, log))
+        for o in info["outs"]:
+            a, b = rail(vals["a%s%d" % (o.lower(), n)]), rail(vals["b%s%d" % (o.lower(), n)])
+            want = ev["q"] != inv[o]
+            if a != want:
+                raise RuntimeError("%s is %d before %s %s %s, %d expected (%s)" % (o, a, ev["kind"], ev["pin"], ev["edge"], want, log))
+            if (a != b) != any(x == o for x, _ in ev["sw"]):
+                raise RuntimeError("%s %s %s: %s went %d -> %d" % (ev["kind"], ev["pin"], ev["edge"], o, a, b))
+        res.append(dict(lib=lg.args[0], cell=name, short=short, corner=corner_of(lg), clk=clk,
+                        kind=ev["kind"], pin=ev["pin"], edge=ev["edge"], k=n, env=ev["env"], sw=ev["sw"],
+                        sim=-vals["q%d" % n] * vdd * 1e12))
     return res
 
 
@@ -343,13 +571,17 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--template", default="hd")
     ap.add_argument("--lib", action="append", required=True)
-    ap.add_argument("--old", action="append", default=[])
+    ap.add_argument("--old", action="append", default=[],
+                    help="a copy of the 743c6c8 views (clock power without when, Q and Q_N both holding the event)")
+    ap.add_argument("--old-nodatapower", action="append", default=[],
+                    help="a copy of the 1455f9d views (no internal_power on the data pins)")
     ap.add_argument("--cells", default="")
     ap.add_argument("--netdir")
     ap.add_argument("--rundir", help="default: build/<template>/energycheck in the repository")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--seed", type=int, default=1, help="picks the planted event of each flip-flop and corner")
-    ap.add_argument("--maxstep", type=float, default=5.0, help="transient maximum step (ps)")
+    ap.add_argument("--maxstep", type=float, default=5.0, help="transient maximum step of the clock decks (ps)")
+    ap.add_argument("--maxstep-pins", type=float, default=20.0, help="transient maximum step of the pin decks (ps)")
     a = ap.parse_args()
     counts = {"ok": 0, "BAD": 0}
 
@@ -375,11 +607,13 @@ def main():
             raise InputError("no model library %s" % models)
         libs = [(p, read_lib(p)) for p in a.lib]
         olds = [(p, read_lib(p)) for p in a.old]
+        nodata = [(p, read_lib(p)) for p in a.old_nodatapower]
     except InputError as e:
         say(False, "input: %s" % e)
         return close(2)
-    print("energycheck: plant seed %d, transient maximum step %g ps, rule |lib-sim| <= max(%g %% of sim, %g fJ)" % (
-        a.seed, a.maxstep, 100 * REL, 1e3 * FLOOR))
+    print("energycheck: plant seed %d, transient maximum step %g ps (clock decks), %g ps (pin decks), rule "
+          "|lib-sim| <= max(%g %% of sim, %g fJ (clock events), %g fJ (data and clear pin events))" % (
+              a.seed, a.maxstep, a.maxstep_pins, 100 * REL, 1e3 * FLOOR, 1e3 * FLOOR_PIN))
     jobs = []
     for path, lg in libs:
         n = 0
@@ -400,13 +634,18 @@ def main():
     for k in range(max(1, a.jobs)):
         slots.put(os.path.join(rundir, "w%d" % k))      # one run folder per worker
     events = {}          # library path -> events in job order
+    sims = [(jb, fn) for jb in jobs for fn in (simulate, simulate_pins)]
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        futs = [ex.submit(simulate, jb, slots, a.maxstep) for jb in jobs]
-        for jb, fu in zip(jobs, futs):
+        futs = [ex.submit(fn, jb, slots, a.maxstep if fn is simulate else a.maxstep_pins) for jb, fn in sims]
+        for (jb, fn), fu in zip(sims, futs):
             try:
                 events.setdefault(jb["path"], []).extend(fu.result())
             except Exception as e:  # a failed simulation is a failure, not a crash
-                say(False, "%s %s: simulation failed: %s" % (jb["cg"].args[0], corner_of(jb["lg"]), e))
+                say(False, "%s %s: %s simulation failed: %s" % (jb["cg"].args[0], corner_of(jb["lg"]),
+                                                                "clock" if fn is simulate else "data and clear pin", e))
+    nsim = sum(len(v) for v in events.values())
+    print("energycheck: %d transients (%d flip-flops x corners, a clock deck and a pin deck each), %d events" % (
+        len(sims), len(jobs), nsim))
     # ---- the real check, then the plants through the same comparison
     for path, lg in libs:
         evs = events.get(path, [])
@@ -416,32 +655,53 @@ def main():
             say(False, "input: %s" % e)
             continue
         if not res:
-            say(False, "%s: no clock event was compared" % path)
+            say(False, "%s: no event was compared" % path)
             continue
         for r in res:
             if r["lib"] is None:
                 say(False, "%s: %s" % (describe(r["ev"]), r["why"]))
             else:
-                floor = REL * abs(r["ev"]["sim"]) < FLOOR
+                fl = floor_of(r["ev"])
                 say(r["ok"], "%s: sim=%.4f lib=%.4f fJ (%+.1f %%%s)" % (
                     describe(r["ev"]), 1e3 * r["ev"]["sim"], 1e3 * r["lib"], err(r),
-                    ", within the %g fJ floor" % (1e3 * FLOOR) if floor else ""))
+                    ", the %g fJ floor decides" % (1e3 * fl) if REL * abs(r["ev"]["sim"]) < fl else ""))
         base = {key(r["ev"]): r for r in res}
+        # picked with the seed among the events the relative rule decides (10 % of |sim| above
+        # the floor), so that x1.11 and x0.89 must fail: a clock event per flip-flop, a data
+        # pin event and a clear pin event per file
+        picks = []
         for cell in dict.fromkeys(e["cell"] for e in evs):
-            pick = random.Random("%d %s %s" % (a.seed, lg.args[0], cell)).choice([e for e in evs if e["cell"] == cell])
+            picks.append(("%s clock" % cell, [e for e in evs if e["cell"] == cell and e["kind"] == "clock"]))
+        for kind in ("data", "clear"):
+            if any(e["kind"] == kind for e in evs):
+                picks.append((kind, [e for e in evs if e["kind"] == kind]))
+        for what, group in picks:
+            cand = [e for e in group if REL * abs(e["sim"]) >= floor_of(e)]
+            if not cand:
+                say(False, "plant %s %s: no event to plant into (%d events, none where 10 %% of |sim| exceeds "
+                    "the floor)" % (corner_of(lg), what, len(group)))
+                continue
+            pick = random.Random("%d %s %s" % (a.seed, lg.args[0], what)).choice(cand)
             for ok, line in plants(path, base, pick, a.seed, os.path.join(rundir, "plants")):
                 say(ok, line)
-    # ---- the known-wrong copies: every event both Q and Q_N held must disagree
-    for opath, og in olds:
+    # ---- the known-wrong copies, compared with the events simulated for the same library
+    def old_results(opath, og):
         evs = [e for path, lg in libs if lg.args[0] == og.args[0] for e in events.get(path, [])]
         if not evs:
             say(False, "old %s: no simulated event of library %s to compare" % (opath, og.args[0]))
-            continue
+            return None
         try:
-            res = compare(opath, evs)
+            return compare(opath, evs)
         except InputError as e:
             say(False, "input: %s" % e)
+            return None
+    # 743c6c8: every clock event both Q and Q_N held must disagree, and the clock power has no
+    # `when` (its clock events; its data and clear pins carry no power, as in the 1455f9d copy)
+    for opath, og in olds:
+        res = old_results(opath, og)
+        if res is None:
             continue
+        res = [r for r in res if r["ev"]["kind"] == "clock"]
         expect = [r for r in res if len(r["ev"]["sw"]) >= 2]
         caught = [r for r in expect if r["lib"] is not None and not r["ok"]]
         broken = [r for r in res if r["lib"] is None]
@@ -459,12 +719,38 @@ def main():
         if withwhen:
             probs.append("clock power taken from a `when` group at %d events" % len(withwhen))
         say(not probs, "old %s: caught %d of %d expected toggle events (two outputs switching, summed/simulated: %s); "
-            "clock power without `when` at %d of %d events; %d other events disagree%s" % (
+            "clock power without `when` at %d of %d clock events; %d other clock events disagree%s" % (
                 os.path.basename(opath), len(caught), len(expect),
                 ", ".join("%s %s %d %.1f/%.1f fJ" % (r["ev"]["short"], r["ev"]["edge"], r["ev"]["k"],
                                                      1e3 * r["lib"], 1e3 * r["ev"]["sim"]) for r in caught) or "none",
                 len(res) - len(broken) - len(withwhen), len(res), len(other),
                 "; " + "; ".join(probs) if probs else ""))
+    # 1455f9d: the data pins carry no internal_power: every data event must find its pin without
+    # power (the event's energy in no table), none may be summed; the other events are reported
+    for opath, og in nodata:
+        res = old_results(opath, og)
+        if res is None:
+            continue
+        data = [r for r in res if r["ev"]["kind"] == "data"]
+        caught = [r for r in data if r["missing"]]
+        summed = [r for r in data if r["lib"] is not None]
+        broken = [r for r in data if r["lib"] is None and not r["missing"]]
+        rest = [r for r in res if r["ev"]["kind"] != "data"]
+        pins = sorted({"%s/%s" % (r["ev"]["short"], r["ev"]["pin"]) for r in caught})
+        probs = []
+        if not data:
+            probs.append("no data event was simulated")
+        if summed:
+            probs.append("%d data events summed from the copy (it has data pin power?), first %s" % (
+                len(summed), describe(summed[0]["ev"])))
+        if broken:
+            probs.append("lookup failed otherwise (an error of the check, not a catch) at %d data events, first %s: %s" % (
+                len(broken), describe(broken[0]["ev"]), broken[0]["why"]))
+        say(not probs and len(caught) == len(data), "old %s: %d of %d data events find no internal_power on their pin "
+            "(%s); of its %d clock and clear events %d agree, %d disagree, %d do not look up%s" % (
+                os.path.basename(opath), len(caught), len(data), ", ".join(pins) or "none", len(rest),
+                sum(1 for r in rest if r["ok"]), sum(1 for r in rest if r["lib"] is not None and not r["ok"]),
+                sum(1 for r in rest if r["lib"] is None), "; " + "; ".join(probs) if probs else ""))
     return close(1 if counts["BAD"] else 0)
 
 
