@@ -134,6 +134,7 @@ else bad "$L1 has no rising_edge arc: the damage cases neg, end and mpw have not
 # each must also fail on the copy of the 743c6c8 views (tests/cases/views_743c6c8), whose
 # max_capacitance was 200 fF, clock power and clear arcs unconditioned and hold tables swapped
 OLD=tests/cases/views_743c6c8/$T
+OLD2=tests/cases/views_1455f9d/$T      # no data pin power; the clear pin's release written where it cannot happen
 bench_lines() {   # title output exit: each "ok"/"BAD" line of an independent bench; its exit judged too
   local n=0 line
   while read -r line; do
@@ -169,6 +170,12 @@ for k in maxcap when; do
   if [ $rc = 0 ]; then while read -r l; do ok "$k names the defect of the 743c6c8 copy: $l"; done <<<"$out"
   else bad "$k on the 743c6c8 copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
 done
+# the 1455f9d copy (tests/cases/views_1455f9d): the clear pin's release written into states with
+# Q = 1, where it cannot happen (values never measured), and nothing else
+OLDS2=$(for c in $CORNERS; do echo $OLD2/${LIB}__$c.lib; done)
+out=$(python3 vgen/libaudit.py catch unmeasured $OLDS2 --ref $LIBS 2>&1); rc=$?
+if [ $rc = 0 ]; then while read -r l; do ok "when names the defect of the 1455f9d copy: $l"; done <<<"$out"
+else bad "when on the 1455f9d copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
 # plants in copies of the real files, read back through the same reader and check: one pin
 # just past each side of the max_capacitance rule (and just inside), every pin at 0.001 pF;
 # one flip-flop's clock power one unit of its last digit off the max of its when groups
@@ -219,7 +226,6 @@ python3 vgen/conscheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_s
 # group of the state + switching outputs' tables + C V^2/2); the 743c6c8 copy (Q and Q_N both
 # holding the event, the clock fall inside Q's rise) must disagree, and the 1455f9d copy
 # (tests/cases/views_1455f9d: no internal_power on the data pins) must hold no data pin's energy
-OLD2=tests/cases/views_1455f9d/$T
 python3 vgen/energycheck.py --template $T --seed $SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib \
   --old-nodatapower $OLD2/${LIB}__$c.lib; done) --rundir $TMP/energycheck --jobs 2 >$TMP/energycheck.out 2>&1; rc=$?
 bench_lines "energy (seed $SEED)" $TMP/energycheck.out $rc

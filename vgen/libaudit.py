@@ -1302,7 +1302,9 @@ def bad_plans(plans, folder):
 def catch(kind, old_paths, ref_paths):
     """The known defect of an old copy, named: maxcap - limits above today's (the reference
     files') fail the upper side, and nothing else fails; when - every flip-flop's clock power
-    lacks `when`, and nothing else fails.  Returns (good, lines)."""
+    lacks `when`, and nothing else fails; unmeasured - power tables written for states that
+    cannot occur (the 1455f9d copy's clear pin releases with Q = 1), and nothing else fails.
+    Returns (good, lines)."""
     olds = [load(p)[0] for p in old_paths]
     refs = {r.args[0]: r for r in (load(p)[0] for p in ref_paths)}
     out, good = [], True
@@ -1332,6 +1334,14 @@ def catch(kind, old_paths, ref_paths):
             out.append("%s: %d of %d pins whose limit is above today's fail the upper side (e.g. %s)%s" % (
                 base, len(caught), len(high), ", ".join(caught[:2]) or "none",
                 "; unexpected: %s" % ", ".join("%s %s" % x for x in unexpected[:3]) if unexpected else ""))
+        elif kind == "unmeasured":
+            ok, lines, summ, st = check_when(L, p)
+            hit = [ln.strip() for ln in lines if "written for a state that cannot occur" in ln]
+            other = [ln.strip() for ln in lines if ln.strip() not in hit]
+            g = bool(hit) and not other
+            out.append("%s: %d power tables written for a state that cannot occur (%s)%s" % (
+                base, len(hit), "; ".join(h.split(": rise_power")[0].split(": fall_power")[0] for h in hit[:4]) or "none",
+                "; unexpected: %s" % other[0][:120] if other else ""))
         else:
             ok, lines, summ, st = check_when(L, p)
             ffc = sorted(c.args[0] for c in L.find("cell") if c.find("ff"))
@@ -1362,7 +1372,7 @@ def _main(argv):
         cases = argv[2] if len(argv) > 2 else CASES
         return 0 if selftest(cases) else 1
     if argv[1:2] == ["catch"]:
-        # catch maxcap|when OLD.lib... --ref REF.lib...
+        # catch maxcap|when|unmeasured OLD.lib... --ref REF.lib...
         kind, rest = argv[2], argv[3:]
         k = rest.index("--ref") if "--ref" in rest else len(rest)
         good, lines = catch(kind, rest[:k], rest[k + 1:])
