@@ -931,7 +931,10 @@ class Bench:
                     lv[clk] = x
                     if x:
                         q = ns(tuple(lv[p] for p in data))
-                    t += crf + HALF0
+                    # a finished precharge or evaluation before the next data change: with 1.5 ns
+                    # (HALF0) hv saffsym_x1's D rise (ss, CLK high, Q 0) came out at -5.1 fJ, or
+                    # -2.5 fJ after a capture that toggled Q; with 3, 4 or 10 ns at -7.7 fJ
+                    t += crf + HALF_CONS
                 else:
                     e = "fall" if lv[x] else "rise"
                     pts[x] += [(t, vdd * lv[x]), (t + rf, vdd * (1 - lv[x]))]
