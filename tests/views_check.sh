@@ -136,7 +136,7 @@ else bad "$L1 has no rising_edge arc: the damage cases neg, end and mpw have not
 # maxcap also on the copy of the 1455f9d views (tests/cases/views_1455f9d), whose tt file
 # carried the ss limit
 OLD=tests/cases/views_743c6c8/$T
-OLD2=tests/cases/views_1455f9d/$T
+OLD2=tests/cases/views_1455f9d/$T      # no data pin power; the clear pin's release written where it cannot happen
 bench_lines() {   # title output exit: each "ok"/"BAD" line of an independent bench; its exit judged too
   local n=0 line
   while read -r line; do
@@ -178,6 +178,11 @@ done
 out=$(python3 vgen/libaudit.py catch maxcap $OLDS2 --ref $LIBS 2>&1); rc=$?
 if [ $rc = 0 ]; then while read -r l; do ok "maxcap names the defect of the 1455f9d copy: $l"; done <<<"$out"
 else bad "maxcap on the 1455f9d copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
+# the 1455f9d copy (tests/cases/views_1455f9d): the clear pin's release written into states with
+# Q = 1, where it cannot happen (values never measured), and nothing else
+out=$(python3 vgen/libaudit.py catch unmeasured $OLDS2 --ref $LIBS 2>&1); rc=$?
+if [ $rc = 0 ]; then while read -r l; do ok "when names the defect of the 1455f9d copy: $l"; done <<<"$out"
+else bad "when on the 1455f9d copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
 # plants in copies of the real files, read back through the same reader and check: one pin
 # just past each side of the max_capacitance rule (and just inside), every pin at 0.001 pF;
 # one flip-flop's clock power one unit of its last digit off the max of its when groups
@@ -216,7 +221,6 @@ fi
 # the 743c6c8 copy (hold rise/fall exchanged) and the 1455f9d copy (saffscan_x1 SCE tables
 # made with D=0, SCD=1 only) must be caught, the latter at SCE in the state D&!SCD
 CS_SEED=${CONS_SEED:-1}
-OLD2=tests/cases/views_1455f9d/$T
 python3 vgen/conscheck.py --template $T --seed $CS_SEED --jobs 2 $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib --old $OLD2/${LIB}__$c.lib; done) \
   --rundir $TMP/conscheck >$TMP/conscheck.out 2>&1; rc=$?
 bench_lines "constraints (seed $CS_SEED)" $TMP/conscheck.out $rc
@@ -239,11 +243,13 @@ python3 vgen/conscheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_s
   --rundir $TMP/conscheck_x >$TMP/cons_x.out 2>&1; rc=$?
 [ $rc = 2 ] && grep -q "^BAD input" $TMP/cons_x.out && ok "constraints: a missing --old copy is an error of the check (exit 2)" \
   || bad "constraints: a missing --old copy gave exit $rc: $(tail -1 $TMP/cons_x.out)"
-# every clock event of every flip-flop: simulated supply energy = the sum a power tool forms from
-# the Liberty (clock pin group of the state + switching outputs' tables + C V^2/2); the 743c6c8
-# copy (Q and Q_N both holding the event, the clock fall inside Q's rise) must disagree
-python3 vgen/energycheck.py --template $T --seed $SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib; done) \
-  --rundir $TMP/energycheck --jobs 2 >$TMP/energycheck.out 2>&1; rc=$?
+# every supply event of every flip-flop (clock edges, data pin changes, clear pin edges, each in
+# each state): simulated supply energy = the sum a power tool forms from the Liberty (the pin's
+# group of the state + switching outputs' tables + C V^2/2); the 743c6c8 copy (Q and Q_N both
+# holding the event, the clock fall inside Q's rise) must disagree, and the 1455f9d copy
+# (tests/cases/views_1455f9d: no internal_power on the data pins) must hold no data pin's energy
+python3 vgen/energycheck.py --template $T --seed $SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib \
+  --old-nodatapower $OLD2/${LIB}__$c.lib; done) --rundir $TMP/energycheck --jobs 2 >$TMP/energycheck.out 2>&1; rc=$?
 bench_lines "energy (seed $SEED)" $TMP/energycheck.out $rc
 # its input missing or holding nothing to check is an error, never a pass or a catch (no simulation)
 python3 vgen/energycheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_such_copy.lib \
