@@ -33,12 +33,12 @@ limit (sim <= b: not optimistic beyond the rule) and the run at a does not (sim 
 not pessimistic beyond it).  Two runs a point and one reference per (CLK slew,
 level of the pin at the edge) of a pin and state, by count; no search.
 Why a 10 ps floor: the two benches differ in their time steps and searches.  This
-deck: a fixed 10 ps maximum step, ngspice's default trtol; its searched results moved by
-at most 2.1 ps from a 10 ps to a 5 ps step (16 points, saffsym_x1 hd ss, --measure) and
-by at most 0.7 ps from 5 ps to 1 ps (20 points: saffsym_x1 hd and hv ss, saffscan_x1 hv
-tt).  The characterization: trtol 1 and a 100 ps maximum step, within 1.7 ps of a fixed
-5 ps step by its own measurement, a search to 1.95 ps.  Together about 6.5 ps; the floor
-is 10 ps.
+deck: trtol 1 and a 20 ps maximum step; its searched results lay within 3.9 ps of those
+with a fixed 5 ps step at ngspice's default trtol (16 points, saffsym_x1 hd ss, --measure,
+a third of the CPU), which moved by at most 0.7 ps from 5 ps to 1 ps (20 points: saffsym_x1
+hd and hv ss, saffscan_x1 hv tt).  The characterization: trtol 1 and a 100 ps maximum step,
+within 1.7 ps of a fixed 5 ps step by its own measurement, a search to 1.95 ps.  Together
+at most about 8 ps; the floor is 10 ps.
 
 --measure: instead of the two runs, a search of each point to RES = 1 ps (regula falsi
 with the Illinois rule around the Liberty value, the full range where that bracket does
@@ -90,7 +90,6 @@ REL, FLOOR = 0.10, 0.010                 # pass rule: 10 % of |sim|, at least 10
 RES = 0.001                              # ns: a search stops at this bracket width; the middle is reported
 BRACKET_REL, BRACKET_ABS = 0.25, 0.030   # a search's first bracket: lib +- max(25 %, 30 ps)
 PLANT_MIN = 0.15                         # ns: a planted entry's |lib| (its x1.09/x0.91 copies pass by 1.5 ps or more)
-TRTOL = os.environ.get("CONS_TRTOL", "")
 COMBOS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 
 
@@ -344,7 +343,7 @@ def timeline(lg, sc, scmin, sdmax):
     setup run's pin stays at the other level until its trial ramp); the measured CLK
     edge at t2, 1 ns clear of the earliest ramp of the full range searched (-w..w,
     w = 1.5 ns + half the CLK and the slowest pin ramp of the table): a low phase of
-    4.5 ns and more, as long as the characterization's or longer."""
+    5 ns and more, as long as the characterization's or longer."""
     rc = liberty.full_ramp(lg, sc, "rise")
     fast = liberty.full_ramp(lg, scmin, "rise")
     rdmax = max(liberty.full_ramp(lg, sdmax, e) for e in ("rise", "fall"))
@@ -440,9 +439,11 @@ def deck(lg, group, net, trials, searches, maxstep):
     L = ["* conscheck %s %s %s [%s]" % (cname, lg.args[0], pin, it0["state"]),
          ".lib %s %s" % (os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice"), sec),
          ".include %s" % os.path.abspath(net),
-         # default accuracy misreads delays by ~10 %; explicit maximum step in each tran below
+         # default accuracy misreads delays by ~10 %; explicit maximum step in each tran below;
+         # trtol 1 lets the step follow the waveform (module docstring: within 3.9 ps of a fixed
+         # 5 ps step at ngspice's default trtol, at a third of the CPU)
          # KLU: the same results as the default solver to every printed digit, 30-50 % less CPU
-         ".option method=gear reltol=1e-5 klu%s" % TRTOL,
+         ".option method=gear reltol=1e-5 trtol=1 klu",
          ".temp %g" % temp,
          "Xdut %s %s" % (" ".join(sup.get(p, p.lower()) for p in P), cname),
          "Vvdd vdd 0 %g" % vdd]
@@ -909,7 +910,7 @@ def main():
     ap.add_argument("--netdir")
     ap.add_argument("--rundir", help="run folder (default: build/<template>/conscheck in the repository)")
     ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--maxstep", type=float, default=10.0, help="maximum transient step, ps (10)")
+    ap.add_argument("--maxstep", type=float, default=20.0, help="maximum transient step, ps (20)")
     ap.add_argument("--measure", action="store_true", help="search every point (a developer's command)")
     a = ap.parse_args()
     T = a.template
