@@ -857,8 +857,8 @@ class Bench:
         """Energy (pJ) of the clear pin's own edges, every output at CMIN, with the clock
         high and low: one transient per slew and clock state: a clock edge stores 1, the
         clear falls (the outputs toggle: the base of the clear arc's event), rises, falls
-        again (no toggle) and rises.  `when` over the clock and the state output (IQ)
-        read from the waveform before each edge."""
+        again (no toggle) and rises.  `when` over the clock, the data pins' levels and the
+        state output (IQ) read from the waveform before each edge."""
         d = self.info["seq"]
         vdd = self.vdd
         rp = d["reset"]["pin"]
@@ -867,6 +867,11 @@ class Bench:
         side, hi = self.data_for(dp)
         iq = [o for o, v in d["outputs"].items() if v == "IQ"][0]
         crf = CAP_SLEW * 1e-9 / SLEW_SPAN
+        # measured in one state of the data pins (the first that stores 1), which `when` names:
+        # a state that no group names takes the unconditioned group, and the independent
+        # energy check reports such states as not characterized
+        dl = dict(side, **{dp: 1 if hi else 0})
+        dlits = [("" if dl.get(p, 0) else "!") + p for p in self.info["signals"] if p in d["data"]]
         states = {}
         for si, s in enumerate(slews):
             rf = s * 1e-9 / SLEW_SPAN
@@ -893,7 +898,7 @@ class Bench:
                     qv = self.m("rp%d integ i(vvpwr) from=%.6g to=%.6g" % (k, ts[k] - 1e-12, b - 1e-12))
                     if qv is None:
                         raise RuntimeError("reset power: integral failed")
-                    w = "%s%s&%s%s" % ("" if cv else "!", clk, "" if q else "!", iq)
+                    w = "&".join(["%s%s" % ("" if cv else "!", clk)] + dlits + ["%s%s" % ("" if q else "!", iq)])
                     st = states.setdefault((w, e), {"when": w, "edge": e, "clk": cv, "q": q, "m": {}})
                     en = -qv * vdd * 1e12 - (0.5 * CMIN * vdd * vdd * 1e12 if (e == "fall" and q) else 0.0)
                     st["m"].setdefault(si, []).append(en)

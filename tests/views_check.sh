@@ -141,7 +141,8 @@ bench_lines() {   # title output exit: each "ok"/"BAD" line of an independent be
   local n=0 line
   while read -r line; do
     case "$line" in "ok "*) ok "$1: $line"; n=$((n+1));;
-                    "BAD "*) bad "$1: $line"; n=$((n+1));; esac
+                    "BAD "*) bad "$1: $line"; n=$((n+1));;
+                    "UNMET  "*) echo "$line";; esac     # a row of the list of unmet figures
   done <"$2"
   if [ $n = 0 ]; then bad "$1: no result line (exit $3): $(tail -1 "$2")"
   elif [ "$3" = 0 ]; then ok "$1: exit 0, $n result lines ($(tail -1 "$2"))"

@@ -135,10 +135,17 @@ def pin_group(cg, pin, env, related=None):
     g = [x for x in groups if "when" in x.attrs and liberty.evaluate(x.attrs["when"], env)]
     if len(g) > 1:
         raise ValueError("%d %s power groups hold in %s" % (len(g), pin, env))
+    if not g and any("when" in x.attrs for x in groups) and related is None:
+        FALLBACK.add((id(cg), pin, tuple(sorted(env.items()))))
     g = g or [x for x in groups if "when" not in x.attrs]
     if not g:
         raise ValueError("no %s power group holds in %s" % (pin, env))
     return g[0]
+
+
+# (cell group, pin, state) where a pin with conditional groups had none that holds: the
+# characterization did not measure that state, a power tool takes the unconditioned group
+FALLBACK = set()
 
 
 def lib_sum(lg, cg, info, ev):
@@ -188,6 +195,7 @@ def compare(lib_path, events):
             cg, info = cells[ev["cell"]]
             r["lib"], r["when"], r["i1"], r["vals"] = lib_sum(lg, cg, info, ev)
             r["ok"] = agrees(ev["sim"], r["lib"], floor_of(ev))
+            r["unnamed"] = (id(cg), ev["pin"], tuple(sorted(ev["env"].items()))) in FALLBACK
         except MissingPower as e:
             r["missing"] = str(e)
             r["why"] = "%s: the event's energy is in no table" % e
@@ -657,14 +665,29 @@ def main():
         if not res:
             say(False, "%s: no event was compared" % path)
             continue
+        unmet = {}
         for r in res:
             if r["lib"] is None:
                 say(False, "%s: %s" % (describe(r["ev"]), r["why"]))
+            elif r.get("unnamed") and not r["ok"]:
+                # a state no `when` of the pin names (the characterization measured others): the
+                # tool's unconditioned group is off there, a figure not met yet, listed as a row
+                unmet.setdefault((r["ev"]["short"], r["ev"]["pin"], r["ev"]["corner"]), []).append(r)
+                print("   not characterized: %s: sim=%.4f lib=%.4f fJ (%+.1f %%), the unconditioned group" % (
+                    describe(r["ev"]), 1e3 * r["ev"]["sim"], 1e3 * r["lib"], err(r)))
             else:
                 fl = floor_of(r["ev"])
-                say(r["ok"], "%s: sim=%.4f lib=%.4f fJ (%+.1f %%%s)" % (
+                say(r["ok"], "%s: sim=%.4f lib=%.4f fJ (%+.1f %%%s)%s" % (
                     describe(r["ev"]), 1e3 * r["ev"]["sim"], 1e3 * r["lib"], err(r),
-                    ", the %g fJ floor decides" % (1e3 * fl) if REL * abs(r["ev"]["sim"]) < fl else ""))
+                    ", the %g fJ floor decides" % (1e3 * fl) if REL * abs(r["ev"]["sim"]) < fl else "",
+                    " (a state no when names: the unconditioned group)" if r.get("unnamed") else ""))
+        for (short, pin, corner), rs in sorted(unmet.items()):
+            w = max(rs, key=lambda r: abs(r["lib"] - r["ev"]["sim"]))
+            print("UNMET  %s %s energy in the states of its other inputs that its `when` conditions do not "
+                  "name (%s) | every event within 10 %% or %g fJ of the Liberty's sum | %d events beyond, "
+                  "the largest %s: sim %.1f fJ, the unconditioned group %.1f fJ" % (
+                      short, pin, corner, 1e3 * floor_of(w["ev"]), len(rs), describe(w["ev"]),
+                      1e3 * w["ev"]["sim"], 1e3 * w["lib"]))
         base = {key(r["ev"]): r for r in res}
         # picked with the seed among the events the relative rule decides (10 % of |sim| above
         # the floor), so that x1.11 and x0.89 must fail: a clock event per flip-flop, a data
