@@ -239,6 +239,15 @@ for c in $CORNERS; do
     ok "constraints: the copy of the 1455f9d views at $c is caught at saffscan_x1 SCE in the state D&!SCD"
   else bad "constraints: the 1455f9d copy at $c not caught at saffscan_x1 SCE [D&!SCD&RESET_B]: $(echo "${l:-no line}" | cut -c1-300)"; fi
 done
+# recovery and removal are characterized (char/vchar.py) but no deck of their own simulates them
+# yet: one row of the list of unmet figures per flip-flop with them
+for c in $(python3 -c "
+import sys; sys.path.insert(0, 'vgen'); import liberty
+lg = liberty.parse(open('$V/${LIB}__$TT.lib').read())
+print(' '.join(c.args[0].split('__', 1)[1] for c in lg.find('cell')
+               if any(t.attrs.get('timing_type') in ('recovery_rising', 'removal_rising') for p in c.find('pin') for t in p.find('timing'))))"); do
+  echo "UNMET  recovery and removal of $c | every Liberty entry type re-simulated by an independent bench | recovery_rising/removal_rising tables not re-simulated (vgen/conscheck.py covers setup and hold)"
+done
 # a missing copy is an error of the check (exit 2), never a catch (no simulation is run)
 python3 vgen/conscheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_such_copy.lib \
   --rundir $TMP/conscheck_x >$TMP/cons_x.out 2>&1; rc=$?
