@@ -127,14 +127,21 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   Energy is counted once per event: the clock pin's rise_power and fall_power per state of the
   deciding data pin and the stored state (`when`, 4 states; `clock_power`, one transient per
   clock slew, every output at 0.5 fF, the data changing in the middle of a high phase and its
-  own energy left out), the clear pin's likewise over the clock and the state (`reset_power`);
+  own energy left out), the clear pin's likewise over the clock and the state (`reset_power`,
+  measured in one state of the data pins, which its `when` names; the unconditioned group stands
+  for the others, a row of the unmet list where it is off), each data pin's own rise and fall
+  per state of the clock, the stored state and the other data pins where they differ
+  (`data_power`, nothing toggles; a state variable is left out of the conditions where its
+  states agree within 5 % or 0.1 fJ);
   a rise that toggles the outputs holds the event's base there, and the output tables (related
   CLK or RESET_B) hold only the load's increment above it (zero at 0.5 fF, as the kit's
   dfxbp_1 tables are near zero there), so Q and Q_N do not both carry the same event and the
   following clock fall is not in Q's rise energy.  The unconditioned group of each set is
   the worst (largest) of its states (`vgen/libaudit.py when`); `vgen/energycheck.py` simulates every
-  clock event of every flip-flop with a deck of its own and compares it with the sum a power tool
-  forms from these groups (within 10 %; measured -1.8 … +7.2 %).  Leakage in 4 states.  The library's
+  supply event of every flip-flop (clock edges in each state, each data pin's rise and fall in each
+  state, the clear pin's edges with the clock high and low) with decks of its own and compares it
+  with the sum a power tool forms from these groups (clock events within 10 % or 0.2 fJ, data and
+  clear pin events within 10 % or 1 fJ).  Leakage in 4 states.  The library's
   four flip-flops (saffscan_x1 with scan and asynchronous reset) are characterized at tt and ss;
   `tests/views_seqtest.sh` (`make views-seqtest`, `VIEWS_SEQTEST=1` in the check) runs the
   same code on the schematic test flip-flop `tests/cases/vtr_hd__tdffr_x1.cdl`, outside the CI gate.
@@ -228,16 +235,29 @@ a catch), and a check that finds nothing to check fails.
   (`tests/cases/views_1455f9d`), whose tt files carried the ss limits: maxcap fails on the tt
   pins whose limit is below today's tt limit (lower side) and on nothing else.
   A pin more than 10 % off today's limit must fail that side; nearer, it may pass.
-* `vgen/libaudit.py --selftest`: 34 hand-made cases on `tests/cases/libaudit/tiny.lib`; fewer
+* `vgen/conscheck.py`: every setup/hold table of every flip-flop, in each state of the other data
+  pins, at its four corner points, per corner: the experiment run at both ends of the window of
+  simulated values that agree with the entry (within 10 % or 10 ps): the end above must capture
+  within the 10 % degradation, the end below must not; plants: one seeded entry searched, then
+  planted x1.11 / x0.89 / -sim (fail, that entry alone) and x1.09 / x0.91 (pass), and one group's
+  rise and fall exchanged (fail where the windows cannot meet); the 743c6c8 copy is caught at hold
+  points and, at hv ss, at saffsym_x1's setup (155 ps optimistic), the 1455f9d copy at
+  saffscan_x1 SCE in the state D&!SCD (made with D=0, SCD=1 only).  `--measure` searches every
+  point instead (the figures of a Liberty, a developer's command).
+* `vgen/libaudit.py --selftest`: 39 hand-made cases on `tests/cases/libaudit/tiny.lib`; fewer
   cases run, a crash or a missing fixture is a failure (also run without its fixture in the check).
 * `vgen/resim.py`: the error is a fraction of the simulated value; plants: one seeded arc per
   corner at x1.11 / x0.89 of the simulated value (fail, that cell alone) and x1.09 / x0.91 (pass),
   cell_rise and cell_fall exchanged (fail).  A cell without a timing arc is a row of the unmet list.
-* `vgen/energycheck.py`: within 10 % of the simulated event or 0.2 fJ (the largest change of an
-  event's energy when the transient's maximum step is halved: 0.046 fJ hd, 0.19 fJ hv; the smallest
-  event, 3.07 fJ, is well above it, so the relative rule decides everywhere); plants: one clock
-  event per flip-flop and corner whose group entry makes the sum x1.11 / x0.89 (fail) and x1.09 /
-  x0.91 (pass); the old copy must fail at every toggle of a two-output flip-flop.
+* `vgen/energycheck.py`: clock events within 10 % of the simulated event or 0.2 fJ (the largest
+  change of an event's energy when the transient's maximum step is halved: 0.046 fJ hd, 0.19 fJ
+  hv), data and clear pin events within 10 % or 1 fJ (a sense amplifier's floating node keeps
+  drawing 0.5 fJ between windows); plants: one clock event per flip-flop and corner, one data and
+  one clear pin event per file, whose group entry makes the sum x1.11 / x0.89 (fail) and x1.09 /
+  x0.91 (pass); the 743c6c8 copy must fail at every toggle of a two-output flip-flop, the 1455f9d
+  copy has no data pin energy at all.  An event in a state that no `when` of its pin names (the
+  clear pin away from its measured data state) is compared with the unconditioned group; where
+  that is off, it is a row of the unmet list.
 
 ## Wiring (Makefile, tests/run.sh)
 
