@@ -35,6 +35,7 @@ import concurrent.futures as cf
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -311,6 +312,14 @@ class Bench:
             raise RuntimeError("data pin %s never decides next_state" % pin)
         return out
 
+    def last_table(self, tt, pin, when, edge):
+        """The committed Liberty's table of a constraint (job["last"], main() last_tables()),
+        a 3x3 list, or None: where each search starts."""
+        last = self.job.get("last", {})
+        # a state without its own group yet: the unconditioned one (made in one of the states)
+        t = last.get("|".join((tt, pin, when or "", edge))) or last.get("|".join((tt, pin, "", edge)))
+        return t if t and len(t) == len(CSLEWS) and all(len(r) == len(CSLEWS) for r in t) else None
+
     def cons_when(self, pin, side):
         """Liberty `when` of a constraint state: every other non-clock input at its
         level (side, else the descriptor's default)."""
@@ -466,11 +475,11 @@ class Bench:
         value with the pin settled long before (setup/recovery) or long after
         (hold); removal: the output peak after the edge stays below 10% of VDD.
         Search on f(offset) = measure - limit (pass: f <= 0, a failed capture is
-        f = inf) in the interval -1.5 .. 2.5 ns, bracketed to the resolution of
-        11 halvings (1.95 ps, about the 1-2 ps that the transient settings of
-        char/simopts.py move a result, a fifth of the 10 ps floor of the independent
-        check): straight-line steps and halving (search(); the result is a passing
-        offset, within the resolution above the 10 % point)."""
+        f = inf) over the grid of 2^11 steps of -1.5 .. 2.5 ns (1.95 ps, about the
+        1-2 ps that the transient settings of char/simopts.py move a result, a fifth of
+        the 10 ps floor of the independent check): the result is the lowest grid point
+        that passes (grid_search(): the same whatever the guess, which sets only the
+        number of runs)."""
         # the reference, with the waveforms of the point itself (capture()'s half period
         # follows the pin's slew): setup, recovery and removal, the pin's ramp starting
         # 0.2 ns after the clock's falling ramp before the edge has ended (it was centred on
@@ -491,44 +500,14 @@ class Bench:
         def f(off):
             v = self.capture(kind, pin, new, side, cs, ds, off, cap=cap)
             return math.inf if v is None or math.isinf(v) else v - limit
-        LO, HI = -1.5e-9, 2.5e-9             # LO: assumed to fail, HI: must pass
-        res = (HI - LO) / 2 ** 11
-        if guess is None:
-            lo, hi = LO, HI
-            fhi = f(hi)
-            if not fhi <= 0:
-                raise RuntimeError("%s %s: no passing offset below %g ns" % (kind, pin, hi * 1e9))
-            flo = f(lo)
-            if flo <= 0:
-                return lo * 1e9
-        else:
-            # bracket around the neighbouring point's result, widened 4x until it holds
-            g, dl = min(max(guess * 1e-9, LO), HI), 25e-12
-            hi = min(g + dl, HI)
-            fhi = f(hi)
-            lo = flo = None
-            while not fhi <= 0:
-                if hi >= HI:
-                    raise RuntimeError("%s %s: no passing offset below %g ns" % (kind, pin, HI * 1e9))
-                lo, flo = hi, fhi                 # a failing end
-                dl *= 4
-                hi = min(g + dl, HI)
-                fhi = f(hi)
-            if lo is None:
-                lo = max(g - 25e-12, LO)
-                flo = f(lo)
-            while flo <= 0:
-                if lo <= LO:
-                    return LO * 1e9
-                hi, fhi = lo, flo
-                dl *= 4
-                lo = max(hi - dl, LO)
-                flo = f(lo)
-        return search(f, lo, flo, hi, fhi, res, near=kind != "removal") * 1e9
+        return grid_search(f, 0.0 if guess is None else guess * 1e-9, kind, pin) * 1e9
 
-    def table(self, kind, pin, new, side, rows, cap=None, prev=None):
-        """Rows (clock slews) of one constraint table.  Each point's search starts
-        from a bracket around a prediction from the points already found: the point
+    def table(self, kind, pin, new, side, rows, cap=None, prev=None, last=None):
+        """Rows (clock slews) of one constraint table.  Each point's search (grid_search:
+        the result does not depend on where it starts) starts at the same point of
+        `last`, the table as the committed Liberty has it (main() reads them: a search
+        that finds it again takes three runs), else at a prediction from the points
+        already found: the point
         above shifted as its left neighbour moved from the point above that (both rows
         move alike with the data slew), else half the row's own trend (linear in the data
         slew), else the nearest point; the first point of the table starts around the
@@ -540,7 +519,9 @@ class Bench:
         for i in rows:
             for j, ds in enumerate(CSLEWS):
                 up = done[-1] if done else None
-                if up is not None and j > 0:
+                if last is not None:
+                    g = last[i][j]
+                elif up is not None and j > 0:
                     g = t[up][j] + t[i][j - 1] - t[up][j - 1]
                 elif j >= 2:
                     # half the straight trend: the tables bend over with the data slew
@@ -578,17 +559,17 @@ class Bench:
                     # at the measured edge; the edge captures next_state at that level.
                     new = (1 if e == "rise" else 0) if kind == "setup" else (0 if e == "rise" else 1)
                     prev = None
+                    tt = kind + ("_rising" if d.get("edge", "rise") == "rise" else "_falling")
                     for side, pol in states:
-                        tab = self.table(kind, pin, new, side, rows, cap=1 if new == pol else 0, prev=prev)
+                        when = self.cons_when(pin, side) if len(states) > 1 else None
+                        tab = self.table(kind, pin, new, side, rows, cap=1 if new == pol else 0, prev=prev,
+                                         last=self.last_table(tt, pin, when, e))
                         prev = tab if None not in tab else None
-                        res.append({"type": kind + ("_rising" if d.get("edge", "rise") == "rise" else "_falling"),
-                                    "related": d["clock"], "pin": pin,
-                                    "when": self.cons_when(pin, side) if len(states) > 1 else None,
-                                    "tables": {e: tab}})
+                        res.append({"type": tt, "related": d["clock"], "pin": pin, "when": when, "tables": {e: tab}})
         if reset:
             rp = d["reset"]["pin"]
             for kind in [k for k in ("recovery", "removal") if k in kinds]:
-                tab = {"rise": self.table(kind, rp, 1, {}, rows)}
+                tab = {"rise": self.table(kind, rp, 1, {}, rows, last=self.last_table(kind + "_rising", rp, None, "rise"))}
                 res.append({"type": kind + "_rising", "related": d["clock"], "pin": rp, "when": None, "tables": tab})
         return res
 
@@ -1076,59 +1057,90 @@ def repeated(vals, what):
     return sum(vals) / len(vals)
 
 
-def search(f, lo, flo, hi, fhi, res, near=False):
+def search(f, lo, flo, hi, fhi, res):
     """Passing end of a bracket [lo (f > 0, or inf), hi (f <= 0)] shrunk to at
     most `res`: Illinois false position while both ends are finite, halving
-    otherwise and whenever two steps did not halve the bracket.
-    near (f a smooth delay near its root: the constraint searches): the next trial
-    is the root of the straight line through the two finite trials of smallest |f|
-    (on a convex f the passing side's two points predict the root far better than
-    the bracket's ends), aimed res/4 to the passing side; the search also stops where
-    the bracket is at most 4 res wide and the line through its ends' values puts the
-    root within res/2 of the passing end (one more run would move the result by less
-    than the resolution).  The result is a run that passed."""
+    otherwise and whenever two steps did not halve the bracket."""
     kept, widths = 0, [hi - lo]
-    tlo, thi = flo, fhi
-    pts = [(x, g) for x, g in ((lo, flo), (hi, fhi)) if not math.isinf(g)]
-
-    def line_root():
-        a, b = sorted(pts, key=lambda p: abs(p[1]))[:2]
-        if a[1] == b[1]:
-            return None
-        return a[0] - a[1] * (b[0] - a[0]) / (b[1] - a[1])
     while hi - lo > res * 1.0001:
         slow = len(widths) > 2 and widths[-1] > widths[-3] / 2
-        r = line_root() if near and len(pts) >= 2 else None
-        # stop only on a narrow bracket whose ends' own values put the point near the
-        # passing end: a line through distant trials says nothing (saffnand_x1 clock-to-Q
-        # is flat for 300 ps above its setup point and steep below it)
-        if near and hi - lo <= 4 * res and not math.isinf(tlo) and tlo != thi and \
-                -thi * (hi - lo) / (tlo - thi) <= res / 2:
-            break
-        if near and r is not None and not slow and lo + res / 2 < r + res / 4 < hi - res / 2:
-            mid = r + res / 4
-        elif slow or math.isinf(flo) or flo == fhi:
+        if slow or math.isinf(flo) or flo == fhi:
             mid = (lo + hi) / 2
         else:
             mid = hi - fhi * (hi - lo) / (fhi - flo)
             mid = min(max(mid, lo + res / 2), hi - res / 2)
         fm = f(mid)
-        if not math.isinf(fm):
-            pts.append((mid, fm))
         if fm <= 0:
             hi, fhi = mid, fm
-            thi = fm
             if kept == 1 and not math.isinf(flo):
                 flo /= 2
             kept = 1
         else:
             lo, flo = mid, fm
-            tlo = fm
             if kept == -1:
                 fhi /= 2
             kept = -1
         widths.append(hi - lo)
     return hi
+
+
+GRID_LO, GRID_HI, GRID_N = -1.5e-9, 2.5e-9, 2 ** 11     # s: the constraint searches' grid
+
+
+def grid_search(f, guess, kind="", pin=""):
+    """The lowest point of the grid GRID_LO + k (GRID_HI - GRID_LO) / GRID_N, k = 0..GRID_N,
+    at which f (monotone: fails below a point, passes from it on) passes (f <= 0), s.
+    The result depends on f alone, not on the guess or the path: the search ends on a
+    bracket of one grid step, a failing k and a passing k + 1.  From the grid point
+    nearest the guess: one step down if it passes, one up if it fails (a guess from the
+    same point's last result ends there: three runs with the reference), else steps
+    widened 4x until the bracket holds; inside it straight-line steps on the finite
+    values, rounded to the grid, and halving while an end is infinite or two steps did
+    not halve the bracket.  GRID_LO passing is returned as is (a table value at the end
+    of the range is flagged by vgen/libcheck.py); GRID_HI failing is an error."""
+    step = (GRID_HI - GRID_LO) / GRID_N
+    vals = {}
+
+    def at(k):
+        if k not in vals:
+            vals[k] = f(GRID_LO + k * step)
+        return vals[k]
+    k0 = min(max(int(round((guess - GRID_LO) / step)), 0), GRID_N)
+    if at(k0) <= 0:
+        hi, d = k0, 1
+        while True:
+            lo = max(hi - d, 0)
+            if at(lo) > 0:
+                break
+            hi = lo
+            if hi == 0:
+                return GRID_LO
+            d *= 4
+    else:
+        lo, d = k0, 1
+        while True:
+            hi = min(lo + d, GRID_N)
+            if at(hi) <= 0:
+                break
+            lo = hi
+            if lo == GRID_N:
+                raise RuntimeError("%s %s: no passing offset below %g ns" % (kind, pin, GRID_HI * 1e9))
+            d *= 4
+    widths = [hi - lo]
+    while hi - lo > 1:
+        slow = len(widths) > 2 and widths[-1] > widths[-3] / 2
+        flo, fhi = vals[lo], vals[hi]
+        if slow or math.isinf(flo) or flo == fhi:
+            mid = (lo + hi) // 2
+        else:
+            mid = int(round(hi - fhi * (hi - lo) / (fhi - flo)))
+            mid = min(max(mid, lo + 1), hi - 1)
+        if at(mid) <= 0:
+            hi = mid
+        else:
+            lo = mid
+        widths.append(hi - lo)
+    return GRID_LO + hi * step
 
 
 LEAK_FLOOR = 1e-16      # A: below this |I(VPWR)| is the solver's rounding (tie cells: about 2e-18 A)
@@ -1495,6 +1507,37 @@ def dc_netlist(src, dst):
     return dst
 
 
+def last_tables(path, cell):
+    """{"type|pin|when|edge": [[ns]]} of one cell's setup/hold/recovery/removal tables in a
+    committed Liberty file (the written text: `timing ()` groups with timing_type, when and
+    rise/fall_constraint values), or {} without the file.  Only where the searches start."""
+    if not os.path.exists(path):
+        return {}
+    txt = open(path).read()
+    m = re.search(r'\bcell \("[^"]*__%s"\) \{' % re.escape(cell), txt)
+    if not m:
+        return {}
+    nxt = re.search(r'\n  cell \(', txt[m.end():])
+    body = txt[m.end(): m.end() + nxt.start() if nxt else len(txt)]
+    out = {}
+    for pm in re.finditer(r'\n    pin \("([^"]+)"\) \{', body):
+        pin = pm.group(1)
+        pend = body.find('\n    pin (', pm.end())
+        pb = body[pm.end(): pend if pend > 0 else len(body)]
+        for tm in re.finditer(r'timing \(\) \{(.*?)\n      \}', pb, re.S):
+            g = tm.group(1)
+            tt = re.search(r'timing_type : (\w+);', g)
+            if not tt or not tt.group(1).startswith(("setup", "hold", "recovery", "removal")):
+                continue
+            w = re.search(r'when : "([^"]*)";', g)
+            for e in ("rise", "fall"):
+                v = re.search(r'%s_constraint \([^)]*\) \{.*?values \((.*?)\);' % e, g, re.S)
+                if v:
+                    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', v.group(1))]
+                    out["|".join((tt.group(1), pin, w.group(1) if w else "", e))] = rows
+    return out
+
+
 def kv(items):
     d = {}
     for it in items or []:
@@ -1561,7 +1604,10 @@ def main():
                     continue
                 tag = part.replace(":", "_")
                 jp = os.path.join(out, "run", "%s_%s_%s.job.json" % (cell, corner, tag))
-                job = {"info": info, "corner": corner, "grid": a.grid, "part": part,
+                last = {}
+                if part.startswith(("cons:", "recrem:")):
+                    last = last_tables(os.path.join(REPO, "views", T, "vtr_%s__%s.lib" % (T, corner)), cell)
+                job = {"info": info, "corner": corner, "grid": a.grid, "part": part, "last": last,
                        "netlist": dcnets[cell] if part == "leak" else net,
                        "models": models,
                        "out": os.path.join(cdir, "%s__%s.json" % (cell, tag))}
