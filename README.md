@@ -69,8 +69,8 @@ installed by the project yet; none named in our requirements was missing.
 | Magic drc(full) / KLayout deck, between taps and in arrays | 0 / 0 | 0 / 0 |
 | netgen LVS, extracted (R+C) simulation vs model at tt and ss | 15 match, 30 pass | 15 match, 30 pass |
 | flip-flop widths in sites (kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47, saffscan 64 (no 3.3 V kit library is installed to compare with) |
-| views (regenerated and compared in CI) | LEF, Liberty tt/ss (7x7, setup/hold/recovery/removal, min_pulse_width of CLK and RESET_B), Verilog (specify with $setuphold/$recrem/$width), CDL/SPICE, datasheets of all 15 | the same, tt_025C_3v30 / ss_100C_3v00 |
-| Liberty definitions (checked in CI by readers of their own; each check is also run on planted copies of the real files just past and just inside its limits, and must name the defects of the 743c6c8 copy in `tests/cases/views_743c6c8`; views/README) | hold tables named by the constrained pin's transition; max_capacitance per output from both sides (`vgen/libaudit.py maxcap`: within max_transition, not beyond the tables, reaching 0.97 x max_transition at the corner that sets it; 11/11 pins; the kit's tt Liberty 451/451); clock and clear pin energy per state with `when`, saffscan_x1 clear arcs per clock state, each set with its worst unconditioned (`libaudit.py when`); setup and hold at every flip-flop, constrained pin, check, edge and table corner per corner (`vgen/conscheck.py`, 48 comparisons, within 10 % or 10 ps; constraint experiments with 3 ns clock phases); every clock event's simulated energy against the Liberty's sum (`vgen/energycheck.py`, within 10 % or 0.2 fJ) | the same |
+| views (regenerated and compared in CI) | LEF, Liberty tt/ss (7x7, setup/hold per state of the other data pins with the worst unconditioned, recovery/removal, min_pulse_width of CLK and RESET_B, data pin energy; each corner's own max_capacitance), Verilog (specify with $setuphold/$recrem/$width), CDL/SPICE, datasheets of all 15 | the same, tt_025C_3v30 / ss_100C_3v00 |
+| Liberty definitions (checked in CI by readers of their own; each check is also run on planted copies of the real files just past and just inside its limits, and must name the defects of the 743c6c8 and 1455f9d copies in `tests/cases/`; views/README) | hold tables named by the constrained pin's transition; max_capacitance per output and corner file from both sides (`vgen/libaudit.py maxcap`: within max_transition, not beyond the tables, reaching 0.97 x max_transition; 11/11 pins; the kit's tt Liberty 451/451); clock, clear and data pin energy per state with `when`, saffscan_x1 clear arcs per clock state, setup/hold per state of the other data pins, each set with its worst unconditioned and only reachable, measured states (`libaudit.py when`); setup and hold at every flip-flop, constrained pin, state, check, edge and table corner per corner (`vgen/conscheck.py`, 288 points a template, within 10 % or 10 ps); every supply event's simulated energy against the Liberty's sum (`vgen/energycheck.py`, clock events within 10 % or 0.2 fJ, data and clear pin events within 10 % or 1 fJ) | the same |
 | block (`tests/flow_check.sh T`, in CI) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset), 61 logic cells incl. 15 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | every cell: 11 simple cells and 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4), taps aligned across rows, HVNTM placement repair before routing; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met incl. min pulse width (docs/hv.md) |
 
 Whole gate (`.ci/run` on a clean clone, empty HOME), b9a0794: 1359 passed, 0 failed, UNMET (37), in
