@@ -1190,7 +1190,9 @@ def write_outputs(a, nls, corners, lds, results, curves, wall, stats, log):
          "made at run time in build/." % "; ".join(ourlab),
          "Decks: combined model library, %s, %g ps maximum step (char/simopts.py), ngbehavior=hsa; "
          "tt = 1.80 V 25 C, ss = 1.60 V 100 C; CLK and D edges 100 ps 20-80%%; Q_N loaded with one "
-         "vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1." % (simopts.OPTIONS, simopts.TMAX * 1e12),
+         "vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1 (its setup and hold in every state of "
+         "SCD, SCE and D: the Liberty's tables per state, views/hd/datasheets/saffscan_x1.md)." % (
+             simopts.OPTIONS, simopts.TMAX * 1e12),
          "Definitions: clock-to-Q 50%%-50%% with D 1.8 ns ahead; setup/hold: offset (50%%-50%%) at which "
          "clock-to-Q is 1.1x nominal (hold: D changed 1.8 ns before CLK and changed back after it), "
          "searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; %s; "
@@ -1280,7 +1282,8 @@ def write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats,
          "Netlists: %s. %s.%s" % ("; ".join(ourlab), "; ".join(srcs),
                                   (" Not benched (no netlist or not asked for): %s." % ", ".join(missing)) if missing else ""),
          "Decks: combined model library, %s, %g ps maximum step (char/simopts.py), ngbehavior=hsa; %s; "
-         "CLK and D edges 100 ps 20-80%%; Q_N loaded with one %s; saffscan_x1 with SCE=SCD=0, RESET_B=VPWR."
+         "CLK and D edges 100 ps 20-80%%; Q_N loaded with one %s; saffscan_x1 with SCE=SCD=0, RESET_B=VPWR "
+         "(its setup and hold in every state of SCD, SCE and D: views/hv/datasheets/saffscan_x1.md)."
          % (simopts.OPTIONS, simopts.TMAX * 1e12, cdesc, inv_cell()),
          "Definitions (as in reports/flipflops.md): clock-to-Q 50%%-50%% with D 1.8 ns ahead; setup/hold: offset "
          "(50%%-50%%) at which clock-to-Q is 1.1x nominal (hold: D changed 1.8 ns before CLK and changed back after "
