@@ -176,7 +176,7 @@ module vtr_hd__saffnand_x1 (
   specify
     $width(posedge CLK, 0.1598, 0, notifier);
     $width(negedge CLK, 0.4513, 0, notifier);
-    $setuphold(posedge CLK, D, 0.7719, 0.8468, notifier);
+    $setuphold(posedge CLK, D, 0.7734, 0.8477, notifier);
     (posedge CLK => (Q : D)) = (0.2140, 0.3442);
     (posedge CLK => (Q_N : D)) = (0.2721, 0.2865);
   endspecify
@@ -201,8 +201,8 @@ module vtr_hd__dfftg_x1 (
   reg notifier;
   specify
     $width(posedge CLK, 0.1919, 0, notifier);
-    $width(negedge CLK, 0.2611, 0, notifier);
-    $setuphold(posedge CLK, D, 0.5856, 0.2074, notifier);
+    $width(negedge CLK, 0.2617, 0, notifier);
+    $setuphold(posedge CLK, D, 0.5859, 0.2090, notifier);
     (posedge CLK => (Q : D)) = (0.3791, 0.4225);
   endspecify
 endmodule
@@ -228,8 +228,8 @@ module vtr_hd__saffsym_x1 (
   reg notifier;
   specify
     $width(posedge CLK, 0.2025, 0, notifier);
-    $width(negedge CLK, 0.6477, 0, notifier);
-    $setuphold(posedge CLK, D, 0.7304, 0.8447, notifier);
+    $width(negedge CLK, 0.6476, 0, notifier);
+    $setuphold(posedge CLK, D, 0.7305, 0.8457, notifier);
     (posedge CLK => (Q : D)) = (0.2691, 0.3561);
     (posedge CLK => (Q_N : D)) = (0.3452, 0.2966);
   endspecify
@@ -262,10 +262,10 @@ module vtr_hd__saffscan_x1 (
   specify
     $width(posedge CLK, 0.2305, 0, notifier);
     $width(negedge CLK, 0.6165, 0, notifier);
-    $setuphold(posedge CLK, D, 0.8159, 0.1681, notifier);
-    $setuphold(posedge CLK, SCD, 0.7669, 0.1874, notifier);
-    $setuphold(posedge CLK, SCE, 0.8719, 0.1812, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.4853, -0.0190, notifier);
+    $setuphold(posedge CLK, D, 0.8633, 0.1738, notifier);
+    $setuphold(posedge CLK, SCD, 0.8828, 0.1875, notifier);
+    $setuphold(posedge CLK, SCE, 0.8730, 0.1816, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.4863, -0.0176, notifier);
     $width(negedge RESET_B, 0.1583, 0, notifier);
     (negedge RESET_B => (Q : RESET_B)) = (0.1949, 0.1949);
     if (!CLK) (negedge RESET_B => (Q : RESET_B)) = (0.1624, 0.1624);

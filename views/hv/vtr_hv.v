@@ -175,8 +175,8 @@ module vtr_hv__saffnand_x1 (
   reg notifier;
   specify
     $width(posedge CLK, 0.3107, 0, notifier);
-    $width(negedge CLK, 0.7163, 0, notifier);
-    $setuphold(posedge CLK, D, 0.8129, 0.8234, notifier);
+    $width(negedge CLK, 0.7164, 0, notifier);
+    $setuphold(posedge CLK, D, 0.8145, 0.8242, notifier);
     (posedge CLK => (Q : D)) = (0.4041, 0.6801);
     (posedge CLK => (Q_N : D)) = (0.5062, 0.5813);
   endspecify
@@ -202,7 +202,7 @@ module vtr_hv__dfftg_x1 (
   specify
     $width(posedge CLK, 0.3465, 0, notifier);
     $width(negedge CLK, 0.3161, 0, notifier);
-    $setuphold(posedge CLK, D, 0.4482, 0.2543, notifier);
+    $setuphold(posedge CLK, D, 0.4492, 0.2559, notifier);
     (posedge CLK => (Q : D)) = (0.6237, 0.6858);
   endspecify
 endmodule
@@ -229,9 +229,9 @@ module vtr_hv__saffsym_x1 (
   specify
     $width(posedge CLK, 0.4616, 0, notifier);
     $width(negedge CLK, 0.9830, 0, notifier);
-    $setuphold(posedge CLK, D, 0.7297, 0.8487, notifier);
+    $setuphold(posedge CLK, D, 0.7305, 0.8496, notifier);
     (posedge CLK => (Q : D)) = (0.5125, 0.6897);
-    (posedge CLK => (Q_N : D)) = (0.6217, 0.5867);
+    (posedge CLK => (Q_N : D)) = (0.6218, 0.5867);
   endspecify
 endmodule
 
@@ -260,10 +260,10 @@ module vtr_hv__saffscan_x1 (
   specify
     $width(posedge CLK, 0.4661, 0, notifier);
     $width(negedge CLK, 0.9235, 0, notifier);
-    $setuphold(posedge CLK, D, 0.8967, 0.0926, notifier);
-    $setuphold(posedge CLK, SCD, 0.9065, 0.1479, notifier);
-    $setuphold(posedge CLK, SCE, 1.0066, 0.2012, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.9284, -0.1741, notifier);
+    $setuphold(posedge CLK, D, 0.9512, 0.1074, notifier);
+    $setuphold(posedge CLK, SCD, 1.0371, 0.1484, notifier);
+    $setuphold(posedge CLK, SCE, 1.0078, 0.2012, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.9297, -0.1738, notifier);
     $width(negedge RESET_B, 0.2407, 0, notifier);
     (negedge RESET_B => (Q : RESET_B)) = (0.4066, 0.4066);
     if (!CLK) (negedge RESET_B => (Q : RESET_B)) = (0.2793, 0.2793);

@@ -15,7 +15,7 @@ Width: **5 sites** (area 6.2560 um^2); nearest kit cell sky130_fd_sc_hd__buf_2: 
 | pin | direction | C tt_025C_1v80 (fF, rise/fall) | C ss_100C_1v60 (fF, rise/fall) |
 |---|---|---|---|
 | A | input | 2.73 / 2.73 | 2.68 / 2.68 |
-| X | output | max load 189 fF | max load 189 fF |
+| X | output | max load 200 fF | max load 189 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy

@@ -17,7 +17,7 @@ Width: **22 sites** (area 27.5264 um^2); nearest kit cell sky130_fd_sc_hd__dfxtp
 |---|---|---|---|
 | CLK | input | 2.11 / 2.11 | 2.07 / 2.07 |
 | D | input | 2.16 / 2.16 | 2.12 / 2.12 |
-| Q | output | max load 90 fF | max load 90 fF |
+| Q | output | max load 120 fF | max load 90 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy
@@ -47,17 +47,27 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!Q | ss_100C_1v60 | 0.03747 | 0.03634 |
 | CLK | D&Q | tt_025C_1v80 | 0.02481 | 0.02797 |
 | CLK | D&Q | ss_100C_1v60 | 0.01992 | 0.02214 |
+| D | (any) | tt_025C_1v80 | 0.01790 | 0.02275 |
+| D | (any) | ss_100C_1v60 | 0.01459 | 0.01848 |
+| D | !CLK&!Q | tt_025C_1v80 | 0.01790 | 0.02270 |
+| D | !CLK&!Q | ss_100C_1v60 | 0.01459 | 0.01844 |
+| D | !CLK&Q | tt_025C_1v80 | 0.01784 | 0.02275 |
+| D | !CLK&Q | ss_100C_1v60 | 0.01454 | 0.01848 |
+| D | CLK&!Q | tt_025C_1v80 | 0.00056 | 0.00585 |
+| D | CLK&!Q | ss_100C_1v60 | 0.00066 | 0.00486 |
+| D | CLK&Q | tt_025C_1v80 | 0.00033 | 0.00609 |
+| D | CLK&Q | ss_100C_1v60 | 0.00047 | 0.00505 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
-| pin | check | corner | rise (min..max over slews) | fall |
-|---|---|---|---|---|
-| CLK | min_pulse_width vs CLK | tt_025C_1v80 | 0.1919 .. 2.5010 | 0.2611 .. 2.5010 |
-| CLK | min_pulse_width vs CLK | ss_100C_1v60 | 0.3439 .. 2.5010 | 0.4038 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_1v80 | -0.2101 .. 0.0464 | -0.4383 .. 0.2074 |
-| D | hold_rising vs CLK | ss_100C_1v60 | -0.4397 .. 0.1636 | -0.5145 .. 0.3990 |
-| D | setup_rising vs CLK | tt_025C_1v80 | -0.0245 .. 0.3068 | -0.1393 .. 0.5856 |
-| D | setup_rising vs CLK | ss_100C_1v60 | -0.1227 .. 0.5668 | -0.2690 .. 0.7630 |
+| pin | check | when | corner | rise (min..max over slews) | fall |
+|---|---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | (any) | tt_025C_1v80 | 0.1919 .. 2.5010 | 0.2617 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | (any) | ss_100C_1v60 | 0.3439 .. 2.5010 | 0.4038 .. 2.5010 |
+| D | hold_rising vs CLK | (any) | tt_025C_1v80 | -0.2090 .. 0.0469 | -0.4375 .. 0.2090 |
+| D | hold_rising vs CLK | (any) | ss_100C_1v60 | -0.4395 .. 0.1641 | -0.5137 .. 0.4004 |
+| D | setup_rising vs CLK | (any) | tt_025C_1v80 | -0.0234 .. 0.3066 | -0.1387 .. 0.5859 |
+| D | setup_rising vs CLK | (any) | ss_100C_1v60 | -0.1211 .. 0.5684 | -0.2695 .. 0.7637 |
 
 ## D-to-Q curve (D rising, slews 0.053 ns)
 
@@ -66,21 +76,13 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | offset ns | CLK->Q tt_025C_1v80 | D->Q tt_025C_1v80 | CLK->Q ss_100C_1v60 | D->Q ss_100C_1v60 |
 |---|---|---|---|---|
 | 0.400 | 0.3792 | 0.7792 | 0.6275 | 1.0275 |
-| 0.375 | 0.3793 | 0.7543 | 0.6282 | 1.0032 |
-| 0.350 | 0.3794 | 0.7294 | 0.6296 | 0.9796 |
-| 0.325 | 0.3795 | 0.7045 | 0.6313 | 0.9563 |
+| 0.350 | 0.3794 | 0.7294 | 0.6295 | 0.9795 |
 | 0.300 | 0.3798 | 0.6798 | 0.6341 | 0.9341 |
-| 0.275 | 0.3802 | 0.6552 | 0.6383 | 0.9133 |
 | 0.250 | 0.3809 | 0.6309 | 0.6442 | 0.8942 |
-| 0.225 | 0.3821 | 0.6071 | 0.6519 | 0.8769 |
 | 0.200 | 0.3839 | 0.5839 | 0.6619 | 0.8619 |
-| 0.175 | 0.3873 | 0.5623 | 0.6760 | 0.8510 |
-| 0.150 | 0.3932 | 0.5433 | 0.7017 | 0.8517 |
-| 0.125 | 0.4028 | 0.5278 | 0.7605 | 0.8855 |
+| 0.150 | 0.3932 | 0.5432 | 0.7017 | 0.8517 |
 | 0.100 | 0.4170 | 0.5170 | - | - |
-| 0.075 | 0.4525 | 0.5275 | - | - |
 | 0.050 | - | - | - | - |
-| 0.025 | - | - | - | - |
 | 0.000 | - | - | - | - |
 
 ## Leakage (nW)

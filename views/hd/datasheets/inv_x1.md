@@ -15,7 +15,7 @@ Width: **3 sites** (area 3.7536 um^2); nearest kit cell sky130_fd_sc_hd__inv_1: 
 | pin | direction | C tt_025C_1v80 (fF, rise/fall) | C ss_100C_1v60 (fF, rise/fall) |
 |---|---|---|---|
 | A | input | 2.58 / 2.58 | 2.53 / 2.53 |
-| Y | output | max load 95 fF | max load 95 fF |
+| Y | output | max load 126 fF | max load 95 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy

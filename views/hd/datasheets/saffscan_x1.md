@@ -21,8 +21,8 @@ Width: **49 sites** (area 61.3088 um^2); nearest kit cell sky130_fd_sc_hd__sdfrt
 | SCD | input | 1.65 / 1.66 | 1.64 / 1.65 |
 | SCE | input | 5.07 / 5.05 | 4.98 / 4.96 |
 | RESET_B | input | 14.86 / 14.91 | 14.78 / 14.83 |
-| Q | output | max load 76 fF | max load 76 fF |
-| Q_N | output | max load 78 fF | max load 78 fF |
+| Q | output | max load 111 fF | max load 76 fF |
+| Q_N | output | max load 112 fF | max load 78 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy
@@ -80,41 +80,151 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.04010 | 0.03076 |
 | CLK | D&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01607 | 0.04104 |
 | CLK | D&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01258 | 0.03276 |
-| RESET_B | (any) | tt_025C_1v80 | 0.00452 | 0.19331 |
-| RESET_B | (any) | ss_100C_1v60 | 0.00429 | 0.15298 |
-| RESET_B | !CLK&!Q | tt_025C_1v80 | 0.00152 | 0.04171 |
-| RESET_B | !CLK&!Q | ss_100C_1v60 | 0.00219 | 0.03324 |
-| RESET_B | !CLK&Q | tt_025C_1v80 | 0.00152 | 0.08722 |
-| RESET_B | !CLK&Q | ss_100C_1v60 | 0.00219 | 0.06846 |
-| RESET_B | CLK&!Q | tt_025C_1v80 | 0.00452 | 0.04149 |
-| RESET_B | CLK&!Q | ss_100C_1v60 | 0.00429 | 0.03292 |
-| RESET_B | CLK&Q | tt_025C_1v80 | 0.00452 | 0.19331 |
-| RESET_B | CLK&Q | ss_100C_1v60 | 0.00429 | 0.15298 |
+| D | (any) | tt_025C_1v80 | 0.01580 | 0.02406 |
+| D | (any) | ss_100C_1v60 | 0.01297 | 0.01881 |
+| D | !CLK&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01512 | 0.02243 |
+| D | !CLK&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01259 | 0.01770 |
+| D | !CLK&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01478 | 0.02277 |
+| D | !CLK&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01235 | 0.01802 |
+| D | !CLK&!SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00228 | 0.00280 |
+| D | !CLK&!SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00172 | 0.00218 |
+| D | !CLK&!SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00240 | 0.00288 |
+| D | !CLK&!SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00184 | 0.00228 |
+| D | !CLK&SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01421 | 0.02296 |
+| D | !CLK&SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01182 | 0.01800 |
+| D | !CLK&SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01415 | 0.02305 |
+| D | !CLK&SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01176 | 0.01812 |
+| D | !CLK&SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00239 | 0.00244 |
+| D | !CLK&SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00184 | 0.00189 |
+| D | !CLK&SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00241 | 0.00245 |
+| D | !CLK&SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00186 | 0.00191 |
+| D | CLK&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01580 | 0.02323 |
+| D | CLK&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01297 | 0.01821 |
+| D | CLK&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01566 | 0.02342 |
+| D | CLK&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01285 | 0.01837 |
+| D | CLK&!SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00230 | 0.00278 |
+| D | CLK&!SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00174 | 0.00216 |
+| D | CLK&!SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00243 | 0.00284 |
+| D | CLK&!SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00187 | 0.00223 |
+| D | CLK&SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01531 | 0.02390 |
+| D | CLK&SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01257 | 0.01867 |
+| D | CLK&SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01516 | 0.02406 |
+| D | CLK&SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01245 | 0.01881 |
+| D | CLK&SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00243 | 0.00242 |
+| D | CLK&SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00188 | 0.00188 |
+| D | CLK&SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00243 | 0.00242 |
+| D | CLK&SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00188 | 0.00188 |
+| SCD | (any) | tt_025C_1v80 | 0.01378 | 0.02240 |
+| SCD | (any) | ss_100C_1v60 | 0.01128 | 0.01758 |
+| SCD | !CLK&!D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00232 | 0.00303 |
+| SCD | !CLK&!D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00171 | 0.00239 |
+| SCD | !CLK&!D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00215 | 0.00301 |
+| SCD | !CLK&!D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00163 | 0.00237 |
+| SCD | !CLK&!D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01256 | 0.01943 |
+| SCD | !CLK&!D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01042 | 0.01541 |
+| SCD | !CLK&!D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01251 | 0.01944 |
+| SCD | !CLK&!D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01038 | 0.01542 |
+| SCD | !CLK&D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00096 | 0.00119 |
+| SCD | !CLK&D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00075 | 0.00098 |
+| SCD | !CLK&D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00089 | 0.00121 |
+| SCD | !CLK&D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00066 | 0.00101 |
+| SCD | !CLK&D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01257 | 0.02127 |
+| SCD | !CLK&D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01041 | 0.01675 |
+| SCD | !CLK&D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01257 | 0.02126 |
+| SCD | !CLK&D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01043 | 0.01674 |
+| SCD | CLK&!D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00210 | 0.00299 |
+| SCD | CLK&!D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00157 | 0.00235 |
+| SCD | CLK&!D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00216 | 0.00299 |
+| SCD | CLK&!D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00164 | 0.00235 |
+| SCD | CLK&!D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01373 | 0.02043 |
+| SCD | CLK&!D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01125 | 0.01614 |
+| SCD | CLK&!D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01358 | 0.02058 |
+| SCD | CLK&!D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01113 | 0.01625 |
+| SCD | CLK&D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00098 | 0.00116 |
+| SCD | CLK&D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00077 | 0.00096 |
+| SCD | CLK&D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00098 | 0.00116 |
+| SCD | CLK&D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00077 | 0.00096 |
+| SCD | CLK&D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01378 | 0.02226 |
+| SCD | CLK&D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01128 | 0.01747 |
+| SCD | CLK&D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01364 | 0.02240 |
+| SCD | CLK&D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01116 | 0.01758 |
+| SCE | (any) | tt_025C_1v80 | 0.02160 | 0.03040 |
+| SCE | (any) | ss_100C_1v60 | 0.01704 | 0.02409 |
+| SCE | !CLK&!D&!SCD&RESET_B | tt_025C_1v80 | -0.00075 | 0.01106 |
+| SCE | !CLK&!D&!SCD&RESET_B | ss_100C_1v60 | -0.00039 | 0.00886 |
+| SCE | !CLK&!D&SCD&RESET_B | tt_025C_1v80 | 0.01447 | 0.02928 |
+| SCE | !CLK&!D&SCD&RESET_B | ss_100C_1v60 | 0.01208 | 0.02327 |
+| SCE | !CLK&D&!SCD&RESET_B | tt_025C_1v80 | 0.02052 | 0.02665 |
+| SCE | !CLK&D&!SCD&RESET_B | ss_100C_1v60 | 0.01627 | 0.02173 |
+| SCE | !CLK&D&SCD&RESET_B | tt_025C_1v80 | 0.00178 | 0.01367 |
+| SCE | !CLK&D&SCD&RESET_B | ss_100C_1v60 | 0.00154 | 0.01102 |
+| SCE | CLK&!D&!SCD&RESET_B | tt_025C_1v80 | -0.00078 | 0.01104 |
+| SCE | CLK&!D&!SCD&RESET_B | ss_100C_1v60 | -0.00041 | 0.00884 |
+| SCE | CLK&!D&SCD&RESET_B | tt_025C_1v80 | 0.01571 | 0.03040 |
+| SCE | CLK&!D&SCD&RESET_B | ss_100C_1v60 | 0.01296 | 0.02409 |
+| SCE | CLK&D&!SCD&RESET_B | tt_025C_1v80 | 0.02160 | 0.02782 |
+| SCE | CLK&D&!SCD&RESET_B | ss_100C_1v60 | 0.01704 | 0.02258 |
+| SCE | CLK&D&SCD&RESET_B | tt_025C_1v80 | 0.00177 | 0.01364 |
+| SCE | CLK&D&SCD&RESET_B | ss_100C_1v60 | 0.00153 | 0.01100 |
+| RESET_B | (any) | tt_025C_1v80 | 0.00402 | 0.19331 |
+| RESET_B | (any) | ss_100C_1v60 | 0.00393 | 0.15298 |
+| RESET_B | !CLK&D&!SCD&!SCE&!Q | tt_025C_1v80 | 0.00147 | 0.04171 |
+| RESET_B | !CLK&D&!SCD&!SCE&!Q | ss_100C_1v60 | 0.00211 | 0.03324 |
+| RESET_B | !CLK&D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.08722 |
+| RESET_B | !CLK&D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.06846 |
+| RESET_B | CLK&D&!SCD&!SCE&!Q | tt_025C_1v80 | 0.00402 | 0.04149 |
+| RESET_B | CLK&D&!SCD&!SCE&!Q | ss_100C_1v60 | 0.00393 | 0.03292 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.19331 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.15298 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
-| pin | check | corner | rise (min..max over slews) | fall |
-|---|---|---|---|---|
-| CLK | min_pulse_width vs CLK | tt_025C_1v80 | 0.2305 .. 2.5010 | 0.6165 .. 2.5010 |
-| CLK | min_pulse_width vs CLK | ss_100C_1v60 | 0.3969 .. 2.5010 | 0.9722 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_1v80 | -0.0609 .. 0.1681 | -0.5862 .. -0.0245 |
-| D | hold_rising vs CLK | ss_100C_1v60 | -0.2022 .. 0.3442 | -0.7107 .. 0.0789 |
-| D | setup_rising vs CLK | tt_025C_1v80 | 0.1548 .. 0.4926 | 0.2109 .. 0.8159 |
-| D | setup_rising vs CLK | ss_100C_1v60 | 0.2086 .. 0.8502 | 0.2847 .. 1.0104 |
-| SCD | hold_rising vs CLK | tt_025C_1v80 | 0.0110 .. 0.1874 | -0.5546 .. 0.0139 |
-| SCD | hold_rising vs CLK | ss_100C_1v60 | -0.1135 .. 0.3779 | -0.6656 .. 0.1381 |
-| SCD | setup_rising vs CLK | tt_025C_1v80 | 0.1230 .. 0.4206 | 0.1641 .. 0.7669 |
-| SCD | setup_rising vs CLK | ss_100C_1v60 | 0.1543 .. 0.7577 | 0.2141 .. 0.9321 |
-| SCE | hold_rising vs CLK | tt_025C_1v80 | 0.0134 .. 0.1812 | -0.6407 .. -0.0492 |
-| SCE | hold_rising vs CLK | ss_100C_1v60 | -0.1155 .. 0.3677 | -0.7830 .. 0.0285 |
-| SCE | setup_rising vs CLK | tt_025C_1v80 | 0.1323 .. 0.3892 | 0.2323 .. 0.8719 |
-| SCE | setup_rising vs CLK | ss_100C_1v60 | 0.1707 .. 0.7194 | 0.3228 .. 1.0851 |
-| RESET_B | min_pulse_width vs RESET_B | tt_025C_1v80 | - | 0.1583 .. 2.5010 |
-| RESET_B | min_pulse_width vs RESET_B | ss_100C_1v60 | - | 0.2334 .. 2.5010 |
-| RESET_B | recovery_rising vs CLK | tt_025C_1v80 | 0.1462 .. 0.4853 | - |
-| RESET_B | recovery_rising vs CLK | ss_100C_1v60 | 0.1965 .. 0.8419 | - |
-| RESET_B | removal_rising vs CLK | tt_025C_1v80 | -0.2396 .. -0.0190 | - |
-| RESET_B | removal_rising vs CLK | ss_100C_1v60 | -0.4700 .. 0.0032 | - |
+| pin | check | when | corner | rise (min..max over slews) | fall |
+|---|---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | (any) | tt_025C_1v80 | 0.2305 .. 2.5010 | 0.6165 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | (any) | ss_100C_1v60 | 0.3969 .. 2.5010 | 0.9722 .. 2.5010 |
+| D | hold_rising vs CLK | (any) | tt_025C_1v80 | -0.0488 .. 0.1738 | -0.5859 .. -0.0234 |
+| D | hold_rising vs CLK | (any) | ss_100C_1v60 | -0.1934 .. 0.3516 | -0.7109 .. 0.0801 |
+| D | hold_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_1v80 | -0.0605 .. 0.1699 | -0.5859 .. -0.0234 |
+| D | hold_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_1v60 | -0.2012 .. 0.3438 | -0.7109 .. 0.0801 |
+| D | hold_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_1v80 | -0.0488 .. 0.1738 | -0.6328 .. -0.0879 |
+| D | hold_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_1v60 | -0.1934 .. 0.3516 | -0.7832 .. -0.0254 |
+| D | setup_rising vs CLK | (any) | tt_025C_1v80 | 0.1562 .. 0.4941 | 0.2773 .. 0.8633 |
+| D | setup_rising vs CLK | (any) | ss_100C_1v60 | 0.2090 .. 0.8516 | 0.3887 .. 1.1016 |
+| D | setup_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_1v80 | 0.1562 .. 0.4941 | 0.2109 .. 0.8164 |
+| D | setup_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_1v60 | 0.2090 .. 0.8516 | 0.2852 .. 1.0117 |
+| D | setup_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_1v80 | 0.1523 .. 0.4902 | 0.2773 .. 0.8633 |
+| D | setup_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_1v60 | 0.2051 .. 0.8477 | 0.3887 .. 1.1016 |
+| SCD | hold_rising vs CLK | (any) | tt_025C_1v80 | 0.0117 .. 0.1875 | -0.5527 .. 0.0156 |
+| SCD | hold_rising vs CLK | (any) | ss_100C_1v60 | -0.1133 .. 0.3789 | -0.6641 .. 0.1387 |
+| SCD | hold_rising vs CLK | !D&SCE&RESET_B | tt_025C_1v80 | 0.0117 .. 0.1875 | -0.5527 .. 0.0156 |
+| SCD | hold_rising vs CLK | !D&SCE&RESET_B | ss_100C_1v60 | -0.1133 .. 0.3789 | -0.6641 .. 0.1387 |
+| SCD | hold_rising vs CLK | D&SCE&RESET_B | tt_025C_1v80 | -0.0039 .. 0.1836 | -0.6543 .. -0.0586 |
+| SCD | hold_rising vs CLK | D&SCE&RESET_B | ss_100C_1v60 | -0.1348 .. 0.3711 | -0.7910 .. 0.0176 |
+| SCD | setup_rising vs CLK | (any) | tt_025C_1v80 | 0.1328 .. 0.4434 | 0.2461 .. 0.8828 |
+| SCD | setup_rising vs CLK | (any) | ss_100C_1v60 | 0.1719 .. 0.7891 | 0.3418 .. 1.0938 |
+| SCD | setup_rising vs CLK | !D&SCE&RESET_B | tt_025C_1v80 | 0.1230 .. 0.4219 | 0.1641 .. 0.7676 |
+| SCD | setup_rising vs CLK | !D&SCE&RESET_B | ss_100C_1v60 | 0.1543 .. 0.7578 | 0.2148 .. 0.9336 |
+| SCD | setup_rising vs CLK | D&SCE&RESET_B | tt_025C_1v80 | 0.1328 .. 0.4434 | 0.2461 .. 0.8828 |
+| SCD | setup_rising vs CLK | D&SCE&RESET_B | ss_100C_1v60 | 0.1719 .. 0.7891 | 0.3418 .. 1.0938 |
+| SCE | hold_rising vs CLK | (any) | tt_025C_1v80 | 0.0137 .. 0.1816 | -0.3457 .. 0.1191 |
+| SCE | hold_rising vs CLK | (any) | ss_100C_1v60 | -0.1152 .. 0.3672 | -0.4141 .. 0.2715 |
+| SCE | hold_rising vs CLK | !D&SCD&RESET_B | tt_025C_1v80 | 0.0137 .. 0.1816 | -0.6406 .. -0.0488 |
+| SCE | hold_rising vs CLK | !D&SCD&RESET_B | ss_100C_1v60 | -0.1152 .. 0.3672 | -0.7812 .. 0.0293 |
+| SCE | hold_rising vs CLK | D&!SCD&RESET_B | tt_025C_1v80 | -0.2852 .. -0.1055 | -0.3457 .. 0.1191 |
+| SCE | hold_rising vs CLK | D&!SCD&RESET_B | ss_100C_1v60 | -0.5547 .. -0.0566 | -0.4141 .. 0.2715 |
+| SCE | setup_rising vs CLK | (any) | tt_025C_1v80 | 0.2949 .. 0.5059 | 0.2324 .. 0.8730 |
+| SCE | setup_rising vs CLK | (any) | ss_100C_1v60 | 0.4219 .. 0.8418 | 0.3398 .. 1.0859 |
+| SCE | setup_rising vs CLK | !D&SCD&RESET_B | tt_025C_1v80 | 0.1328 .. 0.3887 | 0.2324 .. 0.8730 |
+| SCE | setup_rising vs CLK | !D&SCD&RESET_B | ss_100C_1v60 | 0.1719 .. 0.7207 | 0.3242 .. 1.0859 |
+| SCE | setup_rising vs CLK | D&!SCD&RESET_B | tt_025C_1v80 | 0.2949 .. 0.5059 | 0.2109 .. 0.6426 |
+| SCE | setup_rising vs CLK | D&!SCD&RESET_B | ss_100C_1v60 | 0.4219 .. 0.8418 | 0.2930 .. 0.9395 |
+| RESET_B | min_pulse_width vs RESET_B | (any) | tt_025C_1v80 | - | 0.1583 .. 2.5010 |
+| RESET_B | min_pulse_width vs RESET_B | (any) | ss_100C_1v60 | - | 0.2334 .. 2.5010 |
+| RESET_B | recovery_rising vs CLK | (any) | tt_025C_1v80 | 0.1465 .. 0.4863 | - |
+| RESET_B | recovery_rising vs CLK | (any) | ss_100C_1v60 | 0.1973 .. 0.8438 | - |
+| RESET_B | removal_rising vs CLK | (any) | tt_025C_1v80 | -0.2383 .. -0.0176 | - |
+| RESET_B | removal_rising vs CLK | (any) | ss_100C_1v60 | -0.4688 .. 0.0039 | - |
 
 ## D-to-Q curve (D rising, slews 0.053 ns)
 
@@ -123,21 +233,13 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | offset ns | CLK->Q tt_025C_1v80 | D->Q tt_025C_1v80 | CLK->Q ss_100C_1v60 | D->Q ss_100C_1v60 |
 |---|---|---|---|---|
 | 0.400 | 0.3748 | 0.7748 | 0.6277 | 1.0277 |
-| 0.375 | 0.3749 | 0.7499 | 0.6490 | 1.0240 |
-| 0.350 | 0.3749 | 0.7249 | 0.6731 | 1.0231 |
-| 0.325 | 0.3750 | 0.7000 | 0.6984 | 1.0234 |
-| 0.300 | 0.3754 | 0.6754 | 0.7244 | 1.0244 |
-| 0.275 | 0.3769 | 0.6519 | 0.7510 | 1.0260 |
+| 0.350 | 0.3749 | 0.7249 | 0.6732 | 1.0232 |
+| 0.300 | 0.3755 | 0.6755 | 0.7244 | 1.0244 |
 | 0.250 | 0.3814 | 0.6314 | 0.7785 | 1.0285 |
-| 0.225 | 0.3934 | 0.6184 | 0.8059 | 1.0309 |
-| 0.200 | 0.4138 | 0.6138 | 0.8364 | 1.0364 |
-| 0.175 | 0.4388 | 0.6138 | 0.8778 | 1.0528 |
-| 0.150 | 0.4657 | 0.6157 | 0.9434 | 1.0934 |
-| 0.125 | 0.4910 | 0.6160 | 1.0763 | 1.2013 |
+| 0.200 | 0.4138 | 0.6138 | 0.8363 | 1.0363 |
+| 0.150 | 0.4657 | 0.6157 | 0.9433 | 1.0933 |
 | 0.100 | 0.5234 | 0.6234 | - | - |
-| 0.075 | 0.5899 | 0.6649 | - | - |
 | 0.050 | - | - | - | - |
-| 0.025 | - | - | - | - |
 | 0.000 | - | - | - | - |
 
 ## Leakage (nW)

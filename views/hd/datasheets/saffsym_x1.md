@@ -18,8 +18,8 @@ Width: **33 sites** (area 41.2896 um^2); nearest kit cell sky130_fd_sc_hd__dfxtp
 |---|---|---|---|
 | CLK | input | 8.90 / 8.81 | 8.77 / 8.69 |
 | D | input | 4.00 / 4.00 | 3.95 / 3.94 |
-| Q | output | max load 102 fF | max load 102 fF |
-| Q_N | output | max load 101 fF | max load 101 fF |
+| Q | output | max load 143 fF | max load 102 fF |
+| Q_N | output | max load 143 fF | max load 101 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy
@@ -28,13 +28,13 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.2691 | 0.3561 | 0.1439 | 0.0523 | 0.00538 | -0.00516 |
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.4537 | 0.4245 | 0.3516 | 0.1295 | 0.04384 | -0.04323 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.4263 | 0.5862 | 0.2108 | 0.0807 | 0.00428 | -0.00406 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.2691 | 0.3561 | 0.1439 | 0.0523 | 0.00538 | -0.00515 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.4537 | 0.4246 | 0.3516 | 0.1295 | 0.04384 | -0.04322 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.4263 | 0.5861 | 0.2108 | 0.0807 | 0.00428 | -0.00406 |
 | CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.6915 | 0.6907 | 0.4938 | 0.2015 | 0.03459 | -0.03415 |
 | CLK -> Q_N (rising_edge) | tt_025C_1v80 | 3.7 | 0.3452 | 0.2966 | 0.1475 | 0.0512 | 0.00543 | -0.00509 |
-| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.5281 | 0.3666 | 0.3476 | 0.1286 | 0.04411 | -0.04306 |
-| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.5556 | 0.4856 | 0.2167 | 0.0786 | 0.00428 | -0.00398 |
+| CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.5282 | 0.3666 | 0.3475 | 0.1286 | 0.04412 | -0.04306 |
+| CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.5556 | 0.4856 | 0.2168 | 0.0786 | 0.00428 | -0.00398 |
 | CLK -> Q_N (rising_edge) | ss_100C_1v60 | 27.2 | 0.8182 | 0.5931 | 0.4892 | 0.2003 | 0.03478 | -0.03404 |
 
 ## Input pin energy (pJ per edge, input slew 0.053 ns)
@@ -43,7 +43,7 @@ A condition names the state before the edge; the row without one is the worst of
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | (any) | tt_025C_1v80 | 0.04933 | 0.03838 |
+| CLK | (any) | tt_025C_1v80 | 0.04933 | 0.03839 |
 | CLK | (any) | ss_100C_1v60 | 0.03843 | 0.03056 |
 | CLK | !D&!Q | tt_025C_1v80 | 0.02289 | 0.03684 |
 | CLK | !D&!Q | ss_100C_1v60 | 0.01734 | 0.02951 |
@@ -51,19 +51,29 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | !D&Q | ss_100C_1v60 | 0.03843 | 0.02804 |
 | CLK | D&!Q | tt_025C_1v80 | 0.04398 | 0.03692 |
 | CLK | D&!Q | ss_100C_1v60 | 0.03480 | 0.02924 |
-| CLK | D&Q | tt_025C_1v80 | 0.01735 | 0.03838 |
+| CLK | D&Q | tt_025C_1v80 | 0.01735 | 0.03839 |
 | CLK | D&Q | ss_100C_1v60 | 0.01342 | 0.03056 |
+| D | (any) | tt_025C_1v80 | -0.00106 | 0.00951 |
+| D | (any) | ss_100C_1v60 | -0.00060 | 0.00761 |
+| D | !CLK&!Q | tt_025C_1v80 | -0.00106 | 0.00858 |
+| D | !CLK&!Q | ss_100C_1v60 | -0.00060 | 0.00701 |
+| D | !CLK&Q | tt_025C_1v80 | -0.00129 | 0.00879 |
+| D | !CLK&Q | ss_100C_1v60 | -0.00076 | 0.00720 |
+| D | CLK&!Q | tt_025C_1v80 | -0.00128 | 0.00941 |
+| D | CLK&!Q | ss_100C_1v60 | -0.00083 | 0.00754 |
+| D | CLK&Q | tt_025C_1v80 | -0.00136 | 0.00951 |
+| D | CLK&Q | ss_100C_1v60 | -0.00090 | 0.00761 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
-| pin | check | corner | rise (min..max over slews) | fall |
-|---|---|---|---|---|
-| CLK | min_pulse_width vs CLK | tt_025C_1v80 | 0.2025 .. 2.5010 | 0.6477 .. 2.5010 |
-| CLK | min_pulse_width vs CLK | ss_100C_1v60 | 0.2930 .. 2.5010 | 1.0169 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_1v80 | 0.0944 .. 0.2666 | 0.1433 .. 0.8447 |
-| D | hold_rising vs CLK | ss_100C_1v60 | 0.1255 .. 0.3298 | 0.2370 .. 0.9908 |
-| D | setup_rising vs CLK | tt_025C_1v80 | -0.0087 .. 0.7304 | 0.0214 .. 0.3915 |
-| D | setup_rising vs CLK | ss_100C_1v60 | -0.0619 .. 0.7556 | -0.0185 .. 0.4715 |
+| pin | check | when | corner | rise (min..max over slews) | fall |
+|---|---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | (any) | tt_025C_1v80 | 0.2025 .. 2.5010 | 0.6476 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | (any) | ss_100C_1v60 | 0.2930 .. 2.5010 | 1.0169 .. 2.5010 |
+| D | hold_rising vs CLK | (any) | tt_025C_1v80 | 0.0957 .. 0.2676 | 0.1445 .. 0.8457 |
+| D | hold_rising vs CLK | (any) | ss_100C_1v60 | 0.1270 .. 0.3301 | 0.2383 .. 0.9922 |
+| D | setup_rising vs CLK | (any) | tt_025C_1v80 | -0.0078 .. 0.7305 | 0.0215 .. 0.3926 |
+| D | setup_rising vs CLK | (any) | ss_100C_1v60 | -0.0605 .. 0.7559 | -0.0176 .. 0.4727 |
 
 ## D-to-Q curve (D rising, slews 0.053 ns)
 
@@ -72,21 +82,13 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | offset ns | CLK->Q tt_025C_1v80 | D->Q tt_025C_1v80 | CLK->Q ss_100C_1v60 | D->Q ss_100C_1v60 |
 |---|---|---|---|---|
 | 0.400 | 0.2739 | 0.6739 | 0.4356 | 0.8356 |
-| 0.375 | 0.2740 | 0.6490 | 0.4359 | 0.8109 |
 | 0.350 | 0.2742 | 0.6242 | 0.4362 | 0.7862 |
-| 0.325 | 0.2743 | 0.5993 | 0.4365 | 0.7615 |
-| 0.300 | 0.2745 | 0.5745 | 0.4368 | 0.7368 |
-| 0.275 | 0.2747 | 0.5497 | 0.4372 | 0.7122 |
+| 0.300 | 0.2746 | 0.5746 | 0.4369 | 0.7369 |
 | 0.250 | 0.2749 | 0.5249 | 0.4375 | 0.6875 |
-| 0.225 | 0.2752 | 0.5002 | 0.4378 | 0.6628 |
 | 0.200 | 0.2754 | 0.4754 | 0.4381 | 0.6381 |
-| 0.175 | 0.2756 | 0.4506 | 0.4383 | 0.6133 |
 | 0.150 | 0.2758 | 0.4258 | 0.4386 | 0.5886 |
-| 0.125 | 0.2760 | 0.4010 | 0.4388 | 0.5638 |
 | 0.100 | 0.2761 | 0.3761 | 0.4389 | 0.5389 |
-| 0.075 | 0.2762 | 0.3512 | 0.4389 | 0.5139 |
 | 0.050 | 0.2762 | 0.3262 | 0.4386 | 0.4886 |
-| 0.025 | 0.2758 | 0.3008 | 0.4372 | 0.4622 |
 | 0.000 | 0.2866 | 0.2866 | 0.4530 | 0.4530 |
 
 ## Leakage (nW)

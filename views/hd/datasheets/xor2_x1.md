@@ -16,7 +16,7 @@ Width: **8 sites** (area 10.0096 um^2); nearest kit cell sky130_fd_sc_hd__xor2_1
 |---|---|---|---|
 | A | input | 5.56 / 5.63 | 5.50 / 5.57 |
 | B | input | 5.08 / 5.06 | 4.98 / 4.96 |
-| X | output | max load 44 fF | max load 44 fF |
+| X | output | max load 64 fF | max load 44 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy

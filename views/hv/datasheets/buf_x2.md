@@ -15,7 +15,7 @@ Width: **7 sites** (area 13.6752 um^2); no kit cell library of this template is 
 | pin | direction | C tt_025C_3v30 (fF, rise/fall) | C ss_100C_3v00 (fF, rise/fall) |
 |---|---|---|---|
 | A | input | 5.15 / 5.14 | 5.06 / 5.06 |
-| X | output | max load 190 fF | max load 190 fF |
+| X | output | max load 200 fF | max load 190 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy

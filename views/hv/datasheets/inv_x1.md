@@ -15,7 +15,7 @@ Width: **3 sites** (area 5.8608 um^2); no kit cell library of this template is i
 | pin | direction | C tt_025C_3v30 (fF, rise/fall) | C ss_100C_3v00 (fF, rise/fall) |
 |---|---|---|---|
 | A | input | 4.93 / 4.93 | 4.84 / 4.84 |
-| Y | output | max load 91 fF | max load 91 fF |
+| Y | output | max load 122 fF | max load 91 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy

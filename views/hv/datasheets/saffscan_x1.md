@@ -21,8 +21,8 @@ Width: **64 sites** (area 125.0300 um^2); no kit cell library of this template i
 | SCD | input | 3.06 / 3.08 | 3.04 / 3.06 |
 | SCE | input | 8.42 / 8.39 | 8.32 / 8.29 |
 | RESET_B | input | 21.13 / 21.21 | 21.00 / 21.07 |
-| Q | output | max load 81 fF | max load 81 fF |
-| Q_N | output | max load 81 fF | max load 81 fF |
+| Q | output | max load 115 fF | max load 81 fF |
+| Q_N | output | max load 114 fF | max load 81 fF |
 | VGND, VPWR | supply | - | - |
 
 ## Key delays and energy
@@ -80,41 +80,135 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!SCD&!SCE&RESET_B&!Q | ss_100C_3v00 | 0.20826 | 0.15540 |
 | CLK | D&!SCD&!SCE&RESET_B&Q | tt_025C_3v30 | 0.10077 | 0.20218 |
 | CLK | D&!SCD&!SCE&RESET_B&Q | ss_100C_3v00 | 0.07958 | 0.16654 |
-| RESET_B | (any) | tt_025C_3v30 | 0.01087 | 0.95099 |
-| RESET_B | (any) | ss_100C_3v00 | 0.01375 | 0.76643 |
-| RESET_B | !CLK&!Q | tt_025C_3v30 | -0.00488 | 0.22562 |
-| RESET_B | !CLK&!Q | ss_100C_3v00 | -0.00154 | 0.18525 |
-| RESET_B | !CLK&Q | tt_025C_3v30 | -0.00488 | 0.44067 |
-| RESET_B | !CLK&Q | ss_100C_3v00 | -0.00154 | 0.35902 |
-| RESET_B | CLK&!Q | tt_025C_3v30 | 0.01087 | 0.22604 |
-| RESET_B | CLK&!Q | ss_100C_3v00 | 0.01375 | 0.18534 |
-| RESET_B | CLK&Q | tt_025C_3v30 | 0.01087 | 0.95099 |
-| RESET_B | CLK&Q | ss_100C_3v00 | 0.01375 | 0.76643 |
+| D | (any) | tt_025C_3v30 | 0.07484 | 0.13228 |
+| D | (any) | ss_100C_3v00 | 0.06263 | 0.10711 |
+| D | !CLK&!SCD&!SCE&RESET_B | tt_025C_3v30 | 0.06999 | 0.12547 |
+| D | !CLK&!SCD&!SCE&RESET_B | ss_100C_3v00 | 0.05915 | 0.10249 |
+| D | !CLK&!SCD&SCE&RESET_B | tt_025C_3v30 | -0.01675 | 0.01911 |
+| D | !CLK&!SCD&SCE&RESET_B | ss_100C_3v00 | -0.01359 | 0.01575 |
+| D | !CLK&SCD&!SCE&RESET_B | tt_025C_3v30 | 0.06519 | 0.12667 |
+| D | !CLK&SCD&!SCE&RESET_B | ss_100C_3v00 | 0.05514 | 0.10269 |
+| D | !CLK&SCD&SCE&RESET_B | tt_025C_3v30 | -0.01660 | 0.01683 |
+| D | !CLK&SCD&SCE&RESET_B | ss_100C_3v00 | -0.01343 | 0.01374 |
+| D | CLK&!SCD&!SCE&RESET_B | tt_025C_3v30 | 0.07484 | 0.12953 |
+| D | CLK&!SCD&!SCE&RESET_B | ss_100C_3v00 | 0.06263 | 0.10547 |
+| D | CLK&!SCD&SCE&RESET_B | tt_025C_3v30 | -0.01680 | 0.01903 |
+| D | CLK&!SCD&SCE&RESET_B | ss_100C_3v00 | -0.01365 | 0.01562 |
+| D | CLK&SCD&!SCE&RESET_B | tt_025C_3v30 | 0.07206 | 0.13228 |
+| D | CLK&SCD&!SCE&RESET_B | ss_100C_3v00 | 0.06036 | 0.10711 |
+| D | CLK&SCD&SCE&RESET_B | tt_025C_3v30 | -0.01673 | 0.01676 |
+| D | CLK&SCD&SCE&RESET_B | ss_100C_3v00 | -0.01360 | 0.01365 |
+| SCD | (any) | tt_025C_3v30 | 0.06431 | 0.11878 |
+| SCD | (any) | ss_100C_3v00 | 0.05365 | 0.09634 |
+| SCD | !CLK&!D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.01751 | 0.01999 |
+| SCD | !CLK&!D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.01411 | 0.01643 |
+| SCD | !CLK&!D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.01728 | 0.01993 |
+| SCD | !CLK&!D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.01399 | 0.01635 |
+| SCD | !CLK&!D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.05642 | 0.10182 |
+| SCD | !CLK&!D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.04766 | 0.08323 |
+| SCD | !CLK&!D&SCE&RESET_B&Q | tt_025C_3v30 | 0.05622 | 0.10192 |
+| SCD | !CLK&!D&SCE&RESET_B&Q | ss_100C_3v00 | 0.04742 | 0.08332 |
+| SCD | !CLK&D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.00451 | 0.00597 |
+| SCD | !CLK&D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.00370 | 0.00497 |
+| SCD | !CLK&D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.00430 | 0.00603 |
+| SCD | !CLK&D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.00343 | 0.00507 |
+| SCD | !CLK&D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.05691 | 0.11281 |
+| SCD | !CLK&D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.04787 | 0.09154 |
+| SCD | !CLK&D&SCE&RESET_B&Q | tt_025C_3v30 | 0.05691 | 0.11277 |
+| SCD | !CLK&D&SCE&RESET_B&Q | ss_100C_3v00 | 0.04791 | 0.09147 |
+| SCD | CLK&!D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.01745 | 0.01989 |
+| SCD | CLK&!D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.01410 | 0.01635 |
+| SCD | CLK&!D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.01730 | 0.01989 |
+| SCD | CLK&!D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.01400 | 0.01628 |
+| SCD | CLK&!D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.06364 | 0.10743 |
+| SCD | CLK&!D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.05321 | 0.08771 |
+| SCD | CLK&!D&SCE&RESET_B&Q | tt_025C_3v30 | 0.06317 | 0.10799 |
+| SCD | CLK&!D&SCE&RESET_B&Q | ss_100C_3v00 | 0.05278 | 0.08818 |
+| SCD | CLK&D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.00456 | 0.00588 |
+| SCD | CLK&D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.00374 | 0.00486 |
+| SCD | CLK&D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.00452 | 0.00591 |
+| SCD | CLK&D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.00372 | 0.00493 |
+| SCD | CLK&D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.06431 | 0.11828 |
+| SCD | CLK&D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.05365 | 0.09589 |
+| SCD | CLK&D&SCE&RESET_B&Q | tt_025C_3v30 | 0.06380 | 0.11878 |
+| SCD | CLK&D&SCE&RESET_B&Q | ss_100C_3v00 | 0.05323 | 0.09634 |
+| SCE | (any) | tt_025C_3v30 | 0.11374 | 0.16340 |
+| SCE | (any) | ss_100C_3v00 | 0.09231 | 0.13363 |
+| SCE | !CLK&!D&!SCD&RESET_B | tt_025C_3v30 | -0.00982 | 0.06458 |
+| SCE | !CLK&!D&!SCD&RESET_B | ss_100C_3v00 | -0.00739 | 0.05349 |
+| SCE | !CLK&!D&SCD&RESET_B | tt_025C_3v30 | 0.06507 | 0.15748 |
+| SCE | !CLK&!D&SCD&RESET_B | ss_100C_3v00 | 0.05516 | 0.12887 |
+| SCE | !CLK&D&!SCD&RESET_B | tt_025C_3v30 | 0.10794 | 0.14113 |
+| SCE | !CLK&D&!SCD&RESET_B | ss_100C_3v00 | 0.08766 | 0.11748 |
+| SCE | !CLK&D&SCD&RESET_B | tt_025C_3v30 | 0.01025 | 0.07942 |
+| SCE | !CLK&D&SCD&RESET_B | ss_100C_3v00 | 0.00877 | 0.06593 |
+| SCE | CLK&!D&!SCD&RESET_B | tt_025C_3v30 | -0.00984 | 0.06453 |
+| SCE | CLK&!D&!SCD&RESET_B | ss_100C_3v00 | -0.00743 | 0.05344 |
+| SCE | CLK&!D&SCD&RESET_B | tt_025C_3v30 | 0.07257 | 0.16340 |
+| SCE | CLK&!D&SCD&RESET_B | ss_100C_3v00 | 0.06101 | 0.13363 |
+| SCE | CLK&D&!SCD&RESET_B | tt_025C_3v30 | 0.11374 | 0.14823 |
+| SCE | CLK&D&!SCD&RESET_B | ss_100C_3v00 | 0.09231 | 0.12305 |
+| SCE | CLK&D&SCD&RESET_B | tt_025C_3v30 | 0.01023 | 0.07934 |
+| SCE | CLK&D&SCD&RESET_B | ss_100C_3v00 | 0.00873 | 0.06583 |
+| RESET_B | (any) | tt_025C_3v30 | 0.00831 | 0.95099 |
+| RESET_B | (any) | ss_100C_3v00 | 0.01018 | 0.76643 |
+| RESET_B | !CLK&D&!SCD&!SCE&!Q | tt_025C_3v30 | -0.00503 | 0.22562 |
+| RESET_B | !CLK&D&!SCD&!SCE&!Q | ss_100C_3v00 | -0.00174 | 0.18525 |
+| RESET_B | !CLK&D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.44067 |
+| RESET_B | !CLK&D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.35902 |
+| RESET_B | CLK&D&!SCD&!SCE&!Q | tt_025C_3v30 | 0.00831 | 0.22604 |
+| RESET_B | CLK&D&!SCD&!SCE&!Q | ss_100C_3v00 | 0.01018 | 0.18534 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.95099 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.76643 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
-| pin | check | corner | rise (min..max over slews) | fall |
-|---|---|---|---|---|
-| CLK | min_pulse_width vs CLK | tt_025C_3v30 | 0.4661 .. 2.5010 | 0.9235 .. 2.5010 |
-| CLK | min_pulse_width vs CLK | ss_100C_3v00 | 0.6805 .. 2.5010 | 1.2826 .. 2.5010 |
-| D | hold_rising vs CLK | tt_025C_3v30 | -0.1062 .. 0.0926 | -0.3814 .. -0.0168 |
-| D | hold_rising vs CLK | ss_100C_3v00 | -0.0664 .. 0.1414 | -0.3265 .. 0.0149 |
-| D | setup_rising vs CLK | tt_025C_3v30 | 0.4158 .. 0.8650 | 0.2943 .. 0.8967 |
-| D | setup_rising vs CLK | ss_100C_3v00 | 0.6388 .. 1.0271 | 0.4195 .. 0.9388 |
-| SCD | hold_rising vs CLK | tt_025C_3v30 | 0.0021 .. 0.1479 | -0.4005 .. 0.0246 |
-| SCD | hold_rising vs CLK | ss_100C_3v00 | 0.0692 .. 0.2277 | -0.3325 .. 0.0732 |
-| SCD | setup_rising vs CLK | tt_025C_3v30 | 0.3121 .. 0.7216 | 0.2392 .. 0.9065 |
-| SCD | setup_rising vs CLK | ss_100C_3v00 | 0.4798 .. 0.8314 | 0.3411 .. 0.9280 |
-| SCE | hold_rising vs CLK | tt_025C_3v30 | 0.0451 .. 0.2012 | -0.4972 .. -0.0315 |
-| SCE | hold_rising vs CLK | ss_100C_3v00 | 0.1363 .. 0.2154 | -0.4439 .. -0.0110 |
-| SCE | setup_rising vs CLK | tt_025C_3v30 | 0.3289 .. 0.6292 | 0.3204 .. 1.0066 |
-| SCE | setup_rising vs CLK | ss_100C_3v00 | 0.5039 .. 0.7501 | 0.4455 .. 1.0479 |
-| RESET_B | min_pulse_width vs RESET_B | tt_025C_3v30 | - | 0.2407 .. 2.5010 |
-| RESET_B | min_pulse_width vs RESET_B | ss_100C_3v00 | - | 0.3225 .. 2.5010 |
-| RESET_B | recovery_rising vs CLK | tt_025C_3v30 | 0.4154 .. 0.9284 | - |
-| RESET_B | recovery_rising vs CLK | ss_100C_3v00 | 0.6207 .. 1.0966 | - |
-| RESET_B | removal_rising vs CLK | tt_025C_3v30 | -0.6271 .. -0.1741 | - |
-| RESET_B | removal_rising vs CLK | ss_100C_3v00 | -0.7110 .. -0.2597 | - |
+| pin | check | when | corner | rise (min..max over slews) | fall |
+|---|---|---|---|---|---|
+| CLK | min_pulse_width vs CLK | (any) | tt_025C_3v30 | 0.4661 .. 2.5010 | 0.9235 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | (any) | ss_100C_3v00 | 0.6805 .. 2.5010 | 1.2826 .. 2.5010 |
+| D | hold_rising vs CLK | (any) | tt_025C_3v30 | -0.0723 .. 0.1074 | -0.3809 .. -0.0156 |
+| D | hold_rising vs CLK | (any) | ss_100C_3v00 | -0.0332 .. 0.1621 | -0.3262 .. 0.0156 |
+| D | hold_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_3v30 | -0.1055 .. 0.0938 | -0.3809 .. -0.0156 |
+| D | hold_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_3v00 | -0.0664 .. 0.1426 | -0.3262 .. 0.0156 |
+| D | hold_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_3v30 | -0.0723 .. 0.1074 | -0.4355 .. -0.0977 |
+| D | hold_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_3v00 | -0.0332 .. 0.1621 | -0.4023 .. -0.0996 |
+| D | setup_rising vs CLK | (any) | tt_025C_3v30 | 0.4160 .. 0.8652 | 0.3926 .. 0.9512 |
+| D | setup_rising vs CLK | (any) | ss_100C_3v00 | 0.6406 .. 1.0273 | 0.5430 .. 1.0215 |
+| D | setup_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_3v30 | 0.4160 .. 0.8652 | 0.2949 .. 0.8965 |
+| D | setup_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_3v00 | 0.6406 .. 1.0273 | 0.4199 .. 0.9395 |
+| D | setup_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_3v30 | 0.3965 .. 0.8340 | 0.3926 .. 0.9512 |
+| D | setup_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_3v00 | 0.6113 .. 0.9902 | 0.5430 .. 1.0215 |
+| SCD | hold_rising vs CLK | (any) | tt_025C_3v30 | 0.0078 .. 0.1484 | -0.4004 .. 0.0254 |
+| SCD | hold_rising vs CLK | (any) | ss_100C_3v00 | 0.0703 .. 0.2285 | -0.3320 .. 0.0742 |
+| SCD | hold_rising vs CLK | !D&SCE&RESET_B | tt_025C_3v30 | 0.0020 .. 0.1484 | -0.4004 .. 0.0254 |
+| SCD | hold_rising vs CLK | !D&SCE&RESET_B | ss_100C_3v00 | 0.0703 .. 0.2285 | -0.3320 .. 0.0742 |
+| SCD | hold_rising vs CLK | D&SCE&RESET_B | tt_025C_3v30 | 0.0078 .. 0.1406 | -0.5234 .. -0.0645 |
+| SCD | hold_rising vs CLK | D&SCE&RESET_B | ss_100C_3v00 | 0.0586 .. 0.2148 | -0.4824 .. -0.0547 |
+| SCD | setup_rising vs CLK | (any) | tt_025C_3v30 | 0.3301 .. 0.7285 | 0.3555 .. 1.0371 |
+| SCD | setup_rising vs CLK | (any) | ss_100C_3v00 | 0.5059 .. 0.8574 | 0.4922 .. 1.0898 |
+| SCD | setup_rising vs CLK | !D&SCE&RESET_B | tt_025C_3v30 | 0.3125 .. 0.7227 | 0.2402 .. 0.9062 |
+| SCD | setup_rising vs CLK | !D&SCE&RESET_B | ss_100C_3v00 | 0.4805 .. 0.8320 | 0.3418 .. 0.9297 |
+| SCD | setup_rising vs CLK | D&SCE&RESET_B | tt_025C_3v30 | 0.3301 .. 0.7285 | 0.3555 .. 1.0371 |
+| SCD | setup_rising vs CLK | D&SCE&RESET_B | ss_100C_3v00 | 0.5059 .. 0.8574 | 0.4922 .. 1.0898 |
+| SCE | hold_rising vs CLK | (any) | tt_025C_3v30 | 0.0449 .. 0.2012 | -0.3301 .. 0.0508 |
+| SCE | hold_rising vs CLK | (any) | ss_100C_3v00 | 0.1367 .. 0.2168 | -0.2637 .. 0.0859 |
+| SCE | hold_rising vs CLK | !D&SCD&RESET_B | tt_025C_3v30 | 0.0449 .. 0.2012 | -0.4961 .. -0.0312 |
+| SCE | hold_rising vs CLK | !D&SCD&RESET_B | ss_100C_3v00 | 0.1367 .. 0.2168 | -0.4434 .. -0.0098 |
+| SCE | hold_rising vs CLK | D&!SCD&RESET_B | tt_025C_3v30 | -0.3125 .. -0.1504 | -0.3301 .. 0.0508 |
+| SCE | hold_rising vs CLK | D&!SCD&RESET_B | ss_100C_3v00 | -0.3906 .. -0.1777 | -0.2637 .. 0.0859 |
+| SCE | setup_rising vs CLK | (any) | tt_025C_3v30 | 0.4492 .. 0.8301 | 0.4707 .. 1.0078 |
+| SCE | setup_rising vs CLK | (any) | ss_100C_3v00 | 0.6270 .. 1.0000 | 0.7129 .. 1.1367 |
+| SCE | setup_rising vs CLK | !D&SCD&RESET_B | tt_025C_3v30 | 0.3301 .. 0.6309 | 0.3223 .. 1.0078 |
+| SCE | setup_rising vs CLK | !D&SCD&RESET_B | ss_100C_3v00 | 0.5039 .. 0.7500 | 0.4453 .. 1.0488 |
+| SCE | setup_rising vs CLK | D&!SCD&RESET_B | tt_025C_3v30 | 0.4492 .. 0.8301 | 0.4707 .. 1.0019 |
+| SCE | setup_rising vs CLK | D&!SCD&RESET_B | ss_100C_3v00 | 0.6270 .. 1.0000 | 0.7129 .. 1.1367 |
+| RESET_B | min_pulse_width vs RESET_B | (any) | tt_025C_3v30 | - | 0.2407 .. 2.5010 |
+| RESET_B | min_pulse_width vs RESET_B | (any) | ss_100C_3v00 | - | 0.3225 .. 2.5010 |
+| RESET_B | recovery_rising vs CLK | (any) | tt_025C_3v30 | 0.4160 .. 0.9297 | - |
+| RESET_B | recovery_rising vs CLK | (any) | ss_100C_3v00 | 0.6211 .. 1.0977 | - |
+| RESET_B | removal_rising vs CLK | (any) | tt_025C_3v30 | -0.6270 .. -0.1738 | - |
+| RESET_B | removal_rising vs CLK | (any) | ss_100C_3v00 | -0.7090 .. -0.2598 | - |
 
 ## D-to-Q curve (D rising, slews 0.053 ns)
 
@@ -123,21 +217,13 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | offset ns | CLK->Q tt_025C_3v30 | D->Q tt_025C_3v30 | CLK->Q ss_100C_3v00 | D->Q ss_100C_3v00 |
 |---|---|---|---|---|
 | 0.400 | 0.7088 | 1.1088 | 1.3304 | 1.7304 |
-| 0.375 | 0.7324 | 1.1074 | 1.3901 | 1.7651 |
-| 0.350 | 0.7609 | 1.1109 | 1.4620 | 1.8120 |
-| 0.325 | 0.7949 | 1.1199 | 1.5572 | 1.8822 |
-| 0.300 | 0.8346 | 1.1346 | 1.7135 | 2.0135 |
-| 0.275 | 0.8809 | 1.1559 | 2.1951 | 2.4701 |
+| 0.350 | 0.7609 | 1.1109 | 1.4619 | 1.8119 |
+| 0.300 | 0.8346 | 1.1346 | 1.7134 | 2.0134 |
 | 0.250 | 0.9363 | 1.1863 | - | - |
-| 0.225 | 1.0084 | 1.2334 | - | - |
 | 0.200 | 1.1336 | 1.3336 | - | - |
-| 0.175 | - | - | - | - |
 | 0.150 | - | - | - | - |
-| 0.125 | - | - | - | - |
 | 0.100 | - | - | - | - |
-| 0.075 | - | - | - | - |
 | 0.050 | - | - | - | - |
-| 0.025 | - | - | - | - |
 | 0.000 | - | - | - | - |
 
 ## Leakage (nW)

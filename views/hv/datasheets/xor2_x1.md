@@ -16,7 +16,7 @@ Width: **12 sites** (area 23.4432 um^2); no kit cell library of this template is
 |---|---|---|---|
 | A | input | 9.71 / 9.79 | 9.59 / 9.67 |
 | B | input | 9.45 / 9.41 | 9.30 / 9.26 |
-| X | output | max load 44 fF | max load 44 fF |
+| X | output | max load 63 fF | max load 44 fF |
 | VGND, VPWR, VNB, VPB | supply | - | - |
 
 ## Key delays and energy
