@@ -163,7 +163,9 @@ def main():
                         else:
                             cells.append("-")
                     L.append("| %s | %s vs %s | %s | %s | %s |" % (p.args[0], t.attrs["timing_type"], t.attrs["related_pin"],
-                                                              t.attrs.get("when", "(any)"), c, " | ".join(cells)))
+                                                              t.attrs.get("when", "(none: the worst of the states)" if any(
+                                                                  "when" in x.attrs and x.attrs["timing_type"] == t.attrs["timing_type"]
+                                                                  for x in p.find("timing")) else "(any)"), c, " | ".join(cells)))
             L.append("")
         curves = {}
         for c in show:

@@ -183,38 +183,38 @@ A condition names the state before the edge; the row without one is the worst of
 |---|---|---|---|---|---|
 | CLK | min_pulse_width vs CLK | (any) | tt_025C_1v80 | 0.2305 .. 2.5010 | 0.6165 .. 2.5010 |
 | CLK | min_pulse_width vs CLK | (any) | ss_100C_1v60 | 0.3969 .. 2.5010 | 0.9722 .. 2.5010 |
-| D | hold_rising vs CLK | (any) | tt_025C_1v80 | -0.0488 .. 0.1738 | -0.5859 .. -0.0234 |
-| D | hold_rising vs CLK | (any) | ss_100C_1v60 | -0.1934 .. 0.3516 | -0.7109 .. 0.0801 |
+| D | hold_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | -0.0488 .. 0.1738 | -0.5859 .. -0.0234 |
+| D | hold_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | -0.1934 .. 0.3516 | -0.7109 .. 0.0801 |
 | D | hold_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_1v80 | -0.0605 .. 0.1699 | -0.5859 .. -0.0234 |
 | D | hold_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_1v60 | -0.2012 .. 0.3438 | -0.7109 .. 0.0801 |
 | D | hold_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_1v80 | -0.0488 .. 0.1738 | -0.6328 .. -0.0879 |
 | D | hold_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_1v60 | -0.1934 .. 0.3516 | -0.7832 .. -0.0254 |
-| D | setup_rising vs CLK | (any) | tt_025C_1v80 | 0.1562 .. 0.4941 | 0.2773 .. 0.8633 |
-| D | setup_rising vs CLK | (any) | ss_100C_1v60 | 0.2090 .. 0.8516 | 0.3887 .. 1.1016 |
+| D | setup_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.1562 .. 0.4941 | 0.2773 .. 0.8633 |
+| D | setup_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | 0.2090 .. 0.8516 | 0.3887 .. 1.1016 |
 | D | setup_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_1v80 | 0.1562 .. 0.4941 | 0.2109 .. 0.8164 |
 | D | setup_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_1v60 | 0.2090 .. 0.8516 | 0.2852 .. 1.0117 |
 | D | setup_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_1v80 | 0.1523 .. 0.4902 | 0.2773 .. 0.8633 |
 | D | setup_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_1v60 | 0.2051 .. 0.8477 | 0.3887 .. 1.1016 |
-| SCD | hold_rising vs CLK | (any) | tt_025C_1v80 | 0.0117 .. 0.1875 | -0.5527 .. 0.0156 |
-| SCD | hold_rising vs CLK | (any) | ss_100C_1v60 | -0.1133 .. 0.3789 | -0.6641 .. 0.1387 |
+| SCD | hold_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.0117 .. 0.1875 | -0.5527 .. 0.0156 |
+| SCD | hold_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | -0.1133 .. 0.3789 | -0.6641 .. 0.1387 |
 | SCD | hold_rising vs CLK | !D&SCE&RESET_B | tt_025C_1v80 | 0.0117 .. 0.1875 | -0.5527 .. 0.0156 |
 | SCD | hold_rising vs CLK | !D&SCE&RESET_B | ss_100C_1v60 | -0.1133 .. 0.3789 | -0.6641 .. 0.1387 |
 | SCD | hold_rising vs CLK | D&SCE&RESET_B | tt_025C_1v80 | -0.0039 .. 0.1836 | -0.6543 .. -0.0586 |
 | SCD | hold_rising vs CLK | D&SCE&RESET_B | ss_100C_1v60 | -0.1348 .. 0.3711 | -0.7910 .. 0.0176 |
-| SCD | setup_rising vs CLK | (any) | tt_025C_1v80 | 0.1328 .. 0.4434 | 0.2461 .. 0.8828 |
-| SCD | setup_rising vs CLK | (any) | ss_100C_1v60 | 0.1719 .. 0.7891 | 0.3418 .. 1.0938 |
+| SCD | setup_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.1328 .. 0.4434 | 0.2461 .. 0.8828 |
+| SCD | setup_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | 0.1719 .. 0.7891 | 0.3418 .. 1.0938 |
 | SCD | setup_rising vs CLK | !D&SCE&RESET_B | tt_025C_1v80 | 0.1230 .. 0.4219 | 0.1641 .. 0.7676 |
 | SCD | setup_rising vs CLK | !D&SCE&RESET_B | ss_100C_1v60 | 0.1543 .. 0.7578 | 0.2148 .. 0.9336 |
 | SCD | setup_rising vs CLK | D&SCE&RESET_B | tt_025C_1v80 | 0.1328 .. 0.4434 | 0.2461 .. 0.8828 |
 | SCD | setup_rising vs CLK | D&SCE&RESET_B | ss_100C_1v60 | 0.1719 .. 0.7891 | 0.3418 .. 1.0938 |
-| SCE | hold_rising vs CLK | (any) | tt_025C_1v80 | 0.0137 .. 0.1816 | -0.3457 .. 0.1191 |
-| SCE | hold_rising vs CLK | (any) | ss_100C_1v60 | -0.1152 .. 0.3672 | -0.4141 .. 0.2715 |
+| SCE | hold_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.0137 .. 0.1816 | -0.3457 .. 0.1191 |
+| SCE | hold_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | -0.1152 .. 0.3672 | -0.4141 .. 0.2715 |
 | SCE | hold_rising vs CLK | !D&SCD&RESET_B | tt_025C_1v80 | 0.0137 .. 0.1816 | -0.6406 .. -0.0488 |
 | SCE | hold_rising vs CLK | !D&SCD&RESET_B | ss_100C_1v60 | -0.1152 .. 0.3672 | -0.7812 .. 0.0293 |
 | SCE | hold_rising vs CLK | D&!SCD&RESET_B | tt_025C_1v80 | -0.2852 .. -0.1055 | -0.3457 .. 0.1191 |
 | SCE | hold_rising vs CLK | D&!SCD&RESET_B | ss_100C_1v60 | -0.5547 .. -0.0566 | -0.4141 .. 0.2715 |
-| SCE | setup_rising vs CLK | (any) | tt_025C_1v80 | 0.2949 .. 0.5059 | 0.2324 .. 0.8730 |
-| SCE | setup_rising vs CLK | (any) | ss_100C_1v60 | 0.4219 .. 0.8418 | 0.3398 .. 1.0859 |
+| SCE | setup_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.2949 .. 0.5059 | 0.2324 .. 0.8730 |
+| SCE | setup_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | 0.4219 .. 0.8418 | 0.3398 .. 1.0859 |
 | SCE | setup_rising vs CLK | !D&SCD&RESET_B | tt_025C_1v80 | 0.1328 .. 0.3887 | 0.2324 .. 0.8730 |
 | SCE | setup_rising vs CLK | !D&SCD&RESET_B | ss_100C_1v60 | 0.1719 .. 0.7207 | 0.3242 .. 1.0859 |
 | SCE | setup_rising vs CLK | D&!SCD&RESET_B | tt_025C_1v80 | 0.2949 .. 0.5059 | 0.2109 .. 0.6426 |

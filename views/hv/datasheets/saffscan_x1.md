@@ -167,38 +167,38 @@ A condition names the state before the edge; the row without one is the worst of
 |---|---|---|---|---|---|
 | CLK | min_pulse_width vs CLK | (any) | tt_025C_3v30 | 0.4661 .. 2.5010 | 0.9235 .. 2.5010 |
 | CLK | min_pulse_width vs CLK | (any) | ss_100C_3v00 | 0.6805 .. 2.5010 | 1.2826 .. 2.5010 |
-| D | hold_rising vs CLK | (any) | tt_025C_3v30 | -0.0723 .. 0.1074 | -0.3809 .. -0.0156 |
-| D | hold_rising vs CLK | (any) | ss_100C_3v00 | -0.0332 .. 0.1621 | -0.3262 .. 0.0156 |
+| D | hold_rising vs CLK | (none: the worst of the states) | tt_025C_3v30 | -0.0723 .. 0.1074 | -0.3809 .. -0.0156 |
+| D | hold_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | -0.0332 .. 0.1621 | -0.3262 .. 0.0156 |
 | D | hold_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_3v30 | -0.1055 .. 0.0938 | -0.3809 .. -0.0156 |
 | D | hold_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_3v00 | -0.0664 .. 0.1426 | -0.3262 .. 0.0156 |
 | D | hold_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_3v30 | -0.0723 .. 0.1074 | -0.4355 .. -0.0977 |
 | D | hold_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_3v00 | -0.0332 .. 0.1621 | -0.4023 .. -0.0996 |
-| D | setup_rising vs CLK | (any) | tt_025C_3v30 | 0.4160 .. 0.8652 | 0.3926 .. 0.9512 |
-| D | setup_rising vs CLK | (any) | ss_100C_3v00 | 0.6406 .. 1.0273 | 0.5430 .. 1.0215 |
+| D | setup_rising vs CLK | (none: the worst of the states) | tt_025C_3v30 | 0.4160 .. 0.8652 | 0.3926 .. 0.9512 |
+| D | setup_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | 0.6406 .. 1.0273 | 0.5430 .. 1.0215 |
 | D | setup_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_3v30 | 0.4160 .. 0.8652 | 0.2949 .. 0.8965 |
 | D | setup_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_3v00 | 0.6406 .. 1.0273 | 0.4199 .. 0.9395 |
 | D | setup_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_3v30 | 0.3965 .. 0.8340 | 0.3926 .. 0.9512 |
 | D | setup_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_3v00 | 0.6113 .. 0.9902 | 0.5430 .. 1.0215 |
-| SCD | hold_rising vs CLK | (any) | tt_025C_3v30 | 0.0078 .. 0.1484 | -0.4004 .. 0.0254 |
-| SCD | hold_rising vs CLK | (any) | ss_100C_3v00 | 0.0703 .. 0.2285 | -0.3320 .. 0.0742 |
+| SCD | hold_rising vs CLK | (none: the worst of the states) | tt_025C_3v30 | 0.0078 .. 0.1484 | -0.4004 .. 0.0254 |
+| SCD | hold_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | 0.0703 .. 0.2285 | -0.3320 .. 0.0742 |
 | SCD | hold_rising vs CLK | !D&SCE&RESET_B | tt_025C_3v30 | 0.0020 .. 0.1484 | -0.4004 .. 0.0254 |
 | SCD | hold_rising vs CLK | !D&SCE&RESET_B | ss_100C_3v00 | 0.0703 .. 0.2285 | -0.3320 .. 0.0742 |
 | SCD | hold_rising vs CLK | D&SCE&RESET_B | tt_025C_3v30 | 0.0078 .. 0.1406 | -0.5234 .. -0.0645 |
 | SCD | hold_rising vs CLK | D&SCE&RESET_B | ss_100C_3v00 | 0.0586 .. 0.2148 | -0.4824 .. -0.0547 |
-| SCD | setup_rising vs CLK | (any) | tt_025C_3v30 | 0.3301 .. 0.7285 | 0.3555 .. 1.0371 |
-| SCD | setup_rising vs CLK | (any) | ss_100C_3v00 | 0.5059 .. 0.8574 | 0.4922 .. 1.0898 |
+| SCD | setup_rising vs CLK | (none: the worst of the states) | tt_025C_3v30 | 0.3301 .. 0.7285 | 0.3555 .. 1.0371 |
+| SCD | setup_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | 0.5059 .. 0.8574 | 0.4922 .. 1.0898 |
 | SCD | setup_rising vs CLK | !D&SCE&RESET_B | tt_025C_3v30 | 0.3125 .. 0.7227 | 0.2402 .. 0.9062 |
 | SCD | setup_rising vs CLK | !D&SCE&RESET_B | ss_100C_3v00 | 0.4805 .. 0.8320 | 0.3418 .. 0.9297 |
 | SCD | setup_rising vs CLK | D&SCE&RESET_B | tt_025C_3v30 | 0.3301 .. 0.7285 | 0.3555 .. 1.0371 |
 | SCD | setup_rising vs CLK | D&SCE&RESET_B | ss_100C_3v00 | 0.5059 .. 0.8574 | 0.4922 .. 1.0898 |
-| SCE | hold_rising vs CLK | (any) | tt_025C_3v30 | 0.0449 .. 0.2012 | -0.3301 .. 0.0508 |
-| SCE | hold_rising vs CLK | (any) | ss_100C_3v00 | 0.1367 .. 0.2168 | -0.2637 .. 0.0859 |
+| SCE | hold_rising vs CLK | (none: the worst of the states) | tt_025C_3v30 | 0.0449 .. 0.2012 | -0.3301 .. 0.0508 |
+| SCE | hold_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | 0.1367 .. 0.2168 | -0.2637 .. 0.0859 |
 | SCE | hold_rising vs CLK | !D&SCD&RESET_B | tt_025C_3v30 | 0.0449 .. 0.2012 | -0.4961 .. -0.0312 |
 | SCE | hold_rising vs CLK | !D&SCD&RESET_B | ss_100C_3v00 | 0.1367 .. 0.2168 | -0.4434 .. -0.0098 |
 | SCE | hold_rising vs CLK | D&!SCD&RESET_B | tt_025C_3v30 | -0.3125 .. -0.1504 | -0.3301 .. 0.0508 |
 | SCE | hold_rising vs CLK | D&!SCD&RESET_B | ss_100C_3v00 | -0.3906 .. -0.1777 | -0.2637 .. 0.0859 |
-| SCE | setup_rising vs CLK | (any) | tt_025C_3v30 | 0.4492 .. 0.8301 | 0.4707 .. 1.0078 |
-| SCE | setup_rising vs CLK | (any) | ss_100C_3v00 | 0.6270 .. 1.0000 | 0.7129 .. 1.1367 |
+| SCE | setup_rising vs CLK | (none: the worst of the states) | tt_025C_3v30 | 0.4492 .. 0.8301 | 0.4707 .. 1.0078 |
+| SCE | setup_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | 0.6270 .. 1.0000 | 0.7129 .. 1.1367 |
 | SCE | setup_rising vs CLK | !D&SCD&RESET_B | tt_025C_3v30 | 0.3301 .. 0.6309 | 0.3223 .. 1.0078 |
 | SCE | setup_rising vs CLK | !D&SCD&RESET_B | ss_100C_3v00 | 0.5039 .. 0.7500 | 0.4453 .. 1.0488 |
 | SCE | setup_rising vs CLK | D&!SCD&RESET_B | tt_025C_3v30 | 0.4492 .. 0.8301 | 0.4707 .. 1.0019 |
