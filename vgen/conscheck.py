@@ -157,6 +157,17 @@ def states_of(f, pin):
     return out
 
 
+def cell_info(lg, cg, pin=None):
+    """A flip-flop's pins for the other benches (vgen/energycheck.py): clk, d (the
+    constrained pin `pin`, default D, else the first next_state variable), ns, side (the
+    first state of the other inputs in which d decides next_state), q, outs, ins."""
+    f = ff_of(cg)
+    d = pin or ("D" if "D" in f["pins"] else sorted(liberty.bvars(liberty.parse_bool(f["ns"])))[0])
+    if d not in f["pins"]:
+        raise CheckError("%s has no pin %s" % (cg.args[0], d))
+    return dict(clk=f["clk"], d=d, ns=f["ns"], side=states_of(f, d)[0], q=f["q"], outs=f["outs"], ins=f["ins"])
+
+
 def state_label(env):
     return "&".join(("" if v else "!") + k for k, v in env.items()) or "-"
 

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
-"""Every point of one constraint table simulated with vgen/conscheck.py's deck and compared
-with the Liberty by its pass rule: the figure behind a disagreement that the sampled check
-finds (python3 stdlib only).
+"""Every point of one constraint table, in each state of the other data pins, searched with
+vgen/conscheck.py's deck and compared with the Liberty by its pass rule: the figures behind
+a disagreement that the check finds (python3 stdlib only).
 
 usage: constable.py LIB.lib CELL PIN setup|hold rise|fall [--netdir build/T/pex] [--jobs N]
-                    [--rundir DIR]
-Prints one line per table point (CLK slew index, pin slew index): simulated, Liberty,
-difference (ns) and BAD where the pass rule fails; exit 1 on a BAD point or a failed run."""
+                    [--rundir DIR] [--maxstep PS]
+Prints one line per state and table point (CLK slew index, pin slew index): simulated,
+Liberty, difference (ns) and BAD where the pass rule fails; exit 1 on a BAD point or a
+failed run."""
 import argparse
-import concurrent.futures as cf
 import os
 import queue
 import sys
@@ -28,6 +28,7 @@ def main():
     ap.add_argument("--netdir")
     ap.add_argument("--rundir")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--maxstep", type=float, default=20.0)
     a = ap.parse_args()
     _, lg, corner = C.read_lib(a.lib, "Liberty")
     T = a.cell.split("__", 1)[0].split("_")[-1]
@@ -36,28 +37,34 @@ def main():
     cg = lg.find("cell", a.cell)
     if not cg:
         sys.exit("constable: no cell %s in %s" % (a.cell, a.lib))
-    info = C.cell_info(lg, cg[0], a.pin)
-    i1, i2, rows = info["tabs"][(a.check, a.edge)]
-    items = [dict(lg=lg, cg=cg[0], info=info, cell=a.cell, short=a.cell.split("__", 1)[1], pin=a.pin,
-                  corner=corner, check=a.check, edge=a.edge, i=i, j=j, sc=i1[i], sd=i2[j], lib=rows[i][j],
-                  net=os.path.join(netdir, a.cell + ".spice"))
-             for i in range(len(i1)) for j in range(len(i2))]
+    f = C.ff_of(cg[0])
+    items = []
+    for env in C.states_of(f, a.pin):
+        i1, i2, rows, _ = C.tables(lg, C.state_group(f, a.pin, a.check + "_rising", env))[a.edge]
+        items += [dict(lg=lg, f=f, cell=a.cell, short=a.cell.split("__", 1)[1], pin=a.pin, env=env,
+                       state=C.state_label(env), corner=corner, check=a.check, edge=a.edge, i=i, j=j,
+                       sc=i1[i], sd=i2[j], sdmax=max(i2), scmin=min(i1), lib=rows[i][j])
+                  for i in range(len(i1)) for j in range(len(i2))]
+    groups = {}
+    for it in items:
+        groups.setdefault(C.gkey(it), []).append(it)
     slots = queue.Queue()
     for k in range(max(1, a.jobs)):
         slots.put(os.path.join(rundir, "w%d" % k))
-    groups = [items[k:k + 3] for k in range(0, len(items), 3)]
+    sim = C.Sim(groups, {a.cell: os.path.join(netdir, a.cell + ".spice")}, slots, a.maxstep, a.jobs)
+    sim.make(searches=items)
     bad = 0
     print("%s %s %s %s %s (%s)" % (a.cell, a.pin, corner, a.check, a.edge, a.lib))
-    with cf.ThreadPoolExecutor(max(1, a.jobs)) as ex:
-        for g in ex.map(lambda g: C.simulate(g, slots, 5.0), groups):
-            for it in g:
-                s = it["sim"]
-                ok = s is not None and C.agrees(s, it["lib"])
-                bad += not ok
-                print("%d,%d clk %g pin %g ns: sim %s lib %.4f%s%s" % (
-                    it["i"], it["j"], it["sc"], it["sd"], "%.4f" % s if s is not None else "FAILED", it["lib"],
-                    " diff %+.4f" % (s - it["lib"]) if s is not None else "", "" if ok else " BAD"))
-    return 1 if bad else 0
+    for it in items:
+        s, note = sim.sims.get(C.key(it), (None, "not searched"))
+        ok = s is not None and C.agrees(s, it["lib"])
+        bad += not ok
+        print("[%s] %d,%d clk %g pin %g ns: sim %s lib %.4f%s%s" % (
+            it["state"], it["i"], it["j"], it["sc"], it["sd"], "%.4f" % s if s is not None else "FAILED (%s)" % note,
+            it["lib"], " diff %+.4f" % (s - it["lib"]) if s is not None else "", "" if ok else " BAD"))
+    for e in sim.errors:
+        print("error: %s" % e)
+    return 1 if bad or sim.errors else 0
 
 
 if __name__ == "__main__":
