@@ -309,6 +309,44 @@ def data_pin_states(info, pin, states):
     return out
 
 
+def reset_pin_states(info, states):
+    """[{"when", "tabs"}] of the clear pin (char/vchar.py reset_power: every data state,
+    the clock high and low, the stored state): a data pin is left out of the conditions
+    when every pair of states that differ only in it agree within MERGE_TOL (the last data
+    pin first); a group holds the entry-wise worst of the states it covers.  The release
+    (rise) exists only from the reset value: a group with the state at 1 holds the fall
+    alone."""
+    seq = info["seq"]
+    iq = [o for o, v in seq["outputs"].items() if v == "IQ"][0]
+    clk = seq["clock"]
+    keep = list(seq["data"])
+
+    def tol(x, y):
+        return abs(x - y) <= max(MERGE_TOL[0] * max(abs(x), abs(y)), MERGE_TOL[1])
+
+    def group(vars_):
+        g = {}
+        for st in states:
+            k = (st["clk"], st["q"], st["edge"]) + tuple(st["data"][v] for v in vars_)
+            g.setdefault(k, []).append(st)
+        return g
+    for v in keep[::-1]:
+        rest = [x for x in keep if x != v]
+        if all(all(tol(x, y) for a in c for b in c for x, y in zip(a["values"], b["values"]))
+               for c in group(rest).values()):
+            keep = rest
+    out = {}
+    for k, sts in sorted(group(keep).items()):
+        cv, q, e = k[:3]
+        lv = dict(zip(keep, k[3:]))
+        lits = ["%s%s" % ("" if cv else "!", clk)]
+        lits += [("" if lv[x] else "!") + x for x in info["signals"] if x in lv]
+        lits.append("%s%s" % ("" if q else "!", iq))
+        w = "&".join(lits)
+        out.setdefault(w, {"when": w, "tabs": {}})["tabs"][e] = worst([s["values"] for s in sts])
+    return list(out.values())
+
+
 def output_power(info, r, arcs):
     """Energies of clock and clear arcs minus the base of their event (the clock or clear
     pin's own power in the state that toggles the outputs, measured with every output at
@@ -332,7 +370,10 @@ def output_power(info, r, arcs):
                 a["tables"]["e_" + e] = minus_rows(a["tables"]["e_" + e], st[0]["rise"])
         elif a["type"] in ("clear", "preset") and r.get("reset_power"):
             clk = 0 if a["when"].startswith("!") else 1
-            st = [s for s in r["reset_power"]["states"] if s["clk"] == clk and s["q"] == 1 and s["edge"] == "fall"]
+            # the clear arcs are characterized with the data in the state that stored 1
+            store = r["reset_power"]["store"]
+            st = [s for s in r["reset_power"]["states"] if s["clk"] == clk and s["q"] == 1 and s["edge"] == "fall"
+                  and all(s["data"].get(k) == v for k, v in store.items())]
             if len(st) != 1:
                 raise SystemExit("libwrite: %s: no clear pin power for %s" % (info["name"], a["when"]))
             for k in [k for k in a["tables"] if k.startswith("e_")]:
@@ -405,7 +446,7 @@ def write_cell(w, info, r, area, maxcap=None):
             if seq and rpw and p == seq.get("reset", {}).get("pin"):
                 # the measured states only: the clear pin rises (releases) only with the state
                 # at its reset value, so the groups of the other state hold its fall alone
-                sts = [{"when": st["when"], "tabs": {st["edge"]: st["values"]}} for st in rpw["states"]]
+                sts = reset_pin_states(info, rpw["states"])
                 write_power(w, "power_in_%d" % len(slews), slews, pin_power_groups(sts))
             dpw = r.get("data_power")
             if seq and p in seq["data"]:

@@ -835,55 +835,60 @@ class Bench:
         return {"states": [states[w] for w in sorted(states)]}
 
     def reset_power(self, slews):
-        """Energy (pJ) of the clear pin's own edges, every output at CMIN, with the clock
-        high and low: one transient per slew and clock state: a clock edge stores 1, the
-        clear falls (the outputs toggle: the base of the clear arc's event), rises, falls
-        again (no toggle) and rises.  `when` over the clock, the data pins' levels and the
-        state output (IQ) read from the waveform before each edge."""
+        """Energy (pJ) of the clear pin's own edges, every output at CMIN, in every state of
+        the data pins and with the clock high and low: one transient per slew, clock state
+        and data state: a clock edge stores 1 (the data at the first state that gives 1),
+        the data pins move to the state measured (DATA_SETTLE before the clear; their own
+        energy is outside every window), then the clear falls (the outputs toggle: the
+        base of the clear arc's event), rises, falls again (no toggle) and rises.  States:
+        {"clk", "q", "data" {pin: level}, "edge", "values"}; `when` is written by
+        char/libwrite.py (reset_pin_states: data pins whose levels do not matter dropped)."""
+        import itertools
         d = self.info["seq"]
         vdd = self.vdd
         rp = d["reset"]["pin"]
         clk = d["clock"]
         dp = d["data"][0]
         side, hi = self.data_for(dp)
+        store = dict(side, **{dp: 1 if hi else 0})           # a data state that stores 1
         iq = [o for o, v in d["outputs"].items() if v == "IQ"][0]
         crf = CAP_SLEW * 1e-9 / SLEW_SPAN
-        # measured in one state of the data pins (the first that stores 1), which `when` names:
-        # a state that no group names takes the unconditioned group, and the independent
-        # energy check reports such states as not characterized
-        dl = dict(side, **{dp: 1 if hi else 0})
-        dlits = [("" if dl.get(p, 0) else "!") + p for p in self.info["signals"] if p in d["data"]]
         states = {}
-        for si, s in enumerate(slews):
-            rf = s * 1e-9 / SLEW_SPAN
-            ph = HALF0 + 2 * rf                  # each clear/release phase
-            for cv in (1, 0):
-                tc = 0.2e-9
-                self.seq_defaults()
-                self.side(side)
-                self.dc(dp, vdd if hi else 0)
-                if cv:
-                    self.src(clk, 0, vdd, tc, crf, crf, 100, 200)
-                    t0 = tc + crf + HALF0
-                else:
-                    self.src(clk, 0, vdd, tc, crf, crf, HALF0, 100)
-                    t0 = tc + 2 * crf + 2 * HALF0
-                ts = [t0 + k * (rf + ph) for k in range(4)]      # fall, rise, fall, rise
-                self.src(rp, vdd, 0, ts[0], rf, rf, ph, 2 * (rf + ph))
-                tstop = ts[3] + rf + ph
-                self.tran(tstop)
-                for k in range(4):
-                    e = "fall" if k % 2 == 0 else "rise"
-                    q = self.level(iq, ts[k] - 2e-12)
-                    b = ts[k + 1] if k < 3 else tstop
-                    qv = self.m("rp%d integ i(vvpwr) from=%.6g to=%.6g" % (k, ts[k] - 1e-12, b - 1e-12))
-                    if qv is None:
-                        raise RuntimeError("reset power: integral failed")
-                    w = "&".join(["%s%s" % ("" if cv else "!", clk)] + dlits + ["%s%s" % ("" if q else "!", iq)])
-                    st = states.setdefault((w, e), {"when": w, "edge": e, "clk": cv, "q": q, "m": {}})
-                    en = -qv * vdd * 1e12 - (0.5 * CMIN * vdd * vdd * 1e12 if (e == "fall" and q) else 0.0)
-                    st["m"].setdefault(si, []).append(en)
-                self.ng.destroy()
+        for data in itertools.product((0, 1), repeat=len(d["data"])):
+            dv = dict(zip(d["data"], data))
+            for si, s in enumerate(slews):
+                rf = s * 1e-9 / SLEW_SPAN
+                ph = HALF0 + 2 * rf                  # each clear/release phase
+                for cv in (1, 0):
+                    tc = 0.2e-9
+                    self.seq_defaults()
+                    if cv:
+                        self.src(clk, 0, vdd, tc, crf, crf, 100, 200)
+                        tsw = tc + crf + HALF0 / 2           # the data move, clock high
+                    else:
+                        self.src(clk, 0, vdd, tc, crf, crf, HALF0, 100)
+                        tsw = tc + 2 * crf + HALF0 + HALF0 / 2   # clock low
+                    for p in d["data"]:
+                        v0, v1 = (vdd if store.get(p, 0) else 0.0), (vdd if dv[p] else 0.0)
+                        self.src(p, v0, v1, tsw, crf, crf, 100, 200)
+                    t0 = tsw + crf + DATA_SETTLE
+                    ts = [t0 + k * (rf + ph) for k in range(4)]      # fall, rise, fall, rise
+                    self.src(rp, vdd, 0, ts[0], rf, rf, ph, 2 * (rf + ph))
+                    tstop = ts[3] + rf + ph
+                    self.tran(tstop)
+                    if self.level(iq, ts[0] - 2e-12) != 1:
+                        raise RuntimeError("reset power: %s not 1 before the clear (data %s)" % (iq, dv))
+                    for k in range(4):
+                        e = "fall" if k % 2 == 0 else "rise"
+                        q = self.level(iq, ts[k] - 2e-12)
+                        b = ts[k + 1] if k < 3 else tstop
+                        qv = self.m("rp%d integ i(vvpwr) from=%.6g to=%.6g" % (k, ts[k] - 1e-12, b - 1e-12))
+                        if qv is None:
+                            raise RuntimeError("reset power: integral failed")
+                        st = states.setdefault((data, cv, q, e), {"clk": cv, "q": q, "data": dv, "edge": e, "m": {}})
+                        en = -qv * vdd * 1e12 - (0.5 * CMIN * vdd * vdd * 1e12 if (e == "fall" and q) else 0.0)
+                        st["m"].setdefault(si, []).append(en)
+                    self.ng.destroy()
         # the release (rise) is measured twice per transient: after a clear that toggled the
         # outputs and after one that found them at the reset value.  The two differ by more
         # than a repeat may (REPEAT_TOL) with the clock high: saffscan_x1's sense-amplifier
@@ -895,15 +900,15 @@ class Bench:
         for st in states.values():
             m = st.pop("m")
             if sorted(m) != list(range(len(slews))):
-                raise RuntimeError("reset power: %s %s measured at %d of %d slews" % (st["when"], st["edge"], len(m), len(slews)))
+                raise RuntimeError("reset power: %s %s measured at %d of %d slews" % (st["data"], st["edge"], len(m), len(slews)))
             if any(len(m[i]) != (2 if st["edge"] == "rise" else 1) for i in m):
-                raise RuntimeError("reset power: %s %s measured %s times" % (st["when"], st["edge"], [len(m[i]) for i in m]))
+                raise RuntimeError("reset power: %s %s measured %s times" % (st["data"], st["edge"], [len(m[i]) for i in m]))
             st["values"] = [sum(m[i]) / len(m[i]) for i in range(len(slews))]
             if st["edge"] == "rise":
                 st["histories"] = {"after_toggle": [m[i][0] for i in range(len(slews))],
                                    "after_reset_value": [m[i][1] for i in range(len(slews))]}
             out.append(st)
-        return {"states": sorted(out, key=lambda x: (x["when"], x["edge"]))}
+        return {"store": store, "states": sorted(out, key=lambda x: (sorted(x["data"].items()), x["clk"], x["q"], x["edge"]))}
 
     def pwl(self, pin, pts):
         """A piecewise-linear source: pts [(t, v)] with increasing t."""
