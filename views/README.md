@@ -127,9 +127,9 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   Energy is counted once per event: the clock pin's rise_power and fall_power per state of the
   deciding data pin and the stored state (`when`, 4 states; `clock_power`, one transient per
   clock slew, every output at 0.5 fF, the data changing in the middle of a high phase and its
-  own energy left out), the clear pin's likewise over the clock and the state (`reset_power`,
-  measured in one state of the data pins, which its `when` names; the unconditioned group stands
-  for the others, a row of the unmet list where it is off), each data pin's own rise and fall
+  own energy left out), the clear pin's likewise over the clock, the data pins and the state
+  (`reset_power`: the selected data value moves saffscan_x1's clear by 17 fJ of 42 at tt; a
+  data pin that does not matter is left out of the conditions), each data pin's own rise and fall
   per state of the clock, the stored state and the other data pins where they differ
   (`data_power`, nothing toggles; a state variable is left out of the conditions where its
   states agree within 5 % or 0.1 fJ);
@@ -255,9 +255,8 @@ a catch), and a check that finds nothing to check fails.
   drawing 0.5 fJ between windows); plants: one clock event per flip-flop and corner, one data and
   one clear pin event per file, whose group entry makes the sum x1.11 / x0.89 (fail) and x1.09 /
   x0.91 (pass); the 743c6c8 copy must fail at every toggle of a two-output flip-flop, the 1455f9d
-  copy has no data pin energy at all.  An event in a state that no `when` of its pin names (the
-  clear pin away from its measured data state) is compared with the unconditioned group; where
-  that is off, it is a row of the unmet list.
+  copy has no data pin energy at all.  An event in a state that no `when` of its pin names is
+  compared with the unconditioned group; where that is off, it is a row of the unmet list.
 
 ## Wiring (Makefile, tests/run.sh)
 
