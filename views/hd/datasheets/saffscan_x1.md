@@ -31,34 +31,34 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| RESET_B -> Q (clear) | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | -0.00350 |
-| RESET_B -> Q (clear) | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | -0.02795 |
-| RESET_B -> Q (clear) | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | -0.00303 |
-| RESET_B -> Q (clear) | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | -0.02434 |
-| RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 3.7 | - | 0.1624 | - | 0.1205 | - | -0.00350 |
-| RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 27.2 | - | 0.3001 | - | 0.2602 | - | -0.02795 |
-| RESET_B -> Q (clear) when !CLK | ss_100C_1v60 | 3.7 | - | 0.2458 | - | 0.1844 | - | -0.00303 |
-| RESET_B -> Q (clear) when !CLK | ss_100C_1v60 | 27.2 | - | 0.4605 | - | 0.3974 | - | -0.02434 |
-| RESET_B -> Q (clear) when CLK | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | -0.00624 |
-| RESET_B -> Q (clear) when CLK | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | -0.04639 |
-| RESET_B -> Q (clear) when CLK | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | -0.00482 |
-| RESET_B -> Q (clear) when CLK | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | -0.03605 |
+| RESET_B -> Q (clear) | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | -0.00322 |
+| RESET_B -> Q (clear) | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | -0.02767 |
+| RESET_B -> Q (clear) | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | -0.00264 |
+| RESET_B -> Q (clear) | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | -0.02395 |
+| RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 3.7 | - | 0.1624 | - | 0.1205 | - | -0.00322 |
+| RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 27.2 | - | 0.3001 | - | 0.2602 | - | -0.02767 |
+| RESET_B -> Q (clear) when !CLK | ss_100C_1v60 | 3.7 | - | 0.2458 | - | 0.1844 | - | -0.00264 |
+| RESET_B -> Q (clear) when !CLK | ss_100C_1v60 | 27.2 | - | 0.4605 | - | 0.3974 | - | -0.02395 |
+| RESET_B -> Q (clear) when CLK | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | -0.00628 |
+| RESET_B -> Q (clear) when CLK | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | -0.04643 |
+| RESET_B -> Q (clear) when CLK | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | -0.00494 |
+| RESET_B -> Q (clear) when CLK | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | -0.03617 |
 | CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.3685 | 0.3660 | 0.2103 | 0.0947 | 0.00537 | -0.00514 |
 | CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.5815 | 0.4667 | 0.4593 | 0.1992 | 0.04363 | -0.04331 |
 | CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.5837 | 0.6074 | 0.3154 | 0.1543 | 0.00428 | -0.00401 |
 | CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.8994 | 0.7721 | 0.6533 | 0.3280 | 0.03440 | -0.03421 |
-| RESET_B -> Q_N (clear) | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1825 | - | 0.00513 | - |
-| RESET_B -> Q_N (clear) | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.4361 | - | 0.04739 | - |
-| RESET_B -> Q_N (clear) | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2765 | - | 0.00399 | - |
-| RESET_B -> Q_N (clear) | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.6184 | - | 0.03725 | - |
-| RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 3.7 | 0.2295 | - | 0.1825 | - | 0.00513 | - |
-| RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 27.2 | 0.4170 | - | 0.4361 | - | 0.04739 | - |
-| RESET_B -> Q_N (clear) when !CLK | ss_100C_1v60 | 3.7 | 0.3202 | - | 0.2765 | - | 0.00399 | - |
-| RESET_B -> Q_N (clear) when !CLK | ss_100C_1v60 | 27.2 | 0.5959 | - | 0.6184 | - | 0.03725 | - |
-| RESET_B -> Q_N (clear) when CLK | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1499 | - | 0.00458 | - |
-| RESET_B -> Q_N (clear) when CLK | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.3191 | - | 0.03933 | - |
-| RESET_B -> Q_N (clear) when CLK | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2310 | - | 0.00346 | - |
-| RESET_B -> Q_N (clear) when CLK | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.4733 | - | 0.03046 | - |
+| RESET_B -> Q_N (clear) | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1825 | - | 0.00541 | - |
+| RESET_B -> Q_N (clear) | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.4361 | - | 0.04767 | - |
+| RESET_B -> Q_N (clear) | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2765 | - | 0.00438 | - |
+| RESET_B -> Q_N (clear) | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.6184 | - | 0.03764 | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 3.7 | 0.2295 | - | 0.1825 | - | 0.00541 | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 27.2 | 0.4170 | - | 0.4361 | - | 0.04767 | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_1v60 | 3.7 | 0.3202 | - | 0.2765 | - | 0.00438 | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_1v60 | 27.2 | 0.5959 | - | 0.6184 | - | 0.03764 | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1499 | - | 0.00454 | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.3191 | - | 0.03930 | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2310 | - | 0.00334 | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.4733 | - | 0.03034 | - |
 | CLK -> Q_N (rising_edge) | tt_025C_1v80 | 3.7 | 0.3798 | 0.3371 | 0.2022 | 0.0909 | 0.00545 | -0.00509 |
 | CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.6023 | 0.4443 | 0.4485 | 0.1972 | 0.04396 | -0.04314 |
 | CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.6048 | 0.5591 | 0.3018 | 0.1492 | 0.00433 | -0.00397 |
@@ -166,16 +166,72 @@ A condition names the state before the edge; the row without one is the worst of
 | SCE | CLK&D&!SCD&RESET_B | ss_100C_1v60 | 0.01704 | 0.02258 |
 | SCE | CLK&D&SCD&RESET_B | tt_025C_1v80 | 0.00177 | 0.01364 |
 | SCE | CLK&D&SCD&RESET_B | ss_100C_1v60 | 0.00153 | 0.01100 |
-| RESET_B | (any) | tt_025C_1v80 | 0.00402 | 0.19331 |
-| RESET_B | (any) | ss_100C_1v60 | 0.00393 | 0.15298 |
-| RESET_B | !CLK&D&!SCD&!SCE&!Q | tt_025C_1v80 | 0.00147 | 0.04171 |
-| RESET_B | !CLK&D&!SCD&!SCE&!Q | ss_100C_1v60 | 0.00211 | 0.03324 |
-| RESET_B | !CLK&D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.08722 |
-| RESET_B | !CLK&D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.06846 |
+| RESET_B | (any) | tt_025C_1v80 | 0.00402 | 0.19335 |
+| RESET_B | (any) | ss_100C_1v60 | 0.00393 | 0.15310 |
+| RESET_B | !CLK&!D&!SCD&!SCE&!Q | tt_025C_1v80 | -0.01771 | 0.02538 |
+| RESET_B | !CLK&!D&!SCD&!SCE&!Q | ss_100C_1v60 | -0.01358 | 0.02007 |
+| RESET_B | !CLK&!D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.07013 |
+| RESET_B | !CLK&!D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.05459 |
+| RESET_B | !CLK&!D&!SCD&SCE&!Q | tt_025C_1v80 | -0.01769 | 0.02537 |
+| RESET_B | !CLK&!D&!SCD&SCE&!Q | ss_100C_1v60 | -0.01357 | 0.02006 |
+| RESET_B | !CLK&!D&!SCD&SCE&Q | tt_025C_1v80 | - | 0.07012 |
+| RESET_B | !CLK&!D&!SCD&SCE&Q | ss_100C_1v60 | - | 0.05457 |
+| RESET_B | !CLK&!D&SCD&!SCE&!Q | tt_025C_1v80 | -0.01768 | 0.02538 |
+| RESET_B | !CLK&!D&SCD&!SCE&!Q | ss_100C_1v60 | -0.01355 | 0.02007 |
+| RESET_B | !CLK&!D&SCD&!SCE&Q | tt_025C_1v80 | - | 0.07014 |
+| RESET_B | !CLK&!D&SCD&!SCE&Q | ss_100C_1v60 | - | 0.05459 |
+| RESET_B | !CLK&!D&SCD&SCE&!Q | tt_025C_1v80 | -0.00112 | 0.03908 |
+| RESET_B | !CLK&!D&SCD&SCE&!Q | ss_100C_1v60 | -0.00001 | 0.03125 |
+| RESET_B | !CLK&!D&SCD&SCE&Q | tt_025C_1v80 | - | 0.08408 |
+| RESET_B | !CLK&!D&SCD&SCE&Q | ss_100C_1v60 | - | 0.06590 |
+| RESET_B | !CLK&D&!SCD&!SCE&!Q | tt_025C_1v80 | 0.00145 | 0.04168 |
+| RESET_B | !CLK&D&!SCD&!SCE&!Q | ss_100C_1v60 | 0.00208 | 0.03320 |
+| RESET_B | !CLK&D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.08694 |
+| RESET_B | !CLK&D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.06807 |
+| RESET_B | !CLK&D&!SCD&SCE&!Q | tt_025C_1v80 | -0.01767 | 0.02537 |
+| RESET_B | !CLK&D&!SCD&SCE&!Q | ss_100C_1v60 | -0.01354 | 0.02006 |
+| RESET_B | !CLK&D&!SCD&SCE&Q | tt_025C_1v80 | - | 0.07011 |
+| RESET_B | !CLK&D&!SCD&SCE&Q | ss_100C_1v60 | - | 0.05458 |
+| RESET_B | !CLK&D&SCD&!SCE&!Q | tt_025C_1v80 | 0.00098 | 0.04054 |
+| RESET_B | !CLK&D&SCD&!SCE&!Q | ss_100C_1v60 | 0.00169 | 0.03234 |
+| RESET_B | !CLK&D&SCD&!SCE&Q | tt_025C_1v80 | - | 0.08575 |
+| RESET_B | !CLK&D&SCD&!SCE&Q | ss_100C_1v60 | - | 0.06718 |
+| RESET_B | !CLK&D&SCD&SCE&!Q | tt_025C_1v80 | -0.00112 | 0.03904 |
+| RESET_B | !CLK&D&SCD&SCE&!Q | ss_100C_1v60 | -0.00000 | 0.03122 |
+| RESET_B | !CLK&D&SCD&SCE&Q | tt_025C_1v80 | - | 0.08404 |
+| RESET_B | !CLK&D&SCD&SCE&Q | ss_100C_1v60 | - | 0.06587 |
+| RESET_B | CLK&!D&!SCD&!SCE&!Q | tt_025C_1v80 | -0.01626 | 0.02417 |
+| RESET_B | CLK&!D&!SCD&!SCE&!Q | ss_100C_1v60 | -0.01255 | 0.01910 |
+| RESET_B | CLK&!D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.15394 |
+| RESET_B | CLK&!D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.12089 |
+| RESET_B | CLK&!D&!SCD&SCE&!Q | tt_025C_1v80 | -0.01625 | 0.02416 |
+| RESET_B | CLK&!D&!SCD&SCE&!Q | ss_100C_1v60 | -0.01255 | 0.01910 |
+| RESET_B | CLK&!D&!SCD&SCE&Q | tt_025C_1v80 | - | 0.15393 |
+| RESET_B | CLK&!D&!SCD&SCE&Q | ss_100C_1v60 | - | 0.12089 |
+| RESET_B | CLK&!D&SCD&!SCE&!Q | tt_025C_1v80 | -0.01624 | 0.02417 |
+| RESET_B | CLK&!D&SCD&!SCE&!Q | ss_100C_1v60 | -0.01252 | 0.01910 |
+| RESET_B | CLK&!D&SCD&!SCE&Q | tt_025C_1v80 | - | 0.15395 |
+| RESET_B | CLK&!D&SCD&!SCE&Q | ss_100C_1v60 | - | 0.12090 |
+| RESET_B | CLK&!D&SCD&SCE&!Q | tt_025C_1v80 | 0.00145 | 0.03890 |
+| RESET_B | CLK&!D&SCD&SCE&!Q | ss_100C_1v60 | 0.00184 | 0.03099 |
+| RESET_B | CLK&!D&SCD&SCE&Q | tt_025C_1v80 | - | 0.18899 |
+| RESET_B | CLK&!D&SCD&SCE&Q | ss_100C_1v60 | - | 0.14928 |
 | RESET_B | CLK&D&!SCD&!SCE&!Q | tt_025C_1v80 | 0.00402 | 0.04149 |
-| RESET_B | CLK&D&!SCD&!SCE&!Q | ss_100C_1v60 | 0.00393 | 0.03292 |
-| RESET_B | CLK&D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.19331 |
-| RESET_B | CLK&D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.15298 |
+| RESET_B | CLK&D&!SCD&!SCE&!Q | ss_100C_1v60 | 0.00393 | 0.03293 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.19335 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.15310 |
+| RESET_B | CLK&D&!SCD&SCE&!Q | tt_025C_1v80 | -0.01623 | 0.02416 |
+| RESET_B | CLK&D&!SCD&SCE&!Q | ss_100C_1v60 | -0.01252 | 0.01907 |
+| RESET_B | CLK&D&!SCD&SCE&Q | tt_025C_1v80 | - | 0.15393 |
+| RESET_B | CLK&D&!SCD&SCE&Q | ss_100C_1v60 | - | 0.12087 |
+| RESET_B | CLK&D&SCD&!SCE&!Q | tt_025C_1v80 | 0.00355 | 0.04036 |
+| RESET_B | CLK&D&SCD&!SCE&!Q | ss_100C_1v60 | 0.00354 | 0.03207 |
+| RESET_B | CLK&D&SCD&!SCE&Q | tt_025C_1v80 | - | 0.19135 |
+| RESET_B | CLK&D&SCD&!SCE&Q | ss_100C_1v60 | - | 0.15130 |
+| RESET_B | CLK&D&SCD&SCE&!Q | tt_025C_1v80 | 0.00145 | 0.03886 |
+| RESET_B | CLK&D&SCD&SCE&!Q | ss_100C_1v60 | 0.00184 | 0.03096 |
+| RESET_B | CLK&D&SCD&SCE&Q | tt_025C_1v80 | - | 0.18901 |
+| RESET_B | CLK&D&SCD&SCE&Q | ss_100C_1v60 | - | 0.14925 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 

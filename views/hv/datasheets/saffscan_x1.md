@@ -31,34 +31,34 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| RESET_B -> Q (clear) | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3816 | - | -0.00982 |
-| RESET_B -> Q (clear) | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | -0.08408 |
-| RESET_B -> Q (clear) | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | -0.00998 |
-| RESET_B -> Q (clear) | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | -0.07797 |
-| RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 3.7 | - | 0.2793 | - | 0.2175 | - | -0.00982 |
-| RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 27.2 | - | 0.4708 | - | 0.4112 | - | -0.08408 |
-| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 3.7 | - | 0.3834 | - | 0.3040 | - | -0.00998 |
-| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 27.2 | - | 0.6452 | - | 0.5798 | - | -0.07797 |
-| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3816 | - | -0.01693 |
-| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | -0.12847 |
-| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | -0.01235 |
-| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | -0.10349 |
+| RESET_B -> Q (clear) | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3816 | - | -0.00896 |
+| RESET_B -> Q (clear) | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | -0.08322 |
+| RESET_B -> Q (clear) | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | -0.00766 |
+| RESET_B -> Q (clear) | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | -0.07565 |
+| RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 3.7 | - | 0.2793 | - | 0.2175 | - | -0.00896 |
+| RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 27.2 | - | 0.4708 | - | 0.4112 | - | -0.08322 |
+| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 3.7 | - | 0.3834 | - | 0.3040 | - | -0.00766 |
+| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 27.2 | - | 0.6452 | - | 0.5798 | - | -0.07565 |
+| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3816 | - | -0.01694 |
+| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | -0.12849 |
+| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | -0.01250 |
+| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | -0.10365 |
 | CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6311 | 0.6772 | 0.3015 | 0.1607 | 0.01688 | -0.01754 |
 | CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8634 | 0.8410 | 0.5095 | 0.3527 | 0.14392 | -0.14490 |
 | CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.9146 | 0.9884 | 0.4270 | 0.2362 | 0.01403 | -0.01455 |
 | CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.2297 | 1.2167 | 0.7044 | 0.5156 | 0.11736 | -0.11972 |
-| RESET_B -> Q_N (clear) | tt_025C_3v30 | 3.7 | 0.5424 | - | 0.3088 | - | 0.02031 | - |
-| RESET_B -> Q_N (clear) | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.5085 | - | 0.17401 | - |
-| RESET_B -> Q_N (clear) | ss_100C_3v00 | 3.7 | 0.7189 | - | 0.4864 | - | 0.01569 | - |
-| RESET_B -> Q_N (clear) | ss_100C_3v00 | 27.2 | 0.9139 | - | 0.7039 | - | 0.14216 | - |
-| RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 3.7 | 0.2947 | - | 0.3088 | - | 0.02031 | - |
-| RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 27.2 | 0.4923 | - | 0.5085 | - | 0.17401 | - |
-| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 3.7 | 0.3772 | - | 0.4219 | - | 0.01569 | - |
-| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 27.2 | 0.6593 | - | 0.7039 | - | 0.14216 | - |
-| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 3.7 | 0.5424 | - | 0.2620 | - | 0.01489 | - |
-| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.4155 | - | 0.13329 | - |
-| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 3.7 | 0.7189 | - | 0.4864 | - | 0.01346 | - |
-| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 27.2 | 0.9139 | - | 0.6162 | - | 0.11232 | - |
+| RESET_B -> Q_N (clear) | tt_025C_3v30 | 3.7 | 0.5424 | - | 0.3088 | - | 0.02117 | - |
+| RESET_B -> Q_N (clear) | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.5085 | - | 0.17487 | - |
+| RESET_B -> Q_N (clear) | ss_100C_3v00 | 3.7 | 0.7189 | - | 0.4864 | - | 0.01801 | - |
+| RESET_B -> Q_N (clear) | ss_100C_3v00 | 27.2 | 0.9139 | - | 0.7039 | - | 0.14448 | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 3.7 | 0.2947 | - | 0.3088 | - | 0.02117 | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 27.2 | 0.4923 | - | 0.5085 | - | 0.17487 | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 3.7 | 0.3772 | - | 0.4219 | - | 0.01801 | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 27.2 | 0.6593 | - | 0.7039 | - | 0.14448 | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 3.7 | 0.5424 | - | 0.2620 | - | 0.01488 | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.4155 | - | 0.13328 | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 3.7 | 0.7189 | - | 0.4864 | - | 0.01331 | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 27.2 | 0.9139 | - | 0.6162 | - | 0.11217 | - |
 | CLK -> Q_N (rising_edge) | tt_025C_3v30 | 3.7 | 0.6286 | 0.6455 | 0.2978 | 0.1491 | 0.01655 | -0.01728 |
 | CLK -> Q_N (rising_edge) | tt_025C_3v30 | 27.2 | 0.8810 | 0.8134 | 0.5048 | 0.3391 | 0.14382 | -0.14450 |
 | CLK -> Q_N (rising_edge) | ss_100C_3v00 | 3.7 | 0.9103 | 0.9438 | 0.4220 | 0.2190 | 0.01352 | -0.01411 |
@@ -150,16 +150,72 @@ A condition names the state before the edge; the row without one is the worst of
 | SCE | CLK&D&!SCD&RESET_B | ss_100C_3v00 | 0.09231 | 0.12305 |
 | SCE | CLK&D&SCD&RESET_B | tt_025C_3v30 | 0.01023 | 0.07934 |
 | SCE | CLK&D&SCD&RESET_B | ss_100C_3v00 | 0.00873 | 0.06583 |
-| RESET_B | (any) | tt_025C_3v30 | 0.00831 | 0.95099 |
-| RESET_B | (any) | ss_100C_3v00 | 0.01018 | 0.76643 |
-| RESET_B | !CLK&D&!SCD&!SCE&!Q | tt_025C_3v30 | -0.00503 | 0.22562 |
-| RESET_B | !CLK&D&!SCD&!SCE&!Q | ss_100C_3v00 | -0.00174 | 0.18525 |
-| RESET_B | !CLK&D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.44067 |
-| RESET_B | !CLK&D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.35902 |
+| RESET_B | (any) | tt_025C_3v30 | 0.00831 | 0.95100 |
+| RESET_B | (any) | ss_100C_3v00 | 0.01020 | 0.76658 |
+| RESET_B | !CLK&!D&!SCD&!SCE&!Q | tt_025C_3v30 | -0.09827 | 0.13469 |
+| RESET_B | !CLK&!D&!SCD&!SCE&!Q | ss_100C_3v00 | -0.07965 | 0.11078 |
+| RESET_B | !CLK&!D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.34640 |
+| RESET_B | !CLK&!D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.28024 |
+| RESET_B | !CLK&!D&!SCD&SCE&!Q | tt_025C_3v30 | -0.09817 | 0.13465 |
+| RESET_B | !CLK&!D&!SCD&SCE&!Q | ss_100C_3v00 | -0.07956 | 0.11074 |
+| RESET_B | !CLK&!D&!SCD&SCE&Q | tt_025C_3v30 | - | 0.34636 |
+| RESET_B | !CLK&!D&!SCD&SCE&Q | ss_100C_3v00 | - | 0.28018 |
+| RESET_B | !CLK&!D&SCD&!SCE&!Q | tt_025C_3v30 | -0.09816 | 0.13467 |
+| RESET_B | !CLK&!D&SCD&!SCE&!Q | ss_100C_3v00 | -0.07954 | 0.11078 |
+| RESET_B | !CLK&!D&SCD&!SCE&Q | tt_025C_3v30 | - | 0.34641 |
+| RESET_B | !CLK&!D&SCD&!SCE&Q | ss_100C_3v00 | - | 0.28028 |
+| RESET_B | !CLK&!D&SCD&SCE&!Q | tt_025C_3v30 | -0.01923 | 0.20483 |
+| RESET_B | !CLK&!D&SCD&SCE&!Q | ss_100C_3v00 | -0.01360 | 0.16864 |
+| RESET_B | !CLK&!D&SCD&SCE&Q | tt_025C_3v30 | - | 0.41753 |
+| RESET_B | !CLK&!D&SCD&SCE&Q | ss_100C_3v00 | - | 0.33879 |
+| RESET_B | !CLK&D&!SCD&!SCE&!Q | tt_025C_3v30 | -0.00505 | 0.22551 |
+| RESET_B | !CLK&D&!SCD&!SCE&!Q | ss_100C_3v00 | -0.00174 | 0.18511 |
+| RESET_B | !CLK&D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.43981 |
+| RESET_B | !CLK&D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.35669 |
+| RESET_B | !CLK&D&!SCD&SCE&!Q | tt_025C_3v30 | -0.09810 | 0.13462 |
+| RESET_B | !CLK&D&!SCD&SCE&!Q | ss_100C_3v00 | -0.07949 | 0.11073 |
+| RESET_B | !CLK&D&!SCD&SCE&Q | tt_025C_3v30 | - | 0.34626 |
+| RESET_B | !CLK&D&!SCD&SCE&Q | ss_100C_3v00 | - | 0.28019 |
+| RESET_B | !CLK&D&SCD&!SCE&!Q | tt_025C_3v30 | -0.00764 | 0.21750 |
+| RESET_B | !CLK&D&SCD&!SCE&!Q | ss_100C_3v00 | -0.00393 | 0.17867 |
+| RESET_B | !CLK&D&SCD&!SCE&Q | tt_025C_3v30 | - | 0.43072 |
+| RESET_B | !CLK&D&SCD&!SCE&Q | ss_100C_3v00 | - | 0.34940 |
+| RESET_B | !CLK&D&SCD&SCE&!Q | tt_025C_3v30 | -0.01914 | 0.20445 |
+| RESET_B | !CLK&D&SCD&SCE&!Q | ss_100C_3v00 | -0.01351 | 0.16842 |
+| RESET_B | !CLK&D&SCD&SCE&Q | tt_025C_3v30 | - | 0.41729 |
+| RESET_B | !CLK&D&SCD&SCE&Q | ss_100C_3v00 | - | 0.33857 |
+| RESET_B | CLK&!D&!SCD&!SCE&!Q | tt_025C_3v30 | -0.09173 | 0.12995 |
+| RESET_B | CLK&!D&!SCD&!SCE&!Q | ss_100C_3v00 | -0.07341 | 0.10683 |
+| RESET_B | CLK&!D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.77416 |
+| RESET_B | CLK&!D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.62671 |
+| RESET_B | CLK&!D&!SCD&SCE&!Q | tt_025C_3v30 | -0.09162 | 0.12992 |
+| RESET_B | CLK&!D&!SCD&SCE&!Q | ss_100C_3v00 | -0.07332 | 0.10680 |
+| RESET_B | CLK&!D&!SCD&SCE&Q | tt_025C_3v30 | - | 0.77417 |
+| RESET_B | CLK&!D&!SCD&SCE&Q | ss_100C_3v00 | - | 0.62670 |
+| RESET_B | CLK&!D&SCD&!SCE&!Q | tt_025C_3v30 | -0.09162 | 0.12992 |
+| RESET_B | CLK&!D&SCD&!SCE&!Q | ss_100C_3v00 | -0.07331 | 0.10682 |
+| RESET_B | CLK&!D&SCD&!SCE&Q | tt_025C_3v30 | - | 0.77419 |
+| RESET_B | CLK&!D&SCD&!SCE&Q | ss_100C_3v00 | - | 0.62679 |
+| RESET_B | CLK&!D&SCD&SCE&!Q | tt_025C_3v30 | -0.00586 | 0.20547 |
+| RESET_B | CLK&!D&SCD&SCE&!Q | ss_100C_3v00 | -0.00165 | 0.16899 |
+| RESET_B | CLK&!D&SCD&SCE&Q | tt_025C_3v30 | - | 0.91814 |
+| RESET_B | CLK&!D&SCD&SCE&Q | ss_100C_3v00 | - | 0.74035 |
 | RESET_B | CLK&D&!SCD&!SCE&!Q | tt_025C_3v30 | 0.00831 | 0.22604 |
-| RESET_B | CLK&D&!SCD&!SCE&!Q | ss_100C_3v00 | 0.01018 | 0.18534 |
-| RESET_B | CLK&D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.95099 |
-| RESET_B | CLK&D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.76643 |
+| RESET_B | CLK&D&!SCD&!SCE&!Q | ss_100C_3v00 | 0.01020 | 0.18534 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.95100 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.76658 |
+| RESET_B | CLK&D&!SCD&SCE&!Q | tt_025C_3v30 | -0.09156 | 0.12987 |
+| RESET_B | CLK&D&!SCD&SCE&!Q | ss_100C_3v00 | -0.07324 | 0.10678 |
+| RESET_B | CLK&D&!SCD&SCE&Q | tt_025C_3v30 | - | 0.77415 |
+| RESET_B | CLK&D&!SCD&SCE&Q | ss_100C_3v00 | - | 0.62684 |
+| RESET_B | CLK&D&SCD&!SCE&!Q | tt_025C_3v30 | 0.00574 | 0.21806 |
+| RESET_B | CLK&D&SCD&!SCE&!Q | ss_100C_3v00 | 0.00801 | 0.17893 |
+| RESET_B | CLK&D&SCD&!SCE&Q | tt_025C_3v30 | - | 0.93614 |
+| RESET_B | CLK&D&SCD&!SCE&Q | ss_100C_3v00 | - | 0.75480 |
+| RESET_B | CLK&D&SCD&SCE&!Q | tt_025C_3v30 | -0.00570 | 0.20523 |
+| RESET_B | CLK&D&SCD&SCE&!Q | ss_100C_3v00 | -0.00156 | 0.16876 |
+| RESET_B | CLK&D&SCD&SCE&Q | tt_025C_3v30 | - | 0.91767 |
+| RESET_B | CLK&D&SCD&SCE&Q | ss_100C_3v00 | - | 0.73992 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
