@@ -666,9 +666,31 @@ def main():
             say(False, "%s: no event was compared" % path)
             continue
         unmet = {}
+        # the same pin edge in the same state simulated more than once (the clear pin's release
+        # after a clear that toggled the outputs and after one that did not): where the repeats
+        # themselves disagree by the rule, no table entry can hold both; the entry must lie
+        # within the rule of their range, and the event is a row of the unmet list
+        reps = {}
+        for r in res:
+            if r["lib"] is not None:
+                ev = r["ev"]
+                reps.setdefault((ev["cell"], ev["pin"], ev["edge"], tuple(sorted(ev["env"].items()))), []).append(r)
+        history = {}
+        for rs in reps.values():
+            sims = [x["ev"]["sim"] for x in rs]
+            lo, hi = min(sims), max(sims)
+            fl = floor_of(rs[0]["ev"])
+            if len(rs) > 1 and not agrees(lo, hi, fl) and not all(x["ok"] for x in rs):
+                inside = lo - max(REL * abs(lo), fl) <= rs[0]["lib"] <= hi + max(REL * abs(hi), fl)
+                for x in rs:
+                    history[id(x)] = inside
         for r in res:
             if r["lib"] is None:
                 say(False, "%s: %s" % (describe(r["ev"]), r["why"]))
+            elif id(r) in history and history[id(r)]:
+                unmet.setdefault((r["ev"]["short"], r["ev"]["pin"], r["ev"]["corner"], "history"), []).append(r)
+                print("   history: %s: sim=%.4f lib=%.4f fJ (%+.1f %%), its repeats in the same state disagree" % (
+                    describe(r["ev"]), 1e3 * r["ev"]["sim"], 1e3 * r["lib"], err(r)))
             elif r.get("unnamed") and not r["ok"]:
                 # a state no `when` of the pin names (the characterization measured others): the
                 # tool's unconditioned group is off there, a figure not met yet, listed as a row
@@ -681,8 +703,17 @@ def main():
                     describe(r["ev"]), 1e3 * r["ev"]["sim"], 1e3 * r["lib"], err(r),
                     ", the %g fJ floor decides" % (1e3 * fl) if REL * abs(r["ev"]["sim"]) < fl else "",
                     " (a state no when names: the unconditioned group)" if r.get("unnamed") else ""))
-        for (short, pin, corner), rs in sorted(unmet.items()):
+        for key_, rs in sorted(unmet.items()):
+            short, pin, corner = key_[:3]
             w = max(rs, key=lambda r: abs(r["lib"] - r["ev"]["sim"]))
+            if len(key_) == 4:
+                sims = sorted(1e3 * r["ev"]["sim"] for r in rs)
+                print("UNMET  %s %s energy that depends on the event's history (%s) | every event within 10 %% "
+                      "or %g fJ of the Liberty's sum | %d events whose repeats in one state span %.1f..%.1f fJ, the "
+                      "Liberty %.1f fJ (within the rule of that range), e.g. %s" % (
+                          short, pin, corner, 1e3 * floor_of(w["ev"]), len(rs), sims[0], sims[-1], 1e3 * w["lib"],
+                          describe(w["ev"])))
+                continue
             print("UNMET  %s %s energy in the states of its other inputs that its `when` conditions do not "
                   "name (%s) | every event within 10 %% or %g fJ of the Liberty's sum | %d events beyond, "
                   "the largest %s: sim %.1f fJ, the unconditioned group %.1f fJ" % (

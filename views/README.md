@@ -257,6 +257,10 @@ a catch), and a check that finds nothing to check fails.
   x0.91 (pass); the 743c6c8 copy must fail at every toggle of a two-output flip-flop, the 1455f9d
   copy has no data pin energy at all.  An event in a state that no `when` of its pin names is
   compared with the unconditioned group; where that is off, it is a row of the unmet list.
+  Repeats of one pin edge in one state that disagree with each other by the rule (hv saffscan_x1's
+  release after a clear that toggled Q and after one that did not: -8.4 and -3.3 fJ at tt, a
+  floating sense-amplifier node) cannot both be held by one entry: the entry must lie within the
+  rule of their range (a copy with it at +5.9 fJ fails), and they are a row of the unmet list.
 
 ## Wiring (Makefile, tests/run.sh)
 
