@@ -1454,7 +1454,9 @@ def catch(kind, old_paths, ref_paths):
             unexpected = [(w, sd) for w, sd in st["fails"] if (w, sd) not in caught]
             missed = sorted(w for w in need if (w, side[w]) not in caught)
             ncaught += len(caught)
-            g = not unexpected and not missed and (bool(caught) or not side)
+            # a file whose pins are all within CATCH_BAND of today's (the regenerated ss file
+            # beside the 1455f9d one) need not fail anywhere; the catch as a whole must
+            g = not unexpected and not missed and (bool(caught) or not need)
             if side:
                 n = {k: (sum(1 for w, sd in caught if sd == k and w in need),
                          sum(1 for w in need if side[w] == k)) for k in ("upper", "lower")}
