@@ -635,7 +635,7 @@ class Bench:
             return math.inf
         return dl
 
-    def min_pulse(self, kind, s):
+    def min_pulse(self, kind, s, guess=None):
         """Smallest pulse width (ns) at which the delay of pulse_capture is within 10% of
         its value with a long pulse (the kit's violation_delay_degrade_pct); never below
         the full ramp s/0.6, as the kit's tables (a shorter pulse does not reach the rail)."""
@@ -649,17 +649,17 @@ class Bench:
             v = self.pulse_capture(kind, s, wd)
             return math.inf if math.isinf(v) else v - limit
         lo, hi = rf + 1e-12, 2 * HALF0 + 2 * rf   # pw = 0 stops ngspice (tran failed)
-        flo = f(lo)
-        if flo <= 0:
-            return lo * 1e9
-        fhi = f(hi)
-        if not fhi <= 0:
-            raise RuntimeError("min pulse %s: no passing width below %g ns" % (kind, hi * 1e9))
-        return search(f, lo, flo, hi, fhi, 1e-12) * 1e9
+        # the lowest passing width on a 1 ps grid from lo (grid_search: whatever the start,
+        # which is the committed Liberty's value where there is one)
+        n = max(1, int(round((hi - lo) / 1e-12)))
+        return grid_search(f, lo if guess is None else guess * 1e-9, "min pulse " + kind, "", lo, lo + n * 1e-12, n) * 1e9
 
     def min_pulses(self, kind):
         d = self.info["seq"]
-        vals = [self.min_pulse(kind, s) for s in CSLEWS]
+        pin, edge = (d["reset"]["pin"], "fall") if kind == "reset" else (d["clock"], "rise" if kind == "high" else "fall")
+        last = self.job.get("last", {}).get("min_pulse_width|%s||%s" % (pin, edge))
+        last = last[0] if last and len(last) == 1 and len(last[0]) == len(CSLEWS) else None
+        vals = [self.min_pulse(kind, s, last[i] if last else None) for i, s in enumerate(CSLEWS)]
         if kind == "reset":
             rp = d["reset"]["pin"]
             return {"type": "min_pulse_width", "related": rp, "pin": rp, "tables": {"fall": vals}}
@@ -1092,7 +1092,7 @@ def search(f, lo, flo, hi, fhi, res):
 GRID_LO, GRID_HI, GRID_N = -1.5e-9, 2.5e-9, 2 ** 11     # s: the constraint searches' grid
 
 
-def grid_search(f, guess, kind="", pin=""):
+def grid_search(f, guess, kind="", pin="", lo_=GRID_LO, hi_=GRID_HI, n_=GRID_N):
     """The lowest point of the grid GRID_LO + k (GRID_HI - GRID_LO) / GRID_N, k = 0..GRID_N,
     at which f (monotone: fails below a point, passes from it on) passes (f <= 0), s.
     The result depends on f alone, not on the guess or the path: the search ends on a
@@ -1103,14 +1103,14 @@ def grid_search(f, guess, kind="", pin=""):
     values, rounded to the grid, and halving while an end is infinite or two steps did
     not halve the bracket.  GRID_LO passing is returned as is (a table value at the end
     of the range is flagged by vgen/libcheck.py); GRID_HI failing is an error."""
-    step = (GRID_HI - GRID_LO) / GRID_N
+    step = (hi_ - lo_) / n_
     vals = {}
 
     def at(k):
         if k not in vals:
-            vals[k] = f(GRID_LO + k * step)
+            vals[k] = f(lo_ + k * step)
         return vals[k]
-    k0 = min(max(int(round((guess - GRID_LO) / step)), 0), GRID_N)
+    k0 = min(max(int(round((guess - lo_) / step)), 0), n_)
     if at(k0) <= 0:
         hi, d = k0, 1
         while True:
@@ -1119,17 +1119,17 @@ def grid_search(f, guess, kind="", pin=""):
                 break
             hi = lo
             if hi == 0:
-                return GRID_LO
+                return lo_
             d *= 4
     else:
         lo, d = k0, 1
         while True:
-            hi = min(lo + d, GRID_N)
+            hi = min(lo + d, n_)
             if at(hi) <= 0:
                 break
             lo = hi
-            if lo == GRID_N:
-                raise RuntimeError("%s %s: no passing offset below %g ns" % (kind, pin, GRID_HI * 1e9))
+            if lo == n_:
+                raise RuntimeError("%s %s: nothing passes below %g ns" % (kind, pin, hi_ * 1e9))
             d *= 4
     widths = [hi - lo]
     while hi - lo > 1:
@@ -1145,7 +1145,7 @@ def grid_search(f, guess, kind="", pin=""):
         else:
             lo = mid
         widths.append(hi - lo)
-    return GRID_LO + hi * step
+    return lo_ + hi * step
 
 
 LEAK_FLOOR = 1e-16      # A: below this |I(VPWR)| is the solver's rounding (tie cells: about 2e-18 A)
@@ -1513,8 +1513,8 @@ def dc_netlist(src, dst):
 
 
 def last_tables(path, cell):
-    """{"type|pin|when|edge": [[ns]]} of one cell's setup/hold/recovery/removal tables in a
-    committed Liberty file (the written text: `timing ()` groups with timing_type, when and
+    """{"type|pin|when|edge": [[ns]]} of one cell's setup/hold/recovery/removal and
+    min_pulse_width tables (a 1-D table as one row) in a committed Liberty file (the written text: `timing ()` groups with timing_type, when and
     rise/fall_constraint values), or {} without the file.  Only where the searches start."""
     if not os.path.exists(path):
         return {}
@@ -1532,7 +1532,7 @@ def last_tables(path, cell):
         for tm in re.finditer(r'timing \(\) \{(.*?)\n      \}', pb, re.S):
             g = tm.group(1)
             tt = re.search(r'timing_type : (\w+);', g)
-            if not tt or not tt.group(1).startswith(("setup", "hold", "recovery", "removal")):
+            if not tt or not tt.group(1).startswith(("setup", "hold", "recovery", "removal", "min_pulse_width")):
                 continue
             w = re.search(r'when : "([^"]*)";', g)
             for e in ("rise", "fall"):
@@ -1610,7 +1610,7 @@ def main():
                 tag = part.replace(":", "_")
                 jp = os.path.join(out, "run", "%s_%s_%s.job.json" % (cell, corner, tag))
                 last = {}
-                if part.startswith(("cons:", "recrem:")):
+                if part.startswith(("cons:", "recrem:", "mpw:")):
                     last = last_tables(os.path.join(REPO, "views", T, "vtr_%s__%s.lib" % (T, corner)), cell)
                 job = {"info": info, "corner": corner, "grid": a.grid, "part": part, "last": last,
                        "netlist": dcnets[cell] if part == "leak" else net,

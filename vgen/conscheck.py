@@ -89,6 +89,7 @@ DEGRADE = 1.10                           # violation_delay_degrade_pct 10
 REL, FLOOR = 0.10, 0.010                 # pass rule: 10 % of |sim|, at least 10 ps (ns)
 RES = 0.001                              # ns: a search stops at this bracket width; the middle is reported
 BRACKET_REL, BRACKET_ABS = 0.25, 0.030   # a search's first bracket: lib +- max(25 %, 30 ps)
+TAIL = 1.5                               # ns after the last CLK or pin ramp: Q (3.7 fF) settles in under 1 ns
 PLANT_MIN = 0.15                         # ns: a planted entry's |lib| (its x1.09/x0.91 copies pass by 1.5 ps or more)
 COMBOS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 
@@ -511,7 +512,7 @@ def deck(lg, group, net, trials, searches, maxstep):
             tl = timeline(lg, it["sc"], it["scmin"], it["sdmax"])
             # the pin moves to its level at tA (fast) and stays: the reference
             C.extend(run(it, tl, False, tl["fast"], "%.6f" % (tl["t2"] + 10.0), "R%d" % n,
-                         tl["t2"] + tl["rc"] / 2 + 3.0, lvl, cap, "1"))
+                         tl["t2"] + tl["rc"] / 2 + TAIL, lvl, cap, "1"))
             C.extend(["let lim%d = %g * dly" % (n, DEGRADE), "set lim%d = \"$&lim%d\"" % (n, n), "destroy all"])
             metas["refs"][rk] = dict(n=n, lvl=lvl, cap=cap, sc=it["sc"])
         return metas["refs"][rk]
@@ -522,7 +523,7 @@ def deck(lg, group, net, trials, searches, maxstep):
         rd = liberty.full_ramp(lg, it["sd"], it["edge"])
         setup = it["check"] == "setup"
         end = tl["t2"] + (-off if setup else off) + rd / 2
-        tstop = max(end, tl["t2"] + tl["rc"] / 2) + 3.0
+        tstop = max(end, tl["t2"] + tl["rc"] / 2) + TAIL
         n = len(metas["trials"])
         C.extend(run(it, tl, setup, rd, "%.7f" % off, "T%d" % n, tstop, r["lvl"], r["cap"], "$lim%d" % r["n"]))
         C.append("destroy all")
@@ -533,7 +534,7 @@ def deck(lg, group, net, trials, searches, maxstep):
         rd = liberty.full_ramp(lg, it["sd"], it["edge"])
         setup = it["check"] == "setup"
         b = -lo if setup else hi
-        tstop = max(tl["t2"] + b + rd / 2, tl["t2"] + tl["rc"] / 2) + 3.0
+        tstop = max(tl["t2"] + b + rd / 2, tl["t2"] + tl["rc"] / 2) + TAIL
         k = len(metas["searches"])
         C.extend(["set lim = $lim%d" % r["n"]])
         C.extend(search(k, lo, hi, nmax(lo, hi),
