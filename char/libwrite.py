@@ -454,7 +454,8 @@ def write_cell(w, info, r, area, maxcap=None):
                     raise SystemExit("libwrite: %s: no data pin power of %s in the characterization" % (info["name"], p))
                 # the data pin's own change (no output toggles), per state where it differs
                 dst = data_pin_states(info, p, dpw["pins"][p])
-                write_power(w, "power_in_%d" % len(slews), slews, pin_power_groups(dst) if len(dst) > 1
+                ps = dpw.get("slews", slews)
+                write_power(w, "power_in_%d" % len(ps), ps, pin_power_groups(dst) if len(dst) > 1
                             else [(None, dst[0]["tabs"])])
             for con in r["constraints"]:
                 if con["pin"] != p:
@@ -569,6 +570,12 @@ def main():
     w("variable_1 : input_transition_time;")
     w('index_1 ("%s");' % row(slews))
     w.close()
+    if len(cs) != n and any(r.get("data_power") for _, r in results):
+        # the data pins' own energy (char/vchar.py data_power) over the constraint slews
+        w.open('power_lut_template ("power_in_%d")' % len(cs))
+        w("variable_1 : input_transition_time;")
+        w('index_1 ("%s");' % row(cs))
+        w.close()
     w.open('lu_table_template ("constraint_%d")' % len(cs))
     w("variable_1 : related_pin_transition;")
     w("variable_2 : constrained_pin_transition;")

@@ -481,17 +481,19 @@ class Bench:
         that passes (grid_search(): the same whatever the guess, which sets only the
         number of runs)."""
         # the reference, with the waveforms of the point itself (capture()'s half period
-        # follows the pin's slew): setup, recovery and removal, the pin's ramp starting
-        # 0.2 ns after the clock's falling ramp before the edge has ended (it was centred on
-        # that ramp, which moved the reference of slow clocks); hold, the change at the
-        # clock's falling edge after it
+        # follows the pin's slew): the pin's ramp (the clear's release) starting 0.2 ns after
+        # the clock's falling ramp before the edge has ended, so that it has settled ~3 ns
+        # before the edge.  One reference serves the setup and the hold search of the same
+        # level at the edge (setup rise and hold fall, setup fall and hold rise: one job), and
+        # recovery and removal
         crf, drf, half, _, _ = self.cons_times(cs, ds)
-        far = half if kind == "hold" else half - crf / 2 - drf / 2 - 0.2e-9
+        far = half - crf / 2 - drf / 2 - 0.2e-9
         vdd = self.vdd
-        rk = (kind, pin, new, cap, tuple(sorted(side.items())), cs, ds)
+        rk = ("async" if kind in ("recovery", "removal") else "data", pin, new, cap, tuple(sorted(side.items())), cs, ds)
         self.refs = getattr(self, "refs", {})
         if rk not in self.refs:
-            self.refs[rk] = self.capture(kind if kind != "removal" else "recovery", pin, new, side, cs, ds, far, cap=cap)
+            self.refs[rk] = self.capture("recovery" if kind in ("recovery", "removal") else "setup", pin, new, side, cs, ds,
+                                         far, cap=cap)
         ref = self.refs[rk]
         if ref is None or math.isinf(ref):
             raise RuntimeError("%s %s: reference capture failed" % (kind, pin))
@@ -539,36 +541,36 @@ class Bench:
             done.append(i)
         return [t[i] if i in rows else None for i in range(n)]
 
-    def constraints(self, data, reset, kinds=("setup", "hold", "recovery", "removal"), edges=None, rows=None):
+    def constraints(self, data, reset, pairs=(("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")),
+                    rows=None):
         """Constraint tables by bisection, for a data pin one table per state of the
         other data inputs in which it decides next_state (states_of; each with its
         `when`, cons_when; char/libwrite.py writes the worst of them unconditioned).
-        `edges` and `rows` (clock-slew rows) select a piece of the tables (the rest
-        stays None; char/libwrite.py joins the pieces of the parallel workers)."""
+        `pairs` (check, edge) and `rows` (clock-slew rows) select a piece of the tables
+        (the rest stays None; char/libwrite.py joins the pieces of the workers)."""
         d = self.info["seq"]
         res = []
         n = len(CSLEWS)
         rows = range(n) if rows is None else rows
         for pin in data:
             states = self.states_of(pin)
-            for kind in [k for k in ("setup", "hold") if k in kinds]:
-                for e in [x for x in ("rise", "fall") if edges is None or x in edges]:
-                    # Liberty names a constraint table by the CONSTRAINED pin's transition:
-                    # setup rise = the pin rises before the edge, hold rise = the pin rises
-                    # after the edge (its level at the edge is 0).  `new` is the pin's level
-                    # at the measured edge; the edge captures next_state at that level.
-                    new = (1 if e == "rise" else 0) if kind == "setup" else (0 if e == "rise" else 1)
-                    prev = None
-                    tt = kind + ("_rising" if d.get("edge", "rise") == "rise" else "_falling")
-                    for side, pol in states:
-                        when = self.cons_when(pin, side) if len(states) > 1 else None
-                        tab = self.table(kind, pin, new, side, rows, cap=1 if new == pol else 0, prev=prev,
-                                         last=self.last_table(tt, pin, when, e))
-                        prev = tab if None not in tab else None
-                        res.append({"type": tt, "related": d["clock"], "pin": pin, "when": when, "tables": {e: tab}})
+            for kind, e in pairs:
+                # Liberty names a constraint table by the CONSTRAINED pin's transition:
+                # setup rise = the pin rises before the edge, hold rise = the pin rises
+                # after the edge (its level at the edge is 0).  `new` is the pin's level
+                # at the measured edge; the edge captures next_state at that level.
+                new = (1 if e == "rise" else 0) if kind == "setup" else (0 if e == "rise" else 1)
+                prev = None
+                tt = kind + ("_rising" if d.get("edge", "rise") == "rise" else "_falling")
+                for side, pol in states:
+                    when = self.cons_when(pin, side) if len(states) > 1 else None
+                    tab = self.table(kind, pin, new, side, rows, cap=1 if new == pol else 0, prev=prev,
+                                     last=self.last_table(tt, pin, when, e))
+                    prev = tab if None not in tab else None
+                    res.append({"type": tt, "related": d["clock"], "pin": pin, "when": when, "tables": {e: tab}})
         if reset:
             rp = d["reset"]["pin"]
-            for kind in [k for k in ("recovery", "removal") if k in kinds]:
+            for kind in ("recovery", "removal"):
                 tab = {"rise": self.table(kind, rp, 1, {}, rows, last=self.last_table(kind + "_rising", rp, None, "rise"))}
                 res.append({"type": kind + "_rising", "related": d["clock"], "pin": rp, "when": None, "tables": tab})
         return res
@@ -1022,7 +1024,7 @@ class Bench:
             st[e] = [repeated(vals[i], "%s at slew %g" % (what, slews[i])) for i in range(len(slews))]
             reps += [{"pin": p, "edge": e, "clk": c, "q": q, "side": dict(side), "slew": slews[i], "values": vals[i]}
                      for i in range(len(slews)) if len(vals[i]) > 1]
-        return {"pins": pins, "repeats": reps}
+        return {"slews": list(slews), "pins": pins, "repeats": reps}
 
     def seq_leak_states(self):
         """(when, setup actions): CLK low, each value of the first data pin,
@@ -1178,10 +1180,9 @@ def parts_of(info):
         # constraints: one worker per pin, check and edge: a whole table, so that
         # each point's search starts from a prediction by its neighbours (the
         # searches are most of a flip-flop's time)
-        p = ["cons:%s:%s:%s" % (x, k, e) for x in d["data"] for k in ("setup", "hold")
-             for e in ("rise", "fall")] + p + ["dq", "mpw:high", "mpw:low"]
+        p = ["cons:%s:%d" % (x, n) for x in d["data"] for n in (1, 0)] + p + ["dq", "mpw:high", "mpw:low"]
         if "reset" in d:
-            p = ["recrem:%s" % k for k in ("recovery", "removal")] + p + ["mpw:reset"]
+            p = ["recrem"] + p + ["mpw:reset"]
         return p
     return ["leak"]
 
@@ -1207,19 +1208,22 @@ def run_job(job):
     elif part == "rstpow":
         res["reset_power"] = b.reset_power(slews)
     elif part == "dpow":
-        res["data_power"] = b.data_power(slews)
+        # over the constraint tables' three slews, at 3/7 of the cost: a data pin's own energy
+        # changes little with its slew (hd tt dfftg_x1 D, the worst state: fall 23.0 fJ at
+        # 0.01 ns, 22.6 at 0.28, 23.5 at 1.5 over the seven slews)
+        res["data_power"] = b.data_power(CSLEWS)
     elif part.startswith("cons:"):
-        pin, kind, e = part.split(":")[1:4]
-        rows = [int(part.split(":")[4])] if part.count(":") == 4 else None
-        res["constraints"] = b.constraints(data=[pin], reset=False, kinds=(kind,), edges=(e,), rows=rows)
+        # the pin's level at the edge: 1 = setup rise and hold fall, 0 = setup fall and hold rise
+        # (one reference each point)
+        pin, n = part.split(":")[1:3]
+        res["constraints"] = b.constraints(data=[pin], reset=False, pairs=(("setup", "rise"), ("hold", "fall"))
+                                           if n == "1" else (("setup", "fall"), ("hold", "rise")))
     elif part.startswith("mpw:"):
         res["constraints"] = [b.min_pulses(part[4:])]
     elif part == "dq":
         res["dq_curve"] = b.dq_curve()
-    elif part.startswith("recrem:"):
-        kind = part.split(":")[1]
-        rows = [int(part.split(":")[2])] if part.count(":") == 2 else None
-        res["constraints"] = b.constraints(data=[], reset=True, kinds=(kind,), rows=rows)
+    elif part == "recrem":
+        res["constraints"] = b.constraints(data=[], reset=True)
     elif part == "leak":
         # on the DC copy of the netlist (job["netlist"] is it for this part)
         if inf["kind"] == "logic":
