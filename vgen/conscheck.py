@@ -351,19 +351,19 @@ def level(it):
 def timeline(lg, sc, scmin, sdmax):
     """Waveform times (ns) shared by every run of one pin, state and CLK slew: a fast
     storing CLK pulse (the table's first CLK slew; Q takes the value opposite to the
-    captured one), 1.5 ns high; the pin's fast move to its level at the edge at tA (a
+    captured one), 1 ns high; the pin's fast move to its level at the edge at tA (a
     setup run's pin stays at the other level until its trial ramp); the measured CLK
-    edge at t2, 1 ns clear of the earliest ramp of the full range searched (-w..w,
+    edge at t2, 0.5 ns clear of the earliest ramp of the full range searched (-w..w,
     w = 1.5 ns + half the CLK and the slowest pin ramp of the table): a low phase of
-    5 ns and more, as long as the characterization's or longer."""
+    4.7 ns and more, longer than the characterization's 3 ns."""
     rc = liberty.full_ramp(lg, sc, "rise")
     fast = liberty.full_ramp(lg, scmin, "rise")
     rdmax = max(liberty.full_ramp(lg, sdmax, e) for e in ("rise", "fall"))
     w = 1.5 + (rc + rdmax) / 2
-    t1 = 0.5 + fast
-    tf = t1 + fast + 1.5
+    t1 = 0.3 + fast
+    tf = t1 + fast + 1.0
     tA = tf + fast + 0.2
-    t2 = tA + fast / 2 + 1.0 + max(rdmax / 2 + w, rc / 2)
+    t2 = tA + fast / 2 + 0.5 + max(rdmax / 2 + w, rc / 2)
     return dict(rc=rc, fast=fast, w=w, t1=t1, tf=tf, tA=tA, t2=t2)
 
 
