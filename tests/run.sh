@@ -93,33 +93,43 @@ T=hd; CELLS=$(cells_of $T)
 suite "damaged copies" tests/damage.sh
 if [ $QUICK = 0 ]; then
 # the views of every template, regenerated from the extracted cells and compared with
-# the committed ones: characterization is most of it
-# The templates' checks run side by side (each with nproc ngspice workers): one
-# template's last long searches then overlap the other's work instead of leaving cores
-# idle (on 2 cores hv alone used 69 % of its 2 cores over 1404 s).
-stage "views of every template, side by side (tests/views_check.sh T)"
+# the committed ones: characterization is most of it.  The templates' checks run side by side
+# (each with nproc ngspice workers): one template's last long searches then overlap the
+# other's work instead of leaving cores idle.
+stage "views of every template, the blocks and the self-tests, side by side"
+# the views checks (characterization is most of the gate), the blocks and the self-tests run
+# side by side, each in folders of its own (build/T/views_check and build/T/char, build/T/flow,
+# build/tst and build/kit, build/hd/sim/selftest); the blocks read the committed views.  Much
+# of the blocks and self-tests is one thread (Magic, netgen, OpenSTA): beside the views they
+# fill the cores the views leave idle.  Judged afterwards in this order.
+BG=build/gate_bg; rm -rf $BG; mkdir -p $BG
+bg() {   # name command...: a sub-suite in the background; output, exit and seconds in $BG/name.*
+  local n=$1; shift
+  ( s=$(date +%s); "$@" >$BG/$n.out 2>&1; echo $? >$BG/$n.rc; echo $(( $(date +%s)-s )) >$BG/$n.s ) &
+}
 for T in $TEMPLATES; do
   ( s=$(date +%s); tests/views_check.sh $T > build/views_check_$T.out 2>&1; echo "$? $(( $(date +%s)-s ))" > build/views_check_$T.rc ) &
 done
+for T in $TEMPLATES; do bg block_$T tests/flow_check.sh $T; done
+T=hd
+# each self-test states its count of cases and fails on a missing fixture or a case short
+bg signoff_selftest signoff/selftest.sh
+bg funcsim_selftest env SELFTEST_JOBS=$J tests/funcsim_selftest.sh
 wait
+for T in $TEMPLATES; do echo "   views $T: exit and seconds: $(cat build/views_check_$T.rc 2>/dev/null)"; done
+for n in $(cd $BG && ls *.s | sed 's/\.s$//'); do echo "   $n: $(cat $BG/$n.s) s, exit $(cat $BG/$n.rc)"; done
 for T in $TEMPLATES; do
-  echo "   views $T: exit and seconds: $(cat build/views_check_$T.rc 2>/dev/null)"
-  stage "views $T (LEF, Liberty tt/ss, Verilog, CDL, datasheets; regenerated and compared)"
-  judge "views $T" build/views_check_$T.out "$(cut -d' ' -f1 build/views_check_$T.rc 2>/dev/null)"
+  judge "views $T (LEF, Liberty tt/ss, Verilog, CDL, datasheets; regenerated and compared)" build/views_check_$T.out \
+    "$(cut -d' ' -f1 build/views_check_$T.rc 2>/dev/null)"
 done
+for T in $TEMPLATES; do judge "block $T (OpenROAD) and its sign-off" $BG/block_$T.out "$(cat $BG/block_$T.rc 2>/dev/null)"; done
 T=hd
-for T in $TEMPLATES; do
-  suite "block $T (OpenROAD) and its sign-off" tests/flow_check.sh $T
-done
-T=hd
+judge "sign-off scripts self-test (signoff/selftest.sh)" $BG/signoff_selftest.out "$(cat $BG/signoff_selftest.rc 2>/dev/null)"
+judge "funcsim self-test (tests/funcsim_selftest.sh)" $BG/funcsim_selftest.out "$(cat $BG/funcsim_selftest.rc 2>/dev/null)"
+# the judge itself must fail a stage that ends early, names what ended, and passes a whole one
+# (one of its inputs is the views check's real output of this run)
+suite "gate self-test (tests/gate_selftest.sh)" tests/gate_selftest.sh
 
-fi
-if [ $QUICK = 0 ]; then
-  # each self-test states its count of cases and fails on a missing fixture or a case short
-  suite "sign-off scripts self-test (signoff/selftest.sh)" signoff/selftest.sh
-  suite "funcsim self-test (tests/funcsim_selftest.sh)" env SELFTEST_JOBS=$J tests/funcsim_selftest.sh
-  # the judge itself must fail a stage that ends early, names what ended, and passes a whole one
-  suite "gate self-test (tests/gate_selftest.sh)" tests/gate_selftest.sh
 fi
 # the library's scope against what is built: every missing cell, corner and width target is a row
 tests/unmet_scope.sh >build/unmet_scope.out 2>&1; rc=$?

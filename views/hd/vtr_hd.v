@@ -174,8 +174,8 @@ module vtr_hd__saffnand_x1 (
   vtr_hd__saffnand_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
-    $width(posedge CLK, 0.1598, 0, notifier);
-    $width(negedge CLK, 0.4513, 0, notifier);
+    $width(posedge CLK, 0.1597, 0, notifier);
+    $width(negedge CLK, 0.4517, 0, notifier);
     $setuphold(posedge CLK, D, 0.7734, 0.8477, notifier);
     (posedge CLK => (Q : D)) = (0.2140, 0.3442);
     (posedge CLK => (Q_N : D)) = (0.2721, 0.2865);
@@ -200,7 +200,7 @@ module vtr_hd__dfftg_x1 (
   vtr_hd__dfftg_x1__func func (.CLK(CLK), .D(D), .Q(Q));
   reg notifier;
   specify
-    $width(posedge CLK, 0.1919, 0, notifier);
+    $width(posedge CLK, 0.1927, 0, notifier);
     $width(negedge CLK, 0.2617, 0, notifier);
     $setuphold(posedge CLK, D, 0.5859, 0.2090, notifier);
     (posedge CLK => (Q : D)) = (0.3791, 0.4225);
@@ -227,8 +227,8 @@ module vtr_hd__saffsym_x1 (
   vtr_hd__saffsym_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
-    $width(posedge CLK, 0.2025, 0, notifier);
-    $width(negedge CLK, 0.6476, 0, notifier);
+    $width(posedge CLK, 0.2027, 0, notifier);
+    $width(negedge CLK, 0.6477, 0, notifier);
     $setuphold(posedge CLK, D, 0.7305, 0.8457, notifier);
     (posedge CLK => (Q : D)) = (0.2691, 0.3561);
     (posedge CLK => (Q_N : D)) = (0.3452, 0.2966);
@@ -260,13 +260,13 @@ module vtr_hd__saffscan_x1 (
   vtr_hd__saffscan_x1__func func (.CLK(CLK), .D(D), .SCD(SCD), .SCE(SCE), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
-    $width(posedge CLK, 0.2305, 0, notifier);
-    $width(negedge CLK, 0.6165, 0, notifier);
+    $width(posedge CLK, 0.2307, 0, notifier);
+    $width(negedge CLK, 0.6167, 0, notifier);
     $setuphold(posedge CLK, D, 0.8633, 0.1738, notifier);
     $setuphold(posedge CLK, SCD, 0.8828, 0.1875, notifier);
     $setuphold(posedge CLK, SCE, 0.8730, 0.1816, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.4863, -0.0176, notifier);
-    $width(negedge RESET_B, 0.1583, 0, notifier);
+    $width(negedge RESET_B, 0.1587, 0, notifier);
     (negedge RESET_B => (Q : RESET_B)) = (0.1949, 0.1949);
     if (!CLK) (negedge RESET_B => (Q : RESET_B)) = (0.1624, 0.1624);
     if (CLK) (negedge RESET_B => (Q : RESET_B)) = (0.1949, 0.1949);

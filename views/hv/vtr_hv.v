@@ -175,7 +175,7 @@ module vtr_hv__saffnand_x1 (
   reg notifier;
   specify
     $width(posedge CLK, 0.3107, 0, notifier);
-    $width(negedge CLK, 0.7164, 0, notifier);
+    $width(negedge CLK, 0.7167, 0, notifier);
     $setuphold(posedge CLK, D, 0.8145, 0.8242, notifier);
     (posedge CLK => (Q : D)) = (0.4041, 0.6801);
     (posedge CLK => (Q_N : D)) = (0.5062, 0.5813);
@@ -200,8 +200,8 @@ module vtr_hv__dfftg_x1 (
   vtr_hv__dfftg_x1__func func (.CLK(CLK), .D(D), .Q(Q));
   reg notifier;
   specify
-    $width(posedge CLK, 0.3465, 0, notifier);
-    $width(negedge CLK, 0.3161, 0, notifier);
+    $width(posedge CLK, 0.3467, 0, notifier);
+    $width(negedge CLK, 0.3167, 0, notifier);
     $setuphold(posedge CLK, D, 0.4492, 0.2559, notifier);
     (posedge CLK => (Q : D)) = (0.6237, 0.6858);
   endspecify
@@ -227,8 +227,8 @@ module vtr_hv__saffsym_x1 (
   vtr_hv__saffsym_x1__func func (.CLK(CLK), .D(D), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
-    $width(posedge CLK, 0.4616, 0, notifier);
-    $width(negedge CLK, 0.9830, 0, notifier);
+    $width(posedge CLK, 0.4617, 0, notifier);
+    $width(negedge CLK, 0.9837, 0, notifier);
     $setuphold(posedge CLK, D, 0.7305, 0.8496, notifier);
     (posedge CLK => (Q : D)) = (0.5125, 0.6897);
     (posedge CLK => (Q_N : D)) = (0.6218, 0.5867);
@@ -258,8 +258,8 @@ module vtr_hv__saffscan_x1 (
   vtr_hv__saffscan_x1__func func (.CLK(CLK), .D(D), .SCD(SCD), .SCE(SCE), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));
   reg notifier;
   specify
-    $width(posedge CLK, 0.4661, 0, notifier);
-    $width(negedge CLK, 0.9235, 0, notifier);
+    $width(posedge CLK, 0.4667, 0, notifier);
+    $width(negedge CLK, 0.9237, 0, notifier);
     $setuphold(posedge CLK, D, 0.9512, 0.1074, notifier);
     $setuphold(posedge CLK, SCD, 1.0371, 0.1484, notifier);
     $setuphold(posedge CLK, SCE, 1.0078, 0.2012, notifier);

@@ -47,27 +47,27 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!Q | ss_100C_1v60 | 0.03747 | 0.03634 |
 | CLK | D&Q | tt_025C_1v80 | 0.02481 | 0.02797 |
 | CLK | D&Q | ss_100C_1v60 | 0.01992 | 0.02214 |
-| D | (any) | tt_025C_1v80 | 0.01790 | 0.02275 |
-| D | (any) | ss_100C_1v60 | 0.01459 | 0.01848 |
-| D | !CLK&!Q | tt_025C_1v80 | 0.01790 | 0.02270 |
-| D | !CLK&!Q | ss_100C_1v60 | 0.01459 | 0.01844 |
-| D | !CLK&Q | tt_025C_1v80 | 0.01784 | 0.02275 |
-| D | !CLK&Q | ss_100C_1v60 | 0.01454 | 0.01848 |
-| D | CLK&!Q | tt_025C_1v80 | 0.00056 | 0.00585 |
-| D | CLK&!Q | ss_100C_1v60 | 0.00066 | 0.00486 |
-| D | CLK&Q | tt_025C_1v80 | 0.00033 | 0.00609 |
-| D | CLK&Q | ss_100C_1v60 | 0.00047 | 0.00505 |
+| D | (any) | tt_025C_1v80 | 0.01808 | 0.02300 |
+| D | (any) | ss_100C_1v60 | 0.01471 | 0.01863 |
+| D | !CLK&!Q | tt_025C_1v80 | 0.01808 | 0.02295 |
+| D | !CLK&!Q | ss_100C_1v60 | 0.01471 | 0.01860 |
+| D | !CLK&Q | tt_025C_1v80 | 0.01801 | 0.02300 |
+| D | !CLK&Q | ss_100C_1v60 | 0.01466 | 0.01863 |
+| D | CLK&!Q | tt_025C_1v80 | 0.00084 | 0.00616 |
+| D | CLK&!Q | ss_100C_1v60 | 0.00085 | 0.00509 |
+| D | CLK&Q | tt_025C_1v80 | 0.00060 | 0.00640 |
+| D | CLK&Q | ss_100C_1v60 | 0.00066 | 0.00528 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
 | pin | check | when | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|---|
-| CLK | min_pulse_width vs CLK | (any) | tt_025C_1v80 | 0.1919 .. 2.5010 | 0.2617 .. 2.5010 |
-| CLK | min_pulse_width vs CLK | (any) | ss_100C_1v60 | 0.3439 .. 2.5010 | 0.4038 .. 2.5010 |
-| D | hold_rising vs CLK | (any) | tt_025C_1v80 | -0.2090 .. 0.0469 | -0.4375 .. 0.2090 |
-| D | hold_rising vs CLK | (any) | ss_100C_1v60 | -0.4395 .. 0.1641 | -0.5137 .. 0.4004 |
+| CLK | min_pulse_width vs CLK | (any) | tt_025C_1v80 | 0.1927 .. 2.5010 | 0.2617 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | (any) | ss_100C_1v60 | 0.3447 .. 2.5010 | 0.4037 .. 2.5010 |
 | D | setup_rising vs CLK | (any) | tt_025C_1v80 | -0.0234 .. 0.3066 | -0.1387 .. 0.5859 |
 | D | setup_rising vs CLK | (any) | ss_100C_1v60 | -0.1211 .. 0.5684 | -0.2695 .. 0.7637 |
+| D | hold_rising vs CLK | (any) | tt_025C_1v80 | -0.2090 .. 0.0469 | -0.4375 .. 0.2090 |
+| D | hold_rising vs CLK | (any) | ss_100C_1v60 | -0.4395 .. 0.1641 | -0.5137 .. 0.4004 |
 
 ## D-to-Q curve (D rising, slews 0.053 ns)
 

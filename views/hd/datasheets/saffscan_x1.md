@@ -80,92 +80,92 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.04010 | 0.03076 |
 | CLK | D&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01607 | 0.04104 |
 | CLK | D&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01258 | 0.03276 |
-| D | (any) | tt_025C_1v80 | 0.01580 | 0.02406 |
-| D | (any) | ss_100C_1v60 | 0.01297 | 0.01881 |
-| D | !CLK&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01512 | 0.02243 |
-| D | !CLK&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01259 | 0.01770 |
-| D | !CLK&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01478 | 0.02277 |
-| D | !CLK&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01235 | 0.01802 |
+| D | (any) | tt_025C_1v80 | 0.01591 | 0.02422 |
+| D | (any) | ss_100C_1v60 | 0.01303 | 0.01887 |
+| D | !CLK&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01522 | 0.02259 |
+| D | !CLK&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01264 | 0.01776 |
+| D | !CLK&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01488 | 0.02294 |
+| D | !CLK&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01240 | 0.01809 |
 | D | !CLK&!SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00228 | 0.00280 |
 | D | !CLK&!SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00172 | 0.00218 |
 | D | !CLK&!SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00240 | 0.00288 |
 | D | !CLK&!SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00184 | 0.00228 |
-| D | !CLK&SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01421 | 0.02296 |
-| D | !CLK&SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01182 | 0.01800 |
-| D | !CLK&SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01415 | 0.02305 |
-| D | !CLK&SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01176 | 0.01812 |
+| D | !CLK&SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01435 | 0.02311 |
+| D | !CLK&SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01190 | 0.01806 |
+| D | !CLK&SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01428 | 0.02322 |
+| D | !CLK&SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01184 | 0.01818 |
 | D | !CLK&SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00239 | 0.00244 |
 | D | !CLK&SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00184 | 0.00189 |
 | D | !CLK&SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00241 | 0.00245 |
 | D | !CLK&SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00186 | 0.00191 |
-| D | CLK&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01580 | 0.02323 |
-| D | CLK&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01297 | 0.01821 |
-| D | CLK&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01566 | 0.02342 |
-| D | CLK&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01285 | 0.01837 |
-| D | CLK&!SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00230 | 0.00278 |
+| D | CLK&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01591 | 0.02340 |
+| D | CLK&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01303 | 0.01828 |
+| D | CLK&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01576 | 0.02359 |
+| D | CLK&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01291 | 0.01844 |
+| D | CLK&!SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00231 | 0.00278 |
 | D | CLK&!SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00174 | 0.00216 |
 | D | CLK&!SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00243 | 0.00284 |
-| D | CLK&!SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00187 | 0.00223 |
-| D | CLK&SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01531 | 0.02390 |
-| D | CLK&SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01257 | 0.01867 |
-| D | CLK&SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01516 | 0.02406 |
-| D | CLK&SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01245 | 0.01881 |
-| D | CLK&SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00243 | 0.00242 |
+| D | CLK&!SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00188 | 0.00223 |
+| D | CLK&SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01544 | 0.02405 |
+| D | CLK&SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01265 | 0.01873 |
+| D | CLK&SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01529 | 0.02422 |
+| D | CLK&SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01253 | 0.01887 |
+| D | CLK&SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00243 | 0.00243 |
 | D | CLK&SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00188 | 0.00188 |
-| D | CLK&SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00243 | 0.00242 |
+| D | CLK&SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00243 | 0.00243 |
 | D | CLK&SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00188 | 0.00188 |
-| SCD | (any) | tt_025C_1v80 | 0.01378 | 0.02240 |
-| SCD | (any) | ss_100C_1v60 | 0.01128 | 0.01758 |
-| SCD | !CLK&!D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00232 | 0.00303 |
-| SCD | !CLK&!D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00171 | 0.00239 |
-| SCD | !CLK&!D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00215 | 0.00301 |
-| SCD | !CLK&!D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00163 | 0.00237 |
-| SCD | !CLK&!D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01256 | 0.01943 |
-| SCD | !CLK&!D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01042 | 0.01541 |
-| SCD | !CLK&!D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01251 | 0.01944 |
-| SCD | !CLK&!D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01038 | 0.01542 |
-| SCD | !CLK&D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00096 | 0.00119 |
+| SCD | (any) | tt_025C_1v80 | 0.01380 | 0.02260 |
+| SCD | (any) | ss_100C_1v60 | 0.01127 | 0.01766 |
+| SCD | !CLK&!D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00231 | 0.00303 |
+| SCD | !CLK&!D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00170 | 0.00239 |
+| SCD | !CLK&!D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00204 | 0.00301 |
+| SCD | !CLK&!D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00151 | 0.00237 |
+| SCD | !CLK&!D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01264 | 0.01965 |
+| SCD | !CLK&!D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01046 | 0.01550 |
+| SCD | !CLK&!D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01260 | 0.01966 |
+| SCD | !CLK&!D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01041 | 0.01552 |
+| SCD | !CLK&D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00097 | 0.00119 |
 | SCD | !CLK&D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00075 | 0.00098 |
-| SCD | !CLK&D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00089 | 0.00121 |
+| SCD | !CLK&D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00090 | 0.00121 |
 | SCD | !CLK&D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00066 | 0.00101 |
-| SCD | !CLK&D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01257 | 0.02127 |
-| SCD | !CLK&D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01041 | 0.01675 |
-| SCD | !CLK&D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01257 | 0.02126 |
-| SCD | !CLK&D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01043 | 0.01674 |
-| SCD | CLK&!D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00210 | 0.00299 |
-| SCD | CLK&!D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00157 | 0.00235 |
-| SCD | CLK&!D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00216 | 0.00299 |
-| SCD | CLK&!D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00164 | 0.00235 |
-| SCD | CLK&!D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01373 | 0.02043 |
-| SCD | CLK&!D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01125 | 0.01614 |
-| SCD | CLK&!D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01358 | 0.02058 |
-| SCD | CLK&!D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01113 | 0.01625 |
+| SCD | !CLK&D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01261 | 0.02147 |
+| SCD | !CLK&D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01041 | 0.01683 |
+| SCD | !CLK&D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01261 | 0.02146 |
+| SCD | !CLK&D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01042 | 0.01682 |
+| SCD | CLK&!D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00201 | 0.00299 |
+| SCD | CLK&!D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00148 | 0.00235 |
+| SCD | CLK&!D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00205 | 0.00299 |
+| SCD | CLK&!D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00153 | 0.00235 |
+| SCD | CLK&!D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01380 | 0.02065 |
+| SCD | CLK&!D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01127 | 0.01623 |
+| SCD | CLK&!D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01365 | 0.02080 |
+| SCD | CLK&!D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01116 | 0.01635 |
 | SCD | CLK&D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00098 | 0.00116 |
 | SCD | CLK&D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00077 | 0.00096 |
 | SCD | CLK&D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00098 | 0.00116 |
 | SCD | CLK&D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00077 | 0.00096 |
-| SCD | CLK&D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01378 | 0.02226 |
-| SCD | CLK&D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01128 | 0.01747 |
-| SCD | CLK&D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01364 | 0.02240 |
-| SCD | CLK&D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01116 | 0.01758 |
-| SCE | (any) | tt_025C_1v80 | 0.02160 | 0.03040 |
-| SCE | (any) | ss_100C_1v60 | 0.01704 | 0.02409 |
-| SCE | !CLK&!D&!SCD&RESET_B | tt_025C_1v80 | -0.00075 | 0.01106 |
-| SCE | !CLK&!D&!SCD&RESET_B | ss_100C_1v60 | -0.00039 | 0.00886 |
-| SCE | !CLK&!D&SCD&RESET_B | tt_025C_1v80 | 0.01447 | 0.02928 |
-| SCE | !CLK&!D&SCD&RESET_B | ss_100C_1v60 | 0.01208 | 0.02327 |
-| SCE | !CLK&D&!SCD&RESET_B | tt_025C_1v80 | 0.02052 | 0.02665 |
-| SCE | !CLK&D&!SCD&RESET_B | ss_100C_1v60 | 0.01627 | 0.02173 |
-| SCE | !CLK&D&SCD&RESET_B | tt_025C_1v80 | 0.00178 | 0.01367 |
-| SCE | !CLK&D&SCD&RESET_B | ss_100C_1v60 | 0.00154 | 0.01102 |
-| SCE | CLK&!D&!SCD&RESET_B | tt_025C_1v80 | -0.00078 | 0.01104 |
-| SCE | CLK&!D&!SCD&RESET_B | ss_100C_1v60 | -0.00041 | 0.00884 |
-| SCE | CLK&!D&SCD&RESET_B | tt_025C_1v80 | 0.01571 | 0.03040 |
-| SCE | CLK&!D&SCD&RESET_B | ss_100C_1v60 | 0.01296 | 0.02409 |
-| SCE | CLK&D&!SCD&RESET_B | tt_025C_1v80 | 0.02160 | 0.02782 |
-| SCE | CLK&D&!SCD&RESET_B | ss_100C_1v60 | 0.01704 | 0.02258 |
-| SCE | CLK&D&SCD&RESET_B | tt_025C_1v80 | 0.00177 | 0.01364 |
-| SCE | CLK&D&SCD&RESET_B | ss_100C_1v60 | 0.00153 | 0.01100 |
+| SCD | CLK&D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01380 | 0.02246 |
+| SCD | CLK&D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01127 | 0.01755 |
+| SCD | CLK&D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01366 | 0.02260 |
+| SCD | CLK&D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01116 | 0.01766 |
+| SCE | (any) | tt_025C_1v80 | 0.02183 | 0.03102 |
+| SCE | (any) | ss_100C_1v60 | 0.01716 | 0.02447 |
+| SCE | !CLK&!D&!SCD&RESET_B | tt_025C_1v80 | -0.00045 | 0.01146 |
+| SCE | !CLK&!D&!SCD&RESET_B | ss_100C_1v60 | -0.00020 | 0.00913 |
+| SCE | !CLK&!D&SCD&RESET_B | tt_025C_1v80 | 0.01482 | 0.02990 |
+| SCE | !CLK&!D&SCD&RESET_B | ss_100C_1v60 | 0.01227 | 0.02365 |
+| SCE | !CLK&D&!SCD&RESET_B | tt_025C_1v80 | 0.02075 | 0.02697 |
+| SCE | !CLK&D&!SCD&RESET_B | ss_100C_1v60 | 0.01639 | 0.02194 |
+| SCE | !CLK&D&SCD&RESET_B | tt_025C_1v80 | 0.00209 | 0.01411 |
+| SCE | !CLK&D&SCD&RESET_B | ss_100C_1v60 | 0.00173 | 0.01131 |
+| SCE | CLK&!D&!SCD&RESET_B | tt_025C_1v80 | -0.00047 | 0.01144 |
+| SCE | CLK&!D&!SCD&RESET_B | ss_100C_1v60 | -0.00022 | 0.00911 |
+| SCE | CLK&!D&SCD&RESET_B | tt_025C_1v80 | 0.01603 | 0.03102 |
+| SCE | CLK&!D&SCD&RESET_B | ss_100C_1v60 | 0.01314 | 0.02447 |
+| SCE | CLK&D&!SCD&RESET_B | tt_025C_1v80 | 0.02183 | 0.02814 |
+| SCE | CLK&D&!SCD&RESET_B | ss_100C_1v60 | 0.01716 | 0.02279 |
+| SCE | CLK&D&SCD&RESET_B | tt_025C_1v80 | 0.00208 | 0.01409 |
+| SCE | CLK&D&SCD&RESET_B | ss_100C_1v60 | 0.00172 | 0.01129 |
 | RESET_B | (any) | tt_025C_1v80 | 0.00402 | 0.19335 |
 | RESET_B | (any) | ss_100C_1v60 | 0.00393 | 0.15310 |
 | RESET_B | !CLK&!D&!SCD&!SCE&!Q | tt_025C_1v80 | -0.01771 | 0.02538 |
@@ -237,46 +237,46 @@ A condition names the state before the edge; the row without one is the worst of
 
 | pin | check | when | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|---|
-| CLK | min_pulse_width vs CLK | (any) | tt_025C_1v80 | 0.2305 .. 2.5010 | 0.6165 .. 2.5010 |
-| CLK | min_pulse_width vs CLK | (any) | ss_100C_1v60 | 0.3969 .. 2.5010 | 0.9722 .. 2.5010 |
-| D | hold_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | -0.0488 .. 0.1738 | -0.5859 .. -0.0234 |
-| D | hold_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | -0.1934 .. 0.3516 | -0.7109 .. 0.0801 |
-| D | hold_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_1v80 | -0.0605 .. 0.1699 | -0.5859 .. -0.0234 |
-| D | hold_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_1v60 | -0.2012 .. 0.3438 | -0.7109 .. 0.0801 |
-| D | hold_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_1v80 | -0.0488 .. 0.1738 | -0.6328 .. -0.0879 |
-| D | hold_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_1v60 | -0.1934 .. 0.3516 | -0.7832 .. -0.0254 |
+| CLK | min_pulse_width vs CLK | (any) | tt_025C_1v80 | 0.2307 .. 2.5010 | 0.6167 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | (any) | ss_100C_1v60 | 0.3977 .. 2.5010 | 0.9727 .. 2.5010 |
 | D | setup_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.1562 .. 0.4941 | 0.2773 .. 0.8633 |
 | D | setup_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | 0.2090 .. 0.8516 | 0.3887 .. 1.1016 |
 | D | setup_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_1v80 | 0.1562 .. 0.4941 | 0.2109 .. 0.8164 |
 | D | setup_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_1v60 | 0.2090 .. 0.8516 | 0.2852 .. 1.0117 |
 | D | setup_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_1v80 | 0.1523 .. 0.4902 | 0.2773 .. 0.8633 |
 | D | setup_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_1v60 | 0.2051 .. 0.8477 | 0.3887 .. 1.1016 |
-| SCD | hold_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.0117 .. 0.1875 | -0.5527 .. 0.0156 |
-| SCD | hold_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | -0.1133 .. 0.3789 | -0.6641 .. 0.1387 |
-| SCD | hold_rising vs CLK | !D&SCE&RESET_B | tt_025C_1v80 | 0.0117 .. 0.1875 | -0.5527 .. 0.0156 |
-| SCD | hold_rising vs CLK | !D&SCE&RESET_B | ss_100C_1v60 | -0.1133 .. 0.3789 | -0.6641 .. 0.1387 |
-| SCD | hold_rising vs CLK | D&SCE&RESET_B | tt_025C_1v80 | -0.0039 .. 0.1836 | -0.6543 .. -0.0586 |
-| SCD | hold_rising vs CLK | D&SCE&RESET_B | ss_100C_1v60 | -0.1348 .. 0.3711 | -0.7910 .. 0.0176 |
+| D | hold_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | -0.0488 .. 0.1738 | -0.5859 .. -0.0254 |
+| D | hold_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | -0.1934 .. 0.3516 | -0.7109 .. 0.0801 |
+| D | hold_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_1v80 | -0.0605 .. 0.1680 | -0.5859 .. -0.0254 |
+| D | hold_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_1v60 | -0.2012 .. 0.3438 | -0.7109 .. 0.0801 |
+| D | hold_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_1v80 | -0.0488 .. 0.1738 | -0.6328 .. -0.0879 |
+| D | hold_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_1v60 | -0.1934 .. 0.3516 | -0.7832 .. -0.0254 |
 | SCD | setup_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.1328 .. 0.4434 | 0.2461 .. 0.8828 |
 | SCD | setup_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | 0.1719 .. 0.7891 | 0.3418 .. 1.0938 |
 | SCD | setup_rising vs CLK | !D&SCE&RESET_B | tt_025C_1v80 | 0.1230 .. 0.4219 | 0.1641 .. 0.7676 |
 | SCD | setup_rising vs CLK | !D&SCE&RESET_B | ss_100C_1v60 | 0.1543 .. 0.7578 | 0.2148 .. 0.9336 |
 | SCD | setup_rising vs CLK | D&SCE&RESET_B | tt_025C_1v80 | 0.1328 .. 0.4434 | 0.2461 .. 0.8828 |
 | SCD | setup_rising vs CLK | D&SCE&RESET_B | ss_100C_1v60 | 0.1719 .. 0.7891 | 0.3418 .. 1.0938 |
-| SCE | hold_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.0137 .. 0.1816 | -0.3457 .. 0.1191 |
-| SCE | hold_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | -0.1152 .. 0.3672 | -0.4141 .. 0.2715 |
-| SCE | hold_rising vs CLK | !D&SCD&RESET_B | tt_025C_1v80 | 0.0137 .. 0.1816 | -0.6406 .. -0.0488 |
-| SCE | hold_rising vs CLK | !D&SCD&RESET_B | ss_100C_1v60 | -0.1152 .. 0.3672 | -0.7812 .. 0.0293 |
-| SCE | hold_rising vs CLK | D&!SCD&RESET_B | tt_025C_1v80 | -0.2852 .. -0.1055 | -0.3457 .. 0.1191 |
-| SCE | hold_rising vs CLK | D&!SCD&RESET_B | ss_100C_1v60 | -0.5547 .. -0.0566 | -0.4141 .. 0.2715 |
+| SCD | hold_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.0117 .. 0.1875 | -0.5547 .. 0.0137 |
+| SCD | hold_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | -0.1133 .. 0.3789 | -0.6660 .. 0.1387 |
+| SCD | hold_rising vs CLK | !D&SCE&RESET_B | tt_025C_1v80 | 0.0117 .. 0.1875 | -0.5547 .. 0.0137 |
+| SCD | hold_rising vs CLK | !D&SCE&RESET_B | ss_100C_1v60 | -0.1133 .. 0.3789 | -0.6660 .. 0.1387 |
+| SCD | hold_rising vs CLK | D&SCE&RESET_B | tt_025C_1v80 | -0.0039 .. 0.1836 | -0.6562 .. -0.0605 |
+| SCD | hold_rising vs CLK | D&SCE&RESET_B | ss_100C_1v60 | -0.1348 .. 0.3711 | -0.7910 .. 0.0176 |
 | SCE | setup_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.2949 .. 0.5059 | 0.2324 .. 0.8730 |
 | SCE | setup_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | 0.4219 .. 0.8418 | 0.3398 .. 1.0859 |
 | SCE | setup_rising vs CLK | !D&SCD&RESET_B | tt_025C_1v80 | 0.1328 .. 0.3887 | 0.2324 .. 0.8730 |
 | SCE | setup_rising vs CLK | !D&SCD&RESET_B | ss_100C_1v60 | 0.1719 .. 0.7207 | 0.3242 .. 1.0859 |
 | SCE | setup_rising vs CLK | D&!SCD&RESET_B | tt_025C_1v80 | 0.2949 .. 0.5059 | 0.2109 .. 0.6426 |
 | SCE | setup_rising vs CLK | D&!SCD&RESET_B | ss_100C_1v60 | 0.4219 .. 0.8418 | 0.2930 .. 0.9395 |
-| RESET_B | min_pulse_width vs RESET_B | (any) | tt_025C_1v80 | - | 0.1583 .. 2.5010 |
-| RESET_B | min_pulse_width vs RESET_B | (any) | ss_100C_1v60 | - | 0.2334 .. 2.5010 |
+| SCE | hold_rising vs CLK | (none: the worst of the states) | tt_025C_1v80 | 0.0137 .. 0.1816 | -0.3457 .. 0.1191 |
+| SCE | hold_rising vs CLK | (none: the worst of the states) | ss_100C_1v60 | -0.1152 .. 0.3672 | -0.4160 .. 0.2715 |
+| SCE | hold_rising vs CLK | !D&SCD&RESET_B | tt_025C_1v80 | 0.0137 .. 0.1816 | -0.6406 .. -0.0488 |
+| SCE | hold_rising vs CLK | !D&SCD&RESET_B | ss_100C_1v60 | -0.1152 .. 0.3672 | -0.7812 .. 0.0293 |
+| SCE | hold_rising vs CLK | D&!SCD&RESET_B | tt_025C_1v80 | -0.2852 .. -0.1055 | -0.3457 .. 0.1191 |
+| SCE | hold_rising vs CLK | D&!SCD&RESET_B | ss_100C_1v60 | -0.5547 .. -0.0566 | -0.4160 .. 0.2715 |
+| RESET_B | min_pulse_width vs RESET_B | (any) | tt_025C_1v80 | - | 0.1587 .. 2.5010 |
+| RESET_B | min_pulse_width vs RESET_B | (any) | ss_100C_1v60 | - | 0.2337 .. 2.5010 |
 | RESET_B | recovery_rising vs CLK | (any) | tt_025C_1v80 | 0.1465 .. 0.4863 | - |
 | RESET_B | recovery_rising vs CLK | (any) | ss_100C_1v60 | 0.1973 .. 0.8438 | - |
 | RESET_B | removal_rising vs CLK | (any) | tt_025C_1v80 | -0.2383 .. -0.0176 | - |

@@ -47,27 +47,27 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!Q | ss_100C_3v00 | 0.18770 | 0.18456 |
 | CLK | D&Q | tt_025C_3v30 | 0.10777 | 0.13793 |
 | CLK | D&Q | ss_100C_3v00 | 0.08936 | 0.11318 |
-| D | (any) | tt_025C_3v30 | 0.08299 | 0.11826 |
-| D | (any) | ss_100C_3v00 | 0.06901 | 0.09765 |
-| D | !CLK&!Q | tt_025C_3v30 | 0.08299 | 0.11788 |
-| D | !CLK&!Q | ss_100C_3v00 | 0.06901 | 0.09736 |
-| D | !CLK&Q | tt_025C_3v30 | 0.08261 | 0.11826 |
-| D | !CLK&Q | ss_100C_3v00 | 0.06870 | 0.09765 |
-| D | CLK&!Q | tt_025C_3v30 | -0.00173 | 0.03199 |
-| D | CLK&!Q | ss_100C_3v00 | -0.00066 | 0.02687 |
-| D | CLK&Q | tt_025C_3v30 | -0.00256 | 0.03284 |
-| D | CLK&Q | ss_100C_3v00 | -0.00134 | 0.02756 |
+| D | (any) | tt_025C_3v30 | 0.08385 | 0.11920 |
+| D | (any) | ss_100C_3v00 | 0.06985 | 0.09849 |
+| D | !CLK&!Q | tt_025C_3v30 | 0.08385 | 0.11882 |
+| D | !CLK&!Q | ss_100C_3v00 | 0.06985 | 0.09817 |
+| D | !CLK&Q | tt_025C_3v30 | 0.08347 | 0.11920 |
+| D | !CLK&Q | ss_100C_3v00 | 0.06955 | 0.09849 |
+| D | CLK&!Q | tt_025C_3v30 | -0.00033 | 0.03346 |
+| D | CLK&!Q | ss_100C_3v00 | 0.00060 | 0.02799 |
+| D | CLK&Q | tt_025C_3v30 | -0.00115 | 0.03429 |
+| D | CLK&Q | ss_100C_3v00 | -0.00007 | 0.02865 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
 | pin | check | when | corner | rise (min..max over slews) | fall |
 |---|---|---|---|---|---|
-| CLK | min_pulse_width vs CLK | (any) | tt_025C_3v30 | 0.3465 .. 2.5010 | 0.3161 .. 2.5010 |
-| CLK | min_pulse_width vs CLK | (any) | ss_100C_3v00 | 0.4954 .. 2.5010 | 0.4555 .. 2.5010 |
-| D | hold_rising vs CLK | (any) | tt_025C_3v30 | -0.2148 .. 0.0332 | -0.2773 .. 0.2559 |
-| D | hold_rising vs CLK | (any) | ss_100C_3v00 | -0.3379 .. 0.0664 | -0.2695 .. 0.3555 |
+| CLK | min_pulse_width vs CLK | (any) | tt_025C_3v30 | 0.3467 .. 2.5010 | 0.3167 .. 2.5010 |
+| CLK | min_pulse_width vs CLK | (any) | ss_100C_3v00 | 0.4957 .. 2.5010 | 0.4557 .. 2.5010 |
 | D | setup_rising vs CLK | (any) | tt_025C_3v30 | 0.0059 .. 0.3223 | -0.1309 .. 0.4492 |
 | D | setup_rising vs CLK | (any) | ss_100C_3v00 | 0.0020 .. 0.4824 | -0.1699 .. 0.5137 |
+| D | hold_rising vs CLK | (any) | tt_025C_3v30 | -0.2148 .. 0.0332 | -0.2773 .. 0.2559 |
+| D | hold_rising vs CLK | (any) | ss_100C_3v00 | -0.3379 .. 0.0664 | -0.2695 .. 0.3555 |
 
 ## D-to-Q curve (D rising, slews 0.053 ns)
 
@@ -80,7 +80,7 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | 0.300 | 0.6277 | 0.9277 | 0.9197 | 1.2197 |
 | 0.250 | 0.6340 | 0.8840 | 0.9418 | 1.1918 |
 | 0.200 | 0.6464 | 0.8464 | 0.9827 | 1.1827 |
-| 0.150 | 0.6712 | 0.8212 | 1.0932 | 1.2432 |
+| 0.150 | 0.6712 | 0.8212 | 1.0933 | 1.2433 |
 | 0.100 | 0.7384 | 0.8384 | - | - |
 | 0.050 | - | - | - | - |
 | 0.000 | - | - | - | - |
