@@ -1616,7 +1616,7 @@ def main():
                 tag = part.replace(":", "_")
                 jp = os.path.join(out, "run", "%s_%s_%s.job.json" % (cell, corner, tag))
                 last = {}
-                if part.startswith(("cons:", "recrem:", "mpw:")):
+                if part.startswith(("cons:", "recrem", "mpw:")):
                     last = last_tables(os.path.join(REPO, "views", T, "vtr_%s__%s.lib" % (T, corner)), cell)
                 job = {"info": info, "corner": corner, "grid": a.grid, "part": part, "last": last,
                        "netlist": dcnets[cell] if part == "leak" else net,
