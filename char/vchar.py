@@ -1210,10 +1210,9 @@ def run_job(job):
     elif part == "rstpow":
         res["reset_power"] = b.reset_power(slews)
     elif part == "dpow":
-        # over the constraint tables' three slews, at 3/7 of the cost: a data pin's own energy
-        # changes little with its slew (hd tt dfftg_x1 D, the worst state: fall 23.0 fJ at
-        # 0.01 ns, 22.6 at 0.28, 23.5 at 1.5 over the seven slews)
-        res["data_power"] = b.data_power(CSLEWS)
+        # over the seven slews: with the three constraint slews, interpolation at 0.053 ns was
+        # 23 % off (hv saffsym_x1 D rise, a sense amplifier's input) by the energy check
+        res["data_power"] = b.data_power(slews)
     elif part.startswith("cons:"):
         # the pin's level at the edge: 1 = setup rise and hold fall, 0 = setup fall and hold rise
         # (one reference each point)
