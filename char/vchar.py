@@ -75,7 +75,10 @@ HALF0 = 1.5e-9                       # s: clock half period before slew and load
 # agreed within 6 ps
 HALF_CONS = 3.0e-9
 T_STORE = 0.2e-9                     # s: the constraint experiments' storing clock edge starts here
-CONS_TAIL = 1.5e-9                   # s: a constraint experiment's run after its last ramp
+# s: a constraint experiment's run after its last ramp: at hv ss a hold change close to the
+# edge disturbs Q, which has recovered within 3 ns but not within 1.5 (saffscan_x1 D hold fall
+# at 0.01/0.01 ns came out 27 ps later, pessimistic, against the independent deck)
+CONS_TAIL = 3.0e-9
 # s: a data pin's phase after its ramp (data_power), before the next input moves.  Against
 # 6 ns, at ss: 1 ns left up to 9 fJ of hv saffscan_x1's D fall (107 fJ) to the next window,
 # 2 ns at most 1.3 fJ (1.2 %); a sense amplifier's floating node keeps drawing after that
@@ -453,8 +456,8 @@ class Bench:
             t50 = tmid2 - offset if kind == "recovery" else tmid2 + offset
             self.src(rp, 0, vdd, t50 - drf / 2, drf, drf, 100 * half, 200 * half)
         # Q (3.7 fF) has CONS_TAIL after the last ramp (the clock's, or a pin change after the
-        # edge) to cross and settle; the hold reference (offset half: the pin stays) ends at
-        # tc2 + half
+        # edge) to cross, settle or recover; the hold reference (offset half: the pin stays)
+        # ends at tc2 + half
         tstop = tc2 + half if offset >= half else max(tc2 + crf, t50 + drf / 2) + CONS_TAIL
         self.tran(tstop)
         o = out.lower()
