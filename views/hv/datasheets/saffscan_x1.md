@@ -80,76 +80,76 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!SCD&!SCE&RESET_B&!Q | ss_100C_3v00 | 0.20826 | 0.15540 |
 | CLK | D&!SCD&!SCE&RESET_B&Q | tt_025C_3v30 | 0.10077 | 0.20218 |
 | CLK | D&!SCD&!SCE&RESET_B&Q | ss_100C_3v00 | 0.07958 | 0.16654 |
-| D | (any) | tt_025C_3v30 | 0.07565 | 0.13297 |
-| D | (any) | ss_100C_3v00 | 0.06318 | 0.10747 |
-| D | !CLK&!SCD&!SCE&RESET_B | tt_025C_3v30 | 0.07080 | 0.12620 |
-| D | !CLK&!SCD&!SCE&RESET_B | ss_100C_3v00 | 0.05969 | 0.10288 |
-| D | !CLK&!SCD&SCE&RESET_B | tt_025C_3v30 | -0.01679 | 0.01914 |
-| D | !CLK&!SCD&SCE&RESET_B | ss_100C_3v00 | -0.01361 | 0.01578 |
-| D | !CLK&SCD&!SCE&RESET_B | tt_025C_3v30 | 0.06630 | 0.12738 |
-| D | !CLK&SCD&!SCE&RESET_B | ss_100C_3v00 | 0.05592 | 0.10305 |
-| D | !CLK&SCD&SCE&RESET_B | tt_025C_3v30 | -0.01664 | 0.01684 |
-| D | !CLK&SCD&SCE&RESET_B | ss_100C_3v00 | -0.01346 | 0.01375 |
-| D | CLK&!SCD&!SCE&RESET_B | tt_025C_3v30 | 0.07565 | 0.13023 |
-| D | CLK&!SCD&!SCE&RESET_B | ss_100C_3v00 | 0.06318 | 0.10588 |
-| D | CLK&!SCD&SCE&RESET_B | tt_025C_3v30 | -0.01684 | 0.01906 |
-| D | CLK&!SCD&SCE&RESET_B | ss_100C_3v00 | -0.01368 | 0.01565 |
-| D | CLK&SCD&!SCE&RESET_B | tt_025C_3v30 | 0.07313 | 0.13297 |
-| D | CLK&SCD&!SCE&RESET_B | ss_100C_3v00 | 0.06111 | 0.10747 |
-| D | CLK&SCD&SCE&RESET_B | tt_025C_3v30 | -0.01677 | 0.01677 |
-| D | CLK&SCD&SCE&RESET_B | ss_100C_3v00 | -0.01362 | 0.01366 |
-| SCD | (any) | tt_025C_3v30 | 0.06446 | 0.11967 |
-| SCD | (any) | ss_100C_3v00 | 0.05356 | 0.09681 |
-| SCD | !CLK&!D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.01751 | 0.02001 |
-| SCD | !CLK&!D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.01412 | 0.01646 |
-| SCD | !CLK&!D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.01721 | 0.01995 |
-| SCD | !CLK&!D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.01393 | 0.01637 |
-| SCD | !CLK&!D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.05706 | 0.10274 |
-| SCD | !CLK&!D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.04793 | 0.08376 |
-| SCD | !CLK&!D&SCE&RESET_B&Q | tt_025C_3v30 | 0.05686 | 0.10284 |
-| SCD | !CLK&!D&SCE&RESET_B&Q | ss_100C_3v00 | 0.04768 | 0.08384 |
-| SCD | !CLK&D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.00455 | 0.00598 |
-| SCD | !CLK&D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.00373 | 0.00498 |
-| SCD | !CLK&D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.00434 | 0.00604 |
-| SCD | !CLK&D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.00346 | 0.00508 |
-| SCD | !CLK&D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.05713 | 0.11371 |
-| SCD | !CLK&D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.04784 | 0.09201 |
-| SCD | !CLK&D&SCE&RESET_B&Q | tt_025C_3v30 | 0.05715 | 0.11366 |
-| SCD | !CLK&D&SCE&RESET_B&Q | ss_100C_3v00 | 0.04789 | 0.09195 |
-| SCD | CLK&!D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.01745 | 0.01992 |
-| SCD | CLK&!D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.01410 | 0.01637 |
-| SCD | CLK&!D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.01723 | 0.01991 |
-| SCD | CLK&!D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.01396 | 0.01631 |
-| SCD | CLK&!D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.06421 | 0.10836 |
-| SCD | CLK&!D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.05342 | 0.08823 |
-| SCD | CLK&!D&SCE&RESET_B&Q | tt_025C_3v30 | 0.06372 | 0.10891 |
-| SCD | CLK&!D&SCE&RESET_B&Q | ss_100C_3v00 | 0.05299 | 0.08871 |
-| SCD | CLK&D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.00459 | 0.00589 |
-| SCD | CLK&D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.00376 | 0.00488 |
-| SCD | CLK&D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.00456 | 0.00593 |
-| SCD | CLK&D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.00374 | 0.00495 |
-| SCD | CLK&D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.06446 | 0.11917 |
-| SCD | CLK&D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.05356 | 0.09634 |
-| SCD | CLK&D&SCE&RESET_B&Q | tt_025C_3v30 | 0.06396 | 0.11967 |
-| SCD | CLK&D&SCE&RESET_B&Q | ss_100C_3v00 | 0.05317 | 0.09681 |
-| SCE | (any) | tt_025C_3v30 | 0.11533 | 0.16673 |
-| SCE | (any) | ss_100C_3v00 | 0.09358 | 0.13605 |
-| SCE | !CLK&!D&!SCD&RESET_B | tt_025C_3v30 | -0.00813 | 0.06737 |
-| SCE | !CLK&!D&!SCD&RESET_B | ss_100C_3v00 | -0.00602 | 0.05545 |
-| SCE | !CLK&!D&SCD&RESET_B | tt_025C_3v30 | 0.06721 | 0.16081 |
-| SCE | !CLK&!D&SCD&RESET_B | ss_100C_3v00 | 0.05663 | 0.13128 |
-| SCE | !CLK&D&!SCD&RESET_B | tt_025C_3v30 | 0.10959 | 0.14340 |
-| SCE | !CLK&D&!SCD&RESET_B | ss_100C_3v00 | 0.08898 | 0.11914 |
-| SCE | !CLK&D&SCD&RESET_B | tt_025C_3v30 | 0.01199 | 0.08231 |
-| SCE | !CLK&D&SCD&RESET_B | ss_100C_3v00 | 0.01017 | 0.06802 |
-| SCE | CLK&!D&!SCD&RESET_B | tt_025C_3v30 | -0.00818 | 0.06727 |
-| SCE | CLK&!D&!SCD&RESET_B | ss_100C_3v00 | -0.00608 | 0.05536 |
-| SCE | CLK&!D&SCD&RESET_B | tt_025C_3v30 | 0.07455 | 0.16673 |
-| SCE | CLK&!D&SCD&RESET_B | ss_100C_3v00 | 0.06236 | 0.13605 |
-| SCE | CLK&D&!SCD&RESET_B | tt_025C_3v30 | 0.11533 | 0.15049 |
-| SCE | CLK&D&!SCD&RESET_B | ss_100C_3v00 | 0.09358 | 0.12470 |
-| SCE | CLK&D&SCD&RESET_B | tt_025C_3v30 | 0.01196 | 0.08230 |
-| SCE | CLK&D&SCD&RESET_B | ss_100C_3v00 | 0.01013 | 0.06795 |
+| D | (any) | tt_025C_3v30 | 0.07484 | 0.13228 |
+| D | (any) | ss_100C_3v00 | 0.06263 | 0.10711 |
+| D | !CLK&!SCD&!SCE&RESET_B | tt_025C_3v30 | 0.06999 | 0.12547 |
+| D | !CLK&!SCD&!SCE&RESET_B | ss_100C_3v00 | 0.05915 | 0.10249 |
+| D | !CLK&!SCD&SCE&RESET_B | tt_025C_3v30 | -0.01675 | 0.01911 |
+| D | !CLK&!SCD&SCE&RESET_B | ss_100C_3v00 | -0.01359 | 0.01575 |
+| D | !CLK&SCD&!SCE&RESET_B | tt_025C_3v30 | 0.06519 | 0.12667 |
+| D | !CLK&SCD&!SCE&RESET_B | ss_100C_3v00 | 0.05514 | 0.10269 |
+| D | !CLK&SCD&SCE&RESET_B | tt_025C_3v30 | -0.01660 | 0.01683 |
+| D | !CLK&SCD&SCE&RESET_B | ss_100C_3v00 | -0.01343 | 0.01374 |
+| D | CLK&!SCD&!SCE&RESET_B | tt_025C_3v30 | 0.07484 | 0.12953 |
+| D | CLK&!SCD&!SCE&RESET_B | ss_100C_3v00 | 0.06263 | 0.10547 |
+| D | CLK&!SCD&SCE&RESET_B | tt_025C_3v30 | -0.01680 | 0.01903 |
+| D | CLK&!SCD&SCE&RESET_B | ss_100C_3v00 | -0.01365 | 0.01562 |
+| D | CLK&SCD&!SCE&RESET_B | tt_025C_3v30 | 0.07206 | 0.13228 |
+| D | CLK&SCD&!SCE&RESET_B | ss_100C_3v00 | 0.06036 | 0.10711 |
+| D | CLK&SCD&SCE&RESET_B | tt_025C_3v30 | -0.01673 | 0.01676 |
+| D | CLK&SCD&SCE&RESET_B | ss_100C_3v00 | -0.01360 | 0.01365 |
+| SCD | (any) | tt_025C_3v30 | 0.06431 | 0.11878 |
+| SCD | (any) | ss_100C_3v00 | 0.05365 | 0.09634 |
+| SCD | !CLK&!D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.01751 | 0.01999 |
+| SCD | !CLK&!D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.01411 | 0.01643 |
+| SCD | !CLK&!D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.01728 | 0.01993 |
+| SCD | !CLK&!D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.01399 | 0.01635 |
+| SCD | !CLK&!D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.05642 | 0.10182 |
+| SCD | !CLK&!D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.04766 | 0.08323 |
+| SCD | !CLK&!D&SCE&RESET_B&Q | tt_025C_3v30 | 0.05622 | 0.10192 |
+| SCD | !CLK&!D&SCE&RESET_B&Q | ss_100C_3v00 | 0.04742 | 0.08332 |
+| SCD | !CLK&D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.00451 | 0.00597 |
+| SCD | !CLK&D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.00370 | 0.00497 |
+| SCD | !CLK&D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.00430 | 0.00603 |
+| SCD | !CLK&D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.00343 | 0.00507 |
+| SCD | !CLK&D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.05691 | 0.11281 |
+| SCD | !CLK&D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.04787 | 0.09154 |
+| SCD | !CLK&D&SCE&RESET_B&Q | tt_025C_3v30 | 0.05691 | 0.11277 |
+| SCD | !CLK&D&SCE&RESET_B&Q | ss_100C_3v00 | 0.04791 | 0.09147 |
+| SCD | CLK&!D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.01745 | 0.01989 |
+| SCD | CLK&!D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.01410 | 0.01635 |
+| SCD | CLK&!D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.01730 | 0.01989 |
+| SCD | CLK&!D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.01400 | 0.01628 |
+| SCD | CLK&!D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.06364 | 0.10743 |
+| SCD | CLK&!D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.05321 | 0.08771 |
+| SCD | CLK&!D&SCE&RESET_B&Q | tt_025C_3v30 | 0.06317 | 0.10799 |
+| SCD | CLK&!D&SCE&RESET_B&Q | ss_100C_3v00 | 0.05278 | 0.08818 |
+| SCD | CLK&D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.00456 | 0.00588 |
+| SCD | CLK&D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.00374 | 0.00486 |
+| SCD | CLK&D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.00452 | 0.00591 |
+| SCD | CLK&D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.00372 | 0.00493 |
+| SCD | CLK&D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.06431 | 0.11828 |
+| SCD | CLK&D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.05365 | 0.09589 |
+| SCD | CLK&D&SCE&RESET_B&Q | tt_025C_3v30 | 0.06380 | 0.11878 |
+| SCD | CLK&D&SCE&RESET_B&Q | ss_100C_3v00 | 0.05323 | 0.09634 |
+| SCE | (any) | tt_025C_3v30 | 0.11374 | 0.16340 |
+| SCE | (any) | ss_100C_3v00 | 0.09231 | 0.13363 |
+| SCE | !CLK&!D&!SCD&RESET_B | tt_025C_3v30 | -0.00982 | 0.06458 |
+| SCE | !CLK&!D&!SCD&RESET_B | ss_100C_3v00 | -0.00739 | 0.05349 |
+| SCE | !CLK&!D&SCD&RESET_B | tt_025C_3v30 | 0.06507 | 0.15748 |
+| SCE | !CLK&!D&SCD&RESET_B | ss_100C_3v00 | 0.05516 | 0.12887 |
+| SCE | !CLK&D&!SCD&RESET_B | tt_025C_3v30 | 0.10794 | 0.14113 |
+| SCE | !CLK&D&!SCD&RESET_B | ss_100C_3v00 | 0.08766 | 0.11748 |
+| SCE | !CLK&D&SCD&RESET_B | tt_025C_3v30 | 0.01025 | 0.07942 |
+| SCE | !CLK&D&SCD&RESET_B | ss_100C_3v00 | 0.00877 | 0.06593 |
+| SCE | CLK&!D&!SCD&RESET_B | tt_025C_3v30 | -0.00984 | 0.06453 |
+| SCE | CLK&!D&!SCD&RESET_B | ss_100C_3v00 | -0.00743 | 0.05344 |
+| SCE | CLK&!D&SCD&RESET_B | tt_025C_3v30 | 0.07257 | 0.16340 |
+| SCE | CLK&!D&SCD&RESET_B | ss_100C_3v00 | 0.06101 | 0.13363 |
+| SCE | CLK&D&!SCD&RESET_B | tt_025C_3v30 | 0.11374 | 0.14823 |
+| SCE | CLK&D&!SCD&RESET_B | ss_100C_3v00 | 0.09231 | 0.12305 |
+| SCE | CLK&D&SCD&RESET_B | tt_025C_3v30 | 0.01023 | 0.07934 |
+| SCE | CLK&D&SCD&RESET_B | ss_100C_3v00 | 0.00873 | 0.06583 |
 | RESET_B | (any) | tt_025C_3v30 | 0.00831 | 0.95100 |
 | RESET_B | (any) | ss_100C_3v00 | 0.01020 | 0.76658 |
 | RESET_B | !CLK&!D&!SCD&!SCE&!Q | tt_025C_3v30 | -0.09827 | 0.13469 |
@@ -234,7 +234,7 @@ A condition names the state before the edge; the row without one is the worst of
 | D | hold_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_3v30 | -0.1113 .. 0.0938 | -0.3867 .. -0.0156 |
 | D | hold_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_3v00 | -0.0703 .. 0.1426 | -0.3320 .. 0.0156 |
 | D | hold_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_3v30 | -0.0762 .. 0.1074 | -0.4414 .. -0.0977 |
-| D | hold_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_3v00 | -0.0371 .. 0.1621 | -0.4102 .. -0.0859 |
+| D | hold_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_3v00 | -0.0371 .. 0.1621 | -0.4102 .. -0.0996 |
 | SCD | setup_rising vs CLK | (none: the worst of the states) | tt_025C_3v30 | 0.3301 .. 0.7285 | 0.3555 .. 1.0371 |
 | SCD | setup_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | 0.5059 .. 0.8574 | 0.4922 .. 1.0898 |
 | SCD | setup_rising vs CLK | !D&SCE&RESET_B | tt_025C_3v30 | 0.3125 .. 0.7227 | 0.2402 .. 0.9062 |
@@ -246,7 +246,7 @@ A condition names the state before the edge; the row without one is the worst of
 | SCD | hold_rising vs CLK | !D&SCE&RESET_B | tt_025C_3v30 | -0.0020 .. 0.1484 | -0.4062 .. 0.0254 |
 | SCD | hold_rising vs CLK | !D&SCE&RESET_B | ss_100C_3v00 | 0.0664 .. 0.2285 | -0.3379 .. 0.0742 |
 | SCD | hold_rising vs CLK | D&SCE&RESET_B | tt_025C_3v30 | 0.0039 .. 0.1406 | -0.5312 .. -0.0645 |
-| SCD | hold_rising vs CLK | D&SCE&RESET_B | ss_100C_3v00 | 0.0547 .. 0.2148 | -0.4902 .. -0.0430 |
+| SCD | hold_rising vs CLK | D&SCE&RESET_B | ss_100C_3v00 | 0.0547 .. 0.2148 | -0.4902 .. -0.0547 |
 | SCE | setup_rising vs CLK | (none: the worst of the states) | tt_025C_3v30 | 0.4492 .. 0.8301 | 0.4707 .. 1.0078 |
 | SCE | setup_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | 0.6270 .. 1.0000 | 0.7129 .. 1.1367 |
 | SCE | setup_rising vs CLK | !D&SCD&RESET_B | tt_025C_3v30 | 0.3301 .. 0.6309 | 0.3223 .. 1.0078 |
@@ -256,9 +256,9 @@ A condition names the state before the edge; the row without one is the worst of
 | SCE | hold_rising vs CLK | (none: the worst of the states) | tt_025C_3v30 | 0.0449 .. 0.2012 | -0.3340 .. 0.0508 |
 | SCE | hold_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | 0.1367 .. 0.2168 | -0.2676 .. 0.0859 |
 | SCE | hold_rising vs CLK | !D&SCD&RESET_B | tt_025C_3v30 | 0.0449 .. 0.2012 | -0.5020 .. -0.0312 |
-| SCE | hold_rising vs CLK | !D&SCD&RESET_B | ss_100C_3v00 | 0.1367 .. 0.2168 | -0.4492 .. 0.0020 |
+| SCE | hold_rising vs CLK | !D&SCD&RESET_B | ss_100C_3v00 | 0.1367 .. 0.2168 | -0.4492 .. -0.0098 |
 | SCE | hold_rising vs CLK | D&!SCD&RESET_B | tt_025C_3v30 | -0.3203 .. -0.1523 | -0.3340 .. 0.0508 |
-| SCE | hold_rising vs CLK | D&!SCD&RESET_B | ss_100C_3v00 | -0.3926 .. -0.1621 | -0.2676 .. 0.0859 |
+| SCE | hold_rising vs CLK | D&!SCD&RESET_B | ss_100C_3v00 | -0.3926 .. -0.1777 | -0.2676 .. 0.0859 |
 | RESET_B | min_pulse_width vs RESET_B | (any) | tt_025C_3v30 | - | 0.2407 .. 2.5010 |
 | RESET_B | min_pulse_width vs RESET_B | (any) | ss_100C_3v00 | - | 0.3227 .. 2.5010 |
 | RESET_B | recovery_rising vs CLK | (any) | tt_025C_3v30 | 0.4160 .. 0.9297 | - |
@@ -272,9 +272,9 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 
 | offset ns | CLK->Q tt_025C_3v30 | D->Q tt_025C_3v30 | CLK->Q ss_100C_3v00 | D->Q ss_100C_3v00 |
 |---|---|---|---|---|
-| 0.400 | 0.7088 | 1.1088 | - | - |
-| 0.350 | 0.7609 | 1.1109 | - | - |
-| 0.300 | 0.8346 | 1.1346 | - | - |
+| 0.400 | 0.7088 | 1.1088 | 1.3304 | 1.7304 |
+| 0.350 | 0.7609 | 1.1109 | 1.4619 | 1.8119 |
+| 0.300 | 0.8346 | 1.1346 | 1.7134 | 2.0134 |
 | 0.250 | 0.9363 | 1.1863 | - | - |
 | 0.200 | 1.1336 | 1.3336 | - | - |
 | 0.150 | - | - | - | - |
