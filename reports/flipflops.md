@@ -1,9 +1,9 @@
 # Flip-flops of vtr_hd against sky130_fd_sc_hd__dfxtp_1
 
-Made by `python3 char/ffbench.py` (2026-12-16); 228 worker jobs, 2043 transients, 216 s wall on 2 jobs (411 s worker CPU time; load average 14.0 at the end, the machine is shared).
+Made by `python3 char/ffbench.py` (2026-12-17); 228 worker jobs, 2043 transients, 318 s wall on 2 jobs (605 s worker CPU time; load average 8.0 at the end, the machine is shared).
 
 Netlists: our cells: extracted (Magic R+C); dfxtp_1: the kit netlist and a Magic R+C extraction of the kit layout made at run time in build/.
-Decks: combined model library, method=gear reltol=1e-5 trtol=1 klu, 100 ps maximum step (char/simopts.py), ngbehavior=hsa; tt = 1.80 V 25 C, ss = 1.60 V 100 C; CLK and D edges 100 ps 20-80%; Q_N loaded with one vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1.
+Decks: combined model library, method=gear reltol=1e-5 trtol=1 klu, 100 ps maximum step (char/simopts.py), ngbehavior=hsa; tt = 1.80 V 25 C, ss = 1.60 V 100 C; CLK and D edges 100 ps 20-80%; Q_N loaded with one vtr_hd__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=1 (its setup and hold in every state of SCD, SCE and D: the Liberty's tables per state, views/hd/datasheets/saffscan_x1.md).
 Definitions: clock-to-Q 50%-50% with D 1.8 ns ahead; setup/hold: offset (50%-50%) at which clock-to-Q is 1.1x nominal (hold: D changed 1.8 ns before CLK and changed back after it), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; rise/fall of setup and hold name the D transition that is constrained, as Liberty's rise_constraint/fall_constraint do: for setup the D edge before CLK (setup rise: D rises before CLK, Q rises), for hold the D edge after CLK (hold rise: D was 0 at the CLK edge, Q falls to 0, then D rises; hold fall: D was 1 at the edge, Q rises to 1, then D falls; each is judged on the clock-to-Q of the value captured); clock-to-Q and D-Q min rise/fall name the Q edge; D-Q min = min over the setup points of offset + clock-to-Q. Energy per cycle at 100 MHz over whole periods of the pattern after warm-up cycles (3 for a=0, 1 otherwise): supply (VPWR+VPB of the flip-flop, which also charges the load) plus CLK and D pin energy (rising-edge charge x VDD); a=0 is the mean of D held 0 and held 1. C CLK: CLK rising-edge charge/VDD with D held; C D: with CLK held low (held-high value in build/ffbench/flipflops_all.csv). Leakage: gmin 1e-15, each of the 8 states CLK x D x Q set by a real clock edge and held 1 ms (transient), mean over the states that hold (count in brackets).
 Widths: compacted sites from views/hd/widths.csv; dfxtp_1 from the kit LEF.
 Settling: ss 200f: saffscan_x1/pex ss 200f setup rise off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f setup_f: start state: Q 1.5163 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.6264 V -> 1.6722 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f setup_f: start state: Q 1.6666 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: saffscan_x1/pex ss 200f hold fall off 1800.0 ps: Q not settled at the end (1.4928 V -> 1.5149 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f hold_r: start state: Q 1.5163 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffsym_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7023 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f setup_f: start state: Q 1.7538 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f setup_f: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (1.6264 V -> 1.6722 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f hold_r: start state: Q 1.6666 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f setup_f: start state: Q 1.5597 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffscan_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6135 V -> 1.5952 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 setup_f: start state: Q 1.5806 V after 1.1 ns of CLK high, run 2.3 ns; tt inv2: saffscan_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8156 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7533 V -> 1.7810 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup_f: start state: Q 1.6826 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f setup_f: start state: Q 1.5798 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f setup rise off 1800.0 ps: Q not settled at the end (1.7716 V -> 1.7897 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (1.7023 V -> 1.7207 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold_r: start state: Q 1.7538 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfftg_x1/pex ss 200f hold_r: start state: Q 1.5399 V after 7.5 ns of CLK high, run 14.9 ns; ss inv2: saffsym_x1/pex ss inv2 setup rise off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 setup fall off -450.0 ps: Q not settled at the end (1.6229 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f setup_f: start state: Q 1.7594 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitext ss 200f hold_r: start state: Q 1.5597 V after 7.5 ns of CLK high, run 14.9 ns; tt inv2: saffsym_x1/pex tt inv2 setup rise off 1800.0 ps: Q not settled at the end (1.8205 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 setup fall off -300.0 ps: Q not settled at the end (1.8207 V -> 1.8014 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 hold fall off 1800.0 ps: Q not settled at the end (1.6135 V -> 1.5952 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 hold_r: start state: Q 1.5806 V after 1.1 ns of CLK high, run 2.3 ns; tt inv2: saffscan_x1/pex tt inv2 hold fall off 1800.0 ps: Q not settled at the end (1.8156 V -> 1.7969 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (1.7533 V -> 1.7810 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold_r: start state: Q 1.6826 V after 5.0 ns of CLK high, run 9.9 ns; ss 200f: dfxtp_1/kitnet ss 200f hold_r: start state: Q 1.5798 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: dfxtp_1/kitext tt 200f hold fall off 1800.0 ps: Q not settled at the end (1.7716 V -> 1.7897 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold fall off 1800.0 ps: Q not settled at the end (1.6206 V -> 1.5964 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold rise off -900.0 ps: Q not settled at the end (1.6222 V -> 1.6038 V); this and the next points of the search run with 2x settling time; tt 200f: dfxtp_1/kitnet tt 200f hold_r: start state: Q 1.7594 V after 5.0 ns of CLK high, run 9.9 ns; tt inv2: saffsym_x1/pex tt inv2 hold fall off 1800.0 ps: Q not settled at the end (1.8205 V -> 1.7979 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 hold rise off -600.0 ps: Q not settled at the end (1.8203 V -> 1.8014 V); this and the next points of the search run with 2x settling time.
@@ -18,8 +18,8 @@ Settling: ss 200f: saffscan_x1/pex ss 200f setup rise off 1800.0 ps: Q not settl
 | vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | tt | 2 x vtr_hd__inv_x1 | 283 | 368 | -1 | 59 | 89 | 208 | 310 | 457 | 83.7 | 107.6 | 131.4 | 8.65 | 4.00 | 0.015 (8/8) |
 | vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 200 fF | 2409 | 1415 | -36 | -12 | 99 | 136 | 2451 | 1541 | 65.7 | 210.1 | 344.4 | 8.53 | 3.95 | 0.038 (8/8) |
 | vtr_hd__saffsym_x1 | extracted (Magic R+C) | 33 | ss | 2 x vtr_hd__inv_x1 | 441 | 605 | -2 | 68 | 150 | 320 | 482 | 731 | 65.7 | 84.5 | 103.3 | 8.53 | 3.95 | 0.038 (8/8) |
-| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 200 fF | 2115 | 1115 | 84 | 223 | 46 | -192 | 2366 | 1410 | 86.2 | 278.6 | 467.0 | 9.39 | 2.01 | 0.020 (8/8) |
-| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 2 x vtr_hd__inv_x1 | 387 | 374 | 213 | 270 | 74 | -122 | 637 | 669 | 86.2 | 119.9 | 153.4 | 9.40 | 2.01 | 0.020 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 200 fF | 2115 | 1115 | 84 | 223 | 46 | -192 | 2366 | 1410 | 86.2 | 278.6 | 467.0 | 9.40 | 2.01 | 0.020 (8/8) |
+| vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | tt | 2 x vtr_hd__inv_x1 | 387 | 374 | 213 | 270 | 74 | -122 | 637 | 669 | 86.2 | 119.8 | 153.4 | 9.40 | 2.01 | 0.020 (8/8) |
 | vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 200 fF | 3071 | 1841 | 177 | 335 | 85 | -277 | 3517 | 2282 | 67.9 | 220.1 | 356.0 | 9.27 | 1.97 | 0.053 (8/8) |
 | vtr_hd__saffscan_x1 | extracted (Magic R+C) | 49 | ss | 2 x vtr_hd__inv_x1 | 600 | 618 | 387 | 388 | 126 | -141 | 1045 | 1059 | 67.9 | 94.7 | 121.4 | 9.27 | 1.97 | 0.053 (8/8) |
 | vtr_hd__dfftg_x1 | extracted (Magic R+C) | 22 | tt | 200 fF | 2079 | 1156 | 62 | 81 | -52 | -53 | 2217 | 1292 | 59.3 | 244.4 | 429.4 | 2.11 | 2.16 | 0.020 (8/8) |

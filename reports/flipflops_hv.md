@@ -1,11 +1,11 @@
 # Flip-flops of vtr_hv at 3.3 V (thick oxide), beside the same cells of vtr_hd
 
-Made by `python3 char/ffbench.py --template hv` (2026-12-17); 152 worker jobs, 1328 transients, 559 s wall on 4 jobs, 8 cores usable (CPUs 0,1,2,3,4,5,6,7) (1067 s worker CPU time; load average 1.8 at the end, the machine is shared).
+Made by `python3 char/ffbench.py --template hv` (2026-12-17); 152 worker jobs, 1328 transients, 698 s wall on 2 jobs, 2 cores usable (CPUs 2,3) (1174 s worker CPU time; load average 4.4 at the end, the machine is shared).
 
 No kit reference: no 3.3 V kit cell library is installed here (sky130A/libs.ref holds sky130_fd_io, sky130_fd_pr, sky130_fd_sc_hd, sky130_sram_macros), so there is no kit flip-flop to simulate on this template; the hd figures of the same cells are put beside ours instead (second table).
 
-Netlists: extracted (Magic R+C). vtr_hv__saffnand_x1: `build/hv/pex/vtr_hv__saffnand_x1.spice` (15600 bytes, 2026-12-17 01:31); vtr_hv__dfftg_x1: `build/hv/pex/vtr_hv__dfftg_x1.spice` (16486 bytes, 2026-12-17 01:31); vtr_hv__saffsym_x1: `build/hv/pex/vtr_hv__saffsym_x1.spice` (25904 bytes, 2026-12-17 01:31); vtr_hv__saffscan_x1: `build/hv/pex/vtr_hv__saffscan_x1.spice` (35958 bytes, 2026-12-17 01:31).
-Decks: combined model library, method=gear reltol=1e-5 trtol=1 klu, 100 ps maximum step (char/simopts.py), ngbehavior=hsa; tt = 3.30 V 25 C (kit corner tt_025C_3v30, model section tt), ss = 3.00 V 100 C (kit corner ss_100C_3v00, model section ss); CLK and D edges 100 ps 20-80%; Q_N loaded with one vtr_hv__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=VPWR.
+Netlists: extracted (Magic R+C). vtr_hv__saffnand_x1: `build/hv/pex/vtr_hv__saffnand_x1.spice` (15600 bytes, 2026-12-17 12:11); vtr_hv__dfftg_x1: `build/hv/pex/vtr_hv__dfftg_x1.spice` (16486 bytes, 2026-12-17 12:11); vtr_hv__saffsym_x1: `build/hv/pex/vtr_hv__saffsym_x1.spice` (25904 bytes, 2026-12-17 12:11); vtr_hv__saffscan_x1: `build/hv/pex/vtr_hv__saffscan_x1.spice` (35958 bytes, 2026-12-17 12:11).
+Decks: combined model library, method=gear reltol=1e-5 trtol=1 klu, 100 ps maximum step (char/simopts.py), ngbehavior=hsa; tt = 3.30 V 25 C (kit corner tt_025C_3v30, model section tt), ss = 3.00 V 100 C (kit corner ss_100C_3v00, model section ss); CLK and D edges 100 ps 20-80%; Q_N loaded with one vtr_hv__inv_x1; saffscan_x1 with SCE=SCD=0, RESET_B=VPWR (its setup and hold in every state of SCD, SCE and D: views/hv/datasheets/saffscan_x1.md).
 Definitions (as in reports/flipflops.md): clock-to-Q 50%-50% with D 1.8 ns ahead; setup/hold: offset (50%-50%) at which clock-to-Q is 1.1x nominal (hold: D changed 1.8 ns before CLK and changed back after it), searched to 1/64 of the grid step (1.6 ps tt, 2.3 ps ss) and interpolated; rise/fall of setup and hold name the D transition that is constrained, as Liberty's rise_constraint/fall_constraint do: for setup the D edge before CLK (setup rise: D rises before CLK, Q rises), for hold the D edge after CLK (hold rise: D was 0 at the CLK edge, Q falls to 0, then D rises; hold fall: D was 1 at the edge, Q rises to 1, then D falls; each is judged on the clock-to-Q of the value captured); clock-to-Q and D-Q min rise/fall name the Q edge; D-Q min = min over the setup points of offset + clock-to-Q. Energy per cycle at 100 MHz over whole periods of the pattern after warm-up cycles: supply (VPWR+VPB of the flip-flop, which also charges the load) plus CLK and D pin energy (rising-edge charge x VDD); a=0 is the mean of D held 0 and held 1. C CLK: CLK rising-edge charge/VDD with D held; C D: with CLK held low (held-high value in build/ffbench/hv/flipflops_all.csv). Leakage: gmin 1e-15, each of the 8 states CLK x D x Q set by a real clock edge and held 1 ms, mean over the states that hold (count in brackets). Levels and settling checks are fractions of the corner's VDD.
 Widths: compacted sites (0.48 um) from views/hv/widths.csv.
 Settling: ss 200f: saffscan_x1/pex ss 200f setup_r: start state: Q 0.0430 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffscan_x1/pex ss 200f setup rise off 1800.0 ps: Q not settled at the end (2.7985 V -> 2.8365 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f setup fall off 300.0 ps: Q not settled at the end (0.1117 V -> 0.0815 V); this and the next points of the search run with 2x settling time; ss 200f: saffsym_x1/pex ss 200f setup_f: start state: Q 2.9501 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f setup_r: start state: Q 0.0620 V after 5.0 ns of CLK high, run 9.9 ns; tt 200f: saffscan_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (2.9635 V -> 3.0468 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f setup fall off 250.0 ps: Q not settled at the end (0.0952 V -> 0.0593 V); this and the next points of the search run with 2x settling time; ss 200f: saffscan_x1/pex ss 200f hold_f: start state: Q 0.0430 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffscan_x1/pex ss 200f hold fall off 1800.0 ps: Q not settled at the end (2.7985 V -> 2.8365 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f setup rise off 0.0 ps: Q not settled at the end (3.1049 V -> 3.1389 V); this and the next points of the search run with 2x settling time; ss 200f: dfftg_x1/pex ss 200f setup_f: start state: Q 2.8906 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffnand_x1/pex ss 200f setup fall off 1800.0 ps: Q not settled at the end (0.1625 V -> 0.0989 V); this and the next points of the search run with 2x settling time; ss 200f: saffsym_x1/pex ss 200f hold_r: start state: Q 2.9501 V after 7.5 ns of CLK high, run 14.9 ns; tt 200f: saffscan_x1/pex tt 200f hold_f: start state: Q 0.0620 V after 5.0 ns of CLK high, run 9.9 ns; tt 200f: saffscan_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (2.9635 V -> 3.0468 V); this and the next points of the search run with 2x settling time; tt 200f: saffscan_x1/pex tt 200f hold rise off 0.0 ps: Q not settled at the end (0.0981 V -> 0.0611 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 setup_r: start state: Q 1.3632 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffscan_x1/pex ss inv2 setup rise off 300.0 ps: Q not settled at the end (0.7164 V -> 0.0467 V); this and the next points of the search run with 2x settling time; ss inv2: saffscan_x1/pex ss inv2 setup fall off 300.0 ps: Q not settled at the end (2.1177 V -> 2.8647 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup rise off 1800.0 ps: Q not settled at the end (3.2212 V -> 3.2690 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f setup_f: start state: Q 3.0940 V after 5.0 ns of CLK high, run 9.9 ns; tt 200f: saffnand_x1/pex tt 200f setup fall off 1800.0 ps: Q not settled at the end (0.2542 V -> 0.1234 V); this and the next points of the search run with 2x settling time; tt inv2: saffscan_x1/pex tt inv2 setup_r: start state: Q 0.4925 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: saffscan_x1/pex tt inv2 setup rise off 200.0 ps: Q not settled at the end (2.6421 V -> 3.2906 V); this and the next points of the search run with 2x settling time; tt 200f: saffsym_x1/pex tt 200f hold fall off 300.0 ps: Q not settled at the end (3.0931 V -> 3.1291 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 setup_f: start state: Q 2.6401 V after 1.1 ns of CLK high, run 2.3 ns; ss 200f: dfftg_x1/pex ss 200f hold_r: start state: Q 2.8906 V after 7.5 ns of CLK high, run 14.9 ns; ss 200f: saffnand_x1/pex ss 200f hold rise off 1800.0 ps: Q not settled at the end (0.1625 V -> 0.0989 V); this and the next points of the search run with 2x settling time; tt inv2: saffsym_x1/pex tt inv2 setup_r: start state: Q 0.1910 V after 1.0 ns of CLK high, run 1.9 ns; ss inv2: saffscan_x1/pex ss inv2 hold_f: start state: Q 1.3632 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffscan_x1/pex ss inv2 hold fall off -225.0 ps: Q not settled at the end (2.8091 V -> 2.9853 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold fall off 1800.0 ps: Q not settled at the end (3.2212 V -> 3.2690 V); this and the next points of the search run with 2x settling time; tt 200f: dfftg_x1/pex tt 200f hold_r: start state: Q 3.0940 V after 5.0 ns of CLK high, run 9.9 ns; ss inv2: dfftg_x1/pex ss inv2 setup_f: start state: Q 2.4629 V after 1.1 ns of CLK high, run 2.3 ns; tt 200f: saffnand_x1/pex tt 200f hold rise off 1800.0 ps: Q not settled at the end (0.2542 V -> 0.1234 V); this and the next points of the search run with 2x settling time; ss inv2: saffnand_x1/pex ss inv2 setup_f: start state: Q 2.9174 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffnand_x1/pex ss inv2 setup fall off 1800.0 ps: Q not settled at the end (0.0377 V -> 0.0003 V); this and the next points of the search run with 2x settling time; tt inv2: saffscan_x1/pex tt inv2 hold_f: start state: Q 0.4925 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: dfftg_x1/pex tt inv2 setup_f: start state: Q 3.2353 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: saffnand_x1/pex tt inv2 setup fall off 1800.0 ps: Q not settled at the end (0.0377 V -> -0.0000 V); this and the next points of the search run with 2x settling time; ss inv2: saffsym_x1/pex ss inv2 hold_r: start state: Q 2.6401 V after 1.1 ns of CLK high, run 2.3 ns; tt inv2: saffsym_x1/pex tt inv2 hold_f: start state: Q 0.1910 V after 1.0 ns of CLK high, run 1.9 ns; ss inv2: dfftg_x1/pex ss inv2 hold_r: start state: Q 2.4629 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffnand_x1/pex ss inv2 hold_r: start state: Q 2.9174 V after 1.1 ns of CLK high, run 2.3 ns; ss inv2: saffnand_x1/pex ss inv2 hold rise off 1800.0 ps: Q not settled at the end (0.0377 V -> 0.0003 V); this and the next points of the search run with 2x settling time; tt inv2: dfftg_x1/pex tt inv2 hold_r: start state: Q 3.2353 V after 1.0 ns of CLK high, run 1.9 ns; tt inv2: saffnand_x1/pex tt inv2 hold rise off 1800.0 ps: Q not settled at the end (0.0377 V -> -0.0000 V); this and the next points of the search run with 2x settling time.
@@ -24,14 +24,14 @@ Settling: ss 200f: saffscan_x1/pex ss 200f setup_r: start state: Q 0.0430 V afte
 | vtr_hv__saffsym_x1 | extracted (Magic R+C) | 47 | tt | 2 x vtr_hv__inv_x1 | 559 | 716 | 1 | 35 | 219 | 341 | 609 | 822 | 449.6 | 581.3 | 712.8 | 13.26 | 6.44 | 0.043 (8/8) |
 | vtr_hv__saffsym_x1 | extracted (Magic R+C) | 47 | ss | 200 fF | 2569 | 2347 | -61 | -53 | 229 | 280 | 2632 | 2483 | 365.3 | 906.3 | 1412.2 | 13.14 | 6.38 | 0.543 (8/8) |
 | vtr_hv__saffsym_x1 | extracted (Magic R+C) | 47 | ss | 2 x vtr_hv__inv_x1 | 803 | 1028 | -7 | 33 | 323 | 479 | 864 | 1164 | 365.2 | 472.1 | 579.0 | 13.14 | 6.38 | 0.543 (8/8) |
-| vtr_hv__saffscan_x1 | extracted (Magic R+C) | 64 | tt | 200 fF | 2274 | 1965 | 291 | 251 | 13 | -143 | 2758 | 2342 | 449.1 | 1142.4 | 1819.8 | 14.02 | 3.73 | 0.066 (8/8) |
-| vtr_hv__saffscan_x1 | extracted (Magic R+C) | 64 | tt | 2 x vtr_hv__inv_x1 | 692 | 711 | 415 | 305 | 85 | -43 | 1173 | 1087 | 449.1 | 618.2 | 787.0 | 14.02 | 3.73 | 0.066 (8/8) |
+| vtr_hv__saffscan_x1 | extracted (Magic R+C) | 64 | tt | 200 fF | 2274 | 1965 | 291 | 251 | 13 | -143 | 2758 | 2342 | 449.1 | 1142.4 | 1819.8 | 14.02 | 3.73 | 0.067 (8/8) |
+| vtr_hv__saffscan_x1 | extracted (Magic R+C) | 64 | tt | 2 x vtr_hv__inv_x1 | 692 | 711 | 415 | 305 | 85 | -43 | 1173 | 1087 | 449.1 | 618.2 | 787.0 | 14.02 | 3.73 | 0.067 (8/8) |
 | vtr_hv__saffscan_x1 | extracted (Magic R+C) | 64 | ss | 200 fF | 3148 | 2832 | 464 | 349 | 20 | -157 | 3885 | 3364 | 366.0 | 938.0 | 1442.9 | 13.90 | 3.68 | 0.761 (8/8) |
 | vtr_hv__saffscan_x1 | extracted (Magic R+C) | 64 | ss | 2 x vtr_hv__inv_x1 | 991 | 1034 | 639 | 425 | 117 | -25 | 1724 | 1563 | 365.9 | 504.8 | 643.1 | 13.90 | 3.68 | 0.761 (8/8) |
 
 ## vtr_hv next to vtr_hd (same cells, same bench)
 
-Each cell: `hv / hd`; hv figures from this run, hd figures from the table of `reports/flipflops.md` (run of 2026-12-16) (extracted netlists, hd tt = 1.80 V 25 C, ss = 1.60 V 100 C, loads 200 fF or two vtr_hd__inv_x1). Widths in each template's own sites (hv 0.48 um, hd 0.46 um). '-' where the hd report has no row.
+Each cell: `hv / hd`; hv figures from this run, hd figures from the table of `reports/flipflops.md` (run of 2026-12-17) (extracted netlists, hd tt = 1.80 V 25 C, ss = 1.60 V 100 C, loads 200 fF or two vtr_hd__inv_x1). Widths in each template's own sites (hv 0.48 um, hd 0.46 um). '-' where the hd report has no row.
 
 | cell | corner | load | width | c2q r | c2q f | setup r | setup f | hold r | hold f | DQ r | DQ f | E0 (fJ) | E0.5 (fJ) | E1 (fJ) | C CLK (fF) | C D (fF) | leak (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -47,8 +47,8 @@ Each cell: `hv / hd`; hv figures from this run, hd figures from the table of `re
 | saffsym_x1 | tt | 2 x inv_x1 | 47 / 33 | 559 / 283 | 716 / 368 | 1 / -1 | 35 / 59 | 219 / 89 | 341 / 208 | 609 / 310 | 822 / 457 | 449.6 / 83.7 | 581.3 / 107.6 | 712.8 / 131.4 | 13.26 / 8.65 | 6.44 / 4.00 | 0.043 (8/8) / 0.015 (8/8) |
 | saffsym_x1 | ss | 200 fF | 47 / 33 | 2569 / 2409 | 2347 / 1415 | -61 / -36 | -53 / -12 | 229 / 99 | 280 / 136 | 2632 / 2451 | 2483 / 1541 | 365.3 / 65.7 | 906.3 / 210.1 | 1412.2 / 344.4 | 13.14 / 8.53 | 6.38 / 3.95 | 0.543 (8/8) / 0.038 (8/8) |
 | saffsym_x1 | ss | 2 x inv_x1 | 47 / 33 | 803 / 441 | 1028 / 605 | -7 / -2 | 33 / 68 | 323 / 150 | 479 / 320 | 864 / 482 | 1164 / 731 | 365.2 / 65.7 | 472.1 / 84.5 | 579.0 / 103.3 | 13.14 / 8.53 | 6.38 / 3.95 | 0.543 (8/8) / 0.038 (8/8) |
-| saffscan_x1 | tt | 200 fF | 64 / 49 | 2274 / 2115 | 1965 / 1115 | 291 / 84 | 251 / 223 | 13 / 46 | -143 / -192 | 2758 / 2366 | 2342 / 1410 | 449.1 / 86.2 | 1142.4 / 278.6 | 1819.8 / 467.0 | 14.02 / 9.39 | 3.73 / 2.01 | 0.066 (8/8) / 0.020 (8/8) |
-| saffscan_x1 | tt | 2 x inv_x1 | 64 / 49 | 692 / 387 | 711 / 374 | 415 / 213 | 305 / 270 | 85 / 74 | -43 / -122 | 1173 / 637 | 1087 / 669 | 449.1 / 86.2 | 618.2 / 119.9 | 787.0 / 153.4 | 14.02 / 9.40 | 3.73 / 2.01 | 0.066 (8/8) / 0.020 (8/8) |
+| saffscan_x1 | tt | 200 fF | 64 / 49 | 2274 / 2115 | 1965 / 1115 | 291 / 84 | 251 / 223 | 13 / 46 | -143 / -192 | 2758 / 2366 | 2342 / 1410 | 449.1 / 86.2 | 1142.4 / 278.6 | 1819.8 / 467.0 | 14.02 / 9.40 | 3.73 / 2.01 | 0.067 (8/8) / 0.020 (8/8) |
+| saffscan_x1 | tt | 2 x inv_x1 | 64 / 49 | 692 / 387 | 711 / 374 | 415 / 213 | 305 / 270 | 85 / 74 | -43 / -122 | 1173 / 637 | 1087 / 669 | 449.1 / 86.2 | 618.2 / 119.8 | 787.0 / 153.4 | 14.02 / 9.40 | 3.73 / 2.01 | 0.067 (8/8) / 0.020 (8/8) |
 | saffscan_x1 | ss | 200 fF | 64 / 49 | 3148 / 3071 | 2832 / 1841 | 464 / 177 | 349 / 335 | 20 / 85 | -157 / -277 | 3885 / 3517 | 3364 / 2282 | 366.0 / 67.9 | 938.0 / 220.1 | 1442.9 / 356.0 | 13.90 / 9.27 | 3.68 / 1.97 | 0.761 (8/8) / 0.053 (8/8) |
 | saffscan_x1 | ss | 2 x inv_x1 | 64 / 49 | 991 / 600 | 1034 / 618 | 639 / 387 | 425 / 388 | 117 / 126 | -25 / -141 | 1724 / 1045 | 1563 / 1059 | 365.9 / 67.9 | 504.8 / 94.7 | 643.1 / 121.4 | 13.90 / 9.27 | 3.68 / 1.97 | 0.761 (8/8) / 0.053 (8/8) |
 
