@@ -76,7 +76,7 @@ installed by the project yet; none named in our requirements was missing.
 Whole gate (`.ci/run` on a clean clone, empty HOME), e5bd78a: 2474 passed, 0 failed, UNMET (41), in
 3569 s (59.5 min) on 2 cores (`taskset -c 0,1`, with a 4-core run of the same commit and other
 simulations on the other cores beside it: characterization 1415 / 1515 s of CPU, the views,
-blocks and self-tests side by side 2749 s of it) and in 1829 s on 4 cores (`taskset -c 4-7`).
+blocks and self-tests side by side 2809 s of it) and in 1829 s on 4 cores (`taskset -c 4-7`).
 The margin to the 60-minute budget on 2 cores is half a minute: the gate's constraint searches
 start at the committed values (three runs a point where they hold, vchar `grid_search`), and
 the independent setup/hold deck (710 runs a template) is now the largest check after the
