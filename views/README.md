@@ -100,20 +100,23 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   SCD 0, where SCE rising captures 0, and with D 0, SCD 1: the two differ by up to 0.2 ns), each
   a group with `when` over the other inputs and `sdf_cond`, and first a group without condition
   holding the worst (largest) entry of them, the one an STA without conditions uses (a pin with
-  one state has only that); recovery/removal for an active-low asynchronous pin.  All by a
-  bracketing search to the resolution of 11 halvings of -1.5..2.5 ns (1.95 ps): straight-line
-  steps through the two finite trials nearest the 10 % point, halving while an end has no
-  finite value or two steps did not halve the bracket, stopping where the line puts the point
-  within half the resolution of a passing trial; each point starts from ±25 ps around a
-  prediction (the point above shifted as its left neighbour moved, else half the row's linear
-  trend, else the neighbour; the first point of a table around the same point of the pin's
-  previous state, else 0), widened 4x until it brackets; each point has its own reference
-  capture, with the point's own waveforms: a fast storing clock pulse (3 ns high), then the
-  table's clock ramps with a low phase of 3 ns (`HALF_CONS`) plus twice the slower ramp, so that
-  the sense-amplifier flip-flops finish their precharge (with 1.5 ns, hv saffsym_x1 at ss and
-  CLK slew 0.01 ns had not, and its setup came out up to 163 ps below the independent deck's),
-  the pin's ramp starting 0.2 ns after the clock's falling ramp before the edge (setup,
-  recovery, removal) or at the clock's fall after it (hold); on the kit's criterion: the offset at which
+  one state has only that); recovery/removal for an active-low asynchronous pin.  Each point is
+  the lowest passing point of a fixed grid of 2^11 steps over -1.5..2.5 ns (1.95 ps;
+  `grid_search`): the result does not depend on where the search starts.  It starts at the
+  committed Liberty's value of the point (`last_tables`), else at a prediction from the points
+  already found (the point above shifted as its left neighbour moved, else half the row's
+  linear trend, else the neighbour; the first point of a table at the same point of the pin's
+  previous state, else 0), with steps widened 4x until the bracket holds, then straight-line
+  steps rounded to the grid and halving; a regeneration that finds the committed value again
+  takes three runs a point.  Minimum pulse widths use a 1 ps grid the same way.  Each point
+  has a reference capture with the point's own waveforms, shared by the setup and hold search
+  of the same pin level at the edge (one job) and by recovery and removal: a fast storing
+  clock pulse (3 ns high), then the table's clock ramps with a low phase of 3 ns
+  (`HALF_CONS`) plus twice the slower ramp, so that the sense-amplifier flip-flops finish their
+  precharge (with 1.5 ns, hv saffsym_x1 at ss and CLK slew 0.01 ns had not, and its setup came
+  out up to 163 ps below the independent deck's); every run ends 3 ns after its last ramp;
+  the reference's pin ramp starting 0.2 ns after the clock's falling ramp before the edge, a
+  hold trial's pin at its level from the clock's fall; on the kit's criterion: the offset at which
   clock-to-output degrades by 10 % against the same capture with the data settled long before;
   removal: the latest release that still lets the clock edge pass without Q rising above 10 % VDD.
   Constraint tables are named by the CONSTRAINED pin's transition, as Liberty defines them
