@@ -45,7 +45,7 @@ $(B)/pex/$(LIB)__%.spice: $(B)/lvs/$(LIB)__%.spice
 
 $(VB)/$(LIB).lef: $(GDS) vgen/lef_lib.py char/template.py
 	@mkdir -p $(VB)
-	@python3 vgen/lef_lib.py $@ $(VIEWS_SITE) $(CELLS:%=$(B)/lef/$(LIB)__%.lef)
+	@python3 vgen/lef_lib.py $@ $(VIEWS_SITE) $(B)/gds $(CELLS:%=$(B)/lef/$(LIB)__%.lef)
 
 $(VCHAR): $(PEXNET) $(CHAR_SRC)
 	@mkdir -p $(B)/char

@@ -183,12 +183,15 @@ proc vtr::size::elem {T C e} {
             }
         }
         tap {
-            set tw [expr {[dict get $T tap_w] / 2}]
             foreach side {n p} {
-                lassign [dict get $T tap_rows $side] y1 y2
+                # y1 y2 [width [licon enclosure in y]]
+                lassign [dict get $T tap_rows $side] y1 y2 w ey
+                if {$w eq ""} { set w [dict get $T tap_w] }
+                if {$ey eq ""} { set ey [g $T tap_encl_y] }
+                set tw [expr {$w / 2}]
                 set td [dict get $T tapdev $side]
                 set net [railnet $T $side]
-                set c1 [expr {$y1 + [g $T tap_encl_y]}]; set c2 [expr {$y2 - [g $T tap_encl_y]}]
+                set c1 [expr {$y1 + $ey}]; set c2 [expr {$y2 - $ey}]
                 lappend S [list [dict get $td diff] tap $net -1 -$tw $y1 $tw $y2]
                 lappend S [list [dict get $td contact] licond $net -1 -$hl $c1 $hl $c2]
                 set ry [dict get $T rails $net y]

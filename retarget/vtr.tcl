@@ -36,6 +36,12 @@ proc vtr::write_implants {T A W path} {
             set lo [expr {$top ? $y1 - $e : -$ov}]
             set hi [expr {$top ? $H + $ov : $y2 + $e}]
             if {$ty in $taptypes} {
+                # a tap row whose implant stays over the tap (tap_implant 'tap'):
+                # a tap away from the rail keeps its implant away from it too
+                set side [expr {$top ? "p" : "n"}]
+                if {[dict exists $T tap_implant $side] && [dict get $T tap_implant $side] eq "tap"} {
+                    set lo [expr {$y1 - $e}]; set hi [expr {$y2 + $e}]
+                }
                 dict lappend taps $top [list [dict get $sp gds] [expr {$x1 - $e}] $lo [expr {$x2 + $e}] $hi]
                 continue
             }
@@ -105,15 +111,172 @@ proc vtr::write_implants {T A W path} {
         if {[dict exists $taps [lindex $key 2]]} {
             set cuts [lsort -integer -index 1 [dict get $taps [lindex $key 2]]]
         }
+        if {[lindex $key 2] eq "band"} {
+            set cuts [lsort -integer -index 1 [band_tap_cuts $T $A $key $r $W]]
+        }
+        # a tap implant that starts above the band's bottom (n row) cuts the
+        # band only from there up: below it the band runs on
+        lassign $r blo top
+        set bhi $blo
+        if {[lindex $key 2] eq "0"} {
+            set split $top
+            foreach t $cuts {
+                set tlo [lindex $t 2]
+                if {$tlo > $blo && $tlo < $split} { set split $tlo }
+            }
+            if {$split < $top} { puts $f "[lrange $key 0 1] 0 $blo $W $split"; set bhi $split }
+        }
         foreach t $cuts {
             lassign $t gds tx1 tlo tx2 thi
-            if {$tx1 > $x} { puts $f "[lrange $key 0 1] $x [lindex $r 0] $tx1 [lindex $r 1]" }
+            if {$tx1 > $x} { puts $f "[lrange $key 0 1] $x $bhi $tx1 [lindex $r 1]" }
             set x [expr {max($x, $tx2)}]
         }
-        if {$x < $W} { puts $f "[lrange $key 0 1] $x [lindex $r 0] $W [lindex $r 1]" }
+        if {$x < $W} { puts $f "[lrange $key 0 1] $x $bhi $W [lindex $r 1]" }
     }
     foreach b $tapboxes { puts $f $b }
+    if {[dict exists $T hvntm_band]} { foreach l [hvntm_band $T $A $W] { puts $f $l } }
     close $f
+}
+
+# Cuts of a contact band (band_implants) around the tap contacts within its
+# rows (a tap raised into the gate contact rows, hv): diff_gap around each.
+# Fails when a gate contact of the band would lose its enclosure, or a piece
+# would be narrower than the band's space rule.
+proc vtr::band_tap_cuts {T A key r W} {
+    lassign $r lo hi
+    set sp {}
+    dict for {ty s} [dict get $T band_implants] { if {[dict get $s gds] eq [lrange $key 0 1]} { set sp $s; set bty $ty } }
+    set dg [dict get $sp diff_gap]
+    set ctypes [lmap {side d} [dict get $T tapdev] { dict get $d contact }]
+    set cuts {}
+    foreach a $A {
+        set s [lindex $a 0]
+        if {[lindex $s 0] ni $ctypes} continue
+        lassign [lrange $s 4 7] x1 y1 x2 y2
+        if {$y2 + $dg <= $lo || $y1 - $dg >= $hi} continue
+        lappend cuts [list [lrange $key 0 1] [expr {$x1 - $dg}] $lo [expr {$x2 + $dg}] $hi]
+    }
+    set e [dict get $sp encl]
+    foreach c $cuts {
+        lassign $c g c1 - c2 -
+        foreach a $A {
+            set s [lindex $a 0]
+            if {[lindex $s 0] ne $bty} continue
+            lassign [lrange $s 4 7] x1 y1 x2 y2
+            if {$y2 <= $lo || $y1 >= $hi} continue
+            if {$x2 + $e > $c1 && $x1 - $e < $c2} {
+                vtr::fmt::fail "[lindex $s 0] at x [expr {$x1/1000.0}] um is within [expr {$e/1000.0}] um of the contact band's cut around a tap contact ([expr {$c1/1000.0}]..[expr {$c2/1000.0}] um)"
+            }
+        }
+        foreach n [list $c1 [expr {$W - $c2}]] {
+            if {$n > 0 && $n < [dict get $sp space]} {
+                vtr::fmt::fail "contact band piece of [expr {$n/1000.0}] um beside a tap contact at the cell edge (under [expr {[dict get $sp space]/1000.0}] um)"
+            }
+        }
+    }
+    return $cuts
+}
+
+# The HVNTM band of the n row (template hvntm_band), as lines for the GDS
+# post-step: 0..W by 0..y2, cut around each p+ diffusion or tap (space), each
+# cut at least gap wide, pieces at the cell edge narrower than width dropped.
+# Checks that every MV n-diffusion stays enclosed by encl (in x only inside
+# the cell: at the cell edge the neighbour's band, or the HVNTM Magic writes
+# for the cell, which reaches encl past the diffusion, takes over).
+proc vtr::hvntm_band {T A W} {
+    set b [dict get $T hvntm_band]
+    dict with b {}
+    set um {apply {v {expr {$v / 1000.0}}}}
+    # cuts {x1 x2 ybottom}: a p+ shape whose keep-out starts at least 'width'
+    # above the band's bottom leaves the band under it (the cut starts there)
+    set cuts {}
+    set encl_shapes {}
+    foreach a $A {
+        set s [lindex $a 0]
+        lassign [lrange $s 4 7] x1 y1 x2 sy2
+        set ty [lindex $s 0]
+        if {$ty in $enclose} {
+            if {$sy2 + $encl > $y2 || $y1 - $encl < 0} {
+                error "hvntm_band: $ty at y [{*}$um $y1]..[{*}$um $sy2] um is not enclosed by [{*}$um $encl] um in the band 0..[{*}$um $y2] um"
+            }
+            lappend encl_shapes [list $ty $x1 $sy2 $x2]
+        }
+        if {$ty in $clear && $y1 < $y2 + $space} {
+            set yb [expr {$y1 - $space}]
+            if {$yb < $width} { set yb 0 }
+            lappend cuts [list [expr {$x1 - $space}] [expr {$x2 + $space}] $yb]
+        }
+    }
+    # the lowest start of a raised cut: the band keeps its whole width below it
+    set ylo $y2
+    foreach c $cuts { if {[lindex $c 2] > 0} { set ylo [expr {min($ylo, [lindex $c 2])}] } }
+    # merge the cuts in x, widen each to gap (to the right, else to the left)
+    set merged {}
+    foreach c [lsort -integer -index 0 $cuts] {
+        lassign $c c1 c2 yb
+        if {[llength $merged] && $c1 <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $c2)}]
+            lset merged end 2 [expr {min([lindex $merged end 2], $yb)}]
+        } else { lappend merged [list $c1 $c2 $yb] }
+    }
+    set wide {}
+    foreach c $merged {
+        lassign $c c1 c2 yb
+        if {$c2 - $c1 < $gap} {
+            if {$c1 + $gap <= $W} { set c2 [expr {$c1 + $gap}] } else { set c1 [expr {$c2 - $gap}] }
+        }
+        lappend wide [list $c1 $c2 $yb]
+    }
+    # pieces of the band above ylo (below it, a cut that starts at 0 cuts too)
+    proc ::vtr::band_pieces {wide W width full} {
+        set pieces {}
+        set x 0
+        foreach c $wide {
+            lassign $c c1 c2 yb
+            if {!$full && $yb > 0} continue
+            if {$c1 > $x} { lappend pieces [list $x [expr {min($c1, $W)}]] }
+            set x [expr {max($x, $c2)}]
+        }
+        if {$x < $W} { lappend pieces [list $x $W] }
+        set out {}
+        foreach p $pieces {
+            lassign $p p1 p2
+            # the whole cell (no cut: a fill cell) is kept whatever its width
+            if {$p2 - $p1 >= $width || ($p1 == 0 && $p2 == $W)} { lappend out $p; continue }
+            if {$p1 > 0 && $p2 < $W} { return -code error "hvntm_band: piece [expr {$p1/1000.0}]..[expr {$p2/1000.0}] um between p+ cuts is narrower than [expr {$width/1000.0}] um" }
+        }
+        return $out
+    }
+    set upper [band_pieces $wide $W $width 1]
+    set lower [expr {$ylo < $y2 ? [band_pieces $wide $W $width 0] : {}}]
+    foreach e $encl_shapes {
+        lassign $e ty x1 top x2
+        set ok 0
+        foreach p $upper {
+            lassign $p p1 p2
+            if {($p1 == 0 || $x1 - $encl >= $p1) && ($p2 == $W || $x2 + $encl <= $p2) && $x1 < $p2 && $x2 > $p1} { set ok 1 }
+        }
+        if {$top + $encl <= $ylo} {
+            foreach p $lower {
+                lassign $p p1 p2
+                if {($p1 == 0 || $x1 - $encl >= $p1) && ($p2 == $W || $x2 + $encl <= $p2) && $x1 < $p2 && $x2 > $p1} { set ok 1 }
+            }
+        }
+        if {!$ok} { error "hvntm_band: $ty at x [{*}$um $x1]..[{*}$um $x2] um is not enclosed by [{*}$um $encl] um in the band" }
+    }
+    # at the cell edges the band reaches past them by edge_over (the HVNTM
+    # Magic writes for a diffusion at the edge distance does too): abutted
+    # bands overlap and no step is left where Magic's would stick out
+    set out {}
+    foreach {ps ya yb} [list $lower 0 $ylo $upper [expr {$ylo < $y2 ? $ylo : 0}] $y2] {
+        foreach p $ps {
+            lassign $p p1 p2
+            if {$p1 == 0} { set p1 [expr {-$edge_over}] }
+            if {$p2 == $W} { set p2 [expr {$W + $edge_over}] }
+            lappend out [list {*}$gds $p1 $ya $p2 $yb]
+        }
+    }
+    return $out
 }
 
 # Diffusion and tap contacts of the cell (their licon keeps diff_gap from NPC).

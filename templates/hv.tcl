@@ -38,8 +38,15 @@ set ::vtr::tpl::T {
     # Rows: n diffusion grows up from ndiff_bot, p diffusion down from pdiff_top.
     ndiff_bot 300
     pdiff_top 3770
-    # Tap diffusion rows in the tap cell (y1 y2) and width.
-    tap_rows {n {300 1000} p {2600 3700}}
+    # Tap diffusion rows in the tap cell (y1 y2), optionally with their own
+    # width and licon enclosure in y (else tap_w and geom tap_encl_y).
+    # The p-tap stands 1.0 um above the VGND edge, so that its HVNTM keep-out
+    # (hvntm.6a, 0.185 around it, which Magic cuts out of the HVNTM it
+    # derives) starts 0.815 um up: near the rail (0.30 um) the keep-out cut
+    # Magic's HVNTM, bridged across the rail to MV n-diffusion of the row
+    # below, into slivers (hvntm.1/2).  Its top keeps 0.76 um from MV
+    # p-diffusion in the n-well (diff/tap.20 with .17/.19: 2.27 - 0.76).
+    tap_rows {n {1000 1500} p {2600 3700}}
     tap_w 190
 
     # Rails: met1 straps centred on the cell edges, li1 under them, one mcon per site.
@@ -90,6 +97,28 @@ set ::vtr::tpl::T {
     # HVI over the whole cell (and past its edges as far as the n-well goes),
     # so that abutted thick-oxide cells share one HVI region
     cover_implants {{gds {75 20} x1 -190 y1 -190 x2 190 y2 190}}
+    # HVNTM over the n row of every cell (fills too), edge to edge,
+    # from the VGND edge to y2: any sequence of cells, in rows flipped across
+    # their rails, makes one region (hvntm.1/2 0.7 um; Magic's HVNTM of each
+    # cell alone stops short of its edges).  y2 = highest MV n-diffusion +
+    # hvntm.3 (the retargeter checks both): encl over the 'enclose' types,
+    # clear from the 'clear' types (hvntm.5, hvntm.6a).
+    # The tap implant of each tap row: 'edge' runs to the nearer cell edge,
+    # 'tap' stays over the tap (grown by its enclosure; across the tap cell):
+    # the raised p-tap's PSDM then stays clear of the VGND rail, where a tap
+    # or tap column of the row across it, off by less than psdm.1 (0.38 um),
+    # would break it, and the NSDM band of a cell with a tap column runs on
+    # under it.
+    tap_implant {n tap p edge}
+    # At the cell edges the band reaches edge_over past them: hvntm.3 less
+    # the diffusion's edge distance (difftap.15a/2), as far as Magic's own
+    # HVNTM of a diffusion at that distance; a p+ tap keeps the edge rule's
+    # 0.22 um, so hvntm.6a holds against a neighbour's band.
+    # Around a p+ tap the band is cut (the cut at least 'gap' wide, hvntm.2);
+    # a piece left at the cell edge narrower than 'width' (hvntm.1) is
+    # dropped: the tap cell has no band (its neighbours' bands end at its
+    # edges, 0.22 um from its p-tap).
+    hvntm_band {gds {125 20} y2 1235 enclose {mvndiff mvnmos} encl 185 clear {mvpdiff mvpmos mvpsubdiff} space 185 width 700 gap 700 edge_over 35}
 
     # Drawing sizes (nm)
     geom {
@@ -143,6 +172,11 @@ set ::vtr::tpl::T {
         {difftap.15b tap   ndiff  370 {}}
         {difftap.3  tap    pdiff  270 {}}
         {poly.4     poly   tap    75  {}}
+        # the raised p-tap beside gate contacts: licon.9 + psd.5a to the
+        # tap, and the NPC band's cut around the tap contact (licon.4
+        # 0.09) beside the gate contact's NPC enclosure (0.1)
+        {licon.9+psd.5a liconp tap 235 {}}
+        {licon.4+npc    liconp licond 190 {}}
     }
     # Minimum distance of a layer to the cell edge, so that any two cells abut.
     # Implants are drawn to the edge (see implants), so diffusion only keeps
