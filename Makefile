@@ -32,7 +32,7 @@ TEMPLATES := hd hv
 # no 4.07 um kit library is installed, so hv arrays have our cells only
 KIT_NEIGHBOURS_hd := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__tapvpwrvgnd_1
 KIT_NEIGHBOURS_hv := none
-.PHONY: all lib cells signoff signoff-all test faults cell clean ci-quick scope-cells scope-corners scope-macros
+.PHONY: all lib cells signoff signoff-all test faults cell clean ci-quick scope-cells scope-corners scope-macros arr-apart
 # every template's library
 all:
 	@for t in $(TEMPLATES); do $(MAKE) --no-print-directory T=$$t lib || exit 1; done
@@ -47,6 +47,8 @@ scope-corners:
 	@echo $(SCOPE_CORNERS)
 scope-macros:
 	@echo $(SCOPE_MACROS)
+arr-apart:
+	@echo $(ARR_APART_$(T))
 
 # One cell: Magic runs the retargeter; the .mag, .gds, .lef and width record
 # appear together or not at all.
@@ -70,7 +72,7 @@ CHECKS := lvs sim_tt sim_ss tb_magic tb_klayout arr_magic arr_klayout
 RESULTS := $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(SO)/$(c).$(k)))
 # extracted netlists are named so that make keeps them (not intermediate)
 LVSNET := $(CELLS:%=$(B)/lvs/$(LIB)__%.spice)
-signoff: $(LVSNET) $(RESULTS)
+signoff: $(LVSNET) $(RESULTS) $(SO)/mix.magic $(SO)/mix.klayout
 
 $(B)/lvs/$(LIB)__%.spice: $(B)/gds/$(LIB)__%.gds
 	@signoff/extract.sh $(T) $* >/dev/null
@@ -87,23 +89,42 @@ $(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice char/funcsim.py char/seqsim.py char/sim
 
 # row length between tap cells in a block: twice the tapcell distance of flow/cfg/<T>.cfg
 ARR_TAPPITCH := $(shell echo $$((2 * $$(sed -n 's/^TAP_DIST=//p' flow/cfg/$(T).cfg))))
-# test arrangements: [tap][cell][tap] and the abutment arrays (one per left cell)
-ARRSTAMP := $(B)/arr/.built
-$(ARRSTAMP): $(GDS) signoff/mkarray.tcl signoff/gds_swap.py
-	@mkdir -p $(B)/arr
-	@ARR_T=$(T) ARR_TAPPITCH=$(ARR_TAPPITCH) ARR_KIT="$(KIT_NEIGHBOURS_$(T))" ARR_CELLS="$(CELLS:%=$(LIB)__%)" ARR_OUT=$(B)/arr ARR_GDS=$(B)/arrgds $(MAGIC) signoff/mkarray.tcl </dev/null > $(B)/log/mkarray.log 2>&1 \
-	  || { tail -5 $(B)/log/mkarray.log; exit 1; }
-	@for g in $(B)/arrgds/*.gds; do python3 signoff/gds_swap.py $$g $(B)/gds >/dev/null || exit 1; done
-	@grep mkarray $(B)/log/mkarray.log | tail -1; touch $@
+ARR_H = $(shell python3 char/template.py $(T) height 1000)
+ARR_SEED ?= 1
+# hv: a 1-site fill never stands between two taps: its HVNTM alone (0.55 um) would be under
+# hvntm.1 (0.7 um) (docs/hv.md "HVNTM"; tests/run.sh plants the pair and sees it fail)
+ARR_APART_hv := fill1 tap
+KITREF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+ARR_KITVIEWS = $(if $(filter-out none,$(KIT_NEIGHBOURS_$(T))),$(KITREF)/lef/sky130_fd_sc_hd.lef $(KITREF)/gds/sky130_fd_sc_hd.gds)
+# Magic rules on layers Magic derives itself (templates/<T>.tcl magic_derived)
+MAGIC_DERIVED = $(shell sed -n 's/^[[:space:]]*magic_derived {\(.*\)}.*/\1/p' templates/$(T).tcl)
+# Test arrangements as a user's flow streams them (signoff/plainarr.py): plain instances of
+# the built cell GDS placed by the committed library LEF, written by KLayout: tb_X
+# [tap][X][tap], arr_L every pair in both orientations in three rows mirrored across shared
+# rails, mix_<lib> own cells in six rows of shuffled orders (seed ARR_SEED)
+ARRSTAMP := $(B)/arrgds/.built
+$(ARRSTAMP): $(GDS) views/$(T)/$(LIB).lef signoff/plainarr.py
+	@rm -rf $(B)/arrgds; mkdir -p $(B)/arrgds $(B)/log
+	@klayout -b -r signoff/plainarr.py -rd lef="$(abspath views/$(T)/$(LIB).lef) $(filter %.lef,$(ARR_KITVIEWS))" \
+	  -rd gds="$(abspath $(GDS)) $(filter %.gds,$(ARR_KITVIEWS))" -rd cells="$(CELLS:%=$(LIB)__%)" \
+	  -rd kit="$(filter-out none,$(KIT_NEIGHBOURS_$(T)))" -rd tap=$(LIB)__tap -rd height=$(ARR_H) -rd pitch=$(ARR_TAPPITCH) \
+	  -rd apart="$(ARR_APART_$(T):%=$(LIB)__%)" -rd seed=$(ARR_SEED) -rd out=$(abspath $(B)/arrgds) > $(B)/log/plainarr.log 2>&1 \
+	  || { tail -5 $(B)/log/plainarr.log; exit 1; }
+	@grep "^plainarr OK" $(B)/log/plainarr.log | cut -c1-160 || { tail -3 $(B)/log/plainarr.log; exit 1; }
+	@touch $@
 
 $(SO)/%.tb_magic: $(ARRSTAMP)
-	@mkdir -p $(SO); signoff/drc_magic.sh $(T) tb_$(LIB)__$* $(B)/arr > $@ 2>&1 || true; tail -1 $@
+	@mkdir -p $(SO); signoff/drc_magic.sh $(T) tb_$(LIB)__$* $(B)/arrgds/tb_$(LIB)__$*.gds > $@ 2>&1 || true; tail -1 $@
 $(SO)/%.tb_klayout: $(ARRSTAMP)
 	@mkdir -p $(SO); signoff/drc_klayout.sh $(B)/arrgds/tb_$(LIB)__$*.gds tb_$(LIB)__$* > $@ 2>&1 || true; grep klayout_drc $@ | tail -1
 $(SO)/%.arr_magic: $(ARRSTAMP)
-	@mkdir -p $(SO); signoff/drc_magic.sh $(T) arr_$(LIB)__$* $(B)/arr > $@ 2>&1 || true; tail -1 $@
+	@mkdir -p $(SO); signoff/drc_magic.sh $(T) arr_$(LIB)__$* $(B)/arrgds/arr_$(LIB)__$*.gds > $@ 2>&1 || true; tail -1 $@
 $(SO)/%.arr_klayout: $(ARRSTAMP)
 	@mkdir -p $(SO); signoff/drc_klayout.sh $(B)/arrgds/arr_$(LIB)__$*.gds arr_$(LIB)__$* > $@ 2>&1 || true; grep klayout_drc $@ | tail -1
+$(SO)/mix.magic: $(ARRSTAMP)
+	@mkdir -p $(SO); MAGIC_DERIVED="$(MAGIC_DERIVED)" signoff/drc_magic.sh $(T) mix_$(LIB) $(B)/arrgds/mix_$(LIB).gds > $@ 2>&1 || true; tail -1 $@
+$(SO)/mix.klayout: $(ARRSTAMP)
+	@mkdir -p $(SO); signoff/drc_klayout.sh $(B)/arrgds/mix_$(LIB).gds mix_$(LIB) > $@ 2>&1 || true; grep klayout_drc $@ | tail -1
 
 # ---- the planted fault: drop one compactor rule, rebuild, Magic DRC must fail
 RULE ?= licon.11

@@ -14,9 +14,6 @@ for c in $CELLS; do
   [ -s "$g" ] || { echo "block FAIL: missing $g (run make T=$T)"; exit 1; }; cp "$g" "$SNAP/"
 done
 LEFS=$(for f in $(cell_lefs); do echo "$SNAP/$(basename "$f")"; done | tr '\n' ' ')
-# the cells' own cuts (mcon, via, via2) as LEF OBS for the router (flow/lef_cuts.py)
-out=$(klayout -b -r "$ROOT/flow/lef_cuts.py" -rd lefs="$LEFS" -rd gds="$(ls "$SNAP"/*.gds | tr '\n' ' ')" 2>&1)
-[[ "$out" == *"lef_cuts OK"* ]] || { echo "block FAIL: $out"; exit 1; }
 echo "$LEFS" > "$SNAP/lefs.txt"
 # cells with their own tap column stand in for one of the row's taps (flow/tap_columns.py)
 TAPCOLS=$(tap_columns "$SNAP"/*.gds 2>&1) \
@@ -25,10 +22,11 @@ TAPCOLS=$(tap_columns "$SNAP"/*.gds 2>&1) \
 python3 "$ROOT/flow/gen_block.py" "$T" "$SNAP" "$FB/blk.v" $CELLS \
   || { echo "block FAIL: netlist generator"; exit 1; }
 LIBTT=$(need_lib tt) || { echo "block FAIL: no Liberty"; exit 1; }
+cp "$LIBTT" "$SNAP/"; LIBTT=$SNAP/$(basename "$LIBTT")
 t0=$(date +%s.%N)
 VTR_OUT=$FB VTR_LIB=$LIB VTR_TOP=$TOP VTR_THREADS=$THREADS VTR_TECHLEF=$TECHLEF VTR_LEFS="$LEFS" \
 VTR_LIBERTY=$LIBTT VTR_VERILOG=$FB/blk.v VTR_SITE=$SITE VTR_UTIL=$UTIL VTR_CORE_MIN=$CORE_MIN VTR_CORE_SPACE=$CORE_SPACE \
-VTR_ROOT=$ROOT VTR_T=$T VTR_HVNTM_CHECK="${HVNTM_CHECK:-}" VTR_HVNTM_REACH="${HVNTM_REACH:-}" VTR_CELLGDS="$(ls "$SNAP"/*.gds | tr '\n' ' ')" VTR_TAP=$TAP VTR_TAPCOLS="$TAPCOLS" VTR_TAP_RAIL_SPACER="${TAP_RAIL_SPACER:-}" VTR_TAP_DIST=$TAP_DIST VTR_FILL="$FILL" VTR_DECAP=$DECAP VTR_CTS_BUF=$CTS_BUF \
+VTR_ROOT=$ROOT VTR_T=$T VTR_TAP=$TAP VTR_TAPCOLS="$TAPCOLS" VTR_TAP_ALIGNED="${TAP_ALIGNED:-}" VTR_TAP_DIST=$TAP_DIST VTR_FILL="$FILL" VTR_DECAP=$DECAP VTR_CTS_BUF=$CTS_BUF \
 VTR_PIN_HOR=$PIN_HOR VTR_PIN_VER=$PIN_VER VTR_CLOCK_PERIOD=$CLOCK_PERIOD VTR_RAIL_W=$RAIL_W \
 VTR_M4_W=$M4_W VTR_M4_PITCH=$M4_PITCH VTR_M4_OFFSET=$M4_OFFSET VTR_M5_W=$M5_W VTR_M5_PITCH=$M5_PITCH \
 VTR_M5_OFFSET=$M5_OFFSET VTR_RCX=$RCX VTR_RCTCL=$RCTCL \

@@ -7,6 +7,8 @@ CFG=$ROOT/flow/cfg/$T.cfg
 [ -f "$CFG" ] || { echo "flow: no $CFG (template $T has no flow data)" >&2; exit 2; }
 . "$CFG"
 LIB=vtr_$T
+# Magic rules on layers Magic derives itself, not read from GDS (templates/<T>.tcl magic_derived)
+MAGIC_DERIVED=$(sed -n 's/^[[:space:]]*magic_derived {\(.*\)}.*/\1/p' "$ROOT/templates/$T.tcl")
 B=$ROOT/build/$T
 FB=$B/flow
 TOP=${LIB}_blk

@@ -47,15 +47,15 @@ foreach {m o} [env TAPCOLS] { dict set tapcol_off $m $o }
 foreach inst [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [[ord::get_db_block] getInsts]] {
   if {[dict exists $tapcol_off [[$inst getMaster] getName]]} { lappend tapcol_insts $inst }
 }
-if {[env TAP_RAIL_SPACER] eq "" && [llength $tapcol_insts]} {
-  error "cells with a tap column need the aligned taps of TAP_RAIL_SPACER"
+if {[env TAP_ALIGNED] eq "" && [llength $tapcol_insts]} {
+  error "cells with a tap column need the aligned taps of TAP_ALIGNED"
 }
-if {[env TAP_RAIL_SPACER] eq ""} {
+if {[env TAP_ALIGNED] eq ""} {
   tapcell -distance [env TAP_DIST] -tapcell_master [lib [env TAP]]
 } else {
   # hv: taps ALIGNED, the same x in every row (tapcell has no such option: it staggers the
-  # rows), so across every VGND rail a tap faces a tap and its p-tap meets no MV
-  # n-diffusion there (docs/hv.md "HVNTM in the block").  In a row: first tap TAP_DIST
+  # rows), so that a cell with its own tap column can take one tap's place in its row and
+  # the rows' latch-up distances stay those of the other rows.  In a row: first tap TAP_DIST
   # (floored to sites) from the row start, then every 2*TAP_DIST (floored to sites), and one
   # more at the row end if the last run would be longer than TAP_DIST: the same in-row
   # distances as tapcell's.
@@ -118,63 +118,6 @@ if {[env TAP_RAIL_SPACER] eq ""} {
   note taps_aligned $k
   note tap_pitch_um [expr {$pitch / double($dbu)}]
 }
-# hv (cfg TAP_RAIL_SPACER): a fixed filler centred on every tap in the row across the
-# tap's VGND rail, i.e. on the side of its p-tap (docs/hv.md "HVNTM at taps"); where another
-# tap or spacer already takes part of that range, its free sites get the smallest filler
-proc spacer {blk m name x y orient} {
-  set s [odb::dbInst_create $blk $m $name]
-  $s setOrient $orient
-  $s setLocation $x $y
-  $s setPlacementStatus FIRM
-  set b [$s getBBox]
-  if {[$b xMin] != $x || [$b yMin] != $y} { error "spacer $name not at $x $y" }
-}
-proc room {blk core x y w} {   ;# no instance yet in [x, x+w) of the row at y, inside the core
-  if {$x < [$core xMin] || $x + $w > [$core xMax]} { return 0 }
-  foreach other [$blk getInsts] {
-    set ob [$other getBBox]
-    if {[$ob yMin] == $y && [$ob xMin] < $x + $w && [$ob xMax] > $x} { return 0 }
-  }
-  return 1
-}
-if {[env TAP_RAIL_SPACER] ne ""} {
-  set blk0 [ord::get_db_block]
-  set tm [[ord::get_db] findMaster [lib [env TAP]]]
-  set sm [[ord::get_db] findMaster [lib [env TAP_RAIL_SPACER]]]
-  set fm [[ord::get_db] findMaster [lib [lindex [env FILL] end]]]
-  if {$sm eq "NULL" || $fm eq "NULL"} { error "TAP_RAIL_SPACER or the last FILL cell has no LEF" }
-  set sw [$sm getWidth]; set fw [$fm getWidth]
-  set core [$blk0 getCoreArea]
-  set rows [dict create]
-  foreach r [$blk0 getRows] { dict set rows [lindex [$r getOrigin] 1] [$r getOrient] }
-  set taps {}
-  foreach inst [$blk0 getInsts] { if {[$inst getMaster] eq $tm} { lappend taps $inst } }
-  set k 0; set single 0; set facing 0
-  foreach inst $taps {
-    set bb [$inst getBBox]
-    # R0 (N): p-tap at the bottom rail, shared with the row below; MX (FS): the row above
-    set y [expr {[$inst getOrient] eq "R0" ? [$bb yMin] - [$sm getHeight] : [$bb yMax]}]
-    if {![dict exists $rows $y]} { continue }   ;# first or last row: no row across the rail
-    set o [dict get $rows $y]
-    set x [expr {[$bb xMin] + ([$bb getDX] - $sw) / 2}]
-    set x [expr {max([$core xMin], min($x, [$core xMax] - $sw))}]   ;# a tap at a row end
-    # a tap (or a cell's tap column in a tap slot) across the rail: tap faces tap, no spacer
-    set faced 0
-    foreach t2 [concat $taps $tapcol_insts] {
-      set b2 [$t2 getBBox]
-      if {[$b2 yMin] == $y && [$b2 xMin] < $x + $sw && [$b2 xMax] > $x} { set faced 1 }
-    }
-    if {$faced} { incr facing; continue }
-    if {[room $blk0 $core $x $y $sw]} { spacer $blk0 $sm "TAPSPACE_$k" $x $y $o; incr k; continue }
-    for {set xs $x} {$xs + $fw <= $x + $sw} {incr xs $fw} {
-      if {[room $blk0 $core $xs $y $fw]} { spacer $blk0 $fm "TAPSPACE_$k" $xs $y $o; incr k; incr single }
-    }
-  }
-  note tap_spacers $k
-  note tap_spacers_single_sites $single
-  note taps_facing_a_tap $facing
-}
-
 # ---- supplies: connect every instance (taps included) BEFORE dont_touch
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
@@ -262,95 +205,6 @@ foreach inst [$block getInsts] {
 # supply pins of the inserted cells
 global_connect
 check_placement -verbose
-
-# ---- HVNTM repair (cfg HVNTM_CHECK, hv): Magic derives HVNTM over the whole block and closes
-# gaps under 0.69 um only, so MV n-diffusions of neighbouring cells (in a row or across a
-# shared rail) can leave a 0.69-0.70 um gap, an hvntm.2 error of the block although every
-# cell is clean (flow/hvntm_check.sh).  Each round checks the placed block with Magic and,
-# at each error, turns a decap into the filler of its width, or moves a logic cell across
-# the filler beside it; at most HVNTM_CHECK rounds.
-proc hvntm_errors {round} {
-  set def $::out/hvntm_$round.def
-  write_def $def
-  set r [exec [env ROOT]/flow/hvntm_check.sh [env T] $def [env TOP] $::out/hvntm_$round {*}[env CELLGDS]]
-  set boxes {}
-  foreach line [split $r "\n"] { if {[llength $line] == 4} { lappend boxes $line } }
-  return $boxes
-}
-proc hvntm_repair {boxes same fills} {
-  set blk [ord::get_db_block]
-  set dbu [$blk getDbUnitsPerMicron]
-  set g [expr {round([env HVNTM_REACH] * $dbu)}]   ;# cells this near an error box take part in it
-  set fixed 0
-  # one repair per cluster of error boxes (Magic reports each edge of one gap several times)
-  set cl {}
-  foreach b $boxes {
-    lassign [lmap v $b {expr {round($v * $dbu)}}] x0 y0 x1 y1
-    set hit -1
-    for {set i 0} {$i < [llength $cl]} {incr i} {
-      lassign [lindex $cl $i] a0 b0 a1 b1
-      if {$x0 <= $a1 + $g && $x1 >= $a0 - $g && $y0 <= $b1 + $g && $y1 >= $b0 - $g} { set hit $i; break }
-    }
-    if {$hit < 0} { lappend cl [list $x0 $y0 $x1 $y1]; continue }
-    lset cl $hit [list [expr {min($x0, $a0)}] [expr {min($y0, $b0)}] [expr {max($x1, $a1)}] [expr {max($y1, $b1)}]]
-  }
-  foreach b $cl {
-    lassign $b bx0 by0 bx1 by1
-    set near {}
-    foreach inst [$blk getInsts] {
-      set ib [$inst getBBox]
-      if {[$ib xMax] > $bx0 - $g && [$ib xMin] < $bx1 + $g && [$ib yMax] > $by0 - $g && [$ib yMin] < $by1 + $g} { lappend near $inst }
-    }
-    set done 0
-    # a decap next to the error: the filler of its width (no diffusion)
-    foreach inst $near {
-      if {[[$inst getMaster] getName] eq [lib [env DECAP]] && $same ne ""} {
-        puts "hvntm: $b: [$inst getName] -> [$same getName]"
-        $inst swapMaster $same; set done 1; incr fixed; break
-      }
-    }
-    if {$done} continue
-    # a movable logic cell with a filler abutting it: the cell moves across the filler
-    foreach inst $near {
-      if {[$inst getPlacementStatus] ne "PLACED" || [[$inst getMaster] getName] in $fills} continue
-      set ib [$inst getBBox]
-      foreach f [$blk getInsts] {
-        if {[[$f getMaster] getName] ni $fills} continue
-        set fb [$f getBBox]
-        if {[$fb yMin] != [$ib yMin]} continue
-        set fw [$fb getDX]
-        if {[$fb xMax] == [$ib xMin]} {        ;# filler on the left
-          $inst setLocation [expr {[lindex [$inst getLocation] 0] - $fw}] [lindex [$inst getLocation] 1]
-          $f setLocation [expr {[lindex [$f getLocation] 0] + [$ib getDX]}] [lindex [$f getLocation] 1]
-        } elseif {[$fb xMin] == [$ib xMax]} {  ;# filler on the right
-          $inst setLocation [expr {[lindex [$inst getLocation] 0] + $fw}] [lindex [$inst getLocation] 1]
-          $f setLocation [expr {[lindex [$f getLocation] 0] - [$ib getDX]}] [lindex [$f getLocation] 1]
-        } else continue
-        puts "hvntm: $b: [$inst getName] moved across [$f getName]"
-        set done 1; incr fixed; break
-      }
-      if {$done} break
-    }
-  }
-  return $fixed
-}
-if {[env HVNTM_CHECK] ne ""} {
-  # the reach is the cfg's (HVNTM_REACH): without it no cell would take part in a repair
-  if {![string is double -strict [env HVNTM_REACH]] || [env HVNTM_REACH] <= 0} {
-    error "HVNTM_CHECK needs HVNTM_REACH (um, > 0) in flow/cfg"
-  }
-  set fills [lmap c [env FILL] {lib $c}]
-  set moves 0
-  for {set round 0} {1} {incr round} {
-    set boxes [hvntm_errors $round]
-    if {![llength $boxes] || $round == [env HVNTM_CHECK]} break
-    incr moves [hvntm_repair $boxes $same $fills]
-  }
-  note hvntm_rounds $round
-  note hvntm_repairs $moves
-  note hvntm_errors_left [llength $boxes]
-  check_placement -verbose
-}
 
 # ---- routing
 set_global_routing_layer_adjustment met1-met5 0.2

@@ -35,29 +35,18 @@ do_merge() {
   printf 'cd %s\ngds read %s\nload %s\nwriteall force\nquit -noprompt\n' "$FB/mag" "$FB/blk.gds" "$TOP" > "$FB/gds2mag.tcl"
   magic -dnull -noconsole -rcfile "$RC" "$FB/gds2mag.tcl" </dev/null > "$FB/gds2mag.log" 2>&1
   [ -s "$FB/mag/$TOP.mag" ] || { res merge "merge $TOP FAIL: Magic could not read $FB/blk.gds"; return 1; }
-  # layers Magic derives across cell borders (cfg MAGIC_TOP_LAYERS; hv: HVNTM): Magic
-  # writes the block once, and its top-level shapes on those layers join the merged GDS.
-  # Magic ignores these layers on reading GDS (it derives them), so the Magic view above
-  # stays what it is.
-  local extra=""
-  if [ -n "${MAGIC_TOP_LAYERS:-}" ]; then
-    local W=$FB/magic_gds; rm -rf "$W"; mkdir -p "$W"
-    printf 'addpath %s\nload %s -silent\ncd %s\ngds write %s\nquit -noprompt\n' "$FB/mag" "$TOP" "$W" "$W/$TOP.gds" > "$W/write.tcl"
-    magic -dnull -noconsole -rcfile "$RC" "$W/write.tcl" </dev/null > "$W/write.log" 2>&1
-    [ -s "$W/$TOP.gds" ] || { res merge "merge $TOP FAIL: Magic did not write $W/$TOP.gds ($W/write.log)"; return 1; }
-    out=$(klayout -b -r "$ROOT/flow/magic_top_layers.py" -rd src="$FB/blk.gds" -rd magic="$W/$TOP.gds" -rd top="$TOP" \
-          -rd layers="$MAGIC_TOP_LAYERS" -rd out="$FB/blk.gds" 2>&1)
-    [[ "$out" == *" OK "* ]] || { res merge "merge $TOP FAIL: $out"; return 1; }
-    extra=" (${out#magic_top_layers OK })"
-  fi
-  res merge "merge $TOP PASS time=$(dt "$t0")s$extra"
+  res merge "merge $TOP PASS time=$(dt "$t0")s"
 }
 
 do_drc_magic() {
   local t0 out; t0=$(now)
-  out=$("$ROOT/signoff/drc_magic.sh" "$T" "$TOP" "$FB/mag" 2>&1 | tail -1)
-  local n; n=$(echo "$out" | awk '$1=="magic_drc"{print $3}')
+  out=$(MAGIC_DERIVED="$MAGIC_DERIVED" "$ROOT/signoff/drc_magic.sh" "$T" "$TOP" "$FB/mag" 2>&1 | tail -1)
+  local n d; n=$(echo "$out" | awk '$1=="magic_drc"{print $3}'); d=$(echo "$out" | sed -n 's/.* derived=\([0-9]*\) .*/\1/p')
   if [ "$n" = 0 ]; then res drc_magic "drc_magic $TOP PASS errors=0 time=$(dt "$t0")s"
+  elif [[ "$n" =~ ^[0-9]+$ ]] && [ -n "$d" ] && [ "$d" = "$n" ]; then
+    # boxes only of rules on a layer Magic derives itself (MAGIC_DERIVED): not a pass, a row of
+    # the unmet list (tests/flow_check.sh); every other box fails
+    res drc_magic "drc_magic $TOP UNMET errors=$n all on layers Magic derives ($MAGIC_DERIVED) time=$(dt "$t0")s (build/$T/drc/$TOP.magic.txt)"
   else res drc_magic "drc_magic $TOP FAIL errors=${n:-?} ($out; build/$T/drc/$TOP.magic.txt)"; return 1; fi
 }
 

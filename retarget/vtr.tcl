@@ -114,24 +114,25 @@ proc vtr::write_implants {T A W path} {
         if {[lindex $key 2] eq "band"} {
             set cuts [lsort -integer -index 1 [band_tap_cuts $T $A $key $r $W]]
         }
-        # a tap implant that starts above the band's bottom (n row) cuts the
-        # band only from there up: below it the band runs on
-        lassign $r blo top
-        set bhi $blo
+        # a tap implant that stays off the band's rail edge (tap_implant 'tap')
+        # cuts the band only between it and the cell's middle: between the tap
+        # and the rail the band runs on (n row: below the tap; p row: above)
+        lassign $r lo hi
         if {[lindex $key 2] eq "0"} {
-            set split $top
-            foreach t $cuts {
-                set tlo [lindex $t 2]
-                if {$tlo > $blo && $tlo < $split} { set split $tlo }
-            }
-            if {$split < $top} { puts $f "[lrange $key 0 1] 0 $blo $W $split"; set bhi $split }
+            set split $hi
+            foreach t $cuts { set tlo [lindex $t 2]; if {$tlo > $lo && $tlo < $split} { set split $tlo } }
+            if {$split < $hi} { puts $f "[lrange $key 0 1] 0 $lo $W $split"; set lo $split }
+        } elseif {[lindex $key 2] eq "1"} {
+            set split $lo
+            foreach t $cuts { set thi [lindex $t 4]; if {$thi < $hi && $thi > $split} { set split $thi } }
+            if {$split > $lo} { puts $f "[lrange $key 0 1] 0 $split $W $hi"; set hi $split }
         }
         foreach t $cuts {
             lassign $t gds tx1 tlo tx2 thi
-            if {$tx1 > $x} { puts $f "[lrange $key 0 1] $x $bhi $tx1 [lindex $r 1]" }
+            if {$tx1 > $x} { puts $f "[lrange $key 0 1] $x $lo $tx1 $hi" }
             set x [expr {max($x, $tx2)}]
         }
-        if {$x < $W} { puts $f "[lrange $key 0 1] $x $bhi $W [lindex $r 1]" }
+        if {$x < $W} { puts $f "[lrange $key 0 1] $x $lo $W $hi" }
     }
     foreach b $tapboxes { puts $f $b }
     if {[dict exists $T hvntm_band]} { foreach l [hvntm_band $T $A $W] { puts $f $l } }

@@ -1,6 +1,9 @@
 #!/bin/bash
-# Magic full DRC of TOPCELL (with its subcells) read from MAGDIR.
-usage="usage: signoff/drc_magic.sh T TOPCELL MAGDIR [REPORT]"   # REPORT: default build/T/drc/TOPCELL.magic.txt
+# Magic full DRC of TOPCELL (with its subcells) read from MAGDIR, or from a GDS file (read
+# into a scratch folder first: what is checked is what is streamed).
+# MAGIC_DERIVED="rule ...": boxes of those rules are also counted apart (derived=N on the
+# result line; the exit status stays that of all boxes): templates/<T>.tcl magic_derived.
+usage="usage: signoff/drc_magic.sh T TOPCELL MAGDIR|FILE.gds [REPORT]"   # REPORT: default build/T/drc/TOPCELL.magic.txt
 set -u
 [ $# -eq 3 ] || [ $# -eq 4 ] || { echo "$usage" >&2; exit 2; }
 : "${PDK_ROOT:?PDK_ROOT not set}"
@@ -9,8 +12,14 @@ T=$1; TOP=$2; MAGDIR=$(realpath -m "$3")
 RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 DRCDIR=$ROOT/build/$T/drc; OUT=${4:-$DRCDIR/$TOP.magic.txt}
 SCR=$(dirname "$OUT")/tmp_magic_$TOP
-[ -f "$MAGDIR/$TOP.mag" ] || { echo "magic_drc $TOP FAIL: no $MAGDIR/$TOP.mag"; exit 1; }
 mkdir -p "$(dirname "$OUT")"; rm -rf "$SCR" "$OUT"; mkdir -p "$SCR"
+if [[ "$MAGDIR" == *.gds ]]; then
+  G=$MAGDIR; MAGDIR=$SCR/gds_mag; mkdir -p "$MAGDIR"
+  [ -s "$G" ] || { echo "magic_drc $TOP FAIL: no $G"; exit 1; }
+  printf 'cd %s\ngds read %s\nload %s\nwriteall force\nquit -noprompt\n' "$MAGDIR" "$G" "$TOP" > "$SCR/gds_read.tcl"
+  magic -dnull -noconsole -rcfile "$RC" "$SCR/gds_read.tcl" </dev/null > "$SCR/gds_read.log" 2>&1
+fi
+[ -f "$MAGDIR/$TOP.mag" ] || { echo "magic_drc $TOP FAIL: no $MAGDIR/$TOP.mag"; exit 1; }
 cat > "$SCR/drc.tcl" <<TCL
 addpath $MAGDIR
 addpath $ROOT/build/$T/mag
@@ -46,9 +55,18 @@ fi
 if grep -qiE "couldn't be read|is unavailable|Failure to read|not found" "$SCR/magic.log"; then
   echo "magic_drc $TOP FAIL: missing cells (see $SCR/magic.log)"; exit 1
 fi
+# a router's cut dropped onto a cell's own cut (Magic: contacts "can't abut or partially
+# overlap between subcells"): not a DRC box, but an error all the same
+if cat "$SCR"/*.log 2>/dev/null | grep -q "abut or partially overlap"; then
+  echo "magic_drc $TOP FAIL: contacts overlapping between subcells ($(cat "$SCR"/*.log | grep -c "abut or partially overlap") lines in $SCR/*.log)"; exit 1
+fi
 N=$(cat "$SCR/count")
+D=0
+for r in ${MAGIC_DERIVED:-}; do
+  D=$(( D + $(awk -F'\t' -v r="($r)" 'index($2, r) {n += $1} END {print n + 0}' "$OUT.tmp") ))
+done
 { echo "# magic drc(full) $TOP from $MAGDIR: $N error boxes; each message with its count, then boxes llx lly urx ury in um"; cat "$OUT.tmp"; } > "$OUT"
 rm -f "$OUT.tmp"
-echo "magic_drc $TOP $N (time=${dt}s, $OUT)"
+echo "magic_drc $TOP $N${MAGIC_DERIVED:+ derived=$D} (time=${dt}s, $OUT)"
 [ "$N" -eq 0 ] || exit 1
 exit 0

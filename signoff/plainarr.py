@@ -4,18 +4,23 @@
 #
 # klayout -b -r signoff/plainarr.py -rd lef="LIB.lef [KIT.lef]" -rd gds="CELL.gds ... [KIT.gds]" \
 #   -rd cells="vtr_T__a vtr_T__b ..." -rd tap=vtr_T__tap -rd height=2.72 -rd pitch=28 \
-#   -rd out=DIR [-rd kit="kit cells"] [-rd mode=all|tb|arr] [-rd left="cells"]
+#   -rd out=DIR [-rd kit="kit cells"] [-rd mode=all|tb|arr|mix] [-rd left="cells"] \
+#   [-rd apart="CELL NEIGHBOUR"] [-rd seed=N]
 #
 # Writes DIR/<name>.gds, top cell <name>:
 #  tb_<X>   [tap][X][tap] in one row;
-#  arr_<L>  for each left cell L (all of cells + kit, or those in 'left'): units L|B for every
-#           right cell B (own cells and kit cells; a kit L gets own right cells only) in the four
-#           orientation pairs N|N, FN|N, N|FN, FN|FN, units abutted in a chain (so B|L meets
-#           too), a tap wherever the free run would pass 'pitch' um (the block's row length
-#           between taps).  Three rows: row 0 as is, row 1 mirrored across the shared VPWR
-#           rail, row 2 as is across the shared VGND rail with the units in reverse order, so
-#           that vertical neighbours across that rail are other cells.
+#  arr_<L>  for each own cell L (or those in 'left'): units L|B for every right cell B (own
+#           cells and kit cells) in the four orientation pairs N|N, FN|N, N|FN, FN|FN, units
+#           abutted in a chain (so B|L meets too, in four orientation pairs: a kit cell on the
+#           left of an own cell), a tap wherever the free run would pass 'pitch' um (the block's
+#           row length between taps).  Three rows, the same sequence in each: row 1 mirrored across the
+#           VPWR rail it shares with row 0, row 2 across the VGND rail it shares with row 1
+#           (vertical neighbours are mirror images, taps face taps, as in the block);
+#  mix_<T>  own cells only, both orientations, each of six rows (flipped in turn) in its own
+#           order (a shuffle with a printed seed): cells meet other cells across both rails.
 #           A cell wider than 'pitch' sits alone between taps (it cannot abut in a block).
+# apart="X N": X never stands between two N (hv: a 1-site fill between two taps, whose HVNTM
+# would be narrower than hvntm.1; docs/hv.md): the first own cell is put after such an X.
 # Prints "plainarr OK ..." or "plainarr FAIL: ..." (exit 1).
 import pya, re, os, sys
 
@@ -38,6 +43,8 @@ H, pitch = float(arg("height")), float(arg("pitch"))
 kit = arg("kit", "").split()
 mode = arg("mode", "all")
 left = arg("left", "").split()
+apart = arg("apart", "").split()
+seed = int(arg("seed", "1"))
 if not cells:
     fail("no cells")
 
@@ -103,47 +110,83 @@ def write(top):
     made.append(top.name)
 
 
+def fix_apart(seq):
+    """seq of (cell, flip_x): after an X between two N (apart="X N"), the first own cell"""
+    if not apart:
+        return seq
+    x, n = apart
+    out = []
+    for i, (c, f) in enumerate(seq):
+        out.append((c, f))
+        if c == x and i > 0 and seq[i - 1][0] == n and i + 1 < len(seq) and seq[i + 1][0] == n:
+            out.append((cells[0], False))
+    return out
+
+
+def row_cells(units):
+    """units of (cell, flip_x) tuples -> the row's cells, taps where the free run would pass pitch"""
+    global split
+    seq = [(tap, False)]
+    run = 0.0
+    for u in units:
+        w = sum(size[c][0] for c, f in u)
+        if len(u) == 2 and w > pitch:
+            # never side by side in a block (a tap always falls between): keep the
+            # latch-up distance with a tap between them
+            for c, f in u:
+                if run > 0 and run + size[c][0] > pitch:
+                    seq.append((tap, False)); run = 0.0
+                seq += [(c, f), (tap, False)]; run = 0.0
+            split += 1
+            continue
+        if run > 0 and run + w > pitch:
+            seq.append((tap, False)); run = 0.0
+        seq += list(u); run += w
+        if w > pitch:
+            seq.append((tap, False)); run = 0.0
+    if seq[-1][0] != tap:
+        seq.append((tap, False))
+    return fix_apart(seq)
+
+
+def put_rows(top, rows):
+    global ninst
+    for r, seq in enumerate(rows):
+        x = 0.0
+        for c, f in seq:
+            x = place(top, c, x, r * H, r % 2 == 1, f); ninst += 1
+
+
 os.makedirs(out, exist_ok=True)
 if mode in ("all", "tb"):
     for c in cells:
         top = ly.create_cell("tb_" + c)
-        x = place(top, tap, 0, 0, False, False)
-        x = place(top, c, x, 0, False, False)
-        place(top, tap, x, 0, False, False)
-        ninst += 3
+        put_rows(top, [fix_apart([(tap, False), (c, False), (tap, False)])])
         write(top)
 
 if mode in ("all", "arr"):
     allc = cells + [k for k in kit if k not in cells]
-    for L in (left or allc):
-        if L not in allc:
-            fail("left cell %s is not in cells or kit" % L)
-        rights = cells if L not in cells else allc
-        units = [((L, fl), (B, fb)) for B in rights for fl, fb in ((0, 0), (1, 0), (0, 1), (1, 1))]
+    for L in (left or cells):
+        if L not in cells:
+            fail("left cell %s is not one of the cells" % L)
+        units = [((L, fl), (B, fb)) for B in allc for fl, fb in ((0, 0), (1, 0), (0, 1), (1, 1))]
+        seq = row_cells(units)
         top = ly.create_cell("arr_" + L)
-        for row, (base, frow, seq) in enumerate(((0, False, units), (H, True, units), (2 * H, False, units[::-1]))):
-            x = place(top, tap, 0, base, frow, False)
-            run = 0.0
-            for (a, fa), (b, fb) in seq:
-                wa, wb = size[a][0], size[b][0]
-                if wa + wb > pitch:
-                    # never side by side in a block (a tap always falls between): keep
-                    # the latch-up distance with a tap between them
-                    for c, f in ((a, fa), (b, fb)):
-                        if run > 0 and run + size[c][0] > pitch:
-                            x = place(top, tap, x, base, frow, False); run = 0.0; ninst += 1
-                        x = place(top, c, x, base, frow, f); run += size[c][0]; ninst += 1
-                        x = place(top, tap, x, base, frow, False); run = 0.0; ninst += 1
-                    if row == 0:
-                        split += 1
-                    continue
-                if run > 0 and run + wa + wb > pitch:
-                    x = place(top, tap, x, base, frow, False); run = 0.0; ninst += 1
-                x = place(top, a, x, base, frow, fa)
-                x = place(top, b, x, base, frow, fb)
-                run += wa + wb; ninst += 2
-            place(top, tap, x, base, frow, False); ninst += 1
+        put_rows(top, [seq, seq, seq])
         write(top)
 
-print("plainarr OK %d arrangements (%d instances, %d pairs wider than %.2f um apart by a tap) in %s: %s"
-      % (len(made), ninst, split, pitch, out, " ".join(made)))
+if mode in ("all", "mix"):
+    import random
+    rnd = random.Random(seed)
+    one = [((c, f),) for c in cells for f in (False, True)]
+    rows = []
+    for r in range(6):
+        u = one[:]
+        rnd.shuffle(u)
+        rows.append(row_cells(u))
+    top = ly.create_cell("mix_" + cells[0].split("__")[0])
+    put_rows(top, rows)
+    write(top)
+
+print("plainarr OK %d arrangements (%d instances, %d pairs wider than %.2f um apart by a tap, seed %d) in %s: %s"
+      % (len(made), ninst, split, pitch, seed, out, " ".join(made)))

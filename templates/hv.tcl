@@ -105,11 +105,11 @@ set ::vtr::tpl::T {
     # clear from the 'clear' types (hvntm.5, hvntm.6a).
     # The tap implant of each tap row: 'edge' runs to the nearer cell edge,
     # 'tap' stays over the tap (grown by its enclosure; across the tap cell):
-    # the raised p-tap's PSDM then stays clear of the VGND rail, where a tap
-    # or tap column of the row across it, off by less than psdm.1 (0.38 um),
-    # would break it, and the NSDM band of a cell with a tap column runs on
-    # under it.
-    tap_implant {n tap p edge}
+    # the taps' PSDM and NSDM then stay clear of the rails, where a tap or a
+    # cell's tap column (off the site grid) in the row across, less than
+    # psdm.1/nsdm.1 (0.38 um) aside, broke them; the band of a cell with a
+    # tap column runs on between its tap and the rail.
+    tap_implant {n tap p tap}
     # At the cell edges the band reaches edge_over past them: hvntm.3 less
     # the diffusion's edge distance (difftap.15a/2), as far as Magic's own
     # HVNTM of a diffusion at that distance; a p+ tap keeps the edge rule's
@@ -118,6 +118,14 @@ set ::vtr::tpl::T {
     # a piece left at the cell edge narrower than 'width' (hvntm.1) is
     # dropped: the tap cell has no band (its neighbours' bands end at its
     # edges, 0.22 um from its p-tap).
+    # Rules of Magic's drc(full) that check a layer Magic derives itself and
+    # does not read from GDS: HVNTM (sky130A.tech: MV n-diffusion grown 0.185,
+    # bridged and closed, less 0.185 around MV p+; 'ignore HVNTM' on reading),
+    # so the drawn band above does not reach them.  Where cells of two rows
+    # meet across a VGND rail, Magic's bridges can leave 0.69-0.70 um notches
+    # (docs/hv.md "HVNTM"); checks that see boxes of these rules alone list
+    # them in the unmet list (signoff/drc_magic.sh MAGIC_DERIVED).
+    magic_derived {hvntm.1 hvntm.2}
     hvntm_band {gds {125 20} y2 1235 enclose {mvndiff mvnmos} encl 185 clear {mvpdiff mvpmos mvpsubdiff} space 185 width 700 gap 700 edge_over 35}
 
     # Drawing sizes (nm)

@@ -49,21 +49,21 @@ if [ "$(echo $libs | wc -w)" = 2 ]; then
 fi
 # A cell wider than the free row between two tap cells cannot be placed: it stays out, a
 # row of the unmet list.  hd (tapcell's checkerboard): 2*TAP_DIST less the tap's width.  hv
-# (cfg TAP_RAIL_SPACER): flow/pnr.tcl places the taps aligned, at the same x in every row,
-# every 2*TAP_DIST floored to whole sites (the site is the width of the last FILL cell), so
-# a tap faces a tap across every rail and no rail spacer cuts the row: the free run is that
-# pitch less the tap's width.  A cell with its own tap column (flow/tap_columns.py) takes
-# the place of one of the aligned taps (flow/pnr.tcl), so it is not bound by the free run;
-# that it really sits in a tap's place is checked on the routed block below.
+# (cfg TAP_ALIGNED): flow/pnr.tcl places the taps aligned, at the same x in every row,
+# every 2*TAP_DIST floored to whole sites (the site is the width of the last FILL cell): the
+# free run is that pitch less the tap's width.  A cell with its own tap column
+# (flow/tap_columns.py) takes the place of one of the aligned taps (flow/pnr.tcl), so it is
+# not bound by the free run; that it really sits in a tap's place is checked on the routed
+# block below.
 lefw() { awk '/^ *SIZE/{print $2; exit}' "build/$T/lef/${LIB}__$1.lef" 2>/dev/null; }
 tapw=$(lefw "$TAP"); fit=""
 room=$(python3 -c "print(round(2 * $TAP_DIST - $tapw, 3))")
-if [ -n "${TAP_RAIL_SPACER:-}" ]; then
+if [ -n "${TAP_ALIGNED:-}" ]; then
   sitew=$(lefw "${FILL##* }")
   room=$(python3 -c "import math; s=$sitew; print(round(math.floor(round(2 * $TAP_DIST / s, 6)) * s - $tapw, 3))")
 fi
 TAPCOLS=""
-if [ -n "${TAP_RAIL_SPACER:-}" ]; then
+if [ -n "${TAP_ALIGNED:-}" ]; then
   if TAPCOLS=$(tap_columns $(for c in $CELLS; do echo "build/$T/gds/${LIB}__$c.gds"; done) 2>"$LOG/tap_columns.err"); then
     ok "flow: tap columns read from the cell GDS (flow/tap_columns.py): $(echo "$TAPCOLS" | awk '{print $1}' | tr '\n' ' ')"
   else bad "flow: flow/tap_columns.py failed: $(tail -1 "$LOG/tap_columns.err")"; TAPCOLS=""; fi
@@ -73,7 +73,7 @@ for c in $CELLS; do
   if echo "$TAPCOLS" | grep -q "^${LIB}__$c "; then fit+=" $c"; continue; fi
   if [ -z "$w" ] || [ -z "$tapw" ]; then bad "flow: no LEF SIZE for ${LIB}__$c or ${LIB}__$TAP (build/$T/lef)"; fit+=" $c"
   elif python3 -c "import sys; sys.exit(0 if $w > $room else 1)"; then
-    unmet "block $TOP: ${LIB}__$c" "$WHAT_IN" "left out: $w um wide, the free run between tap cells${TAP_RAIL_SPACER:+ (aligned taps)} is $room um"
+    unmet "block $TOP: ${LIB}__$c" "$WHAT_IN" "left out: $w um wide, the free run between tap cells${TAP_ALIGNED:+ (aligned taps)} is $room um"
   else fit+=" $c"; fi
 done
 export CELLS=${fit# }
@@ -122,6 +122,31 @@ if [ $blk = 1 ]; then
   done
   k=$(grep -c "sky130_fd_sc\|sky130_ef_sc" "$FB/blk.def")
   [ "$k" = 0 ] && ok "flow: no kit cell in the routed block" || bad "flow: $k kit cells in the routed block"
+fi
+# the views the block was built from (flow/block.sh's snapshot, which the router, the placer
+# and the merge read) are byte for byte the committed LEF and Liberty and the built cell GDS:
+# no private copy with repairs.  usage: same_views SNAPDIR -> one verdict line
+same_views() {
+  local D=$1 f n=0 diff="" want
+  want=$(( $(echo $CELLS | wc -w) + 2 ))
+  for f in "$D"/*.lef "$D"/*.lib; do [ -e "$f" ] || continue; n=$((n+1)); cmp -s "$f" "$VIEWS/$(basename "$f")" || diff+=" $(basename "$f")"; done
+  for f in "$D"/*.gds; do [ -e "$f" ] || continue; n=$((n+1)); cmp -s "$f" "$B/gds/$(basename "$f")" || diff+=" $(basename "$f")"; done
+  if [ -z "$diff" ] && [ $n = $want ]; then echo "PASS  flow: the block read $n files, each byte for byte the committed view ($VIEWS) or the built cell GDS"
+  else echo "FAIL  flow: the block read $n files (want $want); not the committed view or built GDS:${diff:- none}"; fi
+}
+if [ $blk = 1 ]; then
+  count < <(same_views "$FB/cells")
+  # planted: a copy of the snapshot with one byte of the LEF changed, and one with one cell
+  # GDS's last byte changed, must each fail and name that file alone
+  PV=$FB/planted_views; rm -rf "$PV"; mkdir -p "$PV"
+  for what in lef gds; do
+    cp -r "$FB/cells" "$PV/$what"
+    if [ $what = lef ]; then f=$PV/$what/$LIB.lef; sed -i '0,/SIZE/s/SIZE/SIZE /' "$f"
+    else f=$(ls "$PV/$what"/*.gds | head -1); printf '\001' | dd of="$f" bs=1 seek=$(( $(stat -c %s "$f") - 1 )) conv=notrunc 2>/dev/null; fi
+    l=$(same_views "$PV/$what")
+    if [[ "$l" == "FAIL  "*": $(basename "$f")" ]]; then ok "flow: planted change of $(basename "$f") in a copy of what the block read is caught: ${l#FAIL  flow: }"
+    else bad "flow: planted change of $(basename "$f") not caught alone: $l"; fi
+  done
 fi
 # a cell with its own tap column is in the routed block in the place of an aligned tap: its
 # tap column (origin less the offset of flow/tap_columns.py) at the x of the taps of other
@@ -195,7 +220,12 @@ if [ $blk = 1 ]; then
   count < <(stage_verdict "flow/signoff.sh $T all" $rc)
   for k in merge drc_magic drc_klayout lvs sta; do
     l=$(cat "$FB/so/$k" 2>/dev/null)
-    [[ "$l" == *" PASS"* ]] && ok "flow: $l" || bad "flow: ${l:-$k did not run}"
+    if [[ "$l" == "drc_magic "*" UNMET "* ]]; then
+      # Magic's boxes all on a layer it derives itself (flow/signoff.sh): no other box, a row
+      ok "flow: drc_magic $TOP: no box but on layers Magic derives itself (${l#* UNMET })"
+      unmet "block $TOP: Magic drc(full)" "zero boxes" "${l#* UNMET } (Magic derives HVNTM from MV n-diffusion and ignores the drawn HVNTM, which the kit deck passes)"
+    elif [[ "$l" == *" PASS"* ]]; then ok "flow: $l"
+    else bad "flow: ${l:-$k did not run}"; fi
   done
   if [ -s "$FB/sta.sum" ]; then
     while IFS== read -r key s; do
@@ -232,15 +262,17 @@ t.shapes(li).insert(pya.Box(int(0.87*u), int(0.3*u), int(1.37*u), int(0.8*u)))
 ly.write(dst)
 PY
   klayout -b -r "$PF/plant.py" -rd src="$FB/blk.gds" -rd dst="$PF/gds/$TOP.gds" -rd top="$TOP" > "$PF/plant.log" 2>&1
-  n=$(THR=$THREADS signoff/drc_klayout.sh "$PF/gds/$TOP.gds" "$TOP" 2>&1 | awk '$1=="klayout_drc"{print $3; exit}')
-  [ "${n:-0}" -gt 0 ] 2>/dev/null && ok "flow: planted m1.2 sliver found by the KLayout deck ($n items)" || bad "flow: planted m1.2 sliver missed by the KLayout deck (${n:-?})"
+  kl=$(THR=$THREADS signoff/drc_klayout.sh "$PF/gds/$TOP.gds" "$TOP" 2>&1)
+  n=$(echo "$kl" | awk '$1=="klayout_drc"{print $3; exit}'); m=$(echo "$kl" | awk '$2=="m1.2"{print $1}')
+  [ "${m:-0}" -gt 0 ] 2>/dev/null && ok "flow: planted m1.2 sliver found by the KLayout deck ($m m1.2 items of $n)" || bad "flow: planted m1.2 sliver missed by the KLayout deck (${n:-?} items, none m1.2)"
   mkdir -p "$PF/mag"
   printf 'cd %s\ngds read %s\nload %s\nwriteall force\nquit -noprompt\n' "$PF/mag" "$PF/gds/$TOP.gds" "$TOP" > "$PF/g2m.tcl"
   magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$PF/g2m.tcl" </dev/null > "$PF/g2m.log" 2>&1
   mv "$PF/mag/$TOP.mag" "$PF/mag/${TOP}_planted.mag" 2>/dev/null
   sed -i "s/^use $TOP /&/" "$PF/mag/${TOP}_planted.mag" 2>/dev/null
-  n=$(signoff/drc_magic.sh "$T" "${TOP}_planted" "$PF/mag" 2>&1 | awk '$1=="magic_drc"{print $3}')
-  [ "${n:-0}" -gt 0 ] 2>/dev/null && ok "flow: planted m1.2 sliver found by Magic drc(full) ($n boxes)" || bad "flow: planted m1.2 sliver missed by Magic drc(full) (${n:-?})"
+  n=$(signoff/drc_magic.sh "$T" "${TOP}_planted" "$PF/mag" "$PF/magic.txt" 2>&1 | awk '$1=="magic_drc"{print $3}')
+  m=$(grep -v "^	" "$PF/magic.txt" 2>/dev/null | grep "(met1.2)" | cut -f1)
+  [ "${m:-0}" -gt 0 ] 2>/dev/null && ok "flow: planted m1.2 sliver found by Magic drc(full) ($m met1.2 boxes of $n)" || bad "flow: planted m1.2 sliver missed by Magic drc(full) (${n:-?} boxes, none met1.2)"
   # LVS: the routed netlist with two input nets swapped must not match
   python3 - "$FB/blk_pwr.v" "$PF/swapped.v" <<'PY'
 import re, sys

@@ -74,6 +74,31 @@ for c in $CELLS; do
     else bad "$c $k: ${line:-no result}"; fi
   done
 done
+# mixed rows (signoff/plainarr.py mix_<lib>): own cells meet other cells across both rails.
+# The kit deck must be clean; Magic's boxes of rules on layers it derives itself
+# (templates/<T>.tcl magic_derived: hv HVNTM) are a row of the unmet list, any other fails.
+l=$(grep "^klayout_drc" build/$T/so/mix.klayout 2>/dev/null | tail -1)
+[[ "$l" =~ $zero ]] && ok "mix_vtr_$T klayout: $l" || bad "mix_vtr_$T klayout: ${l:-no result}"
+l=$(grep "^magic_drc" build/$T/so/mix.magic 2>/dev/null | tail -1)
+n=$(echo "$l" | awk '{print $3}'); d=$(echo "$l" | sed -n 's/.* derived=\([0-9]*\) .*/\1/p')
+if [ "$n" = 0 ]; then ok "mix_vtr_$T magic: $l"
+elif [[ "$n" =~ ^[0-9]+$ ]] && [ -n "$d" ] && [ "$d" = "$n" ]; then
+  ok "mix_vtr_$T magic: no box but on the layers Magic derives itself ($d boxes: $(grep -v '^#' build/$T/drc/mix_vtr_$T.magic.txt | grep -v '^	' | cut -f2 | tr '\n' ';'))"
+  echo "mix_vtr_$T Magic drc(full) | zero boxes where cells meet across a rail in any order | $d boxes of rules on the HVNTM Magic derives from MV n-diffusion (it ignores the drawn HVNTM, which the kit deck passes): build/$T/drc/mix_vtr_$T.magic.txt" >> "$UNMET"
+else bad "mix_vtr_$T magic: ${l:-no result}"; fi
+# a cell kept apart from a neighbour in the arrangements (Makefile ARR_APART_<T>): the
+# arrangement [N][X][N] must fail the kit deck, or the rule would be needless
+apart=$(make -s --no-print-directory T=$T arr-apart)
+if [ -n "$apart" ]; then
+  set -- $apart; X=vtr_${T}__$1; N=vtr_${T}__$2; A=build/$T/apart; rm -rf $A; mkdir -p $A
+  klayout -b -r signoff/plainarr.py -rd lef="$PWD/views/$T/vtr_$T.lef" -rd gds="$PWD/build/$T/gds/$X.gds $PWD/build/$T/gds/$N.gds" \
+    -rd cells="$X" -rd tap=$N -rd height=$(python3 char/template.py $T height 1000) -rd pitch=28 -rd mode=tb -rd out=$PWD/$A > $A/plainarr.log 2>&1
+  l=$(signoff/drc_klayout.sh $A/tb_$X.gds tb_$X 2>&1); n=$(echo "$l" | awk '$1=="klayout_drc"{print $3; exit}')
+  if [ "${n:-0}" -gt 0 ] 2>/dev/null; then
+    ok "$T: [$2][$1][$2] fails the kit deck as the arrangements' apart rule says ($(echo "$l" | sed -n 2,3p | tr -s ' ' | tr '\n' ';'))"
+    echo "$T: $1 between two $2 cells | any sequence of cells passes both decks | fails the kit deck ($(echo "$l" | sed -n 2p | tr -s ' ')): the arrangements keep $1 from standing between two $2 (Makefile ARR_APART_$T); docs/$T.md" >> "$UNMET"
+  else bad "$T: [$2][$1][$2] passes the kit deck (${l:-no result}): the apart rule ARR_APART_$T is needless"; fi
+fi
 # a second extraction of every cell, in another folder, gives byte-identical netlists
 suite "extraction determinism $T (tests/extract_det.sh)" env EXTDET_JOBS=$J tests/extract_det.sh $T
 stage "widths $T"

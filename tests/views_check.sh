@@ -70,6 +70,26 @@ for c in $CELLS; do
 done
 if out=$(python3 vgen/lef_pincheck.py $V/$LIB.lef $B/gds); then ok "every LEF pin rectangle lies on its own pin's layout shape ($(echo "$out" | wc -l) cells)"
 else bad "LEF pin rectangles: $(echo "$out" | grep FAIL | head -3 | tr '\n' ' ')"; fi
+# every cut of every cell GDS is an OBS rectangle of the committed LEF, and no other (a router
+# reads the cells' cuts from the LEF alone); planted: a copy without one cut RECT of the cell
+# picked with the printed seed must fail naming that cell alone
+out=$(klayout -b -r vgen/lef_cutcheck.py -rd lef=$PWD/$V/$LIB.lef -rd gds=$PWD/$B/gds 2>&1)
+[[ "$out" == *"lef_cutcheck OK"* ]] && ok "LEF: every cell's cuts are its cut OBS (${out##*lef_cutcheck OK })" || bad "LEF cut OBS: $(echo "$out" | tail -3 | tr '\n' ' ')"
+SEED=${DAMAGE_SEED:-1}
+python3 - "$V/$LIB.lef" "$TMP/nocut.lef" "$SEED" >$TMP/nocut.which <<'PY'
+import re, sys
+t = open(sys.argv[1]).read()
+macros = [m for m in re.finditer(r"MACRO (\S+)\n(.*?)END \1\n", t, re.S) if "LAYER mcon" in m.group(2)]
+mac = macros[int(sys.argv[3]) % len(macros)]
+m = re.compile(r"LAYER mcon ;\n(\s+RECT [^\n]*\n)").search(t, mac.start(2))
+open(sys.argv[2], "w").write(t[:m.start(1)] + t[m.end(1):])
+print(mac.group(1))
+PY
+which=$(cat $TMP/nocut.which)
+out=$(klayout -b -r vgen/lef_cutcheck.py -rd lef=$PWD/$TMP/nocut.lef -rd gds=$PWD/$B/gds 2>&1)
+if ! planted $V/$LIB.lef $TMP/nocut.lef "cut plant"; then :
+elif [[ "$out" == *"lef_cutcheck FAIL: 1 of "* ]] && [[ "$out" == *"  $which: 1 cuts of the GDS not in the LEF"* ]]; then ok "a LEF copy without one mcon of $which (seed $SEED) fails the cut check on $which alone"
+else bad "a LEF copy without one mcon of $which (seed $SEED) not caught alone: $(echo "$out" | tail -2 | tr '\n' ' ')"; fi
 # damage 4: a pin rectangle moved off its shape by 0.5 um, in the first output pin of a
 # cell picked with the printed seed (DAMAGE_SEED, as tests/damage.sh); the pin check must fail
 SEED=${DAMAGE_SEED:-1}      # fixed default, as tests/damage.sh
