@@ -6,11 +6,15 @@ T=${1:?template}
 CFG=$ROOT/flow/cfg/$T.cfg
 [ -f "$CFG" ] || { echo "flow: no $CFG (template $T has no flow data)" >&2; exit 2; }
 . "$CFG"
+[ -n "${UTIL_OVERRIDE:-}" ] && UTIL=$UTIL_OVERRIDE
+[ -n "${CORE_MIN_OVERRIDE:-}" ] && CORE_MIN=$CORE_MIN_OVERRIDE
 LIB=vtr_$T
 # Magic rules on layers Magic derives itself, not read from GDS (templates/<T>.tcl magic_derived)
 MAGIC_DERIVED=$(sed -n 's/^[[:space:]]*magic_derived {\(.*\)}.*/\1/p' "$ROOT/templates/$T.tcl")
 B=$ROOT/build/$T
-FB=$B/flow
+# FLOW_DIR: another block folder (the router test of tests/flow_check.sh), UTIL_OVERRIDE and
+# CORE_MIN_OVERRIDE its utilisation and smallest core side
+FB=${FLOW_DIR:-$B/flow}
 TOP=${LIB}_blk
 # a derived tech LEF (templates whose site no installed tech LEF has)
 if [ -n "${TECHLEF_DERIVE:-}" ]; then

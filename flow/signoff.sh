@@ -40,14 +40,14 @@ do_merge() {
 
 do_drc_magic() {
   local t0 out; t0=$(now)
-  out=$(MAGIC_DERIVED="$MAGIC_DERIVED" "$ROOT/signoff/drc_magic.sh" "$T" "$TOP" "$FB/mag" 2>&1 | tail -1)
+  out=$(MAGIC_DERIVED="$MAGIC_DERIVED" "$ROOT/signoff/drc_magic.sh" "$T" "$TOP" "$FB/mag" "$FB/drc_magic.txt" 2>&1 | tail -1)
   local n d; n=$(echo "$out" | awk '$1=="magic_drc"{print $3}'); d=$(echo "$out" | sed -n 's/.* derived=\([0-9]*\) .*/\1/p')
   if [ "$n" = 0 ]; then res drc_magic "drc_magic $TOP PASS errors=0 time=$(dt "$t0")s"
   elif [[ "$n" =~ ^[0-9]+$ ]] && [ -n "$d" ] && [ "$d" = "$n" ]; then
     # boxes only of rules on a layer Magic derives itself (MAGIC_DERIVED): not a pass, a row of
     # the unmet list (tests/flow_check.sh); every other box fails
-    res drc_magic "drc_magic $TOP UNMET errors=$n all on layers Magic derives ($MAGIC_DERIVED) time=$(dt "$t0")s (build/$T/drc/$TOP.magic.txt)"
-  else res drc_magic "drc_magic $TOP FAIL errors=${n:-?} ($out; build/$T/drc/$TOP.magic.txt)"; return 1; fi
+    res drc_magic "drc_magic $TOP UNMET errors=$n all on layers Magic derives ($MAGIC_DERIVED) time=$(dt "$t0")s ($FB/drc_magic.txt)"
+  else res drc_magic "drc_magic $TOP FAIL errors=${n:-?} ($out; $FB/drc_magic.txt)"; return 1; fi
 }
 
 do_drc_klayout() {

@@ -249,6 +249,36 @@ if [ $blk = 1 ]; then
 fi
 echo "flow: time: block $(printf %.1f $tb) s, sign-off $(printf %.1f $ts) s at $THREADS threads"
 
+# ---- router test: the block's netlist packed on a small core (cfg RT_UTIL, RT_CORE_MIN), so
+# the router drops its vias on most pins; with the cells' cuts in the committed LEF no router
+# cut may come within mcon.2 of a cell's own cut: both decks clean, and none closer than
+# 0.19 um (flow/cuts_near.py).  Planted: a router-level mcon 0.075 um beside a cell's mcon, in
+# a copy of the merged GDS, must fail both decks.
+RTD=$B/flow_rt; RTC=$(for c in $CELLS; do case " $RT_DROP " in *" $c "*) ;; *) echo -n "$c ";; esac; done)
+rt() { CELLS="$RTC" FLOW_DIR=$RTD UTIL_OVERRIDE=$RT_UTIL CORE_MIN_OVERRIDE=$RT_CORE_MIN "$@"; }
+rt flow/block.sh "$T" > "$LOG/rt_block.out" 2>&1; rc=$?
+count < <(stage_verdict "router test: flow/block.sh $T" $rc)
+l=$(grep "^block " "$LOG/rt_block.out" | tail -1)
+if [ $rc = 0 ] && [[ "$l" == *" PASS "* ]]; then
+  ok "flow: router test $l"
+  for k in merge drc_magic drc_klayout; do rt flow/signoff.sh "$T" $k > "$LOG/rt_$k.out" 2>&1; count < <(stage_verdict "router test: flow/signoff.sh $T $k" $?); done
+  for k in merge drc_magic drc_klayout; do
+    l=$(cat "$RTD/so/$k" 2>/dev/null)
+    [[ "$l" == *" PASS"* ]] && ok "flow: router test $l" || bad "flow: router test ${l:-$k did not run}"
+  done
+  out=$(klayout -b -r flow/cuts_near.py -rd gds="$RTD/blk.gds" -rd top="$TOP" -rd lib="$LIB" 2>&1)
+  [[ "$out" == "cuts_near OK "* ]] && ok "flow: router test: ${out#cuts_near OK }" || bad "flow: router test: $out"
+  RP=$RTD/planted; rm -rf "$RP"; mkdir -p "$RP/gds"
+  out=$(klayout -b -r flow/cuts_near.py -rd gds="$RTD/blk.gds" -rd top="$TOP" -rd lib="$LIB" -rd plant="$RP/gds/$TOP.gds" 2>&1)
+  kl=$(THR=$THREADS signoff/drc_klayout.sh "$RP/gds/$TOP.gds" "$TOP" 2>&1)
+  n=$(echo "$kl" | awk '$1=="klayout_drc"{print $3; exit}')
+  [ "${n:-0}" -gt 0 ] 2>/dev/null && ok "flow: router test: planted mcon beside a cell's mcon (${out#*planted }) fails the kit deck ($(echo "$kl" | sed -n 2,3p | tr -s ' ' | tr '\n' ';'))" \
+    || bad "flow: router test: planted mcon beside a cell's mcon not caught by the kit deck (${n:-?}; $out)"
+  ml=$(signoff/drc_magic.sh "$T" "$TOP" "$RP/gds/$TOP.gds" "$RP/magic.txt" 2>&1 | tail -1)
+  [[ "$ml" == "magic_drc $TOP FAIL"* ]] || [[ "$ml" =~ ^magic_drc\ $TOP\ [1-9] ]] && ok "flow: router test: planted mcon fails Magic drc(full): ${ml%% (*}" \
+    || bad "flow: router test: planted mcon not caught by Magic drc(full): $ml"
+else bad "flow: router test ${l:-block did not run: $(tail -1 "$LOG/rt_block.out")}"; fi
+
 # ---- planted faults: both DRC decks and LVS must notice them
 if [ $blk = 1 ] && [ -s "$FB/blk.gds" ] && [ -s "$FB/lvs/blk.spice" ] && [ -s "$FB/blk_pwr.v" ]; then
   PF=$FB/planted; rm -rf "$PF"; mkdir -p "$PF/gds"

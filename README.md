@@ -48,7 +48,7 @@ self-tests, a minute).
 - `templates/hd.tcl`: site, rails, wells, devices, tracks, compactor spacing table
   (one kit rule per entry) and edge table.
 - `signoff/`: Magic extraction, netgen LVS, Magic and KLayout DRC, test arrangements
-  (`mkarray.tcl`), width report.  See `signoff/README.md`.
+  of plain cell instances (`plainarr.py`), width report.  See `signoff/README.md`.
 - `char/funcsim.py`: ngspice on the extracted netlist with R and C against the iverilog
   model, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 - `tests/`: `run.sh`, `fault.sh`, `cases/` (sources with planted mistakes).

@@ -14,7 +14,9 @@ Magic generates HVI and HVNTM.
 | unit widths | nfet 0.75 um, pfet 1.5 um | the pfet/nfet drive ratio of the thick-oxide pair |
 | diffusion to cell edge | 0.15 um | half of difftap.15a (0.30, MV diffusion spacing) |
 | p-tap to cell edge | 0.22 um | difftap.15b (0.37 from an MV n-diffusion) less the neighbour's 0.15 |
-| implants | NSDM/PSDM edge to edge, HVI over the whole cell and past it as far as the n-well goes | abutted cells share one region; Magic grows them only around devices |
+| p-tap height | 1.0 to 1.5 um above the VGND edge | its HVNTM keep-out (hvntm.6a) clear of the rail ("HVNTM" below); 0.76 um below MV p-diffusion in the n-well |
+| implants | NSDM/PSDM edge to edge, HVI over the whole cell and past it as far as the n-well goes; a tap's implant over the tap only | abutted cells share one region; Magic grows them only around devices; taps keep theirs off the rails |
+| HVNTM | one band over the n row of every cell (fills too), edge to edge, VGND edge to 1.235 um; cut around p+ taps | any sequence of cells makes one region ("HVNTM" below) |
 
 ## Rails and taps
 
@@ -35,76 +37,73 @@ the flow places at the latch-up spacing.  Reasons:
 The tap cell is 2 sites wide because its p-tap must keep difftap.15b (0.37
 um) from any MV n-diffusion of its neighbours.
 
-## Known limits
+## HVNTM
 
-- Magic generates HVNTM 0.185 um around MV n-diffusion and checks hvntm.2
-  (0.7 um).  Each cell's GDS carries only the HVNTM of that cell alone, so
-  where cells meet in a block their regions are too close (see "HVNTM in the
-  block" below for how the flow handles it).  The abutment arrays of the
-  sign-off are written by Magic, which adds the joining HVNTM in the parent.
-- Magic's hierarchical GDS writer reports "parent and child disagree on
-  CIF" for HVI and HVNTM at abutments of thick-oxide cells; the array
-  builder prints these notes and tolerates only them.
+HVNTM (125/20, the tip implant of MV n-diffusion) must be 0.7 um wide and
+0.7 um apart (hvntm.1, hvntm.2), enclose MV n-diffusion by 0.185 um
+(hvntm.3) and keep 0.185 um from p+ diffusion and p+ taps (hvntm.5, 6a).
+Magic derives it (MV n-diffusion grown 0.185, bridged, gaps under 0.69 um
+closed, less 0.185 around MV p+: `sky130A.tech`, cifoutput `HVNTM`), so the
+GDS of a cell alone carries the HVNTM of that cell alone, which stops short
+of its edges: plainly abutted cells left gaps under 0.7 um (9 of 15 cells
+failed the kit deck beside our tap and inv_x1, in normal and flipped rows).
 
-## HVNTM in the block (flow)
+**Drawn in every cell.**  The retargeter (`retarget/vtr.tcl`
+`vtr::hvntm_band`, template `hvntm_band`) adds to each cell's GDS one band
+over the n row, from the VGND edge to 1.235 um (the highest MV n-diffusion,
+1.05 um, plus hvntm.3; checked for every diffusion of every cell, the build
+fails otherwise), across the cell's width and 0.035 um past its edges (where
+Magic's own HVNTM of a diffusion at the 0.15 um edge distance reaches).
+Fill cells carry it too.  Around a p+ tap the band is cut 0.185 um wide of
+it, the cut at least 0.7 um; a piece left at a cell edge narrower than
+0.7 um is dropped.  Any sequence of cells in any orientation, in rows
+flipped across shared rails, then makes one region: bands meet edge to
+edge in a row and along the VGND edge across it.
 
-A block streamed from the cells' GDS alone routes and passes LVS and STA
-but fails hvntm.2 (the hv block without steps 1 and 2 below: KLayout deck 207,
-Magic 8), and not only at 1-site fillers:
+**The p-tap stands 1.0 um above the VGND edge** (tap cell and saffscan_x1's
+tap column: `tap_rows`), so its keep-out starts 0.815 um up.  Near the rail
+(0.30 um, as before) Magic cut the keep-out out of HVNTM that it had
+bridged across the rail to the MV n-diffusion of the row below, leaving
+slivers and 0.56 um notches wherever n-diffusion faced the tap across the
+rail (hence the earlier aligned taps and rail spacers of the block).  Below
+the raised p-tap the band runs on across the tap cell (0 to 0.815 um); above
+it the tap has none.  The p-tap is 0.19 x 0.5 um, 0.77 um below the
+MV p-diffusion of the n-well (0.76 needed), and in saffscan_x1 keeps
+licon.9 + psd.5a (0.235) from gate contacts and the NPC band's cut around its
+contact (licon.4) from theirs (two spacing entries of the template); the
+NPC band is cut around it (`vtr::band_tap_cuts`).  Widths unchanged (tap 2
+sites, saffscan_x1 64).
 
-| where | gap between HVNTM regions | count (KLayout) |
-|---|---|---|
-| across the shared VGND rail of two flipped rows (each cell's HVNTM stops 0.115 um inside its edge) | 0.23 um | 175 |
-| abutted cells (e.g. xor2_x1's HVNTM ends 0.315 um inside its right edge) and 1-site gaps (0.41 um) | under 0.7 um | 32 |
-| at a tap: MV n-diffusion on both sides of the tap's p-tap and in the row across its VGND rail (Magic's own generation leaves a 0.56 um notch over the p-tap's 0.185 um keep-out) | 0.56 um | Magic's 8 (KLayout 1 with step 1 below alone) |
+**The taps' implants stay off the rails** (`tap_implant {n tap p tap}`):
+PSDM over the p-tap and NSDM over the n-tap only (across the tap cell), the
+row's band of the other implant running on between the tap and the rail.
+Reaching the rails, as before, they broke psdm.1/nsdm.1 against the tap
+column of saffscan_x1 (0.185 um off the site grid) in the row across.
 
-Magic derives HVNTM for the whole layout (grow, bridge, close gaps under
-0.69 um, less 0.185 um around MV p+: `sky130A.tech`, cifoutput `HVNTM`) and
-so does not see the first two kinds; the KLayout deck checks the HVNTM drawn
-in the GDS.  The flow does what Magic's writer does for a hierarchy:
+**Limit: a 1-site fill between two taps.**  Its band alone, 0.48 + 2 x 0.035
+= 0.55 um, is under hvntm.1; the tap has no band at the height of the fill's
+(the keep-out).  No placement makes it (taps are 27.84 um apart); the
+arrangements keep fill1 from standing between two taps (Makefile
+`ARR_APART_hv`), `tests/run.sh` plants `[tap][fill1][tap]` and sees the kit
+deck fail, and the pair is a row of the unmet list.
 
-1. `flow/signoff.sh` (merge): Magic writes the block once from the merged
-   GDS (as read for its DRC), and the HVNTM shapes of its top cell, the
-   parent-level shapes that join neighbouring cells, are added to the merged
-   GDS (`flow/magic_top_layers.py`, cfg `MAGIC_TOP_LAYERS="125/20"`; about
-   22 shapes, 45 um2).  Nothing is drawn by hand: the shapes are the kit
-   tech's HVNTM rule applied to the placed block.  Magic ignores HVNTM when
-   it reads GDS, so its own checks are unchanged by this.
-2. `flow/pnr.tcl`: the taps are ALIGNED, at the same x in every row (own
-   odb loop; `tapcell` of this OpenROAD only staggers): first tap TAP_DIST
-   (floored to sites, 13.92 um) from the row start, then every 2*TAP_DIST
-   floored to sites (27.84 um), one more at the row end if the last run
-   would exceed TAP_DIST.  The in-row latch-up distance is tapcell's.  Across
-   every VGND rail a tap then faces a tap (the tap's p-tap sits 0.3 um from
-   that rail), so no MV n-diffusion lies across the rail from a p-tap and no
-   HVNTM runs under it.  The rail spacer (cfg `TAP_RAIL_SPACER=fill4`, a
-   fixed filler centred on the tap in the row across its VGND rail) is kept
-   only for a tap that faces no tap; with aligned taps that is none
-   (`pnr.sum`: `tap_spacers=0`, `taps_facing_a_tap`).
-   Why aligned: with tapcell's checkerboard the spacer sits half way between
-   the taps of the next row, so every row is cut every ~14 um (free run
-   12.56 um) and no hv flip-flop can be placed (DPL-0036); a fixed `fill1`
-   on both sides of the tap in its own row instead still failed in 1 of 8
-   placements (Magic closed the gap under the tap).  Aligned, the free run
-   is 27.84 - 0.96 = 26.88 um: saffnand_x1 (16.32), dfftg_x1 (12.96) and
-   saffsym_x1 (22.56) fit between taps (signed off: route 0, Magic 0,
-   KLayout 0, LVS unique, STA tt/ss positive, also at UTIL 30, 40, 45, 50).
-   saffscan_x1 (30.72 um, its own tap column) is wider than the free run
-   and takes the place of one aligned tap (below, "saffscan_x1 in the
-   block").
-3. `flow/lef_cuts.py` (all templates): the cells' own mcon/via/via2 cuts
-   join the router's LEF as cut-layer OBS.  One placement of the sweep below
-   had a router mcon 0.075 um from xor2_x1's own mcon on pin X (mcon.2 in
-   both decks); Magic's LEF has no cut layers.
-
-Checked over 14 placements (core 36 to 64 um): route 0, Magic 0, KLayout 0
-in all.  1-site gaps need no rule of their own (the closing fills them);
-`detailed_placement -disallow_one_site_gaps` (supported by this OpenROAD)
-is not needed.  The real fix of item 2 belongs to the tap cell: a p-tap
-with HVNTM keep-out that cannot meet n-diffusion across the rail (or the
-scheme of a p-tap strip along VGND in every cell).  libs.ref holds no 3.3 V
-cell library; `flow_check hv` XORs our cells against every kit standard-cell library
-that is installed (`reports/kit_xor_hv.md`).
+**Magic checks its own HVNTM, not the drawn one.**  It ignores HVNTM on
+reading GDS (`ignore HVNTM` in cifinput; a drawn HVNTM rectangle over one
+of its error boxes leaves the box) and checks hvntm.1/2 on the layer it
+derives from the MV n-diffusion of the whole layout.  Where cells of two
+rows meet across a VGND rail, its bridges between corners of the two rows'
+HVNTM can leave 0.69-0.70 um notches (it closes gaps under 0.69 um, the
+rule asks 0.7 um) against a third cell's HVNTM.  Seen: 1 of 8 shuffled
+six-row arrangements (`mix`, seed 4: 4 boxes where a tap and saffsym_x1 meet
+under tielo_x1 across the rail), the block at UTIL 35 (10 boxes where
+xor2_x1, fill2 and saffscan_x1 meet under saffnand_x1's gap between its
+n-diffusions).  No drawn layer reaches them; only moving the n row's
+diffusion 0.535 um from the VGND edge (rows then never meet in Magic's
+HVNTM) would, which the n row's height does not allow at these device
+widths.  Such boxes, when they are the only ones, are a row of the unmet
+list (`signoff/drc_magic.sh` `MAGIC_DERIVED`, template `magic_derived`);
+any other box fails.  The mirrored-row arrangements (arr_*) and tb_* are
+clean in both decks.
 
 ## Tracks and flip-flops
 
@@ -167,7 +166,9 @@ What a kept tap changes:
   0.37 um from the MV p-tap to MV n-diffusion; difftap.3, 0.27 um from the MV
   n-tap to MV p-diffusion; poly.4 to the tap);
 - implants: NSDM over the n-tap and PSDM over the p-tap, 0.125 um around
-  the tap; the row's edge-to-edge PSDM (top) and NSDM (bottom) stop there;
+  the tap; the row's edge-to-edge PSDM (top) and NSDM (bottom) stop there,
+  except between the tap and the rail, where they run on ("HVNTM" above);
+  HVNTM and NPC are cut around the p-tap and its contact;
 - pins: the cell ties its wells to the rails, so it has no VPB/VNB body
   pins on hv (like the tap cell).  `schematics/hv/vtr_hv__saffscan_x1.cdl`
   has bodies on VPWR/VGND and pins CLK D SCD SCE RESET_B VGND VPWR Q Q_N.
@@ -207,35 +208,7 @@ lets such a cell take the place of one of the row's aligned taps:
   (every other row from the second, the first slot where it fits between the
   neighbouring taps), in the row's orientation.  The row keeps the tap-to-tap
   distances of the other rows (27.84 um, one side 0.185 um longer), and the
-  taps of the rows across its rails face its tap column, so the
-  tap-faces-tap rule of step 2 above still holds (a tap column in a tap slot
-  counts as a facing tap for the rail-spacer pass).
+  taps of the rows across its rails face its tap column.
 - `tests/flow_check.sh` keeps such a cell in the block although it is wider
   than the free run (it takes the place of a tap cell).
 
-Without the repair below, the block with the four saffscan_x1 instances
-(UTIL 35, 77.6 um die) routes and passes LVS and STA but fails Magic DRC
-with 10 hvntm.2 boxes and the KLayout deck with 3, all at one place: the HVNTM of saffscan_x1's first
-MV n-diffusion (0.15 um from its left edge, so its HVNTM starts 0.035 um
-outside it) and that of saffnand_x1 in the row across the VGND rail, bridged
-down towards xor2_x1, left a 0.695 um gap.  Magic's HVNTM generation
-(`sky130A.tech`: grow 0.185, bridge 0.7, grow/shrink 0.345) closes gaps under
-0.69 um only, and hvntm.2 asks 0.7 um: any two neighbouring cells whose MV
-n-diffusions fall 0.69 to 0.70 um apart after the grow (in a row or across a
-rail) break it, although each cell is clean.  Of the utilisations 30, 35,
-40 and 45 (50 does not place) only 35 hits it; none of the 14 placements
-without saffscan_x1 does.  It is a property of the placement, so the
-placement is repaired:
-
-- `flow/hvntm_check.sh`: Magic reads the cells' GDS and the placed DEF
-  (`def read`) and runs drc(full); the hvntm error boxes are returned (2 s).
-- `flow/pnr.tcl`, after decap and fill and before routing (cfg
-  `HVNTM_CHECK=4` rounds, hv only): the error boxes are grouped; at each group
-  a decap within `HVNTM_REACH` (0.8 um) becomes the filler of its width, or else a movable
-  logic cell with an abutting filler moves across that filler.  `pnr.sum`
-  reports `hvntm_rounds`, `hvntm_repairs`, `hvntm_errors_left`.
-- Measured at UTIL 35 (the cfg's, so CI runs the repair path): one repair
-  (u_saffnand_x1_4 moved across a fill1), the second check clean, Magic 0 and
-  KLayout 0 on the routed block.  Sweep with the repair in place, UTIL 30, 31,
-  32, 33, 34, 35, 36, 37, 38, 39, 40, 41, 43, 45: every block routed with 0
-  violations, Magic 0, KLayout 0, LVS unique; only UTIL 35 needed a repair.

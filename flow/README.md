@@ -25,19 +25,16 @@ of its sky130hd platform (`RCX`, `RCTCL` in `flow/cfg/<T>.cfg`; the kit ships ne
 | file | does |
 |---|---|
 | `cfg/<T>.cfg` | per template (bash): kit tech LEF (or how to derive one: hv), site, Liberty names, tap/fill/decap/CTS cells, tap distance, power grid, clock, kit GDS and layers for the XOR |
-| `common.sh` | template data, views: Liberty `views/T/<LIB_TT>`, `<LIB_SS>` (required: the flow never makes one, it stops with "Liberty ... is missing"); library LEF `views/T/vtr_T.lef` if present, else Magic's per-cell LEF `build/T/lef`; cell SPICE `views/T/vtr_T.spice` if present, else `schematics/T/*.cdl`.  `VIEWS=dir` points at another folder for a trial. |
+| `common.sh` | template data, views: Liberty `views/T/<LIB_TT>`, `<LIB_SS>` (required: the flow never makes one, it stops with "Liberty ... is missing"); library LEF `views/T/vtr_T.lef` if present (with each cell's cuts as OBS), else Magic's per-cell LEF `build/T/lef`; cell SPICE `views/T/vtr_T.spice` if present, else `schematics/T/*.cdl`; `MAGIC_DERIVED`, the Magic rules on layers Magic derives itself (templates/T.tcl `magic_derived`).  `VIEWS=dir` points at another folder for a trial. |
 | `gen_block.py` | the structural Verilog (below) |
-| `pnr.tcl` | OpenROAD: floorplan on the site, `make_tracks` from the tech LEF, `tapcell` (our tap, kit distance 14 um; hv: taps placed by the script at the same x in every row, every 2*TAP_DIST rounded to sites, so a tap faces a tap across each rail and no `TAP_RAIL_SPACER` is needed; docs/hv.md), `global_connect` then `set_dont_touch` on every non-sequential netlist cell, power grid (met1 followpins, met4/met5), `global_placement -skip_io`, `place_pins`, global placement, detailed placement, CTS with our buffer when there are flip-flops, hold repair with our buffer under the sign-off's port constraints, decap + fill, global route (0.2 adjustment), detailed route, DEF/ODB, `write_verilog -include_pwr_gnd`, OpenRCX SPEF |
-| `block.sh` | netlist, then `pnr.tcl`; prints `block ... PASS violations=0 ...` |
+| `pnr.tcl` | OpenROAD: floorplan on the site, `make_tracks` from the tech LEF, `tapcell` (our tap, kit distance 14 um; hv, cfg `TAP_ALIGNED`: taps placed by the script at the same x in every row, every 2*TAP_DIST rounded to sites, so that a cell with its own tap column takes one tap's place; docs/hv.md), `global_connect` then `set_dont_touch` on every non-sequential netlist cell, power grid (met1 followpins, met4/met5), `global_placement -skip_io`, `place_pins`, global placement, detailed placement, CTS with our buffer when there are flip-flops, hold repair with our buffer under the sign-off's port constraints, decap + fill, global route (0.2 adjustment), detailed route, DEF/ODB, `write_verilog -include_pwr_gnd`, OpenRCX SPEF |
+| `block.sh` | snapshot of the views it uses (`build/T/flow/cells`: the committed library LEF and tt Liberty, the built cell GDS, unchanged: `tests/flow_check.sh` compares them byte for byte), netlist, then `pnr.tcl`; prints `block ... PASS violations=0 ...` |
 | `merge_gds.py` | KLayout: routed DEF through the kit's layer map (`sky130A.map`), every placed cell from our cell GDS (`build/T/gds`); fails if any cell came from LEF geometry |
-| `signoff.sh` | merged GDS -> Magic cells (`gds read`), `signoff/drc_magic.sh` (drc(full)), `signoff/drc_klayout.sh` (feol, beol, offgrid), Magic extraction + netgen against `blk_pwr.v` with the cells' SPICE, OpenSTA (`sta.tcl`; fails on a `report_check_types` violator or a negative limit slack); one line per check in `build/T/flow/so/` (`SIGNOFF_OUT=dir`: result lines and STA outputs there, for STA of the same block with other views through `VIEWS`) |
+| `signoff.sh` | merged GDS -> Magic cells (`gds read`), `signoff/drc_magic.sh` (drc(full)), `signoff/drc_klayout.sh` (feol, beol, offgrid), Magic extraction + netgen against `blk_pwr.v` with the cells' SPICE, OpenSTA (`sta.tcl`; fails on a `report_check_types` violator or a negative limit slack); Magic boxes all on `MAGIC_DERIVED` rules give `drc_magic ... UNMET` (a row of the unmet list in `flow_check`), any other box fails; one line per check in `build/T/flow/so/` (`SIGNOFF_OUT=dir`: result lines and STA outputs there, for STA of the same block with other views through `VIEWS`) |
 | `sta.tcl` | tt and ss Liberty, the block's SPEF for both corners; setup and hold slack per path group (reg2reg, io); negative slack is printed and fails its check line; `report_check_types` per corner (before the path groups are defined): the `-violators` report, and per kind of check (max slew, max capacitance, max fanout and every other kind) the worst slack, worst pin and count of violators -> `sta.sum` |
 | `pinaccess.sh/.tcl` | every cell with signal pins placed twice (R0 and MX rows), OpenROAD `pin_access`; names each pin without an access point |
 | `kit_xor.py/.sh` | XOR of diff/poly/met1 (65/20, 66/20, 68/20) of each of our cells against the kit standard-cell libraries found at run time under `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_*`: every kit cell of the same size, or every kit cell when none has its size (hv: no installed kit has a 4.07 um row), as placed and mirrored; closest cell and differing fraction -> `reports/kit_xor_T.md` (`XOR_GDS=dir` reads our GDS from another folder) |
-| `lef_cuts.py` | the snapshot LEF of each placed cell gets the cell's own mcon/via/via2 cuts (from its GDS) as cut-layer OBS, so the router keeps mcon.2 to them (`block.sh`) |
-| `magic_top_layers.py` | cfg `MAGIC_TOP_LAYERS` (hv: HVNTM 125/20): Magic writes the block once, and the shapes of its top cell on those layers join the merged GDS (`signoff.sh` merge; docs/hv.md "HVNTM in the block") |
 | `tap_columns.py` | cells with their own tap column (hv saffscan_x1): origin offset against the tap cell they replace, from the cell GDS; `pnr.tcl` puts each such instance in an aligned tap's slot (docs/hv.md "saffscan_x1 in the block") |
-| `hvntm_check.sh` | Magic drc(full) of the placed DEF with the cells' GDS, hvntm error boxes only; `pnr.tcl` (cfg `HVNTM_CHECK`, hv) repairs the placement at each (a decap becomes a filler, or a cell moves across the filler beside it) before routing |
 | `derive_tlef.py` | hv: the hd tech LEF with SITE unithv and the 4.07 um row pitches |
 | `times.sh` | wall times on `taskset -c 0,1` (2 threads) and on all cores (threads capped at 4) |
 
