@@ -268,10 +268,10 @@ module vtr_hv__saffscan_x1 (
     (negedge RESET_B => (Q : RESET_B)) = (0.4066, 0.4066);
     if (!CLK) (negedge RESET_B => (Q : RESET_B)) = (0.2793, 0.2793);
     if (CLK) (negedge RESET_B => (Q : RESET_B)) = (0.4066, 0.4066);
-    (posedge CLK => (Q : SCD)) = (0.6311, 0.6772);
-    (negedge RESET_B => (Q_N : RESET_B)) = (0.5424, 0.5424);
+    (posedge CLK => (Q : SCD)) = (0.6312, 0.6773);
+    (negedge RESET_B => (Q_N : RESET_B)) = (0.5425, 0.5425);
     if (!CLK) (negedge RESET_B => (Q_N : RESET_B)) = (0.2947, 0.2947);
-    if (CLK) (negedge RESET_B => (Q_N : RESET_B)) = (0.5424, 0.5424);
-    (posedge CLK => (Q_N : SCD)) = (0.6286, 0.6455);
+    if (CLK) (negedge RESET_B => (Q_N : RESET_B)) = (0.5425, 0.5425);
+    (posedge CLK => (Q_N : SCD)) = (0.6286, 0.6456);
   endspecify
 endmodule

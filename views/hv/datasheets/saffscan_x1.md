@@ -16,7 +16,7 @@ Width: **64 sites** (area 125.0300 um^2); no kit cell library of this template i
 
 | pin | direction | C tt_025C_3v30 (fF, rise/fall) | C ss_100C_3v00 (fF, rise/fall) |
 |---|---|---|---|
-| CLK | input | 14.14 / 14.06 | 14.02 / 13.93 |
+| CLK | input | 14.18 / 14.10 | 14.06 / 13.98 |
 | D | input | 3.74 / 3.72 | 3.69 / 3.67 |
 | SCD | input | 3.06 / 3.08 | 3.04 / 3.06 |
 | SCE | input | 8.42 / 8.39 | 8.32 / 8.29 |
@@ -31,38 +31,38 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| RESET_B -> Q (clear) | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3816 | - | -0.00896 |
+| RESET_B -> Q (clear) | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3817 | - | -0.00896 |
 | RESET_B -> Q (clear) | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | -0.08322 |
 | RESET_B -> Q (clear) | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | -0.00766 |
-| RESET_B -> Q (clear) | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | -0.07565 |
+| RESET_B -> Q (clear) | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | -0.07564 |
 | RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 3.7 | - | 0.2793 | - | 0.2175 | - | -0.00896 |
 | RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 27.2 | - | 0.4708 | - | 0.4112 | - | -0.08322 |
 | RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 3.7 | - | 0.3834 | - | 0.3040 | - | -0.00766 |
-| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 27.2 | - | 0.6452 | - | 0.5798 | - | -0.07565 |
-| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3816 | - | -0.01694 |
-| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | -0.12849 |
-| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | -0.01250 |
+| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 27.2 | - | 0.6453 | - | 0.5799 | - | -0.07564 |
+| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3817 | - | -0.01694 |
+| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | -0.12851 |
+| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | -0.01252 |
 | RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | -0.10365 |
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6311 | 0.6772 | 0.3015 | 0.1607 | 0.01688 | -0.01754 |
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8634 | 0.8410 | 0.5095 | 0.3527 | 0.14392 | -0.14490 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.9146 | 0.9884 | 0.4270 | 0.2362 | 0.01403 | -0.01455 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.2297 | 1.2167 | 0.7044 | 0.5156 | 0.11736 | -0.11972 |
-| RESET_B -> Q_N (clear) | tt_025C_3v30 | 3.7 | 0.5424 | - | 0.3088 | - | 0.02117 | - |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6312 | 0.6773 | 0.3015 | 0.1608 | 0.01688 | -0.01753 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8635 | 0.8411 | 0.5094 | 0.3528 | 0.14392 | -0.14491 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.9147 | 0.9885 | 0.4270 | 0.2360 | 0.01402 | -0.01455 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.2298 | 1.2168 | 0.7044 | 0.5156 | 0.11735 | -0.11973 |
+| RESET_B -> Q_N (clear) | tt_025C_3v30 | 3.7 | 0.5425 | - | 0.3088 | - | 0.02117 | - |
 | RESET_B -> Q_N (clear) | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.5085 | - | 0.17487 | - |
-| RESET_B -> Q_N (clear) | ss_100C_3v00 | 3.7 | 0.7189 | - | 0.4864 | - | 0.01801 | - |
-| RESET_B -> Q_N (clear) | ss_100C_3v00 | 27.2 | 0.9139 | - | 0.7039 | - | 0.14448 | - |
+| RESET_B -> Q_N (clear) | ss_100C_3v00 | 3.7 | 0.7190 | - | 0.4864 | - | 0.01801 | - |
+| RESET_B -> Q_N (clear) | ss_100C_3v00 | 27.2 | 0.9140 | - | 0.7039 | - | 0.14448 | - |
 | RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 3.7 | 0.2947 | - | 0.3088 | - | 0.02117 | - |
 | RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 27.2 | 0.4923 | - | 0.5085 | - | 0.17487 | - |
-| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 3.7 | 0.3772 | - | 0.4219 | - | 0.01801 | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 3.7 | 0.3772 | - | 0.4218 | - | 0.01801 | - |
 | RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 27.2 | 0.6593 | - | 0.7039 | - | 0.14448 | - |
-| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 3.7 | 0.5424 | - | 0.2620 | - | 0.01488 | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 3.7 | 0.5425 | - | 0.2620 | - | 0.01488 | - |
 | RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.4155 | - | 0.13328 | - |
-| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 3.7 | 0.7189 | - | 0.4864 | - | 0.01331 | - |
-| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 27.2 | 0.9139 | - | 0.6162 | - | 0.11217 | - |
-| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 3.7 | 0.6286 | 0.6455 | 0.2978 | 0.1491 | 0.01655 | -0.01728 |
-| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 27.2 | 0.8810 | 0.8134 | 0.5048 | 0.3391 | 0.14382 | -0.14450 |
-| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 3.7 | 0.9103 | 0.9438 | 0.4220 | 0.2190 | 0.01352 | -0.01411 |
-| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 27.2 | 1.2537 | 1.1781 | 0.6972 | 0.4960 | 0.11747 | -0.11944 |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 3.7 | 0.7190 | - | 0.4864 | - | 0.01332 | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 27.2 | 0.9140 | - | 0.6162 | - | 0.11217 | - |
+| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 3.7 | 0.6286 | 0.6456 | 0.2978 | 0.1491 | 0.01655 | -0.01728 |
+| CLK -> Q_N (rising_edge) | tt_025C_3v30 | 27.2 | 0.8811 | 0.8135 | 0.5048 | 0.3393 | 0.14383 | -0.14451 |
+| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 3.7 | 0.9103 | 0.9439 | 0.4220 | 0.2190 | 0.01352 | -0.01412 |
+| CLK -> Q_N (rising_edge) | ss_100C_3v00 | 27.2 | 1.2537 | 1.1783 | 0.6974 | 0.4962 | 0.11747 | -0.11945 |
 
 ## Input pin energy (pJ per edge, input slew 0.053 ns)
 
@@ -70,24 +70,24 @@ A condition names the state before the edge; the row without one is the worst of
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | (any) | tt_025C_3v30 | 0.26620 | 0.20218 |
-| CLK | (any) | ss_100C_3v00 | 0.21503 | 0.16654 |
-| CLK | !D&!SCD&!SCE&RESET_B&!Q | tt_025C_3v30 | 0.11516 | 0.19344 |
-| CLK | !D&!SCD&!SCE&RESET_B&!Q | ss_100C_3v00 | 0.09033 | 0.15927 |
-| CLK | !D&!SCD&!SCE&RESET_B&Q | tt_025C_3v30 | 0.26620 | 0.19146 |
-| CLK | !D&!SCD&!SCE&RESET_B&Q | ss_100C_3v00 | 0.21503 | 0.15727 |
-| CLK | D&!SCD&!SCE&RESET_B&!Q | tt_025C_3v30 | 0.25663 | 0.18916 |
-| CLK | D&!SCD&!SCE&RESET_B&!Q | ss_100C_3v00 | 0.20826 | 0.15540 |
-| CLK | D&!SCD&!SCE&RESET_B&Q | tt_025C_3v30 | 0.10077 | 0.20218 |
-| CLK | D&!SCD&!SCE&RESET_B&Q | ss_100C_3v00 | 0.07958 | 0.16654 |
+| CLK | (any) | tt_025C_3v30 | 0.26619 | 0.20223 |
+| CLK | (any) | ss_100C_3v00 | 0.21502 | 0.16658 |
+| CLK | !D&!SCD&!SCE&RESET_B&!Q | tt_025C_3v30 | 0.11516 | 0.19345 |
+| CLK | !D&!SCD&!SCE&RESET_B&!Q | ss_100C_3v00 | 0.09033 | 0.15928 |
+| CLK | !D&!SCD&!SCE&RESET_B&Q | tt_025C_3v30 | 0.26619 | 0.19150 |
+| CLK | !D&!SCD&!SCE&RESET_B&Q | ss_100C_3v00 | 0.21502 | 0.15731 |
+| CLK | D&!SCD&!SCE&RESET_B&!Q | tt_025C_3v30 | 0.25663 | 0.18917 |
+| CLK | D&!SCD&!SCE&RESET_B&!Q | ss_100C_3v00 | 0.20827 | 0.15541 |
+| CLK | D&!SCD&!SCE&RESET_B&Q | tt_025C_3v30 | 0.10078 | 0.20223 |
+| CLK | D&!SCD&!SCE&RESET_B&Q | ss_100C_3v00 | 0.07947 | 0.16658 |
 | D | (any) | tt_025C_3v30 | 0.07484 | 0.13228 |
-| D | (any) | ss_100C_3v00 | 0.06263 | 0.10711 |
+| D | (any) | ss_100C_3v00 | 0.06263 | 0.10712 |
 | D | !CLK&!SCD&!SCE&RESET_B | tt_025C_3v30 | 0.06999 | 0.12547 |
-| D | !CLK&!SCD&!SCE&RESET_B | ss_100C_3v00 | 0.05915 | 0.10249 |
-| D | !CLK&!SCD&SCE&RESET_B | tt_025C_3v30 | -0.01675 | 0.01911 |
+| D | !CLK&!SCD&!SCE&RESET_B | ss_100C_3v00 | 0.05915 | 0.10248 |
+| D | !CLK&!SCD&SCE&RESET_B | tt_025C_3v30 | -0.01673 | 0.01911 |
 | D | !CLK&!SCD&SCE&RESET_B | ss_100C_3v00 | -0.01359 | 0.01575 |
 | D | !CLK&SCD&!SCE&RESET_B | tt_025C_3v30 | 0.06519 | 0.12667 |
-| D | !CLK&SCD&!SCE&RESET_B | ss_100C_3v00 | 0.05514 | 0.10269 |
+| D | !CLK&SCD&!SCE&RESET_B | ss_100C_3v00 | 0.05515 | 0.10269 |
 | D | !CLK&SCD&SCE&RESET_B | tt_025C_3v30 | -0.01660 | 0.01683 |
 | D | !CLK&SCD&SCE&RESET_B | ss_100C_3v00 | -0.01343 | 0.01374 |
 | D | CLK&!SCD&!SCE&RESET_B | tt_025C_3v30 | 0.07484 | 0.12953 |
@@ -95,19 +95,19 @@ A condition names the state before the edge; the row without one is the worst of
 | D | CLK&!SCD&SCE&RESET_B | tt_025C_3v30 | -0.01680 | 0.01903 |
 | D | CLK&!SCD&SCE&RESET_B | ss_100C_3v00 | -0.01365 | 0.01562 |
 | D | CLK&SCD&!SCE&RESET_B | tt_025C_3v30 | 0.07206 | 0.13228 |
-| D | CLK&SCD&!SCE&RESET_B | ss_100C_3v00 | 0.06036 | 0.10711 |
+| D | CLK&SCD&!SCE&RESET_B | ss_100C_3v00 | 0.06035 | 0.10712 |
 | D | CLK&SCD&SCE&RESET_B | tt_025C_3v30 | -0.01673 | 0.01676 |
-| D | CLK&SCD&SCE&RESET_B | ss_100C_3v00 | -0.01360 | 0.01365 |
-| SCD | (any) | tt_025C_3v30 | 0.06431 | 0.11878 |
-| SCD | (any) | ss_100C_3v00 | 0.05365 | 0.09634 |
+| D | CLK&SCD&SCE&RESET_B | ss_100C_3v00 | -0.01359 | 0.01365 |
+| SCD | (any) | tt_025C_3v30 | 0.06430 | 0.11878 |
+| SCD | (any) | ss_100C_3v00 | 0.05364 | 0.09635 |
 | SCD | !CLK&!D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.01751 | 0.01999 |
 | SCD | !CLK&!D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.01411 | 0.01643 |
 | SCD | !CLK&!D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.01728 | 0.01993 |
 | SCD | !CLK&!D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.01399 | 0.01635 |
-| SCD | !CLK&!D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.05642 | 0.10182 |
-| SCD | !CLK&!D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.04766 | 0.08323 |
+| SCD | !CLK&!D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.05641 | 0.10182 |
+| SCD | !CLK&!D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.04767 | 0.08324 |
 | SCD | !CLK&!D&SCE&RESET_B&Q | tt_025C_3v30 | 0.05622 | 0.10192 |
-| SCD | !CLK&!D&SCE&RESET_B&Q | ss_100C_3v00 | 0.04742 | 0.08332 |
+| SCD | !CLK&!D&SCE&RESET_B&Q | ss_100C_3v00 | 0.04743 | 0.08331 |
 | SCD | !CLK&D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.00451 | 0.00597 |
 | SCD | !CLK&D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.00370 | 0.00497 |
 | SCD | !CLK&D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.00430 | 0.00603 |
@@ -115,107 +115,107 @@ A condition names the state before the edge; the row without one is the worst of
 | SCD | !CLK&D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.05691 | 0.11281 |
 | SCD | !CLK&D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.04787 | 0.09154 |
 | SCD | !CLK&D&SCE&RESET_B&Q | tt_025C_3v30 | 0.05691 | 0.11277 |
-| SCD | !CLK&D&SCE&RESET_B&Q | ss_100C_3v00 | 0.04791 | 0.09147 |
+| SCD | !CLK&D&SCE&RESET_B&Q | ss_100C_3v00 | 0.04790 | 0.09149 |
 | SCD | CLK&!D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.01745 | 0.01989 |
-| SCD | CLK&!D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.01410 | 0.01635 |
-| SCD | CLK&!D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.01730 | 0.01989 |
-| SCD | CLK&!D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.01400 | 0.01628 |
+| SCD | CLK&!D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.01409 | 0.01635 |
+| SCD | CLK&!D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.01729 | 0.01989 |
+| SCD | CLK&!D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.01401 | 0.01628 |
 | SCD | CLK&!D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.06364 | 0.10743 |
 | SCD | CLK&!D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.05321 | 0.08771 |
 | SCD | CLK&!D&SCE&RESET_B&Q | tt_025C_3v30 | 0.06317 | 0.10799 |
-| SCD | CLK&!D&SCE&RESET_B&Q | ss_100C_3v00 | 0.05278 | 0.08818 |
+| SCD | CLK&!D&SCE&RESET_B&Q | ss_100C_3v00 | 0.05279 | 0.08818 |
 | SCD | CLK&D&!SCE&RESET_B&!Q | tt_025C_3v30 | -0.00456 | 0.00588 |
 | SCD | CLK&D&!SCE&RESET_B&!Q | ss_100C_3v00 | -0.00374 | 0.00486 |
 | SCD | CLK&D&!SCE&RESET_B&Q | tt_025C_3v30 | -0.00452 | 0.00591 |
 | SCD | CLK&D&!SCE&RESET_B&Q | ss_100C_3v00 | -0.00372 | 0.00493 |
-| SCD | CLK&D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.06431 | 0.11828 |
-| SCD | CLK&D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.05365 | 0.09589 |
+| SCD | CLK&D&SCE&RESET_B&!Q | tt_025C_3v30 | 0.06430 | 0.11828 |
+| SCD | CLK&D&SCE&RESET_B&!Q | ss_100C_3v00 | 0.05364 | 0.09589 |
 | SCD | CLK&D&SCE&RESET_B&Q | tt_025C_3v30 | 0.06380 | 0.11878 |
-| SCD | CLK&D&SCE&RESET_B&Q | ss_100C_3v00 | 0.05323 | 0.09634 |
+| SCD | CLK&D&SCE&RESET_B&Q | ss_100C_3v00 | 0.05323 | 0.09635 |
 | SCE | (any) | tt_025C_3v30 | 0.11374 | 0.16340 |
 | SCE | (any) | ss_100C_3v00 | 0.09231 | 0.13363 |
 | SCE | !CLK&!D&!SCD&RESET_B | tt_025C_3v30 | -0.00982 | 0.06458 |
 | SCE | !CLK&!D&!SCD&RESET_B | ss_100C_3v00 | -0.00739 | 0.05349 |
-| SCE | !CLK&!D&SCD&RESET_B | tt_025C_3v30 | 0.06507 | 0.15748 |
-| SCE | !CLK&!D&SCD&RESET_B | ss_100C_3v00 | 0.05516 | 0.12887 |
-| SCE | !CLK&D&!SCD&RESET_B | tt_025C_3v30 | 0.10794 | 0.14113 |
+| SCE | !CLK&!D&SCD&RESET_B | tt_025C_3v30 | 0.06507 | 0.15749 |
+| SCE | !CLK&!D&SCD&RESET_B | ss_100C_3v00 | 0.05516 | 0.12886 |
+| SCE | !CLK&D&!SCD&RESET_B | tt_025C_3v30 | 0.10794 | 0.14114 |
 | SCE | !CLK&D&!SCD&RESET_B | ss_100C_3v00 | 0.08766 | 0.11748 |
 | SCE | !CLK&D&SCD&RESET_B | tt_025C_3v30 | 0.01025 | 0.07942 |
 | SCE | !CLK&D&SCD&RESET_B | ss_100C_3v00 | 0.00877 | 0.06593 |
 | SCE | CLK&!D&!SCD&RESET_B | tt_025C_3v30 | -0.00984 | 0.06453 |
-| SCE | CLK&!D&!SCD&RESET_B | ss_100C_3v00 | -0.00743 | 0.05344 |
+| SCE | CLK&!D&!SCD&RESET_B | ss_100C_3v00 | -0.00743 | 0.05343 |
 | SCE | CLK&!D&SCD&RESET_B | tt_025C_3v30 | 0.07257 | 0.16340 |
 | SCE | CLK&!D&SCD&RESET_B | ss_100C_3v00 | 0.06101 | 0.13363 |
-| SCE | CLK&D&!SCD&RESET_B | tt_025C_3v30 | 0.11374 | 0.14823 |
+| SCE | CLK&D&!SCD&RESET_B | tt_025C_3v30 | 0.11374 | 0.14824 |
 | SCE | CLK&D&!SCD&RESET_B | ss_100C_3v00 | 0.09231 | 0.12305 |
-| SCE | CLK&D&SCD&RESET_B | tt_025C_3v30 | 0.01023 | 0.07934 |
+| SCE | CLK&D&SCD&RESET_B | tt_025C_3v30 | 0.01022 | 0.07934 |
 | SCE | CLK&D&SCD&RESET_B | ss_100C_3v00 | 0.00873 | 0.06583 |
-| RESET_B | (any) | tt_025C_3v30 | 0.00831 | 0.95100 |
-| RESET_B | (any) | ss_100C_3v00 | 0.01020 | 0.76658 |
+| RESET_B | (any) | tt_025C_3v30 | 0.00831 | 0.95107 |
+| RESET_B | (any) | ss_100C_3v00 | 0.01021 | 0.76664 |
 | RESET_B | !CLK&!D&!SCD&!SCE&!Q | tt_025C_3v30 | -0.09827 | 0.13469 |
-| RESET_B | !CLK&!D&!SCD&!SCE&!Q | ss_100C_3v00 | -0.07965 | 0.11078 |
-| RESET_B | !CLK&!D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.34640 |
-| RESET_B | !CLK&!D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.28024 |
-| RESET_B | !CLK&!D&!SCD&SCE&!Q | tt_025C_3v30 | -0.09817 | 0.13465 |
+| RESET_B | !CLK&!D&!SCD&!SCE&!Q | ss_100C_3v00 | -0.07965 | 0.11077 |
+| RESET_B | !CLK&!D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.34639 |
+| RESET_B | !CLK&!D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.28023 |
+| RESET_B | !CLK&!D&!SCD&SCE&!Q | tt_025C_3v30 | -0.09816 | 0.13465 |
 | RESET_B | !CLK&!D&!SCD&SCE&!Q | ss_100C_3v00 | -0.07956 | 0.11074 |
 | RESET_B | !CLK&!D&!SCD&SCE&Q | tt_025C_3v30 | - | 0.34636 |
 | RESET_B | !CLK&!D&!SCD&SCE&Q | ss_100C_3v00 | - | 0.28018 |
-| RESET_B | !CLK&!D&SCD&!SCE&!Q | tt_025C_3v30 | -0.09816 | 0.13467 |
-| RESET_B | !CLK&!D&SCD&!SCE&!Q | ss_100C_3v00 | -0.07954 | 0.11078 |
+| RESET_B | !CLK&!D&SCD&!SCE&!Q | tt_025C_3v30 | -0.09817 | 0.13467 |
+| RESET_B | !CLK&!D&SCD&!SCE&!Q | ss_100C_3v00 | -0.07954 | 0.11077 |
 | RESET_B | !CLK&!D&SCD&!SCE&Q | tt_025C_3v30 | - | 0.34641 |
 | RESET_B | !CLK&!D&SCD&!SCE&Q | ss_100C_3v00 | - | 0.28028 |
-| RESET_B | !CLK&!D&SCD&SCE&!Q | tt_025C_3v30 | -0.01923 | 0.20483 |
+| RESET_B | !CLK&!D&SCD&SCE&!Q | tt_025C_3v30 | -0.01930 | 0.20483 |
 | RESET_B | !CLK&!D&SCD&SCE&!Q | ss_100C_3v00 | -0.01360 | 0.16864 |
-| RESET_B | !CLK&!D&SCD&SCE&Q | tt_025C_3v30 | - | 0.41753 |
+| RESET_B | !CLK&!D&SCD&SCE&Q | tt_025C_3v30 | - | 0.41752 |
 | RESET_B | !CLK&!D&SCD&SCE&Q | ss_100C_3v00 | - | 0.33879 |
-| RESET_B | !CLK&D&!SCD&!SCE&!Q | tt_025C_3v30 | -0.00505 | 0.22551 |
-| RESET_B | !CLK&D&!SCD&!SCE&!Q | ss_100C_3v00 | -0.00174 | 0.18511 |
+| RESET_B | !CLK&D&!SCD&!SCE&!Q | tt_025C_3v30 | -0.00505 | 0.22550 |
+| RESET_B | !CLK&D&!SCD&!SCE&!Q | ss_100C_3v00 | -0.00179 | 0.18511 |
 | RESET_B | !CLK&D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.43981 |
 | RESET_B | !CLK&D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.35669 |
-| RESET_B | !CLK&D&!SCD&SCE&!Q | tt_025C_3v30 | -0.09810 | 0.13462 |
-| RESET_B | !CLK&D&!SCD&SCE&!Q | ss_100C_3v00 | -0.07949 | 0.11073 |
+| RESET_B | !CLK&D&!SCD&SCE&!Q | tt_025C_3v30 | -0.09811 | 0.13462 |
+| RESET_B | !CLK&D&!SCD&SCE&!Q | ss_100C_3v00 | -0.07948 | 0.11073 |
 | RESET_B | !CLK&D&!SCD&SCE&Q | tt_025C_3v30 | - | 0.34626 |
 | RESET_B | !CLK&D&!SCD&SCE&Q | ss_100C_3v00 | - | 0.28019 |
 | RESET_B | !CLK&D&SCD&!SCE&!Q | tt_025C_3v30 | -0.00764 | 0.21750 |
-| RESET_B | !CLK&D&SCD&!SCE&!Q | ss_100C_3v00 | -0.00393 | 0.17867 |
+| RESET_B | !CLK&D&SCD&!SCE&!Q | ss_100C_3v00 | -0.00394 | 0.17867 |
 | RESET_B | !CLK&D&SCD&!SCE&Q | tt_025C_3v30 | - | 0.43072 |
 | RESET_B | !CLK&D&SCD&!SCE&Q | ss_100C_3v00 | - | 0.34940 |
-| RESET_B | !CLK&D&SCD&SCE&!Q | tt_025C_3v30 | -0.01914 | 0.20445 |
+| RESET_B | !CLK&D&SCD&SCE&!Q | tt_025C_3v30 | -0.01914 | 0.20459 |
 | RESET_B | !CLK&D&SCD&SCE&!Q | ss_100C_3v00 | -0.01351 | 0.16842 |
-| RESET_B | !CLK&D&SCD&SCE&Q | tt_025C_3v30 | - | 0.41729 |
-| RESET_B | !CLK&D&SCD&SCE&Q | ss_100C_3v00 | - | 0.33857 |
-| RESET_B | CLK&!D&!SCD&!SCE&!Q | tt_025C_3v30 | -0.09173 | 0.12995 |
+| RESET_B | !CLK&D&SCD&SCE&Q | tt_025C_3v30 | - | 0.41728 |
+| RESET_B | !CLK&D&SCD&SCE&Q | ss_100C_3v00 | - | 0.33858 |
+| RESET_B | CLK&!D&!SCD&!SCE&!Q | tt_025C_3v30 | -0.09172 | 0.12995 |
 | RESET_B | CLK&!D&!SCD&!SCE&!Q | ss_100C_3v00 | -0.07341 | 0.10683 |
-| RESET_B | CLK&!D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.77416 |
-| RESET_B | CLK&!D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.62671 |
-| RESET_B | CLK&!D&!SCD&SCE&!Q | tt_025C_3v30 | -0.09162 | 0.12992 |
-| RESET_B | CLK&!D&!SCD&SCE&!Q | ss_100C_3v00 | -0.07332 | 0.10680 |
-| RESET_B | CLK&!D&!SCD&SCE&Q | tt_025C_3v30 | - | 0.77417 |
-| RESET_B | CLK&!D&!SCD&SCE&Q | ss_100C_3v00 | - | 0.62670 |
+| RESET_B | CLK&!D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.77423 |
+| RESET_B | CLK&!D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.62676 |
+| RESET_B | CLK&!D&!SCD&SCE&!Q | tt_025C_3v30 | -0.09162 | 0.12991 |
+| RESET_B | CLK&!D&!SCD&SCE&!Q | ss_100C_3v00 | -0.07333 | 0.10680 |
+| RESET_B | CLK&!D&!SCD&SCE&Q | tt_025C_3v30 | - | 0.77425 |
+| RESET_B | CLK&!D&!SCD&SCE&Q | ss_100C_3v00 | - | 0.62677 |
 | RESET_B | CLK&!D&SCD&!SCE&!Q | tt_025C_3v30 | -0.09162 | 0.12992 |
-| RESET_B | CLK&!D&SCD&!SCE&!Q | ss_100C_3v00 | -0.07331 | 0.10682 |
-| RESET_B | CLK&!D&SCD&!SCE&Q | tt_025C_3v30 | - | 0.77419 |
-| RESET_B | CLK&!D&SCD&!SCE&Q | ss_100C_3v00 | - | 0.62679 |
+| RESET_B | CLK&!D&SCD&!SCE&!Q | ss_100C_3v00 | -0.07330 | 0.10681 |
+| RESET_B | CLK&!D&SCD&!SCE&Q | tt_025C_3v30 | - | 0.77426 |
+| RESET_B | CLK&!D&SCD&!SCE&Q | ss_100C_3v00 | - | 0.62684 |
 | RESET_B | CLK&!D&SCD&SCE&!Q | tt_025C_3v30 | -0.00586 | 0.20547 |
 | RESET_B | CLK&!D&SCD&SCE&!Q | ss_100C_3v00 | -0.00165 | 0.16899 |
-| RESET_B | CLK&!D&SCD&SCE&Q | tt_025C_3v30 | - | 0.91814 |
-| RESET_B | CLK&!D&SCD&SCE&Q | ss_100C_3v00 | - | 0.74035 |
+| RESET_B | CLK&!D&SCD&SCE&Q | tt_025C_3v30 | - | 0.91821 |
+| RESET_B | CLK&!D&SCD&SCE&Q | ss_100C_3v00 | - | 0.74040 |
 | RESET_B | CLK&D&!SCD&!SCE&!Q | tt_025C_3v30 | 0.00831 | 0.22604 |
-| RESET_B | CLK&D&!SCD&!SCE&!Q | ss_100C_3v00 | 0.01020 | 0.18534 |
-| RESET_B | CLK&D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.95100 |
-| RESET_B | CLK&D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.76658 |
+| RESET_B | CLK&D&!SCD&!SCE&!Q | ss_100C_3v00 | 0.01021 | 0.18533 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | tt_025C_3v30 | - | 0.95107 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | ss_100C_3v00 | - | 0.76664 |
 | RESET_B | CLK&D&!SCD&SCE&!Q | tt_025C_3v30 | -0.09156 | 0.12987 |
 | RESET_B | CLK&D&!SCD&SCE&!Q | ss_100C_3v00 | -0.07324 | 0.10678 |
-| RESET_B | CLK&D&!SCD&SCE&Q | tt_025C_3v30 | - | 0.77415 |
-| RESET_B | CLK&D&!SCD&SCE&Q | ss_100C_3v00 | - | 0.62684 |
-| RESET_B | CLK&D&SCD&!SCE&!Q | tt_025C_3v30 | 0.00574 | 0.21806 |
-| RESET_B | CLK&D&SCD&!SCE&!Q | ss_100C_3v00 | 0.00801 | 0.17893 |
-| RESET_B | CLK&D&SCD&!SCE&Q | tt_025C_3v30 | - | 0.93614 |
-| RESET_B | CLK&D&SCD&!SCE&Q | ss_100C_3v00 | - | 0.75480 |
+| RESET_B | CLK&D&!SCD&SCE&Q | tt_025C_3v30 | - | 0.77422 |
+| RESET_B | CLK&D&!SCD&SCE&Q | ss_100C_3v00 | - | 0.62688 |
+| RESET_B | CLK&D&SCD&!SCE&!Q | tt_025C_3v30 | 0.00573 | 0.21806 |
+| RESET_B | CLK&D&SCD&!SCE&!Q | ss_100C_3v00 | 0.00801 | 0.17892 |
+| RESET_B | CLK&D&SCD&!SCE&Q | tt_025C_3v30 | - | 0.93622 |
+| RESET_B | CLK&D&SCD&!SCE&Q | ss_100C_3v00 | - | 0.75486 |
 | RESET_B | CLK&D&SCD&SCE&!Q | tt_025C_3v30 | -0.00570 | 0.20523 |
-| RESET_B | CLK&D&SCD&SCE&!Q | ss_100C_3v00 | -0.00156 | 0.16876 |
-| RESET_B | CLK&D&SCD&SCE&Q | tt_025C_3v30 | - | 0.91767 |
-| RESET_B | CLK&D&SCD&SCE&Q | ss_100C_3v00 | - | 0.73992 |
+| RESET_B | CLK&D&SCD&SCE&!Q | ss_100C_3v00 | -0.00157 | 0.16877 |
+| RESET_B | CLK&D&SCD&SCE&Q | tt_025C_3v30 | - | 0.91775 |
+| RESET_B | CLK&D&SCD&SCE&Q | ss_100C_3v00 | - | 0.74000 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
@@ -234,10 +234,10 @@ A condition names the state before the edge; the row without one is the worst of
 | D | hold_rising vs CLK | !SCD&!SCE&RESET_B | tt_025C_3v30 | -0.1113 .. 0.0938 | -0.3867 .. -0.0156 |
 | D | hold_rising vs CLK | !SCD&!SCE&RESET_B | ss_100C_3v00 | -0.0703 .. 0.1426 | -0.3320 .. 0.0156 |
 | D | hold_rising vs CLK | SCD&!SCE&RESET_B | tt_025C_3v30 | -0.0762 .. 0.1074 | -0.4414 .. -0.0977 |
-| D | hold_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_3v00 | -0.0371 .. 0.1621 | -0.4102 .. -0.0996 |
+| D | hold_rising vs CLK | SCD&!SCE&RESET_B | ss_100C_3v00 | -0.0371 .. 0.1621 | -0.4102 .. -0.0977 |
 | SCD | setup_rising vs CLK | (none: the worst of the states) | tt_025C_3v30 | 0.3301 .. 0.7285 | 0.3555 .. 1.0371 |
 | SCD | setup_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | 0.5059 .. 0.8574 | 0.4922 .. 1.0898 |
-| SCD | setup_rising vs CLK | !D&SCE&RESET_B | tt_025C_3v30 | 0.3125 .. 0.7227 | 0.2402 .. 0.9062 |
+| SCD | setup_rising vs CLK | !D&SCE&RESET_B | tt_025C_3v30 | 0.3125 .. 0.7227 | 0.2402 .. 0.9082 |
 | SCD | setup_rising vs CLK | !D&SCE&RESET_B | ss_100C_3v00 | 0.4805 .. 0.8320 | 0.3418 .. 0.9297 |
 | SCD | setup_rising vs CLK | D&SCE&RESET_B | tt_025C_3v30 | 0.3301 .. 0.7285 | 0.3555 .. 1.0371 |
 | SCD | setup_rising vs CLK | D&SCE&RESET_B | ss_100C_3v00 | 0.5059 .. 0.8574 | 0.4922 .. 1.0898 |
@@ -249,7 +249,7 @@ A condition names the state before the edge; the row without one is the worst of
 | SCD | hold_rising vs CLK | D&SCE&RESET_B | ss_100C_3v00 | 0.0547 .. 0.2148 | -0.4902 .. -0.0547 |
 | SCE | setup_rising vs CLK | (none: the worst of the states) | tt_025C_3v30 | 0.4492 .. 0.8301 | 0.4707 .. 1.0078 |
 | SCE | setup_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | 0.6270 .. 1.0000 | 0.7129 .. 1.1367 |
-| SCE | setup_rising vs CLK | !D&SCD&RESET_B | tt_025C_3v30 | 0.3301 .. 0.6309 | 0.3223 .. 1.0078 |
+| SCE | setup_rising vs CLK | !D&SCD&RESET_B | tt_025C_3v30 | 0.3301 .. 0.6309 | 0.3203 .. 1.0078 |
 | SCE | setup_rising vs CLK | !D&SCD&RESET_B | ss_100C_3v00 | 0.5039 .. 0.7500 | 0.4453 .. 1.0488 |
 | SCE | setup_rising vs CLK | D&!SCD&RESET_B | tt_025C_3v30 | 0.4492 .. 0.8301 | 0.4707 .. 1.0019 |
 | SCE | setup_rising vs CLK | D&!SCD&RESET_B | ss_100C_3v00 | 0.6270 .. 1.0000 | 0.7129 .. 1.1367 |
@@ -257,7 +257,7 @@ A condition names the state before the edge; the row without one is the worst of
 | SCE | hold_rising vs CLK | (none: the worst of the states) | ss_100C_3v00 | 0.1367 .. 0.2168 | -0.2676 .. 0.0859 |
 | SCE | hold_rising vs CLK | !D&SCD&RESET_B | tt_025C_3v30 | 0.0449 .. 0.2012 | -0.5020 .. -0.0312 |
 | SCE | hold_rising vs CLK | !D&SCD&RESET_B | ss_100C_3v00 | 0.1367 .. 0.2168 | -0.4492 .. -0.0098 |
-| SCE | hold_rising vs CLK | D&!SCD&RESET_B | tt_025C_3v30 | -0.3203 .. -0.1523 | -0.3340 .. 0.0508 |
+| SCE | hold_rising vs CLK | D&!SCD&RESET_B | tt_025C_3v30 | -0.3203 .. -0.1504 | -0.3340 .. 0.0508 |
 | SCE | hold_rising vs CLK | D&!SCD&RESET_B | ss_100C_3v00 | -0.3926 .. -0.1777 | -0.2676 .. 0.0859 |
 | RESET_B | min_pulse_width vs RESET_B | (any) | tt_025C_3v30 | - | 0.2407 .. 2.5010 |
 | RESET_B | min_pulse_width vs RESET_B | (any) | ss_100C_3v00 | - | 0.3227 .. 2.5010 |
@@ -272,11 +272,11 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 
 | offset ns | CLK->Q tt_025C_3v30 | D->Q tt_025C_3v30 | CLK->Q ss_100C_3v00 | D->Q ss_100C_3v00 |
 |---|---|---|---|---|
-| 0.400 | 0.7088 | 1.1088 | 1.3304 | 1.7304 |
-| 0.350 | 0.7609 | 1.1109 | 1.4619 | 1.8119 |
-| 0.300 | 0.8346 | 1.1346 | 1.7134 | 2.0134 |
+| 0.400 | 0.7089 | 1.1089 | 1.3305 | 1.7305 |
+| 0.350 | 0.7610 | 1.1110 | 1.4620 | 1.8120 |
+| 0.300 | 0.8347 | 1.1347 | 1.7138 | 2.0138 |
 | 0.250 | 0.9363 | 1.1863 | - | - |
-| 0.200 | 1.1336 | 1.3336 | - | - |
+| 0.200 | 1.1337 | 1.3337 | - | - |
 | 0.150 | - | - | - | - |
 | 0.100 | - | - | - | - |
 | 0.050 | - | - | - | - |
