@@ -166,12 +166,12 @@ proc vtr::band_tap_cuts {T A key r W} {
             lassign [lrange $s 4 7] x1 y1 x2 y2
             if {$y2 <= $lo || $y1 >= $hi} continue
             if {$x2 + $e > $c1 && $x1 - $e < $c2} {
-                vtr::fmt::fail "[lindex $s 0] at x [expr {$x1/1000.0}] um is within [expr {$e/1000.0}] um of the contact band's cut around a tap contact ([expr {$c1/1000.0}]..[expr {$c2/1000.0}] um)"
+                error "band_tap_cuts: [lindex $s 0] at x [expr {$x1/1000.0}] um is within [expr {$e/1000.0}] um of the contact band's cut around a tap contact ([expr {$c1/1000.0}]..[expr {$c2/1000.0}] um)"
             }
         }
         foreach n [list $c1 [expr {$W - $c2}]] {
             if {$n > 0 && $n < [dict get $sp space]} {
-                vtr::fmt::fail "contact band piece of [expr {$n/1000.0}] um beside a tap contact at the cell edge (under [expr {[dict get $sp space]/1000.0}] um)"
+                error "band_tap_cuts: contact band piece of [expr {$n/1000.0}] um beside a tap contact at the cell edge (under [expr {[dict get $sp space]/1000.0}] um)"
             }
         }
     }
@@ -408,8 +408,11 @@ proc vtr::build {tplfile cellfile out} {
         error "$name: compacted to [dict get $P sites] sites, wider than its uncompacted placement ([dict get $G sites])"
     }
     foreach d {mag gds lef width tmp} { file mkdir [file join $out $d] }
+    # the implant list first: its checks (HVNTM band, contact band) must stop the build
+    # before any view is written
+    write_implants $T $A $W [file join $out tmp $name.implants]
     vtr::views::write $T $C $E $P $A $name $out
-    write_implants $T $A $W [file join $out gds $name.implants]
+    file rename -force [file join $out tmp $name.implants] [file join $out gds $name.implants]
     set f [open [file join $out tmp $name.width] w]
     puts $f "[dict get $C name],[dict get $G sites],[dict get $P sites],[dict get $C kit]"
     close $f

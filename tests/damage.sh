@@ -125,5 +125,21 @@ sed -E 's/assign +([A-Z]+) *= *(.*);/assign \1 = ~(\2);/' models/$C8.v > $D/$C8.
 if python3 char/funcsim.py --template $T --cell $C8 --netlist build/$T/pex/${LIB}__$C8.spice --corner tt --model $D/$C8.v --out $D/sim_$C8.log >/dev/null 2>&1; then
   bad "damage 7b (model of $C8 inverted): the simulation passed"
 else ok "damage 7b (model of $C8 inverted): caught by the post-extraction simulation"; fi
+# ---- 8. hv: the HVNTM band's top (templates/hv.tcl hvntm_band y2) one grid step (5 nm) under
+# the highest MV n-diffusion plus hvntm.3: the retargeter must refuse to build; at the
+# template's value (just inside) the same cell builds
+C9=$(pick inv_x1 buf_x2 tielo xor2_x1)
+mkdir -p $D/d8
+y2=$(sed -n 's/.*hvntm_band {.* y2 \([0-9]*\) .*/\1/p' templates/hv.tcl)
+sed "s/\(hvntm_band {.* y2 \)$y2 /\1$(( y2 - 5 )) /" templates/hv.tcl > $D/d8/hv.tcl
+if [ -z "$y2" ] || cmp -s templates/hv.tcl $D/d8/hv.tcl; then bad "damage 8: no hvntm_band y2 in templates/hv.tcl to lower"
+else
+  VTR_TEMPLATE=$D/d8/hv.tcl VTR_CELL=cells/$C9.tcl VTR_OUT=$D/d8/low $MAGIC retarget/vtr.tcl </dev/null >$D/d8/low.log 2>&1; rc=$?
+  VTR_TEMPLATE=templates/hv.tcl VTR_CELL=cells/$C9.tcl VTR_OUT=$D/d8/ok $MAGIC retarget/vtr.tcl </dev/null >$D/d8/ok.log 2>&1; rc2=$?
+  msg=$(grep -m1 "hvntm_band" $D/d8/low.log)
+  if [ $rc != 0 ] && [ -n "$msg" ] && [ ! -e $D/d8/low/gds/vtr_hv__$C9.gds ] && [ $rc2 = 0 ] && [ -s $D/d8/ok/gds/vtr_hv__$C9.gds ]; then
+    ok "damage 8 (hv HVNTM band top $y2 -> $(( y2 - 5 )) nm, $C9): the retargeter refuses ($(echo "$msg" | sed 's/.*hvntm_band: //' | cut -c1-90)); at $y2 it builds"
+  else bad "damage 8 (hv HVNTM band top $(( y2 - 5 )) nm, $C9): exit $rc '$msg', at $y2 exit $rc2"; fi
+fi
 echo "damage: $P passed, $F failed"
 [ $F = 0 ]
