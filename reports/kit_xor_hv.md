@@ -4,21 +4,21 @@ Layers (kit GDS numbers): diff 65/20, poly 66/20, met1 68/20. Each of our cells 
 
 | our cell | width (um) | kit cells compared | equal to | closest kit cell | differing fraction | diff | poly | met1 | all drawn layers |
 |---|---|---|---|---|---|---|---|---|---|
-| vtr_hv__inv_x1 | 1.44 | 445 (all) | none | sky130_fd_sc_hd__decap_3 (as placed) | 67.5 % | 77.3 % | 53.9 % | 67.6 % | 79.5 % |
-| vtr_hv__inv_x4 | 3.84 | 445 (all) | none | sky130_fd_sc_hd__decap_8 (as placed) | 63.1 % | 76.6 % | 49.8 % | 61.9 % | 78.3 % |
-| vtr_hv__buf_x2 | 3.36 | 445 (all) | none | sky130_fd_sc_hd__decap_8 (as placed) | 67.5 % | 78.7 % | 59.7 % | 61.3 % | 79.6 % |
-| vtr_hv__xor2_x1 | 5.76 | 445 (all) | none | sky130_ef_sc_hd__decap_12 (as placed) | 68.7 % | 77.4 % | 60.0 % | 68.5 % | 79.4 % |
-| vtr_hv__tiehi | 2.40 | 445 (all) | none | sky130_fd_sc_hd__decap_4 (as placed) | 67.5 % | 77.0 % | 60.0 % | 63.9 % | 81.8 % |
-| vtr_hv__tielo | 1.44 | 445 (all) | none | sky130_fd_sc_hd__decap_3 (as placed) | 68.9 % | 82.5 % | 52.8 % | 67.6 % | 82.2 % |
-| vtr_hv__tap | 0.96 | 445 (all) | none | sky130_fd_sc_hd__fill_2 (as placed) | 67.6 % | 0.0 % | 0.0 % | 67.6 % | 89.2 % |
-| vtr_hv__fill1 | 0.48 | 445 (all) | none | sky130_fd_sc_hd__fill_1 (as placed) | 67.6 % | 0.0 % | 0.0 % | 67.6 % | 86.5 % |
-| vtr_hv__fill2 | 0.96 | 445 (all) | none | sky130_fd_sc_hd__fill_2 (as placed) | 67.6 % | 0.0 % | 0.0 % | 67.6 % | 86.8 % |
-| vtr_hv__fill4 | 1.92 | 445 (all) | none | sky130_fd_sc_hd__fill_4 (as placed) | 67.6 % | 0.0 % | 0.0 % | 67.6 % | 87.0 % |
-| vtr_hv__decap4 | 2.88 | 445 (all) | none | sky130_fd_sc_hd__decap_6 (as placed) | 66.2 % | 80.1 % | 54.7 % | 67.6 % | 80.8 % |
-| vtr_hv__saffnand_x1 | 16.32 | 445 (all) | none | sky130_fd_sc_hd__lpflow_isobufsrc_16 (mirrored) | 77.6 % | 81.0 % | 78.9 % | 72.3 % | 81.3 % |
-| vtr_hv__dfftg_x1 | 12.96 | 445 (all) | none | sky130_fd_sc_hd__macro_sparecell (mirrored) | 77.2 % | 84.3 % | 75.6 % | 71.1 % | 81.0 % |
-| vtr_hv__saffsym_x1 | 22.56 | 445 (all) | none | sky130_fd_sc_hd__lpflow_isobufsrc_16 (as placed) | 82.7 % | 86.3 % | 84.4 % | 77.5 % | 84.9 % |
-| vtr_hv__saffscan_x1 | 30.72 | 445 (all) | none | sky130_fd_sc_hd__lpflow_isobufsrc_16 (as placed) | 85.0 % | 86.9 % | 85.8 % | 82.4 % | 88.9 % |
+| vtr_hv__inv_x1 | 1.44 | 445 (all) | none | sky130_fd_sc_hd__decap_3 (as placed) | 67.5 % | 77.3 % | 53.9 % | 67.6 % | 79.7 % |
+| vtr_hv__inv_x4 | 3.84 | 445 (all) | none | sky130_fd_sc_hd__decap_8 (as placed) | 63.1 % | 76.6 % | 49.8 % | 61.9 % | 78.4 % |
+| vtr_hv__buf_x2 | 3.36 | 445 (all) | none | sky130_fd_sc_hd__decap_8 (as placed) | 67.5 % | 78.7 % | 59.7 % | 61.3 % | 79.8 % |
+| vtr_hv__xor2_x1 | 5.76 | 445 (all) | none | sky130_ef_sc_hd__decap_12 (as placed) | 68.7 % | 77.4 % | 60.0 % | 68.5 % | 79.6 % |
+| vtr_hv__tiehi | 2.40 | 445 (all) | none | sky130_fd_sc_hd__decap_4 (as placed) | 67.5 % | 77.0 % | 60.0 % | 63.9 % | 82.1 % |
+| vtr_hv__tielo | 1.44 | 445 (all) | none | sky130_fd_sc_hd__decap_3 (as placed) | 68.9 % | 82.5 % | 52.8 % | 67.6 % | 82.3 % |
+| vtr_hv__tap | 0.96 | 445 (all) | none | sky130_fd_sc_hd__fill_2 (as placed) | 67.6 % | 0.0 % | 0.0 % | 67.6 % | 87.7 % |
+| vtr_hv__fill1 | 0.48 | 445 (all) | none | sky130_fd_sc_hd__fill_1 (as placed) | 67.6 % | 0.0 % | 0.0 % | 67.6 % | 87.4 % |
+| vtr_hv__fill2 | 0.96 | 445 (all) | none | sky130_fd_sc_hd__fill_2 (as placed) | 67.6 % | 0.0 % | 0.0 % | 67.6 % | 87.8 % |
+| vtr_hv__fill4 | 1.92 | 445 (all) | none | sky130_fd_sc_hd__fill_4 (as placed) | 67.6 % | 0.0 % | 0.0 % | 67.6 % | 88.0 % |
+| vtr_hv__decap4 | 2.88 | 445 (all) | none | sky130_fd_sc_hd__decap_6 (as placed) | 66.2 % | 80.1 % | 54.7 % | 67.6 % | 81.0 % |
+| vtr_hv__saffnand_x1 | 16.32 | 445 (all) | none | sky130_fd_sc_hd__lpflow_isobufsrc_16 (mirrored) | 77.6 % | 81.0 % | 78.9 % | 72.3 % | 81.7 % |
+| vtr_hv__dfftg_x1 | 12.96 | 445 (all) | none | sky130_fd_sc_hd__macro_sparecell (mirrored) | 77.2 % | 84.3 % | 75.6 % | 71.1 % | 81.2 % |
+| vtr_hv__saffsym_x1 | 22.56 | 445 (all) | none | sky130_fd_sc_hd__lpflow_isobufsrc_16 (as placed) | 82.7 % | 86.3 % | 84.4 % | 77.5 % | 85.2 % |
+| vtr_hv__saffscan_x1 | 30.72 | 445 (all) | none | sky130_fd_sc_hd__lpflow_isobufsrc_16 (as placed) | 85.0 % | 86.9 % | 85.8 % | 82.4 % | 89.0 % |
 
 Cells equal to a kit cell on these layers: 0 of 15.
 
