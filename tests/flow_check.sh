@@ -300,9 +300,15 @@ PY
   magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$PF/g2m.tcl" </dev/null > "$PF/g2m.log" 2>&1
   mv "$PF/mag/$TOP.mag" "$PF/mag/${TOP}_planted.mag" 2>/dev/null
   sed -i "s/^use $TOP /&/" "$PF/mag/${TOP}_planted.mag" 2>/dev/null
-  n=$(signoff/drc_magic.sh "$T" "${TOP}_planted" "$PF/mag" "$PF/magic.txt" 2>&1 | awk '$1=="magic_drc"{print $3}')
+  ml=$(MAGIC_DERIVED="$MAGIC_DERIVED" signoff/drc_magic.sh "$T" "${TOP}_planted" "$PF/mag" "$PF/magic.txt" 2>&1 | tail -1)
+  n=$(echo "$ml" | awk '$1=="magic_drc"{print $3}'); d=$(echo "$ml" | sed -n 's/.* derived=\([0-9]*\) .*/\1/p')
   m=$(grep -v "^	" "$PF/magic.txt" 2>/dev/null | grep "(met1.2)" | cut -f1)
   [ "${m:-0}" -gt 0 ] 2>/dev/null && ok "flow: planted m1.2 sliver found by Magic drc(full) ($m met1.2 boxes of $n)" || bad "flow: planted m1.2 sliver missed by Magic drc(full) (${n:-?} boxes, none met1.2)"
+  # the boxes counted apart as Magic's derived layers (MAGIC_DERIVED) do not take it in
+  if [ -n "$MAGIC_DERIVED" ]; then
+    [ -n "$d" ] && [ "${n:-0}" -gt "$d" ] 2>/dev/null && ok "flow: planted m1.2 sliver is not counted with Magic's derived layers ($d of $n boxes are)" \
+      || bad "flow: planted m1.2 sliver counted with Magic's derived layers (derived=${d:-?} of ${n:-?})"
+  fi
   # LVS: the routed netlist with two input nets swapped must not match
   python3 - "$FB/blk_pwr.v" "$PF/swapped.v" <<'PY'
 import re, sys
