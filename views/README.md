@@ -6,7 +6,7 @@ regenerates them there and compares them with the committed ones.
 
 | file (views/hd/) | what | made by |
 |---|---|---|
-| `vtr_hd.lef` | library LEF: Magic's cell LEFs (`build/hd/lef`, written by `retarget/views.tcl`) assembled; CLASS CORE / CORE WELLTAP / CORE SPACER, SITE unithd (defined in the kit's tech LEF), SYMMETRY, pins with DIRECTION, USE, ANTENNA*AREA, OBS | `vgen/lef_lib.py` |
+| `vtr_hd.lef` | library LEF: Magic's cell LEFs (`build/hd/lef`, written by `retarget/views.tcl`) assembled; CLASS CORE / CORE WELLTAP / CORE SPACER, SITE unithd (defined in the kit's tech LEF), SYMMETRY, pins with DIRECTION, USE, ANTENNA*AREA, OBS; each cell's own cuts (mcon, via, via2 of its GDS) as OBS on those cut layers, so a router keeps its vias off them (mcon.2) | `vgen/lef_lib.py` |
 | `vtr_hd__tt_025C_1v80.lib`, `__ss_100C_1v60.lib` | Liberty, NLDM 7x7, from our own ngspice runs on `build/hd/pex` (Magic extraction with R and C); ff_n40C_1v95 is supported (`VIEWS_CORNERS`) but not generated: with it the hd characterization does not fit the 60-minute CI on 2 cores | `char/vchar.py`, `char/libwrite.py` |
 | `vtr_hd.v`, `vtr_hd_blackbox.v` | functional models (`models/<cell>.v`, kept as `<cell>__func`) in wrappers with specify blocks whose paths are the Liberty's arcs; black boxes | `vgen/verilog.py` |
 | `vtr_hd.cdl`, `vtr_hd.spice` | the hand-written schematics (`schematics/hd`): CDL with `*.PININFO`, SPICE with `sky130_fd_pr__` subcircuits (W/L in um for the combined models' scale=1u) | `vgen/cdl.py` |
@@ -200,7 +200,9 @@ CPU (dfftg_x1 tt); with them, 82 s of worker time (without KLU, on a quiet machi
 committed = regenerated (LEF, Liberty, Verilog, CDL/SPICE token by token, numbers to the last digit
 written in the committed file; datasheets byte for byte); LEF classes; every LEF pin rectangle on its
 own pin's layout shape (`vgen/lef_pincheck.py`: GDS li1/met1/nwell/pwell/tap with mcon and licon-on-tap
-joined into nets named by the GDS labels; pwell from the `.mag` where the GDS has none); Liberty
+joined into nets named by the GDS labels; pwell from the `.mag` where the GDS has none); every cut
+of every cell GDS, read by KLayout, a cut OBS rectangle of the LEF and no other (`vgen/lef_cutcheck.py`;
+a copy without one mcon must fail on that cell alone); Liberty
 content (`vgen/libcheck.py`: also every transition and every clock-to-output / clear delay
 positive and every table row growing with the load — a measurement on the wrong edge, such as the
 test flop's former −6.08 ns CLK→Q fall entry, breaks it; fault proof in `tests/views_seqtest.sh`); one arc per cell at tt and ss re-simulated at an off-grid point (0.09 ns,
