@@ -79,11 +79,16 @@ Rules for such a column:
   own check stops the build otherwise); met1 routes pass over it freely;
 - the compactor keeps the template's tap entries of the spacing table (hv:
   difftap.15b from the p-tap to n-diffusion, difftap.3 from the n-tap to
-  p-diffusion; hd: difftap.3, and 0.305 um from the n-tap to the pfet so that
-  HVTP still encloses the pfet where it stops at the tap's NSDM);
+  p-diffusion, and for its p-tap raised among the gate contact rows
+  licon.9 + psd.5a and the NPC cut beside a gate contact's NPC; hd:
+  difftap.3, and 0.305 um from the n-tap to the pfet so that HVTP still
+  encloses the pfet where it stops at the tap's NSDM);
 - in the GDS post-step the tap's implant (NSDM over the n-tap, PSDM over the
   p-tap) covers the tap grown by its enclosure, and the row's edge-to-edge
-  implants of the devices (and HVTP) leave that stretch out;
+  implants of the devices (and HVTP) leave that stretch out, but for a tap
+  kept off the rail (template `tap_implant` 'tap', hv), between the tap and
+  the rail, where they run on; on hv the HVNTM band and the NPC band are cut
+  around the p-tap and its contact (docs/hv.md "HVNTM");
 - a cell with a tap column ties its wells to the rails: like the tap cell it
   has no VPB/VNB body pins (a kept tap changes the cell's pin list on that
   template, and its schematic there names VPWR/VGND as bodies).
