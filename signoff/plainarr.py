@@ -9,11 +9,11 @@
 #
 # Writes DIR/<name>.gds, top cell <name>:
 #  tb_<X>   [tap][X][tap] in one row;
-#  arr_<L>  for each own cell L (or those in 'left'): units L|B for every right cell B (own
-#           cells and kit cells) in the four orientation pairs N|N, FN|N, N|FN, FN|FN, units
-#           abutted in a chain (so B|L meets too, in four orientation pairs: a kit cell on the
-#           left of an own cell), a tap wherever the free run would pass 'pitch' um (the block's
-#           row length between taps).  Three rows, the same sequence in each: row 1 mirrored across the
+#  arr_<L>  for each own cell L (or those in 'left'): units L|B for every right cell B (the own
+#           cells from L on in the list, and the kit cells) in the four orientation pairs N|N,
+#           FN|N, N|FN, FN|FN: every pair of edges that can meet (B|L is the mirror image of one
+#           of them); units abutted in a chain (B|L meets too), a tap wherever the free run
+#           would pass 'pitch' um (the block's row length between taps).  Three rows, the same sequence in each: row 1 mirrored across the
 #           VPWR rail it shares with row 0, row 2 across the VGND rail it shares with row 1
 #           (vertical neighbours are mirror images, taps face taps, as in the block);
 #  mix_<T>  own cells only, both orientations, each of six rows (flipped in turn) in its own
@@ -169,7 +169,10 @@ if mode in ("all", "arr"):
     for L in (left or cells):
         if L not in cells:
             fail("left cell %s is not one of the cells" % L)
-        units = [((L, fl), (B, fb)) for B in allc for fl, fb in ((0, 0), (1, 0), (0, 1), (1, 1))]
+        # own cells from L on: a pair of own cells meets in arr_ of the first of them only (a
+        # junction B|L is the mirror image of one of L|B's four orientation pairs)
+        rights = cells[cells.index(L):] + [k for k in kit if k not in cells]
+        units = [((L, fl), (B, fb)) for B in rights for fl, fb in ((0, 0), (1, 0), (0, 1), (1, 1))]
         seq = row_cells(units)
         top = ly.create_cell("arr_" + L)
         put_rows(top, [seq, seq, seq])
