@@ -223,7 +223,8 @@ if [ $blk = 1 ]; then
     if [[ "$l" == "drc_magic "*" UNMET "* ]]; then
       # Magic's boxes all on a layer it derives itself (flow/signoff.sh): no other box, a row
       ok "flow: drc_magic $TOP: no box but on layers Magic derives itself (${l#* UNMET })"
-      unmet "block $TOP: Magic drc(full)" "zero boxes" "${l#* UNMET } (Magic derives HVNTM from MV n-diffusion and ignores the drawn HVNTM, which the kit deck passes)"
+      n=$(echo "$l" | sed -n 's/.* errors=\([0-9]*\) .*/\1/p')
+      unmet "block $TOP: Magic drc(full)" "zero boxes" "$n boxes, all of rules on a layer Magic derives itself ($MAGIC_DERIVED: it derives HVNTM from MV n-diffusion and ignores the drawn HVNTM, which the kit deck passes)"
     elif [[ "$l" == *" PASS"* ]]; then ok "flow: $l"
     else bad "flow: ${l:-$k did not run}"; fi
   done
