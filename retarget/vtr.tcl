@@ -178,6 +178,29 @@ proc vtr::band_tap_cuts {T A key r W} {
     return $cuts
 }
 
+# Pieces of the HVNTM band between the cuts {x1 x2 ybottom}: all cuts (full 1, the band above
+# the raised cuts' start) or only those from the band's bottom (full 0, the band below it).
+# A piece at a cell edge narrower than width is dropped, one between cuts fails.
+proc vtr::band_pieces {wide W width full} {
+    set pieces {}
+    set x 0
+    foreach c $wide {
+        lassign $c c1 c2 yb
+        if {!$full && $yb > 0} continue
+        if {$c1 > $x} { lappend pieces [list $x [expr {min($c1, $W)}]] }
+        set x [expr {max($x, $c2)}]
+    }
+    if {$x < $W} { lappend pieces [list $x $W] }
+    set out {}
+    foreach p $pieces {
+        lassign $p p1 p2
+        # the whole cell (no cut: a fill cell) is kept whatever its width
+        if {$p2 - $p1 >= $width || ($p1 == 0 && $p2 == $W)} { lappend out $p; continue }
+        if {$p1 > 0 && $p2 < $W} { return -code error "hvntm_band: piece [expr {$p1/1000.0}]..[expr {$p2/1000.0}] um between p+ cuts is narrower than [expr {$width/1000.0}] um" }
+    }
+    return $out
+}
+
 # The HVNTM band of the n row (template hvntm_band), as lines for the GDS
 # post-step: 0..W by 0..y2, cut around each p+ diffusion or tap (space), each
 # cut at least gap wide, pieces at the cell edge narrower than width dropped.
@@ -227,26 +250,6 @@ proc vtr::hvntm_band {T A W} {
             if {$c1 + $gap <= $W} { set c2 [expr {$c1 + $gap}] } else { set c1 [expr {$c2 - $gap}] }
         }
         lappend wide [list $c1 $c2 $yb]
-    }
-    # pieces of the band above ylo (below it, a cut that starts at 0 cuts too)
-    proc ::vtr::band_pieces {wide W width full} {
-        set pieces {}
-        set x 0
-        foreach c $wide {
-            lassign $c c1 c2 yb
-            if {!$full && $yb > 0} continue
-            if {$c1 > $x} { lappend pieces [list $x [expr {min($c1, $W)}]] }
-            set x [expr {max($x, $c2)}]
-        }
-        if {$x < $W} { lappend pieces [list $x $W] }
-        set out {}
-        foreach p $pieces {
-            lassign $p p1 p2
-            # the whole cell (no cut: a fill cell) is kept whatever its width
-            if {$p2 - $p1 >= $width || ($p1 == 0 && $p2 == $W)} { lappend out $p; continue }
-            if {$p1 > 0 && $p2 < $W} { return -code error "hvntm_band: piece [expr {$p1/1000.0}]..[expr {$p2/1000.0}] um between p+ cuts is narrower than [expr {$width/1000.0}] um" }
-        }
-        return $out
     }
     set upper [band_pieces $wide $W $width 1]
     set lower [expr {$ylo < $y2 ? [band_pieces $wide $W $width 0] : {}}]
