@@ -73,14 +73,12 @@ installed by the project yet; none named in our requirements was missing.
 | Liberty definitions (checked in CI by readers of their own; each check is also run on planted copies of the real files just past and just inside its limits, and must name the defects of the 743c6c8 and 1455f9d copies in `tests/cases/`; views/README) | hold tables named by the constrained pin's transition; max_capacitance per output and corner file from both sides (`vgen/libaudit.py maxcap`: within max_transition, not beyond the tables, reaching 0.97 x max_transition; 11/11 pins; the kit's tt Liberty 451/451); clock, clear and data pin energy per state with `when`, saffscan_x1 clear arcs per clock state, setup/hold per state of the other data pins, each set with its worst unconditioned and only reachable, measured states (`libaudit.py when`); setup and hold at every flip-flop, constrained pin, state, check, edge and table corner per corner (`vgen/conscheck.py`, 288 points a template, within 10 % or 10 ps); every supply event's simulated energy against the Liberty's sum (`vgen/energycheck.py`, clock events within 10 % or 0.2 fJ, data and clear pin events within 10 % or 1 fJ) | the same |
 | block (`tests/flow_check.sh T`, in CI; it reads the committed LEF and Liberty and the built cell GDS byte for byte; a router test packs the same netlist on a small core and finds no router cut within mcon.2 of a cell's) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset), 61 logic cells incl. 15 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | every cell: 11 simple cells and 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4), taps aligned across rows; the committed views unchanged (no flow step of its own for HVNTM or cuts); 0 route violations, KLayout deck 0, Magic 10 hvntm.2 boxes on the HVNTM it derives (a row of the unmet list, docs/hv.md), LVS unique, STA tt/ss met incl. min pulse width |
 
-Whole gate (`.ci/run` on a clean clone, empty HOME), e5bd78a: 2474 passed, 0 failed, UNMET (41), in
-3569 s (59.5 min) on 2 cores (`taskset -c 0,1`, with a 4-core run of the same commit and other
-simulations on the other cores beside it: characterization 1415 / 1515 s of CPU, the views,
-blocks and self-tests side by side 2809 s of it) and in 1829 s on 4 cores (`taskset -c 4-7`).
-The margin to the 60-minute budget on 2 cores is half a minute: the gate's constraint searches
-start at the committed values (three runs a point where they hold, vchar `grid_search`), and
-the independent setup/hold deck (710 runs a template) is now the largest check after the
-characterization.  Before (b9a0794): 1359 passed in 3197 s on 2 cores.
+Whole gate (`.ci/run` on a clean clone, empty HOME), 0b140d0: 2513 passed, 0 failed, UNMET (43), in
+3215 s (53.6 min) on 2 cores (`taskset -c 0,1`, with a 6-core run of the same commit beside it:
+characterization of hd 2406 s and hv 2445 s of it, side by side with the blocks, 563 and 606 s)
+and in 1381 s on 6 cores (`taskset -c 2-7`).  Before (e5bd78a): 2474 passed in 3569 s on 2 cores;
+the blocks no longer run Magic for HVNTM (repair rounds, a top-level write), which more than pays
+for the router test and the arrangements of plain instances in four orientation pairs.
 Planted-fault sweeps over every cell (`make faults T=hd|hv`): `reports/faults_hd.txt`,
 `reports/faults_hv.txt`.
 
