@@ -75,7 +75,7 @@ installed by the project yet; none named in our requirements was missing.
 
 Whole gate (`.ci/run` on a clean clone, empty HOME), 0b140d0: 2513 passed, 0 failed, UNMET (43), in
 3215 s (53.6 min) on 2 cores (`taskset -c 0,1`, with a 6-core run of the same commit beside it:
-characterization of hd 2406 s and hv 2445 s of it, side by side with the blocks, 563 and 606 s)
+the views checks of hd and hv 2406 and 2445 s of it, side by side with the blocks, 563 and 606 s)
 and in 1381 s on 6 cores (`taskset -c 2-7`).  Before (e5bd78a): 2474 passed in 3569 s on 2 cores;
 the blocks no longer run Magic for HVNTM (repair rounds, a top-level write), which more than pays
 for the router test and the arrangements of plain instances in four orientation pairs.
