@@ -1,13 +1,15 @@
 # The router's mcons in a merged block GDS against our cells' own mcons: how many it dropped
-# on our cells, and how near the nearest comes to a cell's cut (mcon.2 asks 0.19 um; closer,
-# or overlapping, fails).  With -rd plant=OUT.gds: instead writes a copy of the GDS with one
+# on our cells, and how near the nearest comes to a cell's cut (closer than 'space', the
+# template's mcon spacing, or overlapping, fails).  With -rd plant=OUT.gds: instead writes a copy of the GDS with one
 # more router via (a copy of one the router placed) whose mcon stands 0.075 um beside a
 # cell's mcon, the fault the cut OBS of the library LEF prevents.
-# klayout -b -r flow/cuts_near.py -rd gds=blk.gds -rd top=TOP -rd lib=vtr_T [-rd plant=OUT.gds]
+# klayout -b -r flow/cuts_near.py -rd gds=blk.gds -rd top=TOP -rd lib=vtr_T -rd space=UM [-rd plant=OUT.gds]
 import pya, sys
 
 MCON = (67, 44)
-SPACE = 0.19
+SPACE = float(space) if "space" in globals() and float(space) > 0 else None
+if SPACE is None:
+    print("cuts_near FAIL: no mcon spacing given (-rd space=UM)"); sys.exit(1)
 ly = pya.Layout()
 ly.read(gds)
 t = ly.cell(top)
@@ -50,7 +52,7 @@ overlap = router & ours
 close = router.separation_check(ours, int(round(SPACE / d)))
 near = router.separation_check(ours, int(round(1.0 / d)))
 nearest = min((ep.distance() * d for ep in near.each()), default=None)
-msg = ("%d router mcons, %d of them on our cells (%d cells' mcons); nearest to a cell's mcon %s um (mcon.2 %.2f)"
+msg = ("%d router mcons, %d of them on our cells (%d cells' mcons); nearest to a cell's mcon %s um (spacing %.3f)"
        % (router.count(), on.count(), ours.count(), "%.3f" % nearest if nearest is not None else "> 1", SPACE))
 if not overlap.is_empty() or close.count() or on.is_empty():
     print("cuts_near FAIL: %s; %d overlapping, %d closer than %.2f um" % (msg, overlap.count(), close.count(), SPACE)); sys.exit(1)

@@ -55,11 +55,6 @@ fi
 if grep -qiE "couldn't be read|is unavailable|Failure to read|not found" "$SCR/magic.log"; then
   echo "magic_drc $TOP FAIL: missing cells (see $SCR/magic.log)"; exit 1
 fi
-# a router's cut dropped onto a cell's own cut (Magic: contacts "can't abut or partially
-# overlap between subcells"): not a DRC box, but an error all the same
-if cat "$SCR"/*.log 2>/dev/null | grep -q "abut or partially overlap"; then
-  echo "magic_drc $TOP FAIL: contacts overlapping between subcells ($(cat "$SCR"/*.log | grep -c "abut or partially overlap") lines in $SCR/*.log)"; exit 1
-fi
 N=$(cat "$SCR/count")
 D=0
 for r in ${MAGIC_DERIVED:-}; do

@@ -252,9 +252,9 @@ echo "flow: time: block $(printf %.1f $tb) s, sign-off $(printf %.1f $ts) s at $
 
 # ---- router test: the block's netlist packed on a small core (cfg RT_UTIL, RT_CORE_MIN), so
 # the router drops its vias on most pins; with the cells' cuts in the committed LEF no router
-# cut may come within mcon.2 of a cell's own cut: both decks clean, and none closer than
-# 0.19 um (flow/cuts_near.py).  Planted: a router-level mcon 0.075 um beside a cell's mcon, in
-# a copy of the merged GDS, must fail both decks.
+# cut may come within mcon.2 of a cell's own cut: both decks clean, and none closer than the
+# template's mcon spacing (ct.2; flow/cuts_near.py).  Planted: a router via 0.075 um beside a
+# cell's mcon, in a copy of the merged GDS, must fail both decks and flow/cuts_near.py.
 RTD=$B/flow_rt; RTC=$(for c in $CELLS; do case " $RT_DROP " in *" $c "*) ;; *) echo -n "$c ";; esac; done)
 rt() { CELLS="$RTC" FLOW_DIR=$RTD UTIL_OVERRIDE=$RT_UTIL CORE_MIN_OVERRIDE=$RT_CORE_MIN "$@"; }
 rt flow/block.sh "$T" > "$LOG/rt_block.out" 2>&1; rc=$?
@@ -267,10 +267,16 @@ if [ $rc = 0 ] && [[ "$l" == *" PASS "* ]]; then
     l=$(cat "$RTD/so/$k" 2>/dev/null)
     [[ "$l" == *" PASS"* ]] && ok "flow: router test $l" || bad "flow: router test ${l:-$k did not run}"
   done
-  out=$(klayout -b -r flow/cuts_near.py -rd gds="$RTD/blk.gds" -rd top="$TOP" -rd lib="$LIB" 2>&1)
+  # mcon spacing from the template's spacing table (ct.2)
+  sp=$(sed -n 's/^[[:space:]]*{ct\.2[[:space:]]\+mcon[[:space:]]\+mcon[[:space:]]\+\([0-9]*\).*/\1/p' "templates/$T.tcl")
+  sp=$(python3 -c "print(${sp:-0} / 1000)")
+  out=$(klayout -b -r flow/cuts_near.py -rd gds="$RTD/blk.gds" -rd top="$TOP" -rd lib="$LIB" -rd space="$sp" 2>&1)
   [[ "$out" == "cuts_near OK "* ]] && ok "flow: router test: ${out#cuts_near OK }" || bad "flow: router test: $out"
   RP=$RTD/planted; rm -rf "$RP"; mkdir -p "$RP/gds"
-  out=$(klayout -b -r flow/cuts_near.py -rd gds="$RTD/blk.gds" -rd top="$TOP" -rd lib="$LIB" -rd plant="$RP/gds/$TOP.gds" 2>&1)
+  out=$(klayout -b -r flow/cuts_near.py -rd gds="$RTD/blk.gds" -rd top="$TOP" -rd lib="$LIB" -rd space="$sp" -rd plant="$RP/gds/$TOP.gds" 2>&1)
+  l=$(klayout -b -r flow/cuts_near.py -rd gds="$RP/gds/$TOP.gds" -rd top="$TOP" -rd lib="$LIB" -rd space="$sp" 2>&1)
+  [[ "$l" == "cuts_near FAIL"*" closer than"* ]] && [[ "$l" != *" 0 closer than"* ]] && ok "flow: router test: the planted via fails flow/cuts_near.py (${l#cuts_near FAIL: })" \
+    || bad "flow: router test: the planted via not caught by flow/cuts_near.py: $l"
   kl=$(THR=$THREADS signoff/drc_klayout.sh "$RP/gds/$TOP.gds" "$TOP" 2>&1)
   n=$(echo "$kl" | awk '$1=="klayout_drc"{print $3; exit}')
   [ "${n:-0}" -gt 0 ] 2>/dev/null && ok "flow: router test: planted mcon beside a cell's mcon (${out#*planted }) fails the kit deck ($(echo "$kl" | sed -n 2,3p | tr -s ' ' | tr '\n' ';'))" \

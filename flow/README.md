@@ -34,6 +34,7 @@ of its sky130hd platform (`RCX`, `RCTCL` in `flow/cfg/<T>.cfg`; the kit ships ne
 | `sta.tcl` | tt and ss Liberty, the block's SPEF for both corners; setup and hold slack per path group (reg2reg, io); negative slack is printed and fails its check line; `report_check_types` per corner (before the path groups are defined): the `-violators` report, and per kind of check (max slew, max capacitance, max fanout and every other kind) the worst slack, worst pin and count of violators -> `sta.sum` |
 | `pinaccess.sh/.tcl` | every cell with signal pins placed twice (R0 and MX rows), OpenROAD `pin_access`; names each pin without an access point |
 | `kit_xor.py/.sh` | XOR of diff/poly/met1 (65/20, 66/20, 68/20) of each of our cells against the kit standard-cell libraries found at run time under `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_*`: every kit cell of the same size, or every kit cell when none has its size (hv: no installed kit has a 4.07 um row), as placed and mirrored; closest cell and differing fraction -> `reports/kit_xor_T.md` (`XOR_GDS=dir` reads our GDS from another folder) |
+| `cuts_near.py` | KLayout: the router's mcons in a merged block GDS against our cells' own: how many on our cells, the nearest distance (fails under the template's mcon spacing, or on overlap); `-rd plant=` writes a copy with one router via 0.075 um beside a cell's mcon (`tests/flow_check.sh` router test) |
 | `tap_columns.py` | cells with their own tap column (hv saffscan_x1): origin offset against the tap cell they replace, from the cell GDS; `pnr.tcl` puts each such instance in an aligned tap's slot (docs/hv.md "saffscan_x1 in the block") |
 | `derive_tlef.py` | hv: the hd tech LEF with SITE unithv and the 4.07 um row pitches |
 | `times.sh` | wall times on `taskset -c 0,1` (2 threads) and on all cores (threads capped at 4) |

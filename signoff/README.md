@@ -10,7 +10,7 @@ a full name that exists (e.g. an array `tb_...`/`arr_...`) is used as is.
 |---|---|---|
 | `extract.sh T CELL [MAGDIR]` | Magic extraction of `MAGDIR/vtr_T__CELL.mag` (default `build/T/mag`; `build/T/mag` is always on the search path too) in scratch folder `build/T/ext/<cell>/{lvs,pex}`. LVS netlist `build/T/lvs/<cell>.spice` (`ext2spice lvs`), parasitic netlist `build/T/pex/<cell>.spice` (`extract do capacitance/coupling/resistance/adjust`, `ext2sim labels on`, `extresist tolerance 10`, `extresist all`, `ext2spice extresist on`, `cthresh 0`, `rthresh 0`, ngspice format, top cell as `.subckt`; its capacitors then put in one order by `pex_canon.py`, since Magic's order follows the length of the folder's path). Both runs use `ext2spice short resistor`. | both files exist (deleted before the run), both contain `.subckt <cell>`, the same port list in both, and ports present if the `.mag` has port labels. Prints `extract <cell> OK ports=... X=<devices> pexR=<n> pexC=<n> time=...`. |
 | `lvs.sh T CELL` | `netgen -batch lvs` of `build/T/lvs/<cell>.spice` against `schematics/T/<cell>.cdl` (env `SCHEMDIR` overrides the folder) with `sky130A_setup.tcl`. Report `build/T/lvs/CELL.lvs.out` + `CELL.lvs.json`, netgen log `CELL.netgen.log`. | `Final result: Circuits match uniquely.` and no `Property errors were found.` Cells with no devices on **both** sides (fill): netgen checks nothing ("has no elements and/or nodes. Not checked."), so PASS iff the sorted port-name lists are identical. Prints `lvs <cell> PASS/FAIL ...`. |
-| `drc_magic.sh T TOPCELL MAGDIR\|FILE.gds [REPORT]` | loads `TOPCELL` from `MAGDIR` (search path `MAGDIR`, `build/T/mag`, and the kit folders of the rcfile), or from a GDS file read into a scratch folder first, `drc style drc(full)`, `drc check`, `drc catchup`, `drc listall why`. Writes `build/T/drc/TOPCELL.magic.txt` (message, count, boxes in um). `MAGIC_DERIVED="rule ..."` counts the boxes of those rules apart (`derived=N`: rules on a layer Magic derives itself and does not read from GDS, templates/T.tcl `magic_derived`). | 0 error boxes, no missing subcell and no contacts that "abut or partially overlap between subcells" (a router's cut on a cell's cut) in the Magic logs. Prints `magic_drc TOPCELL N [derived=D]`. |
+| `drc_magic.sh T TOPCELL MAGDIR\|FILE.gds [REPORT]` | loads `TOPCELL` from `MAGDIR` (search path `MAGDIR`, `build/T/mag`, and the kit folders of the rcfile), or from a GDS file read into a scratch folder first, `drc style drc(full)`, `drc check`, `drc catchup`, `drc listall why`. Writes `build/T/drc/TOPCELL.magic.txt` (message, count, boxes in um). `MAGIC_DERIVED="rule ..."` counts the boxes of those rules apart (`derived=N`: rules on a layer Magic derives itself and does not read from GDS, templates/T.tcl `magic_derived`). | 0 error boxes (a router's cut over a cell's cut is one: "This layer can't abut or partially overlap between subcells"), and no missing subcell in the Magic log. Prints `magic_drc TOPCELL N [derived=D]`. |
 | `drc_klayout.sh GDS TOPCELL` | kit deck `sky130A_mr.drc` as installed, `feol=1 beol=1 offgrid=1 thr=$THR` (default 1), absolute paths. Report `<dir>/drc/TOPCELL.klayout.lyrdb` when the GDS is in a `gds/` folder (else beside the GDS), log `.klayout.log`. | klayout exit 0, report written, 0 `<item>`s. Prints `klayout_drc TOPCELL N` then the count per rule. A wrong top-cell name makes the deck stop with an error (reported as FAIL). |
 | `plainarr.py` (KLayout, `-rd` arguments) | the library's test arrangements as a user's flow streams them: plain instances of the built cell GDS at the committed library LEF's SIZE, written by KLayout (Magic's hierarchical writer adds and reconciles layers in the parent, which would hide what abutted cells lack): `tb_X` [tap][X][tap]; `arr_L` every pair L\|B (B: the own cells from L on in the list, and the kit cells; B\|L is the mirror image of one of L\|B's) in the four orientation pairs, chained, taps at the block's tap pitch, three rows mirrored across the shared rails; `mix_<lib>` own cells, both orientations, six rows in shuffled orders (printed seed). `apart="X N"` keeps X from standing between two N (hv: fill1 between two taps, docs/hv.md). | prints `plainarr OK ...` / `plainarr FAIL: ...` (exit 1). The Makefile checks each with both DRC scripts (`drc_magic.sh T tb_X build/T/arrgds/tb_X.gds`, `drc_klayout.sh build/T/arrgds/tb_X.gds tb_X`). |
 | `mkarray.tcl` (Magic script, arguments in env) | test arrangements written by Magic from `.mag` cells (below): used by `selftest.sh` (kit stand-ins) and `tests/fault.sh` (cells built with a rule dropped); checks `feedback count` = 0 after every `gds write`. | prints `mkarray OK ...` / `mkarray FAIL: ...` (exit 1). |
