@@ -32,7 +32,7 @@ TEMPLATES := hd hv
 # no 4.07 um kit library is installed, so hv arrays have our cells only
 KIT_NEIGHBOURS_hd := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__tapvpwrvgnd_1
 KIT_NEIGHBOURS_hv := none
-.PHONY: all lib cells signoff signoff-all test faults cell clean ci-quick scope-cells scope-corners scope-macros arr-apart
+.PHONY: all lib cells signoff signoff-all test faults cell clean ci-quick scope-cells scope-corners scope-macros arr-apart arr-pitch
 # every template's library
 all:
 	@for t in $(TEMPLATES); do $(MAKE) --no-print-directory T=$$t lib || exit 1; done
@@ -49,6 +49,8 @@ scope-macros:
 	@echo $(SCOPE_MACROS)
 arr-apart:
 	@echo $(ARR_APART_$(T))
+arr-pitch:
+	@echo $(ARR_TAPPITCH)
 
 # One cell: Magic runs the retargeter; the .mag, .gds, .lef and width record
 # appear together or not at all.

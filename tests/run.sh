@@ -92,7 +92,7 @@ apart=$(make -s --no-print-directory T=$T arr-apart)
 if [ -n "$apart" ]; then
   set -- $apart; X=vtr_${T}__$1; N=vtr_${T}__$2; A=build/$T/apart; rm -rf $A; mkdir -p $A
   klayout -b -r signoff/plainarr.py -rd lef="$PWD/views/$T/vtr_$T.lef" -rd gds="$PWD/build/$T/gds/$X.gds $PWD/build/$T/gds/$N.gds" \
-    -rd cells="$X" -rd tap=$N -rd height=$(python3 char/template.py $T height 1000) -rd pitch=28 -rd mode=tb -rd out=$PWD/$A > $A/plainarr.log 2>&1
+    -rd cells="$X" -rd tap=$N -rd height=$(python3 char/template.py $T height 1000) -rd pitch=$(make -s --no-print-directory T=$T arr-pitch) -rd mode=tb -rd out=$PWD/$A > $A/plainarr.log 2>&1
   l=$(signoff/drc_klayout.sh $A/tb_$X.gds tb_$X 2>&1); n=$(echo "$l" | awk '$1=="klayout_drc"{print $3; exit}')
   if [ "${n:-0}" -gt 0 ] 2>/dev/null; then
     ok "$T: [$2][$1][$2] fails the kit deck as the arrangements' apart rule says ($(echo "$l" | sed -n 2,3p | tr -s ' ' | tr '\n' ';'))"
