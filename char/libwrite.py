@@ -170,9 +170,10 @@ def minus_rows(tab, base):
 
 
 def with_defaults(arcs):
-    """Arcs (and their power) that come with `when` for each state of another pin get
-    one more arc without a condition that holds the worst (largest) entry of them, for
-    tools that do not evaluate conditions.  Arcs without `when` pass unchanged."""
+    """Arcs that come with `when` for each state of another pin get one more arc without a
+    condition that holds the worst (largest) entry of them, for tools that do not evaluate
+    conditions (marked "default": its timing is written, not its power).  Arcs without
+    `when` pass unchanged."""
     out, seen = [], set()
     for a in arcs:
         key = (a["type"], a["related"], a["pin"])
@@ -189,6 +190,7 @@ def with_defaults(arcs):
             raise SystemExit("libwrite: %s has an unconditioned arc beside conditioned ones" % (key,))
         dflt = {k: v for k, v in group[0].items() if k != "tables"}
         dflt["when"] = None
+        dflt["default"] = True
         dflt["tables"] = {k: worst([x["tables"][k] for x in group]) for k in group[0]["tables"]}
         out.append(dflt)
         out += group
@@ -245,18 +247,76 @@ def write_power(w, tmpl, slews, groups):
         w.close()
 
 
-def pin_power_groups(states):
-    """[(when, {edge: values})] of the measured states, the worst first without a condition."""
+def pin_power_groups(states, subst=None):
+    """[(when, {edge: values})] of an input pin's measured states, either one group without
+    `when` (a pin measured in one state) or one group per state whose conditions cover every
+    state exactly once, never both: a power tool adds every internal_power group of an input
+    pin, an unconditioned one at duty 1 and each conditioned one at its state's probability
+    (OpenSTA, Power::findInputInternalPower), so an unconditioned group beside its states
+    counts the pin twice.  The literals of inputs held at one level in every state (the
+    side inputs a state was measured with) are left out of the conditions, so that the
+    states left cover the whole space of the pins that vary; a group without an edge that
+    its pin makes only from the other level of a variable (the clear pin's release, only
+    from the cleared state) takes that edge from the group that differs from it in that
+    variable alone, so that every group holds both edges.  SUBST {pin: expression} writes a
+    varying pin's literal as that expression (the clock's groups name the value the edge
+    stores, next_state, which the deciding data pin gave when they were measured)."""
+    subst = subst or {}
     groups = {}
     for st in states:
         groups.setdefault(st["when"], {}).update(st["tabs"])
-    conds = [(wn, groups[wn]) for wn in sorted(groups)]
-    dflt = {}
-    for e in ("rise", "fall"):
-        have = [tb[e] for _, tb in conds if e in tb]
-        if have:
-            dflt[e] = worst(have)
-    return [(None, dflt)] + conds
+    if len(groups) == 1:
+        return [(None, dict(next(iter(groups.values()))))]
+    lits = {wn: dict(parse_when(wn)) for wn in groups}
+    names = sorted(set().union(*[set(x) for x in lits.values()]))
+    if any(set(x) != set(names) for x in lits.values()):
+        raise SystemExit("libwrite: states over different pins: %s" % sorted(groups))
+    vary = [n for n in names_in_order(groups) if len({x[n] for x in lits.values()}) > 1]
+    keys = {}
+    for wn, lv in lits.items():
+        k = tuple(lv[n] for n in vary)
+        if k in keys:
+            raise SystemExit("libwrite: states %s and %s are the same state" % (keys[k], wn))
+        keys[k] = wn
+    if len(keys) != 2 ** len(vary):
+        raise SystemExit("libwrite: %d states measured of the %d of %s" % (len(keys), 2 ** len(vary), ",".join(vary)))
+    order = vary
+    out = []
+    for k in sorted(keys):
+        wn = keys[k]
+        tabs = dict(groups[wn])
+        for e in ("rise", "fall"):
+            if e in tabs:
+                continue
+            # the edge from the group that differs in one variable and has it
+            src = [keys[k[:i] + (1 - k[i],) + k[i + 1:]] for i in range(len(k))]
+            src = [x for x in src if e in groups[x]]
+            if len(src) != 1:
+                raise SystemExit("libwrite: state %s has no %s and %d neighbours with one" % (wn, e, len(src)))
+            tabs[e] = groups[src[0]][e]
+        lv = dict(zip(vary, k))
+        lit = []
+        for n in order:
+            x = "(%s)" % subst[n] if n in subst else n
+            lit.append(x if lv[n] else "!" + x)
+        out.append(("&".join(lit), tabs))
+    return out
+
+
+def parse_when(wn):
+    """[(pin, level)] of a conjunction of literals such as "!CLK&D&!Q"."""
+    if not wn:
+        raise SystemExit("libwrite: a state without `when` beside others")
+    out = []
+    for lit in wn.split("&"):
+        lit = lit.strip()
+        out.append((lit.lstrip("!"), 0 if lit.startswith("!") else 1))
+    return out
+
+
+def names_in_order(groups):
+    """The pins of the conditions in the order they stand in the first one."""
+    return [n for n, _ in parse_when(sorted(groups)[0])]
 
 
 # states of a data pin whose energies (every edge and slew) agree within 5 % of the larger or
@@ -440,8 +500,20 @@ def write_cell(w, info, r, area, maxcap=None):
                     # per state of the data pin and the stored state (char/vchar.py clock_power);
                     # a rise that toggles the outputs holds the event's base energy, the
                     # outputs' tables only their loads' increments
-                    write_power(w, "power_in_%d" % len(slews), slews, pin_power_groups(
-                        [{"when": st["when"], "tabs": {"rise": st["rise"], "fall": st["fall"]}} for st in cp["states"]]))
+                    # the deciding data pin stands for the value the edge stores: where
+                    # next_state names other pins (scan), the groups name next_state
+                    nxt = seq["next_state"].replace(" ", "")
+                    while nxt.startswith("(") and nxt.endswith(")") and nxt.count("(") == 1:
+                        nxt = nxt[1:-1]
+                    sts = [{"when": st["when"], "tabs": {"rise": st["rise"], "fall": st["fall"]}} for st in cp["states"]]
+                    sub = {}
+                    if not re.fullmatch(r"\w+", nxt):
+                        dp = {x for st in cp["states"] for x, _ in parse_when(st["when"])} & set(seq["data"])
+                        vary = [x for x in dp if len({dict(parse_when(st["when"]))[x] for st in cp["states"]}) > 1]
+                        if len(vary) != 1:
+                            raise SystemExit("libwrite: %s: clock power varies in %s, not one data pin" % (info["name"], vary))
+                        sub = {vary[0]: nxt}
+                    write_power(w, "power_in_%d" % len(slews), slews, pin_power_groups(sts, sub))
             rpw = r.get("reset_power")
             if seq and rpw and p == seq.get("reset", {}).get("pin"):
                 # the measured states only: the clear pin rises (releases) only with the state
@@ -480,6 +552,11 @@ def write_cell(w, info, r, area, maxcap=None):
                 w("max_capacitance : %s;" % num(maxcap[p]))
             arcs = with_defaults(output_power(info, r, [a for a in r["arcs"] if a["pin"] == p]))
             for a in arcs:
+                if a.get("default"):
+                    # the worst of the conditioned arcs is timing only: their power groups,
+                    # whose conditions cover the states, carry the energy (a power tool
+                    # weighs an output's groups of one related pin by their states)
+                    continue
                 t = a["tables"]
                 w.open("internal_power ()")
                 w('related_pin : "%s";' % a["related"])

@@ -1032,30 +1032,35 @@ class Bench:
         return {"slews": list(slews), "pins": pins, "repeats": reps}
 
     def seq_leak_states(self):
-        """(when, setup actions): CLK low, each value of the first data pin,
-        each stored state (set by a clock edge before the 1 ms settling)."""
+        """(when, setup actions): the clock low and high, each value of the first data pin,
+        each stored state (set by a clock edge before the 1 ms settling; with the clock high
+        the data pin takes its value after that edge), so that the `when` groups cover every
+        state of the clock, the pin and the stored state (a power tool weighs them by their
+        probabilities, vgen/stapower.py)."""
         d = self.info["seq"]
         dp = d["data"][0]
         side, hi = self.data_for(dp)
         out = [o for o, v in d["outputs"].items() if v == "IQ"][0]
         states = []
-        for q in (0, 1):
-            for dv in (0, 1):
-                states.append((q, dv, side, hi, dp, out))
+        for ck in (0, 1):
+            for q in (0, 1):
+                for dv in (0, 1):
+                    states.append((ck, q, dv, side, hi, dp, out))
         res = []
         vdd = self.vdd
-        for q, dv, side, hi, dp, out in states:
+        for ck, q, dv, side, hi, dp, out in states:
             self.seq_defaults()
             self.side(side)
-            # store q: data value that gives next_state q, one clock pulse, then data = dv
+            # store q: data value that gives next_state q, one clock edge, then data = dv
+            # (the clock falls again at 200 us, or stays high to the end)
             dstore = hi if q else 1 - hi
             self.src(dp, vdd if dstore else 0, vdd if dv else 0, 300e-6, 1e-9, 1e-9, 1, 2)
-            self.src(d["clock"], 0, vdd, 100e-6, 1e-9, 1e-9, 100e-6, 10)
+            self.src(d["clock"], 0, vdd, 100e-6, 1e-9, 1e-9, 1 if ck else 100e-6, 10)
             self.ng.cmd("tran 10u 1m")
             i = self.m("il find i(vvpwr) at=1m")
             qv = self.m("qv find v(%s) at=1m" % out.lower())
             self.ng.destroy()
-            when = "!%s&%s%s&%s%s" % (d["clock"], "" if dv else "!", dp, "" if q else "!", out)
+            when = "%s%s&%s%s&%s%s" % ("" if ck else "!", d["clock"], "" if dv else "!", dp, "" if q else "!", out)
             res.append({"when": when, "value": leak_nw(i, vdd), "q_check": qv})
         return res
 

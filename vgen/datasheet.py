@@ -125,8 +125,8 @@ def main():
         if pins_pw:
             L.append("## Input pin energy (pJ per edge, input slew %.3f ns)" % SLEW)
             L.append("")
-            L.append("A condition names the state before the edge; the row without one is the worst of them, "
-                     "for tools that do not evaluate conditions.")
+            L.append("A condition names the state before the edge; a pin's conditions cover every state once "
+                     "(a power tool weighs each by its probability), a pin without one has one energy in every state.")
             L.append("")
             L.append("| pin | when | corner | rise | fall |")
             L.append("|---|---|---|---|---|")

@@ -8,7 +8,7 @@ a full name that exists (e.g. an array `tb_...`/`arr_...`) is used as is.
 
 | script | does | pass criterion |
 |---|---|---|
-| `extract.sh T CELL [MAGDIR]` | Magic extraction of `MAGDIR/vtr_T__CELL.mag` (default `build/T/mag`; `build/T/mag` is always on the search path too) in scratch folder `build/T/ext/<cell>/{lvs,pex}`. LVS netlist `build/T/lvs/<cell>.spice` (`ext2spice lvs`), parasitic netlist `build/T/pex/<cell>.spice` (`extract do capacitance/coupling/resistance/adjust`, `ext2sim labels on`, `extresist tolerance 10`, `extresist all`, `ext2spice extresist on`, `cthresh 0`, `rthresh 0`, ngspice format, top cell as `.subckt`; its capacitors then put in one order by `pex_canon.py`, since Magic's order follows the length of the folder's path). Both runs use `ext2spice short resistor`. | both files exist (deleted before the run), both contain `.subckt <cell>`, the same port list in both, and ports present if the `.mag` has port labels. Prints `extract <cell> OK ports=... X=<devices> pexR=<n> pexC=<n> time=...`. |
+| `extract.sh T CELL [MAGDIR]` | Magic extraction of `MAGDIR/vtr_T__CELL.mag` (default `build/T/mag`; the cells of `build/T/mag` are there too). Magic runs in one fixed folder per cell, `/tmp/vtr-magic/<cell>` (held with `flock` against a concurrent run of the same cell from any checkout), with the cells copied in, the kit reached through a link inside that folder, a fixed environment (`env -i`) and address randomization off, and its outputs are moved out: Magic sums a node's capacitances in an order that follows its heap addresses, which follow the environment's size and every path it is given (one environment variable of 90 characters moved the last digit of an hv saffscan_x1 capacitor, and the Liberty with it), so it must see the same bytes wherever the checkout is. LVS netlist `build/T/lvs/<cell>.spice` (`ext2spice lvs`), parasitic netlist `build/T/pex/<cell>.spice` (`extract do capacitance/coupling/resistance/adjust`, `ext2sim labels on`, `extresist tolerance 10`, `extresist all`, `ext2spice extresist on`, `cthresh 0`, `rthresh 0`, ngspice format, top cell as `.subckt`; its capacitors then put in one order by `pex_canon.py`). Both runs use `ext2spice short resistor`. Logs and scripts in `build/T/ext/<cell>`. `tests/extract_det.sh T` extracts every cell again from four scratch checkouts whose paths differ in length by up to 63 characters (28 to 91 in /work/main) and from environments padded by 0 to 3000 characters (one with `env -i`), against the first extraction made under make, and requires byte-identical netlists; a copy with one digit of one capacitor changed must fail it. | both files exist (deleted before the run), both contain `.subckt <cell>`, the same port list in both, and ports present if the `.mag` has port labels. Prints `extract <cell> OK ports=... X=<devices> pexR=<n> pexC=<n> time=...`. |
 | `lvs.sh T CELL` | `netgen -batch lvs` of `build/T/lvs/<cell>.spice` against `schematics/T/<cell>.cdl` (env `SCHEMDIR` overrides the folder) with `sky130A_setup.tcl`. Report `build/T/lvs/CELL.lvs.out` + `CELL.lvs.json`, netgen log `CELL.netgen.log`. | `Final result: Circuits match uniquely.` and no `Property errors were found.` Cells with no devices on **both** sides (fill): netgen checks nothing ("has no elements and/or nodes. Not checked."), so PASS iff the sorted port-name lists are identical. Prints `lvs <cell> PASS/FAIL ...`. |
 | `drc_magic.sh T TOPCELL MAGDIR\|FILE.gds [REPORT]` | loads `TOPCELL` from `MAGDIR` (search path `MAGDIR`, `build/T/mag`, and the kit folders of the rcfile), or from a GDS file read into a scratch folder first, `drc style drc(full)`, `drc check`, `drc catchup`, `drc listall why`. Writes `build/T/drc/TOPCELL.magic.txt` (message, count, boxes in um). `MAGIC_DERIVED="rule ..."` counts the boxes of those rules apart (`derived=N`: rules on a layer Magic derives itself and does not read from GDS, templates/T.tcl `magic_derived`). | 0 error boxes (a router's cut over a cell's cut is one: "This layer can't abut or partially overlap between subcells"), and no missing subcell in the Magic log. Prints `magic_drc TOPCELL N [derived=D]`. |
 | `drc_klayout.sh GDS TOPCELL` | kit deck `sky130A_mr.drc` as installed, `feol=1 beol=1 offgrid=1 thr=$THR` (default 1), absolute paths. Report `<dir>/drc/TOPCELL.klayout.lyrdb` when the GDS is in a `gds/` folder (else beside the GDS), log `.klayout.log`. | klayout exit 0, report written, 0 `<item>`s. Prints `klayout_drc TOPCELL N` then the count per rule. A wrong top-cell name makes the deck stop with an error (reported as FAIL). |

@@ -33,12 +33,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 ## Input pin energy (pJ per edge, input slew 0.053 ns)
 
-A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+A condition names the state before the edge; a pin's conditions cover every state once (a power tool weighs each by its probability), a pin without one has one energy in every state.
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | (any) | tt_025C_1v80 | 0.04672 | 0.04932 |
-| CLK | (any) | ss_100C_1v60 | 0.03747 | 0.03892 |
 | CLK | !D&!Q | tt_025C_1v80 | 0.02502 | 0.02769 |
 | CLK | !D&!Q | ss_100C_1v60 | 0.02010 | 0.02192 |
 | CLK | !D&Q | tt_025C_1v80 | 0.04672 | 0.04932 |
@@ -47,8 +45,6 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!Q | ss_100C_1v60 | 0.03747 | 0.03634 |
 | CLK | D&Q | tt_025C_1v80 | 0.02481 | 0.02797 |
 | CLK | D&Q | ss_100C_1v60 | 0.01992 | 0.02214 |
-| D | (any) | tt_025C_1v80 | 0.01790 | 0.02275 |
-| D | (any) | ss_100C_1v60 | 0.01459 | 0.01848 |
 | D | !CLK&!Q | tt_025C_1v80 | 0.01790 | 0.02270 |
 | D | !CLK&!Q | ss_100C_1v60 | 0.01459 | 0.01844 |
 | D | !CLK&Q | tt_025C_1v80 | 0.01784 | 0.02275 |
@@ -93,6 +89,10 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | !CLK&D&!Q | 0.02841 | 0.03268 |
 | !CLK&!D&Q | 0.01235 | 0.03431 |
 | !CLK&D&Q | 0.02033 | 0.03551 |
-| average | 0.02035 | 0.03336 |
+| CLK&!D&!Q | 0.0203 | 0.03107 |
+| CLK&D&!Q | 0.02694 | 0.03402 |
+| CLK&!D&Q | 0.01381 | 0.0332 |
+| CLK&D&Q | 0.02033 | 0.03563 |
+| average | 0.02035 | 0.03342 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hd/vtr_hd__<corner>.lib`.

@@ -39,12 +39,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 ## Input pin energy (pJ per edge, input slew 0.053 ns)
 
-A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+A condition names the state before the edge; a pin's conditions cover every state once (a power tool weighs each by its probability), a pin without one has one energy in every state.
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | (any) | tt_025C_1v80 | 0.03160 | 0.02875 |
-| CLK | (any) | ss_100C_1v60 | 0.02443 | 0.02302 |
 | CLK | !D&!Q | tt_025C_1v80 | 0.00878 | 0.02841 |
 | CLK | !D&!Q | ss_100C_1v60 | 0.00643 | 0.02302 |
 | CLK | !D&Q | tt_025C_1v80 | 0.03160 | 0.02417 |
@@ -53,8 +51,6 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!Q | ss_100C_1v60 | 0.02170 | 0.02295 |
 | CLK | D&Q | tt_025C_1v80 | 0.00404 | 0.02681 |
 | CLK | D&Q | ss_100C_1v60 | 0.00306 | 0.02153 |
-| D | (any) | tt_025C_1v80 | -0.00107 | 0.00950 |
-| D | (any) | ss_100C_1v60 | -0.00059 | 0.00760 |
 | D | !CLK&!Q | tt_025C_1v80 | -0.00107 | 0.00857 |
 | D | !CLK&!Q | ss_100C_1v60 | -0.00059 | 0.00703 |
 | D | !CLK&Q | tt_025C_1v80 | -0.00130 | 0.00877 |
@@ -99,6 +95,10 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | !CLK&D&!Q | 0.008455 | 0.03372 |
 | !CLK&!D&Q | 0.00594 | 0.03182 |
 | !CLK&D&Q | 0.008555 | 0.0334 |
-| average | 0.007244 | 0.03277 |
+| CLK&!D&!Q | 0.01372 | 0.01355 |
+| CLK&D&!Q | 0.01625 | 0.01514 |
+| CLK&!D&Q | 0.01365 | 0.01389 |
+| CLK&D&Q | 0.01618 | 0.01548 |
+| average | 0.0111 | 0.02364 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hd/vtr_hd__<corner>.lib`.

@@ -31,10 +31,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| RESET_B -> Q (clear) | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | -0.00322 |
-| RESET_B -> Q (clear) | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | -0.02767 |
-| RESET_B -> Q (clear) | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | -0.00264 |
-| RESET_B -> Q (clear) | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | -0.02395 |
+| RESET_B -> Q (clear) | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | - |
+| RESET_B -> Q (clear) | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | - |
+| RESET_B -> Q (clear) | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | - |
+| RESET_B -> Q (clear) | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | - |
 | RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 3.7 | - | 0.1624 | - | 0.1205 | - | -0.00322 |
 | RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 27.2 | - | 0.3001 | - | 0.2602 | - | -0.02767 |
 | RESET_B -> Q (clear) when !CLK | ss_100C_1v60 | 3.7 | - | 0.2458 | - | 0.1844 | - | -0.00264 |
@@ -47,10 +47,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 | CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.5815 | 0.4667 | 0.4593 | 0.1992 | 0.04363 | -0.04331 |
 | CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.5837 | 0.6074 | 0.3154 | 0.1543 | 0.00428 | -0.00401 |
 | CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.8994 | 0.7721 | 0.6533 | 0.3280 | 0.03440 | -0.03421 |
-| RESET_B -> Q_N (clear) | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1825 | - | 0.00541 | - |
-| RESET_B -> Q_N (clear) | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.4361 | - | 0.04767 | - |
-| RESET_B -> Q_N (clear) | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2765 | - | 0.00438 | - |
-| RESET_B -> Q_N (clear) | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.6184 | - | 0.03764 | - |
+| RESET_B -> Q_N (clear) | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1825 | - | - | - |
+| RESET_B -> Q_N (clear) | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.4361 | - | - | - |
+| RESET_B -> Q_N (clear) | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2765 | - | - | - |
+| RESET_B -> Q_N (clear) | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.6184 | - | - | - |
 | RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 3.7 | 0.2295 | - | 0.1825 | - | 0.00541 | - |
 | RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 27.2 | 0.4170 | - | 0.4361 | - | 0.04767 | - |
 | RESET_B -> Q_N (clear) when !CLK | ss_100C_1v60 | 3.7 | 0.3202 | - | 0.2765 | - | 0.00438 | - |
@@ -66,172 +66,162 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 ## Input pin energy (pJ per edge, input slew 0.053 ns)
 
-A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+A condition names the state before the edge; a pin's conditions cover every state once (a power tool weighs each by its probability), a pin without one has one energy in every state.
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | (any) | tt_025C_1v80 | 0.05250 | 0.04104 |
-| CLK | (any) | ss_100C_1v60 | 0.04131 | 0.03276 |
-| CLK | !D&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01940 | 0.04006 |
-| CLK | !D&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01491 | 0.03196 |
-| CLK | !D&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.05250 | 0.03823 |
-| CLK | !D&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.04131 | 0.03039 |
-| CLK | D&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.05031 | 0.03880 |
-| CLK | D&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.04010 | 0.03076 |
-| CLK | D&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01607 | 0.04104 |
-| CLK | D&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01258 | 0.03276 |
-| D | (any) | tt_025C_1v80 | 0.01580 | 0.02406 |
-| D | (any) | ss_100C_1v60 | 0.01297 | 0.01881 |
-| D | !CLK&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01512 | 0.02243 |
-| D | !CLK&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01259 | 0.01770 |
-| D | !CLK&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01478 | 0.02277 |
-| D | !CLK&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01235 | 0.01802 |
-| D | !CLK&!SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00228 | 0.00280 |
-| D | !CLK&!SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00172 | 0.00218 |
-| D | !CLK&!SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00240 | 0.00288 |
-| D | !CLK&!SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00184 | 0.00228 |
-| D | !CLK&SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01421 | 0.02296 |
-| D | !CLK&SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01182 | 0.01800 |
-| D | !CLK&SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01415 | 0.02305 |
-| D | !CLK&SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01176 | 0.01812 |
-| D | !CLK&SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00239 | 0.00244 |
-| D | !CLK&SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00184 | 0.00189 |
-| D | !CLK&SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00241 | 0.00245 |
-| D | !CLK&SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00186 | 0.00191 |
-| D | CLK&!SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01580 | 0.02323 |
-| D | CLK&!SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01297 | 0.01821 |
-| D | CLK&!SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01566 | 0.02342 |
-| D | CLK&!SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01285 | 0.01837 |
-| D | CLK&!SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00230 | 0.00278 |
-| D | CLK&!SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00174 | 0.00216 |
-| D | CLK&!SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00243 | 0.00284 |
-| D | CLK&!SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00187 | 0.00223 |
-| D | CLK&SCD&!SCE&RESET_B&!Q | tt_025C_1v80 | 0.01531 | 0.02390 |
-| D | CLK&SCD&!SCE&RESET_B&!Q | ss_100C_1v60 | 0.01257 | 0.01867 |
-| D | CLK&SCD&!SCE&RESET_B&Q | tt_025C_1v80 | 0.01516 | 0.02406 |
-| D | CLK&SCD&!SCE&RESET_B&Q | ss_100C_1v60 | 0.01245 | 0.01881 |
-| D | CLK&SCD&SCE&RESET_B&!Q | tt_025C_1v80 | -0.00243 | 0.00242 |
-| D | CLK&SCD&SCE&RESET_B&!Q | ss_100C_1v60 | -0.00188 | 0.00188 |
-| D | CLK&SCD&SCE&RESET_B&Q | tt_025C_1v80 | -0.00243 | 0.00242 |
-| D | CLK&SCD&SCE&RESET_B&Q | ss_100C_1v60 | -0.00188 | 0.00188 |
-| SCD | (any) | tt_025C_1v80 | 0.01378 | 0.02240 |
-| SCD | (any) | ss_100C_1v60 | 0.01128 | 0.01758 |
-| SCD | !CLK&!D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00232 | 0.00303 |
-| SCD | !CLK&!D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00171 | 0.00239 |
-| SCD | !CLK&!D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00215 | 0.00301 |
-| SCD | !CLK&!D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00163 | 0.00237 |
-| SCD | !CLK&!D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01256 | 0.01943 |
-| SCD | !CLK&!D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01042 | 0.01541 |
-| SCD | !CLK&!D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01251 | 0.01944 |
-| SCD | !CLK&!D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01038 | 0.01542 |
-| SCD | !CLK&D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00096 | 0.00119 |
-| SCD | !CLK&D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00075 | 0.00098 |
-| SCD | !CLK&D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00089 | 0.00121 |
-| SCD | !CLK&D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00066 | 0.00101 |
-| SCD | !CLK&D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01257 | 0.02127 |
-| SCD | !CLK&D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01041 | 0.01675 |
-| SCD | !CLK&D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01257 | 0.02126 |
-| SCD | !CLK&D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01043 | 0.01674 |
-| SCD | CLK&!D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00210 | 0.00299 |
-| SCD | CLK&!D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00157 | 0.00235 |
-| SCD | CLK&!D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00216 | 0.00299 |
-| SCD | CLK&!D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00164 | 0.00235 |
-| SCD | CLK&!D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01373 | 0.02043 |
-| SCD | CLK&!D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01125 | 0.01614 |
-| SCD | CLK&!D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01358 | 0.02058 |
-| SCD | CLK&!D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01113 | 0.01625 |
-| SCD | CLK&D&!SCE&RESET_B&!Q | tt_025C_1v80 | -0.00098 | 0.00116 |
-| SCD | CLK&D&!SCE&RESET_B&!Q | ss_100C_1v60 | -0.00077 | 0.00096 |
-| SCD | CLK&D&!SCE&RESET_B&Q | tt_025C_1v80 | -0.00098 | 0.00116 |
-| SCD | CLK&D&!SCE&RESET_B&Q | ss_100C_1v60 | -0.00077 | 0.00096 |
-| SCD | CLK&D&SCE&RESET_B&!Q | tt_025C_1v80 | 0.01378 | 0.02226 |
-| SCD | CLK&D&SCE&RESET_B&!Q | ss_100C_1v60 | 0.01128 | 0.01747 |
-| SCD | CLK&D&SCE&RESET_B&Q | tt_025C_1v80 | 0.01364 | 0.02240 |
-| SCD | CLK&D&SCE&RESET_B&Q | ss_100C_1v60 | 0.01116 | 0.01758 |
-| SCE | (any) | tt_025C_1v80 | 0.02160 | 0.03040 |
-| SCE | (any) | ss_100C_1v60 | 0.01704 | 0.02409 |
-| SCE | !CLK&!D&!SCD&RESET_B | tt_025C_1v80 | -0.00075 | 0.01106 |
-| SCE | !CLK&!D&!SCD&RESET_B | ss_100C_1v60 | -0.00039 | 0.00886 |
-| SCE | !CLK&!D&SCD&RESET_B | tt_025C_1v80 | 0.01447 | 0.02928 |
-| SCE | !CLK&!D&SCD&RESET_B | ss_100C_1v60 | 0.01208 | 0.02327 |
-| SCE | !CLK&D&!SCD&RESET_B | tt_025C_1v80 | 0.02052 | 0.02665 |
-| SCE | !CLK&D&!SCD&RESET_B | ss_100C_1v60 | 0.01627 | 0.02173 |
-| SCE | !CLK&D&SCD&RESET_B | tt_025C_1v80 | 0.00178 | 0.01367 |
-| SCE | !CLK&D&SCD&RESET_B | ss_100C_1v60 | 0.00154 | 0.01102 |
-| SCE | CLK&!D&!SCD&RESET_B | tt_025C_1v80 | -0.00078 | 0.01104 |
-| SCE | CLK&!D&!SCD&RESET_B | ss_100C_1v60 | -0.00041 | 0.00884 |
-| SCE | CLK&!D&SCD&RESET_B | tt_025C_1v80 | 0.01571 | 0.03040 |
-| SCE | CLK&!D&SCD&RESET_B | ss_100C_1v60 | 0.01296 | 0.02409 |
-| SCE | CLK&D&!SCD&RESET_B | tt_025C_1v80 | 0.02160 | 0.02782 |
-| SCE | CLK&D&!SCD&RESET_B | ss_100C_1v60 | 0.01704 | 0.02258 |
-| SCE | CLK&D&SCD&RESET_B | tt_025C_1v80 | 0.00177 | 0.01364 |
-| SCE | CLK&D&SCD&RESET_B | ss_100C_1v60 | 0.00153 | 0.01100 |
-| RESET_B | (any) | tt_025C_1v80 | 0.00402 | 0.19335 |
-| RESET_B | (any) | ss_100C_1v60 | 0.00393 | 0.15310 |
+| CLK | !((SCD&SCE)|(D&!SCE))&!Q | tt_025C_1v80 | 0.01940 | 0.04006 |
+| CLK | !((SCD&SCE)|(D&!SCE))&!Q | ss_100C_1v60 | 0.01491 | 0.03196 |
+| CLK | !((SCD&SCE)|(D&!SCE))&Q | tt_025C_1v80 | 0.05250 | 0.03823 |
+| CLK | !((SCD&SCE)|(D&!SCE))&Q | ss_100C_1v60 | 0.04131 | 0.03039 |
+| CLK | ((SCD&SCE)|(D&!SCE))&!Q | tt_025C_1v80 | 0.05031 | 0.03880 |
+| CLK | ((SCD&SCE)|(D&!SCE))&!Q | ss_100C_1v60 | 0.04010 | 0.03076 |
+| CLK | ((SCD&SCE)|(D&!SCE))&Q | tt_025C_1v80 | 0.01607 | 0.04104 |
+| CLK | ((SCD&SCE)|(D&!SCE))&Q | ss_100C_1v60 | 0.01258 | 0.03276 |
+| D | !CLK&!SCD&!SCE&!Q | tt_025C_1v80 | 0.01512 | 0.02243 |
+| D | !CLK&!SCD&!SCE&!Q | ss_100C_1v60 | 0.01259 | 0.01770 |
+| D | !CLK&!SCD&!SCE&Q | tt_025C_1v80 | 0.01478 | 0.02277 |
+| D | !CLK&!SCD&!SCE&Q | ss_100C_1v60 | 0.01235 | 0.01802 |
+| D | !CLK&!SCD&SCE&!Q | tt_025C_1v80 | -0.00228 | 0.00280 |
+| D | !CLK&!SCD&SCE&!Q | ss_100C_1v60 | -0.00172 | 0.00218 |
+| D | !CLK&!SCD&SCE&Q | tt_025C_1v80 | -0.00240 | 0.00288 |
+| D | !CLK&!SCD&SCE&Q | ss_100C_1v60 | -0.00184 | 0.00228 |
+| D | !CLK&SCD&!SCE&!Q | tt_025C_1v80 | 0.01421 | 0.02296 |
+| D | !CLK&SCD&!SCE&!Q | ss_100C_1v60 | 0.01182 | 0.01800 |
+| D | !CLK&SCD&!SCE&Q | tt_025C_1v80 | 0.01415 | 0.02305 |
+| D | !CLK&SCD&!SCE&Q | ss_100C_1v60 | 0.01176 | 0.01812 |
+| D | !CLK&SCD&SCE&!Q | tt_025C_1v80 | -0.00239 | 0.00244 |
+| D | !CLK&SCD&SCE&!Q | ss_100C_1v60 | -0.00184 | 0.00189 |
+| D | !CLK&SCD&SCE&Q | tt_025C_1v80 | -0.00241 | 0.00245 |
+| D | !CLK&SCD&SCE&Q | ss_100C_1v60 | -0.00186 | 0.00191 |
+| D | CLK&!SCD&!SCE&!Q | tt_025C_1v80 | 0.01580 | 0.02323 |
+| D | CLK&!SCD&!SCE&!Q | ss_100C_1v60 | 0.01297 | 0.01821 |
+| D | CLK&!SCD&!SCE&Q | tt_025C_1v80 | 0.01566 | 0.02342 |
+| D | CLK&!SCD&!SCE&Q | ss_100C_1v60 | 0.01285 | 0.01837 |
+| D | CLK&!SCD&SCE&!Q | tt_025C_1v80 | -0.00230 | 0.00278 |
+| D | CLK&!SCD&SCE&!Q | ss_100C_1v60 | -0.00174 | 0.00216 |
+| D | CLK&!SCD&SCE&Q | tt_025C_1v80 | -0.00243 | 0.00284 |
+| D | CLK&!SCD&SCE&Q | ss_100C_1v60 | -0.00187 | 0.00223 |
+| D | CLK&SCD&!SCE&!Q | tt_025C_1v80 | 0.01531 | 0.02390 |
+| D | CLK&SCD&!SCE&!Q | ss_100C_1v60 | 0.01257 | 0.01867 |
+| D | CLK&SCD&!SCE&Q | tt_025C_1v80 | 0.01516 | 0.02406 |
+| D | CLK&SCD&!SCE&Q | ss_100C_1v60 | 0.01245 | 0.01881 |
+| D | CLK&SCD&SCE&!Q | tt_025C_1v80 | -0.00243 | 0.00242 |
+| D | CLK&SCD&SCE&!Q | ss_100C_1v60 | -0.00188 | 0.00188 |
+| D | CLK&SCD&SCE&Q | tt_025C_1v80 | -0.00243 | 0.00242 |
+| D | CLK&SCD&SCE&Q | ss_100C_1v60 | -0.00188 | 0.00188 |
+| SCD | !CLK&!D&!SCE&!Q | tt_025C_1v80 | -0.00232 | 0.00303 |
+| SCD | !CLK&!D&!SCE&!Q | ss_100C_1v60 | -0.00171 | 0.00239 |
+| SCD | !CLK&!D&!SCE&Q | tt_025C_1v80 | -0.00215 | 0.00301 |
+| SCD | !CLK&!D&!SCE&Q | ss_100C_1v60 | -0.00163 | 0.00237 |
+| SCD | !CLK&!D&SCE&!Q | tt_025C_1v80 | 0.01256 | 0.01943 |
+| SCD | !CLK&!D&SCE&!Q | ss_100C_1v60 | 0.01042 | 0.01541 |
+| SCD | !CLK&!D&SCE&Q | tt_025C_1v80 | 0.01251 | 0.01944 |
+| SCD | !CLK&!D&SCE&Q | ss_100C_1v60 | 0.01038 | 0.01542 |
+| SCD | !CLK&D&!SCE&!Q | tt_025C_1v80 | -0.00096 | 0.00119 |
+| SCD | !CLK&D&!SCE&!Q | ss_100C_1v60 | -0.00075 | 0.00098 |
+| SCD | !CLK&D&!SCE&Q | tt_025C_1v80 | -0.00089 | 0.00121 |
+| SCD | !CLK&D&!SCE&Q | ss_100C_1v60 | -0.00066 | 0.00101 |
+| SCD | !CLK&D&SCE&!Q | tt_025C_1v80 | 0.01257 | 0.02127 |
+| SCD | !CLK&D&SCE&!Q | ss_100C_1v60 | 0.01041 | 0.01675 |
+| SCD | !CLK&D&SCE&Q | tt_025C_1v80 | 0.01257 | 0.02126 |
+| SCD | !CLK&D&SCE&Q | ss_100C_1v60 | 0.01043 | 0.01674 |
+| SCD | CLK&!D&!SCE&!Q | tt_025C_1v80 | -0.00210 | 0.00299 |
+| SCD | CLK&!D&!SCE&!Q | ss_100C_1v60 | -0.00157 | 0.00235 |
+| SCD | CLK&!D&!SCE&Q | tt_025C_1v80 | -0.00216 | 0.00299 |
+| SCD | CLK&!D&!SCE&Q | ss_100C_1v60 | -0.00164 | 0.00235 |
+| SCD | CLK&!D&SCE&!Q | tt_025C_1v80 | 0.01373 | 0.02043 |
+| SCD | CLK&!D&SCE&!Q | ss_100C_1v60 | 0.01125 | 0.01614 |
+| SCD | CLK&!D&SCE&Q | tt_025C_1v80 | 0.01358 | 0.02058 |
+| SCD | CLK&!D&SCE&Q | ss_100C_1v60 | 0.01113 | 0.01625 |
+| SCD | CLK&D&!SCE&!Q | tt_025C_1v80 | -0.00098 | 0.00116 |
+| SCD | CLK&D&!SCE&!Q | ss_100C_1v60 | -0.00077 | 0.00096 |
+| SCD | CLK&D&!SCE&Q | tt_025C_1v80 | -0.00098 | 0.00116 |
+| SCD | CLK&D&!SCE&Q | ss_100C_1v60 | -0.00077 | 0.00096 |
+| SCD | CLK&D&SCE&!Q | tt_025C_1v80 | 0.01378 | 0.02226 |
+| SCD | CLK&D&SCE&!Q | ss_100C_1v60 | 0.01128 | 0.01747 |
+| SCD | CLK&D&SCE&Q | tt_025C_1v80 | 0.01364 | 0.02240 |
+| SCD | CLK&D&SCE&Q | ss_100C_1v60 | 0.01116 | 0.01758 |
+| SCE | !CLK&!D&!SCD | tt_025C_1v80 | -0.00075 | 0.01106 |
+| SCE | !CLK&!D&!SCD | ss_100C_1v60 | -0.00039 | 0.00886 |
+| SCE | !CLK&!D&SCD | tt_025C_1v80 | 0.01447 | 0.02928 |
+| SCE | !CLK&!D&SCD | ss_100C_1v60 | 0.01208 | 0.02327 |
+| SCE | !CLK&D&!SCD | tt_025C_1v80 | 0.02052 | 0.02665 |
+| SCE | !CLK&D&!SCD | ss_100C_1v60 | 0.01627 | 0.02173 |
+| SCE | !CLK&D&SCD | tt_025C_1v80 | 0.00178 | 0.01367 |
+| SCE | !CLK&D&SCD | ss_100C_1v60 | 0.00154 | 0.01102 |
+| SCE | CLK&!D&!SCD | tt_025C_1v80 | -0.00078 | 0.01104 |
+| SCE | CLK&!D&!SCD | ss_100C_1v60 | -0.00041 | 0.00884 |
+| SCE | CLK&!D&SCD | tt_025C_1v80 | 0.01571 | 0.03040 |
+| SCE | CLK&!D&SCD | ss_100C_1v60 | 0.01296 | 0.02409 |
+| SCE | CLK&D&!SCD | tt_025C_1v80 | 0.02160 | 0.02782 |
+| SCE | CLK&D&!SCD | ss_100C_1v60 | 0.01704 | 0.02258 |
+| SCE | CLK&D&SCD | tt_025C_1v80 | 0.00177 | 0.01364 |
+| SCE | CLK&D&SCD | ss_100C_1v60 | 0.00153 | 0.01100 |
 | RESET_B | !CLK&!D&!SCD&!SCE&!Q | tt_025C_1v80 | -0.01771 | 0.02538 |
 | RESET_B | !CLK&!D&!SCD&!SCE&!Q | ss_100C_1v60 | -0.01358 | 0.02007 |
-| RESET_B | !CLK&!D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.07013 |
-| RESET_B | !CLK&!D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.05459 |
+| RESET_B | !CLK&!D&!SCD&!SCE&Q | tt_025C_1v80 | -0.01771 | 0.07013 |
+| RESET_B | !CLK&!D&!SCD&!SCE&Q | ss_100C_1v60 | -0.01358 | 0.05459 |
 | RESET_B | !CLK&!D&!SCD&SCE&!Q | tt_025C_1v80 | -0.01769 | 0.02537 |
 | RESET_B | !CLK&!D&!SCD&SCE&!Q | ss_100C_1v60 | -0.01357 | 0.02006 |
-| RESET_B | !CLK&!D&!SCD&SCE&Q | tt_025C_1v80 | - | 0.07012 |
-| RESET_B | !CLK&!D&!SCD&SCE&Q | ss_100C_1v60 | - | 0.05457 |
+| RESET_B | !CLK&!D&!SCD&SCE&Q | tt_025C_1v80 | -0.01769 | 0.07012 |
+| RESET_B | !CLK&!D&!SCD&SCE&Q | ss_100C_1v60 | -0.01357 | 0.05457 |
 | RESET_B | !CLK&!D&SCD&!SCE&!Q | tt_025C_1v80 | -0.01768 | 0.02538 |
 | RESET_B | !CLK&!D&SCD&!SCE&!Q | ss_100C_1v60 | -0.01355 | 0.02007 |
-| RESET_B | !CLK&!D&SCD&!SCE&Q | tt_025C_1v80 | - | 0.07014 |
-| RESET_B | !CLK&!D&SCD&!SCE&Q | ss_100C_1v60 | - | 0.05459 |
+| RESET_B | !CLK&!D&SCD&!SCE&Q | tt_025C_1v80 | -0.01768 | 0.07014 |
+| RESET_B | !CLK&!D&SCD&!SCE&Q | ss_100C_1v60 | -0.01355 | 0.05459 |
 | RESET_B | !CLK&!D&SCD&SCE&!Q | tt_025C_1v80 | -0.00112 | 0.03908 |
 | RESET_B | !CLK&!D&SCD&SCE&!Q | ss_100C_1v60 | -0.00001 | 0.03125 |
-| RESET_B | !CLK&!D&SCD&SCE&Q | tt_025C_1v80 | - | 0.08408 |
-| RESET_B | !CLK&!D&SCD&SCE&Q | ss_100C_1v60 | - | 0.06590 |
+| RESET_B | !CLK&!D&SCD&SCE&Q | tt_025C_1v80 | -0.00112 | 0.08408 |
+| RESET_B | !CLK&!D&SCD&SCE&Q | ss_100C_1v60 | -0.00001 | 0.06590 |
 | RESET_B | !CLK&D&!SCD&!SCE&!Q | tt_025C_1v80 | 0.00145 | 0.04168 |
 | RESET_B | !CLK&D&!SCD&!SCE&!Q | ss_100C_1v60 | 0.00208 | 0.03320 |
-| RESET_B | !CLK&D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.08694 |
-| RESET_B | !CLK&D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.06807 |
+| RESET_B | !CLK&D&!SCD&!SCE&Q | tt_025C_1v80 | 0.00145 | 0.08694 |
+| RESET_B | !CLK&D&!SCD&!SCE&Q | ss_100C_1v60 | 0.00208 | 0.06807 |
 | RESET_B | !CLK&D&!SCD&SCE&!Q | tt_025C_1v80 | -0.01767 | 0.02537 |
 | RESET_B | !CLK&D&!SCD&SCE&!Q | ss_100C_1v60 | -0.01354 | 0.02006 |
-| RESET_B | !CLK&D&!SCD&SCE&Q | tt_025C_1v80 | - | 0.07011 |
-| RESET_B | !CLK&D&!SCD&SCE&Q | ss_100C_1v60 | - | 0.05458 |
+| RESET_B | !CLK&D&!SCD&SCE&Q | tt_025C_1v80 | -0.01767 | 0.07011 |
+| RESET_B | !CLK&D&!SCD&SCE&Q | ss_100C_1v60 | -0.01354 | 0.05458 |
 | RESET_B | !CLK&D&SCD&!SCE&!Q | tt_025C_1v80 | 0.00098 | 0.04054 |
 | RESET_B | !CLK&D&SCD&!SCE&!Q | ss_100C_1v60 | 0.00169 | 0.03234 |
-| RESET_B | !CLK&D&SCD&!SCE&Q | tt_025C_1v80 | - | 0.08575 |
-| RESET_B | !CLK&D&SCD&!SCE&Q | ss_100C_1v60 | - | 0.06718 |
+| RESET_B | !CLK&D&SCD&!SCE&Q | tt_025C_1v80 | 0.00098 | 0.08575 |
+| RESET_B | !CLK&D&SCD&!SCE&Q | ss_100C_1v60 | 0.00169 | 0.06718 |
 | RESET_B | !CLK&D&SCD&SCE&!Q | tt_025C_1v80 | -0.00112 | 0.03904 |
 | RESET_B | !CLK&D&SCD&SCE&!Q | ss_100C_1v60 | -0.00000 | 0.03122 |
-| RESET_B | !CLK&D&SCD&SCE&Q | tt_025C_1v80 | - | 0.08404 |
-| RESET_B | !CLK&D&SCD&SCE&Q | ss_100C_1v60 | - | 0.06587 |
+| RESET_B | !CLK&D&SCD&SCE&Q | tt_025C_1v80 | -0.00112 | 0.08404 |
+| RESET_B | !CLK&D&SCD&SCE&Q | ss_100C_1v60 | -0.00000 | 0.06587 |
 | RESET_B | CLK&!D&!SCD&!SCE&!Q | tt_025C_1v80 | -0.01626 | 0.02417 |
 | RESET_B | CLK&!D&!SCD&!SCE&!Q | ss_100C_1v60 | -0.01255 | 0.01910 |
-| RESET_B | CLK&!D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.15394 |
-| RESET_B | CLK&!D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.12089 |
+| RESET_B | CLK&!D&!SCD&!SCE&Q | tt_025C_1v80 | -0.01626 | 0.15394 |
+| RESET_B | CLK&!D&!SCD&!SCE&Q | ss_100C_1v60 | -0.01255 | 0.12089 |
 | RESET_B | CLK&!D&!SCD&SCE&!Q | tt_025C_1v80 | -0.01625 | 0.02416 |
 | RESET_B | CLK&!D&!SCD&SCE&!Q | ss_100C_1v60 | -0.01255 | 0.01910 |
-| RESET_B | CLK&!D&!SCD&SCE&Q | tt_025C_1v80 | - | 0.15393 |
-| RESET_B | CLK&!D&!SCD&SCE&Q | ss_100C_1v60 | - | 0.12089 |
+| RESET_B | CLK&!D&!SCD&SCE&Q | tt_025C_1v80 | -0.01625 | 0.15393 |
+| RESET_B | CLK&!D&!SCD&SCE&Q | ss_100C_1v60 | -0.01255 | 0.12089 |
 | RESET_B | CLK&!D&SCD&!SCE&!Q | tt_025C_1v80 | -0.01624 | 0.02417 |
 | RESET_B | CLK&!D&SCD&!SCE&!Q | ss_100C_1v60 | -0.01252 | 0.01910 |
-| RESET_B | CLK&!D&SCD&!SCE&Q | tt_025C_1v80 | - | 0.15395 |
-| RESET_B | CLK&!D&SCD&!SCE&Q | ss_100C_1v60 | - | 0.12090 |
+| RESET_B | CLK&!D&SCD&!SCE&Q | tt_025C_1v80 | -0.01624 | 0.15395 |
+| RESET_B | CLK&!D&SCD&!SCE&Q | ss_100C_1v60 | -0.01252 | 0.12090 |
 | RESET_B | CLK&!D&SCD&SCE&!Q | tt_025C_1v80 | 0.00145 | 0.03890 |
 | RESET_B | CLK&!D&SCD&SCE&!Q | ss_100C_1v60 | 0.00184 | 0.03099 |
-| RESET_B | CLK&!D&SCD&SCE&Q | tt_025C_1v80 | - | 0.18899 |
-| RESET_B | CLK&!D&SCD&SCE&Q | ss_100C_1v60 | - | 0.14928 |
+| RESET_B | CLK&!D&SCD&SCE&Q | tt_025C_1v80 | 0.00145 | 0.18899 |
+| RESET_B | CLK&!D&SCD&SCE&Q | ss_100C_1v60 | 0.00184 | 0.14928 |
 | RESET_B | CLK&D&!SCD&!SCE&!Q | tt_025C_1v80 | 0.00402 | 0.04149 |
 | RESET_B | CLK&D&!SCD&!SCE&!Q | ss_100C_1v60 | 0.00393 | 0.03293 |
-| RESET_B | CLK&D&!SCD&!SCE&Q | tt_025C_1v80 | - | 0.19335 |
-| RESET_B | CLK&D&!SCD&!SCE&Q | ss_100C_1v60 | - | 0.15310 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | tt_025C_1v80 | 0.00402 | 0.19335 |
+| RESET_B | CLK&D&!SCD&!SCE&Q | ss_100C_1v60 | 0.00393 | 0.15310 |
 | RESET_B | CLK&D&!SCD&SCE&!Q | tt_025C_1v80 | -0.01623 | 0.02416 |
 | RESET_B | CLK&D&!SCD&SCE&!Q | ss_100C_1v60 | -0.01252 | 0.01907 |
-| RESET_B | CLK&D&!SCD&SCE&Q | tt_025C_1v80 | - | 0.15393 |
-| RESET_B | CLK&D&!SCD&SCE&Q | ss_100C_1v60 | - | 0.12087 |
+| RESET_B | CLK&D&!SCD&SCE&Q | tt_025C_1v80 | -0.01623 | 0.15393 |
+| RESET_B | CLK&D&!SCD&SCE&Q | ss_100C_1v60 | -0.01252 | 0.12087 |
 | RESET_B | CLK&D&SCD&!SCE&!Q | tt_025C_1v80 | 0.00355 | 0.04036 |
 | RESET_B | CLK&D&SCD&!SCE&!Q | ss_100C_1v60 | 0.00354 | 0.03207 |
-| RESET_B | CLK&D&SCD&!SCE&Q | tt_025C_1v80 | - | 0.19135 |
-| RESET_B | CLK&D&SCD&!SCE&Q | ss_100C_1v60 | - | 0.15130 |
+| RESET_B | CLK&D&SCD&!SCE&Q | tt_025C_1v80 | 0.00355 | 0.19135 |
+| RESET_B | CLK&D&SCD&!SCE&Q | ss_100C_1v60 | 0.00354 | 0.15130 |
 | RESET_B | CLK&D&SCD&SCE&!Q | tt_025C_1v80 | 0.00145 | 0.03886 |
 | RESET_B | CLK&D&SCD&SCE&!Q | ss_100C_1v60 | 0.00184 | 0.03096 |
-| RESET_B | CLK&D&SCD&SCE&Q | tt_025C_1v80 | - | 0.18901 |
-| RESET_B | CLK&D&SCD&SCE&Q | ss_100C_1v60 | - | 0.14925 |
+| RESET_B | CLK&D&SCD&SCE&Q | tt_025C_1v80 | 0.00145 | 0.18901 |
+| RESET_B | CLK&D&SCD&SCE&Q | ss_100C_1v60 | 0.00184 | 0.14925 |
 
 ## Constraints (ns, 10% clock-to-output degradation)
 
@@ -306,6 +296,10 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | !CLK&D&!Q | 0.01386 | 0.06325 |
 | !CLK&!D&Q | 0.01626 | 0.06176 |
 | !CLK&D&Q | 0.01667 | 0.06693 |
-| average | 0.01513 | 0.0625 |
+| CLK&!D&!Q | 0.02134 | 0.03835 |
+| CLK&D&!Q | 0.02163 | 0.04353 |
+| CLK&!D&Q | 0.02666 | 0.04477 |
+| CLK&D&Q | 0.02691 | 0.04995 |
+| average | 0.01963 | 0.05333 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hd/vtr_hd__<corner>.lib`.

@@ -39,12 +39,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 ## Input pin energy (pJ per edge, input slew 0.053 ns)
 
-A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+A condition names the state before the edge; a pin's conditions cover every state once (a power tool weighs each by its probability), a pin without one has one energy in every state.
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | (any) | tt_025C_1v80 | 0.04933 | 0.03839 |
-| CLK | (any) | ss_100C_1v60 | 0.03843 | 0.03056 |
 | CLK | !D&!Q | tt_025C_1v80 | 0.02289 | 0.03684 |
 | CLK | !D&!Q | ss_100C_1v60 | 0.01734 | 0.02951 |
 | CLK | !D&Q | tt_025C_1v80 | 0.04933 | 0.03515 |
@@ -53,8 +51,6 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!Q | ss_100C_1v60 | 0.03480 | 0.02924 |
 | CLK | D&Q | tt_025C_1v80 | 0.01735 | 0.03839 |
 | CLK | D&Q | ss_100C_1v60 | 0.01342 | 0.03056 |
-| D | (any) | tt_025C_1v80 | -0.00106 | 0.00951 |
-| D | (any) | ss_100C_1v60 | -0.00060 | 0.00761 |
 | D | !CLK&!Q | tt_025C_1v80 | -0.00106 | 0.00858 |
 | D | !CLK&!Q | ss_100C_1v60 | -0.00060 | 0.00701 |
 | D | !CLK&Q | tt_025C_1v80 | -0.00129 | 0.00879 |
@@ -99,6 +95,10 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | !CLK&D&!Q | 0.01118 | 0.04724 |
 | !CLK&!D&Q | 0.008659 | 0.04589 |
 | !CLK&D&Q | 0.01127 | 0.04748 |
-| average | 0.009964 | 0.04657 |
+| CLK&!D&!Q | 0.0179 | 0.028 |
+| CLK&D&!Q | 0.02043 | 0.02959 |
+| CLK&!D&Q | 0.01785 | 0.02823 |
+| CLK&D&Q | 0.02038 | 0.02983 |
+| average | 0.01455 | 0.03774 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hd/vtr_hd__<corner>.lib`.

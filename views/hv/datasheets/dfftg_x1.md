@@ -33,12 +33,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 ## Input pin energy (pJ per edge, input slew 0.053 ns)
 
-A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+A condition names the state before the edge; a pin's conditions cover every state once (a power tool weighs each by its probability), a pin without one has one energy in every state.
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | (any) | tt_025C_3v30 | 0.23338 | 0.24656 |
-| CLK | (any) | ss_100C_3v00 | 0.19082 | 0.20040 |
 | CLK | !D&!Q | tt_025C_3v30 | 0.10757 | 0.13784 |
 | CLK | !D&!Q | ss_100C_3v00 | 0.08919 | 0.11315 |
 | CLK | !D&Q | tt_025C_3v30 | 0.23338 | 0.24656 |
@@ -47,8 +45,6 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!Q | ss_100C_3v00 | 0.18770 | 0.18456 |
 | CLK | D&Q | tt_025C_3v30 | 0.10777 | 0.13793 |
 | CLK | D&Q | ss_100C_3v00 | 0.08936 | 0.11318 |
-| D | (any) | tt_025C_3v30 | 0.08299 | 0.11826 |
-| D | (any) | ss_100C_3v00 | 0.06901 | 0.09765 |
 | D | !CLK&!Q | tt_025C_3v30 | 0.08299 | 0.11788 |
 | D | !CLK&!Q | ss_100C_3v00 | 0.06901 | 0.09736 |
 | D | !CLK&Q | tt_025C_3v30 | 0.08261 | 0.11826 |
@@ -93,6 +89,10 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | !CLK&D&!Q | 0.04594 | 0.5044 |
 | !CLK&!D&Q | 0.0691 | 0.7812 |
 | !CLK&D&Q | 0.04631 | 0.5369 |
+| CLK&!D&!Q | 0.04587 | 0.5011 |
+| CLK&D&!Q | 0.04593 | 0.5037 |
+| CLK&!D&Q | 0.0691 | 0.7818 |
+| CLK&D&Q | 0.04631 | 0.5369 |
 | average | 0.0518 | 0.5809 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

@@ -39,12 +39,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 ## Input pin energy (pJ per edge, input slew 0.053 ns)
 
-A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+A condition names the state before the edge; a pin's conditions cover every state once (a power tool weighs each by its probability), a pin without one has one energy in every state.
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | (any) | tt_025C_3v30 | 0.19032 | 0.13429 |
-| CLK | (any) | ss_100C_3v00 | 0.15171 | 0.11207 |
 | CLK | !D&!Q | tt_025C_3v30 | 0.05983 | 0.12895 |
 | CLK | !D&!Q | ss_100C_3v00 | 0.04635 | 0.10851 |
 | CLK | !D&Q | tt_025C_3v30 | 0.19032 | 0.11415 |
@@ -53,8 +51,6 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!Q | ss_100C_3v00 | 0.13192 | 0.11207 |
 | CLK | D&Q | tt_025C_3v30 | 0.03421 | 0.12557 |
 | CLK | D&Q | ss_100C_3v00 | 0.02671 | 0.10508 |
-| D | (any) | tt_025C_3v30 | -0.00970 | 0.05099 |
-| D | (any) | ss_100C_3v00 | -0.00718 | 0.04222 |
 | D | !CLK&!Q | tt_025C_3v30 | -0.00970 | 0.04583 |
 | D | !CLK&!Q | ss_100C_3v00 | -0.00718 | 0.03832 |
 | D | !CLK&Q | tt_025C_3v30 | -0.01055 | 0.04678 |
@@ -99,6 +95,10 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | !CLK&D&!Q | 0.02841 | 0.3964 |
 | !CLK&!D&Q | 0.03978 | 0.5157 |
 | !CLK&D&Q | 0.02841 | 0.3956 |
-| average | 0.0341 | 0.4561 |
+| CLK&!D&!Q | 0.02298 | 0.2867 |
+| CLK&D&!Q | 0.01161 | 0.1666 |
+| CLK&!D&Q | 0.02357 | 0.2861 |
+| CLK&D&Q | 0.0122 | 0.166 |
+| average | 0.02584 | 0.3412 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.

@@ -39,12 +39,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 ## Input pin energy (pJ per edge, input slew 0.053 ns)
 
-A condition names the state before the edge; the row without one is the worst of them, for tools that do not evaluate conditions.
+A condition names the state before the edge; a pin's conditions cover every state once (a power tool weighs each by its probability), a pin without one has one energy in every state.
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | (any) | tt_025C_3v30 | 0.29333 | 0.18653 |
-| CLK | (any) | ss_100C_3v00 | 0.23445 | 0.15283 |
 | CLK | !D&!Q | tt_025C_3v30 | 0.14306 | 0.18173 |
 | CLK | !D&!Q | ss_100C_3v00 | 0.11039 | 0.14977 |
 | CLK | !D&Q | tt_025C_3v30 | 0.29333 | 0.17248 |
@@ -53,8 +51,6 @@ A condition names the state before the edge; the row without one is the worst of
 | CLK | D&!Q | ss_100C_3v00 | 0.20779 | 0.15283 |
 | CLK | D&Q | tt_025C_3v30 | 0.11191 | 0.18563 |
 | CLK | D&Q | ss_100C_3v00 | 0.08837 | 0.15276 |
-| D | (any) | tt_025C_3v30 | -0.00963 | 0.05106 |
-| D | (any) | ss_100C_3v00 | -0.00716 | 0.04228 |
 | D | !CLK&!Q | tt_025C_3v30 | -0.00963 | 0.04587 |
 | D | !CLK&!Q | ss_100C_3v00 | -0.00716 | 0.03833 |
 | D | !CLK&Q | tt_025C_3v30 | -0.01055 | 0.04683 |
@@ -99,6 +95,10 @@ Setup offset = clock 50% minus D 50%; D-to-Q = offset + clock-to-Q; '-' = not ca
 | !CLK&D&!Q | 0.03999 | 0.5282 |
 | !CLK&!D&Q | 0.05133 | 0.6483 |
 | !CLK&D&Q | 0.03996 | 0.5282 |
-| average | 0.04566 | 0.5883 |
+| CLK&!D&!Q | 0.04773 | 0.5581 |
+| CLK&D&!Q | 0.03636 | 0.4381 |
+| CLK&!D&Q | 0.04767 | 0.5589 |
+| CLK&D&Q | 0.0363 | 0.4388 |
+| average | 0.04384 | 0.5434 |
 
 Characterized with ngspice on the Magic-extracted netlist with R and C (`make views`); full tables in `views/hv/vtr_hv__<corner>.lib`.
