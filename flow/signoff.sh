@@ -90,7 +90,7 @@ do_sta() {
   tt=$(need_lib tt) && ss=$(need_lib ss) || { res sta "sta $TOP FAIL: Liberty missing in $VIEWS"; return 1; }
   rm -f "$OUT/sta.sum"
   VTR_NETLIST=$FB/blk_route.v VTR_TOP=$TOP VTR_LIB_TT=$tt VTR_LIB_SS=$ss VTR_SPEF=$FB/blk.spef \
-  VTR_CLOCK_PERIOD=$CLOCK_PERIOD VTR_OUT=$OUT sta -no_init -no_splash -exit "$ROOT/flow/sta.tcl" > "$OUT/sta.log" 2>&1
+  VTR_CLOCK_PERIOD=$CLOCK_PERIOD VTR_POWER_ACTIVITY=$POWER_ACTIVITY VTR_POWER_HELD="$POWER_HELD" VTR_OUT=$OUT sta -no_init -no_splash -exit "$ROOT/flow/sta.tcl" > "$OUT/sta.log" 2>&1
   local rc=$?
   [ $rc = 0 ] && [ -s "$OUT/sta.sum" ] && grep -q "^period=" "$OUT/sta.sum" \
     || { res sta "sta $TOP FAIL: OpenSTA exit $rc, did not finish ($OUT/sta.log)"; return 1; }

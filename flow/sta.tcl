@@ -144,6 +144,45 @@ foreach c {tt ss} {
     puts "sta: $c min pulse width slack $s ns"
   }
 }
+# power of the flip-flops at tt as OpenSTA reads the Liberty (report_power): the inputs at the
+# stated activity, the held ports constant, the clock from create_clock; per flip-flop kind the
+# instances, the mean internal power per instance and the mean activity of its D pin and Q net
+# (tests/flow_check.sh compares the mean internal power with vgen/stapower.py's simulation of
+# one flip-flop at that activity)
+if {$kind eq "reg"} {
+  set_power_activity -input -activity [env POWER_ACTIVITY] -duty 0.5
+  foreach ph $::env(VTR_POWER_HELD) {
+    lassign [split $ph :] pn lv
+    if {[llength [get_ports -quiet $pn]]} { set_power_activity -input_ports [get_ports $pn] -activity 0 -duty $lv }
+  }
+  set regs [all_registers -cells]
+  report_power -corner tt -instances $regs -digits 8 > [env OUT]/power_tt.rpt
+  set fp [open [env OUT]/power_tt.rpt]; set txt [read $fp]; close $fp
+  set pw [dict create]
+  foreach l [split $txt "\n"] {
+    set t [regexp -all -inline {\S+} $l]
+    if {[llength $t] == 5 && [string is double -strict [lindex $t 0]]} { dict set pw [lindex $t 4] [lindex $t 0] }
+  }
+  set kinds [dict create]
+  foreach r $regs {
+    set n [get_full_name $r]
+    if {![dict exists $pw $n]} { error "power: no report_power row of $n" }
+    set ref [get_property $r ref_name]
+    lassign [get_property [get_pins $n/D] activity] dd dy
+    lassign [get_property [get_pins $n/Q] activity] qd qy
+    set net [get_full_name [get_nets -of_objects [get_pins $n/Q]]]
+    report_net -corner tt -digits 6 $net > [env OUT]/power_net.rpt
+    set fn [open [env OUT]/power_net.rpt]; set rn [read $fn]; close $fn
+    if {![regexp {Total capacitance: ([0-9.]+(?:[eE][+-]?[0-9]+)?)} $rn -> qc]} { error "power: no capacitance of net $net" }
+    foreach {k v} [list n 1 internal [dict get $pw $n] d_density $dd d_duty $dy q_density $qd q_load $qc] { if {![dict exists $kinds "$ref.$k"]} { dict set kinds "$ref.$k" 0.0 }; dict set kinds "$ref.$k" [expr {[dict get $kinds "$ref.$k"] + $v}] }
+  }
+  foreach k [lsort [dict keys $kinds *.n]] {
+    set ref [file rootname $k]; set n [dict get $kinds $k]
+    puts $f "power.tt.$ref.instances=[expr {int($n)}]"
+    foreach q {internal d_density d_duty q_density q_load} { puts $f [format "power.tt.$ref.$q=%.6g" [expr {[dict get $kinds "$ref.$q"] / $n}]] }
+    puts "sta: tt power $ref: $n instances, mean internal [format %.4g [expr {[dict get $kinds $ref.internal] / $n}]] W"
+  }
+}
 puts $f "kind=$kind"
 puts $f "period=$per"
 close $f
