@@ -80,8 +80,9 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   negative near −C·VDD²/2, as in the kit's Liberty).
 * Pin capacitance: charge from the input source over a 0.053 ns edge, other inputs at the values
   that sensitize the first arc; rise and fall separately.
-* Leakage: VDD × I(VPWR) after 1 ms, for every input state (`when`), tie and physical cells one
-  state; cell_leakage_power = mean of the states.  Simulated on a DC copy of the netlist
+* Leakage: VDD × I(VPWR) after 1 ms, for every input state (`when`; flip-flops: the clock low
+  and high, the first data pin and the stored state), tie and physical cells one state;
+  cell_leakage_power = mean of the states.  Simulated on a DC copy of the netlist
   (`*.dc.spice`: nodes joined by resistors merged, capacitors left out; its own worker, part
   `leak`): on the R+C netlist, currents of 1e-15 … 1e-11 A through milliohm extraction resistors
   are at the limit of double precision — the same elements in another order gave inv_x4 leakage 4 %
@@ -139,12 +140,27 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   a rise that toggles the outputs holds the event's base there, and the output tables (related
   CLK or RESET_B) hold only the load's increment above it (zero at 0.5 fF, as the kit's
   dfxbp_1 tables are near zero there), so Q and Q_N do not both carry the same event and the
-  following clock fall is not in Q's rise energy.  The unconditioned group of each set is
-  the worst (largest) of its states (`vgen/libaudit.py when`); `vgen/energycheck.py` simulates every
+  following clock fall is not in Q's rise energy.  An input pin's internal power is either one
+  group without `when` (a pin measured in one state) or one group per state whose conditions
+  cover every state once, never both: OpenSTA adds every internal_power group of an input pin,
+  an unconditioned one at duty 1 and each conditioned one at its state's probability
+  (`Power::findInputInternalPower`), so a worst state without `when` beside the states counted
+  the pin about twice (a routed design's flip-flop internal power read 5.58 mW with both kinds,
+  2.38 mW with the unconditioned groups removed).  Literals of inputs held at one level in every
+  measured state are left out, so that the states cover the pins that vary; saffscan_x1's clock
+  groups name next_state, `(SCD&SCE)|(D&!SCE)`, where the measurement varied D; the clear pin's
+  groups with the stored state at 1 carry the release of their neighbour at 0 (a release happens
+  only from the cleared state, but a tool weighs the groups by the stored state's mean duty).
+  The clear arcs' worst without `when` carries timing only: the `CLK` and `!CLK` arcs carry their
+  output power (a tool normalizes an output's groups over their states).  `vgen/libaudit.py when`
+  checks the rule; `vgen/energycheck.py` simulates every
   supply event of every flip-flop (clock edges in each state, each data pin's rise and fall in each
   state, the clear pin's edges with the clock high and low) with decks of its own and compares it
   with the sum a power tool forms from these groups (clock events within 10 % or 0.2 fJ, data and
-  clear pin events within 10 % or 1 fJ).  Leakage in 4 states.  The library's
+  clear pin events within 10 % or 1 fJ).  Flip-flop leakage in 8 states: the clock low and
+  high, the first data pin, the stored state (with the clock high hd saffnand_x1 leaks
+  0.0137–0.0163 nW at tt against 0.0059–0.0086 nW with it low, so a clock-low mean would be half
+  of it).  The library's
   four flip-flops (saffscan_x1 with scan and asynchronous reset) are characterized at tt and ss;
   `tests/views_seqtest.sh` (`make views-seqtest`, `VIEWS_SEQTEST=1` in the check) runs the
   same code on the schematic test flip-flop `tests/cases/vtr_hd__tdffr_x1.cdl`, outside the CI gate.
