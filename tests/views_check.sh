@@ -153,10 +153,11 @@ else bad "$L1 has no rising_edge arc: the damage cases neg, end and mpw have not
 # ---- Liberty definitions by readers of their own (vgen/libaudit.py, vgen/conscheck.py);
 # each must also fail on the copy of the 743c6c8 views (tests/cases/views_743c6c8), whose
 # max_capacitance was 200 fF, clock power and clear arcs unconditioned and hold tables swapped;
-# maxcap also on the copy of the 1455f9d views (tests/cases/views_1455f9d), whose tt file
-# carried the ss limit
+# maxcap and when also on the copy of the 1455f9d views (tests/cases/views_1455f9d), whose tt
+# file carried the ss limit and whose clock and clear pins carried an unconditioned power group
+# beside their per-state ones
 OLD=tests/cases/views_743c6c8/$T
-OLD2=tests/cases/views_1455f9d/$T      # no data pin power; the clear pin's release written where it cannot happen
+OLD2=tests/cases/views_1455f9d/$T      # no data pin power; clock and clear pin power counted twice
 bench_lines() {   # title output exit: each "ok"/"BAD" line of an independent bench; its exit judged too
   local n=0 line
   while read -r line; do
@@ -179,7 +180,8 @@ LIBS=$(for c in $CORNERS; do echo $V/${LIB}__$c.lib; done)
 OLDS=$(for c in $CORNERS; do echo $OLD/${LIB}__$c.lib; done)
 OLDS2=$(for c in $CORNERS; do echo $OLD2/${LIB}__$c.lib; done)
 # max_capacitance from both sides, each corner file alone against its own tables (each corner's
-# file carries its own limit); clock power and clear arcs per state in each file
+# file carries its own limit); every pin's internal power one group without `when` or groups
+# covering every state once, clock power and clear arcs per state, in each file
 out=$(python3 vgen/libaudit.py maxcap $LIBS); rc=$?
 if [ $rc = 0 ]; then while read -r l; do ok "maxcap: $l"; done <<<"$(echo "$out" | grep '^maxcap')"
 else bad "maxcap (exit $rc): $(echo "$out" | head -4 | tr '\n' ' ')"; fi
@@ -187,8 +189,9 @@ for L in $LIBS; do
   if out=$(python3 vgen/libaudit.py when $L); then ok "when: $(echo "$out" | tail -1)"; else bad "when $L: $(echo "$out" | head -4 | tr '\n' ' ')"; fi
 done
 # the 743c6c8 copy: each audit must name that copy's defects (limits above today's fail the
-# upper side; the flip-flops' clock power lacks when), and nothing else; an error of the
-# check (exit 2: a missing file) is a failure, never a catch
+# upper side; the flip-flops' clock power lacks when, beside its unconditioned clear arcs and
+# setup/hold), and nothing else; an error of the check (exit 2: a missing file) is a failure,
+# never a catch
 for k in maxcap when; do
   out=$(python3 vgen/libaudit.py catch $k $OLDS --ref $LIBS 2>&1); rc=$?
   if [ $rc = 0 ]; then while read -r l; do ok "$k names the defect of the 743c6c8 copy: $l"; done <<<"$out"
@@ -199,14 +202,18 @@ done
 out=$(python3 vgen/libaudit.py catch maxcap $OLDS2 --ref $LIBS 2>&1); rc=$?
 if [ $rc = 0 ]; then while read -r l; do ok "maxcap names the defect of the 1455f9d copy: $l"; done <<<"$out"
 else bad "maxcap on the 1455f9d copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
-# the 1455f9d copy (tests/cases/views_1455f9d): the clear pin's release written into states with
-# Q = 1, where it cannot happen (values never measured), and nothing else
-out=$(python3 vgen/libaudit.py catch unmeasured $OLDS2 --ref $LIBS 2>&1); rc=$?
+# the 1455f9d copy (tests/cases/views_1455f9d): every input pin with an unconditioned power group
+# beside its per-state ones (the flip-flops' clocks, saffscan_x1's clear) named, and beside them
+# only the copy's other known defects (the clear power of Q and Q_N likewise, setup/hold without
+# a group per state)
+out=$(python3 vgen/libaudit.py catch when $OLDS2 --ref $LIBS 2>&1); rc=$?
 if [ $rc = 0 ]; then while read -r l; do ok "when names the defect of the 1455f9d copy: $l"; done <<<"$out"
 else bad "when on the 1455f9d copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
 # plants in copies of the real files, read back through the same reader and check: one pin
 # just past each side of the max_capacitance rule (and just inside), every pin at 0.001 pF;
-# one flip-flop's clock power one unit of its last digit off the max of its when groups
+# one input pin's power with its unconditioned group put back, a state dropped, a condition
+# doubled, a rise table removed, an output's clear power with an unconditioned group; one
+# timing set's unconditioned entry one unit of its last digit off the max of its when groups
 SEED=${DAMAGE_SEED:-1}      # fixed default, printed with each plant (tests/damage.sh)
 for L in $LIBS; do
   python3 vgen/libaudit.py plants maxcap $L $TMP/plants/$(basename $L .lib) $SEED >$TMP/plants_maxcap.out 2>&1

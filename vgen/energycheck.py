@@ -5,13 +5,17 @@ the Liberty (python3 stdlib only).
 
 Shares no code with char/: the decks are plain SPICE text written here and run by `ngspice -b`
 (vgen/benchio.py, vgen/conscheck.py's Liberty-side reading of the flip-flop); the Liberty is
-read with vgen/liberty.py.  The tool's sum, as Liberty defines it: the internal_power of the
-event's pin (the clock, a data pin or the clear pin) of the group whose `when` holds in the
-state before the edge (the group without `when` if none does) plus, for every output that
-switches, its internal_power related to that pin (the group that holds) at (slew, its load)
-and the switching energy C V^2 / 2 of its load.  An event counted twice (Q and Q_N both
-holding it, or an output holding the clock fall that the clock pin also holds), a power
-taken in the wrong state, or an event in no table (a pin without internal_power) breaks it.
+read with vgen/liberty.py.  The tool's sum, as OpenSTA 3.1 forms it (power/Power.cc: every
+internal_power group of a pin is added, one without `when` at duty 1, one with `when` at its
+state's probability): the internal_power of the event's pin (the clock, a data pin or the
+clear pin) of the one group whose `when` holds in the state before the edge (exactly one
+must), or the pin's only group where it has one without `when`, plus, for every output that
+switches, its internal_power related to that pin (the same rule over that related pin's
+groups) at (slew, its load) and the switching energy C V^2 / 2 of its load.  A group without
+`when` beside groups with it (the tool adds both: the event counted twice), a state in which
+no group or several hold, an event counted twice (Q and Q_N both holding it, or an output
+holding the clock fall that the clock pin also holds), a power taken in the wrong state, or
+an event in no table (a pin without internal_power) breaks it: each is a BAD line.
 
 Decks (per cell and corner, the slew 0.053 ns, loads 20 fF on the state output, 3.7 fF on
 the others):
@@ -122,30 +126,45 @@ class MissingPower(ValueError):
     Liberty, not an error of the check)."""
 
 
+class GroupDefect(ValueError):
+    """The pin's internal_power groups are not what a power tool can take one of in the
+    event's state: an unconditioned group beside conditioned ones (a tool adds both), no
+    conditioned group holding, or several holding (a defect of the Liberty)."""
+
+
 def pin_group(cg, pin, env, related=None):
     """The internal_power group of `pin` (related to `related`, None for an input pin's own
-    power) that a power tool takes in state env: the one whose `when` holds, else the one
-    without `when`."""
+    power) that a power tool takes in state env, as OpenSTA 3.1 adds them (power/Power.cc):
+    every group of the pin counts, one without `when` at duty 1 and one with `when` at the
+    probability of its state, so the event's energy is the one group whose `when` holds in
+    the state before the edge (exactly one must), or the pin's only group when it has one
+    without `when`.  An unconditioned group beside conditioned ones would add the event a
+    second time: a GroupDefect, never a fallback."""
     pg = cg.find("pin", pin)
     if not pg:
         raise ValueError("no pin %s" % pin)
     groups = [x for x in pg[0].find("internal_power") if x.attrs.get("related_pin") == related]
     if not groups:
         raise MissingPower("pin %s has no internal_power%s" % (pin, " related to %s" % related if related else ""))
-    g = [x for x in groups if "when" in x.attrs and liberty.evaluate(x.attrs["when"], env)]
-    if len(g) > 1:
-        raise ValueError("%d %s power groups hold in %s" % (len(g), pin, env))
-    if not g and any("when" in x.attrs for x in groups) and related is None:
-        FALLBACK.add((id(cg), pin, tuple(sorted(env.items()))))
-    g = g or [x for x in groups if "when" not in x.attrs]
-    if not g:
-        raise ValueError("no %s power group holds in %s" % (pin, env))
+    rel = " related to %s" % related if related else ""
+    conds = [x for x in groups if "when" in x.attrs]
+    dflt = [x for x in groups if "when" not in x.attrs]
+    if conds and dflt:
+        raise GroupDefect("%s has %d internal_power group%s%s without `when` beside %d with `when`: a power "
+                          "tool adds both (the event counted twice)" % (
+                              pin, len(dflt), "" if len(dflt) == 1 else "s", rel, len(conds)))
+    if not conds:
+        if len(dflt) > 1:
+            raise GroupDefect("%s has %d internal_power groups%s without `when`: a power tool adds them all" % (
+                pin, len(dflt), rel))
+        return dflt[0]
+    g = [x for x in conds if liberty.evaluate(x.attrs["when"], env)]
+    if len(g) != 1:
+        raise GroupDefect("%s internal_power%s: %s in the state %s" % (
+            pin, rel, "no `when` holds" if not g else "%d `when` hold (%s)" % (
+                len(g), ", ".join('"%s"' % x.attrs["when"] for x in g)),
+            "&".join(("" if v else "!") + k for k, v in sorted(env.items()))))
     return g[0]
-
-
-# (cell group, pin, state) where a pin with conditional groups had none that holds: the
-# characterization did not measure that state, a power tool takes the unconditioned group
-FALLBACK = set()
 
 
 def lib_sum(lg, cg, info, ev):
@@ -185,7 +204,7 @@ def compare(lib_path, events):
     for ev in events:
         if ev["lib"] != lg.args[0]:
             continue
-        r = dict(ev=ev, lib=None, ok=False, why="", when=None, missing=None)
+        r = dict(ev=ev, lib=None, ok=False, why="", when=None, missing=None, defect=None)
         try:
             if ev["cell"] not in cells:
                 cg = lg.find("cell", ev["cell"])
@@ -195,10 +214,12 @@ def compare(lib_path, events):
             cg, info = cells[ev["cell"]]
             r["lib"], r["when"], r["i1"], r["vals"] = lib_sum(lg, cg, info, ev)
             r["ok"] = agrees(ev["sim"], r["lib"], floor_of(ev))
-            r["unnamed"] = (id(cg), ev["pin"], tuple(sorted(ev["env"].items()))) in FALLBACK
         except MissingPower as e:
             r["missing"] = str(e)
             r["why"] = "%s: the event's energy is in no table" % e
+        except GroupDefect as e:
+            r["defect"] = str(e)
+            r["why"] = "the Liberty's groups: %s" % e
         except (ValueError, KeyError, IndexError) as e:
             r["why"] = "Liberty lookup failed: %s" % e
         out.append(r)
@@ -691,34 +712,21 @@ def main():
                 unmet.setdefault((r["ev"]["short"], r["ev"]["pin"], r["ev"]["corner"], "history"), []).append(r)
                 print("   history: %s: sim=%.4f lib=%.4f fJ (%+.1f %%), its repeats in the same state disagree" % (
                     describe(r["ev"]), 1e3 * r["ev"]["sim"], 1e3 * r["lib"], err(r)))
-            elif r.get("unnamed") and not r["ok"]:
-                # a state no `when` of the pin names (the characterization measured others): the
-                # tool's unconditioned group is off there, a figure not met yet, listed as a row
-                unmet.setdefault((r["ev"]["short"], r["ev"]["pin"], r["ev"]["corner"]), []).append(r)
-                print("   not characterized: %s: sim=%.4f lib=%.4f fJ (%+.1f %%), the unconditioned group" % (
-                    describe(r["ev"]), 1e3 * r["ev"]["sim"], 1e3 * r["lib"], err(r)))
             else:
                 fl = floor_of(r["ev"])
                 say(r["ok"], "%s: sim=%.4f lib=%.4f fJ (%+.1f %%%s)%s" % (
                     describe(r["ev"]), 1e3 * r["ev"]["sim"], 1e3 * r["lib"], err(r),
                     ", the %g fJ floor decides" % (1e3 * fl) if REL * abs(r["ev"]["sim"]) < fl else "",
-                    " (a state no when names: the unconditioned group)" if r.get("unnamed") else ""))
+                    ' (group when "%s")' % r["when"] if r["when"] else ""))
         for key_, rs in sorted(unmet.items()):
             short, pin, corner = key_[:3]
             w = max(rs, key=lambda r: abs(r["lib"] - r["ev"]["sim"]))
-            if len(key_) == 4:
-                sims = sorted(1e3 * r["ev"]["sim"] for r in rs)
-                print("UNMET  %s %s energy that depends on the event's history (%s) | every event within 10 %% "
-                      "or %g fJ of the Liberty's sum | %d events whose repeats in one state span %.1f..%.1f fJ, the "
-                      "Liberty %.1f fJ (within the rule of that range), e.g. %s" % (
-                          short, pin, corner, 1e3 * floor_of(w["ev"]), len(rs), sims[0], sims[-1], 1e3 * w["lib"],
-                          describe(w["ev"])))
-                continue
-            print("UNMET  %s %s energy in the states of its other inputs that its `when` conditions do not "
-                  "name (%s) | every event within 10 %% or %g fJ of the Liberty's sum | %d events beyond, "
-                  "the largest %s: sim %.1f fJ, the unconditioned group %.1f fJ" % (
-                      short, pin, corner, 1e3 * floor_of(w["ev"]), len(rs), describe(w["ev"]),
-                      1e3 * w["ev"]["sim"], 1e3 * w["lib"]))
+            sims = sorted(1e3 * r["ev"]["sim"] for r in rs)
+            print("UNMET  %s %s energy that depends on the event's history (%s) | every event within 10 %% "
+                  "or %g fJ of the Liberty's sum | %d events whose repeats in one state span %.1f..%.1f fJ, the "
+                  "Liberty %.1f fJ (within the rule of that range), e.g. %s" % (
+                      short, pin, corner, 1e3 * floor_of(w["ev"]), len(rs), sims[0], sims[-1], 1e3 * w["lib"],
+                      describe(w["ev"])))
         base = {key(r["ev"]): r for r in res}
         # picked with the seed among the events the relative rule decides (10 % of |sim| above
         # the floor), so that x1.11 and x0.89 must fail: a clock event per flip-flop, a data
@@ -800,11 +808,14 @@ def main():
         if broken:
             probs.append("lookup failed otherwise (an error of the check, not a catch) at %d data events, first %s: %s" % (
                 len(broken), describe(broken[0]["ev"]), broken[0]["why"]))
+        twice = [r for r in rest if r["defect"] and "beside" in r["defect"]]
         say(not probs and len(caught) == len(data), "old %s: %d of %d data events find no internal_power on their pin "
-            "(%s); of its %d clock and clear events %d agree, %d disagree, %d do not look up%s" % (
+            "(%s); of its %d clock and clear events %d agree, %d disagree, %d meet a group without `when` beside "
+            "groups with it (counted twice by a power tool), %d do not look up otherwise%s" % (
                 os.path.basename(opath), len(caught), len(data), ", ".join(pins) or "none", len(rest),
                 sum(1 for r in rest if r["ok"]), sum(1 for r in rest if r["lib"] is not None and not r["ok"]),
-                sum(1 for r in rest if r["lib"] is None), "; " + "; ".join(probs) if probs else ""))
+                len(twice), sum(1 for r in rest if r["lib"] is None) - len(twice),
+                "; " + "; ".join(probs) if probs else ""))
     return close(1 if counts["BAD"] else 0)
 
 

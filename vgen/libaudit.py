@@ -17,27 +17,38 @@ maxcap  every output pin's max_capacitance is honest: for each timing group of t
         corner's file carries its own corner's limit (the kit's convention), so a file
         carrying another corner's smaller limit fails the lower side.
 
-when    state-dependent arcs carry one condition per state and the unconditioned
-        group is the worst of them:
+when    internal_power (every cell): an input pin's own groups, and an output pin's groups
+        of one related pin, are EITHER exactly one group without `when` OR only groups with
+        `when` whose conditions hold in exactly one group for every assignment of the pins
+        they name (exclusive and exhaustive; evaluated with liberty.parse_bool/beval, so a
+        condition may hold parentheses and |, e.g. the scan clock's "((SCD&SCE)|(D&!SCE))&!Q"):
+        a power tool adds every group of an input pin, an unconditioned one at duty 1 and
+        each conditioned one at its state's probability (OpenSTA 3.1 Power.cc), so an
+        unconditioned group beside its states counts the pin twice, a state no group names
+        is not counted and a state two groups name is counted twice.  A pin held at one
+        level in every condition is named, so it fails "exhaustive".  Every group of an
+        input pin holds rise_power and fall_power; an output pin's groups of one related pin
+        hold the same tables; each table has the same indices in every group of its set.
+        Timing (flip-flops): state-dependent arcs carry one condition per state and the
+        unconditioned group is the worst of them:
         (a) in a cell with an ff group, every clock pin's internal_power and every
             clear/preset timing arc and its internal_power (output pin, related_pin
             the clear/preset pin) come with `when` variants; the clock power set
             varies the state output (IQ, or an output pin whose function is IQ /
-            IQN) and the data variables that decide next_state once the literals
-            fixed across the set are put in; the clear/preset sets vary the clock;
-        (b) for a set (same pin, same related_pin, same timing_type / related_pg_pin)
-            the variables seen in both polarities appear in every condition, every
-            combination of them is present exactly once, and the other literals are
-            the same in every condition;
-        (c) exactly one unconditioned group per set, with the same tables and
-            indices as the conditional ones (an input pin's rise_power or fall_power
-            is absent, and must be, in a state that the edge cannot start from: the
-            ff's clear or preset on at the pin's level before the edge with the state
-            at the other value, e.g. a clear pin's release with Q = 1), and every
-            entry equal to the max of the conditional entries at that index after
-            rounding both to 6 significant digits (the %.6g the writer uses; the max
-            of %.6g-rounded values is the %.6g rounding of the max, so an honest
-            writer gives the same number).
+            IQN) and the data variables that decide next_state once the pins held at
+            one level across the set are put in; the clear/preset sets vary the clock;
+            setup/hold of a pin that decides next_state in several states of the other
+            data pins has a group for every such state;
+        (b) for a timing set (same pin, same related_pin, same timing_type) the variables
+            seen in both polarities appear in every condition (a conjunction of literals),
+            every combination of them is present exactly once (setup/hold: exactly those
+            in which the pin decides next_state), and the other literals are the same in
+            every condition;
+        (c) exactly one unconditioned timing group per set, with the same tables and
+            indices as the conditional ones, and every entry equal to the max of the
+            conditional entries at that index after rounding both to 6 significant
+            digits (the %.6g the writer uses; the max of %.6g-rounded values is the
+            %.6g rounding of the max, so an honest writer gives the same number).
             Tolerance: float noise below the 6th significant digit passes; one unit
             of the 6th significant digit above or below fails, either way (above =
             not the worst of them but an arbitrary bound, below = optimistic).
@@ -46,6 +57,11 @@ usage:  libaudit.py maxcap FILE...     one summary line per file (each file alon
                                        on a failure
         libaudit.py when FILE...
         libaudit.py all FILE...        both checks
+        libaudit.py plants maxcap|when FILE FOLDER SEED
+                                       planted copies of FILE (the `when` ones written with
+                                       a first comment saying so), one PASS/FAIL line each
+        libaudit.py catch maxcap|when OLD... [--ref REF...]
+                                       an old copy's known defects named, and nothing else
         libaudit.py --selftest         hand-made library tests/cases/libaudit/tiny.lib
                                        and plants made from it in memory; one
                                        `PASS  <text>` / `FAIL  <text>` line per case
@@ -388,50 +404,136 @@ def same6(a, b):
 
 
 # -------------------------------------------------------------------- check: when
-def unreachable(cell, pin, edge, lits):
-    """Why an input pin's `edge` ("rise"/"fall") cannot happen in the state `lits` ({var: bool}
-    of a `when`), else None: before the edge the pin is at the other level, and where the
-    flip-flop's clear (preset) is then on whatever the free variables are, its state is 0 (1);
-    a condition that names the state at the other value describes no reachable event."""
-    for f in cell.find("ff"):
-        iq = f.args[0] if f.args else "IQ"
-        iqn = f.args[1] if len(f.args) > 1 else None
-        state = {}
-        for pname, g in pins_of(cell):
-            fn = re.sub(r"[\s()]", "", g.attrs.get("function") or "")
-            if fn == iq and pname in lits:
-                state[pname] = lits[pname]
-            elif iqn and fn == iqn and pname in lits:
-                state[pname] = not lits[pname]
-        for v, s in ((iq, True), (iqn, False)):
-            if v and v in lits:
-                state[v] = lits[v] if s else not lits[v]
-        if len(set(state.values())) != 1:
-            continue
-        q = next(iter(state.values()))
-        env = {v: p for v, p in lits.items() if v not in state}
-        env[pin] = edge == "fall"
-        for attr, val in (("clear", False), ("preset", True)):
-            if attr not in f.attrs or q == val:
-                continue
-            e = liberty.parse_bool(f.attrs[attr])
-            free = sorted(liberty.bvars(e) - set(env))
-            if all(liberty.beval(e, dict(env, **dict(zip(free, bits))))
-                   for bits in itertools.product((False, True), repeat=len(free))):
-                return "%s \"%s\" is on before %s %ss, so the state cannot be %d" % (
-                    attr, f.attrs[attr], pin, edge, int(q))
-    return None
-
-
 def _table_groups(g):
     return [t for t in g.groups if any(k == "values" for k, _ in t.complex)]
+
+
+def cover(exprs, names):
+    """[(state {name: bool}, [k of the conditions that hold there])] for every assignment of
+    `names` (the conditions parsed with liberty.parse_bool, evaluated with liberty.beval)."""
+    out = []
+    for bits in itertools.product((False, True), repeat=len(names)):
+        env = dict(zip(names, bits))
+        out.append((env, [k for k, e in enumerate(exprs) if liberty.beval(e, env)]))
+    return out
+
+
+MAX_NAMED = 12      # pins a set's conditions may name (2^12 states evaluated per set)
+
+
+def check_power_set(cname, key, groups, pin, known, tm, fail, label):
+    """One internal_power set (an input pin's own groups, or an output pin's groups of one
+    related pin): either exactly one group without `when`, or only groups with `when` whose
+    conditions hold in exactly one group for every state of the pins they name (a power tool
+    adds every group of an input pin, the unconditioned one at duty 1 and each conditioned
+    one at its state's probability; an unconditioned group beside its states counts the pin
+    twice).  Tables: an input pin's every group holds rise_power and fall_power; an output
+    pin's groups of one related pin hold the same kinds; each kind has the same indices in
+    every group.  -> (ok, None for a set without `when`, else (varied, fixed))."""
+    conds = [g for g in groups if "when" in g.attrs]
+    dflt = [g for g in groups if "when" not in g.attrs]
+    inp = pin.attrs.get("direction") == "input" and not key[2]
+    ok = True
+
+    def w(g):
+        return g.attrs.get("when")
+    if conds and dflt:
+        fail(cname, "%s: %d group%s without `when` beside %d with `when` (a power tool adds both: "
+             "the %s counted twice)" % (label(key), len(dflt), "" if len(dflt) == 1 else "s", len(conds),
+                                        "pin" if inp else "related pin's events"))
+        ok = False
+    elif len(dflt) > 1:
+        fail(cname, "%s: %d groups without `when` (need one, or groups with `when` that cover every "
+             "state exactly once)" % (label(key), len(dflt)))
+        ok = False
+    # tables
+    kinds0, first = None, {}
+    for g in groups:
+        ts = {t.kind: t for t in _table_groups(g)}
+        if inp:
+            for k in ("rise_power", "fall_power"):
+                if k not in ts:
+                    fail(cname, "%s: no %s (an input pin's every group holds both edges)"
+                         % (label(key, w(g)), k))
+                    ok = False
+        elif not ts:
+            fail(cname, "%s: no table" % label(key, w(g)))
+            ok = False
+        elif kinds0 is None:
+            kinds0 = (set(ts), w(g))
+        elif set(ts) != kinds0[0]:
+            fail(cname, "%s: tables %s, beside %s in %s" % (
+                label(key, w(g)), ",".join(sorted(ts)), ",".join(sorted(kinds0[0])),
+                'when "%s"' % kinds0[1] if kinds0[1] is not None else "the group without when"))
+            ok = False
+        for k, t in sorted(ts.items()):
+            try:
+                tab = Table(t, tm)
+            except (ValueError, KeyError, IndexError) as e:
+                fail(cname, "%s: %s does not read (%s)" % (label(key, w(g)), k, e))
+                ok = False
+                continue
+            if k not in first:
+                first[k] = (tab, w(g))
+            elif (tab.i1, tab.i2, tab.shape) != (first[k][0].i1, first[k][0].i2, first[k][0].shape):
+                fail(cname, "%s: %s indices differ from those of %s" % (
+                    label(key, w(g)), k, 'when "%s"' % first[k][1] if first[k][1] is not None
+                    else "the group without when"))
+                ok = False
+    if not conds:
+        return ok, None
+    # the conditions: exclusive and exhaustive over the pins they name
+    exprs = []
+    for g in conds:
+        try:
+            e = liberty.parse_bool(g.attrs["when"])
+        except ValueError as x:
+            fail(cname, "%s: does not parse (%s)" % (label(key, w(g)), x))
+            return False, (set(), {})
+        unk = sorted(liberty.bvars(e) - known)
+        if unk:
+            fail(cname, "%s: unknown variable %s" % (label(key, w(g)), ",".join(unk)))
+            ok = False
+        exprs.append(e)
+    names = sorted(set().union(*[liberty.bvars(e) for e in exprs]))
+    if len(names) > MAX_NAMED:
+        fail(cname, "%s: conditions name %d pins (at most %d evaluated)" % (label(key), len(names), MAX_NAMED))
+        return False, (set(), {})
+    cov = cover(exprs, names)
+    holes = [env for env, hs in cov if not hs]
+    over = [(env, hs) for env, hs in cov if len(hs) > 1]
+    if holes:
+        fail(cname, "%s: not exhaustive over %s: no group holds in %d of %d states, first %s"
+             % (label(key), ",".join(names), len(holes), len(cov), cond_str(holes[0], names) or "(none)"))
+        ok = False
+    if over:
+        env, hs = over[0]
+        fail(cname, "%s: not exclusive over %s: %d of %d states held by more than one group, first %s "
+             "by %s" % (label(key), ",".join(names), len(over), len(cov), cond_str(env, names),
+                        " and ".join('when "%s"' % conds[k].attrs["when"] for k in hs)))
+        ok = False
+    # the pins the choice of group depends on (varied), and those at one level wherever a
+    # group holds (fixed): rule (a) asks which of them the conditions vary
+    held = [env for env, hs in cov if hs]
+    fixed = {v: held[0][v] for v in names if held and len({env[v] for env in held}) == 1}
+    choice = {tuple(env[v] for v in names): tuple(hs) for env, hs in cov}
+    varied = set()
+    for i, v in enumerate(names):
+        if v in fixed:
+            continue
+        for bits, hs in choice.items():
+            flip = bits[:i] + (not bits[i],) + bits[i + 1:]
+            if hs and choice[flip] and choice[flip] != hs:
+                varied.add(v)
+                break
+    return ok, (varied, fixed)
 
 
 def check_when(lib, name="lib"):
     """-> (ok, lines, summary, stats)."""
     tm = templates(lib)
     lines = []
-    nsets = nreq = nunreach = 0
+    nsets = nreq = npow = npart = 0
     bad_cells = set()
 
     def fail(cell, msg):
@@ -473,17 +575,25 @@ def check_when(lib, name="lib"):
                 s += " when \"%s\"" % when
             return s
 
-        info = {}       # key -> (varied set, fixed dict) for rule (a)
+        info = {}       # key -> (varied set, fixed dict, ok) for rule (a)
         for key, groups in sets.items():
             conds = [g for g in groups if "when" in g.attrs]
             dflt = [g for g in groups if "when" not in g.attrs]
+            if key[0] == "internal_power":
+                # every cell: the power rule is about how a tool adds the groups
+                npow += 1
+                ok_set, vf = check_power_set(cname, key, groups, pins[key[1]], known, tm, fail, label)
+                if vf is not None:
+                    npart += 1
+                    info[key] = (vf[0], vf[1], ok_set)
+                continue
             if not conds:
                 continue
             if not ffs:
                 # a combinational cell's `when` splits an arc by its sense (xor2: positive
                 # with !B, negative with B), which no single default could hold; the kit's
-                # xor2_1 has none either.  The rule is for the state-dependent arcs and
-                # power of sequential cells (clock pin power, clear and preset arcs).
+                # xor2_1 has none either.  The rule is for the state-dependent arcs of
+                # sequential cells (clear and preset arcs, setup and hold per state).
                 continue
             nsets += 1
             ok_set = True
@@ -543,8 +653,7 @@ def check_when(lib, name="lib"):
                     fail(cname, "%s: state %s %s" % (label(key), st or "(none)",
                                                      "missing" if n == 0 else "present %d times" % n))
                     ok_set = False
-            info[key] = (set(varied), fixed)
-            # (c) the unconditioned group is the worst
+            # (c) the unconditioned group of a timing set is the worst of its states
             if len(dflt) == 1:
                 d = dflt[0]
                 dt = {t.kind: t for t in _table_groups(d)}
@@ -560,22 +669,7 @@ def check_when(lib, name="lib"):
                     ctabs = []
                     for g in conds:
                         ts = [t for t in _table_groups(g) if t.kind == kind]
-                        # an input pin's edge that the state rules out has no table: a value
-                        # there would be one that was never measured
-                        why = None
-                        if key[0] == "internal_power" and not key[2] and kind in ("rise_power", "fall_power") \
-                                and pins[key[1]].attrs.get("direction") == "input":
-                            lits = conjunction(g.attrs["when"]) or {}
-                            why = unreachable(cell, key[1], kind.split("_")[0], lits)
-                        if ts and why:
-                            fail(cname, "%s: %s written for a state that cannot occur (%s)"
-                                 % (label(key, g.attrs["when"]), kind, why))
-                            ok_set = False
-                            continue
                         if not ts:
-                            if why:
-                                nunreach += 1
-                                continue
                             fail(cname, "%s: no %s (the unconditioned group has one)"
                                  % (label(key, g.attrs["when"]), kind))
                             ok_set = False
@@ -608,7 +702,7 @@ def check_when(lib, name="lib"):
                              % (label(key), kind, below + above, "y" if below + above == 1 else "ies",
                                 below, above, ij[0], ij[1], x, m, w))
                         ok_set = False
-            info[key] = info[key] + (ok_set,)
+            info[key] = (set(varied), fixed, ok_set)
         # ---- (a) required conditioning in a cell with an ff group
         for f in ffs:
             iq = f.args[0] if f.args else "IQ"
@@ -680,6 +774,17 @@ def check_when(lib, name="lib"):
                 if k not in info:
                     fail(cname, "%s: no when variants, though %s decides next_state \"%s\" in %d states "
                          "of %s" % (label(k), k[1], ns, n, ",".join(others)))
+                    continue
+                # every state in which the pin decides has a group (one that names it, or
+                # leaves the pins of that state free)
+                cs = [conjunction(g.attrs["when"]) for g in sets[k] if "when" in g.attrs]
+                for bits in itertools.product((False, True), repeat=len(others)):
+                    env = dict(zip(others, bits))
+                    if k[1] not in depends(ns_e, env):
+                        continue
+                    if not any(c is not None and all(env[v] == q for v, q in c.items() if v in env) for c in cs):
+                        fail(cname, "%s: state %s of %s, where %s decides next_state, has no group"
+                             % (label(k), cond_str(env, others), ",".join(others), k[1]))
             # clear / preset arcs and their internal power
             for k in [k for k in sets if k[0] == "timing" and k[3] in ("clear", "preset")]:
                 for kk in (k, ("internal_power", k[1], k[2], "")):
@@ -698,13 +803,14 @@ def check_when(lib, name="lib"):
                                  % (label(c), ",".join(clocks)))
     # a library without a flip-flop (or without cells) has no required set: nothing was checked
     ok = not lines and nreq > 0
-    summ = "when %s %s: %d problem%s in %d cell%s; %d conditional sets, %d required sets checked; " \
-        "%d tables absent where the state rules the edge out" % (
+    summ = "when %s %s: %d problem%s in %d cell%s; %d internal_power sets (%d of them with `when`), " \
+        "%d conditional timing sets, %d required sets checked" % (
             "PASSED" if ok else "FAILED", name, len(lines), "" if len(lines) == 1 else "s",
-            len(bad_cells), "" if len(bad_cells) == 1 else "s", nsets, nreq, nunreach)
+            len(bad_cells), "" if len(bad_cells) == 1 else "s", npow, npart, nsets, nreq)
     if nreq == 0:
         summ += " (no flip-flop with clock power or clear arcs: nothing to check)"
-    return ok, lines, summ, {"problems": len(lines), "sets": nsets, "required": nreq, "unreachable": nunreach}
+    return ok, lines, summ, {"problems": len(lines), "sets": nsets, "required": nreq, "power": npow,
+                            "partitions": npart}
 
 
 # -------------------------------------------------------------------------- self-test
@@ -759,7 +865,7 @@ def _bump(s, units):
     return str(d + units * q)
 
 
-SELFTEST_CASES = 39     # the cases designed into selftest(); fewer or more run is a failure
+SELFTEST_CASES = 49     # the cases designed into selftest(); fewer or more run is a failure
 
 
 def selftest(cases=CASES):
@@ -925,138 +1031,208 @@ def _selftest_cases(base, results):
     empty.groups = [g for g in empty.groups if g.kind != "cell"]
     case("maxcap: a library without cells (nothing to check)", False, check_maxcap, empty)
 
-    # ---- when
+    # ---- when: internal_power (either one group without `when`, or groups with `when` that
+    # hold in exactly one group for every state of the pins they name; both edges on an input pin)
     case("when: tiny.lib as written", True, check_when, base)
-    clk = _pin(cell, "CLK")
-    pw = clk.find("internal_power")
-    dflt = [g for g in pw if "when" not in g.attrs][0]
-    conds = [g for g in pw if "when" in g.attrs]
-    dtab = [t for t in dflt.groups if t.kind == "rise_power"][0]
-    ctabs = [[t for t in g.groups if t.kind == "rise_power"][0] for g in conds]
-    dstr = Table(dtab, tm).raw_entries()
-    # entry whose max comes from a conditional not listed first, written with 6 digits
-    pick = None
-    for i, (ii, jj, s) in enumerate(dstr):
-        vals = [Table(t, tm).raw_entries()[i][2] for t in ctabs]
-        mi = max(range(len(vals)), key=lambda k: float(vals[k]))
-        if mi > 0 and len(decimal.Decimal(vals[mi]).as_tuple().digits) == 6:
-            pick = (i, vals, mi)
-            break
-    i, vals, mi = pick
 
-    def plant_default(entry):
-        lib = copy.deepcopy(base)
-        p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
-        d = [g for g in p.find("internal_power") if "when" not in g.attrs][0]
-        t = [t for t in d.groups if t.kind == "rise_power"][0]
-        toks = [x.strip() for x in dict(t.complex)["values"][0].split(",")]
-        toks[i] = entry
-        _set_values(t, [", ".join(toks)])
-        return lib, p
-    lib, _ = plant_default(_bump(vals[mi], -1))
-    case("when: CLK rise_power default entry %d = %s, 1 unit of its last digit below the max %s"
-         % (i, _bump(vals[mi], -1), vals[mi]), False, check_when, lib, why=r"\(1 below")
-    lib, _ = plant_default(_bump(vals[mi], +1))
-    case("when: CLK rise_power default entry %d = %s, 1 unit above the max %s (not the worst of them)"
-         % (i, _bump(vals[mi], +1), vals[mi]), False, check_when, lib, why=r"0 below.*1 above")
-    # raise one conditional entry and put the default exactly at the new max
-    new = _bump(vals[mi], +7)
-    lib, p = plant_default(new)
-    g0 = [g for g in p.find("internal_power") if "when" in g.attrs][0]
-    t0 = [t for t in g0.groups if t.kind == "rise_power"][0]
-    toks = [x.strip() for x in dict(t0.complex)["values"][0].split(",")]
-    toks[i] = new
-    _set_values(t0, [", ".join(toks)])
-    case("when: CLK rise_power when \"%s\" entry %d raised to %s, default exactly at that max"
-         % (g0.attrs["when"], i, new), True, check_when, lib)
-    # one conditional state removed
+    def ff_pin(lib, name):
+        return _pin(_cell(lib, "tiny__dfr_x1"), name)
+
+    def worst_group(gs):
+        """A group without `when` whose every table entry is the max of the groups' (as written)."""
+        d = copy.deepcopy(gs[0])
+        d.attrs.pop("when", None)
+        for t in _table_groups(d):
+            cts = [[x for x in _table_groups(g) if x.kind == t.kind][0] for g in gs]
+            rows = []
+            for rs in zip(*[dict(c.complex)["values"] for c in cts]):
+                cols = zip(*[[x.strip() for x in q.split(",")] for q in rs])
+                rows.append(", ".join(max(c, key=float) for c in cols))
+            _set_values(t, rows)
+        return d
+
+    def powers(p, related=None):
+        return [g for g in p.find("internal_power") if g.attrs.get("related_pin") == related]
     lib = copy.deepcopy(base)
-    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
-    gone = [g for g in p.groups if g.kind == "internal_power" and "when" in g.attrs][-1]
-    p.groups.remove(gone)
-    _remax(p, "internal_power")
-    case("when: CLK internal_power state \"%s\" removed (default re-maxed)" % gone.attrs["when"],
-         False, check_when, lib, why=r"state D&Q missing")
-    # clock pin power without any when
+    p = ff_pin(lib, "CLK")
+    p.groups.insert(0, worst_group(powers(p)))
+    case("when: CLK internal_power with the unconditioned group (the worst of its states) put back beside "
+         "its 4 states", False, check_when, lib, why=r"CLK internal_power: 1 group without `when` beside 4 with")
     lib = copy.deepcopy(base)
-    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
-    p.groups = [g for g in p.groups if not (g.kind == "internal_power" and "when" in g.attrs)]
-    case("when: CLK internal_power without any when (default only)", False, check_when, lib,
-         why=r"CLK internal_power: no when variants")
-    # the same with the when attributes deleted (several unconditioned groups)
+    p = ff_pin(lib, "CLK")
+    p.groups.remove([g for g in powers(p) if g.attrs["when"] == "D&Q"][0])
+    case("when: CLK internal_power state \"D&Q\" removed", False, check_when, lib,
+         why=r"CLK internal_power: not exhaustive over D,Q: .* first D&Q")
     lib = copy.deepcopy(base)
-    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
-    for g in p.find("internal_power"):
-        g.attrs.pop("when", None)
-    case("when: CLK internal_power with its when attributes deleted", False, check_when, lib,
-         why=r"CLK internal_power: no when variants")
-    # clear arc: one clock state removed, and no when at all
+    p = ff_pin(lib, "CLK")
+    [g for g in powers(p) if g.attrs["when"] == "D&Q"][0].attrs["when"] = "D&!Q"
+    case("when: CLK internal_power condition \"D&!Q\" written over \"D&Q\" (D&!Q twice)", False, check_when, lib,
+         why=r"CLK internal_power: not exclusive over D,Q: .* first D&!Q by when \"D&!Q\" and when \"D&!Q\"")
     lib = copy.deepcopy(base)
-    q2 = _pin(_cell(lib, "tiny__dfr_x1"), "Q")
-    gone = [g for g in q2.find("timing") if g.attrs.get("timing_type") == "clear"
-            and g.attrs.get("when") == "!CLK"][0]
-    q2.groups.remove(gone)
-    _remax(q2, "timing", "RESET_B")
-    case("when: Q clear arc when \"!CLK\" removed (default re-maxed)", False, check_when, lib,
-         why=r"Q timing related RESET_B \(clear\): conditions do not vary the clock")
+    g = [g for g in powers(ff_pin(lib, "CLK")) if g.attrs["when"] == "!D&Q"][0]
+    g.groups = [t for t in g.groups if t.kind != "rise_power"]
+    case("when: CLK internal_power when \"!D&Q\" without its rise_power", False, check_when, lib,
+         why=r"CLK internal_power when \"!D&Q\": no rise_power")
     lib = copy.deepcopy(base)
-    q2 = _pin(_cell(lib, "tiny__dfr_x1"), "Q")
-    q2.groups = [g for g in q2.groups if not (g.attrs.get("timing_type") == "clear" and "when" in g.attrs)]
-    case("when: Q clear arc without when variants", False, check_when, lib,
-         why=r"Q timing related RESET_B \(clear\): no when variants")
+    g = [g for g in powers(ff_pin(lib, "RESET_B")) if g.attrs["when"] == "CLK&Q"][0]
+    g.groups = [t for t in g.groups if t.kind != "fall_power"]
+    case("when: RESET_B internal_power when \"CLK&Q\" without its fall_power", False, check_when, lib,
+         why=r"RESET_B internal_power when \"CLK&Q\": no fall_power")
     lib = copy.deepcopy(base)
-    q2 = _pin(_cell(lib, "tiny__dfr_x1"), "Q")
-    q2.groups = [g for g in q2.groups if not (g.kind == "internal_power" and "when" in g.attrs
-                                               and g.attrs.get("related_pin") == "RESET_B")]
-    case("when: Q internal_power related RESET_B without when variants", False, check_when, lib,
+    g = powers(ff_pin(lib, "D"))[0]
+    g.groups = [t for t in g.groups if t.kind != "fall_power"]
+    case("when: D's one internal_power group (without when) without its fall_power", False, check_when, lib,
+         why=r"D internal_power: no fall_power")
+    lib = copy.deepcopy(base)
+    p = ff_pin(lib, "CLK")
+    d = worst_group(powers(p))
+    p.groups = [g for g in p.groups if g.kind != "internal_power"] + [d]
+    case("when: CLK internal_power one group without when (the worst of the states, the states removed)",
+         False, check_when, lib, why=r"CLK internal_power: no when variants \(clock pin power")
+    lib = copy.deepcopy(base)
+    for g in powers(ff_pin(lib, "CLK")):
+        g.attrs.pop("when")
+    case("when: CLK internal_power with its when attributes deleted (4 groups without when)", False, check_when,
+         lib, why=r"CLK internal_power: 4 groups without `when`")
+    lib = copy.deepcopy(base)
+    for g in powers(ff_pin(lib, "CLK")):
+        g.attrs["when"] += "&RESET_B"
+    case("when: CLK conditions naming RESET_B, held at 1 in every one of them", False, check_when, lib,
+         why=r"CLK internal_power: not exhaustive over D,Q,RESET_B: no group holds in 4 of 8 states, first !D&!Q&!RESET_B")
+
+    def set_whens(lib, pname, whens, related=None):
+        gs = powers(ff_pin(lib, pname), related)
+        p = ff_pin(lib, pname)
+        keep = gs[:len(whens)]
+        p.groups = [g for g in p.groups if g not in gs[len(whens):]]
+        for g, w in zip(keep, whens):
+            g.attrs["when"] = w
+        return lib
+    case("when: CLK conditions \"(D&Q)|(!D&!Q)\" and \"(D&!Q)|(!D&Q)\" (exclusive, exhaustive, varying D and Q)",
+         True, check_when, set_whens(copy.deepcopy(base), "CLK", ["(D&Q)|(!D&!Q)", "(D&!Q)|(!D&Q)"]))
+    case("when: CLK conditions \"D|Q\" and \"!D\" (both hold in !D&Q)", False, check_when,
+         set_whens(copy.deepcopy(base), "CLK", ["D|Q", "!D"]),
+         why=r"CLK internal_power: not exclusive over D,Q: 1 of 4 states .* first !D&Q")
+    case("when: CLK conditions \"!Q\" and \"Q\" (a partition that does not vary D)", False, check_when,
+         set_whens(copy.deepcopy(base), "CLK", ["!Q", "Q"]),
+         why=r"CLK internal_power: conditions do not vary D, on which next_state")
+    case("when: CLK condition naming a pin the cell does not have (D&Q&X)", False, check_when,
+         set_whens(copy.deepcopy(base), "CLK", ["!D&!Q", "!D&Q", "D&!Q", "D&Q&X"]),
+         why=r"CLK internal_power when \"D&Q&X\": unknown variable X")
+    case("when: CLK condition that does not parse (D&&Q)", False, check_when,
+         set_whens(copy.deepcopy(base), "CLK", ["!D&!Q", "!D&Q", "D&!Q", "D&&Q"]),
+         why=r"CLK internal_power when \"D&&Q\": does not parse")
+    lib = copy.deepcopy(base)
+    p = ff_pin(lib, "Q")
+    p.groups.insert(0, worst_group(powers(p, "RESET_B")))
+    p.groups[0].attrs["related_pin"] = "RESET_B"
+    case("when: Q internal_power related RESET_B with the unconditioned group put back beside CLK and !CLK",
+         False, check_when, lib, why=r"Q internal_power related RESET_B: 1 group without `when` beside 2 with")
+    lib = copy.deepcopy(base)
+    p = ff_pin(lib, "Q")
+    p.groups.remove([g for g in powers(p, "RESET_B") if g.attrs["when"] == "!CLK"][0])
+    case("when: Q internal_power related RESET_B state \"!CLK\" removed", False, check_when, lib,
+         why=r"Q internal_power related RESET_B: not exhaustive over CLK: .* first !CLK")
+    lib = copy.deepcopy(base)
+    p = ff_pin(lib, "Q")
+    d = worst_group(powers(p, "RESET_B"))
+    p.groups = [g for g in p.groups if g not in powers(p, "RESET_B")] + [d]
+    case("when: Q internal_power related RESET_B one group without when", False, check_when, lib,
          why=r"Q internal_power related RESET_B: no when variants")
-    # conditioning that does not vary the data pin (D fixed, only Q varies)
     lib = copy.deepcopy(base)
-    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
-    p.groups = [g for g in p.groups if not (g.kind == "internal_power" and "when" in g.attrs
-                                            and g.attrs["when"].startswith("!D"))]
-    _remax(p, "internal_power")
-    case("when: CLK internal_power varying only Q (D fixed at 1, default re-maxed)", False,
-         check_when, lib, why=r"is constant under the fixed literals")
-    # a fixed literal missing in one condition
-    lib = copy.deepcopy(base)
-    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
-    g = [g for g in p.find("internal_power") if "when" in g.attrs][0]
-    g.attrs["when"] = g.attrs["when"].replace("&RESET_B", "")
-    case("when: CLK condition \"%s\" lacks the fixed literal RESET_B" % g.attrs["when"],
-         False, check_when, lib, why=r"fixed literal RESET_B not in this condition")
-    # scan flip-flop: next_state "(SCD&SCE) | (D&!SCE)", the clock power conditions
-    # vary D and Q with the other literals fixed: decisive only with SCE fixed at 0
-    for fix, expect in (("!SCD&!SCE&RESET_B", True), ("SCE&RESET_B", False)):
-        lib = copy.deepcopy(base)
+    g = powers(ff_pin(lib, "CLK"))[1]
+    t = [t for t in g.groups if t.kind == "fall_power"][0]
+    cx = dict(t.complex)
+    i1 = cx["index_1"][0].split(",")
+    i1[-1] = " 1.4"
+    t.complex = [(k, [",".join(i1)] if k == "index_1" else a_) for k, a_ in t.complex]
+    case("when: CLK fall_power when \"%s\" with a different index_1" % g.attrs["when"],
+         False, check_when, lib, why=r"fall_power indices differ")
+    # scan flip-flop: next_state "(SCD&SCE) | (D&!SCE)"; the clock's groups name the value the
+    # edge stores and the state (the writer's form), or only D and Q (not varying SCD, SCE)
+    NS = "(SCD&SCE)|(D&!SCE)"
+
+    def scan_cell(lib, clk_whens):
         c_ = _cell(lib, "tiny__dfr_x1")
         c_.find("ff")[0].attrs["next_state"] = "(SCD&SCE) | (D&!SCE)"
         for n in ("SCD", "SCE"):
             g = liberty.Group("pin", [n])
             g.attrs["direction"] = "input"
             c_.groups.append(g)
-        for g in _pin(c_, "CLK").find("internal_power"):
-            if "when" in g.attrs:
-                g.attrs["when"] = g.attrs["when"].replace("RESET_B", fix)
-        # the clock power alone: D's constraints per state are the cases below
-        _pin(c_, "D").groups = [g for g in _pin(c_, "D").groups if g.kind != "timing"]
-        case("when: scan next_state, CLK conditions vary D and Q with %s fixed" % fix, expect,
-             check_when, lib, why=None if expect else r"do not vary SCD, on which next_state")
+        for g, w in zip(powers(_pin(c_, "CLK")), clk_whens):
+            g.attrs["when"] = w
+        return c_
+    nsw = ["!(%s)&!Q" % NS, "!(%s)&Q" % NS, "(%s)&!Q" % NS, "(%s)&Q" % NS]
+    lib = copy.deepcopy(base)
+    c_ = scan_cell(lib, nsw)
+    _pin(c_, "D").groups = [g for g in _pin(c_, "D").groups if g.kind != "timing"]
+    case("when: scan next_state, CLK conditions \"%s\" ... (next_state and Q)" % nsw[0], True, check_when, lib)
+    lib = copy.deepcopy(base)
+    c_ = scan_cell(lib, ["!D&!Q", "!D&Q", "D&!Q", "D&Q"])
+    _pin(c_, "D").groups = [g for g in _pin(c_, "D").groups if g.kind != "timing"]
+    case("when: scan next_state, CLK conditions over D and Q only", False, check_when, lib,
+         why=r"do not vary SCD,SCE, on which next_state")
+
+    # ---- when: timing (the unconditioned group of a set is the worst of its `when` groups)
+    q = _pin(cell, "Q")
+    clr = [g for g in q.find("timing") if g.attrs.get("timing_type") == "clear"]
+    dflt = [g for g in clr if "when" not in g.attrs][0]
+    conds = [g for g in clr if "when" in g.attrs]
+    dstr = Table(dflt.find("cell_fall")[0], tm).raw_entries()
+    pick = None
+    for k, (ii, jj, s) in enumerate(dstr):
+        vals = [Table(g.find("cell_fall")[0], tm).raw_entries()[k][2] for g in conds]
+        mi = max(range(len(vals)), key=lambda n: float(vals[n]))
+        if mi > 0 and len(decimal.Decimal(vals[mi]).as_tuple().digits) == 6:
+            pick = (ii, jj, vals, mi)
+            break
+    ii, jj, vals, mi = pick
+
+    def set_entry(g, value):
+        t = g.find("cell_fall")[0]
+        rows = list(dict(t.complex)["values"])
+        toks = [x.strip() for x in rows[ii].split(",")]
+        toks[jj] = value
+        rows[ii] = ", ".join(toks)
+        _set_values(t, rows)
+
+    def clear_groups(lib):
+        q_ = _pin(_cell(lib, "tiny__dfr_x1"), "Q")
+        gs = [g for g in q_.find("timing") if g.attrs.get("timing_type") == "clear"]
+        return q_, [g for g in gs if "when" not in g.attrs][0], [g for g in gs if "when" in g.attrs]
+    for units, why in ((-1, r"\(1 below"), (+1, r"0 below.*1 above")):
+        lib = copy.deepcopy(base)
+        _, d, _ = clear_groups(lib)
+        set_entry(d, _bump(vals[mi], units))
+        case("when: Q clear arc cell_fall default entry [%d][%d] = %s, 1 unit of its last digit %s the max %s"
+             % (ii, jj, _bump(vals[mi], units), "below" if units < 0 else "above", vals[mi]), False,
+             check_when, lib, why=why)
+    new = _bump(vals[mi], +7)
+    lib = copy.deepcopy(base)
+    _, d, cs = clear_groups(lib)
+    set_entry(d, new)
+    set_entry(cs[0], new)
+    case("when: Q clear arc when \"%s\" entry [%d][%d] raised to %s, default exactly at that max"
+         % (cs[0].attrs["when"], ii, jj, new), True, check_when, lib)
+    lib = copy.deepcopy(base)
+    q2, _, cs = clear_groups(lib)
+    q2.groups.remove([g for g in cs if g.attrs["when"] == "!CLK"][0])
+    _remax(q2, "timing", "RESET_B")
+    case("when: Q clear arc when \"!CLK\" removed (default re-maxed)", False, check_when, lib,
+         why=r"Q timing related RESET_B \(clear\): conditions do not vary the clock")
+    lib = copy.deepcopy(base)
+    q2, _, cs = clear_groups(lib)
+    q2.groups = [g for g in q2.groups if g not in cs]
+    case("when: Q clear arc without when variants", False, check_when, lib,
+         why=r"Q timing related RESET_B \(clear\): no when variants")
+
     # scan flip-flop: setup and hold of D (decides next_state with SCE 0, SCD 0 or 1) need a
     # group per state of SCD; SCE's (decides with D != SCD) need exactly D&!SCD and !D&SCD
     def scan(d_whens, sce_whens):
         lib = copy.deepcopy(base)
-        c_ = _cell(lib, "tiny__dfr_x1")
-        c_.find("ff")[0].attrs["next_state"] = "(SCD&SCE) | (D&!SCE)"
-        for g in _pin(c_, "CLK").find("internal_power"):
-            if "when" in g.attrs:
-                g.attrs["when"] = g.attrs["when"].replace("RESET_B", "!SCD&!SCE&RESET_B")
+        c_ = scan_cell(lib, nsw)
         d = _pin(c_, "D")
         proto = [g for g in d.groups if g.kind == "timing"]
-        for n, whens in (("SCD", None), ("SCE", sce_whens)):
-            g = liberty.Group("pin", [n])
-            g.attrs["direction"] = "input"
-            c_.groups.append(g)
         for pin, whens in ((d, d_whens), (_pin(c_, "SCE"), sce_whens)):
             pin.groups = [g for g in pin.groups if g.kind != "timing"]
             for tg in proto:
@@ -1070,6 +1246,9 @@ def _selftest_cases(base, results):
          scan([], ["D&!SCD&RESET_B", "!D&SCD&RESET_B"]), why=r"D decides next_state")
     case("when: scan D setup/hold per state of SCD, SCE per state (D != SCD)", True, check_when,
          scan(["!SCD&!SCE&RESET_B", "SCD&!SCE&RESET_B"], ["D&!SCD&RESET_B", "!D&SCD&RESET_B"]))
+    case("when: scan D setup/hold with the group of !SCD only (SCD&!SCE, where D decides, has none)", False,
+         check_when, scan(["!SCD&!SCE&RESET_B"], ["D&!SCD&RESET_B", "!D&SCD&RESET_B"]),
+         why=r"D timing related CLK \(setup_rising\): state SCD&!SCE of SCD,SCE, where D decides next_state, has no group")
     case("when: scan SCE with a group for D&SCD, where SCE does not decide", False, check_when,
          scan(["!SCD&!SCE&RESET_B", "SCD&!SCE&RESET_B"], ["D&!SCD&RESET_B", "!D&SCD&RESET_B",
                                                           "D&SCD&RESET_B"]),
@@ -1079,31 +1258,6 @@ def _selftest_cases(base, results):
     noff = copy.deepcopy(base)
     noff.groups = [g for g in noff.groups if not (g.kind == "cell" and g.find("ff"))]
     case("when: a library without flip-flops (nothing to check)", False, check_when, noff)
-    # indices differ
-    lib = copy.deepcopy(base)
-    p = _pin(_cell(lib, "tiny__dfr_x1"), "CLK")
-    g = [g for g in p.find("internal_power") if "when" in g.attrs][1]
-    t = [t for t in g.groups if t.kind == "fall_power"][0]
-    cx = dict(t.complex)
-    i1 = cx["index_1"][0].split(",")
-    i1[-1] = " 1.4"
-    t.complex = [(k, [",".join(i1)] if k == "index_1" else a_) for k, a_ in t.complex]
-    case("when: CLK fall_power when \"%s\" with a different index_1" % g.attrs["when"],
-         False, check_when, lib, why=r"fall_power indices differ")
-    # the clear pin's release (rise) exists only with the state at the reset value: a table in
-    # a state with Q = 1 was never measured, and one missing in a state with Q = 0 is missing
-    lib = copy.deepcopy(base)
-    p = _pin(_cell(lib, "tiny__dfr_x1"), "RESET_B")
-    gs = {g.attrs.get("when"): g for g in p.find("internal_power")}
-    gs["CLK&Q"].groups.insert(0, copy.deepcopy([t for t in gs["CLK&!Q"].groups if t.kind == "rise_power"][0]))
-    case("when: RESET_B rise_power of \"CLK&!Q\" copied into \"CLK&Q\" (a release that cannot happen)",
-         False, check_when, lib, why=r"RESET_B internal_power when \"CLK&Q\": rise_power written for a state that cannot occur")
-    lib = copy.deepcopy(base)
-    p = _pin(_cell(lib, "tiny__dfr_x1"), "RESET_B")
-    g = [g for g in p.find("internal_power") if g.attrs.get("when") == "!CLK&!Q"][0]
-    g.groups = [t for t in g.groups if t.kind != "rise_power"]
-    case("when: RESET_B rise_power of \"!CLK&!Q\" removed (a release that happens)", False, check_when, lib,
-         why=r"RESET_B internal_power when \"!CLK&!Q\": no rise_power")
 
 
 # ----------------------------------------------- plants in copies of a real Liberty file
@@ -1270,130 +1424,196 @@ def plants_maxcap(path, seed, folder):
 
 
 def _power_spans(text, start, end):
-    """[(start, end, has_when)] of the internal_power groups between start and end."""
+    """[(start, end, when or None, related_pin or None)] of the internal_power groups between
+    start and end."""
+    out = []
+    for a, b in _spans(text, start, end, r"internal_power \(\)\s*\{"):
+        out.append((a, b, _attr_in(text, a, b, "when"), _attr_in(text, a, b, "related_pin")))
+    return out
+
+
+def _spans(text, start, end, head):
+    """(start, end) of every group matching regex `head` between start and end (not nested
+    in one another)."""
     out, pos = [], start
     while True:
         try:
-            a, b = _span(text[:end], pos, r"internal_power \(\)\s*\{")
+            a, b = _span(text[:end], pos, head)
         except ValueError:
             return out
-        out.append((a, b, "when :" in text[a:b]))
+        out.append((a, b))
         pos = b
 
 
+def _attr_in(text, a, b, attr):
+    """The value of simple attribute `attr` written directly in the group text[a:b] (before
+    its first subgroup), quotes removed; None if absent."""
+    body = text[text.index("{", a) + 1:b]
+    m = re.search(r"\{", body)
+    head = body[:m.start()] if m else body
+    m = re.search(r"\b%s\s*:\s*(?:\"([^\"]*)\"|([^;]*?))\s*;" % attr, head)
+    return None if m is None else (m.group(1) if m.group(1) is not None else m.group(2))
+
+
+def _line_span(text, a, b):
+    """(start of a's line, end of b's line including its newline)."""
+    ls = text.rindex("\n", 0, a) + 1
+    le = text.index("\n", b) + 1 if "\n" in text[b:] else len(text)
+    return ls, le
+
+
+FAULT = ("/* deliberate test fault (vgen/libaudit.py plants when, seed %s): a copy of %s with one change:\n"
+         "   %s.  The check must %s it. */\n")
+
+
 def plants_when(path, seed, folder):
-    """Copies with ONE flip-flop's unconditioned clock-power entry one unit of its last digit
-    below and above the max of its `when` groups (must fail), exactly at it (must pass), and
-    with one `when` group removed (must fail); each read back from disk and checked."""
+    """Copies of the Liberty file at `path`, each with ONE change of the `when` rules, written
+    with a first-line comment saying so, read back from disk and checked:
+    power (one seeded flip-flop input pin whose groups carry `when`): the unconditioned group
+    (the worst of its states) put back beside its states, one state dropped (not exhaustive),
+    one state's condition written over another's (not exclusive), one group without its
+    rise_power (all must fail, in that cell only); one output pin's groups of one related pin
+    with the unconditioned group put back (fail); the comment alone (must pass);
+    timing (one seeded set with `when` groups beside an unconditioned one): one entry of the
+    unconditioned group one unit of its last digit below and above the max of its `when`
+    groups (fail), exactly at it (pass), one `when` group removed (fail)."""
     import random
     text = open(path).read()
     lib = liberty.parse(text)
+    tm = templates(lib)
     rng = random.Random("%s:%s" % (seed, lib.args[0]))
-    cands = []
+    os.makedirs(folder, exist_ok=True)
+    base = os.path.basename(path)
+    plans, bad = [], 0
+    # ---- power of an input pin
+    cands, outs = [], []
     for cell in lib.find("cell"):
         if not cell.find("ff"):
             continue
         for pname, pin in pins_of(cell):
-            if pin.attrs.get("clock") == "true":
+            gs = pin.find("internal_power")
+            if pin.attrs.get("direction") == "input" and len([g for g in gs if "when" in g.attrs]) >= 2 \
+                    and not [g for g in gs if "when" not in g.attrs]:
                 cands.append((cell.args[0], pname))
-    os.makedirs(folder, exist_ok=True)
+            if pin.attrs.get("direction") == "output":
+                for rel in sorted({g.attrs.get("related_pin") for g in gs if "when" in g.attrs}):
+                    rg = [g for g in gs if g.attrs.get("related_pin") == rel]
+                    if len(rg) >= 2 and all("when" in g.attrs for g in rg):
+                        outs.append((cell.args[0], pname, rel))
     if not cands:
-        print("FAIL  when plants: no flip-flop clock pin in %s" % path)
-        return 1
-    c, p = cands[rng.randrange(len(cands))]
-    tm = templates(lib)
-    pin = dict(pins_of(lib.find("cell", c)[0]))[p]
-    groups = pin.find("internal_power")
-    dflt = [g for g in groups if "when" not in g.attrs]
-    conds = [g for g in groups if "when" in g.attrs]
-    if len(dflt) != 1 or not conds:
-        print("FAIL  when plants: %s/%s has %d unconditioned and %d conditional power groups"
-              % (c, p, len(dflt), len(conds)))
-        return 1
-    kind = "rise_power"
-    dentries = Table(dflt[0].find(kind)[0], tm).raw_entries()
-    centries = [Table(g.find(kind)[0], tm).raw_entries() for g in conds]
-    i = rng.randrange(len(dentries))
-    vals = [ce[i][2] for ce in centries]
-    mx = max(vals, key=float)
-    # the pin's internal_power groups in the text: the unconditioned one holds the entry
-    ps, pe = _pin_span(text, c, p)
-    groups = _power_spans(text, ps, pe)
-    span = [(a, b) for a, b, w in groups if not w][0]
-    ta, tb = _span(text[:span[1]], span[0], r"%s \([^)]*\)\s*\{" % kind)
-    vm = re.compile(r"values \(([^;]*)\);", re.S).search(text, ta, tb)
-    toks = list(re.finditer(r"[-+0-9.eE]+", vm.group(1)))
-    tok = toks[i]
-
-    def with_entry(v):
-        o = vm.start(1) + tok.start()
-        return text[:o] + v + text[vm.start(1) + tok.end():]
-    plans = [("1 unit below the max", with_entry(_bump(mx, -1)), r"1 below"),
-             ("1 unit above the max", with_entry(_bump(mx, +1)), r"1 above"),
-             ("exactly the max", with_entry(mx), None)]
-    # one when group removed (the last one)
-    last = [(a, b) for a, b, w in groups if w][-1]
-    gone = re.search(r'when : "([^"]*)"', text[last[0]:last[1]]).group(1)
-    plans.append(('when "%s" removed' % gone, text[:last[0]] + text[last[1]:], r"missing"))
-    plans = [(c, p, "%s entry %d (%s)" % (kind, i, name), tx, why) for name, tx, why in plans]
-    # the clear (preset) pin's power: a release table removed from a state it happens in, and
-    # one copied into a state it cannot happen in (unreachable()); both must fail
-    rc = []
+        print("FAIL  when plants: no flip-flop input pin with `when` groups (and none without) in %s" % path)
+        bad += 1
+    else:
+        c, p = cands[rng.randrange(len(cands))]
+        ps, pe = _pin_span(text, c, p)
+        spans = [s for s in _power_spans(text, ps, pe) if s[3] is None]
+        whens = [s[2] for s in spans]
+        gs = [g for g in dict(pins_of(lib.find("cell", c)[0]))[p].find("internal_power")
+              if g.attrs.get("related_pin") is None]
+        # the worst of the states, as the writer formed the unconditioned group before
+        a0, b0 = spans[0][0], spans[0][1]
+        ls, le = _line_span(text, a0, b0)
+        grp = text[ls:le]
+        grp = re.sub(r'\n[ \t]*when\s*:[^;]*;', "", grp, count=1)
+        for kind in ("rise_power", "fall_power"):
+            rows = []
+            tabs = [Table(g.find(kind)[0], tm) for g in gs if g.find(kind)]
+            for ij in sorted(tabs[0].cells()):
+                rows.append(max((t.raw_entries()[sorted(t.cells()).index(ij)][2] for t in tabs), key=float))
+            m = re.search(r"(%s \([^)]*\)\s*\{.*?values \()(.*?)(\);)" % kind, grp, re.S)
+            grp = grp[:m.start(2)] + '"%s"' % ", ".join(rows) + grp[m.end(2):]
+        plans.append((c, p, "%s internal_power: the unconditioned group (the worst of its %d states) put back "
+                      "beside them" % (p, len(spans)), text[:ls] + grp + text[ls:],
+                      r"%s internal_power: 1 group without `when` beside %d with" % (re.escape(p), len(spans))))
+        k = rng.randrange(len(spans))
+        ls, le = _line_span(text, spans[k][0], spans[k][1])
+        plans.append((c, p, '%s internal_power: state when "%s" dropped' % (p, whens[k]), text[:ls] + text[le:],
+                      r"%s internal_power: not exhaustive" % re.escape(p)))
+        j = (k + 1 + rng.randrange(len(spans) - 1)) % len(spans)
+        a, b = spans[j][0], spans[j][1]
+        m = re.compile(r'(\bwhen\s*:\s*")([^"]*)(")').search(text, a, b)
+        plans.append((c, p, '%s internal_power: condition "%s" written over "%s"' % (p, whens[k], whens[j]),
+                      text[:m.start(2)] + whens[k] + text[m.end(2):],
+                      r"%s internal_power: not exclusive" % re.escape(p)))
+        a, b = spans[k][0], spans[k][1]
+        ta, tb = _span(text[:b], a, r"rise_power \([^)]*\)\s*\{")
+        ls, le = _line_span(text, ta, tb - 1)
+        plans.append((c, p, '%s internal_power when "%s": rise_power removed' % (p, whens[k]), text[:ls] + text[le:],
+                      r'%s internal_power when "%s": no rise_power' % (re.escape(p), re.escape(whens[k]))))
+    # ---- power of an output pin, one related pin
+    if not outs:
+        print("FAIL  when plants: no flip-flop output pin whose groups of one related pin carry `when` in %s" % path)
+        bad += 1
+    else:
+        c, p, rel = outs[rng.randrange(len(outs))]
+        ps, pe = _pin_span(text, c, p)
+        spans = [s for s in _power_spans(text, ps, pe) if s[3] == rel]
+        ls, le = _line_span(text, spans[0][0], spans[0][1])
+        grp = re.sub(r'\n[ \t]*when\s*:[^;]*;', "", text[ls:le], count=1)
+        plans.append((c, p, "%s internal_power related %s: a group without `when` (a copy of when \"%s\") put back "
+                      "beside its %d states" % (p, rel, spans[0][2], len(spans)), text[:ls] + grp + text[ls:],
+                      r"%s internal_power related %s: 1 group without `when` beside" % (re.escape(p), re.escape(rel))))
+    # ---- the comment alone
+    plans.append((lib.args[0], "", "nothing but the comment", text, None))
+    # ---- timing: the unconditioned group is the worst of its `when` groups
+    tsets = []
     for cell in lib.find("cell"):
-        for f in cell.find("ff"):
-            for attr in ("clear", "preset"):
-                if attr in f.attrs:
-                    for v in sorted(liberty.bvars(liberty.parse_bool(f.attrs[attr]))):
-                        rc.append((cell, v))
-    if not rc:
-        bad = bad_plans(plans, folder)
-        print("FAIL  when plants: no flip-flop with a clear or preset pin in %s" % path)
-        return bad + 1
-    cell, rp = rc[rng.randrange(len(rc))]
-    ps, pe = _pin_span(text, cell.args[0], rp)
-    reach, unreach = {}, {}
-    for a, b, w in _power_spans(text, ps, pe):
-        m = re.search(r'when : "([^"]*)"', text[a:b])
-        if not m:
+        if not cell.find("ff"):
             continue
-        for e in ("rise", "fall"):
-            try:
-                ta, tb = _span(text[:b], a, r"%s_power \([^)]*\)\s*\{" % e)
-            except ValueError:
-                ta = None
-            lits = conjunction(m.group(1)) or {}
-            (unreach if unreachable(cell, rp, e, lits) else reach).setdefault(e, []).append((m.group(1), a, b, ta, tb))
-    edges = [e for e in ("rise", "fall") if any(g[3] is not None for g in reach.get(e, []))
-             and any(g[3] is None for g in unreach.get(e, []))]
-    if not edges:
-        bad = bad_plans(plans, folder)
-        print("FAIL  when plants: %s/%s has no edge with a table in a state it happens in and none "
-              "in a state that rules it out (nothing to remove or copy in)" % (cell.args[0], rp))
-        return bad + 1
-    e = edges[rng.randrange(len(edges))]
-    have = [g for g in reach[e] if g[3] is not None]
-    w0, a, b, ta, tb = have[rng.randrange(len(have))]
-    cands = [g for g in unreach[e] if g[3] is None]
-    w1, a1, b1, _, _ = cands[rng.randrange(len(cands))]
-    ls = text.rindex("\n", 0, ta) + 1
-    tab = text[ls:tb] + "\n"
-    plans.append((cell.args[0], rp, '%s_power of when "%s" removed (an edge that happens)' % (e, w0),
-                  text[:ls] + text[tb + 1:], r'when "%s": no %s_power' % (re.escape(w0), e)))
-    k1 = text.index("\n", text.index("{", a1)) + 1          # just inside the group
-    plans.append((cell.args[0], rp, '%s_power of when "%s" copied into when "%s" (an edge that cannot happen)' % (e, w0, w1),
-                  text[:k1] + tab + text[k1:], r'when "%s": %s_power written for a state that cannot occur' % (re.escape(w1), e)))
-    return bad_plans(plans, folder)
+        for pname, pin in pins_of(cell):
+            keys = {}
+            for g in pin.find("timing"):
+                keys.setdefault((g.attrs.get("related_pin"), g.attrs.get("timing_type")), []).append(g)
+            for (rel, tt), gs in sorted(keys.items(), key=lambda x: str(x[0])):
+                if len([g for g in gs if "when" not in g.attrs]) == 1 and len(gs) >= 3:
+                    tsets.append((cell.args[0], pname, rel, tt, gs))
+    if not tsets:
+        print("FAIL  when plants: no flip-flop timing set with two or more `when` groups beside an unconditioned "
+              "one in %s" % path)
+        bad += 1
+    else:
+        c, p, rel, tt, gs = tsets[rng.randrange(len(tsets))]
+        dflt = [g for g in gs if "when" not in g.attrs][0]
+        conds = [g for g in gs if "when" in g.attrs]
+        kinds = [t.kind for t in _table_groups(dflt)]
+        kind = kinds[rng.randrange(len(kinds))]
+        dent = Table(dflt.find(kind)[0], tm).raw_entries()
+        i = rng.randrange(len(dent))
+        vals = [Table(g.find(kind)[0], tm).raw_entries()[i][2] for g in conds]
+        mx = max(vals, key=float)
+        ps, pe = _pin_span(text, c, p)
+        tspans = [(a, b) for a, b in _spans(text, ps, pe, r"timing \(\)\s*\{")
+                  if _attr_in(text, a, b, "related_pin") == rel and _attr_in(text, a, b, "timing_type") == tt]
+        da, db = [(a, b) for a, b in tspans if _attr_in(text, a, b, "when") is None][0]
+        ta, tb = _span(text[:db], da, r"%s \([^)]*\)\s*\{" % kind)
+        vm = re.compile(r"values \(([^;]*)\);", re.S).search(text, ta, tb)
+        tok = [t for t in re.finditer(r"[-+0-9.eE]+", vm.group(1))][i]
+        what = "%s %s related %s unconditioned %s entry %d" % (p, tt, rel, kind, i)
+
+        def with_entry(v):
+            o = vm.start(1) + tok.start()
+            return text[:o] + v + text[vm.start(1) + tok.end():]
+        plans += [(c, p, "%s = %s, 1 unit of its last digit below the max %s of its `when` groups" % (what, _bump(mx, -1), mx),
+                   with_entry(_bump(mx, -1)), r"1 below"),
+                  (c, p, "%s = %s, 1 unit above the max %s" % (what, _bump(mx, +1), mx), with_entry(_bump(mx, +1)), r"1 above"),
+                  (c, p, "%s = %s, exactly the max of its `when` groups" % (what, mx), with_entry(mx), None)]
+        wsp = [(a, b) for a, b in tspans if _attr_in(text, a, b, "when") is not None]
+        a, b = wsp[rng.randrange(len(wsp))]
+        ls, le = _line_span(text, a, b)
+        plans.append((c, p, '%s %s related %s: when "%s" removed' % (p, tt, rel, _attr_in(text, a, b, "when")),
+                      text[:ls] + text[le:], r"missing|do not vary|where .* decides next_state, has no group"))
+    return bad + bad_plans(plans, folder, seed, base)
 
 
-def bad_plans(plans, folder):
-    """Write each planted copy, read it back from disk, run the `when` check on it: a plan
-    with a reason must fail for that reason and only in its cell, one without must pass.
-    Prints a PASS/FAIL line per plan; returns the number that did not behave."""
+def bad_plans(plans, folder, seed, base):
+    """Write each planted copy with its comment, read it back from disk, run the `when` check
+    on it: a plan with a reason must fail for that reason and only in its cell, one without
+    must pass.  Prints a PASS/FAIL line per plan; returns the number that did not behave."""
     bad = 0
     for k, (c, p, name, t, why) in enumerate(plans):
         f = os.path.join(folder, "when_%d.lib" % k)
         with open(f, "w") as fh:
-            fh.write(t)
+            fh.write(FAULT % (seed, base, name, "pass" if why is None else "fail on") + t)
         got, _ = load(f)
         ok, lines, summ, st = check_when(got, f)
         if why is None:
@@ -1404,8 +1624,8 @@ def bad_plans(plans, folder):
             good = (not ok) and bool(hits) and all(("%s/" % c) in ln for ln in lines)
             verdict = ("fails: " + (hits or lines)[0].strip()[:170]) if not ok else "passes"
         bad += not good
-        print("%s  when plant %s/%s %s: must %s, %s" % (
-            "PASS" if good else "FAIL", c, p, name, "pass" if why is None else "fail", verdict))
+        print("%s  when plant %s %s: must %s, %s" % (
+            "PASS" if good else "FAIL", "%s/%s" % (c, p) if p else c, name, "pass" if why is None else "fail", verdict))
     return bad
 
 
@@ -1421,11 +1641,13 @@ def catch(kind, old_paths, ref_paths):
     """The known defect of an old copy, named: maxcap - each file alone against today's file
     of its corner (the reference): a pin whose limit is above today's fails the upper side,
     one below fails the lower side (required beyond CATCH_BAND), and nothing else fails (a
-    file whose limits are today's passes); when - every flip-flop's clock power lacks
-    `when`, and nothing else fails; unmeasured - power tables written for states that
-    cannot occur (the 1455f9d copy's clear pin releases with Q = 1), beside which only the
-    copy's other known defect may fail (setup/hold of a pin that decides next_state in
-    several states of the other data pins without a group per state).
+    file whose limits are today's passes); when - the `when` check names exactly the
+    flip-flop clock pins whose power has no `when` group (the 743c6c8 copy: all of them) and
+    exactly the input pins with a group without `when` beside groups with it (the 1455f9d
+    copy: the clocks and saffscan_x1's clear), both found here from the groups themselves, at
+    least one of them, and beside them only the copies' other known defects: other problems
+    of those pins' sets (old-style fixed literals: not exhaustive), output power related to
+    the clear pin with both kinds, setup/hold and clear sets without `when`.
     Returns (good, lines)."""
     olds = [load(p)[0] for p in old_paths]
     refs = {r.args[0]: r for r in (load(p)[0] for p in ref_paths)}
@@ -1473,25 +1695,52 @@ def catch(kind, old_paths, ref_paths):
             if unexpected:
                 text += "; unexpected: %s" % ", ".join("%s %s" % x for x in unexpected[:3])
             out.append(text)
-        elif kind == "unmeasured":
+        elif kind == "when":
             ok, lines, summ, st = check_when(L, p)
-            hit = [ln.strip() for ln in lines if "written for a state that cannot occur" in ln]
-            cons = [ln.strip() for ln in lines if "no when variants, though" in ln]
-            other = [ln.strip() for ln in lines if ln.strip() not in hit and ln.strip() not in cons]
-            g = bool(hit) and not other
-            out.append("%s: %d power tables written for a state that cannot occur (%s)%s%s" % (
-                base, len(hit), "; ".join(h.split(": rise_power")[0].split(": fall_power")[0] for h in hit[:4]) or "none",
-                "; beside it %d setup/hold sets without a group per state" % len(cons) if cons else "",
-                "; unexpected: %s" % other[0][:120] if other else ""))
+            # the copy's defects, found here from the groups themselves: flip-flop clock pins
+            # whose power has no `when` group, input pins with a group without `when` beside
+            # groups with it (counted twice by a power tool)
+            noclk, twice, ffc = set(), set(), 0
+            for c in L.find("cell"):
+                ffc += bool(c.find("ff"))
+                for pn, pin in pins_of(c):
+                    gs = [g for g in pin.find("internal_power") if not g.attrs.get("related_pin")]
+                    w = ["when" in g.attrs for g in gs]
+                    if c.find("ff") and pin.attrs.get("clock") == "true" and gs and not any(w):
+                        noclk.add("%s/%s" % (c.args[0], pn))
+                    if pin.attrs.get("direction") == "input" and any(w) and not all(w):
+                        twice.add("%s/%s" % (c.args[0], pn))
+            got_noclk, got_twice, outp, cons, clr, same, other = set(), set(), [], [], [], [], []
+            for ln in lines:
+                m = re.match(r"\s*([^/\s]+)/(\S+) (.*)", ln)
+                w_, rest = ("%s/%s" % (m.group(1), m.group(2)), m.group(3)) if m else ("", ln.strip())
+                if rest.startswith("internal_power: no when variants (clock pin power"):
+                    got_noclk.add(w_)
+                elif re.match(r"internal_power: \d+ groups? without `when` beside", rest) and w_ in twice:
+                    got_twice.add(w_)
+                elif w_ in twice and rest.startswith("internal_power"):
+                    same.append(ln.strip())      # another problem of the same old-style set
+                elif re.match(r"internal_power related \S+: \d+ groups? without `when` beside", rest):
+                    outp.append(ln.strip())
+                elif re.match(r"timing related \S+ \((setup|hold)_\w+\): no when variants, though", rest):
+                    cons.append(ln.strip())
+                elif re.match(r"(timing|internal_power) related \S+( \(clear\))?: no when variants \(clear sets", rest):
+                    clr.append(ln.strip())
+                else:
+                    other.append(ln.strip())
+            g = got_noclk == noclk and got_twice == twice and bool(noclk or twice) and not other
+            miss = sorted((noclk - got_noclk) | (twice - got_twice))
+            out.append("%s: clock power without `when` in %d of %d flip-flops; %d input pins with a group "
+                       "without `when` beside groups with it (%s); beside them %d other problems of those "
+                       "pins' sets, %d output power sets with both kinds, %d setup/hold and %d clear sets "
+                       "without `when` (the copy's other known defects)%s%s" % (
+                           base, len(got_noclk), ffc, len(got_twice),
+                           ", ".join(sorted(x.split("__", 1)[-1] for x in got_twice)) or "none",
+                           len(same), len(outp), len(cons), len(clr),
+                           "; missed: %s" % ", ".join(miss) if miss else "",
+                           "; unexpected: %s" % other[0][:140] if other else ""))
         else:
-            ok, lines, summ, st = check_when(L, p)
-            ffc = sorted(c.args[0] for c in L.find("cell") if c.find("ff"))
-            hit = sorted({ln.strip().split("/")[0] for ln in lines if "no when variants" in ln
-                          and "clock pin power" in ln})
-            other = [ln.strip() for ln in lines if ln.strip().split("/")[0] not in ffc]
-            g = bool(ffc) and hit == ffc and not other
-            out.append("%s: clock power without when in %d of %d flip-flops%s" % (
-                base, len(hit), len(ffc), "; unexpected: %s" % other[0][:120] if other else ""))
+            raise ValueError("catch: unknown kind %s (maxcap or when)" % kind)
         good &= g
     if kind == "maxcap" and not ncaught:
         good = False
@@ -1516,7 +1765,7 @@ def _main(argv):
         cases = argv[2] if len(argv) > 2 else CASES
         return 0 if selftest(cases) else 1
     if argv[1:2] == ["catch"]:
-        # catch maxcap|when|unmeasured OLD.lib... --ref REF.lib...
+        # catch maxcap|when OLD.lib... [--ref REF.lib...]
         kind, rest = argv[2], argv[3:]
         k = rest.index("--ref") if "--ref" in rest else len(rest)
         good, lines = catch(kind, rest[:k], rest[k + 1:])

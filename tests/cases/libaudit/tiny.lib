@@ -1,10 +1,11 @@
 library ("tiny_libaudit") {
   /* Hand-made test input of vgen/libaudit.py (tests/cases/libaudit): one combinational
-     cell and one flip-flop with reset in the conditional format of the regenerated views
-     (clock pin power per D/Q state with RESET_B fixed, clear arcs and their power per
-     CLK state, the clear pin's power per CLK/Q state with its release (rise) only where
-     Q is at the reset value, each set with one unconditioned group equal to the max of
-     the set).
+     cell and one flip-flop with reset in the conditional format of the regenerated views:
+     every input pin's internal_power either one group without `when` (D) or groups with
+     `when` that cover every state of the pins they name exactly once, each with rise_power
+     and fall_power (CLK per D/Q state, RESET_B per CLK/Q state, its release in a state with
+     Q = 1 taken from the neighbour with Q = 0); the clear arcs per CLK state beside one
+     unconditioned arc holding their max (timing only), their power per CLK state.
      Numbers come from smooth formulas, written with %.6g.  Passes both checks. */
   technology (cmos);
   delay_model : table_lookup;
@@ -138,17 +139,7 @@ library ("tiny_libaudit") {
       capacitance : 0.0018;
       max_transition : 1.5;
       internal_power () {
-        rise_power ("pwr_in_4") {
-          index_1 ("0.01, 0.1, 0.5, 1.5");
-          values ("0.00812305, 0.00811945, 0.00811861, 0.00846861");
-        }
-        fall_power ("pwr_in_4") {
-          index_1 ("0.01, 0.1, 0.5, 1.5");
-          values ("0.0274323, 0.0274347, 0.0274571, 0.0275971");
-        }
-      }
-      internal_power () {
-        when : "!D&RESET_B&!Q";
+        when : "!D&!Q";
         rise_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
           values ("0.00812305, 0.00811945, 0.00810345, 0.00806345");
@@ -159,7 +150,7 @@ library ("tiny_libaudit") {
         }
       }
       internal_power () {
-        when : "!D&RESET_B&Q";
+        when : "!D&Q";
         rise_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
           values ("0.00798875, 0.00799895, 0.00805015, 0.00822015");
@@ -170,7 +161,7 @@ library ("tiny_libaudit") {
         }
       }
       internal_power () {
-        when : "D&RESET_B&!Q";
+        when : "D&!Q";
         rise_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
           values ("0.00805493, 0.00806092, 0.00809932, 0.00827932");
@@ -181,7 +172,7 @@ library ("tiny_libaudit") {
         }
       }
       internal_power () {
-        when : "D&RESET_B&Q";
+        when : "D&Q";
         rise_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
           values ("0.00801282, 0.00802901, 0.00811861, 0.00846861");
@@ -208,6 +199,16 @@ library ("tiny_libaudit") {
       direction : input;
       capacitance : 0.0020;
       max_transition : 1.5;
+      internal_power () {
+        rise_power ("pwr_in_4") {
+          index_1 ("0.01, 0.1, 0.5, 1.5");
+          values ("0.00121503, 0.0012153, 0.0012193, 0.0012343");
+        }
+        fall_power ("pwr_in_4") {
+          index_1 ("0.01, 0.1, 0.5, 1.5");
+          values ("0.00098504, 0.0009853, 0.0009883, 0.0009993");
+        }
+      }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -242,17 +243,11 @@ library ("tiny_libaudit") {
       capacitance : 0.0035;
       max_transition : 1.5;
       internal_power () {
+        when : "CLK&Q";
         rise_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
-          values ("0.0013103, 0.001313, 0.001325, 0.001355");
+          values ("0.0012302, 0.001232, 0.00124, 0.00126");
         }
-        fall_power ("pwr_in_4") {
-          index_1 ("0.01, 0.1, 0.5, 1.5");
-          values ("0.0044208, 0.004428, 0.00446, 0.00454");
-        }
-      }
-      internal_power () {
-        when : "CLK&Q";
         fall_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
           values ("0.0044208, 0.004428, 0.00446, 0.00454");
@@ -271,6 +266,10 @@ library ("tiny_libaudit") {
       }
       internal_power () {
         when : "!CLK&Q";
+        rise_power ("pwr_in_4") {
+          index_1 ("0.01, 0.1, 0.5, 1.5");
+          values ("0.0013103, 0.001313, 0.001325, 0.001355");
+        }
         fall_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
           values ("0.0042811, 0.004291, 0.004335, 0.004445");
@@ -338,18 +337,6 @@ library ("tiny_libaudit") {
           "0.017178, 0.01707, 0.01659, 0.01599", \
           "0.017538, 0.01743, 0.01695, 0.01635", \
           "0.018438, 0.01833, 0.01785, 0.01725");
-        }
-      }
-      internal_power () {
-        related_pin : "RESET_B";
-        fall_power ("pwr_4x4") {
-          index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.2");
-          values ( \
-          "0.015702, 0.015612, 0.015212, 0.014712", \
-          "0.01581, 0.01572, 0.01532, 0.01482", \
-          "0.01629, 0.0162, 0.0158, 0.0153", \
-          "0.017741, 0.01766, 0.0173, 0.01685");
         }
       }
       internal_power () {
@@ -430,7 +417,7 @@ library ("tiny_libaudit") {
           "0.307001, 0.34391, 0.50795, 0.713", \
           "0.32411, 0.3611, 0.5255, 0.731", \
           "0.40606, 0.4426, 0.605, 0.811", \
-          "0.61618, 0.6538, 0.821, 1.03");
+          "0.616181, 0.6538, 0.821, 1.03");
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
@@ -478,7 +465,7 @@ library ("tiny_libaudit") {
           "0.303101, 0.339112, 0.49916, 0.69922", \
           "0.322012, 0.35812, 0.5186, 0.7192", \
           "0.40606, 0.4426, 0.605, 0.808", \
-          "0.61618, 0.6538, 0.821, 1.03");
+          "0.616181, 0.6538, 0.821, 1.03");
         }
         fall_transition ("delay_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");

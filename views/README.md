@@ -248,14 +248,38 @@ a catch), and a check that finds nothing to check fails.
   over and under max_transition, 1 ps under and over 0.97 x max_transition, one unit above and at
   the largest load, every output at 0.001 pF.  `make liberty-tables T=..` prints each corner's
   own limit beside the written one.
-* `vgen/libaudit.py when`: plants of one flip-flop's unconditioned clock power one unit of its last
-  digit below and above the max of its `when` groups, at it, and with one state removed.
+* `vgen/libaudit.py when` (each corner file alone): every pin's internal_power, an input pin's own
+  groups and an output pin's groups of one related pin, is either exactly one group without
+  `when` or only groups with `when` whose conditions hold in exactly one group in every state of
+  the pins they name (every assignment evaluated with `vgen/liberty.py`'s own boolean reader, so
+  `((SCD&SCE)|(D&!SCE))&!Q` is read as written; a pin named at one level in every condition leaves
+  its other level uncovered and fails), and each group of an input pin holds rise_power and
+  fall_power; a flip-flop's clock power and its clear arcs and their power must have `when` groups
+  (varying the stored state and the data pins next_state reads, and the clock); setup/hold, clear
+  and other timing sets keep their own rule: one group per state in which the pin decides
+  next_state (each such state has one), and beside them one without `when` equal to their max to
+  the 6th significant digit.  Plants (`libaudit.py plants when`, seeded, in every corner file;
+  each copy starts with a comment saying it is a deliberate test fault): one flip-flop input pin's
+  unconditioned group (the max of its states) put back beside its states, one state dropped (not
+  exhaustive), one state's condition written over another's (not exclusive), one group without its
+  rise_power, an output's clear power with a group without `when` beside its `CLK`/`!CLK` ones
+  (each must fail, in that cell alone), the comment alone (must pass); one timing set's
+  unconditioned entry one unit of its last digit below and above the max of its `when` groups
+  (fail), at it (pass), and one of its states removed (fail).
 * The copy of the 743c6c8 views (`tests/cases/views_743c6c8`): `libaudit.py catch` names its
-  defects: maxcap fails exactly on pins whose limit is above today's (upper side), `when` on the
-  clock power of every flip-flop and nothing else.  The copy of the 1455f9d views
+  defects: maxcap fails exactly on pins whose limit is above today's (upper side); `when` names
+  the clock power without `when` of every flip-flop (4 of 4 in each file; no input pin there has
+  both kinds of group), beside which it finds only the copy's unconditioned setup/hold (6 sets)
+  and clear arcs and their power (4 sets).  The copy of the 1455f9d views
   (`tests/cases/views_1455f9d`), whose tt files carried the ss limits: maxcap fails on the tt
-  pins whose limit is below today's tt limit (lower side) and on nothing else.
-  A pin more than 10 % off today's limit must fail that side; nearer, it may pass.
+  pins whose limit is below today's tt limit (lower side) and on nothing else; `when` names every
+  input pin with a group without `when` beside its per-state ones (the four clocks and
+  saffscan_x1's RESET_B, in each file), beside which it finds only other problems of those pins'
+  sets (saffscan_x1's clock conditions fix SCD, SCE and RESET_B: not exhaustive), Q and Q_N's
+  clear power with both kinds, and setup/hold without a group per state.  `catch when` finds the
+  pins to be named from the groups themselves and requires exactly those, at least one, and no
+  other kind of finding.  A pin more than 10 % off today's limit must fail that side; nearer, it
+  may pass.
 * `vgen/conscheck.py`: every setup/hold table of every flip-flop, in each state of the other data
   pins, at its four corner points, per corner: the experiment run at both ends of the window of
   simulated values that agree with the entry (within 10 % or 10 ps): the end above must capture
@@ -265,7 +289,7 @@ a catch), and a check that finds nothing to check fails.
   points and, at hv ss, at saffsym_x1's setup (155 ps optimistic), the 1455f9d copy at
   saffscan_x1 SCE in the state D&!SCD (made with D=0, SCD=1 only).  `--measure` searches every
   point instead (the figures of a Liberty, a developer's command).
-* `vgen/libaudit.py --selftest`: 39 hand-made cases on `tests/cases/libaudit/tiny.lib`; fewer
+* `vgen/libaudit.py --selftest`: 49 hand-made cases on `tests/cases/libaudit/tiny.lib`; fewer
   cases run, a crash or a missing fixture is a failure (also run without its fixture in the check).
 * `vgen/resim.py`: the error is a fraction of the simulated value; plants: one seeded arc per
   corner at x1.11 / x0.89 of the simulated value (fail, that cell alone) and x1.09 / x0.91 (pass),
@@ -276,12 +300,38 @@ a catch), and a check that finds nothing to check fails.
   drawing 0.5 fJ between windows); plants: one clock event per flip-flop and corner, one data and
   one clear pin event per file, whose group entry makes the sum x1.11 / x0.89 (fail) and x1.09 /
   x0.91 (pass); the 743c6c8 copy must fail at every toggle of a two-output flip-flop, the 1455f9d
-  copy has no data pin energy at all.  An event in a state that no `when` of its pin names is
-  compared with the unconditioned group; where that is off, it is a row of the unmet list.
+  copy has no data pin energy at all.  The sum takes a pin's groups as OpenSTA adds them: the one
+  group whose `when` holds in the state before the edge (exactly one must), or the pin's only
+  group where it has one without `when`; a group without `when` beside groups with it (the tool
+  adds both), or a state in which no group or several hold, is a failure at that event, never a
+  fallback (a Liberty with the worst state written beside the states fails at every line, 346 of
+  346 per template, its plants finding no sum to plant into).  Every simulated state, saffscan_x1's with SCE = 1 among them, is
+  named by a group and compared: on the regenerated files every line passes (hd 386, hv 382:
+  events, plants and the old copies).
   Repeats of one pin edge in one state that disagree with each other by the rule (hv saffscan_x1's
-  release after a clear that toggled Q and after one that did not: -8.4 and -3.3 fJ at tt, a
-  floating sense-amplifier node) cannot both be held by one entry: the entry must lie within the
-  rule of their range (a copy with it at +5.9 fJ fails), and they are a row of the unmet list.
+  release with the clock high after a clear that toggled Q and after one that did not: -8.4 and
+  -3.4 fJ at tt, -5.0 and -1.0 fJ at ss, a floating sense-amplifier node) cannot both be held by one
+  entry: the entry must lie within the rule of their range (a copy with it at +5.9 fJ fails), and
+  they are a row of the unmet list.
+* Which `when` group of a constraint or delay arc OpenSTA 3.1 applies, measured by
+  `tests/sta_when.sh [T]` (seconds): two saffscan_x1 in a row, launch Q to the capture flip-flop's
+  D and to its SCE (setup and hold, both edges), and a path from RESET_B to Q (the clear arc, with
+  `sta_preset_clear_arcs_enabled`), the other pins left free, set by `set_case_analysis`, or held
+  by the library's tie cells; OpenSTA's "library setup/hold time" and the arc's delay are compared
+  with each group interpolated at the slews it reports, on the Liberty and on copies in which one
+  group is made unique (a `when` group +0.5 ns, the group without `when` +0.5 ns, a `when` group
+  -0.5 ns).  Rule seen at every check (206 per corner file, hd and hv): a `when` group takes part
+  unless its condition is false under the constants, the group without `when` unless some `when`
+  is true, and the largest of those taking part is used.  So without case analysis the group
+  without `when` (the worst simulated state) is used, as is a planted `when` group larger than it;
+  with the pins at one state (case analysis or tie cells: tielo on SCD and SCE, tiehi on RESET_B)
+  that state's own group replaces it, even a smaller one, and a planted unconditioned group is
+  not seen.  hd tt, clock transition 0.2 ns, D falling at 0.087 ns: setup 0.346 ns free (the
+  SCD&!SCE state's entry), 0.270 ns with SCD = SCE = 0 (the !SCD&!SCE state's); at the tables'
+  fastest corner (both slews 0.01 ns) those states are 0.342 and 0.256 ns, inside the windows
+  that `vgen/conscheck.py` simulates, 0.311..0.380 and 0.233..0.284 ns; RESET_B -> Q at 0.01 pF
+  0.301 ns free or with the clock high, 0.261 ns with it low.  A pin left free, or a state in which
+  every `when` is false (SCE = 1 for D), keeps the group without `when`.
 
 ## Wiring (Makefile, tests/run.sh)
 
