@@ -221,6 +221,16 @@ for L in $LIBS; do
   python3 vgen/libaudit.py plants when $L $TMP/plants $SEED >$TMP/plants_when.out 2>&1
   pf_lines "libaudit (seed $SEED)" $? $TMP/plants_when.out
 done
+# which `when` group of a setup/hold or clear arc OpenSTA applies, measured on two saffscan_x1
+# in a row in every corner file and in copies with one group made unique (tests/sta_when.sh);
+# without its Liberty it must fail
+for L in $LIBS; do
+  tests/sta_when.sh $T $L $TMP/sta_when_$(basename $L .lib) >$TMP/sta_when.out 2>&1
+  pf_lines "sta_when $(basename $L .lib):" $? $TMP/sta_when.out
+done
+tests/sta_when.sh $T $TMP/no_such.lib $TMP/sta_when_missing >$TMP/sta_when_missing.out 2>&1; rc=$?
+if [ $rc != 0 ] && grep -q "^FAIL  no Liberty file" $TMP/sta_when_missing.out; then ok "sta_when without its Liberty fails (exit $rc)"
+else bad "sta_when without its Liberty: exit $rc, $(tail -1 $TMP/sta_when_missing.out)"; fi
 # the figures read from the Liberty files are a command's output (make liberty-tables)
 if out=$(make -s --no-print-directory T=$T liberty-tables 2>&1); then
   ok "make liberty-tables T=$T: $(echo "$out" | grep -c '^| [a-z]') table rows (constraints beside the 743c6c8 copy, each corner's own max_capacitance)"
