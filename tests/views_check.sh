@@ -393,6 +393,34 @@ if [ "${VIEWS_SEQTEST:-0}" != 0 ]; then
     echo "   seq: test flip-flop done $(cat $TMP/seqtest.time) s after the start"
   else echo "$out" | tail -20 | sed 's/^/   /'; bad "seq: $(echo "$out" | grep -i 'fail\|error\|BAD' | head -3 | tr '\n' ' ')"; fi
 fi
+# ---- power as OpenSTA reads it (vgen/stapower.py): every cell in scenarios of stated activity,
+# OpenSTA's report_power against an ngspice simulation of the extracted cell, on the regenerated
+# Liberty of every corner with its planted copies; each of its PASS/FAIL lines is one line here,
+# its closing counts must equal its lines and its exit status must be 0; a run on a missing and
+# on a garbled Liberty (reusing the simulations) must exit 1 (a FAIL, not a usage error or a pass)
+for c in $CORNERS; do
+  python3 vgen/stapower.py --template $T --corner $c --lib $VB/${LIB}__$c.lib --out $TMP/stapower --jobs $J --plants \
+    >$TMP/stapower_$c.out 2>&1
+  rc=$?; np=0; nf=0
+  while IFS= read -r line; do
+    case "$line" in
+      "PASS  "*) ok "${line#PASS  }"; np=$((np+1));;
+      "FAIL  "*) bad "${line#FAIL  }"; nf=$((nf+1));;
+    esac
+  done <$TMP/stapower_$c.out
+  last=$(tail -1 $TMP/stapower_$c.out)
+  if [ $rc = 0 ] && [ $np -gt 0 ] && [[ "$last" == "stapower $T $c: $np passed, $nf failed;"* ]]; then ok "stapower $T $c: exit 0, $np lines ($last)"
+  else bad "stapower $T $c: exit $rc, $np PASS and $nf FAIL lines (${last:0:200})"; tail -3 $TMP/stapower_$c.out | sed 's/^/   /'; fi
+done
+sed '0,/cell_rise (/s//cell_rise ((/' $VB/${LIB}__$TT.lib >$TMP/stapower_garbled.lib
+rm -f $TMP/stapower_missing.lib
+for what in missing garbled; do
+  if [ $what = garbled ] && ! planted $VB/${LIB}__$TT.lib $TMP/stapower_garbled.lib "stapower garbled Liberty"; then continue; fi
+  python3 vgen/stapower.py --template $T --corner $TT --lib $TMP/stapower_$what.lib --out $TMP/stapower --reuse >$TMP/stapower_$what.out 2>&1
+  rc=$?
+  [ $rc = 1 ] && grep -q "^FAIL  " $TMP/stapower_$what.out && ok "stapower on a $what Liberty exits 1: $(grep -m1 '^FAIL  ' $TMP/stapower_$what.out | cut -c7-160)" \
+    || bad "stapower on a $what Liberty: exit $rc ($(tail -1 $TMP/stapower_$what.out | cut -c1-160))"
+done
 exec 9>&-
 echo "   views_check: $(( $(date +%s)-T_START )) s wall, $J ngspice workers"
 echo "views_check: $P passed, $F failed"
