@@ -38,7 +38,7 @@ reports all with `report_power -instances [get_cells *] -digits 8 -format json`)
   quarter period after each rising edge (at the rising and at the falling edges every pair
   of data and stored value occurs equally often, as OpenSTA's independence assumes; the
   data always changes with the clock high, which OpenSTA cannot know: its D energy is the
-  mean of the clock-high and clock-low states, dfftg_x1 +5.6 %); for every other data pin,
+  mean of the clock-high and clock-low states, dfftg_x1 +5.6 to +5.7 %); for every other data pin,
   the clock running with that pin held at 0 and at 1 and the other pins set so that it
   decides next_state (saffscan_x1: SCE=1, SCD deciding; and SCE=0 with SCD=1); the clock
   held low and held high with Q stored 0 and 1 (a first clock pulse stores it) while one

@@ -354,3 +354,96 @@ a catch), and a check that finds nothing to check fails.
   installed technology LEF defines SITE unithv (no 3.3 V cell library is installed), so
   `vgen/lef_lib.py` writes the SITE (0.48 x 4.07 from `templates/hv.tcl`) into the library LEF;
   for hd it stays the kit's.  `VIEWS_SEQTEST=0 tests/views_check.sh hv` (the test flip-flop is hd).
+
+## Power as OpenSTA reads it (`vgen/stapower.py`)
+
+OpenSTA's `report_power` on the Liberty, compared with an ngspice simulation of the extracted
+cells (own decks; imports only `vgen/liberty.py`).  Per template and corner, every cell is
+instantiated once per scenario (one instance with its own ports each; one OpenSTA run reports
+all with `report_power -instances [get_cells *] -digits 8 -format json`); activities by
+`create_clock` (period P, 50 %), `set_power_activity -input_ports` and, for the outputs of a
+flip-flop whose Q the stimulus holds or clears, `set_power_activity -pins`.  P = 10 ns, 2 warm-up
+and 8 measured periods, slew 0.1 ns (20–80 %, also `set_clock_transition`), 5 fF on every
+output.  Simulation: R+C netlists (`build/T/pex`), one copy of the cell per scenario with its
+own VPWR source, decks of at most 8 copies, gear, reltol 1e-5, 50 ps maximum step (against
+5 ps: within 0.53 % on four saffscan_x1 scenarios, hd tt); power = VDD × charge from VPWR over
+the 8 periods; every output sampled before each input edge must be settled at its expected
+value.  Leakage on the devices-only netlists (`build/T/lvs`), each state held 1 ms.
+
+* Scenarios: combinational cells: each input toggling once per period with the others held in
+  each state (xor2_x1: 4), and per toggling input OpenSTA with the others at duty 0.5 against
+  the mean of those simulations; flip-flops: clock running with the data at 0 and at 1, with D
+  following 0,0,1,1 (changing P/4 after the rising edge), with SCD deciding (SCE=1) and with
+  SCE=0, SCD=1 (saffscan_x1); clock held low and held high, Q stored 0 and 1, each data pin
+  toggling; saffscan_x1's RESET_B pulsed low (0.6 P to 0.8 P) each period with D=1; leakage in
+  every input state (flip-flops: CLK × D × Q, 8 states), tie, tap, fill and decap cells in
+  their one state, and a mixed leakage figure (every varying input and Q at duty 0.5 against
+  the mean of the states).
+* Verdict: OpenSTA's total within 10 % of the simulated per scenario (no absolute floor);
+  leakage within 10 % or 1e-16 A × VDD.
+* Plants (copies of the Liberty under test, OpenSTA only, each headed by a comment naming it a
+  deliberate fault), on every flip-flop and on xor2_x1 at every corner: (a) the clock pin given
+  back a group without `when` (entry-wise max of its states), (b) one clock state removed,
+  (c) one state's energy x2, (d) one leakage state x2, (e) the `when` of a holding and a
+  toggling clock state exchanged, (f) every internal power table x2, (g) the internal tables
+  scaled so that OpenSTA's total is 1.11 / 0.89 (must fail) and 1.09 / 0.91 (must pass) of the
+  simulated in one scenario (s printed); the Liberty missing and garbled.  Each must fail
+  (or pass) on its target scenario, which passes on the Liberty under test, and leave every
+  other cell's figures as they were.  All plants did so on the regenerated Liberty of all four
+  corners.
+* What OpenSTA 3.1.0 did here: `set_power_activity -pins` on an instance's output is honored
+  (saffnand_x1, clock and data held, Q and Q_N at density 1/P: switching 1.62 uW = 2 × 5 fF ×
+  1.8² / 2 / 10 ns at hd tt, 0 without it; checked in every run).  An ideal clock pin takes its
+  slew from `set_clock_transition`, not `set_input_transition`.  An output's internal power
+  groups are weighted by the Boolean difference of its function with respect to the related pin
+  (Power.cc findInputDuty): their `when` is not read, so xor2_x1's "A when !B" and "A when B"
+  groups count half each whatever B is.  A data pin that always changes with the clock high is
+  counted half with the clock low (dfftg_x1, D 0,0,1,1: +5.6 to +5.7 %, within the tolerance).
+
+Results at c3f7f78 (`python3 vgen/stapower.py --template T --all-corners --libdir build/T/views
+--out DIR --plants`; build/T/views = views/T at 2df5f78, the regenerated Liberty; old: views/T
+at 477283b written to OLD/ with `git show`, then `--libdir OLD --out DIR --reuse`, the same
+simulations, no plants).  Scenario lines (plants and the experiment not counted):
+
+| | regenerated (2df5f78) | old (477283b) |
+|---|---|---|
+| hd tt_025C_1v80 | 100 passed, 6 failed | 47 passed, 59 failed |
+| hd ss_100C_1v60 | 100 passed, 6 failed | 49 passed, 57 failed |
+| hv tt_025C_3v30 | 97 passed, 9 failed | 48 passed, 58 failed |
+| hv ss_100C_3v00 | 98 passed, 8 failed | 50 passed, 56 failed |
+
+With the plants the runs on the regenerated Liberty end `300 passed, 12 failed` (hd) and
+`295 passed, 17 failed` (hv); CPU of the child processes 293.6 s for hd (ngspice 281.0 s, 16
+processes) and 277.5 s for hv (ngspice 268.4 s), both corners each; 111 s and 104 s wall with 4
+ngspice processes.  The failures on the regenerated Liberty:
+
+* xor2_x1, an input toggling with the other held (OpenSTA's weighting above): hd tt A with B=0
+  -17.6 %, B=1 +25.9 %; hv tt A -20.5 % / +32.9 %, B -12.3 % / +14.8 % (likewise at ss); the
+  same with the other input at duty 0.5 passes (hd tt -0.4 %, hv tt -0.5 %); hd B toggling
+  passes narrowly (tt -9.3 % / +9.7 %).
+* saffscan_x1 SCD toggling with SCE=0 (clock held low or high, Q 0 or 1): OpenSTA 0.29–0.44 fJ
+  per period (hd tt), 0.94–1.16 fJ (hv tt) above the simulated, which is near zero (-0.01 to
+  0.13 fJ per period hd tt): the simulated SCD edges are about -2.55 fJ (rise) and +2.65 fJ
+  (fall) at hd tt, the Liberty's state !CLK&!D&!SCE&!Q holds -2.31 and +3.03 fJ.
+* hv tt tiehi leakage: the Liberty 8.7e-16 W (2.6e-16 A), the simulation 4.6e-17 W; the floor
+  is 3.3e-16 W.
+
+Energy per period (power × 10 ns, fJ) at tt, OpenSTA on the old / on the regenerated Liberty /
+simulated; clock: the clock running with D held (a holding state) and with D 0,0,1,1 (all four
+states, Q switching 5 fF); D: one D transition per period, Q=0:
+
+| | cell | clock, D=0 | clock, D=1 | clock, D 0011 | D, CLK low | D, CLK high |
+|---|---|---|---|---|---|---|
+| hd | saffnand_x1 | 96.5 / 36.6 / 35.1 | 90.3 / 30.4 / 29.3 | 116.7 / 54.7 / 54.4 | 7.8 / 3.7 / 3.4 | 8.1 / 4.0 / 3.9 |
+| hd | dfftg_x1 | 148.1 / 52.4 / 52.3 | 148.2 / 52.5 / 52.3 | 188.9 / 83.1 / 78.7 | 40.5 / 20.2 / 20.2 | 23.4 / 3.2 / 3.1 |
+| hd | saffsym_x1 | 146.5 / 59.2 / 57.5 | 142.6 / 55.3 / 53.7 | 169.3 / 79.9 / 79.5 | 7.8 / 3.7 / 3.4 | 8.1 / 4.0 / 3.9 |
+| hd | saffscan_x1 | 152.0 / 59.0 / 57.0 | 149.8 / 56.7 / 54.2 | 194.5 / 91.5 / 91.1 | 38.6 / 18.7 / 18.6 | 39.3 / 19.4 / 19.6 |
+| hv | saffnand_x1 | 509.9 / 186.7 / 182.8 | 481.2 / 158.0 / 155.0 | 607.1 / 273.3 / 272.2 | 39.4 / 18.4 / 17.3 | 41.6 / 20.6 / 20.3 |
+| hv | dfftg_x1 | 724.3 / 244.9 / 244.7 | 724.6 / 245.2 / 245.0 | 927.6 / 397.7 / 376.4 | 201.6 / 100.7 / 100.5 | 116.6 / 15.7 / 15.5 |
+| hv | saffsym_x1 | 801.7 / 323.0 / 318.5 | 774.6 / 296.0 / 291.7 | 906.2 / 417.0 / 416.0 | 39.5 / 18.5 / 17.3 | 41.6 / 20.6 / 20.4 |
+| hv | saffscan_x1 | 773.5 / 306.7 / 299.9 | 768.2 / 301.4 / 292.9 | 972.2 / 453.8 / 453.4 | 200.4 / 97.3 / 95.6 | 204.9 / 101.8 / 101.8 |
+
+`tests/views_check.sh` runs it per corner on `$VB` with `--plants` (one line per result) and
+on a missing and a garbled Liberty (exit 1).  `python3 vgen/stapower.py ffpower --template T
+--corner tt --cell C --period P --d-density X --d-duty Y --load CL --out DIR` prints the
+simulated total and internal power of one flip-flop at one activity (module docstring).
