@@ -442,6 +442,46 @@ def output_power(info, r, arcs):
     return out
 
 
+def comb_state_power(arcs):
+    """Power of combinational arcs that come with `when` per state of another input (xor2: an
+    arc per sense): {related pin: (mean {"e_rise", "e_fall"} tables, [(when, {"rise", "fall"}
+    over the input slews)])}.  A power tool reads an output's groups of one related pin at the
+    Boolean difference of the output's function, not at their `when` (OpenSTA,
+    Power::findInputDuty: both groups of xor2_x1 X related A at duty 1, so half each whatever B
+    is), so the output carries one group per related pin without `when`, the entry-wise mean of
+    the states, and the related input pin carries what each state adds to that mean, as groups
+    whose conditions cover the states (a tool weighs an input pin's groups by their states'
+    probabilities): the pin's rise in a state adds that state's output edge (rise for a positive
+    arc, fall for a negative one) less the mean table of that edge, averaged over the loads."""
+    out = {}
+    for a in arcs:
+        if a["type"] != "comb" or not a.get("when"):
+            continue
+        out.setdefault(a["related"], []).append(a)
+    res = {}
+    for rel, grp in out.items():
+        if len(grp) < 2:
+            continue
+        if len({x["pin"] for x in grp}) != 1:
+            raise SystemExit("libwrite: state power of %s on more than one output" % rel)
+        mean = {}
+        for k in ("e_rise", "e_fall"):
+            tabs = [x["tables"][k] for x in grp]
+            mean[k] = [[sum(t[i][j] for t in tabs) / len(tabs) for j in range(len(tabs[0][i]))]
+                       for i in range(len(tabs[0]))]
+        states = []
+        for x in grp:
+            pos = x["sense"] == "positive_unate"
+            dev = {}
+            for e_in in ("rise", "fall"):
+                e_out = "e_" + (e_in if pos else ("fall" if e_in == "rise" else "rise"))
+                t, m = x["tables"][e_out], mean[e_out]
+                dev[e_in] = [sum(t[i][j] - m[i][j] for j in range(len(t[i]))) / len(t[i]) for i in range(len(t))]
+            states.append((x["when"], dev))
+        res[rel] = (mean, sorted(states))
+    return res
+
+
 def write_cell(w, info, r, area, maxcap=None):
     w.open('cell ("%s")' % info["name"])
     w("area : %s;" % num(area))
@@ -520,6 +560,9 @@ def write_cell(w, info, r, area, maxcap=None):
                 # at its reset value, so the groups of the other state hold its fall alone
                 sts = reset_pin_states(info, rpw["states"])
                 write_power(w, "power_in_%d" % len(slews), slews, pin_power_groups(sts))
+            csp = comb_state_power(r["arcs"]) if not seq else {}
+            if p in csp:
+                write_power(w, "power_in_%d" % len(slews), slews, csp[p][1])
             dpw = r.get("data_power")
             if seq and p in seq["data"]:
                 if not dpw or p not in dpw["pins"]:
@@ -551,7 +594,17 @@ def write_cell(w, info, r, area, maxcap=None):
             if kind in ("logic", "seq"):
                 w("max_capacitance : %s;" % num(maxcap[p]))
             arcs = with_defaults(output_power(info, r, [a for a in r["arcs"] if a["pin"] == p]))
+            csp = comb_state_power([a for a in r["arcs"] if a["pin"] == p]) if not seq else {}
+            for rel in sorted(csp):
+                w.open("internal_power ()")
+                w('related_pin : "%s";' % rel)
+                tm = "power_%dx%d" % (len(slews), len(loads))
+                for e in ("rise", "fall"):
+                    w.table("%s_power" % e, tm, slews, loads, csp[rel][0]["e_" + e])
+                w.close()
             for a in arcs:
+                if a["type"] == "comb" and a["related"] in csp:
+                    continue      # its state's share is on the input pin (comb_state_power)
                 if a.get("default"):
                     # the worst of the conditioned arcs is timing only: their power groups,
                     # whose conditions cover the states, carry the energy (a power tool
