@@ -407,15 +407,30 @@ def reset_pin_states(info, states):
     return list(out.values())
 
 
+def clock_states(r, nxt):
+    """(toggling, holding) clock power states of the edge that stores nxt."""
+    t = [s for s in r["clock_power"]["states"] if s["next"] == nxt and s["q"] != nxt]
+    h = [s for s in r["clock_power"]["states"] if s["next"] == nxt and s["q"] == nxt]
+    return (t[0] if len(t) == 1 else None), (h[0] if len(h) == 1 else None)
+
+
 def output_power(info, r, arcs):
-    """Energies of clock and clear arcs minus the base of their event (the clock or clear
-    pin's own power in the state that toggles the outputs, measured with every output at
-    the smallest load): what is left is the output load's increment, so that an event's
-    energy is counted once even in a cell with Q and Q_N."""
+    """Energies of clock and clear arcs minus the base of their event, measured with every
+    output at the smallest load, so that an event's energy is counted once even in a cell
+    with Q and Q_N.  Clock arcs: the clock pin's groups hold the clock's rise and fall in the
+    state that keeps the stored value (pin_power_groups over the holding states), so the first
+    IQ output (Q) holds what a toggle adds to a whole clock cycle, X = (toggling rise + fall) -
+    (holding rise + fall), beside its load's increment: its tables are the arc's energy less
+    the holding rise and fall plus the toggling fall.  A power tool weighs an output's energy
+    by the output's own transitions (OpenSTA: the output's density), so a flip-flop whose D
+    changes every cycle is counted at every edge, not at the share of toggling states that
+    independent pins would give; the other output (Q_N) holds its load's increment (its table
+    less the toggling rise).  Clear arcs: less the clear pin's fall in that state."""
     seq = info.get("seq")
     if not seq:
         return arcs
     out = []
+    iq = [o for o in info["signals"] if seq["outputs"].get(o) == "IQ"][:1]
     for a in arcs:
         a = dict(a, tables=dict(a["tables"]))
         inv = seq["outputs"][a["pin"]] == "IQN"
@@ -424,10 +439,14 @@ def output_power(info, r, arcs):
                 if "e_" + e not in a["tables"]:
                     continue
                 nxt = (e == "rise") != inv          # next_state captured by the toggling edge
-                st = [s for s in r["clock_power"]["states"] if s["next"] == nxt and s["q"] != nxt]
-                if len(st) != 1:
+                t, h = clock_states(r, nxt)
+                if t is None or h is None:
                     raise SystemExit("libwrite: %s: no clock power state for %s %s" % (info["name"], a["pin"], e))
-                a["tables"]["e_" + e] = minus_rows(a["tables"]["e_" + e], st[0]["rise"])
+                if a["pin"] in iq:
+                    base = [hr + hf - tf for hr, hf, tf in zip(h["rise"], h["fall"], t["fall"])]
+                else:
+                    base = t["rise"]
+                a["tables"]["e_" + e] = minus_rows(a["tables"]["e_" + e], base)
         elif a["type"] in ("clear", "preset") and r.get("reset_power"):
             clk = 0 if a["when"].startswith("!") else 1
             # the clear arcs are characterized with the data in the state that stored 1
@@ -545,7 +564,12 @@ def write_cell(w, info, r, area, maxcap=None):
                     nxt = seq["next_state"].replace(" ", "")
                     while nxt.startswith("(") and nxt.endswith(")") and nxt.count("(") == 1:
                         nxt = nxt[1:-1]
-                    sts = [{"when": st["when"], "tabs": {"rise": st["rise"], "fall": st["fall"]}} for st in cp["states"]]
+                    # the holding states (the stored value kept), named by what the edge
+                    # stores: a toggle's excess is on Q (output_power)
+                    iqo = [o for o, v in seq["outputs"].items() if v == "IQ"][0]
+                    sts = [{"when": "&".join(l for l in st["when"].split("&") if l.lstrip("!") != iqo),
+                            "tabs": {"rise": st["rise"], "fall": st["fall"]}}
+                           for st in cp["states"] if st["q"] == st["next"]]
                     sub = {}
                     if not re.fullmatch(r"\w+", nxt):
                         dp = {x for st in cp["states"] for x, _ in parse_when(st["when"])} & set(seq["data"])
@@ -602,14 +626,31 @@ def write_cell(w, info, r, area, maxcap=None):
                 for e in ("rise", "fall"):
                     w.table("%s_power" % e, tm, slews, loads, csp[rel][0]["e_" + e])
                 w.close()
+            # clear arcs per state of the clock: one group per related pin holding the mean of
+            # the states (a power tool normalizes an output's groups over all of them, so a
+            # related pin with two groups would weigh twice; the clear's own energy per state
+            # is on the clear pin, these hold the load's increment)
+            cond = {}
+            for a in arcs:
+                if a.get("when") and a["type"] in ("clear", "preset") and not a.get("default"):
+                    cond.setdefault(a["related"], []).append(a)
+            for rel in sorted(cond):
+                grp = cond[rel]
+                w.open("internal_power ()")
+                w('related_pin : "%s";' % rel)
+                tm = "power_%dx%d" % (len(slews), len(loads))
+                for e in ("rise", "fall"):
+                    k = "e_" + e
+                    if all(k in x["tables"] for x in grp):
+                        tabs = [x["tables"][k] for x in grp]
+                        w.table("%s_power" % e, tm, slews, loads,
+                                [[sum(t[i][j] for t in tabs) / len(tabs) for j in range(len(tabs[0][i]))] for i in range(len(tabs[0]))])
+                w.close()
             for a in arcs:
                 if a["type"] == "comb" and a["related"] in csp:
                     continue      # its state's share is on the input pin (comb_state_power)
-                if a.get("default"):
-                    # the worst of the conditioned arcs is timing only: their power groups,
-                    # whose conditions cover the states, carry the energy (a power tool
-                    # weighs an output's groups of one related pin by their states)
-                    continue
+                if a.get("default") or a["related"] in cond:
+                    continue      # timing only: the power is in the group above
                 t = a["tables"]
                 w.open("internal_power ()")
                 w('related_pin : "%s";' % a["related"])

@@ -246,6 +246,35 @@ if [ $blk = 1 ]; then
     fi
     # report_check_types (max slew, max capacitance, max fanout, every other kind) per corner
     count < <(ct_verdicts "$FB/sta.sum")
+    # the flip-flops' power as OpenSTA reads the committed Liberty in the routed block (flow/sta.tcl:
+    # per kind the mean internal power per instance, at the block's activity) against the
+    # simulation of one flip-flop of that kind at the kind's mean D activity and Q load
+    # (vgen/stapower.py ffpower, its tolerance); a copy of each figure 1.11 and 0.89 times the
+    # simulated must fail, 1.09 and 0.91 pass (the simulation reused)
+    if grep -qx "kind=reg" "$FB/sta.sum"; then
+      nk=0; NFF=$(grep -c 'ff ("IQ"' "$VIEWS/$LIB_TT" 2>/dev/null)
+      for ref in $(sed -n 's/^power\.tt\.\([^.]*\)\.instances=.*/\1/p' "$FB/sta.sum"); do
+        pv() { sed -n "s/^power\.tt\.$ref\.$1=//p" "$FB/sta.sum"; }
+        cell=${ref#vtr_${T}__}; PD=$B/flow_power/$cell; rm -rf "$PD"; mkdir -p "$PD"
+        read -r dd uw <<< "$(python3 -c "print($(pv d_density)/1e9, $(pv internal)*1e6)" 2>/dev/null)"
+        ffp() { python3 vgen/stapower.py ffpower --template $T --corner tt --cell $cell --period $CLOCK_PERIOD \
+                  --d-density "$dd" --d-duty "$(pv d_duty)" --load "$(pv q_load)" --out "$PD" "$@"; }
+        ffp --sta-internal "${uw:-x}" > "$PD/out.txt" 2>&1; rc=$?
+        l=$(grep -E "^(PASS|FAIL)  ffpower" "$PD/out.txt")
+        if [ $rc = 0 ] && [[ "$l" == "PASS  "* ]]; then ok "flow: tt power, ${l#PASS  } ($(pv instances) instances; D $(pv d_density) /s duty $(pv d_duty), Q load $(pv q_load) pF)"
+        else bad "flow: tt power of $ref: exit $rc, ${l:-$(tail -1 "$PD/out.txt")}"; fi
+        nk=$((nk+1))
+        sim=$(sed -n 's/.*, internal \([-0-9.e]*\) uW;.*/\1/p' "$PD/out.txt" | head -1)
+        for f in 1.11:1 0.89:1 1.09:0 0.91:0; do
+          x=$(python3 -c "print(${f%%:*} * ${sim:-0})"); ffp --reuse --sta-internal "$x" > "$PD/plant_${f%%:*}.txt" 2>&1; rc=$?
+          if [ -n "$sim" ] && [ $rc = ${f#*:} ] && grep -q "^$([ ${f#*:} = 1 ] && echo FAIL || echo PASS)  ffpower" "$PD/plant_${f%%:*}.txt"; then
+            ok "flow: tt power of $ref at ${f%%:*} x the simulated $([ ${f#*:} = 1 ] && echo fails || echo passes) (exit $rc)"
+          else bad "flow: tt power of $ref at ${f%%:*} x the simulated: exit $rc, $(tail -1 "$PD/plant_${f%%:*}.txt")"; fi
+        done
+      done
+      [ "$nk" = "${NFF:-x}" ] && [ "$nk" -gt 0 ] && ok "flow: tt power compared for every flip-flop kind of the Liberty ($nk)" \
+        || bad "flow: tt power compared for $nk flip-flop kinds, the Liberty has ${NFF:-none}"
+    fi
   else bad "flow: no STA summary $FB/sta.sum"; fi
 fi
 echo "flow: time: block $(printf %.1f $tb) s, sign-off $(printf %.1f $ts) s at $THREADS threads"

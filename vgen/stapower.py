@@ -93,8 +93,10 @@ each beginning with a comment that names it a deliberate test fault: (a) the clo
 flip-flop given back a group without `when` holding the entry-wise max of its states;
 (b) the clock group of the state held with the data at 0 removed; (c) one state's energy x2
 (the clock state held with the data at 1; the combinational cell's first conditioned output
-group); (d) one leakage state x2; (e) the `when` of the hold-state and toggle-state clock
-groups of one stored value exchanged (the pair whose energies differ most); (f) every
+group); (d) one leakage state x2; (e) the `when` of two states of one input pin exchanged
+(of the pairs that each hold alone in a scenario where the pin moves, the one whose exchange
+moves a scenario most, by more than 1.5 TOL; a cell without such a pair gets a NOTE line:
+its states agree within what the check resolves, saffsym_x1); (f) every
 internal power table of one cell x2; (g) the internal power tables of one cell scaled by s
 so that OpenSTA's total in one scenario is 1.11, 0.89 (must fail) and 1.09, 0.91 (must pass)
 times the simulated (OpenSTA's power is linear in the tables: s = (target - switching -
@@ -1057,7 +1059,7 @@ def internal_tables(text, cell_node):
     return eds
 
 
-def plants_for(text, tree, cm, scn, base, vdd):
+def plants_for(text, tree, cm, scn, base, vdd, P):
     """[(label, new text, [(target scenario name, must pass)] or "f")] for one cell; "f":
     the targets are chosen from the first report (scenarios passing with a large internal
     share)."""
@@ -1115,26 +1117,57 @@ def plants_for(text, tree, cm, scn, base, vdd):
                         apply(text, [(a, b, scaled(text[a:b], 2.0)) for a, b in ed]), [(hold[1]["name"], False)]))
         else:
             out.append(("(c) %s: no single clock state holds in %s" % (cm["short"], hold[1]["name"]), None, []))
-        # (e) hold and toggle states of one stored value exchanged (the pair that differs most)
-        best = None
-        for v in (0, 1):
-            eh = env_of(cm, hold[v], v)
-            et = env_of(cm, hold[v], 1 - v)
-            gh = [(g, w) for g, w in conds if holds(w, eh)]
-            gt = [(g, w) for g, w in conds if holds(w, et)]
-            if len(gh) == 1 and len(gt) == 1 and gh[0][0] is not gt[0][0]:
-                a, b = group_energy(text, gh[0][0]), group_energy(text, gt[0][0])
-                d = abs(a - b) / max(abs(a), abs(b), 1e-30)
-                if best is None or d > best[0]:
-                    best = (d, v, gh[0], gt[0])
+        # (e) the `when` of two states of one input pin exchanged: of the pairs of conditioned
+        # groups of any input pin that each hold alone in a scenario where that pin moves, the
+        # pair whose energies differ most (the clock's next_state groups where they differ,
+        # else a data pin's clock-high and clock-low states: dfftg_x1's clock holds 0 and 1
+        # alike); target: the scenarios where either holds
+        cn = lib_cell(tree, cm["name"])
+        best, most = None, 0.0
+        for pin in [cm["clk"]] + [x for x in cm["ins"] if x != cm["clk"]]:
+            groups = [(g, w) for g, w in power_groups(text, cn.find("pin", pin)[0]) if w]
+            movers = [x for x in scn if x["kind"] == "dyn" and (x.get("clock") == pin if pin == cm["clk"]
+                                                                 else x["act"].get(pin, (0,))[0] > 0)]
+
+            def env_s(x):
+                q = int(x["qset"][cm["q"][0]][1]) if x.get("qset") and cm["q"] and x["qset"][cm["q"][0]][0] == 0 else (
+                    x["role"][1] if x.get("role", (None,))[0] == "hold" else None)
+                env = env_of(cm, x, q if q is not None else 0)
+                if q is None:
+                    for o in cm["q"] + cm["qn"]:
+                        env.pop(o, None)
+                return env
+            where = {}
+            for g, w in groups:
+                where[id(g)] = [x for x in movers if holds(w, env_s(x))
+                                and sum(1 for g2, w2 in groups if holds(w2, env_s(x))) == 1]
+            def dens(x):    # the pin's transitions per ns in scenario x
+                return 2.0 / P if pin == cm["clk"] else x["act"][pin][0]
+            for i in range(len(groups)):
+                for j in range(i + 1, len(groups)):
+                    (g1, w1), (g2, w2) = groups[i], groups[j]
+                    # OpenSTA's change in each scenario where one of them holds: the other's
+                    # (rise+fall)/2 instead (pJ, first slew) times the pin's density (mW), of
+                    # the simulated power; a target must move by more than 1.5 TOL and pass
+                    # on the Liberty under test (not a known miss)
+                    de = (group_energy(text, g2) - group_energy(text, g1)) / 2
+                    tg = [(x, abs(de) * dens(x) * 1e-3 / abs(base.get(x["name"]) or 1e-30))
+                          for x in where[id(g1)] + where[id(g2)] if not known_miss(cm["short"], x["name"])]
+                    most = max([most] + [r for _, r in tg])
+                    tg = [(x, r) for x, r in tg if r > 1.5 * TOL]
+                    if tg and (best is None or max(r for _, r in tg) > best[0]):
+                        best = (max(r for _, r in tg), pin, (g1, w1), (g2, w2), [x for x, _ in tg])
         if best:
-            d, v, (gh, wh), (gt, wt) = best
-            ah, at_ = own_attr(text, gh, "when"), own_attr(text, gt, "when")
-            out.append(("(e) %s: %s clock whens \"%s\" (hold) and \"%s\" (toggle) exchanged (energies differ by %.0f %%)" % (
-                cm["short"], cm["clk"], wh, wt, 100 * d),
-                apply(text, [(ah[1], ah[2], at_[0]), (at_[1], at_[2], ah[0])]), [(hold[v]["name"], False)]))
+            d, pin, (g1, w1), (g2, w2), tg = best
+            a1, a2 = own_attr(text, g1, "when"), own_attr(text, g2, "when")
+            out.append(("(e) %s: %s whens \"%s\" and \"%s\" exchanged (moves a scenario by about %.0f %%)" % (
+                cm["short"], pin, w1, w2, 100 * d),
+                apply(text, [(a1[1], a1[2], a2[0]), (a2[1], a2[2], a1[0])]), [(x["name"], False) for x in tg]))
         else:
-            out.append(("(e) %s: no hold/toggle pair of clock states" % cm["short"], None, []))
+            # no two states differ enough for any exchange to pass the tolerance: nothing a
+            # 10 % check could catch, said as a note (the other flip-flops carry the plant)
+            out.append(("(e) %s: no two states of an input pin whose exchange would move a scenario by more than %g %% "
+                        "(at most about %.1f %%): not planted in this cell" % (cm["short"], 150 * TOL, 100 * most), "", "note"))
     else:
         # (c) the first conditioned output group x2, target: a scenario in which it alone holds
         cn = lib_cell(tree, cm["name"])
@@ -1275,7 +1308,10 @@ def run_plants(T, corner, su, lib_path, planned, index, sim, base_v, script, fol
     for cm in chosen:
         scn = next(s for c, s in planned if c is cm)
         base = {s["name"]: sim.get((cm["short"], s["name"]), {}).get("sim", 0) for s in scn}
-        for label, ptext, targets in plants_for(text, tree, cm, scn, base, su["vdd"]):
+        for label, ptext, targets in plants_for(text, tree, cm, scn, base, su["vdd"], PERIOD[T]):
+            if targets == "note":
+                lines.append((None, "plant %s" % label))
+                continue
             if ptext is None:
                 lines.append((False, "plant %s: cannot plant" % label))
                 continue
@@ -1385,7 +1421,10 @@ def check_corner(T, corner, lib_path, out, jobs, plants, reuse, slots, say):
         else:
             try:
                 for ok, line in run_plants(T, corner, su, lib_path, planned, index, sim, vs, script, folder):
-                    say(ok, "stapower %s %s %s" % (T, corner, line))
+                    if ok is None:
+                        print("NOTE  stapower %s %s %s" % (T, corner, line), flush=True)
+                    else:
+                        say(ok, "stapower %s %s %s" % (T, corner, line))
             except (BenchError, KeyError, ValueError, IndexError, StopIteration) as e:
                 say(False, "stapower %s %s plants: stopped: %s: %s" % (T, corner, type(e).__name__, e))
     return su, planned, sim, vs

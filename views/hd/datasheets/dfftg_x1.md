@@ -26,10 +26,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.3791 | 0.4225 | 0.0718 | 0.0456 | 0.00542 | -0.00485 |
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.5852 | 0.5211 | 0.3583 | 0.1488 | 0.04396 | -0.04247 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.6254 | 0.6729 | 0.1002 | 0.0670 | 0.00428 | -0.00382 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.9057 | 0.8184 | 0.4784 | 0.2216 | 0.03471 | -0.03354 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.3791 | 0.4225 | 0.0718 | 0.0456 | 0.04445 | 0.03847 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.5852 | 0.5211 | 0.3583 | 0.1488 | 0.08299 | 0.00085 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.6254 | 0.6729 | 0.1002 | 0.0670 | 0.03603 | 0.03029 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.9057 | 0.8184 | 0.4784 | 0.2216 | 0.06646 | 0.00056 |
 
 ## Input pin energy (pJ per edge, input slew 0.053 ns)
 
@@ -37,14 +37,10 @@ A condition names the state before the edge; a pin's conditions cover every stat
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | !D&!Q | tt_025C_1v80 | 0.02502 | 0.02769 |
-| CLK | !D&!Q | ss_100C_1v60 | 0.02010 | 0.02192 |
-| CLK | !D&Q | tt_025C_1v80 | 0.04672 | 0.04932 |
-| CLK | !D&Q | ss_100C_1v60 | 0.03721 | 0.03892 |
-| CLK | D&!Q | tt_025C_1v80 | 0.04644 | 0.04537 |
-| CLK | D&!Q | ss_100C_1v60 | 0.03747 | 0.03634 |
-| CLK | D&Q | tt_025C_1v80 | 0.02481 | 0.02797 |
-| CLK | D&Q | ss_100C_1v60 | 0.01992 | 0.02214 |
+| CLK | !D | tt_025C_1v80 | 0.02502 | 0.02769 |
+| CLK | !D | ss_100C_1v60 | 0.02010 | 0.02192 |
+| CLK | D | tt_025C_1v80 | 0.02481 | 0.02797 |
+| CLK | D | ss_100C_1v60 | 0.01992 | 0.02214 |
 | D | !CLK&!Q | tt_025C_1v80 | 0.01790 | 0.02270 |
 | D | !CLK&!Q | ss_100C_1v60 | 0.01459 | 0.01844 |
 | D | !CLK&Q | tt_025C_1v80 | 0.01784 | 0.02275 |

@@ -31,34 +31,34 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| RESET_B -> Q (clear) | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | - |
-| RESET_B -> Q (clear) | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | - |
-| RESET_B -> Q (clear) | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | - |
-| RESET_B -> Q (clear) | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | - |
-| RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 3.7 | - | 0.1624 | - | 0.1205 | - | -0.00322 |
-| RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 27.2 | - | 0.3001 | - | 0.2602 | - | -0.02767 |
-| RESET_B -> Q (clear) when !CLK | ss_100C_1v60 | 3.7 | - | 0.2458 | - | 0.1844 | - | -0.00264 |
-| RESET_B -> Q (clear) when !CLK | ss_100C_1v60 | 27.2 | - | 0.4605 | - | 0.3974 | - | -0.02395 |
-| RESET_B -> Q (clear) when CLK | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | -0.00628 |
-| RESET_B -> Q (clear) when CLK | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | -0.04643 |
-| RESET_B -> Q (clear) when CLK | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | -0.00494 |
-| RESET_B -> Q (clear) when CLK | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | -0.03617 |
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.3685 | 0.3660 | 0.2103 | 0.0947 | 0.00537 | -0.00514 |
-| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.5815 | 0.4667 | 0.4593 | 0.1992 | 0.04363 | -0.04331 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.5837 | 0.6074 | 0.3154 | 0.1543 | 0.00428 | -0.00401 |
-| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.8994 | 0.7721 | 0.6533 | 0.3280 | 0.03440 | -0.03421 |
-| RESET_B -> Q_N (clear) | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1825 | - | - | - |
-| RESET_B -> Q_N (clear) | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.4361 | - | - | - |
-| RESET_B -> Q_N (clear) | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2765 | - | - | - |
-| RESET_B -> Q_N (clear) | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.6184 | - | - | - |
-| RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 3.7 | 0.2295 | - | 0.1825 | - | 0.00541 | - |
-| RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 27.2 | 0.4170 | - | 0.4361 | - | 0.04767 | - |
-| RESET_B -> Q_N (clear) when !CLK | ss_100C_1v60 | 3.7 | 0.3202 | - | 0.2765 | - | 0.00438 | - |
-| RESET_B -> Q_N (clear) when !CLK | ss_100C_1v60 | 27.2 | 0.5959 | - | 0.6184 | - | 0.03764 | - |
-| RESET_B -> Q_N (clear) when CLK | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1499 | - | 0.00454 | - |
-| RESET_B -> Q_N (clear) when CLK | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.3191 | - | 0.03930 | - |
-| RESET_B -> Q_N (clear) when CLK | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2310 | - | 0.00334 | - |
-| RESET_B -> Q_N (clear) when CLK | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.4733 | - | 0.03034 | - |
+| RESET_B -> Q (clear) | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | -0.00475 |
+| RESET_B -> Q (clear) | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | -0.03705 |
+| RESET_B -> Q (clear) | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | -0.00379 |
+| RESET_B -> Q (clear) | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | -0.03006 |
+| RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 3.7 | - | 0.1624 | - | 0.1205 | - | - |
+| RESET_B -> Q (clear) when !CLK | tt_025C_1v80 | 27.2 | - | 0.3001 | - | 0.2602 | - | - |
+| RESET_B -> Q (clear) when !CLK | ss_100C_1v60 | 3.7 | - | 0.2458 | - | 0.1844 | - | - |
+| RESET_B -> Q (clear) when !CLK | ss_100C_1v60 | 27.2 | - | 0.4605 | - | 0.3974 | - | - |
+| RESET_B -> Q (clear) when CLK | tt_025C_1v80 | 3.7 | - | 0.1949 | - | 0.1584 | - | - |
+| RESET_B -> Q (clear) when CLK | tt_025C_1v80 | 27.2 | - | 0.3411 | - | 0.3168 | - | - |
+| RESET_B -> Q (clear) when CLK | ss_100C_1v60 | 3.7 | - | 0.2985 | - | 0.2488 | - | - |
+| RESET_B -> Q (clear) when CLK | ss_100C_1v60 | 27.2 | - | 0.5301 | - | 0.4826 | - | - |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 3.7 | 0.3685 | 0.3660 | 0.2103 | 0.0947 | 0.03738 | 0.02614 |
+| CLK -> Q (rising_edge) | tt_025C_1v80 | 27.2 | 0.5815 | 0.4667 | 0.4593 | 0.1992 | 0.07564 | -0.01203 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 3.7 | 0.5837 | 0.6074 | 0.3154 | 0.1543 | 0.02980 | 0.02083 |
+| CLK -> Q (rising_edge) | ss_100C_1v60 | 27.2 | 0.8994 | 0.7721 | 0.6533 | 0.3280 | 0.05991 | -0.00937 |
+| RESET_B -> Q_N (clear) | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1825 | - | 0.00498 | - |
+| RESET_B -> Q_N (clear) | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.4361 | - | 0.04348 | - |
+| RESET_B -> Q_N (clear) | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2765 | - | 0.00386 | - |
+| RESET_B -> Q_N (clear) | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.6184 | - | 0.03399 | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 3.7 | 0.2295 | - | 0.1825 | - | - | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_1v80 | 27.2 | 0.4170 | - | 0.4361 | - | - | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_1v60 | 3.7 | 0.3202 | - | 0.2765 | - | - | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_1v60 | 27.2 | 0.5959 | - | 0.6184 | - | - | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_1v80 | 3.7 | 0.4215 | - | 0.1499 | - | - | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_1v80 | 27.2 | 0.5570 | - | 0.3191 | - | - | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_1v60 | 3.7 | 0.6132 | - | 0.2310 | - | - | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_1v60 | 27.2 | 0.8176 | - | 0.4733 | - | - | - |
 | CLK -> Q_N (rising_edge) | tt_025C_1v80 | 3.7 | 0.3798 | 0.3371 | 0.2022 | 0.0909 | 0.00545 | -0.00509 |
 | CLK -> Q_N (rising_edge) | tt_025C_1v80 | 27.2 | 0.6023 | 0.4443 | 0.4485 | 0.1972 | 0.04396 | -0.04314 |
 | CLK -> Q_N (rising_edge) | ss_100C_1v60 | 3.7 | 0.6048 | 0.5591 | 0.3018 | 0.1492 | 0.00433 | -0.00397 |
@@ -70,14 +70,10 @@ A condition names the state before the edge; a pin's conditions cover every stat
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | !((SCD&SCE)|(D&!SCE))&!Q | tt_025C_1v80 | 0.01940 | 0.04006 |
-| CLK | !((SCD&SCE)|(D&!SCE))&!Q | ss_100C_1v60 | 0.01491 | 0.03196 |
-| CLK | !((SCD&SCE)|(D&!SCE))&Q | tt_025C_1v80 | 0.05250 | 0.03823 |
-| CLK | !((SCD&SCE)|(D&!SCE))&Q | ss_100C_1v60 | 0.04131 | 0.03039 |
-| CLK | ((SCD&SCE)|(D&!SCE))&!Q | tt_025C_1v80 | 0.05031 | 0.03880 |
-| CLK | ((SCD&SCE)|(D&!SCE))&!Q | ss_100C_1v60 | 0.04010 | 0.03076 |
-| CLK | ((SCD&SCE)|(D&!SCE))&Q | tt_025C_1v80 | 0.01607 | 0.04104 |
-| CLK | ((SCD&SCE)|(D&!SCE))&Q | ss_100C_1v60 | 0.01258 | 0.03276 |
+| CLK | !((SCD&SCE)|(D&!SCE)) | tt_025C_1v80 | 0.01940 | 0.04006 |
+| CLK | !((SCD&SCE)|(D&!SCE)) | ss_100C_1v60 | 0.01491 | 0.03196 |
+| CLK | ((SCD&SCE)|(D&!SCE)) | tt_025C_1v80 | 0.01607 | 0.04104 |
+| CLK | ((SCD&SCE)|(D&!SCE)) | ss_100C_1v60 | 0.01258 | 0.03276 |
 | D | !CLK&!SCD&!SCE&!Q | tt_025C_1v80 | 0.01512 | 0.02243 |
 | D | !CLK&!SCD&!SCE&!Q | ss_100C_1v60 | 0.01259 | 0.01770 |
 | D | !CLK&!SCD&!SCE&Q | tt_025C_1v80 | 0.01478 | 0.02277 |

@@ -26,10 +26,10 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6237 | 0.6858 | 0.0961 | 0.0873 | 0.01631 | -0.01847 |
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8230 | 0.8666 | 0.3441 | 0.2779 | 0.14447 | -0.14565 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.8858 | 0.9753 | 0.1353 | 0.1235 | 0.01363 | -0.01480 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.1564 | 1.2237 | 0.4645 | 0.3900 | 0.11975 | -0.11951 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6237 | 0.6858 | 0.0961 | 0.0873 | 0.22401 | 0.21607 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8230 | 0.8666 | 0.3441 | 0.2779 | 0.35218 | 0.08888 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.8858 | 0.9753 | 0.1353 | 0.1235 | 0.18334 | 0.17408 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.1564 | 1.2237 | 0.4645 | 0.3900 | 0.28946 | 0.06937 |
 
 ## Input pin energy (pJ per edge, input slew 0.053 ns)
 
@@ -37,14 +37,10 @@ A condition names the state before the edge; a pin's conditions cover every stat
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | !D&!Q | tt_025C_3v30 | 0.10757 | 0.13784 |
-| CLK | !D&!Q | ss_100C_3v00 | 0.08919 | 0.11315 |
-| CLK | !D&Q | tt_025C_3v30 | 0.23338 | 0.24656 |
-| CLK | !D&Q | ss_100C_3v00 | 0.19082 | 0.20040 |
-| CLK | D&!Q | tt_025C_3v30 | 0.22832 | 0.22508 |
-| CLK | D&!Q | ss_100C_3v00 | 0.18770 | 0.18456 |
-| CLK | D&Q | tt_025C_3v30 | 0.10777 | 0.13793 |
-| CLK | D&Q | ss_100C_3v00 | 0.08936 | 0.11318 |
+| CLK | !D | tt_025C_3v30 | 0.10757 | 0.13784 |
+| CLK | !D | ss_100C_3v00 | 0.08919 | 0.11315 |
+| CLK | D | tt_025C_3v30 | 0.10777 | 0.13793 |
+| CLK | D | ss_100C_3v00 | 0.08936 | 0.11318 |
 | D | !CLK&!Q | tt_025C_3v30 | 0.08299 | 0.11788 |
 | D | !CLK&!Q | ss_100C_3v00 | 0.06901 | 0.09736 |
 | D | !CLK&Q | tt_025C_3v30 | 0.08261 | 0.11826 |

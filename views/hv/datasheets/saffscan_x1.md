@@ -31,34 +31,34 @@ Input slew 0.053 ns (20-80%); delay 50-50%, ns; energy = internal energy per out
 
 | arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |
 |---|---|---|---|---|---|---|---|---|
-| RESET_B -> Q (clear) | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3817 | - | - |
-| RESET_B -> Q (clear) | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | - |
-| RESET_B -> Q (clear) | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | - |
-| RESET_B -> Q (clear) | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | - |
-| RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 3.7 | - | 0.2793 | - | 0.2175 | - | -0.00896 |
-| RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 27.2 | - | 0.4708 | - | 0.4112 | - | -0.08322 |
-| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 3.7 | - | 0.3834 | - | 0.3039 | - | -0.00766 |
-| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 27.2 | - | 0.6453 | - | 0.5799 | - | -0.07564 |
-| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3817 | - | -0.01694 |
-| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | -0.12851 |
-| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | -0.01252 |
-| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | -0.10365 |
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6312 | 0.6773 | 0.3015 | 0.1608 | 0.01688 | -0.01753 |
-| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8635 | 0.8411 | 0.5094 | 0.3526 | 0.14392 | -0.14490 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.9147 | 0.9885 | 0.4270 | 0.2361 | 0.01402 | -0.01455 |
-| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.2298 | 1.2168 | 0.7044 | 0.5157 | 0.11735 | -0.11973 |
-| RESET_B -> Q_N (clear) | tt_025C_3v30 | 3.7 | 0.5425 | - | 0.3088 | - | - | - |
-| RESET_B -> Q_N (clear) | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.5085 | - | - | - |
-| RESET_B -> Q_N (clear) | ss_100C_3v00 | 3.7 | 0.7190 | - | 0.4864 | - | - | - |
-| RESET_B -> Q_N (clear) | ss_100C_3v00 | 27.2 | 0.9140 | - | 0.7040 | - | - | - |
-| RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 3.7 | 0.2947 | - | 0.3088 | - | 0.02117 | - |
-| RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 27.2 | 0.4923 | - | 0.5085 | - | 0.17487 | - |
-| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 3.7 | 0.3772 | - | 0.4218 | - | 0.01801 | - |
-| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 27.2 | 0.6593 | - | 0.7040 | - | 0.14448 | - |
-| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 3.7 | 0.5425 | - | 0.2620 | - | 0.01488 | - |
-| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.4155 | - | 0.13328 | - |
-| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 3.7 | 0.7190 | - | 0.4864 | - | 0.01332 | - |
-| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 27.2 | 0.9140 | - | 0.6162 | - | 0.11217 | - |
+| RESET_B -> Q (clear) | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3817 | - | -0.01295 |
+| RESET_B -> Q (clear) | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | -0.10586 |
+| RESET_B -> Q (clear) | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | -0.01009 |
+| RESET_B -> Q (clear) | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | -0.08964 |
+| RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 3.7 | - | 0.2793 | - | 0.2175 | - | - |
+| RESET_B -> Q (clear) when !CLK | tt_025C_3v30 | 27.2 | - | 0.4708 | - | 0.4112 | - | - |
+| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 3.7 | - | 0.3834 | - | 0.3039 | - | - |
+| RESET_B -> Q (clear) when !CLK | ss_100C_3v00 | 27.2 | - | 0.6453 | - | 0.5799 | - | - |
+| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 3.7 | - | 0.4066 | - | 0.3817 | - | - |
+| RESET_B -> Q (clear) when CLK | tt_025C_3v30 | 27.2 | - | 0.6413 | - | 0.5315 | - | - |
+| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 3.7 | - | 0.5475 | - | 0.5173 | - | - |
+| RESET_B -> Q (clear) when CLK | ss_100C_3v00 | 27.2 | - | 0.8688 | - | 0.7433 | - | - |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 3.7 | 0.6312 | 0.6773 | 0.3015 | 0.1608 | 0.15967 | 0.13156 |
+| CLK -> Q (rising_edge) | tt_025C_3v30 | 27.2 | 0.8635 | 0.8411 | 0.5094 | 0.3526 | 0.28671 | 0.00419 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 3.7 | 0.9147 | 0.9885 | 0.4270 | 0.2361 | 0.13165 | 0.10817 |
+| CLK -> Q (rising_edge) | ss_100C_3v00 | 27.2 | 1.2298 | 1.2168 | 0.7044 | 0.5157 | 0.23498 | 0.00299 |
+| RESET_B -> Q_N (clear) | tt_025C_3v30 | 3.7 | 0.5425 | - | 0.3088 | - | 0.01802 | - |
+| RESET_B -> Q_N (clear) | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.5085 | - | 0.15407 | - |
+| RESET_B -> Q_N (clear) | ss_100C_3v00 | 3.7 | 0.7190 | - | 0.4864 | - | 0.01567 | - |
+| RESET_B -> Q_N (clear) | ss_100C_3v00 | 27.2 | 0.9140 | - | 0.7040 | - | 0.12832 | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 3.7 | 0.2947 | - | 0.3088 | - | - | - |
+| RESET_B -> Q_N (clear) when !CLK | tt_025C_3v30 | 27.2 | 0.4923 | - | 0.5085 | - | - | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 3.7 | 0.3772 | - | 0.4218 | - | - | - |
+| RESET_B -> Q_N (clear) when !CLK | ss_100C_3v00 | 27.2 | 0.6593 | - | 0.7040 | - | - | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 3.7 | 0.5425 | - | 0.2620 | - | - | - |
+| RESET_B -> Q_N (clear) when CLK | tt_025C_3v30 | 27.2 | 0.6834 | - | 0.4155 | - | - | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 3.7 | 0.7190 | - | 0.4864 | - | - | - |
+| RESET_B -> Q_N (clear) when CLK | ss_100C_3v00 | 27.2 | 0.9140 | - | 0.6162 | - | - | - |
 | CLK -> Q_N (rising_edge) | tt_025C_3v30 | 3.7 | 0.6286 | 0.6456 | 0.2978 | 0.1491 | 0.01655 | -0.01728 |
 | CLK -> Q_N (rising_edge) | tt_025C_3v30 | 27.2 | 0.8811 | 0.8135 | 0.5048 | 0.3393 | 0.14383 | -0.14451 |
 | CLK -> Q_N (rising_edge) | ss_100C_3v00 | 3.7 | 0.9103 | 0.9439 | 0.4220 | 0.2190 | 0.01351 | -0.01412 |
@@ -70,14 +70,10 @@ A condition names the state before the edge; a pin's conditions cover every stat
 
 | pin | when | corner | rise | fall |
 |---|---|---|---|---|
-| CLK | !((SCD&SCE)|(D&!SCE))&!Q | tt_025C_3v30 | 0.11516 | 0.19345 |
-| CLK | !((SCD&SCE)|(D&!SCE))&!Q | ss_100C_3v00 | 0.09033 | 0.15928 |
-| CLK | !((SCD&SCE)|(D&!SCE))&Q | tt_025C_3v30 | 0.26619 | 0.19151 |
-| CLK | !((SCD&SCE)|(D&!SCE))&Q | ss_100C_3v00 | 0.21503 | 0.15731 |
-| CLK | ((SCD&SCE)|(D&!SCE))&!Q | tt_025C_3v30 | 0.25663 | 0.18917 |
-| CLK | ((SCD&SCE)|(D&!SCE))&!Q | ss_100C_3v00 | 0.20827 | 0.15541 |
-| CLK | ((SCD&SCE)|(D&!SCE))&Q | tt_025C_3v30 | 0.10078 | 0.20223 |
-| CLK | ((SCD&SCE)|(D&!SCE))&Q | ss_100C_3v00 | 0.07948 | 0.16658 |
+| CLK | !((SCD&SCE)|(D&!SCE)) | tt_025C_3v30 | 0.11516 | 0.19345 |
+| CLK | !((SCD&SCE)|(D&!SCE)) | ss_100C_3v00 | 0.09033 | 0.15928 |
+| CLK | ((SCD&SCE)|(D&!SCE)) | tt_025C_3v30 | 0.10078 | 0.20223 |
+| CLK | ((SCD&SCE)|(D&!SCE)) | ss_100C_3v00 | 0.07948 | 0.16658 |
 | D | !CLK&!SCD&!SCE | tt_025C_3v30 | 0.06999 | 0.12547 |
 | D | !CLK&!SCD&!SCE | ss_100C_3v00 | 0.05915 | 0.10248 |
 | D | !CLK&!SCD&SCE | tt_025C_3v30 | -0.01674 | 0.01911 |
