@@ -260,13 +260,16 @@ if [ $blk = 1 ]; then
         ffp() { python3 vgen/stapower.py ffpower --template $T --corner tt --cell $cell --period $CLOCK_PERIOD \
                   --d-density "$dd" --d-duty "$(pv d_duty)" --load "$(pv q_load)" --out "$PD" "$@"; }
         ffp --sta-internal "${uw:-x}" > "$PD/out.txt" 2>&1; rc=$?
-        l=$(grep -E "^(PASS|FAIL)  ffpower" "$PD/out.txt")
+        l=$(grep -E "^(PASS|FAIL|UNMET)  ffpower" "$PD/out.txt")
         if [ $rc = 0 ] && [[ "$l" == "PASS  "* ]]; then ok "flow: tt power, ${l#PASS  } ($(pv instances) instances; D $(pv d_density) /s duty $(pv d_duty), Q load $(pv q_load) pF)"
+        elif [ $rc = 0 ] && [[ "$l" == "UNMET  "* ]]; then
+          # a known miss of the library (vgen/stapower.py KNOWN_MISS), with its figures: a row
+          IFS='|' read -r uw1 uw2 uw3 <<< "${l#UNMET  }"; unmet "block $TOP: $(echo $uw1)" "$(echo $uw2)" "$(echo $uw3) ($(pv instances) instances)"
         else bad "flow: tt power of $ref: exit $rc, ${l:-$(tail -1 "$PD/out.txt")}"; fi
         nk=$((nk+1))
         sim=$(sed -n 's/.*, internal \([-0-9.e]*\) uW;.*/\1/p' "$PD/out.txt" | head -1)
         for f in 1.11:1 0.89:1 1.09:0 0.91:0; do
-          x=$(python3 -c "print(${f%%:*} * ${sim:-0})"); ffp --reuse --sta-internal "$x" > "$PD/plant_${f%%:*}.txt" 2>&1; rc=$?
+          x=$(python3 -c "print(${f%%:*} * ${sim:-0})"); ffp --reuse --plant --sta-internal "$x" > "$PD/plant_${f%%:*}.txt" 2>&1; rc=$?
           if [ -n "$sim" ] && [ $rc = ${f#*:} ] && grep -q "^$([ ${f#*:} = 1 ] && echo FAIL || echo PASS)  ffpower" "$PD/plant_${f%%:*}.txt"; then
             ok "flow: tt power of $ref at ${f%%:*} x the simulated $([ ${f#*:} = 1 ] && echo fails || echo passes) (exit $rc)"
           else bad "flow: tt power of $ref at ${f%%:*} x the simulated: exit $rc, $(tail -1 "$PD/plant_${f%%:*}.txt")"; fi

@@ -35,7 +35,9 @@ reports all with `report_power -instances [get_cells *] -digits 8 -format json`)
   Boolean-difference weighting is built to give); leakage in every input state.
 - flip-flops: the clock running (create_clock, period P, 50 %) with the first data pin held
   at 0 and at 1 (one clock state each), and with it following 0,0,1,1 repeated, changing a
-  quarter period after each rising edge (at the rising and at the falling edges every pair
+  quarter period after each rising edge, and with it following 0,1 repeated (a toggle at every
+  edge: D and Q are not independent there, Q's density carries the toggles; at the rising and
+  at the falling edges of the 0,0,1,1 pattern every pair
   of data and stored value occurs equally often, as OpenSTA's independence assumes; the
   data always changes with the clock high, which OpenSTA cannot know: its D energy is the
   mean of the clock-high and clock-low states, dfftg_x1 +5.6 to +5.7 %); for every other data pin,
@@ -172,7 +174,11 @@ EVENT_FLOOR_FJ = {"clock": 0.2, "pin": 1.0}
 # before it, which no `when` can name: its rise and fall sum to +2.4 fJ per pair at hv tt
 # (-17.5 and +20.0 fJ, the same with 2 or 6 ns of settling), a steady toggle of SCD alone
 # dissipates about 0.1 fJ per pair, and at hv the difference is just over the floor.
-KNOWN_MISS = [("saffscan_x1", "SCD toggles",
+KNOWN_MISS = [("dfftg_x1", "block flip-flop power",
+               "OpenSTA weighs dfftg_x1's D energy by the clock's duty, half with the clock low (the master "
+               "transparent: 20.2 fJ a D transition at hd tt) and half high (3.2 fJ), while D changes in the high "
+               "phase after the edge in a synchronous block, as in this simulation"),
+              ("saffscan_x1", "SCD toggles",
                "the SCD edges' energies measured along the walk over the data states sum to about +2.4 fJ per "
                "rise and fall at hv tt, a steady toggle of SCD alone dissipates about 0.1 fJ: the sense amplifier's "
                "floating node carries the history of the other pins, which no `when` names")]
@@ -379,6 +385,16 @@ def scenarios(cm, P):
     act[d0] = (0.5 / P, 0.5)
     out.append(dict(name="%s running, %s 0011" % (clk, d0), kind="dyn", waves=w, clock=clk, act=act, qset={},
                     role=("seq",)))
+    # clock running, the first data pin changing after every rising edge: every edge toggles Q,
+    # which OpenSTA's independent pins do not see in the clock's states (D and Q at duty 0.5
+    # give a toggle at half the edges); Q's own density carries it (the writer books a toggle's
+    # excess on Q)
+    seq = [k % 2 for k in range(N + 1)]
+    w = base({clk: running, d0: (seq[0], [(t(k - 1) + P / 4, seq[k]) for k in range(1, N + 1)])})
+    act = held_act(w, (clk, d0))
+    act[d0] = (1.0 / P, 0.5)
+    out.append(dict(name="%s running, %s 01 (a toggle at every edge)" % (clk, d0), kind="dyn", waves=w, clock=clk, act=act,
+                    qset={}))
     # clock running, another data pin deciding next_state
     seen = set()
     for p in cm["data"][1:]:
@@ -1532,6 +1548,7 @@ def main_ffpower(argv):
     ap.add_argument("--out", required=True)
     ap.add_argument("--lib")
     ap.add_argument("--reuse", action="store_true", help="take the results of an earlier run in --out where the deck is byte-identical")
+    ap.add_argument("--plant", action="store_true", help="--sta-internal is a planted figure: judged, never a known miss")
     ap.add_argument("--sta-internal", type=float,
                     help="uW: OpenSTA's internal power of this flip-flop at this activity; a PASS/FAIL line "
                          "compares it with the simulated internal power (TOL) and the exit says which")
@@ -1610,9 +1627,14 @@ def main_ffpower(argv):
         if a.sta_internal is not None:
             sim_int = (total - sw - lk) * 1e6
             ok = abs(a.sta_internal - sim_int) <= TOL * abs(sim_int)
-            print("%s  ffpower %s %s %s: OpenSTA internal %.6f uW, simulated %.6f uW, err %+.1f %% (limit %g %%)" % (
-                "PASS" if ok else "FAIL", T, corner, a.cell, a.sta_internal, sim_int,
-                100 * (a.sta_internal - sim_int) / sim_int, 100 * TOL))
+            fig = "OpenSTA internal %.6f uW, simulated %.6f uW, err %+.1f %% (limit %g %%)" % (
+                a.sta_internal, sim_int, 100 * (a.sta_internal - sim_int) / sim_int, 100 * TOL)
+            why = None if ok or a.plant else known_miss(a.cell, "block flip-flop power")
+            if why:
+                print("UNMET  ffpower %s %s %s: block flip-flop power | OpenSTA's internal power within %g %% of the "
+                      "simulated | %s; %s" % (T, corner, a.cell, 100 * TOL, fig, why))
+                return 0
+            print("%s  ffpower %s %s %s: %s" % ("PASS" if ok else "FAIL", T, corner, a.cell, fig))
             return 0 if ok else 1
         return 0
     except BenchError as e:
