@@ -373,12 +373,14 @@ value.  Leakage on the devices-only netlists (`build/T/lvs`), each state held 1 
 * Scenarios: combinational cells: each input toggling once per period with the others held in
   each state (xor2_x1: 4), and per toggling input OpenSTA with the others at duty 0.5 against
   the mean of those simulations; flip-flops: clock running with the data at 0 and at 1, with D
-  following 0,0,1,1 (changing P/4 after the rising edge), with SCD deciding (SCE=1) and with
-  SCE=0, SCD=1 (saffscan_x1); clock held low and held high, Q stored 0 and 1, each data pin
-  toggling; saffscan_x1's RESET_B pulsed low (0.6 P to 0.8 P) each period with D=1; leakage in
-  every input state (flip-flops: CLK × D × Q, 8 states), tie, tap, fill and decap cells in
-  their one state, and a mixed leakage figure (every varying input and Q at duty 0.5 against
-  the mean of the states).
+  following 0,0,1,1 (changing P/4 after the rising edge: every pair of D and Q equally often at
+  both clock edges, as OpenSTA's independent pins assume) and 0,1 (a toggle at every edge: D
+  and Q are not independent, Q's own density carries the toggles), with SCD deciding (SCE=1)
+  and with SCE=0, SCD=1 (saffscan_x1); clock held low and held high, Q stored 0 and 1, each
+  data pin toggling; saffscan_x1's RESET_B pulsed low (0.6 P to 0.8 P) each period with D=1;
+  leakage in every input state (flip-flops: CLK × D × Q, 8 states), tie, tap, fill and decap
+  cells in their one state, and a mixed leakage figure (every varying input and Q at duty 0.5
+  against the mean of the states).
 * Verdict: OpenSTA's total within 10 % of the simulated per scenario, or for a flip-flop within
   the floor of its events per period if that is larger (`EVENT_FLOOR_FJ`: 0.2 fJ a clock edge,
   1 fJ a data or clear pin edge, the per-event limits `vgen/energycheck.py` holds the
@@ -443,24 +445,45 @@ What failed at 2df5f78, and what became of it:
 * hv tt tiehi leakage: the Liberty 8.7e-16 W (2.6e-16 A), the simulation 4.6e-17 W: both below
   gmin's current at VDD (1.1e-14 W), where neither is the cell's.
 
-At f8f563e (the same command on `build/T/views`, `--reuse`): scenario lines hd tt 106 passed,
-hd ss 106 passed, hv tt 103 passed and 3 rows, hv ss 105 passed and 1 row; with the plants and
-the experiment hd `312 passed, 0 failed`, hv `308 passed, 0 failed`.
+At 67259c4 (the same command on `build/T/views`, `--reuse` for the old scenarios; one more
+scenario per flip-flop, D 0,1): scenario lines hd tt and ss 107 passed each, hv tt 104 passed
+and 3 rows, hv ss 106 passed and 1 row; with the plants and the experiment hd `318 passed, 0
+failed`, hv `314 passed, 0 failed`, plant (e) a note on saffsym_x1 (no two of its states differ
+enough for an exchange to move a scenario by 15 %: at most 6.8–11.6 %); CPU of the child
+processes 244.0 s (hd, ngspice 235.8 s) and 258.4 s (hv, 250.1 s), both corners, 3 ngspice
+processes.
 
-Energy per period (power × 10 ns, fJ) at tt, OpenSTA on the old / on the regenerated Liberty (2df5f78; the flip-flops are the same at f8f563e) /
-simulated; clock: the clock running with D held (a holding state) and with D 0,0,1,1 (all four
-states, Q switching 5 fF); D: one D transition per period, Q=0:
+The writer's clock power, second step (after 2df5f78): with per-(D, Q) clock states OpenSTA
+reads a flip-flop whose D changes after every edge (the 0,1 scenario) 11 to 17 % low (2df5f78,
+tt: hd saffnand_x1 -15.1 %, dfftg_x1 -11.4 %, saffsym_x1 -12.8 %, saffscan_x1 -13.7 %; hv -13.0
+to -17.1 %), and the routed blocks' flip-flops 12 to 20 % low: it weighs the states by D's and
+Q's duties as if independent, so a toggle at half the edges.  The clock pin now holds the
+holding cycle per next_state and Q's tables what a toggle adds to the cycle (char/libwrite.py
+`output_power`, a769877), which OpenSTA weighs by Q's own density: the 0,1 scenario within 1.1 % for the
+sense-amplifier flip-flops and +8.1 / +8.3 % (hd / hv tt) for dfftg_x1, whose D draws 20.2 fJ
+a transition with the clock low and 3.2 fJ with it high (OpenSTA takes the clock's duty for
+the phase, the stimulus changes D in the high phase).  The routed blocks (`tests/flow_check.sh`):
+the mean internal power per instance of each flip-flop kind against `ffpower` at the block's
+mean D activity and Q load: hd dfftg_x1 +8.5 %, saffnand_x1 -2.3 %, saffscan_x1 +6.9 %,
+saffsym_x1 -1.8 %; hv saffnand_x1 +2.6 %, saffscan_x1 +8.9 %, saffsym_x1 +0.9 %, dfftg_x1 +13.5 %
+(the D phase above: a row of the unmet list, `KNOWN_MISS`); with the per-(D, Q) clock states
+(2df5f78) hd dfftg_x1 -12.6 %, saffnand_x1 -20.3 %, saffsym_x1 -16.0 %.
+
+Energy per period (power × 10 ns, fJ) at tt, OpenSTA on the old (477283b) / 2df5f78 / a769877
+(the clock pin per next_state) Liberty / simulated (the same simulations, `--reuse`); clock:
+the clock running with D held and with D 0,0,1,1 (Q switching 5 fF); D: one D transition per
+period, Q=0:
 
 | | cell | clock, D=0 | clock, D=1 | clock, D 0011 | D, CLK low | D, CLK high |
 |---|---|---|---|---|---|---|
-| hd | saffnand_x1 | 96.5 / 36.6 / 35.1 | 90.3 / 30.4 / 29.3 | 116.7 / 54.7 / 54.4 | 7.8 / 3.7 / 3.4 | 8.1 / 4.0 / 3.9 |
-| hd | dfftg_x1 | 148.1 / 52.4 / 52.3 | 148.2 / 52.5 / 52.3 | 188.9 / 83.1 / 78.7 | 40.5 / 20.2 / 20.2 | 23.4 / 3.2 / 3.1 |
-| hd | saffsym_x1 | 146.5 / 59.2 / 57.5 | 142.6 / 55.3 / 53.7 | 169.3 / 79.9 / 79.5 | 7.8 / 3.7 / 3.4 | 8.1 / 4.0 / 3.9 |
-| hd | saffscan_x1 | 152.0 / 59.0 / 57.0 | 149.8 / 56.7 / 54.2 | 194.5 / 91.5 / 91.1 | 38.6 / 18.7 / 18.6 | 39.3 / 19.4 / 19.6 |
-| hv | saffnand_x1 | 509.9 / 186.7 / 182.8 | 481.2 / 158.0 / 155.0 | 607.1 / 273.3 / 272.2 | 39.4 / 18.4 / 17.3 | 41.6 / 20.6 / 20.3 |
-| hv | dfftg_x1 | 724.3 / 244.9 / 244.7 | 724.6 / 245.2 / 245.0 | 927.6 / 397.7 / 376.4 | 201.6 / 100.7 / 100.5 | 116.6 / 15.7 / 15.5 |
-| hv | saffsym_x1 | 801.7 / 323.0 / 318.5 | 774.6 / 296.0 / 291.7 | 906.2 / 417.0 / 416.0 | 39.5 / 18.5 / 17.3 | 41.6 / 20.6 / 20.4 |
-| hv | saffscan_x1 | 773.5 / 306.7 / 299.9 | 768.2 / 301.4 / 292.9 | 972.2 / 453.8 / 453.4 | 200.4 / 97.3 / 95.6 | 204.9 / 101.8 / 101.8 |
+| hd | saffnand_x1 | 96.5 / 36.6 / 36.6 / 35.2 | 90.3 / 30.4 / 30.4 / 29.3 | 116.7 / 54.7 / 54.7 / 54.4 | 7.8 / 3.7 / 3.7 / 3.4 | 8.1 / 4.0 / 4.0 / 3.9 |
+| hd | dfftg_x1 | 148.1 / 52.4 / 52.4 / 52.4 | 148.2 / 52.5 / 52.5 / 52.5 | 188.9 / 83.1 / 83.1 / 78.8 | 40.5 / 20.2 / 20.2 / 20.2 | 23.4 / 3.2 / 3.2 / 3.1 |
+| hd | saffsym_x1 | 146.5 / 59.2 / 59.2 / 57.5 | 142.6 / 55.3 / 55.3 / 53.7 | 169.3 / 79.9 / 79.9 / 79.5 | 7.8 / 3.7 / 3.7 / 3.4 | 8.1 / 4.0 / 4.0 / 3.9 |
+| hd | saffscan_x1 | 152.0 / 59.0 / 59.0 / 57.0 | 149.8 / 56.7 / 56.7 / 54.2 | 194.5 / 91.5 / 91.5 / 91.1 | 38.6 / 18.7 / 18.7 / 18.6 | 39.3 / 19.4 / 19.4 / 19.6 |
+| hv | saffnand_x1 | 509.9 / 186.7 / 186.7 / 182.8 | 481.2 / 158.0 / 158.0 / 155.1 | 607.1 / 273.3 / 273.3 / 272.2 | 39.4 / 18.4 / 18.4 / 17.3 | 41.6 / 20.6 / 20.6 / 20.4 |
+| hv | dfftg_x1 | 724.3 / 244.9 / 244.9 / 245.0 | 724.6 / 245.2 / 245.2 / 245.3 | 927.6 / 397.7 / 397.7 / 376.7 | 201.6 / 100.7 / 100.7 / 100.5 | 116.6 / 15.7 / 15.7 / 15.5 |
+| hv | saffsym_x1 | 801.7 / 323.0 / 323.0 / 318.6 | 774.6 / 296.0 / 296.0 / 291.7 | 906.2 / 417.0 / 417.0 / 416.1 | 39.5 / 18.5 / 18.5 / 17.3 | 41.6 / 20.6 / 20.6 / 20.4 |
+| hv | saffscan_x1 | 773.5 / 306.7 / 306.7 / 299.8 | 768.2 / 301.4 / 301.4 / 293.3 | 972.2 / 453.8 / 453.8 / 453.5 | 200.4 / 97.3 / 97.3 / 95.6 | 204.9 / 101.8 / 101.8 / 101.8 |
 
 `tests/views_check.sh` runs it per corner on `$VB` with `--plants` (one line per result) and
 on a missing and a garbled Liberty (exit 1).  `python3 vgen/stapower.py ffpower --template T
