@@ -226,6 +226,75 @@ def compare(lib_path, events):
     return out
 
 
+def limit_of(ev):
+    """The event's own limit (pJ): max(10 % of |sim|, its floor)."""
+    return max(REL * abs(ev["sim"]), floor_of(ev))
+
+
+def ukey(u):
+    return key(u["rs"][0]["ev"])
+
+
+def units(res):
+    """The units of comparison from compare()'s results, in order: a clock rise that toggles
+    the outputs together with the clock fall that follows it (same cell and clock cycle k),
+    every other event alone.  The Liberty books a toggle's whole extra cycle energy on the
+    state output's transition, so the rise's sum holds what the following fall draws more
+    after a toggle and the fall's group holds the holding fall: per edge they disagree by the
+    same amount with opposite signs, per cycle they agree.  A unit's sums and limit are its
+    events' added (the limit: each event's max(10 % of |sim|, floor)); a pair whose fall was
+    not simulated is a failure of the unit."""
+    falls = {}
+    for r in res:
+        ev = r["ev"]
+        if ev["kind"] == "clock" and ev["edge"] == "fall":
+            falls[(ev["lib"], ev["cell"], ev["k"])] = r
+    pair = {}
+    for r in res:
+        ev = r["ev"]
+        if ev["kind"] == "clock" and ev["edge"] == "rise" and ev["sw"]:
+            pair[id(r)] = falls.get((ev["lib"], ev["cell"], ev["k"]))
+    taken = {id(f) for f in pair.values() if f is not None}
+    out = []
+    for r in res:
+        if id(r) in taken:
+            continue
+        rs = [r] + ([pair[id(r)]] if pair.get(id(r)) is not None else [])
+        u = dict(rs=rs, sim=sum(x["ev"]["sim"] for x in rs), limit=sum(limit_of(x["ev"]) for x in rs),
+                 lib=None, ok=False, why="; ".join(x["why"] for x in rs if x["why"]),
+                 missing=next((x["missing"] for x in rs if x["missing"]), None),
+                 defect=next((x["defect"] for x in rs if x["defect"]), None))
+        if id(r) in pair and pair[id(r)] is None:
+            u["why"] = "the clock fall after this toggle was not simulated (no unit to compare)"
+        elif all(x["lib"] is not None for x in rs):
+            u["lib"] = sum(x["lib"] for x in rs)
+            u["ok"] = abs(u["lib"] - u["sim"]) <= u["limit"]
+        out.append(u)
+    return out
+
+
+def describe_unit(u):
+    d = describe(u["rs"][0]["ev"])
+    return d + (" with the clock fall after it" if len(u["rs"]) > 1 else "")
+
+
+def figures(u):
+    """sim, lib, error and, for a pair, each edge's figures (fJ)."""
+    if len(u["rs"]) == 1:
+        r = u["rs"][0]
+        fl = floor_of(r["ev"])
+        return "sim=%.4f lib=%.4f fJ (%+.1f %%%s)%s" % (
+            1e3 * u["sim"], 1e3 * u["lib"], err(r),
+            ", the %g fJ floor decides" % (1e3 * fl) if REL * abs(r["ev"]["sim"]) < fl else "",
+            ' (group when "%s")' % r["when"] if r["when"] else "")
+    e = 100 * (u["lib"] - u["sim"]) / abs(u["sim"]) if u["sim"] else 0.0
+    return "sim=%s=%.4f lib=%s=%.4f fJ (%+.1f %%, limit %.4f fJ = the two events' limits added)%s" % (
+        "+".join("%.4f" % (1e3 * x["ev"]["sim"]) for x in u["rs"]), 1e3 * u["sim"],
+        "+".join("%.4f" % (1e3 * x["lib"]) for x in u["rs"]), 1e3 * u["lib"], e, 1e3 * u["limit"],
+        " (groups when %s)" % ", ".join('"%s"' % x["when"] for x in u["rs"] if x["when"]) if any(
+            x["when"] for x in u["rs"]) else "")
+
+
 def describe(ev):
     """One event: cell, corner, kind (clock, data pin, clear pin), edge, its number and the
     state before it (every other input and the state output)."""
@@ -296,22 +365,28 @@ def plant_text(text, cell, pin, when, edge, j, value):
     return text[:m.start(1)] + ",".join(vals) + text[m.end(1):]
 
 
-def plants(lib_path, base, ev, seed, folder):
-    """Planted copies for one event: each returns (ok, line)."""
-    r = base[key(ev)]
+def plants(lib_path, base, u, seed, folder):
+    """Planted copies for one unit of comparison (an event, or a toggling clock rise with the
+    fall after it): the entry at the slew of the first event's pin group, edge of that event,
+    rewritten so that the unit's sum is the simulated x f.  Each returns (ok, line)."""
+    r = u["rs"][0]
+    ev = r["ev"]
     lines = []
-    if r["lib"] is None:
-        return [(False, "plant %s (seed %d): the event has no sum to plant into: %s" % (describe(ev), seed, r["why"]))]
+    if u["lib"] is None:
+        return [(False, "plant %s (seed %d): the unit has no sum to plant into: %s" % (describe_unit(u), seed, u["why"]))]
     idx = [j for j, x in enumerate(r["i1"]) if abs(x - SLEW) < 1e-9]
     if not idx:
-        return [(False, "plant %s (seed %d): the %s group has no entry at the slew %g ns" % (describe(ev), seed, ev["pin"], SLEW))]
+        return [(False, "plant %s (seed %d): the %s group has no entry at the slew %g ns" % (describe_unit(u), seed, ev["pin"], SLEW))]
     j = idx[0]
-    share = {k for k, x in base.items() if x["ev"]["cell"] == ev["cell"] and x["ev"]["pin"] == ev["pin"]
-             and x["ev"]["edge"] == ev["edge"] and x["lib"] is not None and x["when"] == r["when"]}
+
+    def holds_group(x):
+        return any(y["ev"]["cell"] == ev["cell"] and y["ev"]["pin"] == ev["pin"] and y["ev"]["edge"] == ev["edge"]
+                   and y["lib"] is not None and y["when"] == r["when"] for y in x["rs"])
+    share = {k for k, x in base.items() if holds_group(x)}
     os.makedirs(folder, exist_ok=True)
     text = open(lib_path).read()
     for f, must_pass in PLANTS:
-        new = r["vals"][j] + f * ev["sim"] - r["lib"]
+        new = r["vals"][j] + f * u["sim"] - u["lib"]
         what = "%s_power[%g ns] of group when %s %.6g -> %.6g" % (
             ev["edge"], SLEW, '"%s"' % r["when"] if r["when"] else "(none)", r["vals"][j], new)
         path = os.path.join(folder, "%s_%s_%s_%s%d_x%.2f.lib" % (ev["corner"], ev["short"], ev["pin"], ev["edge"], ev["k"], f))
@@ -319,30 +394,30 @@ def plants(lib_path, base, ev, seed, folder):
             with open(path, "w") as fh:
                 fh.write(plant_text(text, ev["cell"], ev["pin"], r["when"], ev["edge"], j, new))
         except ValueError as e:
-            lines.append((False, "plant %s x%.2f (seed %d): cannot plant %s: %s" % (describe(ev), f, seed, what, e)))
+            lines.append((False, "plant %s x%.2f (seed %d): cannot plant %s: %s" % (describe_unit(u), f, seed, what, e)))
             continue
         try:
-            res = {key(x["ev"]): x for x in compare(path, [b["ev"] for b in base.values()])}
+            res = {ukey(x): x for x in units(compare(path, [y["ev"] for b in base.values() for y in b["rs"]]))}
         except InputError as e:
-            lines.append((False, "plant %s x%.2f (seed %d): the copy does not read: %s" % (describe(ev), f, seed, e)))
+            lines.append((False, "plant %s x%.2f (seed %d): the copy does not read: %s" % (describe_unit(u), f, seed, e)))
             continue
-        got = res.get(key(ev))
-        moved = sorted(k for k, x in res.items() if x["lib"] != base[k]["lib"])
+        got = res.get(ukey(u))
+        moved = sorted(k for k, x in res.items() if k not in base or x["lib"] != base[k]["lib"])
         stray = [k for k in moved if k not in share]
         probs = []
         if got is None or got["lib"] is None:
-            probs.append("the copy gives no sum for the event")
+            probs.append("the copy gives no sum for the unit")
         else:
-            if abs(got["lib"] - f * ev["sim"]) > 1e-6 * abs(ev["sim"]):
-                probs.append("the copy sums %.4f fJ, not %.4f" % (1e3 * got["lib"], 1e3 * f * ev["sim"]))
+            if abs(got["lib"] - f * u["sim"]) > 1e-6 * abs(u["sim"]):
+                probs.append("the copy sums %.4f fJ, not %.4f" % (1e3 * got["lib"], 1e3 * f * u["sim"]))
             if got["ok"] != must_pass:
                 probs.append("the comparison %s it" % ("failed" if must_pass else "passed"))
         if stray:
-            probs.append("events outside the group moved: %s" % ", ".join("%s %s %d" % (k[3], k[4], k[5]) for k in stray))
+            probs.append("units outside the group moved: %s" % ", ".join("%s %s %d" % (k[3], k[4], k[5]) for k in stray))
         fails = sum(not x["ok"] for x in res.values())
-        lines.append((not probs, "plant %s, sum = sim x%.2f (seed %d; %s): %s; %d of %d events fail, %d moved (%s)" % (
-            describe(ev), f, seed, what,
-            "; ".join(probs) if probs else ("passes as required" if must_pass else "fails at this event as required"),
+        lines.append((not probs, "plant %s, sum = sim x%.2f (seed %d; %s): %s; %d of %d units fail, %d moved (%s)" % (
+            describe_unit(u), f, seed, what,
+            "; ".join(probs) if probs else ("passes as required" if must_pass else "fails at this unit as required"),
             fails, len(res), len(moved), ", ".join("%s %s %d" % (k[3], k[4], k[5]) for k in moved))))
         if not probs:
             os.remove(path)
@@ -686,38 +761,37 @@ def main():
         if not res:
             say(False, "%s: no event was compared" % path)
             continue
+        us = units(res)
         unmet = {}
         # the same pin edge in the same state simulated more than once (the clear pin's release
         # after a clear that toggled the outputs and after one that did not): where the repeats
         # themselves disagree by the rule, no table entry can hold both; the entry must lie
-        # within the rule of their range, and the event is a row of the unmet list
+        # within the rule of their range, and the event is a row of the unmet list (events
+        # compared alone only: a toggling clock rise and its fall are one unit)
         reps = {}
-        for r in res:
-            if r["lib"] is not None:
-                ev = r["ev"]
-                reps.setdefault((ev["cell"], ev["pin"], ev["edge"], tuple(sorted(ev["env"].items()))), []).append(r)
+        for u in us:
+            if u["lib"] is not None and len(u["rs"]) == 1:
+                ev = u["rs"][0]["ev"]
+                reps.setdefault((ev["cell"], ev["pin"], ev["edge"], tuple(sorted(ev["env"].items()))), []).append(u)
         history = {}
         for rs in reps.values():
-            sims = [x["ev"]["sim"] for x in rs]
+            sims = [x["sim"] for x in rs]
             lo, hi = min(sims), max(sims)
-            fl = floor_of(rs[0]["ev"])
+            fl = floor_of(rs[0]["rs"][0]["ev"])
             if len(rs) > 1 and not agrees(lo, hi, fl) and not all(x["ok"] for x in rs):
                 inside = lo - max(REL * abs(lo), fl) <= rs[0]["lib"] <= hi + max(REL * abs(hi), fl)
                 for x in rs:
                     history[id(x)] = inside
-        for r in res:
-            if r["lib"] is None:
-                say(False, "%s: %s" % (describe(r["ev"]), r["why"]))
-            elif id(r) in history and history[id(r)]:
+        for u in us:
+            if u["lib"] is None:
+                say(False, "%s: %s" % (describe_unit(u), u["why"]))
+            elif id(u) in history and history[id(u)]:
+                r = u["rs"][0]
                 unmet.setdefault((r["ev"]["short"], r["ev"]["pin"], r["ev"]["corner"], "history"), []).append(r)
                 print("   history: %s: sim=%.4f lib=%.4f fJ (%+.1f %%), its repeats in the same state disagree" % (
                     describe(r["ev"]), 1e3 * r["ev"]["sim"], 1e3 * r["lib"], err(r)))
             else:
-                fl = floor_of(r["ev"])
-                say(r["ok"], "%s: sim=%.4f lib=%.4f fJ (%+.1f %%%s)%s" % (
-                    describe(r["ev"]), 1e3 * r["ev"]["sim"], 1e3 * r["lib"], err(r),
-                    ", the %g fJ floor decides" % (1e3 * fl) if REL * abs(r["ev"]["sim"]) < fl else "",
-                    ' (group when "%s")' % r["when"] if r["when"] else ""))
+                say(u["ok"], "%s: %s" % (describe_unit(u), figures(u)))
         for key_, rs in sorted(unmet.items()):
             short, pin, corner = key_[:3]
             w = max(rs, key=lambda r: abs(r["lib"] - r["ev"]["sim"]))
@@ -727,21 +801,25 @@ def main():
                   "Liberty %.1f fJ (within the rule of that range), e.g. %s" % (
                       short, pin, corner, 1e3 * floor_of(w["ev"]), len(rs), sims[0], sims[-1], 1e3 * w["lib"],
                       describe(w["ev"])))
-        base = {key(r["ev"]): r for r in res}
-        # picked with the seed among the events the relative rule decides (10 % of |sim| above
-        # the floor), so that x1.11 and x0.89 must fail: a clock event per flip-flop, a data
-        # pin event and a clear pin event per file
+        base = {ukey(u): u for u in us}
+        # picked with the seed among the units the relative rule decides (x1.11 and x0.89 of the
+        # simulated beyond the unit's limit, x1.09 and x0.91 within it: an event where 10 % of
+        # |sim| is above the floor, a toggle pair where the same holds of the pair's sum), so that
+        # x1.11 and x0.89 must fail: a clock unit per flip-flop, a data pin event and a clear pin
+        # event per file
         picks = []
         for cell in dict.fromkeys(e["cell"] for e in evs):
-            picks.append(("%s clock" % cell, [e for e in evs if e["cell"] == cell and e["kind"] == "clock"]))
+            picks.append(("%s clock" % cell, [u for u in us if u["rs"][0]["ev"]["cell"] == cell
+                                              and u["rs"][0]["ev"]["kind"] == "clock"]))
         for kind in ("data", "clear"):
             if any(e["kind"] == kind for e in evs):
-                picks.append((kind, [e for e in evs if e["kind"] == kind]))
+                picks.append((kind, [u for u in us if u["rs"][0]["ev"]["kind"] == kind]))
         for what, group in picks:
-            cand = [e for e in group if REL * abs(e["sim"]) >= floor_of(e)]
+            cand = [u for u in group if u["lib"] is not None
+                    and 0.11 * abs(u["sim"]) > u["limit"] * (1 + 1e-9) and 0.09 * abs(u["sim"]) < u["limit"] * (1 - 1e-9)]
             if not cand:
-                say(False, "plant %s %s: no event to plant into (%d events, none where 10 %% of |sim| exceeds "
-                    "the floor)" % (corner_of(lg), what, len(group)))
+                say(False, "plant %s %s: no unit to plant into (%d units, none where 11 %% of |sim| exceeds its limit "
+                    "and 9 %% does not)" % (corner_of(lg), what, len(group)))
                 continue
             pick = random.Random("%d %s %s" % (a.seed, lg.args[0], what)).choice(cand)
             for ok, line in plants(path, base, pick, a.seed, os.path.join(rundir, "plants")):
@@ -764,28 +842,30 @@ def main():
         if res is None:
             continue
         res = [r for r in res if r["ev"]["kind"] == "clock"]
-        expect = [r for r in res if len(r["ev"]["sw"]) >= 2]
-        caught = [r for r in expect if r["lib"] is not None and not r["ok"]]
-        broken = [r for r in res if r["lib"] is None]
-        other = [r for r in res if len(r["ev"]["sw"]) < 2 and r["lib"] is not None and not r["ok"]]
+        us = units(res)
+        expect = [u for u in us if len(u["rs"][0]["ev"]["sw"]) >= 2]
+        caught = [u for u in expect if u["lib"] is not None and not u["ok"]]
+        broken = [u for u in us if u["lib"] is None]
+        other = [u for u in us if len(u["rs"][0]["ev"]["sw"]) < 2 and u["lib"] is not None and not u["ok"]]
         withwhen = [r for r in res if r["when"] is not None]
         probs = []
         if not expect:
-            probs.append("no event at which two outputs switch was simulated")
+            probs.append("no unit at which two outputs switch was simulated")
         if len(caught) < len(expect):
-            probs.append("NOT caught: %s" % ", ".join("%s %s %d" % (r["ev"]["short"], r["ev"]["edge"], r["ev"]["k"])
-                                                      for r in expect if r not in caught))
+            probs.append("NOT caught: %s" % ", ".join("%s %s %d" % (u["rs"][0]["ev"]["short"], u["rs"][0]["ev"]["edge"],
+                                                                   u["rs"][0]["ev"]["k"]) for u in expect if u not in caught))
         if broken:
-            probs.append("lookup failed (an error of the check, not a catch) at %d events, first %s: %s" % (
-                len(broken), describe(broken[0]["ev"]), broken[0]["why"]))
+            probs.append("lookup failed (an error of the check, not a catch) at %d units, first %s: %s" % (
+                len(broken), describe_unit(broken[0]), broken[0]["why"]))
         if withwhen:
             probs.append("clock power taken from a `when` group at %d events" % len(withwhen))
-        say(not probs, "old %s: caught %d of %d expected toggle events (two outputs switching, summed/simulated: %s); "
-            "clock power without `when` at %d of %d clock events; %d other clock events disagree%s" % (
+        say(not probs, "old %s: caught %d of %d expected toggle units (two outputs switching, the rise with the fall after "
+            "it, summed/simulated: %s); clock power without `when` at %d of %d clock events; %d other clock units "
+            "disagree%s" % (
                 os.path.basename(opath), len(caught), len(expect),
-                ", ".join("%s %s %d %.1f/%.1f fJ" % (r["ev"]["short"], r["ev"]["edge"], r["ev"]["k"],
-                                                     1e3 * r["lib"], 1e3 * r["ev"]["sim"]) for r in caught) or "none",
-                len(res) - len(broken) - len(withwhen), len(res), len(other),
+                ", ".join("%s rise+fall %d %.1f/%.1f fJ" % (u["rs"][0]["ev"]["short"], u["rs"][0]["ev"]["k"],
+                                                           1e3 * u["lib"], 1e3 * u["sim"]) for u in caught) or "none",
+                len(res) - len([r for r in res if r["lib"] is None]) - len(withwhen), len(res), len(other),
                 "; " + "; ".join(probs) if probs else ""))
     # 1455f9d: the data pins carry no internal_power: every data event must find its pin without
     # power (the event's energy in no table), none may be summed; the other events are reported
@@ -808,9 +888,10 @@ def main():
         if broken:
             probs.append("lookup failed otherwise (an error of the check, not a catch) at %d data events, first %s: %s" % (
                 len(broken), describe(broken[0]["ev"]), broken[0]["why"]))
+        rest = units(rest)
         twice = [r for r in rest if r["defect"] and "beside" in r["defect"]]
         say(not probs and len(caught) == len(data), "old %s: %d of %d data events find no internal_power on their pin "
-            "(%s); of its %d clock and clear events %d agree, %d disagree, %d meet a group without `when` beside "
+            "(%s); of its %d clock and clear units %d agree, %d disagree, %d meet a group without `when` beside "
             "groups with it (counted twice by a power tool), %d do not look up otherwise%s" % (
                 os.path.basename(opath), len(caught), len(data), ", ".join(pins) or "none", len(rest),
                 sum(1 for r in rest if r["ok"]), sum(1 for r in rest if r["lib"] is not None and not r["ok"]),

@@ -21,7 +21,7 @@ when    internal_power (every cell): an input pin's own groups, and an output pi
         of one related pin, are EITHER exactly one group without `when` OR only groups with
         `when` whose conditions hold in exactly one group for every assignment of the pins
         they name (exclusive and exhaustive; evaluated with liberty.parse_bool/beval, so a
-        condition may hold parentheses and |, e.g. the scan clock's "((SCD&SCE)|(D&!SCE))&!Q"):
+        condition may hold parentheses and |, e.g. the scan clock's "!((SCD&SCE)|(D&!SCE))"):
         a power tool adds every group of an input pin, an unconditioned one at duty 1 and
         each conditioned one at its state's probability (OpenSTA 3.1 Power.cc), so an
         unconditioned group beside its states counts the pin twice, a state no group names
@@ -31,14 +31,20 @@ when    internal_power (every cell): an input pin's own groups, and an output pi
         hold the same tables; each table has the same indices in every group of its set.
         Timing (flip-flops): state-dependent arcs carry one condition per state and the
         unconditioned group is the worst of them:
-        (a) in a cell with an ff group, every clock pin's internal_power and every
-            clear/preset timing arc and its internal_power (output pin, related_pin
-            the clear/preset pin) come with `when` variants; the clock power set
-            varies the state output (IQ, or an output pin whose function is IQ /
-            IQN) and the data variables that decide next_state once the pins held at
-            one level across the set are put in; the clear/preset sets vary the clock;
-            setup/hold of a pin that decides next_state in several states of the other
-            data pins has a group for every such state;
+        (a) in a cell with an ff group: every clock pin's internal_power has `when` groups,
+            one per value of next_state (each condition holds only where next_state has
+            one value, each value has one group; with the partition rule the whole state
+            space is covered once), whose conditions vary the data variables next_state
+            reads and not the stored state (IQ, or an output pin whose function is IQ /
+            IQN), unless next_state reads it: the clock's groups hold the holding cycle,
+            and what a toggle adds is on the state output's table, which a tool weighs by
+            that output's own transitions; the state output (the first pin whose function
+            is IQ) has internal_power related to each clock, one group without `when`;
+            every clear/preset timing arc comes with `when` variants that vary the clock,
+            and its output has internal_power related to the clear/preset pin (one group
+            without `when`, or a partition: the power set rule above); setup/hold of a pin
+            that decides next_state in several states of the other data pins has a group
+            for every such state;
         (b) for a timing set (same pin, same related_pin, same timing_type) the variables
             seen in both polarities appear in every condition (a conjunction of literals),
             every combination of them is present exactly once (setup/hold: exactly those
@@ -529,6 +535,40 @@ def check_power_set(cname, key, groups, pin, known, tm, fail, label):
     return ok, (varied, fixed)
 
 
+def ns_groups(groups, ns_e, alias, iq):
+    """The `when` groups of a clock pin by the value of next_state where they hold: every
+    assignment of the pins the conditions and next_state name (an output pin read as the
+    stored state it shows, Q = IQ, Q_N = !IQ) evaluated.  -> ([when of the groups that hold
+    where next_state is 0 and where it is 1], {False: [when...], True: [when...]} of the
+    others by their one value), or None beyond MAX_NAMED pins."""
+    conds = []
+    for g in groups:
+        if "when" in g.attrs:
+            try:
+                conds.append((g.attrs["when"], liberty.parse_bool(g.attrs["when"])))
+            except ValueError:
+                continue        # reported by check_power_set: does not parse
+    base = set(liberty.bvars(ns_e))
+    for _, e in conds:
+        base |= {alias.get(v, (v, True))[0] for v in liberty.bvars(e)}
+    base = sorted(base)
+    if len(base) > MAX_NAMED:
+        return None
+    seen = [set() for _ in conds]
+    for bits in itertools.product((False, True), repeat=len(base)):
+        env = dict(zip(base, bits))
+        for a, (n, pol) in alias.items():
+            if a not in env:
+                env[a] = env.get(n, False) == pol
+        v = bool(liberty.beval(ns_e, env))
+        for i, (_, e) in enumerate(conds):
+            if liberty.beval(e, env):
+                seen[i].add(v)
+    both = [w for (w, _), s in zip(conds, seen) if len(s) == 2]
+    byval = {v: [w for (w, _), s in zip(conds, seen) if s == {v}] for v in (False, True)}
+    return both, byval
+
+
 def check_when(lib, name="lib"):
     """-> (ok, lines, summary, stats)."""
     tm = templates(lib)
@@ -723,18 +763,16 @@ def check_when(lib, name="lib"):
             def norm_vars(vs):
                 return {alias.get(v, (v, True))[0] for v in vs}
 
-            def norm_fixed(fx):
-                out = {}
-                for v, p in fx.items():
-                    n, s = alias.get(v, (v, True))
-                    out[n] = p if s else not p
-                return out
             clk_expr = f.attrs.get("clocked_on")
             clkvars = liberty.bvars(liberty.parse_bool(clk_expr)) if clk_expr else set()
             clocks = sorted(clkvars | {p for p, g in plist if g.attrs.get("clock") == "true"})
             ns = f.attrs.get("next_state")
             ns_e = liberty.parse_bool(ns) if ns else None
-            # clock pin internal power
+            # clock pin internal power: one group per value of next_state (the edge's
+            # holding cycle, the stored value kept), the conditions a partition of the pins
+            # they name; the stored state is not among them (a toggle's extra energy is on
+            # the state output's table, which a tool weighs by that output's transitions)
+            dep_ns = depends(ns_e, {}) if ns_e is not None else set()
             for clk in clocks:
                 ks = [k for k in sets if k[0] == "internal_power" and k[1] == clk]
                 if not ks:
@@ -744,22 +782,57 @@ def check_when(lib, name="lib"):
                     nreq += 1
                     if k not in info:
                         fail(cname, "%s: no when variants (clock pin power must be conditioned on "
-                             "the data and the state)" % label(k))
+                             "next_state, one group per value)" % label(k))
                         continue
-                    varied, fixed = info[k][0], info[k][1]
+                    varied = info[k][0]
                     vn = norm_vars(varied)
-                    if iq not in vn:
-                        fail(cname, "%s: conditions do not vary the state output (%s)"
-                             % (label(k), ",".join(sorted(a for a in alias))))
-                    if ns_e is not None:
-                        dep = depends(ns_e, {v: p for v, p in norm_fixed(fixed).items()
-                                             if v in liberty.bvars(ns_e)})
-                        if not dep:
-                            fail(cname, "%s: next_state \"%s\" is constant under the fixed literals %s: "
-                                 "no data variable varies" % (label(k), ns, cond_str(fixed)))
-                        elif not dep <= vn:
-                            fail(cname, "%s: conditions do not vary %s, on which next_state \"%s\" "
-                                 "depends" % (label(k), ",".join(sorted(dep - vn)), ns))
+                    if iq in vn and iq not in dep_ns:
+                        fail(cname, "%s: conditions vary the stored state %s (the clock's groups hold the "
+                             "holding cycle per value of next_state; a toggle's energy is on the state "
+                             "output's table)" % (label(k), ",".join(sorted(a for a in alias if alias[a][0] == iq
+                                                                            and a in varied) or [iq])))
+                    if ns_e is None:
+                        continue
+                    if not dep_ns:
+                        fail(cname, "%s: next_state \"%s\" is constant: no value to condition on"
+                             % (label(k), ns))
+                        continue
+                    if not dep_ns <= vn:
+                        fail(cname, "%s: conditions do not vary %s, on which next_state \"%s\" "
+                             "depends" % (label(k), ",".join(sorted(dep_ns - vn)), ns))
+                    per = ns_groups(sets[k], ns_e, alias, iq)
+                    if per is None:
+                        fail(cname, "%s: conditions and next_state name more than %d pins (not evaluated)"
+                             % (label(k), MAX_NAMED))
+                        continue
+                    both, byval = per
+                    for w_ in both:
+                        fail(cname, "%s: holds where next_state is 0 and where it is 1 (one group per "
+                             "value of next_state)" % label(k, w_))
+                    for v in (False, True):
+                        n = byval[v]
+                        if len(n) != 1:
+                            fail(cname, "%s: %s group%s for next_state %d%s (one group per value of "
+                                 "next_state)" % (label(k), len(n) or "no", "" if len(n) == 1 else "s", v,
+                                                  " (%s)" % ", ".join('when "%s"' % x for x in n) if n else ""))
+            # the state output carries the toggle's energy: its internal_power related to each
+            # clock exists and is one group (a tool weighs it by the output's own transitions)
+            qouts = [pn for pn, _ in plist if pn not in f.args and alias.get(pn) == (iq, True)] or \
+                [pn for pn, _ in plist if pn not in f.args and alias.get(pn) == (iq, False)]
+            for clk in clocks if ns_e is not None else []:
+                for qo in qouts[:1]:
+                    nreq += 1
+                    k = ("internal_power", qo, clk, "")
+                    cand = [x for x in sets if x[:3] == k[:3]]
+                    if not cand:
+                        fail(cname, "%s internal_power related %s: missing (the state output holds what a "
+                             "toggle adds to the clock's cycle)" % (qo, clk))
+                    for c in cand:
+                        if len(sets[c]) != 1 or "when" in sets[c][0].attrs:
+                            fail(cname, "%s: %d group%s%s (the state output's power related to the clock "
+                                 "is one group without `when`)" % (
+                                     label(c), len(sets[c]), "" if len(sets[c]) == 1 else "s",
+                                     " with `when`" if any("when" in g.attrs for g in sets[c]) else ""))
             # setup and hold of a data pin that decides next_state in several states of the
             # other data pins: one group per state (and the worst unconditioned)
             for k in [k for k in sets if k[0] == "timing" and k[3].startswith(("setup", "hold"))]:
@@ -785,22 +858,21 @@ def check_when(lib, name="lib"):
                     if not any(c is not None and all(env[v] == q for v, q in c.items() if v in env) for c in cs):
                         fail(cname, "%s: state %s of %s, where %s decides next_state, has no group"
                              % (label(k), cond_str(env, others), ",".join(others), k[1]))
-            # clear / preset arcs and their internal power
+            # clear / preset arcs: the timing per state of the clock (with their worst
+            # without `when`); their internal power present, one group without `when` or a
+            # partition (the power set rule above)
             for k in [k for k in sets if k[0] == "timing" and k[3] in ("clear", "preset")]:
-                for kk in (k, ("internal_power", k[1], k[2], "")):
-                    nreq += 1
-                    cand = [x for x in sets if x[:3] == kk[:3]] if kk[0] == "internal_power" else [kk]
-                    if not cand:
-                        fail(cname, "%s: no internal_power related to %s beside its %s arc"
-                             % (k[1], k[2], k[3]))
-                        continue
-                    for c in cand:
-                        if c not in info:
-                            fail(cname, "%s: no when variants (%s sets must be conditioned on the "
-                                 "clock %s)" % (label(c), k[3], ",".join(clocks)))
-                        elif not (norm_vars(info[c][0]) & set(clocks)):
-                            fail(cname, "%s: conditions do not vary the clock %s"
-                                 % (label(c), ",".join(clocks)))
+                nreq += 1
+                if k not in info:
+                    fail(cname, "%s: no when variants (%s sets must be conditioned on the "
+                         "clock %s)" % (label(k), k[3], ",".join(clocks)))
+                elif not (norm_vars(info[k][0]) & set(clocks)):
+                    fail(cname, "%s: conditions do not vary the clock %s"
+                         % (label(k), ",".join(clocks)))
+                nreq += 1
+                if not [x for x in sets if x[:3] == ("internal_power", k[1], k[2])]:
+                    fail(cname, "%s: no internal_power related to %s beside its %s arc"
+                         % (k[1], k[2], k[3]))
     # a library without a flip-flop (or without cells) has no required set: nothing was checked
     ok = not lines and nreq > 0
     summ = "when %s %s: %d problem%s in %d cell%s; %d internal_power sets (%d of them with `when`), " \
@@ -865,7 +937,7 @@ def _bump(s, units):
     return str(d + units * q)
 
 
-SELFTEST_CASES = 49     # the cases designed into selftest(); fewer or more run is a failure
+SELFTEST_CASES = 58     # the cases designed into selftest(); fewer or more run is a failure
 
 
 def selftest(cases=CASES):
@@ -1053,26 +1125,42 @@ def _selftest_cases(base, results):
 
     def powers(p, related=None):
         return [g for g in p.find("internal_power") if g.attrs.get("related_pin") == related]
+
+    def split_by(p, related, lits):
+        """Each of the pin's groups of `related` replaced by one copy per literal in `lits`,
+        the literal joined to its `when` (written alone where the group has none)."""
+        gs = powers(p, related)
+        out = []
+        for g in p.groups:
+            if g not in gs:
+                out.append(g)
+                continue
+            for lit in lits:
+                h = copy.deepcopy(g)
+                h.attrs["when"] = ("%s&%s" % (g.attrs["when"], lit)) if "when" in g.attrs else lit
+                out.append(h)
+        p.groups = out
+    # the clock: one group per value of next_state, "!D" and "D"
     lib = copy.deepcopy(base)
     p = ff_pin(lib, "CLK")
     p.groups.insert(0, worst_group(powers(p)))
     case("when: CLK internal_power with the unconditioned group (the worst of its states) put back beside "
-         "its 4 states", False, check_when, lib, why=r"CLK internal_power: 1 group without `when` beside 4 with")
+         "its 2 states", False, check_when, lib, why=r"CLK internal_power: 1 group without `when` beside 2 with")
     lib = copy.deepcopy(base)
     p = ff_pin(lib, "CLK")
-    p.groups.remove([g for g in powers(p) if g.attrs["when"] == "D&Q"][0])
-    case("when: CLK internal_power state \"D&Q\" removed", False, check_when, lib,
-         why=r"CLK internal_power: not exhaustive over D,Q: .* first D&Q")
+    p.groups.remove([g for g in powers(p) if g.attrs["when"] == "D"][0])
+    case("when: CLK internal_power state \"D\" removed", False, check_when, lib,
+         why=r"CLK internal_power: not exhaustive over D: .* first D")
     lib = copy.deepcopy(base)
     p = ff_pin(lib, "CLK")
-    [g for g in powers(p) if g.attrs["when"] == "D&Q"][0].attrs["when"] = "D&!Q"
-    case("when: CLK internal_power condition \"D&!Q\" written over \"D&Q\" (D&!Q twice)", False, check_when, lib,
-         why=r"CLK internal_power: not exclusive over D,Q: .* first D&!Q by when \"D&!Q\" and when \"D&!Q\"")
+    [g for g in powers(p) if g.attrs["when"] == "D"][0].attrs["when"] = "!D"
+    case("when: CLK internal_power condition \"!D\" written over \"D\" (!D twice)", False, check_when, lib,
+         why=r"CLK internal_power: not exclusive over D: .* first !D by when \"!D\" and when \"!D\"")
     lib = copy.deepcopy(base)
-    g = [g for g in powers(ff_pin(lib, "CLK")) if g.attrs["when"] == "!D&Q"][0]
+    g = [g for g in powers(ff_pin(lib, "CLK")) if g.attrs["when"] == "!D"][0]
     g.groups = [t for t in g.groups if t.kind != "rise_power"]
-    case("when: CLK internal_power when \"!D&Q\" without its rise_power", False, check_when, lib,
-         why=r"CLK internal_power when \"!D&Q\": no rise_power")
+    case("when: CLK internal_power when \"!D\" without its rise_power", False, check_when, lib,
+         why=r"CLK internal_power when \"!D\": no rise_power")
     lib = copy.deepcopy(base)
     g = [g for g in powers(ff_pin(lib, "RESET_B")) if g.attrs["when"] == "CLK&Q"][0]
     g.groups = [t for t in g.groups if t.kind != "fall_power"]
@@ -1092,53 +1180,89 @@ def _selftest_cases(base, results):
     lib = copy.deepcopy(base)
     for g in powers(ff_pin(lib, "CLK")):
         g.attrs.pop("when")
-    case("when: CLK internal_power with its when attributes deleted (4 groups without when)", False, check_when,
-         lib, why=r"CLK internal_power: 4 groups without `when`")
+    case("when: CLK internal_power with its when attributes deleted (2 groups without when)", False, check_when,
+         lib, why=r"CLK internal_power: 2 groups without `when`")
     lib = copy.deepcopy(base)
     for g in powers(ff_pin(lib, "CLK")):
         g.attrs["when"] += "&RESET_B"
     case("when: CLK conditions naming RESET_B, held at 1 in every one of them", False, check_when, lib,
-         why=r"CLK internal_power: not exhaustive over D,Q,RESET_B: no group holds in 4 of 8 states, first !D&!Q&!RESET_B")
+         why=r"CLK internal_power: not exhaustive over D,RESET_B: no group holds in 2 of 4 states, first !D&!RESET_B")
+    lib = copy.deepcopy(base)
+    split_by(ff_pin(lib, "CLK"), None, ["!Q", "Q"])
+    case("when: CLK groups split by the stored state (\"!D&!Q\", \"!D&Q\", \"D&!Q\", \"D&Q\": the former form)",
+         False, check_when, lib, why=r"CLK internal_power: conditions vary the stored state Q")
+    lib = copy.deepcopy(base)
+    split_by(ff_pin(lib, "CLK"), None, ["!Q", "Q"])
+    case("when: the same, reported per value of next_state", False, check_when, lib,
+         why=r"CLK internal_power: 2 groups for next_state 0 \(when \"!D&!Q\", when \"!D&Q\"\)")
+    lib = copy.deepcopy(base)
+    split_by(ff_pin(lib, "CLK"), None, ["!IQN", "IQN"])
+    case("when: CLK groups split by IQN (the stored state, inverted)", False, check_when, lib,
+         why=r"CLK internal_power: conditions vary the stored state IQN")
 
     def set_whens(lib, pname, whens, related=None):
-        gs = powers(ff_pin(lib, pname), related)
         p = ff_pin(lib, pname)
-        keep = gs[:len(whens)]
+        gs = powers(p, related)
+        while len(gs) < len(whens):
+            g = copy.deepcopy(gs[-1])
+            p.groups.insert(p.groups.index(gs[-1]) + 1, g)
+            gs = powers(p, related)
         p.groups = [g for g in p.groups if g not in gs[len(whens):]]
-        for g, w in zip(keep, whens):
+        for g, w in zip(gs, whens):
             g.attrs["when"] = w
         return lib
-    case("when: CLK conditions \"(D&Q)|(!D&!Q)\" and \"(D&!Q)|(!D&Q)\" (exclusive, exhaustive, varying D and Q)",
-         True, check_when, set_whens(copy.deepcopy(base), "CLK", ["(D&Q)|(!D&!Q)", "(D&!Q)|(!D&Q)"]))
+    case("when: CLK conditions \"(!D&Q)|(!D&!Q)\" and \"D\" (one per value of next_state, Q named but not varied)",
+         True, check_when, set_whens(copy.deepcopy(base), "CLK", ["(!D&Q)|(!D&!Q)", "D"]))
+    case("when: CLK conditions \"(D&Q)|(!D&!Q)\" and \"(D&!Q)|(!D&Q)\" (a partition varying D and Q, each group "
+         "in both values of next_state)", False, check_when,
+         set_whens(copy.deepcopy(base), "CLK", ["(D&Q)|(!D&!Q)", "(D&!Q)|(!D&Q)"]),
+         why=r"CLK internal_power when \"\(D&Q\)\|\(!D&!Q\)\": holds where next_state is 0 and where it is 1")
     case("when: CLK conditions \"D|Q\" and \"!D\" (both hold in !D&Q)", False, check_when,
          set_whens(copy.deepcopy(base), "CLK", ["D|Q", "!D"]),
          why=r"CLK internal_power: not exclusive over D,Q: 1 of 4 states .* first !D&Q")
     case("when: CLK conditions \"!Q\" and \"Q\" (a partition that does not vary D)", False, check_when,
          set_whens(copy.deepcopy(base), "CLK", ["!Q", "Q"]),
          why=r"CLK internal_power: conditions do not vary D, on which next_state")
-    case("when: CLK condition naming a pin the cell does not have (D&Q&X)", False, check_when,
-         set_whens(copy.deepcopy(base), "CLK", ["!D&!Q", "!D&Q", "D&!Q", "D&Q&X"]),
-         why=r"CLK internal_power when \"D&Q&X\": unknown variable X")
+    case("when: CLK conditions \"!D\", \"D&RESET_B\", \"D&!RESET_B\" (two groups for next_state 1)", False,
+         check_when, set_whens(copy.deepcopy(base), "CLK", ["!D", "D&RESET_B", "D&!RESET_B"]),
+         why=r"CLK internal_power: 2 groups for next_state 1")
+    case("when: CLK condition naming a pin the cell does not have (D&X)", False, check_when,
+         set_whens(copy.deepcopy(base), "CLK", ["!D", "D&X"]),
+         why=r"CLK internal_power when \"D&X\": unknown variable X")
     case("when: CLK condition that does not parse (D&&Q)", False, check_when,
-         set_whens(copy.deepcopy(base), "CLK", ["!D&!Q", "!D&Q", "D&!Q", "D&&Q"]),
+         set_whens(copy.deepcopy(base), "CLK", ["!D", "D&&Q"]),
          why=r"CLK internal_power when \"D&&Q\": does not parse")
+    # the state output's power related to the clock: present, one group without `when`
     lib = copy.deepcopy(base)
     p = ff_pin(lib, "Q")
+    p.groups = [g for g in p.groups if g not in powers(p, "CLK")]
+    case("when: Q internal_power related CLK removed", False, check_when, lib,
+         why=r"Q internal_power related CLK: missing")
+    lib = copy.deepcopy(base)
+    split_by(ff_pin(lib, "Q"), "CLK", ["!D", "D"])
+    case("when: Q internal_power related CLK split by D (a partition, not one group)", False, check_when, lib,
+         why=r"Q internal_power related CLK: 2 groups with `when` \(the state output's power related to the clock")
+    # the clear arcs' power: one group without `when` (tiny.lib), or a partition of the clock
+    lib = copy.deepcopy(base)
+    split_by(ff_pin(lib, "Q"), "RESET_B", ["CLK", "!CLK"])
+    case("when: Q internal_power related RESET_B as two groups \"CLK\" and \"!CLK\" (a partition)", True,
+         check_when, lib)
+    lib = copy.deepcopy(base)
+    p = ff_pin(lib, "Q")
+    split_by(p, "RESET_B", ["CLK", "!CLK"])
     p.groups.insert(0, worst_group(powers(p, "RESET_B")))
     p.groups[0].attrs["related_pin"] = "RESET_B"
-    case("when: Q internal_power related RESET_B with the unconditioned group put back beside CLK and !CLK",
+    case("when: Q internal_power related RESET_B with a group without `when` beside its CLK and !CLK groups",
          False, check_when, lib, why=r"Q internal_power related RESET_B: 1 group without `when` beside 2 with")
     lib = copy.deepcopy(base)
-    p = ff_pin(lib, "Q")
-    p.groups.remove([g for g in powers(p, "RESET_B") if g.attrs["when"] == "!CLK"][0])
-    case("when: Q internal_power related RESET_B state \"!CLK\" removed", False, check_when, lib,
-         why=r"Q internal_power related RESET_B: not exhaustive over CLK: .* first !CLK")
+    split_by(ff_pin(lib, "Q"), "RESET_B", ["CLK"])
+    case("when: Q internal_power related RESET_B as one group with when \"CLK\" (no group for !CLK)", False,
+         check_when, lib, why=r"Q internal_power related RESET_B: not exhaustive over CLK: .* first !CLK")
     lib = copy.deepcopy(base)
     p = ff_pin(lib, "Q")
-    d = worst_group(powers(p, "RESET_B"))
-    p.groups = [g for g in p.groups if g not in powers(p, "RESET_B")] + [d]
-    case("when: Q internal_power related RESET_B one group without when", False, check_when, lib,
-         why=r"Q internal_power related RESET_B: no when variants")
+    p.groups = [g for g in p.groups if g not in powers(p, "RESET_B")]
+    case("when: Q internal_power related RESET_B removed (beside its clear arcs)", False, check_when, lib,
+         why=r"Q: no internal_power related to RESET_B beside its clear arc")
     lib = copy.deepcopy(base)
     g = powers(ff_pin(lib, "CLK"))[1]
     t = [t for t in g.groups if t.kind == "fall_power"][0]
@@ -1149,7 +1273,7 @@ def _selftest_cases(base, results):
     case("when: CLK fall_power when \"%s\" with a different index_1" % g.attrs["when"],
          False, check_when, lib, why=r"fall_power indices differ")
     # scan flip-flop: next_state "(SCD&SCE) | (D&!SCE)"; the clock's groups name the value the
-    # edge stores and the state (the writer's form), or only D and Q (not varying SCD, SCE)
+    # edge stores (the writer's form), or only D (not varying SCD, SCE), or also the state
     NS = "(SCD&SCE)|(D&!SCE)"
 
     def scan_cell(lib, clk_whens):
@@ -1159,19 +1283,23 @@ def _selftest_cases(base, results):
             g = liberty.Group("pin", [n])
             g.attrs["direction"] = "input"
             c_.groups.append(g)
-        for g, w in zip(powers(_pin(c_, "CLK")), clk_whens):
-            g.attrs["when"] = w
+        set_whens(lib, "CLK", clk_whens)
         return c_
-    nsw = ["!(%s)&!Q" % NS, "!(%s)&Q" % NS, "(%s)&!Q" % NS, "(%s)&Q" % NS]
+    nsw = ["!(%s)" % NS, "(%s)" % NS]
     lib = copy.deepcopy(base)
     c_ = scan_cell(lib, nsw)
     _pin(c_, "D").groups = [g for g in _pin(c_, "D").groups if g.kind != "timing"]
-    case("when: scan next_state, CLK conditions \"%s\" ... (next_state and Q)" % nsw[0], True, check_when, lib)
+    case("when: scan next_state, CLK conditions \"%s\" and \"%s\"" % tuple(nsw), True, check_when, lib)
     lib = copy.deepcopy(base)
-    c_ = scan_cell(lib, ["!D&!Q", "!D&Q", "D&!Q", "D&Q"])
+    c_ = scan_cell(lib, ["!D", "D"])
     _pin(c_, "D").groups = [g for g in _pin(c_, "D").groups if g.kind != "timing"]
-    case("when: scan next_state, CLK conditions over D and Q only", False, check_when, lib,
+    case("when: scan next_state, CLK conditions over D only", False, check_when, lib,
          why=r"do not vary SCD,SCE, on which next_state")
+    lib = copy.deepcopy(base)
+    c_ = scan_cell(lib, ["%s&%s" % (w, q) for w in nsw for q in ("!Q", "Q")])
+    _pin(c_, "D").groups = [g for g in _pin(c_, "D").groups if g.kind != "timing"]
+    case("when: scan next_state, CLK conditions next_state and Q (the former form)", False, check_when, lib,
+         why=r"CLK internal_power: conditions vary the stored state Q")
 
     # ---- when: timing (the unconditioned group of a set is the worst of its `when` groups)
     q = _pin(cell, "Q")
@@ -1472,8 +1600,10 @@ def plants_when(path, seed, folder):
     power (one seeded flip-flop input pin whose groups carry `when`): the unconditioned group
     (the worst of its states) put back beside its states, one state dropped (not exhaustive),
     one state's condition written over another's (not exclusive), one group without its
-    rise_power (all must fail, in that cell only); one output pin's groups of one related pin
-    with the unconditioned group put back (fail); the comment alone (must pass);
+    rise_power (all must fail, in that cell only); one seeded output pin's one group of a
+    related pin given two copies with `when` beside it (fail); one seeded flip-flop's clock
+    groups each split by the stored state, the former form (fail), and its state output's
+    power related to the clock removed (fail); the comment alone (must pass);
     timing (one seeded set with `when` groups beside an unconditioned one): one entry of the
     unconditioned group one unit of its last digit below and above the max of its `when`
     groups (fail), exactly at it (pass), one `when` group removed (fail)."""
@@ -1496,9 +1626,9 @@ def plants_when(path, seed, folder):
                     and not [g for g in gs if "when" not in g.attrs]:
                 cands.append((cell.args[0], pname))
             if pin.attrs.get("direction") == "output":
-                for rel in sorted({g.attrs.get("related_pin") for g in gs if "when" in g.attrs}):
+                for rel in sorted({g.attrs.get("related_pin") for g in gs if g.attrs.get("related_pin")}):
                     rg = [g for g in gs if g.attrs.get("related_pin") == rel]
-                    if len(rg) >= 2 and all("when" in g.attrs for g in rg):
+                    if len(rg) == 1 and "when" not in rg[0].attrs:
                         outs.append((cell.args[0], pname, rel))
     if not cands:
         print("FAIL  when plants: no flip-flop input pin with `when` groups (and none without) in %s" % path)
@@ -1540,19 +1670,60 @@ def plants_when(path, seed, folder):
         ls, le = _line_span(text, ta, tb - 1)
         plans.append((c, p, '%s internal_power when "%s": rise_power removed' % (p, whens[k]), text[:ls] + text[le:],
                       r'%s internal_power when "%s": no rise_power' % (re.escape(p), re.escape(whens[k]))))
-    # ---- power of an output pin, one related pin
+    # ---- power of an output pin, one related pin: its one group without `when` given two
+    # copies with `when` beside it (the 1455f9d copy's clear power)
     if not outs:
-        print("FAIL  when plants: no flip-flop output pin whose groups of one related pin carry `when` in %s" % path)
+        print("FAIL  when plants: no flip-flop output pin with one group without `when` of a related pin in %s" % path)
         bad += 1
     else:
         c, p, rel = outs[rng.randrange(len(outs))]
+        cg = lib.find("cell", c)[0]
+        f0 = cg.find("ff")[0]
+        clk = sorted(liberty.bvars(liberty.parse_bool(f0.attrs.get("clocked_on", ""))))
+        nsv = sorted(liberty.bvars(liberty.parse_bool(f0.attrs["next_state"])))
+        x = clk[0] if rel not in clk else nsv[0]
         ps, pe = _pin_span(text, c, p)
-        spans = [s for s in _power_spans(text, ps, pe) if s[3] == rel]
+        spans = [s_ for s_ in _power_spans(text, ps, pe) if s_[3] == rel]
         ls, le = _line_span(text, spans[0][0], spans[0][1])
-        grp = re.sub(r'\n[ \t]*when\s*:[^;]*;', "", text[ls:le], count=1)
-        plans.append((c, p, "%s internal_power related %s: a group without `when` (a copy of when \"%s\") put back "
-                      "beside its %d states" % (p, rel, spans[0][2], len(spans)), text[:ls] + grp + text[ls:],
-                      r"%s internal_power related %s: 1 group without `when` beside" % (re.escape(p), re.escape(rel))))
+        grp = text[ls:le]
+        m = re.search(r'\n([ \t]*)related_pin\s*:[^;]*;', grp)
+        copies = "".join(grp[:m.end()] + '\n%swhen : "%s";' % (m.group(1), w_) + grp[m.end():] for w_ in (x, "!" + x))
+        plans.append((c, p, "%s internal_power related %s: copies with when \"%s\" and \"!%s\" put beside its group "
+                      "without `when`" % (p, rel, x, x), text[:le] + copies + text[le:],
+                      r"%s internal_power related %s: 1 group without `when` beside 2 with" % (re.escape(p), re.escape(rel))))
+    # ---- a flip-flop's clock groups split by the stored state (the former form), and its state
+    # output's power related to the clock removed
+    ffcells = [cell for cell in lib.find("cell") if cell.find("ff")]
+    if not ffcells:
+        print("FAIL  when plants: no flip-flop in %s" % path)
+        bad += 1
+    else:
+        cg = ffcells[rng.randrange(len(ffcells))]
+        c = cg.args[0]
+        f0 = cg.find("ff")[0]
+        iq = f0.args[0]
+        qo = [pn for pn, pg in pins_of(cg) if re.sub(r"[\s()]", "", pg.attrs.get("function", "")) == iq][0]
+        clk = sorted(liberty.bvars(liberty.parse_bool(f0.attrs.get("clocked_on", ""))))[0]
+        ps, pe = _pin_span(text, c, clk)
+        spans = [s_ for s_ in _power_spans(text, ps, pe) if s_[3] is None and s_[2] is not None]
+        t = text
+        for a, b, w_, _ in reversed(spans):
+            ls, le = _line_span(t, a, b)
+            grp = t[ls:le]
+            two = "".join(re.sub(r'(\bwhen\s*:\s*")([^"]*)(")', lambda m, q=q: m.group(1) + m.group(2) + q + m.group(3),
+                                 grp, count=1) for q in ("&!" + qo, "&" + qo))
+            t = t[:ls] + two + t[le:]
+        plans.append((c, clk, "%s internal_power: each of its %d groups split by the stored state (\"&!%s\", \"&%s\")"
+                      % (clk, len(spans), qo, qo), t, r"%s internal_power: conditions vary the stored state" % re.escape(clk)))
+        ps, pe = _pin_span(text, c, qo)
+        spans = [s_ for s_ in _power_spans(text, ps, pe) if s_[3] == clk]
+        t = text
+        for a, b, _, _ in reversed(spans):
+            ls, le = _line_span(t, a, b)
+            t = t[:ls] + t[le:]
+        plans.append((c, qo, "%s internal_power related %s removed (%d group%s)" % (qo, clk, len(spans),
+                                                                               "" if len(spans) == 1 else "s"),
+                      t, r"%s internal_power related %s: missing" % (re.escape(qo), re.escape(clk))))
     # ---- the comment alone
     plans.append((lib.args[0], "", "nothing but the comment", text, None))
     # ---- timing: the unconditioned group is the worst of its `when` groups
@@ -1646,8 +1817,9 @@ def catch(kind, old_paths, ref_paths):
     exactly the input pins with a group without `when` beside groups with it (the 1455f9d
     copy: the clocks and saffscan_x1's clear), both found here from the groups themselves, at
     least one of them, and beside them only the copies' other known defects: other problems
-    of those pins' sets (old-style fixed literals: not exhaustive), output power related to
-    the clear pin with both kinds, setup/hold and clear sets without `when`.
+    of those pins' sets (the clock's groups per stored state and next_state, old-style fixed
+    literals: not exhaustive), output power related to the clear pin with both kinds,
+    setup/hold and clear timing sets without `when`.
     Returns (good, lines)."""
     olds = [load(p)[0] for p in old_paths]
     refs = {r.args[0]: r for r in (load(p)[0] for p in ref_paths)}
@@ -1724,7 +1896,7 @@ def catch(kind, old_paths, ref_paths):
                     outp.append(ln.strip())
                 elif re.match(r"timing related \S+ \((setup|hold)_\w+\): no when variants, though", rest):
                     cons.append(ln.strip())
-                elif re.match(r"(timing|internal_power) related \S+( \(clear\))?: no when variants \(clear sets", rest):
+                elif re.match(r"timing related \S+ \((clear|preset)\): no when variants \(\w+ sets", rest):
                     clr.append(ln.strip())
                 else:
                     other.append(ln.strip())
@@ -1732,7 +1904,7 @@ def catch(kind, old_paths, ref_paths):
             miss = sorted((noclk - got_noclk) | (twice - got_twice))
             out.append("%s: clock power without `when` in %d of %d flip-flops; %d input pins with a group "
                        "without `when` beside groups with it (%s); beside them %d other problems of those "
-                       "pins' sets, %d output power sets with both kinds, %d setup/hold and %d clear sets "
+                       "pins' sets, %d output power sets with both kinds, %d setup/hold and %d clear timing sets "
                        "without `when` (the copy's other known defects)%s%s" % (
                            base, len(got_noclk), ffc, len(got_twice),
                            ", ".join(sorted(x.split("__", 1)[-1] for x in got_twice)) or "none",

@@ -3,9 +3,11 @@ library ("tiny_libaudit") {
      cell and one flip-flop with reset in the conditional format of the regenerated views:
      every input pin's internal_power either one group without `when` (D) or groups with
      `when` that cover every state of the pins they name exactly once, each with rise_power
-     and fall_power (CLK per D/Q state, RESET_B per CLK/Q state, its release in a state with
-     Q = 1 taken from the neighbour with Q = 0); the clear arcs per CLK state beside one
-     unconditioned arc holding their max (timing only), their power per CLK state.
+     and fall_power (CLK one group per value of next_state, "!D" and "D", the holding cycle;
+     RESET_B per CLK/Q state, its release in a state with Q = 1 taken from the neighbour with
+     Q = 0); Q's power related CLK one group (what a toggle adds to the cycle); the clear arcs
+     per CLK state beside one unconditioned arc holding their max (timing only), their power
+     one group without `when` (the mean of the states).
      Numbers come from smooth formulas, written with %.6g.  Passes both checks. */
   technology (cmos);
   delay_model : table_lookup;
@@ -139,7 +141,7 @@ library ("tiny_libaudit") {
       capacitance : 0.0018;
       max_transition : 1.5;
       internal_power () {
-        when : "!D&!Q";
+        when : "!D";
         rise_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
           values ("0.00812305, 0.00811945, 0.00810345, 0.00806345");
@@ -150,29 +152,7 @@ library ("tiny_libaudit") {
         }
       }
       internal_power () {
-        when : "!D&Q";
-        rise_power ("pwr_in_4") {
-          index_1 ("0.01, 0.1, 0.5, 1.5");
-          values ("0.00798875, 0.00799895, 0.00805015, 0.00822015");
-        }
-        fall_power ("pwr_in_4") {
-          index_1 ("0.01, 0.1, 0.5, 1.5");
-          values ("0.0268752, 0.0268638, 0.026819, 0.026749");
-        }
-      }
-      internal_power () {
-        when : "D&!Q";
-        rise_power ("pwr_in_4") {
-          index_1 ("0.01, 0.1, 0.5, 1.5");
-          values ("0.00805493, 0.00806092, 0.00809932, 0.00827932");
-        }
-        fall_power ("pwr_in_4") {
-          index_1 ("0.01, 0.1, 0.5, 1.5");
-          values ("0.0274323, 0.0274347, 0.0274571, 0.0275971");
-        }
-      }
-      internal_power () {
-        when : "D&Q";
+        when : "D";
         rise_power ("pwr_in_4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
           values ("0.00801282, 0.00802901, 0.00811861, 0.00846861");
@@ -341,28 +321,14 @@ library ("tiny_libaudit") {
       }
       internal_power () {
         related_pin : "RESET_B";
-        when : "CLK";
         fall_power ("pwr_4x4") {
           index_1 ("0.01, 0.1, 0.5, 1.5");
           index_2 ("0.001, 0.01, 0.05, 0.2");
           values ( \
-          "0.015702, 0.015612, 0.015212, 0.014712", \
-          "0.01581, 0.01572, 0.01532, 0.01482", \
-          "0.01629, 0.0162, 0.0158, 0.0153", \
-          "0.01749, 0.0174, 0.017, 0.0165");
-        }
-      }
-      internal_power () {
-        related_pin : "RESET_B";
-        when : "!CLK";
-        fall_power ("pwr_4x4") {
-          index_1 ("0.01, 0.1, 0.5, 1.5");
-          index_2 ("0.001, 0.01, 0.05, 0.2");
-          values ( \
-          "0.01491, 0.014829, 0.014469, 0.014019", \
-          "0.015081, 0.015, 0.01464, 0.01419", \
-          "0.015841, 0.01576, 0.0154, 0.01495", \
-          "0.017741, 0.01766, 0.0173, 0.01685");
+          "0.015306, 0.0152205, 0.0148405, 0.0143655", \
+          "0.0154455, 0.01536, 0.01498, 0.014505", \
+          "0.0160655, 0.01598, 0.0156, 0.015125", \
+          "0.0176155, 0.01753, 0.01715, 0.016675");
         }
       }
       timing () {

@@ -446,8 +446,8 @@ What failed at 2df5f78, and what became of it:
   gmin's current at VDD (1.1e-14 W), where neither is the cell's.
 
 At 67259c4 (the same command on `build/T/views`, `--reuse` for the old scenarios; one more
-scenario per flip-flop, D 0,1): scenario lines hd tt and ss 107 passed each, hv tt 104 passed
-and 3 rows, hv ss 106 passed and 1 row; with the plants and the experiment hd `318 passed, 0
+scenario per flip-flop, D 0,1): scenario lines (with the experiment) hd tt and ss 110 passed each, hv tt 107 passed
+and 3 rows, hv ss 109 passed and 1 row; with the plants and the experiment hd `318 passed, 0
 failed`, hv `314 passed, 0 failed`, plant (e) a note on saffsym_x1 (no two of its states differ
 enough for an exchange to move a scenario by 15 %: at most 6.8–11.6 %); CPU of the child
 processes 244.0 s (hd, ngspice 235.8 s) and 258.4 s (hv, 250.1 s), both corners, 3 ngspice
