@@ -181,7 +181,8 @@ OLDS=$(for c in $CORNERS; do echo $OLD/${LIB}__$c.lib; done)
 OLDS2=$(for c in $CORNERS; do echo $OLD2/${LIB}__$c.lib; done)
 # max_capacitance from both sides, each corner file alone against its own tables (each corner's
 # file carries its own limit); every pin's internal power one group without `when` or groups
-# covering every state once, clock power and clear arcs per state, in each file
+# covering every state once, clock power per value of next_state, clear arcs per state of the
+# clock, in each file
 out=$(python3 vgen/libaudit.py maxcap $LIBS); rc=$?
 if [ $rc = 0 ]; then while read -r l; do ok "maxcap: $l"; done <<<"$(echo "$out" | grep '^maxcap')"
 else bad "maxcap (exit $rc): $(echo "$out" | head -4 | tr '\n' ' ')"; fi
@@ -212,8 +213,10 @@ else bad "when on the 1455f9d copy (exit $rc): $(echo "$out" | head -3 | tr '\n'
 # plants in copies of the real files, read back through the same reader and check: one pin
 # just past each side of the max_capacitance rule (and just inside), every pin at 0.001 pF;
 # one input pin's power with its unconditioned group put back, a state dropped, a condition
-# doubled, a rise table removed, an output's clear power with an unconditioned group; one
-# timing set's unconditioned entry one unit of its last digit off the max of its when groups
+# doubled, a rise table removed, an output's one group of a related pin with when copies beside
+# it, a clock's groups split by the stored state, the state output's power related to the clock
+# removed; one timing set's unconditioned entry one unit of its last digit off the max of its
+# when groups
 SEED=${DAMAGE_SEED:-1}      # fixed default, printed with each plant (tests/damage.sh)
 for L in $LIBS; do
   python3 vgen/libaudit.py plants maxcap $L $TMP/plants/$(basename $L .lib) $SEED >$TMP/plants_maxcap.out 2>&1
@@ -292,8 +295,9 @@ python3 vgen/conscheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_s
   || bad "constraints: a missing --old copy gave exit $rc: $(tail -1 $TMP/cons_x.out)"
 # every supply event of every flip-flop (clock edges, data pin changes, clear pin edges, each in
 # each state): simulated supply energy = the sum a power tool forms from the Liberty (the pin's
-# group of the state + switching outputs' tables + C V^2/2); the 743c6c8 copy (Q and Q_N both
-# holding the event, the clock fall inside Q's rise) must disagree, and the 1455f9d copy
+# group of the state + switching outputs' tables + C V^2/2; a toggling clock rise together with
+# the clock fall after it); the 743c6c8 copy (Q and Q_N both holding the event) must disagree at
+# every toggle, and the 1455f9d copy
 # (tests/cases/views_1455f9d: no internal_power on the data pins) must hold no data pin's energy
 python3 vgen/energycheck.py --template $T --seed $SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib \
   --old-nodatapower $OLD2/${LIB}__$c.lib; done) --rundir $TMP/energycheck --jobs 2 >$TMP/energycheck.out 2>&1; rc=$?

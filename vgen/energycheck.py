@@ -13,9 +13,21 @@ must), or the pin's only group where it has one without `when`, plus, for every 
 switches, its internal_power related to that pin (the same rule over that related pin's
 groups) at (slew, its load) and the switching energy C V^2 / 2 of its load.  A group without
 `when` beside groups with it (the tool adds both: the event counted twice), a state in which
-no group or several hold, an event counted twice (Q and Q_N both holding it, or an output
-holding the clock fall that the clock pin also holds), a power taken in the wrong state, or
-an event in no table (a pin without internal_power) breaks it: each is a BAD line.
+no group or several hold, an event counted twice (Q and Q_N both holding it), a power taken
+in the wrong state, or an event in no table (a pin without internal_power) breaks it: each is
+a BAD line.
+
+Units of comparison: a clock rise that toggles the outputs is compared together with the
+clock fall that follows it (the sum of the two simulated edges against the sum of the two
+Liberty sums); every other event alone.  The Liberty books what a toggle adds to a whole
+clock cycle on the state output's transition (Q's table: the arc's energy less the holding
+rise and fall plus the toggling fall; the clock's groups, one per value of next_state, hold
+the holding rise and fall), so the rise's sum holds the toggling fall's excess over the
+holding fall, and the fall's group holds the holding fall: where the fall after a toggle draws
+that excess, per edge they disagree by the same amount with opposite signs and per cycle they
+agree; where it does not (the excess drawn elsewhere, e.g. by a data pin's own event), the
+unit disagrees by it.  A unit's limit is its events' limits added (each max(10 % of |sim|,
+floor), the rule below).
 
 Decks (per cell and corner, the slew 0.053 ns, loads 20 fF on the state output, 3.7 fF on
 the others):
@@ -35,7 +47,8 @@ the CPU (26 s instead of 81 s).
 
 Pass rule: |lib - sim| <= max(10 % of |sim|, floor), the floor FLOOR = 0.2 fJ for clock
 events and FLOOR_PIN = 1 fJ (the tolerance the library's energy is specified to) for data
-and clear pin events.  The clock floor covers the numerical noise of integrating the supply
+and clear pin events; a toggle unit: |lib_rise + lib_fall - sim_rise - sim_fall| <= the sum
+of the two events' limits.  The clock floor covers the numerical noise of integrating the supply
 current where an event's energy is near zero: halving the transient's maximum step (5 ps to
 2.5 ps, --maxstep) moved the simulated clock events by at most 0.046 fJ on hd (a 6.4 fJ
 event, ss) and 0.19 fJ on hv (a 26.7 fJ event, ss); it is under 10 % of the smallest clock
@@ -45,14 +58,15 @@ amplifier's floating node keeps drawing for nanoseconds, and the characterizer's
 between 2 and 6 ns (hv ss); 0.2 fJ cannot hold for them at any window.  An event line says
 where the floor decides.
 
-Simulated once per cell and corner; the comparison (compare()) then runs on the Liberty
-file itself and on planted copies of it: one clock event per flip-flop and corner, one data
-pin event and one clear pin event per file, each picked with the printed seed among the
-events the relative rule decides, gets its pin group's rise_power/fall_power entry at the
-slew (one entry of one `when` group) rewritten in a copy, so that the event's sum is the
-simulated energy x1.11 and x0.89 (must fail at that event) or x1.09 and x0.91 (must pass
-there); no event outside that group may move.  With --old, a copy of the 743c6c8 views must
-disagree at every clock event at which two outputs (Q and Q_N) switch, the event both of
+Simulated once per cell and corner; the comparison (compare(), then units()) runs on the
+Liberty file itself and on planted copies of it: one clock unit per flip-flop and corner, one
+data pin event and one clear pin event per file, each picked with the printed seed among the
+units the relative rule decides (11 % of the unit's |sim| beyond its limit, 9 % within it),
+gets the rise_power/fall_power entry at the slew of its first event's pin group (one entry of
+one `when` group: a toggle unit's rise) rewritten in a copy, so that the unit's sum is the
+simulated energy x1.11 and x0.89 (must fail at that unit) or x1.09 and x0.91 (must pass
+there); no unit outside that group may move.  With --old, a copy of the 743c6c8 views must
+disagree at every toggle unit at which two outputs (Q and Q_N) switch, the event both of
 them held, and must look the clock power up without `when`; with --old-nodatapower, a copy
 of the 1455f9d views must find no internal_power on the pin of every data event (none
 summed).
@@ -60,7 +74,7 @@ summed).
 usage: energycheck.py --template hd --lib L.lib [--lib ...] [--old OLD.lib ...]
                       [--old-nodatapower OLD.lib ...] [--cells "..."] [--netdir build/hd/pex]
                       [--rundir DIR] [--jobs N] [--seed N] [--maxstep PS]
-Prints one 'ok'/'BAD' line per event, per plant and per old copy, the count of transients
+Prints one 'ok'/'BAD' line per unit, per plant and per old copy, the count of transients
 and events, the CPU, and a closing line 'energycheck: N passed, N failed'; exit 1 on a BAD
 line, 2 on unreadable or missing input."""
 import argparse

@@ -128,37 +128,48 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   the pin decides next_state and that the unconditioned group is their worst.
   Clear arcs are characterized with the clock held high and low, one arc each with `when`
   ("CLK", "!CLK"), and an arc without a condition holding the worst entry of them.
-  Energy is counted once per event: the clock pin's rise_power and fall_power per state of the
-  deciding data pin and the stored state (`when`, 4 states; `clock_power`, one transient per
-  clock slew, every output at 0.5 fF, the data changing in the middle of a high phase and its
-  own energy left out), the clear pin's likewise over the clock, the data pins and the state
-  (`reset_power`: the selected data value moves saffscan_x1's clear by 17 fJ of 42 at tt; a
-  data pin that does not matter is left out of the conditions), each data pin's own rise and fall
-  per state of the clock, the stored state and the other data pins where they differ
-  (`data_power`, nothing toggles; a state variable is left out of the conditions where its
-  states agree within 5 % or 0.1 fJ);
-  a rise that toggles the outputs holds the event's base there, and the output tables (related
-  CLK or RESET_B) hold only the load's increment above it (zero at 0.5 fF, as the kit's
-  dfxbp_1 tables are near zero there), so Q and Q_N do not both carry the same event and the
-  following clock fall is not in Q's rise energy.  An input pin's internal power is either one
+  Energy is counted once per event: the clock pin's rise_power and fall_power one group per
+  value of next_state (`when` "!D" / "D"; saffscan_x1 `!((SCD&SCE)|(D&!SCE))` /
+  `((SCD&SCE)|(D&!SCE))`), each holding the clock's rise and fall of the holding cycle (the
+  edge stores the value already stored; `clock_power`, one transient per clock slew, every
+  output at 0.5 fF, the data changing in the middle of a high phase and its own energy left
+  out); the stored state is not in the clock's conditions.  The state output Q's tables
+  related CLK hold what a toggle adds to the cycle: rise_power (fall_power) is the clock-to-Q
+  arc's energy of the edge that stores 1 (0) less the holding rise and fall plus the toggling
+  fall, i.e. the load's increment plus X = (toggling rise + toggling fall) − (holding rise +
+  holding fall) of the clock, per clock slew; the toggling fall is the fall measured with the
+  data changed in the high phase before it (dfftg_x1 hd tt: 49.3 fJ where the next edge stores
+  0 over a stored 1, 27.7 fJ holding 0: its master latch takes the new data at that fall).
+  Q_N, where present, holds only its load's increment (its table less the toggling rise).
+  OpenSTA weighs an output's internal power by the output's own transition density, so the
+  toggle's energy is counted at every real toggle; with the clock's power per (D, Q) state it
+  took D and Q as independent and read a flip-flop whose D changes every cycle 12–20 % low in
+  a routed block.  The clear pin's rise_power and fall_power per state of the clock, the data
+  pins and the state (`reset_power`: the selected data value moves saffscan_x1's clear by 17 fJ
+  of 42 at tt; a data pin that does not matter is left out of the conditions), each data pin's
+  own rise and fall per state of the clock, the stored state and the other data pins where
+  they differ (`data_power`, nothing toggles; a state variable is left out of the conditions
+  where its states agree within 5 % or 0.1 fJ).  An input pin's internal power is either one
   group without `when` (a pin measured in one state) or one group per state whose conditions
   cover every state once, never both: OpenSTA adds every internal_power group of an input pin,
   an unconditioned one at duty 1 and each conditioned one at its state's probability
   (`Power::findInputInternalPower`), so a worst state without `when` beside the states counted
   the pin about twice (a routed design's flip-flop internal power read 5.58 mW with both kinds,
   2.38 mW with the unconditioned groups removed).  Literals of inputs held at one level in every
-  measured state are left out, so that the states cover the pins that vary; saffscan_x1's clock
-  groups name next_state, `(SCD&SCE)|(D&!SCE)`, where the measurement varied D; the clear pin's
+  measured state are left out, so that the states cover the pins that vary; the clear pin's
   groups with the stored state at 1 carry the release of their neighbour at 0 (a release happens
   only from the cleared state, but a tool weighs the groups by the stored state's mean duty).
-  The clear arcs' worst without `when` carries timing only: the `CLK` and `!CLK` arcs carry their
-  output power (a tool normalizes an output's groups over their states).  `vgen/libaudit.py when`
-  checks the rule; `vgen/energycheck.py` simulates every
-  supply event of every flip-flop (clock edges in each state, each data pin's rise and fall in each
-  state, the clear pin's edges with the clock high and low) with decks of its own and compares it
-  with the sum a power tool forms from these groups (clock events within 10 % or 0.2 fJ, data and
-  clear pin events within 10 % or 1 fJ).  Flip-flop leakage in 8 states: the clock low and
-  high, the first data pin, the stored state (with the clock high hd saffnand_x1 leaks
+  The clear arcs (`CLK`, `!CLK` and their worst without `when`) carry timing; their output
+  power is one group per related pin without `when`, the entry-wise mean of the `CLK` and
+  `!CLK` states' load increments (OpenSTA normalizes an output's groups over all of them, so a
+  related pin with two groups would weigh twice).  `vgen/libaudit.py when` checks the rule;
+  `vgen/energycheck.py` simulates every supply event of every flip-flop (clock edges in each
+  state, each data pin's rise and fall in each state, the clear pin's edges with the clock high
+  and low) with decks of its own and compares it with the sum a power tool forms from these
+  groups (clock events within 10 % or 0.2 fJ, data and clear pin events within 10 % or 1 fJ; a
+  toggling clock rise together with the clock fall after it, within their two limits added).
+  Flip-flop leakage in 8 states: the clock low and high, the first data pin, the stored state
+  (with the clock high hd saffnand_x1 leaks
   0.0137–0.0163 nW at tt against 0.0059–0.0086 nW with it low, so a clock-low mean would be half
   of it).  The library's
   four flip-flops (saffscan_x1 with scan and asynchronous reset) are characterized at tt and ss;
@@ -252,34 +263,43 @@ a catch), and a check that finds nothing to check fails.
   groups and an output pin's groups of one related pin, is either exactly one group without
   `when` or only groups with `when` whose conditions hold in exactly one group in every state of
   the pins they name (every assignment evaluated with `vgen/liberty.py`'s own boolean reader, so
-  `((SCD&SCE)|(D&!SCE))&!Q` is read as written; a pin named at one level in every condition leaves
+  `!((SCD&SCE)|(D&!SCE))` is read as written; a pin named at one level in every condition leaves
   its other level uncovered and fails), and each group of an input pin holds rise_power and
-  fall_power; a flip-flop's clock power and its clear arcs and their power must have `when` groups
-  (varying the stored state and the data pins next_state reads, and the clock); setup/hold, clear
-  and other timing sets keep their own rule: one group per state in which the pin decides
-  next_state (each such state has one), and beside them one without `when` equal to their max to
-  the 6th significant digit.  Plants (`libaudit.py plants when`, seeded, in every corner file;
-  each copy starts with a comment saying it is a deliberate test fault): one flip-flop input pin's
+  fall_power.  A flip-flop's clock power has one `when` group per value of next_state (each
+  condition holds only where next_state has one value, each value has one group: with the rule
+  above the whole state space is covered once), varying the data pins next_state reads and not
+  the stored state (Q, Q_N or IQ; unless next_state reads it); its state output has internal
+  power related to the clock, one group without `when`; its clear arcs' output power is present
+  (one group or a partition, the rule above).  Setup/hold, clear and other timing sets keep their
+  own rule: one group per state in which the pin decides next_state (each such state has one),
+  clear arcs per state of the clock, and beside them one without `when` equal to their max to the
+  6th significant digit.  Plants (`libaudit.py plants when`, seeded, in every corner file; each
+  copy starts with a comment saying it is a deliberate test fault): one flip-flop input pin's
   unconditioned group (the max of its states) put back beside its states, one state dropped (not
-  exhaustive), one state's condition written over another's (not exclusive), one group without its
-  rise_power, an output's clear power with a group without `when` beside its `CLK`/`!CLK` ones
-  (each must fail, in that cell alone), the comment alone (must pass); one timing set's
+  exhaustive), one state's condition written over another's (not exclusive), one group without
+  its rise_power, one output's one group of a related pin given `when` copies beside it (`CLK` and
+  `!CLK` on the clear power, a data pin's two levels on the clock's), one flip-flop's clock groups
+  split by the stored state (the former form), its state output's power related to the clock
+  removed (each must fail, in that cell alone), the comment alone (must pass); one timing set's
   unconditioned entry one unit of its last digit below and above the max of its `when` groups
-  (fail), at it (pass), and one of its states removed (fail).
+  (fail), at it (pass), and one of its states removed (fail).  On the regenerated files of both
+  templates (a769877) every file passes (18 required sets each) and every plant behaves, at seeds
+  1 to 25 (1200 lines).
 * The copy of the 743c6c8 views (`tests/cases/views_743c6c8`): `libaudit.py catch` names its
   defects: maxcap fails exactly on pins whose limit is above today's (upper side); `when` names
   the clock power without `when` of every flip-flop (4 of 4 in each file; no input pin there has
   both kinds of group), beside which it finds only the copy's unconditioned setup/hold (6 sets)
-  and clear arcs and their power (4 sets).  The copy of the 1455f9d views
-  (`tests/cases/views_1455f9d`), whose tt files carried the ss limits: maxcap fails on the tt
-  pins whose limit is below today's tt limit (lower side) and on nothing else; `when` names every
-  input pin with a group without `when` beside its per-state ones (the four clocks and
-  saffscan_x1's RESET_B, in each file), beside which it finds only other problems of those pins'
-  sets (saffscan_x1's clock conditions fix SCD, SCE and RESET_B: not exhaustive), Q and Q_N's
-  clear power with both kinds, and setup/hold without a group per state.  `catch when` finds the
-  pins to be named from the groups themselves and requires exactly those, at least one, and no
-  other kind of finding.  A pin more than 10 % off today's limit must fail that side; nearer, it
-  may pass.
+  and clear arcs (2 timing sets; their power, one group without `when`, is the form the rule
+  allows).  The copy of the 1455f9d views (`tests/cases/views_1455f9d`), whose tt files carried
+  the ss limits: maxcap fails on the tt pins whose limit is below today's tt limit (lower side)
+  and on nothing else; `when` names every input pin with a group without `when` beside its
+  per-state ones (the four clocks and saffscan_x1's RESET_B, in each file), beside which it finds
+  only other problems of those pins' sets (14 per file: the clocks' groups per stored state, two
+  for each value of next_state, and saffscan_x1's clock conditions fixing SCD, SCE and RESET_B:
+  not exhaustive), Q and Q_N's clear power with both kinds, and setup/hold without a group per
+  state.  `catch when` finds the pins to be named from the groups themselves and requires
+  exactly those, at least one, and no other kind of finding.  A pin more than 10 % off today's
+  limit must fail that side; nearer, it may pass.
 * `vgen/conscheck.py`: every setup/hold table of every flip-flop, in each state of the other data
   pins, at its four corner points, per corner: the experiment run at both ends of the window of
   simulated values that agree with the entry (within 10 % or 10 ps): the end above must capture
@@ -289,7 +309,7 @@ a catch), and a check that finds nothing to check fails.
   points and, at hv ss, at saffsym_x1's setup (155 ps optimistic), the 1455f9d copy at
   saffscan_x1 SCE in the state D&!SCD (made with D=0, SCD=1 only).  `--measure` searches every
   point instead (the figures of a Liberty, a developer's command).
-* `vgen/libaudit.py --selftest`: 49 hand-made cases on `tests/cases/libaudit/tiny.lib`; fewer
+* `vgen/libaudit.py --selftest`: 58 hand-made cases on `tests/cases/libaudit/tiny.lib`; fewer
   cases run, a crash or a missing fixture is a failure (also run without its fixture in the check).
 * `vgen/resim.py`: the error is a fraction of the simulated value; plants: one seeded arc per
   corner at x1.11 / x0.89 of the simulated value (fail, that cell alone) and x1.09 / x0.91 (pass),
@@ -297,17 +317,44 @@ a catch), and a check that finds nothing to check fails.
 * `vgen/energycheck.py`: clock events within 10 % of the simulated event or 0.2 fJ (the largest
   change of an event's energy when the transient's maximum step is halved: 0.046 fJ hd, 0.19 fJ
   hv), data and clear pin events within 10 % or 1 fJ (a sense amplifier's floating node keeps
-  drawing 0.5 fJ between windows); plants: one clock event per flip-flop and corner, one data and
-  one clear pin event per file, whose group entry makes the sum x1.11 / x0.89 (fail) and x1.09 /
-  x0.91 (pass); the 743c6c8 copy must fail at every toggle of a two-output flip-flop, the 1455f9d
-  copy has no data pin energy at all.  The sum takes a pin's groups as OpenSTA adds them: the one
-  group whose `when` holds in the state before the edge (exactly one must), or the pin's only
-  group where it has one without `when`; a group without `when` beside groups with it (the tool
-  adds both), or a state in which no group or several hold, is a failure at that event, never a
-  fallback (a Liberty with the worst state written beside the states fails at every line, 346 of
-  346 per template, its plants finding no sum to plant into).  Every simulated state, saffscan_x1's with SCE = 1 among them, is
-  named by a group and compared: on the regenerated files every line passes (hd 386, hv 382:
-  events, plants and the old copies).
+  drawing 0.5 fJ between windows).  A clock rise that toggles the outputs is compared together
+  with the clock fall after it: the two simulated edges added against the two Liberty sums
+  added, within the two events' limits added.  Q's tables hold what a toggle adds to the whole
+  cycle, the toggling fall's excess included, and the fall's group holds the holding fall, so
+  per edge the two disagree by the same amount with opposite signs where the fall after a
+  toggle draws that excess, and per cycle they agree; every other event is compared alone.
+  Plants: one clock unit (an event, or a toggle with its fall) per flip-flop and corner, one
+  data and one clear pin event per file, picked among those where 11 % of the unit's simulated
+  energy is beyond its limit and 9 % within it, whose first event's group entry makes the unit's
+  sum x1.11 / x0.89 (fail) and x1.09 / x0.91 (pass), no unit outside that group moving; the
+  743c6c8 copy must fail at every toggle unit of a two-output flip-flop (Q and Q_N both holding
+  the event), the 1455f9d copy has no data pin energy at all.  The sum takes a pin's groups as
+  OpenSTA adds them: the one group whose `when` holds in the state before the edge (exactly one
+  must), or the pin's only group where it has one without `when`; a group without `when` beside
+  groups with it (the tool adds both), or a state in which no group or several hold, is a failure
+  at that event, never a fallback.  Every simulated state, saffscan_x1's with SCE = 1 among
+  them, is named by a group and compared.  On the regenerated files (a769877): hd 366 passed, 4
+  failed; hv 362 passed, 4 failed (events, plants and the old copies).  The failures are
+  dfftg_x1's two toggle units at each corner, the Liberty above the simulated (fJ, rise + fall):
+
+  | | stores 1 over 0: sim / Liberty | stores 0 over 1: sim / Liberty |
+  |---|---|---|
+  | hd tt | 111.1 + 28.0 = 139.2 / 128.4 + 28.0 = 156.4 (+12.4 %, limit 13.9) | 48.3 + 27.7 = 76.0 / 69.9 + 27.7 = 97.6 (+28.4 %, limit 7.6) |
+  | hd ss | 88.6 + 22.2 = 110.7 / 102.7 + 22.1 = 124.8 (+12.7 %, limit 11.1) | 38.5 + 22.0 = 60.4 / 55.4 + 21.9 = 77.3 (+28.0 %, limit 6.0) |
+  | hv tt | 442.5 + 138.0 = 580.4 / 529.4 + 137.9 = 667.4 (+15.0 %, limit 58.0) | 235.5 + 137.9 = 373.4 / 344.3 + 137.8 = 482.1 (+29.1 %, limit 37.3) |
+  | hv ss | 365.1 + 113.2 = 478.4 / 436.3 + 113.2 = 549.4 (+14.9 %, limit 47.8) | 193.4 + 113.2 = 306.6 / 280.6 + 113.1 = 393.8 (+28.4 %, limit 30.7) |
+
+  The fall after the toggle draws the holding fall here (28.0 fJ, hd tt), and the Liberty is
+  over by the toggling fall's excess it books on Q (49.3 − 27.7 = 21.6 fJ to 0, 17.3 fJ to 1 at
+  hd tt).  In the characterization's transient that excess is the fall at which the data has
+  changed in the high phase before it: dfftg_x1's master latch takes the new data there.  The
+  check's decks change the data in the low phase, where the master takes it at once and the
+  data pin's own event holds it (the Liberty's D groups with `!CLK`: rise 17.9, fall 22.7 fJ;
+  with `CLK`: 0.3–0.6 and 5.9–6.1 fJ, hd tt, each within 0.3 fJ of the simulated).  With the
+  data changed in the high phase before the fall instead (the same deck, hd tt), that fall drew
+  49.4 fJ.  So for dfftg_x1 the Liberty holds a cycle with the data changing while the clock is
+  high, and counts the master's flip twice (on D and on Q) where the data changes while it is
+  low; the sense-amplifier flip-flops, whose fall draws the same after a toggle, pass.
   Repeats of one pin edge in one state that disagree with each other by the rule (hv saffscan_x1's
   release with the clock high after a clear that toggled Q and after one that did not: -8.4 and
   -3.4 fJ at tt, -5.0 and -1.0 fJ at ss, a floating sense-amplifier node) cannot both be held by one
