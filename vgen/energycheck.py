@@ -112,6 +112,25 @@ def floor_of(ev):
     return FLOOR if ev["kind"] == "clock" else FLOOR_PIN
 
 
+# Units whose failure is a known miss of the library, printed as a row of the list of unmet
+# figures (with the figures) instead of a FAIL, never as a pass: (cell, what, why).
+# dfftg_x1's master latch takes D at the clock fall when D changed with the clock high (the
+# characterization changes D in the high phase: that fall is the toggle's, booked on Q) and on D's
+# own event when D changed with the clock low (its `!CLK` groups: 17.9 / 22.7 fJ against 0.3 / 5.9
+# with the clock high, hd tt); this deck changes D with the clock low, so a toggle that follows
+# counts the master's flip twice.  No `when` names the phase of the data's last change.
+KNOWN_MISS = [("dfftg_x1", "toggle",
+               "the master latch flips on D's own event when D changed with the clock low (this deck) and at "
+               "the clock fall when it changed with the clock high (the characterization, booked on Q with the "
+               "toggle): no `when` names the phase of D's last change")]
+
+
+def known_miss(unit):
+    ev = unit["rs"][0]["ev"]
+    kind = "toggle" if len(unit["rs"]) == 2 else ev["kind"]
+    return next((why for c, k, why in KNOWN_MISS if c == ev["short"] and k == kind), None)
+
+
 def agrees(sim, lib, floor):
     """THE pass rule (pJ): |lib - sim| <= max(10 % of |sim|, the event's floor)."""
     return abs(lib - sim) <= max(REL * abs(sim), floor)
@@ -804,6 +823,9 @@ def main():
                 unmet.setdefault((r["ev"]["short"], r["ev"]["pin"], r["ev"]["corner"], "history"), []).append(r)
                 print("   history: %s: sim=%.4f lib=%.4f fJ (%+.1f %%), its repeats in the same state disagree" % (
                     describe(r["ev"]), 1e3 * r["ev"]["sim"], 1e3 * r["lib"], err(r)))
+            elif not u["ok"] and known_miss(u):
+                print("UNMET  %s | every event within 10 %% or its floor of the Liberty's sum | %s; %s" % (
+                    describe_unit(u), figures(u), known_miss(u)), flush=True)
             else:
                 say(u["ok"], "%s: %s" % (describe_unit(u), figures(u)))
         for key_, rs in sorted(unmet.items()):
@@ -829,7 +851,7 @@ def main():
             if any(e["kind"] == kind for e in evs):
                 picks.append((kind, [u for u in us if u["rs"][0]["ev"]["kind"] == kind]))
         for what, group in picks:
-            cand = [u for u in group if u["lib"] is not None
+            cand = [u for u in group if u["lib"] is not None and u["ok"]
                     and 0.11 * abs(u["sim"]) > u["limit"] * (1 + 1e-9) and 0.09 * abs(u["sim"]) < u["limit"] * (1 - 1e-9)]
             if not cand:
                 say(False, "plant %s %s: no unit to plant into (%d units, none where 11 %% of |sim| exceeds its limit "

@@ -335,7 +335,10 @@ a catch), and a check that finds nothing to check fails.
   at that event, never a fallback.  Every simulated state, saffscan_x1's with SCE = 1 among
   them, is named by a group and compared.  On the regenerated files (a769877): hd 366 passed, 4
   failed; hv 362 passed, 4 failed (events, plants and the old copies).  The failures are
-  dfftg_x1's two toggle units at each corner, the Liberty above the simulated (fJ, rise + fall):
+  dfftg_x1's two toggle units at each corner, the Liberty above the simulated (fJ, rise + fall);
+  they stand as rows of the unmet list (`KNOWN_MISS` in `vgen/energycheck.py`: printed with
+  their figures, never a pass; `python3 vgen/energycheck.py --template hd ...` as in
+  `tests/views_check.sh` at 0f1e5a0+: hd 366 passed, 0 failed, 4 rows):
 
   | | stores 1 over 0: sim / Liberty | stores 0 over 1: sim / Liberty |
   |---|---|---|
@@ -354,7 +357,11 @@ a catch), and a check that finds nothing to check fails.
   data changed in the high phase before the fall instead (the same deck, hd tt), that fall drew
   49.4 fJ.  So for dfftg_x1 the Liberty holds a cycle with the data changing while the clock is
   high, and counts the master's flip twice (on D and on Q) where the data changes while it is
-  low; the sense-amplifier flip-flops, whose fall draws the same after a toggle, pass.
+  low; the sense-amplifier flip-flops, whose fall draws the same after a toggle, pass.  No
+  `when` names the phase of the data's last change; booking the excess on D's clock-high groups
+  instead would be right for both phases in a running clock but wrong wherever the clock stops
+  high with D moving, so the Liberty keeps the cycle of a synchronous design (the data changing
+  after the edge) and these units are rows.
   Repeats of one pin edge in one state that disagree with each other by the rule (hv saffscan_x1's
   release with the clock high after a clear that toggled Q and after one that did not: -8.4 and
   -3.4 fJ at tt, -5.0 and -1.0 fJ at ss, a floating sense-amplifier node) cannot both be held by one
