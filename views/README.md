@@ -338,7 +338,7 @@ a catch), and a check that finds nothing to check fails.
   dfftg_x1's two toggle units at each corner, the Liberty above the simulated (fJ, rise + fall);
   they stand as rows of the unmet list (`KNOWN_MISS` in `vgen/energycheck.py`: printed with
   their figures, never a pass; `python3 vgen/energycheck.py --template hd ...` as in
-  `tests/views_check.sh` at 0f1e5a0+: hd 366 passed, 0 failed, 4 rows):
+  `tests/views_check.sh` at da489ff: hd 366 passed, 0 failed, 4 rows):
 
   | | stores 1 over 0: sim / Liberty | stores 0 over 1: sim / Liberty |
   |---|---|---|
