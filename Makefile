@@ -6,17 +6,19 @@
 #   make faults          drop each compactor rule in turn, report which are load-bearing
 #   make test            the test suite (tests/run.sh)
 SHELL := /bin/bash
+# the project's Python is the package versatrack/ of this checkout (python3 -m versatrack.<sub>.<module>)
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 T ?= hd
-# cells of every template and the flip-flops, from the same sources on both
-# (hv saffscan_x1 keeps its latch-up tap column; docs/hv.md, docs/format.md)
-CELLS_BASE := inv_x1 inv_x4 buf_x2 xor2_x1 tiehi tielo tap fill1 fill2 fill4 decap4
-CELLS_FF := saffnand_x1 dfftg_x1 saffsym_x1 saffscan_x1
-CELLS_hd := $(CELLS_BASE) $(CELLS_FF)
-CELLS_hv := $(CELLS_BASE) $(CELLS_FF)
+# the cells of template T, in the order of its views, and its corners: its data
+# (templates/T.tcl: `cells`, `corners`) through the retargeter's export (retarget/export.tcl,
+# build/T/template.json; its make form build/T/template.mk gives CELLS_T, CELLS_T_<kind>,
+# VIEWS_CORNERS_T).  hv saffscan_x1 keeps its latch-up tap column (docs/hv.md, docs/format.md)
+TPLMK := build/$(T)/template.mk
+include $(TPLMK)
+$(TPLMK): templates/$(T).tcl retarget/export.tcl retarget/template.tcl $(wildcard cells/*.tcl) versatrack/io/template.py
+	@mkdir -p $(dir $@); python3 -m versatrack.io.template $(T) --make > $@.tmp && mv $@.tmp $@
 CELLS := $(CELLS_$(T))
-# the library's scope (what its users asked for; tests/unmet_scope.sh lists what is not built
-# yet): every cell on every template, at the corners tt, ss and ff
-SCOPE_CELLS := $(CELLS_BASE) $(CELLS_FF) pufsa_x1 pufsram_x1 arbstage_x1 arblatch_x1 trngsa_x1
+SCOPE_CELLS := $(CELLS) pufsa_x1 pufsram_x1 arbstage_x1 arblatch_x1 trngsa_x1
 SCOPE_CORNERS := tt ss ff
 SCOPE_MACROS := puf_array
 # cells with a logic function checked against models/<cell>.v after extraction
@@ -24,7 +26,7 @@ B := build/$(T)
 LIB := vtr_$(T)
 RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(RC)
-RETARGET := $(wildcard retarget/*.tcl retarget/*.py) templates/$(T).tcl
+RETARGET := $(wildcard retarget/*.tcl) versatrack/writers/gds_post.py versatrack/io/gdsutil.py templates/$(T).tcl
 
 GDS := $(CELLS:%=$(B)/gds/$(LIB)__%.gds)
 TEMPLATES := hd hv
@@ -58,14 +60,14 @@ $(B)/gds/$(LIB)__%.gds: cells/%.tcl $(RETARGET)
 	@mkdir -p $(B)/log
 	@VTR_TEMPLATE=templates/$(T).tcl VTR_CELL=$< VTR_OUT=$(B) $(MAGIC) retarget/vtr.tcl </dev/null >$(B)/log/$*.build 2>&1 \
 	  || { grep -E "vtr:|ERROR|line" $(B)/log/$*.build >&2; exit 1; }
-	@python3 retarget/gds_post.py $@ $(B)/gds/$(LIB)__$*.implants
+	@python3 -m versatrack.writers.gds_post $@ $(B)/gds/$(LIB)__$*.implants
 	@grep "^vtr:" $(B)/log/$*.build
 
 cell: $(B)/gds/$(LIB)__$(C).gds
 
-views/$(T)/widths.csv: $(GDS) signoff/widths.py
+views/$(T)/widths.csv: $(GDS) versatrack/writers/widths.py
 	@mkdir -p views/$(T)
-	python3 signoff/widths.py $(T) $(CELLS) > $@.tmp && mv $@.tmp $@
+	python3 -m versatrack.writers.widths $(T) $(CELLS) > $@.tmp && mv $@.tmp $@
 	@cat $@
 
 # ---- sign-off: each check leaves a one-line result in $(B)/so/<cell>.<check>
@@ -82,16 +84,16 @@ $(B)/lvs/$(LIB)__%.spice: $(B)/gds/$(LIB)__%.gds
 $(SO)/%.lvs: $(B)/lvs/$(LIB)__%.spice schematics/$(T)/$(LIB)__%.cdl
 	@mkdir -p $(SO); signoff/lvs.sh $(T) $* > $@ 2>&1 || true; tail -1 $@
 
-$(SO)/%.sim_tt: $(B)/lvs/$(LIB)__%.spice char/funcsim.py char/seqsim.py char/simopts.py char/template.py templates/$(T).tcl
-	@mkdir -p $(SO); python3 char/funcsim.py --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner tt --out $(B)/sim/$*_tt.log > $@.log 2>&1; \
+$(SO)/%.sim_tt: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/sim/options.py versatrack/io/template.py templates/$(T).tcl
+	@mkdir -p $(SO); python3 -m versatrack.signoff.funcsim --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner tt --out $(B)/sim/$*_tt.log > $@.log 2>&1; \
 	  r=$$(tail -1 $@.log); echo "sim_tt $(LIB)__$* $$r" > $@; cat $@
-$(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice char/funcsim.py char/seqsim.py char/simopts.py char/template.py templates/$(T).tcl
-	@mkdir -p $(SO); python3 char/funcsim.py --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner ss --out $(B)/sim/$*_ss.log > $@.log 2>&1; \
+$(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/sim/options.py versatrack/io/template.py templates/$(T).tcl
+	@mkdir -p $(SO); python3 -m versatrack.signoff.funcsim --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner ss --out $(B)/sim/$*_ss.log > $@.log 2>&1; \
 	  r=$$(tail -1 $@.log); echo "sim_ss $(LIB)__$* $$r" > $@; cat $@
 
 # row length between tap cells in a block: twice the tapcell distance of flow/cfg/<T>.cfg
 ARR_TAPPITCH := $(shell echo $$((2 * $$(sed -n 's/^TAP_DIST=//p' flow/cfg/$(T).cfg))))
-ARR_H = $(shell python3 char/template.py $(T) height 1000)
+ARR_H = $(shell python3 -m versatrack.io.template $(T) height 1000)
 ARR_SEED ?= 1
 # hv: a 1-site fill never stands between two taps: its HVNTM alone (0.55 um) would be under
 # hvntm.1 (0.7 um) (docs/hv.md "HVNTM"; tests/run.sh plants the pair and sees it fail)

@@ -19,7 +19,7 @@ echo "$LEFS" > "$SNAP/lefs.txt"
 TAPCOLS=$(tap_columns "$SNAP"/*.gds 2>&1) \
   || { echo "block FAIL: $TAPCOLS"; exit 1; }
 [ -n "$TAPCOLS" ] && echo "block: cells with a tap column: $(echo $TAPCOLS)"
-python3 "$ROOT/flow/gen_block.py" "$T" "$SNAP" "$FB/blk.v" $CELLS \
+python3 -m versatrack.writers.gen_block "$T" "$SNAP" "$FB/blk.v" $CELLS \
   || { echo "block FAIL: netlist generator"; exit 1; }
 LIBTT=$(need_lib tt) || { echo "block FAIL: no Liberty"; exit 1; }
 cp "$LIBTT" "$SNAP/"; LIBTT=$SNAP/$(basename "$LIBTT")

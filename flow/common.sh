@@ -1,5 +1,6 @@
 # sourced by flow/*.sh: ROOT, template config, library views.  usage: . flow/common.sh T
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 T=${1:?template}
 : "${PDK_ROOT:?PDK_ROOT not set}"
 : "${FLOW_HOME:?FLOW_HOME not set (the OpenROAD-flow-scripts flow folder: the RC rules of its sky130hd platform)}"
@@ -9,6 +10,11 @@ CFG=$ROOT/flow/cfg/$T.cfg
 [ -n "${UTIL_OVERRIDE:-}" ] && UTIL=$UTIL_OVERRIDE
 [ -n "${CORE_MIN_OVERRIDE:-}" ] && CORE_MIN=$CORE_MIN_OVERRIDE
 LIB=vtr_$T
+# the Liberty files of the views' tt and ss corners (templates/<T>.tcl `corners`)
+for s in tt ss; do
+  c=$(python3 -m versatrack.io.template "$T" --section $s) || { echo "flow: no $s corner of template $T" >&2; exit 2; }
+  [ $s = tt ] && LIB_TT=${LIB}__$c.lib || LIB_SS=${LIB}__$c.lib
+done
 # Magic rules on layers Magic derives itself, not read from GDS (templates/<T>.tcl magic_derived)
 MAGIC_DERIVED=$(sed -n 's/^[[:space:]]*magic_derived {\(.*\)}.*/\1/p' "$ROOT/templates/$T.tcl")
 B=$ROOT/build/$T
@@ -20,7 +26,7 @@ TOP=${LIB}_blk
 if [ -n "${TECHLEF_DERIVE:-}" ]; then
   TECHLEF=$FB/$T.tlef
   if [ ! -s "$TECHLEF" ] || [ "$TECHLEF_BASE" -nt "$TECHLEF" ] || [ "$CFG" -nt "$TECHLEF" ]; then
-    mkdir -p "$FB"; python3 "$ROOT/flow/derive_tlef.py" "$TECHLEF_BASE" "$TECHLEF" $TECHLEF_DERIVE >/dev/null || exit 2
+    mkdir -p "$FB"; python3 -m versatrack.writers.derive_tlef "$TECHLEF_BASE" "$TECHLEF" $TECHLEF_DERIVE >/dev/null || exit 2
   fi
 fi
 # Liberty and library views: views/T (VIEWS overrides the folder, e.g. for a trial)
@@ -45,6 +51,6 @@ cell_spice() {
 # cells with their own tap column (flow/tap_columns.py): "CELL OFFSET_UM" lines for the cell
 # GDS given; the site width from templates/<T>.tcl.  usage: tap_columns GDS...
 tap_columns() {
-  local site; site=$(python3 "$ROOT/char/template.py" "$T" site_w 1000) || return 1
+  local site; site=$(python3 -m versatrack.io.template "$T" site_w 1000) || return 1
   klayout -b -r "$ROOT/flow/tap_columns.py" -rd gds="$*" -rd tap="${LIB}__$TAP" -rd site="$site"
 }

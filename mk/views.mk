@@ -6,10 +6,8 @@
 #   make views-times T=hd   characterization on all cores and on 2 (taskset -c 0,1) -> reports/char_times_T.txt
 #   make views-seqtest T=hd sequential code paths on the test flip-flop tests/cases/vtr_hd__tdffr_x1.cdl
 #   make views-check T=hd   tests/views_check.sh (PASS/FAIL lines)
-# Corners per template (name = the kit's; ff_n40C_1v95 is supported but left out:
-# with it the hd characterization does not fit the 60-minute CI on 2 cores); VIEWS_GRID 7 (7x7 tables) or 5.
-VIEWS_CORNERS_hd := tt_025C_1v80 ss_100C_1v60
-VIEWS_CORNERS_hv := tt_025C_3v30 ss_100C_3v00
+# Corners: the template's corners marked for the views (templates/<T>.tcl `corners`, views 1; ff is
+# known but left out: with it the hd characterization does not fit the 60-minute CI on 2 cores); VIEWS_GRID 7 (7x7 tables) or 5.
 VIEWS_CORNERS ?= $(VIEWS_CORNERS_$(T))
 VIEWS_GRID ?= 7
 VIEWS_JOBS ?= $(shell nproc)
@@ -19,7 +17,7 @@ VCHAR := $(B)/char/.done
 VIEWS_LIBS := $(VIEWS_CORNERS:%=$(VB)/$(LIB)__%.lib)
 VIEWS_SMALL := $(VB)/$(LIB).lef $(VIEWS_LIBS) $(VB)/$(LIB).v $(VB)/$(LIB)_blackbox.v \
 	$(VB)/$(LIB).cdl $(VB)/$(LIB).spice
-CHAR_SRC := $(wildcard char/ngs.py char/simopts.py char/rcreduce.py char/cellinfo.py char/vchar.py char/funcsim.py char/sequential.json) \
+CHAR_SRC := $(wildcard versatrack/sim/ngspice.py versatrack/sim/options.py versatrack/char/rcreduce.py versatrack/char/cellinfo.py versatrack/char/vchar.py versatrack/signoff/funcsim.py versatrack/char/sequential.json) \
 	$(wildcard $(CELLS:%=models/%.v))
 PEXNET := $(CELLS:%=$(B)/pex/$(LIB)__%.spice)
 .PHONY: views views-build views-lef views-lib views-char views-v views-cdl views-ds views-times \
@@ -28,7 +26,7 @@ PEXNET := $(CELLS:%=$(B)/pex/$(LIB)__%.spice)
 views-build: $(VIEWS_SMALL) $(VB)/datasheets/.done
 views: views-build
 	@mkdir -p views/$(T)/datasheets reports
-	@python3 vgen/lef_pincheck.py $(VB)/$(LIB).lef $(B)/gds --areas | grep "area" | sed 's/^ *area //' > reports/pin_areas_$(T).txt
+	@python3 -m versatrack.checks.lef_pincheck $(VB)/$(LIB).lef $(B)/gds --areas | grep "area" | sed 's/^ *area //' > reports/pin_areas_$(T).txt
 	@cp $(VIEWS_SMALL) views/$(T)/
 	@cp $(VB)/datasheets/*.md views/$(T)/datasheets/
 	@echo "views: copied into views/$(T)/"
@@ -43,36 +41,36 @@ views-ds: $(VB)/datasheets/.done
 $(B)/pex/$(LIB)__%.spice: $(B)/lvs/$(LIB)__%.spice
 	@test -f $@
 
-$(VB)/$(LIB).lef: $(GDS) vgen/lef_lib.py char/template.py
+$(VB)/$(LIB).lef: $(GDS) versatrack/writers/lef_lib.py versatrack/io/template.py
 	@mkdir -p $(VB)
-	@python3 vgen/lef_lib.py $@ $(VIEWS_SITE) $(B)/gds $(CELLS:%=$(B)/lef/$(LIB)__%.lef)
+	@python3 -m versatrack.writers.lef_lib $@ $(VIEWS_SITE) $(B)/gds $(CELLS:%=$(B)/lef/$(LIB)__%.lef)
 
 $(VCHAR): $(PEXNET) $(CHAR_SRC)
 	@mkdir -p $(B)/char
-	@python3 char/vchar.py --template $(T) --cells "$(CELLS)" --corners "$(subst $() ,$(comma),$(VIEWS_CORNERS))" \
+	@python3 -m versatrack.char.vchar --template $(T) --cells "$(CELLS)" --corners "$(subst $() ,$(comma),$(VIEWS_CORNERS))" \
 	  --jobs $(VIEWS_JOBS) --grid $(VIEWS_GRID) --out $(B)/char > $(B)/char/vchar.log 2>&1; \
 	  rc=$$?; grep "ERROR" $(B)/char/vchar.log | head -5; tail -1 $(B)/char/vchar.log; exit $$rc
 	@touch $@
 comma := ,
 
-$(VB)/$(LIB)__%.lib: $(VCHAR) char/libwrite.py
+$(VB)/$(LIB)__%.lib: $(VCHAR) versatrack/writers/libwrite.py
 	@mkdir -p $(VB)
-	@python3 char/libwrite.py --template $(T) --corner $* --cells "$(CELLS)" --char $(B)/char --lef $(B)/lef -o $@
+	@python3 -m versatrack.writers.libwrite --template $(T) --corner $* --cells "$(CELLS)" --char $(B)/char --lef $(B)/lef -o $@
 
-$(VB)/$(LIB).v $(VB)/$(LIB)_blackbox.v: $(VB)/$(LIB)__$(firstword $(VIEWS_CORNERS)).lib vgen/verilog.py vgen/liberty.py
-	@python3 vgen/verilog.py --template $(T) --cells "$(CELLS)" --lib $< --info $(B)/char/run \
+$(VB)/$(LIB).v $(VB)/$(LIB)_blackbox.v: $(VB)/$(LIB)__$(firstword $(VIEWS_CORNERS)).lib versatrack/writers/verilog.py versatrack/io/liberty.py
+	@python3 -m versatrack.writers.verilog --template $(T) --cells "$(CELLS)" --lib $< --info $(B)/char/run \
 	  --out $(VB)/$(LIB).v --blackbox $(VB)/$(LIB)_blackbox.v
 
-$(VB)/$(LIB).cdl $(VB)/$(LIB).spice: $(VCHAR) vgen/cdl.py $(CELLS:%=schematics/$(T)/$(LIB)__%.cdl)
-	@python3 vgen/cdl.py --template $(T) --cells "$(CELLS)" --cdl $(VB)/$(LIB).cdl --spice $(VB)/$(LIB).spice --info $(B)/char/run
+$(VB)/$(LIB).cdl $(VB)/$(LIB).spice: $(VCHAR) versatrack/writers/cdl.py $(CELLS:%=schematics/$(T)/$(LIB)__%.cdl)
+	@python3 -m versatrack.writers.cdl --template $(T) --cells "$(CELLS)" --cdl $(VB)/$(LIB).cdl --spice $(VB)/$(LIB).spice --info $(B)/char/run
 
 $(B)/pic/%.png: $(B)/gds/$(LIB)__%.gds vgen/gds_png.py
 	@mkdir -p $(B)/pic
 	@klayout -b -r vgen/gds_png.py -rd gds=$(abspath $<) -rd out=$(abspath $@) -rd width=480 >/dev/null
 
-$(VB)/datasheets/.done: $(VIEWS_LIBS) $(CELLS:%=$(B)/pic/%.png) vgen/datasheet.py views/$(T)/widths.csv
+$(VB)/datasheets/.done: $(VIEWS_LIBS) $(CELLS:%=$(B)/pic/%.png) versatrack/writers/datasheet.py views/$(T)/widths.csv
 	@mkdir -p $(VB)/datasheets
-	@python3 vgen/datasheet.py --template $(T) --cells "$(CELLS)" --corners "$(VIEWS_CORNERS)" \
+	@python3 -m versatrack.writers.datasheet --template $(T) --cells "$(CELLS)" --corners "$(VIEWS_CORNERS)" \
 	  --libdir $(VB) --char $(B)/char --out $(VB)/datasheets
 	@touch $@
 
@@ -93,5 +91,5 @@ views-check:
 # copy of the 743c6c8 views (tests/cases/views_743c6c8), and each corner's own max_capacitance
 .PHONY: liberty-tables
 liberty-tables:
-	@python3 vgen/libtables.py constraints $(foreach c,$(VIEWS_CORNERS),tests/cases/views_743c6c8/$(T)/$(LIB)__$(c).lib views/$(T)/$(LIB)__$(c).lib)
-	@python3 vgen/libtables.py maxcap $(VIEWS_CORNERS:%=views/$(T)/$(LIB)__%.lib)
+	@python3 -m versatrack.checks.libaudit tables constraints $(foreach c,$(VIEWS_CORNERS),tests/cases/views_743c6c8/$(T)/$(LIB)__$(c).lib views/$(T)/$(LIB)__$(c).lib)
+	@python3 -m versatrack.checks.libaudit tables maxcap $(VIEWS_CORNERS:%=views/$(T)/$(LIB)__%.lib)

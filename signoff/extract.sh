@@ -5,6 +5,7 @@ set -u
 [ $# -ge 2 ] && [ $# -le 3 ] || { echo "$usage" >&2; exit 2; }
 : "${PDK_ROOT:?PDK_ROOT not set}"
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
+export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 T=$1; CELL=$2
 MAGDIR=$(realpath -m "${3:-$ROOT/build/$T/mag}")
 DEFMAG=$ROOT/build/$T/mag
@@ -83,7 +84,7 @@ TCL
 # pointers, so with ASLR the element order and, now and then, the last printed digit of a
 # capacitance change from run to run (saffscan_x1 hd: RESET_B.n3 0.20255f / 0.20256f in 1 of
 # 6 runs).  The capacitors' order still differs between cells copied at other addresses;
-# signoff/pex_canon.py puts them in one order.
+# versatrack/signoff/pex_canon.py puts them in one order.
 NORAND="setarch $(uname -m) -R"
 $NORAND true 2>/dev/null || { echo "extract $NAME FAIL: cannot run without address randomization ($NORAND)"; exit 1; }
 runmagic() {   # script log: Magic in SLOT with the fixed environment
@@ -123,7 +124,7 @@ if [ -z "$fail" ]; then
   if [ -z "$pl" ] && grep -q '^port ' "$MAGDIR/$NAME.mag"; then fail="$fail no_ports"; fi
 fi
 # one order of the capacitors, whatever the folder (the same elements; see above)
-if [ -z "$fail" ]; then python3 "$ROOT/signoff/pex_canon.py" "$PEXOUT" || fail="$fail pex_canon"; fi
+if [ -z "$fail" ]; then python3 -m versatrack.signoff.pex_canon "$PEXOUT" || fail="$fail pex_canon"; fi
 dt=$(echo "$t1 - $t0" | bc)
 if [ -n "$fail" ]; then
   echo "extract $NAME FAIL:$fail (logs in $LOGDIR)"; exit 1

@@ -116,6 +116,27 @@ set ::vtr::tpl::T {
     # extracted netlist (char/seqsim.py): half clock period in ps (hd: 6 ns).
     seq_half_ps 6000
 
+    # Corners (the kit's names, as sky130_fd_sc_hd's Liberty files): the model section of the
+    # combined library, VDD in mV, the temperature in degrees C, and whether the library's
+    # views are made there (ff is known to the characterizer; with it the hd views do not fit
+    # the gate's 60 minutes on 2 cores).  Every script reads them from the retargeter's export
+    # (build/<T>/template.json, retarget/export.tcl), none keeps a copy.
+    corners {
+        tt_025C_1v80 {section tt vdd_mv 1800 temp_c 25  views 1}
+        ss_100C_1v60 {section ss vdd_mv 1600 temp_c 100 views 1}
+        ff_n40C_1v95 {section ff vdd_mv 1950 temp_c -40 views 0}
+    }
+
+    # The library's cells, in the order of its views, each with its kind: logic (a function of
+    # its inputs), tie (a constant), physical (no function: taps, fills, decaps), seq (clocked,
+    # its next state from its model); the kit cell each stands beside and its description are
+    # in its source (cells/<cell>.tcl, `cell ... -kit ... -desc ...`).
+    cells {
+        inv_x1 logic  inv_x4 logic  buf_x2 logic  xor2_x1 logic  tiehi tie  tielo tie
+        tap physical  fill1 physical  fill2 physical  fill4 physical  decap4 physical
+        saffnand_x1 seq  dfftg_x1 seq  saffsym_x1 seq  saffscan_x1 seq
+    }
+
     # Compactor spacing table: one kit rule per entry {name layerA layerB value exempt}.
     # exempt: "net" = shapes of one net may touch; "island" = same diffusion island.
     spacing {

@@ -160,6 +160,24 @@ set ::vtr::tpl::T {
     # left Q_N moving 60 mV over the last 0.5 ns (limit 0.02 VDD).
     seq_half_ps 9000
 
+    # Corners (the kit's naming, process_temperature_voltage): the model section of the
+    # combined library (g5v0d10v5 devices), VDD in mV, the temperature in degrees C, and
+    # whether the library's views are made there.  Every script reads them from the
+    # retargeter's export (build/<T>/template.json, retarget/export.tcl), none keeps a copy.
+    corners {
+        tt_025C_3v30 {section tt vdd_mv 3300 temp_c 25  views 1}
+        ss_100C_3v00 {section ss vdd_mv 3000 temp_c 100 views 1}
+        ff_n40C_3v60 {section ff vdd_mv 3600 temp_c -40 views 0}
+    }
+
+    # The library's cells, in the order of its views, each with its kind (as templates/hd.tcl);
+    # the same sources as hd (saffscan_x1 keeps its latch-up tap column here: docs/hv.md).
+    cells {
+        inv_x1 logic  inv_x4 logic  buf_x2 logic  xor2_x1 logic  tiehi tie  tielo tie
+        tap physical  fill1 physical  fill2 physical  fill4 physical  decap4 physical
+        saffnand_x1 seq  dfftg_x1 seq  saffsym_x1 seq  saffscan_x1 seq
+    }
+
     # Compactor spacing table: one kit rule per entry {name layerA layerB value exempt}.
     # exempt: "net" = shapes of one net may touch; "island" = same diffusion island.
     spacing {

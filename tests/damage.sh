@@ -6,6 +6,7 @@
 # Prints one line per damage: "PASS  damage N (...): caught by CHECK" or "FAIL ...".
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
+export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 T=${T:-hd}; LIB=vtr_$T
 SEED=${DAMAGE_SEED:-1}      # fixed default; another value picks other cells
 echo "damage seed $SEED (DAMAGE_SEED=$SEED tests/damage.sh reproduces this run)"
@@ -122,7 +123,7 @@ else bad "damage 7a (schematic width of $C7): LVS said '$l'"; fi
 # ---- 7b. the Verilog model's function inverted: post-extraction simulation
 C8=$(pick inv_x1 buf_x2 xor2_x1)
 sed -E 's/assign +([A-Z]+) *= *(.*);/assign \1 = ~(\2);/' models/$C8.v > $D/$C8.v
-if python3 char/funcsim.py --template $T --cell $C8 --netlist build/$T/pex/${LIB}__$C8.spice --corner tt --model $D/$C8.v --out $D/sim_$C8.log >/dev/null 2>&1; then
+if python3 -m versatrack.signoff.funcsim --template $T --cell $C8 --netlist build/$T/pex/${LIB}__$C8.spice --corner tt --model $D/$C8.v --out $D/sim_$C8.log >/dev/null 2>&1; then
   bad "damage 7b (model of $C8 inverted): the simulation passed"
 else ok "damage 7b (model of $C8 inverted): caught by the post-extraction simulation"; fi
 # ---- 8. hv: the HVNTM band's top (templates/hv.tcl hvntm_band y2) one grid step (5 nm) under

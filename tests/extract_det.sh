@@ -35,7 +35,8 @@ ROOTS="r x/r2 xxxxxxxxxxxxx/yyyyyyyyyyyyyyyyy/r3 $(printf 'z%.0s' $(seq 1 61))/r
 PADS="0 97 1000 3000"
 mkroot() {   # scratch root $1
   mkdir -p "$1/signoff" "$1/build/$T" "$1/log"
-  for f in extract.sh pex_canon.py; do ln -s "$ROOT/signoff/$f" "$1/signoff/$f"; done
+  ln -s "$ROOT/signoff/extract.sh" "$1/signoff/extract.sh"
+  ln -s "$ROOT/versatrack" "$1/versatrack"          # pex_canon (python3 -m versatrack.signoff.pex_canon)
   ln -s "$REF/mag" "$1/build/$T/mag"
 }
 

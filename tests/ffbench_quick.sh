@@ -1,10 +1,11 @@
 #!/bin/bash
-# CI entry for the flip-flop bench (char/ffbench.py --quick: tt, load two
+# CI entry for the flip-flop bench (versatrack/char/ffbench.py --quick: tt, load two
 # vtr_hd__inv_x1, every flip-flop plus sky130_fd_sc_hd__dfxtp_1).
 # usage: tests/ffbench_quick.sh [extra ffbench options, e.g. --jobs 2]
 # Prints PASS/FAIL lines and closes with "N passed, N failed"; exit 1 on a failure.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
+export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 C2Q_MAX_PS=${C2Q_MAX_PS:-1000}     # sanity bound on clock-to-Q at tt with two inverters
 P=0; F=0
 ok()  { echo "PASS  $*"; P=$((P+1)); }
@@ -16,7 +17,7 @@ fi
 OUT=build/ffbench/quick
 rm -f $OUT/flipflops_all.csv $OUT/ffbench.log
 t0=$(date +%s)
-python3 char/ffbench.py --quick "$@" >build/ffbench_quick.log 2>&1; rc=$?
+python3 -m versatrack.char.ffbench --quick "$@" >build/ffbench_quick.log 2>&1; rc=$?
 dt=$(( $(date +%s) - t0 ))
 if [ $rc = 0 ] && [ -s $OUT/flipflops_all.csv ]; then
   ok "ffbench --quick ran ($dt s wall, $(grep -o '[0-9]* worker jobs' $OUT/ffbench.log))"

@@ -8,6 +8,7 @@
 # exit status of every stage is a verdict of its own.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
+export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 T=${1:-hd}
 export THREADS=${THREADS:-2}
 P=0; F=0
@@ -249,7 +250,7 @@ if [ $blk = 1 ]; then
     # the flip-flops' power as OpenSTA reads the committed Liberty in the routed block (flow/sta.tcl:
     # per kind the mean internal power per instance, at the block's activity) against the
     # simulation of one flip-flop of that kind at the kind's mean D activity and Q load
-    # (vgen/stapower.py ffpower, its tolerance); a copy of each figure 1.11 and 0.89 times the
+    # (versatrack/checks/stapower.py ffpower, its tolerance); a copy of each figure 1.11 and 0.89 times the
     # simulated must fail, 1.09 and 0.91 pass (the simulation reused)
     if grep -qx "kind=reg" "$FB/sta.sum"; then
       nk=0; NFF=$(grep -c 'ff ("IQ"' "$VIEWS/$LIB_TT" 2>/dev/null)
@@ -257,13 +258,13 @@ if [ $blk = 1 ]; then
         pv() { sed -n "s/^power\.tt\.$ref\.$1=//p" "$FB/sta.sum"; }
         cell=${ref#vtr_${T}__}; PD=$B/flow_power/$cell; rm -rf "$PD"; mkdir -p "$PD"
         read -r dd uw <<< "$(python3 -c "print($(pv d_density)/1e9, $(pv internal)*1e6)" 2>/dev/null)"
-        ffp() { python3 vgen/stapower.py ffpower --template $T --corner tt --cell $cell --period $CLOCK_PERIOD \
+        ffp() { python3 -m versatrack.checks.stapower ffpower --template $T --corner tt --cell $cell --period $CLOCK_PERIOD \
                   --d-density "$dd" --d-duty "$(pv d_duty)" --load "$(pv q_load)" --out "$PD" "$@"; }
         ffp --sta-internal "${uw:-x}" > "$PD/out.txt" 2>&1; rc=$?
         l=$(grep -E "^(PASS|FAIL|UNMET)  ffpower" "$PD/out.txt")
         if [ $rc = 0 ] && [[ "$l" == "PASS  "* ]]; then ok "flow: tt power, ${l#PASS  } ($(pv instances) instances; D $(pv d_density) /s duty $(pv d_duty), Q load $(pv q_load) pF)"
         elif [ $rc = 0 ] && [[ "$l" == "UNMET  "* ]]; then
-          # a known miss of the library (vgen/stapower.py KNOWN_MISS), with its figures: a row
+          # a known miss of the library (versatrack/checks/stapower.py KNOWN_MISS), with its figures: a row
           IFS='|' read -r uw1 uw2 uw3 <<< "${l#UNMET  }"; unmet "block $TOP: $(echo $uw1)" "$(echo $uw2)" "$(echo $uw3) ($(pv instances) instances)"
         else bad "flow: tt power of $ref: exit $rc, ${l:-$(tail -1 "$PD/out.txt")}"; fi
         nk=$((nk+1))

@@ -6,6 +6,7 @@
 # usage: tests/run.sh [--quick]     (closing line: N passed, N failed)
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
+export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 # --quick (make ci-quick, a few minutes): build, determinism, source errors, hd sign-off and
 # the damaged copies; no hv, flip-flop bench, views regeneration, blocks or self-tests
 QUICK=0; [ "${1:-}" = --quick ] && QUICK=1
@@ -57,6 +58,10 @@ for f in tests/cases/bad_*.tcl; do
   if [ "$rc" != 0 ] && [[ "$msg" == *"$f:$want:"* ]] && [ "$n" = 0 ]; then ok "$(basename "$f"): ${msg#vtr: ERROR: }"; else bad "$(basename "$f") rc=$rc files=$n msg=$msg"; fi
 done
 
+stage "Python package"
+# no sys.path anywhere, the independent checks import versatrack.io and versatrack.sim only
+suite "package floor (tests/package_check.sh)" tests/package_check.sh
+
 for T in $TEMPLATES; do
 stage "sign-off $T (DRC between taps and in arrays, LVS, extracted simulation tt/ss)"
 t0=$(date +%s)
@@ -92,7 +97,7 @@ apart=$(make -s --no-print-directory T=$T arr-apart)
 if [ -n "$apart" ]; then
   set -- $apart; X=vtr_${T}__$1; N=vtr_${T}__$2; A=build/$T/apart; rm -rf $A; mkdir -p $A
   klayout -b -r signoff/plainarr.py -rd lef="$PWD/views/$T/vtr_$T.lef" -rd gds="$PWD/build/$T/gds/$X.gds $PWD/build/$T/gds/$N.gds" \
-    -rd cells="$X" -rd tap=$N -rd height=$(python3 char/template.py $T height 1000) -rd pitch=$(make -s --no-print-directory T=$T arr-pitch) -rd mode=tb -rd out=$PWD/$A > $A/plainarr.log 2>&1
+    -rd cells="$X" -rd tap=$N -rd height=$(python3 -m versatrack.io.template $T height 1000) -rd pitch=$(make -s --no-print-directory T=$T arr-pitch) -rd mode=tb -rd out=$PWD/$A > $A/plainarr.log 2>&1
   l=$(signoff/drc_klayout.sh $A/tb_$X.gds tb_$X 2>&1); n=$(echo "$l" | awk '$1=="klayout_drc"{print $3; exit}')
   if [ "${n:-0}" -gt 0 ] 2>/dev/null; then
     ok "$T: [$2][$1][$2] fails the kit deck as the arrangements' apart rule says ($(echo "$l" | sed -n 2,3p | tr -s ' ' | tr '\n' ';'))"
@@ -102,7 +107,7 @@ fi
 # a second extraction of every cell, in another folder, gives byte-identical netlists
 suite "extraction determinism $T (tests/extract_det.sh)" env EXTDET_JOBS=$J tests/extract_det.sh $T
 stage "widths $T"
-if python3 signoff/widths.py $T $CELLS >/dev/null; then ok "$T: no compacted cell wider than its uncompacted placement"; else bad "$T: width check"; fi
+if python3 -m versatrack.writers.widths $T $CELLS >/dev/null; then ok "$T: no compacted cell wider than its uncompacted placement"; else bad "$T: width check"; fi
 git diff --quiet -- views/$T/widths.csv 2>/dev/null && ok "views/$T/widths.csv equals the regenerated one" || bad "views/$T/widths.csv differs from the regenerated one"
 done
 T=hd; CELLS=$(cells_of $T)
@@ -114,7 +119,7 @@ T=hd; CELLS=$(cells_of $T)
 # sub-suites print "PASS  ...", "FAIL  ..." and "UNMET  ..." lines and a closing line
 # "N passed, N failed"; tests/lib/gate.sh judge() counts each line and judges the exit
 # the flip-flop bench at one corner and load: needs the extracted flip-flops
-[ $QUICK = 0 ] && suite "flip-flop bench, tt, two inv_x1 loads (char/ffbench.py --quick)" tests/ffbench_quick.sh
+[ $QUICK = 0 ] && suite "flip-flop bench, tt, two inv_x1 loads (versatrack/char/ffbench.py --quick)" tests/ffbench_quick.sh
 suite "damaged copies" tests/damage.sh
 if [ $QUICK = 0 ]; then
 # the views of every template, regenerated from the extracted cells and compared with

@@ -1,5 +1,5 @@
 #!/bin/bash
-# Self-test of the sequential mode of char/funcsim.py (char/seqsim.py): the four
+# Self-test of the sequential mode of versatrack/signoff/funcsim.py (versatrack/signoff/seqsim.py): the four
 # flip-flop schematics must PASS at each corner; wrong models and broken netlists
 # must FAIL, for the reason named.  Usage: tests/seqsim_selftest.sh [corner...]   (default: tt ss)
 # env SELFTEST_JOBS: parallel funcsim runs (default 2); SEQSIM_SCHEM, SEQSIM_MODELS: the
@@ -8,6 +8,7 @@
 # unless every designed case ran as expected.
 set -u
 cd "$(dirname "$0")/.."
+export PYTHONPATH="$PWD${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 CORNERS=${*:-tt ss}
 J=${SELFTEST_JOBS:-2}
 [[ "$J" =~ ^[1-9][0-9]*$ ]] || { echo "SELFTEST_JOBS must be a positive integer, got '$J'" >&2; exit 2; }
@@ -79,7 +80,7 @@ run1() {  # n expect label reason-regex args...
   # one run folder per job: funcsim's run folder is named by cell and corner only
   rm -rf "$OUT/$lab"; mkdir -p "$OUT/$lab"
   local log=$OUT/$lab/$lab.log s=$(date +%s.%N)
-  python3 char/funcsim.py --template hd "$@" --out $log > $OUT/$lab/stdout 2>&1
+  python3 -m versatrack.signoff.funcsim --template hd "$@" --out $log > $OUT/$lab/stdout 2>&1
   local rc=$?
   local dt=$(echo "$(date +%s.%N) - $s" | bc)
   # a verdict needs the log written to its end (a crash leaves none) with the expected last line

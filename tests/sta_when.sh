@@ -3,7 +3,7 @@
 # saffscan_x1 in a row, launch Q to the capture flip-flop's D (and to its SCE), the other pins of
 # the capture flip-flop set by set_case_analysis, held by the library's tie cells, or left free.  OpenSTA's "library setup time" /
 # "library hold time" of each check is compared with every group of that pin in the Liberty,
-# interpolated here (vgen/liberty.py) at the slews OpenSTA reports, and with the rule:
+# interpolated here (versatrack/io/liberty.py) at the slews OpenSTA reports, and with the rule:
 #   a `when` group is used unless its condition is false under the case analysis; the group
 #   without `when` is used unless some `when` is true; of the groups used, the largest value.
 # Run on the Liberty itself and on planted copies (first line a comment saying so) in which one
@@ -14,6 +14,7 @@
 # usage: tests/sta_when.sh [T] [LIBERTY] [WORKDIR]     (default hd, views/T's tt file, build/T/sta_when)
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
+export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 T=${1:-hd}
 LIBF=${2:-$(ls $ROOT/views/$T/vtr_${T}__tt_*.lib 2>/dev/null | head -1)}
 W=${3:-$ROOT/build/$T/sta_when}
@@ -23,8 +24,7 @@ command -v sta >/dev/null || { echo "FAIL  no sta on PATH"; echo "sta_when: 0 pa
 python3 - "$ROOT" "$T" "$LIBF" "$W" <<'PY'
 import itertools, os, re, subprocess, sys
 ROOT, T, LIBF, W = sys.argv[1:5]
-sys.path.insert(0, os.path.join(ROOT, "vgen"))
-import liberty  # noqa: E402
+from versatrack.io import liberty  # noqa: E402
 
 CELL = "vtr_%s__saffscan_x1" % T
 CLK_SLEW = 0.2          # ns, set_clock_transition: inside the tables' index (0.01 .. 1.5)

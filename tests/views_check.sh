@@ -6,6 +6,7 @@
 # reset and scan, whose tables the checks below cover).
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
+export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 T=${1:-hd}; LIB=vtr_$T; B=build/$T; VB=$B/views; V=views/$T
 P=0; F=0
 ok()  { echo "PASS  $*"; P=$((P+1)); }
@@ -22,7 +23,7 @@ planted() {   # original copy what: a planted copy must exist and differ from it
 
 # ---- worker slots: the library characterization (make views-build), the test flip-flop
 # (tests/views_seqtest.sh, started first, in the background: it is the longest part) and the
-# re-simulations share VIEWS_JOBS ngspice workers through a FIFO of tokens (char/vchar.py Tokens)
+# re-simulations share VIEWS_JOBS ngspice workers through a FIFO of tokens (versatrack/char/vchar.py Tokens)
 J=${VIEWS_JOBS:-$(nproc)}; export VIEWS_JOBS=$J
 mkfifo $TMP/tokens; exec 9<>$TMP/tokens; head -c $J /dev/zero | tr '\0' + >&9
 export VCHAR_TOKENS=$ROOT/$TMP/tokens
@@ -40,7 +41,7 @@ else bad "make views-build T=$T ($TMP/make.log)"; tail -15 "$TMP/make.log"; wait
 # ---- committed = regenerated (numbers to the precision written in the committed file)
 for f in $LIB.lef $(for c in $CORNERS; do echo ${LIB}__$c.lib; done) $LIB.v ${LIB}_blackbox.v $LIB.cdl $LIB.spice; do
   if [ ! -f $V/$f ]; then bad "$V/$f is not committed"; continue; fi
-  if out=$(python3 vgen/cmpnum.py $V/$f $VB/$f); then ok "$V/$f equals the regenerated one"; else bad "$V/$f differs from the regenerated one: $(echo "$out" | head -3 | tr '\n' ' ')"; fi
+  if out=$(python3 -m versatrack.checks.cmpnum $V/$f $VB/$f); then ok "$V/$f equals the regenerated one"; else bad "$V/$f differs from the regenerated one: $(echo "$out" | head -3 | tr '\n' ' ')"; fi
 done
 # the comparison must notice a change of one unit in the last written digit of one Liberty number
 python3 - $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib $TMP/digit.lib <<'EOF2'
@@ -52,7 +53,7 @@ y = ("%." + str(d) + "f") % (float(x) + 2 * 10 ** -d)
 open(sys.argv[2], "w").write(t[:m.start(1)] + y + t[m.end(1):])
 EOF2
 if ! planted $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib $TMP/digit.lib "last-digit plant"; then :
-elif python3 vgen/cmpnum.py $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib $TMP/digit.lib >/dev/null; then bad "comparison did not notice a Liberty number changed by 2 units of its last digit"
+elif python3 -m versatrack.checks.cmpnum $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib $TMP/digit.lib >/dev/null; then bad "comparison did not notice a Liberty number changed by 2 units of its last digit"
 else ok "comparison notices a Liberty number changed by 2 units of its last digit"; fi
 for c in $CELLS; do
   if [ -f $V/datasheets/$c.md ] && cmp -s $V/datasheets/$c.md $VB/datasheets/$c.md; then ok "datasheet $c.md equals the regenerated one"
@@ -68,7 +69,7 @@ for c in $CELLS; do
   case $c in tap*) want="CLASS CORE WELLTAP ;";; fill*|decap*) want="CLASS CORE SPACER ;";; *) want="CLASS CORE ;";; esac
   [ "$(echo $cls)" = "$want" ] && ok "LEF $c: $want" || bad "LEF $c: '$cls', want '$want'"
 done
-if out=$(python3 vgen/lef_pincheck.py $V/$LIB.lef $B/gds); then ok "every LEF pin rectangle lies on its own pin's layout shape ($(echo "$out" | wc -l) cells)"
+if out=$(python3 -m versatrack.checks.lef_pincheck $V/$LIB.lef $B/gds); then ok "every LEF pin rectangle lies on its own pin's layout shape ($(echo "$out" | wc -l) cells)"
 else bad "LEF pin rectangles: $(echo "$out" | grep FAIL | head -3 | tr '\n' ' ')"; fi
 # every cut of every cell GDS is an OBS rectangle of the committed LEF, and no other (a router
 # reads the cells' cuts from the LEF alone); planted: a copy without one cut RECT of the cell
@@ -106,17 +107,17 @@ print(mac.group(1), m.group(2))
 EOF
 which=$(cat $TMP/moved.which)
 if ! planted $V/$LIB.lef $TMP/moved.lef "damage 4"; then :
-elif python3 vgen/lef_pincheck.py $TMP/moved.lef $B/gds >$TMP/moved.out; then bad "damage 4 (pin $which moved by 0.5 um in a LEF copy, seed $SEED): the pin check did not notice"
+elif python3 -m versatrack.checks.lef_pincheck $TMP/moved.lef $B/gds >$TMP/moved.out; then bad "damage 4 (pin $which moved by 0.5 um in a LEF copy, seed $SEED): the pin check did not notice"
 else ok "damage 4 (pin $which moved by 0.5 um in a LEF copy, seed $SEED): caught by the LEF pin check: $(grep FAIL $TMP/moved.out | head -1 | cut -c1-100)"; fi
 
 # ---- Liberty content
 for c in $CORNERS; do
   L=$V/${LIB}__$c.lib
-  if out=$(python3 vgen/libcheck.py --template $T --cells "$CELLS" $L); then ok "$L: $out"; else bad "$L: $out"; fi
+  if out=$(python3 -m versatrack.checks.libcheck --template $T --cells "$CELLS" $L); then ok "$L: $out"; else bad "$L: $out"; fi
 done
 sed '0,/max_capacitance : [^;]*;/s///' $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib > $TMP/nomaxcap.lib
 if ! planted $V/${LIB}__$(echo $CORNERS | cut -d' ' -f1).lib $TMP/nomaxcap.lib "missing max_capacitance plant"; then :
-elif python3 vgen/libcheck.py --template $T --cells "$CELLS" $TMP/nomaxcap.lib >/dev/null; then bad "Liberty check did not notice a missing max_capacitance"
+elif python3 -m versatrack.checks.libcheck --template $T --cells "$CELLS" $TMP/nomaxcap.lib >/dev/null; then bad "Liberty check did not notice a missing max_capacitance"
 else ok "Liberty check notices a missing max_capacitance"; fi
 # the check must notice a clock-to-output table with a negative entry (a measurement on the wrong
 # edge) and a constraint at the end of the search interval (a search that found no transition)
@@ -142,7 +143,7 @@ else:
 open(sys.argv[2], "w").write(t[:m.start(1)] + new + t[m.end(1):])
 EOF
     if ! planted $L1 $TMP/$dmg.lib "damage '$dmg'"; then :
-    elif out=$(python3 vgen/libcheck.py --template $T --cells "$CELLS" $TMP/$dmg.lib); then bad "Liberty check did not notice damage '$dmg'"
+    elif out=$(python3 -m versatrack.checks.libcheck --template $T --cells "$CELLS" $TMP/$dmg.lib); then bad "Liberty check did not notice damage '$dmg'"
     else
       case $dmg in neg) what='a negative clock-to-output delay' ;; end) what='a setup value at the end of the search interval' ;;
                    mpw) what='a minimum pulse width below the ramp of its slew' ;; esac
@@ -150,7 +151,7 @@ EOF
     fi
   done
 else bad "$L1 has no rising_edge arc: the damage cases neg, end and mpw have nothing to plant into"; fi
-# ---- Liberty definitions by readers of their own (vgen/libaudit.py, vgen/conscheck.py);
+# ---- Liberty definitions by readers of their own (versatrack/checks/libaudit.py, versatrack/checks/conscheck.py);
 # each must also fail on the copy of the 743c6c8 views (tests/cases/views_743c6c8), whose
 # max_capacitance was 200 fF, clock power and clear arcs unconditioned and hold tables swapped;
 # maxcap and when also on the copy of the 1455f9d views (tests/cases/views_1455f9d), whose tt
@@ -183,31 +184,31 @@ OLDS2=$(for c in $CORNERS; do echo $OLD2/${LIB}__$c.lib; done)
 # file carries its own limit); every pin's internal power one group without `when` or groups
 # covering every state once, clock power per value of next_state, clear arcs per state of the
 # clock, in each file
-out=$(python3 vgen/libaudit.py maxcap $LIBS); rc=$?
+out=$(python3 -m versatrack.checks.libaudit maxcap $LIBS); rc=$?
 if [ $rc = 0 ]; then while read -r l; do ok "maxcap: $l"; done <<<"$(echo "$out" | grep '^maxcap')"
 else bad "maxcap (exit $rc): $(echo "$out" | head -4 | tr '\n' ' ')"; fi
 for L in $LIBS; do
-  if out=$(python3 vgen/libaudit.py when $L); then ok "when: $(echo "$out" | tail -1)"; else bad "when $L: $(echo "$out" | head -4 | tr '\n' ' ')"; fi
+  if out=$(python3 -m versatrack.checks.libaudit when $L); then ok "when: $(echo "$out" | tail -1)"; else bad "when $L: $(echo "$out" | head -4 | tr '\n' ' ')"; fi
 done
 # the 743c6c8 copy: each audit must name that copy's defects (limits above today's fail the
 # upper side; the flip-flops' clock power lacks when, beside its unconditioned clear arcs and
 # setup/hold), and nothing else; an error of the check (exit 2: a missing file) is a failure,
 # never a catch
 for k in maxcap when; do
-  out=$(python3 vgen/libaudit.py catch $k $OLDS --ref $LIBS 2>&1); rc=$?
+  out=$(python3 -m versatrack.checks.libaudit catch $k $OLDS --ref $LIBS 2>&1); rc=$?
   if [ $rc = 0 ]; then while read -r l; do ok "$k names the defect of the 743c6c8 copy: $l"; done <<<"$out"
   else bad "$k on the 743c6c8 copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
 done
 # the 1455f9d copy: its tt file carried the ss limit; each pin more than 10 % below today's tt
 # limit must fail the lower side at tt, and nothing else may fail (its ss limits are today's)
-out=$(python3 vgen/libaudit.py catch maxcap $OLDS2 --ref $LIBS 2>&1); rc=$?
+out=$(python3 -m versatrack.checks.libaudit catch maxcap $OLDS2 --ref $LIBS 2>&1); rc=$?
 if [ $rc = 0 ]; then while read -r l; do ok "maxcap names the defect of the 1455f9d copy: $l"; done <<<"$out"
 else bad "maxcap on the 1455f9d copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
 # the 1455f9d copy (tests/cases/views_1455f9d): every input pin with an unconditioned power group
 # beside its per-state ones (the flip-flops' clocks, saffscan_x1's clear) named, and beside them
 # only the copy's other known defects (the clear power of Q and Q_N likewise, setup/hold without
 # a group per state)
-out=$(python3 vgen/libaudit.py catch when $OLDS2 --ref $LIBS 2>&1); rc=$?
+out=$(python3 -m versatrack.checks.libaudit catch when $OLDS2 --ref $LIBS 2>&1); rc=$?
 if [ $rc = 0 ]; then while read -r l; do ok "when names the defect of the 1455f9d copy: $l"; done <<<"$out"
 else bad "when on the 1455f9d copy (exit $rc): $(echo "$out" | head -3 | tr '\n' ' ')"; fi
 # plants in copies of the real files, read back through the same reader and check: one pin
@@ -219,9 +220,9 @@ else bad "when on the 1455f9d copy (exit $rc): $(echo "$out" | head -3 | tr '\n'
 # when groups
 SEED=${DAMAGE_SEED:-1}      # fixed default, printed with each plant (tests/damage.sh)
 for L in $LIBS; do
-  python3 vgen/libaudit.py plants maxcap $L $TMP/plants/$(basename $L .lib) $SEED >$TMP/plants_maxcap.out 2>&1
+  python3 -m versatrack.checks.libaudit plants maxcap $L $TMP/plants/$(basename $L .lib) $SEED >$TMP/plants_maxcap.out 2>&1
   pf_lines "libaudit (seed $SEED)" $? $TMP/plants_maxcap.out
-  python3 vgen/libaudit.py plants when $L $TMP/plants $SEED >$TMP/plants_when.out 2>&1
+  python3 -m versatrack.checks.libaudit plants when $L $TMP/plants $SEED >$TMP/plants_when.out 2>&1
   pf_lines "libaudit (seed $SEED)" $? $TMP/plants_when.out
 done
 # which `when` group of a setup/hold or clear arc OpenSTA applies, measured on two saffscan_x1
@@ -242,15 +243,15 @@ if [ "$T" = hd ]; then
   # the kit's own hd Liberty at tt meets the max_capacitance rule from both sides: the rule is
   # the kit's convention (its limits are set per corner, so its tt file stands alone)
   K=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-  if out=$(python3 vgen/libaudit.py maxcap $K); then ok "maxcap, the kit's tt Liberty: $(echo "$out" | tail -1 | cut -c1-160)"
+  if out=$(python3 -m versatrack.checks.libaudit maxcap $K); then ok "maxcap, the kit's tt Liberty: $(echo "$out" | tail -1 | cut -c1-160)"
   else bad "maxcap rejects the kit's tt Liberty: $(echo "$out" | tail -1)"; fi
   # the audits' hand-made cases, just past and just inside each limit (tests/cases/libaudit);
   # the self-test states its count of cases and fails on a missing fixture
-  python3 vgen/libaudit.py --selftest >$TMP/libaudit_selftest.out 2>&1
+  python3 -m versatrack.checks.libaudit --selftest >$TMP/libaudit_selftest.out 2>&1
   pf_lines "libaudit selftest:" $? $TMP/libaudit_selftest.out
   # ... and a missing fixture fails it (a copy of the cases folder without tiny.lib)
   mkdir -p $TMP/nocases
-  python3 vgen/libaudit.py --selftest $TMP/nocases >$TMP/nocases.out 2>&1; rc=$?
+  python3 -m versatrack.checks.libaudit --selftest $TMP/nocases >$TMP/nocases.out 2>&1; rc=$?
   if [ $rc != 0 ] && grep -q "^FAIL  libaudit selftest stopped: FileNotFoundError" $TMP/nocases.out; then
     ok "libaudit selftest without its fixture tiny.lib fails (exit $rc): $(grep -m1 '^FAIL' $TMP/nocases.out | cut -c7-120)"
   else bad "libaudit selftest without its fixture tiny.lib: exit $rc, $(tail -1 $TMP/nocases.out)"; fi
@@ -262,7 +263,7 @@ fi
 # the 743c6c8 copy (hold rise/fall exchanged) and the 1455f9d copy (saffscan_x1 SCE tables
 # made with D=0, SCD=1 only) must be caught, the latter at SCE in the state D&!SCD
 CS_SEED=${CONS_SEED:-1}
-python3 vgen/conscheck.py --template $T --seed $CS_SEED --jobs 2 $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib --old $OLD2/${LIB}__$c.lib; done) \
+python3 -m versatrack.checks.conscheck --template $T --seed $CS_SEED --jobs 2 $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib --old $OLD2/${LIB}__$c.lib; done) \
   --rundir $TMP/conscheck >$TMP/conscheck.out 2>&1; rc=$?
 bench_lines "constraints (seed $CS_SEED)" $TMP/conscheck.out $rc
 for c in $CORNERS; do
@@ -279,17 +280,17 @@ for c in $CORNERS; do
     ok "constraints: the copy of the 1455f9d views at $c is caught at saffscan_x1 SCE in the state D&!SCD"
   else bad "constraints: the 1455f9d copy at $c not caught at saffscan_x1 SCE [D&!SCD&RESET_B]: $(echo "${l:-no line}" | cut -c1-300)"; fi
 done
-# recovery and removal are characterized (char/vchar.py) but no deck of their own simulates them
+# recovery and removal are characterized (versatrack/char/vchar.py) but no deck of their own simulates them
 # yet: one row of the list of unmet figures per flip-flop with them
 for c in $(python3 -c "
-import sys; sys.path.insert(0, 'vgen'); import liberty
+from versatrack.io import liberty
 lg = liberty.parse(open('$V/${LIB}__$TT.lib').read())
 print(' '.join(c.args[0].split('__', 1)[1] for c in lg.find('cell')
                if any(t.attrs.get('timing_type') in ('recovery_rising', 'removal_rising') for p in c.find('pin') for t in p.find('timing'))))"); do
-  echo "UNMET  recovery and removal of $c | every Liberty entry type re-simulated by an independent bench | recovery_rising/removal_rising tables not re-simulated (vgen/conscheck.py covers setup and hold)"
+  echo "UNMET  recovery and removal of $c | every Liberty entry type re-simulated by an independent bench | recovery_rising/removal_rising tables not re-simulated (versatrack/checks/conscheck.py covers setup and hold)"
 done
 # a missing copy is an error of the check (exit 2), never a catch (no simulation is run)
-python3 vgen/conscheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_such_copy.lib \
+python3 -m versatrack.checks.conscheck --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_such_copy.lib \
   --rundir $TMP/conscheck_x >$TMP/cons_x.out 2>&1; rc=$?
 [ $rc = 2 ] && grep -q "^BAD input" $TMP/cons_x.out && ok "constraints: a missing --old copy is an error of the check (exit 2)" \
   || bad "constraints: a missing --old copy gave exit $rc: $(tail -1 $TMP/cons_x.out)"
@@ -299,22 +300,22 @@ python3 vgen/conscheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_s
 # the clock fall after it); the 743c6c8 copy (Q and Q_N both holding the event) must disagree at
 # every toggle, and the 1455f9d copy
 # (tests/cases/views_1455f9d: no internal_power on the data pins) must hold no data pin's energy
-python3 vgen/energycheck.py --template $T --seed $SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib \
+python3 -m versatrack.checks.energycheck --template $T --seed $SEED $(for c in $CORNERS; do echo --lib $V/${LIB}__$c.lib --old $OLD/${LIB}__$c.lib \
   --old-nodatapower $OLD2/${LIB}__$c.lib; done) --rundir $TMP/energycheck --jobs 2 >$TMP/energycheck.out 2>&1; rc=$?
 bench_lines "energy (seed $SEED)" $TMP/energycheck.out $rc
 # its input missing or holding nothing to check is an error, never a pass or a catch (no simulation)
-python3 vgen/energycheck.py --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_such_copy.lib \
+python3 -m versatrack.checks.energycheck --template $T --lib $V/${LIB}__$TT.lib --old $TMP/no_such_copy.lib \
   --rundir $TMP/energycheck_x >$TMP/energy_x.out 2>&1; rc=$?
 [ $rc = 2 ] && grep -q "^BAD input: cannot read" $TMP/energy_x.out && ok "energy: a missing --old copy is an error of the check (exit 2)" \
   || bad "energy: a missing --old copy gave exit $rc: $(tail -1 $TMP/energy_x.out)"
-python3 vgen/energycheck.py --template $T --lib $V/${LIB}__$TT.lib --cells no_such_cell \
+python3 -m versatrack.checks.energycheck --template $T --lib $V/${LIB}__$TT.lib --cells no_such_cell \
   --rundir $TMP/energycheck_x >$TMP/energy_x.out 2>&1; rc=$?
 [ $rc = 1 ] && grep -q "no flip-flop to check" $TMP/energy_x.out && ok "energy: nothing to check fails (exit 1)" \
   || bad "energy: nothing to check gave exit $rc: $(tail -1 $TMP/energy_x.out)"
 # ---- re-simulation: one arc per cell at an off-grid point, fresh ngspice deck, within 10% of the table
 # (with its plants: one seeded arc per corner x1.11/x0.89 of the simulated value must fail,
 # x1.09/x0.91 pass, rise and fall exchanged fail; copies through the same reader and comparison)
-python3 vgen/resim.py --template $T --lib $V/${LIB}__$TT.lib --lib $V/${LIB}__$SS.lib --rundir $TMP/resim \
+python3 -m versatrack.checks.resim --template $T --lib $V/${LIB}__$TT.lib --lib $V/${LIB}__$SS.lib --rundir $TMP/resim \
   --plants $SEED >$TMP/resim.out 2>&1
 rc=$?
 while read -r line; do
@@ -328,7 +329,7 @@ done
 grep -q "^ok " $TMP/resim.out || bad "re-sim ran no arc"
 [ $rc = 0 ] && ok "re-sim exit 0 ($(tail -1 $TMP/resim.out))" || bad "re-sim exit $rc ($(tail -1 $TMP/resim.out))"
 # damage 5: one delay table halved (the first cell_rise table of a cell picked with the
-# seed, the arc that vgen/resim.py re-simulates); the re-simulation must fail
+# seed, the arc that versatrack/checks/resim.py re-simulates); the re-simulation must fail
 python3 - "$V/${LIB}__$TT.lib" "$TMP/halved.lib" "$SEED" >$TMP/halved.which <<'EOF'
 import re, sys
 t = open(sys.argv[1]).read()
@@ -343,7 +344,7 @@ print(name)
 EOF
 first=$(cat $TMP/halved.which)
 if ! planted $V/${LIB}__$TT.lib $TMP/halved.lib "damage 5"; then :
-elif python3 vgen/resim.py --template $T --lib $TMP/halved.lib --cells "${first#${LIB}__}" --rundir $TMP/resim_h >$TMP/halved.out 2>&1; then
+elif python3 -m versatrack.checks.resim --template $T --lib $TMP/halved.lib --cells "${first#${LIB}__}" --rundir $TMP/resim_h >$TMP/halved.out 2>&1; then
   bad "damage 5 (cell_rise of $first halved in a Liberty copy, seed $SEED): the re-simulation did not notice"
 else ok "damage 5 (cell_rise of $first halved in a Liberty copy, seed $SEED): caught by the re-simulation: $(grep ^BAD $TMP/halved.out | head -1 | sed 's/.*: //')"; fi
 
@@ -359,19 +360,19 @@ elif tests/views_sta.sh $T "$CELLS" $TMP "$TT" $TMP/sta_broken $TMP/broken.lib >
   bad "sta check did not notice a broken Liberty"; else ok "sta check notices a broken Liberty"; fi
 
 # ---- Verilog: iverilog runs the models, specify arcs = Liberty arcs, black boxes compile
-if out=$(python3 vgen/vcheck.py --template $T --cells "$CELLS" --verilog $V/$LIB.v --blackbox $V/${LIB}_blackbox.v \
+if out=$(python3 -m versatrack.checks.vcheck --template $T --cells "$CELLS" --verilog $V/$LIB.v --blackbox $V/${LIB}_blackbox.v \
       --lib $V/${LIB}__$TT.lib --rundir $TMP/v 2>&1); then
   while read -r line; do ok "verilog: $line"; done <<<"$out"
 else echo "$out" | while read -r line; do echo "   $line"; done; bad "verilog: $(echo "$out" | grep -i 'fail\|error\|differ' | head -2 | tr '\n' ' ')"; fi
 grep -v '^    (A' $V/$LIB.v > $TMP/cut.v
 if ! planted $V/$LIB.v $TMP/cut.v "removed specify paths plant"; then :
-elif python3 vgen/vcheck.py --template $T --cells "$CELLS" --verilog $TMP/cut.v --blackbox $V/${LIB}_blackbox.v \
+elif python3 -m versatrack.checks.vcheck --template $T --cells "$CELLS" --verilog $TMP/cut.v --blackbox $V/${LIB}_blackbox.v \
       --lib $V/${LIB}__$TT.lib --rundir $TMP/v2 >$TMP/cut.out 2>&1; then bad "specify check did not notice removed paths"
 else ok "specify check notices removed specify paths"; fi
 if grep -q '\$width' $V/$LIB.v; then
   grep -v '\$width' $V/$LIB.v > $TMP/nowidth.v
   if ! planted $V/$LIB.v $TMP/nowidth.v "removed \$width plant"; then :
-  elif python3 vgen/vcheck.py --template $T --cells "$CELLS" --verilog $TMP/nowidth.v --blackbox $V/${LIB}_blackbox.v \
+  elif python3 -m versatrack.checks.vcheck --template $T --cells "$CELLS" --verilog $TMP/nowidth.v --blackbox $V/${LIB}_blackbox.v \
         --lib $V/${LIB}__$TT.lib --rundir $TMP/v3 >$TMP/nowidth.out 2>&1; then bad "specify check did not notice removed \$width checks"
   else ok "specify check notices removed \$width checks (min_pulse_width)"; fi
 else bad "$V/$LIB.v has no \$width check: the removed-\$width case has nothing to remove"; fi
@@ -397,13 +398,13 @@ if [ "${VIEWS_SEQTEST:-0}" != 0 ]; then
     echo "   seq: test flip-flop done $(cat $TMP/seqtest.time) s after the start"
   else echo "$out" | tail -20 | sed 's/^/   /'; bad "seq: $(echo "$out" | grep -i 'fail\|error\|BAD' | head -3 | tr '\n' ' ')"; fi
 fi
-# ---- power as OpenSTA reads it (vgen/stapower.py): every cell in scenarios of stated activity,
+# ---- power as OpenSTA reads it (versatrack/checks/stapower.py): every cell in scenarios of stated activity,
 # OpenSTA's report_power against an ngspice simulation of the extracted cell, on the regenerated
 # Liberty of every corner with its planted copies; each of its PASS/FAIL lines is one line here,
 # its closing counts must equal its lines and its exit status must be 0; a run on a missing and
 # on a garbled Liberty (reusing the simulations) must exit 1 (a FAIL, not a usage error or a pass)
 for c in $CORNERS; do
-  python3 vgen/stapower.py --template $T --corner $c --lib $VB/${LIB}__$c.lib --out $TMP/stapower --jobs $J --plants \
+  python3 -m versatrack.checks.stapower --template $T --corner $c --lib $VB/${LIB}__$c.lib --out $TMP/stapower --jobs $J --plants \
     >$TMP/stapower_$c.out 2>&1
   rc=$?; np=0; nf=0
   while IFS= read -r line; do
@@ -422,7 +423,7 @@ sed '0,/cell_rise (/s//cell_rise ((/' $VB/${LIB}__$TT.lib >$TMP/stapower_garbled
 rm -f $TMP/stapower_missing.lib
 for what in missing garbled; do
   if [ $what = garbled ] && ! planted $VB/${LIB}__$TT.lib $TMP/stapower_garbled.lib "stapower garbled Liberty"; then continue; fi
-  python3 vgen/stapower.py --template $T --corner $TT --lib $TMP/stapower_$what.lib --out $TMP/stapower --reuse >$TMP/stapower_$what.out 2>&1
+  python3 -m versatrack.checks.stapower --template $T --corner $TT --lib $TMP/stapower_$what.lib --out $TMP/stapower --reuse >$TMP/stapower_$what.out 2>&1
   rc=$?
   [ $rc = 1 ] && grep -q "^FAIL  " $TMP/stapower_$what.out && ok "stapower on a $what Liberty exits 1: $(grep -m1 '^FAIL  ' $TMP/stapower_$what.out | cut -c7-160)" \
     || bad "stapower on a $what Liberty: exit $rc ($(tail -1 $TMP/stapower_$what.out | cut -c1-160))"

@@ -9,7 +9,7 @@ ROOT=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$W"; W=$(cd "$W" && pwd)
 SP=$(cd "$VD" && pwd)/$LIB.spice
 bad=0
-VDD=1.8; [ "$T" = hv ] && VDD=3.3
+VDD=$(PYTHONPATH=$ROOT python3 -m versatrack.io.template $T --vdd tt) || { echo "FAIL  views_spice: no tt VDD of template $T"; exit 1; }
 {
   echo "* all cells of $LIB.spice"
   echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"

@@ -5,10 +5,11 @@
 # Prints "through <inst> (<cell>) <corner>: <arrival> ns" per cell and corner, then a summary line.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
+export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 T=$1; CELLS=$2; LD=$3; CORNERS=$4; W=$5; ONE=${6:-}
 LIB=vtr_$T
 mkdir -p "$W"
-python3 "$ROOT/vgen/sta_netlist.py" --template $T --cells "$CELLS" --info "${INFO:-$ROOT/build/$T/char/run}" --out "$W/top.v" > "$W/insts.txt" || exit 1
+python3 -m versatrack.checks.sta_netlist --template $T --cells "$CELLS" --info "${INFO:-$ROOT/build/$T/char/run}" --out "$W/top.v" > "$W/insts.txt" || exit 1
 {
   echo "define_corners $CORNERS"
   for c in $CORNERS; do

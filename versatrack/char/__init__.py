@@ -1,0 +1,1 @@
+"""The characterizer: benches, measurements, the flip-flop bench."""

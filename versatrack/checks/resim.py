@@ -1,0 +1,335 @@
+#!/usr/bin/env python3
+"""Re-simulate one timing arc of every cell at an off-grid input slew and load
+and compare it with the Liberty table, interpolated (python3 stdlib only).
+
+Independent of the characterizer: the deck is written here as plain SPICE text
+(PWL sources, .meas lines) and run by the ngspice program (`ngspice -b`, a
+.spiceinit with the kit's settings beside it); the Liberty is read with
+vgen/liberty.py, the arc and its side inputs come from the Liberty (`when`,
+function), and the value is the bilinear interpolation between grid points.
+
+usage: resim.py --template hd --lib LIB.lib [--lib ...] --netdir build/hd/pex [--netlist CELL=PATH]
+                [--slew 0.09] [--load 0.02] [--tol 0.10] [--rundir DIR] [--jobs N]
+Prints one line per cell and corner: 'ok'/'BAD' cell corner arc sim lib err% (the error
+as a fraction of the simulated value), or 'skip' cell corner reason for a cell without a
+timing arc; exit 1 if any error exceeds the tolerance, a run fails or no cell was read."""
+import argparse
+import concurrent.futures as cf
+import itertools
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+from versatrack import REPO  # noqa: E402
+from versatrack.io import liberty  # noqa: E402
+from versatrack.sim.benchio import Slot, ports  # noqa: E402  (worker slots shared with the characterizer)
+
+SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff"}
+
+
+def side_for(func, rel, ins, when):
+    others = [p for p in ins if p != rel]
+    if when:
+        env = {}
+        for lit in when.split("&"):
+            env[lit.lstrip("!")] = 0 if lit.startswith("!") else 1
+        return env
+    for vals in itertools.product((0, 1), repeat=len(others)):
+        env = dict(zip(others, vals))
+        if liberty.evaluate(func, dict(env, **{rel: 0})) != liberty.evaluate(func, dict(env, **{rel: 1})):
+            return env
+    raise ValueError("no sensitizing side values for %s in %s" % (rel, func))
+
+
+def run_deck(rundir, tag, lines):
+    os.makedirs(rundir, exist_ok=True)
+    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
+        # one thread (ngspice's OpenMP threads spin and oversubscribe parallel runs; same numbers)
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    deck = os.path.join(rundir, tag + ".sp")
+    with open(deck, "w") as f:
+        f.write("\n".join(lines) + "\n.end\n")
+    with Slot():
+        r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=rundir, capture_output=True, text=True,
+                           env=dict(os.environ, OMP_NUM_THREADS="1"))
+    out = r.stdout + r.stderr
+    open(os.path.join(rundir, tag + ".log"), "w").write(out)
+    vals = {}
+    for m in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out):
+        vals[m.group(1).lower()] = float(m.group(2))
+    return vals
+
+
+def one(job):
+    cell_g, lib_g, corner, net, args = job
+    name = cell_g.args[0]
+    vdd = float(lib_g.attrs["nom_voltage"])
+    temp = float(lib_g.attrs["nom_temperature"])
+    sec = SECTIONS[corner[:2]]
+    def arcs_of(p):
+        return [t for t in p.find("timing") if t.attrs.get("timing_type", "combinational") in ("combinational", "rising_edge")]
+    outs = [p for p in cell_g.find("pin") if p.attrs.get("direction") == "output" and arcs_of(p)]
+    if not outs:
+        return (name, corner, "no timing arc", {})
+    out = outs[0]
+    tm = arcs_of(out)[0]
+    rel = tm.attrs["related_pin"]
+    ttype = tm.attrs.get("timing_type", "combinational")
+    ins = [p.args[0] for p in cell_g.find("pin") if p.attrs.get("direction") == "input"]
+    pdk = os.environ["PDK_ROOT"]
+    P = ports(net, name)
+    netmap = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+    s, c = args.slew, args.load
+    rf = liberty.full_ramp(lib_g, s)             # ns, 0-100% of the table slew s
+    h = 3.0 + 3 * rf + 60 * c                    # ns per half period (c in pF)
+    vh = vdd / 2
+    D = ["* resim %s %s" % (name, corner),
+         ".lib %s %s" % (os.path.join(pdk, "sky130A/libs.tech/combined/sky130.lib.spice"), sec),
+         ".include %s" % os.path.abspath(net),
+         ".option method=gear reltol=1e-5",
+         ".temp %g" % temp,
+         "Xdut %s %s" % (" ".join(netmap.get(p, p.lower()) for p in P), name),
+         "Vvpwr vpwr 0 %g" % vdd, "Vvgnd vgnd 0 0"]
+    op = out.args[0].lower()
+    for p in cell_g.find("pin"):
+        if p.attrs.get("direction") == "output":
+            D.append("C%s %s 0 %gp" % (p.args[0].lower(), p.args[0].lower(), c if p is out else 0.0005))
+    if ttype == "combinational":
+        side = side_for(out.attrs["function"], rel, ins, tm.attrs.get("when"))
+        pos = liberty.evaluate(out.attrs["function"], dict(side, **{rel: 1}))
+        for p in ins:
+            if p == rel:
+                t0 = 0.2
+                D.append("V%s %s 0 PWL(0 0 %gn 0 %gn %g %gn %g %gn 0)" % (p, p.lower(), t0, t0 + rf, vdd, t0 + rf + h, vdd, t0 + 2 * rf + h))
+            else:
+                D.append("V%s %s 0 DC %g" % (p, p.lower(), vdd if side[p] else 0))
+        tstop = 0.2 + 2 * rf + 2 * h
+        e1, e2 = ("rise", "fall") if pos else ("fall", "rise")
+        D.append(".tran 5p %gn 0 5p" % tstop)
+        D.append(".meas tran d_%s trig v(%s) val=%g rise=1 targ v(%s) val=%g %s=1" % (e1, rel.lower(), vh, op, vh, e1))
+        D.append(".meas tran d_%s trig v(%s) val=%g fall=1 targ v(%s) val=%g %s=1" % (e2, rel.lower(), vh, op, vh, e2))
+    elif ttype == "rising_edge":
+        ff = cell_g.find("ff")[0].attrs
+        data = [p for p in ins if p != rel and p not in ff.get("clear", "") + ff.get("preset", "")]
+        clr = re.findall(r"\w+", ff.get("clear", ""))
+        first = data[0]
+        others = [p for p in data if p != first]
+        side = None
+        for vals in itertools.product((0, 1), repeat=len(others)):
+            env = dict(zip(others, vals))
+            if liberty.evaluate(ff["next_state"], dict(env, **{first: 0})) != liberty.evaluate(ff["next_state"], dict(env, **{first: 1})):
+                side = env
+                break
+        hi = 1 if liberty.evaluate(ff["next_state"], dict(side, **{first: 1})) else 0
+        inv = out.attrs["function"].strip("()").startswith("IQN")
+        # clock edges at 1*h, 3*h, 5*h; data: !X, then X before edge 2, then !X before edge 3
+        t = [0.2 + h * k for k in range(6)]
+        clk = ["0 0"]
+        for k in (1, 3, 5):
+            clk += ["%gn 0 %gn %g %gn %g %gn 0" % (t[k - 1] + h / 2, t[k - 1] + h / 2 + rf, vdd, t[k] + h / 2, vdd, t[k] + h / 2 + rf)]
+        D.append("V%s %s 0 PWL(%s)" % (rel, rel.lower(), " ".join(clk)))
+        dv = (vdd, 0) if hi else (0, vdd)         # (value giving state 1, value giving 0)
+        d0, d1 = dv[1], dv[0]
+        D.append("V%s %s 0 PWL(0 %g %gn %g %gn %g %gn %g %gn %g)" % (first, first.lower(), d0, t[2], d0, t[2] + 0.05, d1,
+                                                                     t[4], d1, t[4] + 0.05, d0))
+        for p in ins:
+            if p in (rel, first):
+                continue
+            v = 1 if p in clr else side.get(p, 0)
+            D.append("V%s %s 0 DC %g" % (p, p.lower(), vdd if v else 0))
+        tstop = t[5] + h
+        e2, e3 = ("fall", "rise") if inv else ("rise", "fall")
+        D.append(".tran 5p %gn 0 5p" % tstop)
+        D.append(".meas tran d_%s trig v(%s) val=%g rise=2 targ v(%s) val=%g %s=1 td=%gn" % (e2, rel.lower(), vh, op, vh, e2, t[2]))
+        D.append(".meas tran d_%s trig v(%s) val=%g rise=3 targ v(%s) val=%g %s=1 td=%gn" % (e3, rel.lower(), vh, op, vh, e3, t[4]))
+    else:
+        return (name, corner, "%s->%s %s: not re-simulated" % (rel, out.args[0], ttype), {})
+    vals = run_deck(os.path.join(args.rundir, corner), name, D)
+    sims = {}
+    for e in ("rise", "fall"):
+        if tm.find("cell_" + e):
+            sim = vals.get("d_" + e)
+            sims[e] = None if sim is None else sim * 1e9
+    label = "%s->%s%s" % (rel, out.args[0], " when " + tm.attrs["when"] if "when" in tm.attrs else "")
+    return (name, corner, label, dict(pin=out.args[0], sims=sims, slew=s, load=c))
+
+
+def arc_of(cell_g, pin):
+    """The arc re-simulated on an output pin: its first combinational or rising_edge group."""
+    p = cell_g.find("pin", pin)[0]
+    return [t for t in p.find("timing")
+            if t.attrs.get("timing_type", "combinational") in ("combinational", "rising_edge")][0]
+
+
+def compare(lib_path, results, tol):
+    """The comparison of simulated delays with a Liberty file, read from disk: the arc's
+    cell_rise / cell_fall interpolated at the simulated (slew, load).  -> {(cell, corner):
+    (ok, [(edge, sim, lib, err)])} for the results of that file's corner."""
+    lg = liberty.parse(open(lib_path).read())
+    corner = lg.args[0].split("__", 1)[1]
+    out = {}
+    for name, rc, label, r in results:
+        if rc != corner or not r.get("sims"):
+            continue
+        cg = lg.find("cell", name)
+        if not cg:
+            out[(name, rc)] = (False, [("cell missing from %s" % lib_path, None, None, None)])
+            continue
+        tm = arc_of(cg[0], r["pin"])
+        ok, parts = True, []
+        for e, sim in r["sims"].items():
+            lib = liberty.interp(liberty.table(tm.find("cell_" + e)[0]), r["slew"], r["load"])
+            if sim is None:
+                ok = False
+                parts.append((e, None, lib, None))
+                continue
+            # the simulated value is the reference: of the Liberty value, a table 11 %
+            # too large would pass while one 9.1 % too small fails
+            err = abs(sim - lib) / abs(sim) if sim else float("inf")
+            ok &= err <= tol
+            parts.append((e, sim, lib, err))
+        out[(name, rc)] = (ok, parts)
+    return out
+
+
+def plant_copy(lib_path, cell, pin, edit, dst):
+    """A copy of the Liberty file with the re-simulated arc of cell/pin edited: edit(rise
+    values text, fall values text) -> (new rise, new fall)."""
+    from versatrack.io import libtext
+    text = open(lib_path).read()
+    a, b = libtext.pin_span(text, cell, pin)
+    pos = a
+    while True:
+        ta, tb = libtext.span(text[:b], pos, r"timing \(\)\s*\{")
+        m = re.search(r"timing_type\s*:\s*(\w+)", text[ta:tb])
+        if m is None or m.group(1) in ("combinational", "rising_edge"):
+            break
+        pos = tb
+    spans = {}
+    for e in ("rise", "fall"):
+        ga, gb = libtext.span(text[:tb], ta, r"cell_%s \([^)]*\)\s*\{" % e)
+        v = re.compile(r"values \(([^;]*)\);", re.S).search(text, ga, gb)
+        spans[e] = (v.start(1), v.end(1))
+    r, f = edit(text[slice(*spans["rise"])], text[slice(*spans["fall"])])
+    (ra, rb), (fa, fb) = spans["rise"], spans["fall"]
+    first, second = sorted([(ra, rb, r), (fa, fb, f)])
+    new = text[:first[0]] + first[2] + text[first[1]:second[0]] + second[2] + text[second[1]:]
+    with open(dst, "w") as fh:
+        fh.write(new)
+
+
+def scale(values, k):
+    return re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda n: "%.9g" % (float(n.group(0)) * k), values)
+
+
+def plants(libs, results, tol, seed, folder):
+    """Per Liberty file: one seeded cell's re-simulated cell_rise table scaled so that the
+    interpolated value is the simulated one x1.11 and x0.89 (must fail, that cell alone),
+    x1.09 and x0.91 (must pass); one cell's cell_rise and cell_fall exchanged (must fail).
+    Each copy goes through compare(), the reader and comparison of the real check."""
+    import random
+    os.makedirs(folder, exist_ok=True)
+    bad = 0
+    for path in libs:
+        corner = liberty.parse(open(path).read()).args[0].split("__", 1)[1]
+        base = compare(path, results, tol)
+        mine = [r for r in results if r[1] == corner and r[3].get("sims")
+                and all(v is not None for v in r[3]["sims"].values()) and base[(r[0], r[1])][0]]
+        rng = random.Random("%s:%s" % (seed, corner))
+        if not mine:
+            print("BAD plant %s: no re-simulated arc that passes to plant into" % corner)
+            bad += 1
+            continue
+        name, _, label, r = mine[rng.randrange(len(mine))]
+        sim = r["sims"]["rise"]
+        lib = [p for p in base[(name, corner)][1] if p[0] == "rise"][0][2]
+        for f, must_fail in ((1.11, True), (0.89, True), (1.09, False), (0.91, False)):
+            dst = os.path.join(folder, "%s_x%g.lib" % (corner, f))
+            plant_copy(path, name, r["pin"], lambda rv, fv, k=f * sim / lib: (scale(rv, k), fv), dst)
+            got = compare(dst, results, tol)
+            failed = sorted(k[0] for k, v in got.items() if not v[0])
+            good = failed == [name] if must_fail else not failed
+            val = [p for p in got[(name, corner)][1] if p[0] == "rise"][0]
+            bad += not good
+            print("%s plant %s %s %s cell_rise x%.4f (lib %.4f = sim %.4f x%g, err %.1f%%): must %s, %s" % (
+                "ok " if good else "BAD", corner, name, label, f * sim / lib, val[2], sim, f, 100 * val[3],
+                "fail" if must_fail else "pass", "fails on %s" % ",".join(failed) if failed else "passes"))
+        # rise and fall exchanged, on a cell whose two delays differ beyond the tolerance
+        swap = [x for x in mine if "fall" in x[3]["sims"] and
+                abs(x[3]["sims"]["rise"] - x[3]["sims"]["fall"]) > 2.5 * tol * max(x[3]["sims"].values())]
+        if not swap:
+            print("BAD plant %s: no re-simulated arc whose rise and fall differ beyond %g %%" % (corner, 250 * tol))
+            bad += 1
+            continue
+        name, _, label, r = swap[rng.randrange(len(swap))]
+        dst = os.path.join(folder, "%s_swap.lib" % corner)
+        plant_copy(path, name, r["pin"], lambda rv, fv: (fv, rv), dst)
+        got = compare(dst, results, tol)
+        failed = sorted(k[0] for k, v in got.items() if not v[0])
+        good = failed == [name]
+        bad += not good
+        print("%s plant %s %s %s cell_rise and cell_fall exchanged (sim rise %.4f fall %.4f): must fail, %s" % (
+            "ok " if good else "BAD", corner, name, label, r["sims"]["rise"], r["sims"]["fall"],
+            "fails on %s" % ",".join(failed) if failed else "passes"))
+    return bad
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--template", default="hd")
+    ap.add_argument("--lib", action="append", required=True)
+    ap.add_argument("--netdir")
+    ap.add_argument("--netlist", action="append", default=[])
+    ap.add_argument("--slew", type=float, default=0.09)
+    ap.add_argument("--load", type=float, default=0.02)
+    ap.add_argument("--tol", type=float, default=0.10)
+    ap.add_argument("--rundir", required=True, help="run folder of this check (one per worker below it)")
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("--cells", help="only these cells (short names)")
+    ap.add_argument("--plants", metavar="SEED", help="also plant just-past and just-inside copies (seeded)")
+    a = ap.parse_args()
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("resim: PDK_ROOT is not set (the model library is read from $PDK_ROOT/sky130A)")
+    T = a.template
+    netdir = a.netdir or os.path.join(REPO, "build", T, "pex")
+    nl = dict(x.split("=", 1) for x in a.netlist)
+    jobs = []
+    for path in a.lib:
+        lg = liberty.parse(open(path).read())
+        corner = lg.args[0].split("__", 1)[1]
+        for cg in lg.find("cell"):
+            short = cg.args[0].split("__", 1)[1]
+            if a.cells and short not in a.cells.split():
+                continue
+            net = nl.get(short, os.path.join(netdir, cg.args[0] + ".spice"))
+            jobs.append((cg, lg, corner, net, a))
+    with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        results = list(ex.map(one, jobs))
+    worst, bad = 0.0, 0
+    for path in a.lib:
+        for (name, corner), (ok, parts) in sorted(compare(path, results, a.tol).items()):
+            label = [r[2] for r in results if r[0] == name and r[1] == corner][0]
+            txt = []
+            for e, sim, lib, err in parts:
+                if sim is None:
+                    txt.append("%s sim=FAILED lib=%s" % (e, "%.4f" % lib if lib is not None else "-"))
+                else:
+                    worst = max(worst, err)
+                    txt.append("%s sim=%.4f lib=%.4f err=%.1f%%" % (e, sim, lib, 100 * err))
+            bad += not ok
+            print("%s %s %s %s slew %.3f ns load %.1f fF: %s" % ("ok " if ok else "BAD", name, corner, label,
+                                                               a.slew, 1000 * a.load, "; ".join(txt)))
+    for name, corner, label, r in results:
+        if not r.get("sims"):
+            print("skip %s %s %s" % (name, corner, label))
+    if a.plants is not None:
+        bad += plants(a.lib, results, a.tol, a.plants, os.path.join(a.rundir, "plants"))
+    print("resim worst error %.2f%% of the simulated value (tolerance %.0f%%), %d bad, %d cell-corner(s) read"
+          % (100 * worst, 100 * a.tol, bad, len(jobs)))
+    return 1 if bad or not jobs else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""One reader per format (Liberty, GDS, the template data exported by the retargeter)."""

@@ -1,0 +1,1 @@
+"""Functional simulation of the extracted cells against their models; the parasitic netlist order."""

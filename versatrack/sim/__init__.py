@@ -1,0 +1,1 @@
+"""ngspice through its shared library and in batch, and the transient settings."""

@@ -1,0 +1,1 @@
+"""The views: Liberty, LEF, Verilog, CDL/SPICE, datasheets, widths, GDS post-steps, the proof block."""
