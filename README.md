@@ -34,7 +34,7 @@ self-tests, a minute).
 | hand-written schematic | `schematics/hd/vtr_hd__<cell>.cdl`, sizing notes in `schematics/hd/README.md` |
 | functional model | `models/<cell>.v` |
 | width (sites, uncompacted, compacted, kit) | `views/hd/widths.csv` |
-| library views: LEF, Liberty (tt/ss), Verilog, CDL/SPICE, datasheets | `views/hd/` (`make views`, `mk/views.mk`, `views/README.md`; own ngspice benches `char/vchar.py`, own Liberty writer) |
+| library views: LEF, Liberty (tt/ss), Verilog, CDL/SPICE, datasheets | `views/hd/` (`make views`, `mk/views.mk`, `views/README.md`; own ngspice benches `versatrack/char/vchar.py`, own Liberty writer) |
 | layout, GDS, LEF (built) | `build/hd/mag`, `build/hd/gds`, `build/hd/lef` |
 | sign-off results (built) | `build/hd/so/<cell>.<check>`, reports in `build/hd/drc`, `build/hd/lvs`, `build/hd/sim` |
 
@@ -49,7 +49,7 @@ self-tests, a minute).
   (one kit rule per entry) and edge table.
 - `signoff/`: Magic extraction, netgen LVS, Magic and KLayout DRC, test arrangements
   of plain cell instances (`plainarr.py`), width report.  See `signoff/README.md`.
-- `char/funcsim.py`: ngspice on the extracted netlist with R and C against the iverilog
+- `versatrack/signoff/funcsim.py`: ngspice on the extracted netlist with R and C against the iverilog
   model, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 - `tests/`: `run.sh`, `fault.sh`, `cases/` (sources with planted mistakes).
 
@@ -70,7 +70,7 @@ installed by the project yet; none named in our requirements was missing.
 | netgen LVS, extracted (R+C) simulation vs model at tt and ss | 15 match, 30 pass | 15 match, 30 pass |
 | flip-flop widths in sites (kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47, saffscan 64 (no 3.3 V kit library is installed to compare with) |
 | views (regenerated and compared in CI) | LEF, Liberty tt/ss (7x7, setup/hold per state of the other data pins with the worst unconditioned, recovery/removal, min_pulse_width of CLK and RESET_B, data pin energy; each corner's own max_capacitance), Verilog (specify with $setuphold/$recrem/$width), CDL/SPICE, datasheets of all 15 | the same, tt_025C_3v30 / ss_100C_3v00 |
-| Liberty definitions (checked in CI by readers of their own; each check is also run on planted copies of the real files just past and just inside its limits, and must name the defects of the 743c6c8 and 1455f9d copies in `tests/cases/`; views/README) | hold tables named by the constrained pin's transition; max_capacitance per output and corner file from both sides (`vgen/libaudit.py maxcap`: within max_transition, not beyond the tables, reaching 0.97 x max_transition; 11/11 pins; the kit's tt Liberty 451/451); clock, clear and data pin energy per state with `when`, saffscan_x1 clear arcs per clock state, setup/hold per state of the other data pins, each set with its worst unconditioned and only reachable, measured states (`libaudit.py when`); setup and hold at every flip-flop, constrained pin, state, check, edge and table corner per corner (`vgen/conscheck.py`, 288 points a template, within 10 % or 10 ps); every supply event's simulated energy against the Liberty's sum (`vgen/energycheck.py`, clock events within 10 % or 0.2 fJ, data and clear pin events within 10 % or 1 fJ) | the same |
+| Liberty definitions (checked in CI by readers of their own; each check is also run on planted copies of the real files just past and just inside its limits, and must name the defects of the 743c6c8 and 1455f9d copies in `tests/cases/`; views/README) | hold tables named by the constrained pin's transition; max_capacitance per output and corner file from both sides (`versatrack/checks/libaudit.py maxcap`: within max_transition, not beyond the tables, reaching 0.97 x max_transition; 11/11 pins; the kit's tt Liberty 451/451); clock, clear and data pin energy per state with `when`, saffscan_x1 clear arcs per clock state, setup/hold per state of the other data pins, each set with its worst unconditioned and only reachable, measured states (`libaudit.py when`); setup and hold at every flip-flop, constrained pin, state, check, edge and table corner per corner (`versatrack/checks/conscheck.py`, 288 points a template, within 10 % or 10 ps); every supply event's simulated energy against the Liberty's sum (`versatrack/checks/energycheck.py`, clock events within 10 % or 0.2 fJ, data and clear pin events within 10 % or 1 fJ) | the same |
 | block (`tests/flow_check.sh T`, in CI; it reads the committed LEF and Liberty and the built cell GDS byte for byte; a router test packs the same netlist on a small core and finds no router cut within mcon.2 of a cell's) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset), 61 logic cells incl. 15 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | every cell: 11 simple cells and 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4), taps aligned across rows; the committed views unchanged (no flow step of its own for HVNTM or cuts); 0 route violations, KLayout deck 0, Magic 10 hvntm.2 boxes on the HVNTM it derives (a row of the unmet list, docs/hv.md), LVS unique, STA tt/ss met incl. min pulse width |
 
 Whole gate (`.ci/run` on a clean clone, empty HOME), 0b140d0: 2513 passed, 0 failed, UNMET (43), in
@@ -82,9 +82,9 @@ for the router test and the arrangements of plain instances in four orientation 
 Planted-fault sweeps over every cell (`make faults T=hd|hv`): `reports/faults_hd.txt`,
 `reports/faults_hv.txt`.
 
-Characterization speed: transient settings shared in `char/simopts.py` (100 ps
+Characterization speed: transient settings shared in `versatrack/sim/options.py` (100 ps
 maximum step with trtol 1 and KLU instead of a fixed 5 ps step), RC reduction of the
-characterization netlist (`char/rcreduce.py`), whole constraint tables per worker with predicted
+characterization netlist (`versatrack/char/rcreduce.py`), whole constraint tables per worker with predicted
 brackets, a memoized compactor (cells build 4-10x faster): the views of both templates are
 regenerated in the CI gate.  The ff corner is left out of the hd views for that budget.
 Flip-flop measurements: `reports/flipflops.md` (hd, against dfxtp_1).

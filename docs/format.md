@@ -129,7 +129,7 @@ On a gate column every track lies on the column of its contact pad.
 4. `retarget/paint.tcl` checks and paints the shapes in Magic (diffusion as
    one rectangle per island and side), labels the ports.
 5. `retarget/views.tcl` writes the .mag, GDS and LEF (CLASS, SITE, SYMMETRY
-   from the template); `retarget/gds_post.py` draws NSDM, PSDM, HVTP and
+   from the template); `versatrack/writers/gds_post.py` draws NSDM, PSDM, HVTP and
    NPC edge to edge in the GDS, as the kit's cells have them (Magic can only
    grow them around devices, which leaves slivers between abutted cells),
    and fixes the GDS dates so two builds are identical.

@@ -180,7 +180,7 @@ Sign-off of hv saffscan_x1 (64 sites): Magic drc(full) 0 and KLayout deck
 0 between taps and in the abutment array, LVS unique match (47 devices),
 extracted simulation at tt and ss PASS.
 
-The functional bench of sequential cells (char/seqsim.py) takes its clock
+The functional bench of sequential cells (versatrack/signoff/seqsim.py) takes its clock
 half period from the template (`seq_half_ps`, hv 9 ns).  At 6 ns, one ss
 sample (3.0 V, 100 C) of saffscan_x1 fails: RESET_B asserted in the low
 phase 1.5 ns before a rising clock edge; Q_N is at 2.998 V at the sample but

@@ -6,25 +6,25 @@ regenerates them there and compares them with the committed ones.
 
 | file (views/hd/) | what | made by |
 |---|---|---|
-| `vtr_hd.lef` | library LEF: Magic's cell LEFs (`build/hd/lef`, written by `retarget/views.tcl`) assembled; CLASS CORE / CORE WELLTAP / CORE SPACER, SITE unithd (defined in the kit's tech LEF), SYMMETRY, pins with DIRECTION, USE, ANTENNA*AREA, OBS; each cell's own cuts (mcon, via, via2 of its GDS) as OBS on those cut layers, so a router keeps its vias off them (mcon.2) | `vgen/lef_lib.py` |
-| `vtr_hd__tt_025C_1v80.lib`, `__ss_100C_1v60.lib` | Liberty, NLDM 7x7, from our own ngspice runs on `build/hd/pex` (Magic extraction with R and C); ff_n40C_1v95 is supported (`VIEWS_CORNERS`) but not generated: with it the hd characterization does not fit the 60-minute CI on 2 cores | `char/vchar.py`, `char/libwrite.py` |
-| `vtr_hd.v`, `vtr_hd_blackbox.v` | functional models (`models/<cell>.v`, kept as `<cell>__func`) in wrappers with specify blocks whose paths are the Liberty's arcs; black boxes | `vgen/verilog.py` |
-| `vtr_hd.cdl`, `vtr_hd.spice` | the hand-written schematics (`schematics/hd`): CDL with `*.PININFO`, SPICE with `sky130_fd_pr__` subcircuits (W/L in um for the combined models' scale=1u) | `vgen/cdl.py` |
-| `datasheets/<cell>.md` | one page per cell: function, pins with capacitances, width beside the kit cell, layout picture (`build/hd/pic/<cell>.png`, made at build time with `klayout -b -r vgen/gds_png.py`), delays, energy and leakage at tt and ss | `vgen/datasheet.py` |
-| `widths.csv` | width report (main Makefile, `signoff/widths.py`) | |
+| `vtr_hd.lef` | library LEF: Magic's cell LEFs (`build/hd/lef`, written by `retarget/views.tcl`) assembled; CLASS CORE / CORE WELLTAP / CORE SPACER, SITE unithd (defined in the kit's tech LEF), SYMMETRY, pins with DIRECTION, USE, ANTENNA*AREA, OBS; each cell's own cuts (mcon, via, via2 of its GDS) as OBS on those cut layers, so a router keeps its vias off them (mcon.2) | `versatrack/writers/lef_lib.py` |
+| `vtr_hd__tt_025C_1v80.lib`, `__ss_100C_1v60.lib` | Liberty, NLDM 7x7, from our own ngspice runs on `build/hd/pex` (Magic extraction with R and C); ff_n40C_1v95 is supported (`VIEWS_CORNERS`) but not generated: with it the hd characterization does not fit the 60-minute CI on 2 cores | `versatrack/char/vchar.py`, `versatrack/writers/libwrite.py` |
+| `vtr_hd.v`, `vtr_hd_blackbox.v` | functional models (`models/<cell>.v`, kept as `<cell>__func`) in wrappers with specify blocks whose paths are the Liberty's arcs; black boxes | `versatrack/writers/verilog.py` |
+| `vtr_hd.cdl`, `vtr_hd.spice` | the hand-written schematics (`schematics/hd`): CDL with `*.PININFO`, SPICE with `sky130_fd_pr__` subcircuits (W/L in um for the combined models' scale=1u) | `versatrack/writers/cdl.py` |
+| `datasheets/<cell>.md` | one page per cell: function, pins with capacitances, width beside the kit cell, layout picture (`build/hd/pic/<cell>.png`, made at build time with `klayout -b -r vgen/gds_png.py`), delays, energy and leakage at tt and ss | `versatrack/writers/datasheet.py` |
+| `widths.csv` | width report (main Makefile, `versatrack/writers/widths.py`) | |
 
-## Characterization (`char/vchar.py`)
+## Characterization (`versatrack/char/vchar.py`)
 
 Own benches, no package from a registry: python3 standard library only, ngspice through its shared
-library (`char/ngs.py`, ctypes).  Reason: the kit's measurement conventions (20–80 % slews with derate
+library (`versatrack/sim/ngspice.py`, ctypes).  Reason: the kit's measurement conventions (20–80 % slews with derate
 1, 50 % delays, the 10 % clock-to-output degradation criterion for constraints, its internal-power
 split) and our extracted netlists are simple to drive directly; a characterization package would add
 an installed dependency and its own conventions to verify, for about the same amount of code as the
-benches.  The Liberty writer (`char/libwrite.py`) is our own for the same reason; the checks read
-Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's data.
+benches.  The Liberty writer (`versatrack/writers/libwrite.py`) is our own for the same reason; the checks read
+Liberty with a separate small parser (`versatrack/io/liberty.py`), not with the writer's data.
 
 * Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section tt/ss/ff; transient
-  settings from `char/simopts.py` (shared with the functional benches and the flip-flop bench):
+  settings from `versatrack/sim/options.py` (shared with the functional benches and the flip-flop bench):
   `method=gear reltol=1e-5 trtol=1 klu`, maximum step 100 ps, `gmin=1e-15`.  Against a fixed
   5 ps step with trtol 7, measured on saffnand_x1 (tt): every clock-to-Q delay and transition within
   0.25 %, setup/hold within 1.7 ps, at 3.3x less CPU; KLU saves another 27 % (results within
@@ -38,7 +38,7 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   the same elements in a varying order and a coupling capacitor as "A B" or "B A" from run to run,
   which moved energies and delays in the 5th–6th digit (sorting the lines alone is not enough: with
   the two nodes unsorted a fresh extraction of xor2_x1 changed the Liberty; six extractions give
-  identical canonical copies).  The characterized copy is then reduced (`char/rcreduce.py`): resistors below 1 ohm
+  identical canonical copies).  The characterized copy is then reduced (`versatrack/char/rcreduce.py`): resistors below 1 ohm
   joined, then quick nodes (time constant below 0.05 ps, at most 4 resistor neighbours, no device
   or port on them) eliminated TICER-style, exact at DC; on saffscan_x1 434 -> 182 resistors, half
   the CPU, clock-to-Q delay/transition/energy within 0.26 %, setup within 0.2 ps.  A run
@@ -50,12 +50,12 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   except models_fet, cut to the subcircuits the netlists instantiate (and those they call), copied
   byte for byte.  A load takes 0.2–0.5 s; the results are bit-identical to the full library's
   (all 54 hd result files compared, every float equal; `--full-models` loads the full library).
-  The re-simulation check (`vgen/resim.py`) keeps using the full library.
+  The re-simulation check (`versatrack/checks/resim.py`) keeps using the full library.
 * Batching: one worker process per (cell, corner, arc) — per (cell, corner, output) for clock-to-Q
   and clear arcs, per (cell, corner, data pin, check, edge) for constraints (a whole 3x3 table, so
   that each point's search starts from a bracket predicted by the points already found) — loads
   the models and the netlist once and runs every point of its piece with `alter` (one circuit per
-  process); `char/libwrite.py` joins the pieces (and fails on a missing or doubled row).  Workers
+  process); `versatrack/writers/libwrite.py` joins the pieces (and fails on a missing or doubled row).  Workers
   run in parallel (`--jobs`, default: the CPUs the process may use; `VIEWS_JOBS` in make).
   `VCHAR_TOKENS` (a FIFO of one byte per worker slot) lets several characterizations and the
   re-simulations share one budget: `tests/views_check.sh` runs the test flip-flop in the
@@ -63,12 +63,12 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   `make views-times`, measured without the trimmed models).
 * Tables: input slew 0.01 … 1.5 ns (the kit's index), load 0.5 fF … 200 fF (7 points, geometric);
   max_transition (inputs) = 1.5 ns; max_capacitance per output pin and corner (`limit_caps` in
-  `char/libwrite.py`): the largest load at which every transition table of the pin at that
+  `versatrack/writers/libwrite.py`): the largest load at which every transition table of the pin at that
   corner, at every input slew up to max_transition, stays within max_transition, linear between
   load points as STA interpolates, never beyond 200 fF.  Each corner's file carries its own
   limit, as the kit's files do: a user of the tt file alone is not limited by the ss
   transitions, and STA checks each corner against its own file.  At a flat 200 fF no output
-  but inv_x4's (and buf_x2's at tt) would stay within 1.5 ns; `vgen/libaudit.py maxcap` checks
+  but inv_x4's (and buf_x2's at tt) would stay within 1.5 ns; `versatrack/checks/libaudit.py maxcap` checks
   the limits.  A point whose output has not settled to 2 % of VDD at the end of its window is
   run again with the whole window twice as long (lengthening only its load term repeats the same
   run at 0.5 fF, where saffsym_x1 and saffscan_x1 at ss need the longer window).  Flip-flop
@@ -94,7 +94,7 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   per assignment (xor2_x1: A→X when !B positive, when B negative, and the same for B).
 * Sequential cells are recognised from `models/<cell>.v` (`always @(posedge CLK ...)`): next_state,
   asynchronous clear/preset and which output is IQ or IQN come from iverilog runs of the model
-  (`char/cellinfo.py`; `char/sequential.json` may override).  Characterized: CLK→Q/Q_N
+  (`versatrack/char/cellinfo.py`; `versatrack/char/sequential.json` may override).  Characterized: CLK→Q/Q_N
   (rising_edge, three clock edges per point), clear arcs, setup/hold per data pin (rise and fall
   constraint, 3×3 over clock slew × data slew) in every state of the other data inputs in which
   the pin decides next_state (saffscan_x1: D with SCD 0 and 1; SCD with D 0 and 1; SCE with D 1,
@@ -122,9 +122,9 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   removal: the latest release that still lets the clock edge pass without Q rising above 10 % VDD.
   Constraint tables are named by the CONSTRAINED pin's transition, as Liberty defines them
   and the kit's dfxtp_1 has them: hold rise_constraint = the data pin rises after the edge (the
-  edge captured 0); `vgen/conscheck.py` simulates setup and hold with a deck of its own at every
+  edge captured 0); `versatrack/checks/conscheck.py` simulates setup and hold with a deck of its own at every
   table corner of every flip-flop, pin and state, and compares them with the group of that name
-  and state; `vgen/libaudit.py when` checks that the states present are exactly those in which
+  and state; `versatrack/checks/libaudit.py when` checks that the states present are exactly those in which
   the pin decides next_state and that the unconditioned group is their worst.
   Clear arcs are characterized with the clock held high and low, one arc each with `when`
   ("CLK", "!CLK"), and an arc without a condition holding the worst entry of them.
@@ -162,8 +162,8 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   The clear arcs (`CLK`, `!CLK` and their worst without `when`) carry timing; their output
   power is one group per related pin without `when`, the entry-wise mean of the `CLK` and
   `!CLK` states' load increments (OpenSTA normalizes an output's groups over all of them, so a
-  related pin with two groups would weigh twice).  `vgen/libaudit.py when` checks the rule;
-  `vgen/energycheck.py` simulates every supply event of every flip-flop (clock edges in each
+  related pin with two groups would weigh twice).  `versatrack/checks/libaudit.py when` checks the rule;
+  `versatrack/checks/energycheck.py` simulates every supply event of every flip-flop (clock edges in each
   state, each data pin's rise and fall in each state, the clear pin's edges with the clock high
   and low) with decks of its own and compares it with the sum a power tool forms from these
   groups (clock events within 10 % or 0.2 fJ, data and clear pin events within 10 % or 1 fJ; a
@@ -175,7 +175,7 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   four flip-flops (saffscan_x1 with scan and asynchronous reset) are characterized at tt and ss;
   `tests/views_seqtest.sh` (`make views-seqtest`, `VIEWS_SEQTEST=1` in the check) runs the
   same code on the schematic test flip-flop `tests/cases/vtr_hd__tdffr_x1.cdl`, outside the CI gate.
-  Minimum pulse widths (`min_pulse` in `char/vchar.py`, parts `mpw:high`,
+  Minimum pulse widths (`min_pulse` in `versatrack/char/vchar.py`, parts `mpw:high`,
   `mpw:low`, `mpw:reset`): timing_type `min_pulse_width` on CLK (rise_constraint = high pulse,
   fall_constraint = low pulse) and on RESET_B (fall_constraint = low pulse), 1-D over the pin's own
   slew (template `mpw_constraint_3`, index 0.01/0.5/1.5 ns, as the kit's dfrtp_1).  Experiment:
@@ -190,7 +190,7 @@ Liberty with a separate small parser (`vgen/liberty.py`), not with the writer's 
   their low (precharge) pulse: hd tt at 0.01 ns, high/low (ns): saffnand_x1 0.160/0.451, saffsym_x1
   0.202/0.648, saffscan_x1 0.231/0.617 (RESET_B 0.158), dfftg_x1 0.192/0.261 (`views/hd/vtr_hd__tt_025C_1v80.lib`
   from `make views T=hd`); kit dfrtp_1 0.154/0.210 as read from the kit's tt Liberty (its rise/fall_constraint,
-  not simulated here).  `vgen/libcheck.py` requires both pulses on every clock pin
+  not simulated here).  `versatrack/checks/libcheck.py` requires both pulses on every clock pin
   and the low pulse on a clear pin, each positive and not below the ramp.
   Not done: preset arcs (no cell of the library has a preset).
 
@@ -226,15 +226,15 @@ CPU (dfftg_x1 tt); with them, 82 s of worker time (without KLU, on a quiet machi
 
 committed = regenerated (LEF, Liberty, Verilog, CDL/SPICE token by token, numbers to the last digit
 written in the committed file; datasheets byte for byte); LEF classes; every LEF pin rectangle on its
-own pin's layout shape (`vgen/lef_pincheck.py`: GDS li1/met1/nwell/pwell/tap with mcon and licon-on-tap
+own pin's layout shape (`versatrack/checks/lef_pincheck.py`: GDS li1/met1/nwell/pwell/tap with mcon and licon-on-tap
 joined into nets named by the GDS labels; pwell from the `.mag` where the GDS has none); every cut
 of every cell GDS, read by KLayout, a cut OBS rectangle of the LEF and no other (`vgen/lef_cutcheck.py`;
 a copy without one mcon must fail on that cell alone); Liberty
-content (`vgen/libcheck.py`: also every transition and every clock-to-output / clear delay
+content (`versatrack/checks/libcheck.py`: also every transition and every clock-to-output / clear delay
 positive and every table row growing with the load — a measurement on the wrong edge, such as the
 test flop's former −6.08 ns CLK→Q fall entry, breaks it; fault proof in `tests/views_seqtest.sh`); one arc per cell at tt and ss re-simulated at an off-grid point (0.09 ns,
 20 fF) with a fresh ngspice deck and compared with the bilinear interpolation of the table
-(`vgen/resim.py`, 10 %); OpenSTA reads every corner and reports a path through every logic cell of a
+(`versatrack/checks/resim.py`, 10 %); OpenSTA reads every corner and reports a path through every logic cell of a
 chain netlist (`tests/views_sta.sh`); iverilog runs the Verilog (models equal, specify paths = Liberty
 arcs, black boxes); ngspice reads the SPICE view and netgen matches every extracted cell against it
 (`tests/views_spice.sh`); the sequential test flop (`tests/views_seqtest.sh`).  Each class is shown to
@@ -246,10 +246,10 @@ syntax error, removed specify paths.
 Every check below reads the committed files through its own reader; each is run once more on
 copies of those files with one item planted just past its limit (and just inside, which must
 pass), read back from disk through the same reader, lookup and comparison; its exit status is
-judged (exit 2 of `vgen/libaudit.py` or `BAD input` of a bench is an error of the check, never
+judged (exit 2 of `versatrack/checks/libaudit.py` or `BAD input` of a bench is an error of the check, never
 a catch), and a check that finds nothing to check fails.
 
-* `vgen/libaudit.py maxcap` (each corner file alone): each output's max_capacitance against
+* `versatrack/checks/libaudit.py maxcap` (each corner file alone): each output's max_capacitance against
   that file's own tables, from both sides.  Upper: its transition at the limit (the largest
   input slew not above max_transition) is within max_transition.  Table: the limit is not above
   the tables' largest load.  Lower: the transition at the limit reaches 0.97 x max_transition,
@@ -259,10 +259,10 @@ a catch), and a check that finds nothing to check fails.
   over and under max_transition, 1 ps under and over 0.97 x max_transition, one unit above and at
   the largest load, every output at 0.001 pF.  `make liberty-tables T=..` prints each corner's
   own limit beside the written one.
-* `vgen/libaudit.py when` (each corner file alone): every pin's internal_power, an input pin's own
+* `versatrack/checks/libaudit.py when` (each corner file alone): every pin's internal_power, an input pin's own
   groups and an output pin's groups of one related pin, is either exactly one group without
   `when` or only groups with `when` whose conditions hold in exactly one group in every state of
-  the pins they name (every assignment evaluated with `vgen/liberty.py`'s own boolean reader, so
+  the pins they name (every assignment evaluated with `versatrack/io/liberty.py`'s own boolean reader, so
   `!((SCD&SCE)|(D&!SCE))` is read as written; a pin named at one level in every condition leaves
   its other level uncovered and fails), and each group of an input pin holds rise_power and
   fall_power.  A flip-flop's clock power has one `when` group per value of next_state (each
@@ -300,7 +300,7 @@ a catch), and a check that finds nothing to check fails.
   state.  `catch when` finds the pins to be named from the groups themselves and requires
   exactly those, at least one, and no other kind of finding.  A pin more than 10 % off today's
   limit must fail that side; nearer, it may pass.
-* `vgen/conscheck.py`: every setup/hold table of every flip-flop, in each state of the other data
+* `versatrack/checks/conscheck.py`: every setup/hold table of every flip-flop, in each state of the other data
   pins, at its four corner points, per corner: the experiment run at both ends of the window of
   simulated values that agree with the entry (within 10 % or 10 ps): the end above must capture
   within the 10 % degradation, the end below must not; plants: one seeded entry searched, then
@@ -309,12 +309,12 @@ a catch), and a check that finds nothing to check fails.
   points and, at hv ss, at saffsym_x1's setup (155 ps optimistic), the 1455f9d copy at
   saffscan_x1 SCE in the state D&!SCD (made with D=0, SCD=1 only).  `--measure` searches every
   point instead (the figures of a Liberty, a developer's command).
-* `vgen/libaudit.py --selftest`: 58 hand-made cases on `tests/cases/libaudit/tiny.lib`; fewer
+* `versatrack/checks/libaudit.py --selftest`: 58 hand-made cases on `tests/cases/libaudit/tiny.lib`; fewer
   cases run, a crash or a missing fixture is a failure (also run without its fixture in the check).
-* `vgen/resim.py`: the error is a fraction of the simulated value; plants: one seeded arc per
+* `versatrack/checks/resim.py`: the error is a fraction of the simulated value; plants: one seeded arc per
   corner at x1.11 / x0.89 of the simulated value (fail, that cell alone) and x1.09 / x0.91 (pass),
   cell_rise and cell_fall exchanged (fail).  A cell without a timing arc is a row of the unmet list.
-* `vgen/energycheck.py`: clock events within 10 % of the simulated event or 0.2 fJ (the largest
+* `versatrack/checks/energycheck.py`: clock events within 10 % of the simulated event or 0.2 fJ (the largest
   change of an event's energy when the transient's maximum step is halved: 0.046 fJ hd, 0.19 fJ
   hv), data and clear pin events within 10 % or 1 fJ (a sense amplifier's floating node keeps
   drawing 0.5 fJ between windows).  A clock rise that toggles the outputs is compared together
@@ -336,8 +336,8 @@ a catch), and a check that finds nothing to check fails.
   them, is named by a group and compared.  On the regenerated files (a769877): hd 366 passed, 4
   failed; hv 362 passed, 4 failed (events, plants and the old copies).  The failures are
   dfftg_x1's two toggle units at each corner, the Liberty above the simulated (fJ, rise + fall);
-  they stand as rows of the unmet list (`KNOWN_MISS` in `vgen/energycheck.py`: printed with
-  their figures, never a pass; `python3 vgen/energycheck.py --template hd ...` as in
+  they stand as rows of the unmet list (`KNOWN_MISS` in `versatrack/checks/energycheck.py`: printed with
+  their figures, never a pass; `python3 versatrack/checks/energycheck.py --template hd ...` as in
   `tests/views_check.sh` at da489ff: hd 366 passed, 0 failed, 4 rows):
 
   | | stores 1 over 0: sim / Liberty | stores 0 over 1: sim / Liberty |
@@ -383,7 +383,7 @@ a catch), and a check that finds nothing to check fails.
   not seen.  hd tt, clock transition 0.2 ns, D falling at 0.087 ns: setup 0.346 ns free (the
   SCD&!SCE state's entry), 0.270 ns with SCD = SCE = 0 (the !SCD&!SCE state's); at the tables'
   fastest corner (both slews 0.01 ns) those states are 0.342 and 0.256 ns, inside the windows
-  that `vgen/conscheck.py` simulates, 0.311..0.380 and 0.233..0.284 ns; RESET_B -> Q at 0.01 pF
+  that `versatrack/checks/conscheck.py` simulates, 0.311..0.380 and 0.233..0.284 ns; RESET_B -> Q at 0.01 pF
   0.301 ns free or with the clock high, 0.261 ns with it low.  A pin left free, or a state in which
   every `when` is false (SCE = 1 for D), keeps the group without `when`.
 
@@ -399,20 +399,22 @@ a catch), and a check that finds nothing to check fails.
   check).
 * After a change to a cell, a template, the retargeter or a schematic: `make views T=hd` and commit
   `views/hd/` (and `reports/pin_areas_hd.txt`); the check fails until then.
-* A new cell needs only its `cells/`, `schematics/`, `models/` files and its name in CELLS; a
-  flip-flop is recognised from its model.  A new template needs `VIEWS_CORNERS_<T>` in
-  `mk/views.mk` and its corners in `CORNERS` of `char/vchar.py` (hv: tt_025C_3v30, ss_100C_3v00,
-  ff_n40C_3v60 are there).
+* A new cell needs its `cells/`, `schematics/`, `models/` files and a line in the `cells` of each
+  template (`templates/<T>.tcl`: its name and kind); a flip-flop's clocking is recognised from its
+  model.  A template states its corners there too (`corners`: the kit's name, the model section,
+  VDD in mV, the temperature, whether the views are made there); every script reads both from
+  the retargeter's export (`retarget/export.tcl` -> `build/<T>/template.json`,
+  `versatrack.io.template`; the Makefile's form `build/<T>/template.mk`).
 * hv (`views/hv/`, `make views T=hv`): LEF, Liberty at tt_025C_3v30 and ss_100C_3v00 (ff_n40C_3v60 is
-  known to the characterizer but not in `VIEWS_CORNERS_hv`), Verilog, CDL/SPICE, datasheets.  No
+  stated in `templates/hv.tcl` but not made for the views), Verilog, CDL/SPICE, datasheets.  No
   installed technology LEF defines SITE unithv (no 3.3 V cell library is installed), so
-  `vgen/lef_lib.py` writes the SITE (0.48 x 4.07 from `templates/hv.tcl`) into the library LEF;
+  `versatrack/writers/lef_lib.py` writes the SITE (0.48 x 4.07 from `templates/hv.tcl`) into the library LEF;
   for hd it stays the kit's.  `VIEWS_SEQTEST=0 tests/views_check.sh hv` (the test flip-flop is hd).
 
-## Power as OpenSTA reads it (`vgen/stapower.py`)
+## Power as OpenSTA reads it (`versatrack/checks/stapower.py`)
 
 OpenSTA's `report_power` on the Liberty, compared with an ngspice simulation of the extracted
-cells (own decks; imports only `vgen/liberty.py`).  Per template and corner, every cell is
+cells (own decks; imports only `versatrack/io/liberty.py`).  Per template and corner, every cell is
 instantiated once per scenario (one instance with its own ports each; one OpenSTA run reports
 all with `report_power -instances [get_cells *] -digits 8 -format json`); activities by
 `create_clock` (period P, 50 %), `set_power_activity -input_ports` and, for the outputs of a
@@ -437,7 +439,7 @@ value.  Leakage on the devices-only netlists (`build/T/lvs`), each state held 1 
   against the mean of the states).
 * Verdict: OpenSTA's total within 10 % of the simulated per scenario, or for a flip-flop within
   the floor of its events per period if that is larger (`EVENT_FLOOR_FJ`: 0.2 fJ a clock edge,
-  1 fJ a data or clear pin edge, the per-event limits `vgen/energycheck.py` holds the
+  1 fJ a data or clear pin edge, the per-event limits `versatrack/checks/energycheck.py` holds the
   characterization to: where a data pin's rise and fall nearly cancel, 10 % of their small sum
   is below what a per-event figure resolves); leakage within 10 % or gmin's current at one
   node at VDD (1e-15 S × VDD², below which a simulated leakage is the simulator's own
@@ -463,7 +465,7 @@ value.  Leakage on the devices-only netlists (`build/T/lvs`), each state held 1 
   groups: see below).  A data pin that always changes with the clock high is
   counted half with the clock low (dfftg_x1, D 0,0,1,1: +5.6 to +5.7 %, within the tolerance).
 
-Results at c3f7f78 (`python3 vgen/stapower.py --template T --all-corners --libdir build/T/views
+Results at c3f7f78 (`python3 versatrack/checks/stapower.py --template T --all-corners --libdir build/T/views
 --out DIR --plants`; build/T/views = views/T at 2df5f78; old: views/T at 477283b written to OLD/
 with `git show`, then `--libdir OLD --out DIR --reuse`, the same simulations, no plants), with
 the verdict as it was then (10 % without a floor; leakage 1e-16 A × VDD).  Scenario lines
@@ -485,7 +487,7 @@ What failed at 2df5f78, and what became of it:
   "A when B" half each whatever B is (the Boolean difference above).  The writer now gives the
   output one group per related pin holding the mean of the states and puts each state's share
   on the related input pin as groups with `when`, which OpenSTA weighs by the state
-  (`comb_state_power` in `char/libwrite.py`; the share is averaged over the loads, where it
+  (`comb_state_power` in `versatrack/writers/libwrite.py`; the share is averaged over the loads, where it
   varies by less than 0.6 fJ of 4.6 at hd tt): at f8f563e every xor2_x1 scenario is within
   1.5 % (hd tt: A with B=0 -0.3 %, B=1 -0.5 %; B with A=1 -1.5 %).
 * saffscan_x1 SCD toggling with SCE=0 (clock held low or high, Q 0 or 1): OpenSTA 0.29–0.44 fJ
@@ -512,7 +514,7 @@ reads a flip-flop whose D changes after every edge (the 0,1 scenario) 11 to 17 %
 tt: hd saffnand_x1 -15.1 %, dfftg_x1 -11.4 %, saffsym_x1 -12.8 %, saffscan_x1 -13.7 %; hv -13.0
 to -17.1 %), and the routed blocks' flip-flops 12 to 20 % low: it weighs the states by D's and
 Q's duties as if independent, so a toggle at half the edges.  The clock pin now holds the
-holding cycle per next_state and Q's tables what a toggle adds to the cycle (char/libwrite.py
+holding cycle per next_state and Q's tables what a toggle adds to the cycle (versatrack/writers/libwrite.py
 `output_power`, a769877), which OpenSTA weighs by Q's own density: the 0,1 scenario within 1.1 % for the
 sense-amplifier flip-flops and +8.1 / +8.3 % (hd / hv tt) for dfftg_x1, whose D draws 20.2 fJ
 a transition with the clock low and 3.2 fJ with it high (OpenSTA takes the clock's duty for
@@ -540,6 +542,6 @@ period, Q=0:
 | hv | saffscan_x1 | 773.5 / 306.7 / 306.7 / 299.8 | 768.2 / 301.4 / 301.4 / 293.3 | 972.2 / 453.8 / 453.8 / 453.5 | 200.4 / 97.3 / 97.3 / 95.6 | 204.9 / 101.8 / 101.8 / 101.8 |
 
 `tests/views_check.sh` runs it per corner on `$VB` with `--plants` (one line per result) and
-on a missing and a garbled Liberty (exit 1).  `python3 vgen/stapower.py ffpower --template T
+on a missing and a garbled Liberty (exit 1).  `python3 versatrack/checks/stapower.py ffpower --template T
 --corner tt --cell C --period P --d-density X --d-duty Y --load CL --out DIR` prints the
 simulated total and internal power of one flip-flop at one activity (module docstring).
