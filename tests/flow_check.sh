@@ -30,6 +30,7 @@ stage_verdict() {   # NAME RC
 }
 export CELLS=${CELLS:-$(make -s --no-print-directory T="$T" flow-cells)}
 . flow/common.sh "$T"
+PHYS=$(python3 -m versatrack.io.template "$T" --kind physical)   # no function, not instantiated by the netlist
 LOG=$FB/check; rm -rf "$LOG"; mkdir -p "$LOG"
 ALL_CELLS=$CELLS
 WHAT_IN="every cell of $LIB placed and routed in the block"
@@ -56,7 +57,7 @@ fi
 # (flow/tap_columns.py) takes the place of one of the aligned taps (flow/pnr.tcl), so it is
 # not bound by the free run; that it really sits in a tap's place is checked on the routed
 # block below.
-lefw() { awk '/^ *SIZE/{print $2; exit}' "build/$T/lef/${LIB}__$1.lef" 2>/dev/null; }
+lefw() { python3 -m versatrack.io.lef "build/$T/lef/${LIB}__$1.lef" size "${LIB}__$1" 2>/dev/null | cut -d' ' -f1; }
 tapw=$(lefw "$TAP"); fit=""
 room=$(python3 -c "print(round(2 * $TAP_DIST - $tapw, 3))")
 if [ -n "${TAP_ALIGNED:-}" ]; then
@@ -94,7 +95,7 @@ while read -r line; do
   case "$line" in pinaccess*PASS*) ok "flow: $line" ;; pinaccess*) bad "flow: $line" ;; esac
 done < "$LOG/pinaccess.out"
 for c in $CELLS; do
-  case $c in tap|fill*|decap*) continue ;; esac
+  case " $PHYS " in *" $c "*) continue ;; esac
   grep -q "^pinaccess $c " "$LOG/pinaccess.out" || bad "flow: pinaccess printed no result for ${LIB}__$c"
 done
 
@@ -112,7 +113,7 @@ else
 fi
 if [ -s "$FB/blk.v" ]; then
   for c in $CELLS; do
-    case $c in tap|fill*|decap*) continue ;; esac
+    case " $PHYS " in *" $c "*) continue ;; esac
     grep -q "^  ${LIB}__$c " "$FB/blk.v" && ok "flow: netlist instantiates ${LIB}__$c" || bad "flow: netlist lacks ${LIB}__$c"
   done
 fi
@@ -480,18 +481,8 @@ PY
 fi
 
 # ---- no kit cell copied: XOR against every installed kit standard-cell library
-dev_gds() {   # 1 when a GDS has a boundary on diff 65/20 or poly 66/20
-  python3 - "$1" <<'PY'
-import sys, struct
-d = open(sys.argv[1], 'rb').read(); i = 0; lay = None; found = 0
-while i < len(d):
-    n, rt = struct.unpack('>HB', d[i:i+3])
-    if n == 0: break
-    if rt == 0x0D: lay = struct.unpack('>h', d[i+4:i+6])[0]
-    if rt == 0x0E and lay in (65, 66) and struct.unpack('>h', d[i+4:i+6])[0] == 20: found = 1
-    i += n
-print(found)
-PY
+dev_gds() {   # 1 when a GDS has a boundary (or path) on diff 65/20 or poly 66/20
+  python3 -m versatrack.io.gds "$1" drawn 65/20 66/20
 }
 # verdict lines of a kit_xor run.  usage: xor_verdicts XOR_OUTPUT REPORT GDS_DIR
 xor_verdicts() {

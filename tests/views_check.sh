@@ -62,11 +62,14 @@ for c in $CELLS; do
 done
 
 # ---- LEF: content and pin rectangles on their own layout shapes (from the GDS / .mag)
-n=$(grep -c "^MACRO " $V/$LIB.lef); want=$(echo $CELLS | wc -w)
+macs=$(python3 -m versatrack.io.lef $V/$LIB.lef macros)      # one line per macro: name and CLASS
+n=$(echo "$macs" | grep -c .); want=$(echo $CELLS | wc -w)
 [ "$n" = "$want" ] && ok "LEF has $n macros" || bad "LEF has $n macros, want $want"
 for c in $CELLS; do
-  cls=$(awk -v m="MACRO ${LIB}__$c" '$0==m{f=1} f&&/CLASS/{print; exit}' $V/$LIB.lef)
-  case $c in tap*) want="CLASS CORE WELLTAP ;";; fill*|decap*) want="CLASS CORE SPACER ;";; *) want="CLASS CORE ;";; esac
+  cls=$(echo "$macs" | awk -v m="${LIB}__$c" '$1==m{$1=""; print "CLASS" $0 " ;"}')
+  # the class its source declares (cells/<c>.tcl -class, through templates/<T>.tcl's export)
+  case $(python3 -m versatrack.io.template $T --field $c class) in welltap) want="CLASS CORE WELLTAP ;";;
+    spacer) want="CLASS CORE SPACER ;";; core) want="CLASS CORE ;";; *) want="(no class declared)";; esac
   [ "$(echo $cls)" = "$want" ] && ok "LEF $c: $want" || bad "LEF $c: '$cls', want '$want'"
 done
 if out=$(python3 -m versatrack.checks.lef_pincheck $V/$LIB.lef $B/gds); then ok "every LEF pin rectangle lies on its own pin's layout shape ($(echo "$out" | wc -l) cells)"

@@ -13,6 +13,8 @@ usage (shell): python3 -m versatrack.io.template T KEY [DIVISOR]   prints the va
                python3 -m versatrack.io.template T --cells | --corners | --view-corners | --make
                python3 -m versatrack.io.template T --section tt    the views' corner of that section
                python3 -m versatrack.io.template T --vdd tt        its VDD (V)
+               python3 -m versatrack.io.template T --kind physical the cells of one kind
+               python3 -m versatrack.io.template T --field CELL class   one field of a cell
 """
 import json
 import os
@@ -98,6 +100,13 @@ def main(argv):
         print(" ".join(corners(T)))
     elif what == "--view-corners":
         print(" ".join(view_corners(T)))
+    elif what == "--kind":
+        print(" ".join(c["name"] for c in cells(T) if c["kind"] == argv[2]))
+    elif what == "--field":
+        got = [c for c in cells(T) if c["name"] == argv[2]]
+        if len(got) != 1 or argv[3] not in got[0]:
+            sys.exit("template %s: no cell %s with %s" % (T, argv[2], argv[3]))
+        print(got[0][argv[3]])
     elif what == "--vdd":
         got = [n for n in view_corners(T) if corners(T)[n]["section"] == argv[2]]
         if len(got) != 1:

@@ -21,6 +21,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 from versatrack import REPO  # noqa: E402
 from versatrack.char.vchar import SLEW_PCT  # noqa: E402
 from versatrack.io import template  # noqa: E402
+from versatrack.io import liberty  # noqa: E402  (the `when` conjunctions read back: liberty.conjunction)
+from versatrack.io import lef  # noqa: E402
 
 SUP = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
        "VPB": ("nwell", None), "VNB": ("pwell", None)}
@@ -70,9 +72,7 @@ def lef_size(lefdir, name):
     if not os.path.exists(path):   # a schematic-only test cell has no layout
         print("libwrite: no LEF for %s, area 0" % name)
         return 0.0, 0.0
-    txt = open(path).read()
-    m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", txt)
-    return float(m.group(1)), float(m.group(2))
+    return lef.read(path).macros[name].size
 
 
 def merge(chardir, corner, cell):
@@ -151,10 +151,7 @@ def cons_with_defaults(cons):
 def sdf_cond(when):
     if not when:
         return None
-    out = []
-    for lit in when.split("&"):
-        out.append("%s == 1'b%d" % (lit.lstrip("!"), 0 if lit.startswith("!") else 1))
-    return " && ".join(out)
+    return " && ".join("%s == 1'b%d" % (n, v) for n, v in parse_when(when))
 
 
 def worst(tables):
@@ -307,11 +304,10 @@ def parse_when(wn):
     """[(pin, level)] of a conjunction of literals such as "!CLK&D&!Q"."""
     if not wn:
         raise SystemExit("libwrite: a state without `when` beside others")
-    out = []
-    for lit in wn.split("&"):
-        lit = lit.strip()
-        out.append((lit.lstrip("!"), 0 if lit.startswith("!") else 1))
-    return out
+    lits = liberty.conjunction(wn)
+    if lits is None:
+        raise SystemExit("libwrite: when %s is not a conjunction of literals" % wn)
+    return [(n, int(p)) for n, p in lits.items()]
 
 
 def names_in_order(groups):
@@ -505,8 +501,15 @@ def write_cell(w, info, r, area, maxcap=None):
     w.open('cell ("%s")' % info["name"])
     w("area : %s;" % num(area))
     kind = info["kind"]
+    T = info["name"].split("__", 1)[0][len("vtr_"):]
+    reg = {c["name"]: c for c in template.cells(T)}.get(info["cell"])
+    if reg is not None and reg["kind"] != kind:
+        # the kind the template declares and the one the model gives must agree (a test cell
+        # outside the template, tests/views_seqtest.sh, has only its model's)
+        raise SystemExit("libwrite: %s: kind %s from its model, %s in templates/%s.tcl" % (
+            info["name"], kind, reg and reg["kind"], T))
     if kind == "physical":
-        if info["cell"] == "tap":
+        if reg is not None and reg["class"] == "welltap":
             w("dont_touch : true;")
         w("dont_use : true;")
     leak = r["leakage"]
@@ -567,7 +570,7 @@ def write_cell(w, info, r, area, maxcap=None):
                     # the holding states (the stored value kept), named by what the edge
                     # stores: a toggle's excess is on Q (output_power)
                     iqo = [o for o, v in seq["outputs"].items() if v == "IQ"][0]
-                    sts = [{"when": "&".join(l for l in st["when"].split("&") if l.lstrip("!") != iqo),
+                    sts = [{"when": "&".join(("" if v else "!") + n for n, v in parse_when(st["when"]) if n != iqo),
                             "tabs": {"rise": st["rise"], "fall": st["fall"]}}
                            for st in cp["states"] if st["q"] == st["next"]]
                     sub = {}
