@@ -26,7 +26,7 @@ B := build/$(T)
 LIB := vtr_$(T)
 RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(RC)
-RETARGET := $(wildcard retarget/*.tcl) versatrack/writers/gds_post.py versatrack/io/gdsutil.py templates/$(T).tcl
+RETARGET := $(wildcard retarget/*.tcl) versatrack/writers/gds_post.py versatrack/io/gds.py templates/$(T).tcl
 
 GDS := $(CELLS:%=$(B)/gds/$(LIB)__%.gds)
 TEMPLATES := hd hv
@@ -84,10 +84,10 @@ $(B)/lvs/$(LIB)__%.spice: $(B)/gds/$(LIB)__%.gds
 $(SO)/%.lvs: $(B)/lvs/$(LIB)__%.spice schematics/$(T)/$(LIB)__%.cdl
 	@mkdir -p $(SO); signoff/lvs.sh $(T) $* > $@ 2>&1 || true; tail -1 $@
 
-$(SO)/%.sim_tt: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/sim/options.py versatrack/io/template.py templates/$(T).tcl
+$(SO)/%.sim_tt: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/io/spice.py versatrack/io/verilog.py versatrack/sim/options.py versatrack/sim/batch.py versatrack/io/template.py templates/$(T).tcl
 	@mkdir -p $(SO); python3 -m versatrack.signoff.funcsim --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner tt --out $(B)/sim/$*_tt.log > $@.log 2>&1; \
 	  r=$$(tail -1 $@.log); echo "sim_tt $(LIB)__$* $$r" > $@; cat $@
-$(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/sim/options.py versatrack/io/template.py templates/$(T).tcl
+$(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/io/spice.py versatrack/io/verilog.py versatrack/sim/options.py versatrack/sim/batch.py versatrack/io/template.py templates/$(T).tcl
 	@mkdir -p $(SO); python3 -m versatrack.signoff.funcsim --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner ss --out $(B)/sim/$*_ss.log > $@.log 2>&1; \
 	  r=$$(tail -1 $@.log); echo "sim_ss $(LIB)__$* $$r" > $@; cat $@
 

@@ -7,17 +7,19 @@ set -u
 D=$FB/pinaccess; rm -rf "$D"; mkdir -p "$D"
 LEFS=$(cell_lefs | tr '\n' ' ')
 python3 - "$D/pa.v" "$LIB" $LEFS -- $CELLS <<'PY'
-import sys, re
+import sys
+from versatrack.io import lef
 out, lib = sys.argv[1], sys.argv[2]
 i = sys.argv.index('--'); lefs, cells = sys.argv[3:i], sys.argv[i+1:]
-txt = ''.join(open(f).read() for f in lefs)
+macros = {}
+for f in lefs:
+    for name, mac in lef.read(f).macros.items():
+        macros.setdefault(name, mac)
 ports, body, n = [], [], 0
 for c in cells:
     m = f'{lib}__{c}'
-    mm = re.search(r'MACRO\s+%s\b(.*?)END\s+%s\b' % (m, m), txt, re.S)
-    if not mm: sys.exit(f'pinaccess: no MACRO {m}')
-    pins = [p.group(1) for p in re.finditer(r'PIN\s+(\S+)(.*?)END\s+\1\b', mm.group(1), re.S)
-            if not re.search(r'USE\s+(POWER|GROUND)', p.group(2))]
+    if m not in macros: sys.exit(f'pinaccess: no MACRO {m}')
+    pins = [p.name for p in macros[m].pins.values() if p.use not in ('POWER', 'GROUND')]
     if not pins: continue
     for o in ('r0', 'mx'):
         conns = []

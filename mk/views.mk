@@ -17,7 +17,8 @@ VCHAR := $(B)/char/.done
 VIEWS_LIBS := $(VIEWS_CORNERS:%=$(VB)/$(LIB)__%.lib)
 VIEWS_SMALL := $(VB)/$(LIB).lef $(VIEWS_LIBS) $(VB)/$(LIB).v $(VB)/$(LIB)_blackbox.v \
 	$(VB)/$(LIB).cdl $(VB)/$(LIB).spice
-CHAR_SRC := $(wildcard versatrack/sim/ngspice.py versatrack/sim/options.py versatrack/char/rcreduce.py versatrack/char/cellinfo.py versatrack/char/vchar.py versatrack/signoff/funcsim.py versatrack/char/sequential.json) \
+CHAR_SRC := $(wildcard versatrack/sim/ngspice.py versatrack/sim/options.py versatrack/sim/search.py versatrack/char/rcreduce.py versatrack/char/cellinfo.py versatrack/char/vchar.py versatrack/signoff/funcsim.py versatrack/char/sequential.json \
+	versatrack/io/spice.py versatrack/io/verilog.py versatrack/io/liberty.py) \
 	$(wildcard $(CELLS:%=models/%.v))
 PEXNET := $(CELLS:%=$(B)/pex/$(LIB)__%.spice)
 .PHONY: views views-build views-lef views-lib views-char views-v views-cdl views-ds views-times \
@@ -41,7 +42,7 @@ views-ds: $(VB)/datasheets/.done
 $(B)/pex/$(LIB)__%.spice: $(B)/lvs/$(LIB)__%.spice
 	@test -f $@
 
-$(VB)/$(LIB).lef: $(GDS) versatrack/writers/lef_lib.py versatrack/io/template.py
+$(VB)/$(LIB).lef: $(GDS) versatrack/writers/lef_lib.py versatrack/io/template.py versatrack/io/lef.py versatrack/io/gds.py
 	@mkdir -p $(VB)
 	@python3 -m versatrack.writers.lef_lib $@ $(VIEWS_SITE) $(B)/gds $(CELLS:%=$(B)/lef/$(LIB)__%.lef)
 
@@ -53,7 +54,7 @@ $(VCHAR): $(PEXNET) $(CHAR_SRC)
 	@touch $@
 comma := ,
 
-$(VB)/$(LIB)__%.lib: $(VCHAR) versatrack/writers/libwrite.py
+$(VB)/$(LIB)__%.lib: $(VCHAR) versatrack/writers/libwrite.py versatrack/io/lef.py versatrack/io/liberty.py
 	@mkdir -p $(VB)
 	@python3 -m versatrack.writers.libwrite --template $(T) --corner $* --cells "$(CELLS)" --char $(B)/char --lef $(B)/lef -o $@
 
@@ -61,7 +62,7 @@ $(VB)/$(LIB).v $(VB)/$(LIB)_blackbox.v: $(VB)/$(LIB)__$(firstword $(VIEWS_CORNER
 	@python3 -m versatrack.writers.verilog --template $(T) --cells "$(CELLS)" --lib $< --info $(B)/char/run \
 	  --out $(VB)/$(LIB).v --blackbox $(VB)/$(LIB)_blackbox.v
 
-$(VB)/$(LIB).cdl $(VB)/$(LIB).spice: $(VCHAR) versatrack/writers/cdl.py $(CELLS:%=schematics/$(T)/$(LIB)__%.cdl)
+$(VB)/$(LIB).cdl $(VB)/$(LIB).spice: $(VCHAR) versatrack/writers/cdl.py versatrack/io/spice.py $(CELLS:%=schematics/$(T)/$(LIB)__%.cdl)
 	@python3 -m versatrack.writers.cdl --template $(T) --cells "$(CELLS)" --cdl $(VB)/$(LIB).cdl --spice $(VB)/$(LIB).spice --info $(B)/char/run
 
 $(B)/pic/%.png: $(B)/gds/$(LIB)__%.gds vgen/gds_png.py

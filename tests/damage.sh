@@ -27,7 +27,7 @@ C1=$(pick inv_x1 buf_x2 tielo)
 mkdir -p $D/d1/mag $D/d1/gds
 cp build/$T/mag/${LIB}__$C1.mag $D/d1/mag/
 # find the pin rectangle from the generated LEF (the label rectangle) and paint beside it
-pin=$(awk '/PIN (Y|X|HI|LO)$/{p=1} p&&/^ *RECT /{print $2,$3,$4,$5; exit}' build/$T/lef/${LIB}__$C1.lef)
+pin=$(python3 -m versatrack.io.lef build/$T/lef/${LIB}__$C1.lef rect ${LIB}__$C1 Y X HI LO)
 read x1 y1 x2 y2 <<<"$pin"
 cat > $D/d1/damage.tcl <<EOF
 units internal
@@ -53,8 +53,8 @@ else bad "damage 1 (li1 0.10 um beside the output of $C1): magic='$m' klayout='$
 C2=$(pick inv_x1 buf_x2 xor2_x1)
 mkdir -p $D/d2/mag
 cp build/$T/mag/${LIB}__$C2.mag $D/d2/mag/
-pin=$(awk '/PIN A$/{p=1} p&&/^ *RECT /{print $2,$3,$4,$5; exit}' build/$T/lef/${LIB}__$C2.lef)
-[ -z "$pin" ] && pin=$(awk '/LAYER li1/{p=1} p&&/^ *RECT /{print $2,$3,$4,$5; exit}' build/$T/lef/${LIB}__$C2.lef)
+pin=$(python3 -m versatrack.io.lef build/$T/lef/${LIB}__$C2.lef rect ${LIB}__$C2 A 2>/dev/null)
+[ -z "$pin" ] && pin=$(python3 -m versatrack.io.lef build/$T/lef/${LIB}__$C2.lef rect ${LIB}__$C2 --layer li1)
 read x1 y1 x2 y2 <<<"$pin"
 cat > $D/d2/damage.tcl <<EOF
 units internal

@@ -99,6 +99,9 @@ import time
 from versatrack import REPO  # noqa: E402
 from versatrack.sim import options as simopts  # noqa: E402  (transient accuracy shared with the characterization)
 from versatrack.io import template  # noqa: E402  (templates/<T>.tcl values: the site width)
+from versatrack.io import spice  # noqa: E402  (the flip-flops' subcircuits)
+from versatrack.io import lef  # noqa: E402  (cell widths from the kit's and the build's LEF)
+from versatrack.sim import search  # noqa: E402  (setup and hold: Illinois inside the bracket)
 PDK = os.environ.get("PDK_ROOT", "")  # required: main() stops when it is not set
 LIB = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 KIT_SPICE = os.path.join(PDK, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
@@ -184,29 +187,12 @@ class BenchError(Exception):
 
 
 # ----------------------------------------------------------------- netlists
-def read_subckt_text(path, name):
-    out, inside = [], False
-    with open(path) as f:
-        for line in f:
-            s = line.strip().lower()
-            if s.startswith(".subckt") and len(s.split()) > 1 and s.split()[1] == name.lower():
-                inside = True
-            if inside:
-                out.append(line.rstrip("\n"))
-                if s.startswith(".ends"):
-                    return out
-    raise BenchError("no .subckt %s in %s" % (name, path))
-
-
-def subckt_ports(lines):
-    joined = []
-    for l in lines:
-        if l.startswith("+") and joined:
-            joined[-1] += " " + l[1:]
-        else:
-            joined.append(l)
-    tok = joined[0].split()
-    return [t for t in tok[2:] if "=" not in t]
+def subckt_of(path, name):
+    """The lines (as written) and the ports of .subckt NAME; BenchError where there is none."""
+    try:
+        return spice.subckt_lines(path, name), spice.ports(path, name)
+    except spice.SpiceError as e:
+        raise BenchError(str(e))
 
 
 def extract_kit(bdir, log):
@@ -253,12 +239,12 @@ def netlists(cells, bdir, log, netdir):
         if c == KIT:
             srcs = [("kit netlist", KIT_SPICE, "kitnet"), ("kit layout, Magic R+C", extract_kit(bdir, log), "kitext")]
             for label, path, tag in srcs:
-                lines = read_subckt_text(path, KIT)
+                lines, ports = subckt_of(path, KIT)
                 f = os.path.join(nd, "%s.%s.spice" % (KIT, tag))
                 with open(f, "w") as fh:
                     fh.write("\n".join(lines) + "\n")
                 res.append(dict(key="dfxtp_1/" + tag, flop="sky130_fd_sc_hd__dfxtp_1", label=label,
-                                sub=KIT, file=f, ports=subckt_ports(lines), src=path))
+                                sub=KIT, file=f, ports=ports, src=path))
             continue
         sub = TEMPLATES[TEMPLATE]["lib"] + "__" + c
         pex = os.path.join(netdir, sub + ".spice")
@@ -267,19 +253,23 @@ def netlists(cells, bdir, log, netdir):
             path, label, tag = pex, "extracted (Magic R+C)", "pex"
         else:
             path, label, tag = sch, "schematic (no layout yet)", "sch"
-        lines = read_subckt_text(path, sub)
+        lines, ports = subckt_of(path, sub)
         f = os.path.join(nd, "%s.%s.spice" % (sub, tag))
         with open(f, "w") as fh:
             fh.write("\n".join(lines) + "\n")
         res.append(dict(key=c + "/" + tag, flop=sub, label=label, sub=sub, file=f,
-                        ports=subckt_ports(lines), src=path))
+                        ports=ports, src=path))
     return res
 
 
+def lef_sites(path, macro):
+    """Width in sites of MACRO in a LEF (None: no such macro or no SIZE)."""
+    m = lef.read(path).macros.get(macro)
+    return int(round(m.size[0] / SITE)) if m and m.size else None
+
+
 def kit_width_sites():
-    txt = open(KIT_LEF).read()
-    m = re.search(r"MACRO %s\b.*?SIZE\s+([0-9.]+)\s+BY" % KIT, txt, re.S)
-    return int(round(float(m.group(1)) / SITE)) if m else None
+    return lef_sites(KIT_LEF, KIT)
 
 
 def our_widths():
@@ -293,10 +283,7 @@ def our_widths():
 
 def lef_width_sites(sub):
     p = os.path.join(REPO, "build", TEMPLATE, "lef", sub + ".lef")
-    if not os.path.exists(p):
-        return None
-    m = re.search(r"SIZE\s+([0-9.]+)\s+BY", open(p).read())
-    return int(round(float(m.group(1)) / SITE)) if m else None
+    return lef_sites(p, sub) if os.path.exists(p) else None
 
 
 # ----------------------------------------------------------------- decks
@@ -628,33 +615,16 @@ def timing_worker(job):
     if br is None:
         raise BenchError("%s %s %s %s %s: %s" % (nl["key"], corner, load, kind, d_edge(kind, v), why))
     a, b = br
-    # Illinois false position inside the bracket (halving while an end is inf or
-    # when two steps did not halve it), to RES_DIV finer than the coarse step
-    res_t = step / RES_DIV
-    fa, fb = a["d"] - thr, b["d"] - thr
-    widths, kept = [b["off"] - a["off"]], 0
-    while b["off"] - a["off"] > res_t * 1.0001:
-        lo, hi = a["off"], b["off"]
-        slow = len(widths) > 2 and widths[-1] > widths[-3] / 2
-        if slow or math.isinf(fa) or fa == fb:
-            mid = (lo + hi) / 2
-        else:
-            mid = hi - fb * (hi - lo) / (fb - fa)
-            mid = min(max(mid, lo + res_t / 2), hi - res_t / 2)
-        dm = point(mid)
-        fm = dm - thr
-        p = pts[-1]
-        if fm <= 0:
-            b, fb = p, fm
-            if kept == 1 and not math.isinf(fa):
-                fa /= 2
-            kept = 1
-        else:
-            a, fa = p, fm
-            if kept == -1:
-                fb /= 2
-            kept = -1
-        widths.append(b["off"] - a["off"])
+    # Illinois false position inside the bracket (versatrack.sim.search: halving while an end
+    # is inf or when two steps did not halve it), to RES_DIV finer than the coarse step
+    at = {a["off"]: a, b["off"]: b}
+
+    def excess(off):
+        d = point(off)
+        at[off] = pts[-1]
+        return d - thr
+    lo, hi = search.illinois(excess, a["off"], a["d"] - thr, b["off"], b["d"] - thr, step / RES_DIV)
+    a, b = at[lo], at[hi]
     # the boundary: linear interpolation between the final bracketing points
     res["bound"] = interp(a, b, thr)
     res["res"] = b["off"] - a["off"]

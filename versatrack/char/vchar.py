@@ -44,6 +44,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 from versatrack import REPO  # noqa: E402
 
 from versatrack.io import template  # noqa: E402
+from versatrack.io import spice  # noqa: E402  (netlists: subcircuits, logical lines)
+from versatrack.io import liberty  # noqa: E402  (next_state evaluated: liberty.evaluate)
 
 # name: (model section, VDD, temperature) of every template's corners (templates/<T>.tcl,
 # read through the retargeter's export)
@@ -53,6 +55,7 @@ SLEWS7 = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
 LOADS7 = [0.0005, 0.00136, 0.0037, 0.01, 0.0272, 0.0737, 0.2]
 CSLEWS = [0.01, 0.5, 1.5]            # constraint tables (related and constrained pin)
 from versatrack.sim import options as simopts                       # noqa: E402  (transient accuracy)
+from versatrack.sim.search import grid_search                       # noqa: E402  (constraint points)
 TMAX = simopts.TMAX                  # maximum time step
 CMIN = 0.0005e-12                    # load on outputs that are not measured
 CAP_SLEW = 0.053                     # input slew for pin capacitance (ns)
@@ -284,9 +287,9 @@ class Bench:
             env = dict(base)
             env.update(zip(others, vals))
             env[pin] = 0
-            n0 = eval_expr(d["next_state"], env)
+            n0 = liberty.evaluate(d["next_state"], env)
             env[pin] = 1
-            n1 = eval_expr(d["next_state"], env)
+            n1 = liberty.evaluate(d["next_state"], env)
             if n0 != n1:
                 return dict(zip(others, vals)), (1 if n1 else 0)
         raise RuntimeError("data pin %s never decides next_state" % pin)
@@ -302,8 +305,8 @@ class Bench:
         for vals in itertools.product((0, 1), repeat=len(others)):
             env = dict(d.get("defaults", {}))
             env.update(zip(others, vals))
-            n0 = eval_expr(d["next_state"], dict(env, **{pin: 0}))
-            n1 = eval_expr(d["next_state"], dict(env, **{pin: 1}))
+            n0 = liberty.evaluate(d["next_state"], dict(env, **{pin: 0}))
+            n1 = liberty.evaluate(d["next_state"], dict(env, **{pin: 1}))
             if n0 != n1:
                 out.append((dict(zip(others, vals)), 1 if n1 else 0))
         if not out:
@@ -935,7 +938,7 @@ class Bench:
         import itertools
 
         def ns(lv):
-            return 1 if eval_expr(d["next_state"], dict(base, **dict(zip(data, lv)))) else 0
+            return 1 if liberty.evaluate(d["next_state"], dict(base, **dict(zip(data, lv)))) else 0
         verts = list(itertools.product((0, 1), repeat=len(data)))
         v0 = next((v for v in verts if ns(v) == 0), None)
         if v0 is None or all(ns(v) == 0 for v in verts):
@@ -1068,92 +1071,6 @@ def repeated(vals, what):
     return sum(vals) / len(vals)
 
 
-def search(f, lo, flo, hi, fhi, res):
-    """Passing end of a bracket [lo (f > 0, or inf), hi (f <= 0)] shrunk to at
-    most `res`: Illinois false position while both ends are finite, halving
-    otherwise and whenever two steps did not halve the bracket."""
-    kept, widths = 0, [hi - lo]
-    while hi - lo > res * 1.0001:
-        slow = len(widths) > 2 and widths[-1] > widths[-3] / 2
-        if slow or math.isinf(flo) or flo == fhi:
-            mid = (lo + hi) / 2
-        else:
-            mid = hi - fhi * (hi - lo) / (fhi - flo)
-            mid = min(max(mid, lo + res / 2), hi - res / 2)
-        fm = f(mid)
-        if fm <= 0:
-            hi, fhi = mid, fm
-            if kept == 1 and not math.isinf(flo):
-                flo /= 2
-            kept = 1
-        else:
-            lo, flo = mid, fm
-            if kept == -1:
-                fhi /= 2
-            kept = -1
-        widths.append(hi - lo)
-    return hi
-
-
-GRID_LO, GRID_HI, GRID_N = -1.5e-9, 2.5e-9, 2 ** 11     # s: the constraint searches' grid
-
-
-def grid_search(f, guess, kind="", pin="", lo_=GRID_LO, hi_=GRID_HI, n_=GRID_N):
-    """The lowest point of the grid GRID_LO + k (GRID_HI - GRID_LO) / GRID_N, k = 0..GRID_N,
-    at which f (monotone: fails below a point, passes from it on) passes (f <= 0), s.
-    The result depends on f alone, not on the guess or the path: the search ends on a
-    bracket of one grid step, a failing k and a passing k + 1.  From the grid point
-    nearest the guess: one step down if it passes, one up if it fails (a guess from the
-    same point's last result ends there: three runs with the reference), else steps
-    widened 4x until the bracket holds; inside it straight-line steps on the finite
-    values, rounded to the grid, and halving while an end is infinite or two steps did
-    not halve the bracket.  GRID_LO passing is returned as is (a table value at the end
-    of the range is flagged by vgen/libcheck.py); GRID_HI failing is an error."""
-    step = (hi_ - lo_) / n_
-    vals = {}
-
-    def at(k):
-        if k not in vals:
-            vals[k] = f(lo_ + k * step)
-        return vals[k]
-    k0 = min(max(int(round((guess - lo_) / step)), 0), n_)
-    if at(k0) <= 0:
-        hi, d = k0, 1
-        while True:
-            lo = max(hi - d, 0)
-            if at(lo) > 0:
-                break
-            hi = lo
-            if hi == 0:
-                return lo_
-            d *= 4
-    else:
-        lo, d = k0, 1
-        while True:
-            hi = min(lo + d, n_)
-            if at(hi) <= 0:
-                break
-            lo = hi
-            if lo == n_:
-                raise RuntimeError("%s %s: nothing passes below %g ns" % (kind, pin, hi_ * 1e9))
-            d *= 4
-    widths = [hi - lo]
-    while hi - lo > 1:
-        slow = len(widths) > 2 and widths[-1] > widths[-3] / 2
-        flo, fhi = vals[lo], vals[hi]
-        if slow or math.isinf(flo) or flo == fhi:
-            mid = (lo + hi) // 2
-        else:
-            mid = int(round(hi - fhi * (hi - lo) / (fhi - flo)))
-            mid = min(max(mid, lo + 1), hi - 1)
-        if at(mid) <= 0:
-            hi = mid
-        else:
-            lo = mid
-        widths.append(hi - lo)
-    return lo_ + hi * step
-
-
 LEAK_FLOOR = 1e-16      # A: below this |I(VPWR)| is the solver's rounding (tie cells: about 2e-18 A)
 
 
@@ -1162,11 +1079,6 @@ def leak_nw(i, vdd):
     if i is None:
         raise RuntimeError("leakage measurement failed")
     return 0.0 if abs(i) < LEAK_FLOOR else -i * vdd * 1e9
-
-
-def eval_expr(expr, env):
-    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    return bool(eval(py, {"__builtins__": {}}, {k: bool(v) for k, v in env.items()}))
 
 
 def parts_of(info):
@@ -1329,19 +1241,13 @@ def trimmed_models(sections, devices, outdir):
     kdir = os.path.dirname(kit)
     fet = os.path.join(kdir, "continuous", "models_fet.spice")
     subs, order, top = {}, [], []
-    cur = None
-    for line in open(fet):
-        t = line.split()
-        if t and t[0].lower() == ".subckt":
-            cur = t[1]
-            subs[cur] = []
-            order.append(cur)
-        if cur is None:
-            top.append(line)
-        else:
-            subs[cur].append(line)
-        if t and t[0].lower().startswith(".ends"):
-            cur = None
+    with open(fet) as f:
+        for name, lines in spice.blocks(list(f)):
+            if name is None:
+                top += lines
+            else:
+                subs[name] = lines
+                order.append(name)
     keep, todo = set(), [d for d in devices if d in subs]
     while todo:
         d = todo.pop()
@@ -1392,8 +1298,7 @@ def reduced_netlist(src, dst):
     transition and energy within 0.26 % of the full netlist, setup within 0.2 ps,
     half the CPU."""
     from versatrack.char import rcreduce
-    lines = rcreduce.joined_lines(src)
-    red, n = rcreduce.reduce_text(lines)
+    red, n = rcreduce.reduce_text(spice.logical(spice.read(src)))
     tmp = dst + ".red"
     with open(tmp, "w") as f:
         f.write("\n".join(red) + "\n* rcreduce: %d nodes eliminated\n" % n)
@@ -1409,8 +1314,7 @@ def canonical_netlist(src, dst):
     Magic writes the same elements in a different order from run to run, and
     the order changes ngspice's matrix and with it energies and leakage in the
     6th digit; sorted, the same layout always gives the same numbers."""
-    from versatrack.char import rcreduce
-    lines = rcreduce.joined_lines(src)
+    lines = spice.logical(spice.read(src))
     out, body = [], []
 
     def key(l):
@@ -1430,14 +1334,14 @@ def canonical_netlist(src, dst):
     inside = False
     for l in lines:
         t = l.split()
-        if t and t[0].lower() == ".subckt":
+        if spice.header(t):
             inside = True
             out.append(l)
-        elif t and t[0].lower().startswith(".ends"):
+        elif spice.is_ends(t):
             flush()
             inside = False
             out.append(l)
-        elif inside and t and not l.lstrip().startswith("*") and t[0][0].isalpha() and not t[0].startswith("."):
+        elif inside and spice.is_device(l):
             body.append(l.strip())
         else:
             out.append(l)
@@ -1468,15 +1372,15 @@ def dc_netlist(src, dst):
     i = 0
     while i < len(lines):
         t = lines[i].split()
-        if not (t and t[0].lower() == ".subckt"):
+        if not spice.header(t):
             if t and t[0][0] in "xXrRcCmM" and not t[0].startswith("."):
                 raise RuntimeError("dc_netlist: element outside a subcircuit in %s: %s" % (src, lines[i]))
             out.append(lines[i])
             i += 1
             continue
-        ports = [x for x in t[2:] if "=" not in x]
+        ports = spice.header(t)[1]
         j = i + 1
-        while not lines[j].split()[:1] or not lines[j].split()[0].lower().startswith(".ends"):
+        while not spice.is_ends(lines[j].split()):
             j += 1
         body = lines[i + 1:j]
         parent.clear()
@@ -1504,7 +1408,7 @@ def dc_netlist(src, dst):
                 continue
             if k not in "XM":
                 raise RuntimeError("dc_netlist: element %s not handled in %s" % (u[0], src))
-            args = [x for x in u[1:] if "=" not in x]
+            args = spice.device(u)[0]
             nodes, model = args[:-1], args[-1]
             rest = u[1 + len(args):]
             out.append(" ".join([u[0]] + [find(x) for x in nodes] + [model] + rest))

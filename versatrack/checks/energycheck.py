@@ -90,7 +90,9 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 from versatrack import REPO  # noqa: E402
 from versatrack.io import liberty  # noqa: E402
-from versatrack.sim.benchio import ports, run_ngspice  # noqa: E402
+from versatrack.sim.benchio import run_ngspice  # noqa: E402
+from versatrack.sim.batch import meas  # noqa: E402
+from versatrack.io.spice import ports  # noqa: E402
 from versatrack.io.liberty import cell_info  # noqa: E402
 
 C_Q, C_OTHER = 0.02, 0.0037      # pF: loads on the state output and on any other output
@@ -505,7 +507,7 @@ def simulate(job, slots, maxstep):
         L.append(".meas tran qa%d find v(%s) at=%.6fn" % (n, info["q"].lower(), a - 0.002))
     L.append(".meas tran qend find v(%s) at=%.6fn" % (info["q"].lower(), tstop - 0.002))
     out, log = run_ngspice(slots, "%s_%s" % (lg.args[0], name), "\n".join(L) + "\n.end\n")
-    vals = {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out)}
+    vals = meas(out)
     res = []
     short = name.split("__", 1)[-1]
     for n, (e, k, a, b) in enumerate(wins):
@@ -678,7 +680,7 @@ def simulate_pins(job, slots, maxstep):
             L.append(".meas tran a%s%d find v(%s) at=%.6fn" % (o.lower(), n, o.lower(), ev["start"] - 0.002))
             L.append(".meas tran b%s%d find v(%s) at=%.6fn" % (o.lower(), n, o.lower(), b - 0.002))
     out, log = run_ngspice(slots, "%s_%s_pins" % (lg.args[0], name), "\n".join(L) + "\n.end\n")
-    vals = {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out)}
+    vals = meas(out)
     res = []
     short = name.split("__", 1)[-1]
 

@@ -10,10 +10,10 @@ usage: lef_pincheck.py LIB.lef GDSDIR (the .mag files are taken from GDSDIR/../m
        --areas: also print each signal pin's area per layer (router access)"""
 from versatrack import REPO  # noqa: E402
 import os
-import re
 import sys
 
-from versatrack.io import gdsread  # noqa: E402
+from versatrack.io import gds as gdsio  # noqa: E402
+from versatrack.io import lef  # noqa: E402
 
 LAYERS = {"li1": (67, 20), "met1": (68, 20), "nwell": (64, 20), "pwell": (122, 16), "tap": (65, 44),
           "mcon": (67, 44), "licon": (66, 44)}
@@ -76,7 +76,7 @@ def mag_rects(mag, layer, scale):
 
 
 def nets(gds, mag=None):
-    g = gdsread.read(gds)
+    g = gdsio.read(gds)
     u = g["unit_um"]
     rects = []  # (layer, rect)
     inv = {v: k for k, v in LAYERS.items()}
@@ -141,33 +141,12 @@ def covered(rect, shapes):
     return True
 
 
-def parse_lef(path):
-    cells, cur, pin, layer = {}, None, None, None
-    for line in open(path):
-        t = line.split()
-        if not t:
-            continue
-        if t[0] == "MACRO":
-            cur = cells.setdefault(t[1], {})
-        elif t[0] == "PIN" and cur is not None:
-            pin = t[1]
-            cur[pin] = []
-        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
-            pin = None
-        elif t[0] == "OBS":
-            pin = None
-        elif t[0] == "LAYER":
-            layer = t[1]
-        elif t[0] == "RECT" and pin is not None:
-            cur[pin].append((layer, tuple(float(v) for v in t[1:5])))
-    return cells
-
-
 def main():
-    lef, gdsdir = sys.argv[1], sys.argv[2]
+    lefpath, gdsdir = sys.argv[1], sys.argv[2]
     areas = "--areas" in sys.argv
     bad = 0
-    for cell, pins in parse_lef(lef).items():
+    for cell, m in lef.read(lefpath).macros.items():
+        pins = {p: pin.rects for p, pin in m.pins.items()}
         gds = os.path.join(gdsdir, cell + ".gds")
         if not os.path.exists(gds):
             print("FAIL %s: no GDS %s" % (cell, gds))

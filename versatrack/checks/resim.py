@@ -18,13 +18,13 @@ import concurrent.futures as cf
 import itertools
 import os
 import re
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 from versatrack import REPO  # noqa: E402
 from versatrack.io import liberty  # noqa: E402
-from versatrack.sim.benchio import Slot, ports  # noqa: E402  (worker slots shared with the characterizer)
+from versatrack.sim import batch  # noqa: E402  (ngspice -b in a worker slot shared with the characterizer)
+from versatrack.io.spice import ports  # noqa: E402
 
 SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff"}
 
@@ -32,10 +32,10 @@ SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff"}
 def side_for(func, rel, ins, when):
     others = [p for p in ins if p != rel]
     if when:
-        env = {}
-        for lit in when.split("&"):
-            env[lit.lstrip("!")] = 0 if lit.startswith("!") else 1
-        return env
+        lits = liberty.conjunction(when)
+        if lits is None:
+            raise ValueError("when %s is not a conjunction of literals" % when)
+        return {v: int(p) for v, p in lits.items()}
     for vals in itertools.product((0, 1), repeat=len(others)):
         env = dict(zip(others, vals))
         if liberty.evaluate(func, dict(env, **{rel: 0})) != liberty.evaluate(func, dict(env, **{rel: 1})):
@@ -44,22 +44,8 @@ def side_for(func, rel, ins, when):
 
 
 def run_deck(rundir, tag, lines):
-    os.makedirs(rundir, exist_ok=True)
-    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
-        # one thread (ngspice's OpenMP threads spin and oversubscribe parallel runs; same numbers)
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    deck = os.path.join(rundir, tag + ".sp")
-    with open(deck, "w") as f:
-        f.write("\n".join(lines) + "\n.end\n")
-    with Slot():
-        r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=rundir, capture_output=True, text=True,
-                           env=dict(os.environ, OMP_NUM_THREADS="1"))
-    out = r.stdout + r.stderr
-    open(os.path.join(rundir, tag + ".log"), "w").write(out)
-    vals = {}
-    for m in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out):
-        vals[m.group(1).lower()] = float(m.group(2))
-    return vals
+    """The `name = value` results of one deck (a missing one is the caller's failure)."""
+    return batch.meas(batch.run(rundir, tag, "\n".join(lines) + "\n.end\n", batch.Slots()).out)
 
 
 def one(job):

@@ -145,11 +145,12 @@ import re
 import shutil
 import subprocess
 import sys
-import threading
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 from versatrack import REPO  # noqa: E402
 from versatrack.io import liberty  # noqa: E402
+from versatrack.io import spice  # noqa: E402  (the netlists' ports)
+from versatrack.sim import batch  # noqa: E402  (ngspice -b, worker slots)
 
 TOL = 0.10                # the relative limit of every comparison
 GMIN = 1e-15              # S: the decks' gmin, a conductance ngspice puts from every node to ground
@@ -501,18 +502,6 @@ def expected(cm, s, P, at):
 
 
 # ---------------------------------------------------------------- decks
-def netlist_ports(path, name):
-    try:
-        with open(path) as f:
-            for line in f:
-                tk = line.split()
-                if len(tk) > 1 and tk[0].lower() == ".subckt" and tk[1] == name:
-                    return [x for x in tk[2:] if "=" not in x]
-    except OSError as e:
-        raise BenchError("cannot read %s: %s" % (path, e.strerror or e))
-    raise BenchError("no .subckt %s in %s" % (name, path))
-
-
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
@@ -544,7 +533,12 @@ def deck(tag, items, su, corner, kind, tstop):
     L += [".include %s" % os.path.abspath(n) for n in incl]
     vecs = []
     for k, (cm, s, net) in enumerate(items):
-        P = netlist_ports(net, cm["name"])
+        try:
+            P = spice.ports(net, cm["name"])
+        except OSError as e:
+            raise BenchError("cannot read %s: %s" % (net, e.strerror or e))
+        except spice.SpiceError as e:
+            raise BenchError(str(e))
         pins = set(cm["ins"]) | set(cm["outs"])
         for p in P:
             if p not in SUPPLY and p not in pins:
@@ -575,29 +569,10 @@ def deck(tag, items, su, corner, kind, tstop):
 CPU = {}                  # s of CPU per ngspice process run here (os.wait4)
 
 
-class Slots:
-    """At most `n` ngspice processes of this check at once; where VCHAR_TOKENS names a FIFO of
-    worker tokens (tests/views_check.sh), each process also takes one from it."""
-    def __init__(self, n):
-        self.sem = threading.Semaphore(n)
-
-    def __enter__(self):
-        self.sem.acquire()
-        path = os.environ.get("VCHAR_TOKENS")
-        self.fd = os.open(path, os.O_RDWR) if path else None
-        while self.fd is not None and not os.read(self.fd, 1):
-            pass
-        return self
-
-    def __exit__(self, *exc):
-        if self.fd is not None:
-            os.write(self.fd, b"+")
-            os.close(self.fd)
-        self.sem.release()
-        return False
-
-
 def run_deck(folder, tag, text, slots, reuse):
+    """The .dat of one deck run by versatrack.sim.batch in SLOTS (batch.Slots: at most n at once,
+    each with a worker token where VCHAR_TOKENS names a FIFO), or reused; a nonzero exit status,
+    no .dat, or a timestep too small or singular matrix line fails."""
     os.makedirs(folder, exist_ok=True)
     dk, dat = os.path.join(folder, tag + ".sp"), os.path.join(folder, tag + ".dat")
     if reuse and os.path.exists(dk) and os.path.exists(dat) and open(dk).read() == text:
@@ -605,24 +580,13 @@ def run_deck(folder, tag, text, slots, reuse):
     for f in (dk, dat):
         if os.path.exists(f):
             os.remove(f)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        # the kit's settings; one thread (ngspice's OpenMP threads spin beside other jobs)
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    with open(dk, "w") as f:
-        f.write(text)
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice not found")
-    log = os.path.join(folder, tag + ".log")
-    with slots, open(log, "w") as lf:
-        p = subprocess.Popen(["ngspice", "-b", tag + ".sp"], cwd=folder, stdout=lf, stderr=subprocess.STDOUT,
-                             env=dict(os.environ, OMP_NUM_THREADS="1"))
-        _, status, ru = os.wait4(p.pid, 0)
-        p.returncode = os.waitstatus_to_exitcode(status)
-    CPU[tag + "@" + folder] = ru.ru_utime + ru.ru_stime
-    text = open(log).read()
-    bad = re.search(r"(?im)^.*(timestep too small|singular matrix).*$", text)
-    if p.returncode != 0 or not os.path.exists(dat) or bad:
-        raise BenchError("ngspice %s failed (exit %d%s; %s)" % (tag, p.returncode, ", " + bad.group(0).strip() if bad else "", log))
+    r = batch.run(folder, tag, text, slots)
+    CPU[tag + "@" + folder] = r.cpu
+    bad = r.error(r"(?im)^.*(timestep too small|singular matrix).*$")
+    if r.rc != 0 or not os.path.exists(dat) or bad:
+        raise BenchError("ngspice %s failed (exit %d%s; %s)" % (tag, r.rc, ", " + bad if bad else "", r.log))
     return dat, False
 
 
@@ -1051,13 +1015,6 @@ def group_energy(text, g):
     return tot
 
 
-def holds(w, env):
-    try:
-        return bool(liberty.evaluate(w, env))
-    except KeyError:
-        return False
-
-
 def internal_tables(text, cell_node):
     """Value spans of every internal power table of a cell."""
     eds = []
@@ -1115,7 +1072,7 @@ def plants_for(text, tree, cm, scn, base, vdd, P):
                 [(hold[0]["name"], False), (hold[1]["name"], False)]))
         # (b) the clock state held with the data at 0 removed
         e0 = env_of(cm, hold[0], 0)
-        hit = [(g, w) for g, w in conds if holds(w, e0)]
+        hit = [(g, w) for g, w in conds if liberty.holds(w, e0)]
         if len(hit) == 1:
             g, w = hit[0]
             out.append(("(b) %s: %s clock group when \"%s\" removed" % (cm["short"], cm["clk"], w),
@@ -1124,7 +1081,7 @@ def plants_for(text, tree, cm, scn, base, vdd, P):
             out.append(("(b) %s: no single clock state holds in %s" % (cm["short"], hold[0]["name"]), None, []))
         # (c) one state's energy x2: the clock state held with the data at 1
         e1 = env_of(cm, hold[1], 1)
-        hit = [(g, w) for g, w in conds if holds(w, e1)]
+        hit = [(g, w) for g, w in conds if liberty.holds(w, e1)]
         if len(hit) == 1:
             g, w = hit[0]
             ed = [values_span(text, tb) for tb in g.kids if tb.kind in ("rise_power", "fall_power")]
@@ -1154,8 +1111,8 @@ def plants_for(text, tree, cm, scn, base, vdd, P):
                 return env
             where = {}
             for g, w in groups:
-                where[id(g)] = [x for x in movers if holds(w, env_s(x))
-                                and sum(1 for g2, w2 in groups if holds(w2, env_s(x))) == 1]
+                where[id(g)] = [x for x in movers if liberty.holds(w, env_s(x))
+                                and sum(1 for g2, w2 in groups if liberty.holds(w2, env_s(x))) == 1]
             def dens(x):    # the pin's transitions per ns in scenario x
                 return 2.0 / P if pin == cm["clk"] else x["act"][pin][0]
             for i in range(len(groups)):
@@ -1199,7 +1156,7 @@ def plants_for(text, tree, cm, scn, base, vdd, P):
                 cands += [s for s in scn if s["kind"] == "dyn" and s["act"].get(rel[0], (0,))[0] > 0]
                 for s in cands:
                     env = {p: int(u) for p, (dd, u) in s["act"].items() if dd == 0 and u in (0.0, 1.0)}
-                    if s["kind"] == "mixdyn" or holds(w, env):
+                    if s["kind"] == "mixdyn" or liberty.holds(w, env):
                             ed = [values_span(text, tb) for tb in g.kids if tb.kind in ("rise_power", "fall_power")]
                             out.append(("(c) %s: %s internal_power related %s when \"%s\" x2" % (cm["short"], o, rel[0], w),
                                         apply(text, [(a, b, scaled(text[a:b], 2.0)) for a, b in ed]),
@@ -1219,7 +1176,7 @@ def plants_for(text, tree, cm, scn, base, vdd, P):
                     continue
                 for s in scn:
                     env = {p: int(u) for p, (dd, u) in s["act"].items() if dd == 0 and u in (0.0, 1.0)}
-                    if s["kind"] == "dyn" and s["act"].get(ip, (0,))[0] > 0 and holds(w, env):
+                    if s["kind"] == "dyn" and s["act"].get(ip, (0,))[0] > 0 and liberty.holds(w, env):
                         ed = [values_span(text, tb) for tb in g.kids if tb.kind in ("rise_power", "fall_power")]
                         out.append(("(c) %s: input %s internal_power when \"%s\" x2" % (cm["short"], ip, w),
                                     apply(text, [(a, b, scaled(text[a:b], 2.0)) for a, b in ed]),
@@ -1238,8 +1195,8 @@ def plants_for(text, tree, cm, scn, base, vdd, P):
         v = own_attr(text, g, "value")
         if not w or not v:
             continue
-        env_s = [s for s in leaks if holds(w[0], dict({p: int(u) for p, (dd, u) in s["act"].items()},
-                                                        **{o: int(s["qset"][o][1]) for o in s["qset"]}))]
+        env_s = [s for s in leaks if liberty.holds(w[0], dict({p: int(u) for p, (dd, u) in s["act"].items()},
+                                                               **{o: int(s["qset"][o][1]) for o in s["qset"]}))]
         if env_s and float(v[0]) > 0 and base.get(env_s[0]["name"], 0) > 10 * LEAK_FLOOR_S * vdd ** 2:
             out.append(("(d) %s: leakage_power when \"%s\" x2" % (cm["short"], w[0]),
                         apply(text, [(v[1], v[2], "%.9g" % (2 * float(v[0])))]),
@@ -1469,7 +1426,7 @@ def main_check(argv):
     if a.jobs < 1:
         ap.error("--jobs must be at least 1")
     jobs = min(a.jobs, MAXJOBS)
-    slots = Slots(jobs)
+    slots = batch.Slots(jobs)
     count = [0, 0]
     a.out = os.path.abspath(a.out)    # the simulations and OpenSTA run in folders of their own
     a.lib = a.lib and os.path.abspath(a.lib)
@@ -1599,7 +1556,7 @@ def main_ffpower(argv):
               "load %g pF, %d + %d periods" % (T, corner, a.cell, lib, P, d0, "".join(map(str, bits)), n, tr / (n * P), sum(bits) / n,
                                                a.d_density, a.d_duty, a.load, WARM, MEAS), flush=True)
         cpu0 = cpu_children()
-        sim = simulate(T, corner, su, [(cm, [s] + leaks)], a.out, 2, a.reuse, Slots(2))
+        sim = simulate(T, corner, su, [(cm, [s] + leaks)], a.out, 2, a.reuse, batch.Slots(2))
         r = sim[(cm["short"], "ffpower")]
         if "error" in r or r.get("probs"):
             raise BenchError(r.get("error") or "; ".join(r["probs"]))

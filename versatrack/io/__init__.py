@@ -1,1 +1,2 @@
-"""One reader per format (Liberty, GDS, the template data exported by the retargeter)."""
+"""One reader per format (Liberty and its boolean expressions, SPICE netlists (spice), the cells'
+Verilog models (verilog), LEF (lef), GDS (gds), the template data exported by the retargeter)."""

@@ -45,8 +45,10 @@ import time
 
 from versatrack import REPO  # noqa: E402
 from versatrack.sim import options as simopts  # noqa: E402  (transient accuracy)
+from versatrack.sim import batch  # noqa: E402  (ngspice -b)
 from versatrack.signoff import seqsim  # noqa: E402  (char/seqsim.py: clocked cells)
 from versatrack.io import template  # noqa: E402  (each template's corners: VDD, temperature)
+from versatrack.io import spice, verilog  # noqa: E402  (the netlist's subcircuit, the model's ports and edges)
 
 
 def corner_of(T, section):
@@ -79,44 +81,6 @@ def log(lines, s):
 
 
 # ----------------------------------------------------------------- netlist
-def read_spice_lines(path):
-    """Return logical lines (continuations joined, comments dropped)."""
-    out = []
-    with open(path) as f:
-        for raw in f:
-            line = raw.rstrip("\n")
-            s = line.strip()
-            if not s or s.startswith("*"):
-                continue
-            if s.startswith("+"):
-                if out:
-                    out[-1] += " " + s[1:]
-                continue
-            # strip inline comments ($ or ;)
-            s = re.split(r"\s[$;]", s)[0]
-            out.append(s)
-    return out
-
-
-def parse_subckt(path, name):
-    """Ports and element lines of .subckt NAME (case-insensitive)."""
-    lines = read_spice_lines(path)
-    ports, body, inside = None, [], False
-    for s in lines:
-        tok = s.split()
-        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == name.lower():
-            ports = [t for t in tok[2:] if "=" not in t]
-            inside = True
-            continue
-        if inside:
-            if tok[0].lower().startswith(".ends"):
-                break
-            body.append(tok)
-    if ports is None:
-        raise BenchError("no .subckt %s in %s" % (name, path))
-    return ports, body
-
-
 def split_ports(ports):
     """(signals, supplies, kit_order) -- classification by name; kit_order tells
     whether the list is inputs.., VGND VNB VPB VPWR (subset), outputs.."""
@@ -134,8 +98,8 @@ def fet_devices(body):
     for tok in body:
         if tok[0][0].upper() not in "XM":
             continue
-        nodes = [t for t in tok[1:] if "=" not in t]
-        params = dict(t.lower().split("=", 1) for t in tok[1:] if "=" in t)
+        nodes, params = spice.device(tok)
+        params = {k.lower(): v.lower() for k, v in params.items()}
         model = nodes[-1].lower() if nodes else ""
         if "nfet" in model or "pfet" in model:
             kind = ("nfet" if "nfet" in model else "pfet") + ("_g5v0d10v5" if "g5v0d10v5" in model else "")
@@ -179,7 +143,7 @@ def dc_groups(body, ports):
     joins = []
     for tok in body:
         kind = tok[0][0].upper()
-        nodes = [t for t in tok[1:] if "=" not in t]
+        nodes = spice.device(tok)[0]
         if kind == "C":
             continue  # open at DC
         if kind in "RLVD":
@@ -201,26 +165,6 @@ def dc_groups(body, ports):
 
 
 # ----------------------------------------------------------------- model
-def model_ports(path, cell):
-    txt = open(path).read()
-    txt = re.sub(r"//.*", "", txt)
-    txt = re.sub(r"/\*.*?\*/", "", txt, flags=re.S)
-    m = re.search(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;", txt, re.S)
-    if not m or m.group(1) != cell:
-        raise BenchError("model %s does not define module %s" % (path, cell))
-    ins, outs, cur = [], [], None
-    for part in m.group(2).split(","):
-        t = part.split()
-        for w in t:
-            if w in ("input", "output"):
-                cur = w
-            elif w in ("wire", "reg", "logic") or w.startswith("["):
-                continue
-            else:
-                (ins if cur == "input" else outs).append(w)
-    return ins, outs
-
-
 def truth_table(model, cell, ins, outs, rundir):
     """Run iverilog on a generated testbench; return list of (invec, outvec)."""
     n = len(ins)
@@ -297,31 +241,13 @@ def instance(sub, ports):
 
 
 def run_ngspice(rundir, deck_lines, tag):
-    deck = os.path.join(rundir, "%s.sp" % tag)
-    with open(deck, "w") as f:
-        f.write("\n".join(deck_lines) + "\n.end\n")
-    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
-        # one thread: ngspice's default two OpenMP threads spin; with make -j on 2 cores the
-        # saffscan_x1 bench took 578 s instead of 34 s
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    t0 = time.time()
-    r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=rundir,
-                       capture_output=True, text=True)
-    dt = time.time() - t0
-    with open(os.path.join(rundir, "%s.ngspice.log" % tag), "w") as f:
-        f.write(r.stdout + "\n--- stderr ---\n" + r.stderr)
-    out = r.stdout + "\n" + r.stderr
-    if r.returncode != 0 or re.search(r"(?im)^\s*error|fatal|aborted|singular matrix|timestep too small", out):
-        raise BenchError("ngspice failed (rc %d), see %s.ngspice.log:\n%s" %
-                         (r.returncode, os.path.join(rundir, tag), "\n".join(out.splitlines()[-15:])))
-    return out, dt
-
-
-def meas_values(out):
-    vals = {}
-    for m in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out):
-        vals[m.group(1).lower()] = float(m.group(2))
-    return vals
+    """(output, wall s) of the deck TAG.sp in RUNDIR (versatrack.sim.batch); a nonzero exit
+    status or an error, fatal, aborted, singular matrix or timestep too small line fails."""
+    r = batch.run(rundir, tag, "\n".join(deck_lines) + "\n.end\n")
+    if r.failed(batch.FAILED):
+        raise BenchError("ngspice failed (rc %d), see %s:\n%s" %
+                         (r.rc, r.log, "\n".join(r.out.splitlines()[-15:])))
+    return r.out, r.wall
 
 
 # ----------------------------------------------------------------- modes
@@ -364,7 +290,7 @@ def bench_logic(a, ports, ins, outs, vdd, temp, rundir, L):
             d.append(".meas tran e_%s_%d find v(%s) at=%gp" % (o.lower(), k, o, tend * 1e12))
             d.append(".meas tran s_%s_%d find v(%s) at=%gp" % (o.lower(), k, o, tmid * 1e12))
     out, dt = run_ngspice(rundir, d, "logic")
-    vals = meas_values(out)
+    vals = batch.meas(out)
     ok = True
     log(L, "inputs %s -> outputs %s (1 > %.3f V, 0 < %.3f V)" %
         (",".join(ins), ",".join(outs), 0.8 * vdd, 0.2 * vdd))
@@ -421,7 +347,7 @@ def bench_decap(a, ports, body, vdd, temp, rundir, L):
     ref = a.ref_netlist or os.path.join(REPO, "schematics", a.template, "%s.cdl" % a.sub)
     if not os.path.exists(ref):
         raise BenchError("reference schematic %s not found (give --ref-netlist)" % ref)
-    _, rbody = parse_subckt(ref, a.sub)
+    _, rbody = spice.subckt(ref, a.sub)
     devs = fet_devices(rbody)
     if not devs:
         raise BenchError("reference %s has no fets" % ref)
@@ -507,7 +433,7 @@ def main():
         outdir = os.path.dirname(os.path.abspath(a.out))
         rundir = os.path.join(outdir, "run_%s_%s_%s" % (a.template, a.cell, a.corner))
         os.makedirs(rundir, exist_ok=True)
-        ports, body = parse_subckt(a.netlist, sub)
+        ports, body = spice.subckt(a.netlist, sub)
         log(L, "funcsim %s corner %s (VDD %.2f V, %g C) netlist %s model %s" %
             (sub, a.corner, vdd, temp, a.netlist, a.model if mode_for(a.cell) in ("logic", "tie") else "-"))
         log(L, "ports: %s" % " ".join(ports))
@@ -518,14 +444,14 @@ def main():
         a.sub = sub
         ins, outs = [], sig
         if mode in ("logic", "tie"):
-            ins, outs = model_ports(a.model, a.cell)
+            ins, outs = verilog.model_ports(a.model, a.cell)
             if sorted(ins + outs) != sorted(sig):
                 raise BenchError("model ports in=%s out=%s differ from netlist signal ports %s" %
                                  (ins, outs, sig))
             # model order defines the bit order (first input = MSB)
         elif sig:
             raise BenchError("%s cell must have only supply ports, netlist has %s" % (mode, sig))
-        if mode == "logic" and seqsim.is_sequential(a.model):
+        if mode == "logic" and verilog.is_sequential(a.model):
             if not ins or not outs:
                 raise BenchError("sequential cell needs inputs and outputs: %s" % ports)
             log(L, "mode seq (edge-triggered model)")
@@ -543,7 +469,7 @@ def main():
         log(L, "ngspice %.2f s, total %.2f s" % (dt, time.time() - t0))
         log(L, "PASS" if ok else "FAIL")
         rc = 0 if ok else 1
-    except BenchError as e:
+    except (BenchError, spice.SpiceError, verilog.VerilogError) as e:
         log(L, "ERROR: %s" % e)
         log(L, "FAIL")
         rc = 1

@@ -36,27 +36,13 @@ import re
 import subprocess
 
 from versatrack.io import template  # templates/<T>.tcl values (char/template.py)
+from versatrack.io import verilog  # the model's edges (the rule char/cellinfo.py uses too)
+from versatrack.sim import batch  # the `name = value` results of a run
 
 SETTLE = 0.5e-9
 PRE = 10e-12        # sample this long before an event
 SWING_CELLS = {"saff": ("sn", "rn")}
 SWING_INFO = ("x", "y")
-
-
-def model_edges(path):
-    """{signal: 'posedge'|'negedge'} over all sensitivity lists of the model."""
-    txt = open(path).read()
-    txt = re.sub(r"//.*", "", txt)
-    txt = re.sub(r"/\*.*?\*/", "", txt, flags=re.S)
-    edges = {}
-    for lst in re.findall(r"@\s*\((.*?)\)", txt, re.S):
-        for kind, sig in re.findall(r"\b(posedge|negedge)\s+(\w+)", lst):
-            edges[sig] = kind
-    return edges
-
-
-def is_sequential(path):
-    return bool(model_edges(path))
 
 
 def de_bruijn2(k):
@@ -219,7 +205,7 @@ def model_run(fs, model, cell, ins, outs, events, samples, edge, rundir):
 
 
 def bench_seq(fs, a, ports, body, ins, outs, vdd, temp, rundir, L):
-    edges = model_edges(a.model)
+    edges = verilog.model_edges(a.model)
     clk = "CLK"
     if clk not in ins or edges.get(clk) != "posedge":
         raise fs.BenchError("sequential model needs input CLK in a posedge sensitivity list (edges: %s)" % edges)
@@ -267,7 +253,7 @@ def bench_seq(fs, a, ports, body, ins, outs, vdd, temp, rundir, L):
     fs.log(L, "clock period %.1f ns, %d events, %d samples, %.0f ns simulated" %
            (2 * H * 1e9, len(events), len(samples), tstop * 1e9))
     out, dt = fs.run_ngspice(rundir, d, "seq")
-    vals = fs.meas_values(out)
+    vals = batch.meas(out)
 
     def get(name, k):
         key = "%s_%d" % (name.lower(), k)

@@ -1,1 +1,2 @@
-"""ngspice through its shared library and in batch, and the transient settings."""
+"""ngspice through its shared library (ngspice) and in batch (batch), the transient settings
+(options), the searches for a pass/fail boundary (search)."""

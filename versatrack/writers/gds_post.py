@@ -7,12 +7,12 @@
   2. fixed dates, so that two builds give identical files.
 usage: gds_post.py CELL.gds IMPLANTS.txt"""
 import os, sys
-from versatrack.io import gdsutil
+from versatrack.io import gds as gdsio
 
 gds, impl = sys.argv[1], sys.argv[2]
 data = open(gds, "rb").read()
 name = os.path.basename(gds)[:-4]
-scale = 1e-9 / gdsutil.db_unit_m(data)          # nm -> database units
+scale = 1e-9 / gdsio.db_unit_m(data)          # nm -> database units
 extra = b""
 for line in open(impl):
     f = line.split()
@@ -20,7 +20,7 @@ for line in open(impl):
         continue
     layer, dt = int(f[0]), int(f[1])
     x1, y1, x2, y2 = (int(round(int(v) * scale)) for v in f[2:])
-    extra += gdsutil.boundary(layer, dt, x1, y1, x2, y2)
+    extra += gdsio.boundary(layer, dt, x1, y1, x2, y2)
 if extra:
-    data = gdsutil.add_to_structure(data, name, extra)
-open(gds, "wb").write(gdsutil.fix_dates(data))
+    data = gdsio.add_to_structure(data, name, extra)
+open(gds, "wb").write(gdsio.fix_dates(data))

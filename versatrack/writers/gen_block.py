@@ -19,6 +19,8 @@ chain each inverter type into the next.
 """
 import re, sys, os
 
+from versatrack.io import lef
+
 # role: (name pattern, required input pins, required output pins)
 ROLES = [
     ('phys',  r'^(tap|fill\d*|decap\d*)$', (), ()),
@@ -33,24 +35,18 @@ ROLES = [
 N_MIN = 16   # state bits (at least one per flip-flop type)
 
 
-def lef_pins(path, macro):
-    txt = open(path).read()
-    m = re.search(r'MACRO\s+%s\b(.*?)END\s+%s\b' % (re.escape(macro), re.escape(macro)), txt, re.S)
-    if not m:
-        sys.exit(f'gen_block: MACRO {macro} not found in {path}')
-    pins = {}
-    for pm in re.finditer(r'PIN\s+(\S+)(.*?)END\s+\1\b', m.group(1), re.S):
-        d = re.search(r'DIRECTION\s+(\w+)', pm.group(2))
-        u = re.search(r'USE\s+(\w+)', pm.group(2))
-        pins[pm.group(1)] = ((d.group(1) if d else 'INOUT'), (u.group(1) if u else 'SIGNAL'))
-    return pins
+_LEFS = {}
 
 
-def find_lef(lefdir, macro):
+def lef_pins(lefdir, macro):
+    """{pin: (DIRECTION, USE)} of MACRO (INOUT and SIGNAL where not stated), from LEFDIR/MACRO.lef
+    or else the first LEF of LEFDIR (by name) that has it."""
     for f in [os.path.join(lefdir, macro + '.lef')] + sorted(
             os.path.join(lefdir, x) for x in os.listdir(lefdir) if x.endswith('.lef')):
-        if os.path.exists(f) and re.search(r'MACRO\s+%s\b' % re.escape(macro), open(f).read()):
-            return f
+        if f not in _LEFS and os.path.exists(f):
+            _LEFS[f] = lef.read(f).macros
+        if macro in _LEFS.get(f, {}):
+            return {p.name: (p.direction or 'INOUT', p.use or 'SIGNAL') for p in _LEFS[f][macro].pins.values()}
     sys.exit(f'gen_block: no LEF with MACRO {macro} in {lefdir}')
 
 
@@ -68,7 +64,7 @@ def main():
         else:
             sys.exit(f'gen_block: cell {c} has no role in flow/gen_block.py ROLES: add one')
         m = f'{lib}__{c}'
-        p = lef_pins(find_lef(lefdir, m), m)
+        p = lef_pins(lefdir, m)
         sig = {k for k, (d, u) in p.items() if u not in ('POWER', 'GROUND')}
         miss = [x for x in ins + outs if x not in sig]
         if miss:

@@ -13,7 +13,8 @@ import re
 import sys
 
 from versatrack.io import template  # noqa: E402  (templates/<T>.tcl values, char/template.py)
-from versatrack.io import gdsread  # noqa: E402  (vgen/gdsread.py)
+from versatrack.io import gds as gdsio  # noqa: E402  (the cell GDS's cuts)
+from versatrack.io import lef  # noqa: E402  (the LEF reader: each macro's statements and pins)
 
 # cut layers of the kit (GDS layer, datatype) and their LEF names in the kit's technology LEF
 CUTS = [((67, 44), "mcon"), ((68, 44), "via"), ((69, 44), "via2")]
@@ -23,7 +24,7 @@ def cut_obs(gds):
     """OBS lines of the cell's cuts: one RECT per cut (um, 3 decimals), by layer."""
     if not os.path.isfile(gds):
         raise SystemExit("lef_lib: no cell GDS %s" % gds)
-    g = gdsread.read(gds)
+    g = gdsio.read(gds)
     u = g["unit_um"]
     out = []
     for (ln, dt), name in CUTS:
@@ -57,25 +58,24 @@ def macro_text(path):
 
 
 def check(mac, site):
+    """What one macro (its text) lacks, one line each: read by versatrack.io.lef."""
     errs = []
-    name = mac.split()[1]
+    (m,) = lef.parse(mac).macros.values()
     for key in ("CLASS", "SYMMETRY", "SIZE", "FOREIGN"):
-        if not re.search(r"^\s*%s " % key, mac, re.M):
+        if key not in m.props:
             errs.append("no %s" % key)
-    if not re.search(r"^\s*SITE %s ;" % re.escape(site), mac, re.M):
+    if m.site != site:
         errs.append("SITE is not %s" % site)
-    for pm in re.finditer(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", mac, re.S | re.M):
-        p, body = pm.group(1), pm.group(2)
-        d = re.search(r"DIRECTION (\w+)", body)
-        u = re.search(r"USE (\w+)", body)
+    for p in m.pins.values():
+        d, u = p.direction, p.use
         if not d or not u:
-            errs.append("pin %s without DIRECTION/USE" % p)
+            errs.append("pin %s without DIRECTION/USE" % p.name)
             continue
-        if u.group(1) == "SIGNAL" and d.group(1) == "INPUT" and "ANTENNAGATEAREA" not in body:
-            errs.append("input %s without ANTENNAGATEAREA" % p)
-        if u.group(1) == "SIGNAL" and d.group(1) == "OUTPUT" and "ANTENNADIFFAREA" not in body:
-            errs.append("output %s without ANTENNADIFFAREA" % p)
-    return ["%s: %s" % (name, e) for e in errs]
+        if u == "SIGNAL" and d == "INPUT" and "ANTENNAGATEAREA" not in p.props:
+            errs.append("input %s without ANTENNAGATEAREA" % p.name)
+        if u == "SIGNAL" and d == "OUTPUT" and "ANTENNADIFFAREA" not in p.props:
+            errs.append("output %s without ANTENNADIFFAREA" % p.name)
+    return ["%s: %s" % (m.name, e) for e in errs]
 
 
 def kit_defines(site):
@@ -83,10 +83,8 @@ def kit_defines(site):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SystemExit("lef_lib: PDK_ROOT is not set (the folder that holds the sky130A kit)")
-    for f in glob.glob(os.path.join(pdk, "sky130A", "libs.ref", "*", "techlef", "*.tlef")):
-        if re.search(r"^SITE %s\s*$" % re.escape(site), open(f).read(), re.M):
-            return True
-    return False
+    return any(site in lef.read(f).sites
+               for f in glob.glob(os.path.join(pdk, "sky130A", "libs.ref", "*", "techlef", "*.tlef")))
 
 
 def site_size(T):

@@ -3,9 +3,10 @@
 nearest kit cell (width read from the kit's LEF at build time).
 usage: widths.py T CELL...   -> CSV on stdout; exit 1 if a compacted cell is
 wider than its uncompacted placement."""
-import os, re, sys
+import os, sys
 
 from versatrack.io import template  # noqa: E402  (templates/<T>.tcl values: the site width)
+from versatrack.io import lef  # noqa: E402  (the kit LEF's macro sizes)
 
 KITLEF = {"hd": "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"}
 # the kit cell library of each template, where one is installed on this machine; a template
@@ -15,16 +16,8 @@ KITLIB = {"hd": "sky130_fd_sc_hd"}
 
 
 def kit_sizes(t):
-    path = os.path.join(os.environ["PDK_ROOT"], KITLEF[t])
-    sizes, cur = {}, None
-    for line in open(path):
-        m = re.match(r"\s*MACRO\s+(\S+)", line)
-        if m:
-            cur = m.group(1)
-        m = re.match(r"\s*SIZE\s+([\d.]+)\s+BY", line)
-        if m and cur:
-            sizes[cur] = float(m.group(1))
-    return sizes
+    macros = lef.read(os.path.join(os.environ["PDK_ROOT"], KITLEF[t])).macros
+    return {n: m.size[0] for n, m in macros.items() if m.size}
 
 
 def main():
