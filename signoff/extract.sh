@@ -113,12 +113,12 @@ for f in "$LVSOUT" "$PEXOUT"; do
   [ -s "$f" ] || { fail="$fail missing:$(basename "$(dirname "$f")")"; continue; }
 done
 # top subckt must keep the cell name; the parasitic netlist must keep the same ports
-ports() { awk -v n="$2" 'BEGIN{IGNORECASE=1} tolower($1)==".subckt" && $2==n {p=1; for(i=3;i<=NF;i++) print $i; next}
-                          p && $1=="+" {for(i=2;i<=NF;i++) print $i; next} p {exit}' "$1" | sort; }
+# (versatrack.io.spice: exit 1 where the file has no such subcircuit)
+ports() { python3 -m versatrack.io.spice ports "$1" "$2" 2>/dev/null; }
 if [ -z "$fail" ]; then
-  pl=$(ports "$LVSOUT" "$NAME"); pp=$(ports "$PEXOUT" "$NAME")
-  grep -qi "^\.subckt $NAME\b" "$LVSOUT" || fail="$fail lvs:no_subckt_$NAME"
-  grep -qi "^\.subckt $NAME\b" "$PEXOUT" || fail="$fail pex:no_subckt_$NAME"
+  pl=$(ports "$LVSOUT" "$NAME") || fail="$fail lvs:no_subckt_$NAME"
+  pp=$(ports "$PEXOUT" "$NAME") || fail="$fail pex:no_subckt_$NAME"
+  pl=$(echo "$pl" | sort); pp=$(echo "$pp" | sort)
   [ "$pl" = "$pp" ] || fail="$fail pex_ports_differ"
   # a cell with port labels must come out with ports (test arrays have none of their own)
   if [ -z "$pl" ] && grep -q '^port ' "$MAGDIR/$NAME.mag"; then fail="$fail no_ports"; fi

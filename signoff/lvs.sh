@@ -5,6 +5,7 @@ set -u
 [ $# -eq 2 ] || { echo "$usage" >&2; exit 2; }
 : "${PDK_ROOT:?PDK_ROOT not set}"
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
+export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 T=$1; CELL=$2
 SCHEMDIR=$(realpath -m "${SCHEMDIR:-$ROOT/schematics/$T}")
 LVSDIR=$ROOT/build/$T/lvs
@@ -14,18 +15,13 @@ OUT=$LVSDIR/$SHORT.lvs.out; JSON=$LVSDIR/$SHORT.lvs.json
 SETUP=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
 [ -s "$LAY" ] || { echo "lvs $NAME FAIL: no layout netlist $LAY (run signoff/extract.sh first)"; exit 1; }
 [ -s "$SCH" ] || { echo "lvs $NAME FAIL: no schematic $SCH"; exit 1; }
-grep -qiE "^\.subckt +$NAME( |$)" "$SCH" || { echo "lvs $NAME FAIL: $SCH has no .subckt $NAME"; exit 1; }
+for f in "$SCH" "$LAY"; do
+  python3 -m versatrack.io.spice ports "$f" "$NAME" >/dev/null 2>&1 || { echo "lvs $NAME FAIL: $f has no .subckt $NAME"; exit 1; }
+done
 rm -f "$OUT" "$JSON" "$LVSDIR/$SHORT.netgen.log"
 
-# subckt port list and device count of cell NAME in a SPICE/CDL file (handles + continuation)
-sub() { awk -v n="$(echo "$2" | tr A-Z a-z)" -v what="$3" '
-  { line=$0 }
-  /^\+/ { if (p && inhdr) { for(i=2;i<=NF;i++) ports[++np]=$i } next }
-  { inhdr=0 }
-  tolower($1)==".subckt" && tolower($2)==n { p=1; inhdr=1; for(i=3;i<=NF;i++) if ($i !~ /=/) ports[++np]=$i; next }
-  p && tolower($1) ~ /^\.ends/ { p=0 }
-  p && $1 ~ /^[MmXxRrCcDdQq]/ { nd++ }
-  END { if (what=="ports") { for(i=1;i<=np;i++) print ports[i] } else print nd+0 }' "$1"; }
+# subckt port list (one a line) and device count (element lines) of cell NAME in a SPICE/CDL file
+sub() { python3 -m versatrack.io.spice "$3" "$1" "$2"; }
 
 # netgen picks the reader from the file extension and rejects .cdl: hand it a .spice copy
 SCHS=$ROOT/build/$T/lvs/sch/$NAME.spice
@@ -38,7 +34,7 @@ t1=$(date +%s.%N); dt=$(echo "$t1 - $t0" | bc)
 [ -f "${OUT%.*}.json" ] && [ "${OUT%.*}.json" != "$JSON" ] && mv -f "${OUT%.*}.json" "$JSON"
 [ -s "$OUT" ] || { echo "lvs $NAME FAIL: netgen wrote no report (rc=$rc, see $LVSDIR/$SHORT.netgen.log)"; exit 1; }
 
-nd_l=$(sub "$LAY" "$NAME" count); nd_s=$(sub "$SCH" "$NAME" count)
+nd_l=$(sub "$LAY" "$NAME" devices); nd_s=$(sub "$SCH" "$NAME" devices)
 pl=$(sub "$LAY" "$NAME" ports | sort | tr '\n' ' '); ps=$(sub "$SCH" "$NAME" ports | sort | tr '\n' ' ')
 final=$(grep -E "^Final result" "$OUT" | tail -1)
 if grep -q "Property errors were found" "$OUT"; then

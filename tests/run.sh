@@ -59,7 +59,7 @@ for f in tests/cases/bad_*.tcl; do
 done
 
 stage "Python package"
-# no sys.path anywhere, the independent checks import versatrack.io and versatrack.sim only
+# no module puts a folder on Python's search path, the independent checks import versatrack.io and versatrack.sim only
 suite "package floor (tests/package_check.sh)" tests/package_check.sh
 
 for T in $TEMPLATES; do

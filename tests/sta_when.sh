@@ -89,22 +89,9 @@ def shifted(text, a, b, delta):
     return text[:a] + body + text[b:]
 
 
-def tri(e, env):
-    """Three-valued value of a parsed condition: True, False or None (unknown)."""
-    k = e[0]
-    if k == "var":
-        return env.get(e[1])
-    if k == "const":
-        return e[1]
-    if k == "not":
-        v = tri(e[1], env)
-        return None if v is None else not v
-    a, b = tri(e[1], env), tri(e[2], env)
-    if k == "and":
-        return False if False in (a, b) else (None if None in (a, b) else True)
-    if k == "or":
-        return True if True in (a, b) else (None if None in (a, b) else False)
-    return None if None in (a, b) else a != b
+def lits_of(w):
+    """{pin: 0/1} of a `when` (a conjunction of literals)."""
+    return {v: int(p) for v, p in liberty.conjunction(w).items()}
 
 
 def netlist(capture, ties=None):
@@ -199,7 +186,7 @@ for capture in ("D", "SCE"):
     # case analysis: none; each `when` state; the first literal of the first state alone
     # (the others unknown); a state in which every `when` is false
     parsed = {w: liberty.parse_bool(w) for w in conds}
-    lits = [dict((v.lstrip("!"), 0 if v.startswith("!") else 1) for v in w.split("&")) for w in conds]
+    lits = [lits_of(w) for w in conds]
     names = sorted(set().union(*[set(x) for x in lits]))
     cases = [("no case analysis", {}, None)]
     cases += [("case %s" % w, l, None) for w, l in zip(conds, lits)]
@@ -214,7 +201,7 @@ for capture in ("D", "SCE"):
     free = [k for k in names if k not in fixed]
     for bits in itertools.product((0, 1), repeat=len(free)):
         env = dict(fixed, **dict(zip(free, bits)))
-        if all(tri(e, env) is False for e in parsed.values()):
+        if all(liberty.tri(e, env) is False for e in parsed.values()):
             cases.append(("case %s (every `when` false)" % "&".join(("" if env[k] else "!") + k for k in names), env, None))
             break
     else:
@@ -230,8 +217,8 @@ for capture in ("D", "SCE"):
             for name, _, tt in CHECKS:
                 gs = {g.attrs.get("when"): g for g in lcg.find("pin", capture)[0].find("timing")
                       if g.attrs.get("timing_type") == tt}
-                true = [w for w in conds if tri(parsed[w], env) is True]
-                used = [w for w in conds if tri(parsed[w], env) is not False] + ([] if true else [None])
+                true = [w for w in conds if liberty.tri(parsed[w], env) is True]
+                used = [w for w in conds if liberty.tri(parsed[w], env) is not False] + ([] if true else [None])
                 for edge in ("rise", "fall"):
                     if (name, edge) not in res:
                         say(False, "%s %s %s %s, %s: no %s check reported" % (capture, name, edge, what, cname, name))
@@ -286,8 +273,7 @@ else:
                               "not a library */\n" % (os.path.basename(LIBF), CELL, what) + shifted(text, a, b, d))
         copies.append((what, path))
     cparsed = {w: liberty.parse_bool(w) for w in cw}
-    ccases = [("no case analysis", {})] + [("case %s" % w, dict((v.lstrip("!"), 0 if v.startswith("!") else 1)
-                                                                  for v in w.split("&"))) for w in cw]
+    ccases = [("no case analysis", {})] + [("case %s" % w, lits_of(w)) for w in cw]
     for what, lib in copies:
         lcg = liberty.parse(open(lib).read()).find("cell", CELL)[0]
         gs = {g.attrs.get("when"): g for g in lcg.find("pin", "Q")[0].find("timing") if g.attrs.get("timing_type") == "clear"}
@@ -304,8 +290,8 @@ else:
                 x, y = (slew, cap) if v1 == "input_net_transition" else (cap, slew)
                 val[w] = liberty.interp(liberty.table(tg), x, y)
             env = {k: bool(v) for k, v in case.items()}
-            true = [w for w in cw if tri(cparsed[w], env) is True]
-            used = [w for w in cw if tri(cparsed[w], env) is not False] + ([] if true else [None])
+            true = [w for w in cw if liberty.tri(cparsed[w], env) is True]
+            used = [w for w in cw if liberty.tri(cparsed[w], env) is not False] + ([] if true else [None])
             want = max(val[w] for w in used)
             lab = lambda w: 'when "%s"' % w if w else "no when"   # noqa: E731
             alternatives(got, val)

@@ -9,6 +9,7 @@ ROOT=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$W"; W=$(cd "$W" && pwd)
 SP=$(cd "$VD" && pwd)/$LIB.spice
 bad=0
+portsof() { PYTHONPATH=$ROOT python3 -m versatrack.io.spice ports "$1" "$2"; }   # one a line
 VDD=$(PYTHONPATH=$ROOT python3 -m versatrack.io.template $T --vdd tt) || { echo "FAIL  views_spice: no tt VDD of template $T"; exit 1; }
 {
   echo "* all cells of $LIB.spice"
@@ -18,7 +19,7 @@ VDD=$(PYTHONPATH=$ROOT python3 -m versatrack.io.template $T --vdd tt) || { echo 
   echo "Vvgnd vgnd 0 0"
   k=0
   for c in $CELLS; do
-    ports=$(awk -v n="${LIB}__$c" 'tolower($1)==".subckt" && $2==n {for(i=3;i<=NF;i++) printf "%s ", $i; exit}' "$SP")
+    ports=$(portsof "$SP" "${LIB}__$c")
     nets=""
     for p in $ports; do
       case $p in VPWR|VPB) nets="$nets vpwr";; VGND|VNB) nets="$nets vgnd";; *) nets="$nets n${k}_$p"; echo "R${k}_$p n${k}_$p 0 1meg";; esac
@@ -41,8 +42,8 @@ for c in $CELLS; do
   if grep -q "Circuits match uniquely" "$W/$c.lvs.out" 2>/dev/null && ! grep -q "Property errors were found" "$W/$c.lvs.out"; then
     echo "netgen: extracted $c matches $LIB.spice uniquely"
   elif grep -q "has no elements" "$W/$c.lvs.out" "$W/$c.netgen.log" 2>/dev/null; then
-    pl=$(awk -v n=$n 'tolower($1)==".subckt" && $2==n {for(i=3;i<=NF;i++) print $i; exit}' "$lay" | sort | tr '\n' ' ')
-    ps=$(awk -v n=$n 'tolower($1)==".subckt" && $2==n {for(i=3;i<=NF;i++) print $i; exit}' "$SP" | sort | tr '\n' ' ')
+    pl=$(portsof "$lay" $n | sort | tr '\n' ' ')
+    ps=$(portsof "$SP" $n | sort | tr '\n' ' ')
     if [ "$pl" = "$ps" ]; then echo "netgen: $c has no devices; ports agree with $LIB.spice ($pl)"; else echo "FAIL netgen $c: no devices, ports [$pl] vs [$ps]"; bad=1; fi
   else echo "FAIL netgen $c: $(grep -m1 -iE 'final result|mismatch' "$W/$c.lvs.out" 2>/dev/null) $(grep -m1 'Property errors' "$W/$c.lvs.out" 2>/dev/null)"; bad=1; fi
 done

@@ -12,22 +12,22 @@ derived from the sources (python3 stdlib only):
              arc per assignment with a `when` condition (e.g. xor2)
   kind       logic | tie | physical | seq
 
-Sequential cells are recognised from the model (an always block on posedge
-CLK, as char/seqsim.py does): negedge/posedge inputs other than CLK are
-asynchronous (active low/high), every other input is data.  next_state, the
-effect of each asynchronous input (clear or preset) and which output is the
-state (IQ) or its inverse (IQN) come from iverilog runs of the model.
+Sequential cells are recognised from the model (an always block waiting on an
+edge: versatrack.io.verilog, the sign-off's rule too): negedge/posedge inputs
+other than CLK are asynchronous (active low/high), every other input is data.
+next_state, the effect of each asynchronous input (clear or preset) and which
+output is the state (IQ) or its inverse (IQN) come from iverilog runs of the model.
 char/sequential.json may override any entry (none needed so far).
 """
 import itertools
 import json
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 from versatrack import REPO  # noqa: E402
-from versatrack.signoff import funcsim  # noqa: E402  (model_ports, truth_table, parse_subckt)
+from versatrack.signoff import funcsim  # noqa: E402  (truth_table)
+from versatrack.io import spice, verilog  # noqa: E402  (the netlist's ports, the model's ports and edges)
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
@@ -74,19 +74,10 @@ def cond(names, values):
     return "&".join(n if v else "!" + n for n, v in zip(names, values))
 
 
-def _model_edges(path):
-    txt = re.sub(r"//.*", "", open(path).read())
-    edges = {}
-    for lst in re.findall(r"always\s*@\s*\(([^)]*)\)", txt):
-        for kind, sig in re.findall(r"\b(posedge|negedge)\s+(\w+)", lst):
-            edges[sig] = kind
-    return edges
-
-
 def seq_from_model(model, cell, ins, outs, rundir):
     """Descriptor of a flip-flop from its Verilog model (see module doc)."""
     import subprocess
-    edges = _model_edges(model)
+    edges = verilog.model_edges(model)
     if edges.get("CLK") != "posedge":
         raise funcsim.BenchError("%s: sequential model needs posedge CLK (edges %s)" % (model, edges))
     asyncs = {p: k for p, k in edges.items() if p != "CLK"}
@@ -168,16 +159,15 @@ def load_seq(paths):
 
 def cell_info(template, cell, netlist, model=None, seq=None, rundir="/tmp"):
     sub = "vtr_%s__%s" % (template, cell)
-    ports, body = funcsim.parse_subckt(netlist, sub)
+    ports = spice.ports(netlist, sub)
     sig = [p for p in ports if p.upper() not in SUPPLIES]
     info = {"cell": cell, "name": sub, "ports": ports, "signals": sig,
             "supplies": [p for p in ports if p.upper() in SUPPLIES],
             "pins": {}, "functions": {}, "arcs": [], "kind": None}
     seq = seq or {}
     model = model or os.path.join(REPO, "models", cell + ".v")
-    if cell not in seq and sig and os.path.exists(model) and \
-            any(k in ("posedge", "negedge") for k in _model_edges(model).values()):
-        ins, outs = funcsim.model_ports(model, cell)
+    if cell not in seq and sig and os.path.exists(model) and verilog.is_sequential(model):
+        ins, outs = verilog.model_ports(model, cell)
         os.makedirs(rundir, exist_ok=True)
         seq = dict(seq)
         seq[cell] = seq_from_model(model, cell, ins, outs, rundir)
@@ -196,7 +186,7 @@ def cell_info(template, cell, netlist, model=None, seq=None, rundir="/tmp"):
     if not sig:
         info["kind"] = "physical"
         return info
-    ins, outs = funcsim.model_ports(model, cell)
+    ins, outs = verilog.model_ports(model, cell)
     if sorted(ins + outs) != sorted(sig):
         raise funcsim.BenchError("model %s ports %s differ from netlist %s" % (model, ins + outs, sig))
     os.makedirs(rundir, exist_ok=True)

@@ -16,6 +16,8 @@ python3 stdlib only."""
 import math
 import sys
 
+from versatrack.io import spice
+
 TAU_MAX = 0.05e-12
 MAXDEG = 4
 R_SHORT = 1.0
@@ -163,34 +165,22 @@ def reduce_subckt(ports, body, tau_max=TAU_MAX, maxdeg=MAXDEG, r_short=None):
     return out, removed
 
 
-def joined_lines(path):
-    """The lines of a SPICE file with '+' continuations joined (trailing newline removed)."""
-    lines = []
-    for raw in open(path):
-        line = raw.rstrip("\n")
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def reduce_text(lines, tau_max=TAU_MAX):
-    """Whole netlist (list of lines, continuations joined) -> (lines, removed)."""
+    """Whole netlist (logical lines, versatrack.io.spice) -> (lines, removed)."""
     out, body, ports, inside, removed = [], [], [], False, 0
     for l in lines:
         t = l.split()
-        if t and t[0].lower() == ".subckt":
-            inside, ports = True, [x for x in t[2:] if "=" not in x]
+        if spice.header(t):
+            inside, ports = True, spice.header(t)[1]
             out.append(l)
-        elif t and t[0].lower().startswith(".ends") and inside:
+        elif spice.is_ends(t) and inside:
             new, n = reduce_subckt(ports, body, tau_max)
             removed += n
             out.extend(new)
             body = []
             inside = False
             out.append(l)
-        elif inside and t and not l.lstrip().startswith("*") and t[0][0].isalpha() and not t[0].startswith("."):
+        elif inside and spice.is_device(l):
             body.append(l.strip())
         else:
             out.append(l)
@@ -198,7 +188,7 @@ def reduce_text(lines, tau_max=TAU_MAX):
 
 
 if __name__ == "__main__":
-    joined = joined_lines(sys.argv[1])
+    joined = spice.logical(spice.read(sys.argv[1]))
     if len(sys.argv) > 3:
         R_SHORT = float(sys.argv[3])
     res, n = reduce_text(joined, float(sys.argv[2]) * 1e-12 if len(sys.argv) > 2 else TAU_MAX)

@@ -80,7 +80,8 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 from versatrack import REPO  # noqa: E402
 from versatrack.io import liberty  # noqa: E402
-from versatrack.sim.benchio import ports, run_ngspice  # noqa: E402
+from versatrack.sim.benchio import run_ngspice  # noqa: E402
+from versatrack.io.spice import ports  # noqa: E402
 
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 Q_LOAD, OTHER_LOAD = 0.0037, 0.0005      # pF
@@ -132,15 +133,11 @@ def state_label(env):
 
 
 def holds(when, env):
-    """True when every literal of a `when` (a product of literals) holds in env."""
-    for lit in when.replace(" ", "").split("&"):
-        neg = lit.startswith("!")
-        var = lit.lstrip("!")
-        if var not in env:
-            raise CheckError("when %s: %s is not an input of the state" % (when, var))
-        if env[var] != (0 if neg else 1):
-            return False
-    return True
+    """Whether a `when` holds in env, a state that gives every variable it names."""
+    unknown = sorted(liberty.bvars(liberty.parse_bool(when)) - set(env))
+    if unknown:
+        raise CheckError("when %s: %s is not an input of the state" % (when, ",".join(unknown)))
+    return liberty.holds(when, env)
 
 
 def state_group(f, pin, tt, env):

@@ -374,29 +374,6 @@ def deciding(ffs, key, fixed, varied):
     return f
 
 
-def conjunction(s):
-    """when string -> {var: polarity} if it is a conjunction of literals, else None."""
-    try:
-        e = liberty.parse_bool(s)
-    except ValueError:
-        return None
-    lits = {}
-
-    def walk(x):
-        if x[0] == "and":
-            return walk(x[1]) and walk(x[2])
-        pol = True
-        while x[0] == "not":
-            pol, x = not pol, x[1]
-        if x[0] != "var":
-            return False
-        if lits.get(x[1], pol) != pol:
-            return False            # A & !A
-        lits[x[1]] = pol
-        return True
-    return lits if walk(e) else None
-
-
 def cond_str(lits, order=None):
     ks = order or sorted(lits)
     return "&".join(("" if lits[k] else "!") + k for k in ks if k in lits)
@@ -646,7 +623,7 @@ def check_when(lib, name="lib"):
             # (b) completeness
             lits = []
             for g in conds:
-                c = conjunction(g.attrs["when"])
+                c = liberty.conjunction(g.attrs["when"])
                 if c is None:
                     fail(cname, "%s: not a conjunction of literals" % label(key, g.attrs["when"]))
                     ok_set = False
@@ -852,7 +829,7 @@ def check_when(lib, name="lib"):
                     continue
                 # every state in which the pin decides has a group (one that names it, or
                 # leaves the pins of that state free)
-                cs = [conjunction(g.attrs["when"]) for g in sets[k] if "when" in g.attrs]
+                cs = [liberty.conjunction(g.attrs["when"]) for g in sets[k] if "when" in g.attrs]
                 for bits in itertools.product((False, True), repeat=len(others)):
                     env = dict(zip(others, bits))
                     if k[1] not in depends(ns_e, env):

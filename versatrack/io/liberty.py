@@ -1,5 +1,8 @@
 """Small Liberty reader (python3 stdlib only), independent of char/libwrite.py.
-parse(text) -> Group(kind, args, attrs{name: value}, complex[(name, args)], groups[])."""
+parse(text) -> Group(kind, args, attrs{name: value}, complex[(name, args)], groups[]).
+Boolean expressions (function, next_state, clear, when): parse_bool, bvars, beval, evaluate,
+holds, tri and conjunction are the project's one reader of them (the characterizer's
+next_state, the Liberty writer's `when`s, the checks)."""
 import itertools
 import re
 
@@ -111,7 +114,7 @@ def full_ramp(lib, slew, edge="rise"):
     return slew / derate / ((hi - lo) / 100.0)
 
 
-# ---- Liberty boolean expressions (function, next_state, clear, when): the one reader of vgen/
+# ---- Liberty boolean expressions (function, next_state, clear, when): the one reader
 _BTOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]\.]*|[01]|[!'&*|+^()]|\S)")
 
 
@@ -203,6 +206,57 @@ def beval(e, env):
 def evaluate(expr, env):
     """Value of a Liberty boolean expression; env maps every variable to 0/1 or a bool."""
     return beval(parse_bool(expr), {k: bool(v) for k, v in env.items()})
+
+
+def holds(expr, env):
+    """Whether a Liberty boolean expression is true in env: False where env does not give
+    every variable of it."""
+    e = parse_bool(expr)
+    return bvars(e) <= set(env) and beval(e, {k: bool(v) for k, v in env.items()})
+
+
+def tri(e, env):
+    """Three-valued value of a parsed expression: True, False or None (unknown) where the
+    variables env does not give decide it."""
+    k = e[0]
+    if k == "var":
+        return env.get(e[1])
+    if k == "const":
+        return e[1]
+    if k == "not":
+        v = tri(e[1], env)
+        return None if v is None else not v
+    a, b = tri(e[1], env), tri(e[2], env)
+    if k == "and":
+        return False if False in (a, b) else (None if None in (a, b) else True)
+    if k == "or":
+        return True if True in (a, b) else (None if None in (a, b) else False)
+    return None if None in (a, b) else a != b
+
+
+def conjunction(s):
+    """A `when` as {variable: polarity (bool)} in the order written, where it is a conjunction
+    of literals ("!CLK&D", "!!A" is A); None for any other expression, for A&!A and for text
+    that does not parse."""
+    try:
+        e = parse_bool(s)
+    except ValueError:
+        return None
+    lits = {}
+
+    def walk(x):
+        if x[0] == "and":
+            return walk(x[1]) and walk(x[2])
+        pol = True
+        while x[0] == "not":
+            pol, x = not pol, x[1]
+        if x[0] != "var":
+            return False
+        if lits.get(x[1], pol) != pol:
+            return False            # A & !A
+        lits[x[1]] = pol
+        return True
+    return lits if walk(e) else None
 
 
 def interp1(ix, vals, x):

@@ -11,21 +11,7 @@ import os
 import sys
 
 from versatrack import REPO  # noqa: E402
-
-
-def subckt(path, name):
-    out, inside = [], False
-    for line in open(path):
-        t = line.split()
-        if t and t[0].lower() == ".subckt" and t[1] == name:
-            inside = True
-        if inside:
-            out.append(line.rstrip("\n"))
-            if t and t[0].lower().startswith(".ends"):
-                break
-    if not out or not out[-1].lower().startswith(".ends"):
-        raise SystemExit("cdl: no complete .subckt %s in %s" % (name, path))
-    return out
+from versatrack.io import spice  # noqa: E402
 
 
 def main():
@@ -47,8 +33,11 @@ def main():
          "*   .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt   (they set scale=1u)", ""]
     for cell in a.cells.split():
         name = "vtr_%s__%s" % (T, cell)
-        body = subckt(os.path.join(sd, name + ".cdl"), name)
-        ports = body[0].split()[2:]
+        path = os.path.join(sd, name + ".cdl")
+        try:
+            body, ports = spice.subckt_lines(path, name), spice.ports(path, name)
+        except spice.SpiceError as e:
+            raise SystemExit("cdl: %s" % e)
         info = json.load(open(os.path.join(infodir, cell + ".info.json")))
         io = {"input": "I", "output": "O"}
         C.append("*.PININFO " + " ".join("%s:%s" % (p, io.get(info["pins"].get(p), "B")) for p in ports))
