@@ -167,24 +167,13 @@ def reduce_subckt(ports, body, tau_max=TAU_MAX, maxdeg=MAXDEG, r_short=None):
 
 def reduce_text(lines, tau_max=TAU_MAX):
     """Whole netlist (logical lines, versatrack.io.spice) -> (lines, removed)."""
-    out, body, ports, inside, removed = [], [], [], False, 0
-    for l in lines:
-        t = l.split()
-        if spice.header(t):
-            inside, ports = True, spice.header(t)[1]
-            out.append(l)
-        elif spice.is_ends(t) and inside:
-            new, n = reduce_subckt(ports, body, tau_max)
-            removed += n
-            out.extend(new)
-            body = []
-            inside = False
-            out.append(l)
-        elif inside and spice.is_device(l):
-            body.append(l.strip())
-        else:
-            out.append(l)
-    return out, removed
+    removed = [0]
+
+    def one(ports, body):
+        new, n = reduce_subckt(ports, body, tau_max)
+        removed[0] += n
+        return new
+    return spice.map_bodies(lines, one), removed[0]
 
 
 if __name__ == "__main__":

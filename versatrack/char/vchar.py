@@ -1315,7 +1315,6 @@ def canonical_netlist(src, dst):
     the order changes ngspice's matrix and with it energies and leakage in the
     6th digit; sorted, the same layout always gives the same numbers."""
     lines = spice.logical(spice.read(src))
-    out, body = [], []
 
     def key(l):
         kind, t = l[0].upper(), l.split()[1:]
@@ -1325,26 +1324,13 @@ def canonical_netlist(src, dst):
             t = sorted(t[:2]) + t[2:]
         return " ".join(t), kind
 
-    def flush():
-        count = {}
+    def ordered(ports, body):
+        count, new = {}, []
         for rest, kind in sorted(key(l) for l in body):
             count[kind] = count.get(kind, -1) + 1
-            out.append("%s%d %s" % (kind, count[kind], rest))
-        body.clear()
-    inside = False
-    for l in lines:
-        t = l.split()
-        if spice.header(t):
-            inside = True
-            out.append(l)
-        elif spice.is_ends(t):
-            flush()
-            inside = False
-            out.append(l)
-        elif inside and spice.is_device(l):
-            body.append(l.strip())
-        else:
-            out.append(l)
+            new.append("%s%d %s" % (kind, count[kind], rest))
+        return new
+    out = spice.map_bodies(lines, ordered)
     tmp = dst + ".tmp"
     with open(tmp, "w") as f:
         f.write("\n".join(out) + "\n")

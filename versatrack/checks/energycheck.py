@@ -138,17 +138,7 @@ def agrees(sim, lib, floor):
 
 
 def read_lib(path):
-    try:
-        text = open(path).read()
-    except OSError as e:
-        raise InputError("cannot read %s: %s" % (path, e.strerror or e))
-    try:
-        lg = liberty.parse(text)
-    except Exception as e:  # the reader's own errors: not a Liberty file
-        raise InputError("%s holds no readable library group (%s: %s)" % (path, type(e).__name__, e))
-    if lg.kind != "library" or not lg.args:
-        raise InputError("%s: the first group is %s, not a library" % (path, lg))
-    return lg
+    return liberty.read(path, InputError)
 
 
 def corner_of(lg):
@@ -459,6 +449,19 @@ def plants(lib_path, base, u, seed, folder):
 
 
 # ---------------------------------------------------------------- simulation
+def deck_head(title, job, name, lg, net, sec, vdd):
+    """The first lines of a deck: the models' section, the netlist, the options, the Liberty's
+    temperature, the cell with its supplies on vdd and 0, the supply source."""
+    sup = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    return ["* %s %s %s" % (title, name, lg.args[0]),
+            ".lib %s %s" % (job["models"], sec),
+            ".include %s" % os.path.abspath(net),
+            ".option method=gear reltol=1e-5 gmin=1e-15",
+            ".temp %g" % float(lg.attrs["nom_temperature"]),
+            "Xdut %s %s" % (" ".join(sup.get(p, p.lower()) for p in ports(net, name)), name),
+            "Vvdd vdd 0 %g" % vdd]
+
+
 def simulate(job, slots, maxstep):
     lg, cg, info, net = job["lg"], job["cg"], job["info"], job["net"]
     name = cg.args[0]
@@ -478,15 +481,7 @@ def simulate(job, slots, maxstep):
         cpts += ["%.6fn 0" % t[k], "%.6fn %g" % (t[k] + rr, vdd), "%.6fn %g" % (t[k] + rr + HALF, vdd),
                  "%.6fn 0" % (t[k] + rr + HALF + rf)]
     tstop = t[4] + per
-    P = ports(net, name)
-    sup = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-    L = ["* energycheck %s %s" % (name, lg.args[0]),
-         ".lib %s %s" % (job["models"], sec),
-         ".include %s" % os.path.abspath(net),
-         ".option method=gear reltol=1e-5 gmin=1e-15",
-         ".temp %g" % float(lg.attrs["nom_temperature"]),
-         "Xdut %s %s" % (" ".join(sup.get(p, p.lower()) for p in P), name),
-         "Vvdd vdd 0 %g" % vdd,
+    L = deck_head("energycheck", job, name, lg, net, sec, vdd) + [
          "V%s %s 0 PWL(%s)" % (info["clk"], info["clk"].lower(), " ".join(cpts)),
          "V%s %s 0 PWL(%s)" % (info["d"], info["d"].lower(), " ".join(dpts))]
     for p in info["ins"]:
@@ -657,15 +652,7 @@ def simulate_pins(job, slots, maxstep):
             if cv:
                 clock(0)
     tstop = now[0]
-    P = ports(net, name)
-    sup = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-    L = ["* energycheck pins %s %s" % (name, lg.args[0]),
-         ".lib %s %s" % (job["models"], sec),
-         ".include %s" % os.path.abspath(net),
-         ".option method=gear reltol=1e-5 gmin=1e-15",
-         ".temp %g" % float(lg.attrs["nom_temperature"]),
-         "Xdut %s %s" % (" ".join(sup.get(p, p.lower()) for p in P), name),
-         "Vvdd vdd 0 %g" % vdd]
+    L = deck_head("energycheck pins", job, name, lg, net, sec, vdd)
     for p in info["ins"]:
         L.append("V%s %s 0 PWL(%s)" % (p, p.lower(), " ".join(pts[p])) if p in pts else
                  "V%s %s 0 DC %g" % (p, p.lower(), vdd * held[p]))

@@ -14,6 +14,7 @@ import sys
 
 from versatrack.io import gds as gdsio  # noqa: E402
 from versatrack.io import lef  # noqa: E402
+from versatrack.io.nets import Nets  # noqa: E402
 
 LAYERS = {"li1": (67, 20), "met1": (68, 20), "nwell": (64, 20), "pwell": (122, 16), "tap": (65, 44),
           "mcon": (67, 44), "licon": (66, 44)}
@@ -88,16 +89,8 @@ def nets(gds, mag=None):
         # pwell is a Magic marker: only a labelled pwell reaches the GDS (122/16);
         # take it from the .mag (magscale 1 2: 5 nm per internal unit)
         rects += [("pwell", r) for r in mag_rects(mag, "pwell", 0.005 / u)]
-    parent = list(range(len(rects)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    def union(i, j):
-        parent[find(i)] = find(j)
+    nets = Nets(range(len(rects)))
+    find, union = nets.find, nets.union
     conductors = [i for i, (l, r) in enumerate(rects) if l not in ("mcon", "licon")]
     for k, i in enumerate(conductors):
         for j in conductors[k + 1:]:

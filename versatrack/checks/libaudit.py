@@ -1190,27 +1190,24 @@ def _selftest_cases(base, results):
         for g, w in zip(gs, whens):
             g.attrs["when"] = w
         return lib
-    case("when: CLK conditions \"(!D&Q)|(!D&!Q)\" and \"D\" (one per value of next_state, Q named but not varied)",
-         True, check_when, set_whens(copy.deepcopy(base), "CLK", ["(!D&Q)|(!D&!Q)", "D"]))
-    case("when: CLK conditions \"(D&Q)|(!D&!Q)\" and \"(D&!Q)|(!D&Q)\" (a partition varying D and Q, each group "
-         "in both values of next_state)", False, check_when,
-         set_whens(copy.deepcopy(base), "CLK", ["(D&Q)|(!D&!Q)", "(D&!Q)|(!D&Q)"]),
-         why=r"CLK internal_power when \"\(D&Q\)\|\(!D&!Q\)\": holds where next_state is 0 and where it is 1")
-    case("when: CLK conditions \"D|Q\" and \"!D\" (both hold in !D&Q)", False, check_when,
-         set_whens(copy.deepcopy(base), "CLK", ["D|Q", "!D"]),
-         why=r"CLK internal_power: not exclusive over D,Q: 1 of 4 states .* first !D&Q")
-    case("when: CLK conditions \"!Q\" and \"Q\" (a partition that does not vary D)", False, check_when,
-         set_whens(copy.deepcopy(base), "CLK", ["!Q", "Q"]),
-         why=r"CLK internal_power: conditions do not vary D, on which next_state")
-    case("when: CLK conditions \"!D\", \"D&RESET_B\", \"D&!RESET_B\" (two groups for next_state 1)", False,
-         check_when, set_whens(copy.deepcopy(base), "CLK", ["!D", "D&RESET_B", "D&!RESET_B"]),
-         why=r"CLK internal_power: 2 groups for next_state 1")
-    case("when: CLK condition naming a pin the cell does not have (D&X)", False, check_when,
-         set_whens(copy.deepcopy(base), "CLK", ["!D", "D&X"]),
-         why=r"CLK internal_power when \"D&X\": unknown variable X")
-    case("when: CLK condition that does not parse (D&&Q)", False, check_when,
-         set_whens(copy.deepcopy(base), "CLK", ["!D", "D&&Q"]),
-         why=r"CLK internal_power when \"D&&Q\": does not parse")
+    # the clock's conditions: (what, whens, must pass, the failure's words)
+    for what, whens, good, why in [
+            ("\"(!D&Q)|(!D&!Q)\" and \"D\" (one per value of next_state, Q named but not varied)",
+             ["(!D&Q)|(!D&!Q)", "D"], True, None),
+            ("\"(D&Q)|(!D&!Q)\" and \"(D&!Q)|(!D&Q)\" (a partition varying D and Q, each group in both values "
+             "of next_state)", ["(D&Q)|(!D&!Q)", "(D&!Q)|(!D&Q)"], False,
+             r"CLK internal_power when \"\(D&Q\)\|\(!D&!Q\)\": holds where next_state is 0 and where it is 1"),
+            ("\"D|Q\" and \"!D\" (both hold in !D&Q)", ["D|Q", "!D"], False,
+             r"CLK internal_power: not exclusive over D,Q: 1 of 4 states .* first !D&Q"),
+            ("\"!Q\" and \"Q\" (a partition that does not vary D)", ["!Q", "Q"], False,
+             r"CLK internal_power: conditions do not vary D, on which next_state"),
+            ("\"!D\", \"D&RESET_B\", \"D&!RESET_B\" (two groups for next_state 1)", ["!D", "D&RESET_B", "D&!RESET_B"],
+             False, r"CLK internal_power: 2 groups for next_state 1"),
+            ("naming a pin the cell does not have (D&X)", ["!D", "D&X"], False,
+             r"CLK internal_power when \"D&X\": unknown variable X"),
+            ("that does not parse (D&&Q)", ["!D", "D&&Q"], False, r"CLK internal_power when \"D&&Q\": does not parse")]:
+        kw = {} if why is None else {"why": why}
+        case("when: CLK conditions " + what, good, check_when, set_whens(copy.deepcopy(base), "CLK", whens), **kw)
     # the state output's power related to the clock: present, one group without `when`
     lib = copy.deepcopy(base)
     p = ff_pin(lib, "Q")

@@ -208,17 +208,7 @@ class BenchError(Exception):
 
 # ---------------------------------------------------------------- the Liberty under test
 def read_lib(path):
-    try:
-        text = open(path).read()
-    except OSError as e:
-        raise BenchError("cannot read %s: %s" % (path, e.strerror or e))
-    try:
-        lg = liberty.parse(text)
-    except Exception as e:
-        raise BenchError("%s does not parse (%s: %s)" % (path, type(e).__name__, e))
-    if lg.kind != "library":
-        raise BenchError("%s: first group is %s, not library" % (path, lg.kind))
-    return lg
+    return liberty.read(path, BenchError)
 
 
 def strip_parens(s):
@@ -1141,52 +1131,34 @@ def plants_for(text, tree, cm, scn, base, vdd, P):
             out.append(("(e) %s: no two states of an input pin whose exchange would move a scenario by more than %g %% "
                         "(at most about %.1f %%): not planted in this cell" % (cm["short"], 150 * TOL, 100 * most), "", "note"))
     else:
-        # (c) the first conditioned output group x2, target: a scenario in which it alone holds
+        # (c) the first conditioned output group x2, target: a scenario in which it holds; OpenSTA
+        # weighs the groups of an output by the Boolean difference of its function, not by
+        # `when`: the related pin's scenario with the other inputs at duty 0.5 where there is
+        # one.  Else the first conditioned group of an input pin (the state's share of an arc
+        # whose output groups hold the mean of the states, writers/libwrite.py
+        # comb_state_power): the pin's scenario with the other inputs held in that state
         cn = lib_cell(tree, cm["name"])
-        done = False
+
+        def held(sc):
+            return {p: int(u) for p, (dd, u) in sc["act"].items() if dd == 0 and u in (0.0, 1.0)}
+        cands = []
         for o in cm["outs"]:
             for g, w in power_groups(text, cn.find("pin", o)[0]):
                 rel = own_attr(text, g, "related_pin")
-                if not w or not rel:
-                    continue
-                # OpenSTA weighs the groups of an output by the Boolean difference of its
-                # function, not by `when`: the target is the related pin's scenario with the
-                # other inputs at duty 0.5 where there is one
-                cands = [s for s in scn if s["kind"] == "mixdyn" and s["act"].get(rel[0], (0,))[0] > 0]
-                cands += [s for s in scn if s["kind"] == "dyn" and s["act"].get(rel[0], (0,))[0] > 0]
-                for s in cands:
-                    env = {p: int(u) for p, (dd, u) in s["act"].items() if dd == 0 and u in (0.0, 1.0)}
-                    if s["kind"] == "mixdyn" or liberty.holds(w, env):
-                            ed = [values_span(text, tb) for tb in g.kids if tb.kind in ("rise_power", "fall_power")]
-                            out.append(("(c) %s: %s internal_power related %s when \"%s\" x2" % (cm["short"], o, rel[0], w),
-                                        apply(text, [(a, b, scaled(text[a:b], 2.0)) for a, b in ed]),
-                                        [(s["name"], False)]))
-                            done = True
-                            break
-                if done:
-                    break
-            if done:
-                break
-        # or the first conditioned group of an input pin (the state's share of an arc whose
-        # output groups hold the mean of the states, char/libwrite.py comb_state_power): the
-        # target is the pin's scenario with the other inputs held in that state
-        for ip in ([] if done else cm["ins"]):
+                if w and rel:
+                    scs = [x for k in ("mixdyn", "dyn") for x in scn if x["kind"] == k and x["act"].get(rel[0], (0,))[0] > 0]
+                    cands += [("%s internal_power related %s when \"%s\"" % (o, rel[0], w), g, x)
+                              for x in scs if x["kind"] == "mixdyn" or liberty.holds(w, held(x))]
+        for ip in cm["ins"]:
             for g, w in power_groups(text, cn.find("pin", ip)[0]):
-                if not w:
-                    continue
-                for s in scn:
-                    env = {p: int(u) for p, (dd, u) in s["act"].items() if dd == 0 and u in (0.0, 1.0)}
-                    if s["kind"] == "dyn" and s["act"].get(ip, (0,))[0] > 0 and liberty.holds(w, env):
-                        ed = [values_span(text, tb) for tb in g.kids if tb.kind in ("rise_power", "fall_power")]
-                        out.append(("(c) %s: input %s internal_power when \"%s\" x2" % (cm["short"], ip, w),
-                                    apply(text, [(a, b, scaled(text[a:b], 2.0)) for a, b in ed]),
-                                    [(s["name"], False)]))
-                        done = True
-                        break
-                if done:
-                    break
-            if done:
-                break
+                if w:
+                    cands += [("input %s internal_power when \"%s\"" % (ip, w), g, x) for x in scn
+                              if x["kind"] == "dyn" and x["act"].get(ip, (0,))[0] > 0 and liberty.holds(w, held(x))]
+        if cands:
+            what, g, x = cands[0]
+            ed = [values_span(text, tb) for tb in g.kids if tb.kind in ("rise_power", "fall_power")]
+            out.append(("(c) %s: %s x2" % (cm["short"], what), apply(text, [(a, b, scaled(text[a:b], 2.0)) for a, b in ed]),
+                        [(x["name"], False)]))
     # (d) one leakage state x2 (the first conditioned group of nonzero power above the floor)
     cn = lib_cell(tree, cm["name"])
     leaks = [s for s in scn if s["kind"] == "leak"]

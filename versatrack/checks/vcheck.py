@@ -8,7 +8,6 @@ exit 1 on the first failure class found (all failures are printed).
      (related pin, pin, condition, kind), and $setuphold/$recrem exist where
      the Liberty has setup/hold, recovery/removal;
   4. the black-box file compiles and has the same modules and ports."""
-import argparse
 import json
 import os
 import re
@@ -17,6 +16,7 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 from versatrack import REPO  # noqa: E402
+from versatrack.io import template  # noqa: E402
 from versatrack.io import liberty  # noqa: E402
 
 
@@ -74,16 +74,9 @@ def spec_arcs(body):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--template", default="hd")
-    ap.add_argument("--cells", required=True)
-    ap.add_argument("--verilog", required=True)
-    ap.add_argument("--blackbox", required=True)
-    ap.add_argument("--lib", required=True)
-    ap.add_argument("--rundir", required=True)
-    ap.add_argument("--info")
+    ap = template.parser("verilog", "blackbox", "lib", "rundir", optional=("info",))
     ap.add_argument("--model", action="append", default=[])
-    a = ap.parse_args()
+    a = template.parse(ap)
     T = a.template
     os.makedirs(a.rundir, exist_ok=True)
     infodir = a.info or os.path.join(REPO, "build", T, "char", "run")

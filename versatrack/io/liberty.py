@@ -275,6 +275,23 @@ class LibertyError(Exception):
     whose data pin decides next_state in no state)."""
 
 
+def read(path, error=None):
+    """The library group of a Liberty file: an ERROR (the caller's class, else LibertyError)
+    where the file cannot be read, does not parse, or does not begin with a `library` group."""
+    error = error or LibertyError
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise error("cannot read %s: %s" % (path, e.strerror or e))
+    try:
+        lg = parse(text)
+    except Exception as e:  # the parser's own errors: not a Liberty file
+        raise error("%s does not parse (%s: %s)" % (path, type(e).__name__, e))
+    if lg.kind != "library" or not lg.args:
+        raise error("%s: the first group is %s, not a library" % (path, lg.kind))
+    return lg
+
+
 # ---------------------------------------------------------------- a flip-flop's description
 def ff_of(cg):
     """Pins and function of a flip-flop cell group."""

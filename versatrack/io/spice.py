@@ -91,6 +91,28 @@ def device(tok):
     return args, params
 
 
+def map_bodies(lines, fn):
+    """Logical lines with the device lines of every subcircuit replaced by fn(ports, body)
+    (body: its device lines, stripped, in order), written where the body stood, just before
+    its `.ends`; every other line kept in place."""
+    out, body, ports, inside = [], [], [], False
+    for line in lines:
+        t = line.split()
+        h = header(t)
+        if h:
+            inside, ports = True, h[1]
+            out.append(line)
+        elif is_ends(t) and inside:
+            out.extend(fn(ports, body))
+            body, inside = [], False
+            out.append(line)
+        elif inside and is_device(line):
+            body.append(line.strip())
+        else:
+            out.append(line)
+    return out
+
+
 def blocks(lines):
     out, cur = [], None
     for line in lines:

@@ -90,6 +90,28 @@ def cells(T):
     return load(T)["cells"]
 
 
+def parser(*required, optional=(), **kw):
+    """An ArgumentParser with the options every script of a template takes: --template (hd)
+    and --cells (default: the template's cells, in order; `parse` fills it), then --NAME for
+    each of REQUIRED (required) and OPTIONAL (a value or none)."""
+    import argparse
+    ap = argparse.ArgumentParser(**kw)
+    ap.add_argument("--template", default="hd")
+    ap.add_argument("--cells", help="cells to write (default: the template's cells)")
+    for n in required:
+        ap.add_argument(n if n.startswith("-") else "--" + n, required=True)
+    for n in optional:
+        ap.add_argument("--" + n)
+    return ap
+
+
+def parse(ap, argv=None):
+    a = ap.parse_args(argv)
+    if not a.cells:
+        a.cells = " ".join(c["name"] for c in cells(a.template))
+    return a
+
+
 def main(argv):
     if len(argv) < 2:
         sys.exit(__doc__)

@@ -49,6 +49,7 @@ from versatrack.sim import batch  # noqa: E402  (ngspice -b)
 from versatrack.signoff import seqsim  # noqa: E402  (char/seqsim.py: clocked cells)
 from versatrack.io import template  # noqa: E402  (each template's corners: VDD, temperature)
 from versatrack.io import spice, verilog  # noqa: E402  (the netlist's subcircuit, the model's ports and edges)
+from versatrack.io.nets import Nets  # noqa: E402
 
 
 def corner_of(T, section):
@@ -126,20 +127,8 @@ def fet_devices(body):
 
 def dc_groups(body, ports):
     """Union-find of nets joined by DC-conducting elements. Returns find()."""
-    parent = {}
-
-    def find(x):
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
-
-    def union(a, b):
-        parent[find(a)] = find(b)
-
-    for p in ports:
-        find(p)
+    nets = Nets(ports)
+    find, union = nets.find, nets.union
     joins = []
     for tok in body:
         kind = tok[0][0].upper()

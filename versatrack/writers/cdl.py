@@ -5,24 +5,19 @@ CDL: every schematics/T/vtr_T__CELL.cdl, with a *.PININFO line (pin:I/O/B from
 the cell info the characterizer wrote, supplies B).  SPICE: the same
 subcircuits (sky130_fd_pr__ device subcircuits, W/L in um as the combined
 models expect with their scale=1u), readable by ngspice and netgen."""
-import argparse
 import json
 import os
 import sys
 
 from versatrack import REPO  # noqa: E402
+from versatrack.writers import write_lines  # noqa: E402
+from versatrack.io import template  # noqa: E402
 from versatrack.io import spice  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--template", default="hd")
-    ap.add_argument("--cells", required=True)
-    ap.add_argument("--cdl", required=True)
-    ap.add_argument("--spice", required=True)
-    ap.add_argument("--schem")
-    ap.add_argument("--info")
-    a = ap.parse_args()
+    ap = template.parser("cdl", "spice", optional=("schem", "info"))
+    a = template.parse(ap)
     T = a.template
     sd = a.schem or os.path.join(REPO, "schematics", T)
     infodir = a.info or os.path.join(REPO, "build", T, "char", "run")
@@ -44,9 +39,7 @@ def main():
         C += body + [""]
         S += [l for l in body if not l.startswith("*")] + [""]
     for path, L in ((a.cdl, C), (a.spice, S)):
-        with open(path + ".tmp", "w") as f:
-            f.write("\n".join(L))
-        os.replace(path + ".tmp", path)
+        write_lines(path, L)
     print("cdl %s, %s: %d cells" % (a.cdl, a.spice, len(a.cells.split())))
 
 

@@ -4,7 +4,6 @@ Liberty files (read with vgen/liberty.py), the cell source's -desc, the width
 report views/T/widths.csv and the LEF size.  The layout picture is made at
 build time (build/T/pic/CELL.png, vgen/gds_png.py) and linked, not committed.
 usage: datasheet.py --template hd --cells "..." --corners "tt_... ss_..." --libdir DIR --out DIR"""
-import argparse
 import csv
 import os
 import re
@@ -12,6 +11,7 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 from versatrack import REPO  # noqa: E402
+from versatrack.io import template  # noqa: E402
 from versatrack.io import liberty  # noqa: E402
 
 SLEW, LOADS = 0.053, (0.0037, 0.0272)
@@ -27,14 +27,9 @@ def at(g, slew, load):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--template", default="hd")
-    ap.add_argument("--cells", required=True)
-    ap.add_argument("--corners", required=True)
-    ap.add_argument("--libdir", required=True)
-    ap.add_argument("--out", required=True)
+    ap = template.parser("corners", "libdir", "out")
     ap.add_argument("--char", help="characterization folder (flip-flop D-to-Q curves)")
-    a = ap.parse_args()
+    a = template.parse(ap)
     chardir = a.char or os.path.join(REPO, "build", a.template, "char")
     T = a.template
     corners = a.corners.split()

@@ -9,7 +9,6 @@ cell info (CHAR/run/<cell>.info.json) and the cell size from Magic's LEF, and
 writes one Liberty library.  Numbers are written with 6 significant digits
 (delays and transitions in ns, capacitance in pF, energy in pJ, leakage in nW).
 No cell_footprint (a resizer must not swap our cells for the kit's)."""
-import argparse
 import glob
 import json
 import math
@@ -685,15 +684,8 @@ def write_cell(w, info, r, area, maxcap=None):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--template", default="hd")
-    ap.add_argument("--corner", required=True)
-    ap.add_argument("--cells", required=True)
-    ap.add_argument("--char")
-    ap.add_argument("--lef")
-    ap.add_argument("--name")
-    ap.add_argument("-o", required=True)
-    a = ap.parse_args()
+    ap = template.parser("corner", "-o", optional=("char", "lef", "name"))
+    a = template.parse(ap)
     T = a.template
     chardir = a.char or os.path.join(REPO, "build", T, "char")
     lefdir = a.lef or os.path.join(REPO, "build", T, "lef")

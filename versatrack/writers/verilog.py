@@ -14,7 +14,6 @@ recovery/removal as $recrem.  Path delays are the Liberty values (first
 corner given, ns) at the table point nearest 0.053 ns slew and 3.7 fF load.
 Physical cells (tap, fill, decap) have only power ports.
 LIB_blackbox.v: the same modules with ports only, marked (* blackbox *)."""
-import argparse
 import json
 import os
 import re
@@ -22,6 +21,8 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 from versatrack import REPO  # noqa: E402
+from versatrack.writers import write_lines  # noqa: E402
+from versatrack.io import template  # noqa: E402
 from versatrack.io import liberty  # noqa: E402
 
 SUP_ORDER = ("VGND", "VNB", "VPB", "VPWR")
@@ -131,15 +132,9 @@ def func_module(model, cell, newname):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--template", default="hd")
-    ap.add_argument("--cells", required=True)
-    ap.add_argument("--lib", required=True)
-    ap.add_argument("--info")
-    ap.add_argument("--out", required=True)
-    ap.add_argument("--blackbox", required=True)
+    ap = template.parser("lib", "out", "blackbox", optional=("info",))
     ap.add_argument("--model", action="append", default=[])
-    a = ap.parse_args()
+    a = template.parse(ap)
     T = a.template
     infodir = a.info or os.path.join(REPO, "build", T, "char", "run")
     models = dict(m.split("=", 1) for m in a.model)
@@ -171,9 +166,7 @@ def main():
             V += ["  specify"] + S + ["  endspecify"]
         V += ["endmodule", ""]
     for path, L in ((a.out, V), (a.blackbox, B)):
-        with open(path + ".tmp", "w") as f:
-            f.write("\n".join(L))
-        os.replace(path + ".tmp", path)
+        write_lines(path, L)
     print("verilog %s, %s: %d cells" % (a.out, a.blackbox, len(a.cells.split())))
 
 
