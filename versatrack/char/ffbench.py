@@ -1296,11 +1296,11 @@ def write_md_other(a, md, nls, corners, lds, results, lines, dqcsv, wall, stats,
     L += ["## %s next to vtr_hd (same cells, same bench)" % tpl["lib"],
           "",
           "Each cell: `%s / hd`; %s figures from this run, hd figures from the table of `reports/flipflops.md`%s "
-          "(extracted netlists, hd tt = %.2f V 25 C, ss = %.2f V 100 C, loads 200 fF or two vtr_hd__inv_x1). "
+          "(extracted netlists, hd tt = %.2f V %d C, ss = %.2f V %d C, loads 200 fF or two vtr_hd__inv_x1). "
           "Widths in each template's own sites (hv 0.48 um, hd 0.46 um). '-' where the hd report has no row.%s"
-          % (TEMPLATE, TEMPLATE, hdline, TEMPLATES["hd"]["corners"]["tt"][0], TEMPLATES["hd"]["corners"]["ss"][0],
+          % ((TEMPLATE, TEMPLATE, hdline) + TEMPLATES["hd"]["corners"]["tt"] + TEMPLATES["hd"]["corners"]["ss"] + (
              " Hold: 'n/a' on the hd side, because that hd report names hold rise/fall by the value captured "
-             "(swapped against the Liberty naming used here); run the hd bench again." if oldhold else ""),
+             "(swapped against the Liberty naming used here); run the hd bench again." if oldhold else "",)),
           "",
           "| cell | corner | load | " + " | ".join(c[1] for c in cols) + " |",
           "|" + "---|" * (3 + len(cols))]
