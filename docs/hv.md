@@ -182,7 +182,7 @@ extracted simulation at tt and ss PASS.
 
 The functional bench of sequential cells (versatrack/signoff/seqsim.py) takes its clock
 half period from the template (`seq_half_ps`, hv 9 ns).  At 6 ns, one ss
-sample (3.0 V, 100 C) of saffscan_x1 fails: RESET_B asserted in the low
+sample (ss_100C_3v00) of saffscan_x1 fails: RESET_B asserted in the low
 phase 1.5 ns before a rising clock edge; Q_N is at 2.998 V at the sample but
 moved 60 mV (the cell without the tap column: 77 mV) over the 0.5 ns before
 it, the bench's limit being 0.02 x VDD = 60 mV.  The reset path is MNR1
