@@ -17,7 +17,7 @@ VCHAR := $(B)/char/.done
 VIEWS_LIBS := $(VIEWS_CORNERS:%=$(VB)/$(LIB)__%.lib)
 VIEWS_SMALL := $(VB)/$(LIB).lef $(VIEWS_LIBS) $(VB)/$(LIB).v $(VB)/$(LIB)_blackbox.v \
 	$(VB)/$(LIB).cdl $(VB)/$(LIB).spice
-CHAR_SRC := $(wildcard versatrack/sim/ngspice.py versatrack/sim/options.py versatrack/sim/search.py versatrack/char/rcreduce.py versatrack/char/cellinfo.py versatrack/char/vchar.py versatrack/signoff/funcsim.py versatrack/char/sequential.json \
+CHAR_SRC := $(wildcard versatrack/sim/ngspice.py versatrack/sim/options.py versatrack/sim/search.py versatrack/char/rcreduce.py versatrack/char/cellinfo.py versatrack/char/vchar.py versatrack/char/conventions.py versatrack/char/netprep.py versatrack/char/bench.py versatrack/char/comb.py versatrack/char/seqarcs.py versatrack/char/constraints.py versatrack/char/power.py versatrack/signoff/funcsim.py versatrack/char/sequential.json \
 	versatrack/io/spice.py versatrack/io/verilog.py versatrack/io/liberty.py) \
 	$(wildcard $(CELLS:%=models/%.v))
 PEXNET := $(CELLS:%=$(B)/pex/$(LIB)__%.spice)

@@ -34,7 +34,7 @@ self-tests, a minute).
 | hand-written schematic | `schematics/hd/vtr_hd__<cell>.cdl`, sizing notes in `schematics/hd/README.md` |
 | functional model | `models/<cell>.v` |
 | width (sites, uncompacted, compacted, kit) | `views/hd/widths.csv` |
-| library views: LEF, Liberty (tt/ss), Verilog, CDL/SPICE, datasheets | `views/hd/` (`make views`, `mk/views.mk`, `views/README.md`; own ngspice benches `versatrack/char/vchar.py`, own Liberty writer) |
+| library views: LEF, Liberty (tt/ss), Verilog, CDL/SPICE, datasheets | `views/hd/` (`make views`, `mk/views.mk`, `views/README.md`; own ngspice benches `versatrack/char/vchar.py` and its measurement modules, own Liberty writer) |
 | layout, GDS, LEF (built) | `build/hd/mag`, `build/hd/gds`, `build/hd/lef` |
 | sign-off results (built) | `build/hd/so/<cell>.<check>`, reports in `build/hd/drc`, `build/hd/lvs`, `build/hd/sim` |
 

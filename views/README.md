@@ -7,13 +7,21 @@ regenerates them there and compares them with the committed ones.
 | file (views/hd/) | what | made by |
 |---|---|---|
 | `vtr_hd.lef` | library LEF: Magic's cell LEFs (`build/hd/lef`, written by `retarget/views.tcl`) assembled; CLASS CORE / CORE WELLTAP / CORE SPACER, SITE unithd (defined in the kit's tech LEF), SYMMETRY, pins with DIRECTION, USE, ANTENNA*AREA, OBS; each cell's own cuts (mcon, via, via2 of its GDS) as OBS on those cut layers, so a router keeps its vias off them (mcon.2) | `versatrack/writers/lef_lib.py` |
-| `vtr_hd__tt_025C_1v80.lib`, `__ss_100C_1v60.lib` | Liberty, NLDM 7x7, from our own ngspice runs on `build/hd/pex` (Magic extraction with R and C); ff_n40C_1v95 is supported (`VIEWS_CORNERS`) but not generated: with it the hd characterization does not fit the 60-minute CI on 2 cores | `versatrack/char/vchar.py`, `versatrack/writers/libwrite.py` |
+| `vtr_hd__tt_025C_1v80.lib`, `__ss_100C_1v60.lib` | Liberty, NLDM 7x7, from our own ngspice runs on `build/hd/pex` (Magic extraction with R and C); ff_n40C_1v95 is supported (`VIEWS_CORNERS`) but not generated: with it the hd characterization does not fit the 60-minute CI on 2 cores | `versatrack/char/vchar.py` (and its measurement modules), `versatrack/writers/libwrite.py` |
 | `vtr_hd.v`, `vtr_hd_blackbox.v` | functional models (`models/<cell>.v`, kept as `<cell>__func`) in wrappers with specify blocks whose paths are the Liberty's arcs; black boxes | `versatrack/writers/verilog.py` |
 | `vtr_hd.cdl`, `vtr_hd.spice` | the hand-written schematics (`schematics/hd`): CDL with `*.PININFO`, SPICE with `sky130_fd_pr__` subcircuits (W/L in um for the combined models' scale=1u) | `versatrack/writers/cdl.py` |
 | `datasheets/<cell>.md` | one page per cell: function, pins with capacitances, width beside the kit cell, layout picture (`build/hd/pic/<cell>.png`, made at build time with `klayout -b -r vgen/gds_png.py`), delays, energy and leakage at tt and ss | `versatrack/writers/datasheet.py` |
 | `widths.csv` | width report (main Makefile, `versatrack/writers/widths.py`) | |
 
 ## Characterization (`versatrack/char/vchar.py`)
+
+`vchar.py` is the command line and the job runner; the rest is split by measurement (its module
+docstring has the map): `netprep.py` (model library, canonical, reduced and DC netlists),
+`bench.py` (the Bench: sources, transient, measurements), `comb.py` (combinational arcs, pin
+capacitance, leakage), `seqarcs.py` (clock-to-Q and clear arcs, states), `constraints.py`
+(setup/hold, recovery/removal, minimum pulse width), `power.py` (clock, clear and data pin power,
+flip-flop leakage states) and `conventions.py` (corners, indices, thresholds), all in
+`versatrack/char/`.
 
 Own benches, no package from a registry: python3 standard library only, ngspice through its shared
 library (`versatrack/sim/ngspice.py`, ctypes).  Reason: the kit's measurement conventions (20–80 % slews with derate
@@ -175,7 +183,7 @@ Liberty with a separate small parser (`versatrack/io/liberty.py`), not with the 
   four flip-flops (saffscan_x1 with scan and asynchronous reset) are characterized at tt and ss;
   `tests/views_seqtest.sh` (`make views-seqtest`, `VIEWS_SEQTEST=1` in the check) runs the
   same code on the schematic test flip-flop `tests/cases/vtr_hd__tdffr_x1.cdl`, outside the CI gate.
-  Minimum pulse widths (`min_pulse` in `versatrack/char/vchar.py`, parts `mpw:high`,
+  Minimum pulse widths (`min_pulse` in `versatrack/char/constraints.py`, parts `mpw:high`,
   `mpw:low`, `mpw:reset`): timing_type `min_pulse_width` on CLK (rise_constraint = high pulse,
   fall_constraint = low pulse) and on RESET_B (fall_constraint = low pulse), 1-D over the pin's own
   slew (template `mpw_constraint_3`, index 0.01/0.5/1.5 ns, as the kit's dfrtp_1).  Experiment:
