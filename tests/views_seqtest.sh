@@ -31,6 +31,7 @@ PY
 if python3 -m versatrack.checks.libcheck --template $T --cells $C $W/neg.lib >$W/neg.out; then fail "libcheck did not notice a negative clock-to-output delay"; fi
 echo "ok Liberty check notices a negative clock-to-output delay: $(cut -c1-100 $W/neg.out)"
 python3 - $W/$C.lib $N <<'PY' || exit 1
+import sys
 from versatrack.io import liberty
 L = liberty.parse(open(sys.argv[1]).read()); c = L.find("cell", sys.argv[2])[0]
 def tab(pin, tt, e):
