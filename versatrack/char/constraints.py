@@ -1,7 +1,7 @@
 """Constraint measurements of the characterizer's Bench (char/bench.py): setup/hold and
 recovery/removal by a grid search on the kit's criterion (clock-to-output degraded by 10 %),
 the minimum pulse widths and the D-to-Q curve.  A search starts at the committed Liberty's
-value (job["last"], char/vchar.py last_tables), which sets only the number of runs."""
+value (job["last"], versatrack/char/vchar.py last_tables), which sets only the number of runs."""
 import math
 
 from versatrack.char.conventions import CAP_SLEW, CSLEWS, HALF0, HALF_CONS, SETTLE, SLEW_SPAN
@@ -119,7 +119,7 @@ class ConstraintsMixin:
         (hold); removal: the output peak after the edge stays below 10% of VDD.
         Search on f(offset) = measure - limit (pass: f <= 0, a failed capture is
         f = inf) over the grid of 2^11 steps of -1.5 .. 2.5 ns (1.95 ps, about the
-        1-2 ps that the transient settings of char/simopts.py move a result, a fifth of
+        1-2 ps that the transient settings of versatrack/sim/options.py move a result, a fifth of
         the 10 ps floor of the independent check): the result is the lowest grid point
         that passes (grid_search(): the same whatever the guess, which sets only the
         number of runs)."""
@@ -188,9 +188,9 @@ class ConstraintsMixin:
                     rows=None):
         """Constraint tables by bisection, for a data pin one table per state of the
         other data inputs in which it decides next_state (states_of; each with its
-        `when`, cons_when; char/libwrite.py writes the worst of them unconditioned).
+        `when`, cons_when; versatrack/writers/libwrite.py writes the worst of them unconditioned).
         `pairs` (check, edge) and `rows` (clock-slew rows) select a piece of the tables
-        (the rest stays None; char/libwrite.py joins the pieces of the workers)."""
+        (the rest stays None; versatrack/writers/libwrite.py joins the pieces of the workers)."""
         d = self.info["seq"]
         res = []
         n = len(CSLEWS)

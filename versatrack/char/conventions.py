@@ -1,5 +1,5 @@
 """The characterizer's conventions, shared by its modules (char/bench.py and the measurement
-mixins) and, through char/vchar.py, by the Liberty writer (SLEW_PCT): the corners, the table
+mixins) and, through versatrack/char/vchar.py, by the Liberty writer (SLEW_PCT): the corners, the table
 indices, the loads, thresholds and windows of every bench.  python3 standard library only."""
 from versatrack.io import template
 from versatrack.sim import options as simopts                       # (transient accuracy)
@@ -21,11 +21,11 @@ HALF0 = 1.5e-9                       # s: clock half period before slew and load
 # s: the flat phases of the setup/hold/recovery/removal experiments (before slew terms), whose
 # reference and trials must see a finished precharge: with the 1.5 ns of HALF0, hv saffsym_x1
 # at ss (CLK slew 0.01 ns) had not finished it, and its setup came out up to 163 ps below
-# that of an independent deck (vgen/conscheck.py); with 3 ns every point of its tables
+# that of an independent deck (versatrack/checks/conscheck.py); with 3 ns every point of its tables
 # agreed within 6 ps
 HALF_CONS = 3.0e-9
 SETTLE = 0.02                        # output within 2% of its rail at the end of a window
-# slew thresholds (percent of VDD; slew_derate 1), written into the Liberty by char/libwrite.py:
+# slew thresholds (percent of VDD; slew_derate 1), written into the Liberty by versatrack/writers/libwrite.py:
 # a transition is measured from SLEW_LO to SLEW_HI, and an input slew s is a linear ramp of
 # s / SLEW_SPAN from 0 to 100 %
 SLEW_PCT = (20, 80)

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Flip-flop bench: vtr_hd saffnand_x1, saffsym_x1, saffscan_x1, dfftg_x1 and
 sky130_fd_sc_hd__dfxtp_1, measured with the same decks (python3 stdlib only,
-ngspice through its shared library, char/ngs.py).
+ngspice through its shared library, versatrack/sim/ngspice.py).
 
 Usage:
-  python3 char/ffbench.py            # full: tt and ss, loads 200f and inv2, writes reports/
-  python3 char/ffbench.py --quick    # CI: tt, load inv2, writes build/ffbench/quick/ only
+  python3 versatrack/char/ffbench.py            # full: tt and ss, loads 200f and inv2, writes reports/
+  python3 versatrack/char/ffbench.py --quick    # CI: tt, load inv2, writes build/ffbench/quick/ only
   options: --corners tt,ss --loads 200f,inv2 --jobs N (at most 6) --cells saffnand_x1,...
            --build DIR --netdir DIR (our extracted netlists) --full-lib
            --template hd|hv (default hd)
@@ -31,10 +31,10 @@ Netlists
            AND a Magic extraction (R and C) of the kit layout (libs.ref/.../mag,
            read only) made at run time in the build folder.
 Decks (every cell, every point)
-  combined model lib (a trimmed copy made by char/vchar.py trimmed_models: the
+  combined model lib (a trimmed copy made by versatrack/char/vchar.py trimmed_models: the
   FET file cut to the subcircuits used, every line of the corner section kept,
   same numbers; --full-lib uses the kit's file), section tt or ss, .option
-  char/simopts.py settings (gear, reltol 1e-5, trtol 1, 100 ps maximum step), the
+  versatrack/sim/options.py settings (gear, reltol 1e-5, trtol 1, 100 ps maximum step), the
   kit's .spiceinit settings (ngbehavior=hsa, ng_nomodcheck); the tt and ss corners of the
   template's data (templates/<T>.tcl).  CLK and D: linear ramps with 100 ps 20-80% (166.7 ps 0-100%).
   Loads on Q: 200 fF, or two vtr_hd__inv_x1 (schematics/hd/vtr_hd__inv_x1.cdl);
@@ -133,7 +133,7 @@ TEMPLATE = "hd"
 TFMT = "%.6g"      # source values given to `alter` (see use_template)
 CORNERS = TEMPLATES["hd"]["corners"]
 LOADS = {"200f": "200 fF", "inv2": "2 x vtr_hd__inv_x1"}
-TMAX = simopts.TMAX           # char/simopts.py
+TMAX = simopts.TMAX           # versatrack/sim/options.py
 RAMP = 100e-12 / 0.6          # 0-100% of a linear edge with 100 ps 20-80%
 TIES = {"SCD": "0", "SCE": "0", "RESET_B": "VPWR"}
 NOM_OFF = 1.8e-9              # D settled this long before CLK for the nominal clock-to-Q
@@ -288,7 +288,7 @@ def lef_width_sites(sub):
 
 # ----------------------------------------------------------------- decks
 def model_lib(corners, nls, bdir, log):
-    """A trimmed copy of the combined model library (char/vchar.py trimmed_models:
+    """A trimmed copy of the combined model library (versatrack/char/vchar.py trimmed_models:
     models_fet.spice cut to the subcircuits the netlists use, every other line
     unchanged; ngspice starts in about 0.3 s instead of 3-7 s, same numbers).
     --full-lib (or a failure to make the copy) uses the kit's file itself."""
@@ -373,7 +373,7 @@ def loads(nl, i, load, lsup="VPWR"):
 
 
 class Sim:
-    """One libngspice instance in a worker process (one circuit, see char/ngs.py)."""
+    """One libngspice instance in a worker process (one circuit, see versatrack/sim/ngspice.py)."""
     def __init__(self):
         from versatrack.sim import ngspice as ngs
         self.ngs = ngs

@@ -1,8 +1,8 @@
 """Netlist and model preparation of the characterizer: the kit's model library (kit_lib) and
 its trimmed copy (devices_of, trimmed_models), the canonical netlist (a fixed element order),
-the reduced one the benches simulate (char/rcreduce.py) and the DC copy for leakage
-(dc_netlist).  python3 standard library only.  Used by char/vchar.py main() and by
-char/ffbench.py (through char/vchar.py: devices_of, trimmed_models)."""
+the reduced one the benches simulate (versatrack/char/rcreduce.py) and the DC copy for leakage
+(dc_netlist).  python3 standard library only.  Used by versatrack/char/vchar.py main() and by
+versatrack/char/ffbench.py (through versatrack/char/vchar.py: devices_of, trimmed_models)."""
 import os
 
 from versatrack.io import spice  # (netlists: subcircuits, logical lines)
@@ -30,7 +30,7 @@ def trimmed_models(sections, devices, outdir):
     parsing models) cut down to the subcircuits the netlists instantiate, plus the
     ones those call.  Every other line of the sections is included unchanged, by
     absolute path; the kept subcircuits are copied byte for byte, so the models
-    and the numbers are the kit's (checked: identical results; vgen/resim.py
+    and the numbers are the kit's (checked: identical results; versatrack/checks/resim.py
     re-simulates with the full library).  Returns the path of the library file."""
     import hashlib
     import re
@@ -90,7 +90,7 @@ def trimmed_models(sections, devices, outdir):
 
 def reduced_netlist(src, dst):
     """The characterization netlist: quick nodes and sub-ohm wire pieces of the
-    extracted (canonical) netlist removed by char/rcreduce.py, then put in the
+    extracted (canonical) netlist removed by versatrack/char/rcreduce.py, then put in the
     canonical order again.  Measured on saffscan_x1 at tt: clock-to-Q delay,
     transition and energy within 0.26 % of the full netlist, setup within 0.2 ps,
     half the CPU."""

@@ -12,7 +12,7 @@ from versatrack.io import liberty  # (next_state evaluated: liberty.evaluate)
 # (hv saffnand_x1 D rise with CLK low: -5.2 fJ at 2 ns, -4.6 fJ at 6 ns)
 DATA_SETTLE = 2.0e-9
 # two measurements of one data event (same pin, edge and state, data_power) must agree by the
-# rule of the independent energy check (vgen/energycheck.py): within 10 % of the larger or
+# rule of the independent energy check (versatrack/checks/energycheck.py): within 10 % of the larger or
 # 0.2 fJ (pJ), else the characterization stops.  Seen: at most 0.25 fJ (3.8 %, hv saffsym_x1
 # D rise with CLK low, a sense-amplifier node that keeps drawing) and 0.9 % above 10 fJ
 REPEAT_TOL = (0.10, 0.2e-3)
@@ -27,7 +27,7 @@ class PowerMixin:
         edges capturing 0 (start), 0, 1, 1, 0; the data pin changes in the middle of a
         high phase, away from both edges, and its own energy is left out of every
         window.  Rises where the data differs from the state toggle the outputs: their
-        energy here is the base of that event (char/libwrite.py keeps only the load's
+        energy here is the base of that event (versatrack/writers/libwrite.py keeps only the load's
         increment in the output's tables), so that each event is counted in one table.
         Returns {"states": [{"when", "next", "q", "rise": [..], "fall": [..]}]}."""
         d = self.info["seq"]
@@ -90,7 +90,7 @@ class PowerMixin:
         energy is outside every window), then the clear falls (the outputs toggle: the
         base of the clear arc's event), rises, falls again (no toggle) and rises.  States:
         {"clk", "q", "data" {pin: level}, "edge", "values"}; `when` is written by
-        char/libwrite.py (reset_pin_states: data pins whose levels do not matter dropped)."""
+        versatrack/writers/libwrite.py (reset_pin_states: data pins whose levels do not matter dropped)."""
         import itertools
         d = self.info["seq"]
         vdd = self.vdd
@@ -273,7 +273,7 @@ class PowerMixin:
         each stored state (set by a clock edge before the 1 ms settling; with the clock high
         the data pin takes its value after that edge), so that the `when` groups cover every
         state of the clock, the pin and the stored state (a power tool weighs them by their
-        probabilities, vgen/stapower.py)."""
+        probabilities, versatrack/checks/stapower.py)."""
         d = self.info["seq"]
         dp = d["data"][0]
         side, hi = self.data_for(dp)

@@ -10,8 +10,8 @@ touch a device are never eliminated; a node with more than MAXDEG resistor
 neighbours is kept (fill-in).  Nodes go in order of rising tau, the smallest first,
 so the result does not depend on the order of the input lines.
 
-char/vchar.py applies it with TAU_MAX = 0.05 ps, 1/200 of the fastest input ramp
-(10 ps slew): measured on saffscan_x1 and saffnand_x1 (tt), see char/simopts.py.
+versatrack/char/vchar.py applies it with TAU_MAX = 0.05 ps, 1/200 of the fastest input ramp
+(10 ps slew): measured on saffscan_x1 and saffnand_x1 (tt), see versatrack/sim/options.py.
 python3 stdlib only."""
 import math
 import sys

@@ -147,7 +147,7 @@ class SeqArcsMixin:
         clock held high (clk 1: the edge that stored 1 stays high) or low (clk 0:
         one clock pulse stored 1, the clock is low for a long phase before the
         clear).  The delays differ between the two (saffscan_x1 hd: 0.46x to 1.41x),
-        so each is an arc with `when`; char/libwrite.py adds the worst of them as
+        so each is an arc with `when`; versatrack/writers/libwrite.py adds the worst of them as
         the arc without a condition.  Energies are the whole event (VPWR charge x VDD
         minus the load's C V^2/2); libwrite keeps only the load's increment above the
         clear pin's own power (reset_power)."""

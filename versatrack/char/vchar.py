@@ -32,7 +32,7 @@ outputs' tables hold only their loads' increments.
 
 Modules (one per measurement, as OpenRAM's characterizer; the Bench's methods are mixins,
 so that call paths and numbers are those of the one class):
-  char/vchar.py        the command line: main() (netlists, jobs, workers; last_tables: where
+  versatrack/char/vchar.py        the command line: main() (netlists, jobs, workers; last_tables: where
                        the constraint searches start), parts_of, run_job, worker_main (the
                        worker command `python3 -m versatrack.char.vchar --worker JOB`), Tokens
   char/conventions.py  corners, table indices, loads, thresholds (SLEW_PCT) and windows
@@ -62,7 +62,7 @@ from versatrack.char.bench import Bench  # noqa: E402
 from versatrack.char.conventions import CORNERS, CSLEWS, grid  # noqa: E402
 # SLEW_PCT: read by writers/libwrite.py from here
 from versatrack.char.conventions import SLEW_PCT  # noqa: E402,F401
-# devices_of, trimmed_models: read by char/ffbench.py from here
+# devices_of, trimmed_models: read by versatrack/char/ffbench.py from here
 from versatrack.char.netprep import (canonical_netlist, dc_netlist, devices_of,  # noqa: E402
                                      reduced_netlist, trimmed_models)
 

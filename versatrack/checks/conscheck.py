@@ -5,7 +5,7 @@ Liberty (python3 stdlib only).
 
 Shares no code with char/: the deck is plain SPICE text written here, run by the
 ngspice program (`ngspice -b`, a .spiceinit with the kit's settings beside it);
-the Liberty is read with vgen/liberty.py.  Liberty meaning checked: in a
+the Liberty is read with versatrack/io/liberty.py.  Liberty meaning checked: in a
 hold_rising/setup_rising group of a constrained pin, rise_constraint belongs to a
 RISING pin and fall_constraint to a FALLING pin (hold rise: the pin was 0 at the edge,
 the edge captured that, the pin rises late).  Constraint = smallest offset (CLK 50 % to

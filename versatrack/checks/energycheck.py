@@ -4,8 +4,8 @@ edges, data pin changes, clear pin edges), simulated, against the sum a power to
 the Liberty (python3 stdlib only).
 
 Shares no code with char/: the decks are plain SPICE text written here and run by `ngspice -b`
-(vgen/benchio.py, vgen/conscheck.py's Liberty-side reading of the flip-flop); the Liberty is
-read with vgen/liberty.py.  The tool's sum, as OpenSTA 3.1 forms it (power/Power.cc: every
+(versatrack/sim/benchio.py, versatrack/checks/conscheck.py's Liberty-side reading of the flip-flop); the Liberty is
+read with versatrack/io/liberty.py.  The tool's sum, as OpenSTA 3.1 forms it (power/Power.cc: every
 internal_power group of a pin is added, one without `when` at duty 1, one with `when` at its
 state's probability): the internal_power of the event's pin (the clock, a data pin or the
 clear pin) of the one group whose `when` holds in the state before the edge (exactly one
@@ -54,7 +54,7 @@ current where an event's energy is near zero: halving the transient's maximum st
 event, ss) and 0.19 fJ on hv (a 26.7 fJ event, ss); it is under 10 % of the smallest clock
 event of the views (3.07 fJ, hd ss).  A data or clear pin event has no such end: a sense
 amplifier's floating node keeps drawing for nanoseconds, and the characterizer's windows
-(char/vchar.py data_power) moved such events by 0.5 fJ between 1 and 3 ns and 0.6 fJ
+(versatrack/char/vchar.py data_power) moved such events by 0.5 fJ between 1 and 3 ns and 0.6 fJ
 between 2 and 6 ns (hv ss); 0.2 fJ cannot hold for them at any window.  An event line says
 where the floor decides.
 

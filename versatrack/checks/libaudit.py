@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Two audits of Liberty views (python3 stdlib only; reads with vgen/liberty.py).
+"""Two audits of Liberty views (python3 stdlib only; reads with versatrack/io/liberty.py).
 
 maxcap  every output pin's max_capacitance is honest: for each timing group of the
         pin that has rise_transition / fall_transition tables, the transition at

@@ -112,7 +112,7 @@ def main():
                 errs.append("%s: missing %s" % (name, sorted(want - types)))
             ncons += sum(1 for p in pins for t in p.find("timing") if "_rising" in t.attrs.get("timing_type", "")
                          and t.attrs["timing_type"] != "rising_edge")
-            # char/vchar.py searches constraints in -1.5 .. 2.5 ns: a value at either end
+            # versatrack/char/vchar.py searches constraints in -1.5 .. 2.5 ns: a value at either end
             # means the search found no transition (a capture that never passed or never failed)
             for p in pins:
                 for t in p.find("timing"):

@@ -5,7 +5,7 @@ and compare it with the Liberty table, interpolated (python3 stdlib only).
 Independent of the characterizer: the deck is written here as plain SPICE text
 (PWL sources, .meas lines) and run by the ngspice program (`ngspice -b`, a
 .spiceinit with the kit's settings beside it); the Liberty is read with
-vgen/liberty.py, the arc and its side inputs come from the Liberty (`when`,
+versatrack/io/liberty.py, the arc and its side inputs come from the Liberty (`when`,
 function), and the value is the bilinear interpolation between grid points.
 
 usage: resim.py --template hd --lib LIB.lib [--lib ...] --netdir build/hd/pex [--netlist CELL=PATH]

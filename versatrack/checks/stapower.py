@@ -3,7 +3,7 @@
 through OpenSTA's `report_power`, against an independent ngspice simulation of the extracted
 cell (python3 standard library only).
 
-Independence: nothing from char/ and nothing from vgen/ but vgen/liberty.py (a plain Liberty
+Independence: nothing from char/ and nothing from vgen/ but versatrack/io/liberty.py (a plain Liberty
 parser).  The decks, the stimulus, the energy measurement and the Liberty edits of the plants
 are written here.  Cell pins, output functions and the flip-flops' `ff` group (clocked_on,
 next_state, clear) are read from the Liberty under test.
@@ -160,7 +160,7 @@ GMIN = 1e-15              # S: the decks' gmin, a conductance ngspice puts from 
 # here and at 2.6e-16 A in the characterization), so two such figures are not compared.
 LEAK_FLOOR_S = GMIN
 # fJ per event of a flip-flop's dynamic scenario: the resolution of the characterization's
-# per-event energies (the limits vgen/energycheck.py holds each event to: a clock edge 0.2 fJ,
+# per-event energies (the limits versatrack/checks/energycheck.py holds each event to: a clock edge 0.2 fJ,
 # a data or clear pin edge 1 fJ, where a sense amplifier's floating node keeps drawing 0.5 fJ
 # between windows).  A scenario's floor is the sum over its events per period: where a data
 # pin's rise and fall nearly cancel (saffscan_x1's SCD with SCE 0: -2.55 and +2.65 fJ at hd
@@ -169,7 +169,7 @@ EVENT_FLOOR_FJ = {"clock": 0.2, "pin": 1.0}
 # Scenarios whose failure is a known miss of the library, printed as a row of the list of
 # unmet figures (UNMET, with the figures) instead of a FAIL, never as a pass: (cell, a part of
 # the scenario's name, why).  saffscan_x1's SCD with SCE 0: the characterization measures each
-# data pin edge along a walk over every state of the data pins (char/vchar.py data_power), and
+# data pin edge along a walk over every state of the data pins (versatrack/char/vchar.py data_power), and
 # the energy an SCD edge draws depends on what moved the sense amplifier's floating node
 # before it, which no `when` can name: its rise and fall sum to +2.4 fJ per pair at hv tt
 # (-17.5 and +20.0 fJ, the same with 2 or 6 ns of settling), a steady toggle of SCD alone

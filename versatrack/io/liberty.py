@@ -1,4 +1,4 @@
-"""Small Liberty reader (python3 stdlib only), independent of char/libwrite.py.
+"""Small Liberty reader (python3 stdlib only), independent of versatrack/writers/libwrite.py.
 parse(text) -> Group(kind, args, attrs{name: value}, complex[(name, args)], groups[]).
 Boolean expressions (function, next_state, clear, when): parse_bool, bvars, beval, evaluate,
 holds, tri and conjunction are the project's one reader of them (the characterizer's

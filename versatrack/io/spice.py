@@ -5,7 +5,7 @@ Lines: a line whose first non-blank character is `+` continues the last line bef
 is not a comment (`*`) or blank; logical() joins it there as " " + the rest, stripped, each
 piece without its inline comment (`$` or `;` after a blank, to the end of its physical
 line).  Every other line is kept as written, comment and blank lines and inline comments
-too, so that the writers which copy a netlist (char/rcreduce.py, char/vchar.py) keep them;
+too, so that the writers which copy a netlist (versatrack/char/rcreduce.py, versatrack/char/vchar.py) keep them;
 tokens() leaves the inline comment out.
 
 Name case: SPICE is case-insensitive (ngspice and netgen fold every name), so the keywords

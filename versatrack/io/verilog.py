@@ -10,7 +10,7 @@ before anything is read.
                            control anywhere else (`@(posedge CLK)` in an initial block or a
                            task) is no part of the cell's behaviour and is not read.
   is_sequential(path)      whether an always block waits on an edge: the characterizer
-                           (char/cellinfo.py) and the sign-off (signoff/funcsim.py) take a
+                           (versatrack/char/cellinfo.py) and the sign-off (signoff/funcsim.py) take a
                            model for a flip-flop by this one rule.
 The library's own Verilog views (vtr_T.v with their specify blocks, the black boxes) are
 another text, read by checks/vcheck.py."""

@@ -2,7 +2,7 @@
 """Post-extraction functional bench for versatrack cells (python3 stdlib only).
 
 Usage:
-  python3 char/funcsim.py --template hd --cell inv_x1 \
+  python3 versatrack/signoff/funcsim.py --template hd --cell inv_x1 \
       --netlist build/hd/pex/vtr_hd__inv_x1.spice --corner tt \
       --out build/hd/sim/inv_x1_tt.log [--model models/inv_x1.v]
 
@@ -16,7 +16,7 @@ Modes (chosen by cell):
   seq    (a logic cell whose model has posedge/negedge: flip-flops): a clocked
          sequence covering every input, asynchronous inputs asserted and released
          in both clock phases, compared with the model run by iverilog on the same
-         stimulus; see char/seqsim.py.
+         stimulus; see versatrack/signoff/seqsim.py.
   tie    (tiehi, tielo): expected level from the Verilog model; DC operating
          point with a 100 kohm load to the opposite rail; output must be within
          5% of VDD of its rail.
@@ -46,7 +46,7 @@ import time
 from versatrack import REPO  # noqa: E402
 from versatrack.sim import options as simopts  # noqa: E402  (transient accuracy)
 from versatrack.sim import batch  # noqa: E402  (ngspice -b)
-from versatrack.signoff import seqsim  # noqa: E402  (char/seqsim.py: clocked cells)
+from versatrack.signoff import seqsim  # noqa: E402  (versatrack/signoff/seqsim.py: clocked cells)
 from versatrack.io import template  # noqa: E402  (each template's corners: VDD, temperature)
 from versatrack.io import spice, verilog  # noqa: E402  (the netlist's subcircuit, the model's ports and edges)
 from versatrack.io.nets import Nets  # noqa: E402
@@ -63,7 +63,7 @@ def corner_of(T, section):
 STEP = 2e-9        # hold time per input combination
 EDGE = 100e-12     # PWL edge
 CLOAD = 5e-15
-TMAX = simopts.TMAX   # tran max step (char/simopts.py)
+TMAX = simopts.TMAX   # tran max step (versatrack/sim/options.py)
 SETTLE_WIN = 0.5e-9
 RLOAD_TIE = 100e3
 COX = {"nfet": 3.9 * 8.854e-12 / 4.148e-9, "pfet": 3.9 * 8.854e-12 / 4.23e-9,  # F/m^2

@@ -1,4 +1,4 @@
-"""Sequential post-extraction functional check, used by char/funcsim.py (stdlib only).
+"""Sequential post-extraction functional check, used by versatrack/signoff/funcsim.py (stdlib only).
 
 funcsim.py selects this mode when the cell's Verilog model has an edge-triggered
 always block (posedge/negedge).  The clock is the input named CLK (posedge);
@@ -35,8 +35,8 @@ import os
 import re
 import subprocess
 
-from versatrack.io import template  # templates/<T>.tcl values (char/template.py)
-from versatrack.io import verilog  # the model's edges (the rule char/cellinfo.py uses too)
+from versatrack.io import template  # templates/<T>.tcl values (versatrack/io/template.py)
+from versatrack.io import verilog  # the model's edges (the rule versatrack/char/cellinfo.py uses too)
 from versatrack.sim import batch  # the `name = value` results of a run
 
 SETTLE = 0.5e-9

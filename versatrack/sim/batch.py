@@ -17,7 +17,7 @@ there in a worker slot, its output (stdout, then stderr) kept in TAG.log.
                       judges the output alone)
   Slots(n=None)       worker slots: at most n runs of this process at once (None: no limit)
                       and, where VCHAR_TOKENS names a FIFO that holds one byte per free slot
-                      (char/vchar.py's Tokens, tests/views_check.sh), one byte of it per run
+                      (versatrack/char/vchar.py's Tokens, tests/views_check.sh), one byte of it per run
   meas(out) -> {name: value} of the `name = value` lines (.meas results, print)"""
 import contextlib
 import os

@@ -50,7 +50,7 @@ def grid_search(f, guess, kind="", pin="", lo_=GRID_LO, hi_=GRID_HI, n_=GRID_N):
     widened 4x until the bracket holds; inside it straight-line steps on the finite
     values, rounded to the grid, and halving while an end is infinite or two steps did
     not halve the bracket.  GRID_LO passing is returned as is (a table value at the end
-    of the range is flagged by vgen/libcheck.py); GRID_HI failing is an error."""
+    of the range is flagged by versatrack/checks/libcheck.py); GRID_HI failing is an error."""
     step = (hi_ - lo_) / n_
     vals = {}
 

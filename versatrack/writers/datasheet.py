@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """One-page Markdown datasheet per cell (python3 stdlib only), from the
-Liberty files (read with vgen/liberty.py), the cell source's -desc, the width
+Liberty files (read with versatrack/io/liberty.py), the cell source's -desc, the width
 report views/T/widths.csv and the LEF size.  The layout picture is made at
 build time (build/T/pic/CELL.png, vgen/gds_png.py) and linked, not committed.
 usage: datasheet.py --template hd --cells "..." --corners "tt_... ss_..." --libdir DIR --out DIR"""

@@ -12,7 +12,7 @@ import os
 import re
 import sys
 
-from versatrack.io import template  # noqa: E402  (templates/<T>.tcl values, char/template.py)
+from versatrack.io import template  # noqa: E402  (templates/<T>.tcl values, versatrack/io/template.py)
 from versatrack.io import gds as gdsio  # noqa: E402  (the cell GDS's cuts)
 from versatrack.io import lef  # noqa: E402  (the LEF reader: each macro's statements and pins)
 

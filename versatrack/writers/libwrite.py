@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Liberty writer for versatrack (our own small writer, python3 stdlib only).
 
-usage: python3 char/libwrite.py --template hd --corner tt_025C_1v80 --cells "..." \
+usage: python3 versatrack/writers/libwrite.py --template hd --corner tt_025C_1v80 --cells "..." \
            [--char build/hd/char] [--lef build/hd/lef] [--name vtr_hd] -o FILE
 
 Reads the characterizer's pieces (CHAR/<corner>/<cell>__<part>.json), the
@@ -316,12 +316,12 @@ def names_in_order(groups):
 
 # states of a data pin whose energies (every edge and slew) agree within 5 % of the larger or
 # 0.1 fJ (pJ) share one `when` group holding their worst: half of what the independent energy
-# check allows (vgen/energycheck.py: 10 %, 0.2 fJ), so that the group fits each of them
+# check allows (versatrack/checks/energycheck.py: 10 %, 0.2 fJ), so that the group fits each of them
 MERGE_TOL = (0.05, 0.1e-3)
 
 
 def data_pin_states(info, pin, states):
-    """[{"when", "tabs"}] of a data pin (char/vchar.py data_power): a state variable (the clock
+    """[{"when", "tabs"}] of a data pin (versatrack/char/vchar.py data_power): a state variable (the clock
     level, the stored state, another data pin) is left out of the conditions when every pair
     of states that differ only in it agree within MERGE_TOL (tried in turn: the stored state,
     the other data pins from the last, the clock); a group holds the entry-wise worst of the
@@ -365,7 +365,7 @@ def data_pin_states(info, pin, states):
 
 
 def reset_pin_states(info, states):
-    """[{"when", "tabs"}] of the clear pin (char/vchar.py reset_power: every data state,
+    """[{"when", "tabs"}] of the clear pin (versatrack/char/vchar.py reset_power: every data state,
     the clock high and low, the stored state): a data pin is left out of the conditions
     when every pair of states that differ only in it agree within MERGE_TOL (the last data
     pin first); a group holds the entry-wise worst of the states it covers.  The release
@@ -558,7 +558,7 @@ def write_cell(w, info, r, area, maxcap=None):
                 w("clock : true;")
                 cp = r.get("clock_power")
                 if cp:
-                    # per state of the data pin and the stored state (char/vchar.py clock_power);
+                    # per state of the data pin and the stored state (versatrack/char/vchar.py clock_power);
                     # a rise that toggles the outputs holds the event's base energy, the
                     # outputs' tables only their loads' increments
                     # the deciding data pin stands for the value the edge stores: where
@@ -738,7 +738,7 @@ def main():
     w('index_1 ("%s");' % row(slews))
     w.close()
     if len(cs) != n and any(r.get("data_power") for _, r in results):
-        # the data pins' own energy (char/vchar.py data_power) over the constraint slews
+        # the data pins' own energy (versatrack/char/vchar.py data_power) over the constraint slews
         w.open('power_lut_template ("power_in_%d")' % len(cs))
         w("variable_1 : input_transition_time;")
         w('index_1 ("%s");' % row(cs))
@@ -750,7 +750,7 @@ def main():
     w('index_2 ("%s");' % row(cs))
     w.close()
     if any(c["type"] == "min_pulse_width" for _, r in results for c in r["constraints"]):
-        # minimum pulse widths (char/vchar.py min_pulse): rise_constraint the high pulse,
+        # minimum pulse widths (versatrack/char/vchar.py min_pulse): rise_constraint the high pulse,
         # fall_constraint the low pulse, against the pin's transition
         w.open('lu_table_template ("mpw_constraint_%d")' % len(cs))
         w("variable_1 : related_pin_transition;")
