@@ -4,8 +4,8 @@ sky130_fd_sc_hd__dfxtp_1, measured with the same decks (python3 stdlib only,
 ngspice through its shared library, versatrack/sim/ngspice.py).
 
 Usage:
-  python3 versatrack/char/ffbench.py            # full: tt and ss, loads 200f and inv2, writes reports/
-  python3 versatrack/char/ffbench.py --quick    # CI: tt, load inv2, writes build/ffbench/quick/ only
+  python3 -m versatrack.char.ffbench            # full: tt and ss, loads 200f and inv2, writes reports/
+  python3 -m versatrack.char.ffbench --quick    # CI: tt, load inv2, writes build/ffbench/quick/ only
   options: --corners tt,ss --loads 200f,inv2 --jobs N (at most 6) --cells saffnand_x1,...
            --build DIR --netdir DIR (our extracted netlists) --full-lib
            --template hd|hv (default hd)

@@ -2,7 +2,7 @@
 """Compare two text files token by token; numbers are compared to the precision
 written in the first (committed) file: |a - b| <= one unit of its last written
 digit (so a regenerated value that rounds the other way still matches, and
-nothing coarser does).  usage: cmpnum.py COMMITTED REGENERATED -> exit 0 if equal.
+nothing coarser does).  usage: python3 -m versatrack.checks.cmpnum COMMITTED REGENERATED -> exit 0 if equal.
 Comments (/* */, # to end of line) are ignored."""
 import re
 import sys

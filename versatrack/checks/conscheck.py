@@ -59,7 +59,7 @@ fails (a catch), an entry equal to the real one has the real verdict, others are
 counted as not determined (no runs are made for them).  It must be caught at least once
 per corner; the catches are listed by cell, pin, state and check.
 
-usage: conscheck.py --template hd --lib L1.lib [--lib L2.lib ...] [--old O1.lib ...]
+usage: python3 -m versatrack.checks.conscheck --template hd --lib L1.lib [--lib L2.lib ...] [--old O1.lib ...]
                     [--seed N] [--netdir build/hd/pex] [--rundir DIR] [--jobs N] [--cell C]
                     [--measure]
 Prints the seed, one 'ok'/'BAD' line per point, plant and --old copy, the counts of
@@ -1011,7 +1011,7 @@ TABLE_DOC = """Every point of one constraint table, in each state of the other d
 this check's deck and compared with the Liberty by its pass rule: the figures behind
 a disagreement that the check finds (python3 stdlib only).
 
-usage: conscheck.py table LIB.lib CELL PIN setup|hold rise|fall [--netdir build/T/pex] [--jobs N]
+usage: python3 -m versatrack.checks.conscheck table LIB.lib CELL PIN setup|hold rise|fall [--netdir build/T/pex] [--jobs N]
                     [--rundir DIR] [--maxstep PS]
 Prints one line per state and table point (CLK slew index, pin slew index): simulated,
 Liberty, difference (ns) and BAD where the pass rule fails; exit 1 on a BAD point or a

@@ -71,7 +71,7 @@ them held, and must look the clock power up without `when`; with --old-nodatapow
 of the 1455f9d views must find no internal_power on the pin of every data event (none
 summed).
 
-usage: energycheck.py --template hd --lib L.lib [--lib ...] [--old OLD.lib ...]
+usage: python3 -m versatrack.checks.energycheck --template hd --lib L.lib [--lib ...] [--old OLD.lib ...]
                       [--old-nodatapower OLD.lib ...] [--cells "..."] [--netdir build/hd/pex]
                       [--rundir DIR] [--jobs N] [--seed N] [--maxstep PS]
 Prints one 'ok'/'BAD' line per unit, per plant and per old copy, the count of transients

@@ -6,7 +6,7 @@ licon over tap (tap-li1) and the tap's well overlap, is split into connected
 nets; a net is named by the GDS text labels on it.  A LEF pin rectangle on
 layer L passes if the union of layer-L shapes of the nets labelled with that
 pin's name (and with no other pin's name) covers it completely.
-usage: lef_pincheck.py LIB.lef GDSDIR (the .mag files are taken from GDSDIR/../mag)  -> one line per cell, exit 1 on any failure
+usage: python3 -m versatrack.checks.lef_pincheck LIB.lef GDSDIR (the .mag files are taken from GDSDIR/../mag)  -> one line per cell, exit 1 on any failure
        --areas: also print each signal pin's area per layer (router access)"""
 from versatrack import REPO  # noqa: E402
 import os

@@ -5,7 +5,7 @@ capacitances, max_capacitance, timing arcs with 4 tables (or 2 for clear
 arcs) and internal power, table indices covering 200 fF; flip-flops: ff group,
 clock pin, setup/hold (and recovery/removal with an asynchronous clear);
 tie cells: constant function, no arcs; no cell_footprint anywhere.
-usage: libcheck.py --template hd --cells "..." LIB.lib -> one summary line, exit 1 on a problem"""
+usage: python3 -m versatrack.checks.libcheck --template hd --cells "..." LIB.lib -> one summary line, exit 1 on a problem"""
 import argparse
 import os
 import sys

@@ -8,7 +8,7 @@ Independent of the characterizer: the deck is written here as plain SPICE text
 versatrack/io/liberty.py, the arc and its side inputs come from the Liberty (`when`,
 function), and the value is the bilinear interpolation between grid points.
 
-usage: resim.py --template hd --lib LIB.lib [--lib ...] --netdir build/hd/pex [--netlist CELL=PATH]
+usage: python3 -m versatrack.checks.resim --template hd --lib LIB.lib [--lib ...] --netdir build/hd/pex [--netlist CELL=PATH]
                 [--slew 0.09] [--load 0.02] [--tol 0.10] [--rundir DIR] [--jobs N]
 Prints one line per cell and corner: 'ok'/'BAD' cell corner arc sim lib err% (the error
 as a fraction of the simulated value), or 'skip' cell corner reason for a cell without a

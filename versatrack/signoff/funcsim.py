@@ -2,7 +2,7 @@
 """Post-extraction functional bench for versatrack cells (python3 stdlib only).
 
 Usage:
-  python3 versatrack/signoff/funcsim.py --template hd --cell inv_x1 \
+  python3 -m versatrack.signoff.funcsim --template hd --cell inv_x1 \
       --netlist build/hd/pex/vtr_hd__inv_x1.spice --corner tt \
       --out build/hd/sim/inv_x1_tt.log [--model models/inv_x1.v]
 

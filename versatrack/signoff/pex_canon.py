@@ -6,7 +6,7 @@ depends on the length of the path it runs from (its hash tables), so a clone in 
 folder got another netlist.  Here every capacitor line of the subcircuit gets its two
 nodes in name order, the lines are sorted by (node, node, value) and numbered C0.. in
 that order, and all of them stand where the first one stood.  Devices and resistors keep
-Magic's order (it does not move with the path).  usage: pex_canon.py NETLIST (in place)"""
+Magic's order (it does not move with the path).  usage: python3 -m versatrack.signoff.pex_canon NETLIST (in place)"""
 import re
 import sys
 

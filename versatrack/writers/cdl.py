@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Library CDL and SPICE views from the hand-written schematics (stdlib only).
-usage: cdl.py --template hd --cells "..." --cdl OUT.cdl --spice OUT.spice [--schem DIR]
+usage: python3 -m versatrack.writers.cdl --template hd --cells "..." --cdl OUT.cdl --spice OUT.spice [--schem DIR]
 CDL: every schematics/T/vtr_T__CELL.cdl, with a *.PININFO line (pin:I/O/B from
 the cell info the characterizer wrote, supplies B).  SPICE: the same
 subcircuits (sky130_fd_pr__ device subcircuits, W/L in um as the combined

@@ -3,7 +3,7 @@
 Liberty files (read with versatrack/io/liberty.py), the cell source's -desc, the width
 report views/T/widths.csv and the LEF size.  The layout picture is made at
 build time (build/T/pic/CELL.png, vgen/gds_png.py) and linked, not committed.
-usage: datasheet.py --template hd --cells "..." --corners "tt_... ss_..." --libdir DIR --out DIR"""
+usage: python3 -m versatrack.writers.datasheet --template hd --cells "..." --corners "tt_... ss_..." --libdir DIR --out DIR"""
 import csv
 import os
 import re

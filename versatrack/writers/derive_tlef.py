@@ -2,7 +2,7 @@
 """A tech LEF for a site the kit has no tech LEF for: the hd tech LEF with its SITEs
 replaced by one new SITE and the routing layers' PITCH/OFFSET changed.  Widths,
 spacings, vias and antenna rules are process rules and stay as they are.
-usage: derive_tlef.py BASE.tlef OUT.tlef SITE W H "li1=0.48,0.37:0.24,0.185 met1=0.37:0.185 ..."
+usage: python3 -m versatrack.writers.derive_tlef BASE.tlef OUT.tlef SITE W H "li1=0.48,0.37:0.24,0.185 met1=0.37:0.185 ..."
 """
 import re, sys
 base, out, site, w, h = sys.argv[1:6]; spec = " ".join(sys.argv[6:])

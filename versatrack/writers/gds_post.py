@@ -5,7 +5,7 @@
      abutted cells; the kit draws them edge to edge), from the list the
      retargeter wrote (layer datatype x1 y1 x2 y2 in nm, one per line);
   2. fixed dates, so that two builds give identical files.
-usage: gds_post.py CELL.gds IMPLANTS.txt"""
+usage: python3 -m versatrack.writers.gds_post CELL.gds IMPLANTS.txt"""
 import os, sys
 from versatrack.io import gds as gdsio
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Structural Verilog of the proof block for one template and cell list.
 
-usage: gen_block.py T LEFDIR OUT.v CELL...      (CELL: short names, e.g. inv_x1)
+usage: python3 -m versatrack.writers.gen_block T LEFDIR OUT.v CELL...      (CELL: short names, e.g. inv_x1)
 
 Every cell of the list gets a role from its name (ROLES below); the pins of each
 cell are read from its LEF and checked against the role, so a renamed pin stops

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Assemble one library LEF from Magic's per-cell LEFs and check its content.
-usage: lef_lib.py OUT.lef SITE GDSDIR CELL.lef ...
+usage: python3 -m versatrack.writers.lef_lib OUT.lef SITE GDSDIR CELL.lef ...
 Each MACRO must have CLASS, SITE (= SITE), SYMMETRY, SIZE, and every PIN a
 DIRECTION and a USE; signal input pins an ANTENNAGATEAREA, signal output pins
 an ANTENNADIFFAREA.  Exit 1 (and no output file) when something is missing.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Liberty writer for versatrack (our own small writer, python3 stdlib only).
 
-usage: python3 versatrack/writers/libwrite.py --template hd --corner tt_025C_1v80 --cells "..." \
+usage: python3 -m versatrack.writers.libwrite --template hd --corner tt_025C_1v80 --cells "..." \
            [--char build/hd/char] [--lef build/hd/lef] [--name vtr_hd] -o FILE
 
 Reads the characterizer's pieces (CHAR/<corner>/<cell>__<part>.json), the

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Verilog views of a library (python3 stdlib only).
 
-usage: verilog.py --template hd --cells "..." --lib LIB.lib --out LIB.v --blackbox LIB_blackbox.v
+usage: python3 -m versatrack.writers.verilog --template hd --cells "..." --lib LIB.lib --out LIB.v --blackbox LIB_blackbox.v
                   [--info DIR] [--model CELL=PATH]
 
 LIB.v: for every cell a module vtr_T__CELL with the kit's port order (inputs,

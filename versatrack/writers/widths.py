@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Width report: uncompacted and compacted sites of every cell beside its
 nearest kit cell (width read from the kit's LEF at build time).
-usage: widths.py T CELL...   -> CSV on stdout; exit 1 if a compacted cell is
+usage: python3 -m versatrack.writers.widths T CELL...   -> CSV on stdout; exit 1 if a compacted cell is
 wider than its uncompacted placement."""
 import os, sys
 
