@@ -415,7 +415,6 @@ for c in $CORNERS; do
       "PASS  "*) ok "${line#PASS  }"; np=$((np+1));;
       "FAIL  "*) bad "${line#FAIL  }"; nf=$((nf+1));;
       "UNMET  "*) echo "$line";;      # a row of the list of unmet figures (a known miss, with its figures)
-      "NOTE  "*) echo "$line";;       # no verdict (a plant a cell cannot carry, with its figure)
     esac
   done <$TMP/stapower_$c.out
   last=$(tail -1 $TMP/stapower_$c.out)

@@ -97,8 +97,8 @@ flip-flop given back a group without `when` holding the entry-wise max of its st
 (the clock state held with the data at 1; the combinational cell's first conditioned output
 group); (d) one leakage state x2; (e) the `when` of two states of one input pin exchanged
 (of the pairs that each hold alone in a scenario where the pin moves, the one whose exchange
-moves a scenario most, by more than 1.5 TOL; a cell without such a pair gets a NOTE line:
-its states agree within what the check resolves, saffsym_x1); (f) every
+moves a scenario most, by more than 1.5 TOL; a cell without such a pair is a row of the list
+of unmet figures: its states agree within what the check resolves, saffsym_x1); (f) every
 internal power table of one cell x2; (g) the internal power tables of one cell scaled by s
 so that OpenSTA's total in one scenario is 1.11, 0.89 (must fail) and 1.09, 0.91 (must pass)
 times the simulated (OpenSTA's power is linear in the tables: s = (target - switching -
@@ -1127,7 +1127,7 @@ def plants_for(text, tree, cm, scn, base, vdd, P):
                 apply(text, [(a1[1], a1[2], a2[0]), (a2[1], a2[2], a1[0])]), [(x["name"], False) for x in tg]))
         else:
             # no two states differ enough for any exchange to pass the tolerance: nothing a
-            # 10 % check could catch, said as a note (the other flip-flops carry the plant)
+            # 10 % check could catch, a row of the unmet list (the other flip-flops carry the plant)
             out.append(("(e) %s: no two states of an input pin whose exchange would move a scenario by more than %g %% "
                         "(at most about %.1f %%): not planted in this cell" % (cm["short"], 150 * TOL, 100 * most), "", "note"))
     else:
@@ -1366,7 +1366,9 @@ def check_corner(T, corner, lib_path, out, jobs, plants, reuse, slots, say):
             try:
                 for ok, line in run_plants(T, corner, su, lib_path, planned, index, sim, vs, script, folder):
                     if ok is None:
-                        print("NOTE  stapower %s %s %s" % (T, corner, line), flush=True)
+                        # a plant this cell cannot carry: a row of the list of unmet figures
+                        print("UNMET  stapower %s %s %s | the planted fault placed and caught | %s" % (
+                            T, corner, line.split(":")[0], line.split(": ", 1)[1]), flush=True)
                     else:
                         say(ok, "stapower %s %s %s" % (T, corner, line))
             except (BenchError, KeyError, ValueError, IndexError, StopIteration) as e:
