@@ -86,7 +86,10 @@ Whole gate (`.ci/run` on a clean clone, empty HOME, `../shared` beside it), e839
 of a path length the developers never used (73 characters): 4214 passed, 0 failed, UNMET (60), in
 1518 s on 8 cores, with a 2-core run of the same commit beside it (`taskset -c 6,7`): the views
 checks of hd and hv 1119 and 1167 s of it (each with the OpenSTA power check, 441 and 476 s of
-CPU over its two corners), side by side with the blocks, 473 and 490 s.  Before (0b140d0):
+CPU over its two corners), side by side with the blocks, 473 and 490 s.  The 2-core run: 4214
+passed, 0 failed, UNMET (60), 3833 s (63.9 min; the 8-core run shared its two cores for its
+first 25 minutes), the views checks 2612 and 2691 s of it: over the 60 minutes a 2-core run may
+take (issue 18).  Before (0b140d0):
 2513 passed, 3215 s on 2 cores, 1381 s on 6; the added checks are the power check, the
 extraction in four folders, the blocks' flip-flop power, the `when` measurement of OpenSTA and
 the package's floor (`tests/package_check.sh`).
