@@ -11,21 +11,5 @@ proc vtr::load_template {path} {
     # comment lines are allowed in the template's dict text
     set T [join [lsearch -all -inline -not -regexp [split $::vtr::tpl::T \n] {^\s*#}] \n]
     dict size $T
-    if {[info exists ::env(VTR_DROP_RULE)] && $::env(VTR_DROP_RULE) ne ""} {
-        set keep {}
-        set hit 0
-        foreach r [dict get $T spacing] {
-            if {[lindex $r 0] eq $::env(VTR_DROP_RULE)} { incr hit; continue }
-            lappend keep $r
-        }
-        set ek {}
-        foreach r [dict get $T edge] {
-            if {[lindex $r 0] eq $::env(VTR_DROP_RULE)} { incr hit; continue }
-            lappend ek $r
-        }
-        if {!$hit} { error "VTR_DROP_RULE: no rule $::env(VTR_DROP_RULE) in $path" }
-        dict set T spacing $keep
-        dict set T edge $ek
-    }
     return $T
 }

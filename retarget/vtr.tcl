@@ -1,8 +1,8 @@
 # versatrack retargeter: builds one cell for one template inside Magic.
 #   VTR_TEMPLATE=templates/hd.tcl VTR_CELL=cells/inv_x1.tcl VTR_OUT=build/hd \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc retarget/vtr.tcl
-# Optional: VTR_DROP_RULE=<rule name> removes that rule from the template's
-# spacing table (the planted fault of this tool; see tests).
+# The planted fault of this tool (tests/fault.sh) is a copy of a template with one rule
+# removed, given as VTR_TEMPLATE; the tool itself has no switch for it.
 # Writes OUT/mag/<lib>__<cell>.mag, OUT/gds/<lib>__<cell>.gds, OUT/lef/<lib>__<cell>.lef
 # and OUT/width/<cell>.txt; on any error writes none of them and exits 1.
 
@@ -400,12 +400,9 @@ proc vtr::build {tplfile cellfile out} {
     check_latchup_taps $T $C $P
     if {[info exists ::env(VTR_DEBUG)]} { puts "placement: [dict get $P x] width $W; grid: [dict get $G x]" }
     set A [vtr::paint::absolute $T $C $E $segs [dict get $P x] $W]
-    # with a rule dropped the tool must go on and let sign-off find the damage
-    if {![info exists ::env(VTR_DROP_RULE)] || $::env(VTR_DROP_RULE) eq ""} {
-        set errs [vtr::paint::selfcheck $T $C $A $W]
-        if {[llength $errs]} {
-            error "[dict get $C file]: placement breaks the template's rules:\n  [join $errs "\n  "]"
-        }
+    set errs [vtr::paint::selfcheck $T $C $A $W]
+    if {[llength $errs]} {
+        error "[dict get $C file]: placement breaks the template's rules:\n  [join $errs "\n  "]"
     }
     if {[dict get $P sites] > [dict get $G sites]} {
         error "$name: compacted to [dict get $P sites] sites, wider than its uncompacted placement ([dict get $G sites])"

@@ -1,7 +1,8 @@
 #!/bin/bash
-# The planted fault of the retargeter: delete one rule from the template's
-# compactor spacing table, rebuild every cell, and require Magic full DRC of
-# the cells between taps to fail in at least one cell.
+# The planted fault of the retargeter: a copy of the template with one rule deleted from its
+# compactor spacing and edge tables (build/fault/T/<rule>/template.tcl, its first line saying it
+# is a deliberate test fault), every cell rebuilt from that copy, and Magic full DRC of the
+# cells between taps required to fail in at least one cell.
 # usage: tests/fault.sh T RULE|all CELL...
 #   RULE: that rule only (exit 1 if no cell notices); all: every rule in turn,
 #   a table of which rules are load-bearing (rules no cell notices are listed).
@@ -18,9 +19,27 @@ one_rule() {   # prints "RULE caught|missed cells..."
   local out=build/fault/$T/$tag
   rm -rf "$out"; mkdir -p "$out"
   local buildfail=""
+  # the broken copy of the template (the retargeter reads it as it reads any template)
+  VTR_T=$T RULE=$rule OUT=$out/template.tcl tclsh <<'TCL' || { echo "$rule ERROR: no template copy"; return; }
+source retarget/template.tcl
+set d [vtr::load_template templates/$::env(VTR_T).tcl]
+set hit 0
+foreach key {spacing edge} {
+    set keep {}
+    foreach r [dict get $d $key] { if {[lindex $r 0] eq $::env(RULE)} { incr hit } else { lappend keep $r } }
+    dict set d $key $keep
+}
+if {!$hit} { puts stderr "no rule $::env(RULE) in templates/$::env(VTR_T).tcl"; exit 1 }
+set f [open $::env(OUT) w]
+puts $f "# deliberate test fault (tests/fault.sh): templates/$::env(VTR_T).tcl with rule $::env(RULE) removed"
+puts $f "# from its spacing and edge tables; not a template to build a library with"
+puts $f "namespace eval ::vtr::tpl {}"
+puts $f "set ::vtr::tpl::T [list $d]"
+close $f
+TCL
   # the cells build in parallel (FJOBS; 1 inside the sweep, which runs rules in parallel)
   printf '%s\n' $CELLS | xargs -P "${FJOBS:-1}" -I{} bash -c \
-    'VTR_DROP_RULE="$1" VTR_TEMPLATE=templates/$T.tcl VTR_CELL=cells/$2.tcl VTR_OUT="$3" \
+    'VTR_TEMPLATE="$3/template.tcl" VTR_CELL=cells/$2.tcl VTR_OUT="$3" \
        $MAGIC retarget/vtr.tcl </dev/null >"$3/$2.log" 2>&1 || touch "$3/$2.buildfail"' _ "$rule" {} "$out"
   for c in $CELLS; do [ -f "$out/$c.buildfail" ] && buildfail+=" $c"; done
   local names=""; for c in $CELLS; do [ -f "$out/mag/vtr_${T}__$c.mag" ] && names+=" vtr_${T}__$c"; done
