@@ -43,7 +43,7 @@ cell_lefs() {
   if [ -s "$VIEWS/$LIB.lef" ]; then echo "$VIEWS/$LIB.lef"
   else local c; for c in $CELLS; do echo "$B/lef/${LIB}__$c.lef"; done; fi
 }
-# cell SPICE: views/T/LIB.spice when it exists, else the hand-written schematics
+# cell SPICE: views/T/LIB.spice when it exists, else the schematics written from the circuit
 cell_spice() {
   if [ -s "$VIEWS/$LIB.spice" ]; then cat "$VIEWS/$LIB.spice"
   else local c; for c in $CELLS; do cat "$ROOT/schematics/$T/${LIB}__$c.cdl"; done; fi

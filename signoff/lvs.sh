@@ -1,5 +1,5 @@
 #!/bin/bash
-# netgen LVS of the extracted netlist against the hand-written schematic.
+# netgen LVS of the extracted netlist against the schematic written from the circuit.
 usage="usage: signoff/lvs.sh T CELL   (CELL = short name -> vtr_T__CELL, or full name; env SCHEMDIR overrides schematics/T)"
 set -u
 [ $# -eq 2 ] || { echo "$usage" >&2; exit 2; }

@@ -1,5 +1,5 @@
 #!/bin/bash
-# Self-test of versatrack/signoff/funcsim.py against the hand-written schematics (must PASS)
+# Self-test of versatrack/signoff/funcsim.py against the schematics written from the circuit (must PASS)
 # and against deliberately wrong models/netlists (must FAIL, for the reason named).
 # Usage: tests/funcsim_selftest.sh [corner...]   (default: tt ss)
 # env SELFTEST_JOBS: parallel funcsim runs (default 2); FUNCSIM_SCHEM, FUNCSIM_MODELS: the

@@ -248,7 +248,7 @@ if [ "$T" = hd ]; then
   K=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
   if out=$(python3 -m versatrack.checks.libaudit maxcap $K); then ok "maxcap, the kit's tt Liberty: $(echo "$out" | tail -1 | cut -c1-160)"
   else bad "maxcap rejects the kit's tt Liberty: $(echo "$out" | tail -1)"; fi
-  # the audits' hand-made cases, just past and just inside each limit (tests/cases/libaudit);
+  # the audits' cases written for them, just past and just inside each limit (tests/cases/libaudit);
   # the self-test states its count of cases and fails on a missing fixture
   python3 -m versatrack.checks.libaudit --selftest >$TMP/libaudit_selftest.out 2>&1
   pf_lines "libaudit selftest:" $? $TMP/libaudit_selftest.out

@@ -1,6 +1,6 @@
 #!/bin/bash
 # Sequential code paths of the views on the TEST flip-flop tests/cases/vtr_hd__tdffr_x1.cdl
-# (hand-written schematic, positive edge, asynchronous active-low RESET_B; not a library cell):
+# (schematic written from the circuit, positive edge, asynchronous active-low RESET_B; not a library cell):
 # characterization (clock-to-Q, clear arcs, setup/hold, recovery/removal by the 10% criterion,
 # clock pin power, leakage states), Liberty, re-simulation, OpenSTA, Verilog with specify.
 # Prints "ok ..." per step; exit 1 on failure.  Env: T (hd), SEQ_GRID (3), SEQ_CORNER, VIEWS_JOBS (workers),

@@ -1,4 +1,4 @@
-* vtr_hd__decap4 -- hand-written schematic (versatrack, template hd)
+* vtr_hd__decap4 -- schematic written from the circuit (versatrack, template hd)
 * W/L in um (combined models set scale=1u)
 * Decap gate length: l=0.6 on both devices below (the only place it is set).
 .subckt vtr_hd__decap4 VGND VNB VPB VPWR

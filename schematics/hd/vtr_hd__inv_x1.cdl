@@ -1,4 +1,4 @@
-* vtr_hd__inv_x1 -- hand-written schematic (versatrack, template hd)
+* vtr_hd__inv_x1 -- schematic written from the circuit (versatrack, template hd)
 * W/L in um (combined models set scale=1u)
 .subckt vtr_hd__inv_x1 A VGND VNB VPB VPWR Y
 XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,4 +1,4 @@
-* vtr_hd__saffnand_x1 -- hand-written schematic (versatrack, template hd)
+* vtr_hd__saffnand_x1 -- schematic written from the circuit (versatrack, template hd)
 * W/L in um (combined models set scale=1u)
 * Classic SAFF (ISSCC 2000 TP 16.5, Fig 16.5.1): StrongARM sense-amplifier first
 * stage with the always-on equalizing (leaker) nfet, NAND S-R latch second stage.

@@ -1,4 +1,4 @@
-* vtr_hd__tap -- hand-written schematic (versatrack, template hd)
+* vtr_hd__tap -- schematic written from the circuit (versatrack, template hd)
 * W/L in um (combined models set scale=1u)
 * no devices: layout ties VPB to VPWR and VNB to VGND
 .subckt vtr_hd__tap VGND VPWR

@@ -1,4 +1,4 @@
-* vtr_hd__tielo -- hand-written schematic (versatrack, template hd)
+* vtr_hd__tielo -- schematic written from the circuit (versatrack, template hd)
 * W/L in um (combined models set scale=1u)
 * A diode-connected pfet holds n1 about one threshold below VPWR; the nfet
 * gated by n1 holds LO at VGND.  No gate is tied to a rail.

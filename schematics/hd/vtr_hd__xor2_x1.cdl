@@ -1,4 +1,4 @@
-* vtr_hd__xor2_x1 -- hand-written schematic (versatrack, template hd)
+* vtr_hd__xor2_x1 -- schematic written from the circuit (versatrack, template hd)
 * W/L in um (combined models set scale=1u)
 * X = !((A&B) | n1), n1 = NOR2(A,B)
 .subckt vtr_hd__xor2_x1 A B VGND VNB VPB VPWR X

@@ -1,4 +1,4 @@
-* vtr_hv__buf_x2 -- hand-written schematic (versatrack, template hv)
+* vtr_hv__buf_x2 -- schematic written from the circuit (versatrack, template hv)
 * W/L in um (combined models set scale=1u)
 * Stage 1 (A -> an): one inverter n 0.65 / p 1.0, sharing the diffusion island
 * (and so its width) with stage 2 (an -> X): two fingers n 0.65 / p 1.0.

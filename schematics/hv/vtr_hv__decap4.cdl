@@ -1,4 +1,4 @@
-* vtr_hv__decap4 -- hand-written schematic (versatrack, template hv)
+* vtr_hv__decap4 -- schematic written from the circuit (versatrack, template hv)
 * W/L in um (combined models set scale=1u)
 * Decap gate length: l=2 on both devices below (the only place it is set).
 .subckt vtr_hv__decap4 VGND VNB VPB VPWR

@@ -1,4 +1,4 @@
-* vtr_hv__dfftg_x1 -- hand-written schematic (versatrack, template hv)
+* vtr_hv__dfftg_x1 -- schematic written from the circuit (versatrack, template hv)
 * W/L in um (combined models set scale=1u)
 * Static positive-edge transmission-gate master-slave flip-flop (the TG M-S
 * reference of the SAFF paper), local clock inverters ckb = !CLK, cki = !ckb.

@@ -1,4 +1,4 @@
-* vtr_hv__fill1 -- hand-written schematic (versatrack, template hv)
+* vtr_hv__fill1 -- schematic written from the circuit (versatrack, template hv)
 * W/L in um (combined models set scale=1u)
 * no devices
 .subckt vtr_hv__fill1 VGND VNB VPB VPWR

@@ -1,4 +1,4 @@
-* vtr_hv__inv_x4 -- hand-written schematic (versatrack, template hv)
+* vtr_hv__inv_x4 -- schematic written from the circuit (versatrack, template hv)
 * W/L in um (combined models set scale=1u)
 .subckt vtr_hv__inv_x4 A VGND VNB VPB VPWR Y
 XMN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5

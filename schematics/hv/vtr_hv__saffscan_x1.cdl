@@ -1,4 +1,4 @@
-* vtr_hv__saffscan_x1 -- hand-written schematic (versatrack, template hv)
+* vtr_hv__saffscan_x1 -- schematic written from the circuit (versatrack, template hv)
 * W/L in um (combined models set scale=1u)
 * Single-ended SAFF with multiplexed scan and asynchronous reset (ISSCC 2000
 * TP 16.5, Fig 16.5.3), reconstructed: the single data input is buffered into a

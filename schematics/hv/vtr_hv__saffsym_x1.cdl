@@ -1,4 +1,4 @@
-* vtr_hv__saffsym_x1 -- hand-written schematic (versatrack, template hv)
+* vtr_hv__saffsym_x1 -- schematic written from the circuit (versatrack, template hv)
 * W/L in um (combined models set scale=1u)
 * Modified SAFF (ISSCC 2000 TP 16.5, Fig 16.5.2): the same sense-amplifier first
 * stage as saffnand_x1, and the symmetric output stage built from

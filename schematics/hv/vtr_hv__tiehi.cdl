@@ -1,4 +1,4 @@
-* vtr_hv__tiehi -- hand-written schematic (versatrack, template hv)
+* vtr_hv__tiehi -- schematic written from the circuit (versatrack, template hv)
 * W/L in um (combined models set scale=1u)
 * Diode-connected nfets hold n1 about one threshold above VGND (no current
 * flows once settled); two pfets gated by n1 hold HI at VPWR.  No gate is

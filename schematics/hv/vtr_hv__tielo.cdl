@@ -1,4 +1,4 @@
-* vtr_hv__tielo -- hand-written schematic (versatrack, template hv)
+* vtr_hv__tielo -- schematic written from the circuit (versatrack, template hv)
 * W/L in um (combined models set scale=1u)
 * A diode-connected pfet holds n1 about one threshold below VPWR; the nfet
 * gated by n1 holds LO at VGND.  No gate is tied to a rail.

@@ -1,4 +1,4 @@
-* vtr_hd__tdffr_x1 -- hand-written TEST schematic (not a library cell): positive-edge
+* vtr_hd__tdffr_x1 -- TEST schematic written from the circuit (not a library cell): positive-edge
 * transmission-gate master-slave D flip-flop with asynchronous active-low RESET_B,
 * used only to exercise the sequential paths of char/vchar.py (clock-to-Q, setup/hold,
 * recovery/removal, clear arcs) before the library has a flip-flop of its own.

@@ -25,7 +25,7 @@ pin charge x VDD), so nothing assumes 1.8 V.
 
 Netlists
   ours:    NETDIR/vtr_hd__<cell>.spice (default build/hd/pex: Magic extraction with R
-           and C) when it exists, else the hand-written schematic
+           and C) when it exists, else the schematic written from the circuit
            schematics/hd/vtr_hd__<cell>.cdl (the report says which was used).
   dfxtp_1: the kit netlist (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice)
            AND a Magic extraction (R and C) of the kit layout (libs.ref/.../mag,

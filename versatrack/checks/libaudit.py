@@ -68,7 +68,7 @@ usage:  libaudit.py maxcap FILE...     one summary line per file (each file alon
                                        a first comment saying so), one PASS/FAIL line each
         libaudit.py catch maxcap|when OLD... [--ref REF...]
                                        an old copy's known defects named, and nothing else
-        libaudit.py --selftest         hand-made library tests/cases/libaudit/tiny.lib
+        libaudit.py --selftest         the library written for it, tests/cases/libaudit/tiny.lib
                                        and plants made from it in memory; one
                                        `PASS  <text>` / `FAIL  <text>` line per case
 """
@@ -920,7 +920,7 @@ SELFTEST_CASES = 58     # the cases designed into selftest(); fewer or more run 
 
 
 def selftest(cases=CASES):
-    """The hand-made cases on tests/cases/libaudit/tiny.lib (or the folder `cases`): a missing
+    """The cases written for it on tests/cases/libaudit/tiny.lib (or the folder `cases`): a missing
     fixture, a crash or a count of cases other than SELFTEST_CASES is a failure."""
     base_path = os.path.join(cases, "tiny.lib")
     results = []

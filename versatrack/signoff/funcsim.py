@@ -21,7 +21,7 @@ Modes (chosen by cell):
          point with a 100 kohm load to the opposite rail; output must be within
          5% of VDD of its rail.
   decap  (decap*): AC test at 1 MHz, VPWR at VDD; C = Im(I(VPWR))/(2*pi*f).
-         Expected C0 = sum(W*L*Cox) over the fets of the hand-written schematic
+         Expected C0 = sum(W*L*Cox) over the fets of the schematic written from the circuit
          (schematics/<template>/vtr_<template>__<cell>.cdl, or --ref-netlist) with
          Cox(nfet_01v8) = 8.32 fF/um^2 (toxe 4.148 nm), Cox(pfet_01v8_hvt) =
          8.16 fF/um^2 (toxe 4.23 nm), epsrox 3.9.  Pass if 0.7*C0 <= C <= 1.5*C0
@@ -331,7 +331,7 @@ def bench_tie(a, ports, ins, outs, vdd, temp, rundir, L):
 
 
 def bench_decap(a, ports, body, vdd, temp, rundir, L):
-    # Reference device area comes from the hand-written schematic (independent of
+    # Reference device area comes from the schematic written from the circuit (independent of
     # the netlist under test), unless --ref-netlist names another file.
     ref = a.ref_netlist or os.path.join(REPO, "schematics", a.template, "%s.cdl" % a.sub)
     if not os.path.exists(ref):

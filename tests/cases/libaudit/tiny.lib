@@ -1,5 +1,5 @@
 library ("tiny_libaudit") {
-  /* Hand-made test input of vgen/libaudit.py (tests/cases/libaudit): one combinational
+  /* Test input written for vgen/libaudit.py (tests/cases/libaudit): one combinational
      cell and one flip-flop with reset in the conditional format of the regenerated views:
      every input pin's internal_power either one group without `when` (D) or groups with
      `when` that cover every state of the pins they name exactly once, each with rise_power

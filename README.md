@@ -31,7 +31,7 @@ self-tests, a minute).
 | what | where |
 |---|---|
 | symbolic source | `cells/<cell>.tcl` (format: `docs/format.md`) |
-| hand-written schematic | `schematics/hd/vtr_hd__<cell>.cdl`, sizing notes in `schematics/hd/README.md` |
+| schematic written from the circuit | `schematics/hd/vtr_hd__<cell>.cdl`, sizing notes in `schematics/hd/README.md` |
 | functional model | `models/<cell>.v` |
 | width (sites, uncompacted, compacted, kit) | `views/hd/widths.csv` |
 | library views: LEF, Liberty (tt/ss), Verilog, CDL/SPICE, datasheets | `views/hd/` (`make views`, `mk/views.mk`, `views/README.md`; own ngspice benches `versatrack/char/vchar.py` and its measurement modules, own Liberty writer) |

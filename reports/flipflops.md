@@ -39,7 +39,7 @@ D-to-Q curves: `reports/flipflops_dq.csv` (grid points with capture); plots made
 
 Context: the paper's own figures for its flip-flops (its process, simulated and measured) are in TP 16.5 Sense Amplifier-Based Flip-Flop, Table 16.5.1; they are not repeated here.  That table gives one setup and one hold figure per flip-flop, without naming the D edge.
 
-## Notes (kept by hand: a run of the bench writes the file anew with only the part above)
+## Notes (not written by the bench: a run of it writes the file anew with only the part above)
 
 ### Hold rise/fall named by the constrained D edge
 

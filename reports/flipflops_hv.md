@@ -54,7 +54,7 @@ Each cell: `hv / hd`; hv figures from this run, hd figures from the table of `re
 
 D-to-Q curves: `reports/flipflops_hv_dq.csv` (grid points with capture); plots made at build time in `build/ffbench/hv/flipflops_dq_<corner>_<load>.svg` (not committed).
 
-## Notes (kept by hand: a run of the bench writes the file anew with only the part above)
+## Notes (not written by the bench: a run of it writes the file anew with only the part above)
 
 - Extraction order: the bench simulates the extracted netlists as Magic writes them (unlike
   char/vchar.py it does not sort them).  Two extractions that wrote the elements in another order

@@ -1,4 +1,4 @@
-# vtr_hd schematics (hand-written, template hd 2.72 um)
+# vtr_hd schematics (written from the circuit, not extracted; template hd 2.72 um)
 
 Devices: sky130_fd_pr__nfet_01v8 / sky130_fd_pr__pfet_01v8_hvt, W/L in um without unit (models use scale=1u), L 0.15 unless noted.
 Port order: inputs, VGND, VNB, VPB, VPWR, outputs. nfet bulk VNB, pfet bulk VPB.
