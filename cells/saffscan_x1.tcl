@@ -15,8 +15,7 @@
 # then t3 to the sense amplifier; sn on t3 from NA
 # to S; CLK t6 -> t2 (li1 jog in slot kc); rn t5 -> t2 (li1 jog in slot kr).
 cell saffscan_x1 -kit sdfrtp_1 -desc "Sense-amplifier flip-flop, scan mux, asynchronous reset, drive 1"
-nets sceb na pa dmb dm z xn yn sn rn rst r s
-label sn rn
+nets sceb na pa dmb dm rst r s
 pin CLK     input  -at {j1 t6}
 pin D       input  -at {a5 gp}
 pin SCD     input  -at {c1 gp}
@@ -48,45 +47,12 @@ island -wn 0.6462 -wp 0.65 {
     gate m1 dmb -contact center@gn
     sd   m2 dm dm
 }
-# ---- sense amplifier
-island -wn 1 -wp 0 {
-    sd   b0 yn x
-    gate j0 -n dmb -p - -ncontact center@t3
-    sd   b1 z x
-    gate j1 -n CLK -p - -ncontact center@t6
-    sd   b2 VGND x
-    gate j2 -n CLK -p - -ncontact none@t6
-    sd   b3 z x
-    gate j3 -n dm -p - -ncontact center@t5
-    sd   b4 xn x
-}
-island -wn 0.6462 -wp 0 {
-    sd   e0 sn x
-    gate f0 -n rn -p - -ncontact right@t6
-    sd   e1 xn x
-    gate f1 -n VPWR -p - -ncontact right@t6
-    sd   e5 - x
-    gate f5 -n RESET_B -p - -ncontact center@t4
-    sd   e2 yn x
-    gate f2 -n sn -p - -ncontact center@t3
-    sd   e3 rn x
-}
-slot kc
-# a tap column near the middle, kept only where the cell would otherwise be
-# wider than the template's latch-up span (hv: tap at 14.9 of 30.72 um; hd
-# drops it; docs/format.md)
-tap tk -keep latchup
-island -wn 0 -wp 0.42 {
-    sd   q0 x VPWR
-    gate p0 -n - -p CLK -pcontact left@gn
-    sd   q1 x sn
-    gate p1 -n - -p rn -pcontact right
-    sd   q2 x VPWR
-    gate p2 -n - -p sn -pcontact left@gn
-    sd   q3 x rn
-    gate p3 -n - -p CLK -pcontact right@gn
-    sd   q4 x VPWR
-}
+# ---- the sense amplifier (cells/frag/senseamp.tcl), its leaker in series with RESET_B; between
+# its pull-down and precharge islands a slot (kc) and a tap column near the middle, kept only
+# where the cell would otherwise be wider than the template's latch-up span (hv: tap at 14.9
+# of 30.72 um; hd drops it; docs/format.md)
+use senseamp {in dm inb dmb in_at t5 inb_at t3 pclk_at gn reset RESET_B slot kc tap tk}
+label sn rn
 slot kr
 # ---- reset: MNR1 (n, rst), RESET_B inverter, MPR0 (p, RESET_B)
 island -wn 0.6462 -wp 0.65 {
@@ -145,23 +111,13 @@ route li1  dm   {m2 n} {m2 p}
 route met1 dm   {m2 t5} {j3 t5}
 route met1 RESET_B {a7 t4} {f5 t4 v} {v3 t4 v} {w7 t4}
 # ---- sense amplifier
-route met1 z   {b1 t1} {b3 t1}
-route met1 xn  {b4 t1} {e1 t1}
-route met1 yn  {b0 t1} {b0 t2} {e2 t2} {e2 t1}
-route poly CLK {j1 t6} {j2 t6}
 route met1 CLK {j1 t6} {kc t6}
 route li1  CLK {kc t6} {kc t2}
 route met1 CLK {kc t2} {p0 t2 v} {p3 t2}
-route li1  VPWR {f1 t6} {f1 VPWR}
-route li1  rn  {f0 t6} {f0 t5}
 route met1 rn  {f0 t5} {q3 t5 v} {kr t5}
 route li1  rn  {kr t5} {kr t2}
 route met1 rn  {kr t2} {i1 t2 v} {w1 t2}
 route met1 rn  {e3 t1} {q3 t1}
-route li1  rn  {q3 p} {q3 gp} {p1 gp}
-route li1  rn  {q3 gp} {q3 t1}
-route li1  sn  {e0 n} {e0 t3}
-route li1  sn  {q1 p} {q1 gn} {p2 gn}
 route li1  sn  {v0 p} {v0 t3}
 route met1 sn  {e0 t3} {f2 t3 v} {q1 t3 v} {v0 t3 v} {u5 t3 v} {i3 t3}
 # vias on t3 meet gp pads only in hd: join them on li1 (both templates)

@@ -11,8 +11,7 @@
 # met1 tracks of the output stage: t1 rn (SA to slot sa) then sn (pa1 to ka1),
 # t2 rn, t3 sn (q1 to pa1) then Q_N, t4 rn (sa to ir1) then Q, t5 r, t6 s.
 cell saffsym_x1 -kit dfxtp_1 -desc "Sense-amplifier flip-flop, symmetric output stage, drive 1"
-nets db sn rn xn yn z s r
-label sn rn
+nets db s r
 pin CLK input  -at {j1 t6}
 pin D   input  -at {a0 gm}
 pin Q   output -at {na2 t4}
@@ -22,37 +21,9 @@ island -wn 0.6462 -wp 0.65 {
     gate a0 D -contact left
     sd   d1 db db
 }
-island -wn 1 -wp 0 {
-    sd   b0 yn x
-    gate j0 -n db -p - -ncontact center@gm
-    sd   b1 z x
-    gate j1 -n CLK -p - -ncontact center@t6
-    sd   b2 VGND x
-    gate j2 -n CLK -p - -ncontact none@t6
-    sd   b3 z x
-    gate j3 -n D -p - -ncontact center@t4
-    sd   b4 xn x
-}
-island -wn 0.6462 -wp 0 {
-    sd   e0 sn x
-    gate f0 -n rn -p - -ncontact right@t6
-    sd   e1 xn x
-    gate f1 -n VPWR -p - -ncontact right@t6
-    sd   e2 yn x
-    gate f2 -n sn -p - -ncontact center@t3
-    sd   e3 rn x
-}
-island -wn 0 -wp 0.42 {
-    sd   q0 x VPWR
-    gate p0 -n - -p CLK -pcontact left@t4
-    sd   q1 x sn
-    gate p1 -n - -p rn -pcontact right
-    sd   q2 x VPWR
-    gate p2 -n - -p sn -pcontact left@gn
-    sd   q3 x rn
-    gate p3 -n - -p CLK -pcontact right@t4
-    sd   q4 x VPWR
-}
+# the sense amplifier (cells/frag/senseamp.tcl): NB, NA and P islands, nets sn rn xn yn z
+use senseamp {in D inb db}
+label sn rn
 # s = !sn
 island -wn 0.6462 -wp 0.65 {
     sd   is0 VGND VPWR
@@ -106,24 +77,15 @@ route li1  db  {d1 n} {d1 p}
 route met1 db  {d1 t3} {j0 t3}
 route li1  D   {a0 gm} {a0 t4}
 route met1 D   {a0 t4} {j3 t4}
-route met1 z   {b1 t1} {b3 t1}
-route met1 xn  {b4 t1} {e1 t1}
-route met1 yn  {b0 t1} {b0 t2} {e2 t2} {e2 t1}
-route poly CLK {j1 t6} {j2 t6}
 route met1 CLK {j1 t6} {p3 t6} {p3 t4 v} {p0 t4}
-route li1  VPWR {f1 t6} {f1 VPWR}
-route li1  sn  {e0 n} {e0 t3} {f2 t3}
-route li1  sn  {q1 p} {q1 gn} {p2 gn}
+route li1  sn  {e0 t3} {f2 t3}
 # output stage: tracks t1 rn then sn, t2 rn, t3 sn then Q_N, t4 rn then Q, t5 r, t6 s
 route met1 sn  {f2 t3} {q1 t3 v} {is1 t3 v} {pa1 t3}
 route li1  sn  {pa1 gm} {pa1 t1}
 route met1 sn  {pa1 t1} {ka1 t1}
 route li1  sn  {ka1 gn} {ka1 t1}
-route li1  rn  {q3 p} {q3 gp} {p1 gp}
-route li1  rn  {q3 gp} {q3 t1}
 route met1 rn  {e3 t1} {q3 t1 v} {q3 t2} {sa t2 v} {kb3 t2 v} {pb1 t2}
 route met1 rn  {q3 t5} {f0 t5}
-route li1  rn  {f0 t6} {f0 t5}
 route li1  rn  {sa t2} {sa t4}
 route met1 rn  {sa t4} {ir1 t4}
 route li1  s   {is2 n} {is2 p}

@@ -9,12 +9,32 @@ namespace eval vtr::fmt {
     variable line   ;# line of the command being run
     variable island ;# current island index, -1 outside an island
     variable nisl
+    variable uses   ;# the `use` commands being run: {file line fragment} each, outermost first
+    variable frag   ;# the fragment being read: {name params}, "" outside one
 }
 
-# Raise a source error that points at file:line.
+# Where the command being run stands: its line in the cell source, or inside a fragment
+# "FRAGFILE:LINE (used at FILE:LINE)".  Elements, routes and pins keep it as their `line`.
+proc vtr::fmt::where {} {
+    variable line; variable uses
+    if {![llength $uses]} { return $line }
+    return [where_file]
+}
+
+# file:line of the command being run, with the uses that led to it.
+proc vtr::fmt::where_file {} {
+    variable file; variable line; variable uses
+    set w "$file:$line"
+    foreach u [lreverse $uses] { append w " (used at [lindex $u 0]:[lindex $u 1])" }
+    return $w
+}
+
+# Raise a source error that points at file:line (a fragment's file:line and where it is used).
 proc vtr::fmt::fail {msg} {
     variable file; variable line
-    return -code error -errorcode VTRSRC "$file:$line: $msg"
+    if {[string is integer -strict $line]} { return -code error -errorcode VTRSRC "[where_file]: $msg" }
+    # a line kept by an element read from a fragment already names its file
+    return -code error -errorcode VTRSRC "$line: $msg"
 }
 
 # Run SCRIPT in the safe interpreter, one complete command at a time, keeping
@@ -63,18 +83,20 @@ proc vtr::fmt::check_name {kind name} {
 
 # Read FILE; return the cell dict.
 proc vtr::fmt::read_cell {path} {
-    variable C; variable file; variable line; variable island; variable nisl
+    variable C; variable file; variable line; variable island; variable nisl; variable uses; variable frag
     set file $path
     set line 0
     set island -1
     set nisl 0
-    set C [dict create name "" class core minsites 1 nets {} labels {} pins {} elems {} routes {} file $path kit ""]
+    set uses {}
+    set frag ""
+    set C [dict create name "" class core minsites 1 nets {} labels {} pins {} elems {} routes {} file $path kit "" fragments {}]
     if {[interp exists vtrsrc]} { interp delete vtrsrc }
     interp create -safe vtrsrc
     foreach c [vtrsrc eval {info commands}] {
         if {$c ni {if expr set foreach for incr list lindex llength}} { vtrsrc hide $c }
     }
-    foreach c {cell nets label pin island sd gate tap slot route} {
+    foreach c {cell nets label pin island sd gate tap slot route use fragment} {
         vtrsrc alias $c vtr::fmt::cmd_$c
     }
     set f [open $path]; set text [read $f]; close $f
@@ -120,7 +142,7 @@ proc vtr::fmt::cmd_pin {name dir args} {
     if {$dir ni {input output inout}} { fail "pin direction must be input, output or inout" }
     set o [opts {at {}} {*}$args]
     if {[dict exists $C pins $name]} { fail "pin $name declared twice" }
-    dict set C pins $name [dict create dir $dir at [dict get $o at] line $line]
+    dict set C pins $name [dict create dir $dir at [dict get $o at] line [where]]
     dict lappend C nets $name
 }
 
@@ -131,7 +153,7 @@ proc vtr::fmt::add_elem {e} {
     foreach x [dict get $C elems] {
         if {[dict get $x name] eq $name} { fail "element $name defined twice" }
     }
-    dict set e line $line
+    dict set e line [where]
     dict set e island $island
     dict lappend C elems $e
 }
@@ -147,7 +169,7 @@ proc vtr::fmt::cmd_island {args} {
         if {![string is double -strict [dict get $o $k]] || [dict get $o $k] < 0} { fail "-$k must be a number >= 0" }
     }
     set island $nisl
-    dict set C islands $nisl [dict create wn [dict get $o wn] wp [dict get $o wp] line $line]
+    dict set C islands $nisl [dict create wn [dict get $o wn] wp [dict get $o wp] line [where]]
     incr nisl
     set base $line
     run $body $base
@@ -240,7 +262,83 @@ proc vtr::fmt::cmd_route {layer net args} {
         if {[llength $p] == 3 && [lindex $p 2] eq "v" && $layer eq "met1"} continue
         if {[llength $p] != 2} { fail "route point '$p' is not {element track} (or {element track v} for a via on a met1 route)" }
     }
-    dict lappend C routes [dict create layer $layer net $net pts $args line $line]
+    dict lappend C routes [dict create layer $layer net $net pts $args line [where]]
+}
+
+# use NAME ?PARAMS?: run the fragment cells/frag/NAME.tcl here, as if its commands stood
+# at this line, with PARAMS (one dict) over the fragment's defaults.  A fragment file's first
+# command is `fragment NAME DEFAULTS`; each parameter is a variable of the fragment ($name).
+# Errors inside it name the fragment's file:line and the line that used it.
+proc vtr::fmt::cmd_use {name {params {}}} {
+    variable file; variable line; variable uses; variable frag; variable C; variable island
+    check_name fragment $name
+    if {[catch {dict size $params}]} { fail "use $name: parameters must be one dict {name value ...}" }
+    foreach u $uses {
+        if {[lindex $u 2] eq $name} { fail "use $name: a fragment may not use itself" }
+    }
+    set path [file join [file dirname [dict get $C file]] frag $name.tcl]
+    if {![file readable $path]} { fail "use $name: no fragment file $path" }
+    set fh [open $path]; set text [read $fh]; close $fh
+    # its first command declares it
+    set first ""
+    foreach l [split $text \n] {
+        set t [string trim $l]
+        if {$t eq "" || [string index $t 0] eq "#"} continue
+        set first $t
+        break
+    }
+    if {[lindex [split $first] 0] ne "fragment" || [lindex [split $first] 1] ne $name} {
+        fail "use $name: $path does not start with `fragment $name {...}`"
+    }
+    set saved [list $file $line $frag]
+    lappend uses [list $file $line $name]
+    set frag [list $name $params]
+    set file $path
+    set line 0
+    if {[catch {run $text 1} msg opts]} {
+        lassign $saved file line frag
+        set uses [lrange $uses 0 end-1]
+        return -options $opts $msg
+    }
+    set declared [frag_declared]
+    lassign $saved file line frag
+    set uses [lrange $uses 0 end-1]
+    if {!$declared} { fail "use $name: $path does not start with `fragment $name {...}`" }
+    # the fragment's parameters are its own: they do not outlive it
+    foreach k [dict get $C fragments $name] {
+        if {[vtrsrc invokehidden info exists $k]} { vtrsrc invokehidden unset $k }
+    }
+}
+
+# Whether the fragment being read has run its `fragment` command.
+proc vtr::fmt::frag_declared {} {
+    variable frag
+    return [expr {[llength $frag] == 3}]
+}
+
+# fragment NAME DEFAULTS: the first command of a fragment file.  DEFAULTS is one dict of the
+# fragment's parameters and their values when a `use` does not give them; a `use` that gives
+# a parameter not named here is an error.
+proc vtr::fmt::cmd_fragment {name defaults} {
+    variable frag; variable C; variable uses
+    if {![llength $uses]} { fail "fragment $name: only a fragment file (cells/frag/$name.tcl) starts with `fragment`" }
+    lassign $frag want params
+    if {[llength $frag] == 3} { fail "fragment $name: a second `fragment` command" }
+    if {$name ne $want} { fail "fragment $name: the file of fragment $want must declare `fragment $want`" }
+    if {[catch {dict size $defaults}]} { fail "fragment $name: defaults must be one dict {name value ...}" }
+    set u [lindex $uses end]
+    dict for {k v} $params {
+        if {![dict exists $defaults $k]} {
+            return -code error -errorcode VTRSRC "[lindex $u 0]:[lindex $u 1]: use $name: unknown parameter $k (known: [join [dict keys $defaults] {, }])"
+        }
+    }
+    dict for {k v} [dict merge $defaults $params] {
+        check_name parameter $k
+        if {[vtrsrc invokehidden info exists $k]} { fail "fragment $name: parameter $k would hide a variable of the source" }
+        vtrsrc eval [list set $k $v]
+    }
+    dict set C fragments $name [dict keys $defaults]
+    lappend frag declared
 }
 
 # Checks that need the whole source.

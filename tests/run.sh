@@ -51,11 +51,15 @@ done
 stage "source errors"
 for f in tests/cases/bad_*.tcl; do
   want=$(sed -n 's/^# expect: line \([0-9]*\).*/\1/p' "$f")
+  # an error inside a fragment names the fragment's file:line and the line of the source that used it
+  inside=$(sed -n 's/^# expect-in: //p' "$f")
   out=build/badcase/$(basename "$f" .tcl); rm -rf "$out"
   VTR_TEMPLATE=templates/$T.tcl VTR_CELL=$f VTR_OUT=$out $MAGIC retarget/vtr.tcl </dev/null >build/badcase.log 2>&1; rc=$?
   msg=$(grep "vtr: ERROR" build/badcase.log)
   n=$(find "$out" -type f 2>/dev/null | wc -l)
-  if [ "$rc" != 0 ] && [[ "$msg" == *"$f:$want:"* ]] && [ "$n" = 0 ]; then ok "$(basename "$f"): ${msg#vtr: ERROR: }"; else bad "$(basename "$f") rc=$rc files=$n msg=$msg"; fi
+  if [ -n "$inside" ]; then need=("$inside" "$f:$want)"); else need=("$f:$want:"); fi
+  hit=1; for nd in "${need[@]}"; do [[ "$msg" == *"$nd"* ]] || hit=0; done
+  if [ "$rc" != 0 ] && [ $hit = 1 ] && [ "$n" = 0 ]; then ok "$(basename "$f"): ${msg#vtr: ERROR: }"; else bad "$(basename "$f") rc=$rc files=$n msg=$msg"; fi
 done
 
 stage "Python package"

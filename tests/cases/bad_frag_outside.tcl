@@ -1,0 +1,3 @@
+cell bad_frag_outside
+fragment tpair {a A}
+# expect: line 2 only a fragment file

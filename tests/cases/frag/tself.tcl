@@ -1,0 +1,3 @@
+fragment tself {}
+# a case for the source-error tests: a fragment that uses itself
+use tself

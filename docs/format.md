@@ -46,7 +46,63 @@ on li1.  With template hd this becomes a 3-site cell (the kit's inv_1 is 3).
 | `label NET ...` | Names declared internal nets in the layout: a text (not a port) on each net's largest li1 shape, clear of its mcons, so that extracted netlists and benches can probe the net by name (the SAFF benches read sn and rn). |
 | `tap NAME ?-keep always\|latchup?` | A well-tap column: a substrate tap to VGND and an n-well tap to VPWR (the tap cell). `-keep latchup`: a column that only some templates keep (see "Latch-up taps" below). |
 | `slot NAME` | An empty column, a place for a route to turn. |
+| `use FRAGMENT ?PARAMS?` | Runs the fragment `frag/FRAGMENT.tcl` (beside the source) here, as if its commands stood at this line, with PARAMS (one dict `{name value ...}`) over the fragment's defaults. See "Fragments". |
+| `fragment NAME DEFAULTS` | The first command of a fragment file: its name and its parameters with their defaults, one dict. |
 | `route li1\|met1 NET POINT POINT ...` | A Manhattan path through points `{COLUMN TRACK}`; two points in a row share either the column (vertical) or the track (horizontal). A met1 route lands on li1 through an mcon at both ends and at every point written `{COLUMN TRACK v}`. |
+
+## Fragments
+
+A part that several cells share is written once, as a fragment file
+`cells/frag/<name>.tcl`, and used by each cell with its own parameters, as
+Magic's generators take theirs (one dict per generator, `tcltk/toolkit.tcl`).
+The sense-amplifier front end of the SAFFs is one (`cells/frag/senseamp.tcl`):
+
+```tcl
+fragment senseamp {in D inb db in_at t4 inb_at gm clk CLK pclk_at t4 reset "" reset_at t4 slot "" tap ""}
+nets sn rn xn yn z
+island -wn 1 -wp 0 {
+    sd   b0 yn x
+    gate j0 -n $inb -p - -ncontact center@$inb_at
+    ...
+}
+if {$slot ne ""} { slot $slot }
+...
+route met1 z {b1 t1} {b3 t1}
+```
+
+and a cell uses it where its columns belong, in the cell's left-to-right order:
+
+```tcl
+use senseamp {in D inb db}                      ;# saffnand_x1, saffsym_x1
+use senseamp {in dm inb dmb in_at t5 inb_at t3 pclk_at gn reset RESET_B slot kc tap tk}  ;# saffscan_x1
+use senseamp {in VPWR inb VPWR}                 ;# pufsa_x1: both inputs tied
+```
+
+- The fragment's commands are those of a source (it declares its own
+  internal nets; its columns, routes and labels become the cell's). Each
+  parameter is a variable of the fragment (`$in`); `if` may leave columns
+  out. The parameters end with the fragment.
+- The columns keep the names the fragment gives them, so a cell can route
+  to them (`route met1 sn {f2 t3} ...`); a name used twice is an error, as
+  in one file.
+- Errors inside a fragment name the fragment's file and line and the line
+  of the source that used it, also for errors found after reading (an
+  unknown net, a rule broken in placement):
+
+```
+vtr: ERROR: cells/frag/senseamp.tcl:27 (used at cells/pufsa_x1.tcl:14): unknown net ...
+```
+
+- Errors of the `use` line itself: no fragment file; a fragment file that
+  does not start with `fragment` and its own name; a parameter the fragment
+  does not declare; parameters that are not one dict; a fragment that uses
+  itself; `fragment` outside a fragment file; a parameter that would hide a
+  variable of the source. `tests/cases/bad_use_*.tcl` and
+  `bad_frag_outside.tcl` are one case of each but the last, run by
+  `tests/run.sh` (stage "source errors").
+- The three SAFFs took the front end from the fragment with GDS
+  byte-identical to their earlier sources on both templates (compared with
+  `cmp` after `make all` for hd and hv).
 
 ## Latch-up taps
 
