@@ -18,7 +18,11 @@ include $(TPLMK)
 $(TPLMK): templates/$(T).tcl retarget/export.tcl retarget/template.tcl $(wildcard cells/*.tcl) versatrack/io/template.py
 	@mkdir -p $(dir $@); python3 -m versatrack.io.template $(T) --make > $@.tmp && mv $@.tmp $@
 CELLS := $(CELLS_$(T))
-SCOPE_CELLS := $(CELLS) pufsa_x1 pufsram_x1 arbstage_x1 arblatch_x1 trngsa_x1
+# the cells with views (LEF library, Liberty, Verilog, CDL, datasheets) and a place in the
+# blocks: every kind but puf, whose characterization is not written yet (a row of the unmet
+# list per cell: tests/unmet_scope.sh); puf cells are built and signed off like the others
+VCELLS := $(filter-out $(CELLS_$(T)_puf),$(CELLS))
+SCOPE_CELLS := $(CELLS) pufsram_x1 arbstage_x1 arblatch_x1 trngsa_x1
 SCOPE_CORNERS := tt ss ff
 SCOPE_MACROS := puf_array
 # cells with a logic function checked against models/<cell>.v after extraction
@@ -34,7 +38,7 @@ TEMPLATES := hd hv
 # no 4.07 um kit library is installed, so hv arrays have our cells only
 KIT_NEIGHBOURS_hd := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__tapvpwrvgnd_1
 KIT_NEIGHBOURS_hv := none
-.PHONY: all lib cells signoff signoff-all test faults cell clean ci-quick scope-cells scope-corners scope-macros arr-apart arr-pitch
+.PHONY: all lib cells signoff signoff-all test faults cell clean ci-quick scope-cells scope-corners scope-macros arr-apart arr-pitch build-cells
 # every template's library
 all:
 	@for t in $(TEMPLATES); do $(MAKE) --no-print-directory T=$$t lib || exit 1; done
@@ -43,6 +47,9 @@ signoff-all:
 lib: $(GDS) views/$(T)/widths.csv
 
 cells: $(GDS)
+# every cell of the template (built and signed off); views-cells: those with views
+build-cells:
+	@echo $(CELLS)
 scope-cells:
 	@echo $(SCOPE_CELLS)
 scope-corners:
@@ -84,10 +91,10 @@ $(B)/lvs/$(LIB)__%.spice: $(B)/gds/$(LIB)__%.gds
 $(SO)/%.lvs: $(B)/lvs/$(LIB)__%.spice schematics/$(T)/$(LIB)__%.cdl
 	@mkdir -p $(SO); signoff/lvs.sh $(T) $* > $@ 2>&1 || true; tail -1 $@
 
-$(SO)/%.sim_tt: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/io/spice.py versatrack/io/verilog.py versatrack/sim/options.py versatrack/sim/batch.py versatrack/io/template.py templates/$(T).tcl
+$(SO)/%.sim_tt: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/signoff/pufsim.py versatrack/io/spice.py versatrack/io/verilog.py versatrack/sim/options.py versatrack/sim/batch.py versatrack/io/template.py templates/$(T).tcl
 	@mkdir -p $(SO); python3 -m versatrack.signoff.funcsim --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner tt --out $(B)/sim/$*_tt.log > $@.log 2>&1; \
 	  r=$$(tail -1 $@.log); echo "sim_tt $(LIB)__$* $$r" > $@; cat $@
-$(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/io/spice.py versatrack/io/verilog.py versatrack/sim/options.py versatrack/sim/batch.py versatrack/io/template.py templates/$(T).tcl
+$(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/signoff/pufsim.py versatrack/io/spice.py versatrack/io/verilog.py versatrack/sim/options.py versatrack/sim/batch.py versatrack/io/template.py templates/$(T).tcl
 	@mkdir -p $(SO); python3 -m versatrack.signoff.funcsim --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner ss --out $(B)/sim/$*_ss.log > $@.log 2>&1; \
 	  r=$$(tail -1 $@.log); echo "sim_ss $(LIB)__$* $$r" > $@; cat $@
 
@@ -107,9 +114,11 @@ MAGIC_DERIVED = $(shell sed -n 's/^[[:space:]]*magic_derived {\(.*\)}.*/\1/p' te
 # [tap][X][tap], arr_L every pair in both orientations in three rows mirrored across shared
 # rails, mix_<lib> own cells in six rows of shuffled orders (seed ARR_SEED)
 ARRSTAMP := $(B)/arrgds/.built
+# cells without views (VCELLS) are placed by the LEF their build wrote
+NOVIEW_LEF := $(patsubst %,$(B)/lef/$(LIB)__%.lef,$(filter-out $(VCELLS),$(CELLS)))
 $(ARRSTAMP): $(GDS) views/$(T)/$(LIB).lef signoff/plainarr.py
 	@rm -rf $(B)/arrgds; mkdir -p $(B)/arrgds $(B)/log
-	@klayout -b -r signoff/plainarr.py -rd lef="$(abspath views/$(T)/$(LIB).lef) $(filter %.lef,$(ARR_KITVIEWS))" \
+	@klayout -b -r signoff/plainarr.py -rd lef="$(abspath views/$(T)/$(LIB).lef) $(abspath $(NOVIEW_LEF)) $(filter %.lef,$(ARR_KITVIEWS))" \
 	  -rd gds="$(abspath $(GDS)) $(filter %.gds,$(ARR_KITVIEWS))" -rd cells="$(CELLS:%=$(LIB)__%)" \
 	  -rd kit="$(filter-out none,$(KIT_NEIGHBOURS_$(T)))" -rd tap=$(LIB)__tap -rd height=$(ARR_H) -rd pitch=$(ARR_TAPPITCH) \
 	  -rd apart="$(ARR_APART_$(T):%=$(LIB)__%)" -rd seed=$(ARR_SEED) -rd out=$(abspath $(B)/arrgds) > $(B)/log/plainarr.log 2>&1 \

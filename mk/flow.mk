@@ -7,7 +7,10 @@
 #   make flow-check T=hd     tests/flow_check.sh (PASS/FAIL lines)
 # FLOW_THREADS caps OpenROAD/KLayout threads (global placement stalls at 8 threads).
 FLOW_THREADS ?= 2
-FLOW_ENV = CELLS="$(CELLS)" THREADS=$(FLOW_THREADS)
+# the blocks take the cells with views (VCELLS: a cell needs its Liberty to be placed);
+# flow-check takes every cell and leaves one without Liberty out with a row; the kit XOR
+# takes every cell
+FLOW_ENV = CELLS="$(VCELLS)" THREADS=$(FLOW_THREADS)
 .PHONY: block block-signoff kit-xor pinaccess flow-times flow-check flow-cells
 flow-cells:
 	@echo $(CELLS)
@@ -16,7 +19,7 @@ block: $(GDS)
 block-signoff: block
 	@$(FLOW_ENV) flow/signoff.sh $(T) all
 kit-xor: $(GDS)
-	@$(FLOW_ENV) flow/kit_xor.sh $(T)
+	@CELLS="$(CELLS)" THREADS=$(FLOW_THREADS) flow/kit_xor.sh $(T)
 pinaccess: $(GDS)
 	@$(FLOW_ENV) flow/pinaccess.sh $(T)
 flow-times: $(GDS)

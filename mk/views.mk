@@ -6,6 +6,7 @@
 #   make views-times T=hd   characterization on all cores and on 2 (taskset -c 0,1) -> reports/char_times_T.txt
 #   make views-seqtest T=hd sequential code paths on the test flip-flop tests/cases/vtr_hd__tdffr_x1.cdl
 #   make views-check T=hd   tests/views_check.sh (PASS/FAIL lines)
+# Cells: VCELLS (the Makefile: every kind but puf).
 # Corners: the template's corners marked for the views (templates/<T>.tcl `corners`, views 1; ff is
 # known but left out: with it the hd characterization does not fit the 60-minute CI on 2 cores); VIEWS_GRID 7 (7x7 tables) or 5.
 VIEWS_CORNERS ?= $(VIEWS_CORNERS_$(T))
@@ -19,8 +20,8 @@ VIEWS_SMALL := $(VB)/$(LIB).lef $(VIEWS_LIBS) $(VB)/$(LIB).v $(VB)/$(LIB)_blackb
 	$(VB)/$(LIB).cdl $(VB)/$(LIB).spice
 CHAR_SRC := $(wildcard versatrack/sim/ngspice.py versatrack/sim/options.py versatrack/sim/search.py versatrack/char/rcreduce.py versatrack/char/cellinfo.py versatrack/char/vchar.py versatrack/char/conventions.py versatrack/char/netprep.py versatrack/char/bench.py versatrack/char/comb.py versatrack/char/seqarcs.py versatrack/char/constraints.py versatrack/char/power.py versatrack/signoff/funcsim.py versatrack/char/sequential.json \
 	versatrack/io/spice.py versatrack/io/verilog.py versatrack/io/liberty.py) \
-	$(wildcard $(CELLS:%=models/%.v))
-PEXNET := $(CELLS:%=$(B)/pex/$(LIB)__%.spice)
+	$(wildcard $(VCELLS:%=models/%.v))
+PEXNET := $(VCELLS:%=$(B)/pex/$(LIB)__%.spice)
 .PHONY: views views-build views-lef views-lib views-char views-v views-cdl views-ds views-times \
 	views-seqtest views-check views-cells views-corners
 
@@ -44,11 +45,11 @@ $(B)/pex/$(LIB)__%.spice: $(B)/lvs/$(LIB)__%.spice
 
 $(VB)/$(LIB).lef: $(GDS) versatrack/writers/lef_lib.py versatrack/io/template.py versatrack/io/lef.py versatrack/io/gds.py
 	@mkdir -p $(VB)
-	@python3 -m versatrack.writers.lef_lib $@ $(VIEWS_SITE) $(B)/gds $(CELLS:%=$(B)/lef/$(LIB)__%.lef)
+	@python3 -m versatrack.writers.lef_lib $@ $(VIEWS_SITE) $(B)/gds $(VCELLS:%=$(B)/lef/$(LIB)__%.lef)
 
 $(VCHAR): $(PEXNET) $(CHAR_SRC)
 	@mkdir -p $(B)/char
-	@python3 -m versatrack.char.vchar --template $(T) --cells "$(CELLS)" --corners "$(subst $() ,$(comma),$(VIEWS_CORNERS))" \
+	@python3 -m versatrack.char.vchar --template $(T) --cells "$(VCELLS)" --corners "$(subst $() ,$(comma),$(VIEWS_CORNERS))" \
 	  --jobs $(VIEWS_JOBS) --grid $(VIEWS_GRID) --out $(B)/char > $(B)/char/vchar.log 2>&1; \
 	  rc=$$?; grep "ERROR" $(B)/char/vchar.log | head -5; tail -1 $(B)/char/vchar.log; exit $$rc
 	@touch $@
@@ -56,33 +57,33 @@ comma := ,
 
 $(VB)/$(LIB)__%.lib: $(VCHAR) versatrack/writers/libwrite.py versatrack/io/lef.py versatrack/io/liberty.py
 	@mkdir -p $(VB)
-	@python3 -m versatrack.writers.libwrite --template $(T) --corner $* --cells "$(CELLS)" --char $(B)/char --lef $(B)/lef -o $@
+	@python3 -m versatrack.writers.libwrite --template $(T) --corner $* --cells "$(VCELLS)" --char $(B)/char --lef $(B)/lef -o $@
 
 $(VB)/$(LIB).v $(VB)/$(LIB)_blackbox.v: $(VB)/$(LIB)__$(firstword $(VIEWS_CORNERS)).lib versatrack/writers/verilog.py versatrack/io/liberty.py
-	@python3 -m versatrack.writers.verilog --template $(T) --cells "$(CELLS)" --lib $< --info $(B)/char/run \
+	@python3 -m versatrack.writers.verilog --template $(T) --cells "$(VCELLS)" --lib $< --info $(B)/char/run \
 	  --out $(VB)/$(LIB).v --blackbox $(VB)/$(LIB)_blackbox.v
 
-$(VB)/$(LIB).cdl $(VB)/$(LIB).spice: $(VCHAR) versatrack/writers/cdl.py versatrack/io/spice.py $(CELLS:%=schematics/$(T)/$(LIB)__%.cdl)
-	@python3 -m versatrack.writers.cdl --template $(T) --cells "$(CELLS)" --cdl $(VB)/$(LIB).cdl --spice $(VB)/$(LIB).spice --info $(B)/char/run
+$(VB)/$(LIB).cdl $(VB)/$(LIB).spice: $(VCHAR) versatrack/writers/cdl.py versatrack/io/spice.py $(VCELLS:%=schematics/$(T)/$(LIB)__%.cdl)
+	@python3 -m versatrack.writers.cdl --template $(T) --cells "$(VCELLS)" --cdl $(VB)/$(LIB).cdl --spice $(VB)/$(LIB).spice --info $(B)/char/run
 
 $(B)/pic/%.png: $(B)/gds/$(LIB)__%.gds vgen/gds_png.py
 	@mkdir -p $(B)/pic
 	@klayout -b -r vgen/gds_png.py -rd gds=$(abspath $<) -rd out=$(abspath $@) -rd width=480 >/dev/null
 
-$(VB)/datasheets/.done: $(VIEWS_LIBS) $(CELLS:%=$(B)/pic/%.png) versatrack/writers/datasheet.py views/$(T)/widths.csv
+$(VB)/datasheets/.done: $(VIEWS_LIBS) $(VCELLS:%=$(B)/pic/%.png) versatrack/writers/datasheet.py views/$(T)/widths.csv
 	@mkdir -p $(VB)/datasheets
-	@python3 -m versatrack.writers.datasheet --template $(T) --cells "$(CELLS)" --corners "$(VIEWS_CORNERS)" \
+	@python3 -m versatrack.writers.datasheet --template $(T) --cells "$(VCELLS)" --corners "$(VIEWS_CORNERS)" \
 	  --libdir $(VB) --char $(B)/char --out $(VB)/datasheets
 	@touch $@
 
 views-times: $(PEXNET)
-	@T=$(T) CELLS="$(CELLS)" CORNERS="$(VIEWS_CORNERS)" GRID=$(VIEWS_GRID) tests/views_times.sh
+	@T=$(T) CELLS="$(VCELLS)" CORNERS="$(VIEWS_CORNERS)" GRID=$(VIEWS_GRID) tests/views_times.sh
 
 views-seqtest:
 	@T=$(T) tests/views_seqtest.sh
 
 views-cells:
-	@echo $(CELLS)
+	@echo $(VCELLS)
 views-corners:
 	@echo $(VIEWS_CORNERS)
 views-check:

@@ -2,7 +2,8 @@
 #   tclsh retarget/export.tcl T OUT.json
 # reads templates/T.tcl with vtr::load_template (the retargeter's own reader) and the `cell`
 # line of each listed cell's source, and writes JSON: every top-level scalar of the template
-# (site_w, height, seq_half_ps, ... as numbers, names as strings), its corners {name: {section,
+# (site_w, height, seq_half_ps, ... as numbers, names as strings), the identity cells' bench
+# values `puf` {name: number}, its corners {name: {section,
 # vdd, temp, vdd_mv, temp_c, views}} and its cells [{name, kind, kit, desc, class}] in the
 # template's order.  build/T/template.json is made by the Makefile (and by
 # versatrack/io/template.py where it is missing or older than its sources); the Python reads
@@ -35,8 +36,14 @@ dict for {name c} [dict get $T corners] {
     lappend cs "[jstr $name]: {\"section\": [jstr [dict get $c section]], \"vdd\": $vdd, \"temp\": [expr {double([dict get $c temp_c])}], \"vdd_mv\": [dict get $c vdd_mv], \"temp_c\": [dict get $c temp_c], \"views\": [dict get $c views]}"
 }
 lappend parts "\"corners\": {[join $cs {, }]}"
+# the identity cells' bench values (`puf`: one dict of numbers)
+if {[dict exists $T puf]} {
+    set ps {}
+    dict for {k v} [dict get $T puf] { lappend ps "[jstr $k]: [jval $v]" }
+    lappend parts "\"puf\": {[join $ps {, }]}"
+}
 # cells: kind from the template, kit, description and class from the source's `cell` line
-set kinds {logic tie physical seq}
+set kinds {logic tie physical seq puf}
 set cl {}
 dict for {name kind} [dict get $T cells] {
     if {[lsearch -exact $kinds $kind] < 0} { puts stderr "export: cell $name: kind $kind is not one of $kinds"; exit 1 }

@@ -116,6 +116,27 @@ set ::vtr::tpl::T {
     # extracted netlist (char/seqsim.py): half clock period in ps (hd: 6 ns).
     seq_half_ps 6000
 
+    # The identity cells' offset-injection bench on the extracted netlist (kind puf,
+    # versatrack/signoff/pufsim.py): evaluations of the alternating sequence; its offset is
+    # `multiple` x the smallest offset both latch presets follow, never below floor_mv (the
+    # time step moves a decision by about 2 mV); the decision searches run over +-range_mv in
+    # rounds of `points` offsets down to resolution_mv, at maximum time step tmax_ps; the
+    # decision point with the latch preset 0 and 1 may differ by history_frac x sigma_mv, the
+    # input-referred offset sigma of the first Monte Carlo estimate (reports/pufsa_offset_mc.md);
+    # full rail: Q and Q_N within full_rail x VDD of their rails when CLK starts to fall.
+    puf {
+        evals          10
+        multiple       1.25
+        floor_mv       5
+        range_mv       800
+        search_half_ps 1500
+        resolution_mv  0.1
+        history_frac   0.05
+        sigma_mv       20
+        full_rail      0.1
+        tmax_ps        2
+    }
+
     # Corners (the kit's names, as sky130_fd_sc_hd's Liberty files): the model section of the
     # combined library, VDD in mV, the temperature in degrees C, and whether the library's
     # views are made there (ff is known to the characterizer; with it the hd views do not fit
@@ -129,12 +150,14 @@ set ::vtr::tpl::T {
 
     # The library's cells, in the order of its views, each with its kind: logic (a function of
     # its inputs), tie (a constant), physical (no function: taps, fills, decaps), seq (clocked,
-    # its next state from its model); the kit cell each stands beside and its description are
+    # its next state from its model), puf (clocked, its bit decided by mismatch: the offset-
+    # injection bench, versatrack/signoff/pufsim.py); the kit cell each stands beside and its description are
     # in its source (cells/<cell>.tcl, `cell ... -kit ... -desc ...`).
     cells {
         inv_x1 logic  inv_x4 logic  buf_x2 logic  xor2_x1 logic  tiehi tie  tielo tie
         tap physical  fill1 physical  fill2 physical  fill4 physical  decap4 physical
         saffnand_x1 seq  dfftg_x1 seq  saffsym_x1 seq  saffscan_x1 seq
+        pufsa_x1 puf
     }
 
     # Compactor spacing table: one kit rule per entry {name layerA layerB value exempt}.

@@ -160,6 +160,27 @@ set ::vtr::tpl::T {
     # left Q_N moving 60 mV over the last 0.5 ns (limit 0.02 VDD).
     seq_half_ps 9000
 
+    # The identity cells' offset-injection bench on the extracted netlist (kind puf,
+    # versatrack/signoff/pufsim.py): evaluations of the alternating sequence; its offset is
+    # `multiple` x the smallest offset both latch presets follow, never below floor_mv (the
+    # time step moves a decision by about 2 mV); the decision searches run over +-range_mv in
+    # rounds of `points` offsets down to resolution_mv, at maximum time step tmax_ps; the
+    # decision point with the latch preset 0 and 1 may differ by history_frac x sigma_mv, the
+    # input-referred offset sigma of the first Monte Carlo estimate (reports/pufsa_offset_mc.md);
+    # full rail: Q and Q_N within full_rail x VDD of their rails when CLK starts to fall.
+    puf {
+        evals          10
+        multiple       1.25
+        floor_mv       5
+        range_mv       2000
+        search_half_ps 3000
+        resolution_mv  0.1
+        history_frac   0.05
+        sigma_mv       20
+        full_rail      0.1
+        tmax_ps        5
+    }
+
     # Corners (the kit's naming, process_temperature_voltage): the model section of the
     # combined library (g5v0d10v5 devices), VDD in mV, the temperature in degrees C, and
     # whether the library's views are made there.  Every script reads them from the
@@ -176,6 +197,7 @@ set ::vtr::tpl::T {
         inv_x1 logic  inv_x4 logic  buf_x2 logic  xor2_x1 logic  tiehi tie  tielo tie
         tap physical  fill1 physical  fill2 physical  fill4 physical  decap4 physical
         saffnand_x1 seq  dfftg_x1 seq  saffsym_x1 seq  saffscan_x1 seq
+        pufsa_x1 puf
     }
 
     # Compactor spacing table: one kit rule per entry {name layerA layerB value exempt}.

@@ -17,9 +17,9 @@ ok()  { echo "PASS  $*"; P=$((P+1)); }
 bad() { echo "FAIL  $*"; F=$((F+1)); }
 finish() { echo "extract_det $T: $P passed, $F failed"; [ $F = 0 ] && [ $P -gt 0 ]; exit $?; }
 
-CELLS=$(make -s --no-print-directory T=$T views-cells 2>/dev/null)
+CELLS=$(make -s --no-print-directory T=$T build-cells 2>/dev/null)
 NCELL=$(echo $CELLS | wc -w)
-[ "$NCELL" -gt 0 ] || { bad "$T: the cell list (make T=$T views-cells) is empty"; finish; }
+[ "$NCELL" -gt 0 ] || { bad "$T: the cell list (make T=$T build-cells) is empty"; finish; }
 REF=$ROOT/build/$T
 [ -d "$REF/mag" ] || { bad "$T: no $REF/mag (build the cells first)"; finish; }
 

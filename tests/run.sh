@@ -22,7 +22,8 @@ stage() {   # prints the time of the stage that ends here, then the new stage's 
   [ -n "$STAGE" ] && echo "   stage time: $(( now-T_STAGE )) s ($STAGE)"
   STAGE=$1; T_STAGE=$now
   [ -n "$1" ] && echo "== $1 ($(date +%T))"; }
-cells_of() { make -s --no-print-directory T=$1 views-cells; }
+# every cell of a template (built and signed off; make views-cells: those with views)
+cells_of() { make -s --no-print-directory T=$1 build-cells; }
 CELLS=$(cells_of $T)
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 
@@ -83,6 +84,8 @@ for c in $CELLS; do
     else bad "$c $k: ${line:-no result}"; fi
   done
 done
+# the identity cells' offset-injection bench (sim_tt/sim_ss above) meets its planted faults
+suite "identity cells' planted faults $T (tests/puf_check.sh)" tests/puf_check.sh $T
 # mixed rows (signoff/plainarr.py mix_<lib>): own cells meet other cells across both rails.
 # The kit deck must be clean; Magic's boxes of rules on layers it derives itself
 # (templates/<T>.tcl magic_derived: hv HVNTM) are a row of the unmet list, any other fails.

@@ -1,6 +1,8 @@
 #!/bin/bash
 # The library's scope against what is built: one UNMET row per cell of the scope not built on
-# a template, per corner without a Liberty view, per macro not built, and per hd cell wider in
+# a template, one per cell built and signed off but without views (the blocks leave such a cell out
+# with a row of their own, tests/flow_check.sh),
+# per corner without a Liberty view, per macro not built, and per hd cell wider in
 # sites than its kit cell (views/hd/widths.csv).  Fails when it cannot read what it compares.
 # usage: tests/unmet_scope.sh          (rows "UNMET  what | target | measured")
 set -u
@@ -12,9 +14,14 @@ TEMPLATES=$(sed -n 's/^TEMPLATES := //p' Makefile)
 rows=0; p=0; f=0
 row() { echo "UNMET  $1 | $2 | $3"; rows=$((rows+1)); }
 for t in $TEMPLATES; do
-  have=" $(mk T=$t views-cells) "
+  built=" $(mk T=$t build-cells) "; have=" $(mk T=$t views-cells) "
+  [ -n "${built// /}" ] && [ -n "${have// /}" ] || { echo "FAIL  make T=$t build-cells/views-cells gave no cells"; f=$((f+1)); continue; }
   for c in $SCOPE; do
-    [[ "$have" == *" $c "* ]] || row "cell $c on $t" "built from its source, signed off, with views" "not built"
+    if [[ "$built" != *" $c "* ]]; then row "cell $c on $t" "built from its source, signed off, with views" "not built"
+    elif [[ "$have" != *" $c "* ]]; then
+      # built and signed off (DRC, LVS, its bench on the extracted netlist), no views yet
+      row "views of $c on $t" "LEF library, Liberty at every corner, Verilog, CDL, datasheet, checked by the independent bench" "not written (kind $(python3 -m versatrack.io.template $t --field $c kind 2>/dev/null || echo unknown) has no characterization)"
+    fi
   done
   for k in $CORN; do
     ls views/$t/vtr_${t}__${k}_*.lib >/dev/null 2>&1 || row "corner $k of vtr_$t" "Liberty characterized at $k" "no views/$t/vtr_${t}__${k}_*.lib"

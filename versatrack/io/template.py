@@ -74,6 +74,14 @@ def corners(T):
     return load(T)["corners"]
 
 
+def puf(T):
+    """The identity cells' bench values (templates/T.tcl `puf`), {name: number}."""
+    d = load(T)
+    if not isinstance(d.get("puf"), dict):
+        raise KeyError("templates/%s.tcl has no puf values" % T)
+    return d["puf"]
+
+
 def view_corners(T):
     return [n for n, c in corners(T).items() if c["views"]]
 
@@ -144,7 +152,7 @@ def main(argv):
         # the Makefile's view of the export (build/T/template.mk)
         print("CELLS_%s := %s" % (T, " ".join(c["name"] for c in cells(T))))
         print("VIEWS_CORNERS_%s := %s" % (T, " ".join(view_corners(T))))
-        for kind in ("logic", "tie", "physical", "seq"):
+        for kind in ("logic", "tie", "physical", "seq", "puf"):
             print("CELLS_%s_%s := %s" % (T, kind, " ".join(c["name"] for c in cells(T) if c["kind"] == kind)))
     else:
         v = value(T, what)

@@ -27,6 +27,8 @@ Modes (chosen by cell):
          8.16 fF/um^2 (toxe 4.23 nm), epsrox 3.9.  Pass if 0.7*C0 <= C <= 1.5*C0
          (range fixed before any measurement; the lower bound allows for
          inversion-layer/poly depletion, the upper for overlap/fringe/wiring).
+  puf    (template kind puf: pufsa_x1): the offset-injection bench, the model's
+         offset_sign given each evaluation's sign; see versatrack/signoff/pufsim.py.
   nodc   (tap, fill*): netlist check that no DC-conducting element (R, L, V, D,
          fet channel, any unknown subckt) joins the VPWR/VPB net to the
          VGND/VNB net, and a DC operating point with |I(VPWR)| < 1 nA at VDD.
@@ -47,6 +49,7 @@ from versatrack import REPO  # noqa: E402
 from versatrack.sim import options as simopts  # noqa: E402  (transient accuracy)
 from versatrack.sim import batch  # noqa: E402  (ngspice -b)
 from versatrack.signoff import seqsim  # noqa: E402  (versatrack/signoff/seqsim.py: clocked cells)
+from versatrack.signoff import pufsim  # noqa: E402  (versatrack/signoff/pufsim.py: identity cells)
 from versatrack.io import template  # noqa: E402  (each template's corners: VDD, temperature)
 from versatrack.io import spice, verilog  # noqa: E402  (the netlist's subcircuit, the model's ports and edges)
 from versatrack.io.nets import Nets  # noqa: E402
@@ -240,7 +243,9 @@ def run_ngspice(rundir, deck_lines, tag):
 
 
 # ----------------------------------------------------------------- modes
-def mode_for(cell):
+def mode_for(cell, T=None):
+    if T is not None and any(c["name"] == cell and c["kind"] == "puf" for c in template.cells(T)):
+        return "puf"
     if cell.startswith("tie"):
         return "tie"
     if cell.startswith("decap"):
@@ -407,6 +412,10 @@ def main():
     ap.add_argument("--corner", required=True, choices=("ff", "ss", "tt"))
     ap.add_argument("--out", required=True)
     ap.add_argument("--model", help="Verilog model (default models/<cell>.v)")
+    ap.add_argument("--eval-ps", type=float, help="puf mode: run the sequence alone with this evaluate phase (ps)")
+    ap.add_argument("--offset-mv", type=float, help="puf mode with --eval-ps: the sequence's offset (mV)")
+    ap.add_argument("--injected", help="puf mode: a netlist that already holds the injected subcircuit "
+                    "<cell>_inj (port INJ) instead of injecting into --netlist")
     ap.add_argument("--ref-netlist", help="decap mode: netlist whose device area sets the expected C "
                     "(default schematics/<template>/vtr_<template>__<cell>.cdl)")
     a = ap.parse_args()
@@ -424,15 +433,18 @@ def main():
         os.makedirs(rundir, exist_ok=True)
         ports, body = spice.subckt(a.netlist, sub)
         log(L, "funcsim %s corner %s (VDD %.2f V, %g C) netlist %s model %s" %
-            (sub, a.corner, vdd, temp, a.netlist, a.model if mode_for(a.cell) in ("logic", "tie") else "-"))
+            (sub, a.corner, vdd, temp, a.netlist, a.model if mode_for(a.cell, a.template) in ("logic", "tie", "puf") else "-"))
         log(L, "ports: %s" % " ".join(ports))
         sig, sup, kit = split_ports(ports)
         if not kit:
             log(L, "note: port order is not inputs, VGND VNB VPB VPWR, outputs (connected by name anyway)")
-        mode = mode_for(a.cell)
+        mode = mode_for(a.cell, a.template)
         a.sub = sub
         ins, outs = [], sig
-        if mode in ("logic", "tie"):
+        if mode == "puf":
+            log(L, "mode puf (offset injection)")
+            ok, dt = pufsim.run(sys.modules[__name__], a, ports, body, vdd, temp, rundir, L)
+        elif mode in ("logic", "tie"):
             ins, outs = verilog.model_ports(a.model, a.cell)
             if sorted(ins + outs) != sorted(sig):
                 raise BenchError("model ports in=%s out=%s differ from netlist signal ports %s" %
@@ -440,7 +452,9 @@ def main():
             # model order defines the bit order (first input = MSB)
         elif sig:
             raise BenchError("%s cell must have only supply ports, netlist has %s" % (mode, sig))
-        if mode == "logic" and verilog.is_sequential(a.model):
+        if mode == "puf":
+            pass
+        elif mode == "logic" and verilog.is_sequential(a.model):
             if not ins or not outs:
                 raise BenchError("sequential cell needs inputs and outputs: %s" % ports)
             log(L, "mode seq (edge-triggered model)")
@@ -458,7 +472,7 @@ def main():
         log(L, "ngspice %.2f s, total %.2f s" % (dt, time.time() - t0))
         log(L, "PASS" if ok else "FAIL")
         rc = 0 if ok else 1
-    except (BenchError, spice.SpiceError, verilog.VerilogError) as e:
+    except (BenchError, pufsim.PufError, spice.SpiceError, verilog.VerilogError, KeyError) as e:
         log(L, "ERROR: %s" % e)
         log(L, "FAIL")
         rc = 1

@@ -1,0 +1,142 @@
+#!/bin/bash
+# Planted faults of the identity cells' offset-injection bench (versatrack/signoff/pufsim.py),
+# each a patched copy whose first lines say it is a deliberate test fault, run at tt on the
+# extracted netlist that `make signoff` wrote, for every cell of kind puf of template T:
+#   a  the offset on the wrong side: the injected copy with the source moved to the other input
+#      device's gate; the sequence at the bench's test offset must FAIL (Q follows the opposite sign)
+#   b  the latch removed: the devices on Q and Q_N deleted; the sequence must FAIL
+#   c  an evaluate phase one step (1 ps) shorter than the bench's t_full must FAIL; t_full passes
+#   d  a NAND S-R latch put back directly on the sense nodes (the inverters and the NOR latch
+#      deleted, Q = !(sn & Q_N), Q_N = !(rn & Q) with the NOR gates' device sizes): the history
+#      test must FAIL (the decision point moves with the stored bit beyond the limit, or leaves
+#      the search range)
+# The bench's test offset and t_full are read from the sign-off log (build/T/sim/<cell>_tt.log);
+# a missing log or figure fails.  usage: tests/puf_check.sh T
+set -u
+T=${1:?usage: tests/puf_check.sh T}
+ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
+export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"
+P=0; F=0
+ok() { echo "PASS  $*"; P=$((P+1)); }
+bad() { echo "FAIL  $*"; F=$((F+1)); }
+CELLS=$(python3 -m versatrack.io.template $T --kind puf) || { bad "$T: no cell list"; echo "$P passed, $F failed"; exit 1; }
+[ -n "$CELLS" ] || { bad "$T: no cell of kind puf (templates/$T.tcl)"; echo "$P passed, $F failed"; exit 1; }
+LIB=vtr_$T
+for c in $CELLS; do
+  SUB=${LIB}__$c; NET=build/$T/pex/$SUB.spice; LOG=build/$T/sim/${c}_tt.log
+  W=build/$T/puf_check/$c; rm -rf "$W"; mkdir -p "$W"
+  if [ ! -s "$NET" ] || [ ! -s "$LOG" ]; then bad "$SUB: no extracted netlist $NET or sign-off log $LOG"; continue; fi
+  grep -q "^PASS$" "$LOG" || { bad "$SUB: the sign-off bench did not pass ($LOG)"; continue; }
+  AMP=$(sed -n 's/.*test offset \([0-9.]*\) mV.*/\1/p' "$LOG")
+  TF=$(sed -n 's/^evaluate phase needed for full rail (the largest of [0-9]*): \([0-9]*\) ps.*/\1/p' "$LOG")
+  [ -n "$AMP" ] && [ -n "$TF" ] || { bad "$SUB: no test offset or t_full in $LOG"; continue; }
+  HALF=$(python3 -m versatrack.io.template $T seq_half_ps)
+  bench() {  # bench NAME ARGS...: funcsim at tt; prints the verdict line of its log
+    python3 -m versatrack.signoff.funcsim --template $T --cell $c --corner tt --out $W/$1/out.log "${@:2}" >$W/$1.out 2>&1
+    tail -1 $W/$1/out.log 2>/dev/null
+  }
+  python3 -m versatrack.signoff.pufsim inject $NET $SUB $W/inj.spice >$W/inj.which || { bad "$SUB: injection failed: $(cat $W/inj.which)"; continue; }
+  # the plants
+  python3 - "$NET" "$SUB" "$W" <<'PY' || { bad "$SUB: could not write the planted copies"; continue; }
+import re, sys
+from versatrack.io import spice
+from versatrack.io.nets import Nets
+net, sub, w = sys.argv[1:4]
+head = lambda what: ["* DELIBERATE TEST FAULT (tests/puf_check.sh): " + what,
+                     "* not a netlist of the library; the bench must fail on it"]
+# a: the injected copy with the offset moved to the other input device's gate
+inj = open(w + "/inj.spice").read().splitlines()
+dev, other = open(w + "/inj.which").read().split()
+e = [l for l in inj if l.startswith("Einj ")]
+assert len(e) == 1
+gate = e[0].split()[2]
+out = []
+for l in inj:
+    t = l.split()
+    if t and t[0] == dev:
+        t[2] = gate
+    elif t and t[0] == other:
+        t[2] = "inj_g"
+    out.append(" ".join(t) if t and t[0] in (dev, other) else l)
+open(w + "/wrongside.spice", "w").write("\n".join(head("the offset source on the rn side's input device's gate") + out) + "\n")
+# the extracted subcircuit's nets (joined through its resistors)
+lines = spice.subckt_lines(net, sub)
+ports, body = spice.subckt(net, sub)
+nets = Nets()
+for tok in body:
+    if tok[0][0] in "Rr":
+        nets.union(tok[1], tok[2])
+base = {}
+for tok in body:
+    for n in tok[1:]:
+        if "=" not in n:
+            base.setdefault(nets.find(n), set()).add(n.split(".")[0])
+def on(node, *names):
+    return bool(base.get(nets.find(node), set()) & set(names))
+def fet(l):
+    t = spice.tokens(l)
+    return t if t and t[0][0] in "Xx" and len(t) > 5 and "fet" in t[5] else None
+def terms(t):
+    return t[1], t[2], t[3]
+# b: every device with a terminal or gate on Q or Q_N removed
+keep, gone = [], []
+for l in lines:
+    t = fet(l)
+    if t and any(on(x, "Q", "Q_N") for x in terms(t)):
+        gone.append(t)
+        continue
+    keep.append(l)
+open(w + "/nolatch.spice", "w").write("\n".join(head("the latch's devices (%d on Q or Q_N) removed" % len(gone)) + keep) + "\n")
+# d: the inverters (gate on sn or rn, no terminal on sn, rn or the nodes below them) and the
+# latch removed; a NAND S-R latch on sn/rn with the removed NOR devices' models and sizes
+def size(kind):
+    for t in gone:
+        if kind in t[5]:
+            return t[5], [p for p in t[6:] if p.split("=")[0] in ("w", "l")]
+    raise SystemExit("no %s in the latch" % kind)
+sense = lambda x: on(x, "sn", "rn")
+xy = set()
+for t in (fet(l) for l in lines):
+    if t and "nfet" in t[5] and sense(t[2]):
+        for x in (t[1], t[3]):
+            if not sense(x):
+                xy.add(nets.find(x))
+keep2, ninv = [], 0
+for l in keep:
+    t = fet(l)
+    if t and sense(t[2]) and not any(sense(x) or nets.find(x) in xy for x in (t[1], t[3])):
+        ninv += 1
+        continue
+    keep2.append(l)
+(nm, np_), (pm, pp) = size("nfet"), size("pfet")
+nand = ["XPL1 Q sn VPWR VPB %s %s" % (pm, " ".join(pp)), "XPL2 Q Q_N VPWR VPB %s %s" % (pm, " ".join(pp)),
+        "XNL1 Q sn pl1 VNB %s %s" % (nm, " ".join(np_)), "XNL2 pl1 Q_N VGND VNB %s %s" % (nm, " ".join(np_)),
+        "XPL3 Q_N rn VPWR VPB %s %s" % (pm, " ".join(pp)), "XPL4 Q_N Q VPWR VPB %s %s" % (pm, " ".join(pp)),
+        "XNL3 Q_N rn pl2 VNB %s %s" % (nm, " ".join(np_)), "XNL4 pl2 Q VGND VNB %s %s" % (nm, " ".join(np_))]
+end = max(i for i, l in enumerate(keep2) if spice.is_ends(l.split()))
+keep2 = keep2[:end] + nand + keep2[end:]
+open(w + "/nandlatch.spice", "w").write("\n".join(head("a NAND S-R latch directly on sn/rn (%d inverter devices and the NOR latch removed)" % ninv) + keep2) + "\n")
+PY
+  # a
+  r=$(bench a --netlist $NET --injected $W/wrongside.spice --eval-ps $HALF --offset-mv $AMP)
+  [ "$r" = FAIL ] && grep -q "MISMATCH" $W/a/out.log && ok "$SUB plant a (offset on the wrong side, $AMP mV): the bench fails ($(grep -c MISMATCH $W/a/out.log) evaluations follow the opposite sign)" \
+    || bad "$SUB plant a (offset on the wrong side): the bench gave '${r:-nothing}' ($W/a/out.log)"
+  # b
+  r=$(bench b --netlist $W/nolatch.spice --eval-ps $HALF --offset-mv $AMP)
+  [ "$r" = FAIL ] && ok "$SUB plant b (latch removed): the bench fails ($(grep -m1 -E "MISMATCH|ERROR" $W/b/out.log | cut -c1-120))" \
+    || bad "$SUB plant b (latch removed): the bench gave '${r:-nothing}' ($W/b/out.log)"
+  # c: t_full - 1 ps fails, t_full passes
+  r=$(bench c1 --netlist $NET --eval-ps $((TF - 1)) --offset-mv $AMP)
+  [ "$r" = FAIL ] && ok "$SUB plant c (evaluate phase $((TF - 1)) ps, 1 ps short of t_full $TF ps): the bench fails" \
+    || bad "$SUB plant c (evaluate phase $((TF - 1)) ps): the bench gave '${r:-nothing}' ($W/c1/out.log)"
+  r=$(bench c0 --netlist $NET --eval-ps $TF --offset-mv $AMP)
+  [ "$r" = PASS ] && ok "$SUB evaluate phase $TF ps (t_full): the bench passes" \
+    || bad "$SUB evaluate phase $TF ps (t_full): the bench gave '${r:-nothing}' ($W/c0/out.log)"
+  # d
+  r=$(bench d --netlist $W/nandlatch.spice)
+  why=$(grep -m1 -E "history shift|undecided|no decision change" $W/d/out.log | cut -c1-200)
+  if [ "$r" = FAIL ] && [[ "$why" == *"-> FAIL"* || "$why" == *"no decision change"* ]]; then ok "$SUB plant d (NAND latch on the sense nodes): the history test fails: $why"
+  else bad "$SUB plant d (NAND latch on the sense nodes): the bench gave '${r:-nothing}' ${why:-} ($W/d/out.log)"; fi
+done
+echo "$P passed, $F failed"
+[ $F = 0 ]

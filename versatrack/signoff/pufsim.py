@@ -1,0 +1,401 @@
+"""Offset-injection bench of the identity cells (template kind `puf`: pufsa_x1), on the
+Magic-extracted netlist with R and C; used by versatrack/signoff/funcsim.py (stdlib only).
+
+The cell: a sense amplifier whose two input gates are tied to VPWR, so that a rising CLK
+resolves the sense nodes sn/rn by mismatch alone, and a latch that holds the bit while CLK
+is low.  Q = 1 when sn falls.
+
+Injection (an input-referred offset): a series voltage source on the gate of the input
+device of the sn side (MN3).  In a copy of the extracted subcircuit that device's gate node
+becomes `inj_g` and `Einj inj_g <its gate node> INJ 0 1` is added, INJ an added port that the
+bench drives with the offset in volts.  A positive offset raises MN3's gate above VPWR: the
+sn side discharges faster, as it would if MN3's threshold were lower by that much, which is
+what a mismatch of the pair is; Q must follow the sign (+ -> 1, - -> 0).  The device is found
+from the netlist's connections, not its names: the nets are joined through the extraction's
+resistors; xn is the net that the nfet gated by rn joins to sn; the input device is the
+VPWR-gated nfet with one terminal on xn whose other terminal is not yn (the leaker joins xn
+and yn).  The copy's first lines name the device and the other input device.
+
+Stated values (templates/<T>.tcl `puf`): evals, multiple, floor_mv, range_mv, search_half_ps,
+resolution_mv, history_frac, sigma_mv, full_rail, tmax_ps.  The sequence runs at the clock of
+the rows' sequential bench (`seq_half_ps`: CLK low then high for that long each cycle, PWL
+edges 100 ps) at the characterization's maximum time step; the decision searches at half
+period search_half_ps and maximum time step tmax_ps (a decision moves with the step); 5 fF on
+each output; KLU left out of the decks (see header()).
+
+What is run, in order (decks of instances of the injected cell, each instance with its own
+INJ source):
+ 1. Decision point with the latch preset 0 and 1: an instance resolves a preset offset of
+    -range_mv (Q=0) or +range_mv (Q=1), then a test offset; a bisection per preset, both
+    presets in one deck each step, halves the bracket until it is at most resolution_mv wide
+    (a test evaluation decides by the side Q and Q_N are on when CLK falls: near the decision
+    point the latch resolves late; Q and Q_N within 2 % of VDD of each other is undecided:
+    FAIL).  A preset whose decision does not change inside +-range_mv fails.  The history
+    shift |v(1) - v(0)| must be <= history_frac * sigma_mv.
+ 2. The smallest followed offset a_min: the least magnitude that both presets follow in both
+    signs (max |v(p)| rounded up to the resolution).  The test offset is
+    max(multiple * a_min, floor_mv).
+ 3. The sequence: a first evaluation at -a (it sets the latch from its power-up state), then
+    `evals` evaluations alternating +a, -a, +a, ...; at the end of every evaluate phase (the
+    instant CLK starts to fall) Q and Q_N must be at full rail (within full_rail * VDD of the
+    rail) and equal the Verilog model's Q and Q_N, run by iverilog with the same signs (its
+    reg `offset_sign`).  The time from each rising CLK (start of the edge) to Q at full rail
+    is measured; the largest is the evaluate phase the cell needs (t_full, rounded up to 1 ps).
+With --eval-ps N the sequence alone runs with an evaluate phase of N ps (CLK low still
+seq_half_ps), at the test offset given by --offset-mv (tests/puf_check.sh: t_full passes,
+t_full - 1 ps must fail).
+Exit through funcsim: PASS only when every step ran and met its limit.
+"""
+import math
+import os
+import subprocess
+
+from versatrack.io import template, spice
+from versatrack.io.nets import Nets
+from versatrack.sim import batch
+
+PRE = 0.0           # the sample instant: the start of CLK's fall
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+class PufError(Exception):
+    pass
+
+
+def params(T):
+    p = template.puf(T)
+    need = ("evals", "multiple", "floor_mv", "range_mv", "search_half_ps", "resolution_mv",
+            "history_frac", "sigma_mv", "full_rail", "tmax_ps")
+    miss = [k for k in need if k not in p]
+    if miss:
+        raise PufError("templates/%s.tcl `puf` has no %s" % (T, ", ".join(miss)))
+    return {k: float(p[k]) for k in need}
+
+
+def _base(node):
+    return node.split(".")[0]
+
+
+def find_input(ports, body):
+    """(device name of the sn-side input, of the rn-side input, nets) from the netlist's
+    connections (module doc).  body: token lists of the subcircuit."""
+    nets = Nets()
+    for tok in body:
+        if tok[0][0] in "Rr":
+            nets.union(tok[1], tok[2])
+    named = {}
+    for tok in body:
+        if tok[0][0] in "Xx":
+            for n in spice.device(tok)[0][:4]:
+                named.setdefault(nets.find(n), set()).add(_base(n))
+
+    def net(name):
+        roots = {r for r, names in named.items() if name in names}
+        if len(roots) != 1:
+            raise PufError("net %s: %d nets of the netlist carry its name (label it in the layout)" % (name, len(roots)))
+        return roots.pop()
+    sn, rn, vpwr = net("sn"), net("rn"), net("VPWR")
+    fets = []
+    for tok in body:
+        if tok[0][0] not in "Xx":
+            continue
+        args, _ = spice.device(tok)
+        if len(args) < 5:
+            continue
+        d, g, s = (nets.find(x) for x in args[:3])
+        fets.append((tok[0], args[4], d, g, s, args[1]))
+    nfets = [f for f in fets if "nfet" in f[1]]
+
+    def other(gate, term):
+        got = {(f[4] if f[2] == term else f[2]) for f in nfets if f[3] == gate and term in (f[2], f[4])}
+        if len(got) != 1:
+            raise PufError("%d nfets gated by one sense node with the other on a terminal" % len(got))
+        return got.pop()
+    xn, yn = other(rn, sn), other(sn, rn)
+    ins = {}
+    for side, mine, theirs in (("sn", xn, yn), ("rn", yn, xn)):
+        got = [f for f in nfets if f[3] == vpwr and mine in (f[2], f[4]) and theirs not in (f[2], f[4])]
+        if len(got) != 1:
+            raise PufError("%d VPWR-gated nfets on the %s side's node (expected the one input device)" % (len(got), side))
+        ins[side] = got[0]
+    return ins["sn"][0], ins["rn"][0], {"xn": xn, "yn": yn}
+
+
+def inject(netlist, sub, out):
+    """Write the injected copy of SUB (subcircuit SUB_inj, ports + INJ) to OUT; returns
+    (device injected, the other input device)."""
+    ports, body = spice.subckt(netlist, sub)
+    dev, other, _ = find_input(ports, body)
+    lines = ["* %s_inj: %s extracted, with an offset source on the gate of %s (the sn side's input"
+             % (sub, sub, dev),
+             "* device; the rn side's is %s): Einj inj_g <gate> INJ 0 1 (versatrack/signoff/pufsim.py)" % other,
+             ".subckt %s_inj %s INJ" % (sub, " ".join(ports))]
+    for tok in body:
+        if tok[0] == dev:
+            args, _ = spice.device(tok)
+            gate = args[1]
+            tok = [tok[0], tok[1], "inj_g"] + tok[3:]
+            lines.append(" ".join(tok))
+            lines.append("Einj inj_g %s INJ 0 1" % gate)
+        else:
+            lines.append(" ".join(tok))
+    lines.append(".ends")
+    with open(out, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return dev, other
+
+
+def header(fs, a, netlist, vdd, temp):
+    """funcsim's deck header without the KLU solver: with the offset's VCVS in the matrix, KLU
+    stopped hv decks with "timestep too small" at the source's branch (hd decks of 42
+    instances too); the default solver ran the same decks through."""
+    d = fs.deck_header(a.cell, netlist, a.corner, vdd, temp)
+    opt = [k for k, ln in enumerate(d) if ln.startswith(".option")]
+    if len(opt) != 1:
+        raise PufError("deck header has %d .option lines" % len(opt))
+    d[opt[0]] = " ".join(t for t in d[opt[0]].split() if t != "klu")
+    return d
+
+
+def clk_pwl(cycles, low, high, vdd, edge):
+    """CLK low for LOW then high for HIGH, CYCLES times, from t=0 low; rising edges start at
+    t_r(k) = k*(low+high) + low."""
+    pts = [(0.0, 0.0)]
+    for k in range(cycles):
+        tr = k * (low + high) + low
+        pts += [(tr, 0.0), (tr + edge, vdd), (tr + high, vdd), (tr + high + edge, 0.0)]
+    return "PWL(" + " ".join("%.6gn %.6g" % (t * 1e9, v) for t, v in pts) + ")"
+
+
+def inj_pwl(values, low, high, edge):
+    """The offset (V) of evaluation k set in the middle of the low phase before it."""
+    pts = [(0.0, values[0])]
+    per = low + high
+    for k in range(1, len(values)):
+        t = k * per + 0.5 * low
+        pts += [(t, values[k - 1]), (t + edge, values[k])]
+    return "PWL(" + " ".join("%.6gn %.6g" % (t * 1e9, v) for t, v in pts) + ")"
+
+
+def instances(fs, a, injnet, sub, ports, vdd, temp, rows, low, high, tmax, tag, rundir, probe_full=None):
+    """One deck: an instance per row (a list of offsets in V, one per evaluation), each with
+    its own INJ source and 5 fF on Q and Q_N; returns [[(q, qn) per evaluation] per row] and,
+    with probe_full (per evaluation: the level Q moves to, or None), the time from each rising
+    CLK to Q at full rail."""
+    n = len(rows[0])
+    d = header(fs, a, injnet, vdd, temp)
+    d.append("VCLK CLK 0 %s" % clk_pwl(n, low, high, vdd, fs.EDGE))
+    for i, vals in enumerate(rows):
+        conn = [("%s_%d" % (p, i) if p in ("Q", "Q_N") else p) for p in ports]
+        d.append("X%d %s INJ_%d %s_inj" % (i, " ".join(conn), i, sub))
+        d.append("VINJ_%d INJ_%d 0 %s" % (i, i, inj_pwl(vals, low, high, fs.EDGE)))
+        d.append("CQ_%d Q_%d 0 %g" % (i, i, fs.CLOAD))
+        d.append("CQN_%d Q_N_%d 0 %g" % (i, i, fs.CLOAD))
+    per = low + high
+    tstop = n * per
+    d.append(".tran %gp %.6gn 0 %gp" % (tmax * 1e12, tstop * 1e9, tmax * 1e12))
+    for i in range(len(rows)):
+        for k in range(n):
+            ts = k * per + low + high
+            d.append(".meas tran q_%d_%d find v(Q_%d) at=%.6gn" % (i, k, i, ts * 1e9))
+            d.append(".meas tran qn_%d_%d find v(Q_N_%d) at=%.6gn" % (i, k, i, ts * 1e9))
+            if probe_full and probe_full[k] is not None:
+                # Q's first crossing of its full-rail level after this rising edge, in the
+                # direction the evaluation moves it (a crossing that never comes fails the run)
+                tr = k * per + low
+                up = probe_full[k] == 1
+                lev = (1 - a.puf["full_rail"]) * vdd if up else a.puf["full_rail"] * vdd
+                d.append(".meas tran tq_%d_%d when v(Q_%d)=%g %s=1 td=%.6gn" %
+                         (i, k, i, lev, "rise" if up else "fall", tr * 1e9))
+    out, dt = fs.run_ngspice(rundir, d, tag)
+    vals = batch.meas(out)
+    res, tful = [], []
+    for i in range(len(rows)):
+        r = []
+        for k in range(n):
+            kq, kn = "q_%d_%d" % (i, k), "qn_%d_%d" % (i, k)
+            if kq not in vals or kn not in vals:
+                raise PufError("%s: measurement %s missing (see %s/%s.log)" % (tag, kq, rundir, tag))
+            r.append((vals[kq], vals[kn]))
+        res.append(r)
+    if probe_full:
+        for i in range(len(rows)):
+            for k in range(n):
+                t = vals.get("tq_%d_%d" % (i, k))
+                tful.append(None if t is None else t - (k * per + low))
+    return res, tful, dt
+
+
+def bit(q, qn, vdd, frac):
+    """1/0 where Q and Q_N are both at full rail and complementary, else None."""
+    if q >= (1 - frac) * vdd and qn <= frac * vdd:
+        return 1
+    if q <= frac * vdd and qn >= (1 - frac) * vdd:
+        return 0
+    return None
+
+
+def model_q(fs, a, signs, rundir):
+    """The Verilog model's Q after each rising CLK with offset_sign set before it."""
+    tb = ["`timescale 1ns/1ps", "module tb;", "  reg CLK; wire Q, Q_N;",
+          "  %s dut(.CLK(CLK), .Q(Q), .Q_N(Q_N));" % a.cell, "  initial begin", "    CLK = 0; #1;"]
+    for s in signs:
+        tb.append("    dut.offset_sign = %d; #1 CLK = 1; #1 $display(\"Q %%b %%b\", Q, Q_N); CLK = 0; #1;" % s)
+    tb += ["    $finish;", "  end", "endmodule"]
+    tbf = os.path.join(rundir, "tbpuf_%s.v" % a.cell)
+    with open(tbf, "w") as f:
+        f.write("\n".join(tb) + "\n")
+    vvp = tbf[:-2] + ".vvp"
+    r = subprocess.run(["iverilog", "-g2005", "-o", vvp, tbf, a.model], capture_output=True, text=True)
+    if r.returncode:
+        raise PufError("iverilog: " + r.stdout + r.stderr)
+    r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
+    got = [ln.split()[1:] for ln in r.stdout.splitlines() if ln.startswith("Q ")]
+    if r.returncode or len(got) != len(signs):
+        raise PufError("the model gave %d of %d results: %s" % (len(got), len(signs), r.stdout + r.stderr))
+    out = []
+    for q, qn in got:
+        if q not in "01" or qn not in "01":
+            raise PufError("the model's Q/Q_N are %s/%s" % (q, qn))
+        out.append((int(q), int(qn)))
+    return out
+
+
+def flip_points(fs, a, injnet, sub, ports, vdd, temp, half, rundir, L):
+    """Decision point with the latch preset 0 and 1 (module doc, step 1): {preset: (lo, hi)} in
+    volts, the last bracket of a bisection whose decks hold one instance per preset."""
+    p = a.puf
+    R = p["range_mv"] * 1e-3
+    res = p["resolution_mv"] * 1e-3
+    tmax = p["tmax_ps"] * 1e-12
+
+    def decide(tag, tests):
+        rows = [[R if pre else -R, v] for pre, v in tests]
+        got, _, dt = instances(fs, a, injnet, sub, ports, vdd, temp, rows, half, half, tmax, tag, rundir)
+        out = []
+        for (pre, v), r in zip(tests, got):
+            b0 = bit(*r[0], vdd, p["full_rail"])
+            if b0 != pre:
+                raise PufError("%s: the preset evaluation gave %s, not Q=%d at full rail" % (tag, b0, pre))
+            # near the decision point the latch resolves late: the side Q and Q_N are on decides
+            q, qn = r[1]
+            if abs(q - qn) < 0.02 * vdd:
+                raise PufError("%s: preset %d, offset %+.4f mV: Q %.4f V and Q_N %.4f V undecided at the end of "
+                               "the evaluation" % (tag, pre, v * 1e3, q, qn))
+            out.append(1 if q > qn else 0)
+        return out, dt
+    ends, dt = decide("flip_ends", [(0, -R), (0, R), (1, -R), (1, R)])
+    for pre in (0, 1):
+        if ends[2 * pre] != 0 or ends[2 * pre + 1] != 1:
+            raise PufError("preset %d: no decision change between %+.1f and %+.1f mV (Q %d ... %d): undecided"
+                           % (pre, -R * 1e3, R * 1e3, ends[2 * pre], ends[2 * pre + 1]))
+    br = {0: [-R, R], 1: [-R, R]}
+    rnd = 0
+    while max(br[q][1] - br[q][0] for q in (0, 1)) > res * 1.0000001:
+        tests = [(q, 0.5 * (br[q][0] + br[q][1])) for q in (0, 1)]
+        got, d1 = decide("flip%02d" % rnd, tests)
+        dt += d1
+        for (q, v), b in zip(tests, got):
+            br[q][1 if b == 1 else 0] = v
+        rnd += 1
+        if rnd > 30:
+            raise PufError("the decision search did not close in 30 steps")
+    fs.log(L, "decision search: %d steps, preset 0 in [%+.4f, %+.4f] mV, preset 1 in [%+.4f, %+.4f] mV" %
+           (rnd, br[0][0] * 1e3, br[0][1] * 1e3, br[1][0] * 1e3, br[1][1] * 1e3))
+    return br, dt
+
+
+def run(fs, a, ports, body, vdd, temp, rundir, L):
+    """The bench (module doc); returns (ok, ngspice seconds)."""
+    T = a.template
+    a.puf = p = params(T)
+    sub = a.sub
+    if sorted(x for x in ports if x not in SUPPLIES) != ["CLK", "Q", "Q_N"]:
+        raise PufError("pins %s: the bench drives CLK and reads Q and Q_N" % " ".join(ports))
+    half = float(template.value(T, "seq_half_ps")) * 1e-12
+    if getattr(a, "injected", None):
+        injnet = a.injected
+        with open(injnet) as f:
+            head = [next(f, "") for _ in range(3)]
+        fs.log(L, "injected netlist given: %s (%s)" % (injnet, " ".join(h.strip() for h in head[:2])))
+    else:
+        injnet = os.path.join(rundir, "%s_inj.spice" % sub)
+        dev, other = inject(a.netlist, sub, injnet)
+        fs.log(L, "offset source on the gate of %s (sn side's input device; rn side's: %s) -> %s" %
+               (dev, other, injnet))
+    fs.log(L, "stated (templates/%s.tcl puf): %s" % (T, " ".join("%s=%g" % kv for kv in sorted(p.items()))))
+    full = p["full_rail"]
+    dt = 0.0
+    ok = True
+    if a.eval_ps is None:
+        br, dt = flip_points(fs, a, injnet, sub, ports, vdd, temp, p["search_half_ps"] * 1e-12, rundir, L)
+        v0 = {pre: 0.5 * (br[pre][0] + br[pre][1]) for pre in (0, 1)}
+        shift = abs(v0[1] - v0[0])
+        lim = p["history_frac"] * p["sigma_mv"] * 1e-3
+        hok = shift <= lim
+        fs.log(L, "decision point: preset Q=0 %+.4f mV, preset Q=1 %+.4f mV (each within %.4f mV); "
+               "history shift %.4f mV, limit %.4f mV (%.3g x offset sigma %.3g mV) -> %s" %
+               (v0[0] * 1e3, v0[1] * 1e3, p["resolution_mv"], shift * 1e3, lim * 1e3, p["history_frac"],
+                p["sigma_mv"], "ok" if hok else "FAIL"))
+        ok &= hok
+        res = p["resolution_mv"] * 1e-3
+        worst = max(max(abs(br[pre][0]), abs(br[pre][1])) for pre in (0, 1))
+        amin = math.ceil(worst / res - 1e-9) * res
+        amp = max(p["multiple"] * amin, p["floor_mv"] * 1e-3)
+        fs.log(L, "smallest followed offset %.4f mV (both presets, both signs); test offset %.4f mV "
+               "(max(%g x it, floor %g mV))" % (amin * 1e3, amp * 1e3, p["multiple"], p["floor_mv"]))
+        high = half
+    else:
+        if a.offset_mv is None:
+            raise PufError("--eval-ps needs --offset-mv")
+        amp = a.offset_mv * 1e-3
+        high = a.eval_ps * 1e-12
+        fs.log(L, "sequence only: evaluate phase %.0f ps, test offset %.4f mV" % (a.eval_ps, a.offset_mv))
+    n = int(p["evals"])
+    # a first evaluation of the negative sign sets the latch from its unknown power-up state;
+    # then n evaluations alternate from the positive sign, so that Q moves at every one of them
+    signs = [0] + [1 if k % 2 == 0 else 0 for k in range(n)]
+    exp = model_q(fs, a, signs, rundir)
+    got, tful, d1 = instances(fs, a, injnet, sub, ports, vdd, temp, [[amp if s else -amp for s in signs]],
+                              half, high, fs.TMAX, "seq", rundir,
+                              probe_full=[None] + signs[1:])
+    dt += d1
+    bad = 0
+    for k, ((q, qn), e, tf) in enumerate(zip(got[0], exp, tful)):
+        b = bit(q, qn, vdd, full)
+        good = b is not None and (b, 1 - b) == e
+        bad += not good
+        fs.log(L, "evaluation %2d offset %+.4f mV: Q=%.3f V Q_N=%.3f V -> %s, model Q=%d Q_N=%d; Q at full rail "
+               "%s after CLK rises %s" % (k, (amp if signs[k] else -amp) * 1e3, q, qn,
+                                           "X" if b is None else b, e[0], e[1],
+                                           "%.1f ps" % (tf * 1e12) if tf is not None else "never",
+                                           "ok" if good else "MISMATCH"))
+    ok &= bad == 0
+    tful = tful[1:]
+    if all(t is not None for t in tful):
+        tneed = math.ceil(max(tful) * 1e12 - 1e-6)
+        fs.log(L, "evaluate phase needed for full rail (the largest of %d): %d ps of %.0f ps" %
+               (n, tneed, high * 1e12))
+    else:
+        fs.log(L, "evaluate phase needed for full rail: not reached in every evaluation")
+        ok = False
+    fs.log(L, "sequence: a first evaluation and %d alternating the sign, %d mismatches" % (n, bad))
+    return ok, dt
+
+
+def main(argv):
+    """python3 -m versatrack.signoff.pufsim inject NETLIST SUBCKT OUT: the injected copy."""
+    import sys
+    if len(argv) != 4 or argv[0] != "inject":
+        sys.exit("usage: python3 -m versatrack.signoff.pufsim inject NETLIST SUBCKT OUT")
+    try:
+        dev, other = inject(argv[1], argv[2], argv[3])
+    except (PufError, spice.SpiceError) as e:
+        sys.exit("pufsim: %s" % e)
+    print("%s %s" % (dev, other))
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main(sys.argv[1:]))
