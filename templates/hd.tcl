@@ -119,11 +119,17 @@ set ::vtr::tpl::T {
     # The identity cells' offset-injection bench on the extracted netlist (kind puf,
     # versatrack/signoff/pufsim.py): evaluations of the alternating sequence; its offset is
     # `multiple` x the smallest offset both latch presets follow, never below floor_mv (the
-    # time step moves a decision by about 2 mV); the decision searches run over +-range_mv in
-    # rounds of `points` offsets down to resolution_mv, at maximum time step tmax_ps; the
+    # time step moves a decision by about 2 mV); the decision searches bisect +-range_mv down
+    # to resolution_mv, at half period search_half_ps and maximum time step tmax_ps; the
     # decision point with the latch preset 0 and 1 may differ by history_frac x sigma_mv, the
     # input-referred offset sigma of the first Monte Carlo estimate (reports/pufsa_offset_mc.md);
     # full rail: Q and Q_N within full_rail x VDD of their rails when CLK starts to fall.
+    # The sense nodes are balanced when the extracted cell's systematic offset (its mean
+    # decision point) is within bias_frac x sigma_mv (tests/puf_check.sh; else a row).
+    # sigma_mv (hd): 32 seeded draws of tt_mm on the schematic (python3 -m versatrack.char.pufmc
+    # --template hd --corner tt --draws 32 --seed 1): 9 of them flip beyond +1500 mV (a gate above
+    # VPWR is a weak lever), so the spread is read from the lower half: median +68 mV, lower
+    # quartile -112 mV, (68 + 112) / 0.674 = 267 mV, rounded to 270.
     puf {
         evals          10
         multiple       1.25
@@ -132,8 +138,9 @@ set ::vtr::tpl::T {
         search_half_ps 1500
         resolution_mv  0.1
         history_frac   0.05
-        sigma_mv       20
+        sigma_mv       270
         full_rail      0.1
+        bias_frac      0.1
         tmax_ps        2
     }
 

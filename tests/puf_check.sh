@@ -78,22 +78,8 @@ def fet(l):
     return t if t and t[0][0] in "Xx" and len(t) > 5 and "fet" in t[5] else None
 def terms(t):
     return t[1], t[2], t[3]
-# b: every device with a terminal or gate on Q or Q_N removed
-keep, gone = [], []
-for l in lines:
-    t = fet(l)
-    if t and any(on(x, "Q", "Q_N") for x in terms(t)):
-        gone.append(t)
-        continue
-    keep.append(l)
-open(w + "/nolatch.spice", "w").write("\n".join(head("the latch's devices (%d on Q or Q_N) removed" % len(gone)) + keep) + "\n")
-# d: the inverters (gate on sn or rn, no terminal on sn, rn or the nodes below them) and the
-# latch removed; a NAND S-R latch on sn/rn with the removed NOR devices' models and sizes
-def size(kind):
-    for t in gone:
-        if kind in t[5]:
-            return t[5], [p for p in t[6:] if p.split("=")[0] in ("w", "l")]
-    raise SystemExit("no %s in the latch" % kind)
+# the inverters: gate on sn or rn, no terminal on sn, rn or the nodes below them; their
+# outputs (s, r) are the nets they drive
 sense = lambda x: on(x, "sn", "rn")
 xy = set()
 for t in (fet(l) for l in lines):
@@ -101,21 +87,47 @@ for t in (fet(l) for l in lines):
         for x in (t[1], t[3]):
             if not sense(x):
                 xy.add(nets.find(x))
-keep2, ninv = [], 0
-for l in keep:
+inv, sr = set(), set()
+for l in lines:
     t = fet(l)
     if t and sense(t[2]) and not any(sense(x) or nets.find(x) in xy for x in (t[1], t[3])):
-        ninv += 1
-        continue
-    keep2.append(l)
+        inv.add(t[0])
+        for x in (t[1], t[3]):
+            if not on(x, "VPWR", "VGND"):
+                sr.add(nets.find(x))
+# the latch: every device with a terminal or its gate on Q or Q_N, or its gate on s or r
+def latch(t):
+    return any(on(x, "Q", "Q_N") for x in terms(t)) or nets.find(t[2]) in sr
+def strip(drop):
+    """the subcircuit without the devices DROP, and without the resistors and capacitors of the
+    nets that no device, port or kept element still reaches (they would float)"""
+    kept = [l for l in lines if not (fet(l) and fet(l)[0] in drop)]
+    live = {nets.find(p) for p in ports}
+    for l in kept:
+        t = fet(l)
+        if t:
+            live |= {nets.find(x) for x in t[1:5]}
+    return [l for l in kept if not (spice.tokens(l) and spice.tokens(l)[0][0] in "RrCc"
+                                    and not all(nets.find(x) in live for x in spice.tokens(l)[1:3]))]
+gone = [fet(l) for l in lines if fet(l) and latch(fet(l))]
+# b: the latch removed
+open(w + "/nolatch.spice", "w").write("\n".join(head("the latch's devices (%d) removed" % len(gone)) + strip({t[0] for t in gone})) + "\n")
+# d: the inverters and the latch removed; a NAND S-R latch on sn/rn with the removed NOR devices'
+# models and sizes
+def size(kind):
+    for t in gone:
+        if kind in t[5]:
+            return t[5], [p for p in t[6:] if p.split("=")[0] in ("w", "l")]
+    raise SystemExit("no %s in the latch" % kind)
 (nm, np_), (pm, pp) = size("nfet"), size("pfet")
 nand = ["XPL1 Q sn VPWR VPB %s %s" % (pm, " ".join(pp)), "XPL2 Q Q_N VPWR VPB %s %s" % (pm, " ".join(pp)),
         "XNL1 Q sn pl1 VNB %s %s" % (nm, " ".join(np_)), "XNL2 pl1 Q_N VGND VNB %s %s" % (nm, " ".join(np_)),
         "XPL3 Q_N rn VPWR VPB %s %s" % (pm, " ".join(pp)), "XPL4 Q_N Q VPWR VPB %s %s" % (pm, " ".join(pp)),
         "XNL3 Q_N rn pl2 VNB %s %s" % (nm, " ".join(np_)), "XNL4 pl2 Q VGND VNB %s %s" % (nm, " ".join(np_))]
+keep2 = strip({t[0] for t in gone} | inv)
 end = max(i for i, l in enumerate(keep2) if spice.is_ends(l.split()))
 keep2 = keep2[:end] + nand + keep2[end:]
-open(w + "/nandlatch.spice", "w").write("\n".join(head("a NAND S-R latch directly on sn/rn (%d inverter devices and the NOR latch removed)" % ninv) + keep2) + "\n")
+open(w + "/nandlatch.spice", "w").write("\n".join(head("a NAND S-R latch directly on sn/rn (%d inverter devices and the NOR latch removed)" % len(inv)) + keep2) + "\n")
 PY
   # a
   r=$(bench a --netlist $NET --injected $W/wrongside.spice --eval-ps $HALF --offset-mv $AMP)
@@ -137,6 +149,37 @@ PY
   why=$(grep -m1 -E "history shift|undecided|no decision change" $W/d/out.log | cut -c1-200)
   if [ "$r" = FAIL ] && [[ "$why" == *"-> FAIL"* || "$why" == *"no decision change"* ]]; then ok "$SUB plant d (NAND latch on the sense nodes): the history test fails: $why"
   else bad "$SUB plant d (NAND latch on the sense nodes): the bench gave '${r:-nothing}' ${why:-} ($W/d/out.log)"; fi
+  # the sense nodes' balance: the extracted cell's systematic offset (the mean decision point
+  # of the sign-off bench at tt) against the stated share of the offset sigma; the loads of sn
+  # and rn (their capacitance in the parasitic netlist) stated beside it
+  sys=$(sed -n 's/^decision point: preset Q=0 \([-+0-9.]*\) mV, preset Q=1 \([-+0-9.]*\) mV.*/\1 \2/p' "$LOG")
+  caps=$(python3 - "$NET" "$SUB" <<'PY'
+import re, sys
+from versatrack.io import spice
+ports, body = spice.subckt(sys.argv[1], sys.argv[2])
+tot = {"sn": 0.0, "rn": 0.0}
+unit = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "": 1.0}
+for t in body:
+    if t[0][0] in "Cc":
+        m = re.match(r"^([0-9.eE+-]+)([afp]?)$", t[3])
+        if not m:
+            raise SystemExit("unparsed capacitor %s" % " ".join(t))
+        c = float(m.group(1)) * unit[m.group(2)]
+        for n in t[1:3]:
+            if n.split(".")[0] in tot:
+                tot[n.split(".")[0]] += c
+print("%.3f %.3f" % (tot["sn"] * 1e15, tot["rn"] * 1e15))
+PY
+)
+  if [ -z "$sys" ] || [ -z "$caps" ]; then bad "$SUB: no decision points in $LOG or no sense-node capacitance in $NET"
+  else
+    set -- $sys; set -- $(python3 -c "print('%.1f' % ((float('$1') + float('$2')) / 2))") $caps
+    SIG=$(python3 -m versatrack.io.template $T --puf sigma_mv); BF=$(python3 -m versatrack.io.template $T --puf bias_frac)
+    lim=$(python3 -c "print('%.1f' % ($SIG * $BF))")
+    what="sn $2 fF, rn $3 fF in the parasitic netlist (difference $(python3 -c "print('%+.3f' % ($3 - $2))") fF)"
+    if python3 -c "import sys; sys.exit(0 if abs($1) <= $lim else 1)"; then ok "$SUB: systematic offset $1 mV within $lim mV ($BF x sigma $SIG mV); $what"
+    else echo "UNMET  $SUB tt: sense nodes balanced (mirror-symmetric loads) | systematic offset of the extracted cell within $BF x the offset sigma ($lim mV) | $1 mV; $what"; fi
+  fi
 done
 echo "$P passed, $F failed"
 [ $F = 0 ]

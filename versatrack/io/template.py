@@ -132,6 +132,8 @@ def main(argv):
         print(" ".join(view_corners(T)))
     elif what == "--kind":
         print(" ".join(c["name"] for c in cells(T) if c["kind"] == argv[2]))
+    elif what == "--puf":
+        print(puf(T)[argv[2]])
     elif what == "--field":
         got = [c for c in cells(T) if c["name"] == argv[2]]
         if len(got) != 1 or argv[3] not in got[0]:

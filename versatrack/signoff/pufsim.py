@@ -25,12 +25,15 @@ each output; KLU left out of the decks (see header()).
 
 What is run, in order (decks of instances of the injected cell, each instance with its own
 INJ source):
- 1. Decision point with the latch preset 0 and 1: an instance resolves a preset offset of
-    -range_mv (Q=0) or +range_mv (Q=1), then a test offset; a bisection per preset, both
-    presets in one deck each step, halves the bracket until it is at most resolution_mv wide
-    (a test evaluation decides by the side Q and Q_N are on when CLK falls: near the decision
-    point the latch resolves late; Q and Q_N within 2 % of VDD of each other is undecided:
-    FAIL).  A preset whose decision does not change inside +-range_mv fails.  The history
+ 1. Decision point with the latch preset 0 and 1: an instance starts with its latch at Q=0 or
+    Q=1 (`.ic`; checked before CLK rises) and its amplifier at the precharged operating point,
+    and resolves one evaluation at a test offset, so that only the latch's bit differs between
+    the two; a bisection per preset, both presets in one deck each step, halves the bracket
+    (+-range_mv at first) until it is at most resolution_mv wide
+    (a test evaluation decides by the sense node that fell when CLK starts to fall, sn: Q = 1;
+    near the decision point the amplifier resolves late: sn and rn within 2 % of VDD of each
+    other then is still metastable, and that offset is taken as the decision point,
+    +-resolution/2; the nodes are probed by their labels, sn and rn).  A preset whose decision does not change inside +-range_mv fails.  The history
     shift |v(1) - v(0)| must be <= history_frac * sigma_mv.
  2. The smallest followed offset a_min: the least magnitude that both presets follow in both
     signs (max |v(p)| rounded up to the resolution).  The test offset is
@@ -39,8 +42,9 @@ INJ source):
     `evals` evaluations alternating +a, -a, +a, ...; at the end of every evaluate phase (the
     instant CLK starts to fall) Q and Q_N must be at full rail (within full_rail * VDD of the
     rail) and equal the Verilog model's Q and Q_N, run by iverilog with the same signs (its
-    reg `offset_sign`).  The time from each rising CLK (start of the edge) to Q at full rail
-    is measured; the largest is the evaluate phase the cell needs (t_full, rounded up to 1 ps).
+    reg `offset_sign`).  The time from each rising CLK (start of the edge) to full rail of Q
+    and Q_N is measured (the later of the two); the largest is the evaluate phase the cell needs
+    (t_full, rounded up to 1 ps).
 With --eval-ps N the sequence alone runs with an evaluate phase of N ps (CLK low still
 seq_half_ps), at the test offset given by --offset-mv (tests/puf_check.sh: t_full passes,
 t_full - 1 ps must fail).
@@ -54,7 +58,6 @@ from versatrack.io import template, spice
 from versatrack.io.nets import Nets
 from versatrack.sim import batch
 
-PRE = 0.0           # the sample instant: the start of CLK's fall
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 
@@ -177,7 +180,8 @@ def inj_pwl(values, low, high, edge):
     return "PWL(" + " ".join("%.6gn %.6g" % (t * 1e9, v) for t, v in pts) + ")"
 
 
-def instances(fs, a, injnet, sub, ports, vdd, temp, rows, low, high, tmax, tag, rundir, probe_full=None):
+def instances(fs, a, injnet, sub, ports, vdd, temp, rows, low, high, tmax, tag, rundir, probe_full=None,
+              preset=None, sense=None):
     """One deck: an instance per row (a list of offsets in V, one per evaluation), each with
     its own INJ source and 5 fF on Q and Q_N; returns [[(q, qn) per evaluation] per row] and,
     with probe_full (per evaluation: the level Q moves to, or None), the time from each rising
@@ -191,38 +195,63 @@ def instances(fs, a, injnet, sub, ports, vdd, temp, rows, low, high, tmax, tag, 
         d.append("VINJ_%d INJ_%d 0 %s" % (i, i, inj_pwl(vals, low, high, fs.EDGE)))
         d.append("CQ_%d Q_%d 0 %g" % (i, i, fs.CLOAD))
         d.append("CQN_%d Q_N_%d 0 %g" % (i, i, fs.CLOAD))
+        if preset is not None:
+            # the latch starts in state preset[i]; the amplifier from its precharged operating point
+            d.append(".ic v(Q_%d)=%g v(Q_N_%d)=%g" % (i, vdd * preset[i], i, vdd * (1 - preset[i])))
+            d.append(".meas tran pre_q_%d find v(Q_%d) at=%.6gn" % (i, i, 0.5 * low * 1e9))
+            d.append(".meas tran pre_qn_%d find v(Q_N_%d) at=%.6gn" % (i, i, 0.5 * low * 1e9))
     per = low + high
-    tstop = n * per
+    # past the last sample (the start of the last fall) by two edges: a sample at the stop time
+    # itself can fall outside the simulated interval by rounding
+    tstop = n * per + 2 * fs.EDGE
     d.append(".tran %gp %.6gn 0 %gp" % (tmax * 1e12, tstop * 1e9, tmax * 1e12))
     for i in range(len(rows)):
         for k in range(n):
             ts = k * per + low + high
             d.append(".meas tran q_%d_%d find v(Q_%d) at=%.6gn" % (i, k, i, ts * 1e9))
             d.append(".meas tran qn_%d_%d find v(Q_N_%d) at=%.6gn" % (i, k, i, ts * 1e9))
+            if sense:
+                for nm, node in zip(("sn", "rn"), sense):
+                    d.append(".meas tran %s_%d_%d find v(x%d.%s) at=%.6gn" % (nm, i, k, i, node, ts * 1e9))
             if probe_full and probe_full[k] is not None:
                 # Q's first crossing of its full-rail level after this rising edge, in the
                 # direction the evaluation moves it (a crossing that never comes fails the run)
                 tr = k * per + low
+                hi, lo = (1 - a.puf["full_rail"]) * vdd, a.puf["full_rail"] * vdd
                 up = probe_full[k] == 1
-                lev = (1 - a.puf["full_rail"]) * vdd if up else a.puf["full_rail"] * vdd
                 d.append(".meas tran tq_%d_%d when v(Q_%d)=%g %s=1 td=%.6gn" %
-                         (i, k, i, lev, "rise" if up else "fall", tr * 1e9))
-    out, dt = fs.run_ngspice(rundir, d, tag)
+                         (i, k, i, hi if up else lo, "rise" if up else "fall", tr * 1e9))
+                d.append(".meas tran tqn_%d_%d when v(Q_N_%d)=%g %s=1 td=%.6gn" %
+                         (i, k, i, lo if up else hi, "fall" if up else "rise", tr * 1e9))
+    # a `when` measurement that finds no crossing prints "Error: measure ..." and leaves its value
+    # out (the evaluation is then judged "never at full rail"); any other error fails the run
+    r = batch.run(rundir, tag, "\n".join(d) + "\n.end\n")
+    if r.failed(r"(?im)^\s*error(?!: measure  tqn?_)|fatal|aborted|singular matrix|timestep too small"):
+        raise PufError("ngspice failed (rc %d), see %s:\n%s" % (r.rc, r.log, "\n".join(r.out.splitlines()[-15:])))
+    out, dt = r.out, r.wall
     vals = batch.meas(out)
     res, tful = [], []
     for i in range(len(rows)):
+        if preset is not None:
+            q, qn = vals.get("pre_q_%d" % i), vals.get("pre_qn_%d" % i)
+            if q is None or qn is None or bit(q, qn, vdd, a.puf["full_rail"]) != preset[i]:
+                raise PufError("%s: instance %d did not hold its preset Q=%d before CLK rose (Q %s, Q_N %s)" %
+                               (tag, i, preset[i], q, qn))
         r = []
         for k in range(n):
-            kq, kn = "q_%d_%d" % (i, k), "qn_%d_%d" % (i, k)
-            if kq not in vals or kn not in vals:
-                raise PufError("%s: measurement %s missing (see %s/%s.log)" % (tag, kq, rundir, tag))
-            r.append((vals[kq], vals[kn]))
+            keys = ["q_%d_%d" % (i, k), "qn_%d_%d" % (i, k)]
+            if sense:
+                keys += ["sn_%d_%d" % (i, k), "rn_%d_%d" % (i, k)]
+            for key in keys:
+                if key not in vals:
+                    raise PufError("%s: measurement %s missing (see %s/%s.log)" % (tag, key, rundir, tag))
+            r.append(tuple(vals[key] for key in keys))
         res.append(r)
     if probe_full:
         for i in range(len(rows)):
             for k in range(n):
-                t = vals.get("tq_%d_%d" % (i, k))
-                tful.append(None if t is None else t - (k * per + low))
+                t = [vals.get("%s_%d_%d" % (nm, i, k)) for nm in ("tq", "tqn")]
+                tful.append(None if None in t else max(t) - (k * per + low))
     return res, tful, dt
 
 
@@ -261,7 +290,7 @@ def model_q(fs, a, signs, rundir):
     return out
 
 
-def flip_points(fs, a, injnet, sub, ports, vdd, temp, half, rundir, L):
+def flip_points(fs, a, injnet, sub, ports, vdd, temp, half, rundir, L, sense=("sn", "rn")):
     """Decision point with the latch preset 0 and 1 (module doc, step 1): {preset: (lo, hi)} in
     volts, the last bracket of a bisection whose decks hold one instance per preset."""
     p = a.puf
@@ -270,21 +299,24 @@ def flip_points(fs, a, injnet, sub, ports, vdd, temp, half, rundir, L):
     tmax = p["tmax_ps"] * 1e-12
 
     def decide(tag, tests):
-        rows = [[R if pre else -R, v] for pre, v in tests]
-        got, _, dt = instances(fs, a, injnet, sub, ports, vdd, temp, rows, half, half, tmax, tag, rundir)
+        rows = [[v] for pre, v in tests]
+        got, _, dt = instances(fs, a, injnet, sub, ports, vdd, temp, rows, half, half, tmax, tag, rundir,
+                               preset=[pre for pre, v in tests], sense=sense)
         out = []
         for (pre, v), r in zip(tests, got):
-            b0 = bit(*r[0], vdd, p["full_rail"])
-            if b0 != pre:
-                raise PufError("%s: the preset evaluation gave %s, not Q=%d at full rail" % (tag, b0, pre))
-            # near the decision point the latch resolves late: the side Q and Q_N are on decides
-            q, qn = r[1]
-            if abs(q - qn) < 0.02 * vdd:
-                raise PufError("%s: preset %d, offset %+.4f mV: Q %.4f V and Q_N %.4f V undecided at the end of "
-                               "the evaluation" % (tag, pre, v * 1e3, q, qn))
-            out.append(1 if q > qn else 0)
+            # the amplifier's decision: the sense node that fell (sn: Q = 1)
+            q, qn, vsn, vrn = r[0]
+            if abs(vsn - vrn) < 0.02 * vdd:
+                # still metastable when CLK falls: this offset is the decision point itself
+                fs.log(L, "%s: preset %d, offset %+.4f mV: sn %.4f V, rn %.4f V still metastable when CLK falls: "
+                       "taken as the decision point" % (tag, pre, v * 1e3, vsn, vrn))
+                out.append(None)
+                continue
+            out.append(1 if vrn > vsn else 0)
         return out, dt
     ends, dt = decide("flip_ends", [(0, -R), (0, R), (1, -R), (1, R)])
+    if None in ends:
+        raise PufError("an evaluation at +-%g mV did not resolve" % (R * 1e3))
     for pre in (0, 1):
         if ends[2 * pre] != 0 or ends[2 * pre + 1] != 1:
             raise PufError("preset %d: no decision change between %+.1f and %+.1f mV (Q %d ... %d): undecided"
@@ -292,11 +324,14 @@ def flip_points(fs, a, injnet, sub, ports, vdd, temp, half, rundir, L):
     br = {0: [-R, R], 1: [-R, R]}
     rnd = 0
     while max(br[q][1] - br[q][0] for q in (0, 1)) > res * 1.0000001:
-        tests = [(q, 0.5 * (br[q][0] + br[q][1])) for q in (0, 1)]
+        tests = [(q, 0.5 * (br[q][0] + br[q][1])) for q in (0, 1) if br[q][1] - br[q][0] > res * 1.0000001]
         got, d1 = decide("flip%02d" % rnd, tests)
         dt += d1
         for (q, v), b in zip(tests, got):
-            br[q][1 if b == 1 else 0] = v
+            if b is None:
+                br[q] = [v - 0.5 * res, v + 0.5 * res]
+            else:
+                br[q][1 if b == 1 else 0] = v
         rnd += 1
         if rnd > 30:
             raise PufError("the decision search did not close in 30 steps")
@@ -365,7 +400,7 @@ def run(fs, a, ports, body, vdd, temp, rundir, L):
         b = bit(q, qn, vdd, full)
         good = b is not None and (b, 1 - b) == e
         bad += not good
-        fs.log(L, "evaluation %2d offset %+.4f mV: Q=%.3f V Q_N=%.3f V -> %s, model Q=%d Q_N=%d; Q at full rail "
+        fs.log(L, "evaluation %2d offset %+.4f mV: Q=%.3f V Q_N=%.3f V -> %s, model Q=%d Q_N=%d; Q and Q_N at full rail "
                "%s after CLK rises %s" % (k, (amp if signs[k] else -amp) * 1e3, q, qn,
                                            "X" if b is None else b, e[0], e[1],
                                            "%.1f ps" % (tf * 1e12) if tf is not None else "never",
