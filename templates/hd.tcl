@@ -119,7 +119,8 @@ set ::vtr::tpl::T {
     # The identity cells' offset-injection bench on the extracted netlist (kind puf,
     # versatrack/signoff/pufsim.py): evaluations of the alternating sequence; its offset is
     # `multiple` x the smallest offset both latch presets follow, never below floor_mv (the
-    # time step moves a decision by about 2 mV); the decision searches bisect +-range_mv down
+    # time step moves a decision by about 2 mV, and the amplifier keeps a trace of its last
+    # decision that the preset search leaves out); the decision searches bisect +-range_mv down
     # to resolution_mv, at half period search_half_ps and maximum time step tmax_ps; the
     # decision point with the latch preset 0 and 1 may differ by history_frac x sigma_mv, the
     # input-referred offset sigma of the first Monte Carlo estimate (reports/pufsa_offset_mc.md);
@@ -133,7 +134,7 @@ set ::vtr::tpl::T {
     puf {
         evals          10
         multiple       1.25
-        floor_mv       5
+        floor_mv       20
         range_mv       800
         search_half_ps 1500
         resolution_mv  0.1

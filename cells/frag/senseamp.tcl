@@ -1,4 +1,4 @@
-fragment senseamp {in D inb db in_at t4 inb_at gm clk CLK pclk_at t4 reset "" reset_at t4 slot "" tap ""}
+fragment senseamp {in D inb db in_at t4 inb_at gm clk CLK pclk_at t4 rn_at t6 reset "" reset_at t4 slot "" tap ""}
 # The sense-amplifier front end of the SAFFs (SAFF paper, Fig 16.5.1): the clocked
 # differential pull-down, the cross-coupled pair with its leaker, and the precharge
 # devices, drawn as n-only and p-only islands so that every column keeps a free half
@@ -12,6 +12,7 @@ fragment senseamp {in D inb db in_at t4 inb_at gm clk CLK pclk_at t4 reset "" re
 #   in, inb          the nets on the input pair's gates (the data side and its complement)
 #   in_at, inb_at    the tracks of their gate contacts
 #   clk              the clock net; pclk_at the track of the precharge gates' contacts
+#   rn_at            the track of the contact of MN1's gate (rn); on t6 it is joined down to t5
 #   reset, reset_at  a device in series with the leaker and its contact track ("" = none)
 #   slot, tap        names of a slot column and of a latch-up tap column (-keep latchup)
 #                    placed between the pull-down islands and the precharge island ("" = none)
@@ -32,7 +33,7 @@ island -wn 1 -wp 0 {
 }
 island -wn 0.6462 -wp 0 {
     sd   e0 sn x
-    gate f0 -n rn -p - -ncontact right@t6
+    gate f0 -n rn -p - -ncontact right@$rn_at
     sd   e1 xn x
     gate f1 -n VPWR -p - -ncontact right@t6
     if {$reset ne ""} {
@@ -65,4 +66,5 @@ route li1  sn  {e0 n} {e0 t3}
 route li1  sn  {q1 p} {q1 gn} {p2 gn}
 route li1  rn  {q3 p} {q3 gp} {p1 gp}
 route li1  rn  {q3 gp} {q3 t1}
-route li1  rn  {f0 t6} {f0 t5}
+# the contact of MN1's gate (rn) on t6 comes down to t5 for the source's met1
+if {$rn_at eq "t6"} { route li1  rn  {f0 t6} {f0 t5} }

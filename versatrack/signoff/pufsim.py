@@ -19,9 +19,10 @@ and yn).  The copy's first lines name the device and the other input device.
 Stated values (templates/<T>.tcl `puf`): evals, multiple, floor_mv, range_mv, search_half_ps,
 resolution_mv, history_frac, sigma_mv, full_rail, tmax_ps.  The sequence runs at the clock of
 the rows' sequential bench (`seq_half_ps`: CLK low then high for that long each cycle, PWL
-edges 100 ps) at the characterization's maximum time step; the decision searches at half
-period search_half_ps and maximum time step tmax_ps (a decision moves with the step); 5 fF on
-each output; KLU left out of the decks (see header()).
+edges 100 ps), the decision searches at half period search_half_ps, both at maximum time step
+tmax_ps (a decision moves with the step: at the characterization's 100 ps a +5 mV offset was
+read as 0 by a cell whose decision point is +1.5 mV); 5 fF on each output; KLU left out of the
+decks (see header()).
 
 What is run, in order (decks of instances of the injected cell, each instance with its own
 INJ source):
@@ -223,10 +224,13 @@ def instances(fs, a, injnet, sub, ports, vdd, temp, rows, low, high, tmax, tag, 
                          (i, k, i, hi if up else lo, "rise" if up else "fall", tr * 1e9))
                 d.append(".meas tran tqn_%d_%d when v(Q_N_%d)=%g %s=1 td=%.6gn" %
                          (i, k, i, lo if up else hi, "fall" if up else "rise", tr * 1e9))
+                # clock-to-Q: CLK at half VDD rising to Q at half VDD, this evaluation
+                d.append(".meas tran cq_%d_%d trig v(CLK) val=%g rise=1 td=%.6gn targ v(Q_%d) val=%g %s=1 td=%.6gn" %
+                         (i, k, 0.5 * vdd, tr * 1e9, i, 0.5 * vdd, "rise" if up else "fall", tr * 1e9))
     # a `when` measurement that finds no crossing prints "Error: measure ..." and leaves its value
     # out (the evaluation is then judged "never at full rail"); any other error fails the run
     r = batch.run(rundir, tag, "\n".join(d) + "\n.end\n")
-    if r.failed(r"(?im)^\s*error(?!: measure  tqn?_)|fatal|aborted|singular matrix|timestep too small"):
+    if r.failed(r"(?im)^\s*error(?!: measure  (tqn?|cq)_)|fatal|aborted|singular matrix|timestep too small"):
         raise PufError("ngspice failed (rc %d), see %s:\n%s" % (r.rc, r.log, "\n".join(r.out.splitlines()[-15:])))
     out, dt = r.out, r.wall
     vals = batch.meas(out)
@@ -252,6 +256,8 @@ def instances(fs, a, injnet, sub, ports, vdd, temp, rows, low, high, tmax, tag, 
             for k in range(n):
                 t = [vals.get("%s_%d_%d" % (nm, i, k)) for nm in ("tq", "tqn")]
                 tful.append(None if None in t else max(t) - (k * per + low))
+                a.clkq = getattr(a, "clkq", [])
+                a.clkq.append((probe_full[k], vals.get("cq_%d_%d" % (i, k))))
     return res, tful, dt
 
 
@@ -392,7 +398,7 @@ def run(fs, a, ports, body, vdd, temp, rundir, L):
     signs = [0] + [1 if k % 2 == 0 else 0 for k in range(n)]
     exp = model_q(fs, a, signs, rundir)
     got, tful, d1 = instances(fs, a, injnet, sub, ports, vdd, temp, [[amp if s else -amp for s in signs]],
-                              half, high, fs.TMAX, "seq", rundir,
+                              half, high, p["tmax_ps"] * 1e-12, "seq", rundir,
                               probe_full=[None] + signs[1:])
     dt += d1
     bad = 0
@@ -407,6 +413,14 @@ def run(fs, a, ports, body, vdd, temp, rundir, L):
                                            "ok" if good else "MISMATCH"))
     ok &= bad == 0
     tful = tful[1:]
+    for up in (1, 0):
+        ds = [t for u, t in getattr(a, "clkq", []) if u == up]
+        if ds and None not in ds:
+            fs.log(L, "clock-to-Q %s (CLK 50 %% to Q 50 %%, 5 fF, 100 ps CLK edge): %.1f to %.1f ps over %d evaluations" %
+                   ("rise" if up else "fall", min(ds) * 1e12, max(ds) * 1e12, len(ds)))
+        else:
+            fs.log(L, "clock-to-Q %s: not measured in every evaluation" % ("rise" if up else "fall"))
+            ok = False
     if all(t is not None for t in tful):
         tneed = math.ceil(max(tful) * 1e12 - 1e-6)
         fs.log(L, "evaluate phase needed for full rail (the largest of %d): %d ps of %.0f ps" %

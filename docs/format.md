@@ -58,7 +58,7 @@ Magic's generators take theirs (one dict per generator, `tcltk/toolkit.tcl`).
 The sense-amplifier front end of the SAFFs is one (`cells/frag/senseamp.tcl`):
 
 ```tcl
-fragment senseamp {in D inb db in_at t4 inb_at gm clk CLK pclk_at t4 reset "" reset_at t4 slot "" tap ""}
+fragment senseamp {in D inb db in_at t4 inb_at gm clk CLK pclk_at t4 rn_at t6 reset "" reset_at t4 slot "" tap ""}
 nets sn rn xn yn z
 island -wn 1 -wp 0 {
     sd   b0 yn x
@@ -75,7 +75,7 @@ and a cell uses it where its columns belong, in the cell's left-to-right order:
 ```tcl
 use senseamp {in D inb db}                      ;# saffnand_x1, saffsym_x1
 use senseamp {in dm inb dmb in_at t5 inb_at t3 pclk_at gn reset RESET_B slot kc tap tk}  ;# saffscan_x1
-use senseamp {in VPWR inb VPWR}                 ;# pufsa_x1: both inputs tied
+use senseamp {in VPWR inb VPWR pclk_at gn slot kc rn_at t5}  ;# pufsa_x1: both inputs tied
 ```
 
 - The fragment's commands are those of a source (it declares its own

@@ -19,7 +19,7 @@ Layers (kit GDS numbers): diff 65/20, poly 66/20, met1 68/20. Each of our cells 
 | vtr_hd__dfftg_x1 | 10.12 | 13 | none | sky130_fd_sc_hd__fa_4 (as placed) | 42.9 % | 35.9 % | 76.0 % | 23.9 % | 41.4 % |
 | vtr_hd__saffsym_x1 | 15.18 | 2 | none | sky130_fd_sc_hd__sdfbbn_2 (mirrored) | 53.2 % | 55.6 % | 83.0 % | 31.3 % | 45.0 % |
 | vtr_hd__saffscan_x1 | 22.54 | 445 (all) | none | sky130_fd_sc_hd__sedfxbp_2 (mirrored) | 64.7 % | 63.3 % | 91.9 % | 50.2 % | 60.4 % |
-| vtr_hd__pufsa_x1 | 11.04 | 9 | none | sky130_fd_sc_hd__sdfxbp_1 (as placed) | 46.7 % | 45.2 % | 70.8 % | 32.1 % | 43.7 % |
+| vtr_hd__pufsa_x1 | 11.96 | 6 | none | sky130_fd_sc_hd__dfbbn_1 (as placed) | 49.5 % | 51.5 % | 76.6 % | 29.7 % | 45.0 % |
 
 Cells equal to a kit cell on these layers: 4 of 16.
 

@@ -19,7 +19,7 @@ Layers (kit GDS numbers): diff 65/20, poly 66/20, met1 68/20. Each of our cells 
 | vtr_hv__dfftg_x1 | 12.96 | 445 (all) | none | sky130_fd_sc_hd__macro_sparecell (mirrored) | 77.2 % | 84.3 % | 75.6 % | 71.1 % | 81.2 % |
 | vtr_hv__saffsym_x1 | 22.56 | 445 (all) | none | sky130_fd_sc_hd__lpflow_isobufsrc_16 (as placed) | 82.7 % | 86.3 % | 84.4 % | 77.5 % | 85.2 % |
 | vtr_hv__saffscan_x1 | 30.72 | 445 (all) | none | sky130_fd_sc_hd__lpflow_isobufsrc_16 (as placed) | 85.0 % | 86.9 % | 85.8 % | 82.4 % | 89.0 % |
-| vtr_hv__pufsa_x1 | 16.80 | 445 (all) | none | sky130_fd_sc_hd__lpflow_isobufsrc_16 (mirrored) | 77.6 % | 81.6 % | 79.8 % | 70.5 % | 81.5 % |
+| vtr_hv__pufsa_x1 | 17.28 | 445 (all) | none | sky130_fd_sc_hd__lpflow_isobufsrc_16 (as placed) | 78.3 % | 83.0 % | 77.8 % | 73.3 % | 81.6 % |
 
 Cells equal to a kit cell on these layers: 0 of 16.
 
