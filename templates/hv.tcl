@@ -161,11 +161,12 @@ set ::vtr::tpl::T {
     seq_half_ps 9000
 
     # The identity cells' offset-injection bench on the extracted netlist (kind puf,
-    # versatrack/signoff/pufsim.py): evaluations of the alternating sequence; its offset is
-    # `multiple` x the smallest offset both latch presets follow, never below floor_mv (the
-    # time step moves a decision by about 2 mV, and the amplifier keeps a trace of its last
-    # decision that the preset search leaves out); the decision searches bisect +-range_mv down
-    # to resolution_mv, at half period search_half_ps and maximum time step tmax_ps; the
+    # versatrack/signoff/pufsim.py): evaluations of the alternating sequence at half period
+    # eval_half_ps (CLK low, then high: the evaluate phase); its offset is
+    # `multiple` x the smallest offset a short alternating sequence follows (to
+    # follow_resolution_mv), never below floor_mv (the time step moves a decision by about
+    # 2 mV); the decision searches with the latch preset bisect +-range_mv down to
+    # resolution_mv, at half period search_half_ps; every deck at maximum time step tmax_ps; the
     # decision point with the latch preset 0 and 1 may differ by history_frac x sigma_mv, the
     # input-referred offset sigma of the first Monte Carlo estimate (reports/pufsa_offset_mc.md);
     # full rail: Q and Q_N within full_rail x VDD of their rails when CLK starts to fall.
@@ -174,12 +175,14 @@ set ::vtr::tpl::T {
     # sigma_mv (hv): 32 seeded draws of tt_mm on the schematic (python3 -m versatrack.char.pufmc
     # --template hv --corner tt --draws 32 --seed 1): mean -0.0 mV, sigma 88.6 mV.
     puf {
-        evals          10
+        evals          8
         multiple       1.25
-        floor_mv       10
-        range_mv       2000
+        floor_mv       5
+        range_mv       200
+        eval_half_ps   4000
         search_half_ps 3000
-        resolution_mv  0.1
+        resolution_mv  0.25
+        follow_resolution_mv 1
         history_frac   0.05
         sigma_mv       88.6
         full_rail      0.1

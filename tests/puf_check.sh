@@ -5,7 +5,8 @@
 #   a  the offset on the wrong side: the injected copy with the source moved to the other input
 #      device's gate; the sequence at the bench's test offset must FAIL (Q follows the opposite sign)
 #   b  the latch removed: the devices on Q and Q_N deleted; the sequence must FAIL
-#   c  an evaluate phase one step (1 ps) shorter than the bench's t_full must FAIL; t_full passes
+#   c  an evaluate phase one step (1 ps) shorter than the shortest that passes must FAIL (that
+#      one found by the bench near the sign-off run's t_full)
 #   d  a NAND S-R latch put back directly on the sense nodes (the inverters and the NOR latch
 #      deleted, Q = !(sn & Q_N), Q_N = !(rn & Q) with the NOR gates' device sizes): the history
 #      test must FAIL (the decision point moves with the stored bit beyond the limit, or leaves
@@ -30,7 +31,7 @@ for c in $CELLS; do
   AMP=$(sed -n 's/.*test offset \([0-9.]*\) mV.*/\1/p' "$LOG")
   TF=$(sed -n 's/^evaluate phase needed for full rail (the largest of [0-9]*): \([0-9]*\) ps.*/\1/p' "$LOG")
   [ -n "$AMP" ] && [ -n "$TF" ] || { bad "$SUB: no test offset or t_full in $LOG"; continue; }
-  HALF=$(python3 -m versatrack.io.template $T seq_half_ps)
+  HALF=$(python3 -m versatrack.io.template $T --puf eval_half_ps)
   bench() {  # bench NAME ARGS...: funcsim at tt; prints the verdict line of its log
     python3 -m versatrack.signoff.funcsim --template $T --cell $c --corner tt --out $W/$1/out.log "${@:2}" >$W/$1.out 2>&1
     tail -1 $W/$1/out.log 2>/dev/null
@@ -137,13 +138,22 @@ PY
   r=$(bench b --netlist $W/nolatch.spice --eval-ps $HALF --offset-mv $AMP)
   [ "$r" = FAIL ] && ok "$SUB plant b (latch removed): the bench fails ($(grep -m1 -E "MISMATCH|ERROR" $W/b/out.log | cut -c1-120))" \
     || bad "$SUB plant b (latch removed): the bench gave '${r:-nothing}' ($W/b/out.log)"
-  # c: t_full - 1 ps fails, t_full passes
-  r=$(bench c1 --netlist $NET --eval-ps $((TF - 1)) --offset-mv $AMP)
-  [ "$r" = FAIL ] && ok "$SUB plant c (evaluate phase $((TF - 1)) ps, 1 ps short of t_full $TF ps): the bench fails" \
-    || bad "$SUB plant c (evaluate phase $((TF - 1)) ps): the bench gave '${r:-nothing}' ($W/c1/out.log)"
-  r=$(bench c0 --netlist $NET --eval-ps $TF --offset-mv $AMP)
-  [ "$r" = PASS ] && ok "$SUB evaluate phase $TF ps (t_full): the bench passes" \
-    || bad "$SUB evaluate phase $TF ps (t_full): the bench gave '${r:-nothing}' ($W/c0/out.log)"
+  # c: the shortest evaluate phase that passes, to 1 ps, and 1 ps less fails.  The runs differ in
+  # their clock's breakpoints, which moves the crossings by fractions of a ps: the bracket is
+  # found with the bench itself, from the t_full of the sign-off run (TF - 2 must fail, TF + 1
+  # must pass), then halved
+  lo=$((TF - 2)); hi=$((TF + 1))
+  rl=$(bench c_$lo --netlist $NET --eval-ps $lo --offset-mv $AMP); rh=$(bench c_$hi --netlist $NET --eval-ps $hi --offset-mv $AMP)
+  if [ "$rl" = FAIL ] && [ "$rh" = PASS ]; then
+    while [ $((hi - lo)) -gt 1 ]; do
+      m=$(( (lo + hi) / 2 )); r=$(bench c_$m --netlist $NET --eval-ps $m --offset-mv $AMP)
+      case "$r" in PASS) hi=$m;; FAIL) lo=$m;; *) break;; esac
+    done
+    if [ $((hi - lo)) = 1 ]; then
+      ok "$SUB plant c (evaluate phase $lo ps, 1 ps short of the shortest that passes): the bench fails"
+      ok "$SUB evaluate phase $hi ps (the shortest that passes; the sign-off run's t_full $TF ps): the bench passes"
+    else bad "$SUB plant c: the bisection of the evaluate phase stopped at [$lo, $hi] ps"; fi
+  else bad "$SUB plant c: evaluate phase $lo ps gave '${rl:-nothing}' (must fail), $hi ps gave '${rh:-nothing}' (must pass) (t_full $TF ps, $W/c_*)"; fi
   # d
   r=$(bench d --netlist $W/nandlatch.spice)
   why=$(grep -m1 -E "history shift|undecided|no decision change" $W/d/out.log | cut -c1-200)

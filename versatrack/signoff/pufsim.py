@@ -17,9 +17,9 @@ VPWR-gated nfet with one terminal on xn whose other terminal is not yn (the leak
 and yn).  The copy's first lines name the device and the other input device.
 
 Stated values (templates/<T>.tcl `puf`): evals, multiple, floor_mv, range_mv, search_half_ps,
-resolution_mv, history_frac, sigma_mv, full_rail, tmax_ps.  The sequence runs at the clock of
-the rows' sequential bench (`seq_half_ps`: CLK low then high for that long each cycle, PWL
-edges 100 ps), the decision searches at half period search_half_ps, both at maximum time step
+resolution_mv, history_frac, sigma_mv, full_rail, tmax_ps, eval_half_ps.  The sequence runs
+with CLK low then high for eval_half_ps each cycle (PWL edges 100 ps), the decision searches
+at half period search_half_ps, both at maximum time step
 tmax_ps (a decision moves with the step: at the characterization's 100 ps a +5 mV offset was
 read as 0 by a cell whose decision point is +1.5 mV); 5 fF on each output; KLU left out of the
 decks (see header()).
@@ -31,14 +31,15 @@ INJ source):
     and resolves one evaluation at a test offset, so that only the latch's bit differs between
     the two; a bisection per preset, both presets in one deck each step, halves the bracket
     (+-range_mv at first) until it is at most resolution_mv wide
-    (a test evaluation decides by the sense node that fell when CLK starts to fall, sn: Q = 1;
-    near the decision point the amplifier resolves late: sn and rn within 2 % of VDD of each
-    other then is still metastable, and that offset is taken as the decision point,
-    +-resolution/2; the nodes are probed by their labels, sn and rn).  A preset whose decision does not change inside +-range_mv fails.  The history
+    (a test evaluation decides by the sense node that is lower when CLK starts to fall, sn:
+    Q = 1, resolved or still regenerating; sn and rn within UNDECIDED_V of each other then is
+    taken as the decision point, +-resolution/2; the nodes are probed by their labels, sn, rn).  A preset whose decision does not change inside +-range_mv fails.  The history
     shift |v(1) - v(0)| must be <= history_frac * sigma_mv.
- 2. The smallest followed offset a_min: the least magnitude that both presets follow in both
-    signs (max |v(p)| rounded up to the resolution).  The test offset is
-    max(multiple * a_min, floor_mv).
+ 2. The smallest followed offset a_min: the least magnitude a whose short sequence -a, +a, -a
+    at the sequence's clock ends every evaluation at full rail with Q equal to the sign (a
+    bisection over (0, range_mv] to follow_resolution_mv).  It holds what the decision point of
+    step 1 leaves out: the amplifier's trace of its last decision, which the alternating
+    sequence meets at every edge.  The test offset is max(multiple * a_min, floor_mv).
  3. The sequence: a first evaluation at -a (it sets the latch from its power-up state), then
     `evals` evaluations alternating +a, -a, +a, ...; at the end of every evaluate phase (the
     instant CLK starts to fall) Q and Q_N must be at full rail (within full_rail * VDD of the
@@ -47,7 +48,7 @@ INJ source):
     and Q_N is measured (the later of the two); the largest is the evaluate phase the cell needs
     (t_full, rounded up to 1 ps).
 With --eval-ps N the sequence alone runs with an evaluate phase of N ps (CLK low still
-seq_half_ps), at the test offset given by --offset-mv (tests/puf_check.sh: t_full passes,
+eval_half_ps), at the test offset given by --offset-mv (tests/puf_check.sh: t_full passes,
 t_full - 1 ps must fail).
 Exit through funcsim: PASS only when every step ran and met its limit.
 """
@@ -60,6 +61,10 @@ from versatrack.io.nets import Nets
 from versatrack.sim import batch
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+# a search's evaluation decides by the sign of rn - sn when CLK starts to fall, resolved or
+# still regenerating (at ss near the decision point both nodes were at 0.73 V, 2.7 mV apart,
+# after 1.5 ns); closer than this it is taken as the decision point
+UNDECIDED_V = 0.5e-3
 
 
 class PufError(Exception):
@@ -68,7 +73,8 @@ class PufError(Exception):
 
 def params(T):
     p = template.puf(T)
-    need = ("evals", "multiple", "floor_mv", "range_mv", "search_half_ps", "resolution_mv",
+    need = ("evals", "multiple", "floor_mv", "range_mv", "eval_half_ps", "search_half_ps", "resolution_mv",
+            "follow_resolution_mv",
             "history_frac", "sigma_mv", "full_rail", "tmax_ps")
     miss = [k for k in need if k not in p]
     if miss:
@@ -312,7 +318,7 @@ def flip_points(fs, a, injnet, sub, ports, vdd, temp, half, rundir, L, sense=("s
         for (pre, v), r in zip(tests, got):
             # the amplifier's decision: the sense node that fell (sn: Q = 1)
             q, qn, vsn, vrn = r[0]
-            if abs(vsn - vrn) < 0.02 * vdd:
+            if abs(vsn - vrn) < UNDECIDED_V:
                 # still metastable when CLK falls: this offset is the decision point itself
                 fs.log(L, "%s: preset %d, offset %+.4f mV: sn %.4f V, rn %.4f V still metastable when CLK falls: "
                        "taken as the decision point" % (tag, pre, v * 1e3, vsn, vrn))
@@ -346,6 +352,33 @@ def flip_points(fs, a, injnet, sub, ports, vdd, temp, half, rundir, L, sense=("s
     return br, dt
 
 
+def follow_min(fs, a, injnet, sub, ports, vdd, temp, half, rundir, L):
+    """The smallest offset magnitude a whose short alternating sequence -a, +a, -a (at half
+    period HALF, as the sequence) ends every evaluation at full rail with Q equal to the sign: a
+    bisection over (0, range_mv] to follow_resolution_mv (module doc, step 2).  Returns (a, s)."""
+    p = a.puf
+    R, res = p["range_mv"] * 1e-3, p["follow_resolution_mv"] * 1e-3
+    tmax = p["tmax_ps"] * 1e-12
+    dt = 0.0
+
+    def follows(tag, amp):
+        got, _, d1 = instances(fs, a, injnet, sub, ports, vdd, temp, [[-amp, amp, -amp]], half, half, tmax,
+                               tag, rundir)
+        return [bit(q, qn, vdd, p["full_rail"]) for q, qn in got[0]] == [0, 1, 0], d1
+    ok, dt = follows("follow_top", R)
+    if not ok:
+        raise PufError("the sequence -a, +a, -a is not followed at a = %g mV (range_mv)" % (R * 1e3))
+    lo, hi, k = 0.0, R, 0
+    while hi - lo > res * 1.0000001:
+        m = 0.5 * (lo + hi)
+        good, d1 = follows("follow%02d" % k, m)
+        dt += d1
+        lo, hi = (lo, m) if good else (m, hi)
+        k += 1
+    fs.log(L, "followed: the sequence -a, +a, -a at a = %.4f mV, not at %.4f mV (%d steps)" % (hi * 1e3, lo * 1e3, k))
+    return hi, dt
+
+
 def run(fs, a, ports, body, vdd, temp, rundir, L):
     """The bench (module doc); returns (ok, ngspice seconds)."""
     T = a.template
@@ -353,7 +386,7 @@ def run(fs, a, ports, body, vdd, temp, rundir, L):
     sub = a.sub
     if sorted(x for x in ports if x not in SUPPLIES) != ["CLK", "Q", "Q_N"]:
         raise PufError("pins %s: the bench drives CLK and reads Q and Q_N" % " ".join(ports))
-    half = float(template.value(T, "seq_half_ps")) * 1e-12
+    half = p["eval_half_ps"] * 1e-12
     if getattr(a, "injected", None):
         injnet = a.injected
         with open(injnet) as f:
@@ -379,12 +412,12 @@ def run(fs, a, ports, body, vdd, temp, rundir, L):
                (v0[0] * 1e3, v0[1] * 1e3, p["resolution_mv"], shift * 1e3, lim * 1e3, p["history_frac"],
                 p["sigma_mv"], "ok" if hok else "FAIL"))
         ok &= hok
-        res = p["resolution_mv"] * 1e-3
-        worst = max(max(abs(br[pre][0]), abs(br[pre][1])) for pre in (0, 1))
-        amin = math.ceil(worst / res - 1e-9) * res
+        amin, d1 = follow_min(fs, a, injnet, sub, ports, vdd, temp, half, rundir, L)
+        dt += d1
         amp = max(p["multiple"] * amin, p["floor_mv"] * 1e-3)
-        fs.log(L, "smallest followed offset %.4f mV (both presets, both signs); test offset %.4f mV "
-               "(max(%g x it, floor %g mV))" % (amin * 1e3, amp * 1e3, p["multiple"], p["floor_mv"]))
+        fs.log(L, "smallest followed offset %.4f mV (the sequence -a, +a, -a at full rail, to %g mV); test offset "
+               "%.4f mV (max(%g x it, floor %g mV))" % (amin * 1e3, p["follow_resolution_mv"], amp * 1e3,
+                                                      p["multiple"], p["floor_mv"]))
         high = half
     else:
         if a.offset_mv is None:
