@@ -22,28 +22,34 @@ and the model section <section>_mm (local mismatch on); copy k of seed S is the 
 every deck of that seed and in tt_mm, ss_mm, ff_mm alike.  Every copy has its own sources.
 Search in stages, one deck each, all of the same seed and copies: stage 0 ramps LO..HI (mV) by
 the first of --steps; stage i ramps each copy's bracket (the last 0 and the first 1 of stage
-i-1, both included) by the i-th step, so every copy checks that the deck repeated its draw (the
-ramp must start at 0 and end at 1).  A draw with no flip inside LO..HI is reported as such
-(its later stages hold the ramp end and must repeat its decision).  One more set of decks runs a
-single copy with the plain section (no mismatch): the schematic's own flip point.
+i-1) widened by MARGIN_MV (at least one step) on either side by the i-th step.  The ramp must
+start at 0 and end at 1 (the deck repeated the draw); the decisions at the bracket ends are
+compared with the stage before and the differing ones printed (repeat check).  A draw with no
+flip inside LO..HI is reported as such (its later stages hold the ramp end and must repeat its
+decision).  One more set of decks runs a single copy with the plain section (no mismatch):
+the schematic's own flip point.
 
 Each evaluation: CLK low for half a period (precharge; the offset changes just after the
 falling edge; sn and rn sampled just before the rising edge must be above PRE_OK * VDD), high
 for the other half; Q and Q_N sampled just before the falling edge: 1 where Q > 0.9 VDD and
-Q_N < 0.1 VDD, 0 the other way round, else X (unresolved: noted; up to MAX_X of them are
-allowed between the last 0 and the first 1, the flip point is then the midpoint of the 0 and
-the 1 around them).  The decision depends on the previous one by a few mV, so every counted
-evaluation follows a reset evaluation at LO (--prev 0: previous decision 0, the default) or at
-HI (--prev 1); the resets' decisions are checked.  Transient: the options of
-versatrack/sim/options.py without klu, with the template's maximum step (2 ps hd, 5 ps hv: a
-decision moves with the maximum step).
+Q_N < 0.1 VDD, 0 the other way round, else X.  Between the last 0 and the first 1 of a
+ramp up to MAX_X evaluations may be unresolved, or 0s and 1s where that span is at most
+JITTER_MV (a decision within about 2 mV of a flip point can differ between time-step
+histories); each such case is noted, and the flip point is the midpoint of that 0 and 1.
+The decision depends on the previous one by a few mV, so every counted evaluation follows a
+reset evaluation at LO (--prev 0: previous decision 0, the default) or at HI (--prev 1); the
+resets' decisions are checked.  Transient: the options of versatrack/sim/options.py without
+klu, with the template's maximum step (2 ps hd, 5 ps hv: a decision moves with the maximum
+step).
 
 Output: one line per draw (seed, copy, flip point in mV, each stage's decisions), the nominal
 flip point, order statistics (median, (q84 - q16)/2, IQR/1.349; no-flip draws counted at their
 side), the summary line
   pufmc vtr_<T>__pufsa_x1 <corner> draws N mean M mV sigma S mV (seed SEED)
-and CPU/wall time.  Decks and logs in a run folder under --out
-(<corner>_s<seed>_d<draws>_prev<p>[_split]), the printed lines in its pufmc.txt.
+and CPU/wall time.  A run folder under --out (<corner>_s<seed>_d<draws>_prev<p>[_split]) holds
+the printed lines (pufmc.txt) and a folder of decks and logs per seed (mm_s<seed>) and for
+the nominal copy.  A deck whose output does not show the kit's settings (ngbehavior=hsa from
+the .spiceinit) fails the run: without them the draws differ.
 Exit status 1 with the reason where a run fails (ngspice error, a draw without a flip inside
 LO..HI, a stage that did not repeat a decision or holds no single 0 -> 1 flip, an incomplete
 precharge, an unparsed value), 2 on a usage error."""
@@ -75,7 +81,11 @@ SAMPLE = 20e-12       # samples this long before the next CLK edge starts
 CLOAD = 5e-15         # on Q and Q_N
 PRE_OK = 0.98         # precharge: sn and rn above this fraction of VDD
 HI, LO = 0.9, 0.1     # a resolved decision
-MAX_X = 2             # unresolved evaluations allowed between the last 0 and the first 1
+MARGIN_MV = 3         # stages after the first ramp their bracket widened by this much (at least
+                      # one step) on either side: a decision within about 2 mV of a flip point
+                      # can differ between decks (the time steps follow every copy)
+MAX_X = 2             # evaluations allowed between the last 0 and the first 1: unresolved ones,
+JITTER_MV = 3         # or 0s and 1s where the last 0 and the first 1 are at most this far apart
 
 
 class Fail(Exception):
@@ -190,10 +200,15 @@ class Group:
         b = self.b
         tag = "%s_%s" % (self.tag, kind)
         levels = [[x for l in ls for x in (rl, l)] for ls, rl in zip(counted, reset)]
-        r = batch.run(b.folder, tag, self.deck(kind, levels), slots=b.slots)
+        # one folder per group: batch.run rewrites the folder's .spiceinit, and an ngspice
+        # starting while another run of the same folder rewrites it can read it empty
+        r = batch.run(os.path.join(b.folder, self.tag), tag, self.deck(kind, levels), slots=b.slots)
         self.runs.append((tag, r))
         if r.failed():
             raise Fail("ngspice %s (rc %d): %s (see %s)" % (tag, r.rc, r.error() or "exit status", r.log))
+        if not re.search(r"(?m)^Note: Compatibility modes selected: hs\b", r.out):
+            raise Fail("ngspice %s did not take the kit's settings (.spiceinit: ngbehavior=hsa) (see %s)" %
+                       (tag, r.log))
         v = batch.meas(r.out)
         dec, res, pre = [], [], None
         for k in range(self.copies):
@@ -221,6 +236,21 @@ class Group:
             dec.append(s[1::2])
         return dec, res, pre
 
+    def transition(self, s, levels, k, st):
+        """(index of the last 0, index of the first 1) of decisions S at LEVELS: 0s, at most
+        MAX_X evaluations between (unresolved ones, or 0s and 1s within JITTER_MV), then 1s;
+        None where S is not so.  Anything between is noted."""
+        m = re.fullmatch(r"(0+)([01X]{0,%d}?)(1+)" % MAX_X, s)
+        if not m:
+            return None
+        i, j = len(m.group(1)) - 1, len(m.group(1)) + len(m.group(2))
+        if m.group(2):
+            if m.group(2).strip("X") and levels[j] - levels[i] > JITTER_MV + 1e-9:
+                return None
+            self.b.note("seed %d copy %d (%s) stage %d: decisions %s between %+g and %+g mV" %
+                        (self.seed, k + 1, self.section, st, m.group(2), levels[i], levels[j]))
+        return i, j
+
     def search(self, lo, hi, steps, prev):
         """[(copy, flip mV or None, verdict, [decisions per stage])] of every copy, and the
         lowest precharge.  Stage 0 ramps LO..HI by STEPS[0]; stage i ramps each copy's bracket
@@ -235,10 +265,9 @@ class Group:
         dec, res, pre = self.evaluate("stage0", [ramp] * self.copies, [rl] * self.copies)
         kinds, hist = [], [[d] for d in dec]
         for k, s in enumerate(dec):
-            m = re.fullmatch(r"(0+)(X{0,%d})(1+)" % MAX_X, s)
-            if m:
-                i, j = len(m.group(1)), len(m.group(1)) + len(m.group(2))
-                kinds.append(["flip", ramp[i - 1], ramp[j]])
+            ij = self.transition(s, ramp, k, 0)
+            if ij:
+                kinds.append(["flip", ramp[ij[0]], ramp[ij[1]]])
             elif s == "0" * len(s):
                 kinds.append(["above", hi, hi])
             elif s == "1" * len(s):
@@ -247,9 +276,18 @@ class Group:
                 raise Fail("seed %d copy %d (%s): stage 0 decisions %s over %+g..%+g mV step %g: "
                            "not one 0 -> 1 flip" % (self.seed, k + 1, self.section, s, lo, hi, steps[0]))
         resets = [[r] for r in res]
+        self.repeats = []          # (copy, stage, level, decision of the stage before, decision now)
         for st, step in enumerate(steps[1:], 1):
-            n = max(int(round((z - a) / step)) + 1 for _, a, z in kinds)
-            levels = [[min(a + j * step, z) for j in range(n)] for _, a, z in kinds]
+            mg = step * max(1, math.ceil(MARGIN_MV / step - 1e-9))
+            ramps = []
+            for kind, a, z in kinds:
+                if kind == "flip":
+                    n = int(round((z - a + 2 * mg) / step)) + 1
+                    ramps.append([a - mg + j * step for j in range(n)])
+                else:
+                    ramps.append([a])
+            n = max(len(r) for r in ramps)
+            levels = [r + [r[-1]] * (n - len(r)) for r in ramps]
             dec, res, p = self.evaluate("stage%d" % st, levels, [rl] * self.copies)
             pre = min(pre, p)
             for k, s in enumerate(dec):
@@ -262,15 +300,18 @@ class Group:
                         raise Fail("seed %d copy %d (%s): stage %d deck did not repeat the decision %s at "
                                    "%+g mV: %s" % (self.seed, k + 1, self.section, st, want, a, s))
                     continue
+                for lv, want in ((a, "0"), (z, "1")):
+                    got = s[min(range(len(levels[k])), key=lambda e: abs(levels[k][e] - lv))]
+                    self.repeats.append((k + 1, st, lv, want, got))
                 if s[0] != "0" or s[-1] != "1":
-                    raise Fail("seed %d copy %d (%s): stage %d deck did not repeat the decisions at the "
-                               "bracket ends %+g / %+g mV: %s" % (self.seed, k + 1, self.section, st, a, z, s))
-                m = re.fullmatch(r"(0+)(X{0,%d})(1+)" % MAX_X, s)
-                if not m:
+                    raise Fail("seed %d copy %d (%s): stage %d deck did not repeat the draw within %g mV of the "
+                               "bracket %+g..%+g mV: %s over %+g..%+g mV" %
+                               (self.seed, k + 1, self.section, st, mg, a, z, s, a - mg, z + mg))
+                ij = self.transition(s, levels[k], k, st)
+                if not ij:
                     raise Fail("seed %d copy %d (%s): stage %d decisions %s over %+g..%+g mV: not one 0 -> 1 "
-                               "flip" % (self.seed, k + 1, self.section, st, s, a, z))
-                i, j = len(m.group(1)), len(m.group(1)) + len(m.group(2))
-                kinds[k][1:] = [levels[k][i - 1], levels[k][j]]
+                               "flip" % (self.seed, k + 1, self.section, st, s, a - mg, z + mg))
+                kinds[k][1:] = [levels[k][ij[0]], levels[k][ij[1]]]
         out = []
         for k, (kind, a, z) in enumerate(kinds):
             want = {"flip": str(prev), "above": "0", "below": "1"}[kind]
@@ -364,6 +405,7 @@ def main(argv=None):
              "split": "offset V split by sign: V < 0 lowers XMN3's gate (x side) to VPWR + V, V > 0 lowers "
                       "XMN4's gate (y side) to VPWR - V"}[a.inject] +
             "; flip point = offset where Q goes 0 -> 1")
+        os.makedirs(b.folder, exist_ok=True)
         say("run folder %s" % b.folder)
         groups, n, g = [], a.draws, 0
         while n > 0:
@@ -406,6 +448,11 @@ def main(argv=None):
                 errs.append("nominal: no flip inside the ramp (Q = %s throughout)" % ("0" if how == "above" else "1"))
             else:
                 say("nominal (section %s, no mismatch) flip %+.1f mV  (decisions %s)" % (a.corner, fn, " / ".join(hist)))
+        rep = [(gr.tag, c, st, lv, w, g) for gr in [nominal] + groups if gr in res for c, st, lv, w, g in gr.repeats]
+        diff = [x for x in rep if x[4] != x[5]]
+        say("repeat check: the decisions at the bracket ends of the stage before repeated in %d of %d cases%s" %
+            (len(rep) - len(diff), len(rep), "".join("; %s copy %d stage %d at %+g mV: %s, before %s" %
+                                                      (t, c, st, lv, g, w) for t, c, st, lv, w, g in diff)))
         done = [gr for gr in [nominal] + groups if gr in res]
         if done:
             say("precharge: lowest sn/rn before a rising CLK edge %.4f V (VDD %g V)" %
@@ -445,9 +492,10 @@ def main(argv=None):
 
         def chi2(z):      # chi-square quantile (Wilson-Hilferty)
             return k * (1 - 2 / (9 * k) + z * math.sqrt(2 / (9 * k))) ** 3
-        say("min %+.1f max %+.1f mV; sigma 95%% interval %.1f..%.1f mV (chi-square, %d degrees of freedom); "
-            "flip resolution %g mV" % (min(vals), max(vals), sd * math.sqrt(k / chi2(1.96)),
-                                       sd * math.sqrt(k / chi2(-1.96)), k, steps[-1]))
+        lo95, hi95 = chi2(1.96), chi2(-1.96)
+        ci = ("%.1f..%.1f mV" % (sd * math.sqrt(k / lo95), sd * math.sqrt(k / hi95))) if hi95 > 0 else "n/a"
+        say("min %+.1f max %+.1f mV; sigma 95%% interval %s (chi-square, %d degrees of freedom); "
+            "flip resolution %g mV" % (min(vals), max(vals), ci, k, steps[-1]))
         extra = ("" if a.prev == 0 else ", previous decision 1") + ("" if a.inject == "x" else ", inject split")
         say("pufmc %s %s draws %d mean %.1f mV sigma %.1f mV (seed %d%s)" %
             (b.sub, a.corner, N, mean, sd, a.seed, extra))

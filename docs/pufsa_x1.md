@@ -1,0 +1,78 @@
+# pufsa_x1: an identity bit from the sense amplifier
+
+The cell (source `cells/pufsa_x1.tcl`, schematics `schematics/<T>/vtr_<T>__pufsa_x1.cdl`,
+model `models/pufsa_x1.v`) is the sense amplifier of the SAFFs (the fragment
+`cells/frag/senseamp.tcl`, docs/format.md "Fragments") with both input gates on VPWR: while
+CLK is low the sense nodes sn and rn are precharged; a rising CLK resolves them by device
+mismatch alone. s = !sn and r = !rn (two inverters) set and reset a NOR S-R latch that holds
+the bit while CLK is low. Q = 1 when sn falls. Pins CLK, Q, Q_N, VPWR, VGND, VPB, VNB.
+
+## The latch does not remember
+
+A NAND S-R latch sitting on sn/rn (saffnand_x1's) loads the side that must flip it with a
+conducting stack and its Miller kick, so the decision point moves with the stored bit. Here
+sn and rn drive only the two inverters, whose gates hold the same charge whatever bit is
+stored (s = r = 0 while CLK is low). The bench measures the decision point with the latch
+preset to 0 and to 1 (below); the planted copy with a NAND latch put back on the sense nodes
+moves it by 120 mV (hd, the first layout) and 390 mV (hv) and fails (`tests/puf_check.sh`).
+
+## Balanced sense nodes
+
+The first drawing ran rn's met1 under the clock's met1 (rn 0.35 fF more coupling to CLK than
+sn): its systematic offset was -345 mV (hd) and -927 mV (hv, 10 sigma), a cell that reads 1
+almost always. Adding 0.35 fF between sn and CLK to that extracted netlist moved the
+decision point to -78 mV; with 0.38 fF more on xn and 0.25 fF on sn to ground, to +3 mV. The
+drawing now keeps both sense nodes off the clock: the clock reaches the precharge gates on t2
+through the slot kc, rn runs on t4 (the fragment's parameter `rn_at` puts MN1's gate contact on
+t5). Extracted (R+C), sum of the capacitances on each node (`build/<T>/pex`):
+
+| | sn | rn | of which to CLK, sn / rn |
+|---|---|---|---|
+| hd | 2.710 fF | 2.744 fF | 0.511 / 0.401 fF |
+| hv | 4.075 fF | 4.143 fF | 0.680 / 0.545 fF |
+
+## The bench (versatrack/signoff/pufsim.py, in `make signoff` as sim_tt/sim_ss)
+
+An input-referred offset is injected as a series voltage source on the gate of the sn side's
+input device (found from the netlist's connections), the sign the bit must follow. What the
+bench runs and its stated values are in the module's documentation and `templates/<T>.tcl`
+`puf`. Figures of `python3 -m versatrack.signoff.funcsim --template T --cell pufsa_x1
+--netlist build/T/pex/vtr_T__pufsa_x1.spice --corner C` at c3a59d3 (the code and templates of
+that commit, the layout of 6264cac):
+
+| | hd tt | hd ss | hv tt | hv ss |
+|---|---|---|---|---|
+| decision point, latch preset 0 / 1 (mV) | +1.46 / +1.66 | +9.28 / +9.28 | -13.38 / -11.04 | -5.76 / -3.81 |
+| shift with the stored bit (mV; limit 0.05 sigma) | 0.20 (13.5) | 0.00 (13.5) | 2.34 (4.43) | 1.95 (4.43) |
+| smallest offset the sequence -a, +a, -a follows (mV) | 11.7 | 24.2 | 14.1 | 13.3 |
+| test offset, 1.25 x it (mV) | 14.6 | 30.3 | 17.6 | 16.6 |
+| clock-to-Q rise / fall, 5 fF (ps) | 911 / 498 | 1659 / 820 | 1374 / 956 | 2127 / 1360 |
+| evaluate phase for full rail of Q and Q_N (ps, of 2500 / 4000) | 1185 | 2017 | 1725 | 2582 |
+
+The smallest followed offset is larger than the decision point: the amplifier keeps a trace
+of its last decision (about 10 mV at hd tt, 15 mV at hd ss), which the alternating sequence
+meets at every edge and the preset search leaves out. The clock-to-Q rise is slow (Q rises only
+after Q_N has fallen through the second NOR gate, whose pfets are in series).
+
+## First offset-sigma estimate (python3 -m versatrack.char.pufmc, schematic, tt_mm)
+
+32 seeded draws per template (seeds 1 and 2, 16 copies each), the flip point of each draw by
+the same injection: hv mean -0.0 mV, sigma 88.6 mV; hd: 9 of 32 draws flip beyond +1500 mV
+(raising a gate already at VPWR is a weak lever), so the spread is read from the lower half
+(median +68 mV, lower quartile -112 mV: about 270 mV). The nominal schematic flips at -0.5 mV
+(hd) and +0.5 mV (hv). These are the `sigma_mv` of the templates. The systematic offsets of
+the drawn cells are 0.006 sigma (hd tt) and 0.14 sigma (hv tt); the latter is a row of the
+unmet list (limit 0.1 sigma). reports/pufsa_offset_mc.md has the runs.
+
+## Planted faults (tests/puf_check.sh, in the gate for both templates)
+
+Patched copies, each headed as a deliberate test fault: (a) the offset source on the other
+input device's gate (Q follows the opposite sign); (b) the latch's devices removed; (c) an
+evaluate phase 1 ps shorter than the shortest that passes (found with the bench from the
+sign-off run's figure); (d) a NAND S-R latch on the sense nodes (the history test fails).
+
+## Not built yet (rows of the unmet list)
+
+Its Liberty, the library LEF entry, Verilog view, CDL view and datasheet (the characterizer has
+no path for a cell whose bit is decided by mismatch yet), and so its place in the blocks; its
+width on hd, 26 sites against dfxtp_1's 16.
