@@ -114,11 +114,9 @@ MAGIC_DERIVED = $(shell sed -n 's/^[[:space:]]*magic_derived {\(.*\)}.*/\1/p' te
 # [tap][X][tap], arr_L every pair in both orientations in three rows mirrored across shared
 # rails, mix_<lib> own cells in six rows of shuffled orders (seed ARR_SEED)
 ARRSTAMP := $(B)/arrgds/.built
-# cells without views (VCELLS) are placed by the LEF their build wrote
-NOVIEW_LEF := $(patsubst %,$(B)/lef/$(LIB)__%.lef,$(filter-out $(VCELLS),$(CELLS)))
 $(ARRSTAMP): $(GDS) views/$(T)/$(LIB).lef signoff/plainarr.py
 	@rm -rf $(B)/arrgds; mkdir -p $(B)/arrgds $(B)/log
-	@klayout -b -r signoff/plainarr.py -rd lef="$(abspath views/$(T)/$(LIB).lef) $(abspath $(NOVIEW_LEF)) $(filter %.lef,$(ARR_KITVIEWS))" \
+	@klayout -b -r signoff/plainarr.py -rd lef="$(abspath views/$(T)/$(LIB).lef) $(filter %.lef,$(ARR_KITVIEWS))" \
 	  -rd gds="$(abspath $(GDS)) $(filter %.gds,$(ARR_KITVIEWS))" -rd cells="$(CELLS:%=$(LIB)__%)" \
 	  -rd kit="$(filter-out none,$(KIT_NEIGHBOURS_$(T)))" -rd tap=$(LIB)__tap -rd height=$(ARR_H) -rd pitch=$(ARR_TAPPITCH) \
 	  -rd apart="$(ARR_APART_$(T):%=$(LIB)__%)" -rd seed=$(ARR_SEED) -rd out=$(abspath $(B)/arrgds) > $(B)/log/plainarr.log 2>&1 \

@@ -20,7 +20,7 @@ for t in $TEMPLATES; do
     if [[ "$built" != *" $c "* ]]; then row "cell $c on $t" "built from its source, signed off, with views" "not built"
     elif [[ "$have" != *" $c "* ]]; then
       # built and signed off (DRC, LVS, its bench on the extracted netlist), no views yet
-      row "views of $c on $t" "LEF library, Liberty at every corner, Verilog, CDL, datasheet, checked by the independent bench" "not written (kind $(python3 -m versatrack.io.template $t --field $c kind 2>/dev/null || echo unknown) has no characterization)"
+      row "views of $c on $t" "Liberty at every corner, Verilog, CDL, datasheet, checked by the independent bench" "not written (kind $(python3 -m versatrack.io.template $t --field $c kind 2>/dev/null || echo unknown) has no characterization)"
     fi
   done
   for k in $CORN; do

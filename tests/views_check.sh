@@ -62,10 +62,12 @@ for c in $CELLS; do
 done
 
 # ---- LEF: content and pin rectangles on their own layout shapes (from the GDS / .mag)
+# the LEF library holds every cell (make build-cells), the other views those with views
+LCELLS=$(make -s --no-print-directory T=$T build-cells)
 macs=$(python3 -m versatrack.io.lef $V/$LIB.lef macros)      # one line per macro: name and CLASS
-n=$(echo "$macs" | grep -c .); want=$(echo $CELLS | wc -w)
+n=$(echo "$macs" | grep -c .); want=$(echo $LCELLS | wc -w)
 [ "$n" = "$want" ] && ok "LEF has $n macros" || bad "LEF has $n macros, want $want"
-for c in $CELLS; do
+for c in $LCELLS; do
   cls=$(echo "$macs" | awk -v m="${LIB}__$c" '$1==m{$1=""; print "CLASS" $0 " ;"}')
   # the class its source declares (cells/<c>.tcl -class, through templates/<T>.tcl's export)
   case $(python3 -m versatrack.io.template $T --field $c class) in welltap) want="CLASS CORE WELLTAP ;";;

@@ -73,6 +73,6 @@ sign-off run's figure); (d) a NAND S-R latch on the sense nodes (the history tes
 
 ## Not built yet (rows of the unmet list)
 
-Its Liberty, the library LEF entry, Verilog view, CDL view and datasheet (the characterizer has
-no path for a cell whose bit is decided by mismatch yet), and so its place in the blocks; its
-width on hd, 26 sites against dfxtp_1's 16.
+Its Liberty, Verilog view, CDL view and datasheet (the characterizer has no path for a cell
+whose bit is decided by mismatch yet), and so its place in the blocks; its width on hd, 26
+sites against dfxtp_1's 16. The library LEF (`views/<T>/vtr_<T>.lef`) holds it.
