@@ -50,7 +50,8 @@ INJ source):
 With --eval-ps N the sequence alone runs with an evaluate phase of N ps (CLK low still
 eval_half_ps), at the test offset given by --offset-mv (tests/puf_check.sh: t_full passes,
 t_full - 1 ps must fail).
-Exit through funcsim: PASS only when every step ran and met its limit.
+Exit through funcsim: PASS only when every step ran and met its limit; a failed history test
+ends the run there (FAIL).
 """
 import math
 import os
@@ -412,6 +413,9 @@ def run(fs, a, ports, body, vdd, temp, rundir, L):
                (v0[0] * 1e3, v0[1] * 1e3, p["resolution_mv"], shift * 1e3, lim * 1e3, p["history_frac"],
                 p["sigma_mv"], "ok" if hok else "FAIL"))
         ok &= hok
+        if not hok:
+            fs.log(L, "the latch remembers: the bench stops here (FAIL); steps 2 and 3 not run")
+            return False, dt
         amin, d1 = follow_min(fs, a, injnet, sub, ports, vdd, temp, half, rundir, L)
         dt += d1
         amp = max(p["multiple"] * amin, p["floor_mv"] * 1e-3)
