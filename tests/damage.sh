@@ -9,6 +9,9 @@ ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
 export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 T=${T:-hd}; LIB=vtr_$T
 SEED=${DAMAGE_SEED:-1}      # fixed default; another value picks other cells
+# a decimal number whatever its leading zeros (008 is 8, not a bad octal number)
+[[ "$SEED" =~ ^[0-9]+$ ]] || { echo "FAIL  DAMAGE_SEED must be a decimal number, got '$SEED'"; echo "0 passed, 1 failed"; exit 1; }
+SEED=$((10#$SEED))
 echo "damage seed $SEED (DAMAGE_SEED=$SEED tests/damage.sh reproduces this run)"
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 D=build/damage/$T; rm -rf "$D" build/d1 build/d2 build/d3 build/d3a build/d7; mkdir -p "$D"

@@ -6,7 +6,7 @@
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
 export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
-C2Q_MAX_PS=${C2Q_MAX_PS:-1000}     # sanity bound on clock-to-Q at tt with two inverters
+C2Q_MAX_PS=1000     # sanity bound on clock-to-Q at tt with two inverters (fixed: not read from the environment)
 P=0; F=0
 ok()  { echo "PASS  $*"; P=$((P+1)); }
 bad() { echo "FAIL  $*"; F=$((F+1)); }
