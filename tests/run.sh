@@ -86,6 +86,8 @@ for c in $CELLS; do
 done
 # the identity cells' offset-injection bench (sim_tt/sim_ss above) meets its planted faults
 suite "identity cells' planted faults $T (tests/puf_check.sh)" tests/puf_check.sh $T
+# LVS alone at its tolerance on every cell: W and L 1.1 % off fail, 0.9 % pass, two ports swapped fail
+suite "LVS plants $T (tests/lvs_plants.sh)" tests/lvs_plants.sh $T
 # mixed rows (signoff/plainarr.py mix_<lib>): own cells meet other cells across both rails.
 # The kit deck must be clean; Magic's boxes of rules on layers it derives itself
 # (templates/<T>.tcl magic_derived: hv HVNTM) are a row of the unmet list, any other fails.
