@@ -129,9 +129,10 @@ set ::vtr::tpl::T {
     # The sense nodes are balanced when the extracted cell's systematic offset (its mean
     # decision point) is within bias_frac x sigma_mv (tests/puf_check.sh; else a row).
     # sigma_mv (hd): 32 seeded draws of tt_mm on the schematic (python3 -m versatrack.char.pufmc
-    # --template hd --corner tt --draws 32 --seed 1): 9 of them flip beyond +1500 mV (a gate above
-    # VPWR is a weak lever), so the spread is read from the lower half: median +68 mV, lower
-    # quartile -112 mV, (68 + 112) / 0.674 = 267 mV, rounded to 270.
+    # --template hd --corner tt --draws 32 --seed 1 --inject split): sigma 316.5 mV (95 %
+    # 253.8..421.0); split lowers the other input's gate for a positive offset, because raising
+    # one above VPWR is a weak lever (with it 9 of the 32 draws never flipped); the bench's own
+    # injection agrees with split where both flip on the negative side (reports/pufsa_offset_mc.md).
     puf {
         evals          8
         multiple       1.25
@@ -142,7 +143,7 @@ set ::vtr::tpl::T {
         resolution_mv  0.25
         follow_resolution_mv 1
         history_frac   0.05
-        sigma_mv       270
+        sigma_mv       316.5
         full_rail      0.1
         bias_frac      0.1
         tmax_ps        2

@@ -173,7 +173,8 @@ set ::vtr::tpl::T {
     # The sense nodes are balanced when the extracted cell's systematic offset (its mean
     # decision point) is within bias_frac x sigma_mv (tests/puf_check.sh; else a row).
     # sigma_mv (hv): 32 seeded draws of tt_mm on the schematic (python3 -m versatrack.char.pufmc
-    # --template hv --corner tt --draws 32 --seed 1): mean -0.0 mV, sigma 88.6 mV.
+    # --template hv --corner tt --draws 32 --seed 1): mean -0.0 mV, sigma 88.6 mV (95 %
+    # 71.0..117.8; reports/pufsa_offset_mc.md).
     puf {
         evals          8
         multiple       1.25

@@ -5,7 +5,7 @@ versatrack.sim.batch).
 Usage:
   python3 -m versatrack.char.pufmc --template hd --corner tt --draws 32 --seed 1 \
       --out build/hd/pufmc [--copies 16] [--jobs 3] [--ramp LO HI] [--steps 100,10,1]
-      [--prev 0|1] [--inject x|split]
+      [--prev 0|1] [--inject x|split] [--period NS]
 
 The cell: schematics/<T>/vtr_<T>__pufsa_x1.cdl.  A copy of its subcircuit gets one more port,
 INJ, and XMN3's gate (the `x` side input, on VPWR in the cell) becomes node inj_g with
@@ -38,7 +38,8 @@ JITTER_MV (a decision within about 2 mV of a flip point can differ between time-
 histories); each such case is noted, and the flip point is the midpoint of that 0 and 1.
 The decision depends on the previous one by a few mV, so every counted evaluation follows a
 reset evaluation at LO (--prev 0: previous decision 0, the default) or at HI (--prev 1); the
-resets' decisions are checked.  Transient: the options of versatrack/sim/options.py without
+resets' decisions are checked, except each deck's first, which follows the operating point
+(Q = 0) and not an evaluation.  Transient: the options of versatrack/sim/options.py without
 klu, with the template's maximum step (2 ps hd, 5 ps hv: a decision moves with the maximum
 step).
 
@@ -315,7 +316,7 @@ class Group:
         out = []
         for k, (kind, a, z) in enumerate(kinds):
             want = {"flip": str(prev), "above": "0", "below": "1"}[kind]
-            bad = [r for r in resets[k] if r != want * len(r)]
+            bad = [r for r in resets[k] if r[1:] != want * (len(r) - 1)]
             if bad:
                 raise Fail("seed %d copy %d (%s): the reset evaluations at %+g mV did not all decide %s: %s" %
                            (self.seed, k + 1, self.section, rl, want, " / ".join(resets[k])))
@@ -340,7 +341,7 @@ class Bench:
         for p in ("CLK", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"):
             if p not in self.ports:
                 raise Fail("%s: no port %s (ports %s)" % (self.netlist, p, " ".join(self.ports)))
-        self.period = BENCH[self.T]["period"]
+        self.period = a.period * 1e-9 if a.period else BENCH[self.T]["period"]
         self.tmax = BENCH[self.T]["tmax"]
         self.slots = batch.Slots(a.jobs)
         self.notes = []
@@ -365,6 +366,7 @@ def main(argv=None):
                                     "next (default: hd 100,10,1, hv 50,5,1)")
     ap.add_argument("--prev", type=int, choices=(0, 1), default=0,
                     help="decision before every counted evaluation: 0 (reset at LO, default) or 1 (at HI)")
+    ap.add_argument("--period", type=float, help="CLK period in ns, half low, half high (default: hd 2, hv 4)")
     ap.add_argument("--inject", choices=("x", "split"), default="x",
                     help="x: series source on XMN3's gate (default); split: a negative offset lowers "
                          "XMN3's gate, a positive one XMN4's")
@@ -379,7 +381,7 @@ def main(argv=None):
 
     def multiple(x, y):
         return abs(x / y - round(x / y)) < 1e-9
-    if a.draws < 2 or a.copies < 1 or hi <= lo or any(x <= 0 for x in steps) or \
+    if a.draws < 2 or a.copies < 1 or (a.period is not None and a.period <= 0) or hi <= lo or any(x <= 0 for x in steps) or \
             not multiple(hi - lo, steps[0]) or any(not multiple(x, y) for x, y in zip(steps, steps[1:])):
         ap.error("need draws >= 2, copies >= 1, LO < HI, HI - LO a multiple of the first step and each step "
                  "a multiple of the next")
@@ -392,8 +394,9 @@ def main(argv=None):
 
     try:
         b = Bench(a)
-        b.folder = os.path.abspath(os.path.join(a.out, "%s_s%d_d%d_prev%d%s" % (a.corner, a.seed, a.draws, a.prev,
-                                                                  "" if a.inject == "x" else "_split")))
+        b.folder = os.path.abspath(os.path.join(a.out, "%s_s%d_d%d_prev%d%s%s" % (
+            a.corner, a.seed, a.draws, a.prev, "" if a.inject == "x" else "_split",
+            "_p%gns" % a.period if a.period else "")))
         say("pufmc %s corner %s (VDD %g V, %g C) section %s_mm, nominal %s; %s" %
             (b.sub, a.corner, b.vdd, b.temp, a.corner, a.corner, os.path.relpath(b.netlist, REPO)))
         say("bench: CLK period %g ns (half low: precharge, half high: evaluate), edges %g ps, tran max step %g ps, "

@@ -78,8 +78,20 @@ class Run:
 
 def run(folder, tag, text, slots=None):
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
+    # the .spiceinit is replaced whole (a temporary file renamed onto it), never rewritten in
+    # place: an ngspice of another thread in the same folder could start on a truncated file
+    # and run without ngbehavior=hsa (seen with the Monte Carlo bench, versatrack/char/pufmc.py)
+    init = os.path.join(folder, ".spiceinit")
+    try:
+        with open(init) as f:
+            same = f.read() == SPICEINIT
+    except OSError:
+        same = False
+    if not same:
+        fd, tmp = tempfile.mkstemp(dir=folder, prefix=".spiceinit.")
+        with os.fdopen(fd, "w") as f:
+            f.write(SPICEINIT)
+        os.replace(tmp, init)
     with open(os.path.join(folder, tag + ".sp"), "w") as f:
         f.write(text)
     with (slots.take() if slots else contextlib.nullcontext()), tempfile.TemporaryFile() as so, tempfile.TemporaryFile() as se:

@@ -14,7 +14,8 @@ conducting stack and its Miller kick, so the decision point moves with the store
 sn and rn drive only the two inverters, whose gates hold the same charge whatever bit is
 stored (s = r = 0 while CLK is low). The bench measures the decision point with the latch
 preset to 0 and to 1 (below); the planted copy with a NAND latch put back on the sense nodes
-moves it by 120 mV (hd, the first layout) and 390 mV (hv) and fails (`tests/puf_check.sh`).
+moves it by 194 mV (hd) and beyond the search's +-200 mV (hv), and fails (`tests/puf_check.sh`,
+in the gate at bc86db2).
 
 ## Balanced sense nodes
 
@@ -37,13 +38,13 @@ An input-referred offset is injected as a series voltage source on the gate of t
 input device (found from the netlist's connections), the sign the bit must follow. What the
 bench runs and its stated values are in the module's documentation and `templates/<T>.tcl`
 `puf`. Figures of `python3 -m versatrack.signoff.funcsim --template T --cell pufsa_x1
---netlist build/T/pex/vtr_T__pufsa_x1.spice --corner C` at c3a59d3 (the code and templates of
-that commit, the layout of 6264cac):
+--netlist build/T/pex/vtr_T__pufsa_x1.spice --corner C` at c3a59d3, the same in the gate at
+bc86db2 (the layout of 6264cac):
 
 | | hd tt | hd ss | hv tt | hv ss |
 |---|---|---|---|---|
 | decision point, latch preset 0 / 1 (mV) | +1.46 / +1.66 | +9.28 / +9.28 | -13.38 / -11.04 | -5.76 / -3.81 |
-| shift with the stored bit (mV; limit 0.05 sigma) | 0.20 (13.5) | 0.00 (13.5) | 2.34 (4.43) | 1.95 (4.43) |
+| shift with the stored bit (mV; limit 0.05 sigma: hd 15.8, hv 4.43) | 0.20 | 0.00 | 2.34 | 1.95 |
 | smallest offset the sequence -a, +a, -a follows (mV) | 11.7 | 24.2 | 14.1 | 13.3 |
 | test offset, 1.25 x it (mV) | 14.6 | 30.3 | 17.6 | 16.6 |
 | clock-to-Q rise / fall, 5 fF (ps) | 911 / 498 | 1659 / 820 | 1374 / 956 | 2127 / 1360 |
@@ -57,12 +58,14 @@ after Q_N has fallen through the second NOR gate, whose pfets are in series).
 ## First offset-sigma estimate (python3 -m versatrack.char.pufmc, schematic, tt_mm)
 
 32 seeded draws per template (seeds 1 and 2, 16 copies each), the flip point of each draw by
-the same injection: hv mean -0.0 mV, sigma 88.6 mV; hd: 9 of 32 draws flip beyond +1500 mV
-(raising a gate already at VPWR is a weak lever), so the spread is read from the lower half
-(median +68 mV, lower quartile -112 mV: about 270 mV). The nominal schematic flips at -0.5 mV
-(hd) and +0.5 mV (hv). These are the `sigma_mv` of the templates. The systematic offsets of
-the drawn cells are 0.006 sigma (hd tt) and 0.14 sigma (hv tt); the latter is a row of the
-unmet list (limit 0.1 sigma). reports/pufsa_offset_mc.md has the runs.
+the same kind of injection: hd sigma 316.5 mV (95 % 254..421; a positive offset lowers the
+other input's gate, because raising one above VPWR is a weak lever: that way 9 of the 32 draws
+never flipped), hv sigma 88.6 mV (95 % 71..118); at ss 97.3 mV (hv), and on hd one of 32 draws
+did not flip. The nominal schematic flips at -0.5 mV (hd) and +0.5 mV (hv). A previous
+decision of 1 raises a draw's flip point by about 5 mV (hv) and 1 mV (hd). These sigmas are the
+templates' `sigma_mv`. reports/pufsa_offset_mc.md has the runs, the draws and what they showed.
+The systematic offsets of the drawn cells at tt are 0.005 sigma (hd, +1.6 mV) and 0.14 sigma
+(hv, -12.2 mV); the latter is a row of the unmet list (limit 0.1 sigma).
 
 ## Planted faults (tests/puf_check.sh, in the gate for both templates)
 
