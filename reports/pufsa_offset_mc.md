@@ -4,8 +4,8 @@ Made by `versatrack/char/pufmc.py` (python3 -m versatrack.char.pufmc; ngspice-45
 versatrack/sim/batch.py, combined model library, sections `tt_mm` / `ss_mm` for the draws and
 plain `tt` / `ss` for the nominal copy). Netlists: schematics/hd/vtr_hd__pufsa_x1.cdl and
 schematics/hv/vtr_hv__pufsa_x1.cdl. Corners from the templates: hd tt 1.8 V 25 C, hd ss
-1.6 V 100 C, hv tt 3.3 V 25 C, hv ss 3.0 V 100 C. The module was in the working tree, not
-committed, at every commit named below.
+1.6 V 100 C, hv tt 3.3 V 25 C, hv ss 3.0 V 100 C. Each run used the module as it stood then in the working
+tree; it was committed at bc44482, after the runs (the commits named below are the rest of the tree).
 
 ## Definitions
 
