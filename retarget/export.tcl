@@ -62,7 +62,9 @@ dict for {name kind} [dict get $T cells] {
 }
 lappend parts "\"cells\": \[[join $cl {, }]\]"
 file mkdir [file dirname $out]
-set tmp $out.tmp
+# a temporary file of this process: two exports at once (processes that found the export
+# stale together) each rename their own onto it
+set tmp $out.tmp.[pid]
 set f [open $tmp w]
 puts $f "{[join $parts {, }]}"
 close $f
