@@ -18,14 +18,8 @@ pin Q_N output -at {kb2 t4}
 nets s r
 use senseamp {in VPWR inb VPWR pclk_at gn slot kc rn_at t5}
 label sn rn
-# s = !sn, r = !rn
-island -wn 0.6462 -wp 0.65 {
-    sd   i0 r r
-    gate i1 rn -contact center@gn
-    sd   i2 VGND VPWR
-    gate i3 sn -contact center@gp
-    sd   i4 s s
-}
+# s = !sn, r = !rn (cells/frag/srinv.tcl)
+use srinv
 # NOR a: Q = !(r | Q_N)
 island -wn 1 -wp 1 {
     sd   ka0 VGND VPWR

@@ -72,14 +72,8 @@ island -wn 0.6462 -wp 0.65 {
     gate u5 sn -contact center@gp
     sd   u6 Q Q
 }
-# ---- r = !rn, s = !sn
-island -wn 0.6462 -wp 0.65 {
-    sd   i0 r r
-    gate i1 rn -contact center@gn
-    sd   i2 VGND VPWR
-    gate i3 sn -contact center@gp
-    sd   i4 s s
-}
+# ---- r = !rn, s = !sn (cells/frag/srinv.tcl)
+use srinv
 # ---- Q_N stage and MPR1
 island -wn 0.6462 -wp 0.65 {
     sd   w0 Q_N Q_N

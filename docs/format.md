@@ -100,6 +100,8 @@ vtr: ERROR: cells/frag/senseamp.tcl:27 (used at cells/pufsa_x1.tcl:14): unknown 
   variable of the source. `tests/cases/bad_use_*.tcl` and
   `bad_frag_outside.tcl` are one case of each but the last, run by
   `tests/run.sh` (stage "source errors").
+- `cells/frag/srinv.tcl` (no parameters) is the other: the two inverters r = !rn, s = !sn
+  that saffscan_x1's and pufsa_x1's latches take instead of the sense nodes.
 - The three SAFFs took the front end from the fragment with GDS
   byte-identical to their earlier sources on both templates (compared with
   `cmp` after `make all` for hd and hv).
