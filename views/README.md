@@ -9,7 +9,7 @@ regenerates them there and compares them with the committed ones.
 | `vtr_hd.lef` | library LEF: Magic's cell LEFs (`build/hd/lef`, written by `retarget/views.tcl`) assembled; CLASS CORE / CORE WELLTAP / CORE SPACER, SITE unithd (defined in the kit's tech LEF), SYMMETRY, pins with DIRECTION, USE, ANTENNA*AREA, OBS; each cell's own cuts (mcon, via, via2 of its GDS) as OBS on those cut layers, so a router keeps its vias off them (mcon.2) | `versatrack/writers/lef_lib.py` |
 | `vtr_hd__tt_025C_1v80.lib`, `__ss_100C_1v60.lib` | Liberty, NLDM 7x7, from our own ngspice runs on `build/hd/pex` (Magic extraction with R and C); ff_n40C_1v95 is supported (`VIEWS_CORNERS`) but not generated: with it the hd characterization does not fit the 60-minute CI on 2 cores | `versatrack/char/vchar.py` (and its measurement modules), `versatrack/writers/libwrite.py` |
 | `vtr_hd.v`, `vtr_hd_blackbox.v` | functional models (`models/<cell>.v`, kept as `<cell>__func`) in wrappers with specify blocks whose paths are the Liberty's arcs; black boxes | `versatrack/writers/verilog.py` |
-| `vtr_hd.cdl`, `vtr_hd.spice` | the hand-written schematics (`schematics/hd`): CDL with `*.PININFO`, SPICE with `sky130_fd_pr__` subcircuits (W/L in um for the combined models' scale=1u) | `versatrack/writers/cdl.py` |
+| `vtr_hd.cdl`, `vtr_hd.spice` | the schematics written from the circuit, not extracted (`schematics/hd`; every cell with views): CDL with `*.PININFO`, SPICE with `sky130_fd_pr__` subcircuits (W/L in um for the combined models' scale=1u) | `versatrack/writers/cdl.py` |
 | `datasheets/<cell>.md` | one page per cell: function, pins with capacitances, width beside the kit cell, layout picture (`build/hd/pic/<cell>.png`, made at build time with `klayout -b -r vgen/gds_png.py`), delays, energy and leakage at tt and ss | `versatrack/writers/datasheet.py` |
 | `widths.csv` | width report (main Makefile, `versatrack/writers/widths.py`) | |
 
