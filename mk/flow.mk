@@ -7,13 +7,15 @@
 #   make flow-check T=hd     tests/flow_check.sh (PASS/FAIL lines)
 # FLOW_THREADS caps OpenROAD/KLayout threads (global placement stalls at 8 threads).
 FLOW_THREADS ?= 2
-# the blocks take the cells with views (VCELLS: a cell needs its Liberty to be placed);
-# flow-check takes every cell and leaves one without Liberty out with a row; the kit XOR
+# the blocks take BCELLS (the Makefile: every cell with a role in the blocks' netlist);
+# flow-check takes every cell and leaves one outside the blocks out with a row; the kit XOR
 # takes every cell
-FLOW_ENV = CELLS="$(VCELLS)" THREADS=$(FLOW_THREADS)
-.PHONY: block block-signoff kit-xor pinaccess flow-times flow-check flow-cells
+FLOW_ENV = CELLS="$(BCELLS)" THREADS=$(FLOW_THREADS)
+.PHONY: block block-signoff kit-xor pinaccess flow-times flow-check flow-cells flow-bcells
 flow-cells:
 	@echo $(CELLS)
+flow-bcells:
+	@echo $(BCELLS)
 block: $(GDS)
 	@$(FLOW_ENV) flow/block.sh $(T)
 block-signoff: block

@@ -6,7 +6,8 @@
 #   make views-times T=hd   characterization on all cores and on 2 (taskset -c 0,1) -> reports/char_times_T.txt
 #   make views-seqtest T=hd sequential code paths on the test flip-flop tests/cases/vtr_hd__tdffr_x1.cdl
 #   make views-check T=hd   tests/views_check.sh (PASS/FAIL lines)
-# Cells: the LEF library holds every cell; the other views VCELLS (the Makefile: every kind but puf).
+# Cells: VCELLS (the Makefile: every cell); an identity cell (kind puf) is characterized at its
+# template's stated offset (versatrack/char/cellinfo.py puf_info).
 # Corners: the template's corners marked for the views (templates/<T>.tcl `corners`, views 1; ff is
 # known but left out: with it the hd characterization does not fit the 60-minute CI on 2 cores); VIEWS_GRID 7 (7x7 tables) or 5.
 VIEWS_CORNERS ?= $(VIEWS_CORNERS_$(T))

@@ -133,6 +133,13 @@ set ::vtr::tpl::T {
     # 253.8..421.0); split lowers the other input's gate for a positive offset, because raising
     # one above VPWR is a weak lever (with it 9 of the 32 draws never flipped); the bench's own
     # injection agrees with split where both flip on the negative side (reports/pufsa_offset_mc.md).
+    # char_mv: the input-referred offset (mV, of each sign) at which the Liberty's clock arcs,
+    # their energies and the clock pin's power are characterized (versatrack/char/vchar.py).
+    # The timing holds for instances whose offset is at least this (0.10 sigma: about 92 % of
+    # instances have a larger one); a bit with a smaller offset resolves later.  At least the
+    # offset-injection test's offset at every corner (tests/puf_check.sh compares; 14.6 (tt)
+    # and 30.3 (ss) mV), so the characterization runs where the sign-off proves that the cell
+    # follows the sign.
     puf {
         evals          8
         multiple       1.25
@@ -147,6 +154,7 @@ set ::vtr::tpl::T {
         full_rail      0.1
         bias_frac      0.1
         tmax_ps        2
+        char_mv        32
     }
 
     # Corners (the kit's names, as sky130_fd_sc_hd's Liberty files): the model section of the

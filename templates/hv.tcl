@@ -175,6 +175,15 @@ set ::vtr::tpl::T {
     # sigma_mv (hv): 32 seeded draws of tt_mm on the schematic (python3 -m versatrack.char.pufmc
     # --template hv --corner tt --draws 32 --seed 1): mean -0.0 mV, sigma 88.6 mV (95 %
     # 71.0..117.8; reports/pufsa_offset_mc.md).
+    # char_mv: the input-referred offset (mV, of each sign) at which the Liberty's clock arcs,
+    # their energies and the clock pin's power are characterized (versatrack/char/vchar.py).
+    # The timing holds for instances whose offset is at least this (0.9 sigma: about 37 % of
+    # instances have a larger one); a bit with a smaller offset resolves later or, with a slow
+    # clock, not as its sign says.  With 20 and with 40 mV the characterization stopped: at CLK
+    # slews of 0.651 and 1.5 ns (tt) a positive offset left Q at 0 (the decision point moves
+    # with the clock's slew; the sign-off's bench, at 100 ps edges, follows 17.6 mV at tt);
+    # with 80 mV every table slew follows at tt and ss.  At least the offset-injection test's
+    # offset at every corner (tests/puf_check.sh compares).
     puf {
         evals          8
         multiple       1.25
@@ -189,6 +198,7 @@ set ::vtr::tpl::T {
         full_rail      0.1
         bias_frac      0.1
         tmax_ps        5
+        char_mv        80
     }
 
     # Corners (the kit's naming, process_temperature_voltage): the model section of the

@@ -49,6 +49,15 @@ if [ "$(echo $libs | wc -w)" = 2 ]; then
   done
   export CELLS=${have# }
 fi
+# A cell that the blocks' netlist gives no role yet (the Makefile's BCELLS) stays out too: a row.
+BC=" $(make -s --no-print-directory T="$T" flow-bcells) "
+[ -n "${BC// /}" ] || { bad "make T=$T flow-bcells gave no cells"; BC=" $CELLS "; }
+have=""
+for c in $CELLS; do
+  if [[ "$BC" == *" $c "* ]]; then have+=" $c"
+  else unmet "block $TOP: ${LIB}__$c" "$WHAT_IN" "left out: the blocks' netlist has no role for kind $(python3 -m versatrack.io.template "$T" --field $c kind)"; fi
+done
+export CELLS=${have# }
 # A cell wider than the free row between two tap cells cannot be placed: it stays out, a
 # row of the unmet list.  hd (tapcell's checkerboard): 2*TAP_DIST less the tap's width.  hv
 # (cfg TAP_ALIGNED): flow/pnr.tcl places the taps aligned, at the same x in every row,

@@ -12,7 +12,9 @@
 #      test must FAIL (the decision point moves with the stored bit beyond the limit, or leaves
 #      the search range)
 # The bench's test offset and t_full are read from the sign-off log (build/T/sim/<cell>_tt.log);
-# a missing log or figure fails.  usage: tests/puf_check.sh T
+# a missing log or figure fails.  Beside the plants: the sense nodes' balance (a row when the
+# systematic offset is past its limit) and the views' offset (templates/T.tcl `puf` char_mv)
+# against the test offset of the tt and ss logs, with copies one unit past and at the limit.  usage: tests/puf_check.sh T
 set -u
 T=${1:?usage: tests/puf_check.sh T}
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
@@ -190,6 +192,39 @@ PY
     if python3 -c "import sys; sys.exit(0 if abs($1) <= $lim else 1)"; then ok "$SUB: systematic offset $1 mV within $lim mV ($BF x sigma $SIG mV); $what"
     else echo "UNMET  $SUB tt: sense nodes balanced (mirror-symmetric loads) | systematic offset of the extracted cell within $BF x the offset sigma ($lim mV) | $1 mV; $what"; fi
   fi
+  # the Liberty's offset (templates/T.tcl `puf` char_mv) is at least the bench's test offset at
+  # every corner of the sign-off, so that the views are characterized where the cell is proven
+  # to follow the sign; the comparison is also run on copies of the tt log with the test offset
+  # one unit of its last digit above char_mv (must fail) and equal to it (must pass)
+  CM=$(python3 -m versatrack.io.template $T --puf char_mv)
+  covers() {  # covers LOG: the verdict of char_mv against the test offset in LOG
+    local a; a=$(sed -n 's/.*test offset \([0-9.]*\) mV.*/\1/p' "$1")
+    [ -n "$a" ] || { echo "no test offset in $1"; return 2; }
+    python3 -c "import sys; sys.exit(0 if float('$CM') >= float('$a') else 1)" && echo "char_mv $CM mV >= test offset $a mV" \
+      || { echo "char_mv $CM mV < test offset $a mV"; return 1; }
+  }
+  for k in tt ss; do
+    L=build/$T/sim/${c}_$k.log
+    if [ ! -s "$L" ] || ! grep -q "^PASS$" "$L"; then bad "$SUB $k: no passing sign-off log $L for the char_mv comparison"; continue; fi
+    if out=$(covers "$L"); then ok "$SUB $k: the views' offset covers the sign-off's: $out"; else bad "$SUB $k: $out ($L)"; fi
+  done
+  for d in 1 0; do
+    # a copy with the test offset at char_mv plus d units of its last digit (written %.4f: 1e-4 mV)
+    python3 - "$LOG" "$W/cm_$d.log" "$CM" "$d" <<'PY'
+import re, sys
+src, dst, cm, d = sys.argv[1], sys.argv[2], float(sys.argv[3]), int(sys.argv[4])
+t = open(src).read()
+new = "%.4f" % (cm + d * 1e-4)
+t, n = re.subn(r"test offset [0-9.]+ mV", "test offset %s mV" % new, t)
+if n != 1:
+    raise SystemExit("no test offset in " + src)
+open(dst, "w").write("* DELIBERATE TEST FAULT (tests/puf_check.sh): test offset set to %s mV\n" % new + t)
+PY
+    out=$(covers "$W/cm_$d.log"); rc=$?
+    if [ $d = 0 ] && [ $rc = 0 ]; then ok "$SUB: a log whose test offset equals char_mv passes ($out)"
+    elif [ $d != 0 ] && [ $rc = 1 ]; then ok "$SUB: a log whose test offset is one unit above char_mv fails ($out)"
+    else bad "$SUB: the char_mv comparison on a log with the test offset char_mv + ${d}e-4 mV gave exit $rc ($out)"; fi
+  done
 done
 echo "$P passed, $F failed"
 [ $F = 0 ]

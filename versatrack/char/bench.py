@@ -31,15 +31,28 @@ class Bench(CombMixin, SeqArcsMixin, ConstraintsMixin, PowerMixin):
         inf = self.info
         net = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
         conn = [net.get(p.upper(), p.lower()) for p in inf["ports"]]
+        pins = dict(inf["pins"])
+        par = ""
+        opts = simopts.OPTIONS
+        self.tmax = TMAX
+        if inf.get("kind") == "puf":
+            # an identity cell: the offset's port (char/cellinfo.py puf_info) is driven as a data pin
+            conn.append(inf["puf"]["pin"].lower())
+            pins[inf["puf"]["pin"]] = "input"
+            par = " offset_mv=%g" % inf["puf"]["offset_mv"]
+            # without KLU: with the offset's source in the matrix, KLU took steps of about
+            # 10 ns through the leakage deck's 1 ms (stopped after 60 s; 0.45 s without it, the
+            # same current), as it stopped the sign-off bench's decks (versatrack/signoff/pufsim.py)
+            opts = " ".join(x for x in opts.split() if x != "klu")
         d = ["* vchar %s %s" % (inf["name"], job["corner"]),
              ".lib %s %s" % (lib, sec),
              ".include %s" % os.path.abspath(job["netlist"]),
-             ".option %s gmin=1e-15" % simopts.OPTIONS,
+             ".option %s gmin=1e-15" % opts,
              ".temp %g" % self.temp,
-             "Xdut %s %s" % (" ".join(conn), inf["name"]),
+             "Xdut %s %s%s" % (" ".join(conn), inf["name"], par),
              "vvpwr vpwr 0 %g" % self.vdd, "vvgnd vgnd 0 0"]
-        clk = inf.get("seq", {}).get("clock") if inf.get("kind") == "seq" else None
-        for p, dr in inf["pins"].items():
+        clk = inf.get("seq", {}).get("clock") if inf.get("kind") in ("seq", "puf") else None
+        for p, dr in pins.items():
             if dr == "input" and p == clk:
                 # two sources in series (their sum is the clock): capture() gives the storing
                 # edge and the measured edge different ramps; every other experiment leaves the
@@ -61,7 +74,8 @@ class Bench(CombMixin, SeqArcsMixin, ConstraintsMixin, PowerMixin):
         only more accurate), then with ngspice's default gmin (1e-12)."""
         from versatrack.sim import ngspice as ngs
         self.ntran = getattr(self, "ntran", 0) + 1
-        for tmax, gmin in ((TMAX, None), (5e-12, None), (1e-12, None), (TMAX, 1e-12)):
+        top = self.tmax
+        for tmax, gmin in ((top, None), (min(top, 5e-12), None), (1e-12, None), (top, 1e-12)):
             try:
                 if gmin:
                     self.ng.cmd("option gmin=%g" % gmin)

@@ -10,7 +10,7 @@ derived from the sources (python3 stdlib only):
              output; one unconditional arc when every such assignment gives
              the same sense (characterized with the first one), else one
              arc per assignment with a `when` condition (e.g. xor2)
-  kind       logic | tie | physical | seq
+  kind       logic | tie | physical | seq | puf (puf_info)
 
 Sequential cells are recognised from the model (an always block waiting on an
 edge: versatrack.io.verilog, the sign-off's rule too): negedge/posedge inputs
@@ -157,15 +157,85 @@ def load_seq(paths):
     return seq
 
 
+PUF_PIN = "OFS"      # the characterization netlist's port for the injected offset (puf_info)
+
+
+def puf_info(T, cell, info, model, rundir):
+    """An identity cell (template kind puf): a clocked cell whose bit is the sign of its
+    input-referred offset.  The characterization netlist (versatrack/char/vchar.py puf_netlist)
+    has one more port, OFS, that sets the offset: VPWR on OFS gives +char_mv (Q = 1 after the
+    edge), VGND -char_mv.  The benches treat OFS as the data pin of a flip-flop whose next state
+    is OFS (info["seq"]); it is not a pin of the cell (info["pins"], "signals" and "ports" are
+    the cell's), and the views leave it out (info["puf"]).  Which output is the state and which
+    its inverse comes from iverilog runs of the model with its reg offset_sign set."""
+    import subprocess
+    from versatrack.io import template as tpl
+    ins, outs = verilog.model_ports(model, cell)
+    if ins != ["CLK"]:
+        raise funcsim.BenchError("%s: an identity cell's model has the one input CLK, not %s" % (model, ins))
+    tb = ["`timescale 1ns/1ps", "module tb;", "  reg CLK;"] + ["  wire %s;" % o for o in outs]
+    tb.append("  %s dut(%s);" % (cell, ", ".join(".%s(%s)" % (p, p) for p in ins + outs)))
+    tb += ["  initial begin", "    CLK = 0; #1;"]
+    for v in (1, 0, 1):
+        tb.append('    dut.offset_sign = %d; #1 CLK = 1; #1 $display("OS %d %s", %s); CLK = 0; #1;'
+                  % (v, v, " ".join(["%b"] * len(outs)), ", ".join(outs)))
+    tb += ["    $finish;", "  end", "endmodule"]
+    os.makedirs(rundir, exist_ok=True)
+    tbf = os.path.join(rundir, "tbpuf_%s.v" % cell)
+    open(tbf, "w").write("\n".join(tb) + "\n")
+    vvp = tbf[:-2] + ".vvp"
+    r = subprocess.run(["iverilog", "-g2005", "-o", vvp, tbf, model], capture_output=True, text=True)
+    if r.returncode:
+        raise funcsim.BenchError("iverilog failed: " + r.stdout + r.stderr)
+    r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
+    got = [ln.split()[1:] for ln in r.stdout.splitlines() if ln.startswith("OS ")]
+    if len(got) != 3:
+        raise funcsim.BenchError("%s: the model with offset_sign set gave %s" % (model, r.stdout + r.stderr))
+    d = {"clock": "CLK", "edge": "rise", "data": [PUF_PIN], "outputs": {}, "defaults": {},
+         "next_state": PUF_PIN}
+    for k, o in enumerate(outs):
+        vals = [(int(g[0]), g[1 + k]) for g in got]
+        if all(v == str(s) for s, v in vals):
+            d["outputs"][o] = "IQ"
+        elif all(v == str(1 - s) for s, v in vals):
+            d["outputs"][o] = "IQN"
+        else:
+            raise funcsim.BenchError("%s: output %s is neither offset_sign nor its inverse: %s" % (model, o, vals))
+    if list(d["outputs"].values()).count("IQ") < 1:
+        raise funcsim.BenchError("%s: no output follows offset_sign" % model)
+    info["kind"] = "puf"
+    info["seq"] = d
+    pv = tpl.puf(T)
+    info["puf"] = {"pin": PUF_PIN, "offset_mv": float(pv["char_mv"]), "low_ps": float(pv["eval_half_ps"])}
+    for p in info["signals"]:
+        info["pins"][p] = "output" if p in outs else "input"
+    if sorted(ins + outs) != sorted(info["signals"]):
+        raise funcsim.BenchError("model %s ports %s differ from netlist %s" % (model, ins + outs, info["signals"]))
+    return info
+
+
+def kind_in_template(T, cell):
+    """The kind templates/T.tcl declares for CELL, or None (a test cell outside the template)."""
+    from versatrack.io import template as tpl
+    return {c["name"]: c["kind"] for c in tpl.cells(T)}.get(cell)
+
+
 def cell_info(template, cell, netlist, model=None, seq=None, rundir="/tmp"):
     sub = "vtr_%s__%s" % (template, cell)
     ports = spice.ports(netlist, sub)
+    if kind_in_template(template, cell) == "puf":
+        if ports[-1:] != [PUF_PIN]:
+            raise funcsim.BenchError("%s: an identity cell's characterization netlist ends its ports with %s: %s"
+                                     % (netlist, PUF_PIN, ports))
+        ports = ports[:-1]
     sig = [p for p in ports if p.upper() not in SUPPLIES]
     info = {"cell": cell, "name": sub, "ports": ports, "signals": sig,
             "supplies": [p for p in ports if p.upper() in SUPPLIES],
             "pins": {}, "functions": {}, "arcs": [], "kind": None}
     seq = seq or {}
     model = model or os.path.join(REPO, "models", cell + ".v")
+    if kind_in_template(template, cell) == "puf":
+        return puf_info(template, cell, info, model, rundir)
     if cell not in seq and sig and os.path.exists(model) and verilog.is_sequential(model):
         ins, outs = verilog.model_ports(model, cell)
         os.makedirs(rundir, exist_ok=True)

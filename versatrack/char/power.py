@@ -279,10 +279,14 @@ class PowerMixin:
         side, hi = self.data_for(dp)
         out = [o for o, v in d["outputs"].items() if v == "IQ"][0]
         states = []
+        puf = self.info.get("kind") == "puf"
         for ck in (0, 1):
             for q in (0, 1):
                 for dv in (0, 1):
-                    states.append((ck, q, dv, side, hi, dp, out))
+                    # an identity cell's offset is not a pin: one state per clock level and
+                    # stored bit, the offset of the sign that stored it (char/cellinfo.py puf_info)
+                    if not puf or dv == q:
+                        states.append((ck, q, dv, side, hi, dp, out))
         res = []
         vdd = self.vdd
         for ck, q, dv, side, hi, dp, out in states:
@@ -298,6 +302,8 @@ class PowerMixin:
             qv = self.m("qv find v(%s) at=1m" % out.lower())
             self.ng.destroy()
             when = "%s%s&%s%s&%s%s" % ("" if ck else "!", d["clock"], "" if dv else "!", dp, "" if q else "!", out)
+            if puf:
+                when = "%s%s&%s%s" % ("" if ck else "!", d["clock"], "" if q else "!", out)
             res.append({"when": when, "value": leak_nw(i, vdd), "q_check": qv})
         return res
 

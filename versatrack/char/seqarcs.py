@@ -71,13 +71,21 @@ class SeqArcsMixin:
         for p in self.info["signals"]:
             if self.info["pins"][p] == "input" and p != d["clock"]:
                 lits.append(p if lv.get(p, 0) else "!" + p)
+        if self.info.get("kind") == "puf":
+            # the offset's sign (char/cellinfo.py puf_info): in the measured state's name, so
+            # that states differing in it stay apart; versatrack/writers/libwrite.py leaves it
+            # out of the written `when`
+            x = self.info["puf"]["pin"]
+            lits.append(x if lv.get(x, 0) else "!" + x)
         iq = [o for o, v in d["outputs"].items() if v == "IQ"][0]
         lits.append(iq if q else "!" + iq)
         return "&".join(lits)
 
-    def clkq_point(self, out, s, c, data_pin, side, hi):
+    def clkq_point(self, out, s, c, data_pin, side, hi, cwin=None, low=None):
         """Three clock edges: capture !X, capture X (out toggles), capture !X.
-        Returns delays/transitions/energies of the out rise and fall."""
+        Returns delays/transitions/energies of the out rise and fall.  The high phase (the
+        window) grows with the load c, or with cwin where given; the low phase is as long,
+        or `low` where given (an identity cell: clkq_arc)."""
         vdd, vh = self.vdd, self.vdd / 2
         d = self.info["seq"]
         inv = d["outputs"][out] == "IQN"
@@ -88,16 +96,17 @@ class SeqArcsMixin:
             self.side(side)
             self.load(out, c)
             # the window doubles on each retry (a small load alone would not widen it)
-            half = (HALF0 + 2 * rf + K0 * c) * 2 ** attempt
-            tc = 0.2e-9 + half                   # rising edges at tc, tc+2h, tc+4h
-            # data: !X until tc+half, X until tc+3h, then !X
+            half = (HALF0 + 2 * rf + K0 * (c if cwin is None else cwin)) * 2 ** attempt
+            per = 2 * half if low is None else half + low
+            tc = 0.2e-9 + per - half             # rising edges at tc, tc+per, tc+2per
+            # data: !X until tc+half, X until tc+per+half, then !X
             lo, hi_v = (0, vdd) if hi else (vdd, 0)
-            self.src(data_pin, lo, hi_v, tc + half, drf, drf, 2 * half - drf, 100 * half)
-            self.clk_edges(tc, rf, half, 3)
-            tstop = tc + 5 * half
+            self.src(data_pin, lo, hi_v, tc + half, drf, drf, per - drf, 100 * per)
+            self.src(d["clock"], 0, vdd, tc, rf, rf, half - rf, per)
+            tstop = tc + 2 * per + half
             self.tran(tstop)
             q_after2 = vdd if (hi != inv) else 0
-            ok = self.settle_ok(out, tc + 2 * half + half - 2e-12, q_after2) and \
+            ok = self.settle_ok(out, tc + per + half - 2e-12, q_after2) and \
                 self.settle_ok(out, tstop - 1e-12, vdd - q_after2)
             if ok:
                 break
@@ -107,7 +116,7 @@ class SeqArcsMixin:
         ck, o = d["clock"].lower(), out.lower()
         e2 = "rise" if q_after2 else "fall"
         e3 = "fall" if q_after2 else "rise"
-        t2, t3 = tc + 2 * half, tc + 4 * half
+        t2, t3 = tc + per, tc + 2 * per
         # the state after the operating point is unknown: search only after edge 2
         r = {}
         r["d_" + e2] = self.m("c2 trig v(%s) val=%g rise=2 targ v(%s) val=%g %s=1 td=%.6g" % (ck, vh, o, vh, e2, t2))
@@ -133,9 +142,20 @@ class SeqArcsMixin:
         side, hi = self.data_for(dp)
         keys = ("d_rise", "d_fall", "t_rise", "t_fall", "e_rise", "e_fall")
         tab = {k: [[0.0] * len(loads) for _ in slews] for k in keys}
+        # an identity cell: its amplifier keeps a trace of the last decision through the
+        # precharge, which slows the next opposite one by an amount that depends on the
+        # precharge's length (hd ss, 32 mV, Q_N fall: 1.41 ns after 1.5 ns of precharge, 1.20 ns
+        # after 12.5 ns; with the window growing with the load it came out 1.43 ns at 3.7 fF and
+        # 1.34 ns at 10 fF).  The clock is low for the sign-off's evaluate half period before
+        # each edge (templates/<T>.tcl `puf` eval_half_ps: the offset-injection bench proves the
+        # cell follows the sign at that clock), and high for one window per row, that of the
+        # largest load
+        puf = self.info.get("puf")
+        cwin = loads[-1] * 1e-12 if puf else None
+        low = puf["low_ps"] * 1e-12 if puf else None
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
-                r = self.clkq_point(out, s, c * 1e-12, dp, side, hi)
+                r = self.clkq_point(out, s, c * 1e-12, dp, side, hi, cwin, low)
                 for k in keys:
                     tab[k][i][j] = r[k] * (1e9 if k[0] in "dt" else 1e12)
         sense = "non_unate"

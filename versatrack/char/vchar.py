@@ -87,7 +87,41 @@ def parts_of(info):
         if "reset" in d:
             p = ["recrem"] + p + ["mpw:reset"]
         return p
+    if info["kind"] == "puf":
+        # an identity cell: its clock arcs and the clock pin's power at the stated offset of
+        # each sign (cellinfo.puf_info), the clock's minimum pulse widths (the evaluate phase
+        # the bit needs, and the precharge); no data pin, so no setup, hold or data pin power
+        return ["static", "leak"] + ["clkq:" + o for o in info["seq"]["outputs"]] + ["mpw:high", "mpw:low"]
     return ["leak"]
+
+
+def puf_netlist(raw, sub, base):
+    """The characterization copy of an identity cell (template kind puf): the extracted
+    subcircuit with the sn-side input device's gate made the port INJG (pufsim.gate_port),
+    renamed SUB_core, canonical and reduced like every netlist; and SUB, with the cell's ports
+    and OFS, that ties INJG to VPWR through a source of offset_mv * (2 V(OFS)/V(VPWR) - 1):
+    OFS at VPWR gives +offset_mv (the sn side wins, Q = 1), at VGND -offset_mv, whatever the
+    corner's VDD.  The offset is the cell's input-referred offset by definition (a series
+    source on one input gate, as the sign-off's bench: versatrack/signoff/pufsim.py).
+    Returns (netlist, DC netlist) paths; the wrapper's `offset_mv` is a parameter of SUB."""
+    from versatrack.signoff import pufsim
+    from versatrack.io import spice
+    core = base + ".core.spice"
+    pufsim.gate_port(raw, sub, core, sub + "_core", "INJG")
+    canonical_netlist(core, base + ".full.spice")
+    net = reduced_netlist(base + ".full.spice", base + ".spice")
+    dcn = dc_netlist(net, base + ".dc.spice")
+    ports = spice.ports(raw, sub)
+    wrap = ["* %s for the characterizer (versatrack/char/vchar.py puf_netlist): the cell and the"
+            % sub, "* offset source on its sn-side input gate, set by OFS",
+            ".subckt %s %s OFS offset_mv=0" % (sub, " ".join(ports)),
+            "Xcore %s INJG %s_core" % (" ".join(ports), sub),
+            "Bofs INJG VPWR V={offset_mv*1e-3}*(2*v(OFS,VGND)/v(VPWR,VGND)-1)",
+            ".ends"]
+    for path in (net, dcn):
+        with open(path, "a") as f:
+            f.write("\n".join(wrap) + "\n")
+    return net, dcn
 
 
 def run_job(job):
@@ -135,7 +169,7 @@ def run_job(job):
                 st = dict(zip(ins, vals))
                 res["leakage"].append({"when": "&".join(p if v else "!" + p for p, v in st.items()),
                                        "value": b.leak(st)})
-        elif inf["kind"] == "seq":
+        elif inf["kind"] in ("seq", "puf"):
             res["leakage"] = b.seq_leak_states()
         else:
             # tie and physical cells: one state (outputs open)
@@ -145,7 +179,7 @@ def run_job(job):
         for arc in inf["arcs"]:
             first_side.setdefault(arc["related"], arc["side"])
         res["caps"] = b.pin_caps(lambda p: first_side.get(p, {}))
-    elif inf["kind"] == "seq":
+    elif inf["kind"] in ("seq", "puf"):
         res["clock_power"] = b.clock_power(slews)
 
         def side_of(p):
@@ -273,6 +307,9 @@ def main():
     for cell in a.cells.split():
         raw = nl.get(cell, os.path.join(netdir, "vtr_%s__%s.spice" % (T, cell)))
         base = os.path.join(out, "net", "vtr_%s__%s" % (T, cell))
+        if cellinfo.kind_in_template(T, cell) == "puf":
+            nets[cell], dcnets[cell] = puf_netlist(raw, "vtr_%s__%s" % (T, cell), base)
+            continue
         canonical_netlist(raw, base + ".full.spice")
         nets[cell] = reduced_netlist(base + ".full.spice", base + ".spice")
         dcnets[cell] = dc_netlist(nets[cell], os.path.join(out, "net", "vtr_%s__%s.dc.spice" % (T, cell)))
@@ -307,7 +344,7 @@ def main():
                 with open(jp, "w") as f:
                     json.dump(job, f)
                 # longest first: constraints, then sequential tables, then arcs
-                w = 0 if part.startswith(("cons", "recrem", "dq", "mpw")) else 1 if info["kind"] == "seq" else 2
+                w = 0 if part.startswith(("cons", "recrem", "dq", "mpw")) else 1 if info["kind"] in ("seq", "puf") else 2
                 jobs.append((w, part == "static", jp))
     jobs.sort()
 

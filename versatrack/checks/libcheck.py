@@ -4,7 +4,10 @@ every cell present with area and leakage; logic cells: function, input
 capacitances, max_capacitance, timing arcs with 4 tables (or 2 for clear
 arcs) and internal power, table indices covering 200 fF; flip-flops: ff group,
 clock pin, setup/hold (and recovery/removal with an asynchronous clear);
-tie cells: constant function, no arcs; no cell_footprint anywhere.
+tie cells: constant function, no arcs; identity cells (template kind puf: the bit is the
+sign of the cell's offset, no function of its pins): no function and no ff group, a clock pin,
+rising_edge arcs and the clock's minimum pulse widths, no setup or hold (no data pin); no
+cell_footprint anywhere.
 usage: python3 -m versatrack.checks.libcheck --template hd --cells "..." LIB.lib -> one summary line, exit 1 on a problem"""
 import argparse
 import os
@@ -22,6 +25,8 @@ def main():
     txt = open(a.lib).read()
     L = liberty.parse(txt)
     errs, narcs, ncons = [], 0, 0
+    from versatrack.io import template
+    kinds = {c["name"]: c["kind"] for c in template.cells(a.template)}
     if "cell_footprint" in txt:
         errs.append("cell_footprint present")
     for cell in a.cells.split():
@@ -45,7 +50,10 @@ def main():
                         errs.append("%s/%s: no %s" % (name, p.args[0], k))
             if d == "output":
                 f = p.attrs.get("function")
-                if not f:
+                if kinds.get(cell) == "puf":
+                    if f:
+                        errs.append("%s/%s: an identity cell's output with a function (%s)" % (name, p.args[0], f))
+                elif not f:
                     errs.append("%s/%s: no function" % (name, p.args[0]))
                 tms = p.find("timing")
                 if f in ("0", "1"):
@@ -83,13 +91,18 @@ def main():
                                 errs.append("%s/%s: %s from %s falls with the load: %s" % (
                                     name, p.args[0], k, t.attrs.get("related_pin"), r))
                                 break
-        if g.find("ff"):
-            ff = g.find("ff")[0].attrs
+        puf = kinds.get(cell) == "puf"
+        if puf and g.find("ff"):
+            errs.append("%s: an identity cell with an ff group" % name)
+        if g.find("ff") or puf:
+            ff = g.find("ff")[0].attrs if g.find("ff") else {}
             clk = [p for p in pins if p.attrs.get("clock") == "true"]
             if not clk:
                 errs.append("%s: flip-flop without clock pin" % name)
             types = {t.attrs.get("timing_type") for p in pins for t in p.find("timing")}
-            want = {"setup_rising", "hold_rising", "rising_edge"}
+            want = {"rising_edge"} if puf else {"setup_rising", "hold_rising", "rising_edge"}
+            if puf and types & {"setup_rising", "hold_rising", "setup_falling", "hold_falling"}:
+                errs.append("%s: an identity cell with setup or hold" % name)
             if "clear" in ff:
                 want |= {"recovery_rising", "removal_rising", "clear"}
             want.add("min_pulse_width")

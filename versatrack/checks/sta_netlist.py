@@ -3,7 +3,9 @@
 instantiated; the logic cells form one chain (each cell's first input is fed
 by the previous cell's first output, its other inputs by primary inputs, a
 flip-flop's clock by the port clk and an active-low asynchronous input by a
-primary input), tie cells drive outputs, physical cells stand alone.
+primary input; a cell without a data pin, the identity cells, ends the chain
+before it in an output port and starts the rest), tie cells drive outputs,
+physical cells stand alone.
 Prints one line per logic cell: instance, cell, output pin (for -through)."""
 import argparse
 import json
@@ -38,6 +40,10 @@ for cell in a.cells.split():
         continue
     seq = info.get("seq", {})
     data_first = seq.get("data", i_)[0] if seq else i_[0]
+    if data_first not in i_:
+        # a cell without a data pin (an identity cell: CLK alone): the chain so far ends in an
+        # output port, and this cell starts the next piece
+        outs.append(prev)
     for p in i_:
         if seq and p == seq["clock"]:
             conn.append(".%s(clk)" % p)

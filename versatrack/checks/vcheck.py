@@ -3,7 +3,8 @@
 exit 1 on the first failure class found (all failures are printed).
   1. the library Verilog compiles with specify blocks on (iverilog -gspecify);
   2. every cell with a model behaves as its model models/<cell>.v under 400
-     random input vectors (outputs compared 2 ns after each change);
+     random input vectors (outputs compared 2 ns after each change; an identity
+     cell's offset sign, the reg offset_sign, drawn with them);
   3. the specify paths of every cell are exactly the Liberty's timing arcs
      (related pin, pin, condition, kind), and $setuphold/$recrem exist where
      the Liberty has setup/hold, recovery/removal;
@@ -99,7 +100,8 @@ def main():
             bad += 1
             continue
         ports, body = mods[name]
-        if info["kind"] in ("logic", "tie", "seq"):
+        if info["kind"] in ("logic", "tie", "seq", "puf"):
+            puf = info["kind"] == "puf"
             ins = [p for p in info["signals"] if info["pins"][p] == "input"]
             outs = [p for p in info["signals"] if info["pins"][p] == "output"]
             model = models.get(cell, os.path.join(REPO, "models", cell + ".v"))
@@ -108,8 +110,12 @@ def main():
             tb += ["  wire %s_a, %s_b;" % (o, o) for o in outs]
             tb.append("  %s a (%s);" % (name, ", ".join([".%s(%s)" % (p, p) for p in ins] + [".%s(%s_a)" % (o, o) for o in outs])))
             tb.append("  %s b (%s);" % (cell, ", ".join([".%s(%s)" % (p, p) for p in ins] + [".%s(%s_b)" % (o, o) for o in outs])))
-            tb.append("  integer i, err; initial begin err = 0;")
+            tb.append("  integer i, err; reg s; initial begin err = 0;")
             tb.append("    for (i = 0; i < 400; i = i + 1) begin")
+            if puf:
+                # an identity cell: the offset's sign (the models' reg offset_sign, the
+                # library module's in its instance func) drawn as an input, the same in both
+                tb.append("      s = $random; a.func.offset_sign = s; b.offset_sign = s;")
             for p in ins:
                 tb.append("      %s = $random;" % p)
             tb.append("      #2;")

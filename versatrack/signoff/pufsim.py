@@ -156,6 +156,26 @@ def inject(netlist, sub, out):
     return dev, other
 
 
+def gate_port(netlist, sub, out, name, port):
+    """Write a copy of SUB named NAME whose sn-side input device's gate is the added port PORT
+    (the characterizer drives it at VPWR plus the offset: versatrack/char/vchar.py); returns
+    (device, the other input device).  The device is found as for inject()."""
+    ports, body = spice.subckt(netlist, sub)
+    dev, other, _ = find_input(ports, body)
+    lines = ["* %s: %s extracted, the gate of %s (the sn side's input device; the rn side's is %s)"
+             % (name, sub, dev, other),
+             "* made the port %s (versatrack/signoff/pufsim.py gate_port)" % port,
+             ".subckt %s %s %s" % (name, " ".join(ports), port)]
+    for tok in body:
+        if tok[0] == dev:
+            tok = [tok[0], tok[1], port] + tok[3:]
+        lines.append(" ".join(tok))
+    lines.append(".ends")
+    with open(out, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return dev, other
+
+
 def header(fs, a, netlist, vdd, temp):
     """funcsim's deck header without the KLU solver: with the offset's VCVS in the matrix, KLU
     stopped hv decks with "timestep too small" at the source's branch (hd decks of 42

@@ -48,11 +48,25 @@ def main():
         outs = [p for p in c0.find("pin") if p.attrs.get("direction") == "output"]
         ins = [p for p in c0.find("pin") if p.attrs.get("direction") == "input"]
         ff = c0.find("ff")
+        kind = {c["name"]: c["kind"] for c in template.cells(T)}.get(cell)
+        if kind == "puf":
+            # an identity cell: no function of its pins (versatrack/char/cellinfo.py puf_info)
+            pv = template.puf(T)
+            L.append("Identity bit: on each rising CLK, **Q <= the sign of the cell's input-referred offset** "
+                     "(1 when the sn side is the stronger), Q_N = !Q; Q holds while CLK is low.  The offset is "
+                     "set by device mismatch: estimated sigma %s mV at tt (reports/pufsa_offset_mc.md).  The "
+                     "clock arcs, their energies and the clock pin's power below are characterized with an "
+                     "offset of %s mV of each sign injected on one input gate (templates/%s.tcl `puf` char_mv): "
+                     "an instance with a smaller offset resolves later.  The offset-injection bench of the "
+                     "sign-off (versatrack/signoff/pufsim.py) proves on the extracted netlist that the cell "
+                     "follows the sign and measures the evaluate phase it needs.  The Liberty has no function "
+                     "and no ff group (the bit is no function of the pins); in Verilog the model's reg "
+                     "offset_sign stands for the offset." % (pv["sigma_mv"], pv["char_mv"], T))
         if ff:
             f = ff[0].attrs
             L.append("Flip-flop: on %s, IQ <= %s%s." % (f["clocked_on"], f["next_state"],
                                                       "; asynchronous clear when %s" % f["clear"] if "clear" in f else ""))
-        for p in outs:
+        for p in outs if kind != "puf" else []:
             L.append("Function: **%s = %s**" % (p.args[0], p.attrs.get("function", "?")))
         if not outs:
             L.append("Physical cell (no logic function): %s." % ("well tap" if cell == "tap" else "decoupling capacitor" if "decap" in cell else "filler"))
@@ -91,7 +105,8 @@ def main():
             L.append("## Key delays and energy")
             L.append("")
             L.append("Input slew %.3f ns (20-80%%); delay 50-50%%, ns; energy = internal energy per output edge, pJ (switching energy of the load not included)%s." % (
-                SLEW, "; for a flip-flop's clock and clear arcs only the load's increment: the event's base is the clock or clear pin's energy below" if ff else ""))
+                SLEW, "; for a flip-flop's clock and clear arcs only the load's increment: the event's base is the clock or clear pin's energy below" if ff
+                else "; for the clock arcs only the load's increment and, on Q, what a change of the bit adds: the event's base is the clock pin's energy below" if kind == "puf" else ""))
             L.append("")
             L.append("| arc | corner | load fF | rise delay | fall delay | rise tran | fall tran | rise energy | fall energy |")
             L.append("|---|---|---|---|---|---|---|---|---|")

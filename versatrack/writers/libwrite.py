@@ -532,7 +532,8 @@ def write_cell(w, info, r, area, maxcap=None):
     rp = "VPWR" if "VPWR" in info["supplies"] else None
     rg = "VGND" if "VGND" in info["supplies"] else None
     seq = info.get("seq")
-    if seq:
+    puf = info.get("puf")
+    if seq and not puf:
         w.open('ff ("IQ", "IQN")')
         w('clocked_on : "%s";' % (seq["clock"] if seq.get("edge", "rise") == "rise" else "!" + seq["clock"]))
         w('next_state : "%s";' % seq["next_state"])
@@ -569,7 +570,10 @@ def write_cell(w, info, r, area, maxcap=None):
                     # the holding states (the stored value kept), named by what the edge
                     # stores: a toggle's excess is on Q (output_power)
                     iqo = [o for o, v in seq["outputs"].items() if v == "IQ"][0]
-                    sts = [{"when": "&".join(("" if v else "!") + n for n, v in parse_when(st["when"]) if n != iqo),
+                    # an identity cell (kind puf): named by the stored bit, its offset's sign
+                    # not being a pin (the holding state's sign is the bit)
+                    drop = puf["pin"] if puf else iqo
+                    sts = [{"when": "&".join(("" if v else "!") + n for n, v in parse_when(st["when"]) if n != drop),
                             "tabs": {"rise": st["rise"], "fall": st["fall"]}}
                            for st in cp["states"] if st["q"] == st["next"]]
                     sub = {}
@@ -616,8 +620,11 @@ def write_cell(w, info, r, area, maxcap=None):
                             w.table("%s_constraint" % e, "constraint_%d" % len(cs), cs, cs, con["tables"][e])
                 w.close()
         else:
-            w('function : "%s";' % info["functions"][p])
-            if kind in ("logic", "seq"):
+            if not puf:
+                # an identity cell's output is no function of its pins: the bit is its offset's
+                # sign (no ff group either; the clock arcs say when it changes)
+                w('function : "%s";' % info["functions"][p])
+            if kind in ("logic", "seq", "puf"):
                 w("max_capacitance : %s;" % num(maxcap[p]))
             arcs = with_defaults(output_power(info, r, [a for a in r["arcs"] if a["pin"] == p]))
             csp = comb_state_power([a for a in r["arcs"] if a["pin"] == p]) if not seq else {}

@@ -74,8 +74,35 @@ input device's gate (Q follows the opposite sign); (b) the latch's devices remov
 evaluate phase 1 ps shorter than the shortest that passes (found with the bench from the
 sign-off run's figure); (d) a NAND S-R latch on the sense nodes (the history test fails).
 
+## Views: Liberty, Verilog, CDL, datasheet
+
+`make views T=<T>` characterizes it like a flip-flop whose data pin is its offset's sign
+(versatrack/char/cellinfo.py `puf_info`, versatrack/char/vchar.py `puf_netlist`): the
+characterization netlist is the extracted cell with the gate of the sn side's input device
+made a port, tied to VPWR through a source of +-char_mv (templates/<T>.tcl `puf`: hd 32 mV,
+hv 80 mV) that an added port OFS sets; the benches drive OFS as a data pin. The views leave OFS
+out. What the Liberty holds:
+- CLK (`clock : true`): capacitance; internal power of its rise and fall when the edge keeps
+  the bit, one group per stored bit (`when "Q"`, `when "!Q"`); minimum pulse widths high and
+  low (10 % clock-to-Q degradation, as the flip-flops').
+- Q and Q_N: no `function` and no `ff` group (the bit is no function of the pins; a tool reads
+  the cell as a clocked startpoint: OpenSTA reports it as a rising edge-triggered flip-flop);
+  `rising_edge` arcs from CLK (non_unate), max_capacitance; internal power as the flip-flops'
+  (Q holds what a change of the bit adds to a whole clock cycle, Q_N its load's increment).
+- Leakage per clock level and stored bit.
+The clock is low for the sign-off's evaluate half period (`eval_half_ps`: hd 2.5 ns, hv 4 ns)
+before each characterized edge, high for one window per table row: the amplifier keeps a
+trace of its last decision through the precharge, so the delay of an opposite decision depends
+on how long the clock was low (hd ss, 32 mV, Q_N fall: 1.41 ns after 1.5 ns of precharge,
+1.20 ns after 12.5 ns). An instance with a smaller offset than char_mv resolves later. On hv
+the characterization stopped at 20 and 40 mV: with CLK slews of 0.651 and 1.5 ns (tt) a
+positive offset left Q at 0, so the decision point moves with the clock's slew by more than
+40 mV; 80 mV (0.9 sigma) follows at every table slew. The Verilog model (`models/pufsa_x1.v`)
+with its reg `offset_sign` is the view's function (`dut.func.offset_sign` in the library's
+module); the specify block has the two clock arcs and the two `$width` checks. The CDL view is
+the schematic.
+
 ## Not built yet (rows of the unmet list)
 
-Its Liberty, Verilog view, CDL view and datasheet (the characterizer has no path for a cell
-whose bit is decided by mismatch yet), and so its place in the blocks; its width on hd, 26
-sites against dfxtp_1's 16. The library LEF (`views/<T>/vtr_<T>.lef`) holds it.
+Its place in the blocks (the blocks' netlist has no role for it yet); its width on hd, 26
+sites against dfxtp_1's 16; the hv sense nodes' balance.
