@@ -275,3 +275,37 @@ module vtr_hv__saffscan_x1 (
     (posedge CLK => (Q_N : SCD)) = (0.6286, 0.6456);
   endspecify
 endmodule
+
+// pufsa_x1: an identity bit.  Each rising CLK edge resolves the sense amplifier by device
+// mismatch alone; the bit is the sign of the cell's input-referred offset (positive: the
+// sn side wins, Q = 1).  The offset is not a pin: `offset_sign` stands for it, and a bench
+// sets it before each edge (versatrack/signoff/pufsim.py injects the offset of that sign into
+// the extracted netlist and compares).  Left unset, Q is unknown after an edge, as a cell's
+// bit is unknown before it is read.
+module vtr_hv__pufsa_x1__func(input CLK, output reg Q, output Q_N);
+  reg offset_sign;
+  initial offset_sign = 1'bx;
+  always @(posedge CLK) Q <= offset_sign;
+  assign Q_N = ~Q;
+endmodule
+
+module vtr_hv__pufsa_x1 (
+  input  CLK,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+  vtr_hv__pufsa_x1__func func (.CLK(CLK), .Q(Q), .Q_N(Q_N));
+  reg notifier;
+  specify
+    $width(posedge CLK, 0.6957, 0, notifier);
+    $width(negedge CLK, 1.1867, 0, notifier);
+    (posedge CLK => (Q : 1'bx)) = (1.0356, 0.8140);
+    (posedge CLK => (Q_N : 1'bx)) = (1.0651, 0.8122);
+  endspecify
+endmodule

@@ -189,3 +189,17 @@ module vtr_hv__saffscan_x1 (
 `endif
 );
 endmodule
+
+(* blackbox *)
+module vtr_hv__pufsa_x1 (
+  input  CLK,
+  output Q,
+  output Q_N
+`ifdef USE_POWER_PINS
+  ,inout VGND,
+  inout VNB,
+  inout VPB,
+  inout VPWR
+`endif
+);
+endmodule
