@@ -344,7 +344,8 @@ spans = [x for x in spans if "cell_rise (" in t[x[1]:x[2]]]
 name, a, b = spans[int(sys.argv[3]) % len(spans)]
 m = re.compile(r'cell_rise \("[^"]*"\) \{.*?values \((.*?)\);', re.S).search(t, a)
 half = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda n: "%.6g" % (float(n.group(0)) / 2), m.group(1))
-open(sys.argv[2], "w").write(t[:m.start(1)] + half + t[m.end(1):])
+open(sys.argv[2], "w").write("/* deliberate test fault (tests/views_check.sh damage 5): cell_rise of %s halved */\n" % name
+                            + t[:m.start(1)] + half + t[m.end(1):])
 print(name)
 EOF
 first=$(cat $TMP/halved.which)

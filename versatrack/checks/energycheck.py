@@ -71,6 +71,30 @@ them held, and must look the clock power up without `when`; with --old-nodatapow
 of the 1455f9d views must find no internal_power on the pin of every data event (none
 summed).
 
+Identity cells (template kind puf, templates/<T>.tcl `cells`: pufsa_x1): no ff group and no
+function; the bit is the sign of the input-referred offset.  The deck (its own, per cell and
+corner) uses a copy of the extracted subcircuit with an offset source on the sn side's input
+gate and the port INJ (versatrack/signoff/pufsim.py inject: the sign-off's netlist preparation,
+no code of versatrack/char/), driven with +-char_mv (the template's `puf`, the offset the
+Liberty is characterized at) in the sequence -, +, +, -, - before the five clock rises, changed
+in the middle of the low phases (outside every window), as the flip-flop's clock deck drives D:
+the rise that changes the bit 0 -> 1 and 1 -> 0 (each with the fall after it), the rise that
+keeps 1 and keeps 0, the fall in each state.  The first output (Q, the state output, 20 fF) must
+follow the sign (+ -> 1, docs/pufsa_x1.md, models/pufsa_x1.v); the outputs that switch and
+their direction are read from the simulated levels (every output at a rail before and after
+every window, none moving at a fall or at a rise that keeps the bit), and the state of the
+`when`s is those levels.  The tool's sum is the flip-flop's: the clock pin's group whose
+`when` holds before the edge, the switching outputs' internal_power related to the clock at
+(slew, load), C V^2 / 2 of their loads; a toggling rise forms a unit with the fall after it.
+Maximum step: the template's `puf` tmax_ps where it is below --maxstep (a decision moves with the
+step), every input change starting on that step's grid (at 2 ps an edge starting off it stopped a
+run with "timestep too small" at that breakpoint).  Beside the seeded plants (the identity cell's
+clock unit is one of the flip-flops' clock units there), fixed plants (PUF_PLANTS) scale one
+whole power table of the identity cell in a copy whose first line says it is a deliberate test
+fault: the copy must fail at a unit that uses the table (and passed on the file itself), and no
+unit of another cell may move.  The old copies (--old, --old-nodatapower) predate the identity
+cell: its events are left out of their comparison (a printed line names them).
+
 usage: python3 -m versatrack.checks.energycheck --template hd --lib L.lib [--lib ...] [--old OLD.lib ...]
                       [--old-nodatapower OLD.lib ...] [--cells "..."] [--netdir build/hd/pex]
                       [--rundir DIR] [--jobs N] [--seed N] [--maxstep PS]
@@ -94,6 +118,7 @@ from versatrack.sim.benchio import run_ngspice  # noqa: E402
 from versatrack.sim.batch import meas  # noqa: E402
 from versatrack.io.spice import ports  # noqa: E402
 from versatrack.io.liberty import cell_info  # noqa: E402
+from versatrack.io import template  # noqa: E402
 
 C_Q, C_OTHER = 0.02, 0.0037      # pF: loads on the state output and on any other output
 SLEW = 0.053                     # ns: clock slew (an index of the kit's tables)
@@ -103,6 +128,15 @@ REL = 0.10                       # the relative limit
 FLOOR = 0.0002                   # pJ: see the docstring (clock events)
 FLOOR_PIN = 0.001                # pJ: data and clear pin events (see the docstring)
 PLANTS = ((1.11, False), (0.89, False), (1.09, True), (0.91, True))   # (sum / sim, must pass)
+# the identity cells' fixed plants: (pin, `when` of the group or None, related pin or None,
+# edit) -- in a copy, which must fail; edit ("rise", f) / ("fall", f): that table's every entry
+# times f; ("swap",): the group's rise_power and fall_power values exchanged.  Q's fall_power
+# scaled is not among them: it enters only the 1 -> 0 toggle with the fall after it, where it
+# is a small share of the pair (at 20 fF: hd tt -7.9 of 91 fJ, halving moves the sum by 4.3 %;
+# hv tt +21.0 of 553 fJ, even its sign flipped moves it by 7.1 %), within the rule.
+PUF_PLANTS = (("CLK", "Q", None, ("rise", 2.0)),    # the clock's rise in the state Q = 1, doubled
+              ("Q", None, "CLK", ("rise", 0.5)),    # Q's rise_power related to CLK, halved
+              ("Q", None, "CLK", ("swap",)))        # Q's rise_power and fall_power exchanged
 
 
 class InputError(Exception):
@@ -208,8 +242,9 @@ def lib_sum(lg, cg, info, ev):
     if i2 is not None:
         raise ValueError("%s %s_power is not a 1-D table" % (ev["pin"], edge))
     total = liberty.interp1(i1, v, SLEW)
+    qpin = ev["qpin"] if "qpin" in ev else info["q"]     # an identity cell's events name their state output
     for o, oe in ev["sw"]:
-        c = C_Q if o == info["q"] else C_OTHER
+        c = C_Q if o == qpin else C_OTHER
         og = pin_group(cg, o, env, related=ev["pin"])
         tab = liberty.table(og.find(oe + "_power")[0])
         total += liberty.interp(tab, SLEW, c) + 0.5 * c * vdd * vdd
@@ -234,7 +269,7 @@ def compare(lib_path, events):
                 cg = lg.find("cell", ev["cell"])
                 if not cg:
                     raise ValueError("no cell %s in %s" % (ev["cell"], lib_path))
-                cells[ev["cell"]] = (cg[0], cell_info(lg, cg[0]))
+                cells[ev["cell"]] = (cg[0], cell_info(lg, cg[0]) if "qpin" not in ev else None)
             cg, info = cells[ev["cell"]]
             r["lib"], r["when"], r["i1"], r["vals"] = lib_sum(lg, cg, info, ev)
             r["ok"] = agrees(ev["sim"], r["lib"], floor_of(ev))
@@ -448,6 +483,98 @@ def plants(lib_path, base, u, seed, folder):
     return lines
 
 
+def edit_text(text, cell, pin, when, related, edit):
+    """TEXT with one internal_power group of CELL/PIN (the group whose `when` is WHEN and whose
+    related_pin is RELATED, None: without one) edited: EDIT (edge, factor) multiplies every
+    entry of its EDGE_power values by factor, ("swap",) exchanges its rise_power and
+    fall_power values."""
+    c = _groups(text, 0, len(text), "cell", cell)
+    if len(c) != 1:
+        raise ValueError("cell %s found %d times" % (cell, len(c)))
+    p = _groups(text, c[0][0], c[0][1], "pin", pin)
+    if len(p) != 1:
+        raise ValueError("pin %s of %s found %d times" % (pin, cell, len(p)))
+
+    def attr(a, b, name):
+        # the group's own attribute (not one of a deeper group: the tables carry none of these)
+        m = re.search(r'\b%s\s*:\s*(?:"([^"]*)"|([^;"]*?)\s*;)' % name, text[a:b])
+        return None if m is None else m.group(1) if m.group(1) is not None else m.group(2)
+    hits = [(a, b) for a, b in _groups(text, p[0][0], p[0][1], "internal_power")
+            if attr(a, b, "when") == when and attr(a, b, "related_pin") == related]
+    if len(hits) != 1:
+        raise ValueError("%d %s internal_power groups with when %r, related_pin %r" % (len(hits), pin, when, related))
+    vals = {}
+    for edge in ("rise", "fall"):
+        tg = _groups(text, hits[0][0], hits[0][1], edge + "_power")
+        if len(tg) != 1:
+            raise ValueError("%d %s_power tables" % (len(tg), edge))
+        m = re.compile(r'\bvalues\s*\((.*?)\)\s*;', re.S).search(text, tg[0][0], tg[0][1])
+        if m is None:
+            raise ValueError("no values in the %s_power table" % edge)
+        vals[edge] = m
+    if edit[0] == "swap":
+        new = {"rise": vals["fall"].group(1), "fall": vals["rise"].group(1)}
+    else:
+        edge, factor = edit
+        new = {edge: re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda n: "%.9g" % (float(n.group(0)) * factor),
+                            vals[edge].group(1))}
+    for edge in sorted(new, key=lambda e: -vals[e].start(1)):     # from the end: spans stay valid
+        text = text[:vals[edge].start(1)] + new[edge] + text[vals[edge].end(1):]
+    return text
+
+
+def puf_plants(lib_path, base, cell, corner, evs, folder):
+    """The identity cell's fixed plants (PUF_PLANTS) in copies of LIB_PATH, each headed as a
+    deliberate test fault; each copy goes through compare() and units(), the real check.
+    BASE: {unit key: unit} of the file itself.  Each returns (ok, line)."""
+    lines = []
+    os.makedirs(folder, exist_ok=True)
+    text = open(lib_path).read()
+    short = cell.split("__", 1)[-1]
+    for pin, when, related, edit in PUF_PLANTS:
+        what = "%s internal_power%s%s %s" % (
+            pin, ' when "%s"' % when if when else "", " related to %s" % related if related else "",
+            "rise_power and fall_power exchanged" if edit[0] == "swap" else "%s_power x%g" % edit)
+        head = "plant %s %s (fixed): %s" % (corner, short, what)
+        path = os.path.join(folder, "%s_%s_%s%s_%s.lib" % (corner, short, pin, "_" + when.replace("!", "n") if when else "",
+                                                           "swap" if edit[0] == "swap" else "%s_x%g" % edit))
+        try:
+            new = edit_text(text, cell, pin, when, related, edit)
+        except ValueError as e:
+            lines.append((False, "%s: cannot plant: %s" % (head, e)))
+            continue
+        with open(path, "w") as fh:
+            fh.write("/* deliberate test fault (versatrack/checks/energycheck.py PUF_PLANTS): a copy of %s with %s of "
+                     "%s */\n%s" % (lib_path, what, cell, new))
+        try:
+            res = {ukey(x): x for x in units(compare(path, evs))}
+        except InputError as e:
+            lines.append((False, "%s: the copy does not read: %s" % (head, e)))
+            continue
+        moved = [k for k, x in res.items() if k in base and x["lib"] != base[k]["lib"]]
+        stray = [k for k in moved if k[1] != cell]
+        before = [k for k in moved if k[1] == cell and not base[k]["ok"]]
+        caught = [k for k in moved if k[1] == cell and base[k]["ok"] and not res[k]["ok"]]
+        other = [k for k, x in res.items() if k not in moved and k in base and x["ok"] != base[k]["ok"]]
+        probs = []
+        if not moved:
+            probs.append("no unit uses the table (nothing moved)")
+        if before:
+            probs.append("%d of the units it moves fail on the file itself (nothing to catch there)" % len(before))
+        if not caught:
+            probs.append("NOT caught: every unit it moves still passes")
+        if stray or other:
+            probs.append("units of other cells or outside the table changed: %s" % ", ".join(
+                "%s %s %d" % (k[1], k[4], k[5]) for k in stray + other))
+        detail = "; ".join("%s: %s %s" % (describe_unit(res[k]), "FAILS" if not res[k]["ok"] else "passes", figures(res[k]))
+                           for k in moved)
+        lines.append((not probs, "%s in a copy headed as a deliberate test fault: %s; %d units moved, %d fail (%s)" % (
+            head, "; ".join(probs) if probs else "caught", len(moved), len(caught), detail)))
+        if not probs:
+            os.remove(path)
+    return lines
+
+
 # ---------------------------------------------------------------- simulation
 def deck_head(title, job, name, lg, net, sec, vdd):
     """The first lines of a deck: the models' section, the netlist, the options, the Liberty's
@@ -524,6 +651,104 @@ def simulate(job, slots, maxstep):
                 sw.append((o, "rise" if rises else "fall"))
         res.append(dict(lib=lg.args[0], cell=name, short=short, corner=corner_of(lg), clk=info["clk"],
                         kind="clock", pin=info["clk"], edge=e, k=k, env=env, sw=sw, sim=-vals["q%d" % n] * vdd * 1e12))
+    return res
+
+
+def puf_info(cg):
+    """An identity cell's pins from its Liberty group: its one input, the clock (`clock :
+    true`), and its outputs in Liberty order, the first the state output (it follows the
+    offset's sign)."""
+    pins = cg.find("pin")
+    ins = [p.args[0] for p in pins if p.attrs.get("direction") == "input"]
+    outs = [p.args[0] for p in pins if p.attrs.get("direction") == "output"]
+    clk = [p.args[0] for p in pins if p.attrs.get("direction") == "input" and p.attrs.get("clock") == "true"]
+    if len(ins) != 1 or clk != ins:
+        raise ValueError("an identity cell has one input, its clock: inputs %s, clock %s" % (ins, clk))
+    if not outs:
+        raise ValueError("no output pin")
+    return dict(clk=clk[0], q=outs[0], outs=outs, ins=ins)
+
+
+def simulate_puf(job, slots, maxstep):
+    """An identity cell's clock events (module doc): the offset -, +, +, -, - before the five
+    clock rises (changed in the middle of the low phases, outside every window), rises 1..4
+    and the falls after them measured, the state and the switching outputs read from the
+    simulated levels, the state output required to follow the sign."""
+    from versatrack.signoff import pufsim
+    lg, cg, info, net = job["lg"], job["cg"], job["info"], job["net"]
+    name = cg.args[0]
+    short = name.split("__", 1)[-1]
+    vdd = float(lg.attrs["nom_voltage"])
+    sec = corner_of(lg).split("_")[0]
+    pv = template.puf(job["template"])
+    off = float(pv["char_mv"]) * 1e-3
+    step = min(maxstep, float(pv["tmax_ps"]))
+    folder = os.path.join(job["rundir"], "inj")
+    os.makedirs(folder, exist_ok=True)
+    injnet = os.path.join(folder, "%s_%s_inj.spice" % (lg.args[0], name))
+    pufsim.inject(net, name, injnet)
+
+    def grid(x):
+        return round(x * 1e3 / step) * step * 1e-3
+    rr, rf = liberty.full_ramp(lg, SLEW, "rise"), liberty.full_ramp(lg, SLEW, "fall")
+    per = rr + HALF + rf + HALF
+    t = [grid(0.5 + k * per) for k in range(5)]   # clock rises start: t[0] stores 0
+    sign = [0, 1, 1, 0, 0]                        # the offset's sign at each rise
+    change = {k: grid(t[k] - HALF / 2) for k in range(1, 5) if sign[k] != sign[k - 1]}
+    ipts = ["0 %g" % (off if sign[0] else -off)]
+    for k, tc in sorted(change.items()):
+        ipts += ["%.6fn %g" % (tc, off if sign[k - 1] else -off), "%.6fn %g" % (tc + 0.1, off if sign[k] else -off)]
+    cpts = ["0 0"]
+    falls = [grid(t[k] + rr + HALF) for k in range(5)]
+    for k in range(5):
+        cpts += ["%.6fn 0" % t[k], "%.6fn %g" % (t[k] + rr, vdd), "%.6fn %g" % (falls[k], vdd),
+                 "%.6fn 0" % (falls[k] + rf)]
+    tstop = t[4] + per
+    clk = info["clk"]
+    L = deck_head("energycheck identity cell", job, name + "_inj", lg, injnet, sec, vdd) + [
+         "V%s %s 0 PWL(%s)" % (clk, clk.lower(), " ".join(cpts)),
+         "Vinj inj 0 PWL(%s)" % " ".join(ipts)]
+    for o in info["outs"]:
+        L.append("C%s %s 0 %gp" % (o.lower(), o.lower(), C_Q if o == info["q"] else C_OTHER))
+    wins = []
+    for k in range(1, 5):
+        wins.append(("rise", k, t[k], falls[k]))
+        wins.append(("fall", k, falls[k], change.get(k + 1, t[k + 1] if k < 4 else tstop)))
+    L.append(".tran %gp %.6fn 0 %gp" % (step, tstop, step))
+    for n, (e, k, a, b) in enumerate(wins):
+        L.append(".meas tran q%d integ i(vvdd) from=%.6fn to=%.6fn" % (n, a - 0.001, b - 0.001))
+        for o in info["outs"]:
+            L.append(".meas tran a%s%d find v(%s) at=%.6fn" % (o.lower(), n, o.lower(), a - 0.002))
+            L.append(".meas tran b%s%d find v(%s) at=%.6fn" % (o.lower(), n, o.lower(), b - 0.002))
+    out, log = run_ngspice(slots, "%s_%s" % (lg.args[0], name), "\n".join(L) + "\n.end\n")
+    vals = meas(out)
+
+    def rail(key):
+        if key not in vals:
+            raise RuntimeError("measurement %s missing (%s)" % (key, log))
+        v = vals[key]
+        if min(v, vdd - v) > 0.1 * vdd:
+            raise RuntimeError("%s at %.3f V, not at a rail (%s)" % (key, v, log))
+        return 1 if v > vdd / 2 else 0
+    res = []
+    for n, (e, k, a, b) in enumerate(wins):
+        if "q%d" % n not in vals:
+            raise RuntimeError("measurement q%d missing (%s)" % (n, log))
+        before = {o: rail("a%s%d" % (o.lower(), n)) for o in info["outs"]}
+        after = {o: rail("b%s%d" % (o.lower(), n)) for o in info["outs"]}
+        want = (sign[k - 1], sign[k]) if e == "rise" else (sign[k], sign[k])
+        if (before[info["q"]], after[info["q"]]) != want:
+            raise RuntimeError("%s does not follow the offset's sign (+ -> 1): %d -> %d over clock %s %d, %d -> %d "
+                               "expected (%s)" % (info["q"], before[info["q"]], after[info["q"]], e, k,
+                                                  want[0], want[1], log))
+        sw = [(o, "rise" if after[o] else "fall") for o in info["outs"] if after[o] != before[o]]
+        if sw and want[0] == want[1]:
+            raise RuntimeError("clock %s %d keeps the bit but %s switch (%s)" % (
+                e, k, ",".join(o for o, _ in sw), log))
+        env = dict(before, **{clk: 0 if e == "rise" else 1})
+        res.append(dict(lib=lg.args[0], cell=name, short=short, corner=corner_of(lg), clk=clk,
+                        kind="clock", pin=clk, edge=e, k=k, env=env, sw=sw, qpin=info["q"],
+                        sim=-vals["q%d" % n] * vdd * 1e12))
     return res
 
 
@@ -739,38 +964,58 @@ def main():
     print("energycheck: plant seed %d, transient maximum step %g ps (clock decks), %g ps (pin decks), rule "
           "|lib-sim| <= max(%g %% of sim, %g fJ (clock events), %g fJ (data and clear pin events))" % (
               a.seed, a.maxstep, a.maxstep_pins, 100 * REL, 1e3 * FLOOR, 1e3 * FLOOR_PIN))
+    try:
+        kinds = {c["name"]: c["kind"] for c in template.cells(a.template)}
+        pv = template.puf(a.template) if "puf" in kinds.values() else {}
+    except (OSError, KeyError, ValueError) as e:
+        say(False, "input: the cells of templates/%s.tcl do not read: %s" % (a.template, e))
+        return close(2)
+    if pv:
+        print("energycheck: identity cells at +-%g mV offset (templates/%s.tcl puf char_mv), maximum step %g ps" % (
+            float(pv["char_mv"]), a.template, min(a.maxstep, float(pv["tmax_ps"]))))
     jobs = []
     for path, lg in libs:
         n = 0
+        have = set()
         for cg in lg.find("cell"):
-            if not cg.find("ff") or (a.cells and cg.args[0].split("__", 1)[-1] not in a.cells.split()):
+            short = cg.args[0].split("__", 1)[-1]
+            have.add(short)
+            puf = not cg.find("ff") and kinds.get(short) == "puf"
+            if not (cg.find("ff") or puf) or (a.cells and short not in a.cells.split()):
                 continue
             n += 1
             try:
-                info = cell_info(lg, cg)
+                info = puf_info(cg) if puf else cell_info(lg, cg)
             except (ValueError, KeyError, IndexError) as e:
-                say(False, "%s %s: the flip-flop does not read: %s" % (cg.args[0], corner_of(lg), e))
+                say(False, "%s %s: the %s does not read: %s" % (cg.args[0], corner_of(lg),
+                                                               "identity cell" if puf else "flip-flop", e))
                 continue
-            jobs.append(dict(path=path, lg=lg, cg=cg, info=info, models=models,
-                             net=os.path.join(netdir, cg.args[0] + ".spice")))
+            jobs.append(dict(path=path, lg=lg, cg=cg, info=info, models=models, puf=puf, template=a.template,
+                             rundir=rundir, net=os.path.join(netdir, cg.args[0] + ".spice")))
+        for short in [c for c, k in kinds.items() if k == "puf" and c not in have
+                      and (not a.cells or c in a.cells.split())]:
+            say(False, "%s: the identity cell %s (templates/%s.tcl, kind puf) is not in it: its energy is not checked" % (
+                path, short, a.template))
         if not n:
             say(False, "%s: no flip-flop to check%s" % (path, " among --cells %r" % a.cells if a.cells else ""))
     slots = queue.Queue()
     for k in range(max(1, a.jobs)):
         slots.put(os.path.join(rundir, "w%d" % k))      # one run folder per worker
     events = {}          # library path -> events in job order
-    sims = [(jb, fn) for jb in jobs for fn in (simulate, simulate_pins)]
+    sims = [(jb, fn) for jb in jobs for fn in ((simulate_puf,) if jb["puf"] else (simulate, simulate_pins))]
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        futs = [ex.submit(fn, jb, slots, a.maxstep if fn is simulate else a.maxstep_pins) for jb, fn in sims]
+        futs = [ex.submit(fn, jb, slots, a.maxstep_pins if fn is simulate_pins else a.maxstep) for jb, fn in sims]
         for (jb, fn), fu in zip(sims, futs):
             try:
                 events.setdefault(jb["path"], []).extend(fu.result())
             except Exception as e:  # a failed simulation is a failure, not a crash
-                say(False, "%s %s: %s simulation failed: %s" % (jb["cg"].args[0], corner_of(jb["lg"]),
-                                                                "clock" if fn is simulate else "data and clear pin", e))
+                say(False, "%s %s: %s simulation failed: %s" % (
+                    jb["cg"].args[0], corner_of(jb["lg"]),
+                    {simulate: "clock", simulate_pins: "data and clear pin", simulate_puf: "identity cell clock"}[fn], e))
     nsim = sum(len(v) for v in events.values())
-    print("energycheck: %d transients (%d flip-flops x corners, a clock deck and a pin deck each), %d events" % (
-        len(sims), len(jobs), nsim))
+    npuf = sum(1 for jb in jobs if jb["puf"])
+    print("energycheck: %d transients (%d flip-flops x corners, a clock deck and a pin deck each; %d identity cells x "
+          "corners, a clock deck each), %d events" % (len(sims), len(jobs) - npuf, npuf, nsim))
     # ---- the real check, then the plants through the same comparison
     for path, lg in libs:
         evs = events.get(path, [])
@@ -848,9 +1093,26 @@ def main():
             pick = random.Random("%d %s %s" % (a.seed, lg.args[0], what)).choice(cand)
             for ok, line in plants(path, base, pick, a.seed, os.path.join(rundir, "plants")):
                 say(ok, line)
+        # the identity cells' fixed plants (PUF_PLANTS), on every identity cell of the file
+        for jb in jobs:
+            if jb["puf"] and jb["path"] == path:
+                cell = jb["cg"].args[0]
+                if not any(e["cell"] == cell for e in evs):
+                    say(False, "plant %s %s (fixed): no simulated event of the cell to plant against" % (
+                        corner_of(lg), cell))
+                    continue
+                for ok, line in puf_plants(path, base, cell, corner_of(lg), evs, os.path.join(rundir, "plants")):
+                    say(ok, line)
     # ---- the known-wrong copies, compared with the events simulated for the same library
     def old_results(opath, og):
         evs = [e for path, lg in libs if lg.args[0] == og.args[0] for e in events.get(path, [])]
+        # the copies predate the identity cells: their events are left out, and said so
+        there = {c.args[0] for c in og.find("cell")}
+        gone = sorted({e["cell"] for e in evs if "qpin" in e and e["cell"] not in there})
+        if gone:
+            print("   old %s: the events of %s left out (an identity cell not in the copy)" % (
+                os.path.basename(opath), ", ".join(gone)))
+            evs = [e for e in evs if e["cell"] not in gone]
         if not evs:
             say(False, "old %s: no simulated event of library %s to compare" % (opath, og.args[0]))
             return None

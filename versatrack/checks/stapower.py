@@ -4,8 +4,9 @@ through OpenSTA's `report_power`, against an independent ngspice simulation of t
 cell (python3 standard library only).
 
 Independence: nothing from char/ and nothing from vgen/ but versatrack/io/liberty.py (a plain Liberty
-parser).  The decks, the stimulus, the energy measurement and the Liberty edits of the plants
-are written here.  Cell pins, output functions and the flip-flops' `ff` group (clocked_on,
+parser); an identity cell's offset source is placed by versatrack/signoff/pufsim.py inject (the
+sign-off bench's injection).  The decks, the stimulus, the energy measurement and the Liberty
+edits of the plants are written here.  Cell pins, output functions and the flip-flops' `ff` group (clocked_on,
 next_state, clear) are read from the Liberty under test.
 
 What OpenSTA 3.1 (power/Power.cc) does with a Liberty: an input pin's internal power adds
@@ -51,6 +52,23 @@ reports all with `report_power -instances [get_cells *] -digits 8 -format json`)
   phase (CLR_FALL to CLR_RISE of P), so that every rising edge stores 1 and every pulse
   clears it, Q's density and duty set with -pins from the stimulus (2/P, CLR_FALL); leakage
   in every state of (clock, first data pin, Q), 8 states.
+- identity cells (template kind puf, pufsa_x1): a bit that is no function of the pins (the
+  Liberty has no `function` on its outputs and no `ff` group; the cell is one clock input, the
+  `clock : true` pin, and two outputs, the state output being the one the cell's `when`s name
+  and the other its complement, Q_N = !Q as docs/pufsa_x1.md states).  The bit is made
+  deterministic as the characterization makes it: an input-referred offset of +-char_mv
+  (templates/T.tcl `puf`) as a series source on the gate of the sn side's input device
+  (versatrack/signoff/pufsim.py inject: the subcircuit SUB_inj with the port INJ, in volts), a
+  positive offset storing Q = 1.  Scenarios a user of the cell runs: the clock running with the bit constant
+  (an instance reads the same bit at every edge), each sign of the offset; the clock running
+  with the offset's sign following 0,0,1,1 repeated (Q toggles at every second edge) and 0,1
+  repeated (Q toggles at every edge), the sign changed in the middle of the low phase before
+  the edge that reads it; the outputs' activity told to OpenSTA with `set_power_activity
+  -pins` as a user must (OpenSTA propagates nothing through a cell without function; whether
+  it reads them is the experiment's second line, below): Q's
+  density the toggles per ns and duty the fraction of time it is 1, Q_N's the same density
+  and one minus that duty; leakage in the four states of (clock, Q), each stored by a first
+  clock edge at the offset of its sign, which is then held.
 - tie cells, tap, fill and decap cells: leakage in their one state.
 - one "mixed" leakage figure per cell with more than one state: OpenSTA with every varying
   input (and Q) at duty 0.5 against the simulated states' mean, each state weighted by its
@@ -72,17 +90,26 @@ took 27 % of the 5 ps CPU); power = VDD times the charge drawn from the copy's V
 window (trapezoids over ngspice's time points), divided by the window.  Every output is
 sampled 0.05 ns before each input edge and at the window's ends: it must sit within SETTLE
 of a rail at the value the cell's function / next_state / clear gives (else the bench
-fails: not settled, or not doing what it says).  P = 10 ns on both templates: hv ss at
+fails: not settled, or not doing what it says; an identity cell's Q follows the sign of the
+offset at each rising clock edge).  P = 10 ns on both templates: hv ss at
 10 ns against 20 ns (saffsym_x1, saffscan_x1, every dynamic scenario) gave the same energy
 per period within 0.5 % (the near-zero SCD events within 0.04 fJ), at 72 % of the CPU.
 Leakage on the devices-only netlists (build/T/lvs), every state a copy of its cell in one
 circuit per corner, established in the first nanoseconds (a clock edge stores Q; states with
 the clock high keep it high after the storing edge), then held to LEAK_HOLD with growing
 steps (maximum LEAK_TMAX, gmin 1e-15), VDD times I(VPWR) at the end.
+An identity cell's scenarios run in decks of their own on its injected copies (of the R+C
+netlist and of the devices-only one), each copy with its own INJ source, without the KLU
+solver (with the offset's source in the matrix KLU stopped the sign-off bench's decks:
+versatrack/signoff/pufsim.py header) and, for the dynamic ones, at the maximum step of the
+sign-off bench, templates/T.tcl `puf` tmax_ps (the moment the amplifier resolves moves with
+the step).  The offset source sits between the gate and the gate's own net (VPWR), so the
+gate charge its changes move is drawn from VPWR as in the cell (64 mV on one gate, well
+under 0.1 fJ per change).
 
 Verdict: |OpenSTA total - simulated| <= TOL of the simulated per dynamic scenario, or for a
 flip-flop the floor of its events per period if larger (EVENT_FLOOR_FJ: a data pin whose
-rise and fall nearly cancel); leakage per state and mixed: |OpenSTA leakage - simulated| <=
+rise and fall nearly cancel; an identity cell has no data pin and is held to TOL alone); leakage per state and mixed: |OpenSTA leakage - simulated| <=
 max(TOL of the simulated, LEAK_FLOOR_S x VDD^2).  One `PASS  ...`/`FAIL  ...` line per (cell, corner,
 scenario) with both figures, the error and (dynamic) the difference per period in fJ; a
 missing tool, file or cell, an unreadable report, a missing instance or a crash is a FAIL;
@@ -106,12 +133,25 @@ leakage) / internal of the first report; s printed); plus the Liberty missing an
 (a syntax error): every scenario must fail.  A plant passes when its target scenarios (each
 passing on the Liberty under test) fail, or pass for (g) 1.09/0.91, and every other cell's
 figures and verdicts are as they were; it runs for every flip-flop and for the first
-combinational cell whose output carries conditioned groups (no seeded pick).
+combinational cell whose output carries conditioned groups (no seeded pick), and for every
+identity cell as for a flip-flop: its clock pin's states are those of the stored bit, the
+scenarios of (b) and (c) those of the bit held at 0 and at 1, (g) the bit held at 1.  Where
+the experiment finds that OpenSTA does not read an identity cell's outputs, a plant in that
+cell that is not caught is a row of the list of unmet figures naming that reason.
 
 Experiment (every run, one line): a flip-flop instance with its clock and data held and
 `set_power_activity -pins` on its outputs (density 1/P, duty 0.5) must report the switching
 power C_LOAD VDD^2 / 2 / P per output, and 0 without it: OpenSTA honors activity set on an
-instance's output pin (the clock-held and leakage scenarios rely on it for Q's duty).
+instance's output pin (the clock-held and leakage scenarios rely on it for Q's duty).  A
+second line, the same on the first identity cell with its clock held: its scenarios rely on
+it for Q's and Q_N's density and duty.  Measured with OpenSTA 3.1 on pufsa_x1 (hd tt): NOT
+honored, switching 0 against 1.62 uW.  OpenSTA applies a pin's set activity only when its
+activity propagation visits the pin; it seeds no clock pin, does not search through a
+clock-to-Q arc, and queues only a cell with an ff group's outputs from a visited input pin,
+so the outputs of a cell whose one input is its clock and that has no ff group are never
+visited: they are read at density 0 and duty 0 (its clock's groups at "!Q", no output
+internal or switching power, the leakage states of Q = 0), with the clock a clock or an
+input port alike.
 
 usage:
   stapower.py --template T --corner C --lib FILE --out DIR [--jobs N] [--plants] [--reuse]
@@ -150,6 +190,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 from versatrack import REPO  # noqa: E402
 from versatrack.io import liberty  # noqa: E402
 from versatrack.io import spice  # noqa: E402  (the netlists' ports)
+from versatrack.io import template  # noqa: E402  (the cells' kinds, an identity cell's `puf` values)
+from versatrack.signoff import pufsim  # noqa: E402  (an identity cell's offset source)
 from versatrack.sim import batch  # noqa: E402  (ngspice -b, worker slots)
 
 TOL = 0.10                # the relative limit of every comparison
@@ -178,6 +220,17 @@ KNOWN_MISS = [("dfftg_x1", "block flip-flop power",
                "OpenSTA weighs dfftg_x1's D energy by the clock's duty, half with the clock low (the master "
                "transparent: 20.2 fJ a D transition at hd tt) and half high (3.2 fJ), while D changes in the high "
                "phase after the edge in a synchronous block, as in this simulation"),
+              # OpenSTA 3.1 applies activity set on a pin only where its own propagation reaches the pin,
+              # which never passes a clock-to-output arc of a cell without an ff group: the identity
+              # cell's Q and Q_N read density 0 and duty 0 whatever set_power_activity -pins says (the
+              # experiment line), so its output power and the states with Q = 1 are never counted
+              ("pufsa_x1", "Q toggles",
+               "OpenSTA 3.1 reads Q and Q_N of a cell without an ff group at density 0 and duty 0 whatever "
+               "set_power_activity -pins sets (the experiment line): the output tables of a change of the bit "
+               "are never counted"),
+              ("pufsa_x1", "Q=1",
+               "OpenSTA 3.1 reads Q of a cell without an ff group at duty 0 whatever set_power_activity -pins "
+               "sets (the experiment line): the leakage of the states with Q = 1 is never used"),
               ("saffscan_x1", "SCD toggles",
                "the SCD edges' energies measured along the walk over the data states sum to about +2.4 fJ per "
                "rise and fall at hv tt, a steady toggle of SCD alone dissipates about 0.1 fJ: the sense amplifier's "
@@ -224,8 +277,50 @@ def strip_parens(s):
     return s
 
 
-def cell_model(cg):
-    """Pins, functions and the flip-flop of a cell group, from the Liberty."""
+def puf_model(cg, pv):
+    """An identity cell (template kind puf) from its cell group: one input, the clock (`clock :
+    true`), no `function` on its outputs and no ff/latch group (its bit is no function of its
+    pins); the state output is the one output the cell's `when`s name (its clock pin's
+    internal power and its leakage states), the other its complement.  PV: the template's
+    `puf` values (char_mv, tmax_ps)."""
+    name = cg.args[0]
+    pins = [(p.args[0], p.attrs.get("direction")) for p in cg.find("pin")]
+    ins = [n for n, d in pins if d == "input"]
+    outs = [n for n, d in pins if d == "output"]
+    if len(pins) != len(ins) + len(outs):
+        raise BenchError("%s: a pin of direction other than input/output" % name)
+    for kind in ("ff", "latch", "ff_bank", "statetable"):
+        if cg.find(kind):
+            raise BenchError("%s: an identity cell with a %s group (its bit is no function of its pins)" % (name, kind))
+    if len(ins) != 1 or cg.find("pin", ins[0])[0].attrs.get("clock") != "true":
+        raise BenchError("%s: an identity cell's inputs %s are not one pin with clock : true" % (name, ins))
+    clk = ins[0]
+    for o in outs:
+        f = cg.find("pin", o)[0].attrs.get("function")
+        if f:
+            raise BenchError("%s: an identity cell's output %s has function %r (its bit is no function of its pins)" % (name, o, f))
+    whens = [g.attrs["when"] for g in cg.find("pin", clk)[0].find("internal_power") if "when" in g.attrs]
+    whens += [g.attrs["when"] for g in cg.find("leakage_power") if "when" in g.attrs]
+    named = sorted({v for w in whens for v in liberty.bvars(liberty.parse_bool(w))} & set(outs))
+    if len(outs) != 2 or len(named) != 1:
+        raise BenchError("%s: an identity cell needs two outputs, one of them named in its whens (outputs %s, named %s)" % (
+            name, outs, named))
+    try:
+        pm = dict(char_mv=float(pv["char_mv"]), tmax_ps=float(pv["tmax_ps"]))
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError("%s: the template's puf values lack char_mv/tmax_ps (%s)" % (name, e))
+    if pm["char_mv"] <= 0 or pm["tmax_ps"] <= 0:
+        raise BenchError("%s: puf char_mv %g, tmax_ps %g" % (name, pm["char_mv"], pm["tmax_ps"]))
+    return dict(name=name, short=name.split("__", 1)[-1], ins=ins, outs=outs, func={o: None for o in outs},
+                kind="puf", clk=clk, data=[], clear=None, q=named, qn=[o for o in outs if o not in named],
+                inactive={}, puf=pm)
+
+
+def cell_model(cg, puf=None):
+    """Pins, functions and the flip-flop of a cell group, from the Liberty; PUF: the template's
+    `puf` values where the template names the cell an identity cell (kind puf)."""
+    if puf is not None:
+        return puf_model(cg, puf)
     name = cg.args[0]
     pins = [(p.args[0], p.attrs.get("direction")) for p in cg.find("pin")]
     ins = [n for n, d in pins if d == "input"]
@@ -347,8 +442,11 @@ def scenarios(cm, P):
         return out
     if cm["kind"] in ("tie", "phys"):
         return [dict(name="leakage (one state)", kind="leak", waves={}, clock=None, act={}, qset={}, state={})]
-    clk, d0, inact = cm["clk"], cm["data"][0], cm["inactive"]
+    clk = cm["clk"]
     running = (0, [e for k in range(N) for e in ((t(k), 1), (t(k) + P / 2, 0))])
+    if cm["kind"] == "puf":
+        return puf_scenarios(cm, P, running)
+    d0, inact = cm["data"][0], cm["inactive"]
 
     def base(over):
         w = {p: (v, []) for p, v in inact.items()}
@@ -442,6 +540,43 @@ def scenarios(cm, P):
     return out
 
 
+def puf_scenarios(cm, P, running):
+    """An identity cell's scenarios (see the module's documentation): waves holds the clock;
+    inj (level at 0, [(ramp start ns, level)]) the offset's sign, 1 for +char_mv (storing Q =
+    1), changed in the middle of the low phase before the edge that reads it."""
+    t, N = cycles(P)
+    clk, mv = cm["clk"], cm["puf"]["char_mv"]
+
+    def qs(dens, duty):
+        r = {o: (dens, duty) for o in cm["q"]}
+        r.update({o: (dens, 1 - duty) for o in cm["qn"]})
+        return r
+
+    def bits_wave(bits):
+        return (bits[0], [(t(k - 1) + 3 * P / 4, bits[k]) for k in range(1, N) if bits[k] != bits[k - 1]])
+    out = []
+    for v in (1, 0):
+        out.append(dict(name="%s running, bit %d held (offset %+g mV at every edge)" % (clk, v, mv if v else -mv), kind="dyn",
+                        waves={clk: running}, inj=(v, []), clock=clk, act={}, qset=qs(0.0, float(v)), role=("hold", v)))
+    # Q's density: its toggles per ns (edges where the bit differs from the last), its duty
+    # the fraction of time it is 1 (the measured periods hold equally many of each)
+    for pat, what, role in (((0, 0, 1, 1), "0011 (Q toggles at every second edge)", None),
+                            ((0, 1), "01 (Q toggles at every edge)", None)):
+        bits = [pat[k % len(pat)] for k in range(N)]
+        tog = sum(1 for k in range(len(pat)) if pat[k] != pat[k - 1]) / float(len(pat))
+        sc = dict(name="%s running, bit %s" % (clk, what), kind="dyn", waves={clk: running}, inj=bits_wave(bits),
+                  clock=clk, act={}, qset=qs(tog / P, 0.5))
+        if role:
+            sc["role"] = role
+        out.append(sc)
+    # leakage: (clock, Q), Q stored by a first edge at the offset of its sign, which is held
+    for cl, q in itertools.product((0, 1), repeat=2):
+        cw = (0, [(t(0), 1)] + ([(t(0) + P / 2, 0)] if cl == 0 else []))
+        out.append(dict(name="leakage %s=%d Q=%d" % (clk, cl, q), kind="leak", waves={clk: cw}, inj=(q, []), clock=None,
+                        act={clk: (0.0, float(cl))}, qset=qs(0.0, float(q)), state={clk: cl, "Q": q}))
+    return out
+
+
 def mixed(cm, scn):
     """The mixed leakage scenario: every varying input (and Q) at duty 0.5."""
     leaks = [s for s in scn if s["kind"] == "leak"]
@@ -453,7 +588,7 @@ def mixed(cm, scn):
         vals = {s["act"][p][1] for s in leaks}
         act[p] = (0.0, 0.5 if len(vals) > 1 else vals.pop())
     qset = {}
-    if cm["kind"] == "seq":
+    if cm["kind"] in ("seq", "puf"):
         qset = {o: (0.0, 0.5) for o in cm["q"] + cm["qn"]}
     return dict(name="leakage mixed (%s at duty 0.5)" % ",".join(vary), kind="mix", waves={}, clock=None, act=act,
                 qset=qset, parts=leaks)
@@ -468,6 +603,17 @@ def expected(cm, s, P, at):
         for _, p, v in evs:
             lv[p] = v
         return {o: int(liberty.evaluate(cm["func"][o], lv)) for o in cm["outs"]}
+    if cm["kind"] == "puf":
+        # Q after a rising clock edge: the offset's sign at that edge
+        lvl0, ievs = s["inj"]
+        q, cur = None, lv[cm["clk"]]
+        for tt, p, v in evs:
+            if p == cm["clk"] and v == 1 and cur == 0:
+                q = ([lvl0] + [x for ti, x in ievs if ti <= tt])[-1]
+            cur = v
+        r = {o: q for o in cm["q"]}
+        r.update({o: None if q is None else 1 - q for o in cm["qn"]})
+        return r
     if cm["kind"] != "seq":
         return {o: int(liberty.evaluate(cm["func"][o], {})) for o in cm["outs"]}
     q = None
@@ -508,14 +654,33 @@ def pwl(level0, evs, vdd, su):
     return "PWL(%s)" % " ".join(pts)
 
 
+def inj_pwl(level0, evs, mv, su):
+    """An identity cell's offset source (V): level 1 is +MV mV, 0 is -MV mV, each change a ramp
+    of the input's full ramp time."""
+    if not evs:
+        return "DC %g" % ((2 * level0 - 1) * mv * 1e-3)
+    pts = ["0 %g" % ((2 * level0 - 1) * mv * 1e-3)]
+    cur = level0
+    for tt, v in evs:
+        pts.append("%.6fn %g" % (tt, (2 * cur - 1) * mv * 1e-3))
+        pts.append("%.6fn %g" % (tt + su["rr"], (2 * v - 1) * mv * 1e-3))
+        cur = v
+    return "PWL(%s)" % " ".join(pts)
+
+
 def deck(tag, items, su, corner, kind, tstop):
     """One circuit holding every (cell model, scenario, netlist) of ITEMS as a copy with its
-    own VPWR source; writes the supply currents and outputs with wrdata."""
+    own VPWR source; writes the supply currents and outputs with wrdata.  An identity cell's
+    netlist is its injected copy (subcircuit NAME_inj, the port INJ driven by the scenario's
+    offset); a deck of identity cells runs without KLU and, dynamic, at their `puf` tmax_ps."""
     vdd = su["vdd"]
+    pufs = [cm for cm, _, _ in items if cm["kind"] == "puf"]
+    if pufs and len(pufs) != len(items):
+        raise BenchError("%s: identity cells and other cells in one deck" % tag)
     L = ["* stapower %s %s" % (tag, corner),
          ".lib %s %s" % (MODELS, corner[:2]),
          ".temp %g" % su["temp"],
-         ".option method=gear reltol=1e-5 gmin=%g klu" % GMIN]
+         ".option method=gear reltol=1e-5 gmin=%g%s" % (GMIN, "" if pufs else " klu")]
     incl = []
     for cm, s, net in items:
         if net not in incl:
@@ -523,12 +688,17 @@ def deck(tag, items, su, corner, kind, tstop):
     L += [".include %s" % os.path.abspath(n) for n in incl]
     vecs = []
     for k, (cm, s, net) in enumerate(items):
+        sub = cm["name"] + ("_inj" if cm["kind"] == "puf" else "")
         try:
-            P = spice.ports(net, cm["name"])
+            P = spice.ports(net, sub)
         except OSError as e:
             raise BenchError("cannot read %s: %s" % (net, e.strerror or e))
         except spice.SpiceError as e:
             raise BenchError(str(e))
+        if cm["kind"] == "puf":
+            if P[-1:] != ["INJ"]:
+                raise BenchError("%s: the injected copy's ports %s do not end with INJ" % (net, P))
+            P = P[:-1]
         pins = set(cm["ins"]) | set(cm["outs"])
         for p in P:
             if p not in SUPPLY and p not in pins:
@@ -538,7 +708,11 @@ def deck(tag, items, su, corner, kind, tstop):
                 raise BenchError("%s: Liberty pin %s is not a port of %s" % (cm["short"], p, net))
         nodes = {p: ("s%d_vdd" % k if SUPPLY[p] == "vdd" else "0") if p in SUPPLY else "s%d_%s" % (k, p.lower())
                  for p in P}
-        L.append("X%d %s %s" % (k, " ".join(nodes[p] for p in P), cm["name"]))
+        if cm["kind"] == "puf":
+            L.append("X%d %s s%d_inj %s" % (k, " ".join(nodes[p] for p in P), k, sub))
+            L.append("Vinj%d s%d_inj 0 %s" % (k, k, inj_pwl(s["inj"][0], s["inj"][1], cm["puf"]["char_mv"], su)))
+        else:
+            L.append("X%d %s %s" % (k, " ".join(nodes[p] for p in P), sub))
         L.append("Vdd%d s%d_vdd 0 DC %g" % (k, k, vdd))
         vecs.append("vdd%d#branch" % k)
         for p in cm["ins"]:
@@ -548,6 +722,8 @@ def deck(tag, items, su, corner, kind, tstop):
             L.append("Cl%d_%s s%d_%s 0 %gp" % (k, o.lower(), k, o.lower(), C_LOAD))
             vecs.append("v(s%d_%s)" % (k, o.lower()))
     tmax = MAXSTEP if kind == "dyn" else LEAK_TMAX
+    if pufs and kind == "dyn":
+        tmax = min([tmax] + [cm["puf"]["tmax_ps"] * 1e-12 for cm in pufs])
     L += [".control", "set num_threads=1",
           "tran %g %g 0 %g" % (tmax, tstop, tmax),
           "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -671,14 +847,33 @@ def simulate(T, corner, su, planned, out, jobs, reuse, slots):
     tstop = t(N)
     pex = os.path.join(REPO, "build", T, "pex")
     lvs = os.path.join(REPO, "build", T, "lvs")
+    folder = os.path.join(out, "sim_%s" % corner)
+    os.makedirs(folder, exist_ok=True)
+    res = {}
+    # an identity cell's injected copies (pufsim.inject) of its R+C and devices-only netlists
+    nets = {}
+    for cm, scn in planned:
+        for d in (pex, lvs):
+            nets[(cm["name"], d)] = os.path.join(d, cm["name"] + ".spice")
+        if cm["kind"] != "puf":
+            continue
+        try:
+            for d, what in ((pex, "pex"), (lvs, "lvs")):
+                cp = os.path.join(folder, "%s_inj_%s.spice" % (cm["name"], what))
+                pufsim.inject(nets[(cm["name"], d)], cm["name"], cp)
+                nets[(cm["name"], d)] = cp
+        except (OSError, spice.SpiceError, pufsim.PufError) as e:
+            for s in scn:
+                res[(cm["short"], s["name"])] = dict(error="offset injection: %s" % e)
+    planned = [(cm, scn) for cm, scn in planned if (cm["short"], scn[0]["name"]) not in res]
     groups, cur = [], []
     for cm, scn in planned:
         dyn = [s for s in scn if s["kind"] == "dyn"]
         if not dyn:
             continue
-        net = os.path.join(pex, cm["name"] + ".spice")
+        net = nets[(cm["name"], pex)]
         items = [(cm, s, net) for s in dyn]
-        if cm["kind"] == "seq":
+        if cm["kind"] in ("seq", "puf"):
             nd = -(-len(items) // GMAX_COPIES)
             for i in range(nd):
                 groups.append(("dyn_%s_%d" % (cm["short"], i), items[i::nd]))
@@ -688,14 +883,18 @@ def simulate(T, corner, su, planned, out, jobs, reuse, slots):
         nd = -(-len(cur) // (2 * GMAX_COPIES))
         for i in range(nd):
             groups.insert(0, ("dyn_comb_%d" % i, cur[i::nd]))
-    leak_items = [(cm, s, os.path.join(lvs, cm["name"] + ".spice")) for cm, scn in planned for s in scn if s["kind"] == "leak"]
+    leak_items = [(cm, s, nets[(cm["name"], lvs)]) for cm, scn in planned for s in scn
+                  if s["kind"] == "leak" and cm["kind"] != "puf"]
+    for cm, scn in planned:
+        # an identity cell's leakage states: a deck of its own (without KLU: deck())
+        pl = [(cm, s, nets[(cm["name"], lvs)]) for s in scn if s["kind"] == "leak" and cm["kind"] == "puf"]
+        if pl:
+            groups.insert(0, ("leak_%s" % cm["short"], pl))
     if leak_items:
         groups.insert(0, ("leak", leak_items))
-    folder = os.path.join(out, "sim_%s" % corner)
-    res = {}
 
     def one(tag, items):
-        kind = "leak" if tag == "leak" else "dyn"
+        kind = "leak" if tag.startswith("leak") else "dyn"
         try:
             text, vecs = deck(tag, items, su, corner, kind, LEAK_HOLD if kind == "leak" else tstop * 1e-9)
             dat, reused = run_deck(folder, tag, text, slots, reuse)
@@ -749,10 +948,13 @@ def sta_files(T, corner, su, planned, folder):
     ports, insts, tcl_act, clocks, qpins = [], [], [], [], []
     index = []
     k = 0
-    exp_cell = next((cm for cm, _ in planned if cm["kind"] == "seq"), None)
     entries = [(cm, s) for cm, scn in planned for s in scn]
-    if exp_cell:
-        for tag, withq in (("exp_pins_set", True), ("exp_pins_unset", False)):
+    # the experiment on the first flip-flop and on the first identity cell
+    for kind, pre in (("seq", "exp"), ("puf", "exp_puf")):
+        exp_cell = next((cm for cm, _ in planned if cm["kind"] == kind), None)
+        if not exp_cell:
+            continue
+        for tag, withq in ((pre + "_pins_set", True), (pre + "_pins_unset", False)):
             w = {p: (v, []) for p, v in exp_cell["inactive"].items()}
             w[exp_cell["clk"]] = (0, [])
             s = dict(name=tag, kind="exp", waves=w, clock=None, act={p: (0.0, float(v[0])) for p, v in w.items()},
@@ -882,20 +1084,33 @@ def experiment(T, su, index, sta):
     """set_power_activity -pins on an instance's output: honored?"""
     P = PERIOD[T]
     got = {s["name"]: (inst, cm, s) for inst, cm, s in index if s["kind"] == "exp"}
-    if not got:
-        return [(True, "experiment: no flip-flop in the library, set_power_activity -pins not tried")]
-    inst1, cm, s = got["exp_pins_set"]
-    inst0 = got["exp_pins_unset"][0]
-    if inst1 not in sta or inst0 not in sta:
-        return [(False, "experiment: OpenSTA reported no experiment instance")]
-    nout = len(cm["q"]) + len(cm["qn"])
-    want = nout * 0.5 * C_LOAD * 1e-12 * su["vdd"] ** 2 / (P * 1e-9)
-    a, b = sta[inst1]["switching"], sta[inst0]["switching"]
-    ok = abs(a - want) <= 1e-6 * want and b == 0
-    return [(ok, "experiment: set_power_activity -pins %s/{%s} -density 1/P -duty 0.5 on %s (clock and data held): "
-             "switching %.6g uW, C V^2/2/P x %d outputs = %.6g uW; without -pins %.6g uW: %s" % (
-                 inst1, ",".join(cm["q"] + cm["qn"]), cm["short"], a * 1e6, nout, want * 1e6, b * 1e6,
-                 "honored" if ok else "NOT honored"))]
+    if "exp_pins_set" not in got:
+        out = [(True, "experiment: no flip-flop in the library, set_power_activity -pins not tried")]
+    else:
+        out = []
+    # on the first flip-flop (clock and data held) and on the first identity cell (clock held:
+    # the identity cells' scenarios rely on it for Q's density and duty)
+    for pre, what in (("exp", "clock and data held"), ("exp_puf", "clock held")):
+        if pre + "_pins_set" not in got:
+            continue
+        inst1, cm, s = got[pre + "_pins_set"]
+        inst0 = got[pre + "_pins_unset"][0]
+        if inst1 not in sta or inst0 not in sta:
+            out.append((False, "experiment: OpenSTA reported no experiment instance on %s" % cm["short"]))
+            continue
+        nout = len(cm["q"]) + len(cm["qn"])
+        want = nout * 0.5 * C_LOAD * 1e-12 * su["vdd"] ** 2 / (P * 1e-9)
+        a, b = sta[inst1]["switching"], sta[inst0]["switching"]
+        ok = abs(a - want) <= 1e-6 * want and b == 0
+        if pre == "exp_puf" and not ok:
+            # the identity cell's outputs not read: a row of the list of unmet figures (a user of
+            # this OpenSTA gets no output power of the cell), the scenarios it affects rows too
+            ok = None
+        out.append((ok, "experiment: set_power_activity -pins %s/{%s} -density 1/P -duty 0.5 on %s (%s): "
+                    "switching %.6g uW, C V^2/2/P x %d outputs = %.6g uW; without -pins %.6g uW: %s" % (
+                        inst1, ",".join(cm["q"] + cm["qn"]), cm["short"], what, a * 1e6, nout, want * 1e6, b * 1e6,
+                        "honored" if ok else "NOT honored")))
+    return out
 
 
 # ---------------------------------------------------------------- Liberty text edits (plants)
@@ -1027,8 +1242,8 @@ def plants_for(text, tree, cm, scn, base, vdd, P):
     share)."""
     out = []
     byname = {s["name"]: s for s in scn}
-    if cm["kind"] == "seq":
-        d0 = cm["data"][0]
+    if cm["kind"] in ("seq", "puf"):
+        # an identity cell as a flip-flop: its hold scenarios keep the bit 0 and 1
         hold = {v: next(s for s in scn if s.get("role") == ("hold", v)) for v in (0, 1)}
         cg = clock_groups(text, tree, cm)
         conds = [(g, w) for g, w in cg if w]
@@ -1188,9 +1403,17 @@ def write_plant(path, label, text):
         f.write(text)
 
 
-def run_plants(T, corner, su, lib_path, planned, index, sim, base_v, script, folder):
-    """Lines (ok, text) of every plant of one corner."""
+def run_plants(T, corner, su, lib_path, planned, index, sim, base_v, script, folder, puf_read=True):
+    """Lines (ok, text) of every plant of one corner.  puf_read False (the experiment found that
+    OpenSTA does not read an identity cell's outputs): a plant in an identity cell that is not
+    caught is a row (ok None) naming that reason, not a pass."""
     lines = []
+
+    def keep(item, cm):
+        if cm["kind"] == "puf" and not puf_read and item[0] is False:
+            item = (None, item[1] + "; not judged: OpenSTA 3.1 does not read this cell's Q and Q_N (the experiment "
+                    "line), so the groups of the stored bit 1 and the output tables are never weighted")
+        lines.append(item)
     text = open(lib_path).read()
     tree = text_tree(text)
     bykey = {v[1]: v for v in base_v}
@@ -1202,7 +1425,8 @@ def run_plants(T, corner, su, lib_path, planned, index, sim, base_v, script, fol
             cn = lib_cell(tree, cm["name"])
             if any(own_attr(text, g, "when") for o in cm["outs"] + cm["ins"] for g in cn.find("pin", o)[0].find("internal_power")):
                 combs.append(cm["short"])
-    chosen = [cm for cm, _ in planned if cm["kind"] == "seq"] + [cm for cm, _ in planned if cm["short"] in combs[:1]]
+    chosen = ([cm for cm, _ in planned if cm["kind"] in ("seq", "puf")]
+              + [cm for cm, _ in planned if cm["short"] in combs[:1]])
     if not any(cm["kind"] == "seq" for cm in chosen) or not combs:
         lines.append((False, "plants: the library lacks a flip-flop or a combinational cell with conditioned groups to plant in"))
     n = 0
@@ -1272,7 +1496,7 @@ def run_plants(T, corner, su, lib_path, planned, index, sim, base_v, script, fol
                 if not targets:
                     lines.append((False, "plant %s: no scenario of %s passing with internal power >= 25 %% of the simulated" % (label, cm["short"])))
                     continue
-            lines.append(judge(label, ptext, targets, cm["short"]))
+            keep(judge(label, ptext, targets, cm["short"]), cm)
         # (g) internal tables scaled by s: OpenSTA's total at target x the simulated in one scenario
         gs = (next((s for s in scn if s.get("role") == ("seq",)), None) or next((s for s in scn if s["kind"] == "mixdyn"), None)
               or next((s for s in scn if s["kind"] == "dyn"), None))
@@ -1286,8 +1510,8 @@ def run_plants(T, corner, su, lib_path, planned, index, sim, base_v, script, fol
             sf = (target * b[3]["sim"] - g["switching"] - g["leakage"]) / g["internal"]
             label = "(g) %s: internal power tables x%.6f (s) so that OpenSTA's total in \"%s\" is %.2f x the simulated" % (
                 cm["short"], sf, gs["name"], target)
-            lines.append(judge(label, apply(text, [(a, b_, scaled(text[a:b_], sf)) for a, b_ in eds]),
-                               [(gs["name"], must_pass)], cm["short"]))
+            keep(judge(label, apply(text, [(a, b_, scaled(text[a:b_], sf)) for a, b_ in eds]),
+                       [(gs["name"], must_pass)], cm["short"]), cm)
     # the Liberty missing, and garbled
     for label, make in (("missing Liberty", None), ("garbled Liberty (a syntax error)", "garble")):
         path = os.path.join(pdir, "missing.lib" if make is None else "garbled.lib")
@@ -1326,6 +1550,10 @@ def check_corner(T, corner, lib_path, out, jobs, plants, reuse, slots, say):
         if not lg.args or not lg.args[0].endswith("__" + corner):
             raise BenchError("%s is the library %s, not of corner %s" % (lib_path, lg.args, corner))
         prefix = "vtr_%s__" % T
+        try:
+            kinds = {c["name"]: c["kind"] for c in template.cells(T)}
+        except (KeyError, OSError, ValueError, TypeError) as e:
+            raise BenchError("the cells' kinds of templates/%s.tcl: %s: %s" % (T, type(e).__name__, e))
         cells = []
         for nm in names:
             cg = lg.find("cell", prefix + nm)
@@ -1333,7 +1561,13 @@ def check_corner(T, corner, lib_path, out, jobs, plants, reuse, slots, say):
                 say(False, "stapower %s %s %s: cell %s%s found %d times in %s" % (T, corner, nm, prefix, nm, len(cg), lib_path))
                 continue
             try:
-                cells.append(cell_model(cg[0]))
+                pv = None
+                if kinds.get(nm) == "puf":
+                    try:
+                        pv = template.puf(T)
+                    except (KeyError, OSError, ValueError) as e:
+                        raise BenchError("an identity cell without the template's puf values: %s" % e)
+                cells.append(cell_model(cg[0], puf=pv))
             except (BenchError, KeyError, ValueError) as e:
                 say(False, "stapower %s %s %s: %s" % (T, corner, nm, e))
         planned = plan(cells, PERIOD[T])
@@ -1356,15 +1590,21 @@ def check_corner(T, corner, lib_path, out, jobs, plants, reuse, slots, say):
                 line.split(":")[0], 100 * TOL, line.split(": ", 1)[1], why), flush=True)
         else:
             say(ok, line)
+    honored = True
     if not err:
         for ok, line in experiment(T, su, index, sta):
-            say(ok, "stapower %s %s %s" % (T, corner, line))
+            if ok is None:
+                honored = False
+                print("UNMET  stapower %s %s experiment on the identity cell | OpenSTA counts the power of an identity "
+                      "cell's outputs as set by set_power_activity -pins | %s" % (T, corner, line.split(": ", 1)[1]), flush=True)
+            else:
+                say(ok, "stapower %s %s %s" % (T, corner, line))
     if plants:
         if err:
             say(False, "stapower %s %s plants: not run (the Liberty under test does not read)" % (T, corner))
         else:
             try:
-                for ok, line in run_plants(T, corner, su, lib_path, planned, index, sim, vs, script, folder):
+                for ok, line in run_plants(T, corner, su, lib_path, planned, index, sim, vs, script, folder, honored):
                     if ok is None:
                         # a plant this cell cannot carry: a row of the list of unmet figures
                         print("UNMET  stapower %s %s %s | the planted fault placed and caught | %s" % (
