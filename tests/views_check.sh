@@ -364,6 +364,38 @@ sed '0,/cell_rise (/s//cell_rise ((/' $V/${LIB}__$TT.lib > $TMP/broken.lib
 if ! planted $V/${LIB}__$TT.lib $TMP/broken.lib "broken Liberty plant"; then :
 elif tests/views_sta.sh $T "$CELLS" $TMP "$TT" $TMP/sta_broken $TMP/broken.lib >$TMP/sta_broken.out 2>&1; then
   bad "sta check did not notice a broken Liberty"; else ok "sta check notices a broken Liberty"; fi
+# ---- yosys reads every Liberty (read_liberty -lib), links the same structural netlist (every cell
+# with a function or a bit; hierarchy -check) and its `stat -liberty` counts the netlist's
+# instances and the sum of their Liberty areas; the broken copy must stop it
+ys_check() {   # ys_check LIBFILE WORK -> one line; exit 1 on a failure
+  mkdir -p "$2"
+  yosys -p "read_liberty -lib $1; read_verilog $TMP/sta/top.v; hierarchy -check -top top; tee -q -o $2/stat.txt stat -liberty $1" \
+    >"$2/yosys.log" 2>&1 || { echo "yosys stopped: $(grep -m1 ERROR "$2/yosys.log")"; return 1; }
+  python3 - "$1" "$TMP/sta/top.v" "$2/stat.txt" <<'PY'
+import re, sys
+from versatrack.io import liberty
+lg = liberty.parse(open(sys.argv[1]).read())
+area = {c.args[0]: float(c.attrs["area"]) for c in lg.find("cell")}
+insts = re.findall(r"^\s*(vtr_\w+)\s+\w+\s*\(", open(sys.argv[2]).read(), re.M)
+want_n, want_a = len(insts), sum(area[c] for c in insts)
+st = open(sys.argv[3]).read()
+m = re.search(r"(\d+)\s+([\d.]+)\s+cells", st)
+a = re.search(r"Chip area for module '\\top': ([\d.]+)", st)
+if not m or not a:
+    print("no cell count or chip area in yosys's stat"); sys.exit(1)
+n, got = int(m.group(1)), float(a.group(1))
+ok = n == want_n and abs(got - want_a) <= 1e-4 * want_a
+print("%d instances of %d cells, area %.4f um^2 (Liberty sum %.4f)" % (n, len(set(insts)), got, want_a))
+sys.exit(0 if ok else 1)
+PY
+}
+for c in $CORNERS; do
+  if out=$(ys_check $V/${LIB}__$c.lib $TMP/yosys_$c); then ok "yosys reads $V/${LIB}__$c.lib and links every cell: $out"
+  else bad "yosys on $V/${LIB}__$c.lib: $out"; fi
+done
+if ! planted $V/${LIB}__$TT.lib $TMP/broken.lib "broken Liberty plant (yosys)"; then :
+elif out=$(ys_check $TMP/broken.lib $TMP/yosys_broken); then bad "yosys read the broken Liberty: $out"
+else ok "yosys stops on the broken Liberty: $out"; fi
 
 # ---- Verilog: iverilog runs the models, specify arcs = Liberty arcs, black boxes compile
 if out=$(python3 -m versatrack.checks.vcheck --template $T --cells "$CELLS" --verilog $V/$LIB.v --blackbox $V/${LIB}_blackbox.v \
