@@ -21,9 +21,6 @@ CELLS := $(CELLS_$(T))
 # the cells with views (LEF library, Liberty, Verilog, CDL, datasheets): every cell with a
 # function or a bit (the physical cells have LEF, Liberty and Verilog too)
 VCELLS := $(CELLS)
-# the cells placed in the blocks: every kind but puf, which has no role in the blocks' netlist
-# yet (tests/flow_check.sh: a row per cell left out)
-BCELLS := $(filter-out $(CELLS_$(T)_puf),$(CELLS))
 SCOPE_CELLS := $(CELLS) pufsram_x1 arbstage_x1 arblatch_x1 trngsa_x1
 SCOPE_CORNERS := tt ss ff
 SCOPE_MACROS := puf_array

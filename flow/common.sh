@@ -9,6 +9,8 @@ CFG=$ROOT/flow/cfg/$T.cfg
 . "$CFG"
 [ -n "${UTIL_OVERRIDE:-}" ] && UTIL=$UTIL_OVERRIDE
 [ -n "${CORE_MIN_OVERRIDE:-}" ] && CORE_MIN=$CORE_MIN_OVERRIDE
+CORE_ASPECT=${CORE_ASPECT:-1}
+[ -n "${CORE_ASPECT_OVERRIDE:-}" ] && CORE_ASPECT=$CORE_ASPECT_OVERRIDE
 LIB=vtr_$T
 # the Liberty files of the views' tt and ss corners (templates/<T>.tcl `corners`)
 for s in tt ss; do
@@ -18,8 +20,9 @@ done
 # Magic rules on layers Magic derives itself, not read from GDS (templates/<T>.tcl magic_derived)
 MAGIC_DERIVED=$(sed -n 's/^[[:space:]]*magic_derived {\(.*\)}.*/\1/p' "$ROOT/templates/$T.tcl")
 B=$ROOT/build/$T
-# FLOW_DIR: another block folder (the router test of tests/flow_check.sh), UTIL_OVERRIDE and
-# CORE_MIN_OVERRIDE its utilisation and smallest core side
+# FLOW_DIR: another block folder (the router test of tests/flow_check.sh), UTIL_OVERRIDE,
+# CORE_MIN_OVERRIDE and CORE_ASPECT_OVERRIDE its utilisation, smallest core side and core
+# height over width (CORE_ASPECT, default 1: a square core)
 FB=${FLOW_DIR:-$B/flow}
 TOP=${LIB}_blk
 # a derived tech LEF (templates whose site no installed tech LEF has)

@@ -25,18 +25,21 @@ read_verilog [env VERILOG]
 link_design [env TOP]
 
 # ---- floorplan on the template's site, tracks from the kit's tech LEF
-# square core for the utilisation, at least CORE_MIN um (room for the met4/met5 grid)
+# core for the utilisation, height over width CORE_ASPECT (1: square), each side at least
+# CORE_MIN um (room for the met4/met5 grid)
 set a 0.0
 set dbu0 [[ord::get_db_block] getDbUnitsPerMicron]
 foreach inst [[ord::get_db_block] getInsts] {
   set m [$inst getMaster]
   set a [expr {$a + [$m getWidth] * [$m getHeight] / double($dbu0 * $dbu0)}]
 }
-set side [expr {max([env CORE_MIN], sqrt($a / ([env UTIL] / 100.0)))}]
+set asp [env CORE_ASPECT]
+if {!([string is double -strict $asp] && $asp > 0)} { error "CORE_ASPECT $asp: a positive number" }
+set cw [expr {max([env CORE_MIN], sqrt($a / ([env UTIL] / 100.0) / $asp))}]
+set ch [expr {max([env CORE_MIN], $cw * $asp)}]
 set cs [env CORE_SPACE]
-set d [expr {$side + 2 * $cs}]
-initialize_floorplan -site [env SITE] -die_area [list 0 0 $d $d] \
-  -core_area [list $cs $cs [expr {$cs + $side}] [expr {$cs + $side}]]
+initialize_floorplan -site [env SITE] -die_area [list 0 0 [expr {$cw + 2 * $cs}] [expr {$ch + 2 * $cs}]] \
+  -core_area [list $cs $cs [expr {$cs + $cw}] [expr {$cs + $ch}]]
 make_tracks
 # cells with their own tap column (flow/tap_columns.py: "CELL OFFSET_UM ..."): each instance
 # takes the place of one aligned tap, its tap column next to where the tap's would be, so

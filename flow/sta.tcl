@@ -144,11 +144,13 @@ foreach c {tt ss} {
     puts "sta: $c min pulse width slack $s ns"
   }
 }
-# power of the flip-flops at tt as OpenSTA reads the Liberty (report_power): the inputs at the
-# stated activity, the held ports constant, the clock from create_clock; per flip-flop kind the
+# power of the registers at tt as OpenSTA reads the Liberty (report_power): the inputs at the
+# stated activity, the held ports constant, the clock from create_clock; per register kind the
 # instances, the mean internal power per instance and the mean activity of its D pin and Q net
-# (tests/flow_check.sh compares the mean internal power with vgen/stapower.py's simulation of
-# one flip-flop at that activity)
+# (tests/flow_check.sh compares the mean internal power with versatrack/checks/stapower.py's
+# simulation of one flip-flop at that activity).  An identity cell (pufsa_x1: no ff group, its
+# rising_edge arcs make it a register here) has no D pin: no D activity is written for it
+# (stapower.py pufpower simulates it with the clock alone)
 if {$kind eq "reg"} {
   set_power_activity -input -activity [env POWER_ACTIVITY] -duty 0.5
   foreach ph $::env(VTR_POWER_HELD) {
@@ -168,18 +170,25 @@ if {$kind eq "reg"} {
     set n [get_full_name $r]
     if {![dict exists $pw $n]} { error "power: no report_power row of $n" }
     set ref [get_property $r ref_name]
-    lassign [get_property [get_pins $n/D] activity] dd dy
+    if {[llength [get_pins -quiet $n/Q]] != 1} { error "power: register $n ($ref) has no pin Q" }
+    set hasd [llength [get_pins -quiet $n/D]]
+    if {$hasd} { lassign [get_property [get_pins $n/D] activity] dd dy }
     lassign [get_property [get_pins $n/Q] activity] qd qy
     set net [get_full_name [get_nets -of_objects [get_pins $n/Q]]]
     report_net -corner tt -digits 6 $net > [env OUT]/power_net.rpt
     set fn [open [env OUT]/power_net.rpt]; set rn [read $fn]; close $fn
     if {![regexp {Total capacitance: ([0-9.]+(?:[eE][+-]?[0-9]+)?)} $rn -> qc]} { error "power: no capacitance of net $net" }
-    foreach {k v} [list n 1 internal [dict get $pw $n] d_density $dd d_duty $dy q_density $qd q_load $qc] { if {![dict exists $kinds "$ref.$k"]} { dict set kinds "$ref.$k" 0.0 }; dict set kinds "$ref.$k" [expr {[dict get $kinds "$ref.$k"] + $v}] }
+    set vals [list n 1 internal [dict get $pw $n] q_density $qd q_load $qc]
+    if {$hasd} { lappend vals d_density $dd d_duty $dy }
+    if {[dict exists $kinds "$ref.n"] && [dict exists $kinds "$ref.d_density"] != $hasd} { error "power: instances of $ref with and without a pin D" }
+    foreach {k v} $vals { if {![dict exists $kinds "$ref.$k"]} { dict set kinds "$ref.$k" 0.0 }; dict set kinds "$ref.$k" [expr {[dict get $kinds "$ref.$k"] + $v}] }
   }
   foreach k [lsort [dict keys $kinds *.n]] {
     set ref [file rootname $k]; set n [dict get $kinds $k]
     puts $f "power.tt.$ref.instances=[expr {int($n)}]"
-    foreach q {internal d_density d_duty q_density q_load} { puts $f [format "power.tt.$ref.$q=%.6g" [expr {[dict get $kinds "$ref.$q"] / $n}]] }
+    foreach q {internal d_density d_duty q_density q_load} {
+      if {[dict exists $kinds "$ref.$q"]} { puts $f [format "power.tt.$ref.$q=%.6g" [expr {[dict get $kinds "$ref.$q"] / $n}]] }
+    }
     puts "sta: tt power $ref: $n instances, mean internal [format %.4g [expr {[dict get $kinds $ref.internal] / $n}]] W"
   }
 }

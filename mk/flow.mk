@@ -7,15 +7,13 @@
 #   make flow-check T=hd     tests/flow_check.sh (PASS/FAIL lines)
 # FLOW_THREADS caps OpenROAD/KLayout threads (global placement stalls at 8 threads).
 FLOW_THREADS ?= 2
-# the blocks take BCELLS (the Makefile: every cell with a role in the blocks' netlist);
-# flow-check takes every cell and leaves one outside the blocks out with a row; the kit XOR
-# takes every cell
-FLOW_ENV = CELLS="$(BCELLS)" THREADS=$(FLOW_THREADS)
-.PHONY: block block-signoff kit-xor pinaccess flow-times flow-check flow-cells flow-bcells
+# the blocks take every cell (versatrack/writers/gen_block.py gives each a role from its name
+# and stops on a cell without one); flow-check leaves a cell without a committed Liberty out
+# with a row; the kit XOR takes every cell
+FLOW_ENV = CELLS="$(CELLS)" THREADS=$(FLOW_THREADS)
+.PHONY: block block-signoff kit-xor pinaccess flow-times flow-check flow-cells
 flow-cells:
 	@echo $(CELLS)
-flow-bcells:
-	@echo $(BCELLS)
 block: $(GDS)
 	@$(FLOW_ENV) flow/block.sh $(T)
 block-signoff: block

@@ -49,15 +49,6 @@ if [ "$(echo $libs | wc -w)" = 2 ]; then
   done
   export CELLS=${have# }
 fi
-# A cell that the blocks' netlist gives no role yet (the Makefile's BCELLS) stays out too: a row.
-BC=" $(make -s --no-print-directory T="$T" flow-bcells) "
-[ -n "${BC// /}" ] || { bad "make T=$T flow-bcells gave no cells"; BC=" $CELLS "; }
-have=""
-for c in $CELLS; do
-  if [[ "$BC" == *" $c "* ]]; then have+=" $c"
-  else unmet "block $TOP: ${LIB}__$c" "$WHAT_IN" "left out: the blocks' netlist has no role for kind $(python3 -m versatrack.io.template "$T" --field $c kind)"; fi
-done
-export CELLS=${have# }
 # A cell wider than the free row between two tap cells cannot be placed: it stays out, a
 # row of the unmet list.  hd (tapcell's checkerboard): 2*TAP_DIST less the tap's width.  hv
 # (cfg TAP_ALIGNED): flow/pnr.tcl places the taps aligned, at the same x in every row,
@@ -257,22 +248,37 @@ if [ $blk = 1 ]; then
     fi
     # report_check_types (max slew, max capacitance, max fanout, every other kind) per corner
     count < <(ct_verdicts "$FB/sta.sum")
-    # the flip-flops' power as OpenSTA reads the committed Liberty in the routed block (flow/sta.tcl:
+    # the registers' power as OpenSTA reads the committed Liberty in the routed block (flow/sta.tcl:
     # per kind the mean internal power per instance, at the block's activity) against the
-    # simulation of one flip-flop of that kind at the kind's mean D activity and Q load
-    # (versatrack/checks/stapower.py ffpower, its tolerance); a copy of each figure 1.11 and 0.89 times the
-    # simulated must fail, 1.09 and 0.91 pass (the simulation reused)
+    # simulation of one register of that kind (versatrack/checks/stapower.py, its tolerance): a
+    # flip-flop at the kind's mean D activity and Q load (ffpower); an identity cell (template
+    # kind puf: no ff group, no function, no D pin) at the block's clock with its bit held, the
+    # mean of the two bits, at the Q load (pufpower); a copy of each figure 1.11 and 0.89 times
+    # the simulated must fail, 1.09 and 0.91 pass (the simulation reused).  Every clocked kind
+    # of the Liberty (its ff groups and its identity cells) must have been compared.
     if grep -qx "kind=reg" "$FB/sta.sum"; then
       nk=0; NFF=$(grep -c 'ff ("IQ"' "$VIEWS/$LIB_TT" 2>/dev/null)
+      NPUF=0
+      for c in $(python3 -m versatrack.io.template "$T" --kind puf); do
+        grep -qE "^ *cell *\( *\"?${LIB}__$c\"? *\)" "$VIEWS/$LIB_TT" && NPUF=$((NPUF+1))
+      done
       for ref in $(sed -n 's/^power\.tt\.\([^.]*\)\.instances=.*/\1/p' "$FB/sta.sum"); do
         pv() { sed -n "s/^power\.tt\.$ref\.$1=//p" "$FB/sta.sum"; }
         cell=${ref#vtr_${T}__}; PD=$B/flow_power/$cell; rm -rf "$PD"; mkdir -p "$PD"
-        read -r dd uw <<< "$(python3 -c "print($(pv d_density)/1e9, $(pv internal)*1e6)" 2>/dev/null)"
-        ffp() { python3 -m versatrack.checks.stapower ffpower --template $T --corner tt --cell $cell --period $CLOCK_PERIOD \
-                  --d-density "$dd" --d-duty "$(pv d_duty)" --load "$(pv q_load)" --out "$PD" "$@"; }
+        if [ "$(python3 -m versatrack.io.template "$T" --field "$cell" kind 2>/dev/null)" = puf ]; then
+          sub=pufpower; uw=$(python3 -c "print($(pv internal)*1e6)" 2>/dev/null)
+          ffp() { python3 -m versatrack.checks.stapower pufpower --template $T --corner tt --cell $cell --period $CLOCK_PERIOD \
+                    --load "$(pv q_load)" --out "$PD" "$@"; }
+          act="clock only, bit held; Q density $(pv q_density) /s, Q load $(pv q_load) pF"
+        else
+          sub=ffpower; read -r dd uw <<< "$(python3 -c "print($(pv d_density)/1e9, $(pv internal)*1e6)" 2>/dev/null)"
+          ffp() { python3 -m versatrack.checks.stapower ffpower --template $T --corner tt --cell $cell --period $CLOCK_PERIOD \
+                    --d-density "$dd" --d-duty "$(pv d_duty)" --load "$(pv q_load)" --out "$PD" "$@"; }
+          act="D $(pv d_density) /s duty $(pv d_duty), Q load $(pv q_load) pF"
+        fi
         ffp --sta-internal "${uw:-x}" > "$PD/out.txt" 2>&1; rc=$?
-        l=$(grep -E "^(PASS|FAIL|UNMET)  ffpower" "$PD/out.txt")
-        if [ $rc = 0 ] && [[ "$l" == "PASS  "* ]]; then ok "flow: tt power, ${l#PASS  } ($(pv instances) instances; D $(pv d_density) /s duty $(pv d_duty), Q load $(pv q_load) pF)"
+        l=$(grep -E "^(PASS|FAIL|UNMET)  $sub" "$PD/out.txt")
+        if [ $rc = 0 ] && [[ "$l" == "PASS  "* ]]; then ok "flow: tt power, ${l#PASS  } ($(pv instances) instances; $act)"
         elif [ $rc = 0 ] && [[ "$l" == "UNMET  "* ]]; then
           # a known miss of the library (versatrack/checks/stapower.py KNOWN_MISS), with its figures: a row
           IFS='|' read -r uw1 uw2 uw3 <<< "${l#UNMET  }"; unmet "block $TOP: $(echo $uw1)" "$(echo $uw2)" "$(echo $uw3) ($(pv instances) instances)"
@@ -281,25 +287,26 @@ if [ $blk = 1 ]; then
         sim=$(sed -n 's/.*, internal \([-0-9.e]*\) uW;.*/\1/p' "$PD/out.txt" | head -1)
         for f in 1.11:1 0.89:1 1.09:0 0.91:0; do
           x=$(python3 -c "print(${f%%:*} * ${sim:-0})"); ffp --reuse --plant --sta-internal "$x" > "$PD/plant_${f%%:*}.txt" 2>&1; rc=$?
-          if [ -n "$sim" ] && [ $rc = ${f#*:} ] && grep -q "^$([ ${f#*:} = 1 ] && echo FAIL || echo PASS)  ffpower" "$PD/plant_${f%%:*}.txt"; then
+          if [ -n "$sim" ] && [ $rc = ${f#*:} ] && grep -q "^$([ ${f#*:} = 1 ] && echo FAIL || echo PASS)  $sub" "$PD/plant_${f%%:*}.txt"; then
             ok "flow: tt power of $ref at ${f%%:*} x the simulated $([ ${f#*:} = 1 ] && echo fails || echo passes) (exit $rc)"
           else bad "flow: tt power of $ref at ${f%%:*} x the simulated: exit $rc, $(tail -1 "$PD/plant_${f%%:*}.txt")"; fi
         done
       done
-      [ "$nk" = "${NFF:-x}" ] && [ "$nk" -gt 0 ] && ok "flow: tt power compared for every flip-flop kind of the Liberty ($nk)" \
-        || bad "flow: tt power compared for $nk flip-flop kinds, the Liberty has ${NFF:-none}"
+      NK=$(( ${NFF:-0} + NPUF ))
+      [ -n "$NFF" ] && [ "$nk" = "$NK" ] && [ "$nk" -gt 0 ] && ok "flow: tt power compared for every clocked kind of the Liberty ($nk: ${NFF} with an ff group, $NPUF identity cells)" \
+        || bad "flow: tt power compared for $nk clocked kinds, the Liberty has ${NFF:-none} with an ff group and $NPUF identity cells"
     fi
   else bad "flow: no STA summary $FB/sta.sum"; fi
 fi
 echo "flow: time: block $(printf %.1f $tb) s, sign-off $(printf %.1f $ts) s at $THREADS threads"
 
-# ---- router test: the block's netlist packed on a small core (cfg RT_UTIL, RT_CORE_MIN), so
+# ---- router test: the block's netlist packed on a small core (cfg RT_UTIL, RT_CORE_MIN, RT_ASPECT), so
 # the router drops its vias on most pins; with the cells' cuts in the committed LEF no router
 # cut may come within mcon.2 of a cell's own cut: both decks clean, and none closer than the
 # template's mcon spacing (ct.2; flow/cuts_near.py).  Planted: a router via 0.075 um beside a
 # cell's mcon, in a copy of the merged GDS, must fail both decks and flow/cuts_near.py.
 RTD=$B/flow_rt; RTC=$(for c in $CELLS; do case " $RT_DROP " in *" $c "*) ;; *) echo -n "$c ";; esac; done)
-rt() { CELLS="$RTC" FLOW_DIR=$RTD UTIL_OVERRIDE=$RT_UTIL CORE_MIN_OVERRIDE=$RT_CORE_MIN "$@"; }
+rt() { CELLS="$RTC" FLOW_DIR=$RTD UTIL_OVERRIDE=$RT_UTIL CORE_MIN_OVERRIDE=$RT_CORE_MIN CORE_ASPECT_OVERRIDE=${RT_ASPECT:-1} "$@"; }
 rt flow/block.sh "$T" > "$LOG/rt_block.out" 2>&1; rc=$?
 count < <(stage_verdict "router test: flow/block.sh $T" $rc)
 l=$(grep "^block " "$LOG/rt_block.out" | tail -1)

@@ -132,6 +132,20 @@ usage:
       line comparing W with the simulated internal power within TOL (exit 1 on FAIL): the
       routed blocks' flip-flop power as OpenSTA reads it (tests/flow_check.sh).  --lib defaults to
       build/T/views/vtr_T__<corner>.lib, else views/T/.
+  stapower.py pufpower --template T --corner tt --cell C --period P --load CL --out DIR [--lib FILE]
+      the simulated power of one identity cell (template kind puf: one clock input, Q and Q_N
+      without function, no ff group) in a block: the extracted R+C cell with the sign-off
+      bench's offset source (versatrack/signoff/pufsim.py inject) at +char_mv and -char_mv
+      (templates/T.tcl `puf`), one copy each, the clock running at period P (duty 0.5, SLEW)
+      and the bit held, as an instance reads the same bit at every edge; at the template's `puf`
+      tmax_ps, without KLU (pufsim.py header).  Q must be the bit and Q_N its complement, at a
+      rail, before every clock edge and at the window's ends, with no transition in the window
+      (switching 0).  Leakage: the devices-only injected copy in the four states (clock 0 and 1
+      after a storing edge, each bit), held LEAK_HOLD.  Internal = VPWR power less the bit's
+      leakage at clock duty 0.5, printed per bit; the figure is the mean of the two bits (an
+      instance's bit is either, equally likely).  OpenSTA reads such a cell's outputs at
+      density 0 and duty 0 (it never visits them): its clock groups `when "!Q"`.
+      --sta-internal W as for ffpower (PASS/FAIL within TOL; exit 1 on FAIL).
 --reuse takes the simulation results of an earlier run in the same --out folder where the
 deck written now is byte-identical to the one that made them (comparing Liberty files of
 the same netlists).  The last line: `stapower T C: N passed, N failed; CPU ...` with the CPU
@@ -1439,6 +1453,8 @@ def main():
     argv = sys.argv[1:]
     if argv and argv[0] == "ffpower":
         return main_ffpower(argv[1:])
+    if argv and argv[0] == "pufpower":
+        return main_pufpower(argv[1:])
     return main_check(argv)
 
 
@@ -1569,6 +1585,188 @@ def main_ffpower(argv):
         return 0
     except BenchError as e:
         print("ffpower FAIL: %s" % e)
+        return 1
+
+
+def puf_pins(cg, T, cell):
+    """An identity cell's clock and its state output Q and complement QN from its Liberty group:
+    one input, `clock : true`; two outputs without `function`; no ff/latch group; Q the output
+    that the clock pin's `when`s name (the stored bit)."""
+    from versatrack.io import template
+    name = cg.args[0]
+    kinds = {c["name"]: c.get("kind") for c in template.cells(T)}
+    if kinds.get(cell) != "puf":
+        raise BenchError("%s is not an identity cell (templates/%s.tcl kind %s)" % (cell, T, kinds.get(cell)))
+    for g in ("ff", "latch", "ff_bank", "statetable"):
+        if cg.find(g):
+            raise BenchError("%s: an identity cell with a %s group" % (name, g))
+    pins = [(x.args[0], x.attrs.get("direction")) for x in cg.find("pin")]
+    ins = [n for n, d in pins if d == "input"]
+    outs = [n for n, d in pins if d == "output"]
+    if len(ins) != 1 or cg.find("pin", ins[0])[0].attrs.get("clock") != "true":
+        raise BenchError("%s: the inputs %s are not one pin with clock : true" % (name, ins))
+    for o in outs:
+        if cg.find("pin", o)[0].attrs.get("function"):
+            raise BenchError("%s: output %s has a function" % (name, o))
+    whens = [g.attrs["when"] for g in cg.find("pin", ins[0])[0].find("internal_power") if "when" in g.attrs]
+    named = sorted({v for w in whens for v in liberty.bvars(liberty.parse_bool(w))} & set(outs))
+    if len(outs) != 2 or len(named) != 1:
+        raise BenchError("%s: two outputs, one named in the clock's whens, expected (outputs %s, named %s)" % (name, outs, named))
+    return ins[0], named[0], [o for o in outs if o != named[0]][0]
+
+
+def main_pufpower(argv):
+    """stapower.py pufpower: the simulated power of one identity cell in the routed block."""
+    from versatrack.signoff import pufsim   # the offset's source (the sign-off bench's injection)
+    ap = argparse.ArgumentParser(prog="stapower.py pufpower", description="simulated power of one identity cell at the block's clock")
+    ap.add_argument("--template", required=True)
+    ap.add_argument("--corner", required=True, help="a corner name or its first letters (tt)")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--period", type=float, required=True, help="ns")
+    ap.add_argument("--load", type=float, required=True, help="pF on every output")
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--lib")
+    ap.add_argument("--reuse", action="store_true", help="take the results of an earlier run in --out where the deck is byte-identical")
+    ap.add_argument("--plant", action="store_true", help="--sta-internal is a planted figure")
+    ap.add_argument("--sta-internal", type=float,
+                    help="uW: OpenSTA's internal power of this cell in the block; a PASS/FAIL line compares it "
+                         "with the simulated internal power (TOL) and the exit says which")
+    a = ap.parse_args(argv)
+    if a.period <= 0 or a.load < 0:
+        ap.error("need period > 0, load >= 0")
+    T = a.template
+    a.out = os.path.abspath(a.out)
+    a.lib = a.lib and os.path.abspath(a.lib)
+    try:
+        corners = views_list("views-corners", T)
+        cn = [c for c in corners if c == a.corner or c.startswith(a.corner + "_")]
+        if len(cn) != 1:
+            raise BenchError("corner %s: not one of %s" % (a.corner, " ".join(corners)))
+        corner = cn[0]
+        lib = a.lib or next((x for x in (os.path.join(REPO, "build", T, "views", "vtr_%s__%s.lib" % (T, corner)),
+                                         os.path.join(REPO, "views", T, "vtr_%s__%s.lib" % (T, corner))) if os.path.exists(x)), None)
+        if not lib:
+            raise BenchError("no Liberty of %s %s" % (T, corner))
+        lg = read_lib(lib)
+        su = lib_setup(lg)
+        name = "vtr_%s__%s" % (T, a.cell)
+        cg = lg.find("cell", name)
+        if len(cg) != 1:
+            raise BenchError("%s: no cell %s" % (lib, a.cell))
+        clk, q, qn = puf_pins(cg[0], T, a.cell)
+        from versatrack.io import template
+        try:
+            pv = template.puf(T)
+            mv, tmax = float(pv["char_mv"]), float(pv["tmax_ps"]) * 1e-12
+        except (KeyError, TypeError, ValueError) as e:
+            raise BenchError("templates/%s.tcl `puf`: no char_mv/tmax_ps (%s)" % (T, e))
+        os.makedirs(a.out, exist_ok=True)
+        nets = {}
+        for what in ("pex", "lvs"):
+            src = os.path.join(REPO, "build", T, what, name + ".spice")
+            nets[what] = os.path.join(a.out, "%s_inj_%s.spice" % (name, what))
+            try:
+                pufsim.inject(src, name, nets[what])
+            except (OSError, spice.SpiceError, pufsim.PufError) as e:
+                raise BenchError("offset injection into %s: %s" % (src, e))
+        P, vdd = a.period, su["vdd"]
+        t, N = cycles(P)
+        w0, w1 = t(WARM) - P / 8, t(WARM + MEAS) - P / 8
+        tstop = t(N)
+
+        def one(tag, net, rows, kind):
+            """rows: (clock wave, bit); returns per row (VPWR power W, problems, transitions)."""
+            sub = name + "_inj"
+            ports = spice.ports(net, sub)
+            if ports[-1:] != ["INJ"] or sorted(x for x in ports[:-1] if x not in SUPPLY) != sorted([clk, q, qn]):
+                raise BenchError("%s: ports %s, expected the Liberty pins, the supplies and INJ last" % (net, ports))
+            L = ["* stapower pufpower %s %s %s: %s (the offset's source INJ at +-%g mV; no KLU, see "
+                 "versatrack/signoff/pufsim.py header)" % (T, corner, a.cell, tag, mv),
+                 ".lib %s %s" % (MODELS, corner[:2]), ".temp %g" % su["temp"],
+                 ".option method=gear reltol=1e-5 gmin=%g" % GMIN, ".include %s" % net]
+            vecs = []
+            for k, (cw, b) in enumerate(rows):
+                nodes = [("s%d_vdd" % k if SUPPLY[x] == "vdd" else "0") if x in SUPPLY else "s%d_%s" % (k, x.lower())
+                         for x in ports[:-1]]
+                L.append("X%d %s s%d_inj %s" % (k, " ".join(nodes), k, sub))
+                L.append("Vinj%d s%d_inj 0 DC %g" % (k, k, (mv if b else -mv) * 1e-3))
+                L.append("Vdd%d s%d_vdd 0 DC %g" % (k, k, vdd))
+                L.append("Vin%d s%d_%s 0 %s" % (k, k, clk.lower(), pwl(cw[0], cw[1], vdd, su)))
+                vecs.append("vdd%d#branch" % k)
+                for o in (q, qn):
+                    L.append("Cl%d_%s s%d_%s 0 %gp" % (k, o.lower(), k, o.lower(), a.load))
+                    vecs.append("v(s%d_%s)" % (k, o.lower()))
+            h = tmax if kind == "dyn" else LEAK_TMAX
+            stop = tstop * 1e-9 if kind == "dyn" else LEAK_HOLD
+            L += [".control", "set num_threads=1", "tran %g %g 0 %g" % (h, stop, h),
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                  "wrdata %s.dat %s" % (tag, " ".join(vecs)), "quit", ".endc", ".end"]
+            dat, _ = run_deck(a.out, tag, "\n".join(L) + "\n", batch.Slots(2), a.reuse)
+            ts, vals = read_dat(dat, vecs)
+            if ts[-1] < stop * (1 - 1e-9):
+                raise BenchError("%s ended at %g s" % (tag, ts[-1]))
+            res = []
+            for k, (cw, b) in enumerate(rows):
+                cur = vals["vdd%d#branch" % k]
+                # Q = the bit, Q_N its complement, at a rail before every clock edge after the first
+                # rise and at the window's ends (dynamic), at the end (leakage)
+                when = ([x - 0.05 for x, _ in cw[1] if x > t(1) - P / 8] + [w0, w1, tstop - 0.01]) if kind == "dyn" \
+                    else [LEAK_HOLD * 1e9]
+                probs = []
+                for x in when:
+                    for o, e in ((q, b), (qn, 1 - b)):
+                        v = at(ts, vals["v(s%d_%s)" % (k, o.lower())], x * 1e-9)
+                        if min(abs(v), abs(v - vdd)) > SETTLE * vdd:
+                            probs.append("%s at %.3f ns is %.3f V (not settled)" % (o, x, v))
+                        elif (v > vdd / 2) != bool(e):
+                            probs.append("%s at %.3f ns is %.3f V, the bit is %d" % (o, x, v, b))
+                if kind == "dyn":
+                    pw = -vdd * integ(ts, cur, w0 * 1e-9, w1 * 1e-9) / ((w1 - w0) * 1e-9)
+                    tr = {o: crossings(ts, vals["v(s%d_%s)" % (k, o.lower())], vdd / 2, w0 * 1e-9, w1 * 1e-9) for o in (q, qn)}
+                else:
+                    pw, tr = -vdd * cur[-1], {}
+                res.append((pw, probs[:3], tr))
+            return res
+        running = (0, [e for k in range(N) for e in ((t(k), 1), (t(k) + P / 2, 0))])
+        print("pufpower %s %s %s (%s): P %g ns, the clock running, the bit held (offset %+g and %+g mV), load %g pF on %s and %s, "
+              "%d + %d periods, maximum step %g ps" % (T, corner, a.cell, lib, P, mv, -mv, a.load, q, qn, WARM, MEAS, tmax * 1e12),
+              flush=True)
+        cpu0 = cpu_children()
+        dyn = one("pufpower_dyn", nets["pex"], [(running, 1), (running, 0)], "dyn")
+        # leakage: (clock, bit), the bit stored by a first rising edge, the clock then held
+        lrows = [((0, [(t(0), 1)] + ([(t(0) + P / 2, 0)] if c == 0 else [])), b) for c in (0, 1) for b in (1, 0)]
+        leak = one("pufpower_leak", nets["lvs"], lrows, "leak")
+        figs = []
+        for i, b in enumerate((1, 0)):
+            pw, probs, tr = dyn[i]
+            if probs:
+                raise BenchError("bit %d, clock running: %s" % (b, "; ".join(probs)))
+            if any(tr.values()):
+                raise BenchError("bit %d, clock running: %s made %s transitions in the window (the bit is held)" % (
+                    b, "/".join(tr), "/".join(str(v) for v in tr.values())))
+            lk = []
+            for j, ((cw, lb), (lp, lprobs, _)) in enumerate(zip(lrows, leak)):
+                if lb != b:
+                    continue
+                if lprobs:
+                    raise BenchError("leakage, bit %d: %s" % (b, "; ".join(lprobs)))
+                lk.append(lp)
+            lkb = sum(lk) / len(lk)     # the clock at duty 0.5
+            figs.append((b, pw, lkb, pw - lkb))
+            print("pufpower %s %s %s: bit %d: total (VPWR) %.6f uW, switching 0 (%s and %s held), leakage %.6g uW, "
+                  "internal %.6f uW" % (T, corner, a.cell, b, pw * 1e6, q, qn, lkb * 1e6, (pw - lkb) * 1e6))
+        sim_int = sum(f[3] for f in figs) / len(figs) * 1e6
+        print("pufpower %s %s %s: the mean of the two bits, internal %.6f uW; ngspice CPU %.1f s" % (
+            T, corner, a.cell, sim_int, cpu_children() - cpu0))
+        if a.sta_internal is not None:
+            ok = abs(a.sta_internal - sim_int) <= TOL * abs(sim_int)
+            print("%s  pufpower %s %s %s: OpenSTA internal %.6f uW, simulated %.6f uW (bits 1 / 0: %s uW), err %+.1f %% (limit %g %%)" % (
+                "PASS" if ok else "FAIL", T, corner, a.cell, a.sta_internal, sim_int,
+                " / ".join("%.6f" % (f[3] * 1e6) for f in figs), 100 * (a.sta_internal - sim_int) / sim_int, 100 * TOL))
+            return 0 if ok else 1
+        return 0
+    except (BenchError, spice.SpiceError, OSError) as e:
+        print("pufpower FAIL: %s" % e)
         return 1
 
 

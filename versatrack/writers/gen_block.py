@@ -16,6 +16,15 @@ The block is an N-bit shift register / LFSR.  State bit i is
 The next-state logic between the bits uses every combinational cell: xor2 for the
 LFSR feedback, tiehi/tielo on real xor inputs, buffers, and inverter pairs that
 chain each inverter type into the next.
+
+Identity cells (role `puf`, pins CLK, Q, Q_N: pufsa_x1, docs/pufsa_x1.md) are read as a
+user's design reads identity bits: ID_BITS instances of each, every one clocked by the block
+clock `clk` (each rising edge reads the bit again); the Q of identity bit k is mixed into
+the LFSR's next state, nx[j] = xor2(stage output of bit j, id k) for the bits
+j = N-1, N-1-STRIDE, ... (an xor2 of its own each, so the register's sequence depends on
+the die's identity), and its Q_N leaves on the port id_n<k>, the identity word read out.
+With no xor2 in the list, Q leaves on the port id<k> instead.  A list with identity cells
+and no flip-flop still gets the clock port.
 """
 import re, sys, os
 
@@ -31,8 +40,11 @@ ROLES = [
     ('xor2',  r'^xor2_', ('A', 'B'), ('X',)),
     ('sdff',  r'^saffscan', ('CLK', 'D', 'SCD', 'SCE'), ('Q',)),
     ('dff',   r'^(saff|dff)', ('CLK', 'D'), ('Q',)),
+    ('puf',   r'^puf', ('CLK',), ('Q', 'Q_N')),
 ]
 N_MIN = 16   # state bits (at least one per flip-flop type)
+ID_BITS = 4  # identity bits per identity cell type
+STRIDE = 4   # state bits between two bits that mix in an identity bit
 
 
 _LEFS = {}
@@ -87,7 +99,7 @@ def main():
         name = f'u_{r}_{cnt[r]}'
         insts.append(f'  {master} {name} (' + ', '.join(f'.{k}({v})' for k, v in conns.items()) + ');')
         for v in conns.values():
-            if not v.startswith("1'b") and not re.match(r'^(clk|rst_n|scan_en|scan_in|s_in|s_out|y|yhi|ylo)\b|^q_n\d', v):
+            if not v.startswith("1'b") and not re.match(r'^(clk|rst_n|scan_en|scan_in|s_in|s_out|y|yhi|ylo)\b|^(q_n|id_n|id)\d', v):
                 wires.add(v)
         return name
 
@@ -102,8 +114,20 @@ def main():
     def pick(kind):
         lst = by[kind]; m = lst[cyc[kind] % len(lst)]; cyc[kind] += 1; return m
 
+    # identity bits: (cell, Q net, state bit whose next state mixes it in or None)
+    ids = [(m, f'idq{k}', None) for k, m in enumerate(x for x in by['puf'] for _ in range(ID_BITS))]
+    if by['xor2']:
+        if len(ids) > (N - 1 + STRIDE - 1) // STRIDE:
+            sys.exit(f'gen_block: {len(ids)} identity bits, more than the {N} state bits mix in at stride {STRIDE}')
+        ids = [(m, q, N - 1 - STRIDE * k) for k, (m, q, _) in enumerate(ids)]
+    mix = {j: q for m, q, j in ids if j is not None}
+
     def stage(i, kind):
         src, dst = s[i - 1], nx[i]
+        if i in mix:
+            # the stage's output and identity bit q into nx[i] (an xor2 of its own)
+            dst = f'pm{i}'
+            m = pick('xor2'); inst(m, {'A': dst, 'B': mix[i], 'X': nx[i]})
         if kind == 'buf' and not by['buf']:
             kind = 'invpair'
         if kind in ('tiehi', 'tielo') and by[kind] and not by['xor2']:
@@ -135,8 +159,9 @@ def main():
         stage(i, plan[i - 1] if i - 1 < len(plan) else rest[i % 2])
     # ---- state: flip-flops, or the slot (ports) until they exist
     extra_ports = []
-    if flops:
+    if flops or ids:
         ports += ['input clk']
+    if flops:
         # scan and reset ports only when a flip-flop has those pins (a port
         # without a load has no parasitics for STA to annotate)
         if any('SCD' in pins[f] for f in flops): ports += ['input scan_en', 'input scan_in']
@@ -153,11 +178,17 @@ def main():
         ports += [f'input [{N-1}:0] s_in', f'output [{N-1}:0] s_out']
         insts.append('  // flip-flop slot: with flip-flops in the cell list, s_in[i] becomes the Q')
         insts.append('  // of flip-flop i and s_out[i] (nx[i]) its D (regenerate: make block T=...)')
+    # identity bits: clocked by the block clock; Q into the next state (or a port), Q_N a port
+    for k, (m, q, j) in enumerate(ids):
+        if j is None:
+            q = f'id{k}'; ports.append(f'output id{k}')
+        ports.append(f'output id_n{k}')
+        inst(m, {'CLK': 'clk', 'Q': q, 'Q_N': f'id_n{k}'})
     # the block output: the last bit through the largest inverter
     big = by['inv'][-1]
     ports.append('output y')
     inst(big, {'A': s[N - 1], 'Y': 'y'})
-    for kind in ('inv', 'buf', 'xor2', 'tiehi', 'tielo', 'sdff', 'dff'):
+    for kind in ('inv', 'buf', 'xor2', 'tiehi', 'tielo', 'sdff', 'dff', 'puf'):
         for mm in by[kind]:
             r = mm.split('__')[1]
             if not cnt.get(r):
@@ -170,7 +201,8 @@ def main():
     tmp = out + '.tmp'
     open(tmp, 'w').write('\n'.join(v)); os.replace(tmp, out)
     print(f'gen_block {top}: {sum(cnt.values())} instances, {N} state bits, '
-          f'flip-flops {len(flops)} ({" ".join(f.split("__")[1] for f in flops) or "none: slot"})')
+          f'flip-flops {len(flops)} ({" ".join(f.split("__")[1] for f in flops) or "none: slot"}), '
+          f'identity bits {len(ids)}' + (f' (mixed into bits {" ".join(str(j) for j in sorted(mix))})' if mix else ''))
 
 
 main()

@@ -81,7 +81,7 @@ installed by the project yet; none named in our requirements was missing.
 | flip-flop widths in sites (kit) | saffnand 23, dfftg 22, saffsym 33 (dfxtp_1 16), saffscan 49 (sdfrtp_1 25) | saffnand 34, dfftg 27, saffsym 47, saffscan 64 (no 3.3 V kit library is installed to compare with) |
 | views (regenerated and compared in CI) | LEF, Liberty tt/ss (7x7, setup/hold per state of the other data pins with the worst unconditioned, recovery/removal, min_pulse_width of CLK and RESET_B, data pin energy; each corner's own max_capacitance), Verilog (specify with $setuphold/$recrem/$width), CDL/SPICE, datasheets of all 16 cells (pufsa_x1: clock arcs, clock power per stored bit and minimum pulse widths at its template's stated offset, no function: docs/pufsa_x1.md) | the same, tt_025C_3v30 / ss_100C_3v00 |
 | Liberty definitions (checked in CI by readers of their own; each check is also run on planted copies of the real files just past and just inside its limits, and must name the defects of the 743c6c8 and 1455f9d copies in `tests/cases/`; views/README) | hold tables named by the constrained pin's transition; max_capacitance per output and corner file from both sides (`versatrack/checks/libaudit.py maxcap`: within max_transition, not beyond the tables, reaching 0.97 x max_transition; 11/11 pins; the kit's tt Liberty 451/451); an input pin's internal power one group without `when` or groups whose conditions cover every state once, never both (OpenSTA adds every group of an input pin): the clock per next_state at the holding cycle, Q's tables what a toggle adds (a tool weighs them by Q's own transitions), data and clear pins per state; saffscan_x1 clear arcs per clock state, setup/hold per state of the other data pins with their worst unconditioned, only reachable, measured states (`libaudit.py when`); power as OpenSTA reads it (`versatrack/checks/stapower.py`: `report_power` of every cell in scenarios of stated activity against an ngspice simulation of the extracted cell, within 10 %, plants of a doubled group, a missing state, a state x2, two states exchanged, just past and inside the limit; flip-flop leakage in 8 states); setup and hold at every flip-flop, constrained pin, state, check, edge and table corner per corner (`versatrack/checks/conscheck.py`, 288 points a template, within 10 % or 10 ps); every supply event's simulated energy against the Liberty's sum (`versatrack/checks/energycheck.py`, clock events within 10 % or 0.2 fJ, data and clear pin events within 10 % or 1 fJ) | the same |
-| block (`tests/flow_check.sh T`, in CI; it reads the committed LEF and Liberty and the built cell GDS byte for byte; a router test packs the same netlist on a small core and finds no router cut within mcon.2 of a cell's) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset), 61 logic cells incl. 15 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair | every cell: 11 simple cells and 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4), taps aligned across rows; the committed views unchanged (no flow step of its own for HVNTM or cuts); 0 route violations, KLayout deck 0, Magic 10 hvntm.2 boxes on the HVNTM it derives (a row of the unmet list, docs/hv.md), LVS unique, STA tt/ss met incl. min pulse width |
+| block (`tests/flow_check.sh T`, in CI; it reads the committed LEF and Liberty and the built cell GDS byte for byte; a router test packs the same netlist on a small core and finds no router cut within mcon.2 of a cell's) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset) and 4 identity bits (pufsa_x1 on the block clock, Q mixed into the next state, Q_N on ports: flow/README.md), 74 logic cells incl. 20 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair; each register kind's power as OpenSTA reads it within 10 % of a simulation | every cell: 11 simple cells, 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4) and 4 identity bits, taps aligned across rows; the committed views unchanged (no flow step of its own for HVNTM or cuts); 0 route violations, KLayout deck 0, Magic 0 (where its derived HVNTM broke hvntm.2 it is a row of the unmet list, docs/hv.md), LVS unique, STA tt/ss met incl. min pulse width; register power within 10 % but dfftg_x1 (a row of the unmet list) |
 
 Whole gate at add844b (clean clone in a 36-character folder, empty HOME, `../shared` beside it):
 4496 passed, 0 failed, UNMET (64), 1747 s on 8 cores (a 2-core run beside it for its first 31

@@ -102,7 +102,19 @@ with its reg `offset_sign` is the view's function (`dut.func.offset_sign` in the
 module); the specify block has the two clock arcs and the two `$width` checks. The CDL view is
 the schematic.
 
+## In the blocks (flow/README.md "Identity bits")
+
+Four instances in each template's block (`versatrack/writers/gen_block.py` role `puf`), clocked
+by the block clock: the Q of identity bit k goes through an xor2 of its own into the next state
+of register bit 15 - 4k, and Q_N leaves on the port `id_n<k>`. OpenSTA takes the cell as a
+rising edge-triggered register (it is a CTS sink, not dont_touch); its clock arcs start
+reg-to-reg and port paths and its CLK minimum pulse widths are timed at tt and ss. LVS of the
+block reads the CDL view. Its power in the block (`tests/flow_check.sh`): OpenSTA reads its
+outputs at density 0 and duty 0 (the clock's `!Q` groups) and is compared with a simulation of
+the extracted cell at the block's clock with the bit held, both signs of char_mv, the mean of
+the two bits (`versatrack/checks/stapower.py pufpower`): hd tt 10.56 against 10.61 uW, hv tt
+39.56 against 37.09 uW.
+
 ## Not built yet (rows of the unmet list)
 
-Its place in the blocks (the blocks' netlist has no role for it yet); its width on hd, 26
-sites against dfxtp_1's 16; the hv sense nodes' balance.
+Its width on hd, 26 sites against dfxtp_1's 16; the hv sense nodes' balance.

@@ -24,14 +24,14 @@ of its sky130hd platform (`RCX`, `RCTCL` in `flow/cfg/<T>.cfg`; the kit ships ne
 
 | file | does |
 |---|---|
-| `cfg/<T>.cfg` | per template (bash): kit tech LEF (or how to derive one: hv), site, Liberty names, tap/fill/decap/CTS cells, tap distance, power grid, clock, kit GDS and layers for the XOR |
+| `cfg/<T>.cfg` | per template (bash): kit tech LEF (or how to derive one: hv), site, Liberty names, tap/fill/decap/CTS cells, tap distance, power grid, clock, kit GDS and layers for the XOR, the router test's core (`RT_UTIL`, `RT_CORE_MIN`, `RT_ASPECT`, `RT_DROP`) |
 | `common.sh` | template data, views: Liberty `views/T/<LIB_TT>`, `<LIB_SS>` (required: the flow never makes one, it stops with "Liberty ... is missing"); library LEF `views/T/vtr_T.lef` if present (with each cell's cuts as OBS), else Magic's per-cell LEF `build/T/lef`; cell SPICE `views/T/vtr_T.spice` if present, else `schematics/T/*.cdl`; `MAGIC_DERIVED`, the Magic rules on layers Magic derives itself (templates/T.tcl `magic_derived`).  `VIEWS=dir` points at another folder for a trial. |
 | `gen_block.py` | the structural Verilog (below) |
-| `pnr.tcl` | OpenROAD: floorplan on the site, `make_tracks` from the tech LEF, `tapcell` (our tap, kit distance 14 um; hv, cfg `TAP_ALIGNED`: taps placed by the script at the same x in every row, every 2*TAP_DIST rounded to sites, so that a cell with its own tap column takes one tap's place; docs/hv.md), `global_connect` then `set_dont_touch` on every non-sequential netlist cell, power grid (met1 followpins, met4/met5), `global_placement -skip_io`, `place_pins`, global placement, detailed placement, CTS with our buffer when there are flip-flops, hold repair with our buffer under the sign-off's port constraints, decap + fill, global route (0.2 adjustment), detailed route, DEF/ODB, `write_verilog -include_pwr_gnd`, OpenRCX SPEF |
+| `pnr.tcl` | OpenROAD: floorplan on the site (a core of height over width `CORE_ASPECT`, 1 unless the router test's cfg `RT_ASPECT` says otherwise), `make_tracks` from the tech LEF, `tapcell` (our tap, kit distance 14 um; hv, cfg `TAP_ALIGNED`: taps placed by the script at the same x in every row, every 2*TAP_DIST rounded to sites, so that a cell with its own tap column takes one tap's place; docs/hv.md), `global_connect` then `set_dont_touch` on every non-sequential netlist cell, power grid (met1 followpins, met4/met5), `global_placement -skip_io`, `place_pins`, global placement, detailed placement, CTS with our buffer when there are flip-flops, hold repair with our buffer under the sign-off's port constraints, decap + fill, global route (0.2 adjustment), detailed route, DEF/ODB, `write_verilog -include_pwr_gnd`, OpenRCX SPEF |
 | `block.sh` | snapshot of the views it uses (`build/T/flow/cells`: the committed library LEF and tt Liberty, the built cell GDS, unchanged: `tests/flow_check.sh` compares them byte for byte), netlist, then `pnr.tcl`; prints `block ... PASS violations=0 ...` |
 | `merge_gds.py` | KLayout: routed DEF through the kit's layer map (`sky130A.map`), every placed cell from our cell GDS (`build/T/gds`); fails if any cell came from LEF geometry |
 | `signoff.sh` | merged GDS -> Magic cells (`gds read`), `signoff/drc_magic.sh` (drc(full)), `signoff/drc_klayout.sh` (feol, beol, offgrid), Magic extraction + netgen against `blk_pwr.v` with the cells' SPICE, OpenSTA (`sta.tcl`; fails on a `report_check_types` violator or a negative limit slack); Magic boxes all on `MAGIC_DERIVED` rules give `drc_magic ... UNMET` (a row of the unmet list in `flow_check`), any other box fails; one line per check in `build/T/flow/so/` (`SIGNOFF_OUT=dir`: result lines and STA outputs there, for STA of the same block with other views through `VIEWS`) |
-| `sta.tcl` | tt and ss Liberty, the block's SPEF for both corners; setup and hold slack per path group (reg2reg, io); negative slack is printed and fails its check line; `report_check_types` per corner (before the path groups are defined): the `-violators` report, and per kind of check (max slew, max capacitance, max fanout and every other kind) the worst slack, worst pin and count of violators -> `sta.sum` |
+| `sta.tcl` | tt and ss Liberty, the block's SPEF for both corners; setup and hold slack per path group (reg2reg, io); negative slack is printed and fails its check line; `report_check_types` per corner (before the path groups are defined): the `-violators` report, and per kind of check (max slew, max capacitance, max fanout and every other kind) the worst slack, worst pin and count of violators; per register kind the tt internal power and activities (below) -> `sta.sum` |
 | `pinaccess.sh/.tcl` | every cell with signal pins placed twice (R0 and MX rows), OpenROAD `pin_access`; names each pin without an access point |
 | `kit_xor.py/.sh` | XOR of diff/poly/met1 (65/20, 66/20, 68/20) of each of our cells against the kit standard-cell libraries found at run time under `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_*`: every kit cell of the same size, or every kit cell when none has its size (hv: no installed kit has a 4.07 um row), as placed and mirrored; closest cell and differing fraction -> `reports/kit_xor_T.md` (`XOR_GDS=dir` reads our GDS from another folder) |
 | `cuts_near.py` | KLayout: the router's mcons in a merged block GDS against our cells' own: how many on our cells, the nearest distance (fails under the template's mcon spacing, or on overlap); `-rd plant=` writes a copy with one router via 0.075 um beside a cell's mcon (`tests/flow_check.sh` router test) |
@@ -43,8 +43,11 @@ of its sky130hd platform (`RCX`, `RCTCL` in `flow/cfg/<T>.cfg`; the kit ships ne
 
 `gen_block.py T LEFDIR OUT.v CELL...` gives every cell of the list a role from its name
 (`inv_*`, `buf_*`, `xor2_*`, `tiehi`, `tielo`, `saffscan*` scan flip-flop, `saff*`/`dff*`
-flip-flops, `tap`/`fill*`/`decap*` physical), reads its pins from the LEF and checks them.
-A cell without a role stops the generator ("add one"), so a new cell cannot be silently left out.
+flip-flops, `puf*` identity cells, `tap`/`fill*`/`decap*` physical), reads its pins from the
+LEF and checks them.  A cell without a role stops the generator ("add one"), so a new cell
+cannot be silently left out: the blocks take every cell of the template (`make block`,
+`flow-check`); `tests/flow_check.sh` leaves out only a cell without a committed Liberty at
+both corners (a row of the unmet list).
 
 The block is a 16-bit shift register / LFSR: bit 0 takes xor2(xor2(s15, s13), s12); bit 1
 xor2(s0, tiehi) and bit 2 xor2(s1, tielo) (the tie cells drive real xor inputs); the other
@@ -58,6 +61,30 @@ RESET_B = `rst_n`, Q_N to ports `q_n<i>`), clock port `clk`, and `pnr.tcl` runs 
 `vtr_T__buf_x2`; with no flip-flop in the list, state bit i is the input port `s_in[i]` and
 next-state bit i leaves on `s_out[i]`.  Flip-flops are not dont_touch (CTS fails on them,
 ODB-0370).
+
+**Identity bits.**  An identity cell (`pufsa_x1`, pins CLK, Q, Q_N; docs/pufsa_x1.md) is read
+as a design reads identity bits: 4 instances (`ID_BITS`), each clocked by `clk` (every rising
+edge reads the bit again; the same die reads the same bit).  The Q of identity bit k is mixed
+into the register's next state: bit j = 15 - 4k (15, 11, 7, 3) takes xor2(its stage's output,
+Q), an xor2 of its own, so the sequence depends on the die's identity; Q_N leaves on the port
+`id_n<k>` (the identity word read out).  With no xor2 in the list Q leaves on `id<k>`; with no
+flip-flop the identity cells still bring the clock port.  OpenSTA takes the cell (no `ff`
+group, `rising_edge` arcs from CLK) as a rising edge-triggered register: `all_registers` holds
+it, so it is left out of dont_touch and is a CTS sink like the flip-flops; its Q and Q_N start
+reg-to-reg and io paths, its CLK minimum pulse widths are timed.
+
+**Register power in the block.**  `sta.tcl` writes per register kind the mean internal power
+of `report_power` and the D and Q activities (an identity cell has no D: none written).
+`tests/flow_check.sh` compares each kind with a simulation (`versatrack/checks/stapower.py`):
+a flip-flop with `ffpower` at its D activity, an identity cell with `pufpower`: the extracted
+cell with the sign-off bench's offset source (`versatrack/signoff/pufsim.py` inject) at
++-char_mv (templates/T.tcl `puf`), the block's clock running and the bit held (an instance
+reads the same bit at every edge), internal = VPWR power less the leakage of (clock level, bit),
+the mean of the two bits.  OpenSTA never visits the outputs of a cell whose only input is its
+clock and that has no `ff` group: it reads Q at density 0 (the held bit's) and duty 0 (the
+clock's `!Q` groups alone, judged against the mean of the two bits).  At tt: hd OpenSTA 10.56
+uW, simulated 10.61 uW (bit 1 10.48, bit 0 10.74); hv 39.56 and 37.09 uW (37.27, 36.91).  The
+count "every clocked kind of the Liberty" takes its `ff` groups and its identity cells.
 
 ## Pitfalls met here
 
