@@ -1,149 +1,319 @@
 #!/bin/bash
-# Damaged copies: each damage is applied to a COPY of a source or view in
-# build/damage/ (never to the original) and must be caught by the check that
-# owns it.  Cells are chosen from a list with a fixed, printed seed, so that a
-# failure can be reproduced: DAMAGE_SEED=<n> tests/damage.sh.
-# Prints one line per damage: "PASS  damage N (...): caught by CHECK" or "FAIL ...".
+# Damaged copies: every kind of damage is planted in EVERY cell of template T where it applies
+# (a fixed list of cell and damage pairs, the same for every seed), each in a COPY in
+# build/damage/T/<cell>/<damage>/ (never in the original), and must be caught by the check
+# that owns it, with the verdict that names it:
+#   1   an li1 shape 0.165 um (li.3 0.17 um less one 5 nm grid step) beside the li1 of a signal
+#       pin: Magic drc(full) reports li.3 and the kit deck reports li.3 at the planted gap
+#   2   the only contact of a poly node to its gates (a polycont; poly and li1 stay): LVS of
+#       that cell ends in netgen's mismatch verdict (not a property error, not a missing file)
+#   3   one route of the cell's source removed, the cell rebuilt: netgen's mismatch verdict for
+#       that cell, or the retargeter refuses the source with its error
+#   3a  saffscan_x1 only: D and SCE swapped in the layout: netgen's mismatch verdict
+#   4x/4y  one li1 rectangle of a signal pin moved 5 nm in x (in y) in a copy of the library
+#       LEF, the way that takes it off its shape: versatrack/checks/lef_pincheck.py fails on
+#       that cell alone, naming that pin and the moved rectangle
+#   5   cell_rise and cell_fall of the cell's first arc halved in a copy of the tt Liberty:
+#       versatrack/checks/resim.py --cells prints its BAD line for that cell
+#   7b  the Verilog model's assigns inverted: the post-extraction simulation prints MISMATCH
+#       samples and fails (a bench error is no catch)
+#   6   (per template) the compactor fault, each of a fixed list of rules: tests/fault.sh
+#   8   (hv) the HVNTM band's top one grid step low: the retargeter refuses; at its value it builds
+#   (a device's W or L in the schematic, ports swapped: tests/lvs_plants.sh, every cell at
+#   netgen's 1 % tolerance, in the gate beside this stage)
+# A damage that does not apply to a cell is a line "n/a  damage N on CELL: why".  Any other
+# failure, a missing planted file, an empty cell name or a crash is a FAIL, never a catch; one
+# case plants damage 2 on the first cell with it and deletes the planted copy: it must FAIL.
+# The seed only chooses WHERE inside a cell (which pin, shape, contact, route); it is printed,
+# read as a decimal number whatever its leading zeros, and DAMAGE_SEED=<n> reproduces the run.
+# Cells run in parallel, JOBS at a time (default 2).  usage: [T=hd|hv] [JOBS=n] tests/damage.sh
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd); cd "$ROOT"
 export PYTHONPATH="$ROOT${PYTHONPATH:+:$PYTHONPATH}"   # python3 -m versatrack.* (the package in this checkout)
 T=${T:-hd}; LIB=vtr_$T
-SEED=${DAMAGE_SEED:-1}      # fixed default; another value picks other cells
+SEED=${DAMAGE_SEED:-1}      # fixed default; another value picks other places inside the cells
 # a decimal number whatever its leading zeros (008 is 8, not a bad octal number)
 [[ "$SEED" =~ ^[0-9]+$ ]] || { echo "FAIL  DAMAGE_SEED must be a decimal number, got '$SEED'"; echo "0 passed, 1 failed"; exit 1; }
 SEED=$((10#$SEED))
-echo "damage seed $SEED (DAMAGE_SEED=$SEED tests/damage.sh reproduces this run)"
+JOBS=${JOBS:-2}; [[ "$JOBS" =~ ^[1-9][0-9]*$ ]] || { echo "FAIL  JOBS must be a positive number, got '$JOBS'"; echo "0 passed, 1 failed"; exit 1; }
+echo "damage seed $SEED, template $T, $JOBS jobs (DAMAGE_SEED=$SEED T=$T tests/damage.sh reproduces this run)"
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
-D=build/damage/$T; rm -rf "$D" build/d1 build/d2 build/d3 build/d3a build/d7; mkdir -p "$D"
-pick() { local arr=($@); echo "${arr[$(( SEED % ${#arr[@]} ))]}"; }
-P=0; F=0
+PLANT="python3 $ROOT/tests/lib/damage_plant.py"
+# one folder per template and seed (runs of other seeds may go side by side)
+D=build/damage/$T/seed$SEED; rm -rf "$D"; mkdir -p "$D"; DT=${D#build/}
+LEF=views/$T/$LIB.lef
+TTLIB=views/$T/${LIB}__$(python3 -m versatrack.io.template $T --section tt 2>/dev/null).lib
+P=0; F=0; NA=0
 ok()  { echo "PASS  $*"; P=$((P+1)); }
 bad() { echo "FAIL  $*"; F=$((F+1)); }
+T0=$(date +%s)
+CELLS=$(make -s --no-print-directory T=$T build-cells)
+if [ -z "$CELLS" ]; then bad "$T: no cell list (make T=$T build-cells)"; echo "damage: $P passed, $F failed"; exit 1; fi
+for f in "$LEF" "$TTLIB"; do [ -s "$f" ] || bad "$T: no $f"; done
+for c in $CELLS; do for f in build/$T/mag/${LIB}__$c.mag build/$T/gds/${LIB}__$c.gds build/$T/pex/${LIB}__$c.spice; do
+  [ -s "$f" ] || bad "$c: no $f (make all; make signoff T=$T)"; done; done
+# the pin check passes the library's own LEF (else no catch below would mean anything)
+if out=$(python3 -m versatrack.checks.lef_pincheck $LEF build/$T/gds 2>&1); then ok "$T: the LEF pin check passes the library LEF ($(echo "$out" | grep -c '^ok') cells)"
+else bad "$T: the LEF pin check fails the library LEF itself: $(echo "$out" | grep -v '^ok' | head -2 | tr '\n' ' ')"; fi
 
-# build one cell from a (possibly damaged) source into a damage folder
-build_cell() {   # src outdir
-  VTR_TEMPLATE=templates/$T.tcl VTR_CELL=$1 VTR_OUT=$2 $MAGIC retarget/vtr.tcl </dev/null >"$2.log" 2>&1
+# the lines below are each cell's: "PASS  ...", "FAIL  ...", "n/a  ..."
+pass() { echo "PASS  $*"; }
+fail() { echo "FAIL  $*"; }
+na()   { echo "n/a  $*"; }
+head_mag() {   # FILE WHAT: the planted .mag copy's header (Magic reads '#' lines after 'magic' as comments)
+  awk -v w="$2" 'NR==1{print; print "# deliberate test fault (tests/damage.sh): " w; print "# not the cell'"'"'s layout; the check that owns it must catch it"; next} {print}' "$1" > "$1.tmp" && mv "$1.tmp" "$1"; }
+sidecar_gds() {   # FILE WHAT: GDS has no comments: the note is a file beside it
+  printf 'deliberate test fault (tests/damage.sh): %s\n%s is not the cell'"'"'s layout; the check that owns it must catch it\n' "$2" "$(basename "$1")" > "$1.FAULT.txt"; }
+# netgen's mismatch verdict for NAME, in the line lvs.sh printed (a property error, a missing
+# netlist or schematic, or no report is not it)
+lvs_mismatch() {   # LINE NAME
+  [[ "$1" == "lvs $2 FAIL: Final result: "* ]] && [[ "$1" != *"match uniquely"* ]] && [[ "$1" != *"property errors"* ]]; }
+extract_lvs() {   # TAG NAME MAGDIR DIR -> prints the extraction's and the LVS's last lines, "|"-separated
+  local e l
+  e=$(signoff/extract.sh "$1" "$2" "$3" 2>&1 | tail -1)
+  l=$(SCHEMDIR=$ROOT/schematics/$T LVS_OUTDIR=$4/lvs signoff/lvs.sh "$1" "$2" 2>&1 | tail -1)
+  echo "$e|$l"; }
+
+# ---- damage 2, its two halves (the self-case deletes the planted copy between them)
+d2_plant() {   # c dir -> prints the planted contact, or "none why"
+  local c=$1 dd=$2 NAME=${LIB}__$1 where
+  where=$($PLANT contact build/$T/mag/$NAME.mag $SEED)
+  [[ "$where" == none* ]] && { echo "$where"; return; }
+  mkdir -p $dd/mag; cp build/$T/mag/$NAME.mag $dd/mag/
+  read x1 y1 x2 y2 net <<<"$where"
+  printf 'units internal\nsnap internal\ndrc off\ncd %s\nload %s\nbox values %s %s %s %s\nerase polycont\npaint poly\npaint locali\nsave %s\nexit 0\n' \
+    "$ROOT/$dd/mag" $NAME $x1 $y1 $x2 $y2 $NAME > $dd/damage.tcl
+  $MAGIC $dd/damage.tcl </dev/null >$dd/damage.log 2>&1
+  head_mag $dd/mag/$NAME.mag "damage 2: the polycont at $x1 $y1 $x2 $y2 (internal units) removed, poly and li1 kept"
+  echo "$where"; }
+d2_check() {   # c dir where -> one verdict line
+  local c=$1 dd=$2 where=$3 NAME=${LIB}__$1 r e l
+  local what="damage 2 $c (the only contact of a poly node, polycont at $(echo $where | awk '{printf "%.3f %.3f %.3f %.3f um, li1 net %s", $1/200, $2/200, $3/200, $4/200, $5}'), removed)"
+  [ -s $dd/mag/$NAME.mag ] || { fail "$what: the planted copy $dd/mag/$NAME.mag is missing"; return; }
+  grep -q "deliberate test fault" $dd/mag/$NAME.mag || { fail "$what: the copy has no deliberate-fault header"; return; }
+  r=$(extract_lvs $DT/$c/d2 $NAME $ROOT/$dd/mag $ROOT/$dd); e=${r%%|*}; l=${r#*|}
+  if [[ "$e" != "extract $NAME OK"* ]]; then fail "$what: the extraction did not run: $e"
+  elif lvs_mismatch "$l" $NAME; then pass "$what: caught by LVS of $NAME ($l)"
+  else fail "$what: want netgen's mismatch verdict for $NAME, LVS said '$l'"; fi; }
+
+one_cell() {   # c: every damage of one cell, one line each
+  local c=$1 NAME=${LIB}__$1 C=$D/$1 where dd m k e l r
+  [ -n "$c" ] || { fail "an empty cell name"; return; }
+  mkdir -p $C
+  # ---- 1. li1 spacing cut 0.165 um beside a signal pin's li1
+  where=$($PLANT space $LEF build/$T/mag/$NAME.mag $NAME $SEED)
+  if [[ "$where" == "none no signal pin"* ]]; then na "damage 1 on $c: no signal pin (${where#none })"
+  elif [[ "$where" == none* ]] || [ -z "$where" ]; then fail "damage 1 $c: no place to plant it (${where#none })"
+  else
+    dd=$C/d1; mkdir -p $dd/mag $dd/gds; cp build/$T/mag/$NAME.mag $dd/mag/
+    read pin sx1 sy1 sx2 sy2 gx1 gy1 gx2 gy2 <<<"$where"
+    printf 'units internal\nsnap internal\ndrc off\ncd %s\nload %s\nbox values %s %s %s %s\npaint locali\nsave %s\ngds write %s\nexit 0\n' \
+      "$ROOT/$dd/mag" $NAME $sx1 $sy1 $sx2 $sy2 $NAME "$ROOT/$dd/gds/$NAME.gds" > $dd/damage.tcl
+    $MAGIC $dd/damage.tcl </dev/null >$dd/damage.log 2>&1
+    local gap; gap=$(awk -v a=$gx1 -v b=$gy1 -v c=$gx2 -v d=$gy2 'BEGIN{printf "%.3f %.3f %.3f %.3f", a/200, b/200, c/200, d/200}')
+    local what="damage 1 $c (li1 0.165 um beside pin $pin's li1, gap $gap um)"
+    head_mag $dd/mag/$NAME.mag "damage 1: li1 $sx1 $sy1 $sx2 $sy2 (internal units) 0.165 um beside pin $pin (li.3 0.17 um)"
+    [ -s $dd/gds/$NAME.gds ] && sidecar_gds $dd/gds/$NAME.gds "damage 1: li1 0.165 um beside pin $pin of $NAME (li.3 0.17 um), gap $gap um"
+    if [ ! -s $dd/gds/$NAME.gds ]; then fail "$what: no planted GDS ($dd/damage.log)"
+    else
+      m=$(signoff/drc_magic.sh $DT $NAME $dd/mag $ROOT/$dd/magic.txt 2>&1 | tail -1)
+      k=$(signoff/drc_klayout.sh $dd/gds/$NAME.gds $NAME 2>&1 | grep "^klayout_drc" | tail -1)
+      # li.3 boxes (Magic report, um) and li.3 items (kit deck lyrdb) that touch the gap
+      local hits
+      hits=$(python3 - "$dd/magic.txt" "$dd/drc/$NAME.klayout.lyrdb" $gap <<'PY'
+import re, sys
+import xml.etree.ElementTree as ET
+mt, ly = sys.argv[1:3]
+g = [float(v) for v in sys.argv[3:7]]
+def meets(b):
+    return b[0] <= g[2] + 1e-6 and g[0] <= b[2] + 1e-6 and b[1] <= g[3] + 1e-6 and g[1] <= b[3] + 1e-6
+nm = 0
+try:
+    cur = None
+    for line in open(mt):
+        if line.startswith("#"):
+            continue
+        if not line.startswith("\t"):
+            cur = line.split("\t", 1)[1] if "\t" in line else ""
+        elif cur is not None and "(li.3)" in cur:
+            b = [float(v) for v in line.split()]
+            nm += meets(b)
+except OSError:
+    nm = -1
+nk = 0
+try:
+    for it in ET.parse(ly).getroot().findall("./items/item"):
+        if (it.findtext("category") or "").strip().strip("'") != "li.3":
+            continue
+        for v in it.iter("value"):
+            nums = [float(x) for x in re.findall(r"-?\d+\.?\d*", v.text or "")]
+            xs, ys = nums[0::2], nums[1::2]
+            if xs and meets((min(xs), min(ys), max(xs), max(ys))):
+                nk += 1
+                break
+except (OSError, ET.ParseError):
+    nk = -1
+print(nm, nk)
+PY
+)
+      read hm hk <<<"$hits"
+      if [ "${hm:-0}" -gt 0 ] 2>/dev/null && [ "${hk:-0}" -gt 0 ] 2>/dev/null; then
+        pass "$what: caught by Magic DRC li.3 ($hm box(es) at the gap; $m) and the kit deck li.3 ($hk item(s) at the gap; $k)"
+      else fail "$what: want li.3 at the gap from both decks: Magic li.3 boxes there ${hm:-none} ($m), kit deck li.3 items there ${hk:-none} ($k)"; fi
+    fi
+  fi
+  # ---- 2. the only contact of a node removed
+  dd=$C/d2; where=$(d2_plant $c $dd)
+  if [[ "$where" == "none no poly node"* ]] && ! grep -q "^<< polycont >>" build/$T/mag/$NAME.mag; then na "damage 2 on $c: no poly contact (no gate)"
+  elif [[ "$where" == none* ]] || [ -z "$where" ]; then fail "damage 2 $c: no place to plant it (${where#none })"
+  else d2_check $c $dd "$where"; fi
+  # ---- 3. one route of the source removed
+  local n kk gone
+  n=$(grep -c "^route" cells/$c.tcl)
+  if [ "$n" = 0 ]; then na "damage 3 on $c: its source has no route"
+  else
+    dd=$C/d3; mkdir -p $dd; kk=$(( SEED % n + 1 )); gone=$(grep "^route" cells/$c.tcl | sed -n "${kk}p")
+    { echo "# deliberate test fault (tests/damage.sh damage 3): cells/$c.tcl with route $kk of $n removed:"
+      echo "#   $gone"
+      echo "# not the cell's source; the cell built from it must fail LVS or be refused"
+      awk -v k=$kk '/^route/{i++; if(i==k){print "# (route removed here)"; next}} {print}' cells/$c.tcl; } > $dd/$c.tcl
+    local what="damage 3 $c (route $kk of $n '$gone' removed from its source)"
+    VTR_TEMPLATE=templates/$T.tcl VTR_CELL=$dd/$c.tcl VTR_OUT=$dd/out $MAGIC retarget/vtr.tcl </dev/null >$dd/out.log 2>&1; rc=$?
+    if [ $rc != 0 ]; then
+      m=$(grep -m1 "vtr: ERROR" $dd/out.log)
+      if [ -n "$m" ] && [ ! -e $dd/out/gds/$NAME.gds ]; then pass "$what: refused by the retargeter ($m)"
+      else fail "$what: the retargeter stopped (exit $rc) without its error: $(tail -1 $dd/out.log)"; fi
+    else
+      r=$(extract_lvs $DT/$c/d3 $NAME $ROOT/$dd/out/mag $ROOT/$dd); e=${r%%|*}; l=${r#*|}
+      if [[ "$e" != "extract $NAME OK"* ]]; then fail "$what: the extraction did not run: $e"
+      elif lvs_mismatch "$l" $NAME; then pass "$what: caught by LVS of $NAME ($l)"
+      else fail "$what: want netgen's mismatch verdict for $NAME, LVS said '$l'"; fi
+    fi
+  fi
+  # ---- 3a. saffscan_x1: D and SCE swapped in the layout
+  if [ $c = saffscan_x1 ]; then
+    dd=$C/d3a; mkdir -p $dd/mag
+    awk '($1=="rlabel"||$1=="flabel") && $NF=="D" {$NF="SCE"; print; next}
+         ($1=="rlabel"||$1=="flabel") && $NF=="SCE" {$NF="D"; print; next} {print}' build/$T/mag/$NAME.mag > $dd/mag/$NAME.mag
+    local what="damage 3a $c (pins D and SCE swapped in the layout)"
+    if cmp -s build/$T/mag/$NAME.mag $dd/mag/$NAME.mag; then fail "$what: the swap changed nothing"
+    else
+      head_mag $dd/mag/$NAME.mag "damage 3a: the labels of pins D and SCE exchanged"
+      r=$(extract_lvs $DT/$c/d3a $NAME $ROOT/$dd/mag $ROOT/$dd); e=${r%%|*}; l=${r#*|}
+      if [[ "$e" != "extract $NAME OK"* ]]; then fail "$what: the extraction did not run: $e"
+      elif lvs_mismatch "$l" $NAME; then pass "$what: caught by LVS of $NAME ($l)"
+      else fail "$what: want netgen's mismatch verdict for $NAME, LVS said '$l'"; fi
+    fi
+  fi
+  # ---- 4x, 4y. a LEF pin rectangle moved 5 nm off its shape
+  local ax
+  for ax in x y; do
+    dd=$C/d4$ax; mkdir -p $dd
+    where=$($PLANT lefpin $LEF build/$T/mag/$NAME.mag $NAME $SEED $ax $dd/$LIB.lef)
+    if [[ "$where" == none* ]] && ! grep -A3 "^  PIN" <(sed -n "/^MACRO $NAME\$/,/^END $NAME\$/p" $LEF) | grep -q "USE SIGNAL"; then
+      na "damage 4$ax on $c: no signal pin"; continue; fi
+    if [[ "$where" == none* ]] || [ -z "$where" ]; then fail "damage 4$ax $c: no place to plant it (${where#none })"; continue; fi
+    local pin=${where%% *}
+    local what="damage 4$ax $c (LEF pin $pin RECT ${where#* } um, 5 nm in $ax)"
+    if [ ! -s $dd/$LIB.lef ]; then fail "$what: the planted copy $dd/$LIB.lef is missing"; continue; fi
+    python3 -m versatrack.checks.lef_pincheck $dd/$LIB.lef build/$T/gds > $dd/pincheck.out 2>&1; rc=$?
+    local fl nf new=${where##*-> }
+    fl=$(grep "^FAIL" $dd/pincheck.out); nf=$(grep -c "^FAIL" $dd/pincheck.out)
+    if [ $rc = 1 ] && [ "$nf" = 1 ] && [[ "$fl" == "FAIL $NAME: "*"$pin li1 RECT $new not on its own li1 shape"* ]] \
+       && [ "$(grep -c '^ok ' $dd/pincheck.out)" = $(( $(echo $CELLS | wc -w) - 1 )) ]; then
+      pass "$what: caught by the LEF pin check on $NAME alone ($fl)"
+    else fail "$what: want the pin check's FAIL on $NAME pin $pin alone, got exit $rc, $nf FAIL line(s): $(echo "$fl" | head -2 | tr '\n' ' ')$(grep -v '^ok\|^FAIL' $dd/pincheck.out | tail -1)"; fi
+  done
+  # ---- 5. the first arc's delays halved in a Liberty copy
+  dd=$C/d5; mkdir -p $dd
+  where=$($PLANT halve $TTLIB $NAME $dd/halved.lib 2>&1 | tail -1)
+  if [[ "$where" == "none no timing arc"* ]]; then na "damage 5 on $c: no timing arc"
+  elif [[ "$where" == none* ]] || [ -z "$where" ] || [ ! -s $dd/halved.lib ]; then fail "damage 5 $c: no Liberty copy planted ($where)"
+  else
+    read pin rel <<<"$where"
+    local what="damage 5 $c (cell_rise and cell_fall of $rel -> $pin halved in a copy of $(basename $TTLIB))"
+    python3 -m versatrack.checks.resim --template $T --lib $dd/halved.lib --cells $c --rundir $ROOT/$dd/resim --jobs 1 > $dd/resim.out 2>&1; rc=$?
+    l=$(grep "^BAD $NAME " $dd/resim.out | head -1)
+    if [ $rc = 1 ] && [ -n "$l" ] && [[ "$l" == *"err="* ]] && [[ "$l" != *"sim=FAILED"* ]] && ! grep -q "^BAD" <(grep -v "^BAD $NAME " $dd/resim.out); then
+      pass "$what: caught by the re-simulation ($(echo "$l" | cut -c1-160))"
+    else fail "$what: want resim's BAD line for $NAME with simulated values, got exit $rc: $(grep -v '^ok' $dd/resim.out | head -2 | tr '\n' ' ' | cut -c1-200)"; fi
+  fi
+  # ---- 7b. the Verilog model's assigns inverted: the post-extraction simulation
+  if [ ! -f models/$c.v ]; then na "damage 7b on $c: no Verilog model (no function)"
+  elif ! grep -qE "assign +[A-Z_]+ *=" models/$c.v; then na "damage 7b on $c: its model has no assign to invert"
+  else
+    dd=$C/d7b; mkdir -p $dd
+    { echo "// deliberate test fault (tests/damage.sh damage 7b): models/$c.v with every assign inverted;"
+      echo "// not the cell's model; the post-extraction simulation must disagree with it"
+      sed -E 's/assign +([A-Z_]+) *= *(.*);/assign \1 = ~(\2);/' models/$c.v; } > $dd/$c.v
+    local what="damage 7b $c (its model's assigns inverted)"
+    python3 -m versatrack.signoff.funcsim --template $T --cell $c --netlist build/$T/pex/$NAME.spice --corner tt --model $dd/$c.v --out $dd/sim.log > $dd/funcsim.out 2>&1; rc=$?
+    if [ $rc = 1 ] && grep -q "MISMATCH" $dd/sim.log 2>/dev/null && ! grep -q "ERROR" $dd/sim.log && [ "$(tail -1 $dd/sim.log)" = FAIL ]; then
+      pass "damage 7b $c (its model's assigns inverted): caught by the post-extraction simulation ($(grep -m1 '^samples' $dd/sim.log || grep -c MISMATCH $dd/sim.log))"
+    else fail "$what: want the simulation's MISMATCH samples, got exit $rc: $(grep -E 'ERROR|samples' $dd/sim.log 2>/dev/null | head -1)"; fi
+  fi
+  echo "DONE $c"
 }
 
-# ---- 1. a spacing cut below the rule: an li1 shape 0.10 um beside a pin's li1
-C1=$(pick inv_x1 buf_x2 tielo)
-mkdir -p $D/d1/mag $D/d1/gds
-cp build/$T/mag/${LIB}__$C1.mag $D/d1/mag/
-# find the pin rectangle from the generated LEF (the label rectangle) and paint beside it
-pin=$(python3 -m versatrack.io.lef build/$T/lef/${LIB}__$C1.lef rect ${LIB}__$C1 Y X HI LO)
-read x1 y1 x2 y2 <<<"$pin"
-cat > $D/d1/damage.tcl <<EOF
-units internal
-snap internal
-drc off
-cd $ROOT/$D/d1/mag
-load ${LIB}__$C1
-box values [expr {int(round(($x2 + 0.10) * 200))}] [expr {int(round($y1 * 200))}] [expr {int(round(($x2 + 0.27) * 200))}] [expr {int(round($y2 * 200))}]
-paint locali
-save ${LIB}__$C1
-gds write $ROOT/$D/d1/gds/${LIB}__$C1.gds
-exit 0
-EOF
-$MAGIC $D/d1/damage.tcl </dev/null >$D/d1/damage.log 2>&1
-m=$(signoff/drc_magic.sh d1 ${LIB}__$C1 $D/d1/mag 2>&1 | tail -1)
-k=$(signoff/drc_klayout.sh $D/d1/gds/${LIB}__$C1.gds ${LIB}__$C1 2>&1 | grep klayout_drc | tail -1)
-nonzero='_drc [^ ]+ [1-9]'
-if [[ "$m" =~ $nonzero ]] && [[ "$k" =~ $nonzero ]] && grep -q "li.3" build/d1/drc/${LIB}__$C1.magic.txt 2>/dev/null; then
-  ok "damage 1 (li1 0.10 um beside the output of $C1): caught by Magic DRC ($m) and KLayout DRC ($k)"
-else bad "damage 1 (li1 0.10 um beside the output of $C1): magic='$m' klayout='$k'"; fi
+# ---- 6. the compactor fault (tests/fault.sh): a fixed list of rules, each must be caught
+FRULES="licon.11 li.3 difftap.3/2"
+# (build/fault/T is tests/fault.sh's: one run of it per template at a time)
+( exec 8>build/damage/fault_$T.lock; flock 8
+  for R in $FRULES; do
+    if out=$(JOBS=1 tests/fault.sh $T "$R" inv_x1 inv_x4 buf_x2 xor2_x1 tiehi tielo decap4 2>&1); then echo "PASS  damage 6 $T ($out): caught by Magic DRC"
+    else echo "FAIL  damage 6 $T rule $R: $(echo "$out" | tail -1)"; fi
+  done > $D/fault.lines 2>&1 ) &
+# ---- every cell, JOBS at a time (the fault run above is one of the JOBS)
+for c in $CELLS; do
+  while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n; done
+  ( one_cell $c > $D/$c.lines 2> $D/$c.err ) &
+done
+wait
+for c in $CELLS; do
+  if [ ! -f $D/$c.lines ] || ! grep -q "^DONE $c\$" $D/$c.lines; then bad "damage $c: the cell's run ended early ($(tail -1 $D/$c.err 2>/dev/null))"; fi
+  while IFS= read -r line; do
+    case "$line" in
+      "PASS  "*) ok "${line#PASS  }";; "FAIL  "*) bad "${line#FAIL  }";;
+      "n/a  "*) echo "$line"; NA=$((NA+1));; "DONE "*) ;;
+      *) bad "damage $c: an unexpected line '$line'";;
+    esac
+  done < <(cat $D/$c.lines 2>/dev/null)
+done
+while IFS= read -r line; do case "$line" in "PASS  "*) ok "${line#PASS  }";; *) bad "${line#FAIL  }";; esac; done < $D/fault.lines
+[ "$(grep -c . $D/fault.lines)" = $(echo $FRULES | wc -w) ] || bad "damage 6: $(grep -c . $D/fault.lines) lines for $(echo $FRULES | wc -w) rules"
 
-# ---- 2. the only contact of a node removed: the input's poly contact
-C2=$(pick inv_x1 buf_x2 xor2_x1)
-mkdir -p $D/d2/mag
-cp build/$T/mag/${LIB}__$C2.mag $D/d2/mag/
-pin=$(python3 -m versatrack.io.lef build/$T/lef/${LIB}__$C2.lef rect ${LIB}__$C2 A 2>/dev/null)
-[ -z "$pin" ] && pin=$(python3 -m versatrack.io.lef build/$T/lef/${LIB}__$C2.lef rect ${LIB}__$C2 --layer li1)
-read x1 y1 x2 y2 <<<"$pin"
-cat > $D/d2/damage.tcl <<EOF
-units internal
-snap internal
-drc off
-cd $ROOT/$D/d2/mag
-load ${LIB}__$C2
-box values [expr {int(round(($x1 - 0.3) * 200))}] [expr {int(round(($y1 - 0.3) * 200))}] [expr {int(round(($x2 + 0.3) * 200))}] [expr {int(round(($y2 + 0.3) * 200))}]
-erase polycont
-save ${LIB}__$C2
-exit 0
-EOF
-$MAGIC $D/d2/damage.tcl </dev/null >$D/d2/damage.log 2>&1
-mkdir -p build/d2
-l=$(signoff/extract.sh d2 ${LIB}__$C2 $D/d2/mag >/dev/null 2>&1; SCHEMDIR=$ROOT/schematics/$T signoff/lvs.sh d2 ${LIB}__$C2 2>&1 | tail -1)
-if [[ "$l" == *FAIL* ]]; then ok "damage 2 (poly contact of input removed in $C2): caught by LVS ($l)"
-else bad "damage 2 (poly contact of input removed in $C2): LVS said '$l'"; fi
-
-# ---- 3a. two inputs of an asymmetric cell swapped in the layout: on
-# saffscan_x1 D and SCE (its scan enable); until that cell exists, the nearest
-# asymmetric pair of a flip-flop (saffnand_x1 D and CLK).  The two pin labels
-# of a COPY of the .mag exchange their texts (each pin now names the other's
-# wire), the copy is extracted, LVS must fail.
-if [ -f build/$T/mag/${LIB}__saffscan_x1.mag ]; then C3A=saffscan_x1; PA=D; PB=SCE
-else C3A=saffnand_x1; PA=D; PB=CLK; fi
-mkdir -p $D/d3a/mag
-awk -v a=$PA -v b=$PB '($1=="rlabel"||$1=="flabel") && $NF==a {$NF=b; print; next}
-                       ($1=="rlabel"||$1=="flabel") && $NF==b {$NF=a; print; next} {print}' \
-  build/$T/mag/${LIB}__$C3A.mag > $D/d3a/mag/${LIB}__$C3A.mag
-if cmp -s build/$T/mag/${LIB}__$C3A.mag $D/d3a/mag/${LIB}__$C3A.mag; then bad "damage 3a ($PA/$PB of $C3A): the swap changed nothing"
+# ---- a damage whose planted copy is missing is a FAIL of the test, never a catch
+c0=$(for c in $CELLS; do [ -n "$($PLANT contact build/$T/mag/${LIB}__$c.mag $SEED | grep -v '^none')" ] && { echo $c; break; }; done)
+if [ -z "$c0" ]; then bad "missing-copy case: no cell with a contact to plant damage 2 in"
 else
-  l=$(signoff/extract.sh d3a ${LIB}__$C3A $ROOT/$D/d3a/mag >/dev/null 2>&1; SCHEMDIR=$ROOT/schematics/$T signoff/lvs.sh d3a ${LIB}__$C3A 2>&1 | tail -1)
-  if [[ "$l" == *FAIL* ]] && [[ "$l" != *"no layout netlist"* ]]; then ok "damage 3a (pins $PA and $PB of $C3A swapped in the layout): caught by LVS ($l)"
-  else bad "damage 3a (pins $PA and $PB of $C3A swapped): LVS said '$l'"; fi
+  dd=$D/selftest_missing/$c0; where=$(d2_plant $c0 $dd); rm -f $dd/mag/${LIB}__$c0.mag
+  l=$(d2_check $c0 $dd "$where")
+  if [[ "$l" == "FAIL  "*"is missing"* ]]; then ok "a damage whose planted copy is missing fails the test (damage 2 on $c0, copy deleted: '${l#FAIL  }')"
+  else bad "a damage whose planted copy is missing was judged '$l'"; fi
 fi
 
-# ---- 3b. an inner node cut: one route of the source deleted (li1 or met1 segment)
-C3=$(pick xor2_x1 buf_x2 inv_x4)
-mkdir -p $D/d3
-n=$(grep -c "^route" cells/$C3.tcl); k=$(( SEED % n + 1 ))
-awk -v k=$k '/^route/{i++; if(i==k){print "# damaged: route removed"; next}} {print}' cells/$C3.tcl > $D/d3/$C3.tcl
-gone=$(grep "^route" cells/$C3.tcl | sed -n "${k}p")
-if build_cell $D/d3/$C3.tcl $D/d3/out; then
-  l=$(signoff/extract.sh d3 ${LIB}__$C3 $ROOT/$D/d3/out/mag >/dev/null 2>&1; SCHEMDIR=$ROOT/schematics/$T signoff/lvs.sh d3 ${LIB}__$C3 2>&1 | tail -1)
-  if [[ "$l" == *FAIL* ]]; then ok "damage 3b (inner route '$gone' removed from $C3): caught by LVS ($l)"
-  else bad "damage 3b (inner route '$gone' removed from $C3): LVS said '$l'"; fi
-else
-  msg=$(grep "vtr: ERROR" $D/d3/out.log | head -1)
-  ok "damage 3b (inner route '$gone' removed from $C3): caught by the retargeter's pin check ($msg)"
-fi
-
-# ---- 6. the planted fault: one compactor rule deleted (its own test: tests/fault.sh)
-R=$(pick licon.11 li.3 difftap.3/2)
-if out=$(tests/fault.sh $T "$R" inv_x1 inv_x4 buf_x2 xor2_x1 tiehi tielo decap4); then ok "damage 6 ($out): caught by Magic DRC"
-else bad "damage 6: $out"; fi
-
-# ---- 7a. a schematic device width changed: LVS property error
-C7=$(pick inv_x1 buf_x2 tielo xor2_x1)
-mkdir -p $D/d7
-sed '0,/ w=\([0-9.]*\)/s// w=0.5/' schematics/$T/${LIB}__$C7.cdl > $D/d7/${LIB}__$C7.cdl
-mkdir -p build/d7/lvs; cp build/$T/lvs/${LIB}__$C7.spice build/d7/lvs/
-l=$(SCHEMDIR=$ROOT/$D/d7 signoff/lvs.sh d7 ${LIB}__$C7 2>&1 | tail -1)
-if [[ "$l" == *FAIL* ]]; then ok "damage 7a (a device width in the schematic of $C7 changed): caught by LVS ($l)"
-else bad "damage 7a (schematic width of $C7): LVS said '$l'"; fi
-
-# ---- 7b. the Verilog model's function inverted: post-extraction simulation
-C8=$(pick inv_x1 buf_x2 xor2_x1)
-sed -E 's/assign +([A-Z]+) *= *(.*);/assign \1 = ~(\2);/' models/$C8.v > $D/$C8.v
-if python3 -m versatrack.signoff.funcsim --template $T --cell $C8 --netlist build/$T/pex/${LIB}__$C8.spice --corner tt --model $D/$C8.v --out $D/sim_$C8.log >/dev/null 2>&1; then
-  bad "damage 7b (model of $C8 inverted): the simulation passed"
-else ok "damage 7b (model of $C8 inverted): caught by the post-extraction simulation"; fi
 # ---- 8. hv: the HVNTM band's top (templates/hv.tcl hvntm_band y2) one grid step (5 nm) under
 # the highest MV n-diffusion plus hvntm.3: the retargeter must refuse to build; at the
-# template's value (just inside) the same cell builds
-C9=$(pick inv_x1 buf_x2 tielo xor2_x1)
-mkdir -p $D/d8
-y2=$(sed -n 's/.*hvntm_band {.* y2 \([0-9]*\) .*/\1/p' templates/hv.tcl)
-sed "s/\(hvntm_band {.* y2 \)$y2 /\1$(( y2 - 5 )) /" templates/hv.tcl > $D/d8/hv.tcl
-if [ -z "$y2" ] || cmp -s templates/hv.tcl $D/d8/hv.tcl; then bad "damage 8: no hvntm_band y2 in templates/hv.tcl to lower"
-else
-  VTR_TEMPLATE=$D/d8/hv.tcl VTR_CELL=cells/$C9.tcl VTR_OUT=$D/d8/low $MAGIC retarget/vtr.tcl </dev/null >$D/d8/low.log 2>&1; rc=$?
-  VTR_TEMPLATE=templates/hv.tcl VTR_CELL=cells/$C9.tcl VTR_OUT=$D/d8/ok $MAGIC retarget/vtr.tcl </dev/null >$D/d8/ok.log 2>&1; rc2=$?
-  msg=$(grep -m1 "hvntm_band" $D/d8/low.log)
-  if [ $rc != 0 ] && [ -n "$msg" ] && [ ! -e $D/d8/low/gds/vtr_hv__$C9.gds ] && [ $rc2 = 0 ] && [ -s $D/d8/ok/gds/vtr_hv__$C9.gds ]; then
-    ok "damage 8 (hv HVNTM band top $y2 -> $(( y2 - 5 )) nm, $C9): the retargeter refuses ($(echo "$msg" | sed 's/.*hvntm_band: //' | cut -c1-90)); at $y2 it builds"
-  else bad "damage 8 (hv HVNTM band top $(( y2 - 5 )) nm, $C9): exit $rc '$msg', at $y2 exit $rc2"; fi
+# template's value (just inside) the same cell builds.  Fixed cells.
+if [ $T = hv ]; then
+  mkdir -p $D/d8
+  y2=$(sed -n 's/.*hvntm_band {.* y2 \([0-9]*\) .*/\1/p' templates/hv.tcl)
+  { echo "# deliberate test fault (tests/damage.sh damage 8): templates/hv.tcl with the hvntm_band top 5 nm low;"
+    echo "# not a template to build a library with"
+    sed "s/\(hvntm_band {.* y2 \)$y2 /\1$(( y2 - 5 )) /" templates/hv.tcl; } > $D/d8/hv.tcl
+  if [ -z "$y2" ] || ! grep -q "y2 $(( y2 - 5 )) " $D/d8/hv.tcl; then bad "damage 8: no hvntm_band y2 in templates/hv.tcl to lower"
+  else
+    for C9 in inv_x1 buf_x2 tielo xor2_x1; do
+      VTR_TEMPLATE=$D/d8/hv.tcl VTR_CELL=cells/$C9.tcl VTR_OUT=$D/d8/low_$C9 $MAGIC retarget/vtr.tcl </dev/null >$D/d8/low_$C9.log 2>&1; rc=$?
+      VTR_TEMPLATE=templates/hv.tcl VTR_CELL=cells/$C9.tcl VTR_OUT=$D/d8/ok_$C9 $MAGIC retarget/vtr.tcl </dev/null >$D/d8/ok_$C9.log 2>&1; rc2=$?
+      msg=$(grep -m1 "hvntm_band" $D/d8/low_$C9.log)
+      if [ $rc != 0 ] && [ -n "$msg" ] && [ ! -e $D/d8/low_$C9/gds/vtr_hv__$C9.gds ] && [ $rc2 = 0 ] && [ -s $D/d8/ok_$C9/gds/vtr_hv__$C9.gds ]; then
+        ok "damage 8 $C9 (hv HVNTM band top $y2 -> $(( y2 - 5 )) nm): the retargeter refuses ($(echo "$msg" | sed 's/.*hvntm_band: //' | cut -c1-90)); at $y2 it builds"
+      else bad "damage 8 $C9 (hv HVNTM band top $(( y2 - 5 )) nm): exit $rc '$msg', at $y2 exit $rc2"; fi
+    done
+  fi
 fi
+times > $D/times.txt
+echo "damage $T: $(( $(date +%s) - T0 )) s wall, CPU $(tr 'ms' '  ' < $D/times.txt | awk '{t += $1*60 + $2 + $3*60 + $4} END {printf "%.0f s", t}') (user+sys of the stage and its children), $JOBS jobs; $NA n/a"
 echo "damage: $P passed, $F failed"
 [ $F = 0 ]

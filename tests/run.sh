@@ -122,14 +122,18 @@ done
 T=hd; CELLS=$(cells_of $T)
 
 # the planted fault (one compactor rule deleted, the rebuilt cells must fail Magic DRC) is
-# damage 6 of tests/damage.sh; tests/fault.sh T all sweeps every rule (reports/faults_T.txt)
+# damage 6 of tests/damage.sh (a fixed list of rules); tests/fault.sh T all sweeps every rule
+# (reports/faults_T.txt)
 
 
 # sub-suites print "PASS  ...", "FAIL  ..." and "UNMET  ..." lines and a closing line
 # "N passed, N failed"; tests/lib/gate.sh judge() counts each line and judges the exit
 # the flip-flop bench at one corner and load: needs the extracted flip-flops
 [ $QUICK = 0 ] && suite "flip-flop bench, tt, two inv_x1 loads (versatrack/char/ffbench.py --quick)" tests/ffbench_quick.sh
-suite "damaged copies" tests/damage.sh
+# every damage on every cell of every template where it applies (a fixed list of pairs; the
+# seed only picks the place inside a cell), cells JOBS at a time (default 2)
+for t in $TEMPLATES; do suite "damaged copies $t (tests/damage.sh, every cell)" env T=$t tests/damage.sh; done
+T=hd
 if [ $QUICK = 0 ]; then
 # the views of every template, regenerated from the extracted cells and compared with
 # the committed ones: characterization is most of it.  The templates' checks run side by side

@@ -11,7 +11,9 @@ judge() {   # title file rc
   local title=$1 file=$2 rc=$3 np=0 nf=0 line close=""
   if [ ! -f "$file" ]; then bad "$title: no output ($file missing), exit ${rc:-none}"; return; fi
   grep -E "^NOTE  " "$file" | sed 's/^/   /'
-  grep -vE "^(PASS|FAIL|NOTE|UNMET)  " "$file" | sed 's/^/   /' | tail -5
+  # a case that does not apply, with its reason (tests/damage.sh): shown, neither PASS nor FAIL
+  grep -E "^n/a  " "$file" | sed 's/^/   /'
+  grep -vE "^(PASS|FAIL|NOTE|UNMET|n/a)  " "$file" | sed 's/^/   /' | tail -5
   while IFS= read -r line; do
     case "$line" in
       "PASS  "*) ok "${line#PASS  }"; np=$((np+1));;
