@@ -177,11 +177,15 @@ PY
       echo "#   $gone"
       echo "# not the cell's source; the cell built from it must fail LVS or be refused"
       awk -v k=$kk '/^route/{i++; if(i==k){print "# (route removed here)"; next}} {print}' cells/$c.tcl; } > $dd/$c.tcl
+    # the fragments the source uses (`use NAME` reads frag/NAME.tcl beside the source)
+    [ -d cells/frag ] && cp -r cells/frag $dd/frag
     local what="damage 3 $c (route $kk of $n '$gone' removed from its source)"
     VTR_TEMPLATE=templates/$T.tcl VTR_CELL=$dd/$c.tcl VTR_OUT=$dd/out $MAGIC retarget/vtr.tcl </dev/null >$dd/out.log 2>&1; rc=$?
     if [ $rc != 0 ]; then
       m=$(grep -m1 "vtr: ERROR" $dd/out.log)
-      if [ -n "$m" ] && [ ! -e $dd/out/gds/$NAME.gds ]; then pass "$what: refused by the retargeter ($m)"
+      # a file the copy cannot find is an error of the test, not a catch
+      if [ -n "$m" ] && [ ! -e $dd/out/gds/$NAME.gds ] && ! [[ "$m" =~ no\ fragment\ file|[Nn]o\ such\ file|couldn.t\ (open|read)|cannot\ (open|read) ]]; then
+        pass "$what: refused by the retargeter ($m)"
       else fail "$what: the retargeter stopped (exit $rc) without its error: $(tail -1 $dd/out.log)"; fi
     else
       r=$(extract_lvs $DT/$c/d3 $NAME $ROOT/$dd/out/mag $ROOT/$dd); e=${r%%|*}; l=${r#*|}
