@@ -47,7 +47,9 @@ P=0; F=0; NA=0
 ok()  { echo "PASS  $*"; P=$((P+1)); }
 bad() { echo "FAIL  $*"; F=$((F+1)); }
 T0=$(date +%s)
-CELLS=$(make -s --no-print-directory T=$T build-cells)
+# DAMAGE_CELLS: a developer's rerun of some cells (the gate never sets it: every cell)
+CELLS=${DAMAGE_CELLS:-$(make -s --no-print-directory T=$T build-cells)}
+NLEF=$(make -s --no-print-directory T=$T build-cells | wc -w)     # the library LEF's cells
 if [ -z "$CELLS" ]; then bad "$T: no cell list (make T=$T build-cells)"; echo "damage: $P passed, $F failed"; exit 1; fi
 for f in "$LEF" "$TTLIB"; do [ -s "$f" ] || bad "$T: no $f"; done
 for c in $CELLS; do for f in build/$T/mag/${LIB}__$c.mag build/$T/gds/${LIB}__$c.gds build/$T/pex/${LIB}__$c.spice; do
@@ -172,14 +174,20 @@ PY
   n=$(grep -c "^route" cells/$c.tcl)
   if [ "$n" = 0 ]; then na "damage 3 on $c: its source has no route"
   else
-    dd=$C/d3; mkdir -p $dd; kk=$(( SEED % n + 1 )); gone=$(grep "^route" cells/$c.tcl | sed -n "${kk}p")
+    # the seed picks the first route; a route whose removal leaves the extracted circuit as it
+    # was (netgen: the damaged extraction matches the cell's own; a stub for router access, or
+    # li1 pads that still touch) plants nothing: the next route is tried, and each such route
+    # is printed with the reason
+    local i tried=""
+    for ((i = 0; i < n; i++)); do
+    dd=$C/d3_$i; mkdir -p $dd; kk=$(( (SEED + i) % n + 1 )); gone=$(grep "^route" cells/$c.tcl | sed -n "${kk}p")
     { echo "# deliberate test fault (tests/damage.sh damage 3): cells/$c.tcl with route $kk of $n removed:"
       echo "#   $gone"
       echo "# not the cell's source; the cell built from it must fail LVS or be refused"
       awk -v k=$kk '/^route/{i++; if(i==k){print "# (route removed here)"; next}} {print}' cells/$c.tcl; } > $dd/$c.tcl
     # the fragments the source uses (`use NAME` reads frag/NAME.tcl beside the source)
     [ -d cells/frag ] && cp -r cells/frag $dd/frag
-    local what="damage 3 $c (route $kk of $n '$gone' removed from its source)"
+    local what="damage 3 $c (route $kk of $n '$gone' removed from its source$tried)"
     VTR_TEMPLATE=templates/$T.tcl VTR_CELL=$dd/$c.tcl VTR_OUT=$dd/out $MAGIC retarget/vtr.tcl </dev/null >$dd/out.log 2>&1; rc=$?
     if [ $rc != 0 ]; then
       m=$(grep -m1 "vtr: ERROR" $dd/out.log)
@@ -187,12 +195,23 @@ PY
       if [ -n "$m" ] && [ ! -e $dd/out/gds/$NAME.gds ] && ! [[ "$m" =~ no\ fragment\ file|[Nn]o\ such\ file|couldn.t\ (open|read)|cannot\ (open|read) ]]; then
         pass "$what: refused by the retargeter ($m)"
       else fail "$what: the retargeter stopped (exit $rc) without its error: $(tail -1 $dd/out.log)"; fi
-    else
-      r=$(extract_lvs $DT/$c/d3 $NAME $ROOT/$dd/out/mag $ROOT/$dd); e=${r%%|*}; l=${r#*|}
-      if [[ "$e" != "extract $NAME OK"* ]]; then fail "$what: the extraction did not run: $e"
-      elif lvs_mismatch "$l" $NAME; then pass "$what: caught by LVS of $NAME ($l)"
-      else fail "$what: want netgen's mismatch verdict for $NAME, LVS said '$l'"; fi
+      break
     fi
+    r=$(extract_lvs $DT/$c/d3_$i $NAME $ROOT/$dd/out/mag $ROOT/$dd); e=${r%%|*}; l=${r#*|}
+    if [[ "$e" != "extract $NAME OK"* ]]; then fail "$what: the extraction did not run: $e"; break
+    elif lvs_mismatch "$l" $NAME; then pass "$what: caught by LVS of $NAME ($l)"; break
+    fi
+    # LVS against the schematic passed: did the removal change the extracted circuit at all?
+    mkdir -p $dd/own; cp build/$T/lvs/$NAME.spice $dd/own/$NAME.cdl
+    l2=$(SCHEMDIR=$ROOT/$dd/own LVS_OUTDIR=$ROOT/$dd/lvs_own signoff/lvs.sh $DT/$c/d3_$i $NAME 2>&1 | tail -1)
+    if [[ "$l2" == "lvs $NAME PASS"* ]]; then
+      tried+="; route $kk '$gone' left the extracted circuit unchanged (netgen against the cell's own extraction: $l2), not a fault"
+      [ $((i + 1)) = $n ] && fail "damage 3 $c: no route of $n changes the extracted circuit when removed$tried"
+      continue
+    fi
+    fail "$what: the extracted circuit changed (against the cell's own extraction: $l2) and LVS against the schematic still passed: '$l'"
+    break
+    done
   fi
   # ---- 3a. saffscan_x1: D and SCE swapped in the layout
   if [ $c = saffscan_x1 ]; then
@@ -224,7 +243,7 @@ PY
     local fl nf new=${where##*-> }
     fl=$(grep "^FAIL" $dd/pincheck.out); nf=$(grep -c "^FAIL" $dd/pincheck.out)
     if [ $rc = 1 ] && [ "$nf" = 1 ] && [[ "$fl" == "FAIL $NAME: "*"$pin li1 RECT $new not on its own li1 shape"* ]] \
-       && [ "$(grep -c '^ok ' $dd/pincheck.out)" = $(( $(echo $CELLS | wc -w) - 1 )) ]; then
+       && [ "$(grep -c '^ok ' $dd/pincheck.out)" = $(( NLEF - 1 )) ]; then
       pass "$what: caught by the LEF pin check on $NAME alone ($fl)"
     else fail "$what: want the pin check's FAIL on $NAME pin $pin alone, got exit $rc, $nf FAIL line(s): $(echo "$fl" | head -2 | tr '\n' ' ')$(grep -v '^ok\|^FAIL' $dd/pincheck.out | tail -1)"; fi
   done
@@ -260,7 +279,9 @@ PY
 }
 
 # ---- 6. the compactor fault (tests/fault.sh): a fixed list of rules, each must be caught
-FRULES="licon.11 li.3 difftap.3/2"
+# (rules that the sweep found load-bearing in these cells: reports/faults_T.txt)
+case $T in hd) FRULES="licon.11 li.3 difftap.3/2";; hv) FRULES="licon.11 poly.2 difftap.15b-difftap.15a/2";;
+  *) FRULES=""; bad "damage 6: no rule list for template $T";; esac
 # (build/fault/T is tests/fault.sh's: one run of it per template at a time)
 ( exec 8>build/damage/fault_$T.lock; flock 8
   for R in $FRULES; do
