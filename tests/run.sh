@@ -158,6 +158,9 @@ T=hd
 # each self-test states its count of cases and fails on a missing fixture or a case short
 bg signoff_selftest signoff/selftest.sh
 bg funcsim_selftest env SELFTEST_JOBS=$J tests/funcsim_selftest.sh
+# the sequential bench's own cases: the four flip-flops at tt and ss, wrong models (a wrong
+# edge, Q_N = Q, a reset to 1, ...) and broken netlists, each failing for the reason it names
+bg seqsim_selftest env SELFTEST_JOBS=2 tests/seqsim_selftest.sh
 wait
 for T in $TEMPLATES; do echo "   views $T: exit and seconds: $(cat build/views_check_$T.rc 2>/dev/null)"; done
 for n in $(cd $BG && ls *.s | sed 's/\.s$//'); do echo "   $n: $(cat $BG/$n.s) s, exit $(cat $BG/$n.rc)"; done
@@ -169,6 +172,7 @@ for T in $TEMPLATES; do judge "block $T (OpenROAD) and its sign-off" $BG/block_$
 T=hd
 judge "sign-off scripts self-test (signoff/selftest.sh)" $BG/signoff_selftest.out "$(cat $BG/signoff_selftest.rc 2>/dev/null)"
 judge "funcsim self-test (tests/funcsim_selftest.sh)" $BG/funcsim_selftest.out "$(cat $BG/funcsim_selftest.rc 2>/dev/null)"
+judge "seqsim self-test (tests/seqsim_selftest.sh)" $BG/seqsim_selftest.out "$(cat $BG/seqsim_selftest.rc 2>/dev/null)"
 # the judge itself must fail a stage that ends early, names what ended, and passes a whole one
 # (one of its inputs is the views check's real output of this run)
 suite "gate self-test (tests/gate_selftest.sh)" tests/gate_selftest.sh
