@@ -90,10 +90,10 @@ $(B)/lvs/$(LIB)__%.spice: $(B)/gds/$(LIB)__%.gds
 $(SO)/%.lvs: $(B)/lvs/$(LIB)__%.spice schematics/$(T)/$(LIB)__%.cdl
 	@mkdir -p $(SO); signoff/lvs.sh $(T) $* > $@ 2>&1 || true; tail -1 $@
 
-$(SO)/%.sim_tt: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/signoff/pufsim.py versatrack/io/spice.py versatrack/io/verilog.py versatrack/sim/options.py versatrack/sim/batch.py versatrack/io/template.py templates/$(T).tcl
+$(SO)/%.sim_tt: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/signoff/pufsim.py versatrack/io/puf.py versatrack/io/spice.py versatrack/io/verilog.py versatrack/sim/options.py versatrack/sim/batch.py versatrack/io/template.py templates/$(T).tcl
 	@mkdir -p $(SO); python3 -m versatrack.signoff.funcsim --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner tt --out $(B)/sim/$*_tt.log > $@.log 2>&1; \
 	  r=$$(tail -1 $@.log); echo "sim_tt $(LIB)__$* $$r" > $@; cat $@
-$(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/signoff/pufsim.py versatrack/io/spice.py versatrack/io/verilog.py versatrack/sim/options.py versatrack/sim/batch.py versatrack/io/template.py templates/$(T).tcl
+$(SO)/%.sim_ss: $(B)/lvs/$(LIB)__%.spice versatrack/signoff/funcsim.py versatrack/signoff/seqsim.py versatrack/signoff/pufsim.py versatrack/io/puf.py versatrack/io/spice.py versatrack/io/verilog.py versatrack/sim/options.py versatrack/sim/batch.py versatrack/io/template.py templates/$(T).tcl
 	@mkdir -p $(SO); python3 -m versatrack.signoff.funcsim --template $(T) --cell $* --netlist $(B)/pex/$(LIB)__$*.spice --corner ss --out $(B)/sim/$*_ss.log > $@.log 2>&1; \
 	  r=$$(tail -1 $@.log); echo "sim_ss $(LIB)__$* $$r" > $@; cat $@
 

@@ -20,7 +20,7 @@ VIEWS_LIBS := $(VIEWS_CORNERS:%=$(VB)/$(LIB)__%.lib)
 VIEWS_SMALL := $(VB)/$(LIB).lef $(VIEWS_LIBS) $(VB)/$(LIB).v $(VB)/$(LIB)_blackbox.v \
 	$(VB)/$(LIB).cdl $(VB)/$(LIB).spice
 CHAR_SRC := $(wildcard versatrack/sim/ngspice.py versatrack/sim/options.py versatrack/sim/search.py versatrack/char/rcreduce.py versatrack/char/cellinfo.py versatrack/char/vchar.py versatrack/char/conventions.py versatrack/char/netprep.py versatrack/char/bench.py versatrack/char/comb.py versatrack/char/seqarcs.py versatrack/char/constraints.py versatrack/char/power.py versatrack/signoff/funcsim.py versatrack/char/sequential.json \
-	versatrack/io/spice.py versatrack/io/verilog.py versatrack/io/liberty.py) \
+	versatrack/io/spice.py versatrack/io/verilog.py versatrack/io/liberty.py versatrack/io/puf.py) \
 	$(wildcard $(VCELLS:%=models/%.v))
 PEXNET := $(VCELLS:%=$(B)/pex/$(LIB)__%.spice)
 .PHONY: views views-build views-lef views-lib views-char views-v views-cdl views-ds views-times \

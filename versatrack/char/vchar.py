@@ -97,17 +97,17 @@ def parts_of(info):
 
 def puf_netlist(raw, sub, base):
     """The characterization copy of an identity cell (template kind puf): the extracted
-    subcircuit with the sn-side input device's gate made the port INJG (pufsim.gate_port),
+    subcircuit with the sn-side input device's gate made the port INJG (pufnet.gate_port),
     renamed SUB_core, canonical and reduced like every netlist; and SUB, with the cell's ports
     and OFS, that ties INJG to VPWR through a source of offset_mv * (2 V(OFS)/V(VPWR) - 1):
     OFS at VPWR gives +offset_mv (the sn side wins, Q = 1), at VGND -offset_mv, whatever the
     corner's VDD.  The offset is the cell's input-referred offset by definition (a series
     source on one input gate, as the sign-off's bench: versatrack/signoff/pufsim.py).
     Returns (netlist, DC netlist) paths; the wrapper's `offset_mv` is a parameter of SUB."""
-    from versatrack.signoff import pufsim
+    from versatrack.io import puf as pufnet
     from versatrack.io import spice
     core = base + ".core.spice"
-    pufsim.gate_port(raw, sub, core, sub + "_core", "INJG")
+    pufnet.gate_port(raw, sub, core, sub + "_core", "INJG")
     canonical_netlist(core, base + ".full.spice")
     net = reduced_netlist(base + ".full.spice", base + ".spice")
     dcn = dc_netlist(net, base + ".dc.spice")

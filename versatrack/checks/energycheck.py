@@ -74,7 +74,7 @@ summed).
 Identity cells (template kind puf, templates/<T>.tcl `cells`: pufsa_x1): no ff group and no
 function; the bit is the sign of the input-referred offset.  The deck (its own, per cell and
 corner) uses a copy of the extracted subcircuit with an offset source on the sn side's input
-gate and the port INJ (versatrack/signoff/pufsim.py inject: the sign-off's netlist preparation,
+gate and the port INJ (versatrack/io/puf.py inject: the netlist preparation the sign-off's bench uses too,
 no code of versatrack/char/), driven with +-char_mv (the template's `puf`, the offset the
 Liberty is characterized at) in the sequence -, +, +, -, - before the five clock rises, changed
 in the middle of the low phases (outside every window), as the flip-flop's clock deck drives D:
@@ -674,7 +674,7 @@ def simulate_puf(job, slots, maxstep):
     clock rises (changed in the middle of the low phases, outside every window), rises 1..4
     and the falls after them measured, the state and the switching outputs read from the
     simulated levels, the state output required to follow the sign."""
-    from versatrack.signoff import pufsim
+    from versatrack.io import puf as pufnet
     lg, cg, info, net = job["lg"], job["cg"], job["info"], job["net"]
     name = cg.args[0]
     short = name.split("__", 1)[-1]
@@ -686,7 +686,7 @@ def simulate_puf(job, slots, maxstep):
     folder = os.path.join(job["rundir"], "inj")
     os.makedirs(folder, exist_ok=True)
     injnet = os.path.join(folder, "%s_%s_inj.spice" % (lg.args[0], name))
-    pufsim.inject(net, name, injnet)
+    pufnet.inject(net, name, injnet)
 
     def grid(x):
         return round(x * 1e3 / step) * step * 1e-3

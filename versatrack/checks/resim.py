@@ -11,7 +11,7 @@ function), and the value is the bilinear interpolation between grid points.
 An identity cell (template kind puf, templates/<T>.tcl `cells`: pufsa_x1) has no function and
 no ff group: its bit is the sign of its input-referred offset.  Its deck uses a copy of the
 extracted subcircuit with an offset source on the sn side's input gate and the added port INJ
-(versatrack/signoff/pufsim.py inject: the sign-off's netlist preparation, no code of
+(versatrack/io/puf.py inject: the netlist preparation the sign-off's bench uses too, no code of
 versatrack/char/); INJ carries -o, +o, -o before the three clock edges (o: the template's
 `puf` char_mv, the offset at which the Liberty is characterized; changed in the middle of the
 low phases, as the flip-flop branch changes its data), so that the output moves at edges 2 and
@@ -100,15 +100,15 @@ def one(job):
     conn = " ".join(netmap.get(p, p.lower()) for p in P)
     if puf:
         # the identity cell: a copy with the offset source on the sn side's input gate and the
-        # port INJ (versatrack/signoff/pufsim.py inject), in this corner's run folder
-        from versatrack.signoff import pufsim
+        # port INJ (versatrack/io/puf.py inject), in this corner's run folder
+        from versatrack.io import puf as pufnet
         pv = template.puf(args.template)
         off = float(pv["char_mv"]) * 1e-3
         step = min(step, float(pv["tmax_ps"]))
         folder = os.path.join(args.rundir, corner)
         os.makedirs(folder, exist_ok=True)
         injnet = os.path.join(folder, name + "_inj.spice")
-        pufsim.inject(net, name, injnet)
+        pufnet.inject(net, name, injnet)
         net, conn, sub = injnet, conn + " inj", name + "_inj"
     else:
         sub = name

@@ -4,7 +4,7 @@ through OpenSTA's `report_power`, against an independent ngspice simulation of t
 cell (python3 standard library only).
 
 Independence: nothing from char/ and nothing from vgen/ but versatrack/io/liberty.py (a plain Liberty
-parser); an identity cell's offset source is placed by versatrack/signoff/pufsim.py inject (the
+parser); an identity cell's offset source is placed by versatrack/io/puf.py inject (the
 sign-off bench's injection).  The decks, the stimulus, the energy measurement and the Liberty
 edits of the plants are written here.  Cell pins, output functions and the flip-flops' `ff` group (clocked_on,
 next_state, clear) are read from the Liberty under test.
@@ -58,7 +58,7 @@ reports all with `report_power -instances [get_cells *] -digits 8 -format json`)
   and the other its complement, Q_N = !Q as docs/pufsa_x1.md states).  The bit is made
   deterministic as the characterization makes it: an input-referred offset of +-char_mv
   (templates/T.tcl `puf`) as a series source on the gate of the sn side's input device
-  (versatrack/signoff/pufsim.py inject: the subcircuit SUB_inj with the port INJ, in volts), a
+  (versatrack/io/puf.py inject: the subcircuit SUB_inj with the port INJ, in volts), a
   positive offset storing Q = 1.  Scenarios a user of the cell runs: the clock running with the bit constant
   (an instance reads the same bit at every edge), each sign of the offset; the clock running
   with the offset's sign following 0,0,1,1 repeated (Q toggles at every second edge) and 0,1
@@ -175,7 +175,7 @@ usage:
   stapower.py pufpower --template T --corner tt --cell C --period P --load CL --out DIR [--lib FILE]
       the simulated power of one identity cell (template kind puf: one clock input, Q and Q_N
       without function, no ff group) in a block: the extracted R+C cell with the sign-off
-      bench's offset source (versatrack/signoff/pufsim.py inject) at +char_mv and -char_mv
+      bench's offset source (versatrack/io/puf.py inject) at +char_mv and -char_mv
       (templates/T.tcl `puf`), one copy each, the clock running at period P (duty 0.5, SLEW)
       and the bit held, as an instance reads the same bit at every edge; at the template's `puf`
       tmax_ps, without KLU (pufsim.py header).  Q must be the bit and Q_N its complement, at a
@@ -205,7 +205,7 @@ from versatrack import REPO  # noqa: E402
 from versatrack.io import liberty  # noqa: E402
 from versatrack.io import spice  # noqa: E402  (the netlists' ports)
 from versatrack.io import template  # noqa: E402  (the cells' kinds, an identity cell's `puf` values)
-from versatrack.signoff import pufsim  # noqa: E402  (an identity cell's offset source)
+from versatrack.io import puf as pufnet  # noqa: E402  (an identity cell's offset source)
 from versatrack.sim import batch  # noqa: E402  (ngspice -b, worker slots)
 
 TOL = 0.10                # the relative limit of every comparison
@@ -864,7 +864,7 @@ def simulate(T, corner, su, planned, out, jobs, reuse, slots):
     folder = os.path.join(out, "sim_%s" % corner)
     os.makedirs(folder, exist_ok=True)
     res = {}
-    # an identity cell's injected copies (pufsim.inject) of its R+C and devices-only netlists
+    # an identity cell's injected copies (pufnet.inject) of its R+C and devices-only netlists
     nets = {}
     for cm, scn in planned:
         for d in (pex, lvs):
@@ -874,9 +874,9 @@ def simulate(T, corner, su, planned, out, jobs, reuse, slots):
         try:
             for d, what in ((pex, "pex"), (lvs, "lvs")):
                 cp = os.path.join(folder, "%s_inj_%s.spice" % (cm["name"], what))
-                pufsim.inject(nets[(cm["name"], d)], cm["name"], cp)
+                pufnet.inject(nets[(cm["name"], d)], cm["name"], cp)
                 nets[(cm["name"], d)] = cp
-        except (OSError, spice.SpiceError, pufsim.PufError) as e:
+        except (OSError, spice.SpiceError, pufnet.PufError) as e:
             for s in scn:
                 res[(cm["short"], s["name"])] = dict(error="offset injection: %s" % e)
     planned = [(cm, scn) for cm, scn in planned if (cm["short"], scn[0]["name"]) not in res]
@@ -1857,7 +1857,7 @@ def puf_pins(cg, T, cell):
 
 def main_pufpower(argv):
     """stapower.py pufpower: the simulated power of one identity cell in the routed block."""
-    from versatrack.signoff import pufsim   # the offset's source (the sign-off bench's injection)
+    from versatrack.io import puf as pufnet   # the offset's source (the injected copy)
     ap = argparse.ArgumentParser(prog="stapower.py pufpower", description="simulated power of one identity cell at the block's clock")
     ap.add_argument("--template", required=True)
     ap.add_argument("--corner", required=True, help="a corner name or its first letters (tt)")
@@ -1906,8 +1906,8 @@ def main_pufpower(argv):
             src = os.path.join(REPO, "build", T, what, name + ".spice")
             nets[what] = os.path.join(a.out, "%s_inj_%s.spice" % (name, what))
             try:
-                pufsim.inject(src, name, nets[what])
-            except (OSError, spice.SpiceError, pufsim.PufError) as e:
+                pufnet.inject(src, name, nets[what])
+            except (OSError, spice.SpiceError, pufnet.PufError) as e:
                 raise BenchError("offset injection into %s: %s" % (src, e))
         P, vdd = a.period, su["vdd"]
         t, N = cycles(P)
