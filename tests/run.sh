@@ -131,8 +131,8 @@ T=hd; CELLS=$(cells_of $T)
 # the flip-flop bench at one corner and load: needs the extracted flip-flops
 [ $QUICK = 0 ] && suite "flip-flop bench, tt, two inv_x1 loads (versatrack/char/ffbench.py --quick)" tests/ffbench_quick.sh
 # every damage on every cell of every template where it applies (a fixed list of pairs; the
-# seed only picks the place inside a cell), cells JOBS at a time (default 2)
-for t in $TEMPLATES; do suite "damaged copies $t (tests/damage.sh, every cell)" env T=$t tests/damage.sh; done
+# seed only picks the place inside a cell), the cells on every core of the run
+for t in $TEMPLATES; do suite "damaged copies $t (tests/damage.sh, every cell)" env T=$t JOBS=$J tests/damage.sh; done
 T=hd
 if [ $QUICK = 0 ]; then
 # the views of every template, regenerated from the extracted cells and compared with
