@@ -74,9 +74,20 @@ def cond(names, values):
     return "&".join(n if v else "!" + n for n, v in zip(names, values))
 
 
+def run_tb(tb, tbf, model):
+    """Write the testbench lines TB to TBF, compile it with MODEL (iverilog) and run it (vvp);
+    returns the run's CompletedProcess (a failed compile raises)."""
+    import subprocess
+    open(tbf, "w").write("\n".join(tb) + "\n")
+    vvp = tbf[:-2] + ".vvp"
+    r = subprocess.run(["iverilog", "-g2005", "-o", vvp, tbf, model], capture_output=True, text=True)
+    if r.returncode:
+        raise funcsim.BenchError("iverilog failed: " + r.stdout + r.stderr)
+    return subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
+
+
 def seq_from_model(model, cell, ins, outs, rundir):
     """Descriptor of a flip-flop from its Verilog model (see module doc)."""
-    import subprocess
     edges = verilog.model_edges(model)
     if edges.get("CLK") != "posedge":
         raise funcsim.BenchError("%s: sequential model needs posedge CLK (edges %s)" % (model, edges))
@@ -105,13 +116,7 @@ def seq_from_model(model, cell, ins, outs, rundir):
     tb.append("    $finish;")
     tb.append("  end")
     tb.append("endmodule")
-    tbf = os.path.join(rundir, "tbseq_%s.v" % cell)
-    open(tbf, "w").write("\n".join(tb) + "\n")
-    vvp = tbf[:-2] + ".vvp"
-    r = subprocess.run(["iverilog", "-g2005", "-o", vvp, tbf, model], capture_output=True, text=True)
-    if r.returncode:
-        raise funcsim.BenchError("iverilog failed: " + r.stdout + r.stderr)
-    r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
+    r = run_tb(tb, os.path.join(rundir, "tbseq_%s.v" % cell), model)
     ns = {}
     rel = {o: set() for o in outs}
     d = {"clock": "CLK", "edge": "rise", "data": data, "outputs": {}, "defaults": dict(inactive)}
@@ -168,7 +173,6 @@ def puf_info(T, cell, info, model, rundir):
     is OFS (info["seq"]); it is not a pin of the cell (info["pins"], "signals" and "ports" are
     the cell's), and the views leave it out (info["puf"]).  Which output is the state and which
     its inverse comes from iverilog runs of the model with its reg offset_sign set."""
-    import subprocess
     from versatrack.io import template as tpl
     ins, outs = verilog.model_ports(model, cell)
     if ins != ["CLK"]:
@@ -181,13 +185,7 @@ def puf_info(T, cell, info, model, rundir):
                   % (v, v, " ".join(["%b"] * len(outs)), ", ".join(outs)))
     tb += ["    $finish;", "  end", "endmodule"]
     os.makedirs(rundir, exist_ok=True)
-    tbf = os.path.join(rundir, "tbpuf_%s.v" % cell)
-    open(tbf, "w").write("\n".join(tb) + "\n")
-    vvp = tbf[:-2] + ".vvp"
-    r = subprocess.run(["iverilog", "-g2005", "-o", vvp, tbf, model], capture_output=True, text=True)
-    if r.returncode:
-        raise funcsim.BenchError("iverilog failed: " + r.stdout + r.stderr)
-    r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
+    r = run_tb(tb, os.path.join(rundir, "tbpuf_%s.v" % cell), model)
     got = [ln.split()[1:] for ln in r.stdout.splitlines() if ln.startswith("OS ")]
     if len(got) != 3:
         raise funcsim.BenchError("%s: the model with offset_sign set gave %s" % (model, r.stdout + r.stderr))

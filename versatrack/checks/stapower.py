@@ -1721,6 +1721,23 @@ def d_pattern(P, dens, duty, nmax=32):
     return bits, tr
 
 
+def block_corner_lib(T, corner_arg, lib_arg):
+    """(corner, Liberty path, parsed Liberty, its setup) of a block's power run (ffpower,
+    pufpower): the view corner whose name is corner_arg or starts with it, and lib_arg or the
+    regenerated Liberty of that corner (build/T/views), else the committed one (views/T)."""
+    corners = views_list("views-corners", T)
+    cn = [c for c in corners if c == corner_arg or c.startswith(corner_arg + "_")]
+    if len(cn) != 1:
+        raise BenchError("corner %s: not one of %s" % (corner_arg, " ".join(corners)))
+    corner = cn[0]
+    lib = lib_arg or next((x for x in (os.path.join(REPO, "build", T, "views", "vtr_%s__%s.lib" % (T, corner)),
+                                       os.path.join(REPO, "views", T, "vtr_%s__%s.lib" % (T, corner))) if os.path.exists(x)), None)
+    if not lib:
+        raise BenchError("no Liberty of %s %s" % (T, corner))
+    lg = read_lib(lib)
+    return corner, lib, lg, lib_setup(lg)
+
+
 def main_ffpower(argv):
     global MEAS, C_LOAD
     ap = argparse.ArgumentParser(prog="stapower.py ffpower", description="simulated power of one flip-flop at one activity")
@@ -1751,17 +1768,7 @@ def main_ffpower(argv):
     a.out = os.path.abspath(a.out)
     a.lib = a.lib and os.path.abspath(a.lib)
     try:
-        corners = views_list("views-corners", T)
-        cn = [c for c in corners if c == a.corner or c.startswith(a.corner + "_")]
-        if len(cn) != 1:
-            raise BenchError("corner %s: not one of %s" % (a.corner, " ".join(corners)))
-        corner = cn[0]
-        lib = a.lib or next((x for x in (os.path.join(REPO, "build", T, "views", "vtr_%s__%s.lib" % (T, corner)),
-                                         os.path.join(REPO, "views", T, "vtr_%s__%s.lib" % (T, corner))) if os.path.exists(x)), None)
-        if not lib:
-            raise BenchError("no Liberty of %s %s" % (T, corner))
-        lg = read_lib(lib)
-        su = lib_setup(lg)
+        corner, lib, lg, su = block_corner_lib(T, a.corner, a.lib)
         cg = lg.find("cell", "vtr_%s__%s" % (T, a.cell))
         if len(cg) != 1:
             raise BenchError("%s: no cell %s" % (lib, a.cell))
@@ -1878,17 +1885,7 @@ def main_pufpower(argv):
     a.out = os.path.abspath(a.out)
     a.lib = a.lib and os.path.abspath(a.lib)
     try:
-        corners = views_list("views-corners", T)
-        cn = [c for c in corners if c == a.corner or c.startswith(a.corner + "_")]
-        if len(cn) != 1:
-            raise BenchError("corner %s: not one of %s" % (a.corner, " ".join(corners)))
-        corner = cn[0]
-        lib = a.lib or next((x for x in (os.path.join(REPO, "build", T, "views", "vtr_%s__%s.lib" % (T, corner)),
-                                         os.path.join(REPO, "views", T, "vtr_%s__%s.lib" % (T, corner))) if os.path.exists(x)), None)
-        if not lib:
-            raise BenchError("no Liberty of %s %s" % (T, corner))
-        lg = read_lib(lib)
-        su = lib_setup(lg)
+        corner, lib, lg, su = block_corner_lib(T, a.corner, a.lib)
         name = "vtr_%s__%s" % (T, a.cell)
         cg = lg.find("cell", name)
         if len(cg) != 1:
