@@ -83,10 +83,11 @@ installed by the project yet; none named in our requirements was missing.
 | Liberty definitions (checked in CI by readers of their own; each check is also run on planted copies of the real files just past and just inside its limits, and must name the defects of the 743c6c8 and 1455f9d copies in `tests/cases/`; views/README) | hold tables named by the constrained pin's transition; max_capacitance per output and corner file from both sides (`versatrack/checks/libaudit.py maxcap`: within max_transition, not beyond the tables, reaching 0.97 x max_transition; 11/11 pins; the kit's tt Liberty 451/451); an input pin's internal power one group without `when` or groups whose conditions cover every state once, never both (OpenSTA adds every group of an input pin): the clock per next_state at the holding cycle, Q's tables what a toggle adds (a tool weighs them by Q's own transitions), data and clear pins per state; saffscan_x1 clear arcs per clock state, setup/hold per state of the other data pins with their worst unconditioned, only reachable, measured states (`libaudit.py when`); power as OpenSTA reads it (`versatrack/checks/stapower.py`: `report_power` of every cell in scenarios of stated activity against an ngspice simulation of the extracted cell, within 10 %, plants of a doubled group, a missing state, a state x2, two states exchanged, just past and inside the limit; flip-flop leakage in 8 states); setup and hold at every flip-flop, constrained pin, state, check, edge and table corner per corner (`versatrack/checks/conscheck.py`, 288 points a template, within 10 % or 10 ps); every supply event's simulated energy against the Liberty's sum (`versatrack/checks/energycheck.py`, clock events within 10 % or 0.2 fJ, data and clear pin events within 10 % or 1 fJ) | the same |
 | block (`tests/flow_check.sh T`, in CI; it reads the committed LEF and Liberty and the built cell GDS byte for byte; a router test packs the same netlist on a small core and finds no router cut within mcon.2 of a cell's) | every cell, 16 flip-flops (4 of each, saffscan_x1 in a scan chain with reset) and 4 identity bits (pufsa_x1 on the block clock, Q mixed into the next state, Q_N on ports: flow/README.md), 74 logic cells incl. 20 hold buffers; 0 route violations, DRC 0/0, LVS unique, STA tt/ss met after hold repair; each register kind's power as OpenSTA reads it within 10 % of a simulation | every cell: 11 simple cells, 16 flip-flops (saffscan x4 each in place of an aligned tap, its own tap column standing for it; saffnand x4, dfftg x4, saffsym x4) and 4 identity bits, taps aligned across rows; the committed views unchanged (no flow step of its own for HVNTM or cuts); 0 route violations, KLayout deck 0, Magic 0 (where its derived HVNTM broke hvntm.2 it is a row of the unmet list, docs/hv.md), LVS unique, STA tt/ss met incl. min pulse width; register power within 10 % but dfftg_x1 (a row of the unmet list) |
 
-Whole gate at b712724 (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone in a 24-character
-folder, `../shared` beside it, nothing else running): 4855 passed, 0 failed, UNMET (80), 2666 s on 8
-cores; of it the damaged copies of every cell 326 s (hd) and 329 s (hv) with 2 jobs (CPU 503 and
-541 s; the gate now gives them every core), the views, blocks and self-tests 1131 s.  Not measured
+Whole gate at 8590a13 (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone in a 21-character
+folder, `../shared` beside it, nothing else running): 4855 passed, 0 failed, UNMET (80), 2096 s on 8
+cores; of it the damaged copies of every cell 159 s (hd) and 165 s (hv) on 8 jobs (CPU 387 and 410 s),
+the views, blocks and self-tests 991 s.  At b712724 (the same checks, the damaged copies on 2 jobs):
+4855 passed, 0 failed, UNMET (80), 2666 s.  Not measured
 on 2 cores at this commit: from the earlier ratio (2.4) it would take about 105 minutes, over the 60
 a 2-core run may take (issue 18).  At add844b (clean clone in a 36-character folder, empty HOME, `../shared` beside it):
 4496 passed, 0 failed, UNMET (64), 1747 s on 8 cores (a 2-core run beside it for its first 31
