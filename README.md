@@ -88,8 +88,8 @@ folder, `../shared` beside it, nothing else running): 4855 passed, 0 failed, UNM
 cores; of it the damaged copies of every cell 159 s (hd) and 165 s (hv) on 8 jobs (CPU 387 and 410 s),
 the views, blocks and self-tests 991 s.  At b712724 (the same checks, the damaged copies on 2 jobs):
 4855 passed, 0 failed, UNMET (80), 2666 s.  Not measured
-on 2 cores at this commit: from the earlier ratio (2.4) it would take about 105 minutes, over the 60
-a 2-core run may take (issue 18).  At add844b (clean clone in a 36-character folder, empty HOME, `../shared` beside it):
+on 2 cores at this commit; the 8-core time grew by a fifth since add844b, whose 2-core run already took
+69 minutes, over the 60 a 2-core run may take (issue 18).  At add844b (clean clone in a 36-character folder, empty HOME, `../shared` beside it):
 4496 passed, 0 failed, UNMET (64), 1747 s on 8 cores (a 2-core run beside it for its first 31
 minutes); of it the sign-off stages 210 s (hd) and 187 s (hv) with pufsa_x1's offset-injection
 bench (147 to 171 s of ngspice per template and corner), its planted faults 118 and 56 s, the
